@@ -164,3 +164,23 @@ def layout(ly, devices):
     draw.pin(top, ly, "Metal1", box(0, height - RAIL, WIDTH, height), "IOVDD")
     rect(top, ly, "prBoundary", box(0, 0, WIDTH, height))
     return top
+
+
+# ---- Bench: how the post-layout simulation drives this cell ----------------
+VDD = 1.2
+# Input levels (logic 0, logic 1) in each VDDIO mode, from the paper's
+# Section II-D: Vg1 swings VDDIO-VDD..VDDIO at 2 x VDD and 0..VDDIO at 1 x VDD;
+# Vg2 is VDD at 2 x VDD and 0 at 1 x VDD (logic 0 = the pMOS cascode on);
+# V09 is VDD (logic 1); Vg4 swings 0..VDD.
+LEVELS = {
+    2.4: {"VG1": (1.2, 2.4), "VG2": (1.2, 2.4), "V09": (0.0, 1.2), "VG4": (0.0, 1.2)},
+    1.2: {"VG1": (0.0, 1.2), "VG2": (0.0, 1.2), "V09": (0.0, 1.2), "VG4": (0.0, 1.2)},
+}
+INPUTS = ("VG1", "VG2", "V09", "VG4")   # order of the bits the vector source prints
+OUTPUT = "PAD"
+SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0}
+LOAD_F = 100e-15      # PAD load, stated in the report
+T_STEP = 5e-9         # each vector is held this long
+T_EDGE = 50e-12       # input rise/fall time
+CORNERS = ("mos_tt", "mos_ss")
+STRESS_LIMIT = 1.1 * VDD   # 1.32 V: the most any pair of a 1.2 V device may see

@@ -1,0 +1,3 @@
+MACRO m
+ SIZE 1 BY 1 ;
+ PIN A

@@ -1,0 +1,48 @@
+"""Shared fixtures: one Stages object per cell for the whole session, so each
+sign-off step runs once however many tests read it.
+
+A missing kit fails every test that needs it, and the session's last line is
+`nokit <path>` (in CI a nokit is a failure, never a skip)."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from frast import flow, kit, report, unmet  # noqa: E402
+
+_stages = {}
+_nokit = []
+
+
+@pytest.fixture(scope="session")
+def stages():
+    def get(cell):
+        if cell not in _stages:
+            try:
+                _stages[cell] = flow.Stages(cell)
+            except kit.NoKit as e:
+                _nokit.append(e)
+                pytest.fail(str(e), pytrace=False)
+        return _stages[cell]
+    return get
+
+
+def pytest_terminal_summary(terminalreporter):
+    for cell, st in _stages.items():
+        needed = {"layout", "drc", "drc_array", "lvs", "lef", "unique", "sims", "stress", "damages"}
+        if needed <= set(st.results):
+            path = report.write(st)
+            terminalreporter.write_line(f"report: {path}")
+        for name, caught in st.results.get("damages", {}).items():
+            verdict = ("passes" if caught else "FAILS") if name.startswith("control") else (
+                "caught" if caught else "NOT CAUGHT")
+            terminalreporter.write_line(f"damage {cell}: {name}: {verdict}")
+        for s, t in st.times.items():
+            terminalreporter.write_line(f"stage time {cell} {s}: {t:.1f} s")
+
+
+def pytest_unconfigure(config):
+    if _nokit:
+        print(f"nokit {_nokit[0].path}")
