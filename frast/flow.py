@@ -25,6 +25,17 @@ def jobs():
     return max(1, (os.cpu_count() or 2) - 1)
 
 
+def stress_verdict(cell, worst, limit, unmet_list=unmet.LIST):
+    """worst: {(device, pair): (volts, mode, corner)}.  An oxide pair above the
+    limit fails; any other pair above it must have its row in the unmet list
+    (and a row whose pair is within the limit is stale)."""
+    oxide = [f"{d} {p} {v:.3f} V ({m:g} V, {c})" for (d, p), (v, m, c) in worst.items()
+             if p in sim.OXIDE and v > limit]
+    missed = [unmet.key(cell, "stress", d, p) for (d, p), (v, _, _) in worst.items()
+              if p not in sim.OXIDE and v > limit]
+    return dict(worst=worst, oxide=oxide, unmet=unmet.reconcile(cell, "stress", missed, unmet_list))
+
+
 def stage(fn):
     """Run a stage once per Stages object; record and print its time."""
     @functools.wraps(fn)
@@ -93,12 +104,7 @@ class Stages:
                 for p, v in pairs.items():
                     if v > worst.get((dev, p), (0,))[0]:
                         worst[(dev, p)] = (v, m, c)
-        limit = self.mod.STRESS_LIMIT
-        oxide = [f"{d} {p} {v:.3f} V ({m:g} V, {c})" for (d, p), (v, m, c) in worst.items()
-                 if p in sim.OXIDE and v > limit]
-        missed = [unmet.key(self.cell, "stress", d, p) for (d, p), (v, _, _) in worst.items()
-                  if p not in sim.OXIDE and v > limit]
-        return dict(worst=worst, oxide=oxide, unmet=unmet.reconcile(self.cell, "stress", missed))
+        return stress_verdict(self.cell, worst, self.mod.STRESS_LIMIT)
 
     @stage
     def lef(self):

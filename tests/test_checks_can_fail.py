@@ -46,3 +46,16 @@ def test_lef_compare_sees_a_changed_line(tmp_path):
     changed.write_text(committed.read_text().replace("SIZE 3.840", "SIZE 3.850"))
     assert lef.compare(committed, committed) == []
     assert lef.compare(committed, changed) != []
+
+
+def test_stress_verdict_fails_an_oxide_and_an_unlisted_junction():
+    from frast import flow
+    listed = Path(__file__).resolve().parent / "cases" / "unmet_one_row.md"
+    ok = {("M1", "GS"): (1.2, 2.4, "mos_tt"), ("M1", "DB"): (2.4, 2.4, "mos_tt")}
+    v = flow.stress_verdict("c", ok, 1.32, listed)
+    assert v["oxide"] == [] and v["unmet"] == []
+    bad = {("M1", "GD"): (1.4, 2.4, "mos_ss"), ("M1", "DB"): (2.4, 2.4, "mos_tt"),
+           ("M2", "DS"): (1.5, 2.4, "mos_tt")}
+    v = flow.stress_verdict("c", bad, 1.32, listed)
+    assert v["oxide"] and "M1 GD" in v["oxide"][0]
+    assert v["unmet"] == ["not met and not in unmet_one_row.md: c: stress M2 DS"]
