@@ -43,13 +43,13 @@ Vectors from the Verilog model in Icarus; each held 5 ns, input edges 50 ps. Del
 
 | stage | seconds |
 |---|---|
-| layout | 0.6 |
-| drc | 19.4 |
-| drc_array | 20.3 |
-| lvs | 5.9 |
-| lef | 0.5 |
-| unique | 0.3 |
-| pex | 9.6 |
-| sims | 15.2 |
+| layout | 0.5 |
+| drc | 18.3 |
+| drc_array | 20.6 |
+| lvs | 5.5 |
+| lef | 0.4 |
+| unique | 0.4 |
+| pex | 9.2 |
+| sims | 14.1 |
 | stress | 0.0 |
-| damages | 20.1 |
+| damages | 18.6 |
