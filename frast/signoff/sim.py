@@ -88,7 +88,7 @@ def deck(cell, netlist, vecs, mode, corner, out_file):
               f"tran {mod.T_EDGE / 5:.3e} {t_end:.6e} 0 {mod.T_EDGE / 2:.3e}",
               f"wrdata {out_file} " + " ".join(f"v({n})" for n in nodes) + " i(VIOVDD)",
               "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", nodes
+    return "\n".join(lines) + "\n"
 
 
 @dataclass
@@ -124,8 +124,9 @@ def read_wrdata(path):
 def check(cell, vecs, mode, corner, wave):
     mod = cells.module(cell)
     res = SimResult(mode, corner, vectors=len(vecs))
+    wave = {k.lower(): v for k, v in wave.items()}    # ngspice keeps the deck's case
     t = wave["time"]
-    pad = wave[f"v({mod.OUTPUT})".lower()] if f"v({mod.OUTPUT})".lower() in wave else wave[f"v({mod.OUTPUT})"]
+    pad = wave[f"v({mod.OUTPUT.lower()})"]
     end_v, prev_exp = None, None
     for k, (bits, exp) in enumerate(vecs):
         t_end = (k + 1) * mod.T_STEP - mod.T_EDGE
@@ -147,7 +148,7 @@ def check(cell, vecs, mode, corner, wave):
                 res.edges.setdefault("rise" if rising else "fall", []).append(
                     (t50 - t0 - mod.T_EDGE / 2, tb - ta))
         end_v, prev_exp = v, (exp if prev_exp is None or exp in "01" else prev_exp)
-    i_dd = wave["i(viovdd)"] if "i(viovdd)" in wave else wave["i(VIOVDD)"]
+    i_dd = wave["i(viovdd)"]
     res.energy_j = float(-np.trapezoid(i_dd, t) * mode)
     return res
 
@@ -183,7 +184,7 @@ def run(cell, netlist, mode, corner, run_dir):
     run_dir.mkdir(parents=True, exist_ok=True)
     skipped = []
     vecs = vectors(cell, mode, run_dir, skipped)
-    text, _ = deck(cell, netlist, vecs, mode, corner, "wave.txt")
+    text = deck(cell, netlist, vecs, mode, corner, "wave.txt")
     (run_dir / "bench.spice").write_text(text)
     r = runner.run(["ngspice", "-b", "bench.spice"], run_dir, "ngspice.log")
     wave_file = run_dir / "wave.txt"
