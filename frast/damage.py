@@ -12,6 +12,13 @@ from . import draw
 from .rules import rule
 
 
+def damage_verdict(name, caught):
+    """The word for a damage case: the control must pass, the rest be caught."""
+    if name.startswith("control"):
+        return "passes" if caught else "FAILS"
+    return "caught" if caught else "NOT CAUGHT"
+
+
 def _load(gds, cell):
     ly = db.Layout()
     ly.read(str(gds))

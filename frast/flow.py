@@ -7,6 +7,7 @@ the report goes to reports/<cell>.md.  The tests (tests/) drive the same
 Stages object, so what CI checks is exactly what this job does.
 """
 import functools
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +22,6 @@ ARRAY_COUNT = 3
 
 def jobs():
     """Worker threads for parallel tool runs: the cores less one."""
-    import os
     return max(1, (os.cpu_count() or 2) - 1)
 
 

@@ -1,10 +1,10 @@
 """A short report per cell: reports/<cell>.md, written from a Stages run."""
-import re
 from pathlib import Path
 
 import klayout.db as db
 
 from . import cells, draw, unmet
+from .damage import damage_verdict
 from .signoff import sim
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
@@ -19,11 +19,6 @@ def _area(gds, cell):
     ly.read(str(gds))
     b = ly.cell(cell).dbbox_per_layer(draw.li(ly, "prBoundary"))
     return b.width(), b.height()
-
-
-def _devices(cell):
-    text = cells.schematic(cell).read_text()
-    return [l.split() for l in text.splitlines() if re.match(r"^[Mm]\w*\s", l)]
 
 
 def _edge_table(sims):
@@ -72,7 +67,7 @@ def write(st):
         "",
         f"- Area: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (prBoundary).",
         "- Devices (hand-written schematic): " + "; ".join(
-            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})" for d in _devices(cell)),
+            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})" for d in cells.devices(cell)),
         f"- DRC (kit run_drc.py --no_density): cell {_ok(not r['drc'])}, "
         f"{st.array_count}-slice mirrored abutment array {_ok(not r['drc_array'])}.",
         f"- LVS (kit run_lvs.py): {'match' if r['lvs'] else 'NO MATCH'}.",
@@ -96,8 +91,7 @@ def write(st):
         "",
         "## Damaged copies (each must be caught)",
         "",
-        *[f"- {n}: {('passes' if c else 'FAILS') if n.startswith('control') else ('caught' if c else 'NOT CAUGHT')}"
-          for n, c in dmg.items()],
+        *[f"- {n}: {damage_verdict(n, c)}" for n, c in dmg.items()],
         "",
         "## Stage times",
         "",

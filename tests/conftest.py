@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from frast import flow, kit, report, unmet  # noqa: E402
+from frast import damage, flow, kit, report  # noqa: E402
 
 _stages = {}
 _nokit = []
@@ -36,9 +36,7 @@ def pytest_terminal_summary(terminalreporter):
             path = report.write(st)
             terminalreporter.write_line(f"report: {path}")
         for name, caught in st.results.get("damages", {}).items():
-            verdict = ("passes" if caught else "FAILS") if name.startswith("control") else (
-                "caught" if caught else "NOT CAUGHT")
-            terminalreporter.write_line(f"damage {cell}: {name}: {verdict}")
+            terminalreporter.write_line(f"damage {cell}: {name}: {damage.damage_verdict(name, caught)}")
         for s, t in st.times.items():
             terminalreporter.write_line(f"stage time {cell} {s}: {t:.1f} s")
 

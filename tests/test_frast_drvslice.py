@@ -1,7 +1,6 @@
 """frast_drvslice through every sign-off step; each test fails CI on a miss."""
 import pytest
 
-from frast.signoff import sim
 
 CELL = "frast_drvslice"
 

@@ -34,7 +34,6 @@ from ..draw import box, rect, snap
 from ..rules import rule
 
 CELL = "frast_drvslice"
-PORTS = ("VG1", "VG2", "V09", "VG4", "PAD", "IOVDD", "IOVSS")
 
 # Device sizes: about 2 um total width each for now (2 fingers x 1.0 um).
 L = 0.13

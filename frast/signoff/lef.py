@@ -12,7 +12,6 @@ damage_move_pin()  a deliberately broken copy, so CI can prove the check fails.
 Magic 8.3.629 writes no date, path or user into the LEF, so two runs on the
 same GDS give the same bytes: compare() is exact (no line is stripped).
 """
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,13 +51,7 @@ def role(pin):
 
 def ports(cell):
     """The schematic's port list (the .SUBCKT line of cells/<cell>.cdl)."""
-    text = cells.schematic(cell).read_text()
-    text = re.sub(r"\n\+", " ", text)          # SPICE continuation lines
-    for line in text.splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].upper() == ".SUBCKT" and f[1] == cell:
-            return [p for p in f[2:] if "=" not in p]
-    raise ValueError(f"{cells.schematic(cell)}: no .SUBCKT {cell}")
+    return cells.ports(cell)
 
 
 def _roles(cell):

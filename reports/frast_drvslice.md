@@ -44,12 +44,12 @@ Vectors from the Verilog model in Icarus; each held 5 ns, input edges 50 ps. Del
 | stage | seconds |
 |---|---|
 | layout | 0.5 |
-| drc | 18.3 |
-| drc_array | 20.6 |
-| lvs | 5.5 |
+| drc | 18.1 |
+| drc_array | 19.2 |
+| lvs | 5.2 |
 | lef | 0.4 |
-| unique | 0.4 |
-| pex | 9.2 |
-| sims | 14.1 |
+| unique | 0.3 |
+| pex | 9.0 |
+| sims | 13.4 |
 | stress | 0.0 |
-| damages | 18.6 |
+| damages | 17.7 |
