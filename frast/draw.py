@@ -120,9 +120,13 @@ def via1(cell, ly, x, y):
     rect(cell, ly, "Via1", box(x - a / 2, y - a / 2, x + a / 2, y + a / 2))
 
 
+def label(cell, ly, metal, point, net):
+    """The net name on <metal>.text at point: what the kit's LVS and kpex read."""
+    cell.shapes(li(ly, metal, "text")).insert(db.DText(net, db.DTrans(point.x, point.y)))
+
+
 def pin(cell, ly, metal, b, net):
     """A pin: the shape on <metal>.pin and the net name on <metal>.text, which
     is what the kit's LVS reads (text on .pin alone names no net)."""
     rect(cell, ly, metal, b, "pin")
-    t = db.DText(net, db.DTrans(b.center().x, b.center().y))
-    cell.shapes(li(ly, metal, "text")).insert(t)
+    label(cell, ly, metal, b.center(), net)

@@ -1,13 +1,18 @@
-"""A short report per cell: reports/<cell>.md, written from a Stages run."""
+"""A short report per cell: reports/<cell>.md, written from a Stages run.
+
+Its figures are the cell's figures (figures.json, committed beside the
+drawing); each stands beside its re-measurement by the independent deck.
+"""
 from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, draw, unmet
+from . import cells, draw, figures, spec, unmet
 from .damage import damage_verdict
-from .signoff import sim
+from .signoff import held
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
+SCALE = {"s": (1e12, "ps"), "j": (1e12, "pJ"), "v": (1.0, "V")}
 
 
 def _ok(flag):
@@ -21,45 +26,63 @@ def _area(gds, cell):
     return b.width(), b.height()
 
 
-def _edge_table(sims):
-    rows = ["| VDDIO | corner | vectors (skipped) | t_pLH max / mean | t_pHL max / mean "
-            "| rise 10-90 % max | fall 90-10 % max | IOVDD energy |",
-            "|---|---|---|---|---|---|---|---|"]
-    for (m, c), r in sims.items():
-        def col(kind, i, agg):
-            v = [e[i] for e in r.edges.get(kind, [])]
-            return f"{agg(v) * 1e12:.0f}" if v else "-"
-        mean = lambda v: sum(v) / len(v)
-        rows.append(f"| {m:g} V | {c} | {r.vectors} ({len(r.skipped)}) "
-                    f"| {col('rise', 0, max)} / {col('rise', 0, mean)} ps "
-                    f"| {col('fall', 0, max)} / {col('fall', 0, mean)} ps "
-                    f"| {col('rise', 1, max)} ps | {col('fall', 1, max)} ps | {r.energy_j * 1e12:.2f} pJ |")
+def _remeasured(st):
+    """{figure key: (bench, independent, unit, agrees)}"""
+    return {k: (v, x, u, ok) for k, v, x, u, ok in st.results["remeasure"]}
+
+
+def _pair(v, x, u, ok):
+    f, name = SCALE[u]
+    digits = 3 if u == "v" else (1 if u == "s" else 4)
+    return f"{v * f:.{digits}f} / {x * f:.{digits}f}" + ("" if ok else " **DISAGREE**")
+
+
+def _model_table(st):
+    rows = ["| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |", "|---|---|---|---|"]
+    for (m, c), r in st.results["sims"].items():
+        rows.append(f"| {m:g} V | {c} | {r.vectors} ({len(r.skipped)}) | "
+                    f"{'follows the model' if not r.failures else f'{len(r.failures)} FAILURES'} |")
+    return rows
+
+
+def _edge_table(st):
+    rem = _remeasured(st)
+    rows = ["| edge | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |",
+            "|---|---|---|---|---|---|"]
+    t_nom = spec.value("pvt.nominal_temperature")
+    for r in sorted(st.results["held"], key=lambda r: (-r.mode, r.corner, r.transition)):
+        if not (r.kind and r.temp == t_nom and r.corner in spec.value("pvt.timing_corners")):
+            continue
+        cols = [_pair(*rem[figures.edge_key(w, r)]) if figures.edge_key(w, r) in rem else "-"
+                for w in ("delay", "slew", "energy")]
+        rows.append(f"| {r.transition} ({r.kind}) | {r.mode:g} V | {r.corner} | " + " | ".join(cols) + " |")
     return rows
 
 
 def _stress_table(st):
-    worst, limit = st.results["stress"]["worst"], st.mod.STRESS_LIMIT
-    listed = set(unmet.keys())
-    devs = sorted({d for d, _ in worst}, key=list(st.mod.GATE).index)
-    rows = ["| device | " + " | ".join(f"{p[0]}-{p[1]}" for p in sim.PAIRS) + " |",
-            "|---|" + "---|" * len(sim.PAIRS)]
-    for d in devs:
-        cellv = []
-        for p in sim.PAIRS:
-            v, m, c = worst[(d, p)]
-            mark = ""
-            if v > limit:
-                mark = " **oxide FAIL**" if p in sim.OXIDE else (
-                    " (unmet list)" if unmet.key(st.cell, "stress", d, p) in listed else " (NOT LISTED)")
-            cellv.append(f"{v:.2f}{mark}")
-        rows.append(f"| {d} | " + " | ".join(cellv) + " |")
+    s, limit, rem = st.results["stress"], spec.value("stress.limit"), _remeasured(st)
+    listed = set(unmet.keys(st.unmet_list))
+    order = [d[0] for d in cells.devices(st.cell, st.schematic)]
+    rows = ["| device | pair | worst, bench / independent (V) | where: VDDIO, corner, temperature, held state > edge | |",
+            "|---|---|---|---|---|"]
+    for (d, p) in sorted(s["worst"], key=lambda k: (order.index(k[0]), held.PAIRS.index(k[1]))):
+        v, where = s["worst"][(d, p)]
+        k = figures.stress_key(d, p)
+        mark = ""
+        if v > limit:
+            mark = "**oxide FAIL**" if p in held.OXIDE else (
+                "unmet list" if unmet.key(st.cell, k) in listed else "**NOT LISTED**")
+        rows.append(f"| {d} | {p[0]}-{p[1]} | {_pair(*rem[k])} | {where} | {mark} |")
     return rows
 
 
 def write(st):
     cell, r, mod = st.cell, st.results, st.mod
     w, h = _area(r["layout"], cell)
-    dmg = r["damages"]
+    step = spec.value("bench.step")
+    h_runs = r["held"]
+    n_tr = len({x.transition for x in h_runs})
+    n_pts = len({(x.mode, x.corner, x.temp) for x in h_runs})
     lines = [
         f"# {cell}",
         "",
@@ -67,31 +90,58 @@ def write(st):
         "",
         f"- Area: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (prBoundary).",
         "- Devices (hand-written schematic): " + "; ".join(
-            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})" for d in cells.devices(cell)),
+            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})"
+            for d in cells.devices(cell, st.schematic)),
         f"- DRC (kit run_drc.py --no_density): cell {_ok(not r['drc'])}, "
         f"{st.array_count}-slice mirrored abutment array {_ok(not r['drc_array'])}.",
-        f"- LVS (kit run_lvs.py): {'match' if r['lvs'] else 'NO MATCH'}.",
+        f"- LVS (kit run_lvs.py): {'match' if r['lvs']['match'] else 'NO MATCH'}"
+        f"{'' if not r['lvs']['misnamed'] else ', MISNAMED nets'}; the {st.array_count}-slice array against "
+        f"its hand-written netlist (deep): {'match' if r['lvs_array'] else 'NO MATCH'}.",
         f"- LEF (Magic lef write): {'equals the committed view' if not r['lef']['diff'] else 'DIFFERS'}; "
-        f"pins on their shapes: {'yes' if not r['lef']['pins'] else 'NO'}.",
+        f"pins on their shapes: {'yes' if not r['lef']['pins'] else 'NO'}; DIRECTION and USE as the model "
+        f"and schematic say: {'yes' if not r['lef']['attributes'] else 'NO'}.",
         f"- Unique: no kit cell equal in Activ/GatPoly/Metal1 among {r['unique']['compared']} "
         f"sg13g2_stdcell and sg13g2_io cells" if not r["unique"]["equal"] else
         f"- Unique: EQUAL to {r['unique']['equal']}",
+        f"- Committed figures (figures.json): "
+        f"{'equal the regenerated ones' if not r['figures']['diff'] else 'DIFFER from the regenerated ones'}.",
         "",
-        f"## Post-layout (kpex 2.5D RC, ngspice, one thread), PAD load {mod.LOAD_F * 1e15:.0f} fF",
+        f"## Post-layout model-following bench (kpex 2.5D RC, ngspice, one thread, "
+        f"{spec.value('pvt.nominal_temperature')} C)",
         "",
-        f"Vectors from the Verilog model in Icarus; each held {mod.T_STEP * 1e9:g} ns, input edges "
-        f"{mod.T_EDGE * 1e12:g} ps. Delay from the input's 50 % to PAD's 50 %. Crowbar vectors (model x) "
-        "are not driven (the predriver never asks for both paths).",
+        f"Vectors from the Verilog model in Icarus, each held {spec.value('bench.vector_steps')} steps of "
+        f"{step * 1e12:g} ps. PAD load {spec.value('load.pad') * 1e15:g} fF.",
         "",
-        *_edge_table(r["sims"]),
+        *_model_table(st),
         "",
-        f"## Stress: largest |V| per terminal pair over all runs (limit {mod.STRESS_LIMIT:.2f} V)",
+        "## Held-state bench (post-layout)",
+        "",
+        f"{len(h_runs)} runs: {n_tr} edges (every ordered pair of the held states "
+        f"{', '.join(mod.HELD)}) at {n_pts} points ({len(spec.value('supply.vddio_modes'))} VDDIO modes x "
+        f"{len(spec.value('pvt.mos_corners'))} corners x {len(spec.value('pvt.temperatures'))} temperatures). "
+        f"Each starts from the operating point of its held state, holds it {spec.value('bench.lead_steps')} "
+        f"steps, changes inputs break-before-make {spec.value('bench.bbm_steps')} steps apart and holds the "
+        f"new state {spec.value('bench.hold_steps')} steps (step {step * 1e12:g} ps). In a Z state an outside "
+        f"driver ({spec.value('bench.outside_driver_r'):g} ohm) holds PAD.",
+        "",
+        f"### Edges the stage drives, at {spec.value('pvt.nominal_temperature')} C "
+        "(bench / independent .meas deck)",
+        "",
+        "Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Energy: drawn from "
+        "IOVDD from the edge's first input change to the end of its hold.",
+        "",
+        *_edge_table(st),
+        "",
+        f"### Stress: largest |V| per terminal pair over every run (limit {spec.value('stress.limit'):.2f} V)",
+        "",
+        "D and S are the schematic's; the independent value comes from a plain deck of vecmax "
+        "statements on the same run.",
         "",
         *_stress_table(st),
         "",
-        "## Damaged copies (each must be caught)",
+        "## Damaged copies (each must be caught; a control must pass)",
         "",
-        *[f"- {n}: {damage_verdict(n, c)}" for n, c in dmg.items()],
+        *[f"- {n}: {damage_verdict(n, c)}" for n, c in r["damages"].items()],
         "",
         "## Stage times",
         "",

@@ -1,33 +1,78 @@
 """The one list of figures not yet met: UNMET.md at the repo root.
 
-Each row is a markdown table row whose first cell is its key, e.g.
-`frast_drvslice: stress MN2 DB`.  A figure that misses its target must have
-a row; a row whose figure is now met is stale and must go (so the list stays
-true).  No release is cut while the list holds a row.
+Each row is a markdown table row: | `<cell>: <figure key>` | <= <limit> V |
+<measured> V (...) | why |.  The key names a figure the flow measures (a key
+of the cell's figures, see figures.py); the target is the spec's limit; the
+measured value is the flow's measurement, within the committed tolerance.
+A figure that misses its target must have a row; a row whose figure is met
+is stale, and a row that names no measured figure, or states another value
+or target, is wrong.  No release is cut while the list holds a row.
 """
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
+from . import figures
+
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
+NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ)\b"
+
+
+@dataclass
+class Row:
+    key: str
+    target: str
+    measured: str
+    line: int
+
+
+def rows(path=LIST):
+    out = []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        m = re.match(r"\|\s*`([^`]+)`\s*\|([^|]*)\|([^|]*)\|", line)
+        if m:
+            out.append(Row(m.group(1), m.group(2).strip(), m.group(3).strip(), n))
+    return out
 
 
 def keys(path=LIST):
-    out = []
-    for line in Path(path).read_text().splitlines():
-        m = re.match(r"\|\s*`([^`]+)`\s*\|", line)
-        if m:
-            out.append(m.group(1))
-    return out
+    return [r.key for r in rows(path)]
 
 
 def key(cell, *what):
     return f"{cell}: " + " ".join(what)
 
 
-def reconcile(cell, prefix, missed, path=LIST):
-    """missed: keys (under `cell: prefix`) whose figure is not met now.
-    Returns problems: a miss with no row, or a row that is met now."""
-    listed = {k for k in keys(path) if k.startswith(key(cell, prefix))}
-    missed = set(missed)
-    return ([f"not met and not in {Path(path).name}: {k}" for k in sorted(missed - listed)] +
-            [f"met now, so its row in {Path(path).name} is stale: {k}" for k in sorted(listed - missed)])
+def check(cell, figs, misses, limit, path=LIST):
+    """figs: the cell's regenerated figures; misses: the figure keys (without
+    the cell) that miss `limit` (V).  Returns problems; [] is good."""
+    name = Path(path).name
+    listed = {r.key: r for r in rows(path) if r.key.startswith(f"{cell}: ")}
+    out = []
+    for k, r in sorted(listed.items()):
+        fk = k[len(cell) + 2:]
+        where = f"{name}:{r.line}: {k}"
+        if fk not in figs:
+            out.append(f"{where}: names no figure the flow measures")
+            continue
+        if fk not in misses:
+            out.append(f"{where}: met now ({figs[fk]['value']} {figs[fk]['unit']}), so the row is stale")
+            continue
+        m = re.match(NUMBER, r.measured)
+        f = figs[fk]
+        if not m or m.group(2) != f["unit"]:
+            out.append(f"{where}: measured column {r.measured!r} does not start with a value in {f['unit']}")
+        elif not figures.agrees(float(m.group(1)), f["value"], f["unit"]):
+            out.append(f"{where}: says {m.group(1)} {m.group(2)}, the flow measures {f['value']} {f['unit']}")
+        t = re.match(r"<=\s*" + NUMBER, r.target)
+        if not t or float(t.group(1)) != limit or t.group(2) != "V":
+            out.append(f"{where}: target {r.target!r} is not the spec's '<= {limit:g} V'")
+    out += [f"not met and not in {name}: {key(cell, k)} ({figs[k]['value']} {figs[k]['unit']})"
+            for k in sorted(set(misses) - {x[len(cell) + 2:] for x in listed})]
+    return out
+
+
+def unknown_cells(known, path=LIST):
+    """Rows whose key names no cell of the library."""
+    return [f"{Path(path).name}:{r.line}: {r.key}: no cell {r.key.split(':')[0]!r}"
+            for r in rows(path) if r.key.split(":")[0] not in known]

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from frast import damage, flow, kit, report  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 _stages = {}
 _nokit = []
 
@@ -29,10 +30,14 @@ def stages():
     return get
 
 
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
 def pytest_terminal_summary(terminalreporter):
     for cell, st in _stages.items():
-        needed = {"layout", "drc", "drc_array", "lvs", "lef", "unique", "sims", "stress", "damages"}
-        if needed <= set(st.results):
+        if set(flow.ALL) <= set(st.results):
             path = report.write(st)
             terminalreporter.write_line(f"report: {path}")
         for name, caught in st.results.get("damages", {}).items():

@@ -41,3 +41,46 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_malformed_lef(case):
     with pytest.raises(ValueError):
         lef.read(CASES / case)
+
+
+def test_lef_that_opendb_cannot_read(tmp_path, stages):
+    stages("frast_drvslice")
+    with pytest.raises(ValueError, match="OpenDB could not read it"):
+        lef.attributes(CASES / "lef_truncated.lef", tmp_path)
+
+
+def _bad_cell(edit):
+    from frast import damage
+    return damage.module_copy("frast_drvslice", edit, "bad")
+
+
+def test_held_state_driven_and_held_from_outside(monkeypatch, stages):
+    """A state that holds PAD from outside while the model drives it."""
+    stages("frast_drvslice")
+    from frast import cells
+    from frast.signoff import held
+    mod = _bad_cell(lambda m: m.HELD.update(PU={"VG1": 0, "VG4": 0, "PAD": 0}))
+    monkeypatch.setattr(cells, "module", lambda name: mod)
+    with pytest.raises(held.BenchError, match="the two drivers would fight"):
+        held.transitions("frast_drvslice")
+
+
+def test_held_state_left_floating(monkeypatch, stages):
+    """A tri-state with nothing holding PAD is no held state."""
+    stages("frast_drvslice")
+    from frast import cells
+    from frast.signoff import held
+    mod = _bad_cell(lambda m: m.HELD.update(Z0={"VG1": 1, "VG4": 0}))
+    monkeypatch.setattr(cells, "module", lambda name: mod)
+    with pytest.raises(held.BenchError, match="needs PAD held from outside"):
+        held.transitions("frast_drvslice")
+
+
+def test_extracted_finger_on_an_unnamed_net(tmp_path, stages):
+    stages("frast_drvslice")
+    from frast.signoff import held
+    net = tmp_path / "x.spice"
+    net.write_text(".SUBCKT frast_drvslice IOVDD VG1 VG2 V09 VG4 PAD IOVSS\n"
+                   "Xn1 IOVDD VG1 n2 IOVDD sg13_lv_pmos w=1e-06 l=1.3e-07\n.ENDS\n")
+    with pytest.raises(held.BenchError, match="label every net"):
+        held.finger_map("frast_drvslice", net)

@@ -3,21 +3,24 @@
 write()   Python writes Tcl; Magic (batch, the kit's magicrc) reads the GDS,
           marks the ports (class/use), fixes the outline to prBoundary and
           runs ``lef write -hide``.
-read()    a small LEF reader (MACRO, SIZE, PIN/PORT/LAYER/RECT); pins() is
-          its {pin: [(layer, x0, y0, x1, y1)]}.
+read()    KLayout's LEF reader: the macro, its SIZE and each pin's RECTs;
+          attributes() OpenDB's reading of each pin's DIRECTION and USE.
 check_pins_on_shapes()  every pin RECT lies on the GDS metal of its own net.
+check_attributes()  every pin's DIRECTION and USE are the role the Verilog
+          model and the schematic give it (roles()).
 compare() the committed LEF against a regenerated one, line by line.
 damage_move_pin()  a deliberately broken copy, so CI can prove the check fails.
 
 Magic 8.3.629 writes no date, path or user into the LEF, so two runs on the
 same GDS give the same bytes: compare() is exact (no line is stripped).
 """
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells, kit, runner
+from .. import cells, kit, model, runner
 from ..layers import layer
 
 # A pad-driver slice is not a standard cell: its height (11.03 um for
@@ -27,36 +30,41 @@ from ..layers import layer
 # No SITE is written for the same reason.
 LEFCLASS = "BLOCK"
 
-# Magic port properties (``port class``, ``port use``) by pin role.  The
-# slice's PAD is OUTPUT TRISTATE: slices sit in parallel on one PAD and each
-# is off (all gates off) in turn.  Rails are INOUT, as in the kit's LEFs.
+# By pin role: Magic's port properties (``port class``, ``port use``), then
+# the DIRECTION and USE that OpenDB reads back from the LEF (it folds OUTPUT
+# TRISTATE into OUTPUT).  Rails are INOUT, as in the kit's LEFs.
 ROLES = {
-    "power": ("inout", "power"),
-    "ground": ("inout", "ground"),
-    "pad": ("tristate", "signal"),
-    "input": ("input", "signal"),
+    "power": ("inout", "power", "INOUT", "POWER"),
+    "ground": ("inout", "ground", "INOUT", "GROUND"),
+    "tristate": ("tristate", "signal", "OUTPUT", "SIGNAL"),
+    "output": ("output", "signal", "OUTPUT", "SIGNAL"),
+    "input": ("input", "signal", "INPUT", "SIGNAL"),
 }
 
 
-def role(pin):
-    """Role of a pin by its name; a cell module may override with LEF_ROLES."""
-    if pin in ("IOVDD", "VDD"):
-        return "power"
-    if pin in ("IOVSS", "VSS"):
-        return "ground"
-    if pin == "PAD":
-        return "pad"
-    return "input"
-
-
-def ports(cell):
-    """The schematic's port list (the .SUBCKT line of cells/<cell>.cdl)."""
-    return cells.ports(cell)
-
-
-def _roles(cell):
-    over = getattr(cells.module(cell), "LEF_ROLES", {}) if cell in cells.NAMES else {}
-    return {p: over.get(p, role(p)) for p in ports(cell)}
+def roles(cell, schematic=None):
+    """{port: role} for every schematic port.  A port of the Verilog model
+    takes the model's direction (an output the model can leave at z is
+    tristate).  Any other port is a supply: power where it is a pMOS bulk
+    (an NWell tie) in the hand-written schematic, ground where it is an nMOS
+    bulk."""
+    dirs = model.ports(cell)
+    devs = cells.devices(cell, schematic)
+    out = {}
+    for p in cells.ports(cell, schematic):
+        if p in dirs:
+            d = dirs[p]
+            out[p] = ("tristate" if model.tristate(cell) else "output") if d == "output" else d
+            continue
+        kinds = {d[5] for d in devs if d[4] == p}
+        if kinds == {"sg13_lv_pmos"}:
+            out[p] = "power"
+        elif kinds == {"sg13_lv_nmos"}:
+            out[p] = "ground"
+        else:
+            raise ValueError(f"{cell}: port {p} is not in the Verilog model and is the bulk of "
+                             f"{sorted(kinds) or 'no device'}: cannot tell power from ground")
+    return out
 
 
 def outline(gds, cell):
@@ -89,7 +97,7 @@ def tcl(gds, cell, bbox, roles):
         "  units microns",
     ]
     for pin, r in roles.items():
-        cls, use = ROLES[r]
+        cls, use = ROLES[r][:2]
         lines += [f"  findlabel {pin}", f"  port class {cls}", f"  port use {use}"]
     lines += [
         # -hide: the pins stay, everything else becomes OBS per layer.
@@ -108,9 +116,9 @@ def write(gds, cell, run_dir):
     out = run_dir / f"{cell}.lef"
     if out.exists():
         out.unlink()
-    roles = _roles(cell)
+    roles_ = roles(cell)
     script = run_dir / "lef.tcl"
-    script.write_text(tcl(gds, cell, outline(gds, cell), roles))
+    script.write_text(tcl(gds, cell, outline(gds, cell), roles_))
     rc = kit.path("libs.tech/magic/ihp-sg13g2.magicrc")
     r = runner.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script.name], run_dir, "lef.log")
     # findlabel only prints when a label is missing; the port commands after it
@@ -118,124 +126,108 @@ def write(gds, cell, run_dir):
     err = [l for l in r.text().splitlines() if "FRAST-LEF-ERROR" in l or "Couldn't find label" in l]
     if err or not out.is_file():
         raise runner.ToolFailed(f"magic LEF write failed: {err or 'no ' + str(out)}; see {r.log}")
-    missing = [p for p in roles if p not in pins(out)]
+    missing = [p for p in roles_ if p not in pins(out)]
     if missing:
         raise runner.ToolFailed(f"{out}: ports {missing} not written (label not found?); see {r.log}")
     return out
 
 
 # ---- reading ---------------------------------------------------------------
+# KLayout's own LEF reader gives the geometry: the macro, its SIZE (as an
+# outline box) and each pin's PORT rectangles (pin shapes carry the pin's name
+# as a property).  It keeps no DIRECTION or USE; OpenROAD's OpenDB does
+# (attributes(), below).
+
+PIN_PROP = "LEFPIN"
+PIN_SUFFIX = ".PIN"
+OUTLINE = "OUTLINE"
+
 
 @dataclass
 class Macro:
     name: str
     size: tuple = None                          # (w, h) um
     pins: dict = field(default_factory=dict)    # pin -> [(layer, x0, y0, x1, y1)]
-    direction: dict = field(default_factory=dict)
-    use: dict = field(default_factory=dict)
-
-
-# Block keywords stand alone on their line with no ';' (MACRO x, PIN x, PORT,
-# OBS, END [x]); every other statement ends at ';', possibly lines later.
-BLOCK = ("MACRO", "PIN", "PORT", "OBS", "END")
-
-
-def _statements(text, path):
-    """(line number, [tokens]) per statement."""
-    out, cur, start = [], [], None
-    for n, line in enumerate(text.splitlines(), 1):
-        toks = line.split("#", 1)[0].replace(";", " ; ").split()
-        if not cur and toks and toks[0] in BLOCK and ";" not in toks:
-            out.append((n, toks))
-            continue
-        for tok in toks:
-            if not cur:
-                start = n
-            if tok == ";":
-                if cur:
-                    out.append((start, cur))
-                cur = []
-            else:
-                cur.append(tok)
-    if cur:
-        raise ValueError(f"{path}:{start}: statement has no ';': {' '.join(cur)}")
-    return out
 
 
 def read(lef_path):
-    """The one MACRO in a LEF file.  ValueError (with the line) if malformed."""
+    """The one MACRO in a LEF file.  ValueError (naming the file) if malformed."""
     path = Path(lef_path)
-    macro, pin, in_port, in_obs, lay = None, None, False, False, None
-
-    def bad(n, msg):
-        raise ValueError(f"{path}:{n}: {msg}")
-
-    for n, st in _statements(path.read_text(), path):
-        k = st[0]
-        if k == "MACRO":
-            if macro is not None:
-                bad(n, "more than one MACRO")
-            macro = Macro(st[1])
-        elif macro is None:
-            continue                                  # header: VERSION, BUSBITCHARS ...
-        elif k == "SIZE":
-            if len(st) != 4 or st[2] != "BY":
-                bad(n, f"SIZE wants 'w BY h': {' '.join(st)}")
-            try:
-                macro.size = (float(st[1]), float(st[3]))
-            except ValueError:
-                bad(n, f"SIZE not numeric: {' '.join(st)}")
-        elif k == "PIN":
-            if pin is not None:
-                bad(n, f"PIN {st[1]} inside PIN {pin}")
-            pin = st[1]
-            macro.pins.setdefault(pin, [])
-        elif k == "OBS":
-            in_obs = True
-        elif k == "PORT":
-            if pin is None:
-                bad(n, "PORT outside PIN")
-            in_port, lay = True, None
-        elif k in ("DIRECTION", "USE") and pin is not None and not in_port:
-            (macro.direction if k == "DIRECTION" else macro.use)[pin] = " ".join(st[1:])
-        elif k == "LAYER" and (in_port or in_obs):
-            if len(st) < 2:
-                bad(n, "LAYER without a name")
-            lay = st[1]
-        elif k == "RECT" and in_port:
-            if lay is None:
-                bad(n, "RECT before LAYER")
-            nums = st[3:] if st[1:2] == ["MASK"] else st[1:]
-            try:
-                x0, y0, x1, y1 = (float(v) for v in nums)
-            except ValueError:
-                bad(n, f"RECT wants 4 numbers: {' '.join(st)}")
-            macro.pins[pin].append((lay, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-        elif k == "END":
-            name = st[1] if len(st) > 1 else None
-            if name is None:
-                if in_port:
-                    in_port = False
-                elif in_obs:
-                    in_obs = False
-                else:
-                    bad(n, "END without PORT or OBS open")
-            elif pin is not None:
-                if name != pin:
-                    bad(n, f"END {name} closes PIN {pin}")
-                pin = None
-            elif name == macro.name:
-                if macro.size is None:
-                    bad(n, f"MACRO {macro.name} has no SIZE")
-                return macro
-            elif name != "LIBRARY":
-                bad(n, f"END {name} inside MACRO {macro.name}")
-    raise ValueError(f"{path}: " + ("no MACRO" if macro is None else f"MACRO {macro.name} not closed"))
+    c = db.LEFDEFReaderConfiguration()
+    c.produce_lef_pins, c.lef_pins_suffix, c.pin_property_name = True, PIN_SUFFIX, PIN_PROP
+    c.produce_cell_outlines, c.cell_outline_layer = True, OUTLINE
+    c.produce_obstructions = c.produce_lef_labels = c.produce_labels = False
+    opts = db.LoadLayoutOptions()
+    opts.lefdef_config = c
+    ly = db.Layout()
+    try:
+        ly.read(str(path), opts)
+    except RuntimeError as e:                   # KLayout's parse errors
+        raise ValueError(f"{path}: {e}") from None
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} MACROs, want one: {[t.name for t in tops]}")
+    m = Macro(tops[0].name)
+    for li in ly.layer_indexes():
+        name = ly.get_info(li).name
+        for s in tops[0].shapes(li).each():
+            b = s.dbbox()
+            if name == OUTLINE:
+                m.size = (round(b.width(), 3), round(b.height(), 3))
+            elif name.endswith(PIN_SUFFIX):
+                if not s.is_box():
+                    raise ValueError(f"{path}: pin {s.property(PIN_PROP)}: not a RECT")
+                m.pins.setdefault(s.property(PIN_PROP), []).append(
+                    (name[: -len(PIN_SUFFIX)],) + tuple(round(v, 3) for v in (b.left, b.bottom, b.right, b.top)))
+    if not m.size or min(m.size) <= 0:
+        raise ValueError(f"{path}: MACRO {m.name} has no SIZE")
+    # KLayout drops a PIN without PORT shapes, and reads a file cut after its
+    # last PIN: a declared pin with no shape, or no END <macro>, is malformed.
+    text = path.read_text()
+    empty = [p for p in re.findall(r"^\s*PIN\s+(\S+)", text, re.M) if p not in m.pins]
+    if empty:
+        raise ValueError(f"{path}: pin(s) {empty} have no PORT shape")
+    if not re.search(rf"^\s*END\s+{re.escape(m.name)}\s*$", text, re.M):
+        raise ValueError(f"{path}: MACRO {m.name} is not closed")
+    return m
 
 
 def pins(lef_path):
     """{pin: [(layer, x0, y0, x1, y1), ...]} in um."""
     return read(lef_path).pins
+
+
+# OpenDB reads DIRECTION and USE (it folds OUTPUT TRISTATE into OUTPUT).  Run
+# through Tcl: a malformed LEF then ends the run with an error, where its
+# Python binding aborts the process.
+ODB_TCL = """# written by frast.signoff.lef: each pin's DIRECTION and USE, by OpenDB
+if {[catch { read_lef {%(tech)s}; read_lef {%(lef)s} } err]} { puts "FRAST-ODB-ERROR $err"; exit 2 }
+foreach lib [[ord::get_db] getLibs] {
+  foreach m [$lib getMasters] {
+    foreach t [$m getMTerms] { puts "FRAST-PIN [$m getName] [$t getName] [$t getIoType] [$t getSigType]" }
+  }
+}
+exit 0
+"""
+
+
+def attributes(lef_path, run_dir):
+    """{pin: (DIRECTION, USE)} of the LEF's one MACRO, read by OpenDB."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = run_dir / "pins.tcl"
+    tech = kit.path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    script.write_text(ODB_TCL % dict(tech=tech, lef=Path(lef_path).resolve()))
+    r = runner.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script.name],
+                   run_dir, "pins.log")
+    text = r.text()
+    if not r.ok or "FRAST-ODB-ERROR" in text:
+        raise ValueError(f"{lef_path}: OpenDB could not read it; see {r.log}")
+    found = re.findall(r"^FRAST-PIN (\S+) (\S+) (\S+) (\S+)$", text, re.M)
+    macros = {m for m, *_ in found}
+    if len(macros) != 1:
+        raise ValueError(f"{lef_path}: OpenDB found macros {sorted(macros)}, want one")
+    return {p: (d, u) for _, p, d, u in found}
 
 
 # ---- checks ----------------------------------------------------------------
@@ -259,7 +251,7 @@ def check_pins_on_shapes(lef_path, gds, cell, port_list=None):
     x0, y0, x1, y1 = outline(gds, cell)
     if m.size is None or abs(m.size[0] - (x1 - x0)) > 1e-3 or abs(m.size[1] - (y1 - y0)) > 1e-3:
         problems.append(f"LEF SIZE {m.size} is not the prBoundary {x1 - x0:.3f} x {y1 - y0:.3f}")
-    expected = list(port_list) if port_list is not None else ports(cell)
+    expected = list(port_list) if port_list is not None else cells.ports(cell)
     for p in expected:
         if p not in m.pins:
             problems.append(f"pin {p}: in the schematic, missing from the LEF")
@@ -306,6 +298,17 @@ def check_pins_on_shapes(lef_path, gds, cell, port_list=None):
                                 f"{off.area() * ly.dbu ** 2:.4f} um2 off it, within "
                                 f"({ob.left:.3f} {ob.bottom:.3f} {ob.right:.3f} {ob.top:.3f})")
     return problems
+
+
+def check_attributes(lef_path, cell, run_dir):
+    """Problems with the LEF pins' DIRECTION and USE against roles(); [] is good."""
+    want = {p: ROLES[r][2:] for p, r in roles(cell).items()}
+    got = attributes(lef_path, run_dir)
+    out = [f"pin {p}: LEF says DIRECTION {got[p][0]} USE {got[p][1]}; the "
+           f"{'model' if r not in ('power', 'ground') else 'schematic'} makes it "
+           f"{' '.join(want[p])} ({r})"
+           for p, r in roles(cell).items() if p in got and got[p] != want[p]]
+    return out + [f"pin {p}: not in the LEF" for p in want if p not in got]
 
 
 def compare(committed, regenerated):

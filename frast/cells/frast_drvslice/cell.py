@@ -29,9 +29,9 @@ different net in each slice) keeps half of NW.b1.
 """
 import klayout.db as db
 
-from .. import draw
-from ..draw import box, rect, snap
-from ..rules import rule
+from ... import draw, spec
+from ...draw import box, rect, snap
+from ...rules import rule
 
 CELL = "frast_drvslice"
 
@@ -143,10 +143,15 @@ def layout(ly, devices):
     # no middle-strip Metal2 runs.
     y = (at("MN1", mn1.core).top + at("MN2", mn2.core).bottom) / 2
     w2 = rule("M2.a") + MARGIN
-    rect(top, ly, "Metal2", box(nn[0].left, snap(y - w2 / 2), nn[1].right, snap(y + w2 / 2)))
+    nn_bar = box(nn[0].left, snap(y - w2 / 2), nn[1].right, snap(y + w2 / 2))
+    rect(top, ly, "Metal2", nn_bar)
     for i in (0, 2):
         np_link = m2_link("MP2", "MP1", i)
         draw.via1(top, ly, np_link.center().x, nw2_tap.center().y)
+    # Inner nodes carry their schematic names, so extraction names them too
+    # (benches read each device's D and S by net name); LVS checks the names.
+    draw.label(top, ly, "Metal2", nn_bar.center(), "NN")
+    draw.label(top, ly, "Metal2", np_link.center(), "NP")
     pad = m2_link("MN2", "MP2", 1)
 
     # Gate bars run left to the pin, half a Metal1 space from the edge.
@@ -165,21 +170,33 @@ def layout(ly, devices):
     return top
 
 
-# ---- Bench: how the post-layout simulation drives this cell ----------------
-VDD = 1.2
-# Input levels (logic 0, logic 1) in each VDDIO mode, from the paper's
-# Section II-D: Vg1 swings VDDIO-VDD..VDDIO at 2 x VDD and 0..VDDIO at 1 x VDD;
-# Vg2 is VDD at 2 x VDD and 0 at 1 x VDD (logic 0 = the pMOS cascode on);
-# V09 is VDD (logic 1); Vg4 swings 0..VDD.
-LEVELS = {
-    2.4: {"VG1": (1.2, 2.4), "VG2": (1.2, 2.4), "V09": (0.0, 1.2), "VG4": (0.0, 1.2)},
-    1.2: {"VG1": (0.0, 1.2), "VG2": (0.0, 1.2), "V09": (0.0, 1.2), "VG4": (0.0, 1.2)},
-}
+# ---- Bench: how benches drive this cell ------------------------------------
 INPUTS = ("VG1", "VG2", "V09", "VG4")   # order of the bits the vector source prints
 OUTPUT = "PAD"
 SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0}
-LOAD_F = 100e-15      # PAD load, stated in the report
-T_STEP = 5e-9         # each vector is held this long
-T_EDGE = 50e-12       # input rise/fall time
-CORNERS = ("mos_tt", "mos_ss")
-STRESS_LIMIT = 1.1 * VDD   # 1.32 V: the most any pair of a 1.2 V device may see
+
+
+def levels(vddio):
+    """(logic 0, logic 1) of each input in a VDDIO mode, from the paper's
+    Section II-D: Vg1 swings VDDIO-VDD..VDDIO (0..VDDIO at 1 x VDD); Vg2 is
+    VDD at 2 x VDD and 0 at 1 x VDD when logic 0 (the pMOS cascode on); V09
+    is VDD (logic 1); Vg4 swings 0..VDD."""
+    vdd = spec.value("supply.vdd")
+    return {"VG1": (vddio - vdd, vddio), "VG2": (vddio - vdd, vddio),
+            "V09": (0.0, vdd), "VG4": (0.0, vdd)}
+
+
+# The predriver holds the cascode gates at their bias in every state (the
+# paper's Vg2 and V09): only VG1 and VG4 switch.
+BIAS = {"VG2": 0, "V09": 1}
+
+# The states the stage rests in, as logic levels of the switching inputs; a
+# state with PAD has the stage tri-stated and PAD held there by an outside
+# driver.  The held-state bench starts a transient from each (by .op) and
+# drives every edge to every other, in the predriver's order.
+HELD = {
+    "PU": {"VG1": 0, "VG4": 0},
+    "PD": {"VG1": 1, "VG4": 1},
+    "Z0": {"VG1": 1, "VG4": 0, "PAD": 0},
+    "Z1": {"VG1": 1, "VG4": 0, "PAD": 1},
+}

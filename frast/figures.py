@@ -1,0 +1,92 @@
+"""A cell's figures: the numbers its report states, committed beside its
+drawing as figures.json so that they cannot drift from what is measured.
+
+A figure is {"value": x, "unit": u} under a key that says what it is:
+
+    stress <device> <pair>                     V, worst over every run
+    delay|slew|energy <A>><B> <VDDIO>V <corner> <T>C   ps, ps, pJ
+
+compare() holds the regenerated figures against the committed ones within
+the spec's committed tolerance (committed_rel, or the unit's floor): a
+design change re-commits them (python3 -m frast.flow --recommit), so its
+new figures show in review.
+"""
+import json
+from pathlib import Path
+
+from . import spec
+
+# display unit -> (the spec's tolerance unit, SI value of one display unit)
+UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4}
+
+
+def figure(value_si, unit):
+    return {"value": round(value_si / UNITS[unit][1], DIGITS[unit]), "unit": unit}
+
+
+def stress_key(device, pair):
+    return f"stress {device} {pair}"
+
+
+def edge_key(what, r):
+    """Key of a timing figure of a held-state run r."""
+    return f"{what} {r.transition} {r.mode:g}V {r.corner} {r.temp:g}C"
+
+
+def collect(worst, held_results):
+    """worst: {(device, pair): (volts, run)}; held_results: every run.  The
+    figures: every stress maximum, and delay, slew and energy of every edge
+    the stage drives at the timing corners and the nominal temperature."""
+    out = {stress_key(d, p): figure(v, "V") for (d, p), (v, _) in worst.items()}
+    corners = spec.value("pvt.timing_corners")
+    t_nom = spec.value("pvt.nominal_temperature")
+    for r in held_results:
+        if r.kind and r.corner in corners and r.temp == t_nom:
+            for what, v, unit in (("delay", r.delay, "ps"), ("slew", r.slew, "ps"),
+                                  ("energy", r.energy, "pJ")):
+                if v is not None:
+                    out[edge_key(what, r)] = figure(v, unit)
+    return dict(sorted(out.items()))
+
+
+def write(figs, path):
+    """JSON, one figure a line, so a review shows each changed figure."""
+    lines = [f" {json.dumps(k)}: {json.dumps(f, sort_keys=True)}" for k, f in sorted(figs.items())]
+    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    return Path(path)
+
+
+def read(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ValueError(f"no committed figures at {path}") from None
+    except json.JSONDecodeError as e:
+        raise ValueError(f"{path}: {e}") from None
+    for k, f in data.items():
+        if not isinstance(f, dict) or set(f) != {"value", "unit"} or f["unit"] not in UNITS:
+            raise ValueError(f"{path}: figure {k!r} is not {{value, unit in {sorted(UNITS)}}}")
+    return data
+
+
+def agrees(measured, committed, unit, kind="committed"):
+    """Within the spec's <kind> tolerance, both in the same display unit."""
+    tol_unit, scale = UNITS[unit]
+    return spec.within(measured * scale, committed * scale, tol_unit, kind)
+
+
+def compare(committed, regenerated, partial=False):
+    """Problems (text) between committed and regenerated figures; [] is good.
+    partial: only the regenerated keys are compared (a bench run on a subset)."""
+    out = []
+    for k in sorted(set(committed) | set(regenerated)):
+        c, r = committed.get(k), regenerated.get(k)
+        if r is None:
+            if not partial:
+                out.append(f"{k}: committed ({c['value']} {c['unit']}) but no longer measured")
+        elif c is None:
+            out.append(f"{k}: measured {r['value']} {r['unit']}, not committed")
+        elif c["unit"] != r["unit"] or not agrees(r["value"], c["value"], c["unit"]):
+            out.append(f"{k}: measured {r['value']} {r['unit']}, committed {c['value']} {c['unit']}")
+    return out

@@ -1,0 +1,305 @@
+"""The held-state bench: stress, timing and energy of a cell from every state it rests in.
+
+A cell module names its held states (HELD: logic levels of the switching
+inputs, and PAD's level where the stage is tri-stated and an outside driver
+holds PAD) and its bias inputs (BIAS, static in every state).  For every
+ordered pair of held states (A, B) one transient:
+
+  * starts in A from ngspice's operating point, so every floating inner node
+    is at its DC level, and holds A for bench.lead_steps steps (every device
+    node must stay put: the start is settled);
+  * goes to B as the predriver and the bus would: the outside driver releases
+    PAD before the stage drives it; inputs that turn a path off change first
+    and those that turn one on bench.bbm_steps steps later (the order comes
+    from the Verilog model: a change that alone would give x waits); the
+    outside driver takes PAD over only after the stage is tri-stated, first at
+    PAD's present level, then drives it across;
+  * holds B for bench.hold_steps steps; PAD must end at B's level.
+
+Every device's six terminal pairs are measured with D and S named by the
+schematic's nets (the extracted netlist's node names carry them: the layout
+labels every net), never guessed from voltages.  Each run also writes its
+case (case.json: the schedule in logic levels and times), from which the
+independent deck (remeasure.py) rebuilds the run without this code.
+"""
+import json
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import cells, model, spec
+from . import pex, sim
+
+# Terminal pairs: the first three stress a gate oxide, D-S the channel, the
+# last two a junction.
+PAIRS = ("GS", "GD", "GB", "DS", "DB", "SB")
+OXIDE = ("GS", "GD", "GB")
+EXT, EXT_ON = "EXT", "EXT_ON"     # the outside driver's level and its switch
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass
+class Transition:
+    name: str            # "A>B"
+    start: str
+    end: str
+    begin: dict          # channel -> logic level at t = 0 (inputs, EXT, EXT_ON)
+    events: list         # [(t, channel, level)], time order
+    make: str = None     # the input whose change drives PAD across (delay reference)
+    t_first: float = 0.0 # time of the first event
+    t_end: float = 0.0
+    level_start: str = "0"   # PAD's logic level in A and in B
+    level_end: str = "0"
+
+    @property
+    def kind(self):
+        """'rise' or 'fall' when the stage drives PAD across, else None."""
+        if self.make is None or self.level_start == self.level_end:
+            return None
+        return "rise" if self.level_end == "1" else "fall"
+
+
+def _inputs(mod, state):
+    s = mod.HELD[state]
+    return {**mod.BIAS, **{k: v for k, v in s.items() if k != mod.OUTPUT}}
+
+
+def _pad_level(cell, mod, state):
+    """PAD's logic level in a held state, and whether the outside driver holds it."""
+    held = mod.HELD[state].get(mod.OUTPUT)
+    out = model.output(cell, _inputs(mod, state))
+    if held is not None:
+        if out != "z":
+            raise BenchError(f"{cell}: state {state} holds {mod.OUTPUT} from outside while the "
+                             f"model drives it ({out}): the two drivers would fight")
+        return str(held), True
+    if out not in "01":
+        raise BenchError(f"{cell}: in state {state} the model gives {out}; a state the stage "
+                         f"does not drive needs {mod.OUTPUT} held from outside")
+    return out, False
+
+
+def transitions(cell):
+    """Every ordered pair of the cell's held states, as the predriver drives it."""
+    mod = cells.module(cell)
+    step = spec.value("bench.step")
+    t0 = spec.value("bench.lead_steps") * step
+    gap = spec.value("bench.bbm_steps") * step
+    out = []
+    for a in mod.HELD:
+        for b in mod.HELD:
+            if a == b:
+                continue
+            ia, ib = _inputs(mod, a), _inputs(mod, b)
+            (la, ext_a), (lb, ext_b) = _pad_level(cell, mod, a), _pad_level(cell, mod, b)
+            changed = {k: ib[k] for k in ib if ia[k] != ib[k]}
+            # break: the changes that alone give no x; make: the rest, after
+            brk = {k: v for k, v in changed.items() if model.output(cell, {**ia, k: v}) != "x"}
+            mk = {k: v for k, v in changed.items() if k not in brk}
+            if model.output(cell, {**ia, **brk}) == "x":
+                raise BenchError(f"{cell}: {a}>{b} has no break-before-make order")
+            phases = []
+            if ext_a and not ext_b:
+                phases.append({EXT_ON: 0})                   # the bus lets go first
+            phases += [p for p in (brk, mk) if p]
+            if ext_b and not ext_a:
+                phases.append({EXT_ON: 1, EXT: int(la)})     # takes over at PAD's level
+            if ext_b and lb != la:
+                phases.append({EXT: int(lb)})                # and drives it across
+            events = [(t0 + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
+            make = sorted(mk or brk)[0] if (mk or brk) and not ext_b else None
+            t_make = max((t for t, ch, _ in events if ch == make), default=None)
+            out.append(Transition(
+                name=f"{a}>{b}", start=a, end=b,
+                begin={**ia, EXT: int(la), EXT_ON: int(ext_a)}, events=events,
+                make=make if t_make is not None else None, t_first=t0,
+                t_end=t0 + (len(phases) - 1) * gap + spec.value("bench.hold_steps") * step,
+                level_start=la, level_end=lb))
+    return out
+
+
+def finger_map(cell, netlist):
+    """[(finger, device, {D,G,S,B: node})] for every MOS finger of an extracted
+    netlist.  A node's net is its name up to the first '.'; a finger belongs
+    to the schematic device with its gate and bulk nets and its two channel
+    nets, and its D is the node on that device's drain net."""
+    sch = cells.devices(cell)
+    out = []
+    for name, d, g, s, b, mdl in pex.devices(netlist):
+        net = {n: n.split(".")[0] for n in (d, g, s, b)}
+        hits = [x for x in sch if x[5] == mdl and x[2] == net[g] and x[4] == net[b]
+                and {x[1], x[3]} == {net[d], net[s]}]
+        if not hits:
+            raise BenchError(f"{netlist}: finger {name} ({mdl} D {d} G {g} S {s} B {b}) matches no "
+                             f"device of {cells.schematic(cell).name}: label every net in the layout")
+        dev = hits[0]
+        dn, sn = (d, s) if net[d] == dev[1] else (s, d)
+        out.append((name, dev[0], {"D": dn, "G": g, "S": sn, "B": b}))
+    return out
+
+
+def stress_of(fingers, wave):
+    """{device: {pair: max |V|}} over the fingers of each device."""
+    out = {}
+    for _, dev, nodes in fingers:
+        v = {k: wave[f"v({n.lower()})"] for k, n in nodes.items()}
+        pairs = out.setdefault(dev, {})
+        for p in PAIRS:
+            pairs[p] = max(pairs.get(p, 0.0), float(np.max(np.abs(v[p[0]] - v[p[1]]))))
+    return out
+
+
+def unsettled(wave, nodes, t_first, where):
+    """The start must be settled: no node may move more than
+    tolerance.settle_v before the first event (the lead hold)."""
+    lead = wave["time"] <= t_first
+    tol = spec.value("tolerance.settle_v")
+    out = []
+    for n in nodes:
+        moved = float(np.ptp(wave[f"v({n.lower()})"][lead]))
+        if moved > tol:
+            out.append(f"{where}: node {n} moved {moved:.3f} V in the "
+                       f"{spec.value('bench.lead_steps')}-step lead: the start is not settled")
+    return out
+
+
+def cross(t, v, level, t0, rising):
+    """First time after t0 that v crosses level in the given sense, or None."""
+    sel = t >= t0
+    tt, vv = t[sel], v[sel]
+    if not len(vv):
+        return None
+    hit = np.nonzero(vv >= level)[0] if rising else np.nonzero(vv <= level)[0]
+    if not len(hit) or hit[0] == 0:
+        return None
+    i = hit[0]
+    return float(tt[i - 1] + (level - vv[i - 1]) * (tt[i] - tt[i - 1]) / (vv[i] - vv[i - 1]))
+
+
+@dataclass
+class HeldResult:
+    mode: float
+    corner: str
+    temp: float
+    transition: str
+    kind: str = None                     # 'rise' / 'fall' when the stage drives PAD across
+    stress: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    delay: float = None                  # s, make input 50 % to PAD 50 %
+    slew: float = None                   # s, PAD 10-90 % (rise) or 90-10 % (fall)
+    energy: float = None                 # J from IOVDD, first event to the end of the hold
+    case: Path = None
+
+
+def case_of(cell, netlist, mode, corner, temp, tr):
+    """What the independent deck needs to rebuild this run: plain data."""
+    return dict(cell=cell, netlist=str(Path(netlist).resolve()), mode=mode, corner=corner, temp=temp,
+                transition=tr.name, begin=tr.begin, events=tr.events, make=tr.make,
+                t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
+
+
+def deck(cell, netlist, mode, corner, temp, tr, out_file):
+    mod = cells.module(cell)
+    lv = mod.levels(mode)
+    edge = spec.value("bench.input_edge")
+    lines = sim.deck_head(cell, netlist, mode, corner, temp, f"held-state bench {tr.name}")
+
+    def source(ch, levels, edge_s):
+        changes = [(t, levels[lvl]) for t, c, lvl in tr.events if c == ch]
+        return sim.pwl(sim.ramp_points(changes, levels[tr.begin[ch]], edge_s))
+
+    for pin in mod.INPUTS:
+        lines.append(f"V{pin} {pin} 0 {source(pin, lv[pin], edge)}")
+    # the outside driver: a source behind a switch of outside_driver_r
+    lines += [f"VEXT EXT 0 {source(EXT, (0.0, mode), spec.value('bench.outside_driver_edge'))}",
+              f"VEXTON EXTON 0 {source(EXT_ON, (0.0, 1.0), edge)}",
+              f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
+              f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
+    nodes = sorted({n for _, _, t in finger_map(cell, netlist) for n in t.values()}
+                   | {mod.OUTPUT, *mod.INPUTS})
+    return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes)) + "\n"
+
+
+def measure(cell, netlist, mode, tr, wave, res):
+    """Fill res from one run's waveforms: stress, settledness, levels, timing, energy."""
+    mod = cells.module(cell)
+    t = wave["time"]
+    pad = wave[f"v({mod.OUTPUT.lower()})"]
+    fingers = finger_map(cell, netlist)
+    res.stress = stress_of(fingers, wave)
+    res.failures += unsettled(wave, sorted({n for _, _, x in fingers for n in x.values()}),
+                              tr.t_first, f"{tr.name}: hold of {tr.start}")
+    for when, lvl, v in (("start", tr.level_start, pad[0]), ("end", tr.level_end, pad[-1])):
+        why = sim.level_problem(float(v), lvl, mode)
+        if why:
+            res.failures.append(f"{tr.name}: {mod.OUTPUT} at the {when} (state "
+                                f"{tr.start if when == 'start' else tr.end}) {why}")
+    i_dd = wave["i(viovdd)"]
+    after = t >= tr.t_first
+    res.energy = float(-np.trapezoid(i_dd[after], t[after]) * mode)
+    res.kind = tr.kind
+    if res.kind:
+        rising = res.kind == "rise"
+        t_make = max(tt for tt, ch, _ in tr.events if ch == tr.make)
+        edge = spec.value("bench.input_edge")
+        lo, hi = spec.value("swing.low") * mode, spec.value("swing.high") * mode
+        t50 = cross(t, pad, 0.5 * mode, t_make, rising)
+        ta = cross(t, pad, lo if rising else hi, t_make, rising)
+        tb = cross(t, pad, hi if rising else lo, t_make, rising)
+        if None in (t50, ta, tb):
+            res.failures.append(f"{tr.name}: {mod.OUTPUT} did not cross 10/50/90 % after {tr.make}")
+        else:
+            res.delay, res.slew = t50 - (t_make + edge / 2), tb - ta
+
+
+def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    res = HeldResult(mode, corner, temp, tr.name)
+    res.case = run_dir / "case.json"
+    res.case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
+    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt"), run_dir)
+    measure(cell, netlist, mode, tr, wave, res)
+    return res
+
+
+def runs():
+    """Every (mode, corner, temperature) of the spec."""
+    return [(m, c, t) for m in spec.value("supply.vddio_modes") for c in spec.value("pvt.mos_corners")
+            for t in spec.value("pvt.temperatures")]
+
+
+def run_all(cell, netlist, root, jobs, points=None, label=None):
+    """Every transition at every PVT point (points: [(mode, corner, temp)],
+    default runs()), `jobs` ngspice runs at a time.  Prints progress every
+    tenth of the runs."""
+    trs = transitions(cell)
+    todo = [(m, c, t, tr) for m, c, t in (points or runs()) for tr in trs]
+    root = Path(root)
+
+    def one(x):
+        m, c, t, tr = x
+        return run_one(cell, netlist, m, c, t, tr, root / f"{m:g}V_{c}_{t:g}C_{tr.name.replace('>', '-')}")
+    out = []
+    with ThreadPoolExecutor(jobs) as ex:
+        for k, r in enumerate(ex.map(one, todo), 1):
+            out.append(r)
+            if k % max(1, len(todo) // 10) == 0 or k == len(todo):
+                print(f"[{label or cell}] held-state bench: {k}/{len(todo)} runs", flush=True)
+    return out
+
+
+def worst(results):
+    """{(device, pair): (volts, HeldResult)}: the largest of each pair over all runs."""
+    out = {}
+    for r in results:
+        for dev, pairs in r.stress.items():
+            for p, v in pairs.items():
+                if (dev, p) not in out or v > out[(dev, p)][0]:
+                    out[(dev, p)] = (v, r)
+    return out

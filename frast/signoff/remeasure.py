@@ -1,0 +1,168 @@
+"""The independent re-measurement: a plain ngspice deck of meas and vecmax
+statements, written from a run's case (case.json) without the bench's code.
+
+It shares no code with the benches (sim.py, held.py): it reads the case (the
+schedule in logic levels and times), the cell's level table and supplies, the
+hand-written schematic and the extracted netlist itself, instantiates the
+extracted cell as a subcircuit (the bench flattens it), builds its own
+sources, and lets ngspice measure: a stress maximum by vecmax(abs(...)) over
+each finger's two nodes, a delay and a slew by meas TRIG/TARG, an energy by
+meas INTEG.  Agreement with the bench (the spec's resim tolerances) then
+catches a wrong orientation, a swapped edge or sense, a min for a max, a
+wrong scale or corner.
+"""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+from .. import cells, kit, spec
+
+def _subckt(netlist, cell):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{netlist}: no .SUBCKT {cell}")
+    fingers = [l.split()[:6] for l in text.splitlines()
+               if l[:1] in "Xx" and len(l.split()) > 5 and l.split()[5].startswith("sg13_")]
+    return m.group(1).split(), fingers
+
+
+def _schematic_devices(cell):
+    """{name: (model, D, G, S, B)} from the hand-written schematic's M cards."""
+    text = re.sub(r"\n\+", " ", cells.schematic(cell).read_text())
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "Mm" and len(f) >= 6:
+            out[f[0]] = (f[5], f[1], f[2], f[3], f[4])
+    return out
+
+
+def _node(n, ports):
+    """The name ngspice gives the subcircuit's node n from the top level."""
+    return n.lower() if n in ports else f"x1.{n.lower()}"
+
+
+def _fingers_of(cell, netlist, device):
+    """[(D, G, S, B node)] of the fingers of one schematic device."""
+    mdl, d, g, s, b = _schematic_devices(cell)[device]
+    ports, fingers = _subckt(netlist, cell)
+    out = []
+    for _, fd, fg, fs, fb, fm in fingers:
+        net = lambda n: n.split(".")[0]
+        if fm != mdl or net(fg) != g or net(fb) != b or {net(fd), net(fs)} != {d, s}:
+            continue
+        if net(fd) != d:
+            fd, fs = fs, fd
+        out.append(tuple(_node(n, ports) for n in (fd, fg, fs, fb)))
+    if not out:
+        raise ValueError(f"{netlist}: no finger of {device} found")
+    return out
+
+
+def _source(name, node, start, changes, edge):
+    pts = [(0.0, start)]
+    level = start
+    for t, v in sorted(changes):
+        if v != level:
+            pts.append((t, level))
+            pts.append((t + edge, v))
+            level = v
+    return f"V{name} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")"
+
+
+def deck(case, measures):
+    """The plain deck for one case and a list of measures:
+    ('stress', device, pair), ('delay',), ('slew',), ('energy',)."""
+    cell, mode = case["cell"], case["mode"]
+    mod = cells.module(cell)
+    ports, _ = _subckt(case["netlist"], cell)
+    lv = mod.levels(mode)
+    edge = spec.value("bench.input_edge")
+    step = spec.value("bench.step")
+    ev = case["events"]
+    lines = [f"* independent re-measure of {cell} {case['transition']}, VDDIO {mode} V, "
+             f"{case['corner']}, {case['temp']} C (frast.signoff.remeasure)",
+             f".include {case['netlist']}",
+             f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {case['corner']}",
+             f".options temp={case['temp']}",
+             "X1 " + " ".join(p.lower() for p in ports) + f" {cell}"]
+    for rail, v in mod.SUPPLIES.items():
+        lines.append(f"V{rail} {rail.lower()} 0 DC {mode if v == 'vddio' else v}")
+    for pin in mod.INPUTS:
+        lo_hi = lv[pin]
+        lines.append(_source(pin, pin.lower(), lo_hi[case["begin"][pin]],
+                             [(t, lo_hi[l]) for t, c, l in ev if c == pin], edge))
+    # outside driver: a level source and a switch control, as the case says
+    lines.append(_source("OUT", "outlvl", mode * case["begin"]["EXT"],
+                         [(t, mode * l) for t, c, l in ev if c == "EXT"],
+                         spec.value("bench.outside_driver_edge")))
+    lines.append(_source("OUTCTL", "outctl", float(case["begin"]["EXT_ON"]),
+                         [(t, float(l)) for t, c, l in ev if c == "EXT_ON"], edge))
+    lines += [f"S1 {mod.OUTPUT.lower()} outlvl outctl 0 outsw",
+              f".model outsw sw vt=0.5 vh=0.1 ron={spec.value('bench.outside_driver_r')} roff=1e12",
+              f"Cpad {mod.OUTPUT.lower()} 0 {spec.value('load.pad')}",
+              ".control",
+              f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
+              "set num_threads=1",
+              f"tran {step} {case['t_end']} 0 {step}"]
+    out = mod.OUTPUT.lower()
+    for k, m in enumerate(measures):
+        tag = f"m{k}"
+        if m[0] == "stress":
+            _, device, pair = m
+            terms = []
+            for f in _fingers_of(cell, case["netlist"], device):
+                node = dict(zip("DGSB", f))
+                terms.append(f"vecmax(abs(v({node[pair[0]]})-v({node[pair[1]]})))")
+            # the largest over fingers: a running max with let
+            lines.append(f"let {tag} = {terms[0]}")
+            for t in terms[1:]:
+                lines.append(f"let {tag}_f = {t}")
+                lines.append(f"if {tag}_f > {tag}")
+                lines.append(f"let {tag} = {tag}_f")
+                lines.append("end")
+        else:
+            t_make = max(t for t, c, _ in ev if c == case["make"])
+            up = case["level_end"] == "1"
+            sense = "RISE=1" if up else "FALL=1"
+            if m[0] == "delay":
+                lo, hi = lv[case["make"]]
+                falls = [l for t, c, l in ev if c == case["make"]][-1] == 0
+                lines.append(f"meas tran {tag} TRIG v({case['make'].lower()}) VAL={(lo + hi) / 2} "
+                             f"TD={t_make} {'FALL=1' if falls else 'RISE=1'} "
+                             f"TARG v({out}) VAL={mode / 2} TD={t_make} {sense}")
+            elif m[0] == "slew":
+                a, b = ((spec.value("swing.low") * mode, spec.value("swing.high") * mode) if up
+                        else (spec.value("swing.high") * mode, spec.value("swing.low") * mode))
+                lines.append(f"meas tran {tag} TRIG v({out}) VAL={a} TD={t_make} {sense} "
+                             f"TARG v({out}) VAL={b} TD={t_make} {sense}")
+            elif m[0] == "energy":
+                lines.append(f"meas tran {tag}_q INTEG i(viovdd) FROM={case['t_first']} TO={case['t_end']}")
+                lines.append(f"let {tag} = -{tag}_q * {mode}")
+            else:
+                raise ValueError(f"unknown measure {m!r}")
+        lines.append(f'echo "REMEASURE {tag} $&{tag}"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(case_path, measures, run_dir):
+    """Re-measure; returns [value] in the order of measures (V, s, J)."""
+    case = json.loads(Path(case_path).read_text())
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "remeasure.spice").write_text(deck(case, measures))
+    log = run_dir / "ngspice.log"
+    with open(log, "w") as f:
+        subprocess.run(["ngspice", "-b", "remeasure.spice"], cwd=run_dir, stdout=f,
+                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=kit.env())
+    found = dict(re.findall(r"^REMEASURE (m\d+) (\S+)", log.read_text(), re.M))
+    out = []
+    for k in range(len(measures)):
+        try:
+            out.append(float(found[f"m{k}"]))
+        except (KeyError, ValueError):
+            raise RuntimeError(f"the re-measure deck gave no value for {measures[k]}; see {log}") from None
+    return out

@@ -2,7 +2,7 @@
 
 A cell library for the IHP SG13G2 open kit. Its first product is `frast_txpad`, a slew-compensated, mixed-voltage (VDDIO 1.2 V or 2.4 V) tri-state output pad built from 1.2 V core devices (`sg13_lv_nmos`/`sg13_lv_pmos`). The pad ports the 2×VDD buffer in `../shared/reference/000_4694ac11168ebfa7.txt`.
 
-A cell counts only when it is clean in the kit's own DRC and LVS, works after extraction, abuts, and routes. Each cell is one Python file of parameters and drawing (`frast/cells/<cell>.py`). Beside it are its hand-written schematic (`.cdl`), its Verilog model (`.v`), the vector source for its benches (`_vectors.v`) and its committed LEF view (`.lef`).
+A cell counts only when it is clean in the kit's own DRC and LVS, works after extraction, abuts, and routes.
 
 ## On a fresh machine
 
@@ -15,7 +15,27 @@ Both commands install what they need first (`make setup`):
 - the pip packages in `requirements.txt`;
 - klayout-pex 0.6.12 in its own Python 3.12 venv (`.venv-kpex`).
 
-The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`.
+The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`.
+
+After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed.
+
+## The spec
+
+`spec.toml` holds the mission's numbers, once: supplies, the stress limit (VDD + 10 %), the swing, MOS corners, temperatures, the PAD load, the detector clock, tolerances, and how benches drive cells (step, holds as step counts). Code reads it through `frast.spec` (`python3 -m frast.spec stress.limit` prints one value). `tests/test_spec.py` holds the mission's own copy of each value and scans `frast/` for any of them written as a literal.
+
+## A cell is a folder
+
+`frast/cells/<cell>/` holds everything of one cell; a newcomer adds a cell by adding a folder.
+
+| file | what |
+|---|---|
+| `cell.py` | parameters, drawing (klayout.db placing Magic-generated devices), and how benches drive it: `levels()`, `BIAS`, `HELD` |
+| `<cell>.cdl` | hand-written schematic |
+| `<cell>.v` | Verilog model |
+| `<cell>_vectors.v` | vector source of the model-following bench |
+| `<cell>_array3.cdl` | hand-written netlist of the abutment array |
+| `<cell>.lef` | committed LEF view |
+| `figures.json` | committed figures: what the report states |
 
 ## How a cell is made and signed off
 
@@ -23,14 +43,20 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 
 | stage | what | tool |
 |---|---|---|
-| layout | Python writes Tcl for Magic's sg13g2 device generators (batch). klayout.db reads the devices back from GDS, then places and wires them. | `frast/magic_devgen.py`, `frast/build.py`, `frast/cells/<cell>.py` |
-| drc | `run_drc.py --no_density` on the cell, and on 3 slices abutted (every second one mirrored) | `frast/signoff/drc.py` |
-| lvs | `run_lvs.py` against the hand-written `.cdl` | `frast/signoff/lvs.py` |
-| pex + sims | klayout-pex 2.5D RC. ngspice runs with one thread at mos_tt and mos_ss, at VDDIO 2.4 V and 1.2 V. Vectors come from the Verilog model in Icarus. | `frast/signoff/pex.py`, `frast/signoff/sim.py` |
-| stress | the largest \|V\| over each terminal pair of each device | `frast/signoff/sim.py` |
-| lef | Magic `lef write`. The result must equal the committed LEF, and every pin must lie on its own net's metal. | `frast/signoff/lef.py` |
+| layout | Python writes Tcl for Magic's sg13g2 device generators (batch); klayout.db places and wires them and labels every net | `frast/magic_devgen.py`, `frast/build.py`, `cell.py` |
+| drc | `run_drc.py --no_density` on the cell and on 3 cells abutted, every second one mirrored | `frast/signoff/drc.py` |
+| lvs | `run_lvs.py` against the hand-written `.cdl`; every named layout net must pair with its namesake | `frast/signoff/lvs.py` |
+| lvs_array | `run_lvs.py --run_mode=deep` of the abutment array against its hand-written netlist: rails shared, every other net its own | `frast/signoff/lvs.py` |
+| pex | klayout-pex 2.5D RC | `frast/signoff/pex.py` |
+| sims | model-following bench: vectors from the Verilog model (Icarus), both VDDIO modes at the timing corners | `frast/signoff/sim.py` |
+| held | held-state bench: every ordered pair of held states, from the operating point of the first, break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py` |
+| stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails | `frast/flow.py` |
+| figures | stress maxima and the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
+| remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches | `frast/signoff/remeasure.py` |
+| unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
+| lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader), DIRECTION and USE as the Verilog model and the schematic's bulks say (OpenROAD's OpenDB) | `frast/signoff/lef.py` |
 | unique | KLayout XOR of Activ/GatPoly/Metal1 against every sg13g2_stdcell and sg13g2_io cell | `frast/signoff/unique.py` |
-| damages | Damaged copies of the cell. Each must be caught by the step named. | `frast/damage.py` |
+| damages | damaged copies of the cell and of its views and lists; each must be caught by the step named, and each control must pass | `frast/damage.py`, `frast/flow.py` |
 
 Rule values and layer numbers are read from the kit's own files (`frast/rules.py`, `frast/layers.py`).
 
