@@ -150,9 +150,12 @@ class Stages:
 
     @stage
     def stress(self):
-        worst = {k: (v, where(r)) for k, (v, r) in held.worst(self.held()).items()}
+        """The worst of each pair over every run (runs: with the run; worst:
+        with where it was), the oxide failures and the misses to list."""
+        runs = held.worst(self.held())
+        worst = {k: (v, where(r)) for k, (v, r) in runs.items()}
         oxide, misses = stress_verdict(worst, spec.value("stress.limit"))
-        return dict(worst=worst, runs=held.worst(self.held()), oxide=oxide, misses=misses)
+        return dict(worst=worst, runs=runs, oxide=oxide, misses=misses)
 
     @stage
     def figures(self):

@@ -32,7 +32,7 @@ def _remeasured(st):
 
 
 def _pair(v, x, u, ok):
-    f, name = SCALE[u]
+    f, _ = SCALE[u]
     digits = 3 if u == "v" else (1 if u == "s" else 4)
     return f"{v * f:.{digits}f} / {x * f:.{digits}f}" + ("" if ok else " **DISAGREE**")
 

@@ -112,12 +112,12 @@ def transitions(cell):
             if ext_b and lb != la:
                 phases.append({EXT: int(lb)})                # and drives it across
             events = [(t0 + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
-            make = sorted(mk or brk)[0] if (mk or brk) and not ext_b else None
-            t_make = max((t for t, ch, _ in events if ch == make), default=None)
+            # the delay is measured from the input whose change turns the
+            # stage on (the last gate phase), when the stage drives PAD in B
+            make = min(mk or brk) if (mk or brk) and not ext_b else None
             out.append(Transition(
                 name=f"{a}>{b}", start=a, end=b,
-                begin={**ia, EXT: int(la), EXT_ON: int(ext_a)}, events=events,
-                make=make if t_make is not None else None, t_first=t0,
+                begin={**ia, EXT: int(la), EXT_ON: int(ext_a)}, events=events, make=make, t_first=t0,
                 t_end=t0 + (len(phases) - 1) * gap + spec.value("bench.hold_steps") * step,
                 level_start=la, level_end=lb))
     return out
@@ -203,7 +203,7 @@ def case_of(cell, netlist, mode, corner, temp, tr):
                 t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
 
 
-def deck(cell, netlist, mode, corner, temp, tr, out_file):
+def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers):
     mod = cells.module(cell)
     lv = mod.levels(mode)
     edge = spec.value("bench.input_edge")
@@ -220,17 +220,15 @@ def deck(cell, netlist, mode, corner, temp, tr, out_file):
               f"VEXTON EXTON 0 {source(EXT_ON, (0.0, 1.0), edge)}",
               f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
               f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
-    nodes = sorted({n for _, _, t in finger_map(cell, netlist) for n in t.values()}
-                   | {mod.OUTPUT, *mod.INPUTS})
+    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS})
     return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes)) + "\n"
 
 
-def measure(cell, netlist, mode, tr, wave, res):
+def measure(cell, fingers, mode, tr, wave, res):
     """Fill res from one run's waveforms: stress, settledness, levels, timing, energy."""
     mod = cells.module(cell)
     t = wave["time"]
     pad = wave[f"v({mod.OUTPUT.lower()})"]
-    fingers = finger_map(cell, netlist)
     res.stress = stress_of(fingers, wave)
     res.failures += unsettled(wave, sorted({n for _, _, x in fingers for n in x.values()}),
                               tr.t_first, f"{tr.name}: hold of {tr.start}")
@@ -263,8 +261,9 @@ def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
     res = HeldResult(mode, corner, temp, tr.name)
     res.case = run_dir / "case.json"
     res.case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
-    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt"), run_dir)
-    measure(cell, netlist, mode, tr, wave, res)
+    fingers = finger_map(cell, netlist)
+    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers), run_dir)
+    measure(cell, fingers, mode, tr, wave, res)
     return res
 
 

@@ -81,7 +81,7 @@ def outline(gds, cell):
     return b.left, b.bottom, b.right, b.top
 
 
-def tcl(gds, cell, bbox, roles):
+def tcl(gds, cell, bbox, pin_roles):
     x0, y0, x1, y1 = bbox
     lines = [
         "# written by frast.signoff.lef: LEF view of one cell",
@@ -96,7 +96,7 @@ def tcl(gds, cell, bbox, roles):
         "  property FIXED_BBOX [box values]",
         "  units microns",
     ]
-    for pin, r in roles.items():
+    for pin, r in pin_roles.items():
         cls, use = ROLES[r][:2]
         lines += [f"  findlabel {pin}", f"  port class {cls}", f"  port use {use}"]
     lines += [
@@ -116,9 +116,9 @@ def write(gds, cell, run_dir):
     out = run_dir / f"{cell}.lef"
     if out.exists():
         out.unlink()
-    roles_ = roles(cell)
+    pin_roles = roles(cell)
     script = run_dir / "lef.tcl"
-    script.write_text(tcl(gds, cell, outline(gds, cell), roles_))
+    script.write_text(tcl(gds, cell, outline(gds, cell), pin_roles))
     rc = kit.path("libs.tech/magic/ihp-sg13g2.magicrc")
     r = runner.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script.name], run_dir, "lef.log")
     # findlabel only prints when a label is missing; the port commands after it
@@ -126,7 +126,7 @@ def write(gds, cell, run_dir):
     err = [l for l in r.text().splitlines() if "FRAST-LEF-ERROR" in l or "Couldn't find label" in l]
     if err or not out.is_file():
         raise runner.ToolFailed(f"magic LEF write failed: {err or 'no ' + str(out)}; see {r.log}")
-    missing = [p for p in roles_ if p not in pins(out)]
+    missing = [p for p in pin_roles if p not in pins(out)]
     if missing:
         raise runner.ToolFailed(f"{out}: ports {missing} not written (label not found?); see {r.log}")
     return out

@@ -104,19 +104,19 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 
 | stage | seconds |
 |---|---|
-| layout | 0.4 |
+| layout | 0.5 |
 | drc | 14.6 |
 | array | 0.0 |
-| drc_array | 15.5 |
-| lvs | 4.4 |
-| lvs_array | 4.3 |
-| lef | 0.6 |
-| unique | 0.3 |
-| pex | 6.8 |
-| sims | 16.8 |
-| held | 30.2 |
+| drc_array | 14.4 |
+| lvs | 3.2 |
+| lvs_array | 3.3 |
+| lef | 0.5 |
+| unique | 0.2 |
+| pex | 5.2 |
+| sims | 13.5 |
+| held | 28.7 |
 | stress | 0.0 |
 | figures | 0.0 |
-| remeasure | 2.7 |
+| remeasure | 2.3 |
 | unmet | 0.0 |
-| damages | 23.9 |
+| damages | 23.2 |
