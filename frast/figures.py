@@ -34,19 +34,32 @@ def edge_key(what, r):
     return f"{what} {r.transition} {r.mode:g}V {r.corner} {r.temp:g}C"
 
 
+# the timing figures of an edge the stage drives: (what, display unit)
+EDGE_FIGURES = (("delay", "ps"), ("slew", "ps"), ("energy", "pJ"))
+
+
+def timing_points():
+    """The (VDDIO, corner, temperature) points whose edges are reported."""
+    t_nom = spec.value("pvt.nominal_temperature")
+    return [(m, c, t_nom) for m in spec.value("supply.vddio_modes") for c in spec.value("pvt.timing_corners")]
+
+
+def is_timing(r):
+    """A held-state run whose edge timing is a figure: the stage drives PAD
+    across, at a timing point."""
+    return bool(r.kind) and (r.mode, r.corner, r.temp) in timing_points()
+
+
 def collect(worst, held_results):
     """worst: {(device, pair): (volts, run)}; held_results: every run.  The
     figures: every stress maximum, and delay, slew and energy of every edge
-    the stage drives at the timing corners and the nominal temperature."""
+    the stage drives at the timing points."""
     out = {stress_key(d, p): figure(v, "V") for (d, p), (v, _) in worst.items()}
-    corners = spec.value("pvt.timing_corners")
-    t_nom = spec.value("pvt.nominal_temperature")
     for r in held_results:
-        if r.kind and r.corner in corners and r.temp == t_nom:
-            for what, v, unit in (("delay", r.delay, "ps"), ("slew", r.slew, "ps"),
-                                  ("energy", r.energy, "pJ")):
-                if v is not None:
-                    out[edge_key(what, r)] = figure(v, unit)
+        if is_timing(r):
+            for what, unit in EDGE_FIGURES:
+                if getattr(r, what) is not None:
+                    out[edge_key(what, r)] = figure(getattr(r, what), unit)
     return dict(sorted(out.items()))
 
 

@@ -180,10 +180,10 @@ class Stages:
             todo.setdefault(r.case, []).append((("stress", d, p), figures.stress_key(d, p), v, "v"))
         regen = self.figures()["regenerated"]
         for r in self.held():
-            for what, unit in (("delay", "s"), ("slew", "s"), ("energy", "j")):
+            for what, unit in figures.EDGE_FIGURES:
                 k = figures.edge_key(what, r)
                 if k in regen:
-                    todo.setdefault(r.case, []).append(((what,), k, getattr(r, what), unit))
+                    todo.setdefault(r.case, []).append(((what,), k, getattr(r, what), figures.UNITS[unit][0]))
 
         def one(item):
             case, ms = item
@@ -271,9 +271,7 @@ def damage_cases(st):
     limit = spec.value("stress.limit")
 
     def lvs_catches(path, tag):
-        return not lvs.run(path, sch, cell, d / tag)[0]
-
-    def lvs_names_catch(path, tag):
+        """LVS as the lvs stage runs it: a mismatch or a misnamed net."""
         ok, _ = lvs.run(path, sch, cell, d / tag)
         return not ok or bool(lvs.misnamed(d / tag, path))
 
@@ -298,9 +296,7 @@ def damage_cases(st):
         root = d / tag
         root.mkdir(parents=True, exist_ok=True)
         nsch = damage.scaled_widths(sch, root / f"{cell}.cdl", factor)
-        points = [(m, c, spec.value("pvt.nominal_temperature")) for m in spec.value("supply.vddio_modes")
-                  for c in spec.value("pvt.timing_corners")]
-        v = Stages(cell, mod=mod, schematic=nsch, root=root, points=points)
+        v = Stages(cell, mod=mod, schematic=nsch, root=root, points=figures.timing_points())
         if not v.lvs()["match"]:
             raise RuntimeError(f"the {tag} copy of {cell} fails LVS against its own schematic; "
                                f"see {root / 'lvs'}")
@@ -337,8 +333,7 @@ def damage_cases(st):
         "VG1 and VG4 swapped (LVS)":
             lambda: lvs_catches(damage.swap_labels(gds, cell, d / "swap.gds"), "swap"),
         "inner-node labels NN and NP swapped (LVS names)":
-            lambda: lvs_names_catch(damage.swap_labels(gds, cell, d / "nn_np.gds", "NN", "NP", "Metal2"),
-                                    "nn_np"),
+            lambda: lvs_catches(damage.swap_labels(gds, cell, d / "nn_np.gds", "NN", "NP", "Metal2"), "nn_np"),
         "inner node NP cut (LVS)":
             lambda: lvs_catches(damage.cut_between_wells(gds, cell, d / "np_cut.gds"), "np_cut"),
         "LEF pin VG1 moved off its shape (LEF check)":

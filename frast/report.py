@@ -12,7 +12,8 @@ from .damage import damage_verdict
 from .signoff import held
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
-SCALE = {"s": (1e12, "ps"), "j": (1e12, "pJ"), "v": (1.0, "V")}
+# the spec's tolerance unit -> (scale to the display unit, display unit)
+SCALE = {tol: (1 / si, shown) for shown, (tol, si) in figures.UNITS.items()}
 
 
 def _ok(flag):
@@ -32,8 +33,8 @@ def _remeasured(st):
 
 
 def _pair(v, x, u, ok):
-    f, _ = SCALE[u]
-    digits = 3 if u == "v" else (1 if u == "s" else 4)
+    f, shown = SCALE[u]
+    digits = figures.DIGITS[shown]
     return f"{v * f:.{digits}f} / {x * f:.{digits}f}" + ("" if ok else " **DISAGREE**")
 
 
@@ -49,12 +50,10 @@ def _edge_table(st):
     rem = _remeasured(st)
     rows = ["| edge | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |",
             "|---|---|---|---|---|---|"]
-    t_nom = spec.value("pvt.nominal_temperature")
-    for r in sorted(st.results["held"], key=lambda r: (-r.mode, r.corner, r.transition)):
-        if not (r.kind and r.temp == t_nom and r.corner in spec.value("pvt.timing_corners")):
-            continue
+    for r in sorted(filter(figures.is_timing, st.results["held"]),
+                    key=lambda r: (-r.mode, r.corner, r.transition)):
         cols = [_pair(*rem[figures.edge_key(w, r)]) if figures.edge_key(w, r) in rem else "-"
-                for w in ("delay", "slew", "energy")]
+                for w, _ in figures.EDGE_FIGURES]
         rows.append(f"| {r.transition} ({r.kind}) | {r.mode:g} V | {r.corner} | " + " | ".join(cols) + " |")
     return rows
 

@@ -104,19 +104,19 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 
 | stage | seconds |
 |---|---|
-| layout | 0.5 |
-| drc | 14.6 |
+| layout | 0.4 |
+| drc | 10.2 |
 | array | 0.0 |
-| drc_array | 14.4 |
-| lvs | 3.2 |
-| lvs_array | 3.3 |
+| drc_array | 11.7 |
+| lvs | 3.7 |
+| lvs_array | 3.8 |
 | lef | 0.5 |
-| unique | 0.2 |
-| pex | 5.2 |
-| sims | 13.5 |
-| held | 28.7 |
+| unique | 0.3 |
+| pex | 5.9 |
+| sims | 14.6 |
+| held | 25.7 |
 | stress | 0.0 |
 | figures | 0.0 |
 | remeasure | 2.3 |
 | unmet | 0.0 |
-| damages | 23.2 |
+| damages | 19.8 |
