@@ -1,10 +1,14 @@
 """Build one cell's layout: devices from Magic, placement and wiring in klayout.db.
 
-build()        <out_dir>/<cell>.gds, the cell with its device subcells;
+build()        <out_dir>/<cell>.gds, the cell with its device subcells (a
+               composed cell: with its Frast subcells, each built first, and
+               a label on every inner net of each instance, named as
+               cells.flat_netlist names it);
+signoff_copy() the flat copy the kit's LVS, kpex and the benches read: only
+               the top cell's labels name nets;
 build_array()  the cell abutted `count` times as the driving stage places it,
-               each instance's ports labelled <port>_<i> (rails by their own
-               name), so the kit's LVS can compare it with the hand-written
-               <cell>_array<count>.cdl.
+               each instance's ports labelled as the hand-written
+               <cell>_array<count>.cdl connects them, for the kit's LVS.
 """
 from pathlib import Path
 
@@ -13,26 +17,84 @@ import klayout.db as db
 from . import cells, draw, magic_devgen, runner
 
 
-def build(name, mod=None, out_dir=None):
-    """mod: the cell module (a damaged copy may pass its own); out_dir
+LABEL_METALS = ("Metal1", "Metal2", "Metal3")
+
+
+def build(name, mod=None, out_dir=None, overrides=None):
+    """mod: the cell module (a damaged copy may pass its own; overrides:
+    {subcell: module} likewise for a composed cell's subcells); out_dir
     defaults to build/<cell>/layout."""
-    mod = mod or cells.module(name)
+    overrides = overrides or {}
+    mod = mod or overrides.get(name) or cells.module(name)
     d = Path(out_dir) if out_dir else runner.run_dir(name, "layout")
     gen = {f"{name}_{dev}": mod.generator_params(dev) for dev in mod.DEVICES}
-    gds = magic_devgen.generate(gen, d / "devgen")
     ly = draw.new_layout()
-    for p in gds.values():
-        ly.read(str(p))
+    if gen:
+        for p in magic_devgen.generate(gen, d / "devgen").values():
+            ly.read(str(p))
     geoms = {dev: draw.device_geom(ly, ly.cell(f"{name}_{dev}")) for dev in mod.DEVICES}
-    top = mod.layout(ly, geoms)
+    subs = getattr(mod, "SUBCELLS", ())
+    if subs:
+        for sub in subs:
+            ly.read(str(build(sub, overrides.get(sub), d / sub, overrides)))
+        top, placements = mod.layout(ly, geoms, {sub: ly.cell(sub) for sub in subs})
+        label_instances(ly, top, name, placements)
+    else:
+        top = mod.layout(ly, geoms)
     out = d / f"{name}.gds"
     top.write(str(out))
     return out
 
 
-def build_array(name, src, out_dir, count=3, rails=("IOVDD", "IOVSS")):
+def label_instances(ly, top, name, placements):
+    """placements: [(instance name of the schematic's X card, DTrans)].  Each
+    label of the instance's cell is repeated at the top: a port under the net
+    the X card gives it, an inner net as <net>_<tag>."""
+    sch = cells.subckts(cells.schematic(name))[name][1]
+    xcards = {f[0]: [x for x in f[1:] if "=" not in x] for f in sch if f[0][0] in "Xx"}
+    for inst, t in placements:
+        if inst not in xcards:
+            raise ValueError(f"{name}: the layout places {inst}, which {cells.schematic(name).name} "
+                             f"does not instantiate")
+        *nets, sub = xcards[inst]
+        ports = cells.ports(sub)
+        mapped = dict(zip(ports, nets))
+        for metal in LABEL_METALS:
+            layer = draw.li(ly, metal, "text")
+            for s in _texts(ly.cell(sub), layer):
+                net = mapped.get(s.string, f"{s.string}_{inst[1:]}")
+                top.shapes(layer).insert(db.DText(net, t * s.trans))
+    missing = set(xcards) - {i for i, _ in placements}
+    if missing:
+        raise ValueError(f"{name}: the schematic's {sorted(missing)} are not placed")
+
+
+def signoff_copy(gds, cell, out):
+    """The cell flattened, with every label below the top removed: the names
+    the sign-off sees are the top cell's alone (a composed cell's subcells
+    label their own nets, which the top repeats under their flat names)."""
+    ly = draw.new_layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    texts = [li for li in ly.layer_indexes() if ly.get_info(li).datatype == 25]
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index():
+            for li in texts:
+                c.shapes(li).clear()
+    top.flatten(True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(out))
+    return out
+
+
+def build_array(name, src, out_dir, count=3):
     """count copies of cell `name` from GDS src side by side, every second one
-    mirrored about its left edge.  Returns (gds, top cell name)."""
+    mirrored about its left edge, each labelled as the hand-written
+    <cell>_array<count>.cdl connects instance X<i> (a rail or a shared bias
+    under its own name, the rest as <port>_<i>).  Returns (gds, top cell name)."""
     if count < 2:
         raise ValueError(f"an abutment array needs at least 2 cells, not {count}")
     ly = draw.new_layout()
@@ -42,19 +104,25 @@ def build_array(name, src, out_dir, count=3, rails=("IOVDD", "IOVSS")):
         raise ValueError(f"{src}: no cell {name}")
     width = cell.dbbox_per_layer(draw.li(ly, "prBoundary")).width()
     top = ly.create_cell(f"{name}_array{count}")
-    ports = set(cells.ports(name))
+    sch = cells.subckts(cells.array_schematic(name, count)).get(top.name)
+    if sch is None:
+        raise ValueError(f"{cells.array_schematic(name, count)}: no .SUBCKT {top.name}")
+    xcards = {f[0]: [x for x in f[1:] if "=" not in x][:-1] for f in sch[1] if f[0][0] in "Xx"}
+    ports = cells.ports(name)
     for i in range(count):
         t = db.DTrans(db.DTrans.M90, (i + 1) * width, 0) if i % 2 else db.DTrans(i * width, 0)
         top.insert(db.DCellInstArray(cell.cell_index(), t))
-        # each instance's port labels, repeated at the top as <port>_<i>: the
-        # hierarchical LVS needs a named top net on every instance pin
-        for metal in ("Metal1", "Metal2"):
+        nets = dict(zip(ports, xcards.get(f"X{i}", [])))
+        if len(nets) != len(ports):
+            raise ValueError(f"{top.name}: the array netlist has no X{i} with {len(ports)} nets")
+        # each instance's labels, repeated at the top: a port under the
+        # array's net (the LVS needs a named top net on every instance pin),
+        # an inner net as <net>_<i>, as the expanded netlist names it (which
+        # keeps the LVS from guessing among identical instances)
+        for metal in LABEL_METALS:
             layer = draw.li(ly, metal, "text")
             for s in _texts(cell, layer):
-                net = s.string
-                if net in ports:
-                    top.shapes(layer).insert(db.DText(net if net in rails else f"{net}_{i}",
-                                                      t * s.trans))
+                top.shapes(layer).insert(db.DText(nets.get(s.string, f"{s.string}_{i}"), t * s.trans))
     out = Path(out_dir) / f"{top.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     top.write(str(out))

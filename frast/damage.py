@@ -89,26 +89,6 @@ def remove_gate_contact(gds, cell, out, net="VG2"):
     return _save(ly, top, out)
 
 
-def cut_metal1(gds, cell, out, net="V09", gap=0.3):
-    """Cut the Metal1 run from the pin of `net` to its device's gate: a slot
-    `gap` um wide, across the run, just right of the pin shape."""
-    ly, top = _load(gds, cell)
-    m1 = draw.li(ly, "Metal1")
-    run = _net_polygon(ly, top, "Metal1", net).bbox()
-    pin = next((s.bbox() for s in top.shapes(draw.li(ly, "Metal1", "pin")).each()
-                if s.bbox().overlaps(run)), None)
-    if pin is None:
-        raise ValueError(f"{cell}: no Metal1 pin shape on the run of {net}")
-    x0 = pin.right + int(0.05 / ly.dbu)
-    if x0 + int(gap / ly.dbu) >= run.right:
-        raise ValueError(f"{cell}: the run of {net} ends before a {gap} um cut right of its pin")
-    cut = db.Region(db.Box(x0, run.bottom - 10, x0 + int(gap / ly.dbu), run.top + 10))
-    kept = db.Region(top.shapes(m1)) - cut
-    top.shapes(m1).clear()
-    top.shapes(m1).insert(kept)
-    return _save(ly, top, out)
-
-
 def swap_labels(gds, cell, out, a="VG1", b="VG4", metal="Metal1"):
     """Swap two pin names: an asymmetric cell's inputs swapped."""
     ly, top = _load(gds, cell)
@@ -119,66 +99,41 @@ def swap_labels(gds, cell, out, a="VG1", b="VG4", metal="Metal1"):
     return _save(ly, top, out)
 
 
-def cut_between_wells(gds, cell, out):
-    """Cut every Metal2 shape in the band midway between the cell's two
-    NWells: the inner node NP (MP1's drain to MP2's source) split in two."""
-    ly, top = _load(gds, cell)
-    wells = sorted((p.bbox() for p in db.Region(top.shapes(draw.li(ly, "NWell"))).merged().each()),
-                   key=lambda b: b.bottom)
-    if len(wells) != 2:
-        raise ValueError(f"{cell}: expected two NWells, found {len(wells)}")
-    y = (wells[0].top + wells[1].bottom) / 2 * ly.dbu
-    m2 = draw.li(ly, "Metal2")
-    w = top.bbox().width()
-    cut = db.Region(db.Box(-10, int((y - 0.15) / ly.dbu), w + 10, int((y + 0.15) / ly.dbu)))
-    before = db.Region(top.shapes(m2))
-    if (before & cut).is_empty():
-        raise ValueError(f"no Metal2 crosses y={y} um: nothing to cut")
-    top.shapes(m2).clear()
-    top.shapes(m2).insert(before - cut)
-    return _save(ly, top, out)
-
-
-def inputs_to_edge(gds, cell, out, nets, metal="Metal1"):
-    """Draw each pin of `nets` on to the cell's left edge (x = 0): in the
-    mirrored abutment array, neighbours' pins then touch, and the array's
-    DRC cannot see it (the metal merges)."""
-    ly, top = _load(gds, cell)
-    pins = top.shapes(draw.li(ly, metal, "pin"))
-    m = top.shapes(draw.li(ly, metal))
-    texts = {s.text_string: s.text_pos for s in top.shapes(draw.li(ly, metal, "text")).each() if s.is_text()}
-    grown = 0
-    for s in pins.each():
-        b = s.bbox()
-        if any(n in texts and b.contains(texts[n]) for n in nets):
-            m.insert(db.Box(0, b.bottom, b.right, b.top))
-            grown += 1
-    if grown != len(nets):
-        raise ValueError(f"{cell}: found {grown} of the {len(nets)} pins {nets} on {metal}.pin")
-    return _save(ly, top, out)
-
-
-def lower_nwell_to_edge(gds, cell, out):
-    """Widen the lower of the cell's two NWells (MP2's, tied to the inner node
-    NP) to the left edge: mirrored neighbours' wells then merge."""
+def well_to_edge(gds, cell, out, net):
+    """Widen the NWell under the Metal1 label of `net` (an NWell tied to a
+    net of its own) to the cell's right edge: a mirrored neighbour's well of
+    the same name, another net, then merges with it, which the cell's own
+    checks cannot see and the array's LVS must."""
     ly, top = _load(gds, cell)
     nw = draw.li(ly, "NWell")
-    wells = sorted((p.bbox() for p in db.Region(top.shapes(nw)).merged().each()), key=lambda b: b.bottom)
-    if len(wells) != 2:
-        raise ValueError(f"{cell}: expected two NWells, found {len(wells)}")
-    w = wells[0]
-    top.shapes(nw).insert(db.Box(0, w.bottom, w.right, w.top))
+    p = _label(ly, top, "Metal1", net).text_pos
+    well = next((q.bbox() for q in db.Region(top.shapes(nw)).merged().each() if q.inside(p)), None)
+    if well is None:
+        raise ValueError(f"{cell}: no NWell under the label {net}")
+    edge = top.dbbox_per_layer(draw.li(ly, "prBoundary")).right
+    top.shapes(nw).insert(db.Box(well.left, well.bottom, int(round(edge / ly.dbu)), well.top))
     return _save(ly, top, out)
 
 
-def scaled_widths(schematic, out, factor):
-    """The schematic with every MOS card's w scaled: the same damage as a
+def narrower(mod, factor):
+    """A cell module's NARROWED devices (output-stack devices outside its
+    isolated wells, whose isolbox the schematic states by area) with their
+    width per finger times factor: DEVICES maps each to (device, gate side,
+    w, nf, l)."""
+    for name in getattr(mod, "NARROWED", ()):
+        dev, side, w, nf, l = mod.DEVICES[name]
+        mod.DEVICES[name] = (dev, side, round(round(w * factor / 0.005) * 0.005, 3), nf, l)
+
+
+def scaled_widths(schematic, out, factor, names=None):
+    """The schematic with the MOS cards' w scaled (those whose name, before
+    any _<instance> suffix, is in names; all if None): the same damage as a
     layout drawn with narrower fingers."""
     def scale(m):
         return f"w={float(m.group(1)) * factor:.4g}u"
     lines, count = [], 0
     for line in Path(schematic).read_text().splitlines():
-        if re.match(r"^[Mm]\w*\s", line):
+        if re.match(r"^[Mm]\w*\s", line) and (names is None or line.split()[0].split("_")[0] in names):
             line, n = re.subn(r"\bw=([\d.]+)u\b", scale, line)
             count += n
         lines.append(line)
@@ -221,3 +176,50 @@ def text_copy(src, out, old, new):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text.replace(old, new))
     return Path(out)
+
+
+def cut_net(gds, cell, out, net, metal="Metal2", gap=0.3):
+    """Cut an inner net in two: the <metal> polygon under its label and every
+    parallel strap beside it (the same span: a net that runs on several
+    straps), each by a slot `gap` um wide across its middle."""
+    ly, top = _load(gds, cell)
+    layer = draw.li(ly, metal)
+    b = _net_polygon(ly, top, metal, net).bbox()
+    g = int(gap / ly.dbu)
+    c = b.center()
+    vertical = b.height() >= b.width()
+    same = [p.bbox() for p in db.Region(top.shapes(layer)).merged().each()
+            if (p.bbox().bottom, p.bbox().top) == (b.bottom, b.top) and vertical
+            or (p.bbox().left, p.bbox().right) == (b.left, b.right) and not vertical]
+    slots = db.Region()
+    for x in same:
+        if vertical:
+            slots.insert(db.Box(x.left - 10, c.y - g // 2, x.right + 10, c.y + g // 2))
+        else:
+            slots.insert(db.Box(c.x - g // 2, x.bottom - 10, c.x + g // 2, x.top + 10))
+    kept = db.Region(top.shapes(layer)) - slots
+    top.shapes(layer).clear()
+    top.shapes(layer).insert(kept)
+    return _save(ly, top, out)
+
+
+def remove_well_tap(gds, cell, out, net):
+    """Remove the tap of an isolated p-well: every p+ Activ (pSD) inside
+    nBuLay under the Metal1 that carries the label of `net`, with its
+    contacts.  The well then floats and LVS must see its devices' bulk apart."""
+    ly, top = _load(gds, cell)
+    m1 = db.Region(_net_polygon(ly, top, "Metal1", net))
+    activ = db.Region(top.shapes(draw.li(ly, "Activ")))
+    taps = (activ & db.Region(top.shapes(draw.li(ly, "pSD"))) & db.Region(top.shapes(draw.li(ly, "nBuLay"))))
+    taps = taps.interacting(m1)
+    if taps.is_empty():
+        raise ValueError(f"{cell}: no p+ tap inside nBuLay under the Metal1 of {net}")
+    cont = top.shapes(draw.li(ly, "Cont"))
+    for s in list(cont.each()):
+        if not taps.interacting(db.Region(s.polygon)).is_empty():
+            cont.erase(s)
+    act = top.shapes(draw.li(ly, "Activ"))
+    kept = activ - taps
+    act.clear()
+    act.insert(kept)
+    return _save(ly, top, out)

@@ -4,7 +4,10 @@ drawing as figures.json so that they cannot drift from what is measured.
 A figure is {"value": x, "unit": u} under a key that says what it is:
 
     stress <device> <pair>                     V, worst over every run
+    forward <device or well> <junction>        V, worst forward bias over every run
     delay|slew|energy <A>><B> <VDDIO>V <corner> <T>C   ps, ps, pJ
+    leakage <state> <VDDIO>V <corner> <T>C     nA from IOVDD in a held state
+    current <pin> <state> <VDDIO>V <corner> <T>C  nA from a supply (not IOVDD) or a bias input
 
 compare() holds the regenerated figures against the committed ones within
 the spec's committed tolerance (committed_rel, or the unit's floor): a
@@ -17,8 +20,8 @@ from pathlib import Path
 from . import spec
 
 # display unit -> (the spec's tolerance unit, SI value of one display unit)
-UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12)}
-DIGITS = {"V": 3, "ps": 1, "pJ": 4}
+UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4}
 
 
 def figure(value_si, unit):
@@ -27,6 +30,15 @@ def figure(value_si, unit):
 
 def stress_key(device, pair):
     return f"stress {device} {pair}"
+
+
+def forward_key(device, junction):
+    return f"forward {device} {junction}"
+
+
+def state_key(what, r):
+    """Key of a static figure of the start state of a held-state run r."""
+    return f"{what} {r.transition.split('>')[0]} {r.mode:g}V {r.corner} {r.temp:g}C"
 
 
 def edge_key(what, r):
@@ -50,12 +62,29 @@ def is_timing(r):
     return bool(r.kind) and (r.mode, r.corner, r.temp) in timing_points()
 
 
+def worst_forward(held_results):
+    """{(device or well, junction): (volts, run)}: the largest forward bias of each."""
+    out = {}
+    for r in held_results:
+        for k, v in r.forward.items():
+            if k not in out or v > out[k][0]:
+                out[k] = (v, r)
+    return out
+
+
 def collect(worst, held_results):
     """worst: {(device, pair): (volts, run)}; held_results: every run.  The
-    figures: every stress maximum, and delay, slew and energy of every edge
-    the stage drives at the timing points."""
+    figures: every stress maximum and junction forward bias; delay, slew and
+    energy of every edge the stage drives at the timing points; the IOVDD,
+    supply and bias currents of every held state there."""
     out = {stress_key(d, p): figure(v, "V") for (d, p), (v, _) in worst.items()}
+    out.update({forward_key(d, j): figure(v, "V") for (d, j), (v, _) in worst_forward(held_results).items()})
     for r in held_results:
+        if (r.mode, r.corner, r.temp) in timing_points():
+            if r.leakage is not None:
+                out[state_key("leakage", r)] = figure(r.leakage, "nA")
+            for pin, i in r.currents.items():
+                out[state_key(f"current {pin}", r)] = figure(i, "nA")
         if is_timing(r):
             for what, unit in EDGE_FIGURES:
                 if getattr(r, what) is not None:
@@ -81,6 +110,11 @@ def read(path):
         if not isinstance(f, dict) or set(f) != {"value", "unit"} or f["unit"] not in UNITS:
             raise ValueError(f"{path}: figure {k!r} is not {{value, unit in {sorted(UNITS)}}}")
     return data
+
+
+def read_any(path):
+    """A figures file that may also hold other units (a baseline's area)."""
+    return json.loads(Path(path).read_text())
 
 
 def agrees(measured, committed, unit, kind="committed"):

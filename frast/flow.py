@@ -8,6 +8,7 @@ Stages object, so what CI checks is exactly what this job does.
 --recommit copies the regenerated LEF and figures into the cell's folder
 after the run (a design change re-commits them, so review shows them).
 """
+import copy
 import functools
 import os
 import shutil
@@ -21,9 +22,15 @@ from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
 
 REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
-# Every stage the main job runs, in order (each pulls in what it needs).
+# Every stage the main job runs, in order (each pulls in what it needs); the
+# held-state stages only for a cell that names its held states (HELD).
 ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "stress",
        "figures", "remeasure", "unmet", "damages")
+HELD_STAGES = ("held", "stress", "figures", "remeasure", "unmet")
+
+
+def stages_of(mod):
+    return tuple(s for s in ALL if getattr(mod, "HELD", None) or s not in HELD_STAGES)
 
 
 def jobs():
@@ -40,6 +47,12 @@ def stress_verdict(worst, limit):
     misses = [figures.stress_key(d, p) for (d, p), (v, _) in worst.items()
               if p not in held.OXIDE and v > limit]
     return oxide, misses
+
+
+def forward_misses(forward, limit):
+    """forward: {(device or well, junction): (volts, where)}.  The keys of the
+    junctions forward-biased above the limit (each must be an UNMET.md row)."""
+    return [figures.forward_key(d, j) for (d, j), (v, _) in forward.items() if v > limit]
 
 
 def where(r):
@@ -82,10 +95,12 @@ class Stages:
     point of the spec) and its unmet list."""
     array_count = ARRAY_COUNT
 
-    def __init__(self, cell, mod=None, schematic=None, root=None, points=None, unmet_list=None):
+    def __init__(self, cell, mod=None, schematic=None, root=None, points=None, unmet_list=None,
+                 overrides=None):
         kit.check()
         self.cell = cell
         self.mod = mod or cells.module(cell)
+        self.overrides = overrides or {}
         self.schematic = Path(schematic) if schematic else cells.schematic(cell)
         self.root = Path(root) if root else runner.BUILD / cell
         self.tag = "" if root is None else f" ({self.root.name})"
@@ -100,7 +115,17 @@ class Stages:
 
     @stage
     def layout(self):
-        return build.build(self.cell, self.mod, self.dir("layout"))
+        return build.build(self.cell, self.mod, self.dir("layout"), self.overrides)
+
+    @stage
+    def signoff_gds(self):
+        """The flat copy LVS, kpex and the benches read (build.signoff_copy)."""
+        return build.signoff_copy(self.layout(), self.cell, self.dir("signoff") / f"{self.cell}.gds")
+
+    @stage
+    def flat_schematic(self):
+        """The hand-written schematic expanded flat (cells.flat_netlist)."""
+        return cells.write_flat(self.cell, self.dir("signoff") / f"{self.cell}.cdl", self.schematic)
 
     @stage
     def drc(self):
@@ -117,18 +142,18 @@ class Stages:
 
     @stage
     def lvs(self):
-        ok, _ = lvs.run(self.layout(), self.schematic, self.cell, self.dir("lvs"))
-        return dict(match=ok, misnamed=lvs.misnamed(self.dir("lvs"), self.layout()) if ok else [])
+        gds = self.signoff_gds()
+        ok, _ = lvs.run(gds, self.flat_schematic(), self.cell, self.dir("lvs"))
+        return dict(match=ok, misnamed=lvs.misnamed(self.dir("lvs"), gds) if ok else [])
 
     @stage
     def lvs_array(self):
         gds, top = self.array()
-        return lvs.run(gds, cells.array_schematic(self.cell, ARRAY_COUNT), top, self.dir("lvs_array"),
-                       deep=True)[0]
+        return array_lvs(self.cell, gds, top, self.dir("lvs_array"))
 
     @stage
     def pex(self):
-        return pex.run(self.layout(), self.schematic, self.cell, self.dir("pex"))[0]
+        return pex.run(self.signoff_gds(), self.flat_schematic(), self.cell, self.dir("pex"))[0]
 
     @stage
     def sims(self):
@@ -151,11 +176,17 @@ class Stages:
     @stage
     def stress(self):
         """The worst of each pair over every run (runs: with the run; worst:
-        with where it was), the oxide failures and the misses to list."""
+        with where it was), the oxide failures and the misses to list: pairs
+        above stress.limit and junctions forward-biased above
+        stress.forward_limit."""
         runs = held.worst(self.held())
         worst = {k: (v, where(r)) for k, (v, r) in runs.items()}
         oxide, misses = stress_verdict(worst, spec.value("stress.limit"))
-        return dict(worst=worst, runs=runs, oxide=oxide, misses=misses)
+        fwd_runs = figures.worst_forward(self.held())
+        forward = {k: (v, where(r)) for k, (v, r) in fwd_runs.items()}
+        misses += forward_misses(forward, spec.value("stress.forward_limit"))
+        return dict(worst=worst, runs=runs, oxide=oxide, misses=misses, forward=forward,
+                    forward_runs=fwd_runs)
 
     @stage
     def figures(self):
@@ -164,7 +195,7 @@ class Stages:
         regen = figures.collect(self.stress()["runs"], self.held())
         if self.points is not None:
             # a bench on a subset of the PVT points has no worst case to state
-            regen = {k: v for k, v in regen.items() if not k.startswith("stress ")}
+            regen = {k: v for k, v in regen.items() if not k.startswith(("stress ", "forward "))}
         out = figures.write(regen, self.dir("figures") / "figures.json")
         committed = cells.figures(self.cell)
         diff = (figures.compare(figures.read(committed), regen, partial=self.points is not None)
@@ -178,7 +209,18 @@ class Stages:
         todo = {}
         for (d, p), (v, r) in self.stress()["runs"].items():
             todo.setdefault(r.case, []).append((("stress", d, p), figures.stress_key(d, p), v, "v"))
+        for (d, j), (v, r) in self.stress()["forward_runs"].items():
+            todo.setdefault(r.case, []).append((("forward", d, j), figures.forward_key(d, j), v, "v"))
         regen = self.figures()["regenerated"]
+        static = set()
+        for r in self.held():
+            k = figures.state_key("leakage", r)
+            # the first run from each held state at each point re-measures its static currents
+            if k in regen and k not in static:
+                static.add(k)
+                todo.setdefault(r.case, []).append((("leakage",), k, r.leakage, "a"))
+                for pin, i in r.currents.items():
+                    todo[r.case].append((("current", pin), figures.state_key(f"current {pin}", r), i, "a"))
         for r in self.held():
             for what, unit in figures.EDGE_FIGURES:
                 k = figures.edge_key(what, r)
@@ -195,8 +237,10 @@ class Stages:
     @stage
     def unmet(self):
         return (unmet.check(self.cell, self.figures()["regenerated"], self.stress()["misses"],
-                            spec.value("stress.limit"), self.unmet_list)
-                + unmet.unknown_cells(cells.names(), self.unmet_list))
+                            path=self.unmet_list)
+                # a row must name a cell whose figures the flow measures
+                + unmet.unknown_cells([c for c in cells.names() if getattr(cells.module(c), "HELD", None)],
+                                      self.unmet_list))
 
     @stage
     def lef(self):
@@ -219,7 +263,7 @@ class Stages:
         return damage_cases(self)
 
     def all(self):
-        for s in ALL:
+        for s in stages_of(self.mod):
             getattr(self, s)()
         return self
 
@@ -229,12 +273,12 @@ class Stages:
         if r.get("drc"):
             out.append(f"DRC: {r['drc']}")
         if r.get("drc_array"):
-            out.append(f"DRC of the {ARRAY_COUNT}-slice array: {r['drc_array']}")
+            out.append(f"DRC of the {ARRAY_COUNT}-cell abutment array: {r['drc_array']}")
         if "lvs" in r:
             out += ([] if r["lvs"]["match"] else ["LVS: netlists do not match"])
             out += [f"LVS names: {x}" for x in r["lvs"]["misnamed"]]
         if r.get("lvs_array") is False:
-            out.append(f"LVS of the {ARRAY_COUNT}-slice array: no match with its hand-written netlist")
+            out.append(f"LVS of the {ARRAY_COUNT}-cell abutment array: no match with its hand-written netlist")
         if "lef" in r:
             out += [f"LEF differs from the committed one: {x}" for x in r["lef"]["diff"]]
             out += [f"LEF pin: {x}" for x in r["lef"]["pins"] + r["lef"]["attributes"]]
@@ -258,16 +302,29 @@ class Stages:
         return out
 
     def recommit(self):
-        """Copy the regenerated LEF and figures into the cell's folder."""
+        """Copy the regenerated LEF (and figures, for a cell with a held-state
+        bench) into the cell's folder; returns the stages to run again."""
         shutil.copyfile(self.lef()["lef"], cells.lef(self.cell))
-        shutil.copyfile(self.figures()["path"], cells.figures(self.cell))
+        done = ["lef"]
+        if "figures" in stages_of(self.mod):
+            shutil.copyfile(self.figures()["path"], cells.figures(self.cell))
+            done.append("figures")
+        return done
+
+
+def array_lvs(cell, gds, top, run_dir):
+    """The abutment array, flat, against its hand-written netlist expanded flat."""
+    run_dir = Path(run_dir)
+    flat = build.signoff_copy(gds, top, run_dir / "signoff" / f"{top}.gds")
+    sch = cells.write_flat(top, run_dir / "signoff" / f"{top}.cdl", cells.array_schematic(cell, ARRAY_COUNT))
+    return lvs.run(flat, sch, top, run_dir)[0]
 
 
 def damage_cases(st):
     """{name: caught} for every damaged copy of st's cell.  Names starting with
     'control' are undamaged controls, which must pass (True)."""
     d = st.dir("damage")
-    gds, cell, sch = st.layout(), st.cell, st.schematic
+    gds, cell, sch = st.signoff_gds(), st.cell, st.flat_schematic()
     limit = spec.value("stress.limit")
 
     def lvs_catches(path, tag):
@@ -281,42 +338,54 @@ def damage_cases(st):
 
     def array_lvs_catches(path, tag):
         arr, top = build.build_array(cell, path, d / tag, ARRAY_COUNT)
-        return not lvs.run(arr, cells.array_schematic(cell, ARRAY_COUNT), top, d / tag / "lvs", deep=True)[0]
+        return not array_lvs(cell, arr, top, d / tag / "lvs")
 
     def unmet_catches(tag, **edits):
         path = damage.unmet_copy(st.unmet_list, d / tag / "UNMET.md", **edits)
-        return bool(unmet.check(cell, st.figures()["regenerated"], st.stress()["misses"], limit, path))
+        return bool(unmet.check(cell, st.figures()["regenerated"], st.stress()["misses"], path=path))
 
     def scaled_devices(tag, factor):
         """Every device's width times factor in layout and schematic alike;
         nothing re-committed.  The copy must still pass LVS (it is a
         consistent design); then its figures at the timing points are held
         against the committed ones: True if they differ."""
-        mod = damage.module_copy(cell, lambda m: setattr(m, "W_FINGER", factor * m.W_FINGER), tag)
+        # the devices each module lets this damage narrow (NARROWED), in the
+        # cell and in every subcell it is composed of
+        mods = {c: damage.module_copy(c, lambda m: damage.narrower(m, factor), tag)
+                for c in (cell, *getattr(st.mod, "SUBCELLS", ()))}
+        stack = {n for m in mods.values() for n in getattr(m, "NARROWED", ())}
         root = d / tag
         root.mkdir(parents=True, exist_ok=True)
-        nsch = damage.scaled_widths(sch, root / f"{cell}.cdl", factor)
-        v = Stages(cell, mod=mod, schematic=nsch, root=root, points=figures.timing_points())
+        nsch = damage.scaled_widths(sch, root / f"{cell}.cdl", factor, stack)
+        v = Stages(cell, mod=mods[cell], schematic=nsch, root=root, points=figures.timing_points(),
+                   overrides=mods)
         if not v.lvs()["match"]:
             raise RuntimeError(f"the {tag} copy of {cell} fails LVS against its own schematic; "
                                f"see {root / 'lvs'}")
         return bool(v.figures()["diff"])
 
     def limit_in_cell_file():
-        """A stress limit raised in the cell file and the stress rows dropped
-        from UNMET.md: the flow reads the limit from the spec alone."""
+        """A stress limit raised in the cell file, with a miss the flow must
+        still see: the cell's stress rows dropped from UNMET.md, or (a cell
+        with none) one D-S maximum pushed over the spec's limit in a copy of
+        its runs.  The flow reads the limit from the spec alone."""
         mod = damage.module_copy(cell, lambda m: setattr(m, "STRESS_LIMIT", 2 * limit), "limit")
         rows = [k for k in unmet.keys(st.unmet_list) if k.startswith(f"{cell}: stress")]
+        runs = st.held()
         if not rows:
-            raise RuntimeError(f"{st.unmet_list} has no stress row of {cell} to drop")
+            runs = [copy.deepcopy(r) for r in runs]
+            r = runs[0]
+            dev = next(iter(r.stress))
+            r.stress[dev]["DS"] = limit + 0.05
         v = Stages(cell, mod=mod, root=d / "limit",
                    unmet_list=damage.unmet_copy(st.unmet_list, d / "limit" / "UNMET.md", drop=rows))
-        v.results["held"] = st.held()        # the same simulations: only the verdict differs
+        v.results["held"] = runs             # the same simulations: only the verdict differs
         return bool(v.unmet())
 
-    lef_path = cells.lef(cell)
-    row_of = lambda k: next(r for r in unmet.rows(st.unmet_list) if r.key == k)
-    first_row = next((r.key for r in unmet.rows(st.unmet_list) if r.key.startswith(f"{cell}: ")), None)
+    # the LEF the lef stage checks: the committed one (the regenerated one
+    # for a cell with none committed yet)
+    lef_path = cells.lef(cell) if cells.lef(cell).is_file() else st.lef()["lef"]
+    dmg = getattr(st.mod, "DAMAGE", {})
     cases = {
         # the control: flattening alone must not break LVS, or every
         # LVS catch below would prove nothing
@@ -326,44 +395,71 @@ def damage_cases(st):
             lambda: not array_lvs_catches(damage.flat_copy(gds, cell, d / "flat_a.gds"), "flat_array"),
         "Metal1 spacing below M1.b (DRC)":
             lambda: drc_catches(damage.metal1_spacing(gds, cell, d / "m1_space.gds"), "m1_space"),
-        "only contact of a VG2 gate finger removed (LVS)":
-            lambda: lvs_catches(damage.remove_gate_contact(gds, cell, d / "vg2_cont.gds"), "vg2_cont"),
-        "MN2 gate cut from V09 (LVS)":
-            lambda: lvs_catches(damage.cut_metal1(gds, cell, d / "v09_cut.gds"), "v09_cut"),
-        "VG1 and VG4 swapped (LVS)":
-            lambda: lvs_catches(damage.swap_labels(gds, cell, d / "swap.gds"), "swap"),
-        "inner-node labels NN and NP swapped (LVS names)":
-            lambda: lvs_catches(damage.swap_labels(gds, cell, d / "nn_np.gds", "NN", "NP", "Metal2"), "nn_np"),
-        "inner node NP cut (LVS)":
-            lambda: lvs_catches(damage.cut_between_wells(gds, cell, d / "np_cut.gds"), "np_cut"),
-        "LEF pin VG1 moved off its shape (LEF check)":
+    }
+    # the cell names the nets its damaged copies hit (DAMAGE in its cell.py)
+    if "contact" in dmg:
+        net = dmg["contact"]
+        cases[f"only contact of a {net} gate finger removed (LVS)"] = \
+            lambda: lvs_catches(damage.remove_gate_contact(gds, cell, d / "gate_cont.gds", net), "gate_cont")
+    if "swap" in dmg:
+        a, b, metal = dmg["swap"]
+        cases[f"{a} and {b} swapped (LVS)"] = \
+            lambda: lvs_catches(damage.swap_labels(gds, cell, d / "swap.gds", a, b, metal), "swap")
+    if "names" in dmg:
+        na, nb, nmetal = dmg["names"]
+        cases[f"inner-node labels {na} and {nb} swapped (LVS names)"] = \
+            lambda: lvs_catches(damage.swap_labels(gds, cell, d / "names.gds", na, nb, nmetal), "names")
+    if "inner_cut" in dmg:
+        inner, imetal = dmg["inner_cut"]
+        cases[f"inner node {inner} cut (LVS)"] = \
+            lambda: lvs_catches(damage.cut_net(gds, cell, d / "inner_cut.gds", inner, imetal), "inner_cut")
+    if "well_tap" in dmg:
+        cases[f"isolated p-well {dmg['well_tap']}: its only tap removed (LVS)"] = \
+            lambda: lvs_catches(damage.remove_well_tap(gds, cell, d / "well_tap.gds", dmg["well_tap"]),
+                                "well_tap")
+    if "pin" in dmg:
+        cases[f"LEF pin {dmg['pin']} moved off its shape (LEF check)"] = \
             lambda: bool(lef.check_pins_on_shapes(
-                lef.damage_move_pin(lef_path, d / "moved.lef", "VG1", 1.0, 0.0), gds, cell)),
-        "gate bars drawn to the left edge, LEF re-committed (array LVS)":
-            lambda: array_lvs_catches(damage.inputs_to_edge(gds, cell, d / "bars_edge.gds",
-                                                            list(st.mod.GATE.values())), "bars_edge"),
-        "NWell2 widened to the left edge, LEF re-committed (array LVS)":
-            lambda: array_lvs_catches(damage.lower_nwell_to_edge(gds, cell, d / "nw2_edge.gds"), "nw2_edge"),
-        "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)":
+                lef.damage_move_pin(lef_path, d / "moved.lef", dmg["pin"], 1.0, 0.0), gds, cell))
+    if "edge_well" in dmg:
+        cases[f"NWell {dmg['edge_well']} widened to the right edge (array LVS)"] = \
+            lambda: array_lvs_catches(damage.well_to_edge(gds, cell, d / "well_edge.gds", dmg["edge_well"]),
+                                      "well_edge")
+    if "direction" in dmg:
+        dpin, old, new = dmg["direction"]
+        cases[f"{dpin} given DIRECTION {new}, LEF re-committed (LEF attributes)"] = \
             lambda: bool(lef.check_attributes(
-                damage.text_copy(lef_path, d / "pad_input.lef", "DIRECTION OUTPUT TRISTATE", "DIRECTION INPUT"),
-                cell, d / "pad_input")),
+                damage.text_copy(lef_path, d / "direction.lef", f"DIRECTION {old}", f"DIRECTION {new}"),
+                cell, d / "direction"))
+    if getattr(st.mod, "HELD", None):
+        cases.update(held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches))
+    with ThreadPoolExecutor(jobs()) as ex:
+        futs = {name: ex.submit(fn) for name, fn in cases.items()}
+        return {name: f.result() for name, f in futs.items()}
+
+
+def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
+    """The damages of a cell with a held-state bench: its figures, its
+    re-measurement and its rows in the unmet list."""
+    cell = st.cell
+    row_of = lambda k: next(r for r in unmet.rows(st.unmet_list) if r.key == k)
+    first_row = next((r.key for r in unmet.rows(st.unmet_list) if r.key.startswith(f"{cell}: ")), None)
+    cases = {
         "UNMET.md row for a met figure, a DRC rule (unmet check)":
             lambda: unmet_catches("row_drc", add=[f"| `{cell}: drc M1.b` | 0 violations | 1 | damage |"]),
-        "UNMET.md row's measured value edited (unmet check)":
-            lambda: unmet_catches("row_value", edit=lambda l: l.replace(
-                row_of(first_row).measured, "1.90 V (edited)") if f"`{first_row}`" in l else l),
         # the control: the same path with widths unchanged must agree
         "control: cell file copied, widths unchanged, agrees with the committed figures":
             lambda: not scaled_devices("same", 1.0),
         "a worst case re-measured at another corner (re-measure)": lambda: remeasure_other_corner(st, d),
-        "every device 20 % narrower in layout and schematic (committed figures)":
+        "the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures)":
             lambda: scaled_devices("narrow", 0.8),
         "stress limit raised in the cell file, stress rows dropped (unmet check)": limit_in_cell_file,
     }
-    with ThreadPoolExecutor(jobs()) as ex:
-        futs = {name: ex.submit(fn) for name, fn in cases.items()}
-        return {name: f.result() for name, f in futs.items()}
+    if first_row:
+        cases["UNMET.md row's measured value edited (unmet check)"] = lambda: unmet_catches(
+            "row_value", edit=lambda l: l.replace(row_of(first_row).measured, "1.90 V (edited)")
+            if f"`{first_row}`" in l else l)
+    return cases
 
 
 def remeasure_other_corner(st, d):
@@ -388,11 +484,11 @@ def main(argv):
         for name in names:
             st = Stages(name).all()
             if recommit:
-                st.recommit()
-                print(f"[{name}] re-committed {cells.lef(name).name} and {cells.figures(name).name}")
-                for s in ("lef", "figures"):
+                again = st.recommit()
+                print(f"[{name}] re-committed its {' and '.join(again)}")
+                for s in again:
                     del st.results[s]
-                st.lef(), st.figures()
+                    getattr(st, s)()
             path = report.write(st)
             print(f"[{name}] report: {path.relative_to(REPO)}")
             bad += [f"{name}: {x}" for x in st.failures()]

@@ -16,6 +16,7 @@ REQUIRED = (
     "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     "libs.tech/klayout/tech/sg13g2.lyp",
     "libs.tech/ngspice/models/cornerMOSlv.lib",
+    "libs.tech/ngspice/models/cornerDIO.lib",
     "libs.tech/ngspice/osdi/psp103.osdi",
     "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
     "libs.ref/sg13g2_io/gds/sg13g2_io.gds",
@@ -51,6 +52,13 @@ def check():
 def path(rel):
     """Absolute path of a file inside the kit (checked)."""
     return check() / rel
+
+
+def diode_corner(mos_corner):
+    """The section of cornerDIO.lib (the isolbox's well diodes) for a MOS
+    corner: its own where the kit has one (tt, ss, ff), typical for the mixed ones."""
+    speed = mos_corner.split("_")[-1]
+    return f"dio_{speed}" if speed in ("tt", "ss", "ff") else "dio_tt"
 
 
 def env():

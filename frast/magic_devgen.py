@@ -14,11 +14,26 @@ from . import kit, runner
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PARAMS = ("w", "l", "nf", "topc", "botc", "conn_gates", "viasrc", "viadrn", "viagate", "guard")
 LMIN, WMIN = 0.13, 0.15
+# The MIM capacitor (sg13g2::cap_cmim_defaults in libs.tech/magic/ihp-sg13g2-cap.tcl):
+# w, l the MIM plate (um, 2 to 30), its bottom-plate (Metal5) tab and its
+# top (TopMetal1) and bottom connections.
+CAPS = ("cap_cmim",)
+CAP_PARAMS = ("w", "l", "tabwidth", "bconnect", "tconnect", "ccov")
+CAP_MIN, CAP_MAX = 2.0, 30.0
 
 
 def _check(name, dev, params):
-    if dev not in DEVICES:
-        raise ValueError(f"{name}: device {dev!r} is not one of {DEVICES}")
+    if dev in CAPS:
+        bad = set(params) - set(CAP_PARAMS)
+        if bad:
+            raise ValueError(f"{name}: unknown generator parameter(s) {sorted(bad)}; known: {CAP_PARAMS}")
+        for k in ("w", "l"):
+            v = float(params.get(k, CAP_MIN))
+            if not CAP_MIN <= v <= CAP_MAX:
+                raise ValueError(f"{name}: {k}={v} is outside the generator's {CAP_MIN} to {CAP_MAX} um")
+        return
+    if dev not in DEVICES + CAPS:
+        raise ValueError(f"{name}: device {dev!r} is not one of {DEVICES + CAPS}")
     bad = set(params) - set(PARAMS)
     if bad:
         raise ValueError(f"{name}: unknown generator parameter(s) {sorted(bad)}; known: {PARAMS}")

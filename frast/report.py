@@ -9,7 +9,7 @@ import klayout.db as db
 
 from . import cells, draw, figures, spec, unmet
 from .damage import damage_verdict
-from .signoff import held
+from .signoff import held, sim
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
 # the spec's tolerance unit -> (scale to the display unit, display unit)
@@ -75,44 +75,74 @@ def _stress_table(st):
     return rows
 
 
-def write(st):
-    cell, r, mod = st.cell, st.results, st.mod
-    w, h = _area(r["layout"], cell)
+def _forward_table(st):
+    s, limit, rem = st.results["stress"], spec.value("stress.forward_limit"), _remeasured(st)
+    listed = set(unmet.keys(st.unmet_list))
+    rows = ["| device or well | junction | worst forward bias, bench / independent (V) | where | |",
+            "|---|---|---|---|---|"]
+    for (d, j), (v, where) in sorted(s["forward"].items()):
+        k = figures.forward_key(d, j)
+        mark = "" if v <= limit else ("unmet list" if unmet.key(st.cell, k) in listed else "**NOT LISTED**")
+        rows.append(f"| {d} | {j} | {_pair(*rem[k])} | {where} | {mark} |")
+    return rows
+
+
+def _static_table(st):
+    """Leakage from IOVDD, and the other supplies' and the bias inputs'
+    currents (the bias circuits' current), in each held state."""
+    regen, rem = st.results["figures"]["regenerated"], _remeasured(st)
+    pins = list(held.sources(st.mod))
+    rows = ["| held state | VDDIO | corner | IOVDD leakage (nA) | "
+            + " | ".join(f"from {p} (nA)" for p in pins) + " |",
+            "|---|---|---|---|" + "---|" * len(pins)]
+    shown = lambda k: _pair(*rem[k]) if k in rem else str(regen.get(k, {}).get("value", "-"))
+    for m, c, t in figures.timing_points():
+        for state in st.mod.HELD:
+            key = f"leakage {state} {m:g}V {c} {t:g}C"
+            if key in regen:
+                cols = [shown(key)] + [shown(f"current {p} {state} {m:g}V {c} {t:g}C") for p in pins]
+                rows.append(f"| {state} | {m:g} V | {c} | " + " | ".join(cols) + " |")
+    return rows
+
+
+def _cost_table(st):
+    """The stage against the one it replaces: the module's BASELINE (a
+    committed figures file), BASELINE_NOTE (what it is), BASELINE_EDGES and
+    BASELINE_STATES (our edge or state name -> the baseline's)."""
+    mod = st.mod
+    base = figures.read_any(mod.BASELINE)
+    regen = st.results["figures"]["regenerated"]
+    w, h = _area(st.results["layout"], st.cell)
+    rows = [f"Baseline: `{Path(mod.BASELINE).name}`: {mod.BASELINE_NOTE}", "",
+            "| figure | baseline | this stage | ratio |", "|---|---|---|---|",
+            f"| area (um2) | {base['area']['value']:.1f} | {w * h:.1f} | {w * h / base['area']['value']:.2f} |"]
+    pts = figures.timing_points()
+    for ours, theirs in mod.BASELINE_EDGES.items():
+        for m, c, t in pts:
+            for what in ("delay", "slew", "energy"):
+                a = base.get(f"{what} {theirs} {m:g}V {c} {t:g}C")
+                b = regen.get(f"{what} {ours} {m:g}V {c} {t:g}C")
+                if a and b:
+                    ratio = f"{b['value'] / a['value']:.2f}" if a["value"] else "-"
+                    rows.append(f"| {what} {ours} (baseline {theirs}), {m:g} V {c} ({b['unit']}) | "
+                                f"{a['value']} | {b['value']} | {ratio} |")
+    for ours, theirs in getattr(mod, "BASELINE_STATES", {}).items():
+        for m, c, t in pts:
+            a = base.get(f"leakage {theirs} {m:g}V {c} {t:g}C")
+            b = regen.get(f"leakage {ours} {m:g}V {c} {t:g}C")
+            if a and b:
+                rows.append(f"| IOVDD leakage in {ours} (baseline {theirs}), {m:g} V {c} (nA) | "
+                            f"{a['value']} | {b['value']} | - |")
+    return rows
+
+
+def _held_section(st):
+    r, mod = st.results, st.mod
     step = spec.value("bench.step")
     h_runs = r["held"]
     n_tr = len({x.transition for x in h_runs})
     n_pts = len({(x.mode, x.corner, x.temp) for x in h_runs})
-    lines = [
-        f"# {cell}",
-        "",
-        (mod.__doc__ or "").strip().splitlines()[0],
-        "",
-        f"- Area: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (prBoundary).",
-        "- Devices (hand-written schematic): " + "; ".join(
-            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})"
-            for d in cells.devices(cell, st.schematic)),
-        f"- DRC (kit run_drc.py --no_density): cell {_ok(not r['drc'])}, "
-        f"{st.array_count}-slice mirrored abutment array {_ok(not r['drc_array'])}.",
-        f"- LVS (kit run_lvs.py): {'match' if r['lvs']['match'] else 'NO MATCH'}"
-        f"{'' if not r['lvs']['misnamed'] else ', MISNAMED nets'}; the {st.array_count}-slice array against "
-        f"its hand-written netlist (deep): {'match' if r['lvs_array'] else 'NO MATCH'}.",
-        f"- LEF (Magic lef write): {'equals the committed view' if not r['lef']['diff'] else 'DIFFERS'}; "
-        f"pins on their shapes: {'yes' if not r['lef']['pins'] else 'NO'}; DIRECTION and USE as the model "
-        f"and schematic say: {'yes' if not r['lef']['attributes'] else 'NO'}.",
-        f"- Unique: no kit cell equal in Activ/GatPoly/Metal1 among {r['unique']['compared']} "
-        f"sg13g2_stdcell and sg13g2_io cells" if not r["unique"]["equal"] else
-        f"- Unique: EQUAL to {r['unique']['equal']}",
-        f"- Committed figures (figures.json): "
-        f"{'equal the regenerated ones' if not r['figures']['diff'] else 'DIFFER from the regenerated ones'}.",
-        "",
-        f"## Post-layout model-following bench (kpex 2.5D RC, ngspice, one thread, "
-        f"{spec.value('pvt.nominal_temperature')} C)",
-        "",
-        f"Vectors from the Verilog model in Icarus, each held {spec.value('bench.vector_steps')} steps of "
-        f"{step * 1e12:g} ps. PAD load {spec.value('load.pad') * 1e15:g} fF.",
-        "",
-        *_model_table(st),
-        "",
+    out = [
         "## Held-state bench (post-layout)",
         "",
         f"{len(h_runs)} runs: {n_tr} edges (every ordered pair of the held states "
@@ -131,6 +161,10 @@ def write(st):
         "",
         *_edge_table(st),
         "",
+        "### Static currents in each held state (its operating point; bench / independent)",
+        "",
+        *_static_table(st),
+        "",
         f"### Stress: largest |V| per terminal pair over every run (limit {spec.value('stress.limit'):.2f} V)",
         "",
         "D and S are the schematic's; the independent value comes from a plain deck of vecmax "
@@ -138,6 +172,55 @@ def write(st):
         "",
         *_stress_table(st),
         "",
+        f"### Junction forward bias, largest over every run (limit {spec.value('stress.forward_limit'):.2f} V)",
+        "",
+        *_forward_table(st),
+        "",
+    ]
+    if getattr(mod, "BASELINE", None):
+        out += ["## Cost against the stage it replaces", "", *_cost_table(st), ""]
+    return out
+
+
+
+def write(st):
+    cell, r, mod = st.cell, st.results, st.mod
+    w, h = _area(r["layout"], cell)
+    step = spec.value("bench.step")
+    lines = [
+        f"# {cell}",
+        "",
+        (mod.__doc__ or "").strip().splitlines()[0],
+        "",
+        f"- Area: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (prBoundary).",
+        "- Devices (hand-written schematic): " + "; ".join(
+            f"{d[0]} {d[5]} {' '.join(d[6:])} (D {d[1]}, G {d[2]}, S {d[3]}, B {d[4]})"
+            for d in cells.devices(cell, st.schematic)),
+        f"- DRC (kit run_drc.py --no_density): cell {_ok(not r['drc'])}, "
+        f"{st.array_count}-cell mirrored abutment array {_ok(not r['drc_array'])}.",
+        f"- LVS (kit run_lvs.py): {'match' if r['lvs']['match'] else 'NO MATCH'}"
+        f"{'' if not r['lvs']['misnamed'] else ', MISNAMED nets'}; the {st.array_count}-cell array against "
+        f"its hand-written netlist (both flat): {'match' if r['lvs_array'] else 'NO MATCH'}.",
+        f"- LEF (Magic lef write): {'equals the committed view' if not r['lef']['diff'] else 'DIFFERS'}; "
+        f"pins on their shapes: {'yes' if not r['lef']['pins'] else 'NO'}; DIRECTION and USE as the model "
+        f"and schematic say: {'yes' if not r['lef']['attributes'] else 'NO'}.",
+        f"- Unique: no kit cell equal in Activ/GatPoly/Metal1 among {r['unique']['compared']} "
+        f"sg13g2_stdcell and sg13g2_io cells" if not r["unique"]["equal"] else
+        f"- Unique: EQUAL to {r['unique']['equal']}",
+        *([f"- Committed figures (figures.json): "
+           f"{'equal the regenerated ones' if not r['figures']['diff'] else 'DIFFER from the regenerated ones'}."]
+          if "figures" in r else []),
+        "",
+        f"## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, "
+        f"{spec.value('pvt.nominal_temperature')} C)",
+        "",
+        f"Vectors from the Verilog model in Icarus, each held {spec.value('bench.vector_steps')} steps of "
+        f"{step * 1e12:g} ps. Loads: " + ", ".join(f"{n} {c * 1e15:g} fF" for n, c in sim.loads(mod).items())
+        + ".",
+        "",
+        *_model_table(st),
+        "",
+        *(_held_section(st) if "held" in r else []),
         "## Damaged copies (each must be caught; a control must pass)",
         "",
         *[f"- {n}: {damage_verdict(n, c)}" for n, c in r["damages"].items()],

@@ -12,7 +12,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures
+from . import figures, spec
 
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
 NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ)\b"
@@ -43,9 +43,17 @@ def key(cell, *what):
     return f"{cell}: " + " ".join(what)
 
 
-def check(cell, figs, misses, limit, path=LIST):
+def limits():
+    """The spec's limit (V) of each kind of figure a row may name, by the
+    key's first word."""
+    return {"stress": spec.value("stress.limit"), "forward": spec.value("stress.forward_limit")}
+
+
+def check(cell, figs, misses, limit=None, path=LIST):
     """figs: the cell's regenerated figures; misses: the figure keys (without
-    the cell) that miss `limit` (V).  Returns problems; [] is good."""
+    the cell) that miss their limit; limit: {first word of a key: V}, default
+    limits() (a number is the limit of every row).  Returns problems; [] is good."""
+    lims = limits() if limit is None else limit
     name = Path(path).name
     listed = {r.key: r for r in rows(path) if r.key.startswith(f"{cell}: ")}
     out = []
@@ -64,15 +72,17 @@ def check(cell, figs, misses, limit, path=LIST):
             out.append(f"{where}: measured column {r.measured!r} does not start with a value in {f['unit']}")
         elif not figures.agrees(float(m.group(1)), f["value"], f["unit"]):
             out.append(f"{where}: says {m.group(1)} {m.group(2)}, the flow measures {f['value']} {f['unit']}")
+        lim = lims.get(fk.split()[0]) if isinstance(lims, dict) else lims
         t = re.match(r"<=\s*" + NUMBER, r.target)
-        if not t or float(t.group(1)) != limit or t.group(2) != "V":
-            out.append(f"{where}: target {r.target!r} is not the spec's '<= {limit:g} V'")
+        if lim is None or not t or float(t.group(1)) != lim or t.group(2) != "V":
+            out.append(f"{where}: target {r.target!r} is not the spec's '<= {lim:g} V'"
+                       if lim is not None else f"{where}: the spec gives {fk.split()[0]!r} figures no limit")
     out += [f"not met and not in {name}: {key(cell, k)} ({figs[k]['value']} {figs[k]['unit']})"
             for k in sorted(set(misses) - {x[len(cell) + 2:] for x in listed})]
     return out
 
 
 def unknown_cells(known, path=LIST):
-    """Rows whose key names no cell of the library."""
-    return [f"{Path(path).name}:{r.line}: {r.key}: no cell {r.key.split(':')[0]!r}"
+    """Rows whose key names no cell of `known` (the cells with figures)."""
+    return [f"{Path(path).name}:{r.line}: {r.key}: no measured cell {r.key.split(':')[0]!r}"
             for r in rows(path) if r.key.split(":")[0] not in known]

@@ -37,7 +37,7 @@ def cases():
 
 def pytest_terminal_summary(terminalreporter):
     for cell, st in _stages.items():
-        if set(flow.ALL) <= set(st.results):
+        if set(flow.stages_of(st.mod)) <= set(st.results):
             path = report.write(st)
             terminalreporter.write_line(f"report: {path}")
         for name, caught in st.results.get("damages", {}).items():

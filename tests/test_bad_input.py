@@ -49,31 +49,34 @@ def test_lef_that_opendb_cannot_read(tmp_path, stages):
         lef.attributes(CASES / "lef_truncated.lef", tmp_path)
 
 
+STAGE = "frast_drvstage"
+
+
 def _bad_cell(edit):
     from frast import damage
-    return damage.module_copy("frast_drvslice", edit, "bad")
+    return damage.module_copy(STAGE, edit, "bad")
 
 
 def test_held_state_driven_and_held_from_outside(monkeypatch, stages):
     """A state that holds PAD from outside while the model drives it."""
-    stages("frast_drvslice")
+    stages(STAGE)
     from frast import cells
     from frast.signoff import held
-    mod = _bad_cell(lambda m: m.HELD.update(PU={"VG1": 0, "VG4": 0, "PAD": 0}))
+    mod = _bad_cell(lambda m: m.HELD.update(PU={**m.HELD["PU"], "PAD": 0}))
     monkeypatch.setattr(cells, "module", lambda name: mod)
     with pytest.raises(held.BenchError, match="the two drivers would fight"):
-        held.transitions("frast_drvslice")
+        held.transitions(STAGE)
 
 
 def test_held_state_left_floating(monkeypatch, stages):
     """A tri-state with nothing holding PAD is no held state."""
-    stages("frast_drvslice")
+    stages(STAGE)
     from frast import cells
     from frast.signoff import held
-    mod = _bad_cell(lambda m: m.HELD.update(Z0={"VG1": 1, "VG4": 0}))
+    mod = _bad_cell(lambda m: m.HELD.update(Z0={k: v for k, v in m.HELD["Z0"].items() if k != "PAD"}))
     monkeypatch.setattr(cells, "module", lambda name: mod)
     with pytest.raises(held.BenchError, match="needs PAD held from outside"):
-        held.transitions("frast_drvslice")
+        held.transitions(STAGE)
 
 
 def test_extracted_finger_on_an_unnamed_net(tmp_path, stages):
@@ -84,3 +87,24 @@ def test_extracted_finger_on_an_unnamed_net(tmp_path, stages):
                    "Xn1 IOVDD VG1 n2 IOVDD sg13_lv_pmos w=1e-06 l=1.3e-07\n.ENDS\n")
     with pytest.raises(held.BenchError, match="label every net"):
         held.finger_map("frast_drvslice", net)
+
+
+@pytest.mark.parametrize("case,why", [
+    ("netlist_unknown_sub.cdl", "unknown subcircuit nosuchcell"),
+    ("netlist_port_count.cdl", "gives 3 nets to leaf's 2 ports"),
+    ("netlist_missing_include.cdl", "no netlist"),
+])
+def test_malformed_hierarchical_netlist(case, why):
+    from frast import cells
+    with pytest.raises(ValueError, match=why):
+        cells.flat_netlist("top", CASES / case)
+
+
+def test_flat_netlist_names_inner_nets_by_instance(tmp_path):
+    """An instance's inner nets and devices take its tag; its ports the nets it is given."""
+    from frast import cells
+    p = tmp_path / "h.cdl"
+    p.write_text(".SUBCKT leaf A B\nM1 A B N N sg13_lv_nmos w=1u l=0.13u ng=1\n.ENDS leaf\n"
+                 ".SUBCKT top X Y\nX0 X Y leaf\nXq Y X leaf\n.ENDS top\n")
+    devs = cells.devices("top", p)
+    assert [d[:5] for d in devs] == [["M1_0", "X", "Y", "N_0", "N_0"], ["M1_q", "Y", "X", "N_q", "N_q"]]

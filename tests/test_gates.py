@@ -127,3 +127,20 @@ def test_resim_agreement():
     assert not flow.resim_agrees(623e-12, 2 * 623e-12, "s")
     assert not flow.resim_agrees(623e-12, 316e-12, "s")
     assert not flow.resim_agrees(2.195, 1.21, "v")
+
+
+# ---- junction forward bias: stress.forward_limit ------------------------------
+def test_forward_bias_limit():
+    from frast import flow
+    lim = spec.value("stress.forward_limit")
+    fwd = {("MN3", "DB"): (lim + STEP, "x"), ("isolbox NN1", "PW-NW"): (lim - STEP, "y")}
+    assert flow.forward_misses(fwd, lim) == ["forward MN3 DB"]
+
+
+# ---- a bias output's window (frast_casbias's GN3, GP3) --------------------------
+def test_window_edges():
+    lo, hi = 1.0, 2.0
+    assert sim.level_problem(hi + STEP, "1", 2.4, (lo, hi))
+    assert sim.level_problem(hi - STEP, "1", 2.4, (lo, hi)) is None
+    assert sim.level_problem(lo - STEP, "1", 2.4, (lo, hi))
+    assert sim.level_problem(lo + STEP, "1", 2.4, (lo, hi)) is None

@@ -22,7 +22,7 @@ def test_main_job_says_nokit(tmp_path):
 
 
 def test_tests_say_nokit(tmp_path):
-    rc, last = _run(["-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_frast_drvslice.py",
-                     "-k", "drc_clean and not array"], tmp_path)
+    rc, last = _run(["-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_cells.py",
+                     "-k", "drc_clean and not array and frast_drvslice"], tmp_path)
     assert rc != 0
     assert last == f"nokit {tmp_path}/ihp-sg13g2", last

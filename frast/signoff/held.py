@@ -36,6 +36,9 @@ from . import pex, sim
 # last two a junction.
 PAIRS = ("GS", "GD", "GB", "DS", "DB", "SB")
 OXIDE = ("GS", "GD", "GB")
+# Junctions whose forward bias is measured (stress.forward_limit): each MOS
+# drain and source into its well, and each well into what surrounds it.
+JUNCTIONS = ("DB", "SB")
 EXT, EXT_ON = "EXT", "EXT_ON"     # the outside driver's level and its switch
 
 
@@ -154,6 +157,44 @@ def stress_of(fingers, wave):
     return out
 
 
+def forward_of(cell, netlist, fingers, wave):
+    """{(device, junction): largest forward bias (V)}: an nMOS junction is
+    forward when its bulk is above its drain or source, a pMOS one when below;
+    a well (wells()) when it is above (p) or below (n) what surrounds it."""
+    out = {}
+    model_of = {d[0]: d[5] for d in cells.devices(cell)}
+    for _, dev, nodes in fingers:
+        v = {k: wave[f"v({n.lower()})"] for k, n in nodes.items()}
+        sign = -1.0 if "pmos" in model_of[dev] else 1.0
+        for j in JUNCTIONS:
+            fwd = float(np.max(sign * (v[j[1]] - v[j[0]])))
+            out[(dev, j)] = max(out.get((dev, j), -np.inf), fwd)
+    for name, kind, p_node, n_node in wells(cell, netlist):
+        fwd = float(np.max(wave[f"v({p_node.lower()})"] - wave[f"v({n_node.lower()})"]))
+        out[(name, kind)] = max(out.get((name, kind), -np.inf), fwd)
+    return out
+
+
+def wells(cell, netlist):
+    """[(name, junction, p node, n node)] of the wells' own junctions, read
+    from the extracted netlist: each isolated p-well (an isolbox: p-well,
+    its NWell ring and nBuLay, the substrate) into its ring ('PW-NW') and the
+    substrate into the ring ('SUB-NW'); each pMOS NWell into the substrate
+    ('SUB-NW').  The substrate is the cell's ground rail (SUPPLIES at 0 V)."""
+    mod = cells.module(cell)
+    sub = next(n for n, v in mod.SUPPLIES.items() if v == 0.0)
+    net = lambda n: n.split(".")[0]
+    out = {}
+    for t in pex.isolboxes(netlist):
+        pw, nw, bn = t[1:4]
+        out[(f"isolbox {net(pw)}", "PW-NW")] = (pw, nw)
+        out[(f"isolbox {net(pw)}", "SUB-NW")] = (bn, nw)
+    for _, d, g, s, b, mdl in pex.devices(netlist):
+        if "pmos" in mdl and net(b) != net(sub):
+            out.setdefault((f"NWell {net(b)}", "SUB-NW"), (sub, b))
+    return [(name, j, pn, nn) for (name, j), (pn, nn) in sorted(out.items())]
+
+
 def unsettled(wave, nodes, t_first, where):
     """The start must be settled: no node may move more than
     tolerance.settle_v before the first event (the lead hold)."""
@@ -193,6 +234,10 @@ class HeldResult:
     delay: float = None                  # s, make input 50 % to PAD 50 %
     slew: float = None                   # s, PAD 10-90 % (rise) or 90-10 % (fall)
     energy: float = None                 # J from IOVDD, first event to the end of the hold
+    leakage: float = None                # A drawn from IOVDD in the start state (its operating point)
+    currents: dict = field(default_factory=dict)  # source -> A drawn from it in the start state
+                                                  # (every supply but IOVDD and ground, every bias input)
+    forward: dict = field(default_factory=dict)  # (device or well, junction) -> largest forward V
     case: Path = None
 
 
@@ -220,11 +265,23 @@ def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers):
               f"VEXTON EXTON 0 {source(EXT_ON, (0.0, 1.0), edge)}",
               f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
               f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
-    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS})
-    return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes)) + "\n"
+    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
+                   | {n for w in wells(cell, netlist) for n in w[2:]})
+    return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes, currents(mod))) + "\n"
 
 
-def measure(cell, fingers, mode, tr, wave, res):
+def sources(mod):
+    """The pins whose source currents a run records besides IOVDD's: the
+    other supplies (not the ground) and the bias inputs."""
+    return tuple(p for p, v in mod.SUPPLIES.items() if v != 0.0 and p != "IOVDD") + tuple(getattr(mod, "BIAS", {}))
+
+
+def currents(mod):
+    """The sources whose currents a run records: IOVDD's and sources()'."""
+    return ("VIOVDD", *(f"V{p}" for p in sources(mod)))
+
+
+def measure(cell, netlist, fingers, mode, tr, wave, res):
     """Fill res from one run's waveforms: stress, settledness, levels, timing, energy."""
     mod = cells.module(cell)
     t = wave["time"]
@@ -240,6 +297,10 @@ def measure(cell, fingers, mode, tr, wave, res):
     i_dd = wave["i(viovdd)"]
     after = t >= tr.t_first
     res.energy = float(-np.trapezoid(i_dd[after], t[after]) * mode)
+    # t = 0 is the operating point of the start state: its static currents
+    res.leakage = float(-i_dd[0])
+    res.currents = {p: float(-wave[f"i(v{p.lower()})"][0]) for p in sources(mod)}
+    res.forward = forward_of(cell, netlist, fingers, wave)
     res.kind = tr.kind
     if res.kind:
         rising = res.kind == "rise"
@@ -263,7 +324,7 @@ def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
     res.case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
     fingers = finger_map(cell, netlist)
     wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers), run_dir)
-    measure(cell, fingers, mode, tr, wave, res)
+    measure(cell, netlist, fingers, mode, tr, wave, res)
     return res
 
 

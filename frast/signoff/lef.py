@@ -50,8 +50,13 @@ def roles(cell, schematic=None):
     bulk."""
     dirs = model.ports(cell)
     devs = cells.devices(cell, schematic)
+    declared = getattr(cells.module(cell), "PIN_ROLES", {})
     out = {}
     for p in cells.ports(cell, schematic):
+        if p in declared:
+            # a supply that is no device's bulk (a predriver's VDD): the cell says
+            out[p] = declared[p]
+            continue
         if p in dirs:
             d = dirs[p]
             out[p] = ("tristate" if model.tristate(cell) else "output") if d == "output" else d

@@ -1,4 +1,10 @@
-"""Parasitic extraction with klayout-pex (kpex), 2.5D engine, RC mode.
+"""Parasitic extraction with klayout-pex (kpex), 2.5D engine, capacitance (CC mode).
+
+Capacitance only, ground and coupling: the driving stage's held-state bench
+runs 900 transients; with resistances (RC mode) one run of the stage took
+45 s (8 s with kpex's TICER reduction) against 1.6 s here, which would not
+fit CI's hour.  The benches' stress and forward-bias maxima agreed between
+RC and CC on the runs compared (within 0.015 V).
 
 kpex runs on Python 3.12 in its own venv (.venv-kpex, made by `make venv`);
 FRAST_KPEX overrides the executable.  One thread, always: its default is 32.
@@ -47,7 +53,7 @@ def run(gds, schematic, cell, run_dir):
     run_dir.mkdir(parents=True, exist_ok=True)
     r = runner.run([kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--threads", "1",
                     "--gds", Path(gds).resolve(), "--schematic", Path(schematic).resolve(),
-                    "--cell", cell, "--2.5D", "--mode", "RC", "--out-dir", (run_dir / "kpex").resolve()],
+                    "--cell", cell, "--2.5D", "--mode", "CC", "--out-dir", (run_dir / "kpex").resolve()],
                    run_dir, "pex.log", check=True)
     found = sorted((run_dir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"))
     if not found:
@@ -66,6 +72,13 @@ def devices(netlist):
         if t and t[0][0] in "Xx" and len(t) >= 6 and t[5].startswith("sg13_"):
             out.append(tuple(t[:6]))
     return out
+
+
+def isolboxes(netlist):
+    """The isolated wells of an extracted netlist: [(name, p-well, NWell, substrate)]."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    return [tuple(t[:4]) for t in (l.split() for l in text.splitlines())
+            if t and t[0][0] in "Xx" and len(t) >= 5 and t[4] == "isolbox"]
 
 
 def ports(netlist, cell):

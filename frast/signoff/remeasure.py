@@ -29,13 +29,32 @@ def _subckt(netlist, cell):
 
 
 def _schematic_devices(cell):
-    """{name: (model, D, G, S, B)} from the hand-written schematic's M cards."""
-    text = re.sub(r"\n\+", " ", cells.schematic(cell).read_text())
+    """{name: (model, D, G, S, B)} from the hand-written schematic's M cards
+    (a composed cell's expanded flat, as its layout names the nets)."""
+    text = cells.flat_netlist(cell)
     out = {}
     for line in text.splitlines():
         f = line.split()
         if f and f[0][0] in "Mm" and len(f) >= 6:
             out[f[0]] = (f[5], f[1], f[2], f[3], f[4])
+    return out
+
+
+def _wells(netlist, mod):
+    """{(name, junction): (p node, n node)} of the wells' own junctions, read
+    from the extracted netlist here (as the bench names them: 'isolbox <p-well
+    net>' PW-NW and SUB-NW, 'NWell <net>' SUB-NW)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    sub = [n for n, v in mod.SUPPLIES.items() if v == 0.0][0]
+    out = {}
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) >= 5 and t[0][:1] in "Xx" and t[4] == "isolbox":
+            name = "isolbox " + t[1].split(".")[0]
+            out[(name, "PW-NW")] = (t[1], t[2])
+            out[(name, "SUB-NW")] = (t[3], t[2])
+        elif len(t) >= 6 and t[0][:1] in "Xx" and t[5] == "sg13_lv_pmos" and t[4].split(".")[0] != sub:
+            out.setdefault(("NWell " + t[4].split(".")[0], "SUB-NW"), (sub, t[4]))
     return out
 
 
@@ -74,7 +93,8 @@ def _source(name, node, start, changes, edge):
 
 def deck(case, measures):
     """The plain deck for one case and a list of measures:
-    ('stress', device, pair), ('delay',), ('slew',), ('energy',)."""
+    ('stress', device, pair), ('forward', device or well, junction),
+    ('delay',), ('slew',), ('energy',), ('leakage',), ('current', pin)."""
     cell, mode = case["cell"], case["mode"]
     mod = cells.module(cell)
     ports, _ = _subckt(case["netlist"], cell)
@@ -86,6 +106,7 @@ def deck(case, measures):
              f"{case['corner']}, {case['temp']} C (frast.signoff.remeasure)",
              f".include {case['netlist']}",
              f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {case['corner']}",
+             f".lib {kit.path('libs.tech/ngspice/models/cornerDIO.lib')} {kit.diode_corner(case['corner'])}",
              f".options temp={case['temp']}",
              "X1 " + " ".join(p.lower() for p in ports) + f" {cell}"]
     for rail, v in mod.SUPPLIES.items():
@@ -108,9 +129,33 @@ def deck(case, measures):
               "set num_threads=1",
               f"tran {step} {case['t_end']} 0 {step}"]
     out = mod.OUTPUT.lower()
+    # static currents: read at the end of the lead hold, in the settled start state
+    t_static = case["t_first"] - step
+    wells = _wells(case["netlist"], mod)
     for k, m in enumerate(measures):
         tag = f"m{k}"
-        if m[0] == "stress":
+        if m[0] == "forward" and (m[1], m[2]) in wells:
+            p_node, n_node = (_node(n, ports) for n in wells[(m[1], m[2])])
+            lines.append(f"let {tag} = vecmax(v({p_node})-v({n_node}))")
+        elif m[0] == "forward":
+            _, device, junction = m
+            # forward: the bulk above the n+ (nMOS) or below the p+ (pMOS)
+            pmos = "pmos" in _schematic_devices(cell)[device][0]
+            terms = []
+            for f in _fingers_of(cell, case["netlist"], device):
+                node = dict(zip("DGSB", f))
+                a, b = (node[junction[0]], node["B"]) if pmos else (node["B"], node[junction[0]])
+                terms.append(f"vecmax(v({a})-v({b}))")
+            lines.append(f"let {tag} = {terms[0]}")
+            for t in terms[1:]:
+                lines += [f"let {tag}_f = {t}", f"if {tag}_f > {tag}", f"let {tag} = {tag}_f", "end"]
+        elif m[0] == "leakage":
+            lines.append(f"meas tran {tag}_i FIND i(viovdd) AT={t_static}")
+            lines.append(f"let {tag} = -{tag}_i")
+        elif m[0] == "current":
+            lines.append(f"meas tran {tag}_i FIND i(v{m[1].lower()}) AT={t_static}")
+            lines.append(f"let {tag} = -{tag}_i")
+        elif m[0] == "stress":
             _, device, pair = m
             terms = []
             for f in _fingers_of(cell, case["netlist"], device):
@@ -148,16 +193,42 @@ def deck(case, measures):
     return "\n".join(lines) + "\n"
 
 
+def _ngspice(run_dir, deck_name):
+    log = run_dir / deck_name.replace(".spice", ".log")
+    with open(log, "w") as f:
+        subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, stdout=f,
+                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=kit.env())
+    return log
+
+
+def _start(case, text, run_dir):
+    """The deck with .nodeset lines for its start: ngspice's operating point
+    of the same deck over a copy of the netlist without its isolboxes (whose
+    p-well diode can hold a false operating point), so the real one is found
+    beside it."""
+    net = Path(case["netlist"])
+    lines = net.read_text().splitlines()
+    kept = [l for l in lines if not (len(l.split()) > 4 and l.split()[4] == "isolbox")]
+    if len(kept) == len(lines):
+        return text
+    (run_dir / "no_isolbox.spice").write_text("\n".join(kept) + "\n")
+    op = text.replace(f".include {case['netlist']}", f".include {run_dir / 'no_isolbox.spice'}")
+    op = op[:re.search(r"^tran ", op, re.M).start()] + "op\nprint all\nquit\n.endc\n.end\n"
+    (run_dir / "start.spice").write_text(op)
+    found = re.findall(r"^(\S+) = (\S+)$", _ngspice(run_dir, "start.spice").read_text(), re.M)
+    sets = [f".nodeset v({n})={v}" for n, v in found if "#" not in n and "(" not in n]
+    if not sets:
+        raise RuntimeError(f"the re-measure deck's start gave no node voltage; see {run_dir / 'start.log'}")
+    return text.replace("\n.control\n", "\n" + "\n".join(sets) + "\n.control\n", 1)
+
+
 def run(case_path, measures, run_dir):
-    """Re-measure; returns [value] in the order of measures (V, s, J)."""
+    """Re-measure; returns [value] in the order of measures (V, s, J, A)."""
     case = json.loads(Path(case_path).read_text())
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "remeasure.spice").write_text(deck(case, measures))
-    log = run_dir / "ngspice.log"
-    with open(log, "w") as f:
-        subprocess.run(["ngspice", "-b", "remeasure.spice"], cwd=run_dir, stdout=f,
-                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=kit.env())
+    (run_dir / "remeasure.spice").write_text(_start(case, deck(case, measures), run_dir))
+    log = _ngspice(run_dir, "remeasure.spice")
     found = dict(re.findall(r"^REMEASURE (m\d+) (\S+)", log.read_text(), re.M))
     out = []
     for k in range(len(measures)):

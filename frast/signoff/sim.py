@@ -4,8 +4,10 @@
    Icarus; every printed vector carries the model's expected output.
 2. The extracted netlist is simulated with those vectors as PWL sources, at a
    corner of cornerMOSlv.lib, a temperature and one VDDIO mode, one thread.
-3. At the end of each vector the output must be >= swing.high x VDDIO for 1,
-   <= swing.low x VDDIO for 0, and hold its level for z.
+3. At the end of each vector each output must be >= swing.high x VDDIO for 1,
+   <= swing.low x VDDIO for 0, and hold its level for z; a cell whose
+   outputs are bias levels, not logic swings, gives each its window
+   (the module's window(pin, level, vddio, inputs) -> (lo, hi) volts).
 
 The deck pieces here (the extracted cell, supplies, load, the control block)
 serve every bench of the project; held.py is the held-state stress bench.
@@ -30,8 +32,9 @@ def bench_times():
 
 
 def vectors(cell, mode, run_dir, skipped=None):
-    """[(bits: str, expected: str)] from the model, e.g. ('0010', '1').
-    Vectors the source marks SKIP (with its reason) go into `skipped`."""
+    """[(bits: str, expected: str)] from the model, e.g. ('0010', '1'), one
+    expected character per output (outputs()).  Vectors the source marks
+    SKIP (with its reason) go into `skipped`."""
     mod = cells.module(cell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -41,17 +44,39 @@ def vectors(cell, mode, run_dir, skipped=None):
     r = runner.run(["vvp", "-n", exe], run_dir, "vectors.log", check=True)
     out = []
     for line in r.text().splitlines():
-        m = re.match(r"VEC ([01 ]+) ([01xz])$", line.strip())
+        m = re.match(r"VEC ([01 ]+) ([01xz]+)$", line.strip())
         if m:
             bits = m.group(1).replace(" ", "")
             if len(bits) != len(mod.INPUTS):
                 raise VectorError(f"vector {line!r} has {len(bits)} bits, cell has {mod.INPUTS}")
+            if len(m.group(2)) != len(outputs(mod)):
+                raise VectorError(f"vector {line!r} has {len(m.group(2))} outputs, cell has {outputs(mod)}")
             out.append((bits, m.group(2)))
         elif line.startswith("SKIP") and skipped is not None:
             skipped.append(line.split(None, 1)[1])
     if not out:
         raise VectorError(f"the vector source printed no vector; see {r.log}")
     return out
+
+
+def input_edge(mod, pin):
+    """An input's 0-100 % ramp: bench.input_edge for a gate input; a pad node
+    the cell takes as an input (its OUTPUT is not PAD) moves no faster than
+    the outside driver drives the bus (bench.outside_driver_edge)."""
+    if pin == "PAD" and getattr(mod, "OUTPUT", None) != "PAD":
+        return spec.value("bench.outside_driver_edge")
+    return spec.value("bench.input_edge")
+
+
+def outputs(mod):
+    """The cell's outputs: OUTPUTS, or its one OUTPUT."""
+    return tuple(getattr(mod, "OUTPUTS", (mod.OUTPUT,)))
+
+
+def loads(mod):
+    """{output: F} the benches load: the module's LOADS, or the PAD load on
+    its one OUTPUT."""
+    return dict(getattr(mod, "LOADS", {mod.OUTPUT: spec.value("load.pad")}))
 
 
 def pwl(points):
@@ -74,17 +99,22 @@ def deck_head(cell, netlist, mode, corner, temp, title):
     """The lines every bench starts with: models, temperature, the extracted
     cell flattened (so its node names are top-level), supplies and load."""
     mod = cells.module(cell)
-    body = re.search(r"^\.SUBCKT.*?\n(.*?)^\.ENDS", Path(netlist).read_text(), re.S | re.M | re.I)
+    # continuation lines joined first: a long port list must not spill
+    # into the deck line above the body
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"^\.SUBCKT.*?\n(.*?)^\.ENDS", text, re.S | re.M | re.I)
     if not body:
         raise ValueError(f"{netlist}: no .SUBCKT ... .ENDS body")
     lines = [f"* {cell} {title}: VDDIO={mode:g} V, {corner}, {temp:g} C",
              f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
+             f".lib {kit.path('libs.tech/ngspice/models/cornerDIO.lib')} {kit.diode_corner(corner)}",
              f".temp {temp:g}",
              "* extracted cell, flattened so its node names are top-level names",
              body.group(1).rstrip()]
     for net, v in mod.SUPPLIES.items():
         lines.append(f"V{net} {net} 0 {mode if v == 'vddio' else v}")
-    lines.append(f"CLOAD {mod.OUTPUT} 0 {spec.value('load.pad'):g}")
+    for net, c in loads(mod).items():
+        lines.append(f"CLOAD_{net} {net} 0 {c:g}")
     return lines
 
 
@@ -102,10 +132,44 @@ def deck_control(out_file, t_end, nodes, currents=("VIOVDD",)):
             "quit", ".endc", ".end"]
 
 
+def op_hint(deck_text, run_dir):
+    """`.nodeset` lines for the deck's operating point, from the same circuit
+    without its isolated wells' diodes.  With them (the kit's isolbox), the
+    operating point may settle on a false solution (a forward-biased
+    p-well/deep-n-well diode carrying milliamps); their reverse leakage
+    barely moves a node, so the point without them is a start beside the
+    true one.  The nodesets are released once the point is found."""
+    lines, wells = [], 0
+    for line in deck_text.splitlines():
+        t = line.split()
+        if len(t) > 4 and t[0][:1] in "Xx" and t[4] == "isolbox":
+            wells += 1
+            continue
+        if line.startswith(("tran ", "wrdata ")):
+            continue
+        if line.startswith("set num_threads"):
+            lines += [line, "op", "print all"]
+            continue
+        lines.append(line)
+    if not wells:
+        return []
+    (run_dir / "op_hint.spice").write_text("\n".join(lines) + "\n")
+    r = runner.run(["ngspice", "-b", "op_hint.spice"], run_dir, "op_hint.log")
+    found = re.findall(r"^(\S+) = (\S+)$", r.text(), re.M)
+    volts = [(n, v) for n, v in found if "#" not in n and not n.startswith(("i(", "@"))]
+    if not volts:
+        raise runner.ToolFailed(f"the operating-point hint found no node voltage; see {r.log}")
+    return [f".nodeset v({n.removeprefix('v(').removesuffix(')')})={v}" for n, v in volts]
+
+
 def simulate(deck_text, run_dir):
     """Run ngspice on the deck in run_dir; the waveforms as {name: array},
-    names lower-cased.  The waveform file is removed (never kept)."""
+    names lower-cased.  The waveform file is removed (never kept).  A deck
+    with isolated wells starts from op_hint()'s nodesets."""
     run_dir = Path(run_dir)
+    hint = op_hint(deck_text, run_dir)
+    if hint:
+        deck_text = deck_text.replace("\n.control\n", "\n" + "\n".join(hint) + "\n.control\n", 1)
     (run_dir / "bench.spice").write_text(deck_text)
     wave_file = run_dir / "wave.txt"
     if wave_file.exists():
@@ -127,8 +191,9 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
         lo, hi = lv[pin]
         bits = [b[i] for b, _ in vecs]
         changes = [(k * hold, hi if bits[k] == "1" else lo) for k in range(1, len(bits))]
-        lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, edge))}")
-    return "\n".join(lines + deck_control(out_file, len(vecs) * hold, [mod.OUTPUT])) + "\n"
+        ramp = input_edge(mod, pin)
+        lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, ramp))}")
+    return "\n".join(lines + deck_control(out_file, len(vecs) * hold, list(outputs(mod)))) + "\n"
 
 
 @dataclass
@@ -149,10 +214,15 @@ def read_wrdata(path):
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
-def level_problem(v, expected, mode):
+def level_problem(v, expected, mode, window=None):
     """Why a settled output level v (V) is not the logic level expected
     ('1' or '0') at this VDDIO, or None: a 1 needs >= swing.high x VDDIO,
-    a 0 <= swing.low x VDDIO."""
+    a 0 <= swing.low x VDDIO; window (lo, hi) replaces both where given."""
+    if window is not None:
+        lo, hi = window
+        if not lo <= v <= hi:
+            return f"{v:.3f} V, model says {expected} (needs {lo:.3f} to {hi:.3f})"
+        return None
     hi, lo = spec.value("swing.high") * mode, spec.value("swing.low") * mode
     if expected == "1" and v < hi:
         return f"{v:.3f} V, model says 1 (needs >= {hi:.2f})"
@@ -167,19 +237,23 @@ def check(cell, vecs, mode, corner, wave, temp=None):
     _, edge, hold = bench_times()
     res = SimResult(mode, corner, temp, vectors=len(vecs))
     wave = {k.lower(): v for k, v in wave.items()}
-    t, out = wave["time"], wave[f"v({mod.OUTPUT.lower()})"]
-    end_v = None
-    for k, (bits, exp) in enumerate(vecs):
-        t_end = (k + 1) * hold - edge
-        v = float(np.interp(t_end, t, out))
-        where = f"vector {k} ({bits}) at {t_end * 1e9:.2f} ns: {mod.OUTPUT}="
-        if exp in "01":
-            why = level_problem(v, exp, mode)
-            if why:
-                res.failures.append(where + why)
-        elif exp == "z" and end_v is not None and abs(v - end_v) > spec.value("swing.low") * mode:
-            res.failures.append(f"{where}{v:.3f} V, model says z: it moved from {end_v:.3f} V")
-        end_v = v
+    t = wave["time"]
+    window = getattr(mod, "window", None)
+    for i, pin in enumerate(outputs(mod)):
+        out, end_v = wave[f"v({pin.lower()})"], None
+        for k, (bits, outs) in enumerate(vecs):
+            exp = outs[i]
+            t_end = (k + 1) * hold - edge
+            v = float(np.interp(t_end, t, out))
+            where = f"vector {k} ({bits}) at {t_end * 1e9:.2f} ns: {pin}="
+            if exp in "01":
+                inputs = {name: int(b) for name, b in zip(mod.INPUTS, bits)}
+                why = level_problem(v, exp, mode, window(pin, exp, mode, inputs) if window else None)
+                if why:
+                    res.failures.append(where + why)
+            elif exp == "z" and end_v is not None and abs(v - end_v) > spec.value("swing.low") * mode:
+                res.failures.append(f"{where}{v:.3f} V, model says z: it moved from {end_v:.3f} V")
+            end_v = v
     return res
 
 

@@ -1,202 +1,504 @@
-"""frast_drvslice: one stacked pMOS/nMOS path of the driving stage.
+"""frast_drvslice: one three-high stacked pMOS/nMOS path of the driving stage.
 
 Architecture: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-D and
 the Fig. 5 caption (driving stage, three switched stacked paths per side).
-This cell is one path:
+The paper's two-high path cannot keep every terminal pair of a 1.2 V device
+within VDD + 10 % at VDDIO = 2 x VDD (studies/drvstage/table.md), so each
+side here is three high, its top gate tracking PAD (GN3, GP3 from
+frast_casbias) and its middle gate static (the paper's V09 and Vg2):
 
-    IOVDD -MP1(gate VG1)- NP -MP2(gate VG2)- PAD -MN2(gate V09)- NN -MN1(gate VG4)- IOVSS
+    IOVDD -MP1(VG1)- NP1 -MP2(VG2)- NP2 -MP3(GP3)- PAD
+    PAD -MN3(GN3)- NN2 -MN2(V09)- NN1 -MN1(VG4)- IOVSS
 
-MP1's NWell is IOVDD; MP2's NWell is tied to its own source NP, so that at
-VDDIO = 2.4 V no gate oxide of the stack sees more than one VDD (1.2 V).
-MN2 and MN1 sit in the p-substrate (IOVSS).
+Wells: each device's bulk is its own source, so no junction of the stack
+sees more than its D-S voltage.  MP3 and MP2 sit in NWells tied to NP2 and
+NP1, MP1 in the IOVDD NWell; MN3 and MN2 sit in isolated p-wells (nBuLay,
+frast.isolation) tied to NN2 and NN1, each with its own NWell ring on IOVDD;
+MN1 sits in the substrate (IOVSS).
 
-Floor plan, bottom to top (each device is a generated 2-finger cell; its
-middle S/D strip and its outer strips are the two nets named in STRIPS):
-
-    IOVSS rail over a pSD substrate tap   (full width, abuts)
-    MN1   gate bar above  (VG4)
-    MN2   gate bar below  (V09)           NN on Metal2 at the outer strips
-    MP2   gate bar above  (VG2)           PAD on Metal2 at the middle strip
-    NWell2 tap (NP)                       NP on Metal2 at the outer strips
-    --- NW.b1 gap: NWell2 (NP) to NWell1 (IOVDD) ---
-    MP1   gate bar below  (VG1)
-    IOVDD rail over an NWell tap          (full width, abuts)
-
-Gate bars run on Metal1 to the left edge, where they are the pins; slices are
-placed side by side, every second one mirrored, so every shape that is not a
-rail keeps half a spacing from the left and right edges, and NWell2 (a
-different net in each slice) keeps half of NW.b1.
+Floor plan, bottom to top: the IOVSS rail over a substrate tap; MN1; MN2 in
+its isolated well; MN3 in its isolated well; MP3, MP2, MP1 in their NWells;
+the IOVDD rail over MP1's NWell tap.  Every device has NF fingers on the same
+x, so strip i of each device lies over strip i of the next: the nets
+between two devices run on Metal2 straps on alternate strips (NN1, NP2 and
+NP1 on one set, NN2, PAD on the other), and each device's strips towards a
+rail or a tap run on Metal1.  The gate bars of the bias nets (V09, GN3,
+GP3, VG2) run the full width, so abutted slices share them; VG1 and VG4 are
+each slice's own, pins inside the cell.  Slices are placed side by side,
+every second one mirrored: every shape of a net that differs from slice to
+slice keeps half its spacing rule from the left and right edges.
 """
+import math
+
 import klayout.db as db
 
-from ... import draw, spec
+from ... import draw, frame, isolation, spec
 from ...draw import box, rect, snap
 from ...rules import rule
 
 CELL = "frast_drvslice"
 
-# Device sizes: about 2 um total width each for now (2 fingers x 1.0 um).
 L = 0.13
-W_FINGER = 1.0
-NF = 2
-
-# Bottom-to-top order; gate side; nets of (middle strip, outer strips).
+NF = 4          # fingers of every stack device (even: the outer strips are one net)
+# Device: (device, gate side, per-finger width, fingers, length).  The stack
+# (the study's chosen candidate c18: studies/drvstage/chosen.cir), its
+# bleeders and the last predriver stage of each side.  MP3 is twice the
+# study's 6 um: post-layout, one path pulling up alone (the stage's PD>PU1,
+# a state the study did not hold) put 1.35 V across MP3's drain and source
+# at mos_ss, -40 C; at 12 um its gate needs less overdrive for the same
+# current, and it stays within the limit (9 um: 1.324 V).
 DEVICES = {
-    "MN1": ("sg13_lv_nmos", "top", ("IOVSS", "NN")),
-    "MN2": ("sg13_lv_nmos", "bottom", ("PAD", "NN")),
-    "MP2": ("sg13_lv_pmos", "top", ("PAD", "NP")),
-    "MP1": ("sg13_lv_pmos", "bottom", ("IOVDD", "NP")),
+    "MN1": ("sg13_lv_nmos", "top", 1.0, NF, L),
+    "MN2": ("sg13_lv_nmos", "top", 1.0, NF, L),
+    "MN3": ("sg13_lv_nmos", "top", 1.5, NF, L),
+    "MP3": ("sg13_lv_pmos", "bottom", 3.0, NF, L),
+    "MP2": ("sg13_lv_pmos", "bottom", 1.5, NF, L),
+    "MP1": ("sg13_lv_pmos", "bottom", 1.5, NF, L),
+    "MBN": ("sg13_lv_nmos", "top", 0.15, 1, 10.0),
+    "MBP": ("sg13_lv_pmos", "top", 0.15, 1, 10.0),
+    "MD4N": ("sg13_lv_nmos", "top", 0.5, 1, L),
+    "MD4P": ("sg13_lv_pmos", "top", 0.5, 1, L),
+    "MD4R": ("sg13_lv_pmos", "top", 0.3, 1, 0.3),
+    "MD1P": ("sg13_lv_pmos", "bottom", 1.0, 1, L),
+    "MD1N": ("sg13_lv_nmos", "top", 0.5, 1, L),
+    "MD1R": ("sg13_lv_nmos", "top", 0.3, 1, 0.3),
 }
-GATE = {"MP1": "VG1", "MP2": "VG2", "MN2": "V09", "MN1": "VG4"}
-
-WIDTH = 3.84          # 8 sites of 0.48 um
-RAIL = 0.62           # rail Metal1 height (holds a contact row with margin)
-TAP_H = 0.30          # tap Activ height: one Cont (0.16) + 2 x Cnt.c (0.07)
+# The stack, bottom to top, and the nets of each device's (even, odd) strips:
+# strip i of each lies over strip i of the next, so the nets between two
+# devices run on Metal2 straps on alternate strips.
+STACK = {
+    "MN1": ("IOVSS", "NN1"), "MN2": ("NN2", "NN1"), "MN3": ("NN2", "PAD"),
+    "MP3": ("NP2", "PAD"), "MP2": ("NP2", "NP1"), "MP1": ("IOVDD", "NP1"),
+}
+# The devices the width damage narrows (flow.damage_cases): the stack's,
+# less those in isolated wells, whose isolbox the schematic states by area.
+NARROWED = ("MN1", "MP3", "MP2", "MP1")
+GATE = {"MN1": "VG4", "MN2": "V09", "MN3": "GN3", "MP3": "GP3", "MP2": "VG2", "MP1": "VG1"}
+ISOLATED = {"MN2": "NN1", "MN3": "NN2", "MD1N": "VG2", "MD1R": "X1"}   # isolated p-well: its net
+WIDTH = 12.0          # 25 sites of 0.48 um: the stack, and the predrivers beside it
+X_STACK = 3.36        # centre of the stack's column
+X_DRV = 8.8           # centre of the predrivers' column
+RAIL = frame.RAIL
+TAP_H = 0.30          # tap Activ height: one Cont + 2 x Cnt.c
 MARGIN = 0.05         # added to every rule value we space by
+# Metal2 lanes of the predrivers' column (x, um), each one net running up or down
+# (IOVDD's lane runs to the right edge, where a mirrored neighbour's merges
+# with it; its vias stay far enough in that the neighbour's keep V1.b)
+LANE = {"IN4": 7.75, "VG4": 9.7, "V09": 10.35, "IOVSS": 10.95,
+        "IN1": 7.75, "VG1": 9.7, "VG2": 10.35, "IOVDD": WIDTH - 0.25}
 
 
 def generator_params(name):
-    dev, gate_side, _ = DEVICES[name]
-    return dev, dict(w=W_FINGER, l=L, nf=NF, topc=int(gate_side == "top"),
+    dev, gate_side, w, nf, l = DEVICES[name]
+    return dev, dict(w=w, l=l, nf=nf, topc=int(gate_side == "top"),
                      botc=int(gate_side == "bottom"), conn_gates=1, viagate=0)
 
 
 def layout(ly, devices):
-    """Place and wire the four devices (DeviceGeom by name) in a new top cell."""
+    """Place and wire the devices (DeviceGeom by name) in a new top cell."""
     top = ly.create_cell(CELL)
-    xc = WIDTH / 2
-    sp_m1 = rule("M1.e") + MARGIN     # rails are wider than 0.3 um
-    sp_gat = rule("Gat.b") + MARGIN
-    sp_nact_nw = rule("NW.d") + MARGIN
-    sp_psd_nact = rule("pSD.d") + MARGIN + 0.1
-    nw_tap_enc = rule("NW.e") + MARGIN
-    y_of = {}
+    for g in devices.values():
+        draw.trim_gate_bar(ly, g)
+    W = WIDTH
+    sp_m1 = rule("M1.e") + MARGIN
+    sp_m2 = rule("M2.b") + MARGIN
+    org = {}
 
-    def place(name, dy):
-        g = devices[name]
-        y_of[name] = snap(dy)
-        top.insert(db.DCellInstArray(g.cell.cell_index(), db.DTrans(xc, y_of[name])))
+    def place(name, x, y):
+        org[name] = (snap(x), snap(y))
+        top.insert(db.DCellInstArray(devices[name].cell.cell_index(), db.DTrans(*org[name])))
 
     def at(name, b):
-        return draw.moved(b, xc, y_of[name])
+        return draw.moved(b, *org[name])
 
-    # IOVSS rail and the substrate tap under it.
-    rect(top, ly, "Metal1", box(0, 0, WIDTH, RAIL))
-    sub_tap = box(0.15, RAIL / 2 - TAP_H / 2, WIDTH - 0.15, RAIL / 2 + TAP_H / 2)
+    def m1(b):
+        rect(top, ly, "Metal1", b)
+
+    def m2(b):
+        rect(top, ly, "Metal2", b)
+
+    def m2_pad(name, i):
+        return at(name, devices[name].m2[i])
+
+    def lane(net, y0, y1, w=rule("M2.a") + 0.1):
+        x = LANE[net]
+        # each end covers a via stack's pad (half of it 0.24 um)
+        m2(box(x - w / 2, min(y0, y1) - 0.25, W if net == "IOVDD" else x + w / 2, max(y0, y1) + 0.25))
+
+    def grown(name, layer, i):
+        """A device's S/D pad on layer, grown (away from the gate bar) to the
+        layer's minimum area where the generator drew it smaller."""
+        g = devices[name]
+        b = at(name, (g.strips if layer == "Metal1" else g.m2)[i])
+        least = rule("M1.d" if layer == "Metal1" else "M2.d")
+        if b.width() * b.height() >= least:
+            return b
+        h = math.ceil((least / b.width() + 0.01) * 100) / 100
+        up = DEVICES[name][1] == "bottom"
+        return box(b.left, b.bottom, b.right, b.bottom + h) if up else box(b.left, b.top - h, b.right, b.top)
+
+    def m2_to_lane(name, i, net):
+        """Metal2 from a device's S/D pad sideways to its net's lane."""
+        pad = grown(name, "Metal2", i)
+        x = LANE[net]
+        m2(box(min(pad.left, x - 0.15), pad.bottom, max(pad.right, x + 0.15), pad.top))
+        return pad.center().y
+
+    def gate_to(name, x_to, via=True, along_x=False):
+        """The device's gate bar extended on Metal1 to x_to, with a via1 there
+        (its pads long in y, or along the bar where another bar is near)."""
+        g = at(name, devices[name].gate_m1)
+        # to the right edge when the lane is by it (a mirrored neighbour's bar meets it)
+        right = W if x_to + 0.2 > W - 0.3 else max(g.right, x_to + 0.2)
+        m1(box(min(g.left, x_to - 0.2), g.bottom, right, g.top))
+        if via:
+            draw.via_stack(top, ly, x_to, g.center().y, "Metal1", "Metal2", along_x=along_x)
+        return g.center().y
+
+    def tap_y(name):
+        """Where the n+ tap row above a pMOS starts, in the device's own
+        coordinates: pSD.d above its pSD, M1.b above its strips and gate bar."""
+        g = devices[name]
+        return max(g.psd.top + rule("pSD.d") + MARGIN,
+                   max(s.top for s in g.strips) + rule("M1.b") + MARGIN - 0.3,
+                   g.gate_m1.top + rule("M1.b") + MARGIN if DEVICES[name][1] == "top" else 0)
+
+    def on_track(name, net, y_least, offset):
+        """The device's y that puts its feature at `offset` (its gate bar, or
+        its tap) on net's track of the frame; never below y_least, where the
+        rules put it at the lowest."""
+        y = snap(frame.TRACKS[net][0] - offset)
+        if y < y_least - 1e-6:
+            raise ValueError(f"{CELL}: {name} needs y >= {y_least:.3f}, but frame.TRACKS puts "
+                             f"{net} where it would sit at {y:.3f}: move the track up in frame.py")
+        return y
+
+    def nwell_tap(name):
+        """An n+ tap row above a pMOS, in its NWell."""
+        g = devices[name]
+        a = at(name, g.activ)
+        y0 = org[name][1] + tap_y(name)
+        t = box(a.left, snap(y0), a.right, snap(y0 + TAP_H))
+        rect(top, ly, "Activ", t)
+        m1(t)
+        draw.contact_row(top, ly, t)
+        nw = at(name, g.nwell) + t.enlarged(rule("NW.e") + MARGIN, rule("NW.e") + MARGIN)
+        rect(top, ly, "NWell", nw)
+        return t, nw
+
+    # ---- rails ----------------------------------------------------------
+    m1(box(0, 0, W, RAIL))
+    sub_tap = box(0.15, RAIL / 2 - TAP_H / 2, W - 0.15, RAIL / 2 + TAP_H / 2)
     rect(top, ly, "Activ", sub_tap)
-    psd_top = RAIL
-    rect(top, ly, "pSD", box(0, 0, WIDTH, psd_top))
+    rect(top, ly, "pSD", box(0, 0, W, RAIL))
     draw.contact_row(top, ly, sub_tap)
 
-    mn1, mn2, mp2, mp1 = (devices[n] for n in ("MN1", "MN2", "MP2", "MP1"))
-    place("MN1", max(psd_top + sp_psd_nact - mn1.activ.bottom,
-                     RAIL + sp_m1 - min(s.bottom for s in mn1.strips if s != mn1.strips[1])))
-    # MN2 gate row sits just above MN1's gate row.
-    place("MN2", max(at("MN1", mn1.gatpoly).top + sp_gat - mn2.gatpoly.bottom,
-                     at("MN1", mn1.core).top + sp_m1 - mn2.core.bottom))
-    place("MP2", max(at("MN2", mn2.activ).top + sp_nact_nw - mp2.nwell.bottom,
-                     at("MN2", mn2.core).top + sp_m1 - mp2.core.bottom))
-    # NWell2 tap (NP) above MP2's gate row.
-    tap_bottom = max(at("MP2", mp2.psd).top + rule("pSD.d") + MARGIN,
-                     at("MP2", mp2.gatpoly).top + rule("Gat.d") + MARGIN,
-                     at("MP2", mp2.gate_m1).top + rule("M1.b") + MARGIN)
-    x0, x1 = at("MP2", mp2.activ).left, at("MP2", mp2.activ).right
-    nw2_tap = box(x0, snap(tap_bottom), x1, snap(tap_bottom + TAP_H))
-    rect(top, ly, "Activ", nw2_tap)
-    rect(top, ly, "Metal1", nw2_tap)
-    draw.contact_row(top, ly, nw2_tap)
-    nw2 = at("MP2", mp2.nwell) + box(at("MP2", mp2.nwell).left, nw2_tap.bottom,
-                                     at("MP2", mp2.nwell).right, nw2_tap.top + nw_tap_enc)
-    rect(top, ly, "NWell", nw2)
-    if nw2.left < rule("NW.b1") / 2:
-        raise ValueError(f"{CELL}: NWell2 is {nw2.left:.3f} um from the edge; "
-                         f"mirrored neighbours need {rule('NW.b1') / 2} (widen WIDTH)")
+    # ---- R1: MN1 and MD4N in the substrate --------------------------------
+    mn1, d4n = devices["MN1"], devices["MD4N"]
+    place("MD4N", X_DRV, max(RAIL + rule("pSD.d") + MARGIN + 0.1 - d4n.activ.bottom,
+                              RAIL + sp_m1 - min(s.bottom for s in d4n.strips)))
+    # MN1's gate bar (VG4) runs right over MD4N to VG4's lane: M1.b above the
+    # Metal1 pad of the via stack on MD4N's gate bar (IN4)
+    pad_half = draw.via_stack_pad()[1] / 2
+    place("MN1", X_STACK, max(RAIL + rule("pSD.d") + MARGIN + 0.1 - mn1.activ.bottom,
+                              RAIL + sp_m1 - min(s.bottom for s in mn1.strips),
+                              at("MD4N", d4n.gate_m1).center().y + pad_half + rule("M1.b")
+                              - mn1.gate_m1.bottom))
 
-    # MP1: its NWell (IOVDD) a full NW.b1 above NWell2.
-    place("MP1", max(nw2.top + rule("NW.b1") + MARGIN - mp1.nwell.bottom,
-                     nw2_tap.top + sp_m1 - mp1.core.bottom))
-    # IOVDD tap and rail above MP1; the tap keeps NW.e inside the cell's top edge.
-    height = snap(max(at("MP1", mp1.psd).top + rule("pSD.d") + MARGIN + TAP_H + nw_tap_enc,
-                      max(at("MP1", s).top for s in mp1.strips) + sp_m1 + RAIL))
-    vdd_tap = box(nw_tap_enc, height - nw_tap_enc - TAP_H, WIDTH - nw_tap_enc, height - nw_tap_enc)
-    rect(top, ly, "Metal1", box(0, height - RAIL, WIDTH, height))
+    # ---- R2: the NN1 bleeder MBN, the full width ---------------------------
+    mbn = devices["MBN"]
+    below = max(at("MN1", mn1.core).top, at("MD4N", d4n.core).top)
+    place("MBN", W / 2, below + rule("Gat.b") + MARGIN - mbn.core.bottom)
+
+    # ---- R3, R4: MN2 and MN3 in isolated p-wells; MD4P, MD4R in NWells ----
+    rings = {}
+    below = at("MBN", mbn.core).top
+    gap = {"MN2": max(rule("NW.d"), rule("Gat.b")) + MARGIN, "MN3": rule("NBL.b") - 2 * isolation.NBL_IN}
+    for name in ("MN2", "MN3"):
+        g = devices[name]
+        outer = isolation.outer_of(g.core)
+        place(name, X_STACK, on_track(name, GATE[name], below + gap[name] - outer.bottom, g.gate_m1.center().y))
+        rings[name] = isolation.isolate(top, ly, at(name, g.core))
+        below = rings[name].outer.top
+    # MD4P in the VDD NWell, MD4R in the X4 NWell above it, NW.b1 apart and
+    # NW.b1 from the rings' NWell (IOVDD) to their left
+    d4p, d4r = devices["MD4P"], devices["MD4R"]
+    # MD4P's tap (its source's NWell, VDD) sits on the VDD track
+    place("MD4P", X_DRV, on_track("MD4P", "VDD", at("MBN", mbn.core).top + rule("NW.d") + MARGIN + 0.4
+                                  - d4p.nwell.bottom, tap_y("MD4P") + TAP_H / 2))
+    t4p, nw4p = nwell_tap("MD4P")
+    place("MD4R", X_DRV, nw4p.top + rule("NW.b1") + MARGIN - d4r.nwell.bottom)
+    t4r, nw4r = nwell_tap("MD4R")
+    for name, nw in (("MD4P", nw4p), ("MD4R", nw4r)):
+        ring_right = max(r.outer.right for r in rings.values())
+        if nw.left < ring_right + rule("NW.b1"):
+            raise ValueError(f"{CELL}: {name}'s NWell is {nw.left - ring_right:.3f} um from the "
+                             f"isolated wells' rings; NW.b1 needs {rule('NW.b1')}")
+    if nw4r.right > W - rule("NW.b1") / 2:
+        raise ValueError(f"{CELL}: the X4 NWell reaches {nw4r.right:.3f}; a mirrored neighbour "
+                         f"needs it {rule('NW.b1') / 2} from the edge")
+
+    # ---- R6..R9: MP3, MP2 (NWells NP2, NP1), MP1 and MD1P (IOVDD NWell) ---
+    taps, wells = {}, {}
+    below_nw = rings["MN3"].outer.top
+    below_m1 = rings["MN3"].ring_m1[1].top
+    # MP3's NWell (NP2) keeps NBL.d from MN3's nBuLay, MP2's NW.b1 from MP3's
+    nw_gap = max(rule("NW.b1"), rule("NBL.d") - isolation.NBL_IN)
+    for name in ("MP3", "MP2"):
+        g = devices[name]
+        place(name, X_STACK, on_track(name, GATE[name], max(below_nw + nw_gap + MARGIN - g.nwell.bottom,
+                                                            below_m1 + sp_m1 - g.gate_m1.bottom),
+                                      g.gate_m1.center().y))
+        taps[name], wells[name] = nwell_tap(name)
+        below_nw, below_m1 = wells[name].top, taps[name].top
+        nw_gap = rule("NW.b1")
+    # the VG1 predriver's nMOS in isolated p-wells, in the predrivers'
+    # column beside MP3 and MP2 (their nBuLay NBL.d from those NWells)
+    d1n, d1r = devices["MD1N"], devices["MD1R"]
+    x_iso = max(max(wells[n].right for n in wells) + rule("NBL.d") - isolation.NBL_IN + MARGIN
+                - isolation.outer_of(d1n.core).left, X_DRV)
+    place("MD1N", x_iso, rings["MN3"].outer.top + rule("NBL.b") - 2 * isolation.NBL_IN + MARGIN
+          - isolation.outer_of(d1n.core).bottom)
+    rings["MD1N"] = isolation.isolate(top, ly, at("MD1N", d1n.core))
+    place("MD1R", x_iso, rings["MD1N"].outer.top + rule("NBL.b") - 2 * isolation.NBL_IN + MARGIN
+          - isolation.outer_of(d1r.core).bottom)
+    rings["MD1R"] = isolation.isolate(top, ly, at("MD1R", d1r.core))
+    # MBP, the NP1 bleeder, in MP1's IOVDD NWell below MP1, above MP2's NWell
+    # (NW.b1) and the VG1 predriver's rings (IOVDD: NW.b)
+    mbp, mp1 = devices["MBP"], devices["MP1"]
+    place("MBP", W / 2, max(below_nw + rule("NW.b1"), rings["MD1R"].outer.top + rule("NW.b"))
+          + MARGIN - mbp.nwell.bottom)
+    place("MP1", X_STACK, max(at("MBP", mbp.core).top + rule("Gat.b") + MARGIN - mp1.core.bottom,
+                              at("MBP", mbp.gate_m1).top + sp_m1 - mp1.gate_m1.bottom))
+    # MD1P beside MP1, its gate bar (IN1) above MP1's (VG1), which runs under
+    # it to VG1's lane
+    d1p = devices["MD1P"]
+    place("MD1P", X_DRV, org["MP1"][1] + mp1.gate_m1.top + sp_m1 - d1p.gate_m1.bottom)
+    nbl_right = max(r.nbulay.right for r in rings.values())
+    if nbl_right > W - rule("NBL.b") / 2:
+        raise ValueError(f"{CELL}: nBuLay reaches {nbl_right:.3f}; a mirrored neighbour's needs "
+                         f"NBL.b / 2 = {rule('NBL.b') / 2} from the edge")
+
+    # IOVDD rail on top over an NWell tap; MP1, MD1P and MBP share its NWell.
+    nw_enc = rule("NW.e") + MARGIN
+    height = snap(max(at("MP1", mp1.psd).top + rule("pSD.d") + MARGIN + TAP_H + nw_enc,
+                      max(at("MP1", s).top for s in mp1.strips) + sp_m1 + RAIL,
+                      at("MD1P", d1p.core).top + sp_m1 + RAIL,
+                      rings["MD1R"].outer.top + rule("NW.b") + MARGIN + RAIL))
+    if height > frame.HEIGHT:
+        raise ValueError(f"{CELL}: the slice needs {height:.2f} um; frame.HEIGHT is {frame.HEIGHT}")
+    height = frame.HEIGHT
+    vdd_tap = box(nw_enc, height - nw_enc - TAP_H, W - nw_enc, height - nw_enc)
+    m1(box(0, height - RAIL, W, height))
     rect(top, ly, "Activ", vdd_tap)
     draw.contact_row(top, ly, vdd_tap)
-    nw1 = box(0, at("MP1", mp1.nwell).bottom, WIDTH, height)
-    rect(top, ly, "NWell", nw1)
+    # one IOVDD NWell holds MBP, MP1 and MD1P, the full width
+    rect(top, ly, "NWell", box(0, at("MBP", mbp.nwell).bottom, W, height))
 
-    # Middle strips of MN1 and MP1 run on Metal1 into their rails.
-    s = at("MN1", mn1.strips[1])
-    rect(top, ly, "Metal1", box(s.left, RAIL / 2, s.right, s.top))
-    s = at("MP1", mp1.strips[1])
-    rect(top, ly, "Metal1", box(s.left, s.bottom, s.right, height - RAIL / 2))
+    # The generator's S/D pads on a narrow device are under Metal1's and
+    # Metal2's minimum areas: each grows away from its gate bar until it meets them.
+    for name in devices:
+        for layer in ("Metal1", "Metal2"):
+            for i in range(len(devices[name].strips)):
+                rect(top, ly, layer, grown(name, layer, i))
 
-    # Metal2 between stacked devices: NN and NP on the outer strips, PAD on the middle.
-    def m2_link(lower, upper, idx):
-        a, b = at(lower, devices[lower].m2[idx]), at(upper, devices[upper].m2[idx])
-        r = box(max(a.left, b.left), a.top - 0.1, min(a.right, b.right), b.bottom + 0.1)
-        rect(top, ly, "Metal2", r)
-        return r
+    # ---- the stack's strips and straps (as frast_drvslice always had) -----
+    def strips(name, parity):
+        return [at(name, s) for i, s in enumerate(devices[name].strips) if i % 2 == parity]
 
-    nn = [m2_link("MN1", "MN2", i) for i in (0, 2)]
-    # NN's two outer strips meet on a Metal2 bar between the gate rows, where
-    # no middle-strip Metal2 runs.
-    y = (at("MN1", mn1.core).top + at("MN2", mn2.core).bottom) / 2
-    w2 = rule("M2.a") + MARGIN
-    nn_bar = box(nn[0].left, snap(y - w2 / 2), nn[1].right, snap(y + w2 / 2))
-    rect(top, ly, "Metal2", nn_bar)
-    for i in (0, 2):
-        np_link = m2_link("MP2", "MP1", i)
-        draw.via1(top, ly, np_link.center().x, nw2_tap.center().y)
-    # Inner nodes carry their schematic names, so extraction names them too
-    # (benches read each device's D and S by net name); LVS checks the names.
-    draw.label(top, ly, "Metal2", nn_bar.center(), "NN")
-    draw.label(top, ly, "Metal2", np_link.center(), "NP")
-    pad = m2_link("MN2", "MP2", 1)
+    for s in strips("MN1", 0):
+        m1(box(s.left, RAIL / 2, s.right, s.top))
+    for name, parity in (("MN2", 1), ("MN3", 0)):
+        t = rings[name].ptap_m1
+        for s in strips(name, parity):
+            m1(box(s.left, t.bottom, s.right, s.top))
+    for name, parity in (("MP3", 0), ("MP2", 1)):
+        for s in strips(name, parity):
+            m1(box(s.left, s.bottom, s.right, taps[name].top))
+    for s in strips("MP1", 0):
+        m1(box(s.left, s.bottom, s.right, height - RAIL / 2))
 
-    # Gate bars run left to the pin, half a Metal1 space from the edge.
-    edge = rule("M1.b") / 2 + 0.01
-    for name, net in GATE.items():
-        bar = at(name, devices[name].gate_m1)
-        ext = box(edge, bar.bottom, bar.left + 0.01, bar.top)
-        rect(top, ly, "Metal1", ext)
-        pin_box = box(edge, bar.bottom, edge + 0.5, bar.top)
-        draw.pin(top, ly, "Metal1", pin_box, net)
+    def m2_link(lower, upper, parity):
+        out = []
+        for i, (a, b) in enumerate(zip(devices[lower].m2, devices[upper].m2)):
+            if i % 2 == parity:
+                a, b = at(lower, a), at(upper, b)
+                r = box(max(a.left, b.left), a.top - 0.1, min(a.right, b.right), b.bottom + 0.1)
+                m2(r)
+                out.append(r)
+        return out
 
-    draw.pin(top, ly, "Metal2", box(pad.left, pad.bottom + 0.1, pad.right, pad.top - 0.1), "PAD")
-    draw.pin(top, ly, "Metal1", box(0, 0, WIDTH, RAIL), "IOVSS")
-    draw.pin(top, ly, "Metal1", box(0, height - RAIL, WIDTH, height), "IOVDD")
-    rect(top, ly, "prBoundary", box(0, 0, WIDTH, height))
+    nn1 = m2_link("MN1", "MN2", 1)
+    nn2 = m2_link("MN2", "MN3", 0)
+    pad = m2_link("MN3", "MP3", 1)
+    np2 = m2_link("MP3", "MP2", 0)
+    np1 = m2_link("MP2", "MP1", 1)
+    for net, straps in (("NN1", nn1), ("NN2", nn2), ("NP2", np2), ("NP1", np1)):
+        draw.label(top, ly, "Metal2", straps[0].center(), net)
+    y = (at("MN3", devices["MN3"].core).top + at("MP3", devices["MP3"].core).bottom) / 2
+    h2 = rule("M2.a") + 0.2
+    pad_bar = box(pad[0].left, snap(y - h2 / 2), pad[-1].right, snap(y + h2 / 2))
+    m2(pad_bar)
+    draw.pin(top, ly, "Metal2", pad_bar, "PAD")
+    for name, net in ISOLATED.items():
+        draw.label(top, ly, "Metal1", rings[name].ptap_m1.center(), net)
+
+    # ---- bleeders: MBN (NN1 to IOVSS, gate V09), MBP (NP1 to IOVDD, gate VG2)
+    # Left pad: the inner node, joined to the stack's nearest strap on Metal2;
+    # right pad: the rail, by its lane.
+    for name, straps in (("MBN", nn1), ("MBP", np1)):
+        left = m2_pad(name, 0)
+        y = left.center().y
+        m2(box(left.left, y - 0.15, straps[0].right, y + 0.15))
+    y = m2_to_lane("MBN", 1, "IOVSS")
+    lane("IOVSS", RAIL / 2, y)
+    draw.via1(top, ly, LANE["IOVSS"], RAIL / 2)
+    y = m2_to_lane("MBP", 1, "IOVDD")
+    lane("IOVDD", y, height - RAIL / 2)
+    draw.via1(top, ly, LANE["IOVDD"], height - RAIL / 2)
+
+    # ---- gates and the Metal3 tracks ----------------------------------------
+    # The bias gate bars sit on their tracks (frame.TRACKS): a via stack at
+    # the bar's left end takes each up to its Metal3 bar, the full width.
+    x_via = 0.7
+    for name in ("MN2", "MN3", "MP3", "MP2"):
+        net = GATE[name]
+        y = gate_to(name, x_via, via=False)
+        yt, _ = frame.TRACKS[net]
+        if abs(y - yt) > 0.001:
+            raise ValueError(f"{CELL}: {name}'s gate bar ({net}) is at y = {y:.3f}, its track in "
+                             f"frame.TRACKS at {yt}: set frame.py to the drawing")
+        draw.via_stack(top, ly, x_via, y, "Metal1", "Metal3")
+    for net, (yt, wt) in frame.TRACKS.items():
+        rect(top, ly, "Metal3", box(0, yt - wt / 2, W, yt + wt / 2))
+        draw.pin(top, ly, "Metal3", box(0, yt - wt / 2, 0.5, yt + wt / 2), net)
+    # PAD up from its Metal2 bar to the PAD track
+    yt, wt = frame.TRACKS["PAD"]
+    if not pad_bar.bottom <= yt <= pad_bar.top:
+        raise ValueError(f"{CELL}: the PAD bar spans {pad_bar.bottom:.3f}-{pad_bar.top:.3f}; "
+                         f"frame.TRACKS puts PAD at {yt}")
+    for x in (pad[0].center().x, pad[-1].center().x):
+        draw.via2(top, ly, x, yt)
+    # bleeder gates: MBN to V09, MBP to VG2, by their lanes to the tracks
+    for name, net in (("MBN", "V09"), ("MBP", "VG2")):
+        y = gate_to(name, LANE[net])
+        yt, _ = frame.TRACKS[net]
+        lane(net, y, yt)
+        draw.via2(top, ly, LANE[net], yt)
+
+    def drive(net, stack_device, strong, weak):
+        """A predriver's output (VG4, VG1): the stack device's gate bar runs
+        right to the net's lane, where the drains (right pads) of the
+        strong turn-off and the weak turn-on device join it."""
+        y_bar = gate_to(stack_device, LANE[net])
+        draw.label(top, ly, "Metal2", db.DPoint(LANE[net], y_bar), net)
+        for dev in (strong, weak):
+            lane(net, m2_to_lane(dev, 1, net), y_bar)
+
+    def take(net, pinned, other, along_x=False):
+        """A predriver's input (IN4, IN1): both its devices' gates on the
+        net's lane, the pin on the first one's gate bar."""
+        lane(net, gate_to(pinned, LANE[net], along_x=along_x), gate_to(other, LANE[net]))
+        g = at(pinned, devices[pinned].gate_m1)
+        draw.pin(top, ly, "Metal1", g, net)
+
+    # ---- the VG4 predriver: MD4N (strong turn-off), MD4P + MD4R (weak turn-on)
+    drive("VG4", "MN1", "MD4N", "MD4R")
+    # MD4N's source down to IOVSS on Metal1
+    s = at("MD4N", d4n.strips[0])
+    m1(box(s.left, RAIL / 2, s.right, s.top))
+    take("IN4", "MD4N", "MD4P")
+    # X4: MD4P's drain (its left pad), MD4R's source (its left pad) and the
+    # X4 NWell tap, on one Metal2 run up their left side
+    a, b = grown("MD4P", "Metal2", 0), grown("MD4R", "Metal2", 0)
+    m2(box(min(a.left, b.left), a.bottom, max(a.right, b.right), t4r.top + 0.05))
+    draw.via1(top, ly, snap((min(a.left, b.left) + max(a.right, b.right)) / 2), t4r.center().y)
+    draw.label(top, ly, "Metal2", db.DPoint(a.center().x, (a.top + b.bottom) / 2), "X4")
+    draw.label(top, ly, "Metal1", t4r.center(), "X4")      # its NWell's tap (a damage finds it)
+    # VDD: MD4P's source (its right pad) and its NWell tap, up to the VDD track on the tap
+    a = grown("MD4P", "Metal2", 1)
+    yt, _ = frame.TRACKS["VDD"]
+    if abs(t4p.center().y - yt) > 0.001:
+        raise ValueError(f"{CELL}: MD4P's NWell tap (VDD) is at y = {t4p.center().y:.3f}, "
+                         f"the VDD track in frame.TRACKS at {yt}: set frame.py to the drawing")
+    m2(box(a.left, a.bottom, a.right, t4p.top))
+    draw.via1(top, ly, a.center().x, yt)
+    draw.via2(top, ly, a.center().x, yt)
+    # MD4R's gate to IOVSS: its gate bar to the IOVSS lane
+    y = gate_to("MD4R", LANE["IOVSS"])
+    lane("IOVSS", RAIL / 2, y)
+
+    # ---- the VG1 predriver: MD1P (strong turn-off), MD1N + MD1R (weak turn-on)
+    drive("VG1", "MP1", "MD1P", "MD1R")
+    # MD1P's source up to the IOVDD rail on Metal1
+    s = at("MD1P", d1p.strips[0])
+    m1(box(s.left, s.bottom, s.right, height - RAIL / 2))
+    take("IN1", "MD1P", "MD1N", along_x=True)
+    # MD1N's source (its right pad) and its well: VG2, by VG2's lane to the VG2 track
+    sr = at("MD1N", d1n.strips[1])
+    t = rings["MD1N"].ptap_m1
+    m1(box(sr.left, t.bottom, sr.right, sr.top))
+    y = m2_to_lane("MD1N", 1, "VG2")
+    yt, _ = frame.TRACKS["VG2"]
+    lane("VG2", yt, y)
+    draw.via2(top, ly, LANE["VG2"], yt)
+    # X1: MD1N's drain and MD1R's source (their left pads) and MD1R's well tap
+    a, b = grown("MD1N", "Metal2", 0), grown("MD1R", "Metal2", 0)
+    m2(box(min(a.left, b.left), a.bottom, max(a.right, b.right), b.top))
+    t = rings["MD1R"].ptap_m1
+    sl = at("MD1R", d1r.strips[0])
+    m1(box(sl.left, t.bottom, sl.right, sl.top))
+    draw.label(top, ly, "Metal2", db.DPoint(a.center().x, (a.top + b.bottom) / 2), "X1")
+    # MD1R's gate to IOVDD: its gate bar to the IOVDD lane
+    gate_to("MD1R", LANE["IOVDD"])
+
+    # ---- the isolated wells' rings: IOVDD ------------------------------------
+    # MN2's ring ties to MN3's on Metal1 beside the stack; MN3's and the VG1
+    # predriver's run their top sides right to the IOVDD lane (where nothing
+    # else crosses on Metal1).
+    ra, rb = rings["MN2"].ring_m1[1], rings["MN3"].ring_m1[0]
+    m1(box(snap(ra.right - 0.4), ra.bottom, ra.right, rb.top))
+    for name in ("MN3", "MD1N", "MD1R"):
+        rt = rings[name].ring_m1[1]
+        m1(box(rt.left, rt.bottom, W, rt.top))
+        draw.via_stack(top, ly, LANE["IOVDD"], rt.center().y, "Metal1", "Metal2")
+    lane("IOVDD", rings["MN3"].ring_m1[1].center().y, height - RAIL / 2)
+
+    draw.pin(top, ly, "Metal1", box(0, 0, W, RAIL), "IOVSS")
+    draw.pin(top, ly, "Metal1", box(0, height - RAIL, W, height), "IOVDD")
+    rect(top, ly, "prBoundary", box(0, 0, W, height))
     return top
 
 
 # ---- Bench: how benches drive this cell ------------------------------------
-INPUTS = ("VG1", "VG2", "V09", "VG4")   # order of the bits the vector source prints
+INPUTS = ("IN1", "VG2", "GP3", "GN3", "V09", "IN4")   # order of the bits the vector source prints
 OUTPUT = "PAD"
-SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0}
+SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0, "VDD": spec.value("supply.vdd")}
 
 
 def levels(vddio):
     """(logic 0, logic 1) of each input in a VDDIO mode, from the paper's
-    Section II-D: Vg1 swings VDDIO-VDD..VDDIO (0..VDDIO at 1 x VDD); Vg2 is
-    VDD at 2 x VDD and 0 at 1 x VDD when logic 0 (the pMOS cascode on); V09
-    is VDD (logic 1); Vg4 swings 0..VDD."""
+    Section II-D: IN1 drives Vg1's last stage, so it swings as Vg1 does,
+    VDDIO-VDD..VDDIO (0..VDDIO at 1 x VDD); Vg2 is VDDIO - VDD when logic 0
+    (the pMOS cascode on); V09 is VDD (logic 1); IN4 drives Vg4's last stage,
+    0..VDD.  Alone, the slice takes its top gates GP3 and GN3 at the levels
+    of VG2 and V09 (frast_casbias moves them with PAD)."""
     vdd = spec.value("supply.vdd")
-    return {"VG1": (vddio - vdd, vddio), "VG2": (vddio - vdd, vddio),
-            "V09": (0.0, vdd), "VG4": (0.0, vdd)}
+    return {"IN1": (vddio - vdd, vddio), "VG2": (vddio - vdd, vddio), "GP3": (vddio - vdd, vddio),
+            "GN3": (0.0, vdd), "V09": (0.0, vdd), "IN4": (0.0, vdd)}
 
 
-# The predriver holds the cascode gates at their bias in every state (the
-# paper's Vg2 and V09): only VG1 and VG4 switch.
-BIAS = {"VG2": 0, "V09": 1}
+# The cascode gates sit at their bias in every state: only IN1 and IN4 switch.
+BIAS = {"VG2": 0, "GP3": 0, "GN3": 1, "V09": 1}
 
-# The states the stage rests in, as logic levels of the switching inputs; a
-# state with PAD has the stage tri-stated and PAD held there by an outside
-# driver.  The held-state bench starts a transient from each (by .op) and
-# drives every edge to every other, in the predriver's order.
-HELD = {
-    "PU": {"VG1": 0, "VG4": 0},
-    "PD": {"VG1": 1, "VG4": 1},
-    "Z0": {"VG1": 1, "VG4": 0, "PAD": 0},
-    "Z1": {"VG1": 1, "VG4": 0, "PAD": 1},
+# The nets its damaged copies hit (flow.damage_cases).
+DAMAGE = {
+    "contact": "IN4",
+    "swap": ("IN1", "IN4", "Metal1"),
+    "names": ("NN1", "NP1", "Metal2"),
+    "inner_cut": ("NP2", "Metal2"),
+    "well_tap": "NN2",
+    "pin": "IN1",
+    "edge_well": "X4",
+    "direction": ("PAD", "OUTPUT TRISTATE", "INPUT"),
 }

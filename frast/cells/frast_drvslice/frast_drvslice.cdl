@@ -1,10 +1,40 @@
-* frast_drvslice: one stacked driver path of the driving stage (hand-written).
-* Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-D, Fig. 5.
-* MP1 NWell on IOVDD; MP2 NWell tied to its own source NP; MN2, MN1 in the
-* p-substrate (IOVSS).  w is the total width (2 fingers x 1.0 um).
-.SUBCKT frast_drvslice VG1 VG2 V09 VG4 PAD IOVDD IOVSS
-MP1 NP  VG1 IOVDD IOVDD sg13_lv_pmos w=2u l=0.13u ng=2
-MP2 PAD VG2 NP    NP    sg13_lv_pmos w=2u l=0.13u ng=2
-MN2 PAD V09 NN    IOVSS sg13_lv_nmos w=2u l=0.13u ng=2
-MN1 NN  VG4 IOVSS IOVSS sg13_lv_nmos w=2u l=0.13u ng=2
+* frast_drvslice: one three-high stacked path of the driving stage, its
+* bleeders and the last, slew-limited predriver stage of each side
+* (hand-written).  Paper: ../shared/reference/000_4694ac11168ebfa7.txt,
+* Section II-D, Fig. 5.  The third device per side, the PAD-tracking top
+* gates (GP3, GN3, from frast_casbias), the bleeders and the slow turn-on:
+* the study's chosen candidate c18 (studies/drvstage/table.md, chosen.cir).
+* w is the total width (fingers x width per finger).  MP3 is twice the
+* study's width: one path pulling up alone overstressed it (cell.py says why).
+.SUBCKT frast_drvslice IN1 IN4 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS
+* the stack: every bulk is its device's own source.  MP3 and MP2 in NWells
+* tied to NP2 and NP1, MP1 in the IOVDD NWell, MN1 in the substrate.
+MP1 NP1 VG1 IOVDD IOVDD sg13_lv_pmos w=6u l=0.13u ng=4
+MP2 NP2 VG2 NP1   NP1   sg13_lv_pmos w=6u l=0.13u ng=4
+MP3 PAD GP3 NP2   NP2   sg13_lv_pmos w=12u l=0.13u ng=4
+MN3 PAD GN3 NN2   NN2   sg13_lv_nmos w=6u l=0.13u ng=4
+MN2 NN2 V09 NN1   NN1   sg13_lv_nmos w=4u l=0.13u ng=4
+MN1 NN1 VG4 IOVSS IOVSS sg13_lv_nmos w=4u l=0.13u ng=4
+* bleeders: a small static current through the inner nodes, so a held
+* state's NN1 and NP1 sit where the study put them, not where leakage drifts
+MBN NN1 V09 IOVSS IOVSS sg13_lv_nmos w=0.15u l=10u ng=1
+MBP NP1 VG2 IOVDD IOVDD sg13_lv_pmos w=0.15u l=10u ng=1
+* VG4's last predriver stage (VDD domain): a strong turn-off (MD4N), a weak
+* turn-on (MD4P in series with the always-on long MD4R, in its own NWell X4)
+MD4N VG4 IN4 IOVSS IOVSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+MD4P X4  IN4 VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1
+MD4R VG4 IOVSS X4  X4    sg13_lv_pmos w=0.3u l=0.3u ng=1
+* VG1's last predriver stage (IOVDD..VG2): a strong turn-off (MD1P), a weak
+* turn-on (MD1N in series with the always-on long MD1R), each nMOS in an
+* isolated p-well tied to its source
+MD1P VG1 IN1 IOVDD IOVDD sg13_lv_pmos w=1u l=0.13u ng=1
+MD1N X1  IN1 VG2   VG2   sg13_lv_nmos w=0.5u l=0.13u ng=1
+MD1R VG1 IOVDD X1  X1    sg13_lv_nmos w=0.3u l=0.3u ng=1
+* the isolated p-wells (isolbox: the p-well, its nBuLay tub, the substrate;
+* the kit's LVS names no net on the tub, so each is an inner net here): a and
+* p of the nBuLay with the 1 um Recog.diode patch, as the kit's LVS measures
+D2  NN1 TUB2  IOVSS isolbox a=23.3842p p=19.66u
+D3  NN2 TUB3  IOVSS isolbox a=25.7942p p=20.66u
+D1N VG2 TUB1N IOVSS isolbox a=14.3799p p=15.6u
+D1R X1  TUB1R IOVSS isolbox a=14.4206p p=15.54u
 .ENDS frast_drvslice

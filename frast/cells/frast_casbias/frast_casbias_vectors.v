@@ -1,0 +1,33 @@
+// Vector source for frast_casbias benches: drives the model and prints each
+// input vector with the model's GN3 and GP3, so expected values come from
+// the model.  PAD toggles 1/0/1/0 (driven here as an input, 0..VDDIO); VG2
+// stays at its bias, logic 0 (VDDIO - VDD).  PAD starts high, as the
+// stage's benches start from a preset: with PAD low from power-up GP3 floats
+// between MHP's and MFP's thresholds (up to 0.14 V at VDDIO = VDD) until PAD
+// first rises and MHP pulls it to VG2 (a slightly weaker first pull-up);
+// every level checked here follows a PAD edge.  MODE is kept for the bench's
+// interface: 12 for VDDIO = VDD, 24 for 2 x VDD.
+`timescale 1ns/1ps
+module vectors;
+    parameter MODE = 12;
+    reg pad, vg2;
+    wire gn3, gp3;
+    frast_casbias dut (.PAD(pad), .VG2(vg2), .GN3(gn3), .GP3(gp3));
+
+    // bit order: PAD VG2 (the cell's INPUTS); outputs GN3 GP3
+    task apply(input p);
+        begin
+            pad = p; vg2 = 1'b0;
+            #1;
+            $display("VEC %b %b %b%b", pad, vg2, gn3, gp3);
+        end
+    endtask
+
+    initial begin
+        apply(1'b1);
+        apply(1'b0);
+        apply(1'b1);
+        apply(1'b0);
+        $finish;
+    end
+endmodule

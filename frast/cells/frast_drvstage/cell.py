@@ -1,0 +1,138 @@
+"""frast_drvstage: the driving stage: three frast_drvslice paths and the frast_casbias trackers they share.
+
+Architecture: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-D and
+the Fig. 5 caption (a driving stage of three switched stacked paths per
+side).  Each path is a frast_drvslice (three-high stacks, their bleeders and
+slew-limited last predriver stages); their top gates GN3 and GP3 come from
+one frast_casbias, which tracks PAD (studies/drvstage/table.md, candidate
+c18).  The code logic (issue 9's predriver) turns on one, two or three paths
+through IN1_<i> and IN4_<i>; VG2 (the paper's Vg2) and V09 are the bias
+levels issue 8's generators will give.
+
+Floor plan: frast_casbias at the left, then the three slices side by side,
+every second one mirrored about its left edge; every cell is drawn in the
+same frame (frast/frame.py), so the rails and the Metal3 tracks (PAD, GN3,
+GP3, V09, VG2, VDD) run through all of them by abutment.  The stage's held
+state bench runs on this cell, so the trackers, the slices and the wiring
+between them are simulated together after extraction.
+"""
+import klayout.db as db
+
+from ... import cells, draw, spec
+from ...draw import box
+
+CELL = "frast_drvstage"
+SUBCELLS = ("frast_casbias", "frast_drvslice")
+DEVICES = {}
+COUNT = 3                  # paths per side
+PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+
+def generator_params(name):
+    raise KeyError(f"{CELL} draws no device of its own ({name})")
+
+
+def _width(cell, ly):
+    return cell.dbbox_per_layer(draw.li(ly, "prBoundary")).width()
+
+
+def layout(ly, devices, subcells):
+    """Place the trackers and the three slices; returns (top cell,
+    [(instance name of the schematic's X card, DTrans)])."""
+    cb, sl = subcells["frast_casbias"], subcells["frast_drvslice"]
+    wc, ws = _width(cb, ly), _width(sl, ly)
+    hc, hs = (c.dbbox_per_layer(draw.li(ly, "prBoundary")).height() for c in (cb, sl))
+    if abs(hc - hs) > 1e-6:
+        raise ValueError(f"{CELL}: frast_casbias is {hc} um tall and frast_drvslice {hs}: "
+                         f"both must be drawn in frast/frame.py's HEIGHT")
+    top = ly.create_cell(CELL)
+    placements = [("XB", db.DTrans(0, 0))]
+    for i in range(COUNT):
+        placements.append((f"X{i}", db.DTrans(db.DTrans.M90, wc + (i + 1) * ws, 0) if i % 2
+                           else db.DTrans(wc + i * ws, 0)))
+    for inst, t in placements:
+        c = cb if inst == "XB" else sl
+        top.insert(db.DCellInstArray(c.cell_index(), t))
+    # the stage's pins: each subcell pin shape whose net is a stage port
+    # (build.label_instances labels them; the shapes make them LEF pins)
+    ports = set(cells.ports(CELL))
+    xcards = {f[0]: [x for x in f[1:] if "=" not in x] for f in cells.subckts(cells.schematic(CELL))[CELL][1]}
+    for inst, t in placements:
+        *nets, sub = xcards[inst]
+        mapped = dict(zip(cells.ports(sub), nets))
+        c = ly.cell(sub)
+        for metal in PIN_LAYERS:
+            pins = [s.dbbox() for s in c.shapes(draw.li(ly, metal, "pin")).each()]
+            for s in c.shapes(draw.li(ly, metal, "text")).each():
+                if s.is_text() and mapped.get(s.text_string) in ports:
+                    for b in pins:
+                        if b.contains(s.dtext.trans.disp.to_p()):
+                            top.shapes(draw.li(ly, metal, "pin")).insert(t * b)
+    draw.rect(top, ly, "prBoundary", box(0, 0, wc + COUNT * ws, hs))
+    return top, placements
+
+
+# ---- Bench: how benches drive this cell ------------------------------------
+SLICES = tuple(range(COUNT))
+INPUTS = tuple(f"IN{k}_{i}" for i in SLICES for k in (1, 4)) + ("VG2", "V09")
+OUTPUT = "PAD"
+SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0, "VDD": spec.value("supply.vdd")}
+
+
+def levels(vddio):
+    """(logic 0, logic 1) of each input in a VDDIO mode (frast_drvslice's
+    levels: IN1 as the paper's Vg1, IN4 as its Vg4, Vg2 and V09 bias)."""
+    vdd = spec.value("supply.vdd")
+    out = {"VG2": (vddio - vdd, vddio), "V09": (0.0, vdd)}
+    for i in SLICES:
+        out[f"IN1_{i}"] = (vddio - vdd, vddio)
+        out[f"IN4_{i}"] = (0.0, vdd)
+    return out
+
+
+BIAS = {"VG2": 0, "V09": 1}
+
+
+def _code(on, up, down):
+    """Inputs of the paths in `on` pulling up or down (or neither), the rest off."""
+    out = {}
+    for i in SLICES:
+        out[f"IN1_{i}"] = int(i in on and up)
+        out[f"IN4_{i}"] = int(not (i in on and down))
+    return out
+
+
+# The states the stage rests in: all three paths pulling up or down (the
+# fastest code), one path pulling (the slowest: the others tri-stated while
+# PAD moves), and the stage tri-stated with PAD held from outside.
+HELD = {
+    "PU": _code(SLICES, True, False),
+    "PD": _code(SLICES, False, True),
+    "PU1": _code((0,), True, False),
+    "PD1": _code((0,), False, True),
+    "Z0": {**_code((), False, False), "PAD": 0},
+    "Z1": {**_code((), False, False), "PAD": 1},
+}
+
+# The nets its damaged copies hit (flow.damage_cases), as the stage names
+# its slices' nets (<net>_<instance>).
+DAMAGE = {
+    "contact": "IN4_0",
+    "swap": ("IN1_0", "IN4_0", "Metal1"),
+    "names": ("NN1_0", "NP1_1", "Metal2"),
+    "inner_cut": ("NP2_0", "Metal2"),
+    "well_tap": "NN2_1",
+    "pin": "IN1_0",
+    "edge_well": "X4_2",
+    "direction": ("PAD", "OUTPUT TRISTATE", "INPUT"),
+}
+
+# The cost report: the slice this stage replaces, one two-high path at the
+# same PAD load, measured post-layout by issue 5's flow (its figures, and its
+# area from its LEF); one path of this stage (PU1, PD1) against it.
+BASELINE = "studies/drvstage/baseline_2high.json"
+BASELINE_NOTE = ("issue 5's frast_drvslice, one two-high path (8 um of gate), post-layout, "
+                 "100 fF; its stage would be three of them")
+BASELINE_EDGES = {"PD1>PU1": "PD>PU", "PU1>PD1": "PU>PD", "PD>PU": "PD>PU", "PU>PD": "PU>PD",
+                  "Z0>PU1": "Z0>PU", "Z1>PD1": "Z1>PD"}
+BASELINE_STATES = {"PU1": "PU", "PD1": "PD", "Z0": "Z0", "Z1": "Z1"}

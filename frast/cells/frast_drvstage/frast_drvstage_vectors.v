@@ -1,0 +1,43 @@
+// Vector source for frast_drvstage benches: drives the model and prints each
+// input vector with the model's PAD, so expected values come from the model.
+// VG2 and V09 are bias levels the stage never moves (frast_drvslice's
+// vectors say why).  Every code of paths that the predriver can ask for
+// (one path, two, all three) pulls up and pulls down, each after the
+// opposite preset; the tri-state is held after each preset too.
+`timescale 1ns/1ps
+module vectors;
+    parameter MODE = 12;
+    reg [2:0] in1, in4;
+    reg vg2, v09;
+    wire pad;
+    frast_drvstage dut (.IN1_0(in1[0]), .IN4_0(in4[0]), .IN1_1(in1[1]), .IN4_1(in4[1]),
+                        .IN1_2(in1[2]), .IN4_2(in4[2]), .VG2(vg2), .V09(v09), .PAD(pad));
+
+    // bit order: IN1_0 IN4_0 IN1_1 IN4_1 IN1_2 IN4_2 VG2 V09 (the cell's INPUTS)
+    task apply(input [2:0] a, input [2:0] b);
+        begin
+            in1 = a; in4 = b; vg2 = 1'b0; v09 = 1'b1;
+            #1;
+            if (pad === 1'bx)
+                $display("SKIP %b %b %b %b %b %b %b %b x crowbar", in1[0], in4[0], in1[1], in4[1], in1[2], in4[2], vg2, v09);
+            else
+                $display("VEC %b %b %b %b %b %b %b %b %b", in1[0], in4[0], in1[1], in4[1], in1[2], in4[2], vg2, v09, pad);
+        end
+    endtask
+
+    integer c;
+    reg [2:0] code;
+    initial begin
+        for (c = 1; c < 8; c = c + 1) begin
+            code = c[2:0];
+            if (c == 1 || c == 3 || c == 7) begin      // one, two and three paths
+                apply(3'b000, 3'b000);                  // preset: all pull down
+                apply(code, 3'b111);                    // the code pulls up
+                apply(3'b000, 3'b111);                  // tri-state, PAD held
+                apply(3'b000, ~code);                   // the code pulls down
+                apply(3'b000, 3'b111);                  // tri-state
+            end
+        end
+        $finish;
+    end
+endmodule

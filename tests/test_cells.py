@@ -1,0 +1,186 @@
+"""Every cell through every sign-off step; each test fails CI on a miss.
+
+The held-state tests run for the cells that name their held states (a
+driving stage); every other step runs for every cell."""
+import ast
+
+import pytest
+
+from frast import cells, flow, model, spec
+from frast.signoff import held
+
+CELLS = cells.names()
+
+
+def _names_held(cell):
+    """Whether a cell's module names its held states, read without importing
+    it (a module may read the kit's rules when imported, and a missing kit
+    must fail the tests with nokit, not their collection)."""
+    tree = ast.parse((cells.folder(cell) / "cell.py").read_text())
+    return any(isinstance(n, ast.Assign) and any(getattr(t, "id", None) == "HELD" for t in n.targets)
+               for n in tree.body)
+
+
+HELD_CELLS = [c for c in CELLS if _names_held(c)]
+
+
+@pytest.fixture(params=CELLS)
+def st(request, stages):
+    return stages(request.param)
+
+
+@pytest.fixture(params=HELD_CELLS)
+def hst(request, stages):
+    return stages(request.param)
+
+
+def test_drc_clean(st):
+    assert st.drc() == {}, f"kit DRC violations: {st.drc()}"
+
+
+def test_drc_mirrored_array_clean(st):
+    assert st.drc_array() == {}, f"kit DRC violations in the abutment array: {st.drc_array()}"
+
+
+def test_lvs_matches_handwritten_schematic(st):
+    assert st.lvs()["match"], f"kit LVS: layout does not match {cells.schematic(st.cell).name}"
+
+
+def test_lvs_names_every_labelled_net_as_the_schematic_does(st):
+    assert st.lvs()["misnamed"] == []
+
+
+def test_lvs_of_the_abutment_array_matches_its_handwritten_netlist(st):
+    assert st.lvs_array(), f"the array does not match {cells.array_schematic(st.cell, st.array_count).name}"
+
+
+def test_lef_equals_committed(st):
+    assert st.lef()["diff"] == [], "\n".join(st.lef()["diff"])
+
+
+def test_lef_pins_on_their_shapes(st):
+    assert st.lef()["pins"] == [], "\n".join(st.lef()["pins"])
+
+
+def test_lef_direction_and_use_follow_model_and_schematic(st):
+    assert st.lef()["attributes"] == [], "\n".join(st.lef()["attributes"])
+
+
+def test_no_kit_cell_is_equal(st):
+    u = st.unique()
+    assert u["compared"] > 100, f"only {u['compared']} kit cells compared"
+    assert u["equal"] == [], f"equal to kit cells {u['equal']}"
+
+
+@pytest.mark.parametrize("mode", spec.value("supply.vddio_modes"))
+@pytest.mark.parametrize("corner", spec.value("pvt.timing_corners"))
+def test_post_layout_follows_model(st, mode, corner):
+    r = st.sims()[(mode, corner)]
+    assert r.vectors > 0
+    assert r.failures == [], "\n".join(r.failures)
+
+
+def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
+    runs = hst.held()
+    states = list(hst.mod.HELD)
+    edges = {f"{a}>{b}" for a in states for b in states if a != b}
+    points = set(held.runs())
+    assert {r.transition for r in runs} == edges
+    assert {(r.mode, r.corner, r.temp) for r in runs} == points
+    assert len(runs) == len(edges) * len(points)
+
+
+def test_held_bench_never_drives_both_paths(hst):
+    """Every input combination a transition passes through is one the model
+    allows (no x): break before make."""
+    for tr in held.transitions(hst.cell):
+        now = {k: v for k, v in tr.begin.items() if k in hst.mod.INPUTS}
+        for _, ch, lvl in sorted(tr.events, key=lambda e: e[0]):
+            if ch in now:
+                now[ch] = lvl
+                assert model.output(hst.cell, now) != "x", f"{tr.name} passes through {now}"
+
+
+def test_held_bench_levels_and_settled_starts(hst):
+    bad = [f for r in hst.held() for f in r.failures]
+    assert bad == [], "\n".join(bad[:20])
+
+
+def test_oxide_stress_within_limit(hst):
+    assert hst.stress()["oxide"] == [], "\n".join(hst.stress()["oxide"])
+
+
+def test_committed_figures_equal_the_measured_ones(hst):
+    assert hst.figures()["diff"] == [], "\n".join(hst.figures()["diff"])
+
+
+def test_every_stress_maximum_and_timing_figure_is_remeasured(hst):
+    rows = {k for k, *_ in hst.remeasure()}
+    assert rows == set(hst.figures()["regenerated"])
+
+
+def test_independent_remeasure_agrees(hst):
+    bad = [f"{k}: bench {v:.4g}, independent {x:.4g}" for k, v, x, _, ok in hst.remeasure() if not ok]
+    assert bad == [], "\n".join(bad)
+
+
+def test_unmet_list_matches_the_measurements(hst):
+    assert hst.unmet() == [], "\n".join(hst.unmet())
+
+
+# Every cell's damaged copies, by name: a case that silently disappears fails.
+SPINE = [
+    "control: flattened, undamaged copy passes LVS",
+    "control: undamaged array from the flattened copy passes array LVS",
+    "Metal1 spacing below M1.b (DRC)",
+]
+HELD_DAMAGES = [
+    "UNMET.md row for a met figure, a DRC rule (unmet check)",
+    "control: cell file copied, widths unchanged, agrees with the committed figures",
+    "a worst case re-measured at another corner (re-measure)",
+    "the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures)",
+    "stress limit raised in the cell file, stress rows dropped (unmet check)",
+]
+# Every cell's damaged copies, by name: a case that silently disappears fails.
+DAMAGES = {
+    "frast_drvslice": SPINE + [
+        "only contact of a IN4 gate finger removed (LVS)",
+        "IN1 and IN4 swapped (LVS)",
+        "inner-node labels NN1 and NP1 swapped (LVS names)",
+        "inner node NP2 cut (LVS)",
+        "isolated p-well NN2: its only tap removed (LVS)",
+        "LEF pin IN1 moved off its shape (LEF check)",
+        "NWell X4 widened to the right edge (array LVS)",
+        "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+    ],
+    "frast_casbias": SPINE + [
+        "GN3 and GP3 swapped (LVS)",
+        "inner-node labels NR and NRP swapped (LVS names)",
+        "inner node NR cut (LVS)",
+        "isolated p-well NR: its only tap removed (LVS)",
+        "LEF pin VG2 moved off its shape (LEF check)",
+        "PAD given DIRECTION OUTPUT, LEF re-committed (LEF attributes)",
+    ],
+    "frast_drvstage": SPINE + HELD_DAMAGES + [
+        "UNMET.md row's measured value edited (unmet check)",
+        "only contact of a IN4_0 gate finger removed (LVS)",
+        "IN1_0 and IN4_0 swapped (LVS)",
+        "inner-node labels NN1_0 and NP1_1 swapped (LVS names)",
+        "inner node NP2_0 cut (LVS)",
+        "isolated p-well NN2_1: its only tap removed (LVS)",
+        "LEF pin IN1_0 moved off its shape (LEF check)",
+        "NWell X4_2 widened to the right edge (array LVS)",
+        "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+    ],
+}
+
+
+def test_every_cell_lists_its_damages():
+    assert set(DAMAGES) == set(CELLS)
+
+
+@pytest.mark.parametrize("cell,name", [(c, n) for c, names in DAMAGES.items() for n in names])
+def test_damage_is_caught(stages, cell, name):
+    d = stages(cell).damages()
+    assert set(d) == set(DAMAGES[cell]), f"damage cases of {cell} changed: {sorted(d)}"
+    assert d[name], f"{name}: {'FAILS' if name.startswith('control') else 'NOT caught'}"

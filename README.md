@@ -4,6 +4,16 @@ A cell library for the IHP SG13G2 open kit. Its first product is `frast_txpad`, 
 
 A cell counts only when it is clean in the kit's own DRC and LVS, works after extraction, abuts, and routes.
 
+## The cells
+
+| cell | what |
+|---|---|
+| `frast_drvstage` | the driving stage: three `frast_drvslice` paths and the `frast_casbias` trackers they share, abutted; its held-state bench is the stage's stress sign-off |
+| `frast_drvslice` | one path: a three-high pMOS and nMOS stack, each device's bulk its own source (two isolated p-wells, two NWells of their own), two bleeders, and the slew-limited last predriver stage of each side |
+| `frast_casbias` | the PAD trackers: GN3 = max(VDD, PAD - Vtn) and GP3 = min(VG2, PAD + \|Vtp\|) for the stacks' top gates, with their MIM hold capacitors |
+
+Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores, `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
+
 ## On a fresh machine
 
 ```sh
@@ -29,7 +39,7 @@ After a deliberate design change, `python3 -m frast.flow --recommit` copies the 
 
 | file | what |
 |---|---|
-| `cell.py` | parameters, drawing (klayout.db placing Magic-generated devices), and how benches drive it: `levels()`, `BIAS`, `HELD` |
+| `cell.py` | parameters, drawing (klayout.db placing Magic-generated devices, or a composed cell's `SUBCELLS`), and how benches drive it: `levels()`, `BIAS`, `HELD`, `DAMAGE` (the nets its damaged copies hit) |
 | `<cell>.cdl` | hand-written schematic |
 | `<cell>.v` | Verilog model |
 | `<cell>_vectors.v` | vector source of the model-following bench |
@@ -45,13 +55,13 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 |---|---|---|
 | layout | Python writes Tcl for Magic's sg13g2 device generators (batch); klayout.db places and wires them and labels every net | `frast/magic_devgen.py`, `frast/build.py`, `cell.py` |
 | drc | `run_drc.py --no_density` on the cell and on 3 cells abutted, every second one mirrored | `frast/signoff/drc.py` |
-| lvs | `run_lvs.py` against the hand-written `.cdl`; every named layout net must pair with its namesake | `frast/signoff/lvs.py` |
-| lvs_array | `run_lvs.py --run_mode=deep` of the abutment array against its hand-written netlist: rails shared, every other net its own | `frast/signoff/lvs.py` |
-| pex | klayout-pex 2.5D RC | `frast/signoff/pex.py` |
+| lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
+| lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
+| pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take 1.6 s each, against 45 s with resistances | `frast/signoff/pex.py` |
 | sims | model-following bench: vectors from the Verilog model (Icarus), both VDDIO modes at the timing corners | `frast/signoff/sim.py` |
-| held | held-state bench: every ordered pair of held states, from the operating point of the first, break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py` |
-| stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails | `frast/flow.py` |
-| figures | stress maxima and the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
+| held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
+| stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
+| figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
 | remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches | `frast/signoff/remeasure.py` |
 | unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
 | lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader), DIRECTION and USE as the Verilog model and the schematic's bulks say (OpenROAD's OpenDB) | `frast/signoff/lef.py` |
