@@ -453,7 +453,7 @@ def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
         "a worst case re-measured at another corner (re-measure)": lambda: remeasure_other_corner(st, d),
         "the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures)":
             lambda: scaled_devices("narrow", 0.8),
-        "stress limit raised in the cell file, stress rows dropped (unmet check)": limit_in_cell_file,
+        "stress limit raised in the cell file, a stress miss left unlisted (unmet check)": limit_in_cell_file,
     }
     if first_row:
         cases["UNMET.md row's measured value edited (unmet check)"] = lambda: unmet_catches(

@@ -123,7 +123,8 @@ def _cost_table(st):
                 a = base.get(f"{what} {theirs} {m:g}V {c} {t:g}C")
                 b = regen.get(f"{what} {ours} {m:g}V {c} {t:g}C")
                 if a and b:
-                    ratio = f"{b['value'] / a['value']:.2f}" if a["value"] else "-"
+                    # a ratio only against a baseline that draws (an energy near zero has none)
+                    ratio = f"{b['value'] / a['value']:.2f}" if a["value"] > 0 else "-"
                     rows.append(f"| {what} {ours} (baseline {theirs}), {m:g} V {c} ({b['unit']}) | "
                                 f"{a['value']} | {b['value']} | {ratio} |")
     for ours, theirs in getattr(mod, "BASELINE_STATES", {}).items():

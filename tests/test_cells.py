@@ -139,7 +139,7 @@ HELD_DAMAGES = [
     "control: cell file copied, widths unchanged, agrees with the committed figures",
     "a worst case re-measured at another corner (re-measure)",
     "the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures)",
-    "stress limit raised in the cell file, stress rows dropped (unmet check)",
+    "stress limit raised in the cell file, a stress miss left unlisted (unmet check)",
 ]
 # Every cell's damaged copies, by name: a case that silently disappears fails.
 DAMAGES = {

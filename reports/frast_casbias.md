@@ -36,16 +36,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: G
 
 | stage | seconds |
 |---|---|
-| layout | 0.6 |
-| drc | 11.0 |
+| layout | 0.8 |
+| drc | 13.4 |
 | array | 0.0 |
-| drc_array | 13.1 |
+| drc_array | 14.7 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.7 |
-| lvs_array | 2.9 |
+| lvs | 2.6 |
+| lvs_array | 2.6 |
 | lef | 0.5 |
 | unique | 0.2 |
-| pex | 10.1 |
-| sims | 10.8 |
-| damages | 9.5 |
+| pex | 9.1 |
+| sims | 9.8 |
+| damages | 7.6 |

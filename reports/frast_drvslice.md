@@ -39,15 +39,15 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: P
 | stage | seconds |
 |---|---|
 | layout | 0.5 |
-| drc | 11.9 |
+| drc | 12.8 |
 | array | 0.0 |
-| drc_array | 13.7 |
+| drc_array | 14.9 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
 | lvs | 2.6 |
-| lvs_array | 3.0 |
+| lvs_array | 2.6 |
 | lef | 0.4 |
 | unique | 0.2 |
-| pex | 8.0 |
-| sims | 10.7 |
-| damages | 9.9 |
+| pex | 7.5 |
+| sims | 10.2 |
+| damages | 7.6 |

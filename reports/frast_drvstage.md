@@ -684,10 +684,10 @@ Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 
 - NWell X4_2 widened to the right edge (array LVS): caught
 - PAD given DIRECTION INPUT, LEF re-committed (LEF attributes): caught
 - UNMET.md row for a met figure, a DRC rule (unmet check): caught
-- control: cell file copied, widths unchanged, agrees with the committed figures: FAILS
+- control: cell file copied, widths unchanged, agrees with the committed figures: passes
 - a worst case re-measured at another corner (re-measure): caught
 - the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures): caught
-- stress limit raised in the cell file, stress rows dropped (unmet check): caught
+- stress limit raised in the cell file, a stress miss left unlisted (unmet check): caught
 - UNMET.md row's measured value edited (unmet check): caught
 
 ## Stage times
@@ -695,20 +695,20 @@ Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 
 | stage | seconds |
 |---|---|
 | layout | 1.3 |
-| drc | 18.8 |
+| drc | 20.5 |
 | array | 0.0 |
-| drc_array | 19.5 |
+| drc_array | 18.5 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.9 |
-| lvs_array | 3.4 |
-| lef | 0.5 |
+| lvs | 2.8 |
+| lvs_array | 2.9 |
+| lef | 0.4 |
 | unique | 0.2 |
-| pex | 27.1 |
-| sims | 38.2 |
-| held | 260.5 |
+| pex | 26.4 |
+| sims | 35.9 |
+| held | 249.9 |
 | stress | 0.1 |
-| figures | 0.1 |
-| remeasure | 36.9 |
+| figures | 0.0 |
+| remeasure | 26.7 |
 | unmet | 0.0 |
-| damages | 96.1 |
+| damages | 118.1 |
