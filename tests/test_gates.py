@@ -70,7 +70,8 @@ def test_settled_start():
 
 
 # ---- committed figures: 1 % or the unit's floor --------------------------------
-@pytest.mark.parametrize("unit,big,small_floor", [("ps", 600.0, 0.5), ("V", 2.0, 0.01), ("pJ", 0.6, 0.001)])
+@pytest.mark.parametrize("unit,big,small_floor", [("ps", 600.0, 0.5), ("V", 2.0, 0.01), ("pJ", 0.6, 0.001),
+                                                   ("nA", 1000.0, 0.001)])
 def test_committed_figure_tolerance(unit, big, small_floor):
     rel = spec.value("tolerance.committed_rel")
 
@@ -112,6 +113,15 @@ def test_unmet_row_that_is_met_or_unknown_or_has_another_target(cases):
     assert unmet.unknown_cells(["d"], cases / "unmet_gate.md")
 
 
+def test_unmet_forward_row_takes_the_forward_limit(cases):
+    """A forward-bias row's target is stress.forward_limit, not stress.limit."""
+    lim = spec.value("stress.forward_limit")
+    figs = {"forward M1 DB": {"value": 0.5, "unit": "V"}}
+    assert unmet.check("c", figs, ["forward M1 DB"], path=cases / "unmet_forward.md") == []
+    wrong = {"stress": spec.value("stress.limit"), "forward": lim + STEP}
+    assert "target" in unmet.check("c", figs, ["forward M1 DB"], wrong, cases / "unmet_forward.md")[0]
+
+
 # ---- the independent re-measure: 0.02 V, 5 % or 2 ps -------------------------
 def test_resim_agreement():
     v = spec.value("tolerance.resim_abs_v")
@@ -123,6 +133,11 @@ def test_resim_agreement():
     floor = spec.value("tolerance.resim_abs_s")
     assert not flow.resim_agrees(10e-12, 10e-12 + 1.1 * floor, "s")
     assert flow.resim_agrees(10e-12, 10e-12 + 0.9 * floor, "s")
+    floor = spec.value("tolerance.resim_abs_a")      # a held state's static current
+    assert not flow.resim_agrees(0.0, 1.1 * floor, "a")
+    assert flow.resim_agrees(0.0, 0.9 * floor, "a")
+    assert not flow.resim_agrees(7.7e-6, 7.7e-6 * (1 + 1.02 * rel), "a")
+    assert flow.resim_agrees(7.7e-6, 7.7e-6 * (1 + 0.98 * rel), "a")
     # what the re-measure is for: a factor of 2, a swapped edge, min for max
     assert not flow.resim_agrees(623e-12, 2 * 623e-12, "s")
     assert not flow.resim_agrees(623e-12, 316e-12, "s")

@@ -36,16 +36,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: G
 
 | stage | seconds |
 |---|---|
-| layout | 0.8 |
-| drc | 13.4 |
+| layout | 1.0 |
+| drc | 17.7 |
 | array | 0.0 |
-| drc_array | 14.7 |
+| drc_array | 17.3 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.6 |
-| lvs_array | 2.6 |
-| lef | 0.5 |
-| unique | 0.2 |
-| pex | 9.1 |
-| sims | 9.8 |
-| damages | 7.6 |
+| lvs | 5.1 |
+| lvs_array | 4.9 |
+| lef | 0.9 |
+| unique | 0.3 |
+| pex | 14.8 |
+| sims | 15.6 |
+| damages | 10.2 |

@@ -38,16 +38,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: P
 
 | stage | seconds |
 |---|---|
-| layout | 0.5 |
-| drc | 12.8 |
+| layout | 0.8 |
+| drc | 19.7 |
 | array | 0.0 |
-| drc_array | 14.9 |
+| drc_array | 17.1 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.6 |
-| lvs_array | 2.6 |
-| lef | 0.4 |
-| unique | 0.2 |
-| pex | 7.5 |
-| sims | 10.2 |
-| damages | 7.6 |
+| lvs | 5.2 |
+| lvs_array | 5.2 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 9.6 |
+| sims | 13.2 |
+| damages | 9.9 |

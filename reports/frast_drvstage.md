@@ -595,16 +595,16 @@ Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 
 | energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.505 | 3.06 |
 | delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 882.9 | 2.79 |
 | slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 731.7 | 1.46 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4261 | -137.45 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4261 | - |
 | delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 1032.9 | 2.73 |
 | slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 827.7 | 1.40 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.4005 | -143.04 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.4005 | - |
 | delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 790.7 | 4.26 |
 | slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 783.7 | 2.55 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1521 | -95.06 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1521 | - |
 | delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 925.3 | 4.21 |
 | slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 872.6 | 2.47 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1437 | -95.80 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1437 | - |
 | delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 453.7 | 0.73 |
 | slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 310.2 | 0.30 |
 | energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 1.623 | 2.59 |
@@ -619,16 +619,16 @@ Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 
 | energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.5553 | 3.37 |
 | delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 619.8 | 1.96 |
 | slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 289.7 | 0.58 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4756 | -153.42 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4756 | - |
 | delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 730.9 | 1.93 |
 | slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 327.7 | 0.55 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.449 | -160.36 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.449 | - |
 | delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 578.4 | 3.12 |
 | slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 300.7 | 0.98 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1782 | -111.38 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1782 | - |
 | delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 682.9 | 3.11 |
 | slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 337.1 | 0.95 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1693 | -112.87 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1693 | - |
 | delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 830.7 | 1.35 |
 | slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 949.7 | 0.91 |
 | energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 1.533 | 2.46 |
@@ -694,21 +694,21 @@ Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 1.3 |
-| drc | 20.5 |
+| layout | 1.9 |
+| drc | 27.7 |
 | array | 0.0 |
-| drc_array | 18.5 |
+| drc_array | 39.1 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.8 |
-| lvs_array | 2.9 |
-| lef | 0.4 |
-| unique | 0.2 |
-| pex | 26.4 |
-| sims | 35.9 |
-| held | 249.9 |
+| lvs | 5.2 |
+| lvs_array | 5.8 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 31.4 |
+| sims | 42.0 |
+| held | 286.1 |
 | stress | 0.1 |
 | figures | 0.0 |
-| remeasure | 26.7 |
+| remeasure | 30.0 |
 | unmet | 0.0 |
-| damages | 118.1 |
+| damages | 110.2 |
