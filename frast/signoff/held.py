@@ -157,10 +157,11 @@ def stress_of(fingers, wave):
     return out
 
 
-def forward_of(cell, netlist, fingers, wave):
+def forward_of(cell, fingers, well_list, wave):
     """{(device, junction): largest forward bias (V)}: an nMOS junction is
     forward when its bulk is above its drain or source, a pMOS one when below;
-    a well (wells()) when it is above (p) or below (n) what surrounds it."""
+    a well (well_list, from wells()) when it is above (p) or below (n) what
+    surrounds it."""
     out = {}
     model_of = {d[0]: d[5] for d in cells.devices(cell)}
     for _, dev, nodes in fingers:
@@ -169,7 +170,7 @@ def forward_of(cell, netlist, fingers, wave):
         for j in JUNCTIONS:
             fwd = float(np.max(sign * (v[j[1]] - v[j[0]])))
             out[(dev, j)] = max(out.get((dev, j), -np.inf), fwd)
-    for name, kind, p_node, n_node in wells(cell, netlist):
+    for name, kind, p_node, n_node in well_list:
         fwd = float(np.max(wave[f"v({p_node.lower()})"] - wave[f"v({n_node.lower()})"]))
         out[(name, kind)] = max(out.get((name, kind), -np.inf), fwd)
     return out
@@ -248,7 +249,7 @@ def case_of(cell, netlist, mode, corner, temp, tr):
                 t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
 
 
-def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers):
+def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers, well_list):
     mod = cells.module(cell)
     lv = mod.levels(mode)
     edge = spec.value("bench.input_edge")
@@ -266,7 +267,7 @@ def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers):
               f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
               f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
     nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
-                   | {n for w in wells(cell, netlist) for n in w[2:]})
+                   | {n for w in well_list for n in w[2:]})
     return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes, currents(mod))) + "\n"
 
 
@@ -281,7 +282,7 @@ def currents(mod):
     return ("VIOVDD", *(f"V{p}" for p in sources(mod)))
 
 
-def measure(cell, netlist, fingers, mode, tr, wave, res):
+def measure(cell, fingers, well_list, mode, tr, wave, res):
     """Fill res from one run's waveforms: stress, settledness, levels, timing, energy."""
     mod = cells.module(cell)
     t = wave["time"]
@@ -300,7 +301,7 @@ def measure(cell, netlist, fingers, mode, tr, wave, res):
     # t = 0 is the operating point of the start state: its static currents
     res.leakage = float(-i_dd[0])
     res.currents = {p: float(-wave[f"i(v{p.lower()})"][0]) for p in sources(mod)}
-    res.forward = forward_of(cell, netlist, fingers, wave)
+    res.forward = forward_of(cell, fingers, well_list, wave)
     res.kind = tr.kind
     if res.kind:
         rising = res.kind == "rise"
@@ -322,9 +323,10 @@ def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
     res = HeldResult(mode, corner, temp, tr.name)
     res.case = run_dir / "case.json"
     res.case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
-    fingers = finger_map(cell, netlist)
-    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers), run_dir)
-    measure(cell, netlist, fingers, mode, tr, wave, res)
+    # the extracted netlist read once per run: its fingers and its wells
+    fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
+    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list), run_dir)
+    measure(cell, fingers, well_list, mode, tr, wave, res)
     return res
 
 

@@ -95,7 +95,6 @@ MIM_EDGE = 0.75       # MIM from the cell edge (the top plate then keeps TM1.b /
 LANE_W = rule("Vn.a") + 2 * rule("Vn.c1")     # a Metal2..Metal4 pad or lane around a via
 PAD_H = 0.5                                    # pad length: LANE_W x PAD_H clears M2.d's area
 GAP = 0.75            # between devices of a row: room for a gate column
-ISO_DRAWN = {}        # the last layout's isolated wells (isolation.Iso), for isolbox_ap
 
 
 def generator_params(name):
@@ -261,19 +260,28 @@ def layout(ly, devices):
     taps = {"A": tb_a}
     top_a = max(at(n, devices[n].core).top for n in GROUPS["A"]) + 0.2
 
+    def cores(group):
+        """The bounding box of a group's devices."""
+        b = db.DBox()
+        for n in GROUPS[group]:
+            b += at(n, devices[n].core)
+        return b
+
+    def isolated_row(group, x, outer_bottom, last):
+        """A group in an isolated p-well whose ring starts at outer_bottom: its
+        devices placed from x above the well's tap, the well around them and
+        the gate column right of the last one."""
+        y = snap(outer_bottom + ring + isolation.TAP_W + isolation.PSD_GATE + isolation.PSD_ENC + MARGIN)
+        cols.update(place_row(GROUPS[group], x, y))
+        b = cores(group)
+        iso = isolation.isolate(top, ly, box(b.left, b.bottom, cols[last] + LANE_W / 2, b.top + 0.2))
+        taps[group] = iso.ptap_m1
+        return iso
+
     # --- group B: the isolated p-well on NR, its tap below
-    gap_nw = rule("NW.b1") + MARGIN
     # nBuLay to an NWell of another net: the kit's deck spaces them by NBL.c
     gap_nbl = rule("NBL.c") - isolation.NBL_IN + MARGIN
-    outer_b_bottom = max(nw_a.top + gap_nbl, top_a + m1)
-    y_b = snap(outer_b_bottom + ring + isolation.TAP_W + isolation.PSD_GATE + isolation.PSD_ENC + MARGIN)
-    cols.update(place_row(GROUPS["B"], x_b, y_b))
-    bb = db.DBox()
-    for n in GROUPS["B"]:
-        bb += at(n, devices[n].core)
-    dev_b = box(bb.left, bb.bottom, cols["MRN2"] + LANE_W / 2, bb.top + 0.2)
-    iso_b = isolation.isolate(top, ly, dev_b)
-    taps["B"] = iso_b.ptap_m1
+    iso_b = isolated_row("B", x_b, max(nw_a.top + gap_nbl, top_a + m1), "MRN2")
 
     # --- group D: the NRP NWell, its n+ tap below the devices
     outer_d_bottom = iso_b.outer.top + gap_nbl
@@ -282,10 +290,7 @@ def layout(ly, devices):
     y_d = snap(tap_d + tap_h + rule("pSD.d") + MARGIN + (g0.core.bottom - g0.psd.bottom) + 0.05)
     y_d = snap(max(y_d, tap_d + tap_h + m1 + (g0.core.bottom - min(s.bottom for s in g0.strips))))
     cols.update(place_row(GROUPS["D"], x_d, y_d))
-    dd = db.DBox()
-    for n in GROUPS["D"]:
-        dd += at(n, devices[n].core)
-    tb_d = box(dd.left, tap_d, cols["MFP"] + LANE_W / 2, tap_d + tap_h)
+    tb_d = box(cores("D").left, tap_d, cols["MFP"] + LANE_W / 2, tap_d + tap_h)
     rect(top, ly, "Activ", tb_d)
     rect(top, ly, "Metal1", tb_d)
     draw.contact_row(top, ly, tb_d)
@@ -300,14 +305,7 @@ def layout(ly, devices):
     outer_c_bottom = nw_d.top + gap_nbl
     wc = row_width(GROUPS["C"])
     x_c = snap(cols["MFP"] + LANE_W + rule("M4.b") + MARGIN + 0.15 - (wc - GAP))
-    y_c = snap(outer_c_bottom + ring + isolation.TAP_W + isolation.PSD_GATE + isolation.PSD_ENC + MARGIN)
-    cols.update(place_row(GROUPS["C"], x_c, y_c))
-    cc = db.DBox()
-    for n in GROUPS["C"]:
-        cc += at(n, devices[n].core)
-    dev_c = box(cc.left, cc.bottom, cols["MHP"] + LANE_W / 2, cc.top + 0.2)
-    iso_c = isolation.isolate(top, ly, dev_c)
-    taps["C"] = iso_c.ptap_m1
+    iso_c = isolated_row("C", x_c, outer_c_bottom, "MHP")
     if iso_c.outer.right > width - edge_iso + 0.001:
         raise ValueError(f"{CELL}: C's ring reaches {iso_c.outer.right:.3f} of {width}")
 
@@ -413,7 +411,6 @@ def layout(ly, devices):
     draw.pin(top, ly, "Metal1", box(0, 0, width, RAIL), "IOVSS")
     draw.pin(top, ly, "Metal1", box(0, H - RAIL, width, H), "IOVDD")
     rect(top, ly, "prBoundary", box(0, 0, width, H))
-    ISO_DRAWN.update(NR=iso_b, GP3=iso_c)
     return top
 
 

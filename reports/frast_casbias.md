@@ -36,16 +36,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: G
 
 | stage | seconds |
 |---|---|
-| layout | 1.0 |
-| drc | 17.7 |
+| layout | 0.6 |
+| drc | 10.5 |
 | array | 0.0 |
-| drc_array | 17.3 |
+| drc_array | 11.5 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 5.1 |
-| lvs_array | 4.9 |
-| lef | 0.9 |
-| unique | 0.3 |
-| pex | 14.8 |
-| sims | 15.6 |
-| damages | 10.2 |
+| lvs | 2.5 |
+| lvs_array | 2.5 |
+| lef | 0.4 |
+| unique | 0.2 |
+| pex | 9.0 |
+| sims | 9.6 |
+| damages | 7.9 |
