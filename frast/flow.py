@@ -1,6 +1,6 @@
 """The main job: build and sign off every cell, with a report.
 
-    python -m frast.flow [--recommit] [CELL ...]
+    python -m frast.flow [--recommit] [CELL ... | pvt]
 
 Each stage runs in build/<cell>/<stage>/, prints its verdict and time, and
 the report goes to reports/<cell>.md.  The tests (tests/) drive the same
@@ -157,9 +157,10 @@ class Stages:
 
     @stage
     def sims(self):
-        """The model-following bench: both VDDIO modes at the timing corners."""
+        """The model-following bench: each supply mode (both VDDIO modes, or
+        the core supply of a cell without a pad supply) at the timing corners."""
         netlist = self.pex()
-        runs = [(m, c) for m in spec.value("supply.vddio_modes") for c in spec.value("pvt.timing_corners")]
+        runs = [(m, c) for m in sim.modes(self.mod) for c in spec.value("pvt.timing_corners")]
 
         def one(mc):
             m, c = mc
@@ -239,8 +240,8 @@ class Stages:
         return (unmet.check(self.cell, self.figures()["regenerated"], self.stress()["misses"],
                             path=self.unmet_list)
                 # a row must name a cell whose figures the flow measures
-                + unmet.unknown_cells([c for c in cells.names() if getattr(cells.module(c), "HELD", None)],
-                                      self.unmet_list))
+                + unmet.unknown_cells([c for c in cells.names() if getattr(cells.module(c), "HELD", None)]
+                                      + [unmet.PVT], self.unmet_list))
 
     @stage
     def lef(self):
@@ -386,6 +387,8 @@ def damage_cases(st):
     # for a cell with none committed yet)
     lef_path = cells.lef(cell) if cells.lef(cell).is_file() else st.lef()["lef"]
     dmg = getattr(st.mod, "DAMAGE", {})
+    # the rail the spacing damage grows: the cell's ground
+    ground = next(n for n, v in st.mod.SUPPLIES.items() if v == 0.0)
     cases = {
         # the control: flattening alone must not break LVS, or every
         # LVS catch below would prove nothing
@@ -394,7 +397,7 @@ def damage_cases(st):
         "control: undamaged array from the flattened copy passes array LVS":
             lambda: not array_lvs_catches(damage.flat_copy(gds, cell, d / "flat_a.gds"), "flat_array"),
         "Metal1 spacing below M1.b (DRC)":
-            lambda: drc_catches(damage.metal1_spacing(gds, cell, d / "m1_space.gds"), "m1_space"),
+            lambda: drc_catches(damage.metal1_spacing(gds, cell, d / "m1_space.gds", net=ground), "m1_space"),
     }
     # the cell names the nets its damaged copies hit (DAMAGE in its cell.py)
     if "contact" in dmg:
@@ -477,7 +480,11 @@ def remeasure_other_corner(st, d):
 
 def main(argv):
     recommit = "--recommit" in argv
-    names = [a for a in argv if a != "--recommit"] or list(cells.names())
+    args = [a for a in argv if a != "--recommit"]
+    # "pvt": the PVT detectors' derivation, bench and report (frast/pvt/), run
+    # after the cells when no cell is named
+    detector = not args or "pvt" in args
+    names = [a for a in args if a != "pvt"] if args else list(cells.names())
     try:
         kit.check()
         bad = []
@@ -492,6 +499,16 @@ def main(argv):
             path = report.write(st)
             print(f"[{name}] report: {path.relative_to(REPO)}")
             bad += [f"{name}: {x}" for x in st.failures()]
+        if detector:
+            from .pvt import report as pvt_report
+            from .pvt.signoff import Detector
+            det = Detector().all()
+            if recommit:
+                for f in ("caps.toml", "derivation.md"):
+                    shutil.copyfile(det.derivation()["path"].parent / f, Path(__file__).parent / "pvt" / f)
+                print("[pvt] re-committed caps.toml and derivation.md")
+            print(f"[pvt] report: {pvt_report.write(det).relative_to(REPO)}")
+            bad += [f"pvt: {x}" for x in det.failures()]
     except kit.NoKit as e:
         print(f"error: {e}", flush=True)
         return 2

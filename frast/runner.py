@@ -3,6 +3,7 @@
 Every stage of every cell works in build/<cell>/<stage>/ so stages and cells
 can run side by side without sharing a file.
 """
+import os
 import shlex
 import subprocess
 import time
@@ -11,7 +12,8 @@ from pathlib import Path
 
 from . import kit
 
-BUILD = Path(__file__).resolve().parent.parent / "build"
+# FRAST_BUILD moves the build tree (one per worker when several run at once)
+BUILD = Path(os.environ.get("FRAST_BUILD", Path(__file__).resolve().parent.parent / "build"))
 
 
 def run_dir(cell, stage):

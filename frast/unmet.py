@@ -15,6 +15,7 @@ from pathlib import Path
 from . import figures, spec
 
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
+PVT = "pvt"          # the key prefix of the PVT detectors' rows (frast/pvt/signoff.py checks them)
 NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ)\b"
 
 

@@ -15,6 +15,7 @@ from frast import damage, flow, kit, report  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 _stages = {}
 _nokit = []
+_detector = []
 
 
 @pytest.fixture(scope="session")
@@ -31,6 +32,15 @@ def stages():
 
 
 @pytest.fixture(scope="session")
+def det(stages):
+    """The PVT detectors' sign-off (frast/pvt/signoff.py) on the session's cells."""
+    from frast.pvt.signoff import Detector
+    if not _detector:
+        _detector.append(Detector(stages=stages))
+    return _detector[0]
+
+
+@pytest.fixture(scope="session")
 def cases():
     return CASES
 
@@ -44,6 +54,12 @@ def pytest_terminal_summary(terminalreporter):
             terminalreporter.write_line(f"damage {cell}: {name}: {damage.damage_verdict(name, caught)}")
         for s, t in st.times.items():
             terminalreporter.write_line(f"stage time {cell} {s}: {t:.1f} s")
+    for d in _detector:
+        if {"derivation", "bench", "remeasure", "damage"} <= set(d.results):
+            from frast.pvt import report as pvt_report
+            terminalreporter.write_line(f"report: {pvt_report.write(d)}")
+        for s, t in d.times.items():
+            terminalreporter.write_line(f"stage time pvt {s}: {t:.1f} s")
 
 
 def pytest_unconfigure(config):

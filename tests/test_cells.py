@@ -7,7 +7,7 @@ import ast
 import pytest
 
 from frast import cells, flow, model, spec
-from frast.signoff import held
+from frast.signoff import held, sim
 
 CELLS = cells.names()
 
@@ -72,12 +72,15 @@ def test_no_kit_cell_is_equal(st):
     assert u["equal"] == [], f"equal to kit cells {u['equal']}"
 
 
-@pytest.mark.parametrize("mode", spec.value("supply.vddio_modes"))
 @pytest.mark.parametrize("corner", spec.value("pvt.timing_corners"))
-def test_post_layout_follows_model(st, mode, corner):
-    r = st.sims()[(mode, corner)]
-    assert r.vectors > 0
-    assert r.failures == [], "\n".join(r.failures)
+def test_post_layout_follows_model(st, corner):
+    """In each of the cell's supply modes (both VDDIO modes, or the core
+    supply of a cell without a pad supply)."""
+    runs = {m: r for (m, c), r in st.sims().items() if c == corner}
+    assert sorted(runs) == sorted(sim.modes(st.mod))
+    bad = [f"{m:g} V: {x}" for m, r in runs.items() for x in r.failures]
+    assert all(r.vectors > 0 for r in runs.values())
+    assert bad == [], "\n".join(bad)
 
 
 def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
@@ -173,6 +176,20 @@ DAMAGES = {
         "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
     ],
 }
+# the PVT detectors' delay cells: one drawing, the reference VN or VP
+for _cell, _ref in (("frast_ndly", "VN"), ("frast_ndly2", "VN"), ("frast_pdly", "VP"), ("frast_pdly2", "VP")):
+    DAMAGES[_cell] = SPINE + [
+        "only contact of a VO2 gate finger removed (LVS)",
+        f"IN and {_ref} swapped (LVS)",
+        "inner-node labels VM and VC swapped (LVS names)",
+        f"inner node {_ref} cut (LVS)",
+        "LEF pin OUT moved off its shape (LEF check)",
+        "OUT given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+    ]
+DAMAGES["frast_pvtbias"] = SPINE + [
+    "LEF pin VREF moved off its shape (LEF check)",
+    "NWell VREF widened to the right edge (array LVS)",
+]
 
 
 def test_every_cell_lists_its_damages():

@@ -19,6 +19,7 @@ MISSION = {
     "pvt.temperatures": [-40, 27, 125],
     "load.pad": 100e-15,
     "detector.clock": 100e3,
+    "pvt.cap_corners": ["cap_typ", "cap_bcs", "cap_wcs"],
     "tolerance.committed_rel": 0.01,
     "tolerance.committed_abs_s": 0.5e-12,
     "tolerance.resim_rel": 0.05,

@@ -25,10 +25,24 @@ class VectorError(RuntimeError):
     pass
 
 
-def bench_times():
-    """(step, input edge, vector hold) in s, from the spec's step counts."""
+def bench_times(mod=None):
+    """(step, input edge, vector hold) in s, from the spec's step counts.  A
+    cell whose module says BENCH = "detector" (the PVT detectors' delay
+    cells, which take microseconds to switch) is driven on the detector's
+    time base: its clock edge, step and vector hold."""
+    if getattr(mod, "BENCH", None) == "detector":
+        step = spec.value("detector.step")
+        return step, spec.value("detector.clock_edge"), spec.value("detector.vector_steps") * step
     step = spec.value("bench.step")
     return step, spec.value("bench.input_edge"), spec.value("bench.vector_steps") * step
+
+
+def modes(mod):
+    """The supply modes a cell's benches run in: each VDDIO mode for a cell
+    on the pad supply, the core supply alone for a cell without one."""
+    if "vddio" in getattr(mod, "SUPPLIES", {}).values():
+        return list(spec.value("supply.vddio_modes"))
+    return [spec.value("supply.vdd")]
 
 
 def vectors(cell, mode, run_dir, skipped=None):
@@ -60,12 +74,13 @@ def vectors(cell, mode, run_dir, skipped=None):
 
 
 def input_edge(mod, pin):
-    """An input's 0-100 % ramp: bench.input_edge for a gate input; a pad node
+    """An input's 0-100 % ramp: the bench's input edge for a gate input
+    (bench_times); a pad node
     the cell takes as an input (its OUTPUT is not PAD) moves no faster than
     the outside driver drives the bus (bench.outside_driver_edge)."""
     if pin == "PAD" and getattr(mod, "OUTPUT", None) != "PAD":
         return spec.value("bench.outside_driver_edge")
-    return spec.value("bench.input_edge")
+    return bench_times(mod)[1]
 
 
 def outputs(mod):
@@ -118,10 +133,10 @@ def deck_head(cell, netlist, mode, corner, temp, title):
     return lines
 
 
-def deck_control(out_file, t_end, nodes, currents=("VIOVDD",)):
+def deck_control(out_file, t_end, nodes, currents=("VIOVDD",), step=None):
     """The control block: OSDI models, one thread, the transient with the
-    spec's step, and the waveforms written to out_file."""
-    step = spec.value("bench.step")
+    spec's step (or the given one), and the waveforms written to out_file."""
+    step = step or spec.value("bench.step")
     return [".control",
             f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
             "set num_threads=1",
@@ -184,7 +199,7 @@ def simulate(deck_text, run_dir):
 
 def deck(cell, netlist, vecs, mode, corner, temp, out_file):
     mod = cells.module(cell)
-    step, edge, hold = bench_times()
+    step, edge, hold = bench_times(mod)
     lines = deck_head(cell, netlist, mode, corner, temp, "model-following bench")
     lv = mod.levels(mode)
     for i, pin in enumerate(mod.INPUTS):
@@ -193,7 +208,13 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
         changes = [(k * hold, hi if bits[k] == "1" else lo) for k in range(1, len(bits))]
         ramp = input_edge(mod, pin)
         lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, ramp))}")
-    return "\n".join(lines + deck_control(out_file, len(vecs) * hold, list(outputs(mod)))) + "\n"
+    if getattr(mod, "BENCH", None) == "detector":
+        # as the detector's bench runs them (frast.pvt.bench.SOLVER says why)
+        from ..pvt.bench import SOLVER
+        lines.append(SOLVER)
+    currents = [f"V{n}" for n, v in mod.SUPPLIES.items() if v == "vddio"] or ["VVDD"]
+    return "\n".join(lines + deck_control(out_file, len(vecs) * hold, list(outputs(mod)),
+                                          currents, step)) + "\n"
 
 
 @dataclass
@@ -234,7 +255,7 @@ def level_problem(v, expected, mode, window=None):
 def check(cell, vecs, mode, corner, wave, temp=None):
     """Each vector's settled output against the model's value."""
     mod = cells.module(cell)
-    _, edge, hold = bench_times()
+    _, edge, hold = bench_times(mod)
     res = SimResult(mode, corner, temp, vectors=len(vecs))
     wave = {k.lower(): v for k, v in wave.items()}
     t = wave["time"]
@@ -257,10 +278,35 @@ def check(cell, vecs, mode, corner, wave, temp=None):
     return res
 
 
+def run_levels(cell, netlist, mode, corner, run_dir, temp):
+    """A cell with no inputs (a bias cell): its operating point, each output
+    against the window its module gives (window(pin, None, vddio, {}))."""
+    mod = cells.module(cell)
+    lines = deck_head(cell, netlist, mode, corner, temp, "operating point")
+    outs = list(outputs(mod))
+    lines += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
+              "set num_threads=1", "op", "print " + " ".join(f"v({o})" for o in outs),
+              "quit", ".endc", ".end"]
+    (run_dir / "bench.spice").write_text("\n".join(lines) + "\n")
+    r = runner.run(["ngspice", "-b", "bench.spice"], run_dir, "ngspice.log")
+    res = SimResult(mode, corner, temp, vectors=1, seconds=r.seconds)
+    for o in outs:
+        m = re.search(rf"^v\({o}\)\s*=\s*(\S+)", r.text(), re.M | re.I)
+        if not m:
+            res.failures.append(f"no operating point of {o}; see {r.log}")
+            continue
+        why = level_problem(float(m.group(1)), "1", mode, mod.window(o, None, mode, {}))
+        if why:
+            res.failures.append(f"{o}={why}")
+    return res
+
+
 def run(cell, netlist, mode, corner, run_dir, temp=None):
     temp = spec.value("pvt.nominal_temperature") if temp is None else temp
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    if not cells.module(cell).INPUTS:
+        return run_levels(cell, netlist, mode, corner, run_dir, temp)
     skipped = []
     vecs = vectors(cell, mode, run_dir, skipped)
     wave, r = simulate(deck(cell, netlist, vecs, mode, corner, temp, "wave.txt"), run_dir)

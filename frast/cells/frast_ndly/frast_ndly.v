@@ -1,0 +1,13 @@
+// frast_ndly: behavioural model of the N-Delay Cell 1 of the N-PVT variation
+// detector (hand-written; ../shared/reference/000_4694ac11168ebfa7.txt,
+// Section II-A, Fig. 2).  Given time (its benches hold each vector longer
+// than any corner's delay), OUT follows IN: VNS pulses high once VX (the paper's VN1) has fallen below VN while IN is active.
+// The reference VN must be present (1); without it OUT is unknown.
+`timescale 1ns/1ps
+module frast_ndly (
+    input  wire IN,
+    input  wire VN,
+    output wire OUT
+);
+    assign OUT = (VN === 1'b1) ? IN : 1'bx;
+endmodule

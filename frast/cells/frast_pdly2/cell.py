@@ -1,0 +1,15 @@
+"""frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2.
+
+Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2 (a
+low-skew inverter whose weak pull-up, the pMOS stack MPS, is the measured
+device, a capacitor, a comparator against VP and an inverter). The schematic
+is frast_pdly2.cdl; frast_pdly is the same cell with the other capacitor
+(C_P1). The drawing is the one the four delay cells share (frast/pvt/dly.py,
+side 'p'); the capacitor's size is read from frast/pvt/caps.toml (C_P2) when
+the layout is built, so a new derivation needs no edit here.
+"""
+from ...pvt import dly
+
+# everything but the name, the side and the capacitor is the drawing's
+# (frast/pvt/dly.py cell_module: devices, layout, bench levels, damages)
+globals().update(dly.cell_module("frast_pdly2", side="p", cap_key="C_P2"))

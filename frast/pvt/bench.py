@@ -1,0 +1,277 @@
+"""The dual PVT variation detector on extracted netlists: the code per corner.
+
+    python3 -m frast.pvt.bench [--quick]
+
+Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2,
+Table I (reconstructed in table1.toml).  Two frast_pvtbias (VN, VP), the N
+detector's frast_ndly (C_N1) and frast_ndly2 (C_N2), the P detector's
+frast_pdly and frast_pdly2, all kpex-extracted; the kit's flip-flops
+(sg13g2_dfrbp_1) capture VNS, VNF at the clock's falling edge (the end of the
+N cells' half period) through the kit's inverter, VPS, VPF at its rising
+edge, taken as instances from the kit's own netlist (libs.ref/sg13g2_stdcell/
+spice), never copied.  The delay cells see the clock through two of the
+kit's delay gates (sg13g2_dlygate4sd3_1), so each flip-flop has sampled
+before the cells reset.
+
+Polarity: a delay cell's OUT goes high while its VX is below the reference
+(frast_ndly's VNS pulses high once VN1 crosses VN; frast_pdly's VPS goes low
+once VP1 crosses VP).  Table I's NS is 1 at a slow nMOS corner, where VNS
+never pulses: NS is the flip-flop's Q_N; NF is Q (VNF pulses only at a fast
+corner); PS is Q (VPS stays high at a slow pMOS corner); PF is Q_N.
+
+Each run: the clock (detector.clock) for detector.periods periods from the
+operating point with the clock low and every flip-flop reset; the code is
+read a quarter period after each period's P capture, from the second period
+on (the first P capture follows the operating point, not a charge), and must
+be the same on detector.stable_periods consecutive periods.  The five MOS
+corners at every temperature; at the nominal temperature once more from the
+clock high (the other held state).  Largest step detector.step: with 10 ns
+steps ngspice flipped the kit flip-flop's latch while its clock was still
+(found by a bench that read impossible codes, NS = NF = 1).
+"""
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import cells, kit, runner, spec
+from ..signoff import pex as pexmod
+from ..signoff import sim
+from . import derive
+
+BITS = ("NS", "NF", "PS", "PF")
+DELAY_CELLS = {"XN1": "frast_ndly", "XN2": "frast_ndly2", "XP1": "frast_pdly", "XP2": "frast_pdly2"}
+# (instance, input, reference, output): how the detector wires its delay cells
+WIRING = (("XN1", "CLKD", "VN", "VNS"), ("XN2", "VNS", "VN", "VNF"),
+          ("XP1", "CLKD", "VP", "VPS"), ("XP2", "VPS", "VP", "VPF"))
+NODES = ("CLK", "CLKD", "VN", "VP", "VNS", "VNF", "VPS", "VPF", "NS", "NF", "PS", "PF")
+START = ("clock low", "clock high")
+# gear: the MIM model's 55 mOhm series resistor makes the circuit stiff;
+# rshunt (1 TOhm from every node, 0.6 pA at VN against the bias divider's
+# 55 nA): without it ngspice stopped on a clock edge ("timestep too small",
+# at VN or VP, the dividers' high-impedance outputs) in two of twenty runs.
+SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12"
+
+
+@dataclass
+class Run:
+    corner: str
+    temp: float
+    start: str
+    codes: list = field(default_factory=list)          # per period: 'NSNFPSPF' bits
+    crossing: dict = field(default_factory=dict)       # instance: s from its input edge, or None
+    threshold: dict = field(default_factory=dict)      # instance: V of VX minus the reference at OUT's switch
+    i_clocking: float = 0.0                            # A from VDD, mean over the read periods
+    i_idle: float = 0.0                                # A from VDD, clock held low
+    failures: list = field(default_factory=list)
+    deck: Path = None
+
+
+def kit_stdcells():
+    return kit.path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def inner(name, port):
+    """The top-level node of an extracted cell's labelled inner net (kpex
+    makes every labelled net a port): <instance>_<net>."""
+    return f"{name}_{port}"
+
+
+def instance(name, cell, netlist, nets):
+    """An X card for an extracted cell, its ports in the order kpex wrote
+    them: the schematic's ports as wired, each labelled inner net on a node
+    of its own (inner())."""
+    ports = pexmod.ports(netlist, cell)
+    missing = [p for p in cells.ports(cell) if p not in nets]
+    if missing or not set(cells.ports(cell)) <= set(ports):
+        raise ValueError(f"{netlist}: ports {missing or cells.ports(cell)} of {cell} are not wired "
+                         f"by the bench (or not in the extracted cell)")
+    return f"{name} " + " ".join(nets.get(p) or inner(name, p) for p in ports) + f" {cell}"
+
+
+def deck(netlists, corner, temp, start, out_file, idle=False):
+    """The detector deck: netlists {cell: extracted netlist}."""
+    vdd = spec.value("supply.vdd")
+    T = 1 / spec.value("detector.clock")
+    edge = spec.value("detector.clock_edge")
+    step = spec.value("detector.step")
+    tend = spec.value("detector.periods") * T
+    lines = [f"* dual PVT detector, {corner}, {temp:g} C, from the {start}",
+             f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
+             f".lib {kit.path('libs.tech/ngspice/models/cornerCAP.lib')} {spec.value('pvt.cap_corners')[0]}",
+             f".temp {temp:g}",
+             SOLVER,
+             f".include {kit_stdcells()}"]
+    lines += [f".include {Path(p).resolve()}" for p in netlists.values()]
+    lines += [f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    if idle:
+        lines.append("VCLK CLK 0 0")
+    elif start == START[0]:
+        lines.append(f"VCLK CLK 0 PULSE(0 {vdd} {T / 2:.6e} {edge:.3e} {edge:.3e} {T / 2 - edge:.6e} {T:.6e})")
+    else:
+        lines.append(f"VCLK CLK 0 PULSE({vdd} 0 {T / 2:.6e} {edge:.3e} {edge:.3e} {T / 2 - edge:.6e} {T:.6e})")
+    # every flip-flop reset for the first hundredth of a period
+    lines.append(f"VRST RSTB 0 PWL(0 0 {T / 100:.4e} 0 {T / 100 + edge:.4e} {vdd})")
+    bias = netlists["frast_pvtbias"]
+    lines.append(instance("XBN", "frast_pvtbias", bias, {"VREF": "VN", "VDD": "VDD", "VSS": "VSS"}))
+    lines.append(instance("XBP", "frast_pvtbias", bias, {"VREF": "VP", "VDD": "VDD", "VSS": "VSS"}))
+    for inst, inp, ref, out in WIRING:
+        cell = DELAY_CELLS[inst]
+        lines.append(instance(inst, cell, netlists[cell],
+                              {"IN": inp, ref: ref, "OUT": out, "VDD": "VDD", "VSS": "VSS"}))
+    lines += ["XD1 CLKA CLK VDD VSS sg13g2_dlygate4sd3_1",
+              "XD2 CLKD CLKA VDD VSS sg13g2_dlygate4sd3_1",
+              "XCI CLKB CLK VDD VSS sg13g2_inv_1",
+              # sg13g2_dfrbp_1: Q Q_N CLK D RESET_B VDD VSS
+              "XFNS QNS NS CLKB VNS RSTB VDD VSS sg13g2_dfrbp_1",
+              "XFNF NF QNF CLKB VNF RSTB VDD VSS sg13g2_dfrbp_1",
+              "XFPS PS QPS CLK VPS RSTB VDD VSS sg13g2_dfrbp_1",
+              "XFPF QPF PF CLK VPF RSTB VDD VSS sg13g2_dfrbp_1"]
+    ctl = [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
+           "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if idle:
+        ctl += ["op", f"print i(VDD)"]
+    else:
+        vx = [f"v({inner(inst, 'VX')})" for inst in DELAY_CELLS]
+        ctl += [f"tran {step:.3e} {tend:.6e} 0 {step:.3e}",
+                f"wrdata {out_file} " + " ".join(f"v({n})" for n in NODES) + " " + " ".join(vx) + " i(VDD)"]
+    return "\n".join(lines + ctl + ["quit", ".endc", ".end"]) + "\n"
+
+
+def _cross(t, v, level, t0, t1, rising):
+    """First time in [t0, t1) v crosses level in the given sense, or None."""
+    i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1)
+    a, b = v[i0:i1 - 1], v[i0 + 1:i1]
+    hit = np.where((a < level) & (b >= level))[0] if rising else np.where((a > level) & (b <= level))[0]
+    if not len(hit):
+        return None
+    k = i0 + hit[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def read(run, wave):
+    """The codes, crossing times, comparator thresholds and clocking current."""
+    vdd = spec.value("supply.vdd")
+    T = 1 / spec.value("detector.clock")
+    t = wave["time"]
+    periods = spec.value("detector.periods")
+    if t[-1] < periods * T * 0.999:
+        run.failures.append(f"ngspice stopped at {t[-1] * 1e6:.2f} us of {periods * T * 1e6:g} us")
+        return run
+    for k in range(1, periods):
+        ts = (k + 0.75) * T
+        run.codes.append("".join("1" if np.interp(ts, t, wave[f"v({b.lower()})"]) > vdd / 2 else "0"
+                                 for b in BITS))
+    # the last full period: each cell's input edge, VX's crossing, OUT's switch
+    t0, t1 = (periods - 1) * T - T, (periods - 1) * T + T
+    for inst, inp, ref, out in WIRING:
+        n_side = inst.startswith("XN")
+        vx, vin, vref = wave[f"v({inner(inst, 'VX').lower()})"], wave[f"v({inp.lower()})"], wave[f"v({ref.lower()})"]
+        start = _cross(t, vin, vdd / 2, t0, t1, rising=n_side)
+        if start is None:
+            run.crossing[inst] = None
+            continue
+        r = float(np.interp(start, t, vref))
+        hit = _cross(t, vx, r, start, start + T / 2, rising=not n_side)
+        run.crossing[inst] = None if hit is None else hit - start
+        sw = _cross(t, wave[f"v({out.lower()})"], vdd / 2, start, start + T / 2, rising=n_side)
+        if sw is not None:
+            run.threshold[inst] = float(np.interp(sw, t, vx) - np.interp(sw, t, vref))
+    sel = (t >= T) & (t <= periods * T)
+    run.i_clocking = float(-np.trapezoid(wave["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return run
+
+
+def expected(corner):
+    row = derive.table1()[corner]
+    return "".join(str(row[b]) for b in BITS)
+
+
+def check(run, window=None):
+    """The run's misses: a code that is not Table I's at the nominal
+    temperature, a code that changes between periods, a comparator that
+    switched farther than the window from its reference."""
+    window = spec.value("detector.threshold_window") if window is None else window
+    out = list(run.failures)
+    n = spec.value("detector.stable_periods")
+    if run.codes:
+        if len(set(run.codes[-n:])) != 1 or len(run.codes) < n:
+            out.append(f"code not stable over {n} periods: {run.codes}")
+        if run.temp == spec.value("pvt.nominal_temperature") and run.codes[-1] != expected(run.corner):
+            out.append(f"code {run.codes[-1]} (NS NF PS PF), Table I says {expected(run.corner)}")
+    for inst, dv in run.threshold.items():
+        if abs(dv) > window:
+            out.append(f"{DELAY_CELLS[inst]} ({inst}) switched {dv * 1e3:+.1f} mV from its reference "
+                       f"(window {window * 1e3:g} mV)")
+    return out
+
+
+def simulate(netlists, corner, temp, start, run_dir):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    run = Run(corner, temp, start, deck=run_dir / "detector.spice")
+    text = deck(netlists, corner, temp, start, "wave.txt")
+    run.deck.write_text(text)
+    wave_file = run_dir / "wave.txt"
+    if wave_file.exists():
+        wave_file.unlink()
+    r = runner.run(["ngspice", "-b", run.deck.name], run_dir, "ngspice.log")
+    if not wave_file.is_file():
+        run.failures.append(f"ngspice wrote no waveform; see {r.log}")
+        return run
+    read(run, sim.read_wrdata(wave_file))
+    wave_file.unlink()
+    (run_dir / "idle.spice").write_text(deck(netlists, corner, temp, start, None, idle=True))
+    r = runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log")
+    m = re.search(r"^i\(vdd\)\s*=\s*(\S+)", r.text(), re.M | re.I)
+    if m:
+        run.i_idle = -float(m.group(1))
+    else:
+        run.failures.append(f"no idle current; see {r.log}")
+    return run
+
+
+def points(quick=False):
+    """(corner, temperature, start) of every run."""
+    nominal = spec.value("pvt.nominal_temperature")
+    temps = [nominal] if quick else spec.value("pvt.temperatures")
+    out = [(c, t, START[0]) for t in temps for c in spec.value("pvt.mos_corners")]
+    return out + [(c, nominal, START[1]) for c in spec.value("pvt.mos_corners")]
+
+
+def run_all(netlists, run_dir, jobs, quick=False):
+    pts = points(quick)
+
+    def one(p):
+        c, t, s = p
+        r = simulate(netlists, c, t, s, Path(run_dir) / f"{c}_{t:g}_{s.replace(' ', '_')}")
+        print(f"[pvt bench] {c} {t:g} C from the {s}: codes {r.codes} {check(r) or 'ok'}", flush=True)
+        return r
+    with ThreadPoolExecutor(jobs) as ex:
+        return list(ex.map(one, pts))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--quick", action="store_true", help="the nominal temperature only")
+    a = ap.parse_args(argv)
+    from ..flow import jobs
+    try:
+        kit.check()
+        from .signoff import Detector
+        runs = run_all(Detector().netlists(), runner.BUILD / "pvt" / "bench", jobs(), a.quick)
+    except kit.NoKit as e:
+        print(f"error: {e}")
+        return 2
+    bad = [f"{r.corner} {r.temp:g} C ({r.start}): {x}" for r in runs for x in check(r)]
+    for b in bad:
+        print("FAIL", b)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+"""The detector's figures re-measured by an independent plain ngspice deck.
+
+Written from scratch here (it shares no code with bench.py): the same
+extracted cells and kit instances, and ngspice's own .meas lines for what
+the bench reads from waveforms in Python: each period's code (FIND ... AT),
+each delay cell's crossing (WHEN its VX meets its reference, after its
+input's edge in the last period) and the clocking supply current (AVG).
+Run at the nominal temperature from the clock low, one run per corner.
+"""
+import re
+from pathlib import Path
+
+from .. import kit, runner, spec
+
+# the detector as the paper's Fig. 2 draws it: instance, cell, input, reference, output
+DETECTOR = (("XN1", "frast_ndly", "CLKD", "VN", "VNS"), ("XN2", "frast_ndly2", "VNS", "VN", "VNF"),
+            ("XP1", "frast_pdly", "CLKD", "VP", "VPS"), ("XP2", "frast_pdly2", "VPS", "VP", "VPF"))
+
+
+def _ports(netlist, cell):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    return m.group(1).split()
+
+
+def deck(netlists, corner, temp):
+    vdd = spec.value("supply.vdd")
+    T = 1 / spec.value("detector.clock")
+    n = spec.value("detector.periods")
+    tr = spec.value("detector.clock_edge")
+    out = [f"* independent re-measure of the PVT detector at {corner}, {temp:g} C",
+           f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
+           f".lib {kit.path('libs.tech/ngspice/models/cornerCAP.lib')} {spec.value('pvt.cap_corners')[0]}",
+           f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12",
+           f".include {kit.path('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"]
+    out += [f".include {Path(p).resolve()}" for p in netlists.values()]
+    out += [f"VSUP VDD 0 {vdd}", "VGND VSS 0 0",
+            f"VC CLK 0 PULSE(0 {vdd} {T / 2:.6e} {tr:.3e} {tr:.3e} {T / 2 - tr:.6e} {T:.6e})",
+            f"VR RSTB 0 PWL(0 0 {T / 100:.4e} 0 {T / 100 + tr:.4e} {vdd})"]
+    for name, ref in (("XBN", "VN"), ("XBP", "VP")):
+        nets = {"VREF": ref, "VDD": "VDD", "VSS": "VSS"}
+        out.append(f"{name} " + " ".join(nets[p] for p in _ports(netlists["frast_pvtbias"], "frast_pvtbias"))
+                   + " frast_pvtbias")
+    for name, cell, inp, ref, o in DETECTOR:
+        # every other port kpex wrote is a labelled inner net: its own node, <instance>_<net>
+        nets = {"IN": inp, ref: ref, "OUT": o, "VDD": "VDD", "VSS": "VSS"}
+        out.append(f"{name} " + " ".join(nets.get(p, f"{name}_{p}") for p in _ports(netlists[cell], cell))
+                   + f" {cell}")
+    out += ["XG1 CLKA CLK VDD VSS sg13g2_dlygate4sd3_1", "XG2 CLKD CLKA VDD VSS sg13g2_dlygate4sd3_1",
+            "XG3 CLKB CLK VDD VSS sg13g2_inv_1",
+            "XQ1 A1 NS CLKB VNS RSTB VDD VSS sg13g2_dfrbp_1", "XQ2 NF A2 CLKB VNF RSTB VDD VSS sg13g2_dfrbp_1",
+            "XQ3 PS A3 CLK VPS RSTB VDD VSS sg13g2_dfrbp_1", "XQ4 A4 PF CLK VPF RSTB VDD VSS sg13g2_dfrbp_1"]
+    step = spec.value("detector.step")
+    meas = []
+    for k in range(1, n):
+        at = (k + 0.75) * T
+        meas += [f"meas tran {b}_{k} FIND v({b}) AT={at:.6e}" for b in ("NS", "NF", "PS", "PF")]
+    last = (n - 2) * T
+    for name, _, inp, ref, _ in DETECTOR:
+        sense = "RISE" if name.startswith("XN") else "FALL"
+        cross = "FALL" if name.startswith("XN") else "RISE"
+        meas += [f"meas tran e_{name} WHEN v({inp})={vdd / 2} {sense}=1 TD={last:.6e}",
+                 f"meas tran x_{name} WHEN v({name}_VX)=v({ref}) {cross}=1 TD={last:.6e}"]
+    meas.append(f"meas tran iavg AVG i(VSUP) FROM={T:.6e} TO={n * T:.6e}")
+    out += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}", "set num_threads=1",
+            f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *meas, "quit", ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def run(netlists, corner, temp, run_dir):
+    """{'codes': [...], 'crossing': {inst: s or None}, 'i_clocking': A}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "remeasure.spice").write_text(deck(netlists, corner, temp))
+    r = runner.run(["ngspice", "-b", "remeasure.spice"], run_dir, "remeasure.log")
+    text = r.text()
+
+    def val(name):
+        m = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
+        return float(m.group(1)) if m else None
+    vdd = spec.value("supply.vdd")
+    n = spec.value("detector.periods")
+    codes = []
+    for k in range(1, n):
+        bits = [val(f"{b}_{k}") for b in ("ns", "nf", "ps", "pf")]
+        codes.append(None if None in bits else "".join("1" if b > vdd / 2 else "0" for b in bits))
+    crossing = {}
+    for name, *_ in DETECTOR:
+        e, x = val(f"e_{name}"), val(f"x_{name}")
+        # a crossing after the half period is the next period's: none in this one
+        crossing[name] = None if e is None or x is None or x - e > 0.5 / spec.value("detector.clock") \
+            else x - e
+    i = val("iavg")
+    return {"codes": codes, "crossing": crossing, "i_clocking": None if i is None else -i, "log": r.log}

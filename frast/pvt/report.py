@@ -1,0 +1,103 @@
+"""reports/pvt_detector.md: the PVT detectors, from a Detector run.
+
+Per cell: area and devices.  The derivation (measured currents, chosen
+capacitors and their margins); the code per corner, temperature and start
+with the skewed inverters' currents relative to the typical corner at the
+nominal temperature, so a reader sees that a slow code means slow devices;
+each delay cell's crossing time per corner; the supply current idle and
+clocking; each comparator's switching point; the independent re-measure and
+the damaged-reference run.
+"""
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells, draw, spec
+from . import bench, derive
+from .signoff import REPORT
+
+DETECTOR_CELLS = ("frast_pvtbias", *bench.DELAY_CELLS.values())
+
+
+def _area(cell):
+    from ..flow import Stages
+    ly = db.Layout()
+    ly.read(str(Stages(cell).layout()))
+    b = ly.cell(cell).dbbox_per_layer(draw.li(ly, "prBoundary"))
+    return b.width(), b.height()
+
+
+def _us(v):
+    return "-" if v is None else f"{v * 1e6:.3f}"
+
+
+def write(det, path=REPORT):
+    t_nom = spec.value("pvt.nominal_temperature")
+    table = det.derivation()["table"]
+    runs = det.bench()
+    out = ["# The PVT variation detectors", "",
+           "Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2, Table I "
+           "(reconstructed in frast/pvt/table1.toml). Written by `python3 -m frast.flow`; "
+           "every simulation on kpex-extracted netlists of the cells below, the kit's "
+           "flip-flops, inverter and delay gates from its own netlist.", "",
+           "## Cells", "", "| cell | what | area (um) | devices |", "|---|---|---|---|"]
+    what = {"frast_pvtbias": "VN or VP: two diode pMOS, bulks on their sources",
+            "frast_ndly": "N-Delay Cell 1 (C_N1)", "frast_ndly2": "N-Delay Cell 2 (C_N2)",
+            "frast_pdly": "P-Delay Cell 1 (C_P1)", "frast_pdly2": "P-Delay Cell 2 (C_P2)"}
+    for c in DETECTOR_CELLS:
+        w, h = _area(c)
+        devs = cells.devices(c)
+        caps = sum(1 for l in cells.schematic(c).read_text().splitlines() if "cap_cmim" in l)
+        out.append(f"| {c} | {what[c]} | {w:.2f} x {h:.2f} = {w * h:.0f} um2 | {len(devs)} MOS"
+                   + (f", {caps} cap_cmim" if caps else "") + " |")
+    out += ["", "## Capacitors (frast/pvt/derivation.md in full)", "",
+            "| capacitor | MIM | C | range at " + " | range at ".join(table["cap_k"]) + " |",
+            "|---|---|---|" + "---|" * len(table["cap_k"])]
+    for name, c in table["cap"].items():
+        out.append(f"| {name} | {c['w']:.2f} x {c['l']:.2f} um | {c['mim'] * 1e15:.1f} fF | " +
+                   " | ".join(("" if lo <= c["mim"] < hi else "**outside** ") +
+                              f"[{lo * 1e15:.1f}, {hi * 1e15:.1f}) fF" for lo, hi in c["range"].values()) + " |")
+    # codes with the currents relative to the typical corner at the nominal temperature
+    cur = table["current"]
+    tn, = derive.classes("n")["typical"]
+    tp, = derive.classes("p")["typical"]
+    out += ["", "## Codes (NS NF PS PF) and the skewed inverters' currents", "",
+            f"Currents relative to {tn} at {t_nom:g} C (I_NS for the N detector, I_PS for the P "
+            f"detector). Table I's code is the target at {t_nom:g} C; elsewhere the code should "
+            "follow the devices' speed (a current below the typical one reads slow).", "",
+            "| corner | temperature | start | codes, each period | Table I | I_NS / typical | I_PS / typical | |",
+            "|---|---|---|---|---|---|---|---|"]
+    for r in sorted(runs, key=lambda r: (r.temp, spec.value("pvt.mos_corners").index(r.corner), r.start)):
+        i_n = cur[f"I_NS {r.corner} {r.temp:g}"] / cur[f"I_NS {tn} {t_nom:g}"]
+        i_p = cur[f"I_PS {r.corner} {r.temp:g}"] / cur[f"I_PS {tp} {t_nom:g}"]
+        miss = bench.check(r)
+        out.append(f"| {r.corner} | {r.temp:g} C | {r.start} | {' '.join(r.codes) or '-'} | "
+                   f"{bench.expected(r.corner) if r.temp == t_nom else ''} | {i_n:.2f} | {i_p:.2f} | "
+                   f"{'; '.join(miss) if miss else 'ok'} |")
+    out += ["", f"## Crossing times, supply current, comparators ({t_nom:g} C and the others, clock low start)", "",
+            "Time from each delay cell's input edge to its VX crossing its reference in the last "
+            "period (us; '-': no crossing in the half period, the slow side of that cell); supply "
+            "current from VDD (uA) with the clock held low (idle) and clocking (mean over the read "
+            "periods); each comparator's switching point, VX minus its reference when OUT crosses "
+            f"VDD/2 (mV; window {spec.value('detector.threshold_window') * 1e3:g} mV).", "",
+            "| corner | temperature | VN1 | VN2 | VP1 | VP2 | idle | clocking | switching points |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(runs, key=lambda r: (r.temp, spec.value("pvt.mos_corners").index(r.corner))):
+        if r.start != bench.START[0]:
+            continue
+        th = ", ".join(f"{bench.DELAY_CELLS[k]} {v * 1e3:+.1f}" for k, v in r.threshold.items())
+        out.append(f"| {r.corner} | {r.temp:g} C | " + " | ".join(_us(r.crossing.get(k)) for k in bench.DELAY_CELLS)
+                   + f" | {r.i_idle * 1e6:.2f} | {r.i_clocking * 1e6:.2f} | {th} |")
+    out += ["", "## Re-measured by an independent deck (frast/pvt/remeasure.py)", "",
+            "| figure | bench | independent | |", "|---|---|---|---|"]
+    for k, v, w, ok in det.remeasure():
+        fmt = (lambda x: "-" if x is None else f"{x * 1e6:.3f} u") if not isinstance(v, list) else str
+        out.append(f"| {k} | {fmt(v)} | {fmt(w)} | {'agrees' if ok else '**DISAGREES**'} |")
+    d = det.damage()
+    out += ["", "## Damage", "",
+            f"frast_ndly with its comparator's reference (VN) cut, extracted and run in the detector "
+            f"at the typical corner: codes {' '.join(d['codes']) or '-'}: "
+            f"{'caught (' + '; '.join(d['failures']) + ')' if d['caught'] else '**NOT CAUGHT**'}.", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(out) + "\n")
+    return path

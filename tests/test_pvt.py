@@ -1,0 +1,181 @@
+"""The PVT detectors: the derivation, the dual-detector bench on extracted
+netlists, its independent re-measure, the damaged reference, the unmet rows,
+and every gate's case just past its limit (which must fail) and just inside
+(which must pass)."""
+import copy
+import math
+
+import pytest
+
+from frast import spec, unmet
+from frast.pvt import bench, derive, signoff
+
+
+# ---- Table I -------------------------------------------------------------
+
+def test_table1_gives_each_corner_its_own_code():
+    t = derive.table1()
+    assert sorted(t) == sorted(spec.value("pvt.mos_corners"))
+    codes = ["".join(str(r[b]) for b in bench.BITS) for r in t.values()]
+    assert len(set(codes)) == len(codes)
+    # NS and NF (PS and PF) never both: a corner is slow, typical or fast
+    assert all(not (r["NS"] and r["NF"]) and not (r["PS"] and r["PF"]) for r in t.values())
+
+
+def test_detector_classes_follow_table1():
+    for side in "np":
+        cl = derive.classes(side)
+        assert len(cl["typical"]) == 1 and len(cl["slow"]) == 2 and len(cl["fast"]) == 2
+
+
+# ---- the derivation ---------------------------------------------------------
+
+def test_derivation_table_equals_the_committed_one(det):
+    assert det.derivation()["diff"] == [], "\n".join(det.derivation()["diff"])
+
+
+def test_paper_equation_4_is_reported_empty_for_this_kit(det):
+    """(4) needs the typical current at least twice the slow one; this kit's
+    corners are far closer, and the table must say so."""
+    lo, hi = det.derivation()["table"]["paper"]["C_N1"]
+    assert hi < lo
+
+
+def test_every_capacitor_is_inside_its_range_at_cap_typ(det):
+    table = det.derivation()["table"]
+    typ = spec.value("pvt.cap_corners")[0]
+    for name, c in table["cap"].items():
+        lo, hi = c["range"][typ]
+        assert lo <= c["mim"] < hi, f"{name}: {c['mim']:.4g} F outside [{lo:.4g}, {hi:.4g})"
+
+
+def _one_cap_table(C, lo, hi):
+    return {"cap": {"C_N1": {"mim": C, "range": {"cap_typ": (lo, hi)}}}}
+
+
+@pytest.mark.parametrize("where", ["low", "high"])
+def test_gate_capacitance_just_outside_its_range_fails(where):
+    lo, hi = 900e-15, 1050e-15
+    C = lo * 0.99 if where == "low" else hi * 1.01
+    assert derive.check(_one_cap_table(C, lo, hi)) != []
+
+
+@pytest.mark.parametrize("where", ["low", "high"])
+def test_gate_capacitance_just_inside_its_range_passes(where):
+    lo, hi = 900e-15, 1050e-15
+    C = lo * 1.01 if where == "low" else hi * 0.99
+    assert derive.check(_one_cap_table(C, lo, hi)) == []
+
+
+def test_choice_is_the_geometric_middle():
+    assert derive.choose(900.0, 1100.0) == pytest.approx(math.sqrt(900 * 1100))
+    assert derive.choose(-5.0, 100.0) == 50.0
+    with pytest.raises(derive.DerivationError, match="empty"):
+        derive.choose(1100.0, 900.0)
+
+
+def test_mim_side_gives_back_its_capacitance():
+    area, peri = 1.5e-15, 40e-18
+    w = derive.mim_side(600e-15, area, peri)
+    assert area * w * w + 4 * peri * w == pytest.approx(600e-15, rel=1e-3)
+
+
+def test_a_changed_committed_table_is_caught(det, tmp_path):
+    committed = signoff.CAPS.read_text()
+    bad = tmp_path / "caps.toml"
+    bad.write_text(committed.replace("[cap.C_N1]\nw = ", "[cap.C_N1]\nw = 1"))
+    assert signoff.compare_tables(bad, det.derivation()["path"]) != []
+
+
+def test_schematics_state_the_derived_sizes():
+    drawn = signoff.derive_caps(signoff.CAPS)
+    assert signoff.schematic_caps() == drawn
+
+
+# ---- the dual-detector bench ------------------------------------------------
+
+def test_bench_covers_every_corner_temperature_and_start(det):
+    got = {(r.corner, r.temp, r.start) for r in det.bench()}
+    assert got == set(bench.points())
+
+
+def test_detector_gives_each_corner_its_code_stable_and_thresholds_in_window(det):
+    found = signoff.misses(det.derivation()["table"], det.bench())
+    bad = []
+    for r in det.bench():
+        for x in bench.check(r):
+            if x.startswith("code ") and "Table I" in x and f"{unmet.PVT}: code {r.corner} {r.start}" in found:
+                continue          # an UNMET.md row, checked below
+            bad.append(f"{r.corner} {r.temp:g} C ({r.start}): {x}")
+    assert bad == [], "\n".join(bad)
+
+
+def test_five_distinct_codes_at_the_nominal_temperature(det):
+    t = spec.value("pvt.nominal_temperature")
+    codes = {r.corner: r.codes[-1] for r in det.bench() if r.temp == t and r.start == bench.START[0] and r.codes}
+    assert len(codes) == len(spec.value("pvt.mos_corners"))
+    assert len(set(codes.values())) == len(codes), codes
+
+
+def test_independent_remeasure_agrees(det):
+    bad = [f"{k}: bench {v}, independent {w}" for k, v, w, ok in det.remeasure() if not ok]
+    assert bad == [], "\n".join(bad)
+
+
+def test_comparator_reference_cut_gives_a_wrong_code(det):
+    d = det.damage()
+    assert d["caught"], f"codes {d['codes']}"
+
+
+def test_unmet_rows_match_the_misses(det):
+    assert det.unmet() == [], "\n".join(det.unmet())
+
+
+def _run(codes, corner=None, temp=None, threshold=None):
+    corner = corner or derive.classes("n")["typical"][0]
+    r = bench.Run(corner, spec.value("pvt.nominal_temperature") if temp is None else temp, bench.START[0])
+    r.codes = list(codes)
+    r.threshold = threshold or {}
+    return r
+
+
+@pytest.mark.parametrize("bit", range(4))
+def test_gate_a_code_one_bit_off_fails(bit):
+    for corner in spec.value("pvt.mos_corners"):
+        good = bench.expected(corner)
+        bad = good[:bit] + ("1" if good[bit] == "0" else "0") + good[bit + 1:]
+        n = spec.value("detector.stable_periods")
+        assert bench.check(_run([good] * n, corner)) == []
+        assert any("Table I" in x for x in bench.check(_run([bad] * n, corner)))
+
+
+def test_gate_a_code_that_changes_between_periods_fails():
+    corner = spec.value("pvt.mos_corners")[0]
+    good = bench.expected(corner)
+    other = bench.expected(spec.value("pvt.mos_corners")[1])
+    n = spec.value("detector.stable_periods")
+    assert any("not stable" in x for x in bench.check(_run([other] + [good] * (n - 1), corner)))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_comparator_threshold_just_past_its_window_fails(sign):
+    w = spec.value("detector.threshold_window")
+    corner = spec.value("pvt.mos_corners")[0]
+    n = spec.value("detector.stable_periods")
+    code = [bench.expected(corner)] * n
+    assert bench.check(_run(code, corner, threshold={"XN1": sign * (w + 0.001)})) != []
+    assert bench.check(_run(code, corner, threshold={"XN1": sign * (w - 0.001)})) == []
+
+
+def test_gate_an_unmet_row_for_a_met_capacitor_fails(tmp_path):
+    found = {f"{unmet.PVT}: C_N1 at cap_bcs": "967.2 fF (range [988.2, 1167.5) fF)"}
+    listed = tmp_path / "UNMET.md"
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range) | why |\n"
+                      "| `pvt: C_P1 at cap_bcs` | inside its range | 602.0 fF (range) | why |\n")
+    problems = signoff.check_unmet(found, listed)
+    assert any("C_P1" in p and "stale" in p for p in problems)
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range) | why |\n")
+    assert signoff.check_unmet(found, listed) == []
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 990.0 fF (range) | why |\n")
+    assert signoff.check_unmet(found, listed) != []
+    assert signoff.check_unmet(dict(found, **{f"{unmet.PVT}: C_N2 at cap_wcs": "74.6 fF"}), listed) != []

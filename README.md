@@ -11,6 +11,26 @@ A cell counts only when it is clean in the kit's own DRC and LVS, works after ex
 | `frast_drvstage` | the driving stage: three `frast_drvslice` paths and the `frast_casbias` trackers they share, abutted; its held-state bench is the stage's stress sign-off |
 | `frast_drvslice` | one path: a three-high pMOS and nMOS stack, each device's bulk its own source (two isolated p-wells, two NWells of their own), two bleeders, and the slew-limited last predriver stage of each side |
 | `frast_casbias` | the PAD trackers: GN3 = max(VDD, PAD - Vtn) and GP3 = min(VG2, PAD + \|Vtp\|) for the stacks' top gates, with their MIM hold capacitors |
+| `frast_ndly`, `frast_ndly2` | the N-PVT variation detector's N-Delay Cells 1 and 2: a high-skew inverter (a long, narrow nMOS stack against an always-on pMOS fight stack), its MIM (C_N1, C_N2), a comparator against VN and an output inverter |
+| `frast_pdly`, `frast_pdly2` | the P-PVT variation detector's P-Delay Cells 1 and 2: the low-skew mirror (C_P1, C_P2), comparing against VP |
+| `frast_pvtbias` | the detectors' bias: two diode-connected pMOS, each bulk on its own source, VREF = VDD/2 (one instance gives VN, one VP) |
+
+The two delay cells of each detector differ only in their capacitor, so they are two cells drawn by one drawing with the capacitor as its parameter (`frast/pvt/dly.py`; the cells' folders name which capacitor they carry). Two cells, not one cell with a parameter, because every sign-off step (DRC, LVS against a hand-written schematic, the array, LEF, kpex) works on a cell with one schematic.
+
+## The PVT detectors (`frast/pvt/`)
+
+Paper: `../shared/reference/000_4694ac11168ebfa7.txt`, Section II-A, Fig. 2, equations (1)-(8), Table I.
+
+| file | what |
+|---|---|
+| `derive.py` | `python3 -m frast.pvt.derive`: measures the skewed inverters' currents (ngspice, every MOS corner and temperature), evaluates the paper's (4) and (8) (empty for this kit: it needs a 2x spread between corners) and the crossing criterion (4'), (8') the comparators apply, chooses C_N1, C_N2, C_P1, C_P2 with their margins at cap_cmim's own corners, and writes `caps.toml` and `derivation.md` |
+| `caps.toml` | the chosen MIM sizes: the delay cells draw them, their schematics state them, CI regenerates the file and compares |
+| `table1.toml` | Table I reconstructed from the text: corner to NS NF PS PF |
+| `bench.py` | the dual detector on kpex-extracted cells with the kit's flip-flops (instances from its own netlist) at 100 kHz: every corner and temperature, the code on three consecutive periods |
+| `remeasure.py` | the independent deck: the codes, crossings and clocking current by ngspice's `.meas` |
+| `signoff.py`, `report.py` | the steps after the cells' own (derivation, bench, re-measure, the damaged reference, UNMET rows) and `reports/pvt_detector.md` |
+
+`make` runs them after the cells (`python3 -m frast.flow pvt` alone); `--recommit` also copies a regenerated `caps.toml` and `derivation.md` into `frast/pvt/`.
 
 Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores, `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
 
@@ -58,7 +78,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
 | lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take 1.6 s each, against 45 s with resistances | `frast/signoff/pex.py` |
-| sims | model-following bench: vectors from the Verilog model (Icarus), both VDDIO modes at the timing corners | `frast/signoff/sim.py` |
+| sims | model-following bench: vectors from the Verilog model (Icarus), both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
