@@ -39,7 +39,8 @@ def _pair(v, x, u, ok):
 
 
 def _model_table(st):
-    rows = ["| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |", "|---|---|---|---|"]
+    # the supply the bench ran at: VDDIO, or VDD for a cell without a pad supply
+    rows = ["| supply | corner | vectors (crowbar vectors not driven) | verdict |", "|---|---|---|---|"]
     for (m, c), r in st.results["sims"].items():
         rows.append(f"| {m:g} V | {c} | {r.vectors} ({len(r.skipped)}) | "
                     f"{'follows the model' if not r.failures else f'{len(r.failures)} FAILURES'} |")
@@ -185,6 +186,7 @@ def _held_section(st):
 
 
 def write(st):
+    vstep, _, hold = sim.bench_times(st.mod)     # the model-following bench's time base
     cell, r, mod = st.cell, st.results, st.mod
     w, h = _area(r["layout"], cell)
     step = spec.value("bench.step")
@@ -215,8 +217,8 @@ def write(st):
         f"## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, "
         f"{spec.value('pvt.nominal_temperature')} C)",
         "",
-        f"Vectors from the Verilog model in Icarus, each held {spec.value('bench.vector_steps')} steps of "
-        f"{step * 1e12:g} ps. Loads: " + ", ".join(f"{n} {c * 1e15:g} fF" for n, c in sim.loads(mod).items())
+        f"Vectors from the Verilog model in Icarus, each held {hold / vstep:.0f} steps of "
+        f"{vstep * 1e12:g} ps. Loads: " + ", ".join(f"{n} {c * 1e15:g} fF" for n, c in sim.loads(mod).items())
         + ".",
         "",
         *_model_table(st),

@@ -4,8 +4,11 @@ Written from scratch here (it shares no code with bench.py): the same
 extracted cells and kit instances, and ngspice's own .meas lines for what
 the bench reads from waveforms in Python: each period's code (FIND ... AT),
 each delay cell's crossing (WHEN its VX meets its reference, after its
-input's edge in the last period) and the clocking supply current (AVG).
-Run at the nominal temperature from the clock low, one run per corner.
+input's edge in the last period), each comparator's switching point (VX
+and the reference FIND ... WHEN its OUT crosses VDD/2) and the clocking
+supply current (AVG).
+One run per corner and temperature, from the clock low; the idle current
+from the same circuit's operating point with the clock held low.
 """
 import re
 from pathlib import Path
@@ -61,6 +64,11 @@ def deck(netlists, corner, temp):
         cross = "FALL" if name.startswith("XN") else "RISE"
         meas += [f"meas tran e_{name} WHEN v({inp})={vdd / 2} {sense}=1 TD={last:.6e}",
                  f"meas tran x_{name} WHEN v({name}_VX)=v({ref}) {cross}=1 TD={last:.6e}"]
+        # the comparator's switching point: VX and the reference when OUT crosses VDD/2
+        o = next(x[4] for x in DETECTOR if x[0] == name)
+        out_sense = "RISE" if name.startswith("XN") else "FALL"
+        meas += [f"meas tran vx_{name} FIND v({name}_VX) WHEN v({o})={vdd / 2} {out_sense}=1 TD={last:.6e}",
+                 f"meas tran vr_{name} FIND v({ref}) WHEN v({o})={vdd / 2} {out_sense}=1 TD={last:.6e}"]
     meas.append(f"meas tran iavg AVG i(VSUP) FROM={T:.6e} TO={n * T:.6e}")
     out += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}", "set num_threads=1",
             f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *meas, "quit", ".endc", ".end"]
@@ -90,5 +98,18 @@ def run(netlists, corner, temp, run_dir):
         # a crossing after the half period is the next period's: none in this one
         crossing[name] = None if e is None or x is None or x - e > 0.5 / spec.value("detector.clock") \
             else x - e
+    threshold = {}
+    for name, *_ in DETECTOR:
+        a, b = val(f"vx_{name}"), val(f"vr_{name}")
+        if a is not None and b is not None and crossing[name] is not None:
+            threshold[name] = a - b
     i = val("iavg")
-    return {"codes": codes, "crossing": crossing, "i_clocking": None if i is None else -i, "log": r.log}
+    # idle: the same circuit with the clock held low, its operating point
+    idle = re.sub(r"^VC CLK 0 PULSE\(.*$", "VC CLK 0 0", deck(netlists, corner, temp), flags=re.M)
+    idle = re.sub(r"^tran .*?(?=^quit)", "op\nprint i(VSUP)\n", idle, flags=re.M | re.S)
+    (run_dir / "idle.spice").write_text(idle)
+    ri = runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log")
+    m = re.search(r"^i\(vsup\)\s*=\s*(\S+)", ri.text(), re.M | re.I)
+    return {"codes": codes, "crossing": crossing, "threshold": threshold,
+            "i_clocking": None if i is None else -i, "i_idle": -float(m.group(1)) if m else None,
+            "log": r.log}

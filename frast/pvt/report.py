@@ -27,6 +27,17 @@ def _area(cell):
     return b.width(), b.height()
 
 
+def _shown(key, v):
+    """A re-measured figure in the unit its key implies."""
+    if isinstance(v, list) or v is None:
+        return "-" if v is None else " ".join(map(str, v))
+    if "switching point" in key:
+        return f"{v * 1e3:+.1f} mV"
+    if "current" in key:
+        return f"{v * 1e6:.3f} uA"
+    return f"{v * 1e6:.3f} us"
+
+
 def _us(v):
     return "-" if v is None else f"{v * 1e6:.3f}"
 
@@ -91,8 +102,7 @@ def write(det, path=REPORT):
     out += ["", "## Re-measured by an independent deck (frast/pvt/remeasure.py)", "",
             "| figure | bench | independent | |", "|---|---|---|---|"]
     for k, v, w, ok in det.remeasure():
-        fmt = (lambda x: "-" if x is None else f"{x * 1e6:.3f} u") if not isinstance(v, list) else str
-        out.append(f"| {k} | {fmt(v)} | {fmt(w)} | {'agrees' if ok else '**DISAGREES**'} |")
+        out.append(f"| {k} | {_shown(k, v)} | {_shown(k, w)} | {'agrees' if ok else '**DISAGREES**'} |")
     d = det.damage()
     out += ["", "## Damage", "",
             f"frast_ndly with its comparator's reference (VN) cut, extracted and run in the detector "

@@ -157,26 +157,34 @@ class Detector:
         """Each corner at the nominal temperature re-measured: codes exact,
         crossing times and clocking current within the re-measure tolerance."""
         t_nom = spec.value("pvt.nominal_temperature")
-        runs = [r for r in self.bench() if r.temp == t_nom and r.start == bench.START[0]]
+        runs = [r for r in self.bench() if r.start == bench.START[0]]
 
         def one(r):
-            x = remeasure.run(self.netlists(), r.corner, r.temp, self.root / "remeasure" / r.corner)
-            rows = [(f"{r.corner} codes", r.codes, x["codes"], r.codes == x["codes"])]
+            x = remeasure.run(self.netlists(), r.corner, r.temp, self.root / "remeasure" / f"{r.corner}_{r.temp:g}")
+            at = f"{r.corner} {r.temp:g} C"
+            rows = [(f"{at} codes", r.codes, x["codes"], r.codes == x["codes"])]
             for inst, v in r.crossing.items():
                 w = x["crossing"][inst]
                 ok = (v is None and w is None) or (v is not None and w is not None and
                                                    spec.within(w, v, "s", "resim"))
-                rows.append((f"{r.corner} {bench.DELAY_CELLS[inst]} crossing", v, w, ok))
-            ok = x["i_clocking"] is not None and abs(x["i_clocking"] - r.i_clocking) <= \
-                spec.value("tolerance.resim_rel") * abs(r.i_clocking)
-            rows.append((f"{r.corner} clocking current", r.i_clocking, x["i_clocking"], ok))
+                rows.append((f"{at} {bench.DELAY_CELLS[inst]} crossing", v, w, ok))
+            for inst in bench.DELAY_CELLS:
+                v, w = r.threshold.get(inst), x["threshold"].get(inst)
+                ok = (v is None and w is None) or (v is not None and w is not None and
+                                                   abs(v - w) <= spec.value("tolerance.resim_abs_switch"))
+                rows.append((f"{at} {bench.DELAY_CELLS[inst]} switching point", v, w, ok))
+            for what in ("i_clocking", "i_idle"):
+                v, w = getattr(r, what), x[what]
+                ok = w is not None and abs(w - v) <= spec.value("tolerance.resim_rel") * abs(v)
+                rows.append((f"{at} {what.replace('i_', '')} current", v, w, ok))
             # the derivation's currents and cell capacitances predict each
             # Delay Cell 1's crossing; the independent deck measures it
-            for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
-                pred = predicted_crossing(self.derivation()["table"], cur, cap, r.corner, inst)
-                w = x["crossing"][inst]
-                ok = w is not None and spec.within(w, pred, "s", "resim") if pred is not None else w is None
-                rows.append((f"{r.corner} {cap} crossing predicted by the derivation", pred, w, ok))
+            if r.temp == t_nom:
+                for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
+                    pred = predicted_crossing(self.derivation()["table"], cur, cap, r.corner, inst)
+                    w = x["crossing"][inst]
+                    ok = w is not None and spec.within(w, pred, "s", "resim") if pred is not None else w is None
+                    rows.append((f"{at} {cap} crossing predicted by the derivation", pred, w, ok))
             return rows
         with ThreadPoolExecutor(self.jobs()) as ex:
             return [row for rows in ex.map(one, runs) for row in rows]
