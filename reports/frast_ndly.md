@@ -11,9 +11,9 @@ frast_ndly: N-Delay Cell 1 of the N-PVT variation detector, with C_N1.
 
 ## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, 27 C)
 
-Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: OUT 100 fF.
+Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors (crowbar vectors not driven) | verdict |
 |---|---|---|---|
 | 1.2 V | mos_tt | 4 (0) | follows the model |
 | 1.2 V | mos_ss | 4 (0) | follows the model |
@@ -34,16 +34,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: O
 
 | stage | seconds |
 |---|---|
-| layout | 1.2 |
-| drc | 18.6 |
+| layout | 1.3 |
+| drc | 21.9 |
 | array | 0.0 |
-| drc_array | 20.0 |
+| drc_array | 24.4 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
 | lvs | 4.0 |
-| lvs_array | 4.2 |
-| lef | 0.6 |
-| unique | 0.3 |
-| pex | 15.0 |
-| sims | 44.1 |
-| damages | 10.6 |
+| lvs_array | 4.6 |
+| lef | 0.5 |
+| unique | 0.2 |
+| pex | 14.9 |
+| sims | 43.9 |
+| damages | 12.6 |

@@ -11,9 +11,9 @@ frast_ndly2: N-Delay Cell 2 of the N-PVT variation detector, with C_N2.
 
 ## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, 27 C)
 
-Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: OUT 100 fF.
+Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors (crowbar vectors not driven) | verdict |
 |---|---|---|---|
 | 1.2 V | mos_tt | 4 (0) | follows the model |
 | 1.2 V | mos_ss | 4 (0) | follows the model |
@@ -34,16 +34,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: O
 
 | stage | seconds |
 |---|---|
-| layout | 1.1 |
-| drc | 18.8 |
+| layout | 1.4 |
+| drc | 21.8 |
 | array | 0.0 |
-| drc_array | 20.9 |
+| drc_array | 23.8 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 3.1 |
-| lvs_array | 3.4 |
-| lef | 0.6 |
-| unique | 0.3 |
-| pex | 15.0 |
-| sims | 43.7 |
-| damages | 8.4 |
+| lvs | 4.1 |
+| lvs_array | 4.8 |
+| lef | 0.5 |
+| unique | 0.2 |
+| pex | 14.8 |
+| sims | 43.4 |
+| damages | 12.6 |

@@ -11,9 +11,9 @@ frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2.
 
 ## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, 27 C)
 
-Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: OUT 100 fF.
+Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors (crowbar vectors not driven) | verdict |
 |---|---|---|---|
 | 1.2 V | mos_tt | 4 (0) | follows the model |
 | 1.2 V | mos_ss | 4 (0) | follows the model |
@@ -34,16 +34,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: O
 
 | stage | seconds |
 |---|---|
-| layout | 1.2 |
-| drc | 19.4 |
+| layout | 1.5 |
+| drc | 22.3 |
 | array | 0.0 |
-| drc_array | 20.9 |
+| drc_array | 25.2 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 3.2 |
-| lvs_array | 4.9 |
+| lvs | 4.3 |
+| lvs_array | 3.9 |
 | lef | 0.6 |
-| unique | 0.3 |
-| pex | 15.2 |
-| sims | 50.3 |
-| damages | 12.3 |
+| unique | 0.2 |
+| pex | 14.7 |
+| sims | 48.5 |
+| damages | 14.0 |

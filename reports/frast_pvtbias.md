@@ -13,7 +13,7 @@ frast_pvtbias: the bias of the PVT variation detectors, VREF = VDD / 2.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: VREF 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors (crowbar vectors not driven) | verdict |
 |---|---|---|---|
 | 1.2 V | mos_tt | 1 (0) | follows the model |
 | 1.2 V | mos_ss | 1 (0) | follows the model |
@@ -31,15 +31,15 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 | stage | seconds |
 |---|---|
 | layout | 0.4 |
-| drc | 12.4 |
+| drc | 14.4 |
 | array | 0.0 |
-| drc_array | 12.7 |
+| drc_array | 13.6 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 3.3 |
-| lvs_array | 4.6 |
-| lef | 0.6 |
-| unique | 0.3 |
-| pex | 5.8 |
+| lvs | 4.4 |
+| lvs_array | 4.1 |
+| lef | 0.5 |
+| unique | 0.2 |
+| pex | 5.9 |
 | sims | 6.0 |
-| damages | 10.9 |
+| damages | 12.1 |

@@ -74,46 +74,181 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 
 | figure | bench | independent | |
 |---|---|---|---|
-| mos_tt codes | ['0000', '0000', '0000'] | ['0000', '0000', '0000'] | agrees |
-| mos_tt frast_ndly crossing | 4.575 u | 4.676 u | agrees |
-| mos_tt frast_ndly2 crossing | - | - | agrees |
-| mos_tt frast_pdly crossing | 4.427 u | 4.442 u | agrees |
-| mos_tt frast_pdly2 crossing | - | - | agrees |
-| mos_tt clocking current | 2.765 u | 2.765 u | agrees |
-| mos_tt C_N1 crossing predicted by the derivation | 4.630 u | 4.676 u | agrees |
-| mos_tt C_P1 crossing predicted by the derivation | 4.406 u | 4.442 u | agrees |
-| mos_ss codes | ['1010', '1010', '1010'] | ['1010', '1010', '1010'] | agrees |
-| mos_ss frast_ndly crossing | - | - | agrees |
-| mos_ss frast_ndly2 crossing | - | - | agrees |
-| mos_ss frast_pdly crossing | - | - | agrees |
-| mos_ss frast_pdly2 crossing | - | - | agrees |
-| mos_ss clocking current | 1.683 u | 1.683 u | agrees |
-| mos_ss C_N1 crossing predicted by the derivation | - | - | agrees |
-| mos_ss C_P1 crossing predicted by the derivation | - | - | agrees |
-| mos_ff codes | ['0101', '0101', '0101'] | ['0101', '0101', '0101'] | agrees |
-| mos_ff frast_ndly crossing | 4.002 u | 4.092 u | agrees |
-| mos_ff frast_ndly2 crossing | 0.661 u | 0.676 u | agrees |
-| mos_ff frast_pdly crossing | 3.448 u | 3.465 u | agrees |
-| mos_ff frast_pdly2 crossing | 0.985 u | 0.993 u | agrees |
-| mos_ff clocking current | 4.471 u | 4.471 u | agrees |
-| mos_ff C_N1 crossing predicted by the derivation | 4.057 u | 4.092 u | agrees |
-| mos_ff C_P1 crossing predicted by the derivation | 3.439 u | 3.465 u | agrees |
-| mos_sf codes | ['1001', '1001', '1001'] | ['1001', '1001', '1001'] | agrees |
-| mos_sf frast_ndly crossing | - | - | agrees |
-| mos_sf frast_ndly2 crossing | - | - | agrees |
-| mos_sf frast_pdly crossing | 3.622 u | 3.626 u | agrees |
-| mos_sf frast_pdly2 crossing | 1.007 u | 1.014 u | agrees |
-| mos_sf clocking current | 2.402 u | 2.402 u | agrees |
-| mos_sf C_N1 crossing predicted by the derivation | - | - | agrees |
-| mos_sf C_P1 crossing predicted by the derivation | 3.579 u | 3.626 u | agrees |
-| mos_fs codes | ['0110', '0110', '0110'] | ['0110', '0110', '0110'] | agrees |
-| mos_fs frast_ndly crossing | 3.940 u | 4.024 u | agrees |
-| mos_fs frast_ndly2 crossing | 0.636 u | 0.649 u | agrees |
-| mos_fs frast_pdly crossing | - | - | agrees |
-| mos_fs frast_pdly2 crossing | - | - | agrees |
-| mos_fs clocking current | 3.145 u | 3.145 u | agrees |
-| mos_fs C_N1 crossing predicted by the derivation | 3.973 u | 4.024 u | agrees |
-| mos_fs C_P1 crossing predicted by the derivation | - | - | agrees |
+| mos_tt -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
+| mos_tt -40 C frast_ndly crossing | 3.335 us | 3.405 us | agrees |
+| mos_tt -40 C frast_ndly2 crossing | 0.509 us | 0.520 us | agrees |
+| mos_tt -40 C frast_pdly crossing | 3.819 us | 3.829 us | agrees |
+| mos_tt -40 C frast_pdly2 crossing | 1.063 us | 1.072 us | agrees |
+| mos_tt -40 C frast_ndly switching point | -11.1 mV | -11.1 mV | agrees |
+| mos_tt -40 C frast_ndly2 switching point | -12.3 mV | -12.3 mV | agrees |
+| mos_tt -40 C frast_pdly switching point | -0.0 mV | -0.0 mV | agrees |
+| mos_tt -40 C frast_pdly2 switching point | +2.1 mV | +2.1 mV | agrees |
+| mos_tt -40 C clocking current | 3.013 uA | 3.013 uA | agrees |
+| mos_tt -40 C idle current | 4.855 uA | 4.855 uA | agrees |
+| mos_ss -40 C codes | 0100 0100 0100 | 0100 0100 0100 | agrees |
+| mos_ss -40 C frast_ndly crossing | 4.042 us | 4.128 us | agrees |
+| mos_ss -40 C frast_ndly2 crossing | 0.574 us | 0.585 us | agrees |
+| mos_ss -40 C frast_pdly crossing | 4.691 us | 4.716 us | agrees |
+| mos_ss -40 C frast_pdly2 crossing | - | - | agrees |
+| mos_ss -40 C frast_ndly switching point | -11.1 mV | -11.1 mV | agrees |
+| mos_ss -40 C frast_ndly2 switching point | -14.4 mV | -14.4 mV | agrees |
+| mos_ss -40 C frast_pdly switching point | +1.4 mV | +1.4 mV | agrees |
+| mos_ss -40 C frast_pdly2 switching point | - | - | agrees |
+| mos_ss -40 C clocking current | 1.818 uA | 1.818 uA | agrees |
+| mos_ss -40 C idle current | 3.007 uA | 3.007 uA | agrees |
+| mos_ff -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
+| mos_ff -40 C frast_ndly crossing | 2.807 us | 2.865 us | agrees |
+| mos_ff -40 C frast_ndly2 crossing | 0.461 us | 0.470 us | agrees |
+| mos_ff -40 C frast_pdly crossing | 3.202 us | 3.217 us | agrees |
+| mos_ff -40 C frast_pdly2 crossing | 0.921 us | 0.928 us | agrees |
+| mos_ff -40 C frast_ndly switching point | -11.7 mV | -11.7 mV | agrees |
+| mos_ff -40 C frast_ndly2 switching point | -11.7 mV | -11.7 mV | agrees |
+| mos_ff -40 C frast_pdly switching point | -1.8 mV | -1.8 mV | agrees |
+| mos_ff -40 C frast_pdly2 switching point | -0.2 mV | -0.2 mV | agrees |
+| mos_ff -40 C clocking current | 4.714 uA | 4.714 uA | agrees |
+| mos_ff -40 C idle current | 7.247 uA | 7.247 uA | agrees |
+| mos_sf -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
+| mos_sf -40 C frast_ndly crossing | 4.004 us | 4.094 us | agrees |
+| mos_sf -40 C frast_ndly2 crossing | 0.586 us | 0.598 us | agrees |
+| mos_sf -40 C frast_pdly crossing | 3.023 us | 3.037 us | agrees |
+| mos_sf -40 C frast_pdly2 crossing | 0.837 us | 0.844 us | agrees |
+| mos_sf -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
+| mos_sf -40 C frast_ndly2 switching point | -11.8 mV | -11.8 mV | agrees |
+| mos_sf -40 C frast_pdly switching point | +0.8 mV | +0.8 mV | agrees |
+| mos_sf -40 C frast_pdly2 switching point | +4.3 mV | +4.3 mV | agrees |
+| mos_sf -40 C clocking current | 2.689 uA | 2.689 uA | agrees |
+| mos_sf -40 C idle current | 3.967 uA | 3.967 uA | agrees |
+| mos_fs -40 C codes | 0110 0110 0110 | 0110 0110 0110 | agrees |
+| mos_fs -40 C frast_ndly crossing | 2.868 us | 2.927 us | agrees |
+| mos_fs -40 C frast_ndly2 crossing | 0.456 us | 0.465 us | agrees |
+| mos_fs -40 C frast_pdly crossing | - | - | agrees |
+| mos_fs -40 C frast_pdly2 crossing | - | - | agrees |
+| mos_fs -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
+| mos_fs -40 C frast_ndly2 switching point | -12.5 mV | -12.5 mV | agrees |
+| mos_fs -40 C frast_pdly switching point | - | - | agrees |
+| mos_fs -40 C frast_pdly2 switching point | - | - | agrees |
+| mos_fs -40 C clocking current | 3.292 uA | 3.292 uA | agrees |
+| mos_fs -40 C idle current | 5.788 uA | 5.788 uA | agrees |
+| mos_tt 27 C codes | 0000 0000 0000 | 0000 0000 0000 | agrees |
+| mos_tt 27 C frast_ndly crossing | 4.575 us | 4.676 us | agrees |
+| mos_tt 27 C frast_ndly2 crossing | - | - | agrees |
+| mos_tt 27 C frast_pdly crossing | 4.427 us | 4.442 us | agrees |
+| mos_tt 27 C frast_pdly2 crossing | - | - | agrees |
+| mos_tt 27 C frast_ndly switching point | -11.8 mV | -11.8 mV | agrees |
+| mos_tt 27 C frast_ndly2 switching point | - | - | agrees |
+| mos_tt 27 C frast_pdly switching point | -1.2 mV | -1.2 mV | agrees |
+| mos_tt 27 C frast_pdly2 switching point | - | - | agrees |
+| mos_tt 27 C clocking current | 2.765 uA | 2.765 uA | agrees |
+| mos_tt 27 C idle current | 4.386 uA | 4.386 uA | agrees |
+| mos_tt 27 C C_N1 crossing predicted by the derivation | 4.630 us | 4.676 us | agrees |
+| mos_tt 27 C C_P1 crossing predicted by the derivation | 4.406 us | 4.442 us | agrees |
+| mos_ss 27 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
+| mos_ss 27 C frast_ndly crossing | - | - | agrees |
+| mos_ss 27 C frast_ndly2 crossing | - | - | agrees |
+| mos_ss 27 C frast_pdly crossing | - | - | agrees |
+| mos_ss 27 C frast_pdly2 crossing | - | - | agrees |
+| mos_ss 27 C frast_ndly switching point | - | - | agrees |
+| mos_ss 27 C frast_ndly2 switching point | - | - | agrees |
+| mos_ss 27 C frast_pdly switching point | - | - | agrees |
+| mos_ss 27 C frast_pdly2 switching point | - | - | agrees |
+| mos_ss 27 C clocking current | 1.683 uA | 1.683 uA | agrees |
+| mos_ss 27 C idle current | 2.880 uA | 2.880 uA | agrees |
+| mos_ss 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
+| mos_ss 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
+| mos_ff 27 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
+| mos_ff 27 C frast_ndly crossing | 4.002 us | 4.092 us | agrees |
+| mos_ff 27 C frast_ndly2 crossing | 0.661 us | 0.676 us | agrees |
+| mos_ff 27 C frast_pdly crossing | 3.448 us | 3.465 us | agrees |
+| mos_ff 27 C frast_pdly2 crossing | 0.985 us | 0.993 us | agrees |
+| mos_ff 27 C frast_ndly switching point | -12.6 mV | -12.6 mV | agrees |
+| mos_ff 27 C frast_ndly2 switching point | -11.5 mV | -11.5 mV | agrees |
+| mos_ff 27 C frast_pdly switching point | -3.0 mV | -3.0 mV | agrees |
+| mos_ff 27 C frast_pdly2 switching point | -1.1 mV | -1.1 mV | agrees |
+| mos_ff 27 C clocking current | 4.471 uA | 4.471 uA | agrees |
+| mos_ff 27 C idle current | 6.307 uA | 6.307 uA | agrees |
+| mos_ff 27 C C_N1 crossing predicted by the derivation | 4.057 us | 4.092 us | agrees |
+| mos_ff 27 C C_P1 crossing predicted by the derivation | 3.439 us | 3.465 us | agrees |
+| mos_sf 27 C codes | 1001 1001 1001 | 1001 1001 1001 | agrees |
+| mos_sf 27 C frast_ndly crossing | - | - | agrees |
+| mos_sf 27 C frast_ndly2 crossing | - | - | agrees |
+| mos_sf 27 C frast_pdly crossing | 3.622 us | 3.626 us | agrees |
+| mos_sf 27 C frast_pdly2 crossing | 1.007 us | 1.014 us | agrees |
+| mos_sf 27 C frast_ndly switching point | - | - | agrees |
+| mos_sf 27 C frast_ndly2 switching point | - | - | agrees |
+| mos_sf 27 C frast_pdly switching point | -0.4 mV | -0.4 mV | agrees |
+| mos_sf 27 C frast_pdly2 switching point | +2.8 mV | +2.8 mV | agrees |
+| mos_sf 27 C clocking current | 2.402 uA | 2.402 uA | agrees |
+| mos_sf 27 C idle current | 3.678 uA | 3.678 uA | agrees |
+| mos_sf 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
+| mos_sf 27 C C_P1 crossing predicted by the derivation | 3.579 us | 3.626 us | agrees |
+| mos_fs 27 C codes | 0110 0110 0110 | 0110 0110 0110 | agrees |
+| mos_fs 27 C frast_ndly crossing | 3.940 us | 4.024 us | agrees |
+| mos_fs 27 C frast_ndly2 crossing | 0.636 us | 0.649 us | agrees |
+| mos_fs 27 C frast_pdly crossing | - | - | agrees |
+| mos_fs 27 C frast_pdly2 crossing | - | - | agrees |
+| mos_fs 27 C frast_ndly switching point | -11.8 mV | -11.8 mV | agrees |
+| mos_fs 27 C frast_ndly2 switching point | -12.0 mV | -12.0 mV | agrees |
+| mos_fs 27 C frast_pdly switching point | - | - | agrees |
+| mos_fs 27 C frast_pdly2 switching point | - | - | agrees |
+| mos_fs 27 C clocking current | 3.145 uA | 3.145 uA | agrees |
+| mos_fs 27 C idle current | 5.137 uA | 5.137 uA | agrees |
+| mos_fs 27 C C_N1 crossing predicted by the derivation | 3.973 us | 4.024 us | agrees |
+| mos_fs 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
+| mos_tt 125 C codes | 1000 1000 1000 | 1000 1000 1000 | agrees |
+| mos_tt 125 C frast_ndly crossing | - | - | agrees |
+| mos_tt 125 C frast_ndly2 crossing | - | - | agrees |
+| mos_tt 125 C frast_pdly crossing | 4.771 us | 4.794 us | agrees |
+| mos_tt 125 C frast_pdly2 crossing | - | - | agrees |
+| mos_tt 125 C frast_ndly switching point | - | - | agrees |
+| mos_tt 125 C frast_ndly2 switching point | - | - | agrees |
+| mos_tt 125 C frast_pdly switching point | -4.1 mV | -4.1 mV | agrees |
+| mos_tt 125 C frast_pdly2 switching point | - | - | agrees |
+| mos_tt 125 C clocking current | 2.639 uA | 2.639 uA | agrees |
+| mos_tt 125 C idle current | 3.905 uA | 3.905 uA | agrees |
+| mos_ss 125 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
+| mos_ss 125 C frast_ndly crossing | - | - | agrees |
+| mos_ss 125 C frast_ndly2 crossing | - | - | agrees |
+| mos_ss 125 C frast_pdly crossing | - | - | agrees |
+| mos_ss 125 C frast_pdly2 crossing | - | - | agrees |
+| mos_ss 125 C frast_ndly switching point | - | - | agrees |
+| mos_ss 125 C frast_ndly2 switching point | - | - | agrees |
+| mos_ss 125 C frast_pdly switching point | - | - | agrees |
+| mos_ss 125 C frast_pdly2 switching point | - | - | agrees |
+| mos_ss 125 C clocking current | 1.617 uA | 1.617 uA | agrees |
+| mos_ss 125 C idle current | 2.705 uA | 2.705 uA | agrees |
+| mos_ff 125 C codes | 1001 1001 1001 | 1001 1001 1001 | agrees |
+| mos_ff 125 C frast_ndly crossing | - | - | agrees |
+| mos_ff 125 C frast_ndly2 crossing | - | - | agrees |
+| mos_ff 125 C frast_pdly crossing | 3.865 us | 3.921 us | agrees |
+| mos_ff 125 C frast_pdly2 crossing | 1.079 us | 1.089 us | agrees |
+| mos_ff 125 C frast_ndly switching point | - | - | agrees |
+| mos_ff 125 C frast_ndly2 switching point | - | - | agrees |
+| mos_ff 125 C frast_pdly switching point | -6.6 mV | -6.6 mV | agrees |
+| mos_ff 125 C frast_pdly2 switching point | -4.7 mV | -4.7 mV | agrees |
+| mos_ff 125 C clocking current | 4.734 uA | 4.734 uA | agrees |
+| mos_ff 125 C idle current | 5.648 uA | 5.648 uA | agrees |
+| mos_sf 125 C codes | 1000 1000 1000 | 1000 1000 1000 | agrees |
+| mos_sf 125 C frast_ndly crossing | - | - | agrees |
+| mos_sf 125 C frast_ndly2 crossing | - | - | agrees |
+| mos_sf 125 C frast_pdly crossing | 4.120 us | 4.136 us | agrees |
+| mos_sf 125 C frast_pdly2 crossing | - | - | agrees |
+| mos_sf 125 C frast_ndly switching point | - | - | agrees |
+| mos_sf 125 C frast_ndly2 switching point | - | - | agrees |
+| mos_sf 125 C frast_pdly switching point | -3.3 mV | -3.3 mV | agrees |
+| mos_sf 125 C frast_pdly2 switching point | - | - | agrees |
+| mos_sf 125 C clocking current | 2.358 uA | 2.358 uA | agrees |
+| mos_sf 125 C idle current | 3.436 uA | 3.436 uA | agrees |
+| mos_fs 125 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
+| mos_fs 125 C frast_ndly crossing | - | - | agrees |
+| mos_fs 125 C frast_ndly2 crossing | - | - | agrees |
+| mos_fs 125 C frast_pdly crossing | - | - | agrees |
+| mos_fs 125 C frast_pdly2 crossing | - | - | agrees |
+| mos_fs 125 C frast_ndly switching point | - | - | agrees |
+| mos_fs 125 C frast_ndly2 switching point | - | - | agrees |
+| mos_fs 125 C frast_pdly switching point | - | - | agrees |
+| mos_fs 125 C frast_pdly2 switching point | - | - | agrees |
+| mos_fs 125 C clocking current | 2.922 uA | 2.922 uA | agrees |
+| mos_fs 125 C idle current | 4.464 uA | 4.464 uA | agrees |
 
 ## Damage
 
