@@ -88,7 +88,7 @@ def test_a_changed_committed_table_is_caught(det, tmp_path):
 
 
 def test_schematics_state_the_derived_sizes():
-    drawn = signoff.derive_caps(signoff.CAPS)
+    drawn = signoff.caps(signoff.CAPS)
     assert signoff.schematic_caps() == drawn
 
 

@@ -10,21 +10,12 @@ the damaged-reference run.
 """
 from pathlib import Path
 
-import klayout.db as db
-
-from .. import cells, draw, spec
+from .. import cells, spec
+from ..report import _area
 from . import bench, derive
 from .signoff import REPORT
 
 DETECTOR_CELLS = ("frast_pvtbias", *bench.DELAY_CELLS.values())
-
-
-def _area(cell):
-    from ..flow import Stages
-    ly = db.Layout()
-    ly.read(str(Stages(cell).layout()))
-    b = ly.cell(cell).dbbox_per_layer(draw.li(ly, "prBoundary"))
-    return b.width(), b.height()
 
 
 def _shown(key, v):
@@ -56,7 +47,7 @@ def write(det, path=REPORT):
             "frast_ndly": "N-Delay Cell 1 (C_N1)", "frast_ndly2": "N-Delay Cell 2 (C_N2)",
             "frast_pdly": "P-Delay Cell 1 (C_P1)", "frast_pdly2": "P-Delay Cell 2 (C_P2)"}
     for c in DETECTOR_CELLS:
-        w, h = _area(c)
+        w, h = _area(det.stage(c).layout(), c)
         devs = cells.devices(c)
         caps = sum(1 for l in cells.schematic(c).read_text().splitlines() if "cap_cmim" in l)
         out.append(f"| {c} | {what[c]} | {w:.2f} x {h:.2f} = {w * h:.0f} um2 | {len(devs)} MOS"

@@ -6,31 +6,17 @@ Like frast.flow.Stages, each step runs once per Detector object, prints its
 time and keeps its result; the main job (frast.flow) and the tests share it.
 """
 import re
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cells, damage, runner, spec, unmet
+from ..flow import stage as step
 from ..signoff import pex as pexmod
-from . import CAPS, bench, derive, remeasure
+from . import CAPS, bench, caps, derive, remeasure
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "pvt_detector.md"
 DAMAGED = "frast_ndly"         # the cell whose comparator reference the damage cuts
-
-
-def step(fn):
-    def wrapper(self):
-        name = fn.__name__
-        if name not in self.results:
-            t0 = time.monotonic()
-            print(f"[pvt] {name} ...", flush=True)
-            self.results[name] = fn(self)
-            self.times[name] = time.monotonic() - t0
-            print(f"[pvt] {name} done in {self.times[name]:.1f} s", flush=True)
-        return self.results[name]
-    wrapper.__name__ = fn.__name__
-    return wrapper
 
 
 def compare_tables(committed, regenerated, rel=None):
@@ -109,10 +95,15 @@ def check_unmet(found, path=unmet.LIST):
 
 
 class Detector:
+    """The steps run through frast.flow's stage decorator: once each, timed,
+    printed under the name "pvt"."""
+    cell, tag = unmet.PVT, ""
+
     def __init__(self, root=None, quick=False, unmet_list=None, stages=None):
         """stages: cell -> its Stages object (the tests share theirs); a new
         one per cell by default."""
         self.root = Path(root) if root else runner.BUILD / "pvt"
+        self.errors = {}
         self.stages = stages
         self.quick = quick
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
@@ -131,7 +122,7 @@ class Detector:
         derive.write_toml(table, out / CAPS.name)
         derive.write_md(table, out / "derivation.md")
         diff = compare_tables(CAPS, out / CAPS.name)
-        drawn = {k: v for k, v in derive_caps(out / CAPS.name).items()}
+        drawn = caps(out / CAPS.name)
         sch = schematic_caps()
         diff += [f"{k}: the schematic states {sch.get(k)}, the derivation {v}" for k, v in drawn.items()
                  if sch.get(k) != v]
@@ -241,8 +232,3 @@ def predicted_crossing(table, cur, cap, corner, inst):
     dv = spec.value("supply.vdd") - vr if inst.startswith("XN") else vr
     tc = (table["cap"][cap]["mim"] + table["cpar"][f"{cap} {corner}"]) * dv / table["current"][f"{cur} {corner} {t:g}"]
     return tc if tc < table["clock_period"] / 2 else None
-
-
-def derive_caps(path):
-    data = tomllib.loads(Path(path).read_text())
-    return {k: (float(v["w"]), float(v["l"])) for k, v in data["cap"].items()}
