@@ -1,4 +1,4 @@
-"""The PVT variation detectors (paper ../shared/reference/000_4694ac11168ebfa7.txt,
+"""The PVT variation detectors (the 2×VDD output buffer paper,
 Section II-A, Fig. 2, Table I): the derivation of their capacitors
 (derive.py, output caps.toml), the drawing their four delay cells share
 (dly.py) and the dual-detector bench (bench.py, Table I in table1.toml).

@@ -2,7 +2,7 @@
 
     python3 -m frast.pvt.bench [--quick]
 
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2,
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2,
 Table I (reconstructed in table1.toml).  Two frast_pvtbias (VN, VP), the N
 detector's frast_ndly (C_N1) and frast_ndly2 (C_N2), the P detector's
 frast_pdly and frast_pdly2, all kpex-extracted; the kit's flip-flops

@@ -6,7 +6,7 @@ writes caps.toml (the chosen cap_cmim sizes, what the delay cells draw and
 their schematics state) and derivation.md (the table) to frast/pvt/, or to
 DIR.  `make` and CI run it; a test compares CI's table with the committed one.
 
-The paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A,
+The paper: the 2×VDD output buffer paper, Section II-A,
 equations (1)-(8), Fig. 2 and Table I.
 
 Corners.  The N detector measures the nMOS, so its "slow" corners are those

@@ -1,6 +1,6 @@
 """The drawing the four delay cells of the PVT variation detectors share:
 frast_ndly, frast_ndly2 (side 'n') and frast_pdly, frast_pdly2 (side 'p').
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2;
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2;
 the circuit is the hand-written schematic, frast/cells/<cell>/<cell>.cdl.
 
 Each cell is a skewed inverter (a series stack of long, narrow devices whose

@@ -56,7 +56,7 @@ REXT = spec.value("bench.outside_driver_r")
 EXT_EDGE = spec.value("bench.outside_driver_edge")
 SW_LO, SW_HI = spec.value("swing.low"), spec.value("swing.high")
 SETTLE = spec.value("tolerance.settle_v")
-FWD_LIMIT = 0.3          # the brief's well-junction forward-bias limit (not in the spec)
+FWD_LIMIT = spec.value("stress.forward_limit")   # a well junction may be forward-biased by no more
 NSLICES = 3              # slices in parallel, one tracker pair serving them
 
 # held states: PUON/PDON (path on), PAD held from outside (None: driven)

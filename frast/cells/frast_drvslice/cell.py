@@ -1,6 +1,6 @@
 """frast_drvslice: one three-high stacked pMOS/nMOS path of the driving stage.
 
-Architecture: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-D and
+Architecture: 2×VDD output buffer paper, Section II-D and
 the Fig. 5 caption (driving stage, three switched stacked paths per side).
 The paper's two-high path cannot keep every terminal pair of a 1.2 V device
 within VDD + 10 % at VDDIO = 2 x VDD (studies/drvstage/table.md), so each

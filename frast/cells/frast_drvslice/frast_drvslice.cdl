@@ -1,6 +1,6 @@
 * frast_drvslice: one three-high stacked path of the driving stage, its
 * bleeders and the last, slew-limited predriver stage of each side
-* (hand-written).  Paper: ../shared/reference/000_4694ac11168ebfa7.txt,
+* (hand-written).  Paper: 2×VDD output buffer paper,
 * Section II-D, Fig. 5.  The third device per side, the PAD-tracking top
 * gates (GP3, GN3, from frast_casbias), the bleeders and the slow turn-on:
 * the study's chosen candidate c18 (studies/drvstage/table.md, chosen.cir).

@@ -1,13 +1,13 @@
 """frast_drvstage: the driving stage: three frast_drvslice paths and the frast_casbias trackers they share.
 
-Architecture: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-D and
+Architecture: 2×VDD output buffer paper, Section II-D and
 the Fig. 5 caption (a driving stage of three switched stacked paths per
 side).  Each path is a frast_drvslice (three-high stacks, their bleeders and
 slew-limited last predriver stages); their top gates GN3 and GP3 come from
 one frast_casbias, which tracks PAD (studies/drvstage/table.md, candidate
-c18).  The code logic (issue 9's predriver) turns on one, two or three paths
-through IN1_<i> and IN4_<i>; VG2 (the paper's Vg2) and V09 are the bias
-levels issue 8's generators will give.
+c18).  The code logic, through the predriver (frast_pdrv_oe), turns on one,
+two or three paths through IN1_<i> and IN4_<i>; VG2 (the paper's Vg2) and
+V09 are bias levels the pad's generators give (Section II-D, 2) and 3)).
 
 Floor plan: frast_casbias at the left, then the three slices side by side,
 every second one mirrored about its left edge; every cell is drawn in the
@@ -128,10 +128,10 @@ DAMAGE = {
 }
 
 # The cost report: the slice this stage replaces, one two-high path at the
-# same PAD load, measured post-layout by issue 5's flow (its figures, and its
-# area from its LEF); one path of this stage (PU1, PD1) against it.
+# same PAD load, measured post-layout by the project's first flow (its
+# figures, and its area from its LEF); one path of this stage (PU1, PD1) against it.
 BASELINE = "studies/drvstage/baseline_2high.json"
-BASELINE_NOTE = ("issue 5's frast_drvslice, one two-high path (8 um of gate), post-layout, "
+BASELINE_NOTE = ("the first frast_drvslice, one two-high path (8 um of gate), post-layout, "
                  "100 fF; its stage would be three of them")
 BASELINE_EDGES = {"PD1>PU1": "PD>PU", "PU1>PD1": "PU>PD", "PD>PU": "PD>PU", "PU>PD": "PU>PD",
                   "Z0>PU1": "Z0>PU", "Z1>PD1": "Z1>PD"}

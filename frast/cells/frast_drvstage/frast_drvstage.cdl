@@ -1,5 +1,5 @@
 * frast_drvstage: the driving stage (hand-written): the PAD trackers and
-* three stacked paths.  Paper: ../shared/reference/000_4694ac11168ebfa7.txt,
+* three stacked paths.  Paper: 2×VDD output buffer paper,
 * Section II-D, Fig. 5; the trackers and the three-high paths:
 * studies/drvstage/table.md (candidate c18).  GN3 and GP3, the top gates
 * every path shares, are ports too: they run on Metal3 tracks through the

@@ -1,5 +1,5 @@
 * frast_ndly: N-Delay Cell 1 of the N-PVT variation detector, with C_N1
-* (hand-written).  Paper: ../shared/reference/000_4694ac11168ebfa7.txt,
+* (hand-written).  Paper: 2×VDD output buffer paper,
 * Section II-A, Fig. 2: a high-skew inverter (weak pull-down), a capacitor, a
 * comparator against VN and an inverter.  The N-Delay Cells 1 and 2 differ only in their
 * capacitor (frast_ndly: C_N1, frast_ndly2: C_N2); its size is frast/pvt/caps.toml's,

@@ -1,5 +1,5 @@
 // frast_ndly: behavioural model of the N-Delay Cell 1 of the N-PVT variation
-// detector (hand-written; ../shared/reference/000_4694ac11168ebfa7.txt,
+// detector (hand-written; 2×VDD output buffer paper,
 // Section II-A, Fig. 2).  Given time (its benches hold each vector longer
 // than any corner's delay), OUT follows IN: VNS pulses high once VX (the paper's VN1) has fallen below VN while IN is active.
 // The reference VN must be present (1); without it OUT is unknown.

@@ -1,6 +1,6 @@
 """frast_ndly2: N-Delay Cell 2 of the N-PVT variation detector, with C_N2.
 
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2 (a
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2 (a
 high-skew inverter whose weak pull-down, the nMOS stack MNS, is the measured
 device, a capacitor, a comparator against VN and an inverter). The schematic
 is frast_ndly2.cdl; frast_ndly is the same cell with the other capacitor

@@ -1,5 +1,5 @@
 // frast_pdly: behavioural model of the P-Delay Cell 1 of the P-PVT variation
-// detector (hand-written; ../shared/reference/000_4694ac11168ebfa7.txt,
+// detector (hand-written; 2×VDD output buffer paper,
 // Section II-A, Fig. 2).  Given time (its benches hold each vector longer
 // than any corner's delay), OUT follows IN: VPS falls once VX (the paper's VP1) has risen above VP while IN is active.
 // The reference VP must be present (1); without it OUT is unknown.

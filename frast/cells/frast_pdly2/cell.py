@@ -1,6 +1,6 @@
 """frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2.
 
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2 (a
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2 (a
 low-skew inverter whose weak pull-up, the pMOS stack MPS, is the measured
 device, a capacitor, a comparator against VP and an inverter). The schematic
 is frast_pdly2.cdl; frast_pdly is the same cell with the other capacitor

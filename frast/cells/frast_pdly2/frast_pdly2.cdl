@@ -1,5 +1,5 @@
 * frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2
-* (hand-written).  Paper: ../shared/reference/000_4694ac11168ebfa7.txt,
+* (hand-written).  Paper: 2×VDD output buffer paper,
 * Section II-A, Fig. 2: a low-skew inverter (weak pull-up), a capacitor, a
 * comparator against VP and an inverter.  The P-Delay Cells 1 and 2 differ only in their
 * capacitor (frast_pdly: C_P1, frast_pdly2: C_P2); its size is frast/pvt/caps.toml's,

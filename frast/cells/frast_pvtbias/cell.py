@@ -1,6 +1,6 @@
 """frast_pvtbias: the bias of the PVT variation detectors, VREF = VDD / 2.
 
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A (the
+Paper: 2×VDD output buffer paper, Section II-A (the
 reference VN of the N detector's delay cells, VP of the P detector's: one
 bias cell each, Fig. 2).  The schematic is frast_pvtbias.cdl: two
 diode-connected pMOS in series, MB1 from VDD to VREF and MB2 from VREF to

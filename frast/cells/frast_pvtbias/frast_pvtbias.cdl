@@ -1,5 +1,5 @@
 * frast_pvtbias: the PVT detectors' bias circuit (hand-written).  Paper:
-* ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A: two
+* 2×VDD output buffer paper, Section II-A: two
 * diode-connected pMOS, each bulk on its own source, divide VDD in two equal
 * halves; VREF is the detector's reference (VN for the N detector's delay
 * cells, VP for the P detector's: one bias cell each, as in Fig. 2).

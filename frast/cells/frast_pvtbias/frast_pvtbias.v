@@ -1,5 +1,5 @@
 // frast_pvtbias: behavioural model of the PVT detectors' bias circuit
-// (hand-written; ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A):
+// (hand-written; 2×VDD output buffer paper, Section II-A):
 // VREF is a level, VDD/2, always present.  Its bench checks the level at the
 // operating point (the cell has no input to switch).
 `timescale 1ns/1ps

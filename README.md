@@ -1,6 +1,6 @@
 # Frast
 
-A cell library for the IHP SG13G2 open kit. Its first product is `frast_txpad`, a slew-compensated, mixed-voltage (VDDIO 1.2 V or 2.4 V) tri-state output pad built from 1.2 V core devices (`sg13_lv_nmos`/`sg13_lv_pmos`). The pad ports the 2×VDD buffer in `../shared/reference/000_4694ac11168ebfa7.txt`.
+A cell library for the IHP SG13G2 open kit. Its first product is `frast_txpad`, a slew-compensated, mixed-voltage (VDDIO 1.2 V or 2.4 V) tri-state output pad built from 1.2 V core devices (`sg13_lv_nmos`/`sg13_lv_pmos`). The pad ports the architecture of "A 40-nm CMOS 2×VDD output buffer with slew-rate variation compensation and dynamic leakage reduction" (cited as the 2×VDD output buffer paper, with its section): dual N/P PVT variation detectors, a leakage-reduction circuit, code logic, a predriver, the Vg2 and Vg1 generators and a driving stage of three switched paths per side.
 
 A cell counts only when it is clean in the kit's own DRC and LVS, works after extraction, abuts, and routes.
 
@@ -19,7 +19,7 @@ The two delay cells of each detector differ only in their capacitor, so they are
 
 ## The PVT detectors (`frast/pvt/`)
 
-Paper: `../shared/reference/000_4694ac11168ebfa7.txt`, Section II-A, Fig. 2, equations (1)-(8), Table I.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I.
 
 | file | what |
 |---|---|

@@ -576,7 +576,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 
 ## Cost against the stage it replaces
 
-Baseline: `baseline_2high.json`: issue 5's frast_drvslice, one two-high path (8 um of gate), post-layout, 100 fF; its stage would be three of them
+Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 um of gate), post-layout, 100 fF; its stage would be three of them
 
 | figure | baseline | this stage | ratio |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # The PVT variation detectors
 
-Paper: ../shared/reference/000_4694ac11168ebfa7.txt, Section II-A, Fig. 2, Table I (reconstructed in frast/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below, the kit's flip-flops, inverter and delay gates from its own netlist.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed in frast/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below, the kit's flip-flops, inverter and delay gates from its own netlist.
 
 ## Cells
 
