@@ -203,6 +203,35 @@ def cut_net(gds, cell, out, net, metal="Metal2", gap=0.3):
     return _save(ly, top, out)
 
 
+def cut_gate(gds, cell, out, net, metal="Metal3"):
+    """Cut the gate bar nearest the left edge off its track: of the via
+    stacks that join the <metal> track labelled `net` down to a Metal1 gate
+    bar (Metal1 on a GatPoly contact), the leftmost loses its Via1 and Via2.
+    In the driving stage that is the first slice's stacked cascode (MN2 on
+    V09): its gate floats while the other slices' stay on the track."""
+    ly, top = _load(gds, cell)
+    region = lambda name: db.Region(top.shapes(draw.li(ly, name))).merged()
+    track = db.Region(_net_polygon(ly, top, metal, net))
+    if metal != "Metal3":
+        raise ValueError(f"cut_gate follows Via2 and Via1 down from a Metal3 track, not {metal}")
+    gates = region("Metal1").interacting(region("Cont").interacting(region("GatPoly")))
+    stacks = []
+    for v2 in db.Region(top.shapes(draw.li(ly, "Via2"))).interacting(track).each():
+        m2 = region("Metal2").interacting(db.Region(v2))
+        for v1 in db.Region(top.shapes(draw.li(ly, "Via1"))).interacting(m2).each():
+            if not gates.interacting(db.Region(v1)).is_empty():
+                stacks.append((v2.bbox().left, v2, v1))
+    if not stacks:
+        raise ValueError(f"{cell}: no via stack joins the {metal} track {net} to a gate bar")
+    _, v2, v1 = min(stacks, key=lambda s: s[0])
+    for name, via in (("Via2", v2), ("Via1", v1)):
+        shapes = top.shapes(draw.li(ly, name))
+        kept = db.Region(shapes) - db.Region(via)
+        shapes.clear()
+        shapes.insert(kept)
+    return _save(ly, top, out)
+
+
 def remove_well_tap(gds, cell, out, net):
     """Remove the tap of an isolated p-well: every p+ Activ (pSD) inside
     nBuLay under the Metal1 that carries the label of `net`, with its

@@ -17,7 +17,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, cells, damage, figures, kit, report, runner, spec, unmet
+from . import build, cells, damage, deliverables, figures, kit, report, runner, spec, unmet
 from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
 
 REPO = Path(__file__).resolve().parent.parent
@@ -38,10 +38,12 @@ def jobs():
     return max(1, (os.cpu_count() or 2) - 1)
 
 
-def stress_verdict(worst, limit):
+def stress_verdict(worst, limit=None):
     """worst: {(device, pair): (volts, where)}.  Returns (oxide, misses): the
-    gate-oxide pairs above the limit (always a failure), and the keys of the
-    other pairs above it (each must be an UNMET.md row)."""
+    gate-oxide pairs above the limit (stress.limit unless given; always a
+    failure), and the keys of the other pairs above it (each must be an
+    UNMET.md row)."""
+    limit = spec.value("stress.limit") if limit is None else limit
     oxide = [f"{d} {p} {v:.3f} V ({where})" for (d, p), (v, where) in worst.items()
              if p in held.OXIDE and v > limit]
     misses = [figures.stress_key(d, p) for (d, p), (v, _) in worst.items()
@@ -49,9 +51,11 @@ def stress_verdict(worst, limit):
     return oxide, misses
 
 
-def forward_misses(forward, limit):
+def forward_misses(forward, limit=None):
     """forward: {(device or well, junction): (volts, where)}.  The keys of the
-    junctions forward-biased above the limit (each must be an UNMET.md row)."""
+    junctions forward-biased above the limit (stress.forward_limit unless
+    given; each must be an UNMET.md row)."""
+    limit = spec.value("stress.forward_limit") if limit is None else limit
     return [figures.forward_key(d, j) for (d, j), (v, _) in forward.items() if v > limit]
 
 
@@ -241,7 +245,7 @@ class Stages:
                             path=self.unmet_list)
                 # a row must name a cell whose figures the flow measures
                 + unmet.unknown_cells([c for c in cells.names() if getattr(cells.module(c), "HELD", None)]
-                                      + [unmet.PVT], self.unmet_list))
+                                      + [unmet.PVT, deliverables.PREFIX], self.unmet_list))
 
     @stage
     def lef(self):
@@ -416,6 +420,10 @@ def damage_cases(st):
         inner, imetal = dmg["inner_cut"]
         cases[f"inner node {inner} cut (LVS)"] = \
             lambda: lvs_catches(damage.cut_net(gds, cell, d / "inner_cut.gds", inner, imetal), "inner_cut")
+    if "gate_cut" in dmg:
+        gnet, gmetal = dmg["gate_cut"]
+        cases[f"a stacked cascode's gate cut from {gnet} (LVS)"] = \
+            lambda: lvs_catches(damage.cut_gate(gds, cell, d / "gate_cut.gds", gnet, gmetal), "gate_cut")
     if "well_tap" in dmg:
         cases[f"isolated p-well {dmg['well_tap']}: its only tap removed (LVS)"] = \
             lambda: lvs_catches(damage.remove_well_tap(gds, cell, d / "well_tap.gds", dmg["well_tap"]),
@@ -478,13 +486,38 @@ def remeasure_other_corner(st, d):
     return not resim_agrees(r.delay, x, "s")
 
 
-def main(argv):
-    recommit = "--recommit" in argv
-    args = [a for a in argv if a != "--recommit"]
+USAGE = "usage: python3 -m frast.flow [--recommit] [CELL ... | pvt]"
+
+
+def parse(argv):
+    """(recommit, cells, detector) from the command line; a UsageError (one
+    line: what is wrong and what is known) on an unknown option or cell."""
+    opts = [a for a in argv if a.startswith("-")]
+    bad = [a for a in opts if a != "--recommit"]
+    if bad:
+        raise UsageError(f"unknown option {bad[0]!r}; {USAGE}")
+    args = [a for a in argv if not a.startswith("-")]
+    known = cells.names()
+    unknown = [a for a in args if a != "pvt" and a not in known]
+    if unknown:
+        raise UsageError(f"unknown cell {unknown[0]!r}; the cells are {', '.join(known)} (and pvt, the detector)")
     # "pvt": the PVT detectors' derivation, bench and report (frast/pvt/), run
     # after the cells when no cell is named
     detector = not args or "pvt" in args
-    names = [a for a in args if a != "pvt"] if args else list(cells.names())
+    names = [a for a in args if a != "pvt"] if args else list(known)
+    return bool(opts), names, detector
+
+
+class UsageError(ValueError):
+    pass
+
+
+def main(argv):
+    try:
+        recommit, names, detector = parse(argv)
+    except UsageError as e:
+        print(f"error: {e}", file=sys.stderr, flush=True)
+        return 2
     try:
         kit.check()
         bad = []
@@ -509,6 +542,8 @@ def main(argv):
                 print("[pvt] re-committed caps.toml and derivation.md")
             print(f"[pvt] report: {pvt_report.write(det).relative_to(REPO)}")
             bad += [f"pvt: {x}" for x in det.failures()]
+        # every deliverable not built is a row of the one list, and only those
+        bad += [f"deliverables: {x}" for x in deliverables.check()]
     except kit.NoKit as e:
         print(f"error: {e}", flush=True)
         return 2

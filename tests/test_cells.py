@@ -170,6 +170,7 @@ DAMAGES = {
         "IN1_0 and IN4_0 swapped (LVS)",
         "inner-node labels NN1_0 and NP1_1 swapped (LVS names)",
         "inner node NP2_0 cut (LVS)",
+        "a stacked cascode's gate cut from V09 (LVS)",
         "isolated p-well NN2_1: its only tap removed (LVS)",
         "LEF pin IN1_0 moved off its shape (LEF check)",
         "NWell X4_2 widened to the right edge (array LVS)",

@@ -144,27 +144,25 @@ def test_gate_a_code_one_bit_off_fails(bit):
     for corner in spec.value("pvt.mos_corners"):
         good = bench.expected(corner)
         bad = good[:bit] + ("1" if good[bit] == "0" else "0") + good[bit + 1:]
-        n = spec.value("detector.stable_periods")
-        assert bench.check(_run([good] * n, corner)) == []
-        assert any("Table I" in x for x in bench.check(_run([bad] * n, corner)))
+        assert bench.check(_run([good] * 3, corner)) == []          # detector.stable_periods
+        assert any("Table I" in x for x in bench.check(_run([bad] * 3, corner)))
 
 
 def test_gate_a_code_that_changes_between_periods_fails():
     corner = spec.value("pvt.mos_corners")[0]
     good = bench.expected(corner)
     other = bench.expected(spec.value("pvt.mos_corners")[1])
-    n = spec.value("detector.stable_periods")
-    assert any("not stable" in x for x in bench.check(_run([other] + [good] * (n - 1), corner)))
+    # detector.stable_periods: 3; the code stable on the last two alone fails
+    assert any("not stable" in x for x in bench.check(_run([other] + [good] * 2, corner)))
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_gate_comparator_threshold_just_past_its_window_fails(sign):
-    w = spec.value("detector.threshold_window")
     corner = spec.value("pvt.mos_corners")[0]
-    n = spec.value("detector.stable_periods")
-    code = [bench.expected(corner)] * n
-    assert bench.check(_run(code, corner, threshold={"XN1": sign * (w + 0.001)})) != []
-    assert bench.check(_run(code, corner, threshold={"XN1": sign * (w - 0.001)})) == []
+    code = [bench.expected(corner)] * 3                 # detector.stable_periods
+    # detector.threshold_window: 0.02 V either side of the reference
+    assert bench.check(_run(code, corner, threshold={"XN1": sign * 0.021})) != []
+    assert bench.check(_run(code, corner, threshold={"XN1": sign * 0.019})) == []
 
 
 def test_gate_an_unmet_row_for_a_met_capacitor_fails(tmp_path):

@@ -17,28 +17,56 @@ MISSION = {
     "swing.low": 0.1,
     "pvt.mos_corners": ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
     "pvt.temperatures": [-40, 27, 125],
+    "pvt.nominal_temperature": 27,
+    "pvt.timing_corners": ["mos_tt", "mos_ss"],
+    "pvt.cap_corners": ["cap_typ", "cap_bcs", "cap_wcs"],
     "load.pad": 100e-15,
     "detector.clock": 100e3,
-    "pvt.cap_corners": ["cap_typ", "cap_bcs", "cap_wcs"],
+    "detector.clock_edge": 1e-9,
+    "detector.step": 1e-9,
+    "detector.periods": 4,
+    "detector.stable_periods": 3,
+    "detector.vector_steps": 20000,
+    "detector.threshold_window": 0.02,
     "tolerance.committed_rel": 0.01,
     "tolerance.committed_abs_s": 0.5e-12,
+    "tolerance.committed_abs_v": 0.01,
+    "tolerance.committed_abs_j": 1e-15,
+    "tolerance.committed_abs_a": 1e-12,
     "tolerance.resim_rel": 0.05,
     "tolerance.resim_abs_s": 2e-12,
     "tolerance.resim_abs_v": 0.02,
-    "tolerance.committed_abs_v": 0.01,
+    "tolerance.resim_rel_v": 0.0,
+    "tolerance.resim_abs_j": 5e-15,
+    "tolerance.resim_abs_a": 5e-12,
+    "tolerance.resim_abs_switch": 0.002,
+    "tolerance.settle_v": 0.01,
+    "bench.input_edge": 50e-12,
+    "bench.step": 10e-12,
+    "bench.hold_steps": 1000,
+    "bench.lead_steps": 100,
+    "bench.bbm_steps": 50,
+    "bench.vector_steps": 500,
+    "bench.outside_driver_r": 50,
+    "bench.outside_driver_edge": 100e-12,
 }
 REPO = Path(__file__).resolve().parent.parent
 
 
 def mismatches(path=spec.SPEC):
-    out = []
+    """Every difference between the spec file and the mission's copy: a value
+    that differs (type included: 27 is not 27.0 here, nor 1 True), a key the
+    mission has and the spec lacks, and a key the spec has that the mission
+    does not (a number nobody checks)."""
+    out = [f"{k}: in the spec, not in the mission's copy" for k in spec.keys(path) if k not in MISSION]
     for k, want in MISSION.items():
         try:
             got = spec.value(k, path)
         except spec.SpecError as e:
             out.append(str(e))
             continue
-        if got != want:
+        if got != want or type(got) is not type(want) or (
+                isinstance(got, list) and [type(x) for x in got] != [type(x) for x in want]):
             out.append(f"{k}: spec has {got!r}, the mission {want!r}")
     return out
 
@@ -51,18 +79,63 @@ def test_the_limit_is_vdd_plus_ten_percent():
     assert spec.value("stress.limit") == pytest.approx(1.1 * spec.value("supply.vdd"))
 
 
+def _edited(tmp_path, old, new):
+    text = spec.SPEC.read_text()
+    assert text.count(old) == 1, old
+    p = tmp_path / f"spec_{abs(hash((old, new)))}.toml"
+    p.write_text(text.replace(old, new))
+    return p
+
+
 def test_a_changed_number_is_caught(tmp_path):
-    limit, load = tmp_path / "limit.toml", tmp_path / "load.toml"
-    limit.write_text(spec.SPEC.read_text().replace("limit = 1.32", "limit = 2.5"))
-    assert mismatches(limit) == ["stress.limit: spec has 2.5, the mission 1.32"]
-    load.write_text(spec.SPEC.read_text().replace("pad = 100e-15", "pad = 1e-12"))
-    assert mismatches(load) == ["load.pad: spec has 1e-12, the mission 1e-13"]
+    assert mismatches(_edited(tmp_path, "limit = 1.32", "limit = 2.5")) == \
+        ["stress.limit: spec has 2.5, the mission 1.32"]
+    assert mismatches(_edited(tmp_path, "pad = 100e-15", "pad = 1e-12")) == \
+        ["load.pad: spec has 1e-12, the mission 1e-13"]
+
+
+# one planted change per value the spec holds beyond the limits: each alone
+# must be caught (a tolerance, the timing corners, the settle level, the
+# detector window and the bench's counts)
+@pytest.mark.parametrize("old,new,key", [
+    ("committed_rel = 0.01", "committed_rel = 0.02", "tolerance.committed_rel"),
+    ("committed_abs_s = 0.5e-12", "committed_abs_s = 1e-12", "tolerance.committed_abs_s"),
+    ("committed_abs_v = 0.01", "committed_abs_v = 0.011", "tolerance.committed_abs_v"),
+    ("committed_abs_j = 1e-15", "committed_abs_j = 2e-15", "tolerance.committed_abs_j"),
+    ("committed_abs_a = 1e-12", "committed_abs_a = 2e-12", "tolerance.committed_abs_a"),
+    ("resim_rel = 0.05", "resim_rel = 0.051", "tolerance.resim_rel"),
+    ("resim_abs_s = 2e-12", "resim_abs_s = 3e-12", "tolerance.resim_abs_s"),
+    ("resim_abs_v = 0.02", "resim_abs_v = 0.021", "tolerance.resim_abs_v"),
+    ("resim_rel_v = 0.0", "resim_rel_v = 0.05", "tolerance.resim_rel_v"),
+    ("resim_abs_j = 5e-15", "resim_abs_j = 6e-15", "tolerance.resim_abs_j"),
+    ("resim_abs_a = 5e-12", "resim_abs_a = 6e-12", "tolerance.resim_abs_a"),
+    ("resim_abs_switch = 0.002", "resim_abs_switch = 0.003", "tolerance.resim_abs_switch"),
+    ("settle_v = 0.01", "settle_v = 0.02", "tolerance.settle_v"),
+    ('timing_corners = ["mos_tt", "mos_ss"]', 'timing_corners = ["mos_tt"]', "pvt.timing_corners"),
+    ("nominal_temperature = 27", "nominal_temperature = 25", "pvt.nominal_temperature"),
+    ("threshold_window = 0.02", "threshold_window = 0.03", "detector.threshold_window"),
+    ("stable_periods = 3", "stable_periods = 2", "detector.stable_periods"),
+    ("hold_steps = 1000", "hold_steps = 100", "bench.hold_steps"),
+    ("outside_driver_r = 50", "outside_driver_r = 50.0", "bench.outside_driver_r"),
+])
+def test_each_value_changed_alone_is_caught(tmp_path, old, new, key):
+    got = mismatches(_edited(tmp_path, old, new))
+    assert len(got) == 1 and got[0].startswith(f"{key}: spec has"), got
+
+
+def test_a_key_added_or_dropped_is_caught(tmp_path):
+    added = _edited(tmp_path, "settle_v = 0.01", "settle_v = 0.01\nsettle_t = 1e-9")
+    assert mismatches(added) == ["tolerance.settle_t: in the spec, not in the mission's copy"]
+    dropped = _edited(tmp_path, "resim_abs_switch = 0.002", "")
+    assert mismatches(dropped) == [f"{dropped.name} has no 'tolerance.resim_abs_switch'"]
 
 
 def _literals(path):
     """Numbers and corner names written as literals in a Python file."""
-    # 0.1, 0.3 and the tolerances are also everyday geometry (um): not scanned
-    numbers = {v for v in MISSION.values() if isinstance(v, float) and v not in (0.1, 0.3, 0.01, 0.05)}
+    # 0, 0.1, 0.3 and the small tolerances are also everyday geometry (um),
+    # and 1e-15, 1e-12, 1e-9 the SI prefixes of every unit: not scanned
+    everyday = (0.0, 0.1, 0.3, 0.01, 0.05, 0.002, 1e-15, 1e-12, 1e-9)
+    numbers = {v for v in MISSION.values() if isinstance(v, float) and v not in everyday}
     numbers |= {v for k in ("supply.vddio_modes", "pvt.temperatures") for v in MISSION[k]}
     names = set(MISSION["pvt.mos_corners"])
     found = []

@@ -121,6 +121,8 @@ DAMAGE = {
     "swap": ("IN1_0", "IN4_0", "Metal1"),
     "names": ("NN1_0", "NP1_1", "Metal2"),
     "inner_cut": ("NP2_0", "Metal2"),
+    # the first slice's MN2 (the stacked cascode) cut from the V09 track
+    "gate_cut": ("V09", "Metal3"),
     "well_tap": "NN2_1",
     "pin": "IN1_0",
     "edge_well": "X4_2",

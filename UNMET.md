@@ -1,13 +1,24 @@
-# Figures not yet met
+# Not yet built, not yet met
 
-The one list. `.ci/run` prints it on every run; no release is cut while it
-holds a row. A row's key (first column) names a figure the flow measures (a
-key of the cell's `figures.json`); its target is the spec's limit and its
-measured value the flow's measurement (within 0.01 V or 1 %). A figure that
-misses with no row fails CI, and so does a row whose figure is met, whose key
-names no measured figure, or whose value or target is not the measured one.
-Rows keyed `pvt: ...` are the PVT detectors' (frast/pvt/signoff.py checks them
-against the derivation and the detector bench the same way).
+The one list. `.ci/run` prints it on every run; it is empty only when every
+deliverable is built and every figure met, and no release is cut while it
+holds a row.  Nothing else is skipped, waived or left out.
+
+**Not met.**  A row keyed `<cell>: <figure key>` names a figure the flow
+measures (a key of the cell's `figures.json`); its target is the spec's
+limit and its measured value the flow's measurement (within 0.01 V or 1 %).
+A figure that misses with no row fails CI, and so does a row whose figure is
+met, whose key names no measured figure, or whose value or target is not the
+measured one.  Rows keyed `pvt: ...` are the PVT detectors' (frast/pvt/signoff.py
+checks them against the derivation and the detector bench the same way).
+
+**Not built.**  A row keyed `build: <deliverable>` names a deliverable of
+`deliverables.toml` (a cell, a view, a block, an acceptance figure, a named
+fault, the next release) whose evidence is not in the project yet
+(frast/deliverables.py): a deliverable not built with no row fails CI, and
+so does a row for one that is built, or for none.
+
+## Not met
 
 | key | target | measured (worst run) | why, and what would meet it |
 |---|---|---|---|
@@ -24,3 +35,28 @@ against the derivation and the detector bench the same way).
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |
+
+## Not built
+
+| key | target | measured | what |
+|---|---|---|---|
+| `build: frast_vg2det` | built | not built | cell: the Vg2 VDDIO detector: Vg2 at 0 for VDDIO = VDD and at VDD for VDDIO = 2 x VDD (the paper, Section II-D, 2), Fig. 6) |
+| `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (the paper, Section II-D, 3), Fig. 7) |
+| `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (the paper, Section II-D, Fig. 5) |
+| `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (the paper, Section II-B, Fig. 3) |
+| `build: frast_codelogic` | built | not built | block: the code logic: Table II reconstructed (NS NF PS PF VNL VPL En RstPVT RstL to Ncode[3:1], Pcode[3:1]; the paper, Section II-C) in Verilog, Yosys on sg13g2_stdcell, OpenROAD inside the pad footprint, DRC and LVS |
+| `build: frast_mux2` | built | not built | cell: frast_mux2: a row cell (3.78 um rows, 0.48 um sites) with an asymmetric select, drawn beside the kit's sg13g2_stdcell |
+| `build: frast_mux2 Liberty` | built | not built | view: frast_mux2's Liberty at three corners (typical, slow, fast), from a characteriser of the project's, each entry re-measured by a plain ngspice .meas deck |
+| `build: frast_rowblock` | built | not built | block: a routed OpenROAD block using every row cell, timed by OpenSTA with the project's Liberty and the kit's, DRC and LVS clean |
+| `build: frast_txpad` | built | not built | cell: frast_txpad: height and pitch read from the sg13g2_io LEF, power on the ring's rails, its LEF as a block |
+| `build: frast_txpad Liberty` | built | not built | view: frast_txpad's Liberty at three corners (core pins to PAD), for the ring's timing |
+| `build: frast_ring` | built | not built | block: a ring segment of sg13g2_io cells with two frast_txpad, DRC and LVS clean |
+| `build: datasheet` | built | not built | view: frast_txpad's datasheet: swing, slew, delay, supply current and maximum rate at VDDIO 1.2 V and 2.4 V, at the stated load |
+| `build: acceptance: data rate` | built | not built | acceptance: frast_txpad's data rate at the typical and the slow corner, with and without compensation |
+| `build: acceptance: slew spread` | built | not built | acceptance: frast_txpad's slew spread over the corners, compensated smaller than uncompensated |
+| `build: acceptance: leakage reduction` | built | not built | acceptance: the dynamic leakage with the leakage reduction against without it (the paper, Section II-B, Fig. 4) |
+| `build: fault: mux select and data swapped` | built | not built | fault: frast_mux2 with its select and a data input swapped: LVS must catch it |
+| `build: fault: Vg2 contact removed` | built | not built | fault: the Vg2 node's only contact removed in frast_vg2det: LVS must catch it |
+| `build: frast_rxschmitt` | built | not built | next release: a Schmitt-trigger receiver for the pad (VDDIO 1.2 V or 2.4 V at 1.2 V devices) |
+| `build: frast_biopad` | built | not built | next release: a bidirectional pad: frast_txpad with the receiver |
+| `build: frast_txpad33` | built | not built | next release: a 3.3 V variant of frast_txpad with sg13_hv devices |
