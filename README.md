@@ -47,11 +47,20 @@ Both commands install what they need first (`make setup`):
 
 The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`.
 
-After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed.
+After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector); an unknown cell or option stops with one line naming the known cells (or the usage) and exit 2.
 
 ## The spec
 
-`spec.toml` holds the mission's numbers, once: supplies, the stress limit (VDD + 10 %), the swing, MOS corners, temperatures, the PAD load, the detector clock, tolerances, and how benches drive cells (step, holds as step counts). Code reads it through `frast.spec` (`python3 -m frast.spec stress.limit` prints one value). `tests/test_spec.py` holds the mission's own copy of each value and scans `frast/` for any of them written as a literal.
+`spec.toml` holds the mission's numbers, once: supplies, the stress limit (VDD + 10 %), the swing, MOS corners (and the timing corners), temperatures, the PAD load, the detector clock and window, tolerances (committed, re-measure, settle), and how benches drive cells (step, holds as step counts). Code reads it through `frast.spec` (`python3 -m frast.spec stress.limit` prints one value). `tests/test_spec.py` holds the mission's own copy of every value, fails on any value that differs and on any key that one has and the other lacks (with a planted change for each tolerance, the timing corners, the settle level and the detector window), and scans `frast/` for any of them written as a literal. The gate tests (`tests/test_gates.py`, the detector's in `tests/test_pvt.py`) test each limit with fixed numbers just past it on each side and just inside, never with values read back from the spec.
+
+## The one list: UNMET.md and deliverables.toml
+
+`UNMET.md` is the one list of what is not met and not built; CI prints it on every run, it is empty only when everything is built and met, and no release is cut while it holds a row.
+
+- **Not met**: a figure of a built cell past its limit (`<cell>: <figure>`, checked by `frast/unmet.py` against the measurement) or of the PVT detector (`pvt: ...`, `frast/pvt/signoff.py`).
+- **Not built**: `deliverables.toml` names every deliverable of the mission (the central cells, the leakage-reduction cell, the code logic, frast_mux2 and its Liberty, the routed row block, frast_txpad and its Liberty, the ring segment, the datasheet, the acceptance figures, the named faults, the next release) and the evidence that shows it built: a cell folder, a path, a damage its cell declares, a committed figure. Each one not built is a row `build: <key>`; `frast/deliverables.py` fails on a deliverable not built without its row and on a row for one that is built (`python3 -m frast.deliverables` lists each with its evidence). A built deliverable is then signed off by the tests like everything else.
+
+`tests/test_citations.py` holds the project to citing papers by title and section (the 2×VDD output buffer paper, the short-circuit current driver paper), never by a file name or a path outside the project.
 
 ## A cell is a folder
 
@@ -90,4 +99,4 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 
 Rule values and layer numbers are read from the kit's own files (`frast/rules.py`, `frast/layers.py`).
 
-Figures not yet met are listed in `UNMET.md`, the one list. CI prints it on every run, and no release is cut while it holds a row.
+What is not met or not built is listed in `UNMET.md`, the one list (above).
