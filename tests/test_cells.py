@@ -189,6 +189,7 @@ for _cell, _ref in (("frast_ndly", "VN"), ("frast_ndly2", "VN"), ("frast_pdly", 
 DAMAGES["frast_pvtbias"] = SPINE + [
     "LEF pin VREF moved off its shape (LEF check)",
     "NWell VREF widened to the right edge (array LVS)",
+    "VREF given DIRECTION INPUT, LEF re-committed (LEF attributes)",
 ]
 
 

@@ -2,7 +2,8 @@
 
     cell.py               its parameters, its drawing and how benches drive it
     <cell>.cdl            its hand-written schematic
-    <cell>.v              its Verilog model
+    <cell>.v              its Verilog model: every schematic port, a supply
+                          as supply1 (power) or supply0 (ground)
     <cell>_vectors.v      the vector source of its model-following bench
     <cell>_array<N>.cdl   the hand-written netlist of its abutment array
 
@@ -169,3 +170,11 @@ def devices(name, path=None):
     """The schematic's MOS cards, flat, split: [name, D, G, S, B, model, params...]."""
     _, cards = _flat(name, Path(path or schematic(name)))
     return [c for c in cards if c[0][0] in "Mm"]
+
+
+def isolboxes(name, path=None):
+    """The schematic's isolated p-wells, flat, split: [name, p-well, tub,
+    substrate, 'isolbox', params...] (a D card, or an X card of the kit's
+    isolbox)."""
+    _, cards = _flat(name, Path(path or schematic(name)))
+    return [c for c in cards if c[0][0] in "DdXx" and len(c) > 4 and c[4] == "isolbox"]

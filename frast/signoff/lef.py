@@ -7,7 +7,7 @@ read()    KLayout's LEF reader: the macro, its SIZE and each pin's RECTs;
           attributes() OpenDB's reading of each pin's DIRECTION and USE.
 check_pins_on_shapes()  every pin RECT lies on the GDS metal of its own net.
 check_attributes()  every pin's DIRECTION and USE are the role the Verilog
-          model and the schematic give it (roles()).
+          model gives it, the schematic's wells agreeing (roles()).
 compare() the committed LEF against a regenerated one, line by line.
 damage_move_pin()  a deliberately broken copy, so CI can prove the check fails.
 
@@ -39,36 +39,71 @@ ROLES = {
     "tristate": ("tristate", "signal", "OUTPUT", "SIGNAL"),
     "output": ("output", "signal", "OUTPUT", "SIGNAL"),
     "input": ("input", "signal", "INPUT", "SIGNAL"),
+    "inout": ("inout", "signal", "INOUT", "SIGNAL"),
 }
 
 
-def roles(cell, schematic=None):
-    """{port: role} for every schematic port.  A port of the Verilog model
-    takes the model's direction (an output the model can leave at z is
-    tristate).  Any other port is a supply: power where it is a pMOS bulk
-    (an NWell tie) in the hand-written schematic, ground where it is an nMOS
-    bulk."""
-    dirs = model.ports(cell)
-    devs = cells.devices(cell, schematic)
-    declared = getattr(cells.module(cell), "PIN_ROLES", {})
+def bulk_ties(cell, schematic=None):
+    """{net: {'power'|'ground': [device, ...]}}: what the schematic's wells
+    say of a net.  A pMOS bulk and an isolbox's tub are NWell ties (power);
+    an nMOS bulk and an isolbox's substrate terminal are substrate ties
+    (ground).  An isolated p-well says nothing: it is isolated so that it can
+    sit on a signal."""
+    ties = {}
+    for d in cells.devices(cell, schematic):
+        kind = "power" if d[5].endswith("pmos") else "ground" if d[5].endswith("nmos") else None
+        if kind:
+            ties.setdefault(d[4], {}).setdefault(kind, []).append(d[0])
+    for b in cells.isolboxes(cell, schematic):
+        ties.setdefault(b[2], {}).setdefault("power", []).append(b[0])
+        ties.setdefault(b[3], {}).setdefault("ground", []).append(b[0])
+    return ties
+
+
+def roles(cell, schematic=None, model_path=None):
+    """{port: role} for every schematic port, from the Verilog model
+    (<cell>.v, or the planted copy model_path).  Every schematic port must
+    be a model port and no other.  A supply of the model is power (supply1)
+    or ground (supply0), and the schematic's wells must not say otherwise;
+    any other port takes the model's direction (outputs are tristate where
+    the model can leave the cell's OUTPUT at z).  A signal may tie a well (frast_pvtbias's VREF
+    is MB2's NWell): only a supply's wells are checked.  ValueError names
+    the port and the file where they disagree."""
+    src = Path(model_path) if model_path else cells.model(cell)
+    sch = Path(schematic) if schematic else cells.schematic(cell)
+    dirs = model.ports(cell, model_path)
+    sup = model.supplies(cell, model_path)
+    port_list = cells.ports(cell, schematic)
+    missing = [p for p in port_list if p not in dirs]
+    if missing:
+        raise ValueError(f"{src}: module {cell} does not declare schematic port(s) {missing} "
+                         f"({sch.name}); a supply is declared `inout X; supply1 X;` (power) "
+                         f"or `supply0` (ground)")
+    extra = [p for p in dirs if p not in port_list]
+    if extra:
+        raise ValueError(f"{src}: port(s) {extra} of module {cell} are no ports of {sch}")
+    ties = bulk_ties(cell, schematic)
+    tri = None
     out = {}
-    for p in cells.ports(cell, schematic):
-        if p in declared:
-            # a supply that is no device's bulk (a predriver's VDD): the cell says
-            out[p] = declared[p]
-            continue
-        if p in dirs:
-            d = dirs[p]
-            out[p] = ("tristate" if model.tristate(cell) else "output") if d == "output" else d
-            continue
-        kinds = {d[5] for d in devs if d[4] == p}
-        if kinds == {"sg13_lv_pmos"}:
-            out[p] = "power"
-        elif kinds == {"sg13_lv_nmos"}:
-            out[p] = "ground"
+    for p in port_list:
+        if p in sup:
+            against = {k: v for k, v in ties.get(p, {}).items() if k != sup[p]}
+            if against:
+                k, devs = next(iter(against.items()))
+                raise ValueError(
+                    f"{src}: port {p} is {sup[p]} "
+                    f"({'supply1' if sup[p] == 'power' else 'supply0'}), but in {sch} it is "
+                    f"a {k} tie: {'NWell' if k == 'power' else 'substrate'} of {', '.join(devs)}")
+            out[p] = sup[p]
+        elif dirs[p] == "output":
+            # tristate is the cell's: where the model can leave its OUTPUT
+            # (cell.py) at z, every output is OUTPUT TRISTATE, as the
+            # committed LEFs have it (frast_drvstage's GN3 and GP3 too)
+            if tri is None:
+                tri = model.tristate(cell, model_path)
+            out[p] = "tristate" if tri else "output"
         else:
-            raise ValueError(f"{cell}: port {p} is not in the Verilog model and is the bulk of "
-                             f"{sorted(kinds) or 'no device'}: cannot tell power from ground")
+            out[p] = dirs[p]
     return out
 
 
@@ -305,14 +340,15 @@ def check_pins_on_shapes(lef_path, gds, cell, port_list=None):
     return problems
 
 
-def check_attributes(lef_path, cell, run_dir):
-    """Problems with the LEF pins' DIRECTION and USE against roles(); [] is good."""
-    want = {p: ROLES[r][2:] for p, r in roles(cell).items()}
+def check_attributes(lef_path, cell, run_dir, model_path=None):
+    """Problems with the LEF pins' DIRECTION and USE against roles() (of the
+    cell's model, or the planted copy model_path); [] is good."""
+    r = roles(cell, model_path=model_path)
+    want = {p: ROLES[role][2:] for p, role in r.items()}
     got = attributes(lef_path, run_dir)
-    out = [f"pin {p}: LEF says DIRECTION {got[p][0]} USE {got[p][1]}; the "
-           f"{'model' if r not in ('power', 'ground') else 'schematic'} makes it "
-           f"{' '.join(want[p])} ({r})"
-           for p, r in roles(cell).items() if p in got and got[p] != want[p]]
+    out = [f"pin {p}: LEF says DIRECTION {got[p][0]} USE {got[p][1]}; the model makes it "
+           f"{' '.join(want[p])} ({r[p]})"
+           for p in r if p in got and got[p] != want[p]]
     return out + [f"pin {p}: not in the LEF" for p in want if p not in got]
 
 

@@ -531,9 +531,6 @@ INPUTS = ("PAD", "VG2")          # order of the bits the vector source prints
 OUTPUTS = ("GN3", "GP3")
 OUTPUT = "GN3"
 SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0, "VDD": spec.value("supply.vdd")}
-# VDD, IOVDD and IOVSS are no MOS bulk (the rings are isolbox terminals):
-# the LEF writer cannot tell their role from the schematic.
-PIN_ROLES = {"VDD": "power", "IOVDD": "power", "IOVSS": "ground"}
 # Each output drives the top gates of three slices (MN3 or MP3: 6 um x
 # 0.13 um each, about 7 fF of oxide at the kit's ~9 fF/um2 plus ~3 fF of
 # overlap and fringe) and the Metal3 track across the stage: about 35 fF.

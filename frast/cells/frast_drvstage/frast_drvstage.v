@@ -5,17 +5,22 @@
 // when paths pull both ways (a crowbar the predriver must never ask for).
 // GN3 and GP3, the trackers' outputs, sit at their "on" levels whatever PAD
 // does (frast_casbias's model); their analog levels are its bench's to check.
+// Its ports are the schematic's, supplies included (supply1 a power rail,
+// supply0 a ground rail): the LEF's DIRECTION and USE are read from them.
 `timescale 1ns/1ps
-module frast_drvstage (
-    input  wire IN1_0, input wire IN4_0,
-    input  wire IN1_1, input wire IN4_1,
-    input  wire IN1_2, input wire IN4_2,
-    input  wire VG2,
-    input  wire V09,
-    output wire PAD,
-    output wire GN3,
-    output wire GP3
-);
+module frast_drvstage (IN1_0, IN4_0, IN1_1, IN4_1, IN1_2, IN4_2, VG2, V09, PAD, GN3, GP3,
+                       VDD, IOVDD, IOVSS);
+    input  IN1_0; input IN4_0;
+    input  IN1_1; input IN4_1;
+    input  IN1_2; input IN4_2;
+    input  VG2;
+    input  V09;
+    output PAD;
+    output GN3;
+    output GP3;
+    inout  VDD;   supply1 VDD;
+    inout  IOVDD; supply1 IOVDD;
+    inout  IOVSS; supply0 IOVSS;
     assign GN3 = 1'b1;
     assign GP3 = 1'b0;
     wire up   = ((IN1_0 === 1'b1) || (IN1_1 === 1'b1) || (IN1_2 === 1'b1)) && (VG2 === 1'b0);

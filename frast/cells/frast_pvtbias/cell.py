@@ -134,17 +134,14 @@ INPUTS = ()
 OUTPUT = "VREF"
 SUPPLIES = {"VDD": spec.value("supply.vdd"), "VSS": 0.0}
 BENCH = "bias"
-# VSS is no device's bulk here (both are pMOS): the LEF writer cannot tell
-# its role from the schematic.  VREF is the model's output; it is stated
-# here too because the model's truth table (frast.model, which decides
-# output or tristate) cannot be run for a cell without inputs.
-PIN_ROLES = {"VSS": "ground", "VREF": "output"}
 
 # The nets its damaged copies hit (flow.damage_cases): VREF is its only
-# signal, and MB2's NWell is VREF's (no two inner nets to swap).
+# signal, and MB2's NWell is VREF's (no two inner nets to swap).  VREF's
+# DIRECTION is the model's output, so a LEF saying INPUT must be caught.
 DAMAGE = {
     "pin": "VREF",
     "edge_well": "VREF",
+    "direction": ("VREF", "OUTPUT", "INPUT"),
 }
 
 
