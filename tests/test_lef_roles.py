@@ -59,3 +59,12 @@ def test_supplies_and_bias_cell_roles():
 def test_model_port_missing_from_schematic(cases):
     with pytest.raises(ValueError, match=r"port\(s\) \['EN'\] of module frast_pvtbias are no ports of"):
         lef.roles("frast_pvtbias", model_path=cases / "lef_roles_pvtbias_extra_port.v")
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_bench_supplies_are_the_models(cell, stages):
+    """The benches' supplies (cell.py SUPPLIES: a rail and its level) are the
+    model's: the same ports, ground at 0 V and power above it."""
+    mod = stages(cell).mod
+    want = {p: ("ground" if v == 0.0 else "power") for p, v in mod.SUPPLIES.items()}
+    assert model.supplies(cell) == want
