@@ -35,27 +35,32 @@ def tristate(cell):
 
 
 @functools.lru_cache(maxsize=None)
-def truth_table(cell):
+def truth_table(cell, outputs=None):
     """{bits: out} for every combination of the cell's INPUTS (bits in that
-    order, e.g. '0010'), out one of '0', '1', 'z', 'x'."""
+    order, e.g. '0010'), out one of '0', '1', 'z', 'x' for each of `outputs`
+    (default the cell's OUTPUT alone; a cell whose bench checks several
+    outputs, e.g. frast_casbias's GN3 and GP3, asks for them in order)."""
     mod = cells.module(cell)
-    n = len(mod.INPUTS)
+    outputs = tuple(outputs or (mod.OUTPUT,))
+    n, k = len(mod.INPUTS), len(outputs)
     d = runner.run_dir(cell, "model")
-    conns = ", ".join(f".{p}(v[{n - 1 - i}])" for i, p in enumerate(mod.INPUTS))
-    tb = d / "truth.v"
+    name = "truth_" + "_".join(outputs)
+    conns = ", ".join([f".{p}(v[{n - 1 - i}])" for i, p in enumerate(mod.INPUTS)]
+                      + [f".{p}(out[{k - 1 - j}])" for j, p in enumerate(outputs)])
+    tb = d / f"{name}.v"
     tb.write_text(
-        "// written by frast.model: every input combination, with the model's output\n"
+        "// written by frast.model: every input combination, with the model's outputs\n"
         "`timescale 1ns/1ps\nmodule truth;\n"
-        f"    reg [{n - 1}:0] v;\n    wire out;\n"
-        f"    {cell} dut ({conns}, .{mod.OUTPUT}(out));\n"
+        f"    reg [{n - 1}:0] v;\n    wire [{k - 1}:0] out;\n"
+        f"    {cell} dut ({conns});\n"
         "    integer i;\n"
         f"    initial begin\n        for (i = 0; i < {2 ** n}; i = i + 1) begin\n"
         f"            v = i[{n - 1}:0];\n            #1 $display(\"T %b %b\", v, out);\n"
         "        end\n        $finish;\n    end\nendmodule\n")
-    runner.run(["iverilog", "-g2012", "-o", "truth", cells.model(cell), tb.name], d, "iverilog.log",
+    runner.run(["iverilog", "-g2012", "-o", name, cells.model(cell), tb.name], d, f"iverilog_{name}.log",
                check=True)
-    r = runner.run(["vvp", "-n", "truth"], d, "truth.log", check=True)
-    table = dict(re.findall(r"^T ([01]+) ([01xz])$", r.text(), re.M))
+    r = runner.run(["vvp", "-n", name], d, f"{name}.log", check=True)
+    table = dict(re.findall(rf"^T ([01]{{{n}}}) ([01xz]{{{k}}})$", r.text(), re.M))
     if len(table) != 2 ** n:
         raise ModelError(f"{cell}: the truth table has {len(table)} rows, not {2 ** n}; see {r.log}")
     return table

@@ -1,13 +1,22 @@
 """Post-layout transient of one cell in ngspice, checked against its Verilog model.
 
 1. The cell's vector source (<cell>_vectors.v) drives the Verilog model in
-   Icarus; every printed vector carries the model's expected output.
-2. The extracted netlist is simulated with those vectors as PWL sources, at a
-   corner of cornerMOSlv.lib, a temperature and one VDDIO mode, one thread.
+   Icarus; every printed vector carries the model's expected output:
+       VEC  <bits> <expected>         simulated
+       SKIP <bits> <expected> <why>   not simulated, and why
+   bits one per input in INPUTS order (spaces between them allowed),
+   expected one character per output (outputs()).
+2. The extracted netlist is simulated with the VEC vectors as PWL sources, at
+   a corner of cornerMOSlv.lib, a temperature and one VDDIO mode, one thread.
 3. At the end of each vector each output must be >= swing.high x VDDIO for 1,
-   <= swing.low x VDDIO for 0, and hold its level for z; a cell whose
-   outputs are bias levels, not logic swings, gives each its window
-   (the module's window(pin, level, vddio, inputs) -> (lo, hi) volts).
+   <= swing.low x VDDIO for 0, and hold the level of the vector before for
+   z; a cell whose outputs are bias levels, not logic swings, gives each its
+   window (the module's window(pin, level, vddio, inputs) -> (lo, hi) volts).
+   Any other expected value (x: the model cannot say) fails, as does a z
+   with no level before it: a vector the bench cannot check is a SKIP.
+4. coverage() holds the listing against the model's truth table: every
+   expected value is the model's, every x is a SKIP, and every input takes
+   both edges (simulated, or stated by a SKIP with its why).
 
 The deck pieces here (the extracted cell, supplies, load, the control block)
 serve every bench of the project; held.py is the held-state stress bench.
@@ -15,10 +24,11 @@ serve every bench of the project; held.py is the held-state stress bench.
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from .. import cells, kit, runner, spec
+from .. import cells, kit, model, runner, spec
 
 
 class VectorError(RuntimeError):
@@ -45,32 +55,97 @@ def modes(mod):
     return [spec.value("supply.vdd")]
 
 
-def vectors(cell, mode, run_dir, skipped=None):
-    """[(bits: str, expected: str)] from the model, e.g. ('0010', '1'), one
-    expected character per output (outputs()).  Vectors the source marks
-    SKIP (with its reason) go into `skipped`."""
+class Vector(NamedTuple):
+    """One printed vector: its input bits (INPUTS order, e.g. '0010'), the
+    model's expected output (one character per output) and, for a vector the
+    bench does not simulate (a SKIP line), why; empty for a VEC line."""
+    bits: str
+    expected: str
+    why: str = ""
+
+
+def parse(text, mod):
+    """[Vector] of a vector source's printout, in the order printed.  A VEC
+    or SKIP line that does not read as its format says is an error, never
+    passed over; so is a SKIP without its why."""
+    n, n_out = len(mod.INPUTS), len(outputs(mod))
+    out = []
+    for line in text.splitlines():
+        kind, *words = line.split() or [""]
+        if kind not in ("VEC", "SKIP"):
+            continue
+        bits = ""
+        while words and len(bits) < n and re.fullmatch("[01]+", words[0]):
+            bits += words.pop(0)
+        if len(bits) != n or not words:
+            raise VectorError(f"{line!r}: wanted {n} input bits ({' '.join(mod.INPUTS)}), "
+                              f"then the expected output")
+        expected, why = words[0], " ".join(words[1:])
+        if len(expected) != n_out:
+            raise VectorError(f"{line!r}: {len(expected)} expected values, the cell has {outputs(mod)}")
+        if kind == "VEC" and why:
+            raise VectorError(f"{line!r}: a VEC line ends at its expected output")
+        if kind == "SKIP" and not why:
+            raise VectorError(f"{line!r}: a SKIP line says why the bench does not simulate it")
+        out.append(Vector(bits, expected, why))
+    return out
+
+
+def vectors(cell, mode, run_dir):
+    """[Vector] the cell's vector source prints in this supply mode (its
+    MODE parameter: round(mode x 10)), VEC and SKIP lines in order."""
     mod = cells.module(cell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     exe = run_dir / f"vectors_{int(round(mode * 10))}"
-    runner.run(["iverilog", "-g2012", f"-Pvectors.MODE={int(round(mode * 10))}", "-o", exe,
-                cells.model(cell), cells.vectors(cell)], run_dir, "iverilog.log", check=True)
+    # relative includes: the delay cells' sources include the one they share
+    runner.run(["iverilog", "-g2012", "-grelative-include", f"-Pvectors.MODE={int(round(mode * 10))}",
+                "-o", exe, cells.model(cell), cells.vectors(cell)], run_dir, "iverilog.log", check=True)
     r = runner.run(["vvp", "-n", exe], run_dir, "vectors.log", check=True)
-    out = []
-    for line in r.text().splitlines():
-        m = re.match(r"VEC ([01 ]+) ([01xz]+)$", line.strip())
-        if m:
-            bits = m.group(1).replace(" ", "")
-            if len(bits) != len(mod.INPUTS):
-                raise VectorError(f"vector {line!r} has {len(bits)} bits, cell has {mod.INPUTS}")
-            if len(m.group(2)) != len(outputs(mod)):
-                raise VectorError(f"vector {line!r} has {len(m.group(2))} outputs, cell has {outputs(mod)}")
-            out.append((bits, m.group(2)))
-        elif line.startswith("SKIP") and skipped is not None:
-            skipped.append(line.split(None, 1)[1])
-    if not out:
-        raise VectorError(f"the vector source printed no vector; see {r.log}")
+    out = parse(r.text(), mod)
+    if not simulated(out):
+        raise VectorError(f"the vector source printed no simulated vector; see {r.log}")
     return out
+
+
+def simulated(listing):
+    """The vectors of a listing the bench drives (its VEC lines), in order."""
+    return [v for v in listing if not v.why]
+
+
+def coverage(cell, listing):
+    """What a vector listing ([Vector], as printed) misses of the cell's
+    model, as text; empty when it covers it.
+    - Every vector's expected output is the model's truth-table row.
+    - Every vector the model answers x for is a SKIP (with its why): the
+      bench cannot check an x; nor a z as its first simulated vector.
+    - Every input takes both edges, 0->1 and 1->0: two consecutive simulated
+      vectors (as the bench drives them) show it, or a SKIP vector states it
+      (its bits differ from the vector printed just before it in that
+      input, that way)."""
+    mod = cells.module(cell)
+    table = model.truth_table(cell, outputs(mod))
+    problems = []
+    for v in listing:
+        line = f"{'SKIP' if v.why else 'VEC'} {v.bits} {v.expected}"
+        if v.expected != table[v.bits]:
+            problems.append(f"{line}: the model says {table[v.bits]}")
+        if not v.why and "x" in table[v.bits]:
+            problems.append(f"{line}: the model answers x, which the bench cannot check: a SKIP with its why")
+    sims = simulated(listing)
+    if not sims:
+        problems.append("no simulated vector")
+    elif "z" in sims[0].expected:
+        problems.append(f"VEC {sims[0].bits} {sims[0].expected}: the first simulated vector expects z, "
+                        f"with no level before it to hold")
+    pairs = list(zip(sims, sims[1:])) + [(a, b) for a, b in zip(listing, listing[1:]) if b.why]
+    edges = {(i, a.bits[i] + b.bits[i]) for a, b in pairs for i in range(len(mod.INPUTS))}
+    for i, pin in enumerate(mod.INPUTS):
+        for edge, name in (("01", "rising"), ("10", "falling")):
+            if (i, edge) not in edges:
+                problems.append(f"{pin}: no {name} edge ({edge[0]}->{edge[1]}): no two consecutive "
+                                f"simulated vectors show it and no SKIP vector states it")
+    return problems
 
 
 def input_edge(mod, pin):
@@ -204,7 +279,7 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
     lv = mod.levels(mode)
     for i, pin in enumerate(mod.INPUTS):
         lo, hi = lv[pin]
-        bits = [b[i] for b, _ in vecs]
+        bits = [v[0][i] for v in vecs]
         changes = [(k * hold, hi if bits[k] == "1" else lo) for k in range(1, len(bits))]
         ramp = input_edge(mod, pin)
         lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, ramp))}")
@@ -225,7 +300,7 @@ class SimResult:
     failures: list = field(default_factory=list)
     seconds: float = 0.0
     vectors: int = 0
-    skipped: list = field(default_factory=list)
+    skipped: list = field(default_factory=list)     # [Vector] the source marks SKIP, with why
 
 
 def read_wrdata(path):
@@ -253,7 +328,9 @@ def level_problem(v, expected, mode, window=None):
 
 
 def check(cell, vecs, mode, corner, wave, temp=None):
-    """Each vector's settled output against the model's value."""
+    """Each simulated vector's settled output against the model's value: a
+    1 or 0 its level (or window), a z the level of the vector before; any
+    other value (x) fails, as does a z with no vector before it."""
     mod = cells.module(cell)
     _, edge, hold = bench_times(mod)
     res = SimResult(mode, corner, temp, vectors=len(vecs))
@@ -262,18 +339,23 @@ def check(cell, vecs, mode, corner, wave, temp=None):
     window = getattr(mod, "window", None)
     for i, pin in enumerate(outputs(mod)):
         out, end_v = wave[f"v({pin.lower()})"], None
-        for k, (bits, outs) in enumerate(vecs):
+        for k, (bits, outs, *_) in enumerate(vecs):
             exp = outs[i]
             t_end = (k + 1) * hold - edge
             v = float(np.interp(t_end, t, out))
             where = f"vector {k} ({bits}) at {t_end * 1e9:.2f} ns: {pin}="
-            if exp in "01":
+            if exp in ("0", "1"):
                 inputs = {name: int(b) for name, b in zip(mod.INPUTS, bits)}
                 why = level_problem(v, exp, mode, window(pin, exp, mode, inputs) if window else None)
                 if why:
                     res.failures.append(where + why)
-            elif exp == "z" and end_v is not None and abs(v - end_v) > spec.value("swing.low") * mode:
+            elif exp == "z" and end_v is None:
+                res.failures.append(f"{where}{v:.3f} V, model says z with no level before it to hold")
+            elif exp == "z" and abs(v - end_v) > spec.value("swing.low") * mode:
                 res.failures.append(f"{where}{v:.3f} V, model says z: it moved from {end_v:.3f} V")
+            elif exp != "z":
+                res.failures.append(f"{where}{v:.3f} V, model says {exp}: a simulated vector must "
+                                    f"expect 0, 1 or z (one the bench cannot check is a SKIP)")
             end_v = v
     return res
 
@@ -307,10 +389,10 @@ def run(cell, netlist, mode, corner, run_dir, temp=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     if not cells.module(cell).INPUTS:
         return run_levels(cell, netlist, mode, corner, run_dir, temp)
-    skipped = []
-    vecs = vectors(cell, mode, run_dir, skipped)
+    listing = vectors(cell, mode, run_dir)
+    vecs = simulated(listing)
     wave, r = simulate(deck(cell, netlist, vecs, mode, corner, temp, "wave.txt"), run_dir)
     res = check(cell, vecs, mode, corner, wave, temp)
     res.seconds = r.seconds
-    res.skipped = skipped
+    res.skipped = [v for v in listing if v.why]
     return res

@@ -5,8 +5,10 @@
 // stage's benches start from a preset: with PAD low from power-up GP3 floats
 // between MHP's and MFP's thresholds (up to 0.14 V at VDDIO = VDD) until PAD
 // first rises and MHP pulls it to VG2 (a slightly weaker first pull-up);
-// every level checked here follows a PAD edge.  MODE is kept for the bench's
-// interface: 12 for VDDIO = VDD, 24 for 2 x VDD.
+// every level checked here follows a PAD edge.  VG2 is the bias the stage
+// never moves (frast_drvslice's vectors say why): its edges are printed as
+// SKIP vectors, with why, after the simulated ones (it leaves its bias and
+// returns to it).  MODE: 12 for VDDIO = VDD, 24 for 2 x VDD.
 `timescale 1ns/1ps
 module vectors;
     parameter MODE = 12;
@@ -23,11 +25,24 @@ module vectors;
         end
     endtask
 
+    // VG2's edge, stated, not simulated
+    localparam BIAS_WHY = MODE == 24 ? "at 2 x VDD a moved one would put 2 x VDD on an oxide"
+                                     : "at 1 x VDD a moved one would couple into a tri-stated PAD";
+    task bias(input g2);
+        begin
+            vg2 = g2;
+            #1 $display("SKIP %b %b %b%b VG2 %0s: the stage never moves a cascode gate's bias; %0s",
+                        pad, vg2, gn3, gp3, g2 ? "leaves its bias" : "returns to its bias", BIAS_WHY);
+        end
+    endtask
+
     initial begin
         apply(1'b1);
         apply(1'b0);
         apply(1'b1);
         apply(1'b0);
+        bias(1'b1);
+        bias(1'b0);
         $finish;
     end
 endmodule

@@ -1,27 +1,7 @@
-// Vector source for frast_pdly2 benches: drives the model and prints each input
-// vector with the model's OUT, so expected values come from the model.  The
-// reference VP is a bias level, always present; IN starts active (the
-// operating point with IN held) and takes both edges twice.  (MODE is kept
-// for the bench's interface.)
-`timescale 1ns/1ps
-module vectors;
-    parameter MODE = 12;
-    reg in, ref_;
-    wire out;
-    frast_pdly2 dut (.IN(in), .VP(ref_), .OUT(out));
-
-    task apply(input v);
-        begin
-            in = v; ref_ = 1'b1;
-            #1 $display("VEC %b %b %b", in, ref_, out);
-        end
-    endtask
-
-    initial begin
-        apply(1'b0);
-        apply(1'b1);
-        apply(1'b0);
-        apply(1'b1);
-        $finish;
-    end
-endmodule
+// Vector source for frast_pdly2 benches: the delay cells' shared one
+// (frast/pvt/dly_vectors.vh) with this cell's module, its reference VP, and
+// IN active low (it turns the measured pMOS stack MPS on: VX rises).
+`define DLY_CELL frast_pdly2
+`define DLY_REF VP
+`define DLY_ACTIVE 1'b0
+`include "../../pvt/dly_vectors.vh"
