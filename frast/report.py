@@ -40,11 +40,27 @@ def _pair(v, x, u, ok):
 
 def _model_table(st):
     # the supply the bench ran at: VDDIO, or VDD for a cell without a pad supply
-    rows = ["| supply | corner | vectors (crowbar vectors not driven) | verdict |", "|---|---|---|---|"]
+    rows = ["| supply | corner | vectors simulated (not simulated) | verdict |", "|---|---|---|---|"]
     for (m, c), r in st.results["sims"].items():
         rows.append(f"| {m:g} V | {c} | {r.vectors} ({len(r.skipped)}) | "
                     f"{'follows the model' if not r.failures else f'{len(r.failures)} FAILURES'} |")
     return rows
+
+
+def _skipped_table(st):
+    """The vectors the source prints as SKIP, with why, in each supply mode
+    (the source prints the same ones at every corner)."""
+    by_mode = {}
+    for (m, _), r in st.results["sims"].items():
+        by_mode.setdefault(m, r.skipped)
+    if not any(by_mode.values()):
+        return []
+    rows = ["Vectors not simulated (the vector source's SKIP lines), with why:", "",
+            f"| supply | inputs ({' '.join(st.mod.INPUTS)}) | model ({' '.join(sim.outputs(st.mod))}) | why |",
+            "|---|---|---|---|"]
+    for m, skipped in by_mode.items():
+        rows += [f"| {m:g} V | {' '.join(v.bits)} | {' '.join(v.expected)} | {v.why} |" for v in skipped]
+    return rows + [""]
 
 
 def _edge_table(st):
@@ -223,6 +239,7 @@ def write(st):
         "",
         *_model_table(st),
         "",
+        *_skipped_table(st),
         *(_held_section(st) if "held" in r else []),
         "## Damaged copies (each must be caught; a control must pass)",
         "",
