@@ -7,8 +7,8 @@
 // first rises and MHP pulls it to VG2 (a slightly weaker first pull-up);
 // every level checked here follows a PAD edge.  VG2 is the bias the stage
 // never moves (frast_drvslice's vectors say why): its edges are printed as
-// SKIP vectors, with why, after the simulated ones (it leaves its bias and
-// returns to it).  MODE: 12 for VDDIO = VDD, 24 for 2 x VDD.
+// SKIP vectors, with the mode's why (MODE: 12 for VDDIO = VDD, 24 for
+// 2 x VDD), after the simulated ones: it leaves its bias and returns to it.
 `timescale 1ns/1ps
 module vectors;
     parameter MODE = 12;

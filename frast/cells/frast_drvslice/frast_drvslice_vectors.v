@@ -5,10 +5,10 @@
 // (VG2 = GP3 = VDDIO - VDD, GN3 = V09 = VDD: the paper's Vg2 and V09, and
 // frast_casbias's levels) that the stage never moves: at 2 x VDD a moved one
 // would put 2 x VDD on an oxide, and at 1 x VDD it would couple into a
-// tri-stated PAD.  Their edges are printed as SKIP vectors, with why, after
-// the simulated ones: each leaves its bias from the last simulated vector
-// and returns to it.  IN1 and IN4 take all 4 pairs.  (MODE is kept for the
-// bench's interface: 12 for VDDIO = VDD, 24 for 2 x VDD.)
+// tri-stated PAD.  Their edges are printed as SKIP vectors, with the mode's
+// why (MODE: 12 for VDDIO = VDD, 24 for 2 x VDD), after the simulated ones:
+// each leaves its bias from the last simulated vector and returns to it.
+// IN1 and IN4 take all 4 pairs.
 // Each vector is applied twice, once after a pull-up preset and once after a
 // pull-down preset, so every output edge and every hold is exercised.
 // A vector the model answers x for (both paths on: a crowbar, which the

@@ -1,11 +1,12 @@
 // Vector source for frast_drvstage benches: drives the model and prints each
 // input vector with the model's PAD, so expected values come from the model.
 // VG2 and V09 are bias levels the stage never moves (frast_drvslice's
-// vectors say why); their edges are printed as SKIP vectors, with why, after
-// the simulated ones: each leaves its bias from the last simulated vector
-// (the tri-state) and returns to it.  Every code of paths that the predriver can ask for
-// (one path, two, all three) pulls up and pulls down, each after the
-// opposite preset; the tri-state is held after each preset too.
+// vectors say why); their edges are printed as SKIP vectors, with the
+// mode's why, after the simulated ones: each leaves its bias from the last
+// simulated vector (the tri-state) and returns to it.  Every code of paths
+// that the predriver can ask for (one path, two, all three) pulls up and
+// pulls down, each after the opposite preset; the tri-state is held after
+// each preset too.
 `timescale 1ns/1ps
 module vectors;
     parameter MODE = 12;
