@@ -77,33 +77,36 @@ def tristate(cell, path=None):
     return "z" in truth_table(cell, path).values()
 
 
-def _truth_table(cell, path=None):
+def _truth_table(cell, path=None, outputs=None):
     mod = cells.module(cell)
-    n = len(mod.INPUTS)
+    outputs = tuple(outputs or (mod.OUTPUT,))
+    n, k = len(mod.INPUTS), len(outputs)
     src, d = _source(cell, path)
+    name = "truth_" + "_".join(outputs)
     # the inputs reach the module through a wire, so a planted copy that
     # declares an input an output still compiles (a reg cannot take an
     # output port) and its table is read
-    conns = [f".{p}(w[{n - 1 - i}])" for i, p in enumerate(mod.INPUTS)] + [f".{mod.OUTPUT}(out)"]
+    conns = ([f".{p}(w[{n - 1 - i}])" for i, p in enumerate(mod.INPUTS)]
+             + [f".{p}(out[{k - 1 - j}])" for j, p in enumerate(outputs)])
     if n:
         decl = f"    reg [{n - 1}:0] v;\n    wire [{n - 1}:0] w = v;\n"
         show = f"v = i[{n - 1}:0];\n            #1 $display(\"T %b %b\", v, out);"
     else:           # a cell without inputs (a bias cell): one row, its bits ''
         decl = ""
         show = "#1 $display(\"T  %b\", out);"
-    tb = d / "truth.v"
+    tb = d / f"{name}.v"
     tb.write_text(
-        "// written by frast.model: every input combination, with the model's output\n"
+        "// written by frast.model: every input combination, with the model's outputs\n"
         "`timescale 1ns/1ps\nmodule truth;\n"
-        f"{decl}    wire out;\n"
+        f"{decl}    wire [{k - 1}:0] out;\n"
         f"    {cell} dut ({', '.join(conns)});\n"
         "    integer i;\n"
         f"    initial begin\n        for (i = 0; i < {2 ** n}; i = i + 1) begin\n"
         f"            {show}\n"
         "        end\n        $finish;\n    end\nendmodule\n")
-    runner.run(["iverilog", "-g2012", "-o", "truth", src, tb.name], d, "iverilog.log", check=True)
-    r = runner.run(["vvp", "-n", "truth"], d, "truth.log", check=True)
-    table = dict(re.findall(r"^T ([01]*) ([01xz])$", r.text(), re.M))
+    runner.run(["iverilog", "-g2012", "-o", name, src, tb.name], d, f"iverilog_{name}.log", check=True)
+    r = runner.run(["vvp", "-n", name], d, f"{name}.log", check=True)
+    table = dict(re.findall(rf"^T ([01]{{{n}}}) ([01xz]{{{k}}})$", r.text(), re.M))
     if len(table) != 2 ** n:
         raise ModelError(f"{cell}: the truth table has {len(table)} rows, not {2 ** n}; see {r.log}")
     return table
@@ -112,11 +115,14 @@ def _truth_table(cell, path=None):
 _cell_truth_table = functools.lru_cache(maxsize=None)(_truth_table)
 
 
-def truth_table(cell, path=None):
+def truth_table(cell, path=None, outputs=None):
     """{bits: out} for every combination of the cell's INPUTS (bits in that
     order, e.g. '0010'; '' the one row of a cell without inputs), out one of
-    '0', '1', 'z', 'x'."""
-    return _cell_truth_table(cell) if path is None else _truth_table(cell, path)
+    '0', '1', 'z', 'x' for each of `outputs` (default the cell's OUTPUT
+    alone; a cell whose bench checks several outputs, e.g. frast_casbias's
+    GN3 and GP3, asks for them in order).  path: a planted copy of the model."""
+    outputs = tuple(outputs) if outputs else None
+    return _cell_truth_table(cell, None, outputs) if path is None else _truth_table(cell, path, outputs)
 
 
 def output(cell, inputs):
