@@ -87,13 +87,13 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
 | lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take 1.6 s each, against 45 s with resistances | `frast/signoff/pex.py` |
-| sims | model-following bench: vectors from the Verilog model (Icarus), both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
+| sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
 | remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches | `frast/signoff/remeasure.py` |
 | unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
-| lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader), DIRECTION and USE as the Verilog model and the schematic's bulks say (OpenROAD's OpenDB) | `frast/signoff/lef.py` |
+| lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader); DIRECTION and USE (read back by OpenROAD's OpenDB) as the Verilog model says, never a table of the cell's own: every model declares all its schematic's ports, a supply as `inout VDD; supply1 VDD;` (power) or `supply0` (ground), which Yosys reads as an inout tied to 1 or 0; an output is OUTPUT TRISTATE where the model can leave the cell's output at z. The schematic's wells must agree with the supplies (a pMOS bulk or an isolbox tub is power, an nMOS bulk or an isolbox's substrate ground); a port missing on either side or a supply its wells contradict stops the stage (`tests/test_lef_roles.py`, planted models `tests/cases/lef_roles_*.v`) | `frast/signoff/lef.py`, `frast/model.py` |
 | unique | KLayout XOR of Activ/GatPoly/Metal1 against every sg13g2_stdcell and sg13g2_io cell | `frast/signoff/unique.py` |
 | damages | damaged copies of the cell and of its views and lists; each must be caught by the step named, and each control must pass | `frast/damage.py`, `frast/flow.py` |
 
