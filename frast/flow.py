@@ -17,7 +17,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, cells, damage, figures, kit, report, runner, spec, unmet
+from . import agreement, build, cells, damage, figures, kit, report, runner, spec, unmet
 from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
 
 REPO = Path(__file__).resolve().parent.parent
@@ -58,10 +58,6 @@ def forward_misses(forward, limit):
 def where(r):
     """Where a held-state run was: VDDIO, corner, temperature, edge."""
     return f"{r.mode:g} V, {r.corner}, {r.temp:g} C, {r.transition}"
-
-
-def resim_agrees(bench, independent, unit):
-    return spec.within(independent, bench, unit, "resim")
 
 
 def stage(fn):
@@ -206,7 +202,8 @@ class Stages:
     @stage
     def remeasure(self):
         """Every stress maximum and every timing figure, re-measured by the
-        independent deck; rows (key, bench, independent, unit, agrees)."""
+        independent deck: frast.agreement rows, each naming its deck's log
+        and measure (agreement.disagreement judges them)."""
         todo = {}
         for (d, p), (v, r) in self.stress()["runs"].items():
             todo.setdefault(r.case, []).append((("stress", d, p), figures.stress_key(d, p), v, "v"))
@@ -230,10 +227,11 @@ class Stages:
 
         def one(item):
             case, ms = item
-            vals = remeasure.run(case, [m for m, *_ in ms], self.dir("remeasure") / case.parent.name)
-            return [(k, v, x, u, resim_agrees(v, x, u)) for (_, k, v, u), x in zip(ms, vals)]
+            log, vals = remeasure.run(case, [m for m, *_ in ms], self.dir("remeasure") / case.parent.name)
+            return [agreement.Row(k, v, x, u, log, remeasure.measure_name(i), "held")
+                    for i, ((_, k, v, u), x) in enumerate(zip(ms, vals))]
         with ThreadPoolExecutor(jobs()) as ex:
-            return sorted(row for rows in ex.map(one, todo.items()) for row in rows)
+            return sorted((row for rows in ex.map(one, todo.items()) for row in rows), key=lambda r: r.key)
 
     @stage
     def unmet(self):
@@ -293,8 +291,7 @@ class Stages:
             out += [f"oxide stress above the limit: {x}" for x in r["stress"]["oxide"]]
         if "figures" in r:
             out += [f"figures: {x}" for x in r["figures"]["diff"]]
-        out += [f"re-measure disagrees: {k}: bench {v:.4g}, independent {x:.4g}"
-                for k, v, x, _, ok in r.get("remeasure", []) if not ok]
+        out += agreement.failures(r.get("remeasure", []))
         out += [f"unmet list: {x}" for x in r.get("unmet", [])]
         out += [f"damage not caught: {n}" for n, caught in r.get("damages", {}).items()
                 if not caught and not n.startswith("control")]
@@ -468,14 +465,16 @@ def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
 def remeasure_other_corner(st, d):
     """The independent deck must see the run it is given: the slowest edge's
     case, re-measured at the corner where that edge is fastest, must disagree
-    with the bench."""
+    with the bench, as agreement.disagreement judges the deck's log (a deck
+    that gives no value raises: it does not count as caught)."""
     r = max((x for x in st.held() if x.delay), key=lambda x: x.delay)
     fast = min((x for x in st.held() if x.delay and (x.mode, x.temp, x.transition) ==
                 (r.mode, r.temp, r.transition)), key=lambda x: x.delay)
     case = damage.text_copy(r.case, d / "other_corner" / "case.json", f'"corner": "{r.corner}"',
                             f'"corner": "{fast.corner}"')
-    [x] = remeasure.run(case, [("delay",)], d / "other_corner")
-    return not resim_agrees(r.delay, x, "s")
+    log, [x] = remeasure.run(case, [("delay",)], d / "other_corner")
+    row = agreement.Row(figures.edge_key("delay", r), r.delay, x, "s", log, remeasure.measure_name(0), "held")
+    return agreement.disagreement(row) is not None
 
 
 def main(argv):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, draw, figures, spec, unmet
+from . import agreement, cells, draw, figures, spec, unmet
 from .damage import damage_verdict
 from .signoff import held, sim
 
@@ -28,14 +28,16 @@ def _area(gds, cell):
 
 
 def _remeasured(st):
-    """{figure key: (bench, independent, unit, agrees)}"""
-    return {k: (v, x, u, ok) for k, v, x, u, ok in st.results["remeasure"]}
+    """{figure key: its frast.agreement row}"""
+    return {row.key: row for row in st.results["remeasure"]}
 
 
-def _pair(v, x, u, ok):
-    f, shown = SCALE[u]
+def _pair(row):
+    """bench / independent, marked where the deck's own log disagrees."""
+    f, shown = SCALE[row.unit]
     digits = figures.DIGITS[shown]
-    return f"{v * f:.{digits}f} / {x * f:.{digits}f}" + ("" if ok else " **DISAGREE**")
+    return (f"{row.bench * f:.{digits}f} / {row.independent * f:.{digits}f}"
+            + ("" if agreement.disagreement(row) is None else " **DISAGREE**"))
 
 
 def _model_table(st):
@@ -53,7 +55,7 @@ def _edge_table(st):
             "|---|---|---|---|---|---|"]
     for r in sorted(filter(figures.is_timing, st.results["held"]),
                     key=lambda r: (-r.mode, r.corner, r.transition)):
-        cols = [_pair(*rem[figures.edge_key(w, r)]) if figures.edge_key(w, r) in rem else "-"
+        cols = [_pair(rem[figures.edge_key(w, r)]) if figures.edge_key(w, r) in rem else "-"
                 for w, _ in figures.EDGE_FIGURES]
         rows.append(f"| {r.transition} ({r.kind}) | {r.mode:g} V | {r.corner} | " + " | ".join(cols) + " |")
     return rows
@@ -72,7 +74,7 @@ def _stress_table(st):
         if v > limit:
             mark = "**oxide FAIL**" if p in held.OXIDE else (
                 "unmet list" if unmet.key(st.cell, k) in listed else "**NOT LISTED**")
-        rows.append(f"| {d} | {p[0]}-{p[1]} | {_pair(*rem[k])} | {where} | {mark} |")
+        rows.append(f"| {d} | {p[0]}-{p[1]} | {_pair(rem[k])} | {where} | {mark} |")
     return rows
 
 
@@ -84,7 +86,7 @@ def _forward_table(st):
     for (d, j), (v, where) in sorted(s["forward"].items()):
         k = figures.forward_key(d, j)
         mark = "" if v <= limit else ("unmet list" if unmet.key(st.cell, k) in listed else "**NOT LISTED**")
-        rows.append(f"| {d} | {j} | {_pair(*rem[k])} | {where} | {mark} |")
+        rows.append(f"| {d} | {j} | {_pair(rem[k])} | {where} | {mark} |")
     return rows
 
 
@@ -96,7 +98,7 @@ def _static_table(st):
     rows = ["| held state | VDDIO | corner | IOVDD leakage (nA) | "
             + " | ".join(f"from {p} (nA)" for p in pins) + " |",
             "|---|---|---|---|" + "---|" * len(pins)]
-    shown = lambda k: _pair(*rem[k]) if k in rem else str(regen.get(k, {}).get("value", "-"))
+    shown = lambda k: _pair(rem[k]) if k in rem else str(regen.get(k, {}).get("value", "-"))
     for m, c, t in figures.timing_points():
         for state in st.mod.HELD:
             key = f"leakage {state} {m:g}V {c} {t:g}C"

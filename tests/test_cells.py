@@ -6,7 +6,7 @@ import ast
 
 import pytest
 
-from frast import cells, flow, model, spec
+from frast import agreement, cells, flow, model, spec
 from frast.signoff import held, sim
 
 CELLS = cells.names()
@@ -118,12 +118,21 @@ def test_committed_figures_equal_the_measured_ones(hst):
 
 
 def test_every_stress_maximum_and_timing_figure_is_remeasured(hst):
-    rows = {k for k, *_ in hst.remeasure()}
-    assert rows == set(hst.figures()["regenerated"])
+    """Every figure has a row, and each row's value is in its deck's own log."""
+    rows = hst.remeasure()
+    assert {r.key for r in rows} == set(hst.figures()["regenerated"])
+    unread = []
+    for r in rows:
+        try:
+            agreement.read_back(r)
+        except agreement.NotInDeck as e:
+            unread.append(f"{r.key}: {e}")
+    assert unread == [], "\n".join(unread)
 
 
 def test_independent_remeasure_agrees(hst):
-    bad = [f"{k}: bench {v:.4g}, independent {x:.4g}" for k, v, x, _, ok in hst.remeasure() if not ok]
+    """Judged on each deck's log (frast.agreement), not on a stored verdict."""
+    bad = agreement.failures(hst.remeasure())
     assert bad == [], "\n".join(bad)
 
 

@@ -5,7 +5,7 @@ relative limit) past them."""
 import numpy as np
 import pytest
 
-from frast import figures, flow, spec, unmet
+from frast import agreement, figures, flow, spec, unmet
 from frast.signoff import held, sim
 
 LIMIT = spec.value("stress.limit")
@@ -125,23 +125,23 @@ def test_unmet_forward_row_takes_the_forward_limit(cases):
 # ---- the independent re-measure: 0.02 V, 5 % or 2 ps -------------------------
 def test_resim_agreement():
     v = spec.value("tolerance.resim_abs_v")
-    assert not flow.resim_agrees(1.30, 1.30 + v + STEP / 10, "v")
-    assert flow.resim_agrees(1.30, 1.30 + v - STEP / 10, "v")
+    assert not agreement.within(1.30, 1.30 + v + STEP / 10, "v")
+    assert agreement.within(1.30, 1.30 + v - STEP / 10, "v")
     rel = spec.value("tolerance.resim_rel")
-    assert not flow.resim_agrees(600e-12, 600e-12 * (1 + 1.02 * rel), "s")
-    assert flow.resim_agrees(600e-12, 600e-12 * (1 + 0.98 * rel), "s")
+    assert not agreement.within(600e-12, 600e-12 * (1 + 1.02 * rel), "s")
+    assert agreement.within(600e-12, 600e-12 * (1 + 0.98 * rel), "s")
     floor = spec.value("tolerance.resim_abs_s")
-    assert not flow.resim_agrees(10e-12, 10e-12 + 1.1 * floor, "s")
-    assert flow.resim_agrees(10e-12, 10e-12 + 0.9 * floor, "s")
+    assert not agreement.within(10e-12, 10e-12 + 1.1 * floor, "s")
+    assert agreement.within(10e-12, 10e-12 + 0.9 * floor, "s")
     floor = spec.value("tolerance.resim_abs_a")      # a held state's static current
-    assert not flow.resim_agrees(0.0, 1.1 * floor, "a")
-    assert flow.resim_agrees(0.0, 0.9 * floor, "a")
-    assert not flow.resim_agrees(7.7e-6, 7.7e-6 * (1 + 1.02 * rel), "a")
-    assert flow.resim_agrees(7.7e-6, 7.7e-6 * (1 + 0.98 * rel), "a")
+    assert not agreement.within(0.0, 1.1 * floor, "a")
+    assert agreement.within(0.0, 0.9 * floor, "a")
+    assert not agreement.within(7.7e-6, 7.7e-6 * (1 + 1.02 * rel), "a")
+    assert agreement.within(7.7e-6, 7.7e-6 * (1 + 0.98 * rel), "a")
     # what the re-measure is for: a factor of 2, a swapped edge, min for max
-    assert not flow.resim_agrees(623e-12, 2 * 623e-12, "s")
-    assert not flow.resim_agrees(623e-12, 316e-12, "s")
-    assert not flow.resim_agrees(2.195, 1.21, "v")
+    assert not agreement.within(623e-12, 2 * 623e-12, "s")
+    assert not agreement.within(623e-12, 316e-12, "s")
+    assert not agreement.within(2.195, 1.21, "v")
 
 
 # ---- junction forward bias: stress.forward_limit ------------------------------

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from frast import spec, unmet
+from frast import agreement, spec, unmet
 from frast.pvt import bench, derive, signoff
 
 
@@ -118,7 +118,8 @@ def test_five_distinct_codes_at_the_nominal_temperature(det):
 
 
 def test_independent_remeasure_agrees(det):
-    bad = [f"{k}: bench {v}, independent {w}" for k, v, w, ok in det.remeasure() if not ok]
+    """Judged on each deck's log (frast.agreement), not on a stored verdict."""
+    bad = agreement.failures(det.remeasure())
     assert bad == [], "\n".join(bad)
 
 

@@ -8,7 +8,10 @@ input's edge in the last period), each comparator's switching point (VX
 and the reference FIND ... WHEN its OUT crosses VDD/2) and the clocking
 supply current (AVG).
 One run per corner and temperature, from the clock low; the idle current
-from the same circuit's operating point with the clock held low.
+from the same circuit's operating point with the clock held low.  run()
+only runs the two decks; read() takes the figures back from a deck's log,
+so that agreement with the bench (frast.agreement) is judged on what
+ngspice itself wrote.
 """
 import re
 from pathlib import Path
@@ -75,41 +78,56 @@ def deck(netlists, corner, temp):
     return "\n".join(out) + "\n"
 
 
+def _results(text):
+    """{measure: value} of every meas result and printed value in a log;
+    None for a measure ngspice reports as failed (e.g. no crossing)."""
+    out = {name.lower(): None for name in re.findall(r"^\s*meas tran (\S+) .* failed!\s*$", text, re.M)}
+    for name, v in re.findall(r"^(\S+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", text, re.M | re.I):
+        out[name.lower()] = float(v)
+    return out
+
+
+def read(log):
+    """{figure: value} of what one deck's log holds: from the transient deck
+    'codes' (one per read period), 'crossing <inst>' (s, None: no crossing
+    in the half period), 'switching point <inst>' (V, VX minus its
+    reference; None without a crossing) and 'clocking current' (A); from the
+    idle deck 'idle current' (A).  A figure is absent where the log lacks
+    one of its measures (neither a value nor ngspice's 'failed')."""
+    m = _results(Path(log).read_text(errors="replace"))
+    vdd = spec.value("supply.vdd")
+    out = {}
+    periods = [[f"{b}_{k}" for b in ("ns", "nf", "ps", "pf")] for k in range(1, spec.value("detector.periods"))]
+    if all(b in m for bits in periods for b in bits):
+        out["codes"] = [None if any(m[b] is None for b in bits) else
+                        "".join("1" if m[b] > vdd / 2 else "0" for b in bits) for bits in periods]
+    for name, *_ in DETECTOR:
+        e, x, vx, vr = (f"{p}_{name.lower()}" for p in ("e", "x", "vx", "vr"))
+        if e not in m or x not in m:
+            continue
+        # a crossing after the half period is the next period's: none in this one
+        crossing = None if m[e] is None or m[x] is None or \
+            m[x] - m[e] > 0.5 / spec.value("detector.clock") else m[x] - m[e]
+        out[f"crossing {name}"] = crossing
+        if vx in m and vr in m:
+            out[f"switching point {name}"] = None if None in (m[vx], m[vr], crossing) else m[vx] - m[vr]
+    if "iavg" in m:
+        out["clocking current"] = None if m["iavg"] is None else -m["iavg"]
+    if "i(vsup)" in m:
+        out["idle current"] = None if m["i(vsup)"] is None else -m["i(vsup)"]
+    return out
+
+
 def run(netlists, corner, temp, run_dir):
-    """{'codes': [...], 'crossing': {inst: s or None}, 'i_clocking': A}."""
+    """Run the transient deck and the idle deck (the same circuit with the
+    clock held low, its operating point) in run_dir; returns their logs
+    (transient, idle), for read()."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "remeasure.spice").write_text(deck(netlists, corner, temp))
     r = runner.run(["ngspice", "-b", "remeasure.spice"], run_dir, "remeasure.log")
-    text = r.text()
-
-    def val(name):
-        m = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
-        return float(m.group(1)) if m else None
-    vdd = spec.value("supply.vdd")
-    n = spec.value("detector.periods")
-    codes = []
-    for k in range(1, n):
-        bits = [val(f"{b}_{k}") for b in ("ns", "nf", "ps", "pf")]
-        codes.append(None if None in bits else "".join("1" if b > vdd / 2 else "0" for b in bits))
-    crossing = {}
-    for name, *_ in DETECTOR:
-        e, x = val(f"e_{name}"), val(f"x_{name}")
-        # a crossing after the half period is the next period's: none in this one
-        crossing[name] = None if e is None or x is None or x - e > 0.5 / spec.value("detector.clock") \
-            else x - e
-    threshold = {}
-    for name, *_ in DETECTOR:
-        a, b = val(f"vx_{name}"), val(f"vr_{name}")
-        if a is not None and b is not None and crossing[name] is not None:
-            threshold[name] = a - b
-    i = val("iavg")
-    # idle: the same circuit with the clock held low, its operating point
     idle = re.sub(r"^VC CLK 0 PULSE\(.*$", "VC CLK 0 0", deck(netlists, corner, temp), flags=re.M)
     idle = re.sub(r"^tran .*?(?=^quit)", "op\nprint i(VSUP)\n", idle, flags=re.M | re.S)
     (run_dir / "idle.spice").write_text(idle)
     ri = runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log")
-    m = re.search(r"^i\(vsup\)\s*=\s*(\S+)", ri.text(), re.M | re.I)
-    return {"codes": codes, "crossing": crossing, "threshold": threshold,
-            "i_clocking": None if i is None else -i, "i_idle": -float(m.group(1)) if m else None,
-            "log": r.log}
+    return r.log, ri.log

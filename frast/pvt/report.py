@@ -10,7 +10,7 @@ the damaged-reference run.
 """
 from pathlib import Path
 
-from .. import cells, spec
+from .. import agreement, cells, spec
 from ..report import _area
 from . import bench, derive
 from .signoff import REPORT
@@ -18,13 +18,13 @@ from .signoff import REPORT
 DETECTOR_CELLS = ("frast_pvtbias", *bench.DELAY_CELLS.values())
 
 
-def _shown(key, v):
-    """A re-measured figure in the unit its key implies."""
+def _shown(unit, v):
+    """A re-measured figure in the display unit of its row's unit."""
     if isinstance(v, list) or v is None:
         return "-" if v is None else " ".join(map(str, v))
-    if "switching point" in key:
+    if unit == "switch":
         return f"{v * 1e3:+.1f} mV"
-    if "current" in key:
+    if unit == "a":
         return f"{v * 1e6:.3f} uA"
     return f"{v * 1e6:.3f} us"
 
@@ -92,8 +92,10 @@ def write(det, path=REPORT):
                    + f" | {r.i_idle * 1e6:.2f} | {r.i_clocking * 1e6:.2f} | {th} |")
     out += ["", "## Re-measured by an independent deck (frast/pvt/remeasure.py)", "",
             "| figure | bench | independent | |", "|---|---|---|---|"]
-    for k, v, w, ok in det.remeasure():
-        out.append(f"| {k} | {_shown(k, v)} | {_shown(k, w)} | {'agrees' if ok else '**DISAGREES**'} |")
+    for row in det.remeasure():
+        ok = agreement.disagreement(row) is None
+        out.append(f"| {row.key} | {_shown(row.unit, row.bench)} | {_shown(row.unit, row.independent)} | "
+                   f"{'agrees' if ok else '**DISAGREES**'} |")
     d = det.damage()
     out += ["", "## Damage", "",
             f"frast_ndly with its comparator's reference (VN) cut, extracted and run in the detector "

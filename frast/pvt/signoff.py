@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cells, damage, runner, spec, unmet
+from .. import agreement, cells, damage, runner, spec, unmet
 from ..flow import stage as step
 from ..signoff import pex as pexmod
 from . import CAPS, bench, caps, derive, remeasure
@@ -145,37 +145,35 @@ class Detector:
 
     @step
     def remeasure(self):
-        """Each corner at the nominal temperature re-measured: codes exact,
-        crossing times and clocking current within the re-measure tolerance."""
+        """Each corner and temperature re-measured: frast.agreement rows, each
+        naming its deck's log and the figure's name in it (codes exact,
+        crossing times and currents within the re-measure tolerance, the
+        switching points within resim_abs_switch)."""
         t_nom = spec.value("pvt.nominal_temperature")
         runs = [r for r in self.bench() if r.start == bench.START[0]]
 
         def one(r):
-            x = remeasure.run(self.netlists(), r.corner, r.temp, self.root / "remeasure" / f"{r.corner}_{r.temp:g}")
+            tran, idle = remeasure.run(self.netlists(), r.corner, r.temp,
+                                       self.root / "remeasure" / f"{r.corner}_{r.temp:g}")
+            found = {tran: remeasure.read(tran), idle: remeasure.read(idle)}
             at = f"{r.corner} {r.temp:g} C"
-            rows = [(f"{at} codes", r.codes, x["codes"], r.codes == x["codes"])]
-            for inst, v in r.crossing.items():
-                w = x["crossing"][inst]
-                ok = (v is None and w is None) or (v is not None and w is not None and
-                                                   spec.within(w, v, "s", "resim"))
-                rows.append((f"{at} {bench.DELAY_CELLS[inst]} crossing", v, w, ok))
-            for inst in bench.DELAY_CELLS:
-                v, w = r.threshold.get(inst), x["threshold"].get(inst)
-                ok = (v is None and w is None) or (v is not None and w is not None and
-                                                   abs(v - w) <= spec.value("tolerance.resim_abs_switch"))
-                rows.append((f"{at} {bench.DELAY_CELLS[inst]} switching point", v, w, ok))
-            for what in ("i_clocking", "i_idle"):
-                v, w = getattr(r, what), x[what]
-                ok = w is not None and abs(w - v) <= spec.value("tolerance.resim_rel") * abs(v)
-                rows.append((f"{at} {what.replace('i_', '')} current", v, w, ok))
+
+            def row(key, value, measure, unit, log=tran):
+                return agreement.Row(f"{at} {key}", value, found[log].get(measure), unit, log, measure,
+                                     "detector")
+            rows = [row("codes", r.codes, "codes", "code")]
+            rows += [row(f"{bench.DELAY_CELLS[inst]} crossing", v, f"crossing {inst}", "s")
+                     for inst, v in r.crossing.items()]
+            rows += [row(f"{cell} switching point", r.threshold.get(inst), f"switching point {inst}", "switch")
+                     for inst, cell in bench.DELAY_CELLS.items()]
+            rows += [row("clocking current", r.i_clocking, "clocking current", "a"),
+                     row("idle current", r.i_idle, "idle current", "a", idle)]
             # the derivation's currents and cell capacitances predict each
             # Delay Cell 1's crossing; the independent deck measures it
             if r.temp == t_nom:
                 for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
                     pred = predicted_crossing(self.derivation()["table"], cur, cap, r.corner, inst)
-                    w = x["crossing"][inst]
-                    ok = w is not None and spec.within(w, pred, "s", "resim") if pred is not None else w is None
-                    rows.append((f"{at} {cap} crossing predicted by the derivation", pred, w, ok))
+                    rows.append(row(f"{cap} crossing predicted by the derivation", pred, f"crossing {inst}", "s"))
             return rows
         with ThreadPoolExecutor(self.jobs()) as ex:
             return [row for rows in ex.map(one, runs) for row in rows]
@@ -215,8 +213,7 @@ class Detector:
                 if x.startswith("code ") and "Table I" in x and key in missed:
                     continue              # an UNMET.md row (checked by unmet)
                 out.append(f"detector {run.corner} {run.temp:g} C ({run.start}): {x}")
-        out += [f"re-measure disagrees: {k}: bench {v}, independent {w}" for k, v, w, ok in r.get("remeasure", [])
-                if not ok]
+        out += agreement.failures(r.get("remeasure", []))
         if "damage" in r and not r["damage"]["caught"]:
             out.append(f"damage not caught: {DAMAGED}'s reference cut, detector codes {r['damage']['codes']}")
         out += [f"unmet list: {x}" for x in r.get("unmet", [])]

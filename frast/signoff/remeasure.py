@@ -7,9 +7,11 @@ hand-written schematic and the extracted netlist itself, instantiates the
 extracted cell as a subcircuit (the bench flattens it), builds its own
 sources, and lets ngspice measure: a stress maximum by vecmax(abs(...)) over
 each finger's two nodes, a delay and a slew by meas TRIG/TARG, an energy by
-meas INTEG.  Agreement with the bench (the spec's resim tolerances) then
-catches a wrong orientation, a swapped edge or sense, a min for a max, a
-wrong scale or corner.
+meas INTEG.  Each value is echoed to the deck's log as `REMEASURE <measure>
+<value>`; read() takes it back from there, so that agreement with the bench
+(frast.agreement, the spec's resim tolerances) is judged on what the deck
+itself wrote.  It catches a wrong orientation, a swapped edge or sense, a
+min for a max, a wrong scale or corner.
 """
 import json
 import re
@@ -133,7 +135,7 @@ def deck(case, measures):
     t_static = case["t_first"] - step
     wells = _wells(case["netlist"], mod)
     for k, m in enumerate(measures):
-        tag = f"m{k}"
+        tag = measure_name(k)
         if m[0] == "forward" and (m[1], m[2]) in wells:
             p_node, n_node = (_node(n, ports) for n in wells[(m[1], m[2])])
             lines.append(f"let {tag} = vecmax(v({p_node})-v({n_node}))")
@@ -222,18 +224,36 @@ def _start(case, text, run_dir):
     return text.replace("\n.control\n", "\n" + "\n".join(sets) + "\n.control\n", 1)
 
 
+def measure_name(k):
+    """The name of the k-th measure in the deck and in its log's echo lines."""
+    return f"m{k}"
+
+
+def read(log):
+    """{measure name: value} of every `REMEASURE <measure> <value>` line the
+    deck echoed into its log; a measure ngspice could not evaluate echoes no
+    number and is absent."""
+    found = re.findall(r"^REMEASURE (m\d+) (\S+)", Path(log).read_text(errors="replace"), re.M)
+    out = {}
+    for name, text in found:
+        try:
+            out[name] = float(text)
+        except ValueError:
+            pass
+    return out
+
+
 def run(case_path, measures, run_dir):
-    """Re-measure; returns [value] in the order of measures (V, s, J, A)."""
+    """Re-measure; returns the deck's log and [value] in the order of
+    measures (V, s, J, A), the k-th read back from the log under
+    measure_name(k)."""
     case = json.loads(Path(case_path).read_text())
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "remeasure.spice").write_text(_start(case, deck(case, measures), run_dir))
     log = _ngspice(run_dir, "remeasure.spice")
-    found = dict(re.findall(r"^REMEASURE (m\d+) (\S+)", log.read_text(), re.M))
-    out = []
-    for k in range(len(measures)):
-        try:
-            out.append(float(found[f"m{k}"]))
-        except (KeyError, ValueError):
-            raise RuntimeError(f"the re-measure deck gave no value for {measures[k]}; see {log}") from None
-    return out
+    found = read(log)
+    missing = [m for k, m in enumerate(measures) if measure_name(k) not in found]
+    if missing:
+        raise RuntimeError(f"the re-measure deck gave no value for {missing[0]}; see {log}")
+    return log, [found[measure_name(k)] for k in range(len(measures))]
