@@ -151,6 +151,9 @@ class Detector:
         switching points within resim_abs_switch)."""
         t_nom = spec.value("pvt.nominal_temperature")
         runs = [r for r in self.bench() if r.start == bench.START[0]]
+        # once, before the threads: a step is not guarded against two threads
+        # entering it at once, and the derivation writes its own files
+        table = self.derivation()["table"]
 
         def one(r):
             tran, idle = remeasure.run(self.netlists(), r.corner, r.temp,
@@ -172,7 +175,7 @@ class Detector:
             # Delay Cell 1's crossing; the independent deck measures it
             if r.temp == t_nom:
                 for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
-                    pred = predicted_crossing(self.derivation()["table"], cur, cap, r.corner, inst)
+                    pred = predicted_crossing(table, cur, cap, r.corner, inst)
                     rows.append(row(f"{cap} crossing predicted by the derivation", pred, f"crossing {inst}", "s"))
             return rows
         with ThreadPoolExecutor(self.jobs()) as ex:
