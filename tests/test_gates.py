@@ -7,7 +7,7 @@ or 0.1 % of a relative limit past it."""
 import numpy as np
 import pytest
 
-from frast import figures, flow, spec, unmet
+from frast import agreement, figures, flow, unmet
 from frast.signoff import held, sim
 
 
@@ -122,30 +122,30 @@ def test_unmet_forward_row_takes_the_forward_limit(cases):
 # ---- the independent re-measure: 0.02 V, 5 % or 2 ps -------------------------
 def test_resim_agreement():
     # resim_abs_v 0.02 V (resim_rel_v 0: the floor alone)
-    assert not flow.resim_agrees(1.30, 1.322, "v")
-    assert not flow.resim_agrees(1.30, 1.278, "v")
-    assert flow.resim_agrees(1.30, 1.318, "v")
-    assert flow.resim_agrees(1.30, 1.282, "v")
+    assert not agreement.within(1.30, 1.322, "v")
+    assert not agreement.within(1.30, 1.278, "v")
+    assert agreement.within(1.30, 1.318, "v")
+    assert agreement.within(1.30, 1.282, "v")
     # resim_rel 5 %, on each side
-    assert not flow.resim_agrees(600e-12, 600e-12 * 1.051, "s")
-    assert not flow.resim_agrees(600e-12, 600e-12 * 0.949, "s")
-    assert flow.resim_agrees(600e-12, 600e-12 * 1.049, "s")
-    assert flow.resim_agrees(600e-12, 600e-12 * 0.951, "s")
+    assert not agreement.within(600e-12, 600e-12 * 1.051, "s")
+    assert not agreement.within(600e-12, 600e-12 * 0.949, "s")
+    assert agreement.within(600e-12, 600e-12 * 1.049, "s")
+    assert agreement.within(600e-12, 600e-12 * 0.951, "s")
     # resim_abs_s 2 ps
-    assert not flow.resim_agrees(10e-12, 12.2e-12, "s")
-    assert flow.resim_agrees(10e-12, 11.8e-12, "s")
+    assert not agreement.within(10e-12, 12.2e-12, "s")
+    assert agreement.within(10e-12, 11.8e-12, "s")
     # resim_abs_a 5 pA: a held state's static current
-    assert not flow.resim_agrees(0.0, 5.5e-12, "a")
-    assert flow.resim_agrees(0.0, 4.5e-12, "a")
-    assert not flow.resim_agrees(7.7e-6, 7.7e-6 * 1.051, "a")
-    assert flow.resim_agrees(7.7e-6, 7.7e-6 * 1.049, "a")
+    assert not agreement.within(0.0, 5.5e-12, "a")
+    assert agreement.within(0.0, 4.5e-12, "a")
+    assert not agreement.within(7.7e-6, 7.7e-6 * 1.051, "a")
+    assert agreement.within(7.7e-6, 7.7e-6 * 1.049, "a")
     # resim_abs_j 5 fJ
-    assert not flow.resim_agrees(0.0, 5.5e-15, "j")
-    assert flow.resim_agrees(0.0, 4.5e-15, "j")
+    assert not agreement.within(0.0, 5.5e-15, "j")
+    assert agreement.within(0.0, 4.5e-15, "j")
     # what the re-measure is for: a factor of 2, a swapped edge, min for max
-    assert not flow.resim_agrees(623e-12, 2 * 623e-12, "s")
-    assert not flow.resim_agrees(623e-12, 316e-12, "s")
-    assert not flow.resim_agrees(2.195, 1.21, "v")
+    assert not agreement.within(623e-12, 2 * 623e-12, "s")
+    assert not agreement.within(623e-12, 316e-12, "s")
+    assert not agreement.within(2.195, 1.21, "v")
 
 
 # ---- junction forward bias: stress.forward_limit ------------------------------
