@@ -165,8 +165,10 @@ class Detector:
                 return agreement.Row(f"{at} {key}", value, found[log].get(measure), unit, log, measure,
                                      "detector")
             rows = [row("codes", r.codes, "codes", "code")]
-            rows += [row(f"{bench.DELAY_CELLS[inst]} crossing", v, f"crossing {inst}", "s")
-                     for inst, v in r.crossing.items()]
+            # every delay cell's row, also where the bench run read none (it
+            # stopped): its crossing then stands against the deck's, not unchecked
+            rows += [row(f"{cell} crossing", r.crossing.get(inst), f"crossing {inst}", "s")
+                     for inst, cell in bench.DELAY_CELLS.items()]
             rows += [row(f"{cell} switching point", r.threshold.get(inst), f"switching point {inst}", "switch")
                      for inst, cell in bench.DELAY_CELLS.items()]
             rows += [row("clocking current", r.i_clocking, "clocking current", "a"),
