@@ -91,7 +91,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
-| remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches | `frast/signoff/remeasure.py` |
+| remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches. Agreement is never a stored flag: each re-measured figure keeps its deck's log and the measure's name in it, and `frast/agreement.py` reads the value back from the log with that deck's own reader and compares it with the bench's under the spec's resim tolerances (the PVT detector's deck alike: codes exactly, switching points within `resim_abs_switch`); a missing log, a missing measure or a stored value the log does not hold fails. The verdict, the reports, the tests and the other-corner damage all use it; `tests/test_remeasure.py` plants each way it must fail | `frast/signoff/remeasure.py`, `frast/agreement.py` |
 | unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
 | lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader); DIRECTION and USE (read back by OpenROAD's OpenDB) as the Verilog model says, never a table of the cell's own: every model declares all its schematic's ports, a supply as `inout VDD; supply1 VDD;` (power) or `supply0` (ground), which Yosys reads as an inout tied to 1 or 0; an output is OUTPUT TRISTATE where the model can leave the cell's output at z. The schematic's wells must agree with the supplies (a pMOS bulk or an isolbox tub is power, an nMOS bulk or an isolbox's substrate ground); a port missing on either side or a supply its wells contradict stops the stage (`tests/test_lef_roles.py`, planted models `tests/cases/lef_roles_*.v`) | `frast/signoff/lef.py`, `frast/model.py` |
 | unique | KLayout XOR of Activ/GatPoly/Metal1 against every sg13g2_stdcell and sg13g2_io cell | `frast/signoff/unique.py` |
