@@ -40,11 +40,11 @@ so does a row for one that is built, or for none.
 
 | key | target | measured | what |
 |---|---|---|---|
-| `build: frast_vg2det` | built | not built | cell: the Vg2 VDDIO detector: Vg2 at 0 for VDDIO = VDD and at VDD for VDDIO = 2 x VDD (the paper, Section II-D, 2), Fig. 6) |
-| `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (the paper, Section II-D, 3), Fig. 7) |
-| `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (the paper, Section II-D, Fig. 5) |
-| `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (the paper, Section II-B, Fig. 3) |
-| `build: frast_codelogic` | built | not built | block: the code logic: Table II reconstructed (NS NF PS PF VNL VPL En RstPVT RstL to Ncode[3:1], Pcode[3:1]; the paper, Section II-C) in Verilog, Yosys on sg13g2_stdcell, OpenROAD inside the pad footprint, DRC and LVS |
+| `build: frast_vg2det` | built | not built | cell: the Vg2 VDDIO detector: Vg2 at 0 for VDDIO = VDD and at VDD for VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-D, 2), Fig. 6) |
+| `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (2×VDD output buffer paper, Section II-D, 3), Fig. 7) |
+| `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (2×VDD output buffer paper, Section II-D, Fig. 5) |
+| `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-B, Fig. 3) |
+| `build: frast_codelogic` | built | not built | block: the code logic: Table II reconstructed (NS NF PS PF VNL VPL En RstPVT RstL to Ncode[3:1], Pcode[3:1]; 2×VDD output buffer paper, Section II-C) in Verilog, Yosys on sg13g2_stdcell, OpenROAD inside the pad footprint, DRC and LVS |
 | `build: frast_mux2` | built | not built | cell: frast_mux2: a row cell (3.78 um rows, 0.48 um sites) with an asymmetric select, drawn beside the kit's sg13g2_stdcell |
 | `build: frast_mux2 Liberty` | built | not built | view: frast_mux2's Liberty at three corners (typical, slow, fast), from a characteriser of the project's, each entry re-measured by a plain ngspice .meas deck |
 | `build: frast_rowblock` | built | not built | block: a routed OpenROAD block using every row cell, timed by OpenSTA with the project's Liberty and the kit's, DRC and LVS clean |
@@ -54,7 +54,7 @@ so does a row for one that is built, or for none.
 | `build: datasheet` | built | not built | view: frast_txpad's datasheet: swing, slew, delay, supply current and maximum rate at VDDIO 1.2 V and 2.4 V, at the stated load |
 | `build: acceptance: data rate` | built | not built | acceptance: frast_txpad's data rate at the typical and the slow corner, with and without compensation |
 | `build: acceptance: slew spread` | built | not built | acceptance: frast_txpad's slew spread over the corners, compensated smaller than uncompensated |
-| `build: acceptance: leakage reduction` | built | not built | acceptance: the dynamic leakage with the leakage reduction against without it (the paper, Section II-B, Fig. 4) |
+| `build: acceptance: leakage reduction` | built | not built | acceptance: the dynamic leakage with the leakage reduction against without it (2×VDD output buffer paper, Section II-B, Fig. 4) |
 | `build: fault: mux select and data swapped` | built | not built | fault: frast_mux2 with its select and a data input swapped: LVS must catch it |
 | `build: fault: Vg2 contact removed` | built | not built | fault: the Vg2 node's only contact removed in frast_vg2det: LVS must catch it |
 | `build: frast_rxschmitt` | built | not built | next release: a Schmitt-trigger receiver for the pad (VDDIO 1.2 V or 2.4 V at 1.2 V devices) |

@@ -13,12 +13,21 @@ frast_casbias: the PAD trackers of the driving stage, shared by its slices.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: GN3 35 fF, GP3 35 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 2.4 V | mos_tt | 4 (0) | follows the model |
-| 2.4 V | mos_ss | 4 (0) | follows the model |
-| 1.2 V | mos_tt | 4 (0) | follows the model |
-| 1.2 V | mos_ss | 4 (0) | follows the model |
+| 2.4 V | mos_tt | 4 (2) | follows the model |
+| 2.4 V | mos_ss | 4 (2) | follows the model |
+| 1.2 V | mos_tt | 4 (2) | follows the model |
+| 1.2 V | mos_ss | 4 (2) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (PAD VG2) | model (GN3 GP3) | why |
+|---|---|---|---|
+| 2.4 V | 0 1 | 1 0 | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 0 0 | 1 0 | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 1.2 V | 0 1 | 1 0 | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 0 0 | 1 0 | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -36,16 +45,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: G
 
 | stage | seconds |
 |---|---|
-| layout | 0.6 |
-| drc | 10.5 |
+| layout | 1.1 |
+| drc | 19.8 |
 | array | 0.0 |
-| drc_array | 11.5 |
+| drc_array | 23.9 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 2.5 |
-| lvs_array | 2.5 |
-| lef | 0.4 |
-| unique | 0.2 |
-| pex | 9.0 |
-| sims | 9.6 |
-| damages | 7.9 |
+| lvs | 4.7 |
+| lvs_array | 5.9 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 18.0 |
+| sims | 19.3 |
+| damages | 19.0 |

@@ -13,12 +13,37 @@ frast_drvslice: one three-high stacked pMOS/nMOS path of the driving stage.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: PAD 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 2.4 V | mos_tt | 14 (2) | follows the model |
-| 2.4 V | mos_ss | 14 (2) | follows the model |
-| 1.2 V | mos_tt | 14 (2) | follows the model |
-| 1.2 V | mos_ss | 14 (2) | follows the model |
+| 2.4 V | mos_tt | 14 (10) | follows the model |
+| 2.4 V | mos_ss | 14 (10) | follows the model |
+| 1.2 V | mos_tt | 14 (10) | follows the model |
+| 1.2 V | mos_ss | 14 (10) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN1 VG2 GP3 GN3 V09 IN4) | model (PAD) | why |
+|---|---|---|---|
+| 2.4 V | 1 0 0 1 1 0 | x | crowbar: both paths on, which the predriver's break-before-make never asks for |
+| 2.4 V | 1 0 0 1 1 0 | x | crowbar: both paths on, which the predriver's break-before-make never asks for |
+| 2.4 V | 1 1 0 1 1 1 | z | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 1 1 1 | 1 | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 1 1 1 1 | z | GP3 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 1 1 1 | 1 | GP3 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 0 1 1 | 1 | GN3 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 1 1 1 | 1 | GN3 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 1 0 1 | 1 | V09 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 1 0 0 1 1 1 | 1 | V09 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 1.2 V | 1 0 0 1 1 0 | x | crowbar: both paths on, which the predriver's break-before-make never asks for |
+| 1.2 V | 1 0 0 1 1 0 | x | crowbar: both paths on, which the predriver's break-before-make never asks for |
+| 1.2 V | 1 1 0 1 1 1 | z | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 1 1 1 | 1 | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 1 1 1 1 | z | GP3 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 1 1 1 | 1 | GP3 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 0 1 1 | 1 | GN3 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 1 1 1 | 1 | GN3 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 1 0 1 | 1 | V09 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 1 0 0 1 1 1 | 1 | V09 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -38,16 +63,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: P
 
 | stage | seconds |
 |---|---|
-| layout | 0.8 |
-| drc | 19.7 |
+| layout | 0.9 |
+| drc | 17.1 |
 | array | 0.0 |
-| drc_array | 17.1 |
+| drc_array | 22.8 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 5.2 |
-| lvs_array | 5.2 |
+| lvs | 5.7 |
+| lvs_array | 4.4 |
 | lef | 0.7 |
-| unique | 0.3 |
-| pex | 9.6 |
-| sims | 13.2 |
-| damages | 9.9 |
+| unique | 0.2 |
+| pex | 14.5 |
+| sims | 19.1 |
+| damages | 16.8 |

@@ -14,12 +14,25 @@ frast_drvstage: the driving stage: three frast_drvslice paths and the frast_casb
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: PAD 100 fF.
 
-| VDDIO | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 2.4 V | mos_tt | 15 (0) | follows the model |
-| 2.4 V | mos_ss | 15 (0) | follows the model |
-| 1.2 V | mos_tt | 15 (0) | follows the model |
-| 1.2 V | mos_ss | 15 (0) | follows the model |
+| 2.4 V | mos_tt | 15 (4) | follows the model |
+| 2.4 V | mos_ss | 15 (4) | follows the model |
+| 1.2 V | mos_tt | 15 (4) | follows the model |
+| 1.2 V | mos_ss | 15 (4) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN1_0 IN4_0 IN1_1 IN4_1 IN1_2 IN4_2 VG2 V09) | model (PAD) | why |
+|---|---|---|---|
+| 2.4 V | 0 1 0 1 0 1 1 1 | z | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 0 1 0 1 0 1 0 1 | z | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 0 1 0 1 0 1 0 0 | z | V09 leaves its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 2.4 V | 0 1 0 1 0 1 0 1 | z | V09 returns to its bias: the stage never moves a cascode gate's bias; at 2 x VDD a moved one would put 2 x VDD on an oxide |
+| 1.2 V | 0 1 0 1 0 1 1 1 | z | VG2 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 0 1 0 1 0 1 0 1 | z | VG2 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 0 1 0 1 0 1 0 0 | z | V09 leaves its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
+| 1.2 V | 0 1 0 1 0 1 0 1 | z | V09 returns to its bias: the stage never moves a cascode gate's bias; at 1 x VDD a moved one would couple into a tri-stated PAD |
 
 ## Held-state bench (post-layout)
 
@@ -679,6 +692,7 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 - IN1_0 and IN4_0 swapped (LVS): caught
 - inner-node labels NN1_0 and NP1_1 swapped (LVS names): caught
 - inner node NP2_0 cut (LVS): caught
+- a stacked cascode's gate cut from V09 (LVS): caught
 - isolated p-well NN2_1: its only tap removed (LVS): caught
 - LEF pin IN1_0 moved off its shape (LEF check): caught
 - NWell X4_2 widened to the right edge (array LVS): caught
@@ -694,21 +708,21 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 1.9 |
-| drc | 27.7 |
+| layout | 1.7 |
+| drc | 29.1 |
 | array | 0.0 |
-| drc_array | 39.1 |
+| drc_array | 34.0 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 5.2 |
-| lvs_array | 5.8 |
-| lef | 0.7 |
+| lvs | 4.8 |
+| lvs_array | 4.6 |
+| lef | 0.8 |
 | unique | 0.3 |
-| pex | 31.4 |
-| sims | 42.0 |
-| held | 286.1 |
-| stress | 0.1 |
-| figures | 0.0 |
-| remeasure | 30.0 |
+| pex | 49.6 |
+| sims | 62.0 |
+| held | 382.6 |
+| stress | 0.2 |
+| figures | 0.1 |
+| remeasure | 45.7 |
 | unmet | 0.0 |
-| damages | 110.2 |
+| damages | 174.9 |

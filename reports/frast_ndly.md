@@ -13,10 +13,17 @@ frast_ndly: N-Delay Cell 1 of the N-PVT variation detector, with C_N1.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 1.2 V | mos_tt | 4 (0) | follows the model |
-| 1.2 V | mos_ss | 4 (0) | follows the model |
+| 1.2 V | mos_tt | 4 (2) | follows the model |
+| 1.2 V | mos_ss | 4 (2) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN VN) | model (OUT) | why |
+|---|---|---|---|
+| 1.2 V | 0 0 | x | VN falls: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
+| 1.2 V | 0 1 | 0 | VN rises: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -34,16 +41,16 @@ Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Load
 
 | stage | seconds |
 |---|---|
-| layout | 1.3 |
-| drc | 21.9 |
+| layout | 1.5 |
+| drc | 26.1 |
 | array | 0.0 |
-| drc_array | 24.4 |
+| drc_array | 32.7 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 4.0 |
-| lvs_array | 4.6 |
-| lef | 0.5 |
-| unique | 0.2 |
-| pex | 14.9 |
-| sims | 43.9 |
-| damages | 12.6 |
+| lvs | 5.0 |
+| lvs_array | 4.4 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 13.1 |
+| sims | 39.8 |
+| damages | 17.5 |

@@ -13,10 +13,17 @@ frast_ndly2: N-Delay Cell 2 of the N-PVT variation detector, with C_N2.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 1.2 V | mos_tt | 4 (0) | follows the model |
-| 1.2 V | mos_ss | 4 (0) | follows the model |
+| 1.2 V | mos_tt | 4 (2) | follows the model |
+| 1.2 V | mos_ss | 4 (2) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN VN) | model (OUT) | why |
+|---|---|---|---|
+| 1.2 V | 0 0 | x | VN falls: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
+| 1.2 V | 0 1 | 0 | VN rises: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -35,15 +42,15 @@ Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Load
 | stage | seconds |
 |---|---|
 | layout | 1.4 |
-| drc | 21.8 |
+| drc | 28.9 |
 | array | 0.0 |
-| drc_array | 23.8 |
+| drc_array | 37.4 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 4.1 |
-| lvs_array | 4.8 |
-| lef | 0.5 |
-| unique | 0.2 |
-| pex | 14.8 |
-| sims | 43.4 |
-| damages | 12.6 |
+| lvs | 5.4 |
+| lvs_array | 4.6 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 16.1 |
+| sims | 48.4 |
+| damages | 16.2 |

@@ -13,10 +13,17 @@ frast_pdly: P-Delay Cell 1 of the P-PVT variation detector, with C_P1.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 1.2 V | mos_tt | 4 (0) | follows the model |
-| 1.2 V | mos_ss | 4 (0) | follows the model |
+| 1.2 V | mos_tt | 4 (2) | follows the model |
+| 1.2 V | mos_ss | 4 (2) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN VP) | model (OUT) | why |
+|---|---|---|---|
+| 1.2 V | 1 0 | x | VP falls: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
+| 1.2 V | 1 1 | 1 | VP rises: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -34,16 +41,16 @@ Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Load
 
 | stage | seconds |
 |---|---|
-| layout | 1.5 |
-| drc | 22.6 |
+| layout | 1.6 |
+| drc | 25.5 |
 | array | 0.0 |
-| drc_array | 25.1 |
+| drc_array | 39.8 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 4.2 |
-| lvs_array | 4.2 |
-| lef | 0.6 |
-| unique | 0.2 |
-| pex | 15.6 |
-| sims | 47.9 |
-| damages | 14.3 |
+| lvs | 5.1 |
+| lvs_array | 5.2 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 16.6 |
+| sims | 49.1 |
+| damages | 15.2 |

@@ -13,10 +13,17 @@ frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
-| 1.2 V | mos_tt | 4 (0) | follows the model |
-| 1.2 V | mos_ss | 4 (0) | follows the model |
+| 1.2 V | mos_tt | 4 (2) | follows the model |
+| 1.2 V | mos_ss | 4 (2) | follows the model |
+
+Vectors not simulated (the vector source's SKIP lines), with why:
+
+| supply | inputs (IN VP) | model (OUT) | why |
+|---|---|---|---|
+| 1.2 V | 1 0 | x | VP falls: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
+| 1.2 V | 1 1 | 1 | VP rises: frast_pvtbias holds it at VDD / 2 in every state, it never moves (without it OUT is x) |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -34,16 +41,16 @@ Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Load
 
 | stage | seconds |
 |---|---|
-| layout | 1.5 |
-| drc | 22.3 |
+| layout | 1.1 |
+| drc | 27.4 |
 | array | 0.0 |
-| drc_array | 25.2 |
+| drc_array | 26.7 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
-| lvs | 4.3 |
-| lvs_array | 3.9 |
-| lef | 0.6 |
-| unique | 0.2 |
-| pex | 14.7 |
-| sims | 48.5 |
-| damages | 14.0 |
+| lvs | 4.8 |
+| lvs_array | 5.1 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 15.8 |
+| sims | 50.6 |
+| damages | 15.5 |

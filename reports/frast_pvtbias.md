@@ -13,7 +13,7 @@ frast_pvtbias: the bias of the PVT variation detectors, VREF = VDD / 2.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: VREF 100 fF.
 
-| supply | corner | vectors (crowbar vectors not driven) | verdict |
+| supply | corner | vectors simulated (not simulated) | verdict |
 |---|---|---|---|
 | 1.2 V | mos_tt | 1 (0) | follows the model |
 | 1.2 V | mos_ss | 1 (0) | follows the model |
@@ -25,21 +25,22 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 - Metal1 spacing below M1.b (DRC): caught
 - LEF pin VREF moved off its shape (LEF check): caught
 - NWell VREF widened to the right edge (array LVS): caught
+- VREF given DIRECTION INPUT, LEF re-committed (LEF attributes): caught
 
 ## Stage times
 
 | stage | seconds |
 |---|---|
-| layout | 0.4 |
-| drc | 14.4 |
+| layout | 0.5 |
+| drc | 15.1 |
 | array | 0.0 |
-| drc_array | 13.6 |
+| drc_array | 16.8 |
 | signoff_gds | 0.0 |
 | flat_schematic | 0.0 |
 | lvs | 4.4 |
-| lvs_array | 4.1 |
-| lef | 0.5 |
-| unique | 0.2 |
-| pex | 5.9 |
-| sims | 6.0 |
-| damages | 12.1 |
+| lvs_array | 4.6 |
+| lef | 0.7 |
+| unique | 0.3 |
+| pex | 6.8 |
+| sims | 7.0 |
+| damages | 16.3 |
