@@ -53,7 +53,8 @@ def test_no_project_file_cites_a_paper_by_file_name():
 
 @pytest.mark.parametrize("line,why", [
     ("Paper: ../shared/reference/x.txt, Section II-A", "points outside the project"),
-    ("# Table I of 123_0123456789abcdef.txt", "cites a paper by its file name"),
+    # a numbered name, put together here so this file holds none
+    ("# Table I of " + "123_" + "0123456789abcdef" + ".txt", "cites a paper by its file name"),
     ("FWD = 0.3   # the brief's forward-bias limit", "attributes something"),
 ])
 def test_a_planted_citation_is_caught(tmp_path, line, why):
