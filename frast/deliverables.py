@@ -12,13 +12,12 @@ and every figure is met (frast.unmet checks those rows).
                                       and the problems with UNMET.md
 """
 import glob
-import json
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, unmet
+from . import cells, figures, unmet
 
 REPO = Path(__file__).resolve().parent.parent
 TABLE = REPO / "deliverables.toml"
@@ -101,7 +100,7 @@ def built(d, root=REPO):
         return net in names, f"{cell}'s DAMAGE[{kind!r}] = {declared!r}"
     cell, prefix = d.value
     f = cells.figures(cell) if cell in cells.names() else None
-    keys = json.loads(f.read_text()) if f and f.is_file() else {}
+    keys = figures.read(f) if f and f.is_file() else {}
     return any(k.startswith(prefix) for k in keys), f"{cell}'s figures.json, keys '{prefix}...'"
 
 
