@@ -9,9 +9,16 @@ RC and CC on the runs compared (within 0.015 V).
 kpex runs on Python 3.12 in its own venv (.venv-kpex, made by `make venv`);
 FRAST_KPEX overrides the executable.  One thread, always: its default is 32.
 The netlist it writes is copied to run_dir/<cell>_pex.spice with node names
-made safe for ngspice ('$' starts a comment there, so it must go).
+made safe for ngspice ('$' starts a comment there, so it must go) and in a
+canonical order (canonical()): kpex writes the same circuit with its devices
+in another order, and other names, from one run to the next (KLayout's
+netlist extraction orders devices by memory address), and ngspice's matrix,
+pivots and so its time steps follow the order; the same layout must give
+the same bytes.
 """
+import hashlib
 import os
+import random
 import re
 from pathlib import Path
 
@@ -48,6 +55,114 @@ def sanitise(text):
     return "\n".join(out) + "\n"
 
 
+# an unnamed net kpex numbers ($12, written n12 by safe_node); every other
+# net is a port or a labelled net, whose name is the layout's
+UNNAMED = re.compile(r"n\d+$")
+REFINE_ROUNDS = 20        # colour refinement rounds; a netlist settles in a few
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def _elements(text, where):
+    """(header comments, .SUBCKT line, [element tokens], .ENDS line) of a
+    one-subcircuit netlist, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    head = [l for l in lines if l.startswith("*") and not re.match(r"\*+\s*Date:", l)]
+    sub = [i for i, l in enumerate(lines) if l.upper().startswith(".SUBCKT")]
+    end = [i for i, l in enumerate(lines) if l.upper().startswith(".ENDS")]
+    if len(sub) != 1 or len(end) != 1 or end[0] < sub[0]:
+        raise NetlistError(f"{where}: wanted one .SUBCKT ... .ENDS, found {len(sub)} and {len(end)}")
+    body = [l.split() for l in lines[sub[0] + 1:end[0]] if l.strip() and not l.startswith("*")]
+    return head, lines[sub[0]], body, lines[end[0]]
+
+
+def _terminals(toks):
+    """(nets, the rest, whether the first two nets may swap) of an element:
+    a MOS (name d g s b model params) has D and S interchangeable, a
+    two-terminal C either way round; a subcircuit keeps its order."""
+    name = toks[0]
+    if name[0] in "Cc":
+        return toks[1:3], toks[3:], True
+    if name[0] in "Xx":
+        k = next((i for i, t in enumerate(toks[1:], 1) if "=" in t), len(toks)) - 1   # the model
+        nets, rest = toks[1:k], toks[k:]
+        return nets, rest, len(nets) == 4 and rest[0].startswith("sg13_")
+    raise NetlistError(f"element {name}: only X and C elements are expected in a kpex netlist")
+
+
+def canonical(text, where="netlist"):
+    """The netlist with its elements in one order and its unnamed nets and
+    elements named by what they connect, not by the order kpex met them:
+    the same circuit gives the same text whatever order or names it came in.
+
+    Unnamed nets get colours refined from their elements (kind, model,
+    parameters, which terminal, the other terminals' colours) until the
+    partition is stable, then are numbered n1, n2, ... in colour order;
+    elements are sorted by their text with those names, D and S (and a C's
+    ends) in name order, and numbered per kind."""
+    head, subckt, body, ends = _elements(text, where)
+    els = [_terminals(t) + (t[0],) for t in body]
+    nets = {n for nets, *_ in els for n in nets}
+    colour = {n: ("net", n) if not UNNAMED.match(n) else ("net?",) for n in nets}
+    kind = lambda name, rest: (name[0].upper(), tuple(rest))
+    for _ in range(REFINE_ROUNDS):
+        sig = {n: [] for n in nets if UNNAMED.match(n)}
+        for enets, rest, swap, name in els:
+            for i, n in enumerate(enets):
+                if n in sig:
+                    role = "ds" if swap and i in (0, 2 if len(enets) == 4 else 1) else i
+                    others = sorted(colour[m] for j, m in enumerate(enets) if j != i) if swap else \
+                        [colour[m] for j, m in enumerate(enets) if j != i]
+                    sig[n].append(repr((kind(name, rest), role, others)))
+        new = dict(colour)
+        for n, s in sig.items():
+            new[n] = ("net?", hashlib.sha1(repr((colour[n], sorted(s))).encode()).hexdigest())
+        settled = len(set(new.values())) == len(set(colour.values()))
+        colour = new
+        if settled:
+            break
+    # unnamed nets in colour order; equal colours (nets the circuit cannot
+    # tell apart) by their kpex name, the only order left
+    unnamed = sorted((n for n in nets if UNNAMED.match(n)),
+                     key=lambda n: (colour[n], int(n[1:])))
+    rename = {n: f"n{i}" for i, n in enumerate(unnamed, 1)}
+    rename.update({n: n for n in nets if n not in rename})
+    lines = []
+    for enets, rest, swap, name in els:
+        e = [rename[n] for n in enets]
+        if swap:
+            if len(e) == 4:
+                e[0], e[2] = sorted((e[0], e[2]))
+            else:
+                e[0], e[1] = sorted(e[:2])
+        lines.append((name[0].upper(), re.sub(r"\d+$", "", name), " ".join(e + list(rest))))
+    lines.sort(key=lambda x: (x[0], x[2]))
+    count, out = {}, []
+    for _, prefix, rest in lines:
+        count[prefix] = count.get(prefix, 0) + 1
+        out.append(f"{prefix}{count[prefix]} {rest}")
+    return "\n".join(head + [subckt] + out + [ends]) + "\n"
+
+
+def shuffled(netlist, seed, out):
+    """A copy of an extracted netlist with its elements in a random order
+    (random.Random(seed)) and its unnamed nets renumbered at random: the
+    same circuit as kpex might have written it.  For the benches' order
+    tests."""
+    head, subckt, body, ends = _elements(Path(netlist).read_text(), netlist)
+    rng = random.Random(seed)
+    nets = sorted({n for t in body for n in _terminals(t)[0] if UNNAMED.match(n)}, key=lambda n: int(n[1:]))
+    perm = nets[:]
+    rng.shuffle(perm)
+    rename = dict(zip(nets, perm))
+    body = [[rename.get(x, x) if 0 < i < len(t) else x for i, x in enumerate(t)] for t in body]
+    rng.shuffle(body)
+    Path(out).write_text("\n".join(head + [subckt] + [" ".join(t) for t in body] + [ends]) + "\n")
+    return Path(out)
+
+
 def run(gds, schematic, cell, run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -59,7 +174,7 @@ def run(gds, schematic, cell, run_dir):
     if not found:
         raise runner.ToolFailed(f"kpex wrote no netlist; see {r.log}")
     out = run_dir / f"{cell}_pex.spice"
-    out.write_text(sanitise(found[0].read_text()))
+    out.write_text(canonical(sanitise(found[0].read_text()), found[0]))
     return out, r
 
 
