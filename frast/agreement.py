@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spec
-from .pvt import remeasure as detector_deck
+from .assemblies.pvt import remeasure as detector_deck
 from .signoff import remeasure as held_deck
 
 # each deck's reader of its own log: {measure name: value}

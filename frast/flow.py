@@ -1,41 +1,40 @@
-"""The main job: build and sign off every cell, with a report.
+"""The main job: build and sign off every cell and assembly, with a report.
 
-    python -m frast.flow [--recommit] [CELL ... | pvt]
+    python -m frast.flow [--recommit] [CELL | ASSEMBLY ...]
 
-Each stage runs in build/<cell>/<stage>/, prints its verdict and time, and
-the report goes to reports/<cell>.md.  The tests (tests/) drive the same
-Stages object, so what CI checks is exactly what this job does.
---recommit copies the regenerated LEF and figures into the cell's folder
-after the run (a design change re-commits them, so review shows them).
+Each stage runs in build/<name>/<stage>/, prints its verdict and time, and
+the report goes to reports/<name>.md.  Every stage of every cell and
+assembly starts at once (steps.start): each waits only on the stages it
+reads, and their tool runs share the one pool of `nproc` workers
+(runner.pool).  The tests (tests/) drive the same Session, so what CI checks
+is exactly what this job does.  --recommit copies the regenerated LEF and
+figures into the cell's folder after the run (a design change re-commits
+them, so review shows them); an assembly re-commits what its module names.
 """
 import copy
-import functools
-import os
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import agreement, build, cells, damage, deliverables, figures, kit, report, runner, spec, unmet
+from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, kit, report,
+               runner, spec, unmet)
 from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
+from .steps import Steps, run_all, run_step, stage
 
 REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
-ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "stress",
+ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "order", "stress",
        "figures", "remeasure", "unmet", "damages")
-HELD_STAGES = ("held", "stress", "figures", "remeasure", "unmet")
+HELD_STAGES = ("held", "order", "stress", "figures", "remeasure", "unmet")
+# the seed of the extracted netlists shuffled for the order stage
+ORDER_SEED = 1
 
 
 def stages_of(mod):
     return tuple(s for s in ALL if getattr(mod, "HELD", None) or s not in HELD_STAGES)
-
-
-def jobs():
-    """Worker threads for parallel tool runs: the cores less one."""
-    return max(1, (os.cpu_count() or 2) - 1)
 
 
 def stress_verdict(worst, limit=None):
@@ -64,30 +63,7 @@ def where(r):
     return f"{r.mode:g} V, {r.corner}, {r.temp:g} C, {r.transition}"
 
 
-def stage(fn):
-    """Run a stage once per Stages object; record and print its time.  A
-    stage that raised raises the same error again, without running again."""
-    @functools.wraps(fn)
-    def wrapper(self):
-        name = fn.__name__
-        if name in self.errors:
-            raise self.errors[name]
-        if name not in self.results:
-            t0 = time.monotonic()
-            print(f"[{self.cell}{self.tag}] {name} ...", flush=True)
-            try:
-                self.results[name] = fn(self)
-            except Exception as e:
-                self.errors[name] = e
-                raise
-            finally:
-                self.times[name] = time.monotonic() - t0
-            print(f"[{self.cell}{self.tag}] {name} done in {self.times[name]:.1f} s", flush=True)
-        return self.results[name]
-    return wrapper
-
-
-class Stages:
+class Stages(Steps):
     """Every sign-off step of one cell, each run once and kept.
 
     A damaged copy passes its own module (mod), schematic, build folder
@@ -98,20 +74,17 @@ class Stages:
     def __init__(self, cell, mod=None, schematic=None, root=None, points=None, unmet_list=None,
                  overrides=None):
         kit.check()
+        super().__init__(root or runner.BUILD / cell)
         self.cell = cell
         self.mod = mod or cells.module(cell)
         self.overrides = overrides or {}
         self.schematic = Path(schematic) if schematic else cells.schematic(cell)
-        self.root = Path(root) if root else runner.BUILD / cell
         self.tag = "" if root is None else f" ({self.root.name})"
         self.points = points
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
-        self.results, self.times, self.errors = {}, {}, {}
 
-    def dir(self, name):
-        d = self.root / name
-        d.mkdir(parents=True, exist_ok=True)
-        return d
+    def names(self):
+        return stages_of(self.mod)
 
     @stage
     def layout(self):
@@ -165,14 +138,32 @@ class Stages:
         def one(mc):
             m, c = mc
             return sim.run(self.cell, netlist, m, c, self.dir(f"sim_{m:g}V_{c}"))
-        with ThreadPoolExecutor(min(jobs(), len(runs))) as ex:
-            return {mc: r for mc, r in zip(runs, ex.map(one, runs))}
+        return dict(zip(runs, runner.fanout(one, runs)))
 
     @stage
     def held(self):
         """The held-state bench: every edge from every held state at every PVT point."""
-        return held.run_all(self.cell, self.pex(), self.dir("held"), jobs(), self.points,
-                            label=self.cell + self.tag)
+        return held.run_all(self.cell, self.pex(), self.dir("held"), self.points, label=self.cell + self.tag)
+
+    def order_point(self):
+        """The PVT point of the order stage: the highest VDDIO, the first
+        MOS corner (typical), the nominal temperature."""
+        return (max(spec.value("supply.vddio_modes")), spec.value("pvt.mos_corners")[0],
+                spec.value("pvt.nominal_temperature"))
+
+    @stage
+    def order(self):
+        """The held-state bench at one point, every transition, on the
+        extracted netlist with its elements in another order and its inner
+        nets renumbered (pex.shuffled, seed ORDER_SEED): ngspice must reach
+        the same figures whatever order kpex writes; the differences, [] if
+        none (held.disagreements)."""
+        d = self.dir("order")
+        nl = pex.shuffled(self.pex(), ORDER_SEED, d / f"{self.cell}_shuffled.spice")
+        point = self.order_point()
+        base = {r.transition: r for r in self.held() if (r.mode, r.corner, r.temp) == point}
+        runs = held.run_all(self.cell, nl, d, [point], label=f"{self.cell}{self.tag} order")
+        return [x for r in runs for x in held.disagreements(base[r.transition], r)]
 
     @stage
     def stress(self):
@@ -234,16 +225,14 @@ class Stages:
             log, vals = remeasure.run(case, [m for m, *_ in ms], self.dir("remeasure") / case.parent.name)
             return [agreement.Row(k, v, x, u, log, remeasure.measure_name(i), "held")
                     for i, ((_, k, v, u), x) in enumerate(zip(ms, vals))]
-        with ThreadPoolExecutor(jobs()) as ex:
-            return sorted((row for rows in ex.map(one, todo.items()) for row in rows), key=lambda r: r.key)
+        return sorted((row for rows in runner.fanout(one, todo.items()) for row in rows), key=lambda r: r.key)
 
     @stage
     def unmet(self):
         return (unmet.check(self.cell, self.figures()["regenerated"], self.stress()["misses"],
                             path=self.unmet_list)
                 # a row must name a cell whose figures the flow measures
-                + unmet.unknown_cells([c for c in cells.names() if getattr(cells.module(c), "HELD", None)]
-                                      + [unmet.PVT, deliverables.PREFIX], self.unmet_list))
+                + unmet.unknown_cells(unmet_owners(), self.unmet_list))
 
     @stage
     def lef(self):
@@ -264,11 +253,6 @@ class Stages:
     def damages(self):
         """Each damaged copy and whether its step caught it."""
         return damage_cases(self)
-
-    def all(self):
-        for s in stages_of(self.mod):
-            getattr(self, s)()
-        return self
 
     def failures(self):
         """Every miss of every stage that has run, as text; empty is green."""
@@ -291,6 +275,7 @@ class Stages:
             out += [f"sim {m:g} V {c}: {x}" for x in s.failures]
         for h in r.get("held", []):
             out += [f"held-state bench {where(h)}: {x}" for x in h.failures]
+        out += [f"shuffled netlist: {x}" for x in r.get("order", [])]
         if "stress" in r:
             out += [f"oxide stress above the limit: {x}" for x in r["stress"]["oxide"]]
         if "figures" in r:
@@ -441,9 +426,7 @@ def damage_cases(st):
                 cell, d / "direction"))
     if getattr(st.mod, "HELD", None):
         cases.update(held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches))
-    with ThreadPoolExecutor(jobs()) as ex:
-        futs = {name: ex.submit(fn) for name, fn in cases.items()}
-        return {name: f.result() for name, f in futs.items()}
+    return dict(zip(cases, runner.fanout(lambda fn: fn(), cases.values())))
 
 
 def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
@@ -485,26 +468,112 @@ def remeasure_other_corner(st, d):
     return agreement.disagreement(row) is not None
 
 
-USAGE = "usage: python3 -m frast.flow [--recommit] [CELL ... | pvt]"
+def unmet_owners():
+    """What a row of the unmet list may be keyed by: a cell whose figures
+    the flow measures, an assembly, or the deliverables not built."""
+    return ([c for c in cells.names() if getattr(cells.module(c), "HELD", None)]
+            + assemblies.names() + [deliverables.PREFIX, cost.OWNER])
+
+
+class Assembly(Steps):
+    """An assembly's sign-off, declared in frast/assemblies/<name>/assembly.py:
+    the extracted netlists of its CELLS (each through its cell's own pex
+    stage), then its STEPS (functions of this object, each run once like a
+    stage), then the one unmet check of the figures() it measures."""
+
+    def __init__(self, name, stages=None, root=None, unmet_list=None, quick=False):
+        kit.check()
+        super().__init__(root or runner.BUILD / name)
+        self.cell = name
+        self.mod = assemblies.module(name)
+        self.tag = "" if root is None else f" ({self.root.name})"
+        self.stages = stages or Session().stage
+        self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
+        self.quick = quick
+
+    def names(self):
+        return ("netlists", *self.mod.STEPS, "unmet")
+
+    def __getattr__(self, name):
+        mod = self.__dict__.get("mod")
+        if mod is None or name not in mod.STEPS:
+            raise AttributeError(name)
+        fn = mod.STEPS[name]
+        return lambda: run_step(self, name, lambda: fn(self))
+
+    @stage
+    def netlists(self):
+        """{cell: kpex netlist} of its cells."""
+        cs = self.mod.CELLS
+        return dict(zip(cs, runner.fanout(lambda c: self.stage(c).pex(), cs)))
+
+    @stage
+    def unmet(self):
+        figs, misses = self.mod.figures(self)
+        return unmet.check(self.cell, figs, misses, path=self.unmet_list, target=self.mod.target)
+
+    # after the steps: inside the class body `stage` is the decorator above this
+    def stage(self, cell):
+        """The Stages object of one of its cells (the session's)."""
+        return self.stages(cell)
+
+    def failures(self):
+        return self.mod.failures(self) + [f"unmet list: {x}" for x in self.results.get("unmet", [])]
+
+    def report(self):
+        return self.mod.REPORT.write(self)
+
+    def recommit(self):
+        """Copy what the assembly regenerates and commits (its RECOMMIT:
+        {step: [file name]}) into its folder."""
+        done = []
+        for step, files in getattr(self.mod, "RECOMMIT", {}).items():
+            src = getattr(self, step)()["path"].parent
+            for f in files:
+                shutil.copyfile(src / f, assemblies.ROOT / self.cell / f)
+                done.append(f)
+        return done
+
+
+class Session:
+    """One Stages object per cell and one Assembly per assembly, shared by
+    every step that reads them (the main job's, or a test session's)."""
+
+    def __init__(self):
+        self.objects = {}
+
+    def stage(self, cell):
+        if cell not in self.objects:
+            self.objects[cell] = Stages(cell)
+        return self.objects[cell]
+
+    def assembly(self, name):
+        if name not in self.objects:
+            self.objects[name] = Assembly(name, stages=self.stage)
+        return self.objects[name]
+
+    def get(self, name):
+        return self.assembly(name) if name in assemblies.names() else self.stage(name)
+
+
+USAGE = "usage: python3 -m frast.flow [--recommit] [CELL | ASSEMBLY ...]"
 
 
 def parse(argv):
-    """(recommit, cells, detector) from the command line; a UsageError (one
-    line: what is wrong and what is known) on an unknown option or cell."""
+    """(recommit, names) from the command line: the cells and assemblies
+    named, or every one of them; a UsageError (one line: what is wrong and
+    what is known) on an unknown option or name."""
     opts = [a for a in argv if a.startswith("-")]
     bad = [a for a in opts if a != "--recommit"]
     if bad:
         raise UsageError(f"unknown option {bad[0]!r}; {USAGE}")
     args = [a for a in argv if not a.startswith("-")]
     known = cells.names()
-    unknown = [a for a in args if a != "pvt" and a not in known]
+    unknown = [a for a in args if a not in known and a not in assemblies.names()]
     if unknown:
-        raise UsageError(f"unknown cell {unknown[0]!r}; the cells are {', '.join(known)} (and pvt, the detector)")
-    # "pvt": the PVT detectors' derivation, bench and report (frast/pvt/), run
-    # after the cells when no cell is named
-    detector = not args or "pvt" in args
-    names = [a for a in args if a != "pvt"] if args else list(known)
-    return bool(opts), names, detector
+        raise UsageError(f"unknown cell {unknown[0]!r}; the cells are {', '.join(known)} "
+                         f"(and the assemblies {', '.join(assemblies.names())})")
+    return bool(opts), args or list(known) + assemblies.names()
 
 
 class UsageError(ValueError):
@@ -513,39 +582,40 @@ class UsageError(ValueError):
 
 def main(argv):
     try:
-        recommit, names, detector = parse(argv)
+        recommit, names = parse(argv)
     except UsageError as e:
         print(f"error: {e}", file=sys.stderr, flush=True)
         return 2
+    t0 = time.monotonic()
     try:
         kit.check()
+        session = Session()
+        objs = [session.get(n) for n in names]
+        print(f"frast: {len(objs)} cells and assemblies, {runner.cores()} cores (nproc)", flush=True)
+        run_all(objs)
         bad = []
-        for name in names:
-            st = Stages(name).all()
+        for o in objs:
+            if o.errors:
+                bad += [f"{o.cell}: {s}: {type(e).__name__}: {e}" for s, e in o.errors.items()]
+                continue
             if recommit:
-                again = st.recommit()
-                print(f"[{name}] re-committed its {' and '.join(again)}")
+                again = o.recommit()
+                print(f"[{o.cell}] re-committed its {' and '.join(again)}")
                 for s in again:
-                    del st.results[s]
-                    getattr(st, s)()
-            path = report.write(st)
-            print(f"[{name}] report: {path.relative_to(REPO)}")
-            bad += [f"{name}: {x}" for x in st.failures()]
-        if detector:
-            from .pvt import report as pvt_report
-            from .pvt.signoff import Detector
-            det = Detector().all()
-            if recommit:
-                for f in ("caps.toml", "derivation.md"):
-                    shutil.copyfile(det.derivation()["path"].parent / f, Path(__file__).parent / "pvt" / f)
-                print("[pvt] re-committed caps.toml and derivation.md")
-            print(f"[pvt] report: {pvt_report.write(det).relative_to(REPO)}")
-            bad += [f"pvt: {x}" for x in det.failures()]
+                    if s in o.results:
+                        del o.results[s]
+                        getattr(o, s)()
+            path = o.report() if isinstance(o, Assembly) else report.write(o)
+            print(f"[{o.cell}] report: {path.relative_to(REPO)}")
+            bad += [f"{o.cell}: {x}" for x in o.failures()]
         # every deliverable not built is a row of the one list, and only those
         bad += [f"deliverables: {x}" for x in deliverables.check()]
+        # CI's measured time against its goals (reports/ci-cost.md)
+        bad += [f"ci time: {x}" for x in cost.check()]
     except kit.NoKit as e:
         print(f"error: {e}", flush=True)
         return 2
+    print(f"[cost] {cost.write(time.monotonic() - t0).relative_to(REPO)}")
     print(Path(unmet.LIST).read_text())
     for b in bad:
         print("FAIL", b)

@@ -9,7 +9,6 @@ Every function takes the cell's own model (<cell>.v, read once a session) or,
 given path, another file of the same module: a planted copy, read each time
 in a run folder of its own so the cell's own results stay as they are.
 """
-import functools
 import json
 import re
 from pathlib import Path
@@ -43,7 +42,7 @@ def _yosys_ports(cell, path=None):
     return mod["ports"]
 
 
-_cell_ports = functools.lru_cache(maxsize=None)(_yosys_ports)
+_cell_ports = runner.once(_yosys_ports)
 
 
 def _read_ports(cell, path):
@@ -112,7 +111,7 @@ def _truth_table(cell, path=None, outputs=None):
     return table
 
 
-_cell_truth_table = functools.lru_cache(maxsize=None)(_truth_table)
+_cell_truth_table = runner.once(_truth_table)
 
 
 def truth_table(cell, path=None, outputs=None):

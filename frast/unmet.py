@@ -1,12 +1,15 @@
 """The one list of figures not yet met: UNMET.md at the repo root.
 
-Each row is a markdown table row: | `<cell>: <figure key>` | <= <limit> V |
-<measured> V (...) | why |.  The key names a figure the flow measures (a key
-of the cell's figures, see figures.py); the target is the spec's limit; the
-measured value is the flow's measurement, within the committed tolerance.
+Each row is a markdown table row: | `<owner>: <figure key>` | <target> |
+<measured> (...) | why |.  The owner is a cell or an assembly; the key names
+a figure the flow measures (a key of the cell's figures, see figures.py, or
+of the assembly's figures()); the target is the spec's limit ("<= 1.32 V")
+or what the assembly says its figure must be; the measured value is the
+flow's measurement, within the committed tolerance (a code: the same code).
 A figure that misses its target must have a row; a row whose figure is met
 is stale, and a row that names no measured figure, or states another value
-or target, is wrong.  No release is cut while the list holds a row.
+or target, is wrong.  check() is the one checker of every owner's rows.  No
+release is cut while the list holds a row.
 """
 import re
 from dataclasses import dataclass
@@ -15,8 +18,7 @@ from pathlib import Path
 from . import figures, spec
 
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
-PVT = "pvt"          # the key prefix of the PVT detectors' rows (frast/pvt/signoff.py checks them)
-NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ)\b"
+NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ|nA|fF|min)\b"
 
 
 @dataclass
@@ -50,36 +52,62 @@ def limits():
     return {"stress": spec.value("stress.limit"), "forward": spec.value("stress.forward_limit")}
 
 
-def check(cell, figs, misses, limit=None, path=LIST):
-    """figs: the cell's regenerated figures; misses: the figure keys (without
-    the cell) that miss their limit; limit: {first word of a key: V}, default
-    limits() (a number is the limit of every row).  Returns problems; [] is good."""
-    lims = limits() if limit is None else limit
+def _agrees(x, f):
+    """A row's measured number against the figure's, within the committed
+    tolerance (figures.agrees; a unit without a floor there: relative)."""
+    if f["unit"] in figures.UNITS:
+        return figures.agrees(x, f["value"], f["unit"])
+    return abs(x - f["value"]) <= spec.value("tolerance.committed_rel") * abs(f["value"]) + 1e-9
+
+
+def _limit_target(lims):
+    """target(figure key) for limits by the key's first word: '<= X V'."""
+    def target(fk):
+        lim = lims.get(fk.split()[0]) if isinstance(lims, dict) else lims
+        return None if lim is None else f"<= {lim:g} V"
+    return target
+
+
+def check(owner, figs, misses, limit=None, path=LIST, target=None):
+    """owner: a cell or an assembly; figs: its figures {key: {"value",
+    "unit"}} (unit "code": the value is a code, compared exactly); misses:
+    the figure keys (without the owner) that miss their target; target:
+    figure key -> the target text its row must state (default: '<= X V',
+    X the spec's limit by the key's first word, limits(), or `limit`).
+    Returns problems; [] is good."""
+    target = target or _limit_target(limits() if limit is None else limit)
     name = Path(path).name
-    listed = {r.key: r for r in rows(path) if r.key.startswith(f"{cell}: ")}
+    listed = {r.key: r for r in rows(path) if r.key.startswith(f"{owner}: ")}
     out = []
     for k, r in sorted(listed.items()):
-        fk = k[len(cell) + 2:]
+        fk = k[len(owner) + 2:]
         where = f"{name}:{r.line}: {k}"
         if fk not in figs:
             out.append(f"{where}: names no figure the flow measures")
             continue
-        if fk not in misses:
-            out.append(f"{where}: met now ({figs[fk]['value']} {figs[fk]['unit']}), so the row is stale")
-            continue
-        m = re.match(NUMBER, r.measured)
         f = figs[fk]
-        if not m or m.group(2) != f["unit"]:
-            out.append(f"{where}: measured column {r.measured!r} does not start with a value in {f['unit']}")
-        elif not figures.agrees(float(m.group(1)), f["value"], f["unit"]):
-            out.append(f"{where}: says {m.group(1)} {m.group(2)}, the flow measures {f['value']} {f['unit']}")
-        lim = lims.get(fk.split()[0]) if isinstance(lims, dict) else lims
-        t = re.match(r"<=\s*" + NUMBER, r.target)
-        if lim is None or not t or float(t.group(1)) != lim or t.group(2) != "V":
-            out.append(f"{where}: target {r.target!r} is not the spec's '<= {lim:g} V'"
-                       if lim is not None else f"{where}: the spec gives {fk.split()[0]!r} figures no limit")
-    out += [f"not met and not in {name}: {key(cell, k)} ({figs[k]['value']} {figs[k]['unit']})"
-            for k in sorted(set(misses) - {x[len(cell) + 2:] for x in listed})]
+        if fk not in misses:
+            out.append(f"{where}: met now ({f['value']} {f['unit']}), so the row is stale")
+            continue
+        if f["unit"] == "code":
+            got = (r.measured.split() or [""])[0]
+            if got != f["value"]:
+                out.append(f"{where}: says {got!r}, the flow measures the code {f['value']!r}")
+        else:
+            m = re.match(NUMBER, r.measured)
+            if not m or m.group(2) != f["unit"]:
+                out.append(f"{where}: measured column {r.measured!r} does not start with a value in {f['unit']}")
+            elif not _agrees(float(m.group(1)), f):
+                out.append(f"{where}: says {m.group(1)} {m.group(2)}, the flow measures {f['value']} {f['unit']}")
+        want = target(fk)
+        t, w = (re.match(r"<=\s*" + NUMBER, x or "") for x in (r.target, want))
+        if want is None:
+            out.append(f"{where}: the spec gives {fk.split()[0]!r} figures no limit")
+        elif (r.target != want if not w else
+              not t or float(t.group(1)) != float(w.group(1)) or t.group(2) != w.group(2)):
+            out.append(f"{where}: target {r.target!r} is not {want!r}")
+    out += [f"not met and not in {name}: {key(owner, k)} ({figs[k]['value']} {figs[k]['unit']})"
+            for k in sorted(set(misses) - {x[len(owner) + 2:] for x in listed})]
     return out
 
 

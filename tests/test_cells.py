@@ -9,6 +9,8 @@ import pytest
 from frast import agreement, cells, flow, model, spec
 from frast.signoff import held, sim
 
+pytestmark = pytest.mark.signoff
+
 CELLS = cells.names()
 
 
@@ -107,6 +109,12 @@ def test_held_bench_never_drives_both_paths(hst):
 def test_held_bench_levels_and_settled_starts(hst):
     bad = [f for r in hst.held() for f in r.failures]
     assert bad == [], "\n".join(bad[:20])
+
+
+def test_held_bench_agrees_on_a_shuffled_netlist(hst):
+    """Every transition at one point on the extracted netlist with its
+    elements shuffled (a fixed seed): the same figures."""
+    assert hst.order() == [], "\n".join(hst.order()[:20])
 
 
 def test_oxide_stress_within_limit(hst):

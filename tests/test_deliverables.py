@@ -135,7 +135,7 @@ def test_the_mission_deliverables_are_in_the_table():
 
 
 def test_unmet_rows_name_a_known_prefix():
-    assert unmet.unknown_cells(["frast_drvstage", unmet.PVT, deliverables.PREFIX]) == []
+    assert unmet.unknown_cells(["frast_drvstage", "pvt", deliverables.PREFIX]) == []
 
 
 @pytest.mark.parametrize("argv,said", [

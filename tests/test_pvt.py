@@ -8,7 +8,10 @@ import math
 import pytest
 
 from frast import agreement, spec, unmet
-from frast.pvt import bench, derive, signoff
+from frast.assemblies.pvt import assembly as signoff
+from frast.assemblies.pvt import bench, derive
+
+pytestmark = pytest.mark.signoff
 
 
 # ---- Table I -------------------------------------------------------------
@@ -100,11 +103,11 @@ def test_bench_covers_every_corner_temperature_and_start(det):
 
 
 def test_detector_gives_each_corner_its_code_stable_and_thresholds_in_window(det):
-    found = signoff.misses(det.derivation()["table"], det.bench())
+    _, missed = signoff.misses(det.derivation()["table"], det.bench())
     bad = []
     for r in det.bench():
         for x in bench.check(r):
-            if x.startswith("code ") and "Table I" in x and f"{unmet.PVT}: code {r.corner} {r.start}" in found:
+            if x.startswith("code ") and "Table I" in x and f"code {r.corner} {r.start}" in missed:
                 continue          # an UNMET.md row, checked below
             bad.append(f"{r.corner} {r.temp:g} C ({r.start}): {x}")
     assert bad == [], "\n".join(bad)
@@ -121,6 +124,12 @@ def test_independent_remeasure_agrees(det):
     """Judged on each deck's log (frast.agreement), not on a stored verdict."""
     bad = agreement.failures(det.remeasure())
     assert bad == [], "\n".join(bad)
+
+
+def test_bench_agrees_on_shuffled_netlists(det):
+    """The cells' netlists with their elements shuffled (a fixed seed): the
+    same codes, crossings, switching points and currents at every corner."""
+    assert det.order() == [], "\n".join(det.order())
 
 
 def test_comparator_reference_cut_gives_a_wrong_code(det):
@@ -167,14 +176,35 @@ def test_gate_comparator_threshold_just_past_its_window_fails(sign):
 
 
 def test_gate_an_unmet_row_for_a_met_capacitor_fails(tmp_path):
-    found = {f"{unmet.PVT}: C_N1 at cap_bcs": "967.2 fF (range [988.2, 1167.5) fF)"}
+    """The detector's rows go through the one unmet check (frast.unmet.check)."""
+    figs = {"C_N1 at cap_bcs": {"value": 967.2, "unit": "fF"}, "C_P1 at cap_bcs": {"value": 602.0, "unit": "fF"},
+            "C_N2 at cap_wcs": {"value": 74.6, "unit": "fF"}}
+    missed = ["C_N1 at cap_bcs"]
+    chk = lambda m=missed: unmet.check("pvt", figs, m, path=listed, target=signoff.target)
     listed = tmp_path / "UNMET.md"
     listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range) | why |\n"
                       "| `pvt: C_P1 at cap_bcs` | inside its range | 602.0 fF (range) | why |\n")
-    problems = signoff.check_unmet(found, listed)
-    assert any("C_P1" in p and "stale" in p for p in problems)
+    assert any("C_P1" in p and "stale" in p for p in chk())
     listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range) | why |\n")
-    assert signoff.check_unmet(found, listed) == []
-    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 990.0 fF (range) | why |\n")
-    assert signoff.check_unmet(found, listed) != []
-    assert signoff.check_unmet(dict(found, **{f"{unmet.PVT}: C_N2 at cap_wcs": "74.6 fF"}), listed) != []
+    assert chk() == []
+    # a measured value 1.5 % off (committed_rel 1 %) and one 0.5 % off
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 981.7 fF (range) | why |\n")
+    assert chk() != []
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 972.0 fF (range) | why |\n")
+    assert chk() == []
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | <= 1.32 V | 967.2 fF (range) | why |\n")
+    assert any("target" in p for p in chk())
+    listed.write_text("| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range) | why |\n")
+    assert chk(missed + ["C_N2 at cap_wcs"]) != []
+
+
+def test_gate_an_unmet_code_row_states_the_code_measured(tmp_path):
+    figs = {"code mos_ss clock low": {"value": "0110", "unit": "code"}}
+    listed = tmp_path / "UNMET.md"
+    chk = lambda: unmet.check("pvt", figs, ["code mos_ss clock low"], path=listed, target=signoff.target)
+    listed.write_text("| `pvt: code mos_ss clock low` | Table I's code | 0110 (Table I 1010) | why |\n")
+    assert chk() == []
+    listed.write_text("| `pvt: code mos_ss clock low` | Table I's code | 0111 (Table I 1010) | why |\n")
+    assert chk() != []
+    listed.write_text("| `pvt: code mos_ss clock low` | inside its range | 0110 (Table I 1010) | why |\n")
+    assert chk() != []

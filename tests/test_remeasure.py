@@ -12,8 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from frast import agreement, flow, spec
-from frast.pvt import remeasure as detector_deck
-from frast.pvt import signoff
+from frast.assemblies.pvt import remeasure as detector_deck
 
 T = 1 / spec.value("detector.clock")
 PERIODS = spec.value("detector.periods")
@@ -228,10 +227,10 @@ def test_detector_code_one_bit_off_fails_equal_passes(tmp_path, side):
 
 
 def test_detector_failures_read_the_decks_log(tmp_path):
-    """Detector.failures() names a row that carries the bench's value over a
-    log that says another."""
+    """The detector assembly's failures() name a row that carries the
+    bench's value over a log that says another."""
     log = _detector_log(tmp_path / "remeasure.log", crossing={"XN1": 3e-6})
-    det = signoff.Detector(root=tmp_path)
+    det = flow.Assembly("pvt", root=tmp_path, stages=lambda c: None)
     det.results["remeasure"] = [_detector_row(log, 2e-6, 2e-6, "s", "crossing XN1")]
     out = det.failures()
     assert len(out) == 1 and out[0].startswith("re-measure disagrees: ")

@@ -49,6 +49,8 @@ MISSION = {
     "bench.vector_steps": 500,
     "bench.outside_driver_r": 50,
     "bench.outside_driver_edge": 100e-12,
+    "ci.cores": [2, 8],
+    "ci.goal_minutes": [60, 25],
 }
 REPO = Path(__file__).resolve().parent.parent
 
@@ -117,6 +119,8 @@ def test_a_changed_number_is_caught(tmp_path):
     ("stable_periods = 3", "stable_periods = 2", "detector.stable_periods"),
     ("hold_steps = 1000", "hold_steps = 100", "bench.hold_steps"),
     ("outside_driver_r = 50", "outside_driver_r = 50.0", "bench.outside_driver_r"),
+    ("goal_minutes = [60, 25]", "goal_minutes = [60, 30]", "ci.goal_minutes"),
+    ("cores = [2, 8]", "cores = [2, 4]", "ci.cores"),
 ])
 def test_each_value_changed_alone_is_caught(tmp_path, old, new, key):
     got = mismatches(_edited(tmp_path, old, new))

@@ -22,14 +22,15 @@ labels every net), never guessed from voltages.  Each run also writes its
 case (case.json: the schedule in logic levels and times), from which the
 independent deck (remeasure.py) rebuilds the run without this code.
 """
+import copy
+import hashlib
 import json
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import cells, model, spec
+from .. import cells, model, runner, spec
 from . import pex, sim
 
 # Terminal pairs: the first three stress a gate oxide, D-S the channel, the
@@ -320,12 +321,26 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
 def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    res = HeldResult(mode, corner, temp, tr.name)
-    res.case = run_dir / "case.json"
-    res.case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
+    case = run_dir / "case.json"
+    case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
     # the extracted netlist read once per run: its fingers and its wells
     fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
-    wave, _ = sim.simulate(deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list), run_dir)
+    text = deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list)
+    res = copy.deepcopy(_measured(hashlib.sha256(text.encode()).hexdigest(), text, run_dir,
+                                  (cell, mode, corner, temp, tr, fingers, well_list)))
+    res.case = case
+    return res
+
+
+@runner.once(key=lambda text_hash, *_: text_hash)
+def _measured(text_hash, text, run_dir, what):
+    """One run's figures, once per deck text: a copy of the cell whose
+    extracted netlist is the same byte for byte (the widths-unchanged
+    damage control) asks for the same decks and gets the same runs (their
+    logs in the first run's folder)."""
+    cell, mode, corner, temp, tr, fingers, well_list = what
+    res = HeldResult(mode, corner, temp, tr.name)
+    wave, _ = sim.simulate(text, run_dir)
     measure(cell, fingers, well_list, mode, tr, wave, res)
     return res
 
@@ -336,9 +351,9 @@ def runs():
             for t in spec.value("pvt.temperatures")]
 
 
-def run_all(cell, netlist, root, jobs, points=None, label=None):
+def run_all(cell, netlist, root, points=None, label=None):
     """Every transition at every PVT point (points: [(mode, corner, temp)],
-    default runs()), `jobs` ngspice runs at a time.  Prints progress every
+    default runs()), side by side in the one pool.  Prints progress every
     tenth of the runs."""
     trs = transitions(cell)
     todo = [(m, c, t, tr) for m, c, t in (points or runs()) for tr in trs]
@@ -347,12 +362,31 @@ def run_all(cell, netlist, root, jobs, points=None, label=None):
     def one(x):
         m, c, t, tr = x
         return run_one(cell, netlist, m, c, t, tr, root / f"{m:g}V_{c}_{t:g}C_{tr.name.replace('>', '-')}")
+    return runner.fanout(one, todo, progress=f"[{label or cell}] held-state bench")
+
+
+def disagreements(base, other):
+    """What differs between two runs of the same transition at the same
+    point (the held-state figures, within the re-measure tolerances: stress
+    and forward bias in V, delay and slew in s, energy in J, the static
+    currents in A; the failures must be the same), as text."""
     out = []
-    with ThreadPoolExecutor(jobs) as ex:
-        for k, r in enumerate(ex.map(one, todo), 1):
-            out.append(r)
-            if k % max(1, len(todo) // 10) == 0 or k == len(todo):
-                print(f"[{label or cell}] held-state bench: {k}/{len(todo)} runs", flush=True)
+    where = f"{base.transition} {base.mode:g} V {base.corner} {base.temp:g} C"
+
+    def cmp(what, a, b, unit):
+        if (a is None) != (b is None) or (a is not None and not spec.within(b, a, unit, "resim")):
+            out.append(f"{where}: {what} {a} against {b}")
+    for dev, pairs in base.stress.items():
+        for p, v in pairs.items():
+            cmp(f"stress {dev} {p}", v, other.stress.get(dev, {}).get(p), "v")
+    for k, v in base.forward.items():
+        cmp(f"forward {' '.join(k)}", v, other.forward.get(k), "v")
+    for what, unit in (("delay", "s"), ("slew", "s"), ("energy", "j"), ("leakage", "a")):
+        cmp(what, getattr(base, what), getattr(other, what), unit)
+    for pin, i in base.currents.items():
+        cmp(f"current {pin}", i, other.currents.get(pin), "a")
+    if bool(base.failures) != bool(other.failures):
+        out.append(f"{where}: failures {base.failures} against {other.failures}")
     return out
 
 

@@ -15,10 +15,9 @@ min for a max, a wrong scale or corner.
 """
 import json
 import re
-import subprocess
 from pathlib import Path
 
-from .. import cells, kit, spec
+from .. import cells, kit, runner, spec
 
 def _subckt(netlist, cell):
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
@@ -196,11 +195,9 @@ def deck(case, measures):
 
 
 def _ngspice(run_dir, deck_name):
-    log = run_dir / deck_name.replace(".spice", ".log")
-    with open(log, "w") as f:
-        subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, stdout=f,
-                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=kit.env())
-    return log
+    # one job of the project's one pool of tool runs (the deck is this
+    # module's own; the runner only runs it)
+    return runner.run(["ngspice", "-b", deck_name], run_dir, deck_name.replace(".spice", ".log")).log
 
 
 def _start(case, text, run_dir):

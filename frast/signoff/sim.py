@@ -21,6 +21,7 @@
 The deck pieces here (the extracted cell, supplies, load, the control block)
 serve every bench of the project; held.py is the held-state stress bench.
 """
+import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -222,15 +223,14 @@ def deck_control(out_file, t_end, nodes, currents=("VIOVDD",), step=None):
             "quit", ".endc", ".end"]
 
 
-def op_hint(deck_text, run_dir):
-    """`.nodeset` lines for the deck's operating point, from the same circuit
-    without its isolated wells' diodes.  With them (the kit's isolbox), the
-    operating point may settle on a false solution (a forward-biased
-    p-well/deep-n-well diode carrying milliamps); their reverse leakage
-    barely moves a node, so the point without them is a start beside the
-    true one.  The nodesets are released once the point is found."""
-    lines, wells = [], 0
-    for line in deck_text.splitlines():
+def op_deck(deck_text):
+    """The operating-point deck of op_hint(): the bench's circuit without
+    its isolated wells' diodes, each PWL source at its t = 0 value (all an
+    operating point reads of it) and one title, so that every run that
+    starts from the same state at the same point asks for the same text.
+    None for a deck without isolated wells."""
+    lines, wells = ["* operating-point hint"], 0
+    for line in deck_text.splitlines()[1:]:
         t = line.split()
         if len(t) > 4 and t[0][:1] in "Xx" and t[4] == "isolbox":
             wells += 1
@@ -240,16 +240,38 @@ def op_hint(deck_text, run_dir):
         if line.startswith("set num_threads"):
             lines += [line, "op", "print all"]
             continue
-        lines.append(line)
-    if not wells:
-        return []
-    (run_dir / "op_hint.spice").write_text("\n".join(lines) + "\n")
+        m = re.match(r"^(V\S+ \S+ \S+) PWL\(\S+ (\S+)[ )]", line)
+        lines.append(f"{m.group(1)} {m.group(2)}" if m else line)
+    return "\n".join(lines) + "\n" if wells else None
+
+
+@runner.once(key=lambda text_hash, text, run_dir: text_hash)
+def _op_point(text_hash, text, run_dir):
+    """The nodesets of one operating-point deck, run once per text
+    (op_deck's text is what it depends on), in the first asker's run_dir."""
+    (run_dir / "op_hint.spice").write_text(text)
     r = runner.run(["ngspice", "-b", "op_hint.spice"], run_dir, "op_hint.log")
     found = re.findall(r"^(\S+) = (\S+)$", r.text(), re.M)
     volts = [(n, v) for n, v in found if "#" not in n and not n.startswith(("i(", "@"))]
     if not volts:
         raise runner.ToolFailed(f"the operating-point hint found no node voltage; see {r.log}")
-    return [f".nodeset v({n.removeprefix('v(').removesuffix(')')})={v}" for n, v in volts]
+    return tuple(f".nodeset v({n.removeprefix('v(').removesuffix(')')})={v}" for n, v in volts)
+
+
+def op_hint(deck_text, run_dir):
+    """`.nodeset` lines for the deck's operating point, from the same circuit
+    without its isolated wells' diodes.  With them (the kit's isolbox), the
+    operating point may settle on a false solution (a forward-biased
+    p-well/deep-n-well diode carrying milliamps); their reverse leakage
+    barely moves a node, so the point without them is a start beside the
+    true one.  The nodesets are released once the point is found.  Runs
+    that share a start state at a PVT point share one operating-point run
+    (op_deck(): the same text; the held-state bench's 30 transitions start
+    from 6 states)."""
+    text = op_deck(deck_text)
+    if text is None:
+        return []
+    return list(_op_point(hashlib.sha256(text.encode()).hexdigest(), text, Path(run_dir)))
 
 
 def simulate(deck_text, run_dir):
@@ -284,7 +306,7 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
         ramp = input_edge(mod, pin)
         lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, ramp))}")
     if getattr(mod, "BENCH", None) == "detector":
-        # as the detector's bench runs them (frast.pvt.bench.SOLVER says why)
+        # as the detector's bench runs them (frast.assemblies.pvt.bench.SOLVER says why)
         from ..pvt.bench import SOLVER
         lines.append(SOLVER)
     currents = [f"V{n}" for n, v in mod.SUPPLIES.items() if v == "vddio"] or ["VVDD"]

@@ -33,13 +33,13 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
-from frast import spec  # noqa: E402
+from frast import runner, spec  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 OSDI = KIT / "libs.tech/ngspice/osdi/psp103.osdi"
 RUN = Path(os.environ.get("DRVSTAGE_RUN", "/work/runs/study"))
-JOBS = 6
+JOBS = runner.cores()     # the cores this process may use (nproc)
 
 VDD = spec.value("supply.vdd")
 MODES = spec.value("supply.vddio_modes")

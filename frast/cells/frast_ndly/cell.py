@@ -4,12 +4,12 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2 (a
 high-skew inverter whose weak pull-down, the nMOS stack MNS, is the measured
 device, a capacitor, a comparator against VN and an inverter). The schematic
 is frast_ndly.cdl; frast_ndly2 is the same cell with the other capacitor
-(C_N2). The drawing is the one the four delay cells share (frast/pvt/dly.py,
-side 'n'); the capacitor's size is read from frast/pvt/caps.toml (C_N1) when
+(C_N2). The drawing is the one the four delay cells share (frast/assemblies/pvt/dly.py,
+side 'n'); the capacitor's size is read from frast/assemblies/pvt/caps.toml (C_N1) when
 the layout is built, so a new derivation needs no edit here.
 """
-from ...pvt import dly
+from ...assemblies.pvt import dly
 
 # everything but the name, the side and the capacitor is the drawing's
-# (frast/pvt/dly.py cell_module: devices, layout, bench levels, damages)
+# (frast/assemblies/pvt/dly.py cell_module: devices, layout, bench levels, damages)
 globals().update(dly.cell_module("frast_ndly", side="n", cap_key="C_N1"))

@@ -2,12 +2,12 @@
 * (hand-written).  Paper: 2×VDD output buffer paper,
 * Section II-A, Fig. 2: a high-skew inverter (weak pull-down), a capacitor, a
 * comparator against VN and an inverter.  The N-Delay Cells 1 and 2 differ only in their
-* capacitor (frast_ndly: C_N1, frast_ndly2: C_N2); its size is frast/pvt/caps.toml's,
-* from the derivation (python3 -m frast.pvt.derive).  w is the total width.
+* capacitor (frast_ndly: C_N1, frast_ndly2: C_N2); its size is frast/assemblies/pvt/caps.toml's,
+* from the derivation (python3 -m frast.assemblies.pvt.derive).  w is the total width.
 .SUBCKT frast_ndly2 IN VN OUT VDD VSS
 * the skewed inverter: IN high discharges VX through the long, narrow
 * stack MNS (the devices whose speed is measured); MPF, always on, fights it
-* (the skew ratio that widens the corners' spread, frast/pvt/derive.py); MPR
+* (the skew ratio that widens the corners' spread, frast/assemblies/pvt/derive.py); MPR
 * recharges VX while IN is low
 MPR VX IN  VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 MNS1 VX   IN  NS1  VSS sg13_lv_nmos w=0.15u l=10u ng=1

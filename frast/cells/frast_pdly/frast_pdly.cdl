@@ -2,12 +2,12 @@
 * (hand-written).  Paper: 2×VDD output buffer paper,
 * Section II-A, Fig. 2: a low-skew inverter (weak pull-up), a capacitor, a
 * comparator against VP and an inverter.  The P-Delay Cells 1 and 2 differ only in their
-* capacitor (frast_pdly: C_P1, frast_pdly2: C_P2); its size is frast/pvt/caps.toml's,
-* from the derivation (python3 -m frast.pvt.derive).  w is the total width.
+* capacitor (frast_pdly: C_P1, frast_pdly2: C_P2); its size is frast/assemblies/pvt/caps.toml's,
+* from the derivation (python3 -m frast.assemblies.pvt.derive).  w is the total width.
 .SUBCKT frast_pdly IN VP OUT VDD VSS
 * the skewed inverter: IN low charges VX through the long, narrow stack
 * MPS (the devices whose speed is measured); MNF, always on, fights it (the
-* skew ratio that widens the corners' spread, frast/pvt/derive.py); MNR
+* skew ratio that widens the corners' spread, frast/assemblies/pvt/derive.py); MNR
 * discharges VX while IN is high
 MNR VX IN  VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 MPS1 VX   IN  PS1  VDD sg13_lv_pmos w=0.15u l=10u ng=1

@@ -13,7 +13,7 @@ tap; MB2 standing upright (its 10 um gate along y, which keeps the cell
 narrow), its drain and gate down to VSS, its source up to the VREF NWell's
 tap, where the VREF pin is; the PWell gap; MB1 upright in the VDD NWell, its
 drain and gate down to the VREF tap, its source up to the VDD rail over the
-NWell tap.  The cell has the delay cells' height (frast.pvt.dly.HEIGHT), so
+NWell tap.  The cell has the delay cells' height (frast.assemblies.pvt.dly.HEIGHT), so
 the detector's cells abut in one row.
 
 Abutment: the VREF NWell keeps NW.b1 (not half of it) from the left and
@@ -23,7 +23,7 @@ import klayout.db as db
 
 from ... import draw, spec
 from ...draw import box, rect, snap
-from ...pvt import dly
+from ...assemblies.pvt import dly
 from ...rules import rule
 
 CELL = "frast_pvtbias"

@@ -16,7 +16,7 @@ ngspice itself wrote.
 import re
 from pathlib import Path
 
-from .. import kit, runner, spec
+from ... import kit, runner, spec
 
 # the detector as the paper's Fig. 2 draws it: instance, cell, input, reference, output
 DETECTOR = (("XN1", "frast_ndly", "CLKD", "VN", "VNS"), ("XN2", "frast_ndly2", "VNS", "VN", "VNF"),

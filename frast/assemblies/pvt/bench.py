@@ -1,6 +1,6 @@
 """The dual PVT variation detector on extracted netlists: the code per corner.
 
-    python3 -m frast.pvt.bench [--quick]
+    python3 -m frast.assemblies.pvt.bench [--quick]
 
 Paper: 2×VDD output buffer paper, Section II-A, Fig. 2,
 Table I (reconstructed in table1.toml).  Two frast_pvtbias (VN, VP), the N
@@ -32,15 +32,14 @@ steps ngspice flipped the kit flip-flop's latch while its clock was still
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import cells, kit, runner, spec
-from ..signoff import pex as pexmod
-from ..signoff import sim
+from ... import cells, kit, runner, spec
+from ...signoff import pex as pexmod
+from ...signoff import sim
 from . import derive
 
 BITS = ("NS", "NF", "PS", "PF")
@@ -210,21 +209,45 @@ def check(run, window=None):
     return out
 
 
+def disagreements(base, other):
+    """What differs between two runs at the same point, as text: the codes
+    exactly, each delay cell's crossing (s) and the clocking and idle
+    currents (A) within the re-measure tolerances, each comparator's
+    switching point within resim_abs_switch; the failures must be the same."""
+    out = []
+    where = f"{base.corner} {base.temp:g} C ({base.start})"
+    if base.codes != other.codes:
+        out.append(f"{where}: codes {base.codes} against {other.codes}")
+
+    def cmp(what, a, b, ok):
+        if (a is None) != (b is None) or (a is not None and not ok(a, b)):
+            out.append(f"{where}: {what} {a} against {b}")
+    for inst, cell in DELAY_CELLS.items():
+        cmp(f"{cell} crossing", base.crossing.get(inst), other.crossing.get(inst),
+            lambda a, b: spec.within(b, a, "s", "resim"))
+        cmp(f"{cell} switching point", base.threshold.get(inst), other.threshold.get(inst),
+            lambda a, b: abs(a - b) <= spec.value("tolerance.resim_abs_switch"))
+    for what in ("i_clocking", "i_idle"):
+        cmp(what, getattr(base, what), getattr(other, what), lambda a, b: spec.within(b, a, "a", "resim"))
+    if bool(base.failures) != bool(other.failures):
+        out.append(f"{where}: failures {base.failures} against {other.failures}")
+    return out
+
+
 def simulate(netlists, corner, temp, start, run_dir):
+    """One run: the transient through the project's one simulator call
+    (frast.signoff.sim.simulate: deck written, ngspice run, waveforms read
+    and removed), then the idle deck's operating point.  A run ngspice
+    could not finish is a failure of the run, never an exception."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    run = Run(corner, temp, start, deck=run_dir / "detector.spice")
-    text = deck(netlists, corner, temp, start, "wave.txt")
-    run.deck.write_text(text)
-    wave_file = run_dir / "wave.txt"
-    if wave_file.exists():
-        wave_file.unlink()
-    r = runner.run(["ngspice", "-b", run.deck.name], run_dir, "ngspice.log")
-    if not wave_file.is_file():
-        run.failures.append(f"ngspice wrote no waveform; see {r.log}")
+    run = Run(corner, temp, start, deck=run_dir / "bench.spice")
+    try:
+        wave, _ = sim.simulate(deck(netlists, corner, temp, start, "wave.txt"), run_dir)
+    except runner.ToolFailed as e:
+        run.failures.append(str(e).splitlines()[0])
         return run
-    read(run, sim.read_wrdata(wave_file))
-    wave_file.unlink()
+    read(run, wave)
     (run_dir / "idle.spice").write_text(deck(netlists, corner, temp, start, None, idle=True))
     r = runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log")
     m = re.search(r"^i\(vdd\)\s*=\s*(\S+)", r.text(), re.M | re.I)
@@ -243,23 +266,21 @@ def points(quick=False):
     return out + [(c, nominal, START[1]) for c in spec.value("pvt.mos_corners")]
 
 
-def run_all(netlists, run_dir, jobs, quick=False):
-    pts = points(quick)
-
+def run_all(netlists, run_dir, quick=False):
+    """Every point's run, side by side in the one pool."""
     def one(p):
         c, t, s = p
         r = simulate(netlists, c, t, s, Path(run_dir) / f"{c}_{t:g}_{s.replace(' ', '_')}")
         print(f"[pvt bench] {c} {t:g} C from the {s}: codes {r.codes} {check(r) or 'ok'}", flush=True)
         return r
-    with ThreadPoolExecutor(jobs) as ex:
-        return list(ex.map(one, pts))
+    return runner.fanout(one, points(quick))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--quick", action="store_true", help="the nominal temperature only")
     a = ap.parse_args(argv)
-    from ..flow import jobs
+    from ...flow import jobs
     try:
         kit.check()
         from .signoff import Detector

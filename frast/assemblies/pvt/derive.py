@@ -1,9 +1,9 @@
 """The detector capacitors C_N1, C_N2, C_P1, C_P2 from measured currents.
 
-    python3 -m frast.pvt.derive [--out DIR]
+    python3 -m frast.assemblies.pvt.derive [--out DIR]
 
 writes caps.toml (the chosen cap_cmim sizes, what the delay cells draw and
-their schematics state) and derivation.md (the table) to frast/pvt/, or to
+their schematics state) and derivation.md (the table) to frast/assemblies/pvt/, or to
 DIR.  `make` and CI run it; a test compares CI's table with the committed one.
 
 The paper: the 2×VDD output buffer paper, Section II-A,
@@ -74,10 +74,9 @@ import math
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cells, kit, runner, spec
+from ... import cells, kit, runner, spec
 from . import CAPS, HERE, TABLE1
 
 # the delay cells and what each one measures: (cell, side, current, capacitor)
@@ -293,31 +292,31 @@ def mim_side(C, area, peri):
 
 # ---- the run ---------------------------------------------------------------
 
-def measure(run_dir, jobs):
+def measure(run_dir):
     vdd = spec.value("supply.vdd")
     corners = spec.value("pvt.mos_corners")
     temps = spec.value("pvt.temperatures")
     t_nom = spec.value("pvt.nominal_temperature")
     run_dir = Path(run_dir)
     points = [(c, t) for t in temps for c in corners]
-    with ThreadPoolExecutor(jobs) as ex:
-        vr = dict(zip(points, ex.map(lambda p: vref(p[0], p[1], run_dir / "vref"), points)))
-        todo = [(cell, side, c, t) for cell, side, *_ in CELLS for c, t in points]
-        cur = dict(zip(todo, ex.map(lambda a: i_eff(*a, vr[a[2], a[3]], run_dir / "ieff"), todo)))
-        t0s = [(cell, side, c, t_nom) for cell, side, *_ in CELLS for c in corners]
-        t0 = dict(zip(t0s, ex.map(lambda a: t_cross(*a, vr[a[2], a[3]], run_dir / "t0"), t0s)))
-        caps = [(w, k) for w in MIM_TEST for k in spec.value("pvt.cap_corners")]
-        mim = dict(zip(caps, ex.map(lambda a: mim_farads(a[0], a[0], a[1], run_dir / "mim"), caps)))
+    # the runs side by side in the one pool (runner.fanout)
+    vr = dict(zip(points, runner.fanout(lambda p: vref(p[0], p[1], run_dir / "vref"), points)))
+    todo = [(cell, side, c, t) for cell, side, *_ in CELLS for c, t in points]
+    cur = dict(zip(todo, runner.fanout(lambda a: i_eff(*a, vr[a[2], a[3]], run_dir / "ieff"), todo)))
+    t0s = [(cell, side, c, t_nom) for cell, side, *_ in CELLS for c in corners]
+    t0 = dict(zip(t0s, runner.fanout(lambda a: t_cross(*a, vr[a[2], a[3]], run_dir / "t0"), t0s)))
+    caps = [(w, k) for w in MIM_TEST for k in spec.value("pvt.cap_corners")]
+    mim = dict(zip(caps, runner.fanout(lambda a: mim_farads(a[0], a[0], a[1], run_dir / "mim"), caps)))
     return vr, cur, t0, mim
 
 
-def derive(run_dir, jobs=1):
+def derive(run_dir):
     vdd = spec.value("supply.vdd")
     T = 1 / spec.value("detector.clock")
     t_nom = spec.value("pvt.nominal_temperature")
     corners = spec.value("pvt.mos_corners")
     cap_corners = spec.value("pvt.cap_corners")
-    vr, cur, t0, mim = measure(run_dir, jobs)
+    vr, cur, t0, mim = measure(run_dir)
     # the kit's MIM densities from the two test sizes at cap_typ
     (a, b), typ = MIM_TEST, cap_corners[0]
     peri = (mim[b, typ] * a * a - mim[a, typ] * b * b) / (4 * b * a * a - 4 * a * b * b)
@@ -367,8 +366,8 @@ def derive(run_dir, jobs=1):
 def write_toml(table, path):
     """caps.toml: the chosen MIMs (what the cells draw) and the ranges."""
     lines = ["# The PVT detectors' MIM capacitors, derived from measured currents.",
-             "# Written by python3 -m frast.pvt.derive (frast/pvt/derive.py says how);",
-             "# the delay cells draw these sizes (frast.pvt.caps), their schematics",
+             "# Written by python3 -m frast.assemblies.pvt.derive (frast/assemblies/pvt/derive.py says how);",
+             "# the delay cells draw these sizes (frast.assemblies.pvt.caps), their schematics",
              "# state them, and CI regenerates this file and compares.", ""]
     for name, c in table["cap"].items():
         lines += [f"[cap.{name}]", f"w = {c['w']:.2f}", f"l = {c['l']:.2f}",
@@ -394,7 +393,7 @@ def write_md(table, path):
     typ = next(iter(table["cap_k"]))
     t_nom = spec.value("pvt.nominal_temperature")
     out = ["# The PVT detectors' capacitors", "",
-           "Written by `python3 -m frast.pvt.derive` (its docstring gives the derivation).",
+           "Written by `python3 -m frast.assemblies.pvt.derive` (its docstring gives the derivation).",
            f"T_Clk = {T * 1e6:g} us; currents are harmonic means over each cell's swing; "
            f"C_par is the cell's own capacitance on VX.", ""]
     out += ["## The paper's (4) and (8), as written", "",
@@ -446,12 +445,10 @@ def write_md(table, path):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=HERE, help="where caps.toml and derivation.md go")
-    ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
-    from ..flow import jobs
     try:
         kit.check()
-        table = derive(runner.BUILD / "pvt" / "derive", a.jobs or jobs())
+        table = derive(runner.BUILD / "pvt" / "derive")
     except kit.NoKit as e:
         print(f"error: {e}")
         return 2
@@ -460,7 +457,7 @@ def main(argv=None):
     write_md(table, a.out / "derivation.md")
     for miss in check(table):
         print(f"derivation: {miss}")
-    print(f"frast.pvt.derive: wrote {a.out / CAPS.name} and {a.out / 'derivation.md'}")
+    print(f"frast.assemblies.pvt.derive: wrote {a.out / CAPS.name} and {a.out / 'derivation.md'}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""reports/pvt_detector.md: the PVT detectors, from a Detector run.
+"""reports/pvt_detector.md: the PVT detectors, from the assembly's run.
 
 Per cell: area and devices.  The derivation (measured currents, chosen
 capacitors and their margins); the code per corner, temperature and start
@@ -10,11 +10,11 @@ the damaged-reference run.
 """
 from pathlib import Path
 
-from .. import agreement, cells, spec
-from ..report import _area
+from ... import agreement, cells, spec
+from ...report import _area
 from . import bench, derive
-from .signoff import REPORT
 
+REPORT = Path(__file__).resolve().parents[3] / "reports" / "pvt_detector.md"
 DETECTOR_CELLS = ("frast_pvtbias", *bench.DELAY_CELLS.values())
 
 
@@ -39,7 +39,7 @@ def write(det, path=REPORT):
     runs = det.bench()
     out = ["# The PVT variation detectors", "",
            "Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I "
-           "(reconstructed in frast/pvt/table1.toml). Written by `python3 -m frast.flow`; "
+           "(reconstructed in frast/assemblies/pvt/table1.toml). Written by `python3 -m frast.flow`; "
            "every simulation on kpex-extracted netlists of the cells below, the kit's "
            "flip-flops, inverter and delay gates from its own netlist.", "",
            "## Cells", "", "| cell | what | area (um) | devices |", "|---|---|---|---|"]
@@ -52,7 +52,7 @@ def write(det, path=REPORT):
         caps = sum(1 for l in cells.schematic(c).read_text().splitlines() if "cap_cmim" in l)
         out.append(f"| {c} | {what[c]} | {w:.2f} x {h:.2f} = {w * h:.0f} um2 | {len(devs)} MOS"
                    + (f", {caps} cap_cmim" if caps else "") + " |")
-    out += ["", "## Capacitors (frast/pvt/derivation.md in full)", "",
+    out += ["", "## Capacitors (frast/assemblies/pvt/derivation.md in full)", "",
             "| capacitor | MIM | C | range at " + " | range at ".join(table["cap_k"]) + " |",
             "|---|---|---|" + "---|" * len(table["cap_k"])]
     for name, c in table["cap"].items():
@@ -90,7 +90,7 @@ def write(det, path=REPORT):
         th = ", ".join(f"{bench.DELAY_CELLS[k]} {v * 1e3:+.1f}" for k, v in r.threshold.items())
         out.append(f"| {r.corner} | {r.temp:g} C | " + " | ".join(_us(r.crossing.get(k)) for k in bench.DELAY_CELLS)
                    + f" | {r.i_idle * 1e6:.2f} | {r.i_clocking * 1e6:.2f} | {th} |")
-    out += ["", "## Re-measured by an independent deck (frast/pvt/remeasure.py)", "",
+    out += ["", "## Re-measured by an independent deck (frast/assemblies/pvt/remeasure.py)", "",
             "| figure | bench | independent | |", "|---|---|---|---|"]
     for row in det.remeasure():
         ok = agreement.disagreement(row) is None

@@ -13,9 +13,9 @@ TABLE1 = HERE / "table1.toml"
 
 def caps(path=None):
     """{capacitor: (w, l)} in um of each cap_cmim, as the derivation chose
-    them (caps.toml, written by python3 -m frast.pvt.derive)."""
+    them (caps.toml, written by python3 -m frast.assemblies.pvt.derive)."""
     path = Path(path or CAPS)
     if not path.is_file():
-        raise FileNotFoundError(f"no {path}: run python3 -m frast.pvt.derive")
+        raise FileNotFoundError(f"no {path}: run python3 -m frast.assemblies.pvt.derive")
     data = tomllib.loads(path.read_text())
     return {name: (float(c["w"]), float(c["l"])) for name, c in data["cap"].items()}

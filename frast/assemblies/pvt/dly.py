@@ -36,7 +36,7 @@ its rail.  The comparator's reference reaches MC2 and MCT through one Metal2
 run from its pin (so a cut of that run leaves the pin alone) and a Metal3
 link between the two gates.
 
-The MIM (cap_cmim, Magic's generator, the size frast.pvt.caps() gives) lies
+The MIM (cap_cmim, Magic's generator, the size frast.assemblies.pvt.caps() gives) lies
 over the devices: its bottom plate (Metal5) is VSS, dropped to the VSS rail
 by Via4..Via1 in the plate's margin; its top plate (TopMetal1) runs up to a
 Metal5 island above the plate and down Via4, a Metal4 jog and Via3 to the VX
@@ -53,9 +53,9 @@ import tempfile
 
 import klayout.db as db
 
-from .. import draw, frame, magic_devgen
-from ..draw import box, rect, snap
-from ..rules import rule
+from ... import draw, frame, magic_devgen
+from ...draw import box, rect, snap
+from ...rules import rule
 from . import caps as cap_sizes
 
 MARGIN = 0.05
@@ -650,7 +650,7 @@ def cell_module(cell, side, cap_key):
     """The attributes a delay cell's module gives the flow (frast/cells/
     <cell>/cell.py takes them whole): its devices and drawing, and how
     benches drive it.  side 'n' or 'p', cap_key its MIM in caps.toml."""
-    from .. import spec
+    from ... import spec
     ref = "VN" if side == "n" else "VP"
 
     def levels(vddio):

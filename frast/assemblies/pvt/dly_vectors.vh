@@ -1,5 +1,5 @@
 // The vector source the four delay cells share, as they share one drawing
-// (frast/pvt/dly.py): each cell's <cell>_vectors.v defines DLY_CELL (its
+// (frast/assemblies/pvt/dly.py): each cell's <cell>_vectors.v defines DLY_CELL (its
 // module), DLY_REF (its reference, VN or VP) and DLY_ACTIVE (the level of
 // IN that turns its measured stack on) and includes this file.
 //

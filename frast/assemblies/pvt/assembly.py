@@ -1,0 +1,221 @@
+"""The dual PVT variation detector, an assembly of five cells (2×VDD output
+buffer paper, Section II-A, Fig. 2, Table I): two frast_pvtbias (VN, VP)
+and the four delay cells, simulated together on their extracted netlists
+with the kit's flip-flops.
+
+The flow (frast.flow.Assembly) runs it like a cell: the cells' netlists,
+then STEPS (the derivation of the capacitors, the dual-detector bench, its
+independent re-measure, the damaged comparator reference), then the one
+unmet check of figures() (frast.unmet.check), and REPORT writes
+reports/pvt_detector.md.  Each step is a function of the Assembly object
+`a`: a.netlists(), a.derivation(), a.dir(name), a.stage(cell).
+"""
+import tomllib
+from pathlib import Path
+
+from ... import agreement, cells, damage, runner, spec
+from ...signoff import pex as pexmod
+from . import CAPS, bench, caps, derive, remeasure
+from . import report as REPORT
+
+CELLS = ("frast_pvtbias", *bench.DELAY_CELLS.values())
+# what --recommit copies into this folder: the regenerated derivation
+RECOMMIT = {"derivation": ("caps.toml", "derivation.md")}
+
+DAMAGED = "frast_ndly"         # the cell whose comparator reference the damage cuts
+
+
+def compare_tables(committed, regenerated, rel=None):
+    """The differences between two caps.toml files: sizes exactly, every
+    other number within the committed tolerance (relative)."""
+    rel = spec.value("tolerance.committed_rel") if rel is None else rel
+    a, b = (tomllib.loads(Path(p).read_text()) for p in (committed, regenerated))
+    out = []
+
+    def walk(x, y, where):
+        if isinstance(x, dict) or isinstance(y, dict):
+            if not (isinstance(x, dict) and isinstance(y, dict)):
+                out.append(f"{where}: one is a table, the other not")
+                return
+            for k in sorted(set(x) | set(y)):
+                if k not in x or k not in y:
+                    out.append(f"{where}.{k}: only in the {'committed' if k in x else 'regenerated'} file")
+                else:
+                    walk(x[k], y[k], f"{where}.{k}")
+        elif isinstance(x, list):
+            for i, (p, q) in enumerate(zip(x, y)):
+                walk(p, q, f"{where}[{i}]")
+        elif where.endswith((".w", ".l")):
+            if x != y:
+                out.append(f"{where}: committed {x}, regenerated {y}")
+        elif abs(x - y) > rel * max(abs(x), abs(y)):
+            out.append(f"{where}: committed {x:.4g}, regenerated {y:.4g}")
+    walk(a, b, "caps")
+    return out
+
+
+def schematic_caps():
+    """{capacitor: (w, l)} as each delay cell's hand-written schematic states it."""
+    out = {}
+    for cell, _, _, cap in derive.CELLS:
+        for f in (l.split() for l in cells.schematic(cell).read_text().splitlines()):
+            if "cap_cmim" in f:
+                kv = dict(x.split("=") for x in f if "=" in x)
+                out[cap] = (float(kv["w"].rstrip("u")), float(kv["l"].rstrip("u")))
+    return out
+
+
+def misses(table, runs):
+    """(figures, missed keys) for the one unmet list: each capacitor at
+    each cap corner (fF, with its range: missed outside it) and each run's
+    code at the nominal temperature (missed where it is not Table I's)."""
+    figs, missed = {}, []
+    for name, c in table["cap"].items():
+        for k, (lo, hi) in c["range"].items():
+            key = f"{name} at {k}"
+            figs[key] = {"value": round(c["mim"] * 1e15, 1), "unit": "fF",
+                         "note": f"range [{lo * 1e15:.1f}, {hi * 1e15:.1f}) fF"}
+            if not lo <= c["mim"] < hi:
+                missed.append(key)
+    for r in runs:
+        if r.temp == spec.value("pvt.nominal_temperature") and r.codes:
+            key = f"code {r.corner} {r.start}"
+            figs[key] = {"value": r.codes[-1], "unit": "code", "note": f"Table I {bench.expected(r.corner)}"}
+            if r.codes[-1] != bench.expected(r.corner):
+                missed.append(key)
+    return figs, missed
+
+
+def figures(a):
+    return misses(a.derivation()["table"], a.bench())
+
+
+def target(key):
+    """The target column of an unmet row of this assembly."""
+    return "Table I's code" if key.startswith("code ") else "inside its range"
+
+
+def derivation(a):
+    """The derivation regenerated, against the committed caps.toml and the schematics."""
+    table = derive.derive(a.root / "derive")
+    out = a.root / "derive" / "out"
+    out.mkdir(parents=True, exist_ok=True)
+    derive.write_toml(table, out / CAPS.name)
+    derive.write_md(table, out / "derivation.md")
+    diff = compare_tables(CAPS, out / CAPS.name)
+    drawn = caps(out / CAPS.name)
+    sch = schematic_caps()
+    diff += [f"{k}: the schematic states {sch.get(k)}, the derivation {v}" for k, v in drawn.items()
+             if sch.get(k) != v]
+    return dict(table=table, diff=diff, path=out / CAPS.name)
+
+
+def bench_(a):
+    return bench.run_all(a.netlists(), a.root / "bench", a.quick)
+
+
+def remeasure_(a):
+    """Each corner and temperature re-measured: frast.agreement rows, each
+    naming its deck's log and the figure's name in it (codes exact,
+    crossing times and currents within the re-measure tolerance, the
+    switching points within resim_abs_switch).  The decks need only the
+    netlists; the rows wait for the bench's runs."""
+    t_nom = spec.value("pvt.nominal_temperature")
+    pts = [(c, t) for c, t, s in bench.points(a.quick) if s == bench.START[0]]
+    logs = dict(zip(pts, runner.fanout(lambda p: remeasure.run(a.netlists(), p[0], p[1],
+                                                              a.root / "remeasure" / f"{p[0]}_{p[1]:g}"), pts)))
+    table = a.derivation()["table"]
+    out = []
+    for r in (r for r in a.bench() if r.start == bench.START[0]):
+        tran, idle = logs[(r.corner, r.temp)]
+        found = {tran: remeasure.read(tran), idle: remeasure.read(idle)}
+        at = f"{r.corner} {r.temp:g} C"
+
+        def row(key, value, measure, unit, log=tran):
+            return agreement.Row(f"{at} {key}", value, found[log].get(measure), unit, log, measure, "detector")
+        out.append(row("codes", r.codes, "codes", "code"))
+        # every delay cell's row, also where the bench run read none (it
+        # stopped): its crossing then stands against the deck's, not unchecked
+        out += [row(f"{cell} crossing", r.crossing.get(inst), f"crossing {inst}", "s")
+                for inst, cell in bench.DELAY_CELLS.items()]
+        out += [row(f"{cell} switching point", r.threshold.get(inst), f"switching point {inst}", "switch")
+                for inst, cell in bench.DELAY_CELLS.items()]
+        out += [row("clocking current", r.i_clocking, "clocking current", "a"),
+                row("idle current", r.i_idle, "idle current", "a", idle)]
+        # the derivation's currents and cell capacitances predict each
+        # Delay Cell 1's crossing; the independent deck measures it
+        if r.temp == t_nom:
+            for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
+                pred = predicted_crossing(table, cur, cap, r.corner, inst)
+                out.append(row(f"{cap} crossing predicted by the derivation", pred, f"crossing {inst}", "s"))
+    return out
+
+
+def damage_(a):
+    """frast_ndly with its comparator's reference cut: the kit's LVS must
+    see it (the cell's own damages) and the detector must give a wrong
+    code at the typical corner: True if it does."""
+    st = a.stage(DAMAGED)
+    net, metal = st.mod.DAMAGE["inner_cut"]
+    d = a.root / "damage"
+    gds = damage.cut_net(st.signoff_gds(), DAMAGED, d / f"{DAMAGED}.gds", net, metal)
+    nl, _ = pexmod.run(gds, st.flat_schematic(), DAMAGED, d / "pex")
+    nets = dict(a.netlists(), **{DAMAGED: nl})
+    typical = derive.classes("n")["typical"][0]
+    r = bench.simulate(nets, typical, spec.value("pvt.nominal_temperature"), bench.START[0], d / "bench")
+    return dict(caught=bool(bench.check(r)), codes=r.codes, failures=bench.check(r))
+
+
+# the seed of the cells' netlists shuffled for the order step
+ORDER_SEED = 1
+
+
+def order_points():
+    """The order step's points: every MOS corner at the nominal
+    temperature, from each start (every code of Table I, both held states)."""
+    return [p for p in bench.points() if p[1] == spec.value("pvt.nominal_temperature")]
+
+
+def order_(a):
+    """The bench on the cells' extracted netlists with their elements in
+    another order and their inner nets renumbered (pex.shuffled, seed
+    ORDER_SEED): ngspice must converge and give the same figures whatever
+    order kpex writes; the differences from the bench's runs, [] if none."""
+    d = a.root / "order"
+    nets = {c: pexmod.shuffled(p, ORDER_SEED, d / "netlists" / Path(p).name) for c, p in a.netlists().items()}
+    base = {(r.corner, r.temp, r.start): r for r in a.bench()}
+    runs = runner.fanout(lambda p: bench.simulate(nets, *p, d / f"{p[0]}_{p[1]:g}_{p[2].replace(' ', '_')}"),
+                         order_points())
+    return [x for r in runs for x in bench.disagreements(base[(r.corner, r.temp, r.start)], r)]
+
+
+def failures(a):
+    r, out = a.results, []
+    if "derivation" in r:
+        out += [f"derivation differs from the committed caps.toml: {x}" for x in r["derivation"]["diff"]]
+    missed = set(misses(r["derivation"]["table"], r.get("bench", []))[1]) if "derivation" in r else set()
+    for run in r.get("bench", []):
+        for x in bench.check(run):
+            if x.startswith("code ") and "Table I" in x and f"code {run.corner} {run.start}" in missed:
+                continue              # an UNMET.md row (checked by the one unmet check)
+            out.append(f"detector {run.corner} {run.temp:g} C ({run.start}): {x}")
+    out += agreement.failures(r.get("remeasure", []))
+    out += [f"shuffled netlists: {x}" for x in r.get("order", [])]
+    if "damage" in r and not r["damage"]["caught"]:
+        out.append(f"damage not caught: {DAMAGED}'s reference cut, detector codes {r['damage']['codes']}")
+    return out
+
+
+# its steps, in order: name -> function of the Assembly object
+STEPS = {"derivation": derivation, "bench": bench_, "order": order_, "remeasure": remeasure_, "damage": damage_}
+
+
+def predicted_crossing(table, cur, cap, corner, inst):
+    """(C + C_par) dV / I of a Delay Cell 1 at a corner and the nominal
+    temperature, from the derivation's table; None where it cannot cross in
+    half a clock period (a slow corner)."""
+    t = spec.value("pvt.nominal_temperature")
+    vr = table["vref"][f"{corner} {t:g}"]
+    dv = spec.value("supply.vdd") - vr if inst.startswith("XN") else vr
+    tc = (table["cap"][cap]["mim"] + table["cpar"][f"{cap} {corner}"]) * dv / table["current"][f"{cur} {corner} {t:g}"]
+    return tc if tc < table["clock_period"] / 2 else None

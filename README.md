@@ -15,24 +15,35 @@ A cell counts only when it is clean in the kit's own DRC and LVS, works after ex
 | `frast_pdly`, `frast_pdly2` | the P-PVT variation detector's P-Delay Cells 1 and 2: the low-skew mirror (C_P1, C_P2), comparing against VP |
 | `frast_pvtbias` | the detectors' bias: two diode-connected pMOS, each bulk on its own source, VREF = VDD/2 (one instance gives VN, one VP) |
 
-The two delay cells of each detector differ only in their capacitor, so they are two cells drawn by one drawing with the capacitor as its parameter (`frast/pvt/dly.py`; the cells' folders name which capacitor they carry). Two cells, not one cell with a parameter, because every sign-off step (DRC, LVS against a hand-written schematic, the array, LEF, kpex) works on a cell with one schematic.
+The two delay cells of each detector differ only in their capacitor, so they are two cells drawn by one drawing with the capacitor as its parameter (`frast/assemblies/pvt/dly.py`; the cells' folders name which capacitor they carry). Two cells, not one cell with a parameter, because every sign-off step (DRC, LVS against a hand-written schematic, the array, LEF, kpex) works on a cell with one schematic.
 
-## The PVT detectors (`frast/pvt/`)
+## Assemblies: cells signed off together
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I.
+An assembly is a folder like a cell's, `frast/assemblies/<name>/`, and the flow runs it like a cell (`frast.flow.Assembly`): its `assembly.py` declares
+- `CELLS`: the cells whose extracted netlists it simulates (each through its cell's own pex stage);
+- `STEPS`: its own steps in order, each a function of the Assembly object, run once and timed like a cell's stages;
+- `figures()` and `target()`: what it measures and what each figure must be, for the one unmet check (`frast.unmet.check`, the same checker as a cell's rows);
+- `failures()`, `REPORT` (its report module) and `RECOMMIT` (what `--recommit` copies back into its folder).
+
+The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the pad) are new folders. `frast.assemblies.names()` lists them; `python3 -m frast.flow pvt` signs one off alone.
+
+## The PVT detectors (`frast/assemblies/pvt/`)
+
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order), the re-measure and the damaged reference.
 
 | file | what |
 |---|---|
-| `derive.py` | `python3 -m frast.pvt.derive`: measures the skewed inverters' currents (ngspice, every MOS corner and temperature), evaluates the paper's (4) and (8) (empty for this kit: it needs a 2x spread between corners) and the crossing criterion (4'), (8') the comparators apply, chooses C_N1, C_N2, C_P1, C_P2 with their margins at cap_cmim's own corners, and writes `caps.toml` and `derivation.md` |
+| `derive.py` | `python3 -m frast.assemblies.pvt.derive`: measures the skewed inverters' currents (ngspice, every MOS corner and temperature), evaluates the paper's (4) and (8) (empty for this kit: it needs a 2x spread between corners) and the crossing criterion (4'), (8') the comparators apply, chooses C_N1, C_N2, C_P1, C_P2 with their margins at cap_cmim's own corners, and writes `caps.toml` and `derivation.md` |
 | `caps.toml` | the chosen MIM sizes: the delay cells draw them, their schematics state them, CI regenerates the file and compares |
 | `table1.toml` | Table I reconstructed from the text: corner to NS NF PS PF |
 | `bench.py` | the dual detector on kpex-extracted cells with the kit's flip-flops (instances from its own netlist) at 100 kHz: every corner and temperature, the code on three consecutive periods |
 | `remeasure.py` | the independent deck: the codes, crossings and clocking current by ngspice's `.meas` |
-| `signoff.py`, `report.py` | the steps after the cells' own (derivation, bench, re-measure, the damaged reference, UNMET rows) and `reports/pvt_detector.md` |
+| `assembly.py`, `report.py` | the declaration (cells, steps, figures and targets of its UNMET rows) and `reports/pvt_detector.md` |
+| `dly.py`, `dly_vectors.vh` | the drawing and the vector source the four delay cells share |
 
-`make` runs them after the cells (`python3 -m frast.flow pvt` alone); `--recommit` also copies a regenerated `caps.toml` and `derivation.md` into `frast/pvt/`.
+`make` runs it beside the cells (`python3 -m frast.flow pvt` alone); `--recommit` also copies a regenerated `caps.toml` and `derivation.md` into `frast/assemblies/pvt/`.
 
-Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores, `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
+Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores (it uses the cores `nproc` counts), `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
 
 ## On a fresh machine
 
@@ -45,9 +56,21 @@ Both commands install what they need first (`make setup`):
 - the pip packages in `requirements.txt`;
 - klayout-pex 0.6.12 in its own Python 3.12 venv (`.venv-kpex`).
 
-The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`.
+The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`, prints UNMET.md and each stage's time and adds them to `reports/ci-cost.md`.
 
-After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector); an unknown cell or option stops with one line naming the known cells (or the usage) and exit 2.
+After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector assembly); an unknown cell or option stops with one line naming the known cells and assemblies (or the usage) and exit 2.
+
+## One pool, and what a run costs
+
+Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued. The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
+
+Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
+- runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
+- a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks).
+
+## Reproducible extraction
+
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order: the order stages run the detector bench (every corner at the nominal temperature, both starts) and the stage's held-state bench (every transition at one point) on netlists shuffled by `pex.shuffled` with a fixed seed, and hold their figures to the bench's within the re-measure tolerances.
 
 ## The spec
 
@@ -57,7 +80,7 @@ After a deliberate design change, `python3 -m frast.flow --recommit` copies the 
 
 `UNMET.md` is the one list of what is not met and not built; CI prints it on every run, it is empty only when everything is built and met, and no release is cut while it holds a row.
 
-- **Not met**: a figure of a built cell past its limit (`<cell>: <figure>`, checked by `frast/unmet.py` against the measurement) or of the PVT detector (`pvt: ...`, `frast/pvt/signoff.py`).
+- **Not met**: a figure of a built cell past its limit (`<cell>: <figure>`, checked by `frast/unmet.py` against the measurement) or of the PVT detector (`pvt: ...`, `frast/assemblies/pvt/assembly.py`).
 - **Not built**: `deliverables.toml` names every deliverable of the mission (the central cells, the leakage-reduction cell, the code logic, frast_mux2 and its Liberty, the routed row block, frast_txpad and its Liberty, the ring segment, the datasheet, the acceptance figures, the named faults, the next release) and the evidence that shows it built: a cell folder, a path, a damage its cell declares, a committed figure. Each one not built is a row `build: <key>`; `frast/deliverables.py` fails on a deliverable not built without its row and on a row for one that is built (`python3 -m frast.deliverables` lists each with its evidence). A built deliverable is then signed off by the tests like everything else.
 
 `tests/test_citations.py` holds the project to citing papers by title and section (the 2×VDD output buffer paper, the short-circuit current driver paper), never by a file name or a path outside the project.
@@ -87,7 +110,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
 | lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take 1.6 s each, against 45 s with resistances | `frast/signoff/pex.py` |
-| sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
+| sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |

@@ -4,13 +4,16 @@ The one list. `.ci/run` prints it on every run; it is empty only when every
 deliverable is built and every figure met, and no release is cut while it
 holds a row.  Nothing else is skipped, waived or left out.
 
-**Not met.**  A row keyed `<cell>: <figure key>` names a figure the flow
-measures (a key of the cell's `figures.json`); its target is the spec's
-limit and its measured value the flow's measurement (within 0.01 V or 1 %).
-A figure that misses with no row fails CI, and so does a row whose figure is
-met, whose key names no measured figure, or whose value or target is not the
-measured one.  Rows keyed `pvt: ...` are the PVT detectors' (frast/pvt/signoff.py
-checks them against the derivation and the detector bench the same way).
+**Not met.**  A row keyed `<owner>: <figure key>` names a figure the flow
+measures: of a cell (a key of its `figures.json`), of an assembly (`pvt: ...`,
+the PVT detector's capacitors and codes, `frast/assemblies/pvt/assembly.py`)
+or of CI's time (`ci: wall on <n> cores`, measured in `reports/ci-cost.md`).
+Its target is the spec's limit (or what the assembly says its figure must
+be) and its measured value the flow's measurement (within 0.01 V or 1 %; a
+code exactly).  One checker (frast/unmet.py) holds every row: a figure
+that misses with no row fails CI, and so does a row whose figure is met,
+whose key names no measured figure, or whose value or target is not the
+measured one.
 
 **Not built.**  A row keyed `build: <deliverable>` names a deliverable of
 `deliverables.toml` (a cell, a view, a block, an acceptance figure, a named
@@ -31,7 +34,7 @@ so does a row for one that is built, or for none.
 | `frast_drvstage: forward MHP_B SB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction. |
 | `frast_drvstage: forward MFP_B DB` | <= 0.3 V | 0.303 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MFP (the pMOS diode PAD to GP3) sits in the NWell on NRP = max(PAD, GP3); PAD's p+ drain forward-biases into it when PAD rises faster than NRP follows (1.2 V mode). 3 mV over; the mirror of MFN's row. |
 | `frast_drvstage: forward MRP_B DB` | <= 0.3 V | 0.303 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MRP shares MFP's NWell and drain (PAD): the same junction. |
-| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
+| `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |

@@ -32,15 +32,15 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 | stage | seconds |
 |---|---|
 | layout | 0.5 |
-| drc | 15.1 |
-| array | 0.0 |
-| drc_array | 16.8 |
-| signoff_gds | 0.0 |
+| array | 0.5 |
+| signoff_gds | 0.5 |
 | flat_schematic | 0.0 |
-| lvs | 4.4 |
-| lvs_array | 4.6 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 6.8 |
-| sims | 7.0 |
-| damages | 16.3 |
+| unique | 0.7 |
+| lvs_array | 20.5 |
+| lvs | 21.3 |
+| lef | 23.4 |
+| pex | 26.2 |
+| sims | 26.6 |
+| drc | 39.7 |
+| damages | 41.0 |
+| drc_array | 44.2 |

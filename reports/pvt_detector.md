@@ -1,6 +1,6 @@
 # The PVT variation detectors
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed in frast/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below, the kit's flip-flops, inverter and delay gates from its own netlist.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed in frast/assemblies/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below, the kit's flip-flops, inverter and delay gates from its own netlist.
 
 ## Cells
 
@@ -12,7 +12,7 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed 
 | frast_pdly | P-Delay Cell 1 (C_P1) | 21.49 x 33.50 = 720 um2 | 30 MOS, 2 cap_cmim |
 | frast_pdly2 | P-Delay Cell 2 (C_P2) | 11.36 x 33.50 = 381 um2 | 30 MOS, 2 cap_cmim |
 
-## Capacitors (frast/pvt/derivation.md in full)
+## Capacitors (frast/assemblies/pvt/derivation.md in full)
 
 | capacitor | MIM | C | range at cap_typ | range at cap_bcs | range at cap_wcs |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf | 125 C | - | - | 4.120 | - | 3.44 | 2.36 | frast_pdly -3.3 |
 | mos_fs | 125 C | - | - | - | - | 4.46 | 2.92 |  |
 
-## Re-measured by an independent deck (frast/pvt/remeasure.py)
+## Re-measured by an independent deck (frast/assemblies/pvt/remeasure.py)
 
 | figure | bench | independent | |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # The PVT detectors' capacitors
 
-Written by `python3 -m frast.pvt.derive` (its docstring gives the derivation).
+Written by `python3 -m frast.assemblies.pvt.derive` (its docstring gives the derivation).
 T_Clk = 10 us; currents are harmonic means over each cell's swing; C_par is the cell's own capacitance on VX.
 
 ## The paper's (4) and (8), as written
