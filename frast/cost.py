@@ -127,6 +127,7 @@ def add_ci(stages, path=None, cores=None):
 
 
 OWNER = "ci"        # the key prefix of the unmet rows of CI's time
+NOT_MEASURED = "not measured"
 
 
 def measured(path=REPORT):
@@ -141,22 +142,23 @@ def measured(path=REPORT):
 
 
 def figures(path=REPORT):
-    """(figures, missed keys, problems) of CI's time for the one unmet
-    check: 'wall on <n> cores' in minutes for each core count of the
-    spec's ci.cores, missed above its goal; a count the report has not
-    measured is a problem."""
+    """(figures, missed keys) of CI's time for the one unmet check: 'wall
+    on <n> cores' in minutes for each core count of the spec's ci.cores,
+    missed above its goal; a count the report has not measured is missed
+    too, its value the text 'not measured' (its row says so)."""
     goals = dict(zip(spec.value("ci.cores"), spec.value("ci.goal_minutes")))
     got = measured(path)
-    figs, missed, problems = {}, [], []
+    figs, missed = {}, []
     for cores, goal in goals.items():
-        if cores not in got:
-            problems.append(f"{Path(path).name} holds no CI run on {cores} cores")
-            continue
         key = f"wall on {cores} cores"
+        if cores not in got:
+            figs[key] = {"value": NOT_MEASURED, "unit": "text"}
+            missed.append(key)
+            continue
         figs[key] = {"value": got[cores], "unit": "min"}
         if got[cores] > goal:
             missed.append(key)
-    return figs, missed, problems
+    return figs, missed
 
 
 def target(key):
@@ -167,8 +169,8 @@ def target(key):
 def check(path=REPORT, unmet_list=None):
     """CI's measured time against its goals, through the one unmet check."""
     from . import unmet
-    figs, missed, problems = figures(path)
-    return problems + unmet.check(OWNER, figs, missed, path=unmet_list or unmet.LIST, target=target)
+    figs, missed = figures(path)
+    return unmet.check(OWNER, figs, missed, path=unmet_list or unmet.LIST, target=target)
 
 
 def main(argv):

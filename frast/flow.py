@@ -615,7 +615,7 @@ def main(argv):
     except kit.NoKit as e:
         print(f"error: {e}", flush=True)
         return 2
-    print(f"[cost] {cost.write(time.monotonic() - t0).relative_to(REPO)}")
+    print(f"[cost] {cost.write(time.monotonic() - t0)}")
     print(Path(unmet.LIST).read_text())
     for b in bad:
         print("FAIL", b)

@@ -73,7 +73,8 @@ def check(owner, figs, misses, limit=None, path=LIST, target=None):
     "unit"}} (unit "code": the value is a code, compared exactly); misses:
     the figure keys (without the owner) that miss their target; target:
     figure key -> the target text its row must state (default: '<= X V',
-    X the spec's limit by the key's first word, limits(), or `limit`).
+    X the spec's limit by the key's first word, limits(), or `limit`; unit
+    "text": the measured column starts with the value's words).
     Returns problems; [] is good."""
     target = target or _limit_target(limits() if limit is None else limit)
     name = Path(path).name
@@ -93,6 +94,9 @@ def check(owner, figs, misses, limit=None, path=LIST, target=None):
             got = (r.measured.split() or [""])[0]
             if got != f["value"]:
                 out.append(f"{where}: says {got!r}, the flow measures the code {f['value']!r}")
+        elif f["unit"] == "text":
+            if r.measured.split()[:len(f["value"].split())] != f["value"].split():
+                out.append(f"{where}: says {r.measured!r}, the flow has {f['value']!r}")
         else:
             m = re.match(NUMBER, r.measured)
             if not m or m.group(2) != f["unit"]:

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from frast import deliverables, unmet
+from frast import flow, deliverables, unmet
 
 REPO = deliverables.REPO
 
@@ -135,7 +135,8 @@ def test_the_mission_deliverables_are_in_the_table():
 
 
 def test_unmet_rows_name_a_known_prefix():
-    assert unmet.unknown_cells(["frast_drvstage", "pvt", deliverables.PREFIX]) == []
+    assert unmet.unknown_cells(flow.unmet_owners()) == []
+    assert set(flow.unmet_owners()) >= {"frast_drvstage", "pvt", "ci", deliverables.PREFIX}
 
 
 @pytest.mark.parametrize("argv,said", [

@@ -188,11 +188,15 @@ def test_ci_time_on_8_cores_past_its_goal_alone_fails(tmp_path):
     assert [p for p in cost.check(report, listed) if "8 cores" in p]
 
 
-def test_a_core_count_not_measured_fails(tmp_path):
+def test_a_core_count_not_measured_is_a_row_that_says_so(tmp_path):
     report = _report(tmp_path, {8: 20.0})
     listed = tmp_path / "UNMET.md"
     listed.write_text("")
-    assert any("no CI run on 2 cores" in p for p in cost.check(report, listed))
+    assert any("ci: wall on 2 cores" in p for p in cost.check(report, listed))
+    listed.write_text("| `ci: wall on 2 cores` | <= 60 min | not measured | why |\n")
+    assert cost.check(report, listed) == []
+    listed.write_text("| `ci: wall on 2 cores` | <= 60 min | 55.0 min | why |\n")
+    assert cost.check(report, listed) != []
 
 
 def test_the_committed_ci_time_meets_its_goals_or_has_its_rows():

@@ -159,6 +159,7 @@ def shuffled(netlist, seed, out):
     rename = dict(zip(nets, perm))
     body = [[rename.get(x, x) if 0 < i < len(t) else x for i, x in enumerate(t)] for t in body]
     rng.shuffle(body)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(head + [subckt] + [" ".join(t) for t in body] + [ends]) + "\n")
     return Path(out)
 

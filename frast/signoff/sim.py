@@ -305,10 +305,8 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
         changes = [(k * hold, hi if bits[k] == "1" else lo) for k in range(1, len(bits))]
         ramp = input_edge(mod, pin)
         lines.append(f"V{pin} {pin} 0 {pwl(ramp_points(changes, hi if bits[0] == '1' else lo, ramp))}")
-    if getattr(mod, "BENCH", None) == "detector":
-        # as the detector's bench runs them (frast.assemblies.pvt.bench.SOLVER says why)
-        from ..pvt.bench import SOLVER
-        lines.append(SOLVER)
+    if getattr(mod, "SOLVER", None):
+        lines.append(mod.SOLVER)         # solver options the cell's module names
     currents = [f"V{n}" for n, v in mod.SUPPLIES.items() if v == "vddio"] or ["VVDD"]
     return "\n".join(lines + deck_control(out_file, len(vecs) * hold, list(outputs(mod)),
                                           currents, step)) + "\n"

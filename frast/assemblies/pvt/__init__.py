@@ -9,6 +9,23 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CAPS = HERE / "caps.toml"
 TABLE1 = HERE / "table1.toml"
+# The detector's solver options, for its bench and its delay cells'
+# model-following bench (the cells declare it: dly.py).  gear with reltol
+# 1e-4 for the slow VX ramps; rshunt (1 TOhm from every node, 0.6 pA at VN
+# against the bias divider's 55 nA) keeps VN and VP from floating.
+# cshunt (0.1 fF from every node, against the cells' femtofarads): without
+# it, at some element orders, ngspice stopped with "Timestep too small"
+# (mos_ff -40 C, 2 of 5 orders): a Newton attempt at a delay cell's output
+# edge failed and so did every retry down to 1e-21 s, whatever the iteration
+# limit or pivoting.  Inferred, not observed inside ngspice: nodes with no
+# linear capacitance (the kit's flip-flops and gates are netlists without
+# parasitics) leave the matrix ill-conditioned as the step shrinks, and the
+# PSP (OSDI) devices linearise each retry at the failed attempt's last
+# iterate, so one bad attempt spoils the retries; where it happens follows
+# roundoff, hence the order.  With a floor capacitance on every node the
+# retries converge at every order and point tried
+# (studies/detector_step/table.md).
+SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16"
 
 
 def caps(path=None):

@@ -118,36 +118,53 @@ def remeasure_(a):
     """Each corner and temperature re-measured: frast.agreement rows, each
     naming its deck's log and the figure's name in it (codes exact,
     crossing times and currents within the re-measure tolerance, the
-    switching points within resim_abs_switch).  The decks need only the
-    netlists; the rows wait for the bench's runs."""
+    switching points within resim_abs_switch).
+    - Every bench run from the clock low: the independent .meas lines over
+      its own waveforms (remeasure.raw_deck), and its idle current from the
+      independent deck's operating point.
+    - At the nominal temperature, every corner: the independent deck also
+      simulates the circuit anew, on the cells' netlists shuffled
+      (shuffled_netlists()): rows '(re-simulated)'; they show the bench
+      simulates the circuit it says, and that ngspice converges and agrees
+      whatever order kpex writes the devices in."""
     t_nom = spec.value("pvt.nominal_temperature")
-    pts = [(c, t) for c, t, s in bench.points(a.quick) if s == bench.START[0]]
-    logs = dict(zip(pts, runner.fanout(lambda p: remeasure.run(a.netlists(), p[0], p[1],
-                                                              a.root / "remeasure" / f"{p[0]}_{p[1]:g}"), pts)))
+    runs = [r for r in a.bench() if r.start == bench.START[0]]
+    nets = shuffled_netlists(a)
+    where = lambda r: a.root / "remeasure" / f"{r.corner}_{r.temp:g}"
+
+    def logs(r):
+        d = where(r)
+        out = dict(raw=remeasure.run_raw(r.raw, d), idle=remeasure.run_idle(a.netlists(), r.corner, r.temp, d))
+        if r.temp == t_nom:
+            out["sim"] = remeasure.run(nets, r.corner, r.temp, d)
+        return out
     table = a.derivation()["table"]
     out = []
-    for r in (r for r in a.bench() if r.start == bench.START[0]):
-        tran, idle = logs[(r.corner, r.temp)]
-        found = {tran: remeasure.read(tran), idle: remeasure.read(idle)}
-        at = f"{r.corner} {r.temp:g} C"
+    for r, lg in zip(runs, runner.fanout(logs, runs)):
+        found = {log: remeasure.read(log) for log in lg.values()}
 
-        def row(key, value, measure, unit, log=tran):
-            return agreement.Row(f"{at} {key}", value, found[log].get(measure), unit, log, measure, "detector")
-        out.append(row("codes", r.codes, "codes", "code"))
-        # every delay cell's row, also where the bench run read none (it
-        # stopped): its crossing then stands against the deck's, not unchecked
-        out += [row(f"{cell} crossing", r.crossing.get(inst), f"crossing {inst}", "s")
-                for inst, cell in bench.DELAY_CELLS.items()]
-        out += [row(f"{cell} switching point", r.threshold.get(inst), f"switching point {inst}", "switch")
-                for inst, cell in bench.DELAY_CELLS.items()]
-        out += [row("clocking current", r.i_clocking, "clocking current", "a"),
-                row("idle current", r.i_idle, "idle current", "a", idle)]
+        def row(key, value, measure, unit, log):
+            return agreement.Row(f"{r.corner} {r.temp:g} C {key}", value, found[log].get(measure), unit, log,
+                                 measure, "detector")
+        for kind, log in (("", lg["raw"]), (" (re-simulated)", lg.get("sim"))):
+            if log is None:
+                continue
+            out.append(row("codes" + kind, r.codes, "codes", "code", log))
+            # every delay cell's row, also where the bench run read none (it
+            # stopped): its crossing then stands against the deck's, not unchecked
+            out += [row(f"{cell} crossing{kind}", r.crossing.get(inst), f"crossing {inst}", "s", log)
+                    for inst, cell in bench.DELAY_CELLS.items()]
+            out += [row(f"{cell} switching point{kind}", r.threshold.get(inst), f"switching point {inst}",
+                        "switch", log) for inst, cell in bench.DELAY_CELLS.items()]
+            out.append(row("clocking current" + kind, r.i_clocking, "clocking current", "a", log))
+        out.append(row("idle current", r.i_idle, "idle current", "a", lg["idle"]))
         # the derivation's currents and cell capacitances predict each
         # Delay Cell 1's crossing; the independent deck measures it
         if r.temp == t_nom:
             for inst, (cur, cap) in (("XN1", ("I_NS", "C_N1")), ("XP1", ("I_PS", "C_P1"))):
                 pred = predicted_crossing(table, cur, cap, r.corner, inst)
-                out.append(row(f"{cap} crossing predicted by the derivation", pred, f"crossing {inst}", "s"))
+                out.append(row(f"{cap} crossing predicted by the derivation", pred, f"crossing {inst}", "s",
+                               lg["raw"]))
     return out
 
 
@@ -166,27 +183,35 @@ def damage_(a):
     return dict(caught=bool(bench.check(r)), codes=r.codes, failures=bench.check(r))
 
 
-# the seed of the cells' netlists shuffled for the order step
+# the seed of the cells' netlists shuffled for the independent deck
 ORDER_SEED = 1
 
 
-def order_points():
-    """The order step's points: every MOS corner at the nominal
-    temperature, from each start (every code of Table I, both held states)."""
-    return [p for p in bench.points() if p[1] == spec.value("pvt.nominal_temperature")]
+def shuffled_netlists(a):
+    """The cells' extracted netlists with their elements in another order
+    and their inner nets renumbered (pex.shuffled, seed ORDER_SEED): what
+    kpex might have written, for the independent deck."""
+    d = a.root / "shuffled"
+    return {c: pexmod.shuffled(p, ORDER_SEED, d / Path(p).name) for c, p in a.netlists().items()}
+
+
+def order_point():
+    """Where an element order stopped ngspice before the detector's solver
+    had cshunt (studies/detector_step/table.md): the corner fast on both
+    sides, the lowest temperature, from the clock low."""
+    fast, = set(derive.classes("n")["fast"]) & set(derive.classes("p")["fast"])
+    return fast, min(spec.value("pvt.temperatures")), bench.START[0]
 
 
 def order_(a):
-    """The bench on the cells' extracted netlists with their elements in
-    another order and their inner nets renumbered (pex.shuffled, seed
-    ORDER_SEED): ngspice must converge and give the same figures whatever
-    order kpex writes; the differences from the bench's runs, [] if none."""
-    d = a.root / "order"
-    nets = {c: pexmod.shuffled(p, ORDER_SEED, d / "netlists" / Path(p).name) for c, p in a.netlists().items()}
-    base = {(r.corner, r.temp, r.start): r for r in a.bench()}
-    runs = runner.fanout(lambda p: bench.simulate(nets, *p, d / f"{p[0]}_{p[1]:g}_{p[2].replace(' ', '_')}"),
-                         order_points())
-    return [x for r in runs for x in bench.disagreements(base[(r.corner, r.temp, r.start)], r)]
+    """The bench at order_point() on the cells' netlists shuffled
+    (shuffled_netlists(): the seed whose order stopped ngspice there): the
+    same codes, crossings, switching points and currents as the bench's run
+    on the canonical netlists; the differences, [] if none."""
+    c, t, s = order_point()
+    base, = (r for r in a.bench() if (r.corner, r.temp, r.start) == (c, t, s))
+    r = bench.simulate(shuffled_netlists(a), c, t, s, a.root / "order" / f"{c}_{t:g}_{s.replace(' ', '_')}")
+    return bench.disagreements(base, r)
 
 
 def failures(a):
@@ -200,14 +225,15 @@ def failures(a):
                 continue              # an UNMET.md row (checked by the one unmet check)
             out.append(f"detector {run.corner} {run.temp:g} C ({run.start}): {x}")
     out += agreement.failures(r.get("remeasure", []))
-    out += [f"shuffled netlists: {x}" for x in r.get("order", [])]
+    out += [f"bench on shuffled netlists: {x}" for x in r.get("order", [])]
     if "damage" in r and not r["damage"]["caught"]:
         out.append(f"damage not caught: {DAMAGED}'s reference cut, detector codes {r['damage']['codes']}")
     return out
 
 
 # its steps, in order: name -> function of the Assembly object
-STEPS = {"derivation": derivation, "bench": bench_, "order": order_, "remeasure": remeasure_, "damage": damage_}
+STEPS = {"derivation": derivation, "bench": bench_, "order": order_, "remeasure": remeasure_,
+         "damage": damage_}
 
 
 def predicted_crossing(table, cur, cap, corner, inst):

@@ -40,7 +40,7 @@ import numpy as np
 from ... import cells, kit, runner, spec
 from ...signoff import pex as pexmod
 from ...signoff import sim
-from . import derive
+from . import SOLVER, derive
 
 BITS = ("NS", "NF", "PS", "PF")
 DELAY_CELLS = {"XN1": "frast_ndly", "XN2": "frast_ndly2", "XP1": "frast_pdly", "XP2": "frast_pdly2"}
@@ -49,11 +49,7 @@ WIRING = (("XN1", "CLKD", "VN", "VNS"), ("XN2", "VNS", "VN", "VNF"),
           ("XP1", "CLKD", "VP", "VPS"), ("XP2", "VPS", "VP", "VPF"))
 NODES = ("CLK", "CLKD", "VN", "VP", "VNS", "VNF", "VPS", "VPF", "NS", "NF", "PS", "PF")
 START = ("clock low", "clock high")
-# gear: the MIM model's 55 mOhm series resistor makes the circuit stiff;
-# rshunt (1 TOhm from every node, 0.6 pA at VN against the bias divider's
-# 55 nA): without it ngspice stopped on a clock edge ("timestep too small",
-# at VN or VP, the dividers' high-impedance outputs) in two of twenty runs.
-SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12"
+RAW = "bench.raw"          # a run's waveforms, kept in its folder for the re-measure
 
 
 @dataclass
@@ -68,6 +64,7 @@ class Run:
     i_idle: float = 0.0                                # A from VDD, clock held low
     failures: list = field(default_factory=list)
     deck: Path = None
+    raw: Path = None                                   # its waveforms (ngspice's raw file)
 
 
 def kit_stdcells():
@@ -136,8 +133,11 @@ def deck(netlists, corner, temp, start, out_file, idle=False):
         ctl += ["op", f"print i(VDD)"]
     else:
         vx = [f"v({inner(inst, 'VX')})" for inst in DELAY_CELLS]
-        ctl += [f"tran {step:.3e} {tend:.6e} 0 {step:.3e}",
-                f"wrdata {out_file} " + " ".join(f"v({n})" for n in NODES) + " " + " ".join(vx) + " i(VDD)"]
+        vectors = " ".join(f"v({n})" for n in NODES) + " " + " ".join(vx) + " i(VDD)"
+        # the waveforms as text for this module, and as ngspice's raw file
+        # (RAW) for the independent deck's .meas lines (remeasure.raw_deck)
+        ctl += [f"tran {step:.3e} {tend:.6e} 0 {step:.3e}", f"wrdata {out_file} {vectors}",
+                f"write {RAW} {vectors}"]
     return "\n".join(lines + ctl + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -229,7 +229,7 @@ def disagreements(base, other):
             lambda a, b: abs(a - b) <= spec.value("tolerance.resim_abs_switch"))
     for what in ("i_clocking", "i_idle"):
         cmp(what, getattr(base, what), getattr(other, what), lambda a, b: spec.within(b, a, "a", "resim"))
-    if bool(base.failures) != bool(other.failures):
+    if base.failures != other.failures:
         out.append(f"{where}: failures {base.failures} against {other.failures}")
     return out
 
@@ -241,7 +241,8 @@ def simulate(netlists, corner, temp, start, run_dir):
     could not finish is a failure of the run, never an exception."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    run = Run(corner, temp, start, deck=run_dir / "bench.spice")
+    run = Run(corner, temp, start, deck=run_dir / "bench.spice", raw=run_dir / RAW)
+    run.raw.unlink(missing_ok=True)          # never an earlier run's waveforms
     try:
         wave, _ = sim.simulate(deck(netlists, corner, temp, start, "wave.txt"), run_dir)
     except runner.ToolFailed as e:

@@ -56,6 +56,7 @@ import klayout.db as db
 from ... import draw, frame, magic_devgen
 from ...draw import box, rect, snap
 from ...rules import rule
+from . import SOLVER
 from . import caps as cap_sizes
 
 MARGIN = 0.05
@@ -667,6 +668,7 @@ def cell_module(cell, side, cap_key):
         SUPPLIES={"VDD": spec.value("supply.vdd"), "VSS": 0.0},
         BIAS={ref: 1},               # the reference sits at its bias in every state
         BENCH="detector",            # microsecond delays: the detector's time base (sim.bench_times)
+        SOLVER=SOLVER,               # and its solver options
         levels=levels,
         # the nets its damaged copies hit (flow.damage_cases): VO2 drives MO3N's
         # and MO3P's gates, one contact each; VM and VC are labelled on their

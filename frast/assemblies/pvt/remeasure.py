@@ -7,11 +7,21 @@ each delay cell's crossing (WHEN its VX meets its reference, after its
 input's edge in the last period), each comparator's switching point (VX
 and the reference FIND ... WHEN its OUT crosses VDD/2) and the clocking
 supply current (AVG).
-One run per corner and temperature, from the clock low; the idle current
-from the same circuit's operating point with the clock held low.  run()
-only runs the two decks; read() takes the figures back from a deck's log,
-so that agreement with the bench (frast.agreement) is judged on what
-ngspice itself wrote.
+Two decks measure the same way (measures()):
+- raw_deck(): the .meas lines over a bench run's own waveforms (its raw
+  file, ngspice's `load`), at every corner and temperature: the figures
+  re-measured, not the circuit re-simulated (a detector run is about 200
+  CPU seconds; the same netlist with the same settings gives the same
+  waveforms);
+- deck(): the circuit written anew (instances, sources, supplies, the
+  same solver options) and simulated, at the nominal temperature's
+  corners: a bench deck that simulates another circuit than it says
+  disagrees there; run on the cells' netlists shuffled, it also shows the
+  circuit converges whatever the device order.
+The idle current is the same circuit's operating point with the clock
+held low (idle_deck()), at every point.  run*() only run the decks;
+read() takes the figures back from a deck's log, so that agreement with
+the bench (frast.agreement) is judged on what ngspice itself wrote.
 """
 import re
 from pathlib import Path
@@ -37,7 +47,7 @@ def deck(netlists, corner, temp):
     out = [f"* independent re-measure of the PVT detector at {corner}, {temp:g} C",
            f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
            f".lib {kit.path('libs.tech/ngspice/models/cornerCAP.lib')} {spec.value('pvt.cap_corners')[0]}",
-           f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12",
+           f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16",
            f".include {kit.path('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"]
     out += [f".include {Path(p).resolve()}" for p in netlists.values()]
     out += [f"VSUP VDD 0 {vdd}", "VGND VSS 0 0",
@@ -57,6 +67,17 @@ def deck(netlists, corner, temp):
             "XQ1 A1 NS CLKB VNS RSTB VDD VSS sg13g2_dfrbp_1", "XQ2 NF A2 CLKB VNF RSTB VDD VSS sg13g2_dfrbp_1",
             "XQ3 PS A3 CLK VPS RSTB VDD VSS sg13g2_dfrbp_1", "XQ4 A4 PF CLK VPF RSTB VDD VSS sg13g2_dfrbp_1"]
     step = spec.value("detector.step")
+    out += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}", "set num_threads=1",
+            f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *measures("VSUP"), "quit", ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def measures(supply):
+    """The .meas lines of every figure; supply: the name of the VDD source
+    whose current the deck's waveforms hold."""
+    vdd = spec.value("supply.vdd")
+    T = 1 / spec.value("detector.clock")
+    n = spec.value("detector.periods")
     meas = []
     for k in range(1, n):
         at = (k + 0.75) * T
@@ -72,10 +93,22 @@ def deck(netlists, corner, temp):
         out_sense = "RISE" if name.startswith("XN") else "FALL"
         meas += [f"meas tran vx_{name} FIND v({name}_VX) WHEN v({o})={vdd / 2} {out_sense}=1 TD={last:.6e}",
                  f"meas tran vr_{name} FIND v({ref}) WHEN v({o})={vdd / 2} {out_sense}=1 TD={last:.6e}"]
-    meas.append(f"meas tran iavg AVG i(VSUP) FROM={T:.6e} TO={n * T:.6e}")
-    out += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}", "set num_threads=1",
-            f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *meas, "quit", ".endc", ".end"]
-    return "\n".join(out) + "\n"
+    meas.append(f"meas tran iavg AVG i({supply}) FROM={T:.6e} TO={n * T:.6e}")
+    return meas
+
+
+# the vectors a bench run's raw file must hold for raw_deck(), and the name of
+# its VDD source (the bench's deck writes them: frast.assemblies.pvt.bench)
+RAW_NODES = ("NS", "NF", "PS", "PF", "CLKD", "VN", "VP", "VNS", "VNF", "VPS", "VPF",
+             *(f"{name}_VX" for name, *_ in DETECTOR))
+RAW_SUPPLY = "VDD"
+
+
+def raw_deck(raw):
+    """The .meas lines over a bench run's waveforms, loaded from its raw file."""
+    return "\n".join([f"* independent re-measure of the PVT detector bench run {Path(raw).parent.name}, "
+                      "on its own waveforms", ".control", f"load {Path(raw).resolve()}",
+                      *measures(RAW_SUPPLY), "quit", ".endc", ".end"]) + "\n"
 
 
 def _results(text):
@@ -119,15 +152,28 @@ def read(log):
 
 
 def run(netlists, corner, temp, run_dir):
-    """Run the transient deck and the idle deck (the same circuit with the
-    clock held low, its operating point) in run_dir; returns their logs
-    (transient, idle), for read()."""
+    """The circuit written anew and simulated in run_dir; its log, for read()."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "remeasure.spice").write_text(deck(netlists, corner, temp))
-    r = runner.run(["ngspice", "-b", "remeasure.spice"], run_dir, "remeasure.log")
+    return runner.run(["ngspice", "-b", "remeasure.spice"], run_dir, "remeasure.log").log
+
+
+def run_idle(netlists, corner, temp, run_dir):
+    """The same circuit with the clock held low, its operating point; its log."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
     idle = re.sub(r"^VC CLK 0 PULSE\(.*$", "VC CLK 0 0", deck(netlists, corner, temp), flags=re.M)
     idle = re.sub(r"^tran .*?(?=^quit)", "op\nprint i(VSUP)\n", idle, flags=re.M | re.S)
     (run_dir / "idle.spice").write_text(idle)
-    ri = runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log")
-    return r.log, ri.log
+    return runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log").log
+
+
+def run_raw(raw, run_dir):
+    """raw_deck() over a bench run's raw file in run_dir; its log."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not Path(raw).is_file():
+        raise FileNotFoundError(f"no bench waveforms at {raw} to re-measure")
+    (run_dir / "remeasure_raw.spice").write_text(raw_deck(raw))
+    return runner.run(["ngspice", "-b", "remeasure_raw.spice"], run_dir, "remeasure_raw.log").log

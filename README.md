@@ -29,7 +29,7 @@ The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the 
 
 ## The PVT detectors (`frast/assemblies/pvt/`)
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order), the re-measure and the damaged reference.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order), the independent re-measure and the damaged reference.
 
 | file | what |
 |---|---|
@@ -37,7 +37,7 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Tabl
 | `caps.toml` | the chosen MIM sizes: the delay cells draw them, their schematics state them, CI regenerates the file and compares |
 | `table1.toml` | Table I reconstructed from the text: corner to NS NF PS PF |
 | `bench.py` | the dual detector on kpex-extracted cells with the kit's flip-flops (instances from its own netlist) at 100 kHz: every corner and temperature, the code on three consecutive periods |
-| `remeasure.py` | the independent deck: the codes, crossings and clocking current by ngspice's `.meas` |
+| `remeasure.py` | the independent deck: the codes, crossings, switching points and clocking current by ngspice's `.meas`, over every bench run's own waveforms (its raw file: a detector run costs about 200 CPU seconds, and the same netlist with the same settings gives the same waveforms), and the circuit written anew and simulated at every corner of the nominal temperature, on shuffled netlists; the idle current from its own operating point |
 | `assembly.py`, `report.py` | the declaration (cells, steps, figures and targets of its UNMET rows) and `reports/pvt_detector.md` |
 | `dly.py`, `dly_vectors.vh` | the drawing and the vector source the four delay cells share |
 
@@ -70,7 +70,7 @@ Each tool run's CPU time (wait4: the tool and its children) and each step's own 
 
 ## Reproducible extraction
 
-kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order: the order stages run the detector bench (every corner at the nominal temperature, both starts) and the stage's held-state bench (every transition at one point) on netlists shuffled by `pex.shuffled` with a fixed seed, and hold their figures to the bench's within the re-measure tolerances.
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench where an order stopped ngspice with "Timestep too small" (the fast corner at the lowest temperature; 2 of 5 orders stopped there). Each holds its figures to the bench's within the re-measure tolerances. Why an order stopped ngspice, and the fix at the deck (`cshunt`, a 0.1 fF floor capacitance on every node, in the detector's solver options): `frast/assemblies/pvt/__init__.py` and `studies/detector_step/` (which also shows the detector needs its 1 ns step: at 2 and 5 ns a flip-flop bit flips at some points). The detector's independent deck also runs on the cells' netlists shuffled, at every corner of the nominal temperature.
 
 ## The spec
 
@@ -109,9 +109,10 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | drc | `run_drc.py --no_density` on the cell and on 3 cells abutted, every second one mirrored | `frast/signoff/drc.py` |
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
 | lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
-| pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take 1.6 s each, against 45 s with resistances | `frast/signoff/pex.py` |
+| pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take about 3 CPU seconds each, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature | `frast/signoff/held.py`, `frast/signoff/sim.py` |
+| order | the held-state bench at one point (the highest VDDIO, the typical corner, the nominal temperature), every transition, on the extracted netlist shuffled (`pex.shuffled`, a fixed seed); every figure within the re-measure tolerances of the bench's | `frast/flow.py`, `frast/signoff/held.py` |
 | stress | largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
 | remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches. Agreement is never a stored flag: each re-measured figure keeps its deck's log and the measure's name in it, and `frast/agreement.py` reads the value back from the log with that deck's own reader and compares it with the bench's under the spec's resim tolerances (the PVT detector's deck alike: codes exactly, switching points within `resim_abs_switch`); a missing log, a missing measure or a stored value the log does not hold fails. The verdict, the reports, the tests and the other-corner damage all use it; `tests/test_remeasure.py` plants each way it must fail | `frast/signoff/remeasure.py`, `frast/agreement.py` |

@@ -45,16 +45,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.1 |
-| drc | 19.8 |
-| array | 0.0 |
-| drc_array | 23.9 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 4.7 |
-| lvs_array | 5.9 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 18.0 |
-| sims | 19.3 |
-| damages | 19.0 |
+| layout | 59.4 |
+| array | 59.4 |
+| signoff_gds | 59.4 |
+| flat_schematic | 0.7 |
+| unique | 60.1 |
+| lvs | 155.5 |
+| lvs_array | 167.8 |
+| pex | 177.6 |
+| drc | 203.9 |
+| drc_array | 213.6 |
+| damages | 712.8 |
+| lef | 716.7 |
+| sims | 721.0 |

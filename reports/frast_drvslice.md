@@ -63,16 +63,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 0.9 |
-| drc | 17.1 |
-| array | 0.0 |
-| drc_array | 22.8 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 5.7 |
-| lvs_array | 4.4 |
-| lef | 0.7 |
-| unique | 0.2 |
-| pex | 14.5 |
-| sims | 19.1 |
-| damages | 16.8 |
+| layout | 1.3 |
+| signoff_gds | 1.3 |
+| flat_schematic | 0.7 |
+| array | 2.0 |
+| unique | 2.0 |
+| pex | 58.7 |
+| drc | 61.1 |
+| lvs_array | 67.9 |
+| lvs | 69.1 |
+| drc_array | 73.3 |
+| damages | 658.3 |
+| lef | 702.9 |
+| sims | 716.3 |

@@ -44,54 +44,54 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 
 | edge | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |
 |---|---|---|---|---|---|
-| PD1>PU (rise) | 2.4 V | mos_ss | 552.9 / 552.9 | 373.3 / 373.3 | 1.5290 / 1.5285 |
-| PD1>PU1 (rise) | 2.4 V | mos_ss | 1024.9 / 1024.9 | 1137.1 / 1137.1 | 1.4578 / 1.4576 |
-| PD>PU (rise) | 2.4 V | mos_ss | 556.6 / 556.6 | 372.3 / 372.3 | 1.5406 / 1.5401 |
-| PD>PU1 (rise) | 2.4 V | mos_ss | 1035.6 / 1035.6 | 1135.8 / 1135.8 | 1.4699 / 1.4697 |
-| PU1>PD (fall) | 2.4 V | mos_ss | 726.3 / 726.3 | 331.8 / 331.8 | 0.4010 / 0.4010 |
-| PU1>PD1 (fall) | 2.4 V | mos_ss | 1032.9 / 1032.9 | 827.7 / 827.7 | 0.4005 / 0.4004 |
-| PU>PD (fall) | 2.4 V | mos_ss | 730.9 / 730.9 | 327.7 / 327.7 | 0.4490 / 0.4489 |
-| PU>PD1 (fall) | 2.4 V | mos_ss | 1043.7 / 1043.8 | 822.7 / 822.7 | 0.4484 / 0.4483 |
-| Z0>PU (rise) | 2.4 V | mos_ss | 551.2 / 551.2 | 373.7 / 373.7 | 1.5234 / 1.5230 |
-| Z0>PU1 (rise) | 2.4 V | mos_ss | 1020.1 / 1020.1 | 1137.5 / 1137.5 | 1.4520 / 1.4518 |
-| Z1>PD (fall) | 2.4 V | mos_ss | 725.0 / 725.0 | 333.3 / 333.3 | 0.3764 / 0.3764 |
-| Z1>PD1 (fall) | 2.4 V | mos_ss | 1029.7 / 1029.7 | 829.2 / 829.2 | 0.3758 / 0.3758 |
-| PD1>PU (rise) | 2.4 V | mos_tt | 450.6 / 450.6 | 311.1 / 311.1 | 1.6112 / 1.6106 |
-| PD1>PU1 (rise) | 2.4 V | mos_tt | 834.2 / 834.2 | 949.4 / 949.4 | 1.5385 / 1.5383 |
-| PD>PU (rise) | 2.4 V | mos_tt | 453.7 / 453.7 | 310.2 / 310.2 | 1.6230 / 1.6223 |
-| PD>PU1 (rise) | 2.4 V | mos_tt | 843.0 / 843.0 | 948.0 / 948.0 | 1.5508 / 1.5506 |
-| PU1>PD (fall) | 2.4 V | mos_tt | 616.0 / 616.0 | 293.4 / 293.4 | 0.4268 / 0.4268 |
-| PU1>PD1 (fall) | 2.4 V | mos_tt | 882.9 / 882.9 | 731.7 / 731.7 | 0.4261 / 0.4261 |
-| PU>PD (fall) | 2.4 V | mos_tt | 619.8 / 619.8 | 289.7 / 289.7 | 0.4756 / 0.4755 |
-| PU>PD1 (fall) | 2.4 V | mos_tt | 892.2 / 892.2 | 727.0 / 727.0 | 0.4749 / 0.4748 |
-| Z0>PU (rise) | 2.4 V | mos_tt | 449.4 / 449.4 | 311.5 / 311.5 | 1.6059 / 1.6053 |
-| Z0>PU1 (rise) | 2.4 V | mos_tt | 830.7 / 830.7 | 949.7 / 949.7 | 1.5330 / 1.5328 |
-| Z1>PD (fall) | 2.4 V | mos_tt | 614.9 / 614.9 | 294.6 / 294.6 | 0.4015 / 0.4015 |
-| Z1>PD1 (fall) | 2.4 V | mos_tt | 880.4 / 880.4 | 733.0 / 733.0 | 0.4009 / 0.4009 |
-| PD1>PU (rise) | 1.2 V | mos_ss | 536.4 / 536.4 | 447.9 / 447.9 | 0.5485 / 0.5483 |
-| PD1>PU1 (rise) | 1.2 V | mos_ss | 968.6 / 968.6 | 1315.6 / 1315.6 | 0.5050 / 0.5049 |
-| PD>PU (rise) | 1.2 V | mos_ss | 542.0 / 542.0 | 446.6 / 446.6 | 0.5553 / 0.5550 |
-| PD>PU1 (rise) | 1.2 V | mos_ss | 984.3 / 984.3 | 1314.8 / 1314.8 | 0.5117 / 0.5116 |
-| PU1>PD (fall) | 1.2 V | mos_ss | 676.6 / 676.6 | 343.7 / 343.7 | 0.1454 / 0.1454 |
-| PU1>PD1 (fall) | 1.2 V | mos_ss | 925.3 / 925.3 | 872.6 / 872.6 | 0.1437 / 0.1437 |
-| PU>PD (fall) | 1.2 V | mos_ss | 682.9 / 682.9 | 337.1 / 337.1 | 0.1693 / 0.1693 |
-| PU>PD1 (fall) | 1.2 V | mos_ss | 939.7 / 939.7 | 864.8 / 864.8 | 0.1676 / 0.1675 |
-| Z0>PU (rise) | 1.2 V | mos_ss | 533.4 / 533.4 | 448.4 / 448.4 | 0.5451 / 0.5449 |
-| Z0>PU1 (rise) | 1.2 V | mos_ss | 960.4 / 960.4 | 1315.6 / 1315.6 | 0.5016 / 0.5015 |
-| Z1>PD (fall) | 1.2 V | mos_ss | 674.5 / 674.5 | 345.8 / 345.8 | 0.1330 / 0.1330 |
-| Z1>PD1 (fall) | 1.2 V | mos_ss | 920.4 / 920.4 | 874.9 / 874.9 | 0.1314 / 0.1314 |
-| PD1>PU (rise) | 1.2 V | mos_tt | 428.8 / 428.8 | 369.0 / 369.0 | 0.5832 / 0.5828 |
-| PD1>PU1 (rise) | 1.2 V | mos_tt | 769.8 / 769.8 | 1094.5 / 1094.5 | 0.5378 / 0.5377 |
-| PD>PU (rise) | 1.2 V | mos_tt | 433.3 / 433.3 | 367.9 / 367.9 | 0.5901 / 0.5897 |
-| PD>PU1 (rise) | 1.2 V | mos_tt | 782.2 / 782.2 | 1093.6 / 1093.6 | 0.5446 / 0.5445 |
-| PU1>PD (fall) | 1.2 V | mos_tt | 573.0 / 573.0 | 306.6 / 306.6 | 0.1539 / 0.1539 |
-| PU1>PD1 (fall) | 1.2 V | mos_tt | 790.7 / 790.7 | 783.7 / 783.7 | 0.1521 / 0.1521 |
-| PU>PD (fall) | 1.2 V | mos_tt | 578.4 / 578.4 | 300.7 / 300.7 | 0.1782 / 0.1781 |
-| PU>PD1 (fall) | 1.2 V | mos_tt | 803.0 / 803.0 | 776.8 / 776.8 | 0.1764 / 0.1764 |
-| Z0>PU (rise) | 1.2 V | mos_tt | 426.5 / 426.5 | 369.5 / 369.5 | 0.5797 / 0.5794 |
-| Z0>PU1 (rise) | 1.2 V | mos_tt | 763.5 / 763.5 | 1094.7 / 1094.7 | 0.5343 / 0.5342 |
-| Z1>PD (fall) | 1.2 V | mos_tt | 571.2 / 571.2 | 308.7 / 308.7 | 0.1412 / 0.1412 |
-| Z1>PD1 (fall) | 1.2 V | mos_tt | 786.5 / 786.5 | 786.0 / 786.0 | 0.1395 / 0.1395 |
+| PD1>PU (rise) | 2.4 V | mos_ss | 553.2 / 553.2 | 373.2 / 373.2 | 1.5310 / 1.5305 |
+| PD1>PU1 (rise) | 2.4 V | mos_ss | 1025.8 / 1025.8 | 1138.2 / 1138.2 | 1.4596 / 1.4594 |
+| PD>PU (rise) | 2.4 V | mos_ss | 556.9 / 556.9 | 372.2 / 372.2 | 1.5426 / 1.5421 |
+| PD>PU1 (rise) | 2.4 V | mos_ss | 1036.5 / 1036.5 | 1136.8 / 1136.8 | 1.4717 / 1.4715 |
+| PU1>PD (fall) | 2.4 V | mos_ss | 726.6 / 726.6 | 331.9 / 331.9 | 0.4025 / 0.4025 |
+| PU1>PD1 (fall) | 2.4 V | mos_ss | 1034.0 / 1034.0 | 828.1 / 828.1 | 0.4019 / 0.4019 |
+| PU>PD (fall) | 2.4 V | mos_ss | 731.2 / 731.2 | 327.8 / 327.8 | 0.4504 / 0.4503 |
+| PU>PD1 (fall) | 2.4 V | mos_ss | 1044.9 / 1044.9 | 823.1 / 823.1 | 0.4498 / 0.4497 |
+| Z0>PU (rise) | 2.4 V | mos_ss | 551.5 / 551.5 | 373.5 / 373.5 | 1.5254 / 1.5249 |
+| Z0>PU1 (rise) | 2.4 V | mos_ss | 1021.0 / 1021.0 | 1138.5 / 1138.5 | 1.4538 / 1.4536 |
+| Z1>PD (fall) | 2.4 V | mos_ss | 725.2 / 725.2 | 333.3 / 333.3 | 0.3778 / 0.3779 |
+| Z1>PD1 (fall) | 2.4 V | mos_ss | 1030.8 / 1030.8 | 829.6 / 829.6 | 0.3773 / 0.3773 |
+| PD1>PU (rise) | 2.4 V | mos_tt | 450.9 / 450.9 | 310.9 / 310.9 | 1.6131 / 1.6124 |
+| PD1>PU1 (rise) | 2.4 V | mos_tt | 834.8 / 834.8 | 950.3 / 950.3 | 1.5402 / 1.5400 |
+| PD>PU (rise) | 2.4 V | mos_tt | 453.9 / 453.9 | 310.1 / 310.1 | 1.6249 / 1.6242 |
+| PD>PU1 (rise) | 2.4 V | mos_tt | 843.6 / 843.6 | 949.0 / 949.0 | 1.5525 / 1.5523 |
+| PU1>PD (fall) | 2.4 V | mos_tt | 616.2 / 616.2 | 293.5 / 293.5 | 0.4283 / 0.4282 |
+| PU1>PD1 (fall) | 2.4 V | mos_tt | 883.8 / 883.8 | 732.0 / 732.0 | 0.4276 / 0.4276 |
+| PU>PD (fall) | 2.4 V | mos_tt | 620.0 / 620.0 | 289.8 / 289.8 | 0.4770 / 0.4770 |
+| PU>PD1 (fall) | 2.4 V | mos_tt | 893.1 / 893.1 | 727.3 / 727.3 | 0.4763 / 0.4762 |
+| Z0>PU (rise) | 2.4 V | mos_tt | 449.6 / 449.6 | 311.4 / 311.4 | 1.6078 / 1.6071 |
+| Z0>PU1 (rise) | 2.4 V | mos_tt | 831.3 / 831.3 | 950.7 / 950.7 | 1.5347 / 1.5345 |
+| Z1>PD (fall) | 2.4 V | mos_tt | 615.1 / 615.1 | 294.6 / 294.6 | 0.4030 / 0.4030 |
+| Z1>PD1 (fall) | 2.4 V | mos_tt | 881.3 / 881.3 | 733.3 / 733.3 | 0.4023 / 0.4023 |
+| PD1>PU (rise) | 1.2 V | mos_ss | 536.9 / 536.9 | 448.4 / 448.4 | 0.5490 / 0.5487 |
+| PD1>PU1 (rise) | 1.2 V | mos_ss | 970.8 / 970.8 | 1318.1 / 1318.1 | 0.5054 / 0.5053 |
+| PD>PU (rise) | 1.2 V | mos_ss | 542.6 / 542.6 | 447.2 / 447.2 | 0.5557 / 0.5555 |
+| PD>PU1 (rise) | 1.2 V | mos_ss | 986.5 / 986.5 | 1317.2 / 1317.2 | 0.5121 / 0.5120 |
+| PU1>PD (fall) | 1.2 V | mos_ss | 676.9 / 676.9 | 343.3 / 343.3 | 0.1461 / 0.1461 |
+| PU1>PD1 (fall) | 1.2 V | mos_ss | 926.4 / 926.4 | 872.3 / 872.3 | 0.1444 / 0.1444 |
+| PU>PD (fall) | 1.2 V | mos_ss | 683.1 / 683.1 | 336.8 / 336.8 | 0.1700 / 0.1700 |
+| PU>PD1 (fall) | 1.2 V | mos_ss | 940.9 / 940.9 | 864.5 / 864.5 | 0.1683 / 0.1683 |
+| Z0>PU (rise) | 1.2 V | mos_ss | 534.0 / 534.0 | 448.9 / 448.9 | 0.5455 / 0.5453 |
+| Z0>PU1 (rise) | 1.2 V | mos_ss | 962.6 / 962.6 | 1318.1 / 1318.1 | 0.5020 / 0.5019 |
+| Z1>PD (fall) | 1.2 V | mos_ss | 674.7 / 674.7 | 345.4 / 345.4 | 0.1337 / 0.1337 |
+| Z1>PD1 (fall) | 1.2 V | mos_ss | 921.4 / 921.4 | 874.6 / 874.6 | 0.1321 / 0.1321 |
+| PD1>PU (rise) | 1.2 V | mos_tt | 429.2 / 429.2 | 369.4 / 369.4 | 0.5835 / 0.5832 |
+| PD1>PU1 (rise) | 1.2 V | mos_tt | 771.1 / 771.1 | 1096.3 / 1096.3 | 0.5382 / 0.5380 |
+| PD>PU (rise) | 1.2 V | mos_tt | 433.7 / 433.7 | 368.2 / 368.2 | 0.5904 / 0.5901 |
+| PD>PU1 (rise) | 1.2 V | mos_tt | 783.6 / 783.6 | 1095.4 / 1095.4 | 0.5450 / 0.5449 |
+| PU1>PD (fall) | 1.2 V | mos_tt | 573.3 / 573.3 | 306.4 / 306.4 | 0.1546 / 0.1546 |
+| PU1>PD1 (fall) | 1.2 V | mos_tt | 791.7 / 791.7 | 783.6 / 783.6 | 0.1528 / 0.1528 |
+| PU>PD (fall) | 1.2 V | mos_tt | 578.7 / 578.7 | 300.4 / 300.4 | 0.1789 / 0.1788 |
+| PU>PD1 (fall) | 1.2 V | mos_tt | 804.0 / 804.0 | 776.7 / 776.7 | 0.1771 / 0.1771 |
+| Z0>PU (rise) | 1.2 V | mos_tt | 426.9 / 426.9 | 369.8 / 369.8 | 0.5800 / 0.5797 |
+| Z0>PU1 (rise) | 1.2 V | mos_tt | 764.8 / 764.8 | 1096.5 / 1096.5 | 0.5347 / 0.5346 |
+| Z1>PD (fall) | 1.2 V | mos_tt | 571.4 / 571.4 | 308.5 / 308.5 | 0.1419 / 0.1419 |
+| Z1>PD1 (fall) | 1.2 V | mos_tt | 787.4 / 787.4 | 785.8 / 785.8 | 0.1402 / 0.1402 |
 
 ### Static currents in each held state (its operating point; bench / independent)
 
@@ -100,8 +100,8 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 | PU | 2.4 V | mos_tt | 7778.4563 / 7778.4600 | -962.9319 / -962.9320 | -2.4219 / -2.4219 | 1.5699 / 1.5699 |
 | PD | 2.4 V | mos_tt | 1724.7282 / 1724.7300 | 1.6039 / 1.6039 | 4087.7518 / 4087.7500 | 4.4608 / 4.4608 |
 | PU1 | 2.4 V | mos_tt | 7763.6687 / 7763.6700 | -948.6299 / -948.6300 | -1.9990 / -1.9990 | 1.5699 / 1.5699 |
-| PD1 | 2.4 V | mos_tt | 1724.7250 / 1724.7200 | 1.3559 / 1.3559 | 4066.7168 / 4066.7200 | 4.4412 / 4.4412 |
-| Z0 | 2.4 V | mos_tt | 1724.7292 / 1724.7300 | 1.2470 / 1.2470 | 4094.9406 / 4094.9400 | 4.4617 / 4.4617 |
+| PD1 | 2.4 V | mos_tt | 1724.7250 / 1724.7200 | 1.3559 / 1.3559 | 4066.7169 / 4066.7200 | 4.4412 / 4.4412 |
+| Z0 | 2.4 V | mos_tt | 1724.7293 / 1724.7300 | 1.2470 / 1.2470 | 4094.9406 / 4094.9400 | 4.4617 / 4.4617 |
 | Z1 | 2.4 V | mos_tt | 2.2038 / 2.2038 | -968.8182 / -968.8180 | -1.8213 / -1.8213 | 1.5699 / 1.5699 |
 | PU | 2.4 V | mos_ss | 6308.0200 / 6308.0200 | -566.2716 / -566.2720 | -0.6602 / -0.6602 | 0.4180 / 0.4180 |
 | PD | 2.4 V | mos_ss | 1448.9235 / 1448.9200 | 0.3327 / 0.3327 | 2393.1355 / 2393.1400 | 1.1486 / 1.1486 |
@@ -109,18 +109,18 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 | PD1 | 2.4 V | mos_ss | 1448.9215 / 1448.9200 | 0.2654 / 0.2654 | 2382.1299 / 2382.1300 | 1.1450 / 1.1450 |
 | Z0 | 2.4 V | mos_ss | 1448.9242 / 1448.9200 | 0.2344 / 0.2344 | 2396.9885 / 2396.9900 | 1.1488 / 1.1488 |
 | Z1 | 2.4 V | mos_ss | 1.6061 / 1.6061 | -570.5597 / -570.5600 | -0.4953 / -0.4953 | 0.4180 / 0.4180 |
-| PU | 1.2 V | mos_tt | 6742.4756 / 6742.4800 | 0.0730 / 0.0728 | -2.4230 / -2.4230 | 1.5770 / 1.5767 |
+| PU | 1.2 V | mos_tt | 6742.4756 / 6742.4800 | 0.0730 / 0.0730 | -2.4230 / -2.4229 | 1.5770 / 1.5770 |
 | PD | 1.2 V | mos_tt | 1721.9485 / 1721.9500 | 1.6068 / 1.6068 | -0.1967 / -0.1967 | 4.4637 / 4.4637 |
 | PU1 | 1.2 V | mos_tt | 6741.3733 / 6741.3700 | 0.0762 / 0.0762 | -2.0024 / -2.0024 | 1.5771 / 1.5771 |
 | PD1 | 1.2 V | mos_tt | 1721.9411 / 1721.9400 | 1.3646 / 1.3646 | -0.1975 / -0.1975 | 4.4579 / 4.4579 |
 | Z0 | 1.2 V | mos_tt | 1721.9510 / 1721.9500 | 1.2480 / 1.2480 | -0.1965 / -0.1965 | 4.4640 / 4.4640 |
 | Z1 | 1.2 V | mos_tt | 1.8719 / 1.8711 | 0.0717 / 0.0715 | -1.8215 / -1.8215 | 1.5770 / 1.5767 |
-| PU | 1.2 V | mos_ss | 5682.7245 / 5682.7300 | 0.0041 / 0.0031 | -0.6604 / -0.6609 | 0.4199 / 0.4179 |
+| PU | 1.2 V | mos_ss | 5682.7249 / 5682.7200 | 0.0041 / 0.0041 | -0.6604 / -0.6604 | 0.4199 / 0.4199 |
 | PD | 1.2 V | mos_ss | 1446.0236 / 1446.0200 | 0.3332 / 0.3332 | -0.0820 / -0.0820 | 1.1491 / 1.1491 |
 | PU1 | 1.2 V | mos_ss | 5682.0820 / 5682.0900 | 0.0043 / 0.0031 | -0.5447 / -0.5462 | 0.4199 / 0.4177 |
 | PD1 | 1.2 V | mos_ss | 1446.0129 / 1446.0100 | 0.2667 / 0.2667 | -0.0820 / -0.0820 | 1.1477 / 1.1477 |
 | Z0 | 1.2 V | mos_ss | 1446.0273 / 1446.0300 | 0.2345 / 0.2345 | -0.0819 / -0.0820 | 1.1492 / 1.1492 |
-| Z1 | 1.2 V | mos_ss | 1.3770 / 1.3765 | 0.0040 / 0.0039 | -0.4953 / -0.4953 | 0.4199 / 0.4197 |
+| Z1 | 1.2 V | mos_ss | 1.3770 / 1.3722 | 0.0040 / 0.0032 | -0.4953 / -0.4954 | 0.4199 / 0.4181 |
 
 ### Stress: largest |V| per terminal pair over every run (limit 1.32 V)
 
@@ -160,19 +160,19 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MHP_B | S-B | 0.936 / 0.936 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MFP_B | G-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MFP_B | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFP_B | G-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MFP_B | G-B | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
 | MFP_B | D-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MFP_B | D-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MFP_B | D-B | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
 | MFP_B | S-B | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MRP_B | G-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MRP_B | G-D | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MRP_B | G-B | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MRP_B | D-S | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
-| MRP_B | D-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MRP_B | D-S | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MRP_B | D-B | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
 | MRP_B | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP2_B | G-S | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MRP2_B | G-S | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
 | MRP2_B | G-D | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MRP2_B | G-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
+| MRP2_B | G-B | 0.657 / 0.657 | 2.4 V, mos_ss, -40 C, PU>Z0 |  |
 | MRP2_B | D-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MRP2_B | D-B | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MRP2_B | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -197,8 +197,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP2_0 | G-S | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_0 | G-D | 1.231 / 1.231 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_0 | G-B | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MP2_0 | D-S | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
-| MP2_0 | D-B | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MP2_0 | D-S | 1.194 / 1.194 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MP2_0 | D-B | 1.194 / 1.194 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
 | MP2_0 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP3_0 | G-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP3_0 | G-D | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
@@ -215,8 +215,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_0 | G-S | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN2_0 | G-D | 1.226 / 1.226 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN2_0 | G-B | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
-| MN2_0 | D-S | 1.115 / 1.115 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
-| MN2_0 | D-B | 1.115 / 1.115 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MN2_0 | D-S | 1.116 / 1.116 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MN2_0 | D-B | 1.116 / 1.116 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_0 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_0 | G-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MN1_0 | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, PD>PU |  |
@@ -237,7 +237,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_0 | D-B | 1.138 / 1.138 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MBP_0 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_0 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_0 | G-D | 1.268 / 1.268 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_0 | G-D | 1.269 / 1.269 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_0 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_0 | D-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_0 | D-B | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
@@ -255,7 +255,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4R_0 | D-B | 1.104 / 1.104 | 1.2 V, mos_sf, 27 C, Z1>PD |  |
 | MD4R_0 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_0 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_0 | G-D | 1.278 / 1.278 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
+| MD1P_0 | G-D | 1.279 / 1.279 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
 | MD1P_0 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_0 | D-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_0 | D-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
@@ -281,14 +281,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP2_1 | G-S | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_1 | G-D | 1.231 / 1.231 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_1 | G-B | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MP2_1 | D-S | 1.181 / 1.181 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP2_1 | D-B | 1.181 / 1.181 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_1 | D-S | 1.185 / 1.185 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_1 | D-B | 1.185 / 1.185 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MP2_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP3_1 | G-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP3_1 | G-D | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP3_1 | G-B | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MP3_1 | D-S | 1.215 / 1.215 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MP3_1 | D-B | 1.215 / 1.215 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MP3_1 | D-S | 1.215 / 1.214 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MP3_1 | D-B | 1.215 / 1.214 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MP3_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_1 | G-S | 1.223 / 1.223 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN3_1 | G-D | 1.223 / 1.223 | 1.2 V, mos_ff, -40 C, PD>PU |  |
@@ -299,8 +299,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_1 | G-S | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN2_1 | G-D | 1.226 / 1.226 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN2_1 | G-B | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
-| MN2_1 | D-S | 1.113 / 1.113 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN2_1 | D-B | 1.113 / 1.113 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_1 | D-S | 1.114 / 1.114 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_1 | D-B | 1.114 / 1.114 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_1 | G-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MN1_1 | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, PD>PD1 |  |
@@ -321,13 +321,13 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_1 | D-B | 1.139 / 1.139 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MBP_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_1 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_1 | G-D | 1.268 / 1.268 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_1 | G-D | 1.269 / 1.269 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_1 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_1 | D-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_1 | D-B | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_1 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_1 | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD1>PD |  |
+| MD4P_1 | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, PD1>PD |  |
 | MD4P_1 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_1 | D-S | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
 | MD4P_1 | D-B | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
@@ -339,7 +339,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4R_1 | D-B | 1.104 / 1.104 | 1.2 V, mos_sf, 27 C, Z1>PD |  |
 | MD4R_1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_1 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_1 | G-D | 1.278 / 1.278 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
+| MD1P_1 | G-D | 1.279 / 1.279 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
 | MD1P_1 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_1 | D-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_1 | D-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
@@ -365,14 +365,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP2_2 | G-S | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_2 | G-D | 1.231 / 1.231 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP2_2 | G-B | 1.236 / 1.236 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MP2_2 | D-S | 1.181 / 1.181 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP2_2 | D-B | 1.181 / 1.181 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_2 | D-S | 1.185 / 1.185 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_2 | D-B | 1.185 / 1.185 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MP2_2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP3_2 | G-S | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP3_2 | G-D | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP3_2 | G-B | 1.230 / 1.230 | 1.2 V, mos_sf, -40 C, PU>PD |  |
-| MP3_2 | D-S | 1.215 / 1.215 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MP3_2 | D-B | 1.215 / 1.215 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MP3_2 | D-S | 1.214 / 1.214 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MP3_2 | D-B | 1.214 / 1.214 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MP3_2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_2 | G-S | 1.223 / 1.223 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN3_2 | G-D | 1.223 / 1.223 | 1.2 V, mos_ff, -40 C, PD>PU |  |
@@ -383,8 +383,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_2 | G-S | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN2_2 | G-D | 1.226 / 1.226 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN2_2 | G-B | 1.228 / 1.228 | 1.2 V, mos_ff, -40 C, PD>PU |  |
-| MN2_2 | D-S | 1.113 / 1.113 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN2_2 | D-B | 1.113 / 1.113 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_2 | D-S | 1.114 / 1.114 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_2 | D-B | 1.114 / 1.114 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_2 | G-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MN1_2 | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, PD>PD1 |  |
@@ -405,7 +405,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_2 | D-B | 1.139 / 1.139 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MBP_2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_2 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_2 | G-D | 1.268 / 1.268 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_2 | G-D | 1.269 / 1.269 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_2 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_2 | D-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_2 | D-B | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PD>PU |  |
@@ -423,7 +423,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4R_2 | D-B | 1.104 / 1.104 | 1.2 V, mos_sf, 27 C, Z1>PD |  |
 | MD4R_2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_2 | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_2 | G-D | 1.278 / 1.278 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
+| MD1P_2 | G-D | 1.279 / 1.279 | 2.4 V, mos_sf, 125 C, PD1>Z1 |  |
 | MD1P_2 | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_2 | D-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_2 | D-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, PU>PD |  |
@@ -471,15 +471,15 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1P_2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_0 | DB | 0.049 / 0.049 | 2.4 V, mos_ss, 125 C, Z1>Z0 |  |
 | MD1R_0 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_1 | DB | 0.050 / 0.050 | 2.4 V, mos_ss, 125 C, PU1>Z0 |  |
+| MD1R_1 | DB | 0.049 / 0.049 | 2.4 V, mos_ss, 125 C, PU1>Z0 |  |
 | MD1R_1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_2 | DB | 0.049 / 0.049 | 2.4 V, mos_ss, 125 C, PU1>Z0 |  |
 | MD1R_2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_0 | DB | 0.068 / 0.068 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_0 | DB | 0.069 / 0.069 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_0 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_1 | DB | 0.068 / 0.068 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_1 | DB | 0.069 / 0.069 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_2 | DB | 0.068 / 0.068 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
+| MD4N_2 | DB | 0.069 / 0.069 | 2.4 V, mos_ff, 125 C, PU1>Z0 |  |
 | MD4N_2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_0 | DB | 0.095 / 0.095 | 1.2 V, mos_ss, 125 C, PD>PU |  |
 | MD4P_0 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -493,15 +493,15 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4R_1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4R_2 | DB | 0.009 / 0.009 | 1.2 V, mos_ss, 27 C, PD1>PD |  |
 | MD4R_2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFN_B | DB | 0.652 / 0.652 | 2.4 V, mos_ss, -40 C, Z1>Z0 | unmet list |
-| MFN_B | SB | 0.069 / 0.069 | 1.2 V, mos_ss, -40 C, PU1>PD |  |
-| MFP_B | DB | 0.303 / 0.303 | 1.2 V, mos_ss, 27 C, PD1>Z1 | unmet list |
-| MFP_B | SB | 0.026 / 0.026 | 1.2 V, mos_ss, 27 C, PD>PU |  |
+| MFN_B | DB | 0.662 / 0.662 | 2.4 V, mos_ss, -40 C, PU1>Z0 | unmet list |
+| MFN_B | SB | 0.073 / 0.073 | 1.2 V, mos_ss, -40 C, PU1>PD |  |
+| MFP_B | DB | 0.305 / 0.305 | 1.2 V, mos_ss, 27 C, PD1>Z1 | unmet list |
+| MFP_B | SB | 0.025 / 0.025 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MHN_B | DB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHN_B | SB | 0.279 / 0.279 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
+| MHN_B | SB | 0.277 / 0.277 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
 | MHP_B | DB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MHP_B | SB | 0.332 / 0.332 | 1.2 V, mos_ss, -40 C, PD1>PU | unmet list |
-| MLN_B | DB | 0.279 / 0.279 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
+| MLN_B | DB | 0.277 / 0.277 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
 | MLN_B | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MLP_B | DB | 0.332 / 0.332 | 1.2 V, mos_ss, -40 C, PD1>PU | unmet list |
 | MLP_B | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -511,17 +511,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN1_1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_2 | DB | 0.028 / 0.028 | 1.2 V, mos_ff, -40 C, PD>PU |  |
 | MN1_2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_0 | DB | 0.261 / 0.261 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
+| MN2_0 | DB | 0.269 / 0.269 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
 | MN2_0 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_1 | DB | 0.262 / 0.262 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
+| MN2_1 | DB | 0.270 / 0.270 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
 | MN2_1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_2 | DB | 0.262 / 0.262 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
+| MN2_2 | DB | 0.270 / 0.270 | 2.4 V, mos_tt, 125 C, PU1>Z0 |  |
 | MN2_2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_0 | DB | 0.395 / 0.395 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
+| MN3_0 | DB | 0.382 / 0.382 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
 | MN3_0 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_1 | DB | 0.395 / 0.395 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
+| MN3_1 | DB | 0.382 / 0.382 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
 | MN3_1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_2 | DB | 0.395 / 0.395 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
+| MN3_2 | DB | 0.382 / 0.382 | 2.4 V, mos_ss, 125 C, PU1>Z0 | unmet list |
 | MN3_2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP1_0 | DB | 0.036 / 0.036 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP1_0 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -529,27 +529,27 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP1_1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP1_2 | DB | 0.036 / 0.036 | 1.2 V, mos_sf, -40 C, PU>PD |  |
 | MP1_2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_0 | DB | 0.194 / 0.194 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
+| MP2_0 | DB | 0.205 / 0.205 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
 | MP2_0 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_1 | DB | 0.194 / 0.194 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
+| MP2_1 | DB | 0.205 / 0.205 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
 | MP2_1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_2 | DB | 0.194 / 0.194 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
+| MP2_2 | DB | 0.205 / 0.205 | 2.4 V, mos_fs, 125 C, PD1>Z1 |  |
 | MP2_2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_0 | DB | 0.234 / 0.234 | 2.4 V, mos_sf, 125 C, Z0>Z1 |  |
+| MP3_0 | DB | 0.229 / 0.229 | 1.2 V, mos_ss, 125 C, PD1>Z1 |  |
 | MP3_0 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_1 | DB | 0.232 / 0.232 | 2.4 V, mos_sf, 125 C, Z0>Z1 |  |
+| MP3_1 | DB | 0.228 / 0.228 | 1.2 V, mos_ss, 125 C, PD1>Z1 |  |
 | MP3_1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_2 | DB | 0.232 / 0.232 | 2.4 V, mos_sf, 125 C, Z0>Z1 |  |
+| MP3_2 | DB | 0.228 / 0.228 | 1.2 V, mos_ss, 125 C, PD1>Z1 |  |
 | MP3_2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN2_B | DB | 0.069 / 0.069 | 1.2 V, mos_ss, -40 C, PU1>PD |  |
+| MRN2_B | DB | 0.073 / 0.073 | 1.2 V, mos_ss, -40 C, PU1>PD |  |
 | MRN2_B | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_B | DB | 0.652 / 0.652 | 2.4 V, mos_ss, -40 C, Z1>Z0 | unmet list |
+| MRN_B | DB | 0.662 / 0.662 | 2.4 V, mos_ss, -40 C, PU1>Z0 | unmet list |
 | MRN_B | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP2_B | DB | 0.026 / 0.026 | 1.2 V, mos_ss, 27 C, PD>PU |  |
+| MRP2_B | DB | 0.025 / 0.025 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MRP2_B | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP_B | DB | 0.303 / 0.303 | 1.2 V, mos_ss, 27 C, PD1>Z1 | unmet list |
+| MRP_B | DB | 0.305 / 0.305 | 1.2 V, mos_ss, 27 C, PD1>Z1 | unmet list |
 | MRP_B | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| NWell GN3 | SUB-NW | -0.921 / -0.921 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
+| NWell GN3 | SUB-NW | -0.923 / -0.923 | 1.2 V, mos_fs, 125 C, PU1>Z0 |  |
 | NWell IOVDD | SUB-NW | -1.200 / -1.200 | 1.2 V, mos_tt, -40 C, PU>PD |  |
 | NWell NP1_0 | SUB-NW | -0.115 / -0.115 | 1.2 V, mos_ff, 125 C, PD>PU |  |
 | NWell NP1_1 | SUB-NW | -0.114 / -0.114 | 1.2 V, mos_ff, 125 C, PD>PU |  |
@@ -594,78 +594,78 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 | figure | baseline | this stage | ratio |
 |---|---|---|---|
 | area (um2) | 42.4 | 1568.2 | 37.02 |
-| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 834.2 | 1.34 |
-| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 949.4 | 0.91 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 1.5385 | 2.45 |
-| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 1024.9 | 1.32 |
-| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 1137.1 | 0.87 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 1.4578 | 2.33 |
-| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 769.8 | 2.08 |
-| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 1094.5 | 1.59 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 0.5378 | 3.24 |
-| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 968.6 | 2.11 |
-| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 1315.6 | 1.56 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.505 | 3.06 |
-| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 882.9 | 2.79 |
-| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 731.7 | 1.46 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4261 | - |
-| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 1032.9 | 2.73 |
-| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 827.7 | 1.40 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.4005 | - |
-| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 790.7 | 4.26 |
-| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 783.7 | 2.55 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1521 | - |
-| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 925.3 | 4.21 |
-| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 872.6 | 2.47 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1437 | - |
-| delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 453.7 | 0.73 |
-| slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 310.2 | 0.30 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 1.623 | 2.59 |
-| delay PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 556.6 | 0.72 |
-| slew PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 372.3 | 0.29 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 1.5406 | 2.46 |
-| delay PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 433.3 | 1.17 |
-| slew PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 367.9 | 0.53 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 0.5901 | 3.56 |
-| delay PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 542.0 | 1.18 |
-| slew PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 446.6 | 0.53 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.5553 | 3.37 |
-| delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 619.8 | 1.96 |
-| slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 289.7 | 0.58 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4756 | - |
-| delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 730.9 | 1.93 |
-| slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 327.7 | 0.55 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.449 | - |
-| delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 578.4 | 3.12 |
-| slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 300.7 | 0.98 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1782 | - |
-| delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 682.9 | 3.11 |
-| slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 337.1 | 0.95 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1693 | - |
-| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 830.7 | 1.35 |
-| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 949.7 | 0.91 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 1.533 | 2.46 |
-| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 768.7 | 1020.1 | 1.33 |
-| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 1300.3 | 1137.5 | 0.87 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 1.452 | 2.33 |
-| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 361.7 | 763.5 | 2.11 |
-| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 690.3 | 1094.7 | 1.59 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 0.5343 | 3.26 |
-| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 450.2 | 960.4 | 2.13 |
-| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 840.9 | 1315.6 | 1.56 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 0.5016 | 3.08 |
-| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 313.2 | 880.4 | 2.81 |
-| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 499.6 | 733.0 | 1.47 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 0.4009 | 154.19 |
-| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 374.4 | 1029.7 | 2.75 |
-| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 593.1 | 829.2 | 1.40 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 0.3758 | 144.54 |
-| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 182.0 | 786.5 | 4.32 |
-| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 306.7 | 786.0 | 2.56 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.1395 | 116.25 |
-| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 216.0 | 920.4 | 4.26 |
-| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 353.7 | 874.9 | 2.47 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.1314 | 109.50 |
+| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 834.8 | 1.34 |
+| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 950.3 | 0.91 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 1.5402 | 2.45 |
+| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 1025.8 | 1.32 |
+| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 1138.2 | 0.88 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 1.4596 | 2.33 |
+| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 771.1 | 2.09 |
+| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 1096.3 | 1.59 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 0.5382 | 3.25 |
+| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 970.8 | 2.11 |
+| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 1318.1 | 1.57 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.5054 | 3.06 |
+| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 883.8 | 2.79 |
+| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 732.0 | 1.46 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.4276 | - |
+| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 1034.0 | 2.73 |
+| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 828.1 | 1.40 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.4019 | - |
+| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 791.7 | 4.27 |
+| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 783.6 | 2.55 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1528 | - |
+| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 926.4 | 4.21 |
+| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 872.3 | 2.47 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.1444 | - |
+| delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 453.9 | 0.73 |
+| slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 310.1 | 0.30 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 1.6249 | 2.59 |
+| delay PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 556.9 | 0.72 |
+| slew PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 372.2 | 0.29 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 1.5426 | 2.47 |
+| delay PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 433.7 | 1.17 |
+| slew PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 368.2 | 0.53 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 0.5904 | 3.56 |
+| delay PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 542.6 | 1.18 |
+| slew PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 447.2 | 0.53 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 0.5557 | 3.37 |
+| delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 620.0 | 1.96 |
+| slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 289.8 | 0.58 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 0.477 | - |
+| delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 731.2 | 1.93 |
+| slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 327.8 | 0.55 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 0.4504 | - |
+| delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 578.7 | 3.12 |
+| slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 300.4 | 0.98 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.1789 | - |
+| delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 683.1 | 3.11 |
+| slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 336.8 | 0.95 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.17 | - |
+| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 831.3 | 1.35 |
+| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 950.7 | 0.91 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 1.5347 | 2.46 |
+| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 768.7 | 1021.0 | 1.33 |
+| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 1300.3 | 1138.5 | 0.88 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 1.4538 | 2.34 |
+| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 361.7 | 764.8 | 2.11 |
+| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 690.3 | 1096.5 | 1.59 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 0.5347 | 3.26 |
+| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 450.2 | 962.6 | 2.14 |
+| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 840.9 | 1318.1 | 1.57 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 0.502 | 3.08 |
+| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 313.2 | 881.3 | 2.81 |
+| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 499.6 | 733.3 | 1.47 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 0.4023 | 154.73 |
+| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 374.4 | 1030.8 | 2.75 |
+| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 593.1 | 829.6 | 1.40 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 0.3773 | 145.12 |
+| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 182.0 | 787.4 | 4.33 |
+| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 306.7 | 785.8 | 2.56 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.1402 | 116.83 |
+| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 216.0 | 921.4 | 4.27 |
+| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 353.7 | 874.6 | 2.47 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.1321 | 110.08 |
 | IOVDD leakage in PU1 (baseline PU), 2.4 V mos_tt (nA) | 0.1139 | 7763.6687 | - |
 | IOVDD leakage in PU1 (baseline PU), 2.4 V mos_ss (nA) | 0.0227 | 6297.7393 | - |
 | IOVDD leakage in PU1 (baseline PU), 1.2 V mos_tt (nA) | 0.1096 | 6741.3733 | - |
@@ -674,7 +674,7 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 | IOVDD leakage in PD1 (baseline PD), 2.4 V mos_ss (nA) | 0.0056 | 1448.9215 | - |
 | IOVDD leakage in PD1 (baseline PD), 1.2 V mos_tt (nA) | 0.0867 | 1721.9411 | - |
 | IOVDD leakage in PD1 (baseline PD), 1.2 V mos_ss (nA) | 0.0052 | 1446.0129 | - |
-| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_tt (nA) | 0.0908 | 1724.7292 | - |
+| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_tt (nA) | 0.0908 | 1724.7293 | - |
 | IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_ss (nA) | 0.0055 | 1448.9242 | - |
 | IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_tt (nA) | 0.0867 | 1721.951 | - |
 | IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_ss (nA) | 0.0052 | 1446.0273 | - |
@@ -708,21 +708,22 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 1.7 |
-| drc | 29.1 |
-| array | 0.0 |
-| drc_array | 34.0 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 4.8 |
-| lvs_array | 4.6 |
-| lef | 0.8 |
-| unique | 0.3 |
-| pex | 49.6 |
-| sims | 62.0 |
-| held | 382.6 |
-| stress | 0.2 |
+| layout | 2.2 |
+| signoff_gds | 2.2 |
+| array | 2.2 |
+| unique | 2.6 |
+| flat_schematic | 0.4 |
+| lvs | 10.0 |
+| lvs_array | 18.9 |
+| drc | 60.8 |
+| lef | 1.0 |
+| drc_array | 63.7 |
+| pex | 73.5 |
+| sims | 119.7 |
+| held | 785.0 |
+| stress | 785.5 |
 | figures | 0.1 |
-| remeasure | 45.7 |
-| unmet | 0.0 |
-| damages | 174.9 |
+| unmet | 786.6 |
+| damages | 793.0 |
+| order | 829.9 |
+| remeasure | 902.6 |

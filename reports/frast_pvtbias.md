@@ -31,16 +31,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 0.5 |
-| array | 0.5 |
-| signoff_gds | 0.5 |
+| layout | 3.2 |
+| array | 3.2 |
+| signoff_gds | 3.2 |
 | flat_schematic | 0.0 |
-| unique | 0.7 |
-| lvs_array | 20.5 |
-| lvs | 21.3 |
-| lef | 23.4 |
-| pex | 26.2 |
-| sims | 26.6 |
-| drc | 39.7 |
-| damages | 41.0 |
-| drc_array | 44.2 |
+| unique | 3.8 |
+| lvs | 76.3 |
+| pex | 84.5 |
+| lvs_array | 89.8 |
+| drc | 117.3 |
+| drc_array | 132.2 |
+| sims | 356.1 |
+| damages | 703.2 |
+| lef | 716.3 |
