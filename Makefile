@@ -12,8 +12,11 @@ all: signoff
 signoff: setup
 	$(PYTHON) -m frast.flow
 
+# -s: the steps run in the background while the tests wait for them; their
+# progress lines (each step's start and end, every tenth of a bench's runs)
+# go straight to the log
 test: setup
-	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
 
 setup: venv
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -481,11 +481,11 @@ class Assembly(Steps):
     stage), then its STEPS (functions of this object, each run once like a
     stage), then the one unmet check of the figures() it measures."""
 
-    def __init__(self, name, stages=None, root=None, unmet_list=None, quick=False):
+    def __init__(self, name, stages=None, root=None, unmet_list=None, quick=False, mod=None):
         kit.check()
         super().__init__(root or runner.BUILD / name)
         self.cell = name
-        self.mod = assemblies.module(name)
+        self.mod = mod or assemblies.module(name)
         self.tag = "" if root is None else f" ({self.root.name})"
         self.stages = stages or Session().stage
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST

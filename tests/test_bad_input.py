@@ -57,26 +57,24 @@ def _bad_cell(edit):
     return damage.module_copy(STAGE, edit, "bad")
 
 
-def test_held_state_driven_and_held_from_outside(monkeypatch, stages):
+# the planted module is passed, never patched in: the flow's steps run
+# beside the tests and read the cells' own modules
+def test_held_state_driven_and_held_from_outside(stages):
     """A state that holds PAD from outside while the model drives it."""
     stages(STAGE)
-    from frast import cells
     from frast.signoff import held
     mod = _bad_cell(lambda m: m.HELD.update(PU={**m.HELD["PU"], "PAD": 0}))
-    monkeypatch.setattr(cells, "module", lambda name: mod)
     with pytest.raises(held.BenchError, match="the two drivers would fight"):
-        held.transitions(STAGE)
+        held.transitions(STAGE, mod)
 
 
-def test_held_state_left_floating(monkeypatch, stages):
+def test_held_state_left_floating(stages):
     """A tri-state with nothing holding PAD is no held state."""
     stages(STAGE)
-    from frast import cells
     from frast.signoff import held
     mod = _bad_cell(lambda m: m.HELD.update(Z0={k: v for k, v in m.HELD["Z0"].items() if k != "PAD"}))
-    monkeypatch.setattr(cells, "module", lambda name: mod)
     with pytest.raises(held.BenchError, match="needs PAD held from outside"):
-        held.transitions(STAGE)
+        held.transitions(STAGE, mod)
 
 
 def test_extracted_finger_on_an_unnamed_net(tmp_path, stages):

@@ -88,9 +88,10 @@ def _pad_level(cell, mod, state):
     return out, False
 
 
-def transitions(cell):
-    """Every ordered pair of the cell's held states, as the predriver drives it."""
-    mod = cells.module(cell)
+def transitions(cell, mod=None):
+    """Every ordered pair of the cell's held states, as the predriver drives
+    it (mod: a copy of the cell's module, default its own)."""
+    mod = mod or cells.module(cell)
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
     gap = spec.value("bench.bbm_steps") * step

@@ -1,6 +1,6 @@
 """The dual PVT variation detector on extracted netlists: the code per corner.
 
-    python3 -m frast.assemblies.pvt.bench [--quick]
+Run by the detector assembly (python3 -m frast.flow pvt).
 
 Paper: 2×VDD output buffer paper, Section II-A, Fig. 2,
 Table I (reconstructed in table1.toml).  Two frast_pvtbias (VN, VP), the N
@@ -29,9 +29,7 @@ clock high (the other held state).  Largest step detector.step: with 10 ns
 steps ngspice flipped the kit flip-flop's latch while its clock was still
 (found by a bench that read impossible codes, NS = NF = 1).
 """
-import argparse
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -275,25 +273,3 @@ def run_all(netlists, run_dir, quick=False):
         print(f"[pvt bench] {c} {t:g} C from the {s}: codes {r.codes} {check(r) or 'ok'}", flush=True)
         return r
     return runner.fanout(one, points(quick))
-
-
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--quick", action="store_true", help="the nominal temperature only")
-    a = ap.parse_args(argv)
-    from ...flow import jobs
-    try:
-        kit.check()
-        from .signoff import Detector
-        runs = run_all(Detector().netlists(), runner.BUILD / "pvt" / "bench", jobs(), a.quick)
-    except kit.NoKit as e:
-        print(f"error: {e}")
-        return 2
-    bad = [f"{r.corner} {r.temp:g} C ({r.start}): {x}" for r in runs for x in check(r)]
-    for b in bad:
-        print("FAIL", b)
-    return 1 if bad else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

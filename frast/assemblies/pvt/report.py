@@ -96,6 +96,15 @@ def write(det, path=REPORT):
         ok = agreement.disagreement(row) is None
         out.append(f"| {row.key} | {_shown(row.unit, row.bench)} | {_shown(row.unit, row.independent)} | "
                    f"{'agrees' if ok else '**DISAGREES**'} |")
+    from .assembly import ORDER_SEED, order_point
+    c, t, st = order_point()
+    diffs = det.order()
+    out += ["", "## The bench on shuffled netlists", "",
+            f"The cells' extracted netlists with their elements shuffled (seed {ORDER_SEED}), the bench at "
+            f"{c}, {t:g} C, from the {st}, where that order stopped ngspice with \"Timestep too small\" "
+            "before the solver options had cshunt: "
+            + ("every figure as on the canonical netlists." if not diffs else
+               "**differs**: " + "; ".join(diffs) + "."), ""]
     d = det.damage()
     out += ["", "## Damage", "",
             f"frast_ndly with its comparator's reference (VN) cut, extracted and run in the detector "

@@ -66,7 +66,10 @@ Every step of every cell and assembly starts at once, each in a thread of its ow
 
 Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
 - runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
-- a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks).
+- a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
+- the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners (on shuffled netlists), not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
+
+Not cut, because the comparison says the figures need them: the held-state bench's 10 ps step (`studies/held_step/`: at 20 ps stress and forward-bias peaks of fast PAD edges read up to 73 mV low) and the detector's 1 ns step (`studies/detector_step/`: at 2 and 5 ns a flip-flop bit flips at some points).
 
 ## Reproducible extraction
 
