@@ -3,7 +3,7 @@
 
 Run from the repo root:
 
-    python3 studies/held_step/study.py [--jobs N] [--run DIR] [--netlist FILE]
+    python3 studies/held_step/study.py [--run DIR] [--netlist FILE]
                                        [--points K] [--only a|b] [--compare-only]
 
 Runs the driving stage's held-state bench (frast.signoff.held.run_all, every
@@ -30,7 +30,8 @@ one at a time, to show whether 10 ps is itself converged there.  The op-hint dec
 source reduced to its t = 0 value (and the title comment dropped): how many
 distinct ones the 900 runs hold.  The table goes to studies/held_step/table.md.
 
---jobs defaults to the output of `nproc`; on a shared machine pass fewer.
+The runs share the project's one pool (frast.runner): as many at a time as
+`nproc` counts cores; on a shared machine pin fewer with taskset.
 --points K runs the first K PVT points only (a smoke test; the table then
 says so).  Results are kept as JSON in the run folder, so --compare-only
 rewrites the table without simulating.
@@ -135,20 +136,20 @@ def from_json(d):
     return held.HeldResult(**d)
 
 
-def simulate(name, run, netlist, jobs, points):
+def simulate(name, run, netlist, points):
     OVERRIDE.clear()
     OVERRIDE.update(variant_overrides(name))
     root = run / name
     pts = held.runs()[:points] if points else None
     t0 = time.monotonic()
-    results = held.run_all(CELL, netlist, root, jobs, pts, label=f"{CELL} step {name}")
+    results = held.run_all(CELL, netlist, root, pts, label=f"{CELL} step {name}")
     wall = time.monotonic() - t0
     cpu = {}
     for r in results:
         d = str(Path(r.case).parent.resolve())
         cpu[run_key(r)] = dict(op_hint=CPU.get((d, "op_hint.log"), (None, None)),
                                tran=CPU.get((d, "ngspice.log"), (None, None)), dir=d)
-    out = dict(variant=name, overrides=dict(OVERRIDE), jobs=jobs, wall=wall, points=points,
+    out = dict(variant=name, overrides=dict(OVERRIDE), jobs=runner.cores(), wall=wall, points=points,
                results=[to_json(r) for r in results], cpu=cpu)
     (run / f"results_{name}.json").write_text(json.dumps(out, indent=0))
     OVERRIDE.clear()
@@ -399,16 +400,8 @@ def table(data, netlist, refine_run=None):
     return text
 
 
-def nproc():
-    try:
-        return int(subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout)
-    except (OSError, ValueError, subprocess.CalledProcessError):
-        return os.cpu_count() or 1
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--jobs", type=int, default=nproc(), help="ngspice runs at a time (default: nproc)")
     ap.add_argument("--run", type=Path, default=Path(os.environ.get("HELD_STEP_RUN", "/work/runs/heldstudy")))
     ap.add_argument("--netlist", type=Path, default=None,
                     help=f"extracted netlist (default: <run>/{CELL}_pex.spice, copied from {DEFAULT_NETLIST})")
@@ -434,7 +427,7 @@ def main():
             if kept.exists():
                 data[name] = json.loads(kept.read_text())
             continue
-        data[name] = simulate(name, run, netlist, args.jobs, args.points)
+        data[name] = simulate(name, run, netlist, args.points)
     if set(data) == {"a", "b"}:
         print(table(data, netlist, None if args.no_refine else run))
 

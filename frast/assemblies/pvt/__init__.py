@@ -13,19 +13,13 @@ TABLE1 = HERE / "table1.toml"
 # model-following bench (the cells declare it: dly.py).  gear with reltol
 # 1e-4 for the slow VX ramps; rshunt (1 TOhm from every node, 0.6 pA at VN
 # against the bias divider's 55 nA) keeps VN and VP from floating.
-# cshunt (0.1 fF from every node, against the cells' femtofarads): without
-# it, at some element orders, ngspice stopped with "Timestep too small"
-# (mos_ff -40 C, 2 of 5 orders): a Newton attempt at a delay cell's output
-# edge failed and so did every retry down to 1e-21 s, whatever the iteration
-# limit or pivoting.  Inferred, not observed inside ngspice: nodes with no
-# linear capacitance (the kit's flip-flops and gates are netlists without
-# parasitics) leave the matrix ill-conditioned as the step shrinks, and the
-# PSP (OSDI) devices linearise each retry at the failed attempt's last
-# iterate, so one bad attempt spoils the retries; where it happens follows
-# roundoff, hence the order.  With a floor capacitance on every node the
-# retries converge at every order and point tried
-# (studies/detector_step/table.md).
-SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16"
+# At some element orders ngspice stops with "Timestep too small" (the order
+# step, frast/assemblies/pvt/assembly.py, and studies/detector_step/): a
+# Newton attempt at a delay cell's output edge fails and so does every
+# retry down to 1e-21 s.  No option tried removes it, each only moves it to
+# another order or point: cshunt, KLU, trtol, pivrel, itl4, reltol, trap.
+# The canonical order (pex.canonical) runs every point to the end.
+SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12"
 
 
 def caps(path=None):

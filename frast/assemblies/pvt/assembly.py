@@ -87,12 +87,24 @@ def misses(table, runs):
 
 
 def figures(a):
-    return misses(a.derivation()["table"], a.bench())
+    """misses() and the order step's verdict: 'the same figures', or where
+    the shuffled order stopped ngspice, or what differs."""
+    figs, missed = misses(a.derivation()["table"], a.bench())
+    diffs = a.order()
+    figs[order_key()] = {"value": "; ".join(diffs) if diffs else SAME, "unit": "text"}
+    if diffs:
+        missed.append(order_key())
+    return figs, missed
+
+
+SAME = "the same figures"
 
 
 def target(key):
     """The target column of an unmet row of this assembly."""
-    return "Table I's code" if key.startswith("code ") else "inside its range"
+    if key.startswith("code "):
+        return "Table I's code"
+    return SAME + " as the canonical order" if key == order_key() else "inside its range"
 
 
 def derivation(a):
@@ -123,20 +135,17 @@ def remeasure_(a):
       its own waveforms (remeasure.raw_deck), and its idle current from the
       independent deck's operating point.
     - At the nominal temperature, every corner: the independent deck also
-      simulates the circuit anew, on the cells' netlists shuffled
-      (shuffled_netlists()): rows '(re-simulated)'; they show the bench
-      simulates the circuit it says, and that ngspice converges and agrees
-      whatever order kpex writes the devices in."""
+      simulates the circuit anew: rows '(re-simulated)'; they show the
+      bench simulates the circuit it says."""
     t_nom = spec.value("pvt.nominal_temperature")
     runs = [r for r in a.bench() if r.start == bench.START[0]]
-    nets = shuffled_netlists(a)
     where = lambda r: a.root / "remeasure" / f"{r.corner}_{r.temp:g}"
 
     def logs(r):
         d = where(r)
         out = dict(raw=remeasure.run_raw(r.raw, d), idle=remeasure.run_idle(a.netlists(), r.corner, r.temp, d))
         if r.temp == t_nom:
-            out["sim"] = remeasure.run(nets, r.corner, r.temp, d)
+            out["sim"] = remeasure.run(a.netlists(), r.corner, r.temp, d)
         return out
     table = a.derivation()["table"]
     out = []
@@ -183,35 +192,41 @@ def damage_(a):
     return dict(caught=bool(bench.check(r)), codes=r.codes, failures=bench.check(r))
 
 
-# the seed of the cells' netlists shuffled for the independent deck
+# the seed of the cells' netlists shuffled for the order step
 ORDER_SEED = 1
 
 
 def shuffled_netlists(a):
     """The cells' extracted netlists with their elements in another order
     and their inner nets renumbered (pex.shuffled, seed ORDER_SEED): what
-    kpex might have written, for the independent deck."""
+    kpex might have written."""
     d = a.root / "shuffled"
     return {c: pexmod.shuffled(p, ORDER_SEED, d / Path(p).name) for c, p in a.netlists().items()}
 
 
 def order_point():
-    """Where an element order stopped ngspice before the detector's solver
-    had cshunt (studies/detector_step/table.md): the corner fast on both
-    sides, the lowest temperature, from the clock low."""
+    """Where the shuffled order stops ngspice ("Timestep too small",
+    studies/detector_step/): the corner fast on both sides, the lowest
+    temperature, from the clock low."""
     fast, = set(derive.classes("n")["fast"]) & set(derive.classes("p")["fast"])
     return fast, min(spec.value("pvt.temperatures")), bench.START[0]
 
 
+def order_key():
+    c, t, s = order_point()
+    return f"shuffled netlists {c} {t:g} C {s}"
+
+
 def order_(a):
     """The bench at order_point() on the cells' netlists shuffled
-    (shuffled_netlists(): the seed whose order stopped ngspice there): the
-    same codes, crossings, switching points and currents as the bench's run
-    on the canonical netlists; the differences, [] if none."""
+    (shuffled_netlists()): it must reach the end and give the same codes,
+    crossings, switching points and currents as the bench's run on the
+    canonical netlists.  The differences, [] if none; a run ngspice could
+    not finish says where it stopped."""
     c, t, s = order_point()
     base, = (r for r in a.bench() if (r.corner, r.temp, r.start) == (c, t, s))
     r = bench.simulate(shuffled_netlists(a), c, t, s, a.root / "order" / f"{c}_{t:g}_{s.replace(' ', '_')}")
-    return bench.disagreements(base, r)
+    return [x for x in r.failures if x.startswith("ngspice stopped")] or bench.disagreements(base, r)
 
 
 def failures(a):
@@ -225,7 +240,6 @@ def failures(a):
                 continue              # an UNMET.md row (checked by the one unmet check)
             out.append(f"detector {run.corner} {run.temp:g} C ({run.start}): {x}")
     out += agreement.failures(r.get("remeasure", []))
-    out += [f"bench on shuffled netlists: {x}" for x in r.get("order", [])]
     if "damage" in r and not r["damage"]["caught"]:
         out.append(f"damage not caught: {DAMAGED}'s reference cut, detector codes {r['damage']['codes']}")
     return out

@@ -16,8 +16,7 @@ Two decks measure the same way (measures()):
 - deck(): the circuit written anew (instances, sources, supplies, the
   same solver options) and simulated, at the nominal temperature's
   corners: a bench deck that simulates another circuit than it says
-  disagrees there; run on the cells' netlists shuffled, it also shows the
-  circuit converges whatever the device order.
+  disagrees there.
 The idle current is the same circuit's operating point with the clock
 held low (idle_deck()), at every point.  run*() only run the decks;
 read() takes the figures back from a deck's log, so that agreement with
@@ -47,7 +46,7 @@ def deck(netlists, corner, temp):
     out = [f"* independent re-measure of the PVT detector at {corner}, {temp:g} C",
            f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
            f".lib {kit.path('libs.tech/ngspice/models/cornerCAP.lib')} {spec.value('pvt.cap_corners')[0]}",
-           f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16",
+           f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12",
            f".include {kit.path('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"]
     out += [f".include {Path(p).resolve()}" for p in netlists.values()]
     out += [f"VSUP VDD 0 {vdd}", "VGND VSS 0 0",

@@ -101,10 +101,9 @@ def write(det, path=REPORT):
     diffs = det.order()
     out += ["", "## The bench on shuffled netlists", "",
             f"The cells' extracted netlists with their elements shuffled (seed {ORDER_SEED}), the bench at "
-            f"{c}, {t:g} C, from the {st}, where that order stopped ngspice with \"Timestep too small\" "
-            "before the solver options had cshunt: "
+            f"{c}, {t:g} C, from the {st}: "
             + ("every figure as on the canonical netlists." if not diffs else
-               "**differs**: " + "; ".join(diffs) + "."), ""]
+               "**not met** (an UNMET.md row): " + "; ".join(diffs) + "."), ""]
     d = det.damage()
     out += ["", "## Damage", "",
             f"frast_ndly with its comparator's reference (VN) cut, extracted and run in the detector "

@@ -29,7 +29,7 @@ The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the 
 
 ## The PVT detectors (`frast/assemblies/pvt/`)
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order), the independent re-measure and the damaged reference.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order; its verdict is a figure of the one unmet list), the independent re-measure and the damaged reference.
 
 | file | what |
 |---|---|
@@ -37,7 +37,7 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Tabl
 | `caps.toml` | the chosen MIM sizes: the delay cells draw them, their schematics state them, CI regenerates the file and compares |
 | `table1.toml` | Table I reconstructed from the text: corner to NS NF PS PF |
 | `bench.py` | the dual detector on kpex-extracted cells with the kit's flip-flops (instances from its own netlist) at 100 kHz: every corner and temperature, the code on three consecutive periods |
-| `remeasure.py` | the independent deck: the codes, crossings, switching points and clocking current by ngspice's `.meas`, over every bench run's own waveforms (its raw file: a detector run costs about 200 CPU seconds, and the same netlist with the same settings gives the same waveforms), and the circuit written anew and simulated at every corner of the nominal temperature, on shuffled netlists; the idle current from its own operating point |
+| `remeasure.py` | the independent deck: the codes, crossings, switching points and clocking current by ngspice's `.meas`, over every bench run's own waveforms (its raw file: a detector run costs about 200 CPU seconds, and the same netlist with the same settings gives the same waveforms), and the circuit written anew and simulated at every corner of the nominal temperature; the idle current from its own operating point |
 | `assembly.py`, `report.py` | the declaration (cells, steps, figures and targets of its UNMET rows) and `reports/pvt_detector.md` |
 | `dly.py`, `dly_vectors.vh` | the drawing and the vector source the four delay cells share |
 
@@ -67,13 +67,13 @@ Every step of every cell and assembly starts at once, each in a thread of its ow
 Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
 - runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
 - a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
-- the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners (on shuffled netlists), not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
+- the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
 
 Not cut, because the comparison says the figures need them: the held-state bench's 10 ps step (`studies/held_step/`: at 20 ps stress and forward-bias peaks of fast PAD edges read up to 73 mV low) and the detector's 1 ns step (`studies/detector_step/`: at 2 and 5 ns a flip-flop bit flips at some points).
 
 ## Reproducible extraction
 
-kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench where an order stopped ngspice with "Timestep too small" (the fast corner at the lowest temperature; 2 of 5 orders stopped there). Each holds its figures to the bench's within the re-measure tolerances. Why an order stopped ngspice, and the fix at the deck (`cshunt`, a 0.1 fF floor capacitance on every node, in the detector's solver options): `frast/assemblies/pvt/__init__.py` and `studies/detector_step/` (which also shows the detector needs its 1 ns step: at 2 and 5 ns a flip-flop bit flips at some points). The detector's independent deck also runs on the cells' netlists shuffled, at every corner of the nominal temperature.
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature, where 2 of 5 orders stopped ngspice with "Timestep too small". Each holds its figures to the bench's within the re-measure tolerances. The detector's does not meet it: the shuffled order stops at 20 us of 40 us, an UNMET.md row with why (a Newton attempt at a delay cell's output edge fails and every retry with it; no solver option tried removes it, each moves it: `frast/assemblies/pvt/__init__.py`, `studies/detector_step/`, which also shows the detector needs its 1 ns step: at 2 and 5 ns a flip-flop bit flips at some points). The canonical order runs every point to the end, the same way every time.
 
 ## The spec
 

@@ -72,13 +72,19 @@ The bench's deck on shuffled netlists (frast.signoff.pex.shuffled of the netlist
 | mos_ff -40 C clock low | 0 | 2 ns | method=gear reltol=0.0001 rshunt=1e12 pivrel=0.1 | 16 us | ran to the end | 50 | - |
 | mos_ff -40 C clock low | 0 | 2 ns | method=gear reltol=0.0001 rshunt=1e12 trtol=1 | 40 us | ran to the end | 126 | 0101 0101 0101 |
 | mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | Timestep too small; time = 1.31867e-05, timestep = 1.25e-21: trouble with node "vn" | 70 | - |
+| mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 cshunt=1e-16 | 40 us | ran to the end | 230 | 0101 0101 0101 |
 | mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 itl4=100 | 14 us | Timestep too small; time = 1.31867e-05, timestep = 1.25e-21: trouble with node "vn" | 81 | - |
 | mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 klu | 40 us | ran to the end | 229 | 0101 0101 0101 |
 | mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 pivrel=0.1 | 14 us | Timestep too small; time = 1.31867e-05, timestep = 1.25e-21: trouble with node "vn" | 67 | - |
 | mos_ff -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 trtol=1 | 40 us | Timestep too small; time = 3.00298e-05, timestep = 1.25e-21: trouble with node "vn" | 143 | - |
 | mos_ff -40 C clock low | 2 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 226 | 0101 0101 0101 |
+| mos_ff -40 C clock low | 2 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 cshunt=1e-16 | 40 us | ran to the end | 230 | 0101 0101 0101 |
 | mos_ff -40 C clock low | 3 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | Timestep too small; time = 3.5006e-05, timestep = 1.25e-21: trouble with node "vn" | 177 | - |
+| mos_ff -40 C clock low | 3 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 cshunt=1e-16 | 40 us | ran to the end | 239 | 0101 0101 0101 |
 | mos_ff -40 C clock low | 4 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 200 | 0101 0101 0101 |
+| mos_ff -40 C clock low | 4 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 cshunt=1e-16 | 40 us | ran to the end | 236 | 0101 0101 0101 |
+| mos_ff -40 C clock low | 5 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 227 | 0101 0101 0101 |
+| mos_ff -40 C clock low | 5 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 cshunt=1e-16 | 40 us | ran to the end | 229 | 0101 0101 0101 |
 | mos_ss -40 C clock low | 1 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 220 | 0100 0100 0100 |
 | mos_ss -40 C clock low | 2 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 236 | 0100 0100 0100 |
 | mos_ss -40 C clock low | 3 | 1 ns | method=gear reltol=0.0001 rshunt=1e12 | 40 us | ran to the end | 225 | 0100 0100 0100 |
