@@ -62,7 +62,7 @@ After a deliberate design change, `python3 -m frast.flow --recommit` copies the 
 
 ## One pool, and what a run costs
 
-Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued. The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
+Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued (Python's ThreadPoolExecutor takes runs first come, first served, so the pool is a priority queue of cores() worker threads, `runner.Pool`). The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
 
 Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
 - runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);

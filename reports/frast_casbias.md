@@ -45,16 +45,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 59.4 |
-| array | 59.4 |
-| signoff_gds | 59.4 |
-| flat_schematic | 0.7 |
-| unique | 60.1 |
-| lvs | 155.5 |
-| lvs_array | 167.8 |
-| pex | 177.6 |
-| drc | 203.9 |
-| drc_array | 213.6 |
-| damages | 712.8 |
-| lef | 716.7 |
-| sims | 721.0 |
+| layout | 2.0 |
+| signoff_gds | 2.0 |
+| flat_schematic | 0.1 |
+| unique | 2.4 |
+| array | 2.5 |
+| pex | 27.8 |
+| drc | 669.0 |
+| lvs | 670.9 |
+| drc_array | 696.3 |
+| lvs_array | 724.8 |
+| damages | 1118.9 |
+| sims | 1145.5 |
+| lef | 1145.7 |

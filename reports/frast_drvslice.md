@@ -65,14 +65,14 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 |---|---|
 | layout | 1.3 |
 | signoff_gds | 1.3 |
-| flat_schematic | 0.7 |
-| array | 2.0 |
-| unique | 2.0 |
-| pex | 58.7 |
-| drc | 61.1 |
-| lvs_array | 67.9 |
-| lvs | 69.1 |
-| drc_array | 73.3 |
-| damages | 658.3 |
-| lef | 702.9 |
-| sims | 716.3 |
+| unique | 1.7 |
+| flat_schematic | 0.4 |
+| array | 1.8 |
+| pex | 19.7 |
+| drc | 55.9 |
+| lvs | 491.5 |
+| drc_array | 579.6 |
+| lvs_array | 659.2 |
+| damages | 1042.9 |
+| lef | 1144.8 |
+| sims | 1147.9 |

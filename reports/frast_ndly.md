@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.5 |
-| drc | 26.1 |
-| array | 0.0 |
-| drc_array | 32.7 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 5.0 |
-| lvs_array | 4.4 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 13.1 |
-| sims | 39.8 |
-| damages | 17.5 |
+| layout | 2.5 |
+| signoff_gds | 2.5 |
+| unique | 2.9 |
+| array | 3.0 |
+| flat_schematic | 0.4 |
+| pex | 22.7 |
+| lvs | 698.5 |
+| drc | 707.7 |
+| lvs_array | 711.0 |
+| drc_array | 747.2 |
+| sims | 1020.1 |
+| damages | 1131.1 |
+| lef | 1148.0 |

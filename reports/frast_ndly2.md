@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.4 |
-| drc | 28.9 |
-| array | 0.0 |
-| drc_array | 37.4 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 5.4 |
-| lvs_array | 4.6 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 16.1 |
-| sims | 48.4 |
-| damages | 16.2 |
+| layout | 3.0 |
+| signoff_gds | 3.0 |
+| unique | 3.4 |
+| flat_schematic | 0.5 |
+| array | 3.5 |
+| pex | 28.6 |
+| lvs | 744.3 |
+| drc | 749.2 |
+| drc_array | 786.5 |
+| lvs_array | 797.1 |
+| sims | 1031.2 |
+| damages | 1136.4 |
+| lef | 1147.9 |

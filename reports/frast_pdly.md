@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.6 |
-| drc | 25.5 |
-| array | 0.0 |
-| drc_array | 39.8 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 5.1 |
-| lvs_array | 5.2 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 16.6 |
-| sims | 49.1 |
-| damages | 15.2 |
+| layout | 3.6 |
+| signoff_gds | 3.6 |
+| flat_schematic | 0.1 |
+| unique | 4.5 |
+| array | 4.6 |
+| pex | 31.5 |
+| lvs | 767.0 |
+| drc | 813.8 |
+| lvs_array | 817.0 |
+| drc_array | 853.6 |
+| damages | 1140.0 |
+| sims | 1144.6 |
+| lef | 1176.7 |

@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.1 |
-| drc | 27.4 |
-| array | 0.0 |
-| drc_array | 26.7 |
-| signoff_gds | 0.0 |
-| flat_schematic | 0.0 |
-| lvs | 4.8 |
-| lvs_array | 5.1 |
-| lef | 0.7 |
-| unique | 0.3 |
-| pex | 15.8 |
-| sims | 50.6 |
-| damages | 15.5 |
+| layout | 3.5 |
+| signoff_gds | 3.6 |
+| unique | 4.1 |
+| flat_schematic | 0.9 |
+| array | 4.6 |
+| pex | 29.2 |
+| drc | 786.8 |
+| lvs | 803.7 |
+| lvs_array | 838.6 |
+| drc_array | 847.1 |
+| damages | 1139.8 |
+| sims | 1143.2 |
+| lef | 1176.5 |

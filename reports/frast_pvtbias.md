@@ -31,16 +31,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 3.2 |
-| array | 3.2 |
-| signoff_gds | 3.2 |
+| layout | 0.6 |
+| array | 0.6 |
+| signoff_gds | 0.6 |
 | flat_schematic | 0.0 |
-| unique | 3.8 |
-| lvs | 76.3 |
-| pex | 84.5 |
-| lvs_array | 89.8 |
-| drc | 117.3 |
-| drc_array | 132.2 |
-| sims | 356.1 |
-| damages | 703.2 |
-| lef | 716.3 |
+| unique | 1.0 |
+| lvs | 8.5 |
+| lvs_array | 9.1 |
+| pex | 9.8 |
+| drc | 23.6 |
+| drc_array | 25.2 |
+| sims | 902.6 |
+| damages | 963.2 |
+| lef | 1136.2 |

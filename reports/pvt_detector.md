@@ -54,10 +54,10 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 
 | corner | temperature | VN1 | VN2 | VP1 | VP2 | idle | clocking | switching points |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | -40 C | 3.335 | 0.509 | 3.819 | 1.063 | 4.85 | 3.01 | frast_ndly -11.1, frast_ndly2 -12.3, frast_pdly -0.0, frast_pdly2 +2.1 |
+| mos_tt | -40 C | 3.335 | 0.509 | 3.819 | 1.063 | 4.85 | 3.01 | frast_ndly -11.1, frast_ndly2 -12.4, frast_pdly -0.0, frast_pdly2 +2.1 |
 | mos_ss | -40 C | 4.042 | 0.574 | 4.691 | - | 3.01 | 1.82 | frast_ndly -11.1, frast_ndly2 -14.4, frast_pdly +1.4 |
-| mos_ff | -40 C | 2.807 | 0.461 | 3.202 | 0.921 | 7.25 | 4.71 | frast_ndly -11.7, frast_ndly2 -11.7, frast_pdly -1.8, frast_pdly2 -0.2 |
-| mos_sf | -40 C | 4.004 | 0.586 | 3.023 | 0.837 | 3.97 | 2.69 | frast_ndly -11.0, frast_ndly2 -11.8, frast_pdly +0.8, frast_pdly2 +4.3 |
+| mos_ff | -40 C | 2.807 | 0.461 | 3.202 | 0.921 | 7.25 | 4.71 | frast_ndly -11.7, frast_ndly2 -11.8, frast_pdly -1.8, frast_pdly2 -0.2 |
+| mos_sf | -40 C | 4.004 | 0.586 | 3.023 | 0.837 | 3.97 | 2.69 | frast_ndly -11.0, frast_ndly2 -11.9, frast_pdly +0.8, frast_pdly2 +4.3 |
 | mos_fs | -40 C | 2.868 | 0.456 | - | - | 5.79 | 3.29 | frast_ndly -11.0, frast_ndly2 -12.5 |
 | mos_tt | 27 C | 4.575 | - | 4.427 | - | 4.39 | 2.76 | frast_ndly -11.8, frast_pdly -1.2 |
 | mos_ss | 27 C | - | - | - | - | 2.88 | 1.68 |  |
@@ -80,7 +80,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt -40 C frast_pdly crossing | 3.819 us | 3.829 us | agrees |
 | mos_tt -40 C frast_pdly2 crossing | 1.063 us | 1.072 us | agrees |
 | mos_tt -40 C frast_ndly switching point | -11.1 mV | -11.1 mV | agrees |
-| mos_tt -40 C frast_ndly2 switching point | -12.3 mV | -12.3 mV | agrees |
+| mos_tt -40 C frast_ndly2 switching point | -12.4 mV | -12.4 mV | agrees |
 | mos_tt -40 C frast_pdly switching point | -0.0 mV | -0.0 mV | agrees |
 | mos_tt -40 C frast_pdly2 switching point | +2.1 mV | +2.1 mV | agrees |
 | mos_tt -40 C clocking current | 3.013 uA | 3.013 uA | agrees |
@@ -102,7 +102,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ff -40 C frast_pdly crossing | 3.202 us | 3.217 us | agrees |
 | mos_ff -40 C frast_pdly2 crossing | 0.921 us | 0.928 us | agrees |
 | mos_ff -40 C frast_ndly switching point | -11.7 mV | -11.7 mV | agrees |
-| mos_ff -40 C frast_ndly2 switching point | -11.7 mV | -11.7 mV | agrees |
+| mos_ff -40 C frast_ndly2 switching point | -11.8 mV | -11.8 mV | agrees |
 | mos_ff -40 C frast_pdly switching point | -1.8 mV | -1.8 mV | agrees |
 | mos_ff -40 C frast_pdly2 switching point | -0.2 mV | -0.2 mV | agrees |
 | mos_ff -40 C clocking current | 4.714 uA | 4.714 uA | agrees |
@@ -113,7 +113,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf -40 C frast_pdly crossing | 3.023 us | 3.037 us | agrees |
 | mos_sf -40 C frast_pdly2 crossing | 0.837 us | 0.844 us | agrees |
 | mos_sf -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
-| mos_sf -40 C frast_ndly2 switching point | -11.8 mV | -11.8 mV | agrees |
+| mos_sf -40 C frast_ndly2 switching point | -11.9 mV | -11.9 mV | agrees |
 | mos_sf -40 C frast_pdly switching point | +0.8 mV | +0.8 mV | agrees |
 | mos_sf -40 C frast_pdly2 switching point | +4.3 mV | +4.3 mV | agrees |
 | mos_sf -40 C clocking current | 2.689 uA | 2.689 uA | agrees |
@@ -139,6 +139,16 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt 27 C frast_pdly switching point | -1.2 mV | -1.2 mV | agrees |
 | mos_tt 27 C frast_pdly2 switching point | - | - | agrees |
 | mos_tt 27 C clocking current | 2.765 uA | 2.765 uA | agrees |
+| mos_tt 27 C codes (re-simulated) | 0000 0000 0000 | 0000 0000 0000 | agrees |
+| mos_tt 27 C frast_ndly crossing (re-simulated) | 4.575 us | 4.676 us | agrees |
+| mos_tt 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
+| mos_tt 27 C frast_pdly crossing (re-simulated) | 4.427 us | 4.442 us | agrees |
+| mos_tt 27 C frast_pdly2 crossing (re-simulated) | - | - | agrees |
+| mos_tt 27 C frast_ndly switching point (re-simulated) | -11.8 mV | -11.8 mV | agrees |
+| mos_tt 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
+| mos_tt 27 C frast_pdly switching point (re-simulated) | -1.2 mV | -1.2 mV | agrees |
+| mos_tt 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
+| mos_tt 27 C clocking current (re-simulated) | 2.765 uA | 2.765 uA | agrees |
 | mos_tt 27 C idle current | 4.386 uA | 4.386 uA | agrees |
 | mos_tt 27 C C_N1 crossing predicted by the derivation | 4.630 us | 4.676 us | agrees |
 | mos_tt 27 C C_P1 crossing predicted by the derivation | 4.406 us | 4.442 us | agrees |
@@ -152,6 +162,16 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss 27 C frast_pdly switching point | - | - | agrees |
 | mos_ss 27 C frast_pdly2 switching point | - | - | agrees |
 | mos_ss 27 C clocking current | 1.683 uA | 1.683 uA | agrees |
+| mos_ss 27 C codes (re-simulated) | 1010 1010 1010 | 1010 1010 1010 | agrees |
+| mos_ss 27 C frast_ndly crossing (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_pdly crossing (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_pdly2 crossing (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_ndly switching point (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_pdly switching point (re-simulated) | - | - | agrees |
+| mos_ss 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
+| mos_ss 27 C clocking current (re-simulated) | 1.683 uA | 1.683 uA | agrees |
 | mos_ss 27 C idle current | 2.880 uA | 2.880 uA | agrees |
 | mos_ss 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
 | mos_ss 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
@@ -165,6 +185,16 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ff 27 C frast_pdly switching point | -3.0 mV | -3.0 mV | agrees |
 | mos_ff 27 C frast_pdly2 switching point | -1.1 mV | -1.1 mV | agrees |
 | mos_ff 27 C clocking current | 4.471 uA | 4.471 uA | agrees |
+| mos_ff 27 C codes (re-simulated) | 0101 0101 0101 | 0101 0101 0101 | agrees |
+| mos_ff 27 C frast_ndly crossing (re-simulated) | 4.002 us | 4.092 us | agrees |
+| mos_ff 27 C frast_ndly2 crossing (re-simulated) | 0.661 us | 0.676 us | agrees |
+| mos_ff 27 C frast_pdly crossing (re-simulated) | 3.448 us | 3.465 us | agrees |
+| mos_ff 27 C frast_pdly2 crossing (re-simulated) | 0.985 us | 0.993 us | agrees |
+| mos_ff 27 C frast_ndly switching point (re-simulated) | -12.6 mV | -12.6 mV | agrees |
+| mos_ff 27 C frast_ndly2 switching point (re-simulated) | -11.5 mV | -11.5 mV | agrees |
+| mos_ff 27 C frast_pdly switching point (re-simulated) | -3.0 mV | -3.0 mV | agrees |
+| mos_ff 27 C frast_pdly2 switching point (re-simulated) | -1.1 mV | -1.1 mV | agrees |
+| mos_ff 27 C clocking current (re-simulated) | 4.471 uA | 4.471 uA | agrees |
 | mos_ff 27 C idle current | 6.307 uA | 6.307 uA | agrees |
 | mos_ff 27 C C_N1 crossing predicted by the derivation | 4.057 us | 4.092 us | agrees |
 | mos_ff 27 C C_P1 crossing predicted by the derivation | 3.439 us | 3.465 us | agrees |
@@ -178,6 +208,16 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf 27 C frast_pdly switching point | -0.4 mV | -0.4 mV | agrees |
 | mos_sf 27 C frast_pdly2 switching point | +2.8 mV | +2.8 mV | agrees |
 | mos_sf 27 C clocking current | 2.402 uA | 2.402 uA | agrees |
+| mos_sf 27 C codes (re-simulated) | 1001 1001 1001 | 1001 1001 1001 | agrees |
+| mos_sf 27 C frast_ndly crossing (re-simulated) | - | - | agrees |
+| mos_sf 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
+| mos_sf 27 C frast_pdly crossing (re-simulated) | 3.622 us | 3.626 us | agrees |
+| mos_sf 27 C frast_pdly2 crossing (re-simulated) | 1.007 us | 1.014 us | agrees |
+| mos_sf 27 C frast_ndly switching point (re-simulated) | - | - | agrees |
+| mos_sf 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
+| mos_sf 27 C frast_pdly switching point (re-simulated) | -0.4 mV | -0.4 mV | agrees |
+| mos_sf 27 C frast_pdly2 switching point (re-simulated) | +2.8 mV | +2.8 mV | agrees |
+| mos_sf 27 C clocking current (re-simulated) | 2.402 uA | 2.402 uA | agrees |
 | mos_sf 27 C idle current | 3.678 uA | 3.678 uA | agrees |
 | mos_sf 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
 | mos_sf 27 C C_P1 crossing predicted by the derivation | 3.579 us | 3.626 us | agrees |
@@ -191,6 +231,16 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_fs 27 C frast_pdly switching point | - | - | agrees |
 | mos_fs 27 C frast_pdly2 switching point | - | - | agrees |
 | mos_fs 27 C clocking current | 3.145 uA | 3.145 uA | agrees |
+| mos_fs 27 C codes (re-simulated) | 0110 0110 0110 | 0110 0110 0110 | agrees |
+| mos_fs 27 C frast_ndly crossing (re-simulated) | 3.940 us | 4.024 us | agrees |
+| mos_fs 27 C frast_ndly2 crossing (re-simulated) | 0.636 us | 0.649 us | agrees |
+| mos_fs 27 C frast_pdly crossing (re-simulated) | - | - | agrees |
+| mos_fs 27 C frast_pdly2 crossing (re-simulated) | - | - | agrees |
+| mos_fs 27 C frast_ndly switching point (re-simulated) | -11.8 mV | -11.8 mV | agrees |
+| mos_fs 27 C frast_ndly2 switching point (re-simulated) | -12.0 mV | -12.0 mV | agrees |
+| mos_fs 27 C frast_pdly switching point (re-simulated) | - | - | agrees |
+| mos_fs 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
+| mos_fs 27 C clocking current (re-simulated) | 3.145 uA | 3.145 uA | agrees |
 | mos_fs 27 C idle current | 5.137 uA | 5.137 uA | agrees |
 | mos_fs 27 C C_N1 crossing predicted by the derivation | 3.973 us | 4.024 us | agrees |
 | mos_fs 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
@@ -214,7 +264,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_ss 125 C frast_pdly switching point | - | - | agrees |
 | mos_ss 125 C frast_pdly2 switching point | - | - | agrees |
-| mos_ss 125 C clocking current | 1.617 uA | 1.617 uA | agrees |
+| mos_ss 125 C clocking current | 1.616 uA | 1.616 uA | agrees |
 | mos_ss 125 C idle current | 2.705 uA | 2.705 uA | agrees |
 | mos_ff 125 C codes | 1001 1001 1001 | 1001 1001 1001 | agrees |
 | mos_ff 125 C frast_ndly crossing | - | - | agrees |
@@ -249,6 +299,11 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_fs 125 C frast_pdly2 switching point | - | - | agrees |
 | mos_fs 125 C clocking current | 2.922 uA | 2.922 uA | agrees |
 | mos_fs 125 C idle current | 4.464 uA | 4.464 uA | agrees |
+
+## The bench on shuffled netlists
+
+The cells' extracted netlists with their elements shuffled (seed 1), the bench at mos_ff, -40 C, from the clock low: **not met** (an UNMET.md row): ngspice stopped at 20.03 us of 40 us.
+
 
 ## Damage
 
