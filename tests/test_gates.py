@@ -161,3 +161,71 @@ def test_window_edges():
     assert sim.level_problem(1.99, "1", 2.4, (lo, hi)) is None
     assert sim.level_problem(0.99, "1", 2.4, (lo, hi))
     assert sim.level_problem(1.01, "1", 2.4, (lo, hi)) is None
+
+
+# ---- order: the same bench on a shuffled netlist, re-measure tolerances -----
+def _held_run(**change):
+    r = held.HeldResult(2.4, "mos_tt", 27, "PU>PD", stress={"M1": {"DS": 1.0, "GS": 1.1}},
+                        forward={("M1", "DB"): 0.2}, delay=100e-12, slew=50e-12, energy=1e-13,
+                        leakage=1e-9, currents={"V09": 1e-9})
+    for k, v in change.items():
+        setattr(r, k, v)
+    return r
+
+
+@pytest.mark.parametrize("what,past,inside", [
+    # resim_abs_v 0.02 V on stress and forward bias, each item alone, each side
+    ("stress", {"M1": {"DS": 1.021, "GS": 1.1}}, {"M1": {"DS": 1.019, "GS": 1.1}}),
+    ("stress", {"M1": {"DS": 0.979, "GS": 1.1}}, {"M1": {"DS": 0.981, "GS": 1.1}}),
+    ("stress", {"M1": {"DS": 1.0, "GS": 1.121}}, {"M1": {"DS": 1.0, "GS": 1.119}}),
+    ("forward", {("M1", "DB"): 0.221}, {("M1", "DB"): 0.219}),
+    ("forward", {("M1", "DB"): 0.179}, {("M1", "DB"): 0.181}),
+    # resim_rel 5 % (above the floors) on delay, slew, energy, leakage, currents
+    ("delay", 105.1e-12, 104.9e-12), ("delay", 94.9e-12, 95.1e-12),
+    ("slew", 52.6e-12, 52.4e-12), ("slew", 47.4e-12, 47.6e-12),
+    ("energy", 1.052e-13, 1.048e-13), ("energy", 0.948e-13, 0.952e-13),
+    ("leakage", 1.051e-9, 1.049e-9), ("leakage", 0.949e-9, 0.951e-9),
+    ("currents", {"V09": 1.051e-9}, {"V09": 1.049e-9}),
+])
+def test_a_held_run_on_a_shuffled_netlist_just_past_the_tolerance_fails(what, past, inside):
+    base = _held_run()
+    assert held.disagreements(base, _held_run()) == []
+    assert held.disagreements(base, _held_run(**{what: past})) != []
+    assert held.disagreements(base, _held_run(**{what: inside})) == []
+
+
+def test_a_held_run_that_fails_on_a_shuffled_netlist_alone_fails():
+    assert held.disagreements(_held_run(), _held_run(failures=["PAD did not cross"])) != []
+    assert held.disagreements(_held_run(), _held_run(delay=None)) != []
+
+
+def _det_run(**change):
+    from frast.assemblies.pvt import bench
+    r = bench.Run("mos_tt", 27, bench.START[0], codes=["0000"] * 3,
+                  crossing={"XN1": 4e-6, "XN2": None, "XP1": 3e-6, "XP2": 1e-6},
+                  threshold={"XN1": -0.010, "XP1": -0.003}, i_clocking=4e-6, i_idle=6e-6)
+    for k, v in change.items():
+        setattr(r, k, dict(getattr(r, k), **v) if isinstance(v, dict) else v)
+    return r
+
+
+@pytest.mark.parametrize("what,past,inside", [
+    # crossing: resim_rel 5 %; switching point: resim_abs_switch 2 mV; currents 5 %
+    ("crossing", {"XN1": 4.201e-6}, {"XN1": 4.199e-6}), ("crossing", {"XN1": 3.799e-6}, {"XN1": 3.801e-6}),
+    ("crossing", {"XP2": 1.051e-6}, {"XP2": 1.049e-6}),
+    ("threshold", {"XN1": -0.0121}, {"XN1": -0.0119}), ("threshold", {"XN1": -0.0079}, {"XN1": -0.0081}),
+    ("i_clocking", 4.201e-6, 4.199e-6), ("i_idle", 5.699e-6, 5.701e-6),
+])
+def test_a_detector_run_on_shuffled_netlists_just_past_the_tolerance_fails(what, past, inside):
+    from frast.assemblies.pvt import bench
+    base = _det_run()
+    assert bench.disagreements(base, _det_run()) == []
+    assert bench.disagreements(base, _det_run(**{what: past})) != []
+    assert bench.disagreements(base, _det_run(**{what: inside})) == []
+
+
+def test_a_detector_run_with_another_code_or_a_stop_fails():
+    from frast.assemblies.pvt import bench
+    assert bench.disagreements(_det_run(), _det_run(codes=["0000", "0000", "0001"])) != []
+    assert bench.disagreements(_det_run(), _det_run(crossing={"XN2": 1e-6})) != []
+    assert bench.disagreements(_det_run(), _det_run(failures=["ngspice stopped at 20.03 us of 40 us"])) != []
