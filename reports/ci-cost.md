@@ -196,187 +196,188 @@ Commit 2f6c0e9; 2 cores (nproc).
 | planted | broken | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted (test_a_planted_assembly_runs_t0) | count | 0.0 s | 0.0 s | 0.0 s | 0 |
 
+
 ## 8 cores
 
-Commit 2f6c0e9; 8 cores (nproc).
+Commit cfe64b7; 8 cores (nproc).
 
 | CI stage | wall |
 |---|---|
-| install | 38 s (0.6 min) |
-| test | 1465 s (24.4 min) |
-| all | 1503 s (25.1 min) |
+| install | 24 s (0.4 min) |
+| test | 904 s (15.1 min) |
+| all | 928 s (15.5 min) |
 
 | run | value |
 |---|---|
-| wall | 1461 s (24.4 min) |
-| CPU of tool runs | 10730 s in 1956 runs |
-| CPU of the project's Python (the whole process) | 67 s |
-| CPU in all | 10796 s |
-| cores busy on average (CPU / wall) | 7.39 of 8 |
+| wall | 902 s (15.0 min) |
+| CPU of tool runs | 6664 s in 1956 runs |
+| CPU of the project's Python (the whole process) | 45 s |
+| CPU in all | 6709 s |
+| cores busy on average (CPU / wall) | 7.44 of 8 |
 
 ### Per cell and assembly
 
 | cell | span (first step's start to last one's end) | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|
-| - | 0 s | 20 s | 0 s | 62 |
-| frast_casbias | 1146 s | 151 s | 1 s | 36 |
-| frast_drvslice | 1148 s | 171 s | 1 s | 37 |
-| frast_drvstage | 1212 s | 3341 s | 41 s | 1364 |
-| frast_drvstage (limit) | 1 s | 0 s | 0 s | 0 |
-| frast_drvstage (narrow) | 208 s | 406 s | 5 s | 149 |
-| frast_drvstage (same) | 101 s | 71 s | 3 s | 5 |
-| frast_ndly | 1148 s | 240 s | 1 s | 26 |
-| frast_ndly2 | 1148 s | 243 s | 1 s | 26 |
-| frast_pdly | 1177 s | 247 s | 1 s | 26 |
-| frast_pdly2 | 1176 s | 249 s | 1 s | 26 |
-| frast_pvtbias | 1136 s | 104 s | 0 s | 18 |
+| - | 0 s | 15 s | 0 s | 62 |
+| frast_casbias | 713 s | 92 s | 0 s | 36 |
+| frast_drvslice | 710 s | 115 s | 0 s | 37 |
+| frast_drvstage | 760 s | 2172 s | 27 s | 1364 |
+| frast_drvstage (limit) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (narrow) | 117 s | 276 s | 3 s | 149 |
+| frast_drvstage (same) | 65 s | 44 s | 2 s | 5 |
+| frast_ndly | 713 s | 147 s | 0 s | 26 |
+| frast_ndly2 | 713 s | 141 s | 0 s | 26 |
+| frast_pdly | 713 s | 164 s | 0 s | 26 |
+| frast_pdly2 | 713 s | 164 s | 0 s | 26 |
+| frast_pvtbias | 709 s | 59 s | 0 s | 18 |
 | planted | 0 s | 0 s | 0 s | 0 |
 | planted (test_a_planted_assembly_runs_t0) | 0 s | 0 s | 0 s | 0 |
-| pvt | 1457 s | 5485 s | 3 s | 181 |
+| pvt | 899 s | 3275 s | 2 s | 181 |
 
 ### Per step
 
 | cell | step | wall | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|---|
-| pvt | bench | 660.8 s | 3957.1 s | 2.6 s | 40 |
-| frast_drvstage | held | 1145.6 s | 2612.1 s | 34.5 s | 1082 |
-| pvt | remeasure | 1457.3 s | 1140.9 s | 0.2 s | 35 |
-| frast_drvstage (narrow) | held | 174.0 s | 333.7 s | 4.7 s | 144 |
-| frast_drvstage | remeasure | 1211.7 s | 325.1 s | 2.3 s | 206 |
-| pvt | damage | 435.0 s | 209.1 s | 0.1 s | 3 |
-| pvt | order | 788.3 s | 123.6 s | 0.1 s | 2 |
-| frast_drvstage | order | 1176.4 s | 89.8 s | 1.4 s | 36 |
-| frast_drvstage | damages | 1182.3 s | 84.4 s | 1.4 s | 13 |
-| frast_pdly2 | sims | 1143.2 s | 78.5 s | 0.1 s | 6 |
-| frast_pdly | sims | 1144.6 s | 75.8 s | 0.1 s | 6 |
-| frast_ndly2 | sims | 1031.2 s | 73.5 s | 0.1 s | 6 |
-| frast_ndly | sims | 1020.1 s | 72.8 s | 0.1 s | 6 |
-| frast_drvstage (narrow) | pex | 64.2 s | 63.6 s | 0.0 s | 1 |
-| frast_drvstage | sims | 1162.4 s | 63.0 s | 0.1 s | 16 |
-| frast_drvstage (same) | pex | 62.9 s | 62.4 s | 0.0 s | 1 |
-| frast_drvslice | damages | 1042.9 s | 61.4 s | 0.2 s | 10 |
-| frast_drvstage | pex | 80.3 s | 60.3 s | 0.0 s | 1 |
-| frast_ndly | damages | 1131.1 s | 59.4 s | 0.2 s | 10 |
-| frast_casbias | damages | 1118.9 s | 57.5 s | 0.1 s | 8 |
-| frast_ndly2 | damages | 1136.4 s | 56.7 s | 0.1 s | 10 |
-| frast_pdly | damages | 1140.0 s | 56.1 s | 0.1 s | 10 |
-| pvt | derivation | 1213.2 s | 54.1 s | 0.4 s | 101 |
-| frast_pdly2 | damages | 1139.8 s | 54.1 s | 0.1 s | 8 |
-| frast_drvstage | drc_array | 911.3 s | 47.0 s | 0.0 s | 1 |
-| frast_pdly2 | drc_array | 847.1 s | 44.6 s | 0.0 s | 1 |
-| frast_pdly | drc_array | 853.6 s | 44.3 s | 0.0 s | 1 |
-| frast_drvstage | drc | 902.0 s | 43.0 s | 0.0 s | 1 |
-| frast_ndly | drc_array | 747.2 s | 42.8 s | 0.0 s | 1 |
-| frast_ndly2 | drc_array | 786.5 s | 42.7 s | 0.0 s | 1 |
-| frast_pvtbias | damages | 963.2 s | 40.0 s | 0.1 s | 7 |
-| frast_pdly2 | drc | 786.8 s | 37.8 s | 0.0 s | 1 |
-| frast_ndly2 | drc | 749.2 s | 35.4 s | 0.0 s | 1 |
-| frast_pdly | drc | 813.8 s | 34.9 s | 0.0 s | 1 |
-| frast_drvslice | drc_array | 579.6 s | 34.1 s | 0.0 s | 1 |
-| frast_ndly | drc | 707.7 s | 32.8 s | 0.0 s | 1 |
-| frast_casbias | drc_array | 696.3 s | 28.8 s | 0.0 s | 1 |
-| frast_drvslice | drc | 55.9 s | 26.3 s | 0.0 s | 1 |
-| frast_casbias | pex | 27.8 s | 23.9 s | 0.0 s | 1 |
-| frast_casbias | drc | 669.0 s | 23.0 s | 0.0 s | 1 |
-| frast_pdly | pex | 31.5 s | 22.1 s | 0.0 s | 1 |
-| frast_pvtbias | drc_array | 25.2 s | 21.5 s | 0.0 s | 1 |
-| frast_pvtbias | drc | 23.6 s | 20.3 s | 0.0 s | 1 |
-| - | - | 0.0 s | 20.2 s | 0.0 s | 62 |
-| frast_ndly2 | pex | 28.6 s | 19.6 s | 0.0 s | 1 |
-| frast_pdly2 | pex | 29.2 s | 19.5 s | 0.0 s | 1 |
-| frast_drvslice | sims | 1147.9 s | 18.9 s | 0.1 s | 16 |
-| frast_ndly | pex | 22.7 s | 18.1 s | 0.0 s | 1 |
-| frast_drvslice | pex | 19.7 s | 17.4 s | 0.0 s | 1 |
-| frast_pvtbias | pex | 9.8 s | 8.4 s | 0.0 s | 1 |
-| frast_drvstage | lvs_array | 880.5 s | 7.3 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | lvs | 33.8 s | 7.1 s | 0.0 s | 1 |
-| frast_drvstage (same) | lvs | 34.8 s | 6.6 s | 0.0 s | 1 |
-| frast_pvtbias | lvs_array | 9.1 s | 6.6 s | 0.0 s | 1 |
-| frast_casbias | lvs_array | 724.8 s | 6.6 s | 0.0 s | 1 |
-| frast_drvstage | lvs | 864.2 s | 6.6 s | 0.0 s | 1 |
-| frast_ndly2 | lvs | 744.3 s | 6.4 s | 0.0 s | 1 |
-| frast_pdly2 | lvs | 803.7 s | 6.4 s | 0.0 s | 1 |
-| frast_pdly2 | lvs_array | 838.6 s | 6.2 s | 0.0 s | 1 |
-| frast_pvtbias | lvs | 8.5 s | 6.2 s | 0.0 s | 1 |
-| frast_ndly2 | lvs_array | 797.1 s | 6.0 s | 0.0 s | 1 |
-| frast_drvslice | lvs | 491.5 s | 6.0 s | 0.0 s | 1 |
-| frast_ndly | lvs_array | 711.0 s | 6.0 s | 0.0 s | 1 |
-| frast_drvslice | lvs_array | 659.2 s | 5.7 s | 0.0 s | 1 |
-| frast_pdly | lvs | 767.0 s | 5.6 s | 0.0 s | 1 |
-| frast_pdly | lvs_array | 817.0 s | 5.5 s | 0.0 s | 1 |
-| frast_ndly | lvs | 698.5 s | 5.4 s | 0.0 s | 1 |
-| frast_casbias | sims | 1145.5 s | 5.0 s | 0.0 s | 16 |
-| frast_casbias | lvs | 670.9 s | 4.8 s | 0.0 s | 1 |
-| frast_drvstage (same) | held | 66.1 s | 0.0 s | 2.7 s | 0 |
-| frast_drvstage | layout | 5.0 s | 2.1 s | 0.1 s | 3 |
-| frast_drvstage (same) | layout | 3.6 s | 2.1 s | 0.1 s | 3 |
-| frast_drvstage (narrow) | layout | 3.4 s | 2.1 s | 0.1 s | 3 |
-| frast_pdly2 | layout | 3.5 s | 1.7 s | 0.1 s | 2 |
-| frast_pdly | layout | 3.6 s | 1.7 s | 0.1 s | 2 |
-| frast_ndly | layout | 2.5 s | 1.6 s | 0.1 s | 2 |
-| frast_ndly2 | layout | 3.0 s | 1.6 s | 0.1 s | 2 |
-| frast_casbias | layout | 2.0 s | 1.2 s | 0.1 s | 2 |
-| frast_drvslice | layout | 1.3 s | 0.9 s | 0.0 s | 1 |
-| frast_ndly2 | lef | 1147.9 s | 0.8 s | 0.0 s | 3 |
-| frast_drvstage | lef | 974.1 s | 0.7 s | 0.1 s | 3 |
-| frast_casbias | lef | 1145.7 s | 0.7 s | 0.0 s | 5 |
-| frast_ndly | lef | 1148.0 s | 0.7 s | 0.0 s | 3 |
-| frast_pdly | lef | 1176.7 s | 0.7 s | 0.0 s | 3 |
-| frast_pvtbias | lef | 1136.2 s | 0.7 s | 0.0 s | 3 |
-| frast_drvslice | lef | 1144.8 s | 0.7 s | 0.0 s | 5 |
-| frast_pdly2 | lef | 1176.5 s | 0.6 s | 0.0 s | 5 |
-| frast_pvtbias | layout | 0.6 s | 0.5 s | 0.0 s | 1 |
-| frast_drvstage | unique | 5.5 s | 0.0 s | 0.4 s | 0 |
-| frast_ndly | unique | 2.9 s | 0.0 s | 0.4 s | 0 |
-| frast_casbias | unique | 2.4 s | 0.0 s | 0.4 s | 0 |
-| frast_drvslice | unique | 1.7 s | 0.0 s | 0.3 s | 0 |
-| frast_ndly2 | unique | 3.4 s | 0.0 s | 0.3 s | 0 |
-| frast_pvtbias | sims | 902.6 s | 0.3 s | 0.0 s | 2 |
-| frast_pdly | unique | 4.5 s | 0.0 s | 0.3 s | 0 |
-| frast_pdly2 | unique | 4.1 s | 0.0 s | 0.3 s | 0 |
-| frast_pvtbias | unique | 1.0 s | 0.0 s | 0.2 s | 0 |
-| frast_drvstage | stress | 1146.1 s | 0.0 s | 0.2 s | 0 |
-| frast_drvstage (limit) | stress | 0.3 s | 0.0 s | 0.2 s | 0 |
-| frast_drvstage (limit) | figures | 0.5 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage | figures | 1146.3 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (narrow) | stress | 174.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | stress | 66.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | figures | 174.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | figures | 66.2 s | 0.0 s | 0.0 s | 0 |
-| pvt | unmet | 1213.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | array | 5.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | unmet | 1147.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (limit) | unmet | 0.6 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | array | 4.6 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | array | 4.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | array | 1.8 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | array | 3.0 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | array | 3.5 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | array | 2.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | signoff_gds | 5.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | flat_schematic | 0.9 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | signoff_gds | 3.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | signoff_gds | 3.6 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | signoff_gds | 2.5 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | array | 0.6 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | signoff_gds | 3.6 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | signoff_gds | 3.6 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | signoff_gds | 3.0 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | flat_schematic | 0.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | signoff_gds | 1.3 s | 0.0 s | 0.0 s | 0 |
-| pvt | netlists | 31.5 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | signoff_gds | 2.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | unmet | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | signoff_gds | 0.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| pvt | bench | 401.7 s | 2384.2 s | 1.9 s | 40 |
+| frast_drvstage | held | 714.0 s | 1683.6 s | 23.4 s | 1082 |
+| pvt | remeasure | 899.5 s | 656.7 s | 0.2 s | 35 |
+| frast_drvstage (narrow) | held | 99.9 s | 234.9 s | 3.2 s | 144 |
+| frast_drvstage | remeasure | 760.3 s | 230.8 s | 1.6 s | 206 |
+| pvt | damage | 250.7 s | 126.4 s | 0.1 s | 3 |
+| pvt | order | 468.1 s | 65.7 s | 0.0 s | 2 |
+| frast_drvstage | order | 734.5 s | 59.5 s | 0.9 s | 36 |
+| frast_drvstage | damages | 736.3 s | 54.2 s | 0.9 s | 13 |
+| frast_pdly2 | sims | 701.2 s | 53.9 s | 0.1 s | 6 |
+| frast_pdly | sims | 607.2 s | 49.9 s | 0.1 s | 6 |
+| frast_ndly | sims | 699.6 s | 48.7 s | 0.1 s | 6 |
+| frast_drvslice | damages | 592.6 s | 46.6 s | 0.1 s | 10 |
+| pvt | derivation | 759.7 s | 41.8 s | 0.3 s | 101 |
+| frast_drvstage | sims | 722.6 s | 41.6 s | 0.0 s | 16 |
+| frast_ndly2 | sims | 695.2 s | 39.8 s | 0.1 s | 6 |
+| frast_drvstage (same) | pex | 39.9 s | 39.4 s | 0.0 s | 1 |
+| frast_pdly2 | damages | 704.3 s | 38.4 s | 0.1 s | 8 |
+| frast_pdly | damages | 702.1 s | 37.2 s | 0.1 s | 10 |
+| frast_ndly2 | damages | 703.6 s | 36.9 s | 0.1 s | 8 |
+| frast_drvstage (narrow) | pex | 35.7 s | 35.5 s | 0.0 s | 1 |
+| frast_drvstage | pex | 47.8 s | 34.9 s | 0.0 s | 1 |
+| frast_casbias | damages | 703.0 s | 34.5 s | 0.1 s | 8 |
+| frast_ndly | damages | 703.4 s | 34.0 s | 0.1 s | 8 |
+| frast_pdly | drc_array | 433.1 s | 32.8 s | 0.0 s | 1 |
+| frast_drvstage | drc_array | 558.3 s | 31.0 s | 0.0 s | 1 |
+| frast_pdly2 | drc_array | 520.4 s | 30.1 s | 0.0 s | 1 |
+| frast_drvstage | drc | 540.2 s | 26.2 s | 0.0 s | 1 |
+| frast_ndly2 | drc_array | 488.2 s | 25.3 s | 0.0 s | 1 |
+| frast_ndly | drc_array | 465.0 s | 25.2 s | 0.0 s | 1 |
+| frast_pvtbias | damages | 583.3 s | 23.6 s | 0.0 s | 7 |
+| frast_pdly | drc | 423.5 s | 23.5 s | 0.0 s | 1 |
+| frast_drvslice | drc_array | 372.2 s | 21.6 s | 0.0 s | 1 |
+| frast_pdly2 | drc | 494.3 s | 20.8 s | 0.0 s | 1 |
+| frast_casbias | drc_array | 457.0 s | 19.4 s | 0.0 s | 1 |
+| frast_ndly | drc | 458.8 s | 19.3 s | 0.0 s | 1 |
+| frast_ndly2 | drc | 487.0 s | 18.8 s | 0.0 s | 1 |
+| - | - | 0.0 s | 14.5 s | 0.0 s | 62 |
+| frast_drvslice | drc | 29.7 s | 14.4 s | 0.0 s | 1 |
+| frast_casbias | drc | 449.9 s | 14.3 s | 0.0 s | 1 |
+| frast_drvslice | sims | 709.9 s | 13.7 s | 0.0 s | 16 |
+| frast_casbias | pex | 17.7 s | 12.6 s | 0.0 s | 1 |
+| frast_pvtbias | drc_array | 14.0 s | 11.8 s | 0.0 s | 1 |
+| frast_pdly | pex | 14.0 s | 11.8 s | 0.0 s | 1 |
+| frast_ndly | pex | 16.3 s | 11.4 s | 0.0 s | 1 |
+| frast_pdly2 | pex | 17.5 s | 11.3 s | 0.0 s | 1 |
+| frast_ndly2 | pex | 16.8 s | 11.2 s | 0.0 s | 1 |
+| frast_pvtbias | drc | 13.4 s | 11.0 s | 0.0 s | 1 |
+| frast_drvslice | pex | 12.7 s | 10.8 s | 0.0 s | 1 |
+| frast_pvtbias | pex | 5.6 s | 4.7 s | 0.0 s | 1 |
+| frast_ndly2 | lvs_array | 463.9 s | 4.2 s | 0.0 s | 1 |
+| frast_drvstage | lvs_array | 552.3 s | 4.2 s | 0.0 s | 1 |
+| frast_drvstage | lvs | 532.3 s | 4.1 s | 0.0 s | 1 |
+| frast_pdly2 | lvs | 489.2 s | 4.0 s | 0.0 s | 1 |
+| frast_pdly | lvs_array | 429.4 s | 3.9 s | 0.0 s | 1 |
+| frast_pdly2 | lvs_array | 505.5 s | 3.8 s | 0.0 s | 1 |
+| frast_casbias | lvs_array | 466.2 s | 3.8 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | lvs | 16.8 s | 3.7 s | 0.0 s | 1 |
+| frast_drvstage (same) | lvs | 22.8 s | 3.7 s | 0.0 s | 1 |
+| frast_drvslice | lvs | 20.6 s | 3.6 s | 0.0 s | 1 |
+| frast_ndly | lvs | 457.0 s | 3.6 s | 0.0 s | 1 |
+| frast_ndly | lvs_array | 470.8 s | 3.6 s | 0.0 s | 1 |
+| frast_drvslice | lvs_array | 301.0 s | 3.5 s | 0.0 s | 1 |
+| frast_casbias | lvs | 470.6 s | 3.5 s | 0.0 s | 1 |
+| frast_pdly | lvs | 408.1 s | 3.4 s | 0.0 s | 1 |
+| frast_pvtbias | lvs | 4.8 s | 3.4 s | 0.0 s | 1 |
+| frast_pvtbias | lvs_array | 4.8 s | 3.3 s | 0.0 s | 1 |
+| frast_ndly2 | lvs | 465.5 s | 3.3 s | 0.0 s | 1 |
+| frast_casbias | sims | 711.9 s | 2.9 s | 0.0 s | 16 |
+| frast_drvstage (same) | held | 41.9 s | 0.0 s | 1.8 s | 0 |
+| frast_drvstage (narrow) | layout | 2.3 s | 1.5 s | 0.1 s | 3 |
+| frast_drvstage (same) | layout | 2.1 s | 1.3 s | 0.1 s | 3 |
+| frast_drvstage | layout | 3.1 s | 1.2 s | 0.1 s | 3 |
+| frast_ndly2 | layout | 1.9 s | 1.0 s | 0.0 s | 2 |
+| frast_pdly | layout | 1.4 s | 0.9 s | 0.0 s | 2 |
+| frast_pdly2 | layout | 2.5 s | 0.9 s | 0.1 s | 2 |
+| frast_ndly | layout | 1.7 s | 0.9 s | 0.0 s | 2 |
+| frast_casbias | layout | 1.7 s | 0.8 s | 0.0 s | 2 |
+| frast_drvslice | layout | 0.9 s | 0.6 s | 0.0 s | 1 |
+| frast_drvslice | lef | 710.0 s | 0.6 s | 0.0 s | 5 |
+| frast_ndly | lef | 713.1 s | 0.5 s | 0.0 s | 5 |
+| frast_pdly | lef | 713.0 s | 0.5 s | 0.0 s | 3 |
+| frast_ndly2 | lef | 713.1 s | 0.5 s | 0.0 s | 5 |
+| frast_pdly2 | lef | 713.3 s | 0.5 s | 0.0 s | 5 |
+| frast_drvstage | lef | 577.7 s | 0.5 s | 0.0 s | 3 |
+| frast_casbias | lef | 713.0 s | 0.5 s | 0.0 s | 5 |
+| frast_pvtbias | lef | 708.7 s | 0.4 s | 0.0 s | 3 |
+| frast_pvtbias | layout | 0.5 s | 0.4 s | 0.0 s | 1 |
+| frast_pvtbias | sims | 554.3 s | 0.3 s | 0.0 s | 2 |
+| frast_pvtbias | unique | 0.7 s | 0.0 s | 0.2 s | 0 |
+| frast_pdly2 | unique | 2.9 s | 0.0 s | 0.2 s | 0 |
+| frast_drvstage | unique | 3.5 s | 0.0 s | 0.2 s | 0 |
+| frast_pdly | unique | 1.6 s | 0.0 s | 0.2 s | 0 |
+| frast_ndly | unique | 2.3 s | 0.0 s | 0.2 s | 0 |
+| frast_drvslice | unique | 1.1 s | 0.0 s | 0.2 s | 0 |
+| frast_ndly2 | unique | 2.4 s | 0.0 s | 0.2 s | 0 |
+| frast_casbias | unique | 1.9 s | 0.0 s | 0.2 s | 0 |
+| frast_drvstage | stress | 714.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (limit) | stress | 0.2 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage | figures | 714.6 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (limit) | figures | 0.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (narrow) | stress | 99.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | figures | 100.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | stress | 41.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | figures | 41.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | array | 3.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | unmet | 715.2 s | 0.0 s | 0.0 s | 0 |
+| pvt | unmet | 759.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | unmet | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | array | 1.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | signoff_gds | 2.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | array | 2.9 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | array | 1.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | signoff_gds | 3.1 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | array | 1.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | signoff_gds | 2.1 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | signoff_gds | 1.9 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | array | 0.5 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | signoff_gds | 1.7 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | array | 1.4 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | array | 1.9 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | signoff_gds | 2.5 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | flat_schematic | 0.2 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | unmet | 0.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | signoff_gds | 1.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | signoff_gds | 1.0 s | 0.0 s | 0.0 s | 0 |
+| pvt | netlists | 17.5 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | flat_schematic | 0.5 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | signoff_gds | 1.9 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | signoff_gds | 0.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_pvtbias | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted | slow | 0.4 s | 0.0 s | 0.0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | netlists | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted (test_a_planted_assembly_runs_t0) | count | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted | broken | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | netlists | 0.0 s | 0.0 s | 0.0 s | 0 |

@@ -45,16 +45,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.0 |
-| signoff_gds | 2.0 |
-| flat_schematic | 0.1 |
-| unique | 2.4 |
-| array | 2.5 |
-| pex | 27.8 |
-| drc | 669.0 |
-| lvs | 670.9 |
-| drc_array | 696.3 |
-| lvs_array | 724.8 |
-| damages | 1118.9 |
-| sims | 1145.5 |
-| lef | 1145.7 |
+| layout | 1.7 |
+| signoff_gds | 1.7 |
+| array | 1.9 |
+| unique | 1.9 |
+| flat_schematic | 0.0 |
+| pex | 17.7 |
+| drc | 449.9 |
+| drc_array | 457.0 |
+| lvs_array | 466.2 |
+| lvs | 470.6 |
+| damages | 703.0 |
+| sims | 711.9 |
+| lef | 713.0 |

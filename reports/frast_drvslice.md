@@ -63,16 +63,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.3 |
-| signoff_gds | 1.3 |
-| unique | 1.7 |
-| flat_schematic | 0.4 |
-| array | 1.8 |
-| pex | 19.7 |
-| drc | 55.9 |
-| lvs | 491.5 |
-| drc_array | 579.6 |
-| lvs_array | 659.2 |
-| damages | 1042.9 |
-| lef | 1144.8 |
-| sims | 1147.9 |
+| layout | 0.9 |
+| signoff_gds | 1.0 |
+| unique | 1.1 |
+| flat_schematic | 0.2 |
+| array | 1.3 |
+| pex | 12.7 |
+| lvs | 20.6 |
+| drc | 29.7 |
+| lvs_array | 301.0 |
+| drc_array | 372.2 |
+| damages | 592.6 |
+| sims | 709.9 |
+| lef | 710.0 |

@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.5 |
-| signoff_gds | 2.5 |
-| unique | 2.9 |
-| array | 3.0 |
-| flat_schematic | 0.4 |
-| pex | 22.7 |
-| lvs | 698.5 |
-| drc | 707.7 |
-| lvs_array | 711.0 |
-| drc_array | 747.2 |
-| sims | 1020.1 |
-| damages | 1131.1 |
-| lef | 1148.0 |
+| layout | 1.7 |
+| array | 1.9 |
+| signoff_gds | 1.9 |
+| unique | 2.3 |
+| flat_schematic | 0.5 |
+| pex | 16.3 |
+| lvs | 457.0 |
+| drc | 458.8 |
+| drc_array | 465.0 |
+| lvs_array | 470.8 |
+| sims | 699.6 |
+| damages | 703.4 |
+| lef | 713.1 |

@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 3.0 |
-| signoff_gds | 3.0 |
-| unique | 3.4 |
-| flat_schematic | 0.5 |
-| array | 3.5 |
-| pex | 28.6 |
-| lvs | 744.3 |
-| drc | 749.2 |
-| drc_array | 786.5 |
-| lvs_array | 797.1 |
-| sims | 1031.2 |
-| damages | 1136.4 |
-| lef | 1147.9 |
+| layout | 1.9 |
+| array | 1.9 |
+| signoff_gds | 1.9 |
+| flat_schematic | 0.4 |
+| unique | 2.4 |
+| pex | 16.8 |
+| lvs_array | 463.9 |
+| lvs | 465.5 |
+| drc | 487.0 |
+| drc_array | 488.2 |
+| sims | 695.2 |
+| damages | 703.6 |
+| lef | 713.1 |

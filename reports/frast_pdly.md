@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 3.6 |
-| signoff_gds | 3.6 |
-| flat_schematic | 0.1 |
-| unique | 4.5 |
-| array | 4.6 |
-| pex | 31.5 |
-| lvs | 767.0 |
-| drc | 813.8 |
-| lvs_array | 817.0 |
-| drc_array | 853.6 |
-| damages | 1140.0 |
-| sims | 1144.6 |
-| lef | 1176.7 |
+| layout | 1.4 |
+| array | 1.4 |
+| signoff_gds | 1.4 |
+| flat_schematic | 0.0 |
+| unique | 1.6 |
+| pex | 14.0 |
+| lvs | 408.1 |
+| drc | 423.5 |
+| lvs_array | 429.4 |
+| drc_array | 433.1 |
+| sims | 607.2 |
+| damages | 702.1 |
+| lef | 713.0 |

@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 3.5 |
-| signoff_gds | 3.6 |
-| unique | 4.1 |
-| flat_schematic | 0.9 |
-| array | 4.6 |
-| pex | 29.2 |
-| drc | 786.8 |
-| lvs | 803.7 |
-| lvs_array | 838.6 |
-| drc_array | 847.1 |
-| damages | 1139.8 |
-| sims | 1143.2 |
-| lef | 1176.5 |
+| layout | 2.5 |
+| signoff_gds | 2.5 |
+| unique | 2.9 |
+| flat_schematic | 0.4 |
+| array | 2.9 |
+| pex | 17.5 |
+| lvs | 489.2 |
+| drc | 494.3 |
+| lvs_array | 505.5 |
+| drc_array | 520.4 |
+| sims | 701.2 |
+| damages | 704.3 |
+| lef | 713.3 |

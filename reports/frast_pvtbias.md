@@ -31,16 +31,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 0.6 |
-| array | 0.6 |
-| signoff_gds | 0.6 |
+| layout | 0.5 |
+| array | 0.5 |
+| signoff_gds | 0.5 |
 | flat_schematic | 0.0 |
-| unique | 1.0 |
-| lvs | 8.5 |
-| lvs_array | 9.1 |
-| pex | 9.8 |
-| drc | 23.6 |
-| drc_array | 25.2 |
-| sims | 902.6 |
-| damages | 963.2 |
-| lef | 1136.2 |
+| unique | 0.7 |
+| lvs_array | 4.8 |
+| lvs | 4.8 |
+| pex | 5.6 |
+| drc | 13.4 |
+| drc_array | 14.0 |
+| sims | 554.4 |
+| damages | 583.3 |
+| lef | 708.7 |
