@@ -17,7 +17,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from . import runner, spec
