@@ -9,6 +9,11 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     leakage <state> <VDDIO>V <corner> <T>C     nA from IOVDD in a held state
     current <pin> <state> <VDDIO>V <corner> <T>C  nA from a supply (not IOVDD) or a bias input
 
+    reported <scenario>: worst pair|forward   V, a scenario reported, not gated
+
+each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
+than the light one (load_tag: a stage's HELD_LOADS add the stated load).
+
 compare() holds the regenerated figures against the committed ones within
 the spec's committed tolerance (committed_rel, or the unit's floor): a
 design change re-commits them (python3 -m frast.flow --recommit), so its
@@ -20,8 +25,8 @@ from pathlib import Path
 from . import spec
 
 # display unit -> (the spec's tolerance unit, SI value of one display unit)
-UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9)}
-DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4}
+UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9), "mA": ("a", 1e-3)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3}
 
 
 def figure(value_si, unit):
@@ -36,14 +41,22 @@ def forward_key(device, junction):
     return f"forward {device} {junction}"
 
 
+def load_tag(load):
+    """How a key names the PAD load of a run: nothing at the light load
+    (load.pad, every cell's bench), else ' <C>pF' (the stated load)."""
+    if load is None or abs(load - spec.value("load.pad")) <= 1e-18:
+        return ""
+    return f" {load * 1e12:g}pF"
+
+
 def state_key(what, r):
     """Key of a static figure of the start state of a held-state run r."""
-    return f"{what} {r.transition.split('>')[0]} {r.mode:g}V {r.corner} {r.temp:g}C"
+    return f"{what} {r.transition.split('>')[0]} {r.mode:g}V {r.corner} {r.temp:g}C{load_tag(r.load)}"
 
 
 def edge_key(what, r):
     """Key of a timing figure of a held-state run r."""
-    return f"{what} {r.transition} {r.mode:g}V {r.corner} {r.temp:g}C"
+    return f"{what} {r.transition} {r.mode:g}V {r.corner} {r.temp:g}C{load_tag(r.load)}"
 
 
 # the timing figures of an edge the stage drives: (what, display unit)
@@ -80,7 +93,8 @@ def collect(worst, held_results):
     out = {stress_key(d, p): figure(v, "V") for (d, p), (v, _) in worst.items()}
     out.update({forward_key(d, j): figure(v, "V") for (d, j), (v, _) in worst_forward(held_results).items()})
     for r in held_results:
-        if (r.mode, r.corner, r.temp) in timing_points():
+        # static currents do not depend on the load: stated at the light one
+        if (r.mode, r.corner, r.temp) in timing_points() and not load_tag(r.load):
             if r.leakage is not None:
                 out[state_key("leakage", r)] = figure(r.leakage, "nA")
             for pin, i in r.currents.items():
@@ -90,6 +104,64 @@ def collect(worst, held_results):
                 if getattr(r, what) is not None:
                     out[edge_key(what, r)] = figure(getattr(r, what), unit)
     return dict(sorted(out.items()))
+
+
+def reported_key(scenario, what):
+    """Key of a reported (not gated) scenario's worst: what is 'pair' (the
+    largest |V| of any terminal pair) or 'forward' (the largest forward bias)."""
+    return f"reported {scenario}: worst {what}"
+
+
+def reported_worst(reported):
+    """{key: (volts, run, measure)}: for each reported scenario ({name:
+    [runs]}: the power-up in the order the pad does not require, the supply
+    tolerances) its largest terminal pair and its largest forward bias,
+    with the measure the independent deck takes of it."""
+    out = {}
+    for name, runs in reported.items():
+        pair = max(((v, r, ("stress", d, p)) for r in runs for d, pp in r.stress.items()
+                    for p, v in pp.items()), key=lambda x: x[0])
+        fwd = max(((v, r, ("forward", *k)) for r in runs for k, v in r.forward.items()), key=lambda x: x[0])
+        out[reported_key(name, "pair")] = pair
+        out[reported_key(name, "forward")] = fwd
+    return out
+
+
+def collect_reported(reported):
+    return {k: figure(v, "V") for k, (v, _, _) in reported_worst(reported).items()}
+
+
+# The code bench's edges (a stage's code_states): PAD driven up and down by
+# the paths of the corner's code, and by every path (uncompensated).
+CODE_EDGES = {"rise": ("PDcode>PUcode", "PDall>PUall"), "fall": ("PUcode>PDcode", "PUall>PDall")}
+CODE_FIGURES = EDGE_FIGURES + (("peak", "mA"),)
+
+
+def spread_key(edge, mode, load, which):
+    """Key of the slew spread over the MOS corners (the slowest corner's
+    10-90 % slew less the fastest's), which: 'compensated' (each corner's
+    code) or 'uncompensated' (every path on)."""
+    return f"spread slew {edge} {mode:g}V{load_tag(load)} {which}"
+
+
+def collect_codes(runs):
+    """The code bench's figures: delay, slew, IOVDD energy and peak current
+    of every edge, and the slew spread over the corners of each edge and
+    VDDIO mode, with the code and with every path on."""
+    out = {}
+    for r in runs:
+        for what, unit in CODE_FIGURES:
+            if getattr(r, what) is not None:
+                out[edge_key(what, r)] = figure(getattr(r, what), unit)
+    corners = spec.value("pvt.mos_corners")
+    for edge, trs in CODE_EDGES.items():
+        for which, tr in zip(("compensated", "uncompensated"), trs):
+            for mode in spec.value("supply.vddio_modes"):
+                sel = [r for r in runs if r.transition == tr and r.mode == mode]
+                slews = [r.slew for r in sel]
+                if len(sel) == len(corners) and None not in slews:
+                    out[spread_key(edge, mode, sel[0].load, which)] = figure(max(slews) - min(slews), "ps")
+    return out
 
 
 def write(figs, path):

@@ -26,15 +26,28 @@ REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
-ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "order", "stress",
-       "figures", "remeasure", "unmet", "damages")
-HELD_STAGES = ("held", "order", "stress", "figures", "remeasure", "unmet")
+ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "codes", "power_up",
+       "tolerance", "order", "stress", "figures", "remeasure", "unmet", "damages")
+HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "unmet")
 # the seed of the extracted netlists shuffled for the order stage
 ORDER_SEED = 1
 
 
 def stages_of(mod):
-    return tuple(s for s in ALL if getattr(mod, "HELD", None) or s not in HELD_STAGES)
+    """The stages of a cell: the held-state ones where it names held states;
+    the power-up bench where it says how its inputs follow the supplies
+    (power_up); the supply tolerances where it names the loads of its
+    held-state bench (HELD_LOADS: a stage)."""
+    extra = {"power_up": hasattr(mod, "power_up"), "tolerance": hasattr(mod, "HELD_LOADS"),
+             "codes": hasattr(mod, "code_states")}
+    return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
+                 and extra.get(s, True))
+
+
+def required_power_up(r):
+    """A power-up run in the order the pad requires (supply.power_up_first):
+    its stress counts as the bench's; the other order's is reported."""
+    return r.transition.startswith(held.power_up_name(spec.value("supply.power_up_first"), 0).rsplit(" ", 1)[0])
 
 
 def stress_verdict(worst, limit=None):
@@ -60,7 +73,8 @@ def forward_misses(forward, limit=None):
 
 def where(r):
     """Where a held-state run was: VDDIO, corner, temperature, edge."""
-    return f"{r.mode:g} V, {r.corner}, {r.temp:g} C, {r.transition}"
+    vdd = f" VDD {r.vdd:g} V," if r.vdd is not None else ""
+    return f"{r.mode:g} V,{vdd} {r.corner}, {r.temp:g} C,{figures.load_tag(r.load)} {r.transition}"
 
 
 class Stages(Steps):
@@ -151,6 +165,53 @@ class Stages(Steps):
         return (max(spec.value("supply.vddio_modes")), spec.value("pvt.mos_corners")[0],
                 spec.value("pvt.nominal_temperature"))
 
+    def has(self, name):
+        return name in stages_of(self.mod)
+
+    @stage
+    def power_up(self):
+        """The power-up bench (held.power_up_all): each supply first, each ramp."""
+        return held.power_up_all(self.cell, self.pex(), self.dir("power_up"), label=self.cell + self.tag)
+
+    @stage
+    def codes(self):
+        """The code bench (held.code_runs): each corner's code and every path, at the stated load."""
+        return held.code_runs(self.cell, self.pex(), self.dir("codes"), label=self.cell + self.tag)
+
+    def gates(self, regen):
+        """{figure key: (limit, unit)} of the cell's own gates (its module's
+        gates(): a stage's slew at the typical corner, its compensated spread)."""
+        return self.mod.gates(regen) if hasattr(self.mod, "gates") else {}
+
+    @stage
+    def tolerance(self):
+        """Every held-state edge at the supply tolerances (held.tolerance_points)."""
+        return held.tolerance_runs(self.cell, self.pex(), self.dir("tolerance"), label=self.cell + self.tag)
+
+    def gated(self):
+        """The runs whose stress and forward bias are gated: the held-state
+        bench (its data pattern too) and the power-up in the required order.
+        A copy on a subset of the PVT points (a damage) has the bench alone."""
+        runs = list(self.held())
+        if self.points is None and self.has("power_up"):
+            runs += [r for r in self.power_up() if required_power_up(r)]
+        return runs
+
+    def reported(self):
+        """{scenario: [runs]} of the runs whose stress is reported, not gated:
+        the power-up in the other order, each supply tolerance point."""
+        if self.points is not None:
+            return {}
+        out = {}
+        if self.has("power_up"):
+            for r in self.power_up():
+                if not required_power_up(r):
+                    out.setdefault(r.transition.rsplit(" ", 1)[0], []).append(r)
+        if self.has("tolerance"):
+            for r in self.tolerance():
+                out.setdefault(f"VDDIO {r.mode:g} V, VDD {r.vdd:g} V", []).append(r)
+        return out
+
     @stage
     def order(self):
         """The held-state bench at one point, every transition, on the
@@ -161,9 +222,9 @@ class Stages(Steps):
         d = self.dir("order")
         nl = pex.shuffled(self.pex(), ORDER_SEED, d / f"{self.cell}_shuffled.spice")
         point = self.order_point()
-        base = {r.transition: r for r in self.held() if (r.mode, r.corner, r.temp) == point}
+        base = {(r.transition, r.load): r for r in self.held() if (r.mode, r.corner, r.temp) == point}
         runs = held.run_all(self.cell, nl, d, [point], label=f"{self.cell}{self.tag} order")
-        return [x for r in runs for x in held.disagreements(base[r.transition], r)]
+        return [x for r in runs for x in held.disagreements(base[(r.transition, r.load)], r)]
 
     @stage
     def stress(self):
@@ -171,10 +232,10 @@ class Stages(Steps):
         with where it was), the oxide failures and the misses to list: pairs
         above stress.limit and junctions forward-biased above
         stress.forward_limit."""
-        runs = held.worst(self.held())
+        runs = held.worst(self.gated())
         worst = {k: (v, where(r)) for k, (v, r) in runs.items()}
         oxide, misses = stress_verdict(worst, spec.value("stress.limit"))
-        fwd_runs = figures.worst_forward(self.held())
+        fwd_runs = figures.worst_forward(self.gated())
         forward = {k: (v, where(r)) for k, (v, r) in fwd_runs.items()}
         misses += forward_misses(forward, spec.value("stress.forward_limit"))
         return dict(worst=worst, runs=runs, oxide=oxide, misses=misses, forward=forward,
@@ -184,7 +245,10 @@ class Stages(Steps):
     def figures(self):
         """The regenerated figures, written to build/<cell>/figures/, and what
         differs from the committed ones (figures.json in the cell's folder)."""
-        regen = figures.collect(self.stress()["runs"], self.held())
+        regen = figures.collect(self.stress()["runs"], self.gated())
+        regen.update(figures.collect_reported(self.reported()))
+        if self.points is None and self.has("codes"):
+            regen.update(figures.collect_codes(self.codes()))
         if self.points is not None:
             # a bench on a subset of the PVT points has no worst case to state
             regen = {k: v for k, v in regen.items() if not k.startswith(("stress ", "forward "))}
@@ -204,6 +268,13 @@ class Stages(Steps):
             todo.setdefault(r.case, []).append((("stress", d, p), figures.stress_key(d, p), v, "v"))
         for (d, j), (v, r) in self.stress()["forward_runs"].items():
             todo.setdefault(r.case, []).append((("forward", d, j), figures.forward_key(d, j), v, "v"))
+        for key, (v, r, what) in figures.reported_worst(self.reported()).items():
+            todo.setdefault(r.case, []).append((what, key, v, "v"))
+        for r in (self.codes() if self.points is None and self.has("codes") else []):
+            for what, unit in figures.CODE_FIGURES:
+                if getattr(r, what) is not None:
+                    todo.setdefault(r.case, []).append(((what,), figures.edge_key(what, r), getattr(r, what),
+                                                        figures.UNITS[unit][0]))
         regen = self.figures()["regenerated"]
         static = set()
         for r in self.held():
@@ -227,10 +298,23 @@ class Stages(Steps):
                     for i, ((_, k, v, u), x) in enumerate(zip(ms, vals))]
         return sorted((row for rows in runner.fanout(one, todo.items()) for row in rows), key=lambda r: r.key)
 
+    def unmet_problems(self, path):
+        """The cell's rows of the unmet list at path against its figures:
+        the stress and forward-bias misses (limits by the key's first word)
+        and the misses of the cell's own gates (each with its limit)."""
+        regen = self.figures()["regenerated"]
+        gates = self.gates(regen)
+        misses = self.stress()["misses"] + [k for k, (lim, _) in gates.items()
+                                            if k in regen and regen[k]["value"] > lim]
+        default = unmet.limit_target()
+
+        def target(k):
+            return f"<= {gates[k][0]:g} {gates[k][1]}" if k in gates else default(k)
+        return unmet.check(self.cell, regen, misses, path=path, target=target)
+
     @stage
     def unmet(self):
-        return (unmet.check(self.cell, self.figures()["regenerated"], self.stress()["misses"],
-                            path=self.unmet_list)
+        return (self.unmet_problems(self.unmet_list)
                 # a row must name a cell whose figures the flow measures
                 + unmet.unknown_cells(unmet_owners(), self.unmet_list))
 
@@ -329,7 +413,7 @@ def damage_cases(st):
 
     def unmet_catches(tag, **edits):
         path = damage.unmet_copy(st.unmet_list, d / tag / "UNMET.md", **edits)
-        return bool(unmet.check(cell, st.figures()["regenerated"], st.stress()["misses"], path=path))
+        return bool(st.unmet_problems(path))
 
     def scaled_devices(tag, factor):
         """Every device's width times factor in layout and schematic alike;
@@ -367,6 +451,9 @@ def damage_cases(st):
         v = Stages(cell, mod=mod, root=d / "limit",
                    unmet_list=damage.unmet_copy(st.unmet_list, d / "limit" / "UNMET.md", drop=rows))
         v.results["held"] = runs             # the same simulations: only the verdict differs
+        for name in ("codes", "power_up", "tolerance"):
+            if st.has(name):
+                v.results[name] = getattr(st, name)()
         return bool(v.unmet())
 
     # the LEF the lef stage checks: the committed one (the regenerated one
@@ -459,8 +546,8 @@ def remeasure_other_corner(st, d):
     with the bench, as agreement.disagreement judges the deck's log (a deck
     that gives no value raises: it does not count as caught)."""
     r = max((x for x in st.held() if x.delay), key=lambda x: x.delay)
-    fast = min((x for x in st.held() if x.delay and (x.mode, x.temp, x.transition) ==
-                (r.mode, r.temp, r.transition)), key=lambda x: x.delay)
+    fast = min((x for x in st.held() if x.delay and (x.mode, x.temp, x.transition, x.load) ==
+                (r.mode, r.temp, r.transition, r.load)), key=lambda x: x.delay)
     case = damage.text_copy(r.case, d / "other_corner" / "case.json", f'"corner": "{r.corner}"',
                             f'"corner": "{fast.corner}"')
     log, [x] = remeasure.run(case, [("delay",)], d / "other_corner")

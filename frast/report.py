@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import agreement, cells, draw, figures, spec, unmet
+from . import agreement, cells, draw, figures, kitpad, spec, unmet
 from .damage import damage_verdict
 from .signoff import held, sim
 
@@ -67,13 +67,14 @@ def _skipped_table(st):
 
 def _edge_table(st):
     rem = _remeasured(st)
-    rows = ["| edge | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |",
-            "|---|---|---|---|---|---|"]
+    rows = ["| edge | PAD load (pF) | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |",
+            "|---|---|---|---|---|---|---|"]
     for r in sorted(filter(figures.is_timing, st.results["held"]),
-                    key=lambda r: (-r.mode, r.corner, r.transition)):
+                    key=lambda r: (r.load, -r.mode, r.corner, r.transition)):
         cols = [_pair(rem[figures.edge_key(w, r)]) if figures.edge_key(w, r) in rem else "-"
                 for w, _ in figures.EDGE_FIGURES]
-        rows.append(f"| {r.transition} ({r.kind}) | {r.mode:g} V | {r.corner} | " + " | ".join(cols) + " |")
+        rows.append(f"| {r.transition} ({r.kind}) | {r.load * 1e12:g} | {r.mode:g} V | {r.corner} | "
+                    + " | ".join(cols) + " |")
     return rows
 
 
@@ -156,18 +157,114 @@ def _cost_table(st):
     return rows
 
 
+# The pad slot of the kit's sg13g2_io ring (um), which the stage's floor plan must fit.
+SLOT = (80.0, 180.0)
+
+
+def _shown(st, key):
+    """A figure as bench / independent where re-measured, else its value."""
+    rem, regen = _remeasured(st), st.results["figures"]["regenerated"]
+    if key in rem:
+        return _pair(rem[key])
+    return str(regen[key]["value"]) if key in regen else "-"
+
+
+def _codes_section(st):
+    """The stage at the stated load: each corner's code against every path
+    on, the reference pad beside it, the spreads, the highest data rate, the
+    area against the slot."""
+    mod, runs = st.mod, st.results["codes"]
+    load = mod.PATTERN_LOAD
+    tag = figures.load_tag(load)
+    t = spec.value("pvt.nominal_temperature")
+    ref = kitpad.reference()
+    regen = st.results["figures"]["regenerated"]
+    gates = st.gates(regen)
+    out = ["## The stage at the stated load: codes, reference pad, spread, data rate (post-layout)", "",
+           f"PAD load {load * 1e12:g} pF (load.stated {spec.value('load.stated') * 1e12:g} pF and the pad's "
+           f"own {spec.value('load.pad_own') * 1e12:g} pF), {t} C. Each corner's code as the detectors give it "
+           "(Table I, frast/assemblies/pvt/table1.toml; 2×VDD output buffer paper, Section II-C: slow all "
+           "three paths, typical a and b, fast a alone), the pull-down side by NS/NF, the pull-up side by "
+           "PS/PF; 'all' is every path on (the uncompensated stage). Delay from the 50 % point of the input "
+           "that turns the paths on; slew 10-90 %; IOVDD peak current and energy over the edge and its hold "
+           "(bench / independent .meas deck).", "",
+           "| VDDIO | corner | code N / P | fall delay (ps) | fall slew (ps) | rise delay (ps) | rise slew (ps) "
+           "| rise IOVDD peak (mA) | rise IOVDD energy (pJ) | all: fall slew (ps) | all: rise slew (ps) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    key = lambda what, tr, m, c: f"{what} {tr} {m:g}V {c} {t:g}C{tag}"
+    (rc, ra), (fc, fa) = figures.CODE_EDGES["rise"], figures.CODE_EDGES["fall"]
+    for m in spec.value("supply.vddio_modes"):
+        for c in spec.value("pvt.mos_corners"):
+            code = f"{mod.code_of(c, 'n')} / {mod.code_of(c, 'p')}"
+            out.append(f"| {m:g} V | {c} | {code} | " + " | ".join(
+                _shown(st, key(w, tr, m, c)) for w, tr in (("delay", fc), ("slew", fc), ("delay", rc), ("slew", rc),
+                                                           ("peak", rc), ("energy", rc), ("slew", fa), ("slew", ra)))
+                + " |")
+    out += ["", f"The kit's {spec.value('rate.reference_pad')} ({spec.value('rate.reference_corner')} Liberty, "
+            f"its data arc at {spec.value('load.stated') * 1e12:g} pF, frast/kitpad.py): rise delay "
+            f"{ref['rise']['delay'] * 1e12:.0f} ps, slew {ref['rise']['slew'] * 1e12:.0f} ps; fall delay "
+            f"{ref['fall']['delay'] * 1e12:.0f} ps, slew {ref['fall']['slew'] * 1e12:.0f} ps (at 3.3 V, 16 mA).", "",
+            "Slew spread over the five corners (slowest less fastest), with each corner's code and with every "
+            "path on; the gates: the typical corner's slew with its code within half a bit of the spec's data "
+            "rate and within the reference pad's, the compensated spread no larger than the uncompensated.", "",
+            "| figure | value (ps) | limit (ps) | |", "|---|---|---|---|"]
+    for k in sorted(gates):
+        v = regen.get(k, {}).get("value")
+        lim = gates[k][0]
+        out.append(f"| `{k}` | {v} | {lim:g} | {'met' if v is not None and v <= lim else 'UNMET'} |")
+    for m in spec.value("supply.vddio_modes"):
+        for edge in ("rise", "fall"):
+            k = figures.spread_key(edge, m, load, "uncompensated")
+            if k not in gates and k in regen:
+                out.append(f"| `{k}` | {regen[k]['value']} | - | |")
+    out += ["", "Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the "
+            "slower edge's slew), at the stated load:", "",
+            "| VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |", "|---|---|---|---|"]
+    for m in spec.value("supply.vddio_modes"):
+        for c in spec.value("pvt.timing_corners"):
+            cols = []
+            for rise_tr, fall_tr in ((rc, fc), (ra, fa)):
+                s = [regen.get(key("slew", tr, m, c), {}).get("value") for tr in (rise_tr, fall_tr)]
+                cols.append(f"{1e6 / (2 * max(s)):.0f}" if None not in s else "-")
+            out.append(f"| {m:g} V | {c} | {cols[0]} | {cols[1]} |")
+    w, h = _area(st.results["layout"], st.cell)
+    out += ["", f"Area: {w:.2f} x {h:.2f} um = {w * h:.0f} um2, against the pad slot's "
+            f"{SLOT[0]:g} x {SLOT[1]:g} um = {SLOT[0] * SLOT[1]:.0f} um2 ({100 * w * h / (SLOT[0] * SLOT[1]):.1f} %); "
+            f"its width {'fits' if w <= SLOT[0] else 'does NOT fit'} the slot's {SLOT[0]:g} um.", ""]
+    return out
+
+
+def _reported_section(st):
+    """The scenarios reported, not gated: the power-up in the order the pad
+    does not require, the supply tolerances."""
+    worst = figures.reported_worst(st.reported())
+    if not worst:
+        return []
+    out = ["## Reported, not gated: the other power-up order, the supply tolerances", "",
+           f"The pad requires {spec.value('supply.power_up_first')} up first (supply.power_up_first); the runs "
+           "in that order count with the held-state bench above. Below, per scenario, the largest terminal pair "
+           "and the largest junction forward bias of any device (bench / independent).", "",
+           "| figure | device, pair | bench / independent (V) | where |", "|---|---|---|---|"]
+    for k, (v, r, what) in sorted(worst.items()):
+        out.append(f"| `{k}` | {' '.join(what[1:])} | {_shown(st, k)} | "
+                   f"{r.corner}, {r.temp:g} C, {r.transition} |")
+    return out + [""]
+
+
 def _held_section(st):
     r, mod = st.results, st.mod
     step = spec.value("bench.step")
     h_runs = r["held"]
     n_tr = len({x.transition for x in h_runs})
     n_pts = len({(x.mode, x.corner, x.temp) for x in h_runs})
+    loads = sorted({x.load for x in h_runs})
     out = [
         "## Held-state bench (post-layout)",
         "",
         f"{len(h_runs)} runs: {n_tr} edges (every ordered pair of the held states "
         f"{', '.join(mod.HELD)}) at {n_pts} points ({len(spec.value('supply.vddio_modes'))} VDDIO modes x "
-        f"{len(spec.value('pvt.mos_corners'))} corners x {len(spec.value('pvt.temperatures'))} temperatures). "
+        f"{len(spec.value('pvt.mos_corners'))} corners x {len(spec.value('pvt.temperatures'))} temperatures), "
+        f"each at a PAD load of {' and '.join(f'{c * 1e12:g} pF' for c in loads)}. "
         f"Each starts from the operating point of its held state, holds it {spec.value('bench.lead_steps')} "
         f"steps, changes inputs break-before-make {spec.value('bench.bbm_steps')} steps apart and holds the "
         f"new state {spec.value('bench.hold_steps')} steps (step {step * 1e12:g} ps). In a Z state an outside "
@@ -197,6 +294,9 @@ def _held_section(st):
         *_forward_table(st),
         "",
     ]
+    if "codes" in r:
+        out += _codes_section(st)
+    out += _reported_section(st)
     if getattr(mod, "BASELINE", None):
         out += ["## Cost against the stage it replaces", "", *_cost_table(st), ""]
     return out

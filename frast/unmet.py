@@ -68,6 +68,12 @@ def _limit_target(lims):
     return target
 
 
+def limit_target(limit=None):
+    """target(figure key): '<= X V', X the spec's limit by the key's first
+    word (limits()), or `limit`."""
+    return _limit_target(limits() if limit is None else limit)
+
+
 def check(owner, figs, misses, limit=None, path=LIST, target=None):
     """owner: a cell or an assembly; figs: its figures {key: {"value",
     "unit"}} (unit "code": the value is a code, compared exactly); misses:

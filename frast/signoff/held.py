@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cells, model, runner, spec
+from .. import cells, figures, model, runner, spec
 from . import pex, sim
 
 # Terminal pairs: the first three stress a gate oxide, D-S the channel, the
@@ -88,9 +88,37 @@ def _pad_level(cell, mod, state):
     return out, False
 
 
+def _hop(cell, mod, a, b):
+    """The phases (each {channel: level}, bench.bbm_steps apart) that take
+    the cell from held state a to b as the predriver and the bus would, the
+    input whose change drives PAD across in b (None where the outside driver
+    does), and PAD's levels in a and b."""
+    ia, ib = _inputs(mod, a), _inputs(mod, b)
+    (la, ext_a), (lb, ext_b) = _pad_level(cell, mod, a), _pad_level(cell, mod, b)
+    changed = {k: ib[k] for k in ib if ia[k] != ib[k]}
+    # break: the changes that alone give no x; make: the rest, after
+    brk = {k: v for k, v in changed.items() if model.output(cell, {**ia, k: v}) != "x"}
+    mk = {k: v for k, v in changed.items() if k not in brk}
+    if model.output(cell, {**ia, **brk}) == "x":
+        raise BenchError(f"{cell}: {a}>{b} has no break-before-make order")
+    phases = []
+    if ext_a and not ext_b:
+        phases.append({EXT_ON: 0})                   # the bus lets go first
+    phases += [p for p in (brk, mk) if p]
+    if ext_b and not ext_a:
+        phases.append({EXT_ON: 1, EXT: int(la)})     # takes over at PAD's level
+    if ext_b and lb != la:
+        phases.append({EXT: int(lb)})                # and drives it across
+    # the delay is measured from the input whose change turns the stage on
+    # (the last gate phase), when the stage drives PAD in B
+    make = min(mk or brk) if (mk or brk) and not ext_b else None
+    return phases, make, la, lb
+
+
 def transitions(cell, mod=None):
     """Every ordered pair of the cell's held states, as the predriver drives
-    it (mod: a copy of the cell's module, default its own)."""
+    it, and, for a cell with a PATTERN, the data pattern from every held
+    state (mod: a copy of the cell's module, default its own)."""
     mod = mod or cells.module(cell)
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
@@ -100,32 +128,54 @@ def transitions(cell, mod=None):
         for b in mod.HELD:
             if a == b:
                 continue
-            ia, ib = _inputs(mod, a), _inputs(mod, b)
-            (la, ext_a), (lb, ext_b) = _pad_level(cell, mod, a), _pad_level(cell, mod, b)
-            changed = {k: ib[k] for k in ib if ia[k] != ib[k]}
-            # break: the changes that alone give no x; make: the rest, after
-            brk = {k: v for k, v in changed.items() if model.output(cell, {**ia, k: v}) != "x"}
-            mk = {k: v for k, v in changed.items() if k not in brk}
-            if model.output(cell, {**ia, **brk}) == "x":
-                raise BenchError(f"{cell}: {a}>{b} has no break-before-make order")
-            phases = []
-            if ext_a and not ext_b:
-                phases.append({EXT_ON: 0})                   # the bus lets go first
-            phases += [p for p in (brk, mk) if p]
-            if ext_b and not ext_a:
-                phases.append({EXT_ON: 1, EXT: int(la)})     # takes over at PAD's level
-            if ext_b and lb != la:
-                phases.append({EXT: int(lb)})                # and drives it across
+            phases, make, la, lb = _hop(cell, mod, a, b)
             events = [(t0 + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
-            # the delay is measured from the input whose change turns the
-            # stage on (the last gate phase), when the stage drives PAD in B
-            make = min(mk or brk) if (mk or brk) and not ext_b else None
             out.append(Transition(
                 name=f"{a}>{b}", start=a, end=b,
-                begin={**ia, EXT: int(la), EXT_ON: int(ext_a)}, events=events, make=make, t_first=t0,
+                begin={**_inputs(mod, a), EXT: int(la), EXT_ON: int(_pad_level(cell, mod, a)[1])},
+                events=events, make=make, t_first=t0,
                 t_end=t0 + (len(phases) - 1) * gap + spec.value("bench.hold_steps") * step,
                 level_start=la, level_end=lb))
+    if getattr(mod, "PATTERN", None):
+        out += [pattern(cell, mod, a) for a in mod.HELD]
     return out
+
+
+def bit_steps(mod, mode=None):
+    """Steps of one bit of the data pattern: the spec's data rate (the
+    highest VDDIO mode's, the faster one where they differ), in bench steps."""
+    rates = spec.value("rate.bits_per_s")
+    return max(1, round(1 / max(rates) / spec.value("bench.step")))
+
+
+def pattern(cell, mod, start, bit=None):
+    """The cell's data PATTERN (held states, one a bit at the spec's data
+    rate) entered from held state `start`: each bit's change is a hop as
+    the held-state transitions make it (break, then make bench.bbm_steps
+    later), starting at the bit's start (bit: steps a bit, default the
+    spec's data rate's); the last state is then held
+    bench.hold_steps steps.  Its stress and forward bias count as the
+    held-state bench's; it has no timing figure (make is None)."""
+    step = spec.value("bench.step")
+    t0 = spec.value("bench.lead_steps") * step
+    gap = spec.value("bench.bbm_steps") * step
+    bit = (bit or bit_steps(mod)) * step
+    states = [start] + [s for s in mod.PATTERN]
+    events, t = [], t0
+    for a, b in zip(states, states[1:]):
+        if a != b:
+            phases, _, _, _ = _hop(cell, mod, a, b)
+            if len(phases) * gap > bit:
+                raise BenchError(f"{cell}: {a}>{b} takes {len(phases)} phases of "
+                                 f"{gap * 1e12:g} ps, longer than a bit ({bit * 1e12:g} ps)")
+            events += [(t + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
+        t += bit
+    la, ext_a = _pad_level(cell, mod, start)
+    lb, _ = _pad_level(cell, mod, states[-1])
+    return Transition(name=f"{start}>pattern", start=start, end=states[-1],
+                      begin={**_inputs(mod, start), EXT: int(la), EXT_ON: int(ext_a)}, events=events,
+                      make=None, t_first=t0, t_end=t - bit + spec.value("bench.hold_steps") * step,
+                      level_start=la, level_end=lb)
 
 
 def finger_map(cell, netlist):
@@ -237,25 +287,41 @@ class HeldResult:
     delay: float = None                  # s, make input 50 % to PAD 50 %
     slew: float = None                   # s, PAD 10-90 % (rise) or 90-10 % (fall)
     energy: float = None                 # J from IOVDD, first event to the end of the hold
+    peak: float = None                   # A: the largest current drawn from IOVDD after the first event
     leakage: float = None                # A drawn from IOVDD in the start state (its operating point)
     currents: dict = field(default_factory=dict)  # source -> A drawn from it in the start state
                                                   # (every supply but IOVDD and ground, every bias input)
     forward: dict = field(default_factory=dict)  # (device or well, junction) -> largest forward V
     case: Path = None
+    load: float = None                   # F on PAD (held_loads())
+    vdd: float = None                    # V: the core supply where it is not the spec's (tolerances)
 
 
-def case_of(cell, netlist, mode, corner, temp, tr):
+def held_loads(mod):
+    """The PAD loads (F) the held-state bench runs every transition at: the
+    module's HELD_LOADS (a stage: the light load and the stated one), or
+    the load of every bench (sim.loads)."""
+    return tuple(getattr(mod, "HELD_LOADS", None) or (sim.loads(mod)[mod.OUTPUT],))
+
+
+def case_of(cell, netlist, mode, corner, temp, tr, load, vdd=None):
     """What the independent deck needs to rebuild this run: plain data."""
     return dict(cell=cell, netlist=str(Path(netlist).resolve()), mode=mode, corner=corner, temp=temp,
-                transition=tr.name, begin=tr.begin, events=tr.events, make=tr.make,
+                load=load, vdd=vdd, transition=tr.name, begin=tr.begin, events=tr.events, make=tr.make,
                 t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
 
 
-def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers, well_list):
+def levels_at(mod, mode, vdd):
+    """The module's input levels at this VDDIO, and at vdd where given."""
+    return mod.levels(mode) if vdd is None else mod.levels(mode, vdd)
+
+
+def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers, well_list, load, vdd=None):
     mod = cells.module(cell)
-    lv = mod.levels(mode)
+    lv = levels_at(mod, mode, vdd)
     edge = spec.value("bench.input_edge")
-    lines = sim.deck_head(cell, netlist, mode, corner, temp, f"held-state bench {tr.name}")
+    lines = sim.deck_head(cell, netlist, mode, corner, temp, f"held-state bench {tr.name}", load=load,
+                          vdd=vdd)
 
     def source(ch, levels, edge_s):
         changes = [(t, levels[lvl]) for t, c, lvl in tr.events if c == ch]
@@ -300,6 +366,7 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
     i_dd = wave["i(viovdd)"]
     after = t >= tr.t_first
     res.energy = float(-np.trapezoid(i_dd[after], t[after]) * mode)
+    res.peak = float(np.max(-i_dd[after]))
     # t = 0 is the operating point of the start state: its static currents
     res.leakage = float(-i_dd[0])
     res.currents = {p: float(-wave[f"i(v{p.lower()})"][0]) for p in sources(mod)}
@@ -319,17 +386,18 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
             res.delay, res.slew = t50 - (t_make + edge / 2), tb - ta
 
 
-def run_one(cell, netlist, mode, corner, temp, tr, run_dir):
+def run_one(cell, netlist, mode, corner, temp, tr, run_dir, load=None, vdd=None):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    load = held_loads(cells.module(cell))[0] if load is None else load
     case = run_dir / "case.json"
-    case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr), indent=1))
+    case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr, load, vdd), indent=1))
     # the extracted netlist read once per run: its fingers and its wells
     fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
-    text = deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list)
+    text = deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list, load, vdd)
     res = copy.deepcopy(_measured(hashlib.sha256(text.encode()).hexdigest(), text, run_dir,
                                   (cell, mode, corner, temp, tr, fingers, well_list)))
-    res.case = case
+    res.case, res.load, res.vdd = case, load, vdd
     return res
 
 
@@ -354,16 +422,165 @@ def runs():
 
 def run_all(cell, netlist, root, points=None, label=None):
     """Every transition at every PVT point (points: [(mode, corner, temp)],
-    default runs()), side by side in the one pool.  Prints progress every
-    tenth of the runs."""
-    trs = transitions(cell)
-    todo = [(m, c, t, tr) for m, c, t in (points or runs()) for tr in trs]
+    default runs()) and every load (held_loads), side by side in the one
+    pool.  Prints progress every tenth of the runs."""
+    trs, mod = transitions(cell), cells.module(cell)
+    # the data pattern runs at the load its rate is stated for (PATTERN_LOAD)
+    todo = [(m, c, t, ld, tr) for m, c, t in (points or runs()) for ld in held_loads(mod) for tr in trs
+            if not tr.name.endswith(">pattern") or ld == getattr(mod, "PATTERN_LOAD", ld)]
     root = Path(root)
 
     def one(x):
-        m, c, t, tr = x
-        return run_one(cell, netlist, m, c, t, tr, root / f"{m:g}V_{c}_{t:g}C_{tr.name.replace('>', '-')}")
+        m, c, t, ld, tr = x
+        tag = figures.load_tag(ld).replace(" ", "_")
+        return run_one(cell, netlist, m, c, t, tr,
+                       root / f"{m:g}V_{c}_{t:g}C{tag}_{tr.name.replace('>', '-')}", ld)
     return runner.fanout(one, todo, progress=f"[{label or cell}] held-state bench")
+
+
+def code_runs(cell, netlist, root, label=None):
+    """The code bench of a stage (a module with code_states()): at the
+    stated load (PATTERN_LOAD), the nominal temperature, every VDDIO mode
+    and MOS corner, PAD driven up and down by the paths of the corner's
+    code and by every path (the uncompensated stage), each edge a held-state
+    transition (break before make, from the start state's operating point)."""
+    mod = cells.module(cell)
+    t = spec.value("pvt.nominal_temperature")
+    todo = []
+    for corner in spec.value("pvt.mos_corners"):
+        for which in (corner, None):
+            copy_mod = type(mod)(mod.__name__)
+            copy_mod.__dict__.update(mod.__dict__)
+            copy_mod.HELD = mod.code_states(which)
+            copy_mod.PATTERN = None
+            for tr in transitions(cell, copy_mod):
+                todo += [(m, corner, tr) for m in spec.value("supply.vddio_modes")]
+    root = Path(root)
+
+    def one(x):
+        m, c, tr = x
+        return run_one(cell, netlist, m, c, t, tr, root / f"{m:g}V_{c}_{tr.name.replace('>', '-')}",
+                       mod.PATTERN_LOAD)
+    return runner.fanout(one, todo, progress=f"[{label or cell}] code bench")
+
+
+def tolerance_points():
+    """The supply tolerances' runs, reported beside the bench: VDDIO and VDD
+    each supply.tolerance above and below, at the highest VDDIO mode, at
+    the spec's tolerance points (corner, temperature)."""
+    tol, vdd = spec.value("supply.tolerance"), spec.value("supply.vdd")
+    top = max(spec.value("supply.vddio_modes"))
+    return [(round(top * a, 6), round(vdd * b, 6), c, t)
+            for a in (1 + tol, 1 - tol) for b in (1 + tol, 1 - tol)
+            for c, t in spec.value("supply.tolerance_points")]
+
+
+def tolerance_runs(cell, netlist, root, label=None):
+    """Every held-state transition (not the pattern) at each tolerance
+    point, at the light load (the fastest edges)."""
+    mod = cells.module(cell)
+    trs = [tr for tr in transitions(cell) if not tr.name.endswith(">pattern")]
+    ld = held_loads(mod)[0]
+    todo = [(m, v, c, t, tr) for m, v, c, t in tolerance_points() for tr in trs]
+    root = Path(root)
+
+    def one(x):
+        m, v, c, t, tr = x
+        return run_one(cell, netlist, m, c, t, tr,
+                       root / f"{m:g}V_vdd{v:g}_{c}_{t:g}C_{tr.name.replace('>', '-')}", ld, v)
+    return runner.fanout(one, todo, progress=f"[{label or cell}] supply tolerances")
+
+
+def power_up_points():
+    """(corner, temperature, supply first, ramp) of the power-up bench:
+    every corner and temperature, each supply first, each ramp."""
+    return [(c, t, first, ramp) for c in spec.value("pvt.mos_corners") for t in spec.value("pvt.temperatures")
+            for first in ("VDD", "VDDIO") for ramp in spec.value("supply.power_up_ramps")]
+
+
+def power_up_name(first, ramp):
+    return f"power-up {first} first {ramp * 1e9:g}ns"
+
+
+def power_up_case(cell, netlist, corner, temp, first, ramp):
+    """The power-up run as the independent deck reads it: the highest VDDIO
+    mode; every supply and input as a waveform of its own (pwl): the lead
+    at 0 V, the first supply's ramp, a hold, the other's ramp, a hold; the
+    inputs as the module's power_up() gives them from the two supplies
+    (sampled where they bend: the ramps' ends and power_up_samples points
+    along each ramp); the outside driver off, PAD on the light load.  The
+    step is the bench's, or the ramp over bench.power_up_steps where that
+    is longer."""
+    mod = cells.module(cell)
+    vdd, top = spec.value("supply.vdd"), max(spec.value("supply.vddio_modes"))
+    step = max(spec.value("bench.step"), ramp / spec.value("bench.power_up_steps"))
+    t0 = spec.value("bench.lead_steps") * step
+    hold = spec.value("bench.hold_steps") * step
+    t1 = t0 + ramp + hold                      # the second ramp starts
+    t_end = t1 + ramp + hold
+    rail_io = next(n for n, v in mod.SUPPLIES.items() if v == "vddio")
+    rail_dd = next(n for n, v in mod.SUPPLIES.items() if v == vdd)
+    first_rail = rail_dd if first == "VDD" else rail_io
+
+    def supply(rail, level):
+        a = t0 if rail == first_rail else t1
+        return lambda t: level * min(max((t - a) / ramp, 0.0), 1.0)
+    v_io, v_dd = supply(rail_io, top), supply(rail_dd, vdd)
+    n = spec.value("bench.power_up_samples")
+    times = sorted({0.0, t_end} | {a + ramp * k / n for a in (t0, t1) for k in range(n + 1)})
+    pwl = {rail_io: [(t, v_io(t)) for t in (0.0, t0 if first_rail == rail_io else t1,
+                                            (t0 if first_rail == rail_io else t1) + ramp, t_end)],
+           rail_dd: [(t, v_dd(t)) for t in (0.0, t0 if first_rail == rail_dd else t1,
+                                            (t0 if first_rail == rail_dd else t1) + ramp, t_end)]}
+    for pin in mod.INPUTS:
+        pwl[pin] = [(t, round(mod.power_up(v_io(t), v_dd(t))[pin], 6)) for t in times]
+    begin = {**{p: 0 for p in mod.INPUTS}, EXT: 0, EXT_ON: 0}
+    return dict(cell=cell, netlist=str(Path(netlist).resolve()), mode=top, corner=corner, temp=temp,
+                load=held_loads(mod)[0], vdd=None, transition=power_up_name(first, ramp), begin=begin,
+                events=[], make=None, t_first=t0, t_end=t_end, level_end="0", pwl=pwl, step=step)
+
+
+def power_up_run(cell, netlist, corner, temp, first, ramp, run_dir):
+    """One power-up run: stress and forward bias of every device (no level
+    is checked: PAD floats while the stage is tri-stated)."""
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    mod = cells.module(cell)
+    case = power_up_case(cell, netlist, corner, temp, first, ramp)
+    (run_dir / "case.json").write_text(json.dumps(case, indent=1))
+    fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
+    lines = sim.deck_head(cell, netlist, case["mode"], corner, temp, case["transition"], load=case["load"])
+    pw = lambda pts: sim.pwl(pts)
+    out = []
+    for line in lines:
+        f = line.split()
+        if f and f[0][:1] == "V" and f[0][1:] in case["pwl"] and f[1] == f[0][1:]:
+            line = f"{f[0]} {f[1]} 0 {pw(case['pwl'][f[1]])}"
+        out.append(line)
+    out += [f"V{pin} {pin} 0 {pw(case['pwl'][pin])}" for pin in mod.INPUTS]
+    out += [f"VEXT EXT 0 0", f"VEXTON EXTON 0 0", f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
+            f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
+    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
+                   | {n for w in well_list for n in w[2:]})
+    text = "\n".join(out + sim.deck_control("wave.txt", case["t_end"], nodes, currents(mod),
+                                            step=case["step"])) + "\n"
+    wave, _ = sim.simulate(text, run_dir)
+    res = HeldResult(case["mode"], corner, temp, case["transition"], load=case["load"],
+                     case=run_dir / "case.json")
+    res.stress = stress_of(fingers, wave)
+    res.forward = forward_of(cell, fingers, well_list, wave)
+    return res
+
+
+def power_up_all(cell, netlist, root, label=None):
+    """Every power-up run (power_up_points), in the one pool."""
+    root = Path(root)
+
+    def one(x):
+        c, t, first, ramp = x
+        return power_up_run(cell, netlist, c, t, first, ramp,
+                            root / f"{c}_{t:g}C_{first}_first_{ramp * 1e9:g}ns")
+    return runner.fanout(one, power_up_points(), progress=f"[{label or cell}] power-up")
 
 
 def disagreements(base, other):
@@ -372,7 +589,7 @@ def disagreements(base, other):
     and forward bias in V, delay and slew in s, energy in J, the static
     currents in A; the failures must be the same), as text."""
     out = []
-    where = f"{base.transition} {base.mode:g} V {base.corner} {base.temp:g} C"
+    where = f"{base.transition} {base.mode:g} V {base.corner} {base.temp:g} C{figures.load_tag(base.load)}"
 
     def cmp(what, a, b, unit):
         if (a is None) != (b is None) or (a is not None and not spec.within(b, a, unit, "resim")):

@@ -95,13 +95,16 @@ def _source(name, node, start, changes, edge):
 def deck(case, measures):
     """The plain deck for one case and a list of measures:
     ('stress', device, pair), ('forward', device or well, junction),
-    ('delay',), ('slew',), ('energy',), ('leakage',), ('current', pin)."""
+    ('delay',), ('slew',), ('energy',), ('peak',), ('leakage',), ('current', pin)."""
     cell, mode = case["cell"], case["mode"]
     mod = cells.module(cell)
     ports, _ = _subckt(case["netlist"], cell)
-    lv = mod.levels(mode)
+    vdd = case.get("vdd")
+    lv = mod.levels(mode) if vdd is None else mod.levels(mode, vdd)
     edge = spec.value("bench.input_edge")
-    step = spec.value("bench.step")
+    step = case.get("step") or spec.value("bench.step")
+    # a power-up case gives every supply and input as a waveform of its own
+    pwl = case.get("pwl", {})
     ev = case["events"]
     lines = [f"* independent re-measure of {cell} {case['transition']}, VDDIO {mode} V, "
              f"{case['corner']}, {case['temp']} C (frast.signoff.remeasure)",
@@ -111,8 +114,16 @@ def deck(case, measures):
              f".options temp={case['temp']}",
              "X1 " + " ".join(p.lower() for p in ports) + f" {cell}"]
     for rail, v in mod.SUPPLIES.items():
+        if rail in pwl:
+            lines.append(f"V{rail} {rail.lower()} 0 PWL(" + " ".join(f"{t:.6e} {x:g}" for t, x in pwl[rail]) + ")")
+            continue
+        if vdd is not None and v == spec.value("supply.vdd"):
+            v = vdd
         lines.append(f"V{rail} {rail.lower()} 0 DC {mode if v == 'vddio' else v}")
     for pin in mod.INPUTS:
+        if pin in pwl:
+            lines.append(f"V{pin} {pin.lower()} 0 PWL(" + " ".join(f"{t:.6e} {x:g}" for t, x in pwl[pin]) + ")")
+            continue
         lo_hi = lv[pin]
         lines.append(_source(pin, pin.lower(), lo_hi[case["begin"][pin]],
                              [(t, lo_hi[l]) for t, c, l in ev if c == pin], edge))
@@ -124,7 +135,7 @@ def deck(case, measures):
                          [(t, float(l)) for t, c, l in ev if c == "EXT_ON"], edge))
     lines += [f"S1 {mod.OUTPUT.lower()} outlvl outctl 0 outsw",
               f".model outsw sw vt=0.5 vh=0.1 ron={spec.value('bench.outside_driver_r')} roff=1e12",
-              f"Cpad {mod.OUTPUT.lower()} 0 {spec.value('load.pad')}",
+              f"Cpad {mod.OUTPUT.lower()} 0 {case['load']}",
               ".control",
               f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
               "set num_threads=1",
@@ -169,6 +180,10 @@ def deck(case, measures):
                 lines.append(f"if {tag}_f > {tag}")
                 lines.append(f"let {tag} = {tag}_f")
                 lines.append("end")
+        elif m[0] == "peak":
+            # the largest current drawn from IOVDD: its source's current is negative then
+            lines.append(f"meas tran {tag}_i MIN i(viovdd) FROM={case['t_first']} TO={case['t_end']}")
+            lines.append(f"let {tag} = -{tag}_i")
         else:
             t_make = max(t for t, c, _ in ev if c == case["make"])
             up = case["level_end"] == "1"

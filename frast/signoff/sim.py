@@ -186,9 +186,11 @@ def ramp_points(changes, start, edge):
     return pts
 
 
-def deck_head(cell, netlist, mode, corner, temp, title):
+def deck_head(cell, netlist, mode, corner, temp, title, load=None, vdd=None):
     """The lines every bench starts with: models, temperature, the extracted
-    cell flattened (so its node names are top-level), supplies and load."""
+    cell flattened (so its node names are top-level), supplies and load
+    (loads(), or load on the cell's OUTPUT where given; vdd: the core
+    supply's level where it is not the spec's)."""
     mod = cells.module(cell)
     # continuation lines joined first: a long port list must not spill
     # into the deck line above the body
@@ -203,8 +205,10 @@ def deck_head(cell, netlist, mode, corner, temp, title):
              "* extracted cell, flattened so its node names are top-level names",
              body.group(1).rstrip()]
     for net, v in mod.SUPPLIES.items():
+        if vdd is not None and v == spec.value("supply.vdd"):
+            v = vdd
         lines.append(f"V{net} {net} 0 {mode if v == 'vddio' else v}")
-    for net, c in loads(mod).items():
+    for net, c in ({mod.OUTPUT: load} if load is not None else loads(mod)).items():
         lines.append(f"CLOAD_{net} {net} 0 {c:g}")
     return lines
 

@@ -79,14 +79,31 @@ OUTPUT = "PAD"
 SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0, "VDD": spec.value("supply.vdd")}
 
 
-def levels(vddio):
-    """(logic 0, logic 1) of each input in a VDDIO mode (frast_drvslice's
-    levels: IN1 as the paper's Vg1, IN4 as its Vg4, Vg2 and V09 bias)."""
-    vdd = spec.value("supply.vdd")
-    out = {"VG2": (vddio - vdd, vddio), "V09": (0.0, vdd)}
+def levels(vddio, vdd=None):
+    """(logic 0, logic 1) of each input at a VDDIO (frast_drvslice's
+    levels: IN1 as the paper's Vg1, IN4 as its Vg4, Vg2 and V09 bias); vdd
+    the core supply where it is not the spec's (the supply tolerances).  In
+    the 2 x VDD mode Vg1 and Vg2 swing from VDDIO - VDD, in the 1 x VDD mode
+    from 0."""
+    vdd = spec.value("supply.vdd") if vdd is None else vdd
+    low = vddio - vdd if vddio > 1.5 * vdd else 0.0
+    out = {"VG2": (low, vddio), "V09": (0.0, vdd)}
     for i in SLICES:
-        out[f"IN1_{i}"] = (vddio - vdd, vddio)
+        out[f"IN1_{i}"] = (low, vddio)
         out[f"IN4_{i}"] = (0.0, vdd)
+    return out
+
+
+def power_up(vddio, vdd):
+    """Each input while the supplies ramp, the stage tri-stated: the
+    generators' outputs as their supplies allow.  Vg2 (and the low level of
+    Vg1, every pull-up off) is VDDIO - VDD clamped to 0..VDD (its generator
+    runs from VDD), V09 is VDD, every IN4 at VDD (pull-downs off)."""
+    vg2 = min(max(vddio - vdd, 0.0), vdd)
+    out = {"VG2": vg2, "V09": vdd}
+    for i in SLICES:
+        out[f"IN1_{i}"] = vg2
+        out[f"IN4_{i}"] = vdd
     return out
 
 
@@ -113,6 +130,66 @@ HELD = {
     "Z0": {**_code((), False, False), "PAD": 0},
     "Z1": {**_code((), False, False), "PAD": 1},
 }
+
+# The paths each code turns on (2×VDD output buffer paper, Section II-C):
+# at the slow corner all three, at the typical two, at the fast one (path
+# a, always on).  The pull-down side takes its code from the N-PVT variation
+# detector (NS, NF), the pull-up side from the P detector (PS, PF).
+CODES = {"slow": SLICES, "typical": SLICES[:2], "fast": SLICES[:1]}
+
+
+def code_of(corner, side):
+    """The code the detectors give a corner at the nominal temperature
+    (Table I, frast/assemblies/pvt/table1.toml): side 'n' or 'p'."""
+    from ...assemblies.pvt import derive
+    bits = derive.table1()[corner]
+    s, f = (bits["NS"], bits["NF"]) if side == "n" else (bits["PS"], bits["PF"])
+    return "slow" if s else "fast" if f else "typical"
+
+
+def code_states(corner=None):
+    """Two held states of the code bench: PAD pulled down by the paths of
+    the corner's N code and up by those of its P code ('PDcode', 'PUcode'),
+    or by every path where corner is None ('PDall', 'PUall')."""
+    n_on = SLICES if corner is None else CODES[code_of(corner, "n")]
+    p_on = SLICES if corner is None else CODES[code_of(corner, "p")]
+    tag = "all" if corner is None else "code"
+    return {f"PD{tag}": _code(n_on, False, True), f"PU{tag}": _code(p_on, True, False)}
+
+
+def gates(figs):
+    """The stage's own gates, {figure key: (limit, unit)}: at the stated
+    load, the typical corner and the nominal temperature, with the corner's
+    code, each edge's 10-90 % slew within half a bit of the spec's data rate
+    and within the kit's reference pad's (rate.reference_pad, its Liberty
+    at the same load); and each edge's slew spread over the corners with
+    the codes no larger than with every path on (the mission's acceptance
+    figure, here at stage level)."""
+    from ... import figures, kitpad
+    ref = kitpad.reference()
+    typical, t = spec.value("pvt.mos_corners")[0], spec.value("pvt.nominal_temperature")
+    tag = figures.load_tag(PATTERN_LOAD)
+    out = {}
+    for mode, rate in zip(spec.value("supply.vddio_modes"), spec.value("rate.bits_per_s")):
+        for edge, (code_tr, _) in figures.CODE_EDGES.items():
+            limit = min(0.5 / rate, ref[edge]["slew"])
+            out[f"slew {code_tr} {mode:g}V {typical} {t:g}C{tag}"] = (round(limit * 1e12, 1), "ps")
+            unc = figures.spread_key(edge, mode, PATTERN_LOAD, "uncompensated")
+            if unc in figs:
+                out[figures.spread_key(edge, mode, PATTERN_LOAD, "compensated")] = (figs[unc]["value"], "ps")
+    return out
+
+
+# The PAD loads of the held-state bench: every bench's light load, and the
+# stated board load with the pad's own capacitance (the datasheet's load).
+HELD_LOADS = (spec.value("load.pad"), spec.value("load.stated") + spec.value("load.pad_own"))
+
+# The data pattern the held-state bench runs from every held state, one
+# state a bit at the spec's data rate: single and double bits of the
+# strongest code (all three paths, the slow corner's), then of path a alone
+# (the fast corner's), so a rising edge follows a 0 bit and a run of each.
+PATTERN = ("PD", "PU", "PD", "PD", "PU", "PU", "PD1", "PU1", "PU1", "PD1")
+PATTERN_LOAD = HELD_LOADS[1]     # the load the data rate is stated at
 
 # The nets its damaged copies hit (flow.damage_cases), as the stage names
 # its slices' nets (<net>_<instance>).

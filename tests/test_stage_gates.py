@@ -1,0 +1,197 @@
+"""The driving stage's own gates and benches at the stated load, each just
+past its limit on each side (fixed numbers written from the mission's values:
+tests/test_spec.py), and the pieces its benches are built from: the data
+pattern, the power-up waveforms, the code bench's spreads, the kit's
+reference pad."""
+import pytest
+
+from frast import figures, flow, kitpad, unmet
+from frast.signoff import held, remeasure
+
+STAGE = "frast_drvstage"
+# half a bit at 400 Mbit/s (the spec's rate in both modes) is 1250 ps, below
+# the reference pad's rise (1367 ps) and fall (1281 ps) at 5 pF: the limit
+HALF_BIT_PS = 1250.0
+TT_RISE = "slew PDcode>PUcode {m}V mos_tt 27C 5.25pF"
+TT_FALL = "slew PUcode>PDcode {m}V mos_tt 27C 5.25pF"
+
+
+def _stages(tmp_path, figs, misses=()):
+    st = flow.Stages(STAGE, root=tmp_path / "st", unmet_list=tmp_path / "UNMET.md")
+    st.results["figures"] = {"regenerated": figs, "diff": [], "path": None}
+    st.results["stress"] = {"misses": list(misses)}
+    return st
+
+
+def _list(tmp_path, rows=()):
+    lines = ["| key | target | measured | why |", "|---|---|---|---|"]
+    lines += [f"| `{STAGE}: {k}` | {t} | {m} | planted |" for k, t, m in rows]
+    (tmp_path / "UNMET.md").write_text("\n".join(lines) + "\n")
+    return tmp_path / "UNMET.md"
+
+
+def _met_figures():
+    """Every gated figure of the stage just inside its limit."""
+    figs = {}
+    for m in (2.4, 1.2):
+        figs[TT_RISE.format(m=m)] = {"value": HALF_BIT_PS - 0.1, "unit": "ps"}
+        figs[TT_FALL.format(m=m)] = {"value": HALF_BIT_PS - 0.1, "unit": "ps"}
+        for edge in ("rise", "fall"):
+            figs[f"spread slew {edge} {m}V 5.25pF uncompensated"] = {"value": 500.0, "unit": "ps"}
+            figs[f"spread slew {edge} {m}V 5.25pF compensated"] = {"value": 499.9, "unit": "ps"}
+    return figs
+
+
+def test_the_kits_reference_pad_at_the_stated_load():
+    ref = kitpad.reference()
+    assert ref["rise"]["slew"] == pytest.approx(1367.4e-12, abs=0.5e-12)
+    assert ref["fall"]["slew"] == pytest.approx(1281.2e-12, abs=0.5e-12)
+    assert ref["rise"]["delay"] == pytest.approx(2086.5e-12, abs=0.5e-12)
+
+
+def test_the_stage_gates_name_every_slew_and_spread(tmp_path):
+    gates = flow.Stages(STAGE, root=tmp_path).gates(_met_figures())
+    for m in (2.4, 1.2):
+        assert gates[TT_RISE.format(m=m)] == (HALF_BIT_PS, "ps")
+        assert gates[TT_FALL.format(m=m)] == (HALF_BIT_PS, "ps")
+        assert gates[f"spread slew rise {m}V 5.25pF compensated"] == (500.0, "ps")
+
+
+def test_every_gate_just_inside_passes(tmp_path):
+    st = _stages(tmp_path, _met_figures())
+    assert st.unmet_problems(_list(tmp_path)) == []
+
+
+@pytest.mark.parametrize("mode", [2.4, 1.2])
+@pytest.mark.parametrize("key", [TT_RISE, TT_FALL])
+def test_a_typical_slew_just_past_half_a_bit_fails_alone(tmp_path, mode, key):
+    figs = _met_figures()
+    k = key.format(m=mode)
+    figs[k] = {"value": HALF_BIT_PS + 0.1, "unit": "ps"}
+    problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
+    assert problems == [f"not met and not in UNMET.md: {STAGE}: {k} ({HALF_BIT_PS + 0.1} ps)"]
+    # listed with its value and the limit, it passes; with another target it fails
+    assert _stages(tmp_path, figs).unmet_problems(
+        _list(tmp_path, [(k, "<= 1250 ps", "1250.1 ps")])) == []
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path, [(k, "<= 1367 ps", "1250.1 ps")]))
+
+
+@pytest.mark.parametrize("mode", [2.4, 1.2])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_compensated_spread_just_past_the_uncompensated_fails_alone(tmp_path, mode, edge):
+    figs = _met_figures()
+    k = f"spread slew {edge} {mode}V 5.25pF compensated"
+    figs[k] = {"value": 500.1, "unit": "ps"}
+    problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
+    assert problems == [f"not met and not in UNMET.md: {STAGE}: {k} (500.1 ps)"]
+
+
+def _code_run(tr, mode, corner, slew):
+    return held.HeldResult(mode, corner, 27, tr, kind="rise", slew=slew, delay=1e-9, energy=1e-12,
+                           peak=1e-2, load=5.25e-12)
+
+
+def test_the_spread_is_the_slowest_corner_less_the_fastest_and_one_corner_moves_it():
+    corners = ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"]
+    slews = [1.0e-9, 1.2e-9, 0.9e-9, 1.1e-9, 1.0e-9]
+    runs = [_code_run(tr, m, c, s) for tr in ("PDcode>PUcode", "PDall>PUall") for m in (2.4, 1.2)
+            for c, s in zip(corners, slews)]
+    figs = figures.collect_codes(runs)
+    assert figs["spread slew rise 2.4V 5.25pF compensated"]["value"] == pytest.approx(300.0)
+    # one corner alone slower, with the code: its spread grows past the other's
+    runs[1].slew = 1.3e-9
+    figs = figures.collect_codes(runs)
+    assert figs["spread slew rise 2.4V 5.25pF compensated"]["value"] == pytest.approx(400.0)
+    assert figs["spread slew rise 2.4V 5.25pF uncompensated"]["value"] == pytest.approx(300.0)
+    # a corner missing gives no spread (it is not measured over fewer corners)
+    assert "spread slew rise 1.2V 5.25pF compensated" in figs
+    figs = figures.collect_codes([r for r in runs if not (r.mode == 1.2 and r.corner == "mos_ff")])
+    assert "spread slew rise 1.2V 5.25pF compensated" not in figs
+
+
+def test_the_data_pattern_holds_a_bit_per_state_and_breaks_before_make():
+    trs = {t.name: t for t in held.transitions(STAGE)}
+    mod = flow.cells.module(STAGE)
+    assert {f"{s}>pattern" for s in mod.HELD} <= set(trs)
+    p = trs["Z0>pattern"]
+    step, bit = 10e-12, 250            # the spec's step; 2.5 ns at 400 Mbit/s
+    assert held.bit_steps(mod) == bit
+    # the bus lets go at the first bit's start, the paths change after it
+    assert p.events[0] == (pytest.approx(100 * step), held.EXT_ON, 0)
+    starts = sorted({round((t - 100 * step) / (bit * step)) for t, ch, _ in p.events})
+    assert starts[-1] == len(mod.PATTERN) - 1
+    assert p.end == mod.PATTERN[-1] and p.make is None and p.kind is None
+
+
+def test_a_pattern_hop_longer_than_a_bit_is_refused():
+    mod = flow.cells.module(STAGE)
+    # Z0 to PD (the pattern's first bit): the bus lets go, then the paths
+    # turn on: two phases of 50 steps; a bit of 99 steps is too short, 100 holds them
+    with pytest.raises(held.BenchError, match="longer than a bit"):
+        held.pattern(STAGE, mod, "Z0", bit=99)
+    p = held.pattern(STAGE, mod, "Z0", bit=100)
+    assert sorted({round(t / 10e-12) for t, _, _ in p.events})[:3] == [100, 150, 200]
+
+
+def test_power_up_waveforms_follow_the_order(tmp_path):
+    net = tmp_path / "x.spice"
+    net.write_text("* empty\n")
+    vdd_first = held.power_up_case(STAGE, net, "mos_tt", 27, "VDD", 10e-9)
+    io_first = held.power_up_case(STAGE, net, "mos_tt", 27, "VDDIO", 10e-9)
+    for case, first, second in ((vdd_first, "VDD", "IOVDD"), (io_first, "IOVDD", "VDD")):
+        up = lambda rail: next(t for t, v in case["pwl"][rail] if v > 0) if any(
+            v > 0 for _, v in case["pwl"][rail]) else None
+        # the first supply reaches its level before the second starts
+        t_first_top = next(t for t, v in case["pwl"][first] if v == max(x for _, x in case["pwl"][first]))
+        assert t_first_top <= min(t for t, v in case["pwl"][second] if v > 0)
+        # Vg2 never above VDD, and every pull-up's IN1 at Vg2 (off)
+        vdd_at = dict(case["pwl"]["VDD"])
+        assert all(v <= 1.2 + 1e-9 for _, v in case["pwl"]["VG2"])
+        assert case["pwl"]["IN1_0"] == case["pwl"]["VG2"]
+    # VDDIO first: VDD still 0 when VDDIO is up, so Vg2 is 0 then
+    t_io_top = next(t for t, v in io_first["pwl"]["IOVDD"] if v == 2.4)
+    assert dict(io_first["pwl"]["VG2"]).get(t_io_top, 0.0) == 0.0
+    assert flow.required_power_up(held.HeldResult(2.4, "c", 27, held.power_up_name("VDD", 1e-8)))
+    assert not flow.required_power_up(held.HeldResult(2.4, "c", 27, held.power_up_name("VDDIO", 1e-8)))
+
+
+def test_the_independent_deck_writes_a_power_up_cases_waveforms_and_its_peak(tmp_path):
+    net = tmp_path / "x.spice"
+    net.write_text(".SUBCKT frast_drvstage " + " ".join(flow.cells.ports(STAGE)) + "\n.ENDS\n")
+    case = held.power_up_case(STAGE, net, "mos_tt", 27, "VDD", 10e-9)
+    case["make"] = "IN4_0"
+    text = remeasure.deck(case, [("peak",)])
+    assert "VVDD vdd 0 PWL(" in text and "VIOVDD iovdd 0 PWL(" in text and "VVG2 vg2 0 PWL(" in text
+    assert "MIN i(viovdd)" in text and f"tran {case['step']}" in text
+
+
+def test_a_reported_scenarios_worst_is_its_largest_pair_and_forward_bias():
+    a = held.HeldResult(2.64, "mos_ss", -40, "PU>PD", stress={"M1": {"DS": 1.30, "GS": 1.1}},
+                        forward={("M1", "DB"): 0.2}, vdd=1.08)
+    b = held.HeldResult(2.64, "mos_ss", -40, "PD>PU", stress={"M2": {"DS": 1.31}},
+                        forward={("M2", "SB"): 0.1}, vdd=1.08)
+    worst = figures.reported_worst({"VDDIO 2.64 V, VDD 1.08 V": [a, b]})
+    v, r, what = worst["reported VDDIO 2.64 V, VDD 1.08 V: worst pair"]
+    assert (v, r, what) == (1.31, b, ("stress", "M2", "DS"))
+    v, r, what = worst["reported VDDIO 2.64 V, VDD 1.08 V: worst forward"]
+    assert (v, r, what) == (0.2, a, ("forward", "M1", "DB"))
+
+
+def test_the_load_names_a_figure_only_past_the_light_load():
+    r = held.HeldResult(2.4, "mos_tt", 27, "PU>PD", load=100e-15)
+    assert figures.edge_key("slew", r) == "slew PU>PD 2.4V mos_tt 27C"
+    r.load = 5.25e-12
+    assert figures.edge_key("slew", r) == "slew PU>PD 2.4V mos_tt 27C 5.25pF"
+
+
+def test_a_wrong_reference_corner_is_a_clear_error(monkeypatch):
+    from frast import spec
+    real = spec.value
+    monkeypatch.setattr(kitpad, "spec", type("S", (), {"value": staticmethod(
+        lambda k, *a: "nokit_corner" if k == "rate.reference_corner" else real(k, *a))}))
+    kitpad.reference.cache_clear()
+    try:
+        with pytest.raises(kitpad.LibertyError, match="no Liberty"):
+            kitpad.reference()
+    finally:
+        kitpad.reference.cache_clear()
