@@ -22,11 +22,14 @@ stage here scales a path by the M cards' multiplier m = s on the stack
 MD1P, MD1N, MD1R), so Vg1 and Vg4 keep today's edge at any strength; the
 bleeders (MBN, MBP) stay one per path.  The trackers (frast_casbias) grow
 with the paths at today's ratio, one to three slices of strength 1
-(tracker_strength: its devices and its hold MIMs multiplied): one today's
-tracker cannot hold GN3 and GP3 against the gate-drain coupling of a stage
-many times today's, and the stage's rise then stalls above the target
-whatever the paths' strength; the derivation states the stage with one
-tracker, and with only the MIMs grown, beside it.
+(tracker_strength), in their hold MIMs only: one today's tracker cannot
+hold GN3 and GP3 against the gate-drain coupling of a stage many times
+today's, and the stage's rise then stalls above the target whatever the
+paths' strength.  The MIMs do the holding: with them grown and the devices
+as today's the edges are faster than with both grown (the devices' own
+junctions load GN3 and GP3), so the stage keeps today's frast_casbias and
+adds the rest of the hold capacitance beside it; the derivation states the
+stage with one tracker, and with its devices grown too, beside it.
 
 Codes.  Path a is always on; the N side's code (the nMOS detector's bits
 NS, NF) turns on a+b+c where NS = 1, a where NF = 1, else a+b; the P side's
@@ -485,7 +488,7 @@ def derive(run_dir, log=print):
     # frast_casbias cannot hold GN3 and GP3 against a stage many times
     # today's (the one-tracker runs below show it)
     fit = runner.fanout(lambda S: transient(typ, t_nom, high, {"a": S}, ("a",), ("a",),
-                                            run_dir / "fit", f"fit_{S}", tracker_strength(S)),
+                                            run_dir / "fit", f"fit_{S}", 1, tracker_strength(S)),
                         FIT_STRENGTHS, progress="derive: fit runs")
     (S1, S2), (f1, f2) = FIT_STRENGTHS, fit
     need = {}
@@ -502,8 +505,8 @@ def derive(run_dir, log=print):
         k, strengths = best_integers(cur, codes, ab)
         tracker = tracker_strength(sum(strengths.values()))
         tt = transient(typ, t_nom, high, strengths, ON["typical"], ON["typical"], run_dir / "scale",
-                       f"scale_{ab}", tracker)
-        log(f"derive: a, b, c = {strengths['a']}, {strengths['b']}, {strengths['c']}, trackers x {tracker}: "
+                       f"scale_{ab}", 1, tracker)
+        log(f"derive: a, b, c = {strengths['a']}, {strengths['b']}, {strengths['c']}, hold MIMs x {tracker}: "
             f"at {typ} rise {_ns(tt['rise'])} ns, fall {_ns(tt['fall'])} ns")
         if all(tt[e] is not None and tt[e] <= target[e] for e in ("rise", "fall")):
             break
@@ -525,19 +528,19 @@ def derive(run_dir, log=print):
     log(f"derive: predictions, {len(todo)} transients")
     name = lambda r: f"{r[0]}_{r[1]:g}_{r[2]:g}_up{''.join(r[3])}_dn{''.join(r[4])}"
     res = dict(zip(todo, runner.fanout(lambda r: transient(*r[:3], strengths, r[3], r[4],
-                                                           run_dir / "predict", name(r), tracker),
+                                                           run_dir / "predict", name(r), 1, tracker),
                                        todo, progress="derive: predictions")))
     pred = {k: res[(k[0], k[1], k[2], *v)] for k, v in runs.items()}
     # the same paths at the typical corner with one today's frast_casbias,
-    # and with its devices as today's but its hold MIMs scaled: which of
-    # the trackers' parts must grow with the paths
-    alt = [(m, trk, mim) for m in modes for trk, mim in ((1, 1), (1, tracker))]
+    # and with its devices grown with its hold MIMs: which of the trackers'
+    # parts must grow with the paths
+    alt = [(m, trk, mim) for m in modes for trk, mim in ((1, 1), (tracker, tracker))]
     trackers = dict(zip(alt, runner.fanout(
         lambda r: transient(typ, t_nom, r[0], strengths, ON["typical"], ON["typical"], run_dir / "trackers",
                             f"trackers_{r[0]:g}_{r[1]}_{r[2]}", r[1], r[2]), alt,
         progress="derive: tracker runs")))
     for m in modes:
-        trackers[m, tracker, tracker] = pred[typ, t_nom, m, "code"]
+        trackers[m, 1, tracker] = pred[typ, t_nom, m, "code"]
     return dict(codes=codes, ref=ref, target=target, cur=cur, ratio=ratio, need=need, fit=fit,
                 strengths=strengths, tracker=tracker, criterion=k, own=own, pred=pred, tt_check=tt,
                 trackers=trackers)
@@ -586,9 +589,9 @@ def write_toml(table, path):
              "# the drawing realises strength s as s times its fingers.  Path a is always on; the",
              "# detectors' slow code turns on a+b+c, the typical a+b, the fast a.", "",
              "[strength]", f"a = {s['a']}", f"b = {s['b']}", f"c = {s['c']}", "",
-             "[tracker]", "# frast_casbias's strength (its devices and hold MIMs) the predictions ran with:",
-             "# today's ratio, one tracker to the stage's three slices of strength 1",
-             f"strength = {table['tracker']}", "",
+             "[tracker]", "# the hold capacitance on GN3 and GP3 in multiples of frast_casbias's MIMs (its",
+             "# devices as they are): today's ratio, one tracker's to the stage's three slices of strength 1",
+             f"mim = {table['tracker']}", "",
              "[code]", "# NS NF PS PF as the PVT detectors read them (their report's re-measured codes)"]
     lines += [f"{_key(c, t)} = \"{v}\"" for (c, t), v in table["codes"].items()]
     lines += ["", "[current]",
@@ -649,8 +652,8 @@ def write_md(table, path, runtime=None):
            "## Chosen", "",
            "| path | strength | on in |", "|---|---|---|",
            f"| a | {s['a']} | every code |", f"| b | {s['b']} | typical and slow |", f"| c | {s['c']} | slow |",
-           "", f"Total {sum(s.values())} (today's stage: 3); the trackers (frast_casbias, its devices and "
-           f"its hold MIMs) x {table['tracker']}, today's one to three (see Trackers below). "
+           "", f"Total {sum(s.values())} (today's stage: 3); the hold MIMs on GN3 and GP3 x "
+           f"{table['tracker']} (frast_casbias's devices as they are), today's one to three (see Trackers below). "
            f"Criterion: the least worst spread of the drive (I_eff x strength on) over the five corners "
            f"at {t_nom:g} C, taken over both sides and both VDDIO modes (one slice holds both stacks, so "
            f"one a:b:c serves both): {table['criterion']:.3f}. "
