@@ -10,6 +10,8 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     current <pin> <state> <VDDIO>V <corner> <T>C  nA from a supply (not IOVDD) or a bias input
 
     reported <scenario>: worst pair|forward   V, a scenario reported, not gated
+    floorplan under rails                      um2 of a cell's Metal3..TopMetal2 under the
+                                               pad slot's rails, placed where it plans (frast.floorplan)
 
 each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
 than the light one (load_tag: a stage's HELD_LOADS add the stated load).
@@ -25,8 +27,9 @@ from pathlib import Path
 from . import spec
 
 # display unit -> (the spec's tolerance unit, SI value of one display unit)
-UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9), "mA": ("a", 1e-3)}
-DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3}
+UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9), "mA": ("a", 1e-3),
+         "um2": ("um2", 1.0)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2}
 
 
 def figure(value_si, unit):

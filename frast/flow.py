@@ -17,8 +17,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, kit, report,
-               runner, spec, unmet)
+from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, floorplan, kit,
+               report, runner, spec, unmet)
 from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
 from .steps import Steps, run_all, run_step, stage
 
@@ -249,6 +249,10 @@ class Stages(Steps):
         regen.update(figures.collect_reported(self.reported()))
         if self.points is None and self.has("codes"):
             regen.update(figures.collect_codes(self.codes()))
+        if hasattr(self.mod, "slot_place"):
+            at = self.mod.slot_place(report._area(self.layout(), self.cell)[0])
+            under = floorplan.under_rails(self.layout(), self.cell, at)
+            regen["floorplan under rails"] = figures.figure(sum(under.values()), "um2")
         if self.points is not None:
             # a bench on a subset of the PVT points has no worst case to state
             regen = {k: v for k, v in regen.items() if not k.startswith(("stress ", "forward "))}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import agreement, cells, draw, figures, kitpad, spec, unmet
+from . import agreement, cells, draw, figures, floorplan, kitpad, spec, unmet
 from .damage import damage_verdict
 from .signoff import held, sim
 
@@ -157,10 +157,6 @@ def _cost_table(st):
     return rows
 
 
-# The pad slot of the kit's sg13g2_io ring (um), which the stage's floor plan must fit.
-SLOT = (80.0, 180.0)
-
-
 def _shown(st, key):
     """A figure as bench / independent where re-measured, else its value."""
     rem, regen = _remeasured(st), st.results["figures"]["regenerated"]
@@ -207,16 +203,16 @@ def _codes_section(st):
             "Slew spread over the five corners (slowest less fastest), with each corner's code and with every "
             "path on; the gates: the typical corner's slew with its code within half a bit of the spec's data "
             "rate and within the reference pad's, the compensated spread no larger than the uncompensated.", "",
-            "| figure | value (ps) | limit (ps) | |", "|---|---|---|---|"]
+            "| figure | value | limit | |", "|---|---|---|---|"]
     for k in sorted(gates):
         v = regen.get(k, {}).get("value")
-        lim = gates[k][0]
-        out.append(f"| `{k}` | {v} | {lim:g} | {'met' if v is not None and v <= lim else 'UNMET'} |")
+        lim, unit = gates[k]
+        out.append(f"| `{k}` | {v} {unit} | {lim:g} {unit} | {'met' if v is not None and v <= lim else 'UNMET'} |")
     for m in spec.value("supply.vddio_modes"):
         for edge in ("rise", "fall"):
             k = figures.spread_key(edge, m, load, "uncompensated")
             if k not in gates and k in regen:
-                out.append(f"| `{k}` | {regen[k]['value']} | - | |")
+                out.append(f"| `{k}` | {regen[k]['value']} ps | - | |")
     out += ["", "Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the "
             "slower edge's slew), at the stated load:", "",
             "| VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |", "|---|---|---|---|"]
@@ -228,9 +224,18 @@ def _codes_section(st):
                 cols.append(f"{1e6 / (2 * max(s)):.0f}" if None not in s else "-")
             out.append(f"| {m:g} V | {c} | {cols[0]} | {cols[1]} |")
     w, h = _area(st.results["layout"], st.cell)
-    out += ["", f"Area: {w:.2f} x {h:.2f} um = {w * h:.0f} um2, against the pad slot's "
-            f"{SLOT[0]:g} x {SLOT[1]:g} um = {SLOT[0] * SLOT[1]:.0f} um2 ({100 * w * h / (SLOT[0] * SLOT[1]):.1f} %); "
-            f"its width {'fits' if w <= SLOT[0] else 'does NOT fit'} the slot's {SLOT[0]:g} um.", ""]
+    sw, sh, _ = floorplan.slot()
+    at = mod.slot_place(w)
+    under = floorplan.under_rails(st.results["layout"], st.cell, at)
+    out += ["", "### Floor plan in the pad slot", "",
+            f"Area: {w:.2f} x {h:.2f} um = {w * h:.0f} um2, against the pad slot's {sw:g} x {sh:g} um = "
+            f"{sw * sh:.0f} um2 ({100 * w * h / (sw * sh):.1f} %); placed at x {at[0]:g}, y {at[1]:g} um "
+            f"(`slot_place`): {floorplan.fits(st.results['layout'], st.cell, at) or 'inside the slot'}. "
+            f"The ring's rails ({spec.value('rate.reference_pad')}'s LEF, full-width pins) cross the slot on "
+            "Metal3 to TopMetal2; a pad's own devices and wiring belong in FEOL, Metal1 and Metal2 under them. "
+            "The stage's own area on each rail layer under a rail of that layer:", "",
+            "| layer | area under the rails (um2) |", "|---|---|",
+            *[f"| {layer} | {a:.2f} |" for layer, a in under.items()], ""]
     return out
 
 

@@ -42,6 +42,7 @@ MISSION = {
     "tolerance.committed_abs_v": 0.01,
     "tolerance.committed_abs_j": 1e-15,
     "tolerance.committed_abs_a": 1e-12,
+    "tolerance.committed_abs_um2": 0.01,
     "tolerance.resim_rel": 0.05,
     "tolerance.resim_abs_s": 2e-12,
     "tolerance.resim_abs_v": 0.02,

@@ -195,3 +195,40 @@ def test_a_wrong_reference_corner_is_a_clear_error(monkeypatch):
             kitpad.reference()
     finally:
         kitpad.reference.cache_clear()
+
+
+def test_the_floor_plan_gate_takes_no_area_under_the_rails(tmp_path):
+    figs = {**_met_figures(), "floorplan under rails": {"value": 0.0, "unit": "um2"}}
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == []
+    figs["floorplan under rails"] = {"value": 0.01, "unit": "um2"}
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == [
+        f"not met and not in UNMET.md: {STAGE}: floorplan under rails (0.01 um2)"]
+
+
+def _planted(tmp_path, layer, box):
+    import klayout.db as db
+    from frast import draw
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("planted")
+    draw.rect(c, ly, "prBoundary", db.DBox(0, 0, 10, 10))
+    draw.rect(c, ly, layer, db.DBox(*box))
+    ly.write(str(tmp_path / "planted.gds"))
+    return tmp_path / "planted.gds"
+
+
+def test_the_floor_plan_measures_each_layer_under_its_rails(tmp_path):
+    from frast import floorplan
+    # the iovss rail on Metal3 spans y 7-32.5, its TopMetal2 y 8.5-31; the
+    # gap between the two iovss rails on Metal3 is y 32.5-34.5
+    gds = _planted(tmp_path, "Metal3", (0, 0, 2, 1))
+    assert floorplan.under_rails(gds, "planted", (10, 7))["Metal3"] == pytest.approx(2.0)
+    assert floorplan.under_rails(gds, "planted", (10, 32.5))["Metal3"] == pytest.approx(0.0)
+    assert floorplan.under_rails(gds, "planted", (10, 32))["Metal3"] == pytest.approx(1.0)
+    gds = _planted(tmp_path, "TopMetal2", (0, 0, 2, 1))
+    assert floorplan.under_rails(gds, "planted", (10, 7.5))["TopMetal2"] == pytest.approx(0.0)
+    assert floorplan.under_rails(gds, "planted", (10, 8.5))["TopMetal2"] == pytest.approx(2.0)
+    # Metal2 is the pad's own under every rail
+    gds = _planted(tmp_path, "Metal2", (0, 0, 2, 1))
+    assert sum(floorplan.under_rails(gds, "planted", (10, 7)).values()) == 0.0
+    assert floorplan.fits(gds, "planted", (75, 7)) and floorplan.fits(gds, "planted", (70, 7)) is None

@@ -157,6 +157,15 @@ def code_states(corner=None):
     return {f"PD{tag}": _code(n_on, False, True), f"PU{tag}": _code(p_on, True, False)}
 
 
+def slot_place(width):
+    """Where the stage sits in the pad slot (frast.floorplan): centred, its
+    bottom at y = 5 um, where the kit's pads start their devices, by PAD's
+    pin (the slot's bottom edge)."""
+    from ... import floorplan
+    from ...draw import snap
+    return snap((floorplan.slot()[0] - width) / 2), 5.0
+
+
 def gates(figs):
     """The stage's own gates, {figure key: (limit, unit)}: at the stated
     load, the typical corner and the nominal temperature, with the corner's
@@ -164,7 +173,8 @@ def gates(figs):
     and within the kit's reference pad's (rate.reference_pad, its Liberty
     at the same load); and each edge's slew spread over the corners with
     the codes no larger than with every path on (the mission's acceptance
-    figure, here at stage level)."""
+    figure, here at stage level); and none of its Metal3..TopMetal2 under the
+    pad slot's rails where it is planned (slot_place)."""
     from ... import figures, kitpad
     ref = kitpad.reference()
     typical, t = spec.value("pvt.mos_corners")[0], spec.value("pvt.nominal_temperature")
@@ -177,6 +187,7 @@ def gates(figs):
             unc = figures.spread_key(edge, mode, PATTERN_LOAD, "uncompensated")
             if unc in figs:
                 out[figures.spread_key(edge, mode, PATTERN_LOAD, "compensated")] = (figs[unc]["value"], "ps")
+    out["floorplan under rails"] = (0.0, "um2")
     return out
 
 

@@ -8,9 +8,13 @@ holds a row.  Nothing else is skipped, waived or left out.
 measures: of a cell (a key of its `figures.json`), of an assembly (`pvt: ...`,
 the PVT detector's capacitors and codes, `frast/assemblies/pvt/assembly.py`)
 or of CI's time (`ci: wall on <n> cores`, measured in `reports/ci-cost.md`).
-Its target is the spec's limit (or what the assembly says its figure must
-be) and its measured value the flow's measurement (within 0.01 V or 1 %; a
-code exactly).  One checker (frast/unmet.py) holds every row: a figure
+Its target is the spec's limit (stress and forward bias), a cell's own gate
+(the stage's `gates()`: its slew at the typical corner with its code within
+half a bit of the data rate and within the kit's reference pad's, its
+compensated slew spread no larger than the uncompensated, none of it under
+the pad slot's rails), or what the assembly says its figure must be; its
+measured value is the flow's measurement (within 0.01 V or 1 %; a code
+exactly).  One checker (frast/unmet.py) holds every row: a figure
 that misses with no row fails CI, and so does a row whose figure is met,
 whose key names no measured figure, or whose value or target is not the
 measured one.
