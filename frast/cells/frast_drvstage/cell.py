@@ -19,6 +19,7 @@ between them are simulated together after extraction.
 import klayout.db as db
 
 from ... import cells, draw, spec
+from . import mims
 from ...draw import box
 
 CELL = "frast_drvstage"
@@ -53,6 +54,8 @@ def layout(ly, devices, subcells):
     for inst, t in placements:
         c = cb if inst == "XB" else sl
         top.insert(db.DCellInstArray(c.cell_index(), t))
+    # the rest of the hold capacitance on GN3 and GP3, over the slices (mims.py)
+    mims.draw(top, ly, wc, wc + COUNT * ws)
     # the stage's pins: each subcell pin shape whose net is a stage port
     # (build.label_instances labels them; the shapes make them LEF pins)
     ports = set(cells.ports(CELL))

@@ -11,4 +11,12 @@ XB PAD VDD VG2 GN3 GP3 IOVDD IOVSS frast_casbias
 X0 IN1_0 IN4_0 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
 X1 IN1_1 IN4_1 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
 X2 IN1_2 IN4_2 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
+* the rest of the hold capacitance on GN3 and GP3 (MIM, cap_cmim: top plate
+* first), drawn over the slices (mims.py): paths.toml [tracker] mim = 7 times
+* frast_casbias's CGN3 and CGP3, so 6 times each here: 479.9 fF and 600.4 fF
+* at the kit's model card (capacitors_mod.lib cmim_core, cornerCAP.lib
+* cap_typ: 1.5 fF/um2 + 0.04 fF/um of perimeter), l the generator's longest
+* (30 um), w from the value; mims.sizes() computes these
+CGN3X GN3 VDD cap_cmim w=10.59u l=30u m=1
+CGP3X GP3 VG2 cap_cmim w=13.27u l=30u m=1
 .ENDS frast_drvstage
