@@ -11,13 +11,17 @@ A cell reads these; none repeats them.  The slice sets them (its bias gate
 bars sit on their tracks, so each drops to its gate by one via stack), and
 every other cell of the stage reaches them where it likes.
 """
-HEIGHT = 33.0
+# The slices' stack devices are S = 2 times as tall per finger as the first
+# slice's (frast/cells/frast_drvstage/slice.py), so the frame is 9.4 um
+# taller than the 33 um it was; each track sits where the slices' drawing
+# puts its gate bar (or MD4P's tap, or the PAD bar) at the lowest.
+HEIGHT = 42.4
 RAIL = 0.62
 TRACKS = {
-    "VDD": (5.51, 0.6),
-    "V09": (7.24, 0.5),
-    "GN3": (14.05, 0.5),
-    "PAD": (15.915, 1.0),
-    "GP3": (17.78, 0.5),
-    "VG2": (24.06, 0.5),
+    "VDD": (6.51, 0.6),
+    "V09": (9.24, 0.5),
+    "GN3": (17.55, 0.5),
+    "PAD": (19.415, 1.0),
+    "GP3": (21.28, 0.5),
+    "VG2": (30.56, 0.5),
 }

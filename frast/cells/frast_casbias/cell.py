@@ -95,6 +95,7 @@ MIM_EDGE = 0.75       # MIM from the cell edge (the top plate then keeps TM1.b /
 LANE_W = rule("Vn.a") + 2 * rule("Vn.c1")     # a Metal2..Metal4 pad or lane around a via
 PAD_H = 0.5                                    # pad length: LANE_W x PAD_H clears M2.d's area
 GAP = 0.75            # between devices of a row: room for a gate column
+TRACK_CLEAR = 0.1     # a group's well above the track below it
 
 
 def generator_params(name):
@@ -284,7 +285,11 @@ def layout(ly, devices):
     iso_b = isolated_row("B", x_b, max(nw_a.top + gap_nbl, top_a + m1), "MRN2")
 
     # --- group D: the NRP NWell, its n+ tap below the devices
-    outer_d_bottom = iso_b.outer.top + gap_nbl
+    # D above the PAD and GP3 tracks, C above VG2's, as the rules stack them
+    # in the first frame: each group's lanes then reach its tracks from
+    # above, clear of the lanes that rise to them from the group below
+    above = lambda net: frame.TRACKS[net][0] + frame.TRACKS[net][1] / 2 + TRACK_CLEAR
+    outer_d_bottom = max(iso_b.outer.top + gap_nbl, above("GP3"))
     tap_d = snap(outer_d_bottom + nw_e)
     g0 = devices["MRP"]
     y_d = snap(tap_d + tap_h + rule("pSD.d") + MARGIN + (g0.core.bottom - g0.psd.bottom) + 0.05)
@@ -302,7 +307,7 @@ def layout(ly, devices):
         raise ValueError(f"{CELL}: the NRP NWell is within NW.b1 / 2 of an edge")
 
     # --- group C: the isolated p-well on GP3, right of D's lanes
-    outer_c_bottom = nw_d.top + gap_nbl
+    outer_c_bottom = max(nw_d.top + gap_nbl, above("VG2"))
     wc = row_width(GROUPS["C"])
     x_c = snap(cols["MFP"] + LANE_W + rule("M4.b") + MARGIN + 0.15 - (wc - GAP))
     iso_c = isolated_row("C", x_c, outer_c_bottom, "MHP")
@@ -404,7 +409,10 @@ def layout(ly, devices):
     caps = generate_caps(ly, width)
     y_cgn3 = frame.TRACKS["VDD"][0] - 1.0
     place_cap(top, ly, r, caps["CGN3"], width, y_cgn3, "up")
-    y_cgp3 = snap(frame.TRACKS["GP3"][0] + 1.8)
+    # CGP3 from above its island over GP3, and high enough that its plate
+    # covers the VG2 track (in the frame of the twice-as-tall slices VG2 is
+    # further from GP3 than the MIM is long)
+    y_cgp3 = snap(max(frame.TRACKS["GP3"][0] + 1.8, frame.TRACKS["VG2"][0] + 1.0 - caps["CGP3"][2]))
     place_cap(top, ly, r, caps["CGP3"], width, y_cgp3, "down")
     r.check()
 

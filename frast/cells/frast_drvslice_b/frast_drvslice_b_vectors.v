@@ -1,0 +1,4 @@
+// Vector source for frast_drvslice_b benches: the one the driving stage's paths share
+// (frast/cells/frast_drvstage/slice_vectors.vh) with this cell's module.
+`define SLICE_CELL frast_drvslice_b
+`include "../frast_drvstage/slice_vectors.vh"
