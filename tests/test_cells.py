@@ -163,16 +163,6 @@ HELD_DAMAGES = [
 ]
 # Every cell's damaged copies, by name: a case that silently disappears fails.
 DAMAGES = {
-    "frast_drvslice": SPINE + [
-        "only contact of a IN4 gate finger removed (LVS)",
-        "IN1 and IN4 swapped (LVS)",
-        "inner-node labels NN1 and NP1 swapped (LVS names)",
-        "inner node NP2 cut (LVS)",
-        "isolated p-well NN2: its only tap removed (LVS)",
-        "LEF pin IN1 moved off its shape (LEF check)",
-        "NWell X4 widened to the right edge (array LVS)",
-        "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
-    ],
     "frast_casbias": SPINE + [
         "GN3 and GP3 swapped (LVS)",
         "inner-node labels NR and NRP swapped (LVS names)",
@@ -183,17 +173,29 @@ DAMAGES = {
     ],
     "frast_drvstage": SPINE + HELD_DAMAGES + [
         "UNMET.md row's measured value edited (unmet check)",
-        "only contact of a IN4_0 gate finger removed (LVS)",
-        "IN1_0 and IN4_0 swapped (LVS)",
-        "inner-node labels NN1_0 and NP1_1 swapped (LVS names)",
-        "inner node NP2_0 cut (LVS)",
+        "only contact of a IN4_a gate finger removed (LVS)",
+        "IN1_a and IN4_a swapped (LVS)",
+        "inner-node labels NN1_a and NP1_b swapped (LVS names)",
+        "inner node NP2_a cut (LVS)",
         "a stacked cascode's gate cut from V09 (LVS)",
-        "isolated p-well NN2_1: its only tap removed (LVS)",
-        "LEF pin IN1_0 moved off its shape (LEF check)",
-        "NWell X4_2 widened to the right edge (array LVS)",
+        "isolated p-well NN2_b: its only tap removed (LVS)",
+        "LEF pin IN1_a moved off its shape (LEF check)",
+        "NWell X4_c widened to the right edge (array LVS)",
         "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
     ],
 }
+# the driving stage's three paths: one drawing (frast/cells/frast_drvstage/slice.py)
+for _cell in ("frast_drvslice", "frast_drvslice_b", "frast_drvslice_c"):
+    DAMAGES[_cell] = SPINE + [
+        "only contact of a IN4 gate finger removed (LVS)",
+        "IN1 and IN4 swapped (LVS)",
+        "inner-node labels NN1 and NP1 swapped (LVS names)",
+        "inner node NP2 cut (LVS)",
+        "isolated p-well NN2: its only tap removed (LVS)",
+        "LEF pin IN1 moved off its shape (LEF check)",
+        "NWell X4 widened to the right edge (array LVS)",
+        "PAD given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+    ]
 # the PVT detectors' delay cells: one drawing, the reference VN or VP
 for _cell, _ref in (("frast_ndly", "VN"), ("frast_ndly2", "VN"), ("frast_pdly", "VP"), ("frast_pdly2", "VP")):
     DAMAGES[_cell] = SPINE + [

@@ -1,15 +1,19 @@
-"""frast_drvstage: the driving stage: three frast_drvslice paths and the frast_casbias trackers they share.
+"""frast_drvstage: the driving stage: its three weighted paths and the frast_casbias trackers they share.
 
 Architecture: 2×VDD output buffer paper, Section II-D and
 the Fig. 5 caption (a driving stage of three switched stacked paths per
-side).  Each path is a frast_drvslice (three-high stacks, their bleeders and
-slew-limited last predriver stages); their top gates GN3 and GP3 come from
-one frast_casbias, which tracks PAD (studies/drvstage/table.md, candidate
-c18).  The code logic, through the predriver (frast_pdrv_oe), turns on one,
-two or three paths through IN1_<i> and IN4_<i>; VG2 (the paper's Vg2) and
-V09 are bias levels the pad's generators give (Section II-D, 2) and 3)).
+side), the paths weighted as in its Section II-C: path a is always on, b
+and c are added at the typical and slow corners.  The paths are
+frast_drvslice (a), frast_drvslice_b and frast_drvslice_c, one drawing
+(slice.py) at the strengths paths.toml gives (three-high stacks, their
+bleeders and slew-limited last predriver stages); their top gates GN3 and
+GP3 come from one frast_casbias, which tracks PAD (studies/drvstage/
+table.md, candidate c18).  The code logic, through the predriver
+(frast_pdrv_oe), turns the paths on through IN1_<path> and IN4_<path> (the
+paper's Vg1a, Vg4a, ...); VG2 (the paper's Vg2) and V09 are bias levels the
+pad's generators give (Section II-D, 2) and 3)).
 
-Floor plan: frast_casbias at the left, then the three slices side by side,
+Floor plan: frast_casbias at the left, then paths a, b and c side by side,
 every second one mirrored about its left edge; every cell is drawn in the
 same frame (frast/frame.py), so the rails and the Metal3 tracks (PAD, GN3,
 GP3, V09, VG2, VDD) run through all of them by abutment.  The stage's held
@@ -22,9 +26,10 @@ from ... import cells, draw, spec
 from ...draw import box
 
 CELL = "frast_drvstage"
-SUBCELLS = ("frast_casbias", "frast_drvslice")
+# the paths, left to right: (path, its cell)
+PATHS = (("a", "frast_drvslice"), ("b", "frast_drvslice_b"), ("c", "frast_drvslice_c"))
+SUBCELLS = ("frast_casbias",) + tuple(c for _, c in PATHS)
 DEVICES = {}
-COUNT = 3                  # paths per side
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
@@ -39,20 +44,23 @@ def _width(cell, ly):
 def layout(ly, devices, subcells):
     """Place the trackers and the three slices; returns (top cell,
     [(instance name of the schematic's X card, DTrans)])."""
-    cb, sl = subcells["frast_casbias"], subcells["frast_drvslice"]
-    wc, ws = _width(cb, ly), _width(sl, ly)
-    hc, hs = (c.dbbox_per_layer(draw.li(ly, "prBoundary")).height() for c in (cb, sl))
-    if abs(hc - hs) > 1e-6:
-        raise ValueError(f"{CELL}: frast_casbias is {hc} um tall and frast_drvslice {hs}: "
-                         f"both must be drawn in frast/frame.py's HEIGHT")
+    cb = subcells["frast_casbias"]
+    hc = cb.dbbox_per_layer(draw.li(ly, "prBoundary")).height()
+    for _, c in PATHS:
+        hs = subcells[c].dbbox_per_layer(draw.li(ly, "prBoundary")).height()
+        if abs(hc - hs) > 1e-6:
+            raise ValueError(f"{CELL}: frast_casbias is {hc} um tall and {c} {hs}: "
+                             f"both must be drawn in frast/frame.py's HEIGHT")
     top = ly.create_cell(CELL)
-    placements = [("XB", db.DTrans(0, 0))]
-    for i in range(COUNT):
-        placements.append((f"X{i}", db.DTrans(db.DTrans.M90, wc + (i + 1) * ws, 0) if i % 2
-                           else db.DTrans(wc + i * ws, 0)))
+    placements = [("XT", db.DTrans(0, 0))]
+    x0 = _width(cb, ly)
+    for i, (path, c) in enumerate(PATHS):
+        ws = _width(subcells[c], ly)
+        placements.append((f"X{path}", db.DTrans(db.DTrans.M90, x0 + ws, 0) if i % 2 else db.DTrans(x0, 0)))
+        x0 += ws
+    cell_of = {"XT": cb, **{f"X{p}": subcells[c] for p, c in PATHS}}
     for inst, t in placements:
-        c = cb if inst == "XB" else sl
-        top.insert(db.DCellInstArray(c.cell_index(), t))
+        top.insert(db.DCellInstArray(cell_of[inst].cell_index(), t))
     # the stage's pins: each subcell pin shape whose net is a stage port
     # (build.label_instances labels them; the shapes make them LEF pins)
     ports = set(cells.ports(CELL))
@@ -68,20 +76,20 @@ def layout(ly, devices, subcells):
                     for b in pins:
                         if b.contains(s.dtext.trans.disp.to_p()):
                             top.shapes(draw.li(ly, metal, "pin")).insert(t * b)
-    draw.rect(top, ly, "prBoundary", box(0, 0, wc + COUNT * ws, hs))
+    draw.rect(top, ly, "prBoundary", box(0, 0, x0, hc))
     return top, placements
 
 
 # ---- Bench: how benches drive this cell ------------------------------------
-SLICES = tuple(range(COUNT))
+SLICES = tuple(p for p, _ in PATHS)
 INPUTS = tuple(f"IN{k}_{i}" for i in SLICES for k in (1, 4)) + ("VG2", "V09")
 OUTPUT = "PAD"
 SUPPLIES = {"IOVDD": "vddio", "IOVSS": 0.0, "VDD": spec.value("supply.vdd")}
 
 
 def levels(vddio):
-    """(logic 0, logic 1) of each input in a VDDIO mode (frast_drvslice's
-    levels: IN1 as the paper's Vg1, IN4 as its Vg4, Vg2 and V09 bias)."""
+    """(logic 0, logic 1) of each input in a VDDIO mode (the paths' levels:
+    IN1_<path> as the paper's Vg1, IN4_<path> as its Vg4, Vg2 and V09 bias)."""
     vdd = spec.value("supply.vdd")
     out = {"VG2": (vddio - vdd, vddio), "V09": (0.0, vdd)}
     for i in SLICES:
@@ -103,13 +111,13 @@ def _code(on, up, down):
 
 
 # The states the stage rests in: all three paths pulling up or down (the
-# fastest code), one path pulling (the slowest: the others tri-stated while
-# PAD moves), and the stage tri-stated with PAD held from outside.
+# strongest code), path a alone pulling (the weakest: b and c tri-stated
+# while PAD moves), and the stage tri-stated with PAD held from outside.
 HELD = {
     "PU": _code(SLICES, True, False),
     "PD": _code(SLICES, False, True),
-    "PU1": _code((0,), True, False),
-    "PD1": _code((0,), False, True),
+    "PU1": _code(("a",), True, False),
+    "PD1": _code(("a",), False, True),
     "Z0": {**_code((), False, False), "PAD": 0},
     "Z1": {**_code((), False, False), "PAD": 1},
 }
@@ -117,15 +125,15 @@ HELD = {
 # The nets its damaged copies hit (flow.damage_cases), as the stage names
 # its slices' nets (<net>_<instance>).
 DAMAGE = {
-    "contact": "IN4_0",
-    "swap": ("IN1_0", "IN4_0", "Metal1"),
-    "names": ("NN1_0", "NP1_1", "Metal2"),
-    "inner_cut": ("NP2_0", "Metal2"),
-    # the first slice's MN2 (the stacked cascode) cut from the V09 track
+    "contact": "IN4_a",
+    "swap": ("IN1_a", "IN4_a", "Metal1"),
+    "names": ("NN1_a", "NP1_b", "Metal2"),
+    "inner_cut": ("NP2_a", "Metal2"),
+    # the first path's MN2 (the stacked cascode) cut from the V09 track
     "gate_cut": ("V09", "Metal3"),
-    "well_tap": "NN2_1",
-    "pin": "IN1_0",
-    "edge_well": "X4_2",
+    "well_tap": "NN2_b",
+    "pin": "IN1_a",
+    "edge_well": "X4_c",
     "direction": ("PAD", "OUTPUT TRISTATE", "INPUT"),
 }
 

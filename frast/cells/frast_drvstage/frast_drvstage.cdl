@@ -1,14 +1,21 @@
 * frast_drvstage: the driving stage (hand-written): the PAD trackers and
-* three stacked paths.  Paper: 2×VDD output buffer paper,
-* Section II-D, Fig. 5; the trackers and the three-high paths:
-* studies/drvstage/table.md (candidate c18).  GN3 and GP3, the top gates
-* every path shares, are ports too: they run on Metal3 tracks through the
-* stage, so stages abutted share them as they share PAD.
+* three stacked paths, weighted.  Paper: 2×VDD output buffer paper,
+* Section II-D, Fig. 5, the paths weighted as in Section II-C (path a
+* always on, b and c added at the typical and slow corners; their strengths:
+* paths.toml); the trackers and the three-high paths: studies/drvstage/
+* table.md (candidate c18).  IN1_<path> and IN4_<path> are the paper's Vg1
+* and Vg4 of each path (Vg1a, Vg4a, ...).  GN3 and GP3, the top gates every
+* path shares, are ports too: they run on Metal3 tracks through the stage,
+* so stages abutted share them as they share PAD.  The trackers are XT, not
+* XB: an instance's inner nets are <net>_<tag>, and SPICE names are
+* case-blind, so XB's (TUB2_B) would merge with path b's (TUB2_b).
 .INCLUDE ../frast_casbias/frast_casbias.cdl
 .INCLUDE ../frast_drvslice/frast_drvslice.cdl
-.SUBCKT frast_drvstage IN1_0 IN4_0 IN1_1 IN4_1 IN1_2 IN4_2 VG2 V09 PAD GN3 GP3 VDD IOVDD IOVSS
-XB PAD VDD VG2 GN3 GP3 IOVDD IOVSS frast_casbias
-X0 IN1_0 IN4_0 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
-X1 IN1_1 IN4_1 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
-X2 IN1_2 IN4_2 VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
+.INCLUDE ../frast_drvslice_b/frast_drvslice_b.cdl
+.INCLUDE ../frast_drvslice_c/frast_drvslice_c.cdl
+.SUBCKT frast_drvstage IN1_a IN4_a IN1_b IN4_b IN1_c IN4_c VG2 V09 PAD GN3 GP3 VDD IOVDD IOVSS
+XT PAD VDD VG2 GN3 GP3 IOVDD IOVSS frast_casbias
+Xa IN1_a IN4_a VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice
+Xb IN1_b IN4_b VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice_b
+Xc IN1_c IN4_c VG2 GP3 GN3 V09 PAD VDD IOVDD IOVSS frast_drvslice_c
 .ENDS frast_drvstage

@@ -4,19 +4,20 @@
 // vectors say why); their edges are printed as SKIP vectors, with the
 // mode's why, after the simulated ones: each leaves its bias from the last
 // simulated vector (the tri-state) and returns to it.  Every code of paths
-// that the predriver can ask for (one path, two, all three) pulls up and
-// pulls down, each after the opposite preset; the tri-state is held after
-// each preset too.
+// that the predriver can ask for (path a alone, a and b, all three) pulls up
+// and pulls down, each after the opposite preset; the tri-state is held
+// after each preset too.
 `timescale 1ns/1ps
 module vectors;
     parameter MODE = 12;
     reg [2:0] in1, in4;
     reg vg2, v09;
     wire pad;
-    frast_drvstage dut (.IN1_0(in1[0]), .IN4_0(in4[0]), .IN1_1(in1[1]), .IN4_1(in4[1]),
-                        .IN1_2(in1[2]), .IN4_2(in4[2]), .VG2(vg2), .V09(v09), .PAD(pad));
+    // in1[0], in4[0]: path a; [1]: path b; [2]: path c
+    frast_drvstage dut (.IN1_a(in1[0]), .IN4_a(in4[0]), .IN1_b(in1[1]), .IN4_b(in4[1]),
+                        .IN1_c(in1[2]), .IN4_c(in4[2]), .VG2(vg2), .V09(v09), .PAD(pad));
 
-    // bit order: IN1_0 IN4_0 IN1_1 IN4_1 IN1_2 IN4_2 VG2 V09 (the cell's INPUTS)
+    // bit order: IN1_a IN4_a IN1_b IN4_b IN1_c IN4_c VG2 V09 (the cell's INPUTS)
     localparam CROWBAR = "crowbar: paths pull both ways, which the predriver's break-before-make never asks for";
     localparam BIAS_WHY = MODE == 24 ? "at 2 x VDD a moved one would put 2 x VDD on an oxide"
                                      : "at 1 x VDD a moved one would couple into a tri-stated PAD";
@@ -46,7 +47,7 @@ module vectors;
     initial begin
         for (c = 1; c < 8; c = c + 1) begin
             code = c[2:0];
-            if (c == 1 || c == 3 || c == 7) begin      // one, two and three paths
+            if (c == 1 || c == 3 || c == 7) begin      // path a, a and b, all three
                 apply(3'b000, 3'b000);                  // preset: all pull down
                 apply(code, 3'b111);                    // the code pulls up
                 apply(3'b000, 3'b111);                  // tri-state, PAD held

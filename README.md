@@ -8,12 +8,14 @@ A cell counts only when it is clean in the kit's own DRC and LVS, works after ex
 
 | cell | what |
 |---|---|
-| `frast_drvstage` | the driving stage: three `frast_drvslice` paths and the `frast_casbias` trackers they share, abutted; its held-state bench is the stage's stress sign-off |
-| `frast_drvslice` | one path: a three-high pMOS and nMOS stack, each device's bulk its own source (two isolated p-wells, two NWells of their own), two bleeders, and the slew-limited last predriver stage of each side |
+| `frast_drvstage` | the driving stage: its three weighted paths (`frast_drvslice`, `frast_drvslice_b`, `frast_drvslice_c`) and the `frast_casbias` trackers they share, abutted; its held-state bench is the stage's stress sign-off |
+| `frast_drvslice`, `frast_drvslice_b`, `frast_drvslice_c` | paths a, b and c: a three-high pMOS and nMOS stack, each device's bulk its own source (two isolated p-wells, two NWells of their own), two bleeders, and the slew-limited last predriver stage of each side, at the path's strength (`frast/cells/frast_drvstage/paths.toml`) |
 | `frast_casbias` | the PAD trackers: GN3 = max(VDD, PAD - Vtn) and GP3 = min(VG2, PAD + \|Vtp\|) for the stacks' top gates, with their MIM hold capacitors |
 | `frast_ndly`, `frast_ndly2` | the N-PVT variation detector's N-Delay Cells 1 and 2: a high-skew inverter (a long, narrow nMOS stack against an always-on pMOS fight stack), its MIM (C_N1, C_N2), a comparator against VN and an output inverter |
 | `frast_pdly`, `frast_pdly2` | the P-PVT variation detector's P-Delay Cells 1 and 2: the low-skew mirror (C_P1, C_P2), comparing against VP |
 | `frast_pvtbias` | the detectors' bias: two diode-connected pMOS, each bulk on its own source, VREF = VDD/2 (one instance gives VN, one VP) |
+
+The driving stage's three paths differ only in their strength (the paper's Section II-C weights them: path a always on, b and c added at the typical and slow corners), so they are three cells drawn by one drawing, `frast/cells/frast_drvstage/slice.py`, with the path as its parameter; each path's strength, in units of the first slice's stack, is in `frast/cells/frast_drvstage/paths.toml` (written by its derivation, `python3 -m frast.cells.frast_drvstage.derive`), drawn as 4 x strength / S fingers of S = 2 times the first slice's widths, so the three stacks are equally tall and share the frame's tracks (`frast/frame.py`).
 
 The two delay cells of each detector differ only in their capacitor, so they are two cells drawn by one drawing with the capacitor as its parameter (`frast/assemblies/pvt/dly.py`; the cells' folders name which capacitor they carry). Two cells, not one cell with a parameter, because every sign-off step (DRC, LVS against a hand-written schematic, the array, LEF, kpex) works on a cell with one schematic.
 

@@ -25,15 +25,15 @@ so does a row for one that is built, or for none.
 
 | key | target | measured (worst run) | why, and what would meet it |
 |---|---|---|---|
-| `frast_drvstage: forward MFN_B DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the outside driver or the stage pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. The study (studies/drvstage/table.md, c18) met 0.295 V with a 9 um2 isolbox model; drawn, the well is six times larger. A smaller well (MFN, MRN, MRN2 packed tighter, gate contacts on the bars) or a stronger, earlier NR pull-down (a selector gated by PAD's fall) would meet it. |
-| `frast_drvstage: forward MRN_B DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | MRN shares MFN's well and drain (PAD): the same junction as the row above. |
-| `frast_drvstage: forward MN3_0 DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 in 100 ps (PU1>Z0, PU>Z0) NN2 discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well. A 50 % wider MN3 changed it by 5 mV (tried); the study's 0.282 V assumed a 16 um2 isolbox, drawn 25.8 um2. A well that follows the lower of PAD and NN2 (a selector, the study's c6/c7) made it worse at schematic level; a slower bus edge would meet it. |
-| `frast_drvstage: forward MN3_1 DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Slice 1's MN3: the same junction as MN3_0's. |
-| `frast_drvstage: forward MN3_2 DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Slice 2's MN3: the same junction as MN3_0's. |
-| `frast_drvstage: forward MLP_B DB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. The mirror of the rows above; a smaller well or a stronger MHP would meet it. |
-| `frast_drvstage: forward MHP_B SB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction. |
-| `frast_drvstage: forward MFP_B DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MFP (the pMOS diode PAD to GP3) sits in the NWell on NRP = max(PAD, GP3); PAD's p+ drain forward-biases into it when PAD rises faster than NRP follows (1.2 V mode). 3 mV over; the mirror of MFN's row. |
-| `frast_drvstage: forward MRP_B DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MRP shares MFP's NWell and drain (PAD): the same junction. |
+| `frast_drvstage: forward MFN_T DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the outside driver or the stage pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. The study (studies/drvstage/table.md, c18) met 0.295 V with a 9 um2 isolbox model; drawn, the well is six times larger. A smaller well (MFN, MRN, MRN2 packed tighter, gate contacts on the bars) or a stronger, earlier NR pull-down (a selector gated by PAD's fall) would meet it. |
+| `frast_drvstage: forward MRN_T DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | MRN shares MFN's well and drain (PAD): the same junction as the row above. |
+| `frast_drvstage: forward MN3_a DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 in 100 ps (PU1>Z0, PU>Z0) NN2 discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well. A 50 % wider MN3 changed it by 5 mV (tried); the study's 0.282 V assumed a 16 um2 isolbox, drawn 25.8 um2. A well that follows the lower of PAD and NN2 (a selector, the study's c6/c7) made it worse at schematic level; a slower bus edge would meet it. |
+| `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Path b's MN3: the same junction as MN3_a's. |
+| `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Path c's MN3: the same junction as MN3_a's. |
+| `frast_drvstage: forward MLP_T DB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. The mirror of the rows above; a smaller well or a stronger MHP would meet it. |
+| `frast_drvstage: forward MHP_T SB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction. |
+| `frast_drvstage: forward MFP_T DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MFP (the pMOS diode PAD to GP3) sits in the NWell on NRP = max(PAD, GP3); PAD's p+ drain forward-biases into it when PAD rises faster than NRP follows (1.2 V mode). 3 mV over; the mirror of MFN's row. |
+| `frast_drvstage: forward MRP_T DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MRP shares MFP's NWell and drain (PAD): the same junction. |
 | `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
