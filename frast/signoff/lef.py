@@ -23,7 +23,7 @@ import klayout.db as db
 from .. import cells, kit, model, runner
 from ..layers import layer
 
-# A pad-driver slice is not a standard cell: its height (11.03 um for
+# A pad-driver slice is not a standard cell: its height (frast/frame.py HEIGHT for
 # frast_drvslice) is no multiple of the 3.78 um row, and slices are tiled
 # by hand inside a pad, never by a row placer.  CLASS CORE would invite the
 # placer to put it on rows; BLOCK is a hard macro placed where it is told.
