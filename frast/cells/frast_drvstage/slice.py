@@ -614,7 +614,7 @@ def layout(ly, devices, cell, table):
     a = pads[0]
     m2(box(a.left, comb.bottom, a.right, x4_r.top))
     draw.via1(top, ly, a.center().x, snap(x4_r.center().y))
-    m1(box(min(a.left - 0.05, x4_r.left), x4_r.bottom, x4_r.right, x4_r.top))
+    m1(box(min(a.left - 0.05, x4_r.left), x4_r.bottom, max(a.right + 0.05, x4_r.right), x4_r.top))
     r0 = at("MD4R", d4r.strips[0])
     x_run = snap(r0.center().x)
     # a jog on the comb to MD4R's first strip (one shape: the two runs pass
