@@ -103,7 +103,9 @@ def _truth_table(cell, path=None, outputs=None):
         f"    initial begin\n        for (i = 0; i < {2 ** n}; i = i + 1) begin\n"
         f"            {show}\n"
         "        end\n        $finish;\n    end\nendmodule\n")
-    runner.run(["iverilog", "-g2012", "-o", name, src, tb.name], d, f"iverilog_{name}.log", check=True)
+    # relative includes: the driving stage's paths include the model they share
+    runner.run(["iverilog", "-g2012", "-grelative-include", "-o", name, src, tb.name], d,
+               f"iverilog_{name}.log", check=True)
     r = runner.run(["vvp", "-n", name], d, f"{name}.log", check=True)
     table = dict(re.findall(rf"^T ([01]{{{n}}}) ([01xz]{{{k}}})$", r.text(), re.M))
     if len(table) != 2 ** n:

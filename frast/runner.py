@@ -238,5 +238,5 @@ def run(cmd, cwd, log_name, check=False, env=None):
     r = Result(list(cmd), code, time.monotonic() - t0, log)
     if check and not r.ok:
         tail = "\n".join(r.text().splitlines()[-15:])
-        raise ToolFailed(f"{cmd[0]} exited {p.returncode}; log {log}\n{tail}")
+        raise ToolFailed(f"{cmd[0]} exited {code}; log {log}\n{tail}")
     return r
