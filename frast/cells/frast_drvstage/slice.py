@@ -67,8 +67,8 @@ L = 0.13
 UNIT_NF = 4     # fingers of every stack device at strength 1
 # S: the stack devices' per-finger width in units of STACK_W, common to
 # every path.  At S = 1 the placeholder strengths (a = 10, b = c = 3) made
-# the stage wider than the pad slot's 80 um, so each finger is twice as
-# tall and half as many.
+# the stage 84 um wide, wider than the pad slot's 80 um, so each finger is
+# twice as tall and half as many: 66.7 um, and the frame 42.4 um tall.
 S = 2
 # The stack at strength 1 (the study's chosen candidate c18:
 # studies/drvstage/chosen.cir): per-finger width.  MP3 is twice the
