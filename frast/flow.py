@@ -12,6 +12,7 @@ figures into the cell's folder after the run (a design change re-commits
 them, so review shows them); an assembly re-commits what its module names.
 """
 import copy
+import importlib
 import shutil
 import sys
 import time
@@ -26,7 +27,7 @@ REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
-ALL = ("drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "codes", "power_up",
+ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "codes", "power_up",
        "tolerance", "order", "stress", "figures", "remeasure", "unmet", "damages")
 HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "unmet")
 # the seed of the extracted netlists shuffled for the order stage
@@ -39,7 +40,7 @@ def stages_of(mod):
     (power_up); the supply tolerances where it names the loads of its
     held-state bench (HELD_LOADS: a stage)."""
     extra = {"power_up": hasattr(mod, "power_up"), "tolerance": hasattr(mod, "HELD_LOADS"),
-             "codes": hasattr(mod, "code_states")}
+             "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION")}
     return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
                  and extra.get(s, True))
 
@@ -167,6 +168,14 @@ class Stages(Steps):
 
     def has(self, name):
         return name in stages_of(self.mod)
+
+    @stage
+    def derivation(self):
+        """A cell whose parameters a derivation chooses (DERIVATION: its
+        module, with regenerate() and check()): run anew, its files held
+        against the committed ones; the differences, [] if none."""
+        d = importlib.import_module(self.mod.DERIVATION)
+        return d.check(cells.folder(self.cell), d.regenerate(self.dir("derivation")))
 
     @stage
     def power_up(self):
@@ -364,6 +373,7 @@ class Stages(Steps):
         for h in r.get("held", []):
             out += [f"held-state bench {where(h)}: {x}" for x in h.failures]
         out += [f"shuffled netlist: {x}" for x in r.get("order", [])]
+        out += [f"derivation differs from the committed files: {x}" for x in r.get("derivation", [])]
         if "stress" in r:
             out += [f"oxide stress above the limit: {x}" for x in r["stress"]["oxide"]]
         if "figures" in r:
@@ -381,6 +391,11 @@ class Stages(Steps):
         bench) into the cell's folder; returns the stages to run again."""
         shutil.copyfile(self.lef()["lef"], cells.lef(self.cell))
         done = ["lef"]
+        if self.has("derivation"):
+            d = importlib.import_module(self.mod.DERIVATION)
+            for name in d.FILES:
+                shutil.copyfile(self.dir("derivation") / name, cells.folder(self.cell) / name)
+            done.append("derivation")
         if "figures" in stages_of(self.mod):
             shutil.copyfile(self.figures()["path"], cells.figures(self.cell))
             done.append("figures")

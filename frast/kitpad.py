@@ -38,6 +38,12 @@ def reference(load=None):
     cells = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == name]
     if not cells:
         raise LibertyError(f"{path.name}: no cell {name}")
+    # its transitions must be the stage's 10-90 %
+    for edge in ("rise", "fall"):
+        lo, hi = (float(lib[f"slew_{k}_threshold_pct_{edge}"]) / 100 for k in ("lower", "upper"))
+        if (lo, hi) != (spec.value("swing.low"), spec.value("swing.high")):
+            raise LibertyError(f"{path.name}: slews measured {lo:.0%}-{hi:.0%}, the stage's "
+                               f"{spec.value('swing.low'):.0%}-{spec.value('swing.high'):.0%}")
     t_unit = _unit(lib["time_unit"], "s")
     c_unit = _cap_unit(lib["capacitive_load_unit"])
     arcs = [t for p in cells[0].get_groups("pin") if str(p.args[0]).strip('"') == "pad"

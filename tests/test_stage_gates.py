@@ -147,7 +147,7 @@ def test_power_up_waveforms_follow_the_order(tmp_path):
         # Vg2 never above VDD, and every pull-up's IN1 at Vg2 (off)
         vdd_at = dict(case["pwl"]["VDD"])
         assert all(v <= 1.2 + 1e-9 for _, v in case["pwl"]["VG2"])
-        assert case["pwl"]["IN1_0"] == case["pwl"]["VG2"]
+        assert case["pwl"]["IN1_a"] == case["pwl"]["VG2"]
     # VDDIO first: VDD still 0 when VDDIO is up, so Vg2 is 0 then
     t_io_top = next(t for t, v in io_first["pwl"]["IOVDD"] if v == 2.4)
     assert dict(io_first["pwl"]["VG2"]).get(t_io_top, 0.0) == 0.0
@@ -159,7 +159,7 @@ def test_the_independent_deck_writes_a_power_up_cases_waveforms_and_its_peak(tmp
     net = tmp_path / "x.spice"
     net.write_text(".SUBCKT frast_drvstage " + " ".join(flow.cells.ports(STAGE)) + "\n.ENDS\n")
     case = held.power_up_case(STAGE, net, "mos_tt", 27, "VDD", 10e-9)
-    case["make"] = "IN4_0"
+    case["make"] = "IN4_a"
     text = remeasure.deck(case, [("peak",)])
     assert "VVDD vdd 0 PWL(" in text and "VIOVDD iovdd 0 PWL(" in text and "VVG2 vg2 0 PWL(" in text
     assert "MIN i(viovdd)" in text and f"tran {case['step']}" in text

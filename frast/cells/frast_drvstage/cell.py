@@ -202,6 +202,10 @@ def gates(figs):
     return out
 
 
+# The module that derives the paths' strengths and the hold MIMs (paths.toml):
+# the flow's derivation stage runs it anew and holds its files to the committed ones.
+DERIVATION = "frast.cells.frast_drvstage.derive"
+
 # The PAD loads of the held-state bench: every bench's light load, and the
 # stated board load with the pad's own capacitance (the datasheet's load).
 HELD_LOADS = (spec.value("load.pad"), spec.value("load.stated") + spec.value("load.pad_own"))

@@ -84,7 +84,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ... import cells, kit, runner, spec
+from ... import cells, kit, kitpad, runner, spec
 from ...assemblies.pvt import derive as pvt_derive
 from ...signoff import sim
 
@@ -156,50 +156,11 @@ def side_class(code, side):
 
 # ---- the reference pad ---------------------------------------------------------
 
-def _lib_table(text, name):
-    """(index_1, index_2, values) of the first `name (...) { ... }` table in text."""
-    m = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{(.*?)\}}", text, re.S)
-    if not m:
-        raise DerivationError(f"no {name} table")
-    body = m.group(1)
-    idx = [[float(x) for x in re.search(rf'index_{k}\s*\("([^"]*)"', body).group(1).split(",")]
-           for k in (1, 2)]
-    rows = re.findall(r'"([^"]*)"', body.split("values", 1)[1])
-    return idx[0], idx[1], [[float(x) for x in r.split(",")] for r in rows]
-
-
-def _interp(xs, x):
-    """(i, frac) of x between xs[i] and xs[i+1] (clamped to the ends' intervals)."""
-    i = max(0, min(len(xs) - 2, next((k for k in range(len(xs) - 1) if x <= xs[k + 1]), len(xs) - 2)))
-    return i, (x - xs[i]) / (xs[i + 1] - xs[i])
-
-
 def reference_slews():
-    """{'rise', 'fall'} s: the reference pad's PAD transition (10-90 %, as its
-    Liberty measures slews) at the stated load, with an input edge of
-    bench.input_edge, from the kit's Liberty at rate.reference_corner."""
-    lib = kit.path(f"libs.ref/sg13g2_io/lib/sg13g2_io_{spec.value('rate.reference_corner')}.lib")
-    text = lib.read_text()
-    tu = {"1ns": 1e-9, "1ps": 1e-12}[re.search(r'time_unit\s*:\s*"([^"]+)"', text).group(1)]
-    cu = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
-    cu = float(cu.group(1)) * {"pf": 1e-12, "ff": 1e-15}[cu.group(2).lower()]
-    lo, hi = (float(re.search(rf"slew_{k}_threshold_pct_rise\s*:\s*([\d.]+)", text).group(1))
-              for k in ("lower", "upper"))
-    if (lo / 100, hi / 100) != (spec.value("swing.low"), spec.value("swing.high")):
-        raise DerivationError(f"{lib}: slews measured {lo:g}-{hi:g} %, the stage's 10-90 %")
-    name = spec.value("rate.reference_pad")
-    cell = text[text.index(f"cell ({name})"):]
-    cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
-    pad = cell[cell.index("pin (pad)"):]
-    timing = re.search(r'related_pin\s*:\s*"c2p"\s*;(.*?)\n\s{6}\}', pad, re.S).group(1)
-    out = {}
-    for edge in ("rise", "fall"):
-        i1, i2, v = _lib_table(timing, f"{edge}_transition")
-        r, fr = _interp(i1, spec.value("bench.input_edge") / tu)
-        c, fc = _interp(i2, spec.value("load.stated") / cu)
-        row = [v[r][k] * (1 - fr) + v[r + 1][k] * fr for k in (c, c + 1)]
-        out[edge] = (row[0] * (1 - fc) + row[1] * fc) * tu
-    return out
+    """{'rise', 'fall'} s: the reference pad's PAD transition (10-90 %) at
+    the stated load, from the kit's Liberty (frast.kitpad reads it)."""
+    ref = kitpad.reference()
+    return {e: ref[e]["slew"] for e in ("rise", "fall")}
 
 
 # ---- the decks -------------------------------------------------------------------
@@ -819,6 +780,20 @@ def check(committed_dir, regenerated_dir):
                 out.append(f"{k}: committed {x}, regenerated {y}")
         elif abs(x - y) > rel * max(abs(x), abs(y)):
             out.append(f"{k}: committed {x:.4e}, regenerated {y:.4e} (more than {rel:.0%} apart)")
+    return out
+
+
+FILES = (PATHS_TOML, DERIVATION_MD)
+
+
+def regenerate(out):
+    """The derivation run anew into out (the flow's derivation stage): its
+    paths.toml and derivation.md, for check() against the committed ones."""
+    out = Path(out)
+    table = derive(out / "runs", log=lambda *a: None)
+    n = sum(1 for _ in (out / "runs").rglob("*.log"))
+    write_toml(table, out / PATHS_TOML)
+    write_md(table, out / DERIVATION_MD, f"{n} ngspice runs, one thread each")
     return out
 
 
