@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Schematic-level study of the isolated wells' forward bias in the new driving stage.
 
-Run from the repo root:  python3 studies/wells/study.py [--quick] [--only base,w1,...]
+Run from the repo root:  python3 studies/wells/study.py [--quick] [--table-only]
 
 The stage is frast_drvstage's derivation circuit (frast.cells.frast_drvstage.derive:
 paths a, b, c of strength 14, 4, 1 as m= multiples of the hand-written
