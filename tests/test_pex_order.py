@@ -66,3 +66,28 @@ def test_two_extractions_of_one_layout_give_the_same_bytes(stages, tmp_path):
     st = stages("frast_pdly2")
     again, _ = pex.run(st.signoff_gds(), st.flat_schematic(), st.cell, tmp_path)
     assert again.read_bytes() == st.pex().read_bytes()
+
+
+def test_drain_and_source_swapped_take_their_areas_with_them():
+    """D and S put in name order carry their areas and perimeters along."""
+    a = (".SUBCKT c A B G VSS\nX1 A G B VSS sg13_lv_nmos w=1e-06 l=1.3e-07 as=1e-13 ad=2e-13 ps=1e-06 pd=2e-06\n"
+         ".ENDS c\n")
+    b = (".SUBCKT c A B G VSS\nX1 B G A VSS sg13_lv_nmos w=1e-06 l=1.3e-07 as=2e-13 ad=1e-13 ps=2e-06 pd=1e-06\n"
+         ".ENDS c\n")
+    assert pex.canonical(a) == pex.canonical(b)
+    # the same nets with the areas the other way round are another circuit
+    c = a.replace("as=1e-13 ad=2e-13", "as=2e-13 ad=1e-13")
+    assert pex.canonical(a) != pex.canonical(c)
+
+
+def test_identical_fingers_are_one_element_with_their_count():
+    f = "G B VSS sg13_lv_nmos w=1e-06 l=1.3e-07 as=1e-13 ad=1e-13 ps=1e-06 pd=1e-06"
+    text = (".SUBCKT c A B G VSS\n"
+            f"X1 A {f}\nX2 B G A VSS sg13_lv_nmos w=1e-06 l=1.3e-07 as=1e-13 ad=1e-13 ps=1e-06 pd=1e-06\n"
+            f"X3 A {f.replace('as=1e-13', 'as=3e-13')}\nC1 A VSS 1f\n.ENDS c\n")
+    out = pex.merged(text)
+    fingers = [l for l in out.splitlines() if l.startswith("X")]
+    # X1 and X2 are one finger twice (D and S the other way round); X3's source is larger
+    assert len(fingers) == 2
+    assert sum(l.endswith(" m=2") for l in fingers) == 1
+    assert pex.merged(out) == out                      # merging a merged netlist changes nothing

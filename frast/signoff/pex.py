@@ -92,6 +92,51 @@ def _terminals(toks):
     raise NetlistError(f"element {name}: only X and C elements are expected in a kpex netlist")
 
 
+DS_PARAMS = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def _swap_ds_params(rest):
+    """A MOS's model and parameters with its source's and drain's areas
+    and perimeters exchanged (its D and S changed places), each parameter
+    where it was."""
+    vals = dict(t.split("=", 1) for t in rest if "=" in t)
+    out = []
+    for t in rest:
+        k, eq, _ = t.partition("=")
+        out.append(f"{k}={vals[DS_PARAMS[k]]}" if eq and k in DS_PARAMS and DS_PARAMS[k] in vals else t)
+    return out
+
+
+def merged(text, where="netlist"):
+    """The canonical netlist with the fingers of each device that kpex
+    writes as identical elements (the same model, nets, width, length and
+    diffusion areas: in a capacitance-only extraction their nodes are the
+    same nodes) written once with the kit model's multiplier m = their
+    count (sg13_lv_nmos/pmos pass m to PSP's mult).  Exact for a CC
+    extraction, and the benches then solve a few devices per schematic
+    device instead of one per finger."""
+    head, subckt, body, ends = _elements(canonical(text, where), where)
+    seen, order = {}, []
+    for t in body:
+        key = " ".join(t[1:])
+        if t[0][0] in "Xx" and len(t) > 5 and t[5].startswith("sg13_") and not any(
+                x.startswith("m=") for x in t[6:]):
+            if key not in seen:
+                seen[key] = [t, 0]
+                order.append(key)
+            seen[key][1] += 1
+        else:
+            order.append(t)
+    out = []
+    for k in order:
+        if isinstance(k, str):
+            t, n = seen[k]
+            out.append(" ".join(t + ([f"m={n}"] if n > 1 else [])))
+        else:
+            out.append(" ".join(k))
+    return canonical("\n".join(head + [subckt] + out + [ends]) + "\n", where)
+
+
 def canonical(text, where="netlist"):
     """The netlist with its elements in one order and its unnamed nets and
     elements named by what they connect, not by the order kpex met them:
@@ -134,7 +179,10 @@ def canonical(text, where="netlist"):
         e = [rename[n] for n in enets]
         if swap:
             if len(e) == 4:
-                e[0], e[2] = sorted((e[0], e[2]))
+                if e[2] < e[0]:
+                    # D and S change places, and so do their areas and perimeters
+                    e[0], e[2] = e[2], e[0]
+                    rest = _swap_ds_params(rest)
             else:
                 e[0], e[1] = sorted(e[:2])
         lines.append((name[0].upper(), re.sub(r"\d+$", "", name), " ".join(e + list(rest))))
@@ -175,7 +223,7 @@ def run(gds, schematic, cell, run_dir):
     if not found:
         raise runner.ToolFailed(f"kpex wrote no netlist; see {r.log}")
     out = run_dir / f"{cell}_pex.spice"
-    out.write_text(canonical(sanitise(found[0].read_text()), found[0]))
+    out.write_text(merged(sanitise(found[0].read_text()), found[0]))
     return out, r
 
 

@@ -47,6 +47,20 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Tabl
 
 Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores (it uses the cores `nproc` counts), `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
 
+## The driving stage at a board's load (`frast/cells/frast_drvstage/`)
+
+The stage drives the spec's stated load: 5 pF on the board and the pad's own 0.25 pF (`load.stated`, `load.pad_own`; the kit's sg13g2_IOPadTriOut16mA states 0.241 pF on its PAD pin). Its paths are weighted (2×VDD output buffer paper, Section II-C): path a is always on, the detectors' typical code adds b, the slow code adds c; the pull-down side follows the N detector (NS, NF), the pull-up side the P detector (PS, PF).
+
+| file | what |
+|---|---|
+| `derive.py` | `python3 -m frast.cells.frast_drvstage.derive`: ngspice measures one path's current (today's first slice, strength 1) at every corner, temperature and VDDIO mode, both sides; it chooses integer strengths a, b, c whose drive, with each corner's code, is flattest over the five corners (both sides, both modes: one slice holds both stacks), scales a + b so that the typical corner's edges with its code are 15 % faster than the reference pad's at the stated load (its Liberty, `frast/kitpad.py`; the margin is for the layout's parasitics), grows the hold MIMs on GN3 and GP3 with the paths, and predicts every edge with the code and with every path on; it writes `paths.toml` and `derivation.md`. The flow's `derivation` stage runs it anew and holds the result to the committed files |
+| `paths.toml`, `derivation.md` | a, b, c = 14, 4, 1; the hold MIMs x 7 of frast_casbias's; the unit currents, the predictions, the spreads, the rates |
+| `slice.py` | the drawing the three paths share (`frast_drvslice` is path a, `frast_drvslice_b`, `frast_drvslice_c`): 4 x strength / 2 fingers of twice the first slice's widths, and the last predriver stages at strength x the first slice's |
+| `mims.py` | the rest of the hold capacitance on GN3 and GP3 (CGN3X, CGP3X), cap_cmim over the slices in the stage's own cell |
+| `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |
+
+Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); and the gates: the typical corner's slew with its code within half a bit and within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the highest data rate at mos_tt and mos_ss; the floor plan against the slot; the reported scenarios.
+
 ## On a fresh machine
 
 ```sh
