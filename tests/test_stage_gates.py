@@ -232,3 +232,24 @@ def test_the_floor_plan_measures_each_layer_under_its_rails(tmp_path):
     gds = _planted(tmp_path, "Metal2", (0, 0, 2, 1))
     assert sum(floorplan.under_rails(gds, "planted", (10, 7)).values()) == 0.0
     assert floorplan.fits(gds, "planted", (75, 7)) and floorplan.fits(gds, "planted", (70, 7)) is None
+
+
+def test_the_required_power_up_order_is_gated_and_the_other_reported(tmp_path):
+    st = flow.Stages(STAGE, root=tmp_path / "st")
+    held_run = held.HeldResult(2.4, "mos_tt", 27, "PU>PD", stress={"MN1_a": {"DS": 1.0, "GS": 1.2}},
+                               forward={("MN1_a", "DB"): 0.1})
+    vdd_first = held.HeldResult(2.4, "mos_ss", -40, held.power_up_name("VDD", 1e-8),
+                                stress={"MN1_a": {"DS": 1.33, "GS": 1.0}}, forward={("MN1_a", "DB"): 0.1})
+    io_first = held.HeldResult(2.4, "mos_ss", -40, held.power_up_name("VDDIO", 1e-8),
+                               stress={"MD1P_a": {"GD": 2.4}}, forward={("MD1P_a", "DB"): 0.5})
+    st.results.update(held=[held_run], power_up=[vdd_first, io_first], tolerance=[])
+    s = st.stress()
+    # the required order's D-S just past the limit is a miss; the other order's oxide is not a failure
+    assert s["misses"] == ["stress MN1_a DS"] and s["oxide"] == []
+    worst = figures.reported_worst(st.reported())
+    assert worst["reported power-up VDDIO first: worst pair"][0] == 2.4
+    # the other way round: the required order's oxide over the limit fails
+    st = flow.Stages(STAGE, root=tmp_path / "st2")
+    vdd_first.stress = {"MD1P_a": {"GD": 1.33}}
+    st.results.update(held=[held_run], power_up=[vdd_first, io_first], tolerance=[])
+    assert st.stress()["oxide"] and st.stress()["misses"] == []

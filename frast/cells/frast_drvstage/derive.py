@@ -234,9 +234,10 @@ def bits():
     """{'IN1': (off, on), 'IN4': (off, on)}: the logic level of each
     predriver input that turns its side of a path off and on, as the
     stage's held states give them (IN1 on pulls up, IN4 on pulls down)."""
-    held = cells.module(CELL).HELD
-    return {"IN1": (held["Z0"]["IN1_0"], held["PU"]["IN1_0"]),
-            "IN4": (held["Z0"]["IN4_0"], held["PD"]["IN4_0"])}
+    mod = cells.module(CELL)
+    held, path = mod.HELD, mod.SLICES[0]
+    return {"IN1": (held["Z0"][f"IN1_{path}"], held["PU"][f"IN1_{path}"]),
+            "IN4": (held["Z0"][f"IN4_{path}"], held["PD"][f"IN4_{path}"])}
 
 
 def swing(vddio):

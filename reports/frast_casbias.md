@@ -2,7 +2,7 @@
 
 frast_casbias: the PAD trackers of the driving stage, shared by its slices.
 
-- Area: 11.52 x 33.00 um = 380.2 um2 (prBoundary).
+- Area: 11.52 x 42.40 um = 488.4 um2 (prBoundary).
 - Devices (hand-written schematic): MHN sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR); MRN sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR, B NR); MRN2 sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR, B NR); MHP sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP); MRP sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP, B NRP); MRP2 sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP, B NRP); MLN sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3)
 - DRC (kit run_drc.py --no_density): cell clean, 3-cell mirrored abutment array clean.
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
@@ -45,16 +45,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.7 |
-| signoff_gds | 1.7 |
-| array | 1.9 |
-| unique | 1.9 |
-| flat_schematic | 0.0 |
-| pex | 17.7 |
-| drc | 449.9 |
-| drc_array | 457.0 |
-| lvs_array | 466.2 |
-| lvs | 470.6 |
-| damages | 703.0 |
-| sims | 711.9 |
-| lef | 713.0 |
+| layout | 2.3 |
+| signoff_gds | 2.4 |
+| array | 2.6 |
+| unique | 2.9 |
+| flat_schematic | 0.6 |
+| pex | 21.5 |
+| drc | 549.5 |
+| lvs | 554.6 |
+| lvs_array | 570.4 |
+| drc_array | 587.2 |
+| damages | 834.8 |
+| sims | 1086.6 |
+| lef | 0.8 |

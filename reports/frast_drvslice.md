@@ -1,9 +1,9 @@
 # frast_drvslice
 
-frast_drvslice: one three-high stacked pMOS/nMOS path of the driving stage.
+frast_drvslice: path a, the path that is always on.
 
-- Area: 12.00 x 33.00 um = 396.0 um2 (prBoundary).
-- Devices (hand-written schematic): MP1 sg13_lv_pmos w=6u l=0.13u ng=4 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=6u l=0.13u ng=4 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=12u l=0.13u ng=4 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=6u l=0.13u ng=4 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=4u l=0.13u ng=4 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=4u l=0.13u ng=4 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=0.5u l=0.13u ng=1 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=0.5u l=0.13u ng=1 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=0.3u l=0.3u ng=1 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=1u l=0.13u ng=1 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=0.5u l=0.13u ng=1 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=0.3u l=0.3u ng=1 (D VG1, G IOVDD, S X1, B X1)
+- Area: 33.12 x 42.40 um = 1404.3 um2 (prBoundary).
+- Devices (hand-written schematic): MP1 sg13_lv_pmos w=84u l=0.13u ng=28 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=84u l=0.13u ng=28 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=168u l=0.13u ng=28 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=84u l=0.13u ng=28 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=56u l=0.13u ng=28 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=56u l=0.13u ng=28 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=7u l=0.13u ng=14 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=7u l=0.13u ng=14 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=4.2u l=0.3u ng=14 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=14u l=0.13u ng=14 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=7u l=0.13u ng=14 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=4.2u l=0.3u ng=14 (D VG1, G IOVDD, S X1, B X1)
 - DRC (kit run_drc.py --no_density): cell clean, 3-cell mirrored abutment array clean.
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
 - LEF (Magic lef write): equals the committed view; pins on their shapes: yes; DIRECTION and USE as the model and schematic say: yes.
@@ -63,16 +63,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 0.9 |
-| signoff_gds | 1.0 |
-| unique | 1.1 |
-| flat_schematic | 0.2 |
-| array | 1.3 |
-| pex | 12.7 |
-| lvs | 20.6 |
-| drc | 29.7 |
-| lvs_array | 301.0 |
-| drc_array | 372.2 |
-| damages | 592.6 |
-| sims | 709.9 |
-| lef | 710.0 |
+| layout | 2.6 |
+| signoff_gds | 3.0 |
+| unique | 3.4 |
+| array | 3.4 |
+| flat_schematic | 0.5 |
+| pex | 60.1 |
+| drc | 562.5 |
+| lvs | 575.3 |
+| lvs_array | 587.6 |
+| drc_array | 600.5 |
+| damages | 842.9 |
+| sims | 1093.7 |
+| lef | 0.6 |

@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.7 |
-| array | 1.9 |
-| signoff_gds | 1.9 |
-| unique | 2.3 |
-| flat_schematic | 0.5 |
-| pex | 16.3 |
-| lvs | 457.0 |
-| drc | 458.8 |
-| drc_array | 465.0 |
-| lvs_array | 470.8 |
-| sims | 699.6 |
-| damages | 703.4 |
-| lef | 713.1 |
+| layout | 5.1 |
+| signoff_gds | 5.1 |
+| unique | 5.4 |
+| array | 5.5 |
+| flat_schematic | 0.4 |
+| pex | 31.7 |
+| lvs | 615.8 |
+| lvs_array | 621.3 |
+| drc | 630.2 |
+| drc_array | 640.8 |
+| sims | 794.2 |
+| damages | 847.4 |
+| lef | 0.6 |

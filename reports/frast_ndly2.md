@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.9 |
-| array | 1.9 |
-| signoff_gds | 1.9 |
-| flat_schematic | 0.4 |
-| unique | 2.4 |
-| pex | 16.8 |
-| lvs_array | 463.9 |
-| lvs | 465.5 |
-| drc | 487.0 |
-| drc_array | 488.2 |
-| sims | 695.2 |
-| damages | 703.6 |
-| lef | 713.1 |
+| layout | 3.5 |
+| signoff_gds | 3.5 |
+| unique | 4.3 |
+| array | 4.3 |
+| flat_schematic | 0.8 |
+| pex | 27.2 |
+| lvs | 601.9 |
+| drc | 604.6 |
+| lvs_array | 605.9 |
+| drc_array | 619.0 |
+| sims | 790.7 |
+| damages | 843.2 |
+| lef | 0.5 |

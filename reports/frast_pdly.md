@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.4 |
-| array | 1.4 |
-| signoff_gds | 1.4 |
-| flat_schematic | 0.0 |
-| unique | 1.6 |
-| pex | 14.0 |
-| lvs | 408.1 |
-| drc | 423.5 |
-| lvs_array | 429.4 |
-| drc_array | 433.1 |
-| sims | 607.2 |
-| damages | 702.1 |
-| lef | 713.0 |
+| layout | 5.5 |
+| signoff_gds | 5.6 |
+| unique | 6.1 |
+| array | 6.1 |
+| flat_schematic | 0.6 |
+| pex | 35.3 |
+| lvs | 628.9 |
+| lvs_array | 633.9 |
+| drc | 636.0 |
+| drc_array | 656.1 |
+| sims | 823.0 |
+| damages | 847.8 |
+| lef | 0.5 |

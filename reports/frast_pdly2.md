@@ -41,16 +41,16 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.5 |
-| signoff_gds | 2.5 |
-| unique | 2.9 |
-| flat_schematic | 0.4 |
-| array | 2.9 |
-| pex | 17.5 |
-| lvs | 489.2 |
-| drc | 494.3 |
-| lvs_array | 505.5 |
-| drc_array | 520.4 |
-| sims | 701.2 |
-| damages | 704.3 |
-| lef | 713.3 |
+| layout | 7.3 |
+| signoff_gds | 7.3 |
+| array | 7.3 |
+| flat_schematic | 0.0 |
+| unique | 7.6 |
+| pex | 39.1 |
+| lvs | 645.5 |
+| lvs_array | 647.9 |
+| drc | 663.0 |
+| drc_array | 673.0 |
+| sims | 822.1 |
+| damages | 847.9 |
+| lef | 0.7 |

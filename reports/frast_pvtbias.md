@@ -31,16 +31,16 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 0.5 |
-| array | 0.5 |
-| signoff_gds | 0.5 |
-| flat_schematic | 0.0 |
-| unique | 0.7 |
-| lvs_array | 4.8 |
-| lvs | 4.8 |
-| pex | 5.6 |
-| drc | 13.4 |
-| drc_array | 14.0 |
-| sims | 554.4 |
-| damages | 583.3 |
-| lef | 708.7 |
+| layout | 1.4 |
+| signoff_gds | 1.4 |
+| flat_schematic | 0.7 |
+| array | 2.2 |
+| unique | 2.1 |
+| pex | 10.6 |
+| drc | 53.7 |
+| lvs | 529.9 |
+| drc_array | 544.8 |
+| lvs_array | 559.8 |
+| sims | 656.1 |
+| damages | 748.0 |
+| lef | 0.6 |
