@@ -14,10 +14,12 @@ Ncode[3:1] and Pcode[3:1] switch the driving stage's three paths: all
 three at the slow corner, two at the typical one, one at the fast one)
 and Section II-D (the driving stage of Fig. 5, three parallel switches).
 
-Unit.  Strength 1 is one of today's frast_drvslice (its stack, its last
-predriver stages); the drawing realises strength s as s times the slice's
-fingers at its per-finger widths, so strengths are integers.  The schematic
-stage here scales a path by the M cards' multiplier m = s on the stack
+Unit.  Strength 1 is the first frast_drvslice's (its stack, its last
+predriver stages: four fingers of MN1 at 1 um ...); the drawing realises
+strength s as 2 s fingers of twice those widths (slice.py), so strengths
+are integers.  The schematic stage here is path a's hand-written schematic
+(frast_drvslice.cdl, drawn at the committed strength, drawn_strength())
+scaled by the M cards' multiplier m = s / drawn_strength() on the stack
 (MP1-MP3, MN1-MN3) and on the last predriver stages (MD4N, MD4P, MD4R,
 MD1P, MD1N, MD1R), so Vg1 and Vg4 keep today's edge at any strength; the
 bleeders (MBN, MBP) stay one per path.  The trackers (frast_casbias) grow
@@ -94,6 +96,8 @@ CELL = "frast_drvstage"
 SLICE, TRACKER = "frast_drvslice", "frast_casbias"
 PATHS = ("a", "b", "c")
 PATHS_TOML = "paths.toml"
+# the first stage: one frast_casbias to three equal slices of strength 1
+FIRST_SLICES = 3
 DERIVATION_MD = "derivation.md"
 # the detector's report, where its codes at every corner and temperature are read
 DETECTOR_REPORT = REPO / "reports" / "pvt_detector.md"
@@ -189,13 +193,22 @@ def _cards(cell):
     return out
 
 
+def drawn_strength():
+    """The strength frast_drvslice (path a) is drawn at: the committed
+    paths.toml's, which its hand-written schematic states."""
+    return tomllib.loads((cells.folder(CELL) / PATHS_TOML).read_text())["strength"]["a"]
+
+
 def slice_subckt():
-    """frast_drvslice as a subcircuit of one parameter, its strength s."""
+    """frast_drvslice as a subcircuit of one parameter, its strength s: its
+    stack and last predriver stages scaled by s over the strength it is
+    drawn at (drawn_strength), so strength 1 is the first slice's."""
     ports = cells.ports(SLICE)
     lines = [f".SUBCKT {SLICE}_s " + " ".join(ports) + " s=1"]
+    drawn = drawn_strength()
     for f in _cards(SLICE):
         scaled = f[0][1:] in SCALED
-        lines.append(" ".join(f) + (" m={s}" if scaled else ""))
+        lines.append(" ".join(f) + (f" m={{s/{drawn}}}" if scaled else ""))
     missing = set(SCALED) - {f[0][1:] for f in _cards(SLICE)}
     if missing:
         raise DerivationError(f"{SLICE}'s schematic has no {sorted(missing)}")
@@ -216,12 +229,8 @@ def _supplies(vddio):
             *(f"V{n} {n} 0 {lv[n][b]:g}" for n, b in bias.items())]
 
 
-def _ngspice(deck, run_dir, name):
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / f"{name}.spice").write_text("\n".join(deck) + "\n")
-    r = runner.run(["ngspice", "-b", f"{name}.spice"], run_dir, f"{name}.log")
-    return r.text(), r.log
+# a deck's lines run in run_dir as <name>.spice: (its log's text, the log)
+_ngspice = pvt_derive._ngspice
 
 
 def _values(text):
@@ -286,9 +295,9 @@ def times():
 
 def tracker_strength(total):
     """The trackers' strength for paths of `total` strength: today's ratio,
-    one frast_casbias to the stage's COUNT slices of strength 1, so each
-    tracker drives as much MP3 and MN3 gate as today's."""
-    return math.ceil(total / cells.module(CELL).COUNT)
+    one frast_casbias to the first stage's FIRST_SLICES slices of strength
+    1, so each tracker holds as much MP3 and MN3 gate as the first stage's."""
+    return math.ceil(total / FIRST_SLICES)
 
 
 def tracker_cards(strength, mim=None):
@@ -547,7 +556,7 @@ def write_toml(table, path):
     lines = ["# The driving stage's three weighted paths, derived from measured currents.",
              "# Written by python3 -m frast.cells.frast_drvstage.derive (frast/cells/frast_drvstage/derive.py",
              "# says how); CI regenerates this file and compares (derive.check).",
-             "# Unit of strength: one of today's frast_drvslice (its stack and last predriver stages);",
+             "# Unit of strength: the first frast_drvslice's (its stack and last predriver stages);",
              "# the drawing realises strength s as s times its fingers.  Path a is always on; the",
              "# detectors' slow code turns on a+b+c, the typical a+b, the fast a.", "",
              "[strength]", f"a = {s['a']}", f"b = {s['b']}", f"c = {s['c']}", "",
@@ -609,7 +618,7 @@ def write_md(table, path, runtime=None):
            "typical: two, a+b, fast: one, a) and Section II-D (the driving stage of Fig. 5). "
            "Schematic level: the hand-written frast_drvslice and frast_casbias, the kit's models, "
            "each MOS corner of cornerMOSlv.lib.", "",
-           f"Strength 1 is one of today's frast_drvslice; every prediction's load is "
+           f"Strength 1 is the first frast_drvslice's (path a's schematic scaled down); every prediction's load is "
            f"load.stated + load.pad_own = {load * 1e12:g} pF.", "",
            "## Chosen", "",
            "| path | strength | on in |", "|---|---|---|",
