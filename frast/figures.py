@@ -12,6 +12,7 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     reported <scenario>: worst pair|forward   V, a scenario reported, not gated
     floorplan under rails                      um2 of a cell's Metal3..TopMetal2 under the
                                                pad slot's rails, placed where it plans (frast.floorplan)
+    floorplan outside the slot                 um2 of its boundary outside the pad slot there
 
 each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
 than the light one (load_tag: a stage's HELD_LOADS add the stated load).

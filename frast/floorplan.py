@@ -71,6 +71,16 @@ def under_rails(layout_gds, cell, at):
     return out
 
 
+def outside(layout_gds, cell, at):
+    """um2 of the cell's boundary, placed at `at`, outside the slot."""
+    w, h, _ = slot()
+    ly = db.Layout()
+    ly.read(str(layout_gds))
+    b = ly.cell(cell).dbbox_per_layer(draw.li(ly, "prBoundary")).moved(*at)
+    inside = b & db.DBox(0, 0, w, h)
+    return b.area() - (inside.area() if not inside.empty() else 0.0)
+
+
 def fits(layout_gds, cell, at):
     """Why the cell's boundary, placed at `at`, leaves the slot, or None."""
     w, h, _ = slot()

@@ -262,6 +262,8 @@ class Stages(Steps):
             at = self.mod.slot_place(report._area(self.layout(), self.cell)[0])
             under = floorplan.under_rails(self.layout(), self.cell, at)
             regen["floorplan under rails"] = figures.figure(sum(under.values()), "um2")
+            regen["floorplan outside the slot"] = figures.figure(
+                floorplan.outside(self.layout(), self.cell, at), "um2")
         if self.points is not None:
             # a bench on a subset of the PVT points has no worst case to state
             regen = {k: v for k, v in regen.items() if not k.startswith(("stress ", "forward "))}

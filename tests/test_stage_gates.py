@@ -253,3 +253,14 @@ def test_the_required_power_up_order_is_gated_and_the_other_reported(tmp_path):
     vdd_first.stress = {"MD1P_a": {"GD": 1.33}}
     st.results.update(held=[held_run], power_up=[vdd_first, io_first], tolerance=[])
     assert st.stress()["oxide"] and st.stress()["misses"] == []
+
+
+def test_the_floor_plan_measures_what_leaves_the_slot(tmp_path):
+    from frast import floorplan
+    gds = _planted(tmp_path, "Metal2", (0, 0, 2, 1))          # a 10 x 10 um boundary
+    assert floorplan.outside(gds, "planted", (70, 0)) == pytest.approx(0.0)
+    assert floorplan.outside(gds, "planted", (70.01, 0)) == pytest.approx(0.1)
+    assert floorplan.outside(gds, "planted", (-1, 170)) == pytest.approx(10.0)
+    figs = {**_met_figures(), "floorplan outside the slot": {"value": 0.01, "unit": "um2"}}
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == [
+        f"not met and not in UNMET.md: {STAGE}: floorplan outside the slot (0.01 um2)"]

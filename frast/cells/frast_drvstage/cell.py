@@ -29,6 +29,10 @@ from ...draw import box
 CELL = "frast_drvstage"
 # the paths, left to right: (path, its cell)
 PATHS = (("a", "frast_drvslice"), ("b", "frast_drvslice_b"), ("c", "frast_drvslice_c"))
+# The trackers: as many frast_casbias as paths.toml [tracker] casbias says,
+# each with its own hold MIMs (mims.py adds the rest of the hold
+# capacitance): XT1, XT2, ... (an instance's inner nets are <net>_T1 ...)
+TRACKERS = tuple(f"T{j + 1}" for j in range(mims.trackers()))
 SUBCELLS = ("frast_casbias",) + tuple(c for _, c in PATHS)
 DEVICES = {}
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
@@ -53,17 +57,21 @@ def layout(ly, devices, subcells):
             raise ValueError(f"{CELL}: frast_casbias is {hc} um tall and {c} {hs}: "
                              f"both must be drawn in frast/frame.py's HEIGHT")
     top = ly.create_cell(CELL)
-    placements = [("XT", db.DTrans(0, 0))]
-    x0 = _width(cb, ly)
+    # the trackers side by side, every second one mirrored, the last one as
+    # drawn so that path a abuts its right edge as it always has
+    wc, k = _width(cb, ly), len(TRACKERS)
+    placements = [(f"X{t}", db.DTrans(db.DTrans.M90, (j + 1) * wc, 0) if (k - 1 - j) % 2 else db.DTrans(j * wc, 0))
+                  for j, t in enumerate(TRACKERS)]
+    x0 = k * wc
     for i, (path, c) in enumerate(PATHS):
         ws = _width(subcells[c], ly)
         placements.append((f"X{path}", db.DTrans(db.DTrans.M90, x0 + ws, 0) if i % 2 else db.DTrans(x0, 0)))
         x0 += ws
-    cell_of = {"XT": cb, **{f"X{p}": subcells[c] for p, c in PATHS}}
+    cell_of = {**{f"X{t}": cb for t in TRACKERS}, **{f"X{p}": subcells[c] for p, c in PATHS}}
     for inst, t in placements:
         top.insert(db.DCellInstArray(cell_of[inst].cell_index(), t))
     # the rest of the hold capacitance on GN3 and GP3, over the slices (mims.py)
-    mims.draw(top, ly, _width(cb, ly), x0)
+    mims.draw(top, ly, k * wc, x0)
     # the stage's pins: each subcell pin shape whose net is a stage port
     # (build.label_instances labels them; the shapes make them LEF pins)
     ports = set(cells.ports(CELL))
@@ -184,8 +192,9 @@ def gates(figs):
     and within the kit's reference pad's (rate.reference_pad, its Liberty
     at the same load); and each edge's slew spread over the corners with
     the codes no larger than with every path on (the mission's acceptance
-    figure, here at stage level); and none of its Metal3..TopMetal2 under the
-    pad slot's rails where it is planned (slot_place)."""
+    figure, here at stage level); and, where it is planned in the pad slot
+    (slot_place), none of it outside the slot and none of its Metal3 to
+    TopMetal2 under the slot's rails."""
     from ... import figures, kitpad
     ref = kitpad.reference()
     typical, t = spec.value("pvt.mos_corners")[0], spec.value("pvt.nominal_temperature")
@@ -199,6 +208,7 @@ def gates(figs):
             if unc in figs:
                 out[figures.spread_key(edge, mode, PATTERN_LOAD, "compensated")] = (figs[unc]["value"], "ps")
     out["floorplan under rails"] = (0.0, "um2")
+    out["floorplan outside the slot"] = (0.0, "um2")
     return out
 
 

@@ -98,6 +98,13 @@ PATHS = ("a", "b", "c")
 PATHS_TOML = "paths.toml"
 # the first stage: one frast_casbias to three equal slices of strength 1
 FIRST_SLICES = 3
+# The frast_casbias the stage places (their devices in parallel, each with
+# its hold MIMs): post-layout, with one, GN3 stays 1.40 V above PAD when the
+# stage pulls PAD down fast at the light load (the MIMs hold GN3 while one
+# tracker's MHN drains it): gate oxides over the limit; with four none is
+# (studies/trackers/table.md, the extracted stage with the trackers'
+# devices multiplied)
+CASBIAS = 4
 DERIVATION_MD = "derivation.md"
 # the detector's report, where its codes at every corner and temperature are read
 DETECTOR_REPORT = REPO / "reports" / "pvt_detector.md"
@@ -459,7 +466,7 @@ def derive(run_dir, log=print):
     # frast_casbias cannot hold GN3 and GP3 against a stage many times
     # today's (the one-tracker runs below show it)
     fit = runner.fanout(lambda S: transient(typ, t_nom, high, {"a": S}, ("a",), ("a",),
-                                            run_dir / "fit", f"fit_{S}", 1, tracker_strength(S)),
+                                            run_dir / "fit", f"fit_{S}", CASBIAS, tracker_strength(S)),
                         FIT_STRENGTHS, progress="derive: fit runs")
     (S1, S2), (f1, f2) = FIT_STRENGTHS, fit
     need = {}
@@ -476,7 +483,7 @@ def derive(run_dir, log=print):
         k, strengths = best_integers(cur, codes, ab)
         tracker = tracker_strength(sum(strengths.values()))
         tt = transient(typ, t_nom, high, strengths, ON["typical"], ON["typical"], run_dir / "scale",
-                       f"scale_{ab}", 1, tracker)
+                       f"scale_{ab}", CASBIAS, tracker)
         log(f"derive: a, b, c = {strengths['a']}, {strengths['b']}, {strengths['c']}, hold MIMs x {tracker}: "
             f"at {typ} rise {_ns(tt['rise'])} ns, fall {_ns(tt['fall'])} ns")
         if all(tt[e] is not None and tt[e] <= target[e] for e in ("rise", "fall")):
@@ -499,7 +506,7 @@ def derive(run_dir, log=print):
     log(f"derive: predictions, {len(todo)} transients")
     name = lambda r: f"{r[0]}_{r[1]:g}_{r[2]:g}_up{''.join(r[3])}_dn{''.join(r[4])}"
     res = dict(zip(todo, runner.fanout(lambda r: transient(*r[:3], strengths, r[3], r[4],
-                                                           run_dir / "predict", name(r), 1, tracker),
+                                                           run_dir / "predict", name(r), CASBIAS, tracker),
                                        todo, progress="derive: predictions")))
     pred = {k: res[(k[0], k[1], k[2], *v)] for k, v in runs.items()}
     # the same paths at the typical corner with one today's frast_casbias,
@@ -511,7 +518,7 @@ def derive(run_dir, log=print):
                             f"trackers_{r[0]:g}_{r[1]}_{r[2]}", r[1], r[2]), alt,
         progress="derive: tracker runs")))
     for m in modes:
-        trackers[m, 1, tracker] = pred[typ, t_nom, m, "code"]
+        trackers[m, CASBIAS, tracker] = pred[typ, t_nom, m, "code"]
     return dict(codes=codes, ref=ref, target=target, cur=cur, ratio=ratio, need=need, fit=fit,
                 strengths=strengths, tracker=tracker, criterion=k, own=own, pred=pred, tt_check=tt,
                 trackers=trackers)
@@ -560,9 +567,11 @@ def write_toml(table, path):
              "# the drawing realises strength s as s times its fingers.  Path a is always on; the",
              "# detectors' slow code turns on a+b+c, the typical a+b, the fast a.", "",
              "[strength]", f"a = {s['a']}", f"b = {s['b']}", f"c = {s['c']}", "",
-             "[tracker]", "# the hold capacitance on GN3 and GP3 in multiples of frast_casbias's MIMs (its",
-             "# devices as they are): today's ratio, one tracker's to the stage's three slices of strength 1",
-             f"mim = {table['tracker']}", "",
+             "[tracker]", "# the hold capacitance on GN3 and GP3 in multiples of one frast_casbias's MIMs:",
+             "# today's ratio, one tracker's to the stage's three slices of strength 1",
+             f"mim = {table['tracker']}",
+             "# the frast_casbias the stage places, each with its own hold MIMs (derive.py CASBIAS says why)",
+             f"casbias = {CASBIAS}", "",
              "[code]", "# NS NF PS PF as the PVT detectors read them (their report's re-measured codes)"]
     lines += [f"{_key(c, t)} = \"{v}\"" for (c, t), v in table["codes"].items()]
     lines += ["", "[current]",
@@ -624,7 +633,7 @@ def write_md(table, path, runtime=None):
            "| path | strength | on in |", "|---|---|---|",
            f"| a | {s['a']} | every code |", f"| b | {s['b']} | typical and slow |", f"| c | {s['c']} | slow |",
            "", f"Total {sum(s.values())} (today's stage: 3); the hold MIMs on GN3 and GP3 x "
-           f"{table['tracker']} (frast_casbias's devices as they are), today's one to three (see Trackers below). "
+           f"{table['tracker']} (from {CASBIAS} frast_casbias and the stage's own MIMs), today's one to three (see Trackers below). "
            f"Criterion: the least worst spread of the drive (I_eff x strength on) over the five corners "
            f"at {t_nom:g} C, taken over both sides and both VDDIO modes (one slice holds both stacks, so "
            f"one a:b:c serves both): {table['criterion']:.3f}. "

@@ -3,7 +3,8 @@
 The derivation (derive.py, paths.toml [tracker] mim) holds GN3 and GP3 with
 mim times frast_casbias's hold capacitance (its CGN3, GN3 to VDD, and CGP3,
 GP3 to VG2): frast_casbias draws one of each, so the stage adds the rest,
-(mim - 1) times each, as MIMs (cap_cmim, Magic's generator) of its own.
+(mim - casbias) times each (each of its frast_casbias brings one of each),
+as MIMs (cap_cmim, Magic's generator) of its own.
 
 Where: over the slices, which use Metal1 to Metal3 only, so Metal4, Metal5
 and TopMetal1 are free there (frast_casbias has its own Metal4 lanes, so the
@@ -119,6 +120,12 @@ def multiple():
     return tomllib.loads((HERE / "paths.toml").read_text())["tracker"]["mim"]
 
 
+def trackers():
+    """paths.toml [tracker] casbias: the frast_casbias the stage places,
+    each with its own hold MIMs."""
+    return tomllib.loads((HERE / "paths.toml").read_text())["tracker"]["casbias"]
+
+
 def _margins():
     """(Metal5 plate, TopMetal1) keep-off from the frame's top and bottom
     edges: half of each layer's spacing (nothing of this cell's own reaches
@@ -136,14 +143,15 @@ def longest_l():
 
 
 def sizes():
-    """{name: (w, l, n)}: n MIMs of w x l um in parallel, (mim - 1) times
-    frast_casbias's MIM of the same net, at the kit's cap_cmim density."""
+    """{name: (w, l, n)}: n MIMs of w x l um in parallel, (mim - casbias)
+    times frast_casbias's MIM of the same net (each frast_casbias brings
+    one), at the kit's cap_cmim density."""
     l = round(longest_l(), 2)
     if l < magic_devgen.CAP_MIN:
         raise ValueError(f"{CELL}: the frame ({frame.HEIGHT} um) holds no MIM")
     area, peri = density()
     tracker = tracker_sizes()
-    k = multiple() - 1
+    k = multiple() - trackers()
     out = {}
     for name, (card, _, _) in MIMS.items():
         target = k * farads(*tracker[card])

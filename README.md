@@ -54,7 +54,7 @@ The stage drives the spec's stated load: 5 pF on the board and the pad's own 0.2
 | file | what |
 |---|---|
 | `derive.py` | `python3 -m frast.cells.frast_drvstage.derive`: ngspice measures one path's current (today's first slice, strength 1) at every corner, temperature and VDDIO mode, both sides; it chooses integer strengths a, b, c whose drive, with each corner's code, is flattest over the five corners (both sides, both modes: one slice holds both stacks), scales a + b so that the typical corner's edges with its code are 15 % faster than the reference pad's at the stated load (its Liberty, `frast/kitpad.py`; the margin is for the layout's parasitics), grows the hold MIMs on GN3 and GP3 with the paths, and predicts every edge with the code and with every path on; it writes `paths.toml` and `derivation.md`. The flow's `derivation` stage runs it anew and holds the result to the committed files |
-| `paths.toml`, `derivation.md` | a, b, c = 14, 4, 1; the hold MIMs x 7 of frast_casbias's; the unit currents, the predictions, the spreads, the rates |
+| `paths.toml`, `derivation.md` | a, b, c = 15, 3, 2; the hold MIMs x 7 of frast_casbias's; the unit currents, the predictions, the spreads, the rates |
 | `slice.py` | the drawing the three paths share (`frast_drvslice` is path a, `frast_drvslice_b`, `frast_drvslice_c`): 4 x strength / 2 fingers of twice the first slice's widths, and the last predriver stages at strength x the first slice's |
 | `mims.py` | the rest of the hold capacitance on GN3 and GP3 (CGN3X, CGP3X), cap_cmim over the slices in the stage's own cell |
 | `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |

@@ -8,19 +8,19 @@ Strength 1 is the first frast_drvslice's (path a's schematic scaled down); every
 
 | path | strength | on in |
 |---|---|---|
-| a | 15 | every code |
-| b | 3 | typical and slow |
-| c | 2 | slow |
+| a | 17 | every code |
+| b | 2 | typical and slow |
+| c | 4 | slow |
 
-Total 20 (today's stage: 3); the hold MIMs on GN3 and GP3 x 7 (frast_casbias's devices as they are), today's one to three (see Trackers below). Criterion: the least worst spread of the drive (I_eff x strength on) over the five corners at 27 C, taken over both sides and both VDDIO modes (one slice holds both stacks, so one a:b:c serves both): 1.223. The scale: a+b = 18, the least integer whose typical-code edges at mos_tt, 27 C, 2.4 V are 15% faster than the reference pad.
+Total 23 (today's stage: 3); the hold MIMs on GN3 and GP3 x 8 (from 4 frast_casbias and the stage's own MIMs), today's one to three (see Trackers below). Criterion: the least worst spread of the drive (I_eff x strength on) over the five corners at 27 C, taken over both sides and both VDDIO modes (one slice holds both stacks, so one a:b:c serves both): 1.213. The scale: a+b = 19, the least integer whose typical-code edges at mos_tt, 27 C, 2.4 V are 15% faster than the reference pad.
 
 ### The ratio each side asks for
 
 | side | best a:b:c (continuous, a = 1) | its spread | best integers at this a+b | its spread | the chosen a:b:c's spread on this side |
 |---|---|---|---|---|---|
-| N (pull-down, NS NF) | 1 : 0.05 : 0.17 | 1.092 | 17 : 1 : 3 | 1.107 | 1.195 |
-| P (pull-up, PS PF) | 1 : 0.14 : 0.29 | 1.143 | 14 : 4 : 2 | 1.146 | 1.223 |
-| both | 1 : 0.07 : 0.27 | 1.210 | 15 : 3 : 2 | 1.223 | 1.223 |
+| N (pull-down, NS NF) | 1 : 0.05 : 0.17 | 1.092 | 18 : 1 : 3 | 1.096 | 1.213 |
+| P (pull-up, PS PF) | 1 : 0.14 : 0.29 | 1.143 | 16 : 3 : 4 | 1.153 | 1.205 |
+| both | 1 : 0.07 : 0.27 | 1.210 | 17 : 2 : 4 | 1.213 | 1.213 |
 
 The N side alone wants 1 : 0.05 : 0.17, the P side 1 : 0.14 : 0.29: the sides want different ratios. The shared paths cost each side its spread above (last column against the fifth column's own best); a path of a strength per side (drawn as two widths in one slice) would give each side its own row.
 
@@ -64,10 +64,10 @@ Drive at 27 C relative to mos_tt (I_eff x strength on, the point's code; uncompe
 
 | VDDIO | side | mos_tt | mos_ss | mos_ff | mos_sf | mos_fs | spread | uncompensated spread |
 |---|---|---|---|---|---|---|---|---|
-| 2.4 V | N | 1.000 | 0.949 | 0.946 | 1.025 | 0.892 | 1.149 | 1.330 |
-| 2.4 V | P | 1.000 | 0.885 | 1.082 | 0.949 | 0.988 | 1.223 | 1.631 |
-| 1.2 V | N | 1.000 | 0.981 | 0.915 | 1.046 | 0.875 | 1.195 | 1.243 |
-| 1.2 V | P | 1.000 | 0.907 | 1.067 | 0.939 | 1.004 | 1.177 | 1.569 |
+| 2.4 V | N | 1.000 | 1.034 | 1.016 | 1.116 | 0.957 | 1.166 | 1.330 |
+| 2.4 V | P | 1.000 | 0.964 | 1.162 | 1.019 | 1.076 | 1.205 | 1.631 |
+| 1.2 V | N | 1.000 | 1.069 | 0.982 | 1.139 | 0.940 | 1.213 | 1.243 |
+| 1.2 V | P | 1.000 | 0.988 | 1.146 | 1.008 | 1.094 | 1.160 | 1.569 |
 
 ## Scale
 
@@ -75,12 +75,12 @@ Reference: the kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty) at 5 pF:
 
 | fit at | trackers | rise | fall |
 |---|---|---|---|
-| one path of strength 3 | x 1 | 6.797 ns | 4.167 ns |
-| one path of strength 24 | x 8 | 0.869 ns | 0.562 ns |
+| one path of strength 3 | x 1 | 7.003 ns | 4.327 ns |
+| one path of strength 24 | x 8 | 0.889 ns | 0.571 ns |
 
-slew = k0 + k1 / S: rise: k0 0.023 ns, k1 20.32 ns, S >= 17.83; fall: k0 0.048 ns, k1 12.36 ns, S >= 11.87
+slew = k0 + k1 / S: rise: k0 0.016 ns, k1 20.96 ns, S >= 18.28; fall: k0 0.035 ns, k1 12.88 ns, S >= 12.21
 
-The chosen paths at mos_tt, 27 C, 2.4 V, typical code (a+b): rise 1.147 ns, fall 0.725 ns. The rise sets the scale: the fall alone would ask a+b >= 11.9, so the N stack, at today's ratio of N to P width in a slice, is stronger than the target needs.
+The chosen paths at mos_tt, 27 C, 2.4 V, typical code (a+b): rise 1.125 ns, fall 0.708 ns. The rise sets the scale: the fall alone would ask a+b >= 12.2, so the N stack, at today's ratio of N to P width in a slice, is stronger than the target needs.
 
 ## Predicted edges
 
@@ -90,50 +90,50 @@ The stage (trackers, paths a, b, c) into the load, from its operating point pull
 
 | corner | temperature | code | rise (code) | fall (code) | delay rise (code) | delay fall (code) | rise (all) | fall (all) | delay rise (all) | delay fall (all) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | -40 C | 0101 | 1.307 | 0.831 | 0.884 | 0.770 | 0.978 | 0.632 | 0.704 | 0.649 |
-| mos_ss | -40 C | 0100 | 1.341 | 0.965 | 0.947 | 0.898 | 1.206 | 0.733 | 0.872 | 0.754 |
-| mos_ff | -40 C | 0101 | 1.023 | 0.723 | 0.699 | 0.656 | 0.766 | 0.550 | 0.559 | 0.552 |
-| mos_sf | -40 C | 0101 | 1.153 | 0.895 | 0.806 | 0.795 | 0.863 | 0.678 | 0.648 | 0.663 |
-| mos_fs | -40 C | 0110 | 1.090 | 0.774 | 0.762 | 0.747 | 1.090 | 0.591 | 0.763 | 0.635 |
-| mos_tt | 27 C | 0000 | 1.147 | 0.725 | 0.804 | 0.721 | 1.031 | 0.657 | 0.741 | 0.679 |
-| mos_ss | 27 C | 1010 | 1.280 | 0.766 | 0.924 | 0.796 | 1.280 | 0.766 | 0.924 | 0.796 |
-| mos_ff | 27 C | 0101 | 1.073 | 0.759 | 0.734 | 0.685 | 0.802 | 0.578 | 0.588 | 0.578 |
-| mos_sf | 27 C | 1001 | 1.212 | 0.705 | 0.848 | 0.692 | 0.907 | 0.705 | 0.681 | 0.692 |
-| mos_fs | 27 C | 0110 | 1.153 | 0.809 | 0.806 | 0.784 | 1.153 | 0.619 | 0.807 | 0.667 |
-| mos_tt | 125 C | 1000 | 1.180 | 0.736 | 0.838 | 0.735 | 1.061 | 0.736 | 0.773 | 0.735 |
-| mos_ss | 125 C | 1010 | 1.319 | 0.855 | 0.964 | 0.865 | 1.319 | 0.855 | 0.964 | 0.865 |
-| mos_ff | 125 C | 1001 | 1.103 | 0.658 | 0.763 | 0.628 | 0.825 | 0.657 | 0.615 | 0.628 |
-| mos_sf | 125 C | 1000 | 1.039 | 0.788 | 0.768 | 0.750 | 0.934 | 0.788 | 0.712 | 0.750 |
-| mos_fs | 125 C | 1010 | 1.187 | 0.700 | 0.841 | 0.725 | 1.187 | 0.700 | 0.841 | 0.725 |
+| mos_tt | -40 C | 0101 | 1.192 | 0.758 | 0.814 | 0.725 | 0.876 | 0.569 | 0.644 | 0.610 |
+| mos_ss | -40 C | 0100 | 1.310 | 0.878 | 0.924 | 0.842 | 1.079 | 0.658 | 0.797 | 0.706 |
+| mos_ff | -40 C | 0101 | 0.935 | 0.663 | 0.645 | 0.617 | 0.687 | 0.497 | 0.513 | 0.519 |
+| mos_sf | -40 C | 0101 | 1.049 | 0.818 | 0.745 | 0.745 | 0.772 | 0.610 | 0.595 | 0.620 |
+| mos_fs | -40 C | 0110 | 0.979 | 0.706 | 0.695 | 0.705 | 0.979 | 0.533 | 0.696 | 0.598 |
+| mos_tt | 27 C | 0000 | 1.125 | 0.708 | 0.785 | 0.709 | 0.925 | 0.592 | 0.679 | 0.638 |
+| mos_ss | 27 C | 1010 | 1.147 | 0.688 | 0.845 | 0.747 | 1.147 | 0.688 | 0.845 | 0.747 |
+| mos_ff | 27 C | 0101 | 0.983 | 0.697 | 0.678 | 0.646 | 0.722 | 0.523 | 0.540 | 0.543 |
+| mos_sf | 27 C | 1001 | 1.106 | 0.636 | 0.784 | 0.647 | 0.813 | 0.636 | 0.626 | 0.648 |
+| mos_fs | 27 C | 0110 | 1.037 | 0.739 | 0.736 | 0.741 | 1.037 | 0.559 | 0.737 | 0.630 |
+| mos_tt | 125 C | 1000 | 1.162 | 0.666 | 0.819 | 0.690 | 0.955 | 0.666 | 0.710 | 0.691 |
+| mos_ss | 125 C | 1010 | 1.184 | 0.770 | 0.883 | 0.811 | 1.184 | 0.770 | 0.883 | 0.811 |
+| mos_ff | 125 C | 1001 | 1.015 | 0.597 | 0.707 | 0.590 | 0.745 | 0.597 | 0.567 | 0.590 |
+| mos_sf | 125 C | 1000 | 1.019 | 0.713 | 0.752 | 0.702 | 0.839 | 0.713 | 0.657 | 0.702 |
+| mos_fs | 125 C | 1010 | 1.071 | 0.633 | 0.770 | 0.683 | 1.071 | 0.633 | 0.770 | 0.683 |
 
 ### VDDIO = 1.2 V
 
 | corner | temperature | code | rise (code) | fall (code) | delay rise (code) | delay fall (code) | rise (all) | fall (all) | delay rise (all) | delay fall (all) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | -40 C | 0101 | 1.216 | 0.598 | 0.766 | 0.565 | 0.932 | 0.457 | 0.630 | 0.490 |
-| mos_ss | -40 C | 0100 | 1.427 | 0.665 | 0.947 | 0.650 | 1.302 | 0.509 | 0.883 | 0.564 |
-| mos_ff | -40 C | 0101 | 0.908 | 0.542 | 0.572 | 0.484 | 0.692 | 0.413 | 0.473 | 0.419 |
-| mos_sf | -40 C | 0101 | 1.058 | 0.632 | 0.684 | 0.569 | 0.808 | 0.479 | 0.568 | 0.489 |
-| mos_fs | -40 C | 0110 | 1.024 | 0.565 | 0.678 | 0.557 | 1.024 | 0.436 | 0.680 | 0.488 |
-| mos_tt | 27 C | 0000 | 1.004 | 0.534 | 0.657 | 0.541 | 0.908 | 0.484 | 0.613 | 0.515 |
-| mos_ss | 27 C | 1010 | 1.135 | 0.540 | 0.775 | 0.598 | 1.135 | 0.540 | 0.775 | 0.598 |
-| mos_ff | 27 C | 0101 | 0.938 | 0.583 | 0.589 | 0.510 | 0.712 | 0.445 | 0.488 | 0.441 |
-| mos_sf | 27 C | 1001 | 1.065 | 0.511 | 0.686 | 0.515 | 0.809 | 0.508 | 0.569 | 0.514 |
-| mos_fs | 27 C | 0110 | 0.998 | 0.604 | 0.658 | 0.589 | 0.998 | 0.466 | 0.659 | 0.515 |
-| mos_tt | 125 C | 1000 | 1.037 | 0.564 | 0.684 | 0.559 | 0.937 | 0.563 | 0.639 | 0.559 |
-| mos_ss | 125 C | 1010 | 1.149 | 0.623 | 0.792 | 0.650 | 1.149 | 0.623 | 0.792 | 0.650 |
-| mos_ff | 125 C | 1001 | 0.970 | 0.529 | 0.614 | 0.484 | 0.735 | 0.527 | 0.509 | 0.484 |
-| mos_sf | 125 C | 1000 | 0.924 | 0.591 | 0.633 | 0.561 | 0.835 | 0.590 | 0.593 | 0.561 |
-| mos_fs | 125 C | 1010 | 1.033 | 0.546 | 0.688 | 0.560 | 1.033 | 0.546 | 0.688 | 0.560 |
+| mos_tt | -40 C | 0101 | 1.042 | 0.559 | 0.684 | 0.544 | 0.785 | 0.422 | 0.559 | 0.470 |
+| mos_ss | -40 C | 0100 | 1.261 | 0.620 | 0.873 | 0.624 | 1.064 | 0.469 | 0.769 | 0.540 |
+| mos_ff | -40 C | 0101 | 0.801 | 0.509 | 0.526 | 0.467 | 0.602 | 0.383 | 0.433 | 0.403 |
+| mos_sf | -40 C | 0101 | 0.922 | 0.592 | 0.621 | 0.547 | 0.694 | 0.443 | 0.513 | 0.469 |
+| mos_fs | -40 C | 0110 | 0.842 | 0.526 | 0.584 | 0.536 | 0.842 | 0.402 | 0.585 | 0.468 |
+| mos_tt | 27 C | 0000 | 0.958 | 0.535 | 0.641 | 0.541 | 0.799 | 0.448 | 0.567 | 0.495 |
+| mos_ss | 27 C | 1010 | 0.985 | 0.498 | 0.707 | 0.573 | 0.985 | 0.498 | 0.707 | 0.573 |
+| mos_ff | 27 C | 0101 | 0.839 | 0.548 | 0.550 | 0.493 | 0.629 | 0.413 | 0.453 | 0.425 |
+| mos_sf | 27 C | 1001 | 0.953 | 0.475 | 0.641 | 0.495 | 0.715 | 0.471 | 0.529 | 0.494 |
+| mos_fs | 27 C | 0110 | 0.877 | 0.564 | 0.607 | 0.568 | 0.877 | 0.431 | 0.608 | 0.496 |
+| mos_tt | 125 C | 1000 | 0.993 | 0.526 | 0.670 | 0.540 | 0.827 | 0.524 | 0.593 | 0.539 |
+| mos_ss | 125 C | 1010 | 1.013 | 0.576 | 0.734 | 0.624 | 1.013 | 0.576 | 0.734 | 0.624 |
+| mos_ff | 125 C | 1001 | 0.869 | 0.494 | 0.574 | 0.469 | 0.650 | 0.492 | 0.473 | 0.469 |
+| mos_sf | 125 C | 1000 | 0.888 | 0.551 | 0.621 | 0.541 | 0.740 | 0.549 | 0.553 | 0.541 |
+| mos_fs | 125 C | 1010 | 0.908 | 0.506 | 0.636 | 0.540 | 0.908 | 0.506 | 0.636 | 0.540 |
 
 ## Spread (max/min of the slew over the corners at 27 C)
 
 | VDDIO | edge | compensated (code) | uncompensated (all on) |
 |---|---|---|---|
-| 2.4 V | rise | 1.193 | 1.595 |
-| 2.4 V | fall | 1.147 | 1.324 |
-| 1.2 V | rise | 1.210 | 1.594 |
-| 1.2 V | fall | 1.181 | 1.214 |
+| 2.4 V | rise | 1.166 | 1.589 |
+| 2.4 V | fall | 1.161 | 1.315 |
+| 1.2 V | rise | 1.174 | 1.567 |
+| 1.2 V | fall | 1.188 | 1.204 |
 
 ## Highest data rate
 
@@ -141,10 +141,10 @@ At 27 C with the point's code: each edge's 10-90 % within half a bit, so 1 / (2 
 
 | corner | VDDIO | rate | required |
 |---|---|---|---|
-| mos_tt | 2.4 V | 436 Mbit/s | 400 Mbit/s |
-| mos_tt | 1.2 V | 498 Mbit/s | 400 Mbit/s |
-| mos_ss | 2.4 V | 391 Mbit/s | 400 Mbit/s |
-| mos_ss | 1.2 V | 440 Mbit/s | 400 Mbit/s |
+| mos_tt | 2.4 V | 445 Mbit/s | 400 Mbit/s |
+| mos_tt | 1.2 V | 522 Mbit/s | 400 Mbit/s |
+| mos_ss | 2.4 V | 436 Mbit/s | 400 Mbit/s |
+| mos_ss | 1.2 V | 508 Mbit/s | 400 Mbit/s |
 
 ## IOVDD at mos_tt, 27 C, the point's code
 
@@ -152,37 +152,37 @@ Peak current out of IOVDD and its energy per edge (over the edge's hold, 2000 st
 
 | VDDIO | edge | peak | energy | static at the end |
 |---|---|---|---|---|
-| 2.4 V | rise | 10.7 mA | 34.21 pJ | 8.98 uA |
-| 2.4 V | fall | 1.5 mA | 0.46 pJ | 13.57 uA |
-| 1.2 V | rise | 7.4 mA | 9.03 pJ | 7.04 uA |
-| 1.2 V | fall | 1.5 mA | 0.23 pJ | 13.78 uA |
+| 2.4 V | rise | 11.3 mA | 35.19 pJ | 10.75 uA |
+| 2.4 V | fall | 1.6 mA | 0.49 pJ | 14.14 uA |
+| 1.2 V | rise | 7.9 mA | 9.33 pJ | 7.03 uA |
+| 1.2 V | fall | 1.6 mA | 0.24 pJ | 14.33 uA |
 
 ## Trackers
 
-One today's frast_casbias drives GN3 and GP3 into three slices of strength 1; the paths here are 20. Through MN3's and MP3's gate-drain capacitance a PAD edge pulls GN3 and GP3 along; the trackers' hold MIMs (CGN3, CGP3) are what holds them. At mos_tt, 27 C, typical code, the chosen paths with the trackers' devices x d and hold MIMs x m: slews, ns, and GN3, GP3 (min, max) during the edges, V.
+One today's frast_casbias drives GN3 and GP3 into three slices of strength 1; the paths here are 23. Through MN3's and MP3's gate-drain capacitance a PAD edge pulls GN3 and GP3 along; the trackers' hold MIMs (CGN3, CGP3) are what holds them. At mos_tt, 27 C, typical code, the chosen paths with the trackers' devices x d and hold MIMs x m: slews, ns, and GN3, GP3 (min, max) during the edges, V.
 
 | VDDIO | d | m | rise | fall | GN3 | GP3 |
 |---|---|---|---|---|---|---|
-| 2.4 V | 1 | 1 | 1.481 | 0.843 | 1.014, 2.364 | -0.182, 1.483 |
-| 2.4 V | 1 | 7 | 1.147 | 0.725 | 1.198, 2.011 | 0.405, 1.212 |
-| 2.4 V | 7 | 7 | 1.203 | 0.757 | 1.178, 2.039 | 0.405, 1.216 |
-| 1.2 V | 1 | 1 | 1.517 | 0.634 | 0.992, 1.615 | -0.509, 0.477 |
-| 1.2 V | 1 | 7 | 1.004 | 0.534 | 1.161, 1.431 | -0.315, 0.182 |
-| 1.2 V | 7 | 7 | 1.004 | 0.568 | 1.149, 1.400 | -0.229, 0.174 |
+| 2.4 V | 1 | 1 | 1.478 | 0.810 | 0.991, 2.446 | -0.274, 1.520 |
+| 2.4 V | 4 | 8 | 1.125 | 0.708 | 1.190, 2.036 | 0.405, 1.217 |
+| 2.4 V | 8 | 8 | 1.154 | 0.728 | 1.177, 2.039 | 0.405, 1.216 |
+| 1.2 V | 1 | 1 | 1.493 | 0.620 | 0.971, 1.634 | -0.530, 0.482 |
+| 1.2 V | 4 | 8 | 0.958 | 0.535 | 1.151, 1.403 | -0.255, 0.166 |
+| 1.2 V | 8 | 8 | 0.970 | 0.551 | 1.148, 1.403 | -0.232, 0.169 |
 
 The trackers' outputs during the edges (min, max), V, at the nominal temperature, the point's code:
 
 | corner | VDDIO | GN3 | GP3 |
 |---|---|---|---|
-| mos_tt | 2.4 V | 1.198, 2.011 | 0.405, 1.212 |
-| mos_ss | 2.4 V | 1.198, 1.959 | 0.456, 1.210 |
-| mos_ff | 2.4 V | 1.198, 2.058 | 0.358, 1.215 |
-| mos_sf | 2.4 V | 1.198, 1.982 | 0.370, 1.211 |
-| mos_fs | 2.4 V | 1.198, 2.038 | 0.442, 1.213 |
-| mos_tt | 1.2 V | 1.161, 1.431 | -0.315, 0.182 |
-| mos_ss | 1.2 V | 1.166, 1.425 | -0.308, 0.192 |
-| mos_ff | 1.2 V | 1.155, 1.428 | -0.309, 0.181 |
-| mos_sf | 1.2 V | 1.157, 1.409 | -0.332, 0.190 |
-| mos_fs | 1.2 V | 1.164, 1.448 | -0.289, 0.173 |
+| mos_tt | 2.4 V | 1.190, 2.036 | 0.405, 1.217 |
+| mos_ss | 2.4 V | 1.195, 1.990 | 0.455, 1.215 |
+| mos_ff | 2.4 V | 1.185, 2.076 | 0.359, 1.220 |
+| mos_sf | 2.4 V | 1.190, 2.005 | 0.370, 1.217 |
+| mos_fs | 2.4 V | 1.191, 2.064 | 0.442, 1.217 |
+| mos_tt | 1.2 V | 1.151, 1.403 | -0.255, 0.166 |
+| mos_ss | 1.2 V | 1.154, 1.413 | -0.260, 0.179 |
+| mos_ff | 1.2 V | 1.149, 1.393 | -0.245, 0.165 |
+| mos_sf | 1.2 V | 1.148, 1.380 | -0.282, 0.174 |
+| mos_fs | 1.2 V | 1.154, 1.431 | -0.228, 0.169 |
 
 Runs: 91 ngspice runs, one thread each.
