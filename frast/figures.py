@@ -168,6 +168,14 @@ def collect_codes(runs):
     return out
 
 
+def derived(key):
+    """A figure not measured by a run of its own, so not re-measured by a
+    deck of its own: a spread is the difference of two slews each
+    re-measured (the report gives it from the independent slews too); a
+    floor plan's area is geometry (KLayout's booleans on the layout)."""
+    return key.startswith(("spread ", "floorplan "))
+
+
 def write(figs, path):
     """JSON, one figure a line, so a review shows each changed figure."""
     lines = [f" {json.dumps(k)}: {json.dumps(f, sort_keys=True)}" for k, f in sorted(figs.items())]

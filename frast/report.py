@@ -204,10 +204,19 @@ def _codes_section(st):
             "path on; the gates: the typical corner's slew with its code within half a bit of the spec's data "
             "rate and within the reference pad's, the compensated spread no larger than the uncompensated.", "",
             "| figure | value | limit | |", "|---|---|---|---|"]
+    rem = _remeasured(st)
+
+    def independent_spread(k):
+        """The spread of k from the independent deck's slews, or '-'."""
+        edge, mode, which = k.split()[2], float(k.split()[3].rstrip("V")), k.split()[-1]
+        tr = figures.CODE_EDGES[edge][0 if which == "compensated" else 1]
+        xs = [rem.get(key("slew", tr, mode, c)) for c in spec.value("pvt.mos_corners")]
+        return "-" if None in xs else f"{(max(x.independent for x in xs) - min(x.independent for x in xs)) * 1e12:.1f}"
     for k in sorted(gates):
         v = regen.get(k, {}).get("value")
         lim, unit = gates[k]
-        out.append(f"| `{k}` | {v} {unit} | {lim:g} {unit} | {'met' if v is not None and v <= lim else 'UNMET'} |")
+        shown = f"{v} {unit}" + (f" (independent: {independent_spread(k)} ps)" if k.startswith("spread ") else "")
+        out.append(f"| `{k}` | {shown} | {lim:g} {unit} | {'met' if v is not None and v <= lim else 'UNMET'} |")
     for m in spec.value("supply.vddio_modes"):
         for edge in ("rise", "fall"):
             k = figures.spread_key(edge, m, load, "uncompensated")

@@ -6,7 +6,7 @@ import ast
 
 import pytest
 
-from frast import agreement, cells, flow, model, spec
+from frast import agreement, cells, figures, flow, model, spec
 from frast.signoff import held, sim
 
 pytestmark = pytest.mark.signoff
@@ -86,13 +86,18 @@ def test_post_layout_follows_model(st, corner):
 
 
 def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
+    """Every ordered pair of held states at every PVT point and every load,
+    and the data pattern from every held state at its load."""
     runs = hst.held()
     states = list(hst.mod.HELD)
     edges = {f"{a}>{b}" for a in states for b in states if a != b}
+    patterns = {f"{a}>pattern" for a in states} if getattr(hst.mod, "PATTERN", None) else set()
     points = set(held.runs())
-    assert {r.transition for r in runs} == edges
+    loads = held.held_loads(hst.mod)
+    assert {r.transition for r in runs} == edges | patterns
     assert {(r.mode, r.corner, r.temp) for r in runs} == points
-    assert len(runs) == len(edges) * len(points)
+    assert {r.load for r in runs} == set(loads)
+    assert len(runs) == len(points) * (len(edges) * len(loads) + len(patterns))
 
 
 def test_held_bench_never_drives_both_paths(hst):
@@ -128,7 +133,7 @@ def test_committed_figures_equal_the_measured_ones(hst):
 def test_every_stress_maximum_and_timing_figure_is_remeasured(hst):
     """Every figure has a row, and each row's value is in its deck's own log."""
     rows = hst.remeasure()
-    assert {r.key for r in rows} == set(hst.figures()["regenerated"])
+    assert {r.key for r in rows} == {k for k in hst.figures()["regenerated"] if not figures.derived(k)}
     unread = []
     for r in rows:
         try:

@@ -141,8 +141,10 @@ def deck(case, measures):
               "set num_threads=1",
               f"tran {step} {case['t_end']} 0 {step}"]
     out = mod.OUTPUT.lower()
-    # static currents: read at the end of the lead hold, in the settled start state
-    t_static = case["t_first"] - step
+    # static currents: read at t = 0, the start state's operating point (the
+    # bench's definition; a node that floats in a held state, as GN3 and GP3
+    # may at VDDIO = VDD, drifts during the lead hold and takes its currents along)
+    t_static = 0
     wells = _wells(case["netlist"], mod)
     for k, m in enumerate(measures):
         tag = measure_name(k)

@@ -54,9 +54,11 @@ The stage drives the spec's stated load: 5 pF on the board and the pad's own 0.2
 | file | what |
 |---|---|
 | `derive.py` | `python3 -m frast.cells.frast_drvstage.derive`: ngspice measures one path's current (today's first slice, strength 1) at every corner, temperature and VDDIO mode, both sides; it chooses integer strengths a, b, c whose drive, with each corner's code, is flattest over the five corners (both sides, both modes: one slice holds both stacks), scales a + b so that the typical corner's edges with its code are 15 % faster than the reference pad's at the stated load (its Liberty, `frast/kitpad.py`; the margin is for the layout's parasitics), grows the hold MIMs on GN3 and GP3 with the paths, and predicts every edge with the code and with every path on; it writes `paths.toml` and `derivation.md`. The flow's `derivation` stage runs it anew and holds the result to the committed files |
-| `paths.toml`, `derivation.md` | a, b, c = 15, 3, 2; the hold MIMs x 7 of frast_casbias's; the unit currents, the predictions, the spreads, the rates |
+| `paths.toml`, `derivation.md` | a, b, c = 17, 2, 4; four frast_casbias (`casbias`) and hold MIMs x 8 of one frast_casbias's (`mim`); the unit currents, the predictions, the spreads, the rates |
 | `slice.py` | the drawing the three paths share (`frast_drvslice` is path a, `frast_drvslice_b`, `frast_drvslice_c`): 4 x strength / 2 fingers of twice the first slice's widths, and the last predriver stages at strength x the first slice's |
 | `mims.py` | the rest of the hold capacitance on GN3 and GP3 (CGN3X, CGP3X), cap_cmim over the slices in the stage's own cell |
+
+The trackers: the derivation's hold MIMs keep GN3 still while PAD falls fast, and post-layout one frast_casbias's MHN drained them too slowly (GN3 1.40 V above PAD, across gate oxides); four in parallel keep every oxide within the limit (`studies/trackers/`: the extracted stage with the trackers' devices multiplied). The stage is then 113.8 um wide, wider than the pad slot; the floor plan's gates say by how much, and the stage's Metal3 tracks, frast_casbias's Metal4 lanes and the MIMs lie under the slot's rails. Both are UNMET.md rows; the stage will need its tracks on Metal2 and a second row of cells (or taller paths) before the pad is assembled.
 | `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |
 
 Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); and the gates: the typical corner's slew with its code within half a bit and within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the highest data rate at mos_tt and mos_ss; the floor plan against the slot; the reported scenarios.
@@ -81,6 +83,7 @@ After a deliberate design change, `python3 -m frast.flow --recommit` copies the 
 Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued (Python's ThreadPoolExecutor takes runs first come, first served, so the pool is a priority queue of cores() worker threads, `runner.Pool`). The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
 
 Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
+- an extracted netlist writes a device's identical fingers once, with the kit model's multiplier (`pex.merged`: exact in a capacitance-only extraction, where a device's fingers share their nodes): the stage's 380 MOS elements are 92;
 - runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
 - a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
 - the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
@@ -128,7 +131,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | drc | `run_drc.py --no_density` on the cell and on 3 cells abutted, every second one mirrored | `frast/signoff/drc.py` |
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
 | lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
-| pex | klayout-pex 2.5D, capacitance (`--mode CC`): the stage's 900 held-state runs take about 3 CPU seconds each, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`) | `frast/signoff/pex.py` |
+| pex | klayout-pex 2.5D, capacitance (`--mode CC`): a held-state run of the stage takes about 2 CPU seconds, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`: D and S in name order with their areas and perimeters), a device's identical fingers once with the model's multiplier m (`pex.merged`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the highest data rate; the gates (`gates()`): the typical corner's slew with its code within half a bit of the data rate and within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |

@@ -29,15 +29,38 @@ so does a row for one that is built, or for none.
 
 | key | target | measured (worst run) | why, and what would meet it |
 |---|---|---|---|
-| `frast_drvstage: forward MFN_T DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the outside driver or the stage pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. The study (studies/drvstage/table.md, c18) met 0.295 V with a 9 um2 isolbox model; drawn, the well is six times larger. A smaller well (MFN, MRN, MRN2 packed tighter, gate contacts on the bars) or a stronger, earlier NR pull-down (a selector gated by PAD's fall) would meet it. |
-| `frast_drvstage: forward MRN_T DB` | <= 0.3 V | 0.662 V (2.4 V, mos_ss, -40 C, PU1>Z0) | MRN shares MFN's well and drain (PAD): the same junction as the row above. |
-| `frast_drvstage: forward MN3_a DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 in 100 ps (PU1>Z0, PU>Z0) NN2 discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well. A 50 % wider MN3 changed it by 5 mV (tried); the study's 0.282 V assumed a 16 um2 isolbox, drawn 25.8 um2. A well that follows the lower of PAD and NN2 (a selector, the study's c6/c7) made it worse at schematic level; a slower bus edge would meet it. |
-| `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Path b's MN3: the same junction as MN3_a's. |
-| `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.382 V (2.4 V, mos_ss, 125 C, PU1>Z0) | Path c's MN3: the same junction as MN3_a's. |
-| `frast_drvstage: forward MLP_T DB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. The mirror of the rows above; a smaller well or a stronger MHP would meet it. |
-| `frast_drvstage: forward MHP_T SB` | <= 0.3 V | 0.332 V (1.2 V, mos_ss, -40 C, PD1>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction. |
-| `frast_drvstage: forward MFP_T DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MFP (the pMOS diode PAD to GP3) sits in the NWell on NRP = max(PAD, GP3); PAD's p+ drain forward-biases into it when PAD rises faster than NRP follows (1.2 V mode). 3 mV over; the mirror of MFN's row. |
-| `frast_drvstage: forward MRP_T DB` | <= 0.3 V | 0.305 V (1.2 V, mos_ss, 27 C, PD1>Z1) | MRP shares MFP's NWell and drain (PAD): the same junction. |
+| `frast_drvstage: floorplan outside the slot` | <= 0 um2 | 1431.42 um2 | Placed in the pad slot (centred, from y = 5 um, `slot_place`), the stage is 113.76 um wide against the slot's 80 um: its four frast_casbias (46.1 um, studies/trackers/) and the paths at a, b, c = 17, 2, 4 (67.7 um) side by side. Two rows of cells (the trackers above the paths, the frame's tracks shared through a Metal2 column) or taller paths (S = 4, half the fingers) would fit it; the frame is 42.4 um of the slot's 163 um (y 5 to 168) that the kit's pads use. |
+| `frast_drvstage: floorplan under rails` | <= 0 um2 | 2022.31 um2 | The ring's rails cross the slot on Metal3 to TopMetal2 (the kit's sg13g2_io LEF): the stage's Metal3 tracks (frast/frame.py: VDD, V09, GN3, PAD, GP3, VG2, the full width), frast_casbias's Metal4 lanes and the hold MIMs (Metal5, TopMetal1: frast_casbias's and CGN3X/CGP3X) lie under them. Met by the tracks on Metal2 (the slices' vertical Metal2 straps and lanes then stop below and above them) and the MIMs built from the rails' own Metal5 (kit-notes: a rail's Metal5 as the bottom plate), which the pad's floor plan must settle. |
+| `frast_drvstage: forward MFN_T1 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the stage or the outside driver pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. studies/wells/: packing the well (37.5 um2, the smallest the rules draw) gives 0.50 V, MRN and MRN2 x 4 0.35 V; NR coupled to PAD by a 40 fF MIM meets it at schematic level (0.17 V), not yet drawn. |
+| `frast_drvstage: forward MRN_T1 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T1: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T2 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T2 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T3 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T3 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T4 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T4 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MLP_T1 DB` | <= 0.3 V | 0.346 V (1.2 V, mos_ss, -40 C, Z0>PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises from outside in the 1.2 V mode, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. studies/wells/: MHP x 4 gives 0.32 V, GP3's hold MIMs doubled 0.28 V but MP3's gate oxide 1.56 V; not met yet. |
+| `frast_drvstage: forward MHP_T1 SB` | <= 0.3 V | 0.346 V (1.2 V, mos_ss, -40 C, Z0>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction as MLP_T1's row. |
+| `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.303 V (2.4 V, mos_sf, 125 C, Z1>PD1) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 (Z1>PD1: path a then pulls), NN2 of the paths left off discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well (3 mV over). studies/wells/: NN2 coupled to PAD by 5 fF a unit of strength gives 0.16 V at schematic level. |
+| `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.302 V (2.4 V, mos_sf, 125 C, Z1>PD1) | Path c's MN3: the same junction as MN3_b's (2 mV over). |
+| `frast_drvstage: forward MP1_a DB` | <= 0.3 V | 0.302 V (2.4 V, mos_ff, -40 C, power-up VDD first 10ns) | At power-up (VDD first, VDDIO in 10 ns), path a's NP1 (MP1's drain) is coupled above IOVDD while IOVDD is still low: 2 mV over. A slower VDDIO ramp (10 us) stays within the limit. |
+| `frast_drvstage: forward MBP_a DB` | <= 0.3 V | 0.302 V (2.4 V, mos_ff, -40 C, power-up VDD first 10ns) | MBP, NP1's bleeder, shares MP1's drain and IOVDD NWell: the same junction as MP1_a's row. |
+| `frast_drvstage: forward isolbox NN1_a PW-NW` | <= 0.3 V | 0.414 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | At power-up with VDD first and VDDIO ramped in 10 ns, the isolated p-wells' NWell rings sit on IOVDD, still near 0, while V09 and GN3 rise with VDD and couple the p-wells (NN1, NN2: MN2's and MN3's sources; NR) up through the big stacks' gates: each p-well forward-biases into its ring until IOVDD catches up. With the 10 us ramp it stays within the limit. Met by rings that rise with VDD (a ring on the higher of VDD and IOVDD) or by the pad's power-on sequence holding V09 until VDDIO is up. |
+| `frast_drvstage: forward isolbox NN1_b PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN1_c PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_a PW-NW` | <= 0.3 V | 0.414 V (2.4 V, mos_tt, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_a into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_b PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_c PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T1 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T1 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T2 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T2 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T3 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T3 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T4 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T4 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.347 V (2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge after a 0 bit leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 27 mV past the limit (the held-state edges alone stay within it). studies/trackers/: the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
+| `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.347 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
+| `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.321 V (2.4 V, mos_ss, -40 C, 5.25pF PU>pattern) | Path b's MP3 in the same data pattern: the same pair as MP3_a's D-S row. |
+| `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.321 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
+| `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.334 V (2.4 V, mos_ss, -40 C, 5.25pF PU>pattern) | Path c's MP3 in the same data pattern: the same pair as MP3_a's D-S row. |
+| `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.334 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
 | `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |

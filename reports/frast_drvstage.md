@@ -2,8 +2,8 @@
 
 frast_drvstage: the driving stage: its three weighted paths and the frast_casbias trackers they share.
 
-- Area: 73.92 x 42.40 um = 3134.2 um2 (prBoundary).
-- Devices (hand-written schematic): MHN_T sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN_T sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR_T); MRN_T sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR_T, B NR_T); MRN2_T sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR_T, B NR_T); MHP_T sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP_T sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP_T); MRP_T sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP_T, B NRP_T); MRP2_T sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP_T, B NRP_T); MLN_T sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP_T sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3); MP1_a sg13_lv_pmos w=90u l=0.13u ng=30 (D NP1_a, G VG1_a, S IOVDD, B IOVDD); MP2_a sg13_lv_pmos w=90u l=0.13u ng=30 (D NP2_a, G VG2, S NP1_a, B NP1_a); MP3_a sg13_lv_pmos w=180u l=0.13u ng=30 (D PAD, G GP3, S NP2_a, B NP2_a); MN3_a sg13_lv_nmos w=90u l=0.13u ng=30 (D PAD, G GN3, S NN2_a, B NN2_a); MN2_a sg13_lv_nmos w=60u l=0.13u ng=30 (D NN2_a, G V09, S NN1_a, B NN1_a); MN1_a sg13_lv_nmos w=60u l=0.13u ng=30 (D NN1_a, G VG4_a, S IOVSS, B IOVSS); MBN_a sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_a, G V09, S IOVSS, B IOVSS); MBP_a sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_a, G VG2, S IOVDD, B IOVDD); MD4N_a sg13_lv_nmos w=7.5u l=0.13u ng=15 (D VG4_a, G IN4_a, S IOVSS, B IOVSS); MD4P_a sg13_lv_pmos w=7.5u l=0.13u ng=15 (D X4_a, G IN4_a, S VDD, B VDD); MD4R_a sg13_lv_pmos w=4.5u l=0.3u ng=15 (D VG4_a, G IOVSS, S X4_a, B X4_a); MD1P_a sg13_lv_pmos w=15u l=0.13u ng=15 (D VG1_a, G IN1_a, S IOVDD, B IOVDD); MD1N_a sg13_lv_nmos w=7.5u l=0.13u ng=15 (D X1_a, G IN1_a, S VG2, B VG2); MD1R_a sg13_lv_nmos w=4.5u l=0.3u ng=15 (D VG1_a, G IOVDD, S X1_a, B X1_a); MP1_b sg13_lv_pmos w=18u l=0.13u ng=6 (D NP1_b, G VG1_b, S IOVDD, B IOVDD); MP2_b sg13_lv_pmos w=18u l=0.13u ng=6 (D NP2_b, G VG2, S NP1_b, B NP1_b); MP3_b sg13_lv_pmos w=36u l=0.13u ng=6 (D PAD, G GP3, S NP2_b, B NP2_b); MN3_b sg13_lv_nmos w=18u l=0.13u ng=6 (D PAD, G GN3, S NN2_b, B NN2_b); MN2_b sg13_lv_nmos w=12u l=0.13u ng=6 (D NN2_b, G V09, S NN1_b, B NN1_b); MN1_b sg13_lv_nmos w=12u l=0.13u ng=6 (D NN1_b, G VG4_b, S IOVSS, B IOVSS); MBN_b sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_b, G V09, S IOVSS, B IOVSS); MBP_b sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_b, G VG2, S IOVDD, B IOVDD); MD4N_b sg13_lv_nmos w=1.5u l=0.13u ng=3 (D VG4_b, G IN4_b, S IOVSS, B IOVSS); MD4P_b sg13_lv_pmos w=1.5u l=0.13u ng=3 (D X4_b, G IN4_b, S VDD, B VDD); MD4R_b sg13_lv_pmos w=0.9u l=0.3u ng=3 (D VG4_b, G IOVSS, S X4_b, B X4_b); MD1P_b sg13_lv_pmos w=3u l=0.13u ng=3 (D VG1_b, G IN1_b, S IOVDD, B IOVDD); MD1N_b sg13_lv_nmos w=1.5u l=0.13u ng=3 (D X1_b, G IN1_b, S VG2, B VG2); MD1R_b sg13_lv_nmos w=0.9u l=0.3u ng=3 (D VG1_b, G IOVDD, S X1_b, B X1_b); MP1_c sg13_lv_pmos w=12u l=0.13u ng=4 (D NP1_c, G VG1_c, S IOVDD, B IOVDD); MP2_c sg13_lv_pmos w=12u l=0.13u ng=4 (D NP2_c, G VG2, S NP1_c, B NP1_c); MP3_c sg13_lv_pmos w=24u l=0.13u ng=4 (D PAD, G GP3, S NP2_c, B NP2_c); MN3_c sg13_lv_nmos w=12u l=0.13u ng=4 (D PAD, G GN3, S NN2_c, B NN2_c); MN2_c sg13_lv_nmos w=8u l=0.13u ng=4 (D NN2_c, G V09, S NN1_c, B NN1_c); MN1_c sg13_lv_nmos w=8u l=0.13u ng=4 (D NN1_c, G VG4_c, S IOVSS, B IOVSS); MBN_c sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_c, G V09, S IOVSS, B IOVSS); MBP_c sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_c, G VG2, S IOVDD, B IOVDD); MD4N_c sg13_lv_nmos w=1u l=0.13u ng=2 (D VG4_c, G IN4_c, S IOVSS, B IOVSS); MD4P_c sg13_lv_pmos w=1u l=0.13u ng=2 (D X4_c, G IN4_c, S VDD, B VDD); MD4R_c sg13_lv_pmos w=0.6u l=0.3u ng=2 (D VG4_c, G IOVSS, S X4_c, B X4_c); MD1P_c sg13_lv_pmos w=2u l=0.13u ng=2 (D VG1_c, G IN1_c, S IOVDD, B IOVDD); MD1N_c sg13_lv_nmos w=1u l=0.13u ng=2 (D X1_c, G IN1_c, S VG2, B VG2); MD1R_c sg13_lv_nmos w=0.6u l=0.3u ng=2 (D VG1_c, G IOVDD, S X1_c, B X1_c)
+- Area: 113.76 x 42.40 um = 4823.4 um2 (prBoundary).
+- Devices (hand-written schematic): MHN_T1 sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN_T1 sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR_T1); MRN_T1 sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR_T1, B NR_T1); MRN2_T1 sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR_T1, B NR_T1); MHP_T1 sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP_T1 sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP_T1); MRP_T1 sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP_T1, B NRP_T1); MRP2_T1 sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP_T1, B NRP_T1); MLN_T1 sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP_T1 sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3); MHN_T2 sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN_T2 sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR_T2); MRN_T2 sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR_T2, B NR_T2); MRN2_T2 sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR_T2, B NR_T2); MHP_T2 sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP_T2 sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP_T2); MRP_T2 sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP_T2, B NRP_T2); MRP2_T2 sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP_T2, B NRP_T2); MLN_T2 sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP_T2 sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3); MHN_T3 sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN_T3 sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR_T3); MRN_T3 sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR_T3, B NR_T3); MRN2_T3 sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR_T3, B NR_T3); MHP_T3 sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP_T3 sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP_T3); MRP_T3 sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP_T3, B NRP_T3); MRP2_T3 sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP_T3, B NRP_T3); MLN_T3 sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP_T3 sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3); MHN_T4 sg13_lv_pmos w=4u l=0.13u ng=2 (D GN3, G PAD, S VDD, B GN3); MFN_T4 sg13_lv_nmos w=3u l=0.13u ng=1 (D PAD, G PAD, S GN3, B NR_T4); MRN_T4 sg13_lv_nmos w=6u l=0.13u ng=2 (D PAD, G GN3, S NR_T4, B NR_T4); MRN2_T4 sg13_lv_nmos w=6u l=0.13u ng=2 (D GN3, G PAD, S NR_T4, B NR_T4); MHP_T4 sg13_lv_nmos w=4u l=0.13u ng=2 (D GP3, G PAD, S VG2, B GP3); MFP_T4 sg13_lv_pmos w=6u l=0.13u ng=3 (D PAD, G PAD, S GP3, B NRP_T4); MRP_T4 sg13_lv_pmos w=3u l=0.13u ng=2 (D PAD, G GP3, S NRP_T4, B NRP_T4); MRP2_T4 sg13_lv_pmos w=3u l=0.13u ng=2 (D GP3, G PAD, S NRP_T4, B NRP_T4); MLN_T4 sg13_lv_pmos w=0.15u l=2u ng=1 (D VDD, G VDD, S GN3, B GN3); MLP_T4 sg13_lv_nmos w=0.15u l=2u ng=1 (D VG2, G VG2, S GP3, B GP3); MP1_a sg13_lv_pmos w=102u l=0.13u ng=34 (D NP1_a, G VG1_a, S IOVDD, B IOVDD); MP2_a sg13_lv_pmos w=102u l=0.13u ng=34 (D NP2_a, G VG2, S NP1_a, B NP1_a); MP3_a sg13_lv_pmos w=204u l=0.13u ng=34 (D PAD, G GP3, S NP2_a, B NP2_a); MN3_a sg13_lv_nmos w=102u l=0.13u ng=34 (D PAD, G GN3, S NN2_a, B NN2_a); MN2_a sg13_lv_nmos w=68u l=0.13u ng=34 (D NN2_a, G V09, S NN1_a, B NN1_a); MN1_a sg13_lv_nmos w=68u l=0.13u ng=34 (D NN1_a, G VG4_a, S IOVSS, B IOVSS); MBN_a sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_a, G V09, S IOVSS, B IOVSS); MBP_a sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_a, G VG2, S IOVDD, B IOVDD); MD4N_a sg13_lv_nmos w=8.5u l=0.13u ng=17 (D VG4_a, G IN4_a, S IOVSS, B IOVSS); MD4P_a sg13_lv_pmos w=8.5u l=0.13u ng=17 (D X4_a, G IN4_a, S VDD, B VDD); MD4R_a sg13_lv_pmos w=5.1u l=0.3u ng=17 (D VG4_a, G IOVSS, S X4_a, B X4_a); MD1P_a sg13_lv_pmos w=17u l=0.13u ng=17 (D VG1_a, G IN1_a, S IOVDD, B IOVDD); MD1N_a sg13_lv_nmos w=8.5u l=0.13u ng=17 (D X1_a, G IN1_a, S VG2, B VG2); MD1R_a sg13_lv_nmos w=5.1u l=0.3u ng=17 (D VG1_a, G IOVDD, S X1_a, B X1_a); MP1_b sg13_lv_pmos w=12u l=0.13u ng=4 (D NP1_b, G VG1_b, S IOVDD, B IOVDD); MP2_b sg13_lv_pmos w=12u l=0.13u ng=4 (D NP2_b, G VG2, S NP1_b, B NP1_b); MP3_b sg13_lv_pmos w=24u l=0.13u ng=4 (D PAD, G GP3, S NP2_b, B NP2_b); MN3_b sg13_lv_nmos w=12u l=0.13u ng=4 (D PAD, G GN3, S NN2_b, B NN2_b); MN2_b sg13_lv_nmos w=8u l=0.13u ng=4 (D NN2_b, G V09, S NN1_b, B NN1_b); MN1_b sg13_lv_nmos w=8u l=0.13u ng=4 (D NN1_b, G VG4_b, S IOVSS, B IOVSS); MBN_b sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_b, G V09, S IOVSS, B IOVSS); MBP_b sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_b, G VG2, S IOVDD, B IOVDD); MD4N_b sg13_lv_nmos w=1u l=0.13u ng=2 (D VG4_b, G IN4_b, S IOVSS, B IOVSS); MD4P_b sg13_lv_pmos w=1u l=0.13u ng=2 (D X4_b, G IN4_b, S VDD, B VDD); MD4R_b sg13_lv_pmos w=0.6u l=0.3u ng=2 (D VG4_b, G IOVSS, S X4_b, B X4_b); MD1P_b sg13_lv_pmos w=2u l=0.13u ng=2 (D VG1_b, G IN1_b, S IOVDD, B IOVDD); MD1N_b sg13_lv_nmos w=1u l=0.13u ng=2 (D X1_b, G IN1_b, S VG2, B VG2); MD1R_b sg13_lv_nmos w=0.6u l=0.3u ng=2 (D VG1_b, G IOVDD, S X1_b, B X1_b); MP1_c sg13_lv_pmos w=24u l=0.13u ng=8 (D NP1_c, G VG1_c, S IOVDD, B IOVDD); MP2_c sg13_lv_pmos w=24u l=0.13u ng=8 (D NP2_c, G VG2, S NP1_c, B NP1_c); MP3_c sg13_lv_pmos w=48u l=0.13u ng=8 (D PAD, G GP3, S NP2_c, B NP2_c); MN3_c sg13_lv_nmos w=24u l=0.13u ng=8 (D PAD, G GN3, S NN2_c, B NN2_c); MN2_c sg13_lv_nmos w=16u l=0.13u ng=8 (D NN2_c, G V09, S NN1_c, B NN1_c); MN1_c sg13_lv_nmos w=16u l=0.13u ng=8 (D NN1_c, G VG4_c, S IOVSS, B IOVSS); MBN_c sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1_c, G V09, S IOVSS, B IOVSS); MBP_c sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1_c, G VG2, S IOVDD, B IOVDD); MD4N_c sg13_lv_nmos w=2u l=0.13u ng=4 (D VG4_c, G IN4_c, S IOVSS, B IOVSS); MD4P_c sg13_lv_pmos w=2u l=0.13u ng=4 (D X4_c, G IN4_c, S VDD, B VDD); MD4R_c sg13_lv_pmos w=1.2u l=0.3u ng=4 (D VG4_c, G IOVSS, S X4_c, B X4_c); MD1P_c sg13_lv_pmos w=4u l=0.13u ng=4 (D VG1_c, G IN1_c, S IOVDD, B IOVDD); MD1N_c sg13_lv_nmos w=2u l=0.13u ng=4 (D X1_c, G IN1_c, S VG2, B VG2); MD1R_c sg13_lv_nmos w=1.2u l=0.3u ng=4 (D VG1_c, G IOVDD, S X1_c, B X1_c)
 - DRC (kit run_drc.py --no_density): cell clean, 3-cell mirrored abutment array clean.
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
 - LEF (Magic lef write): equals the committed view; pins on their shapes: yes; DIRECTION and USE as the model and schematic say: yes.
@@ -44,119 +44,119 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 
 | edge | PAD load (pF) | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |
 |---|---|---|---|---|---|---|
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 363.7 / 363.7 | 161.7 / 161.7 | 4.8577 / 4.8532 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 395.5 / 395.5 | 213.5 / 213.5 | 4.6666 / 4.6629 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 364.9 / 364.9 | 161.1 / 161.1 | 4.8777 / 4.8732 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 397.1 / 397.1 | 213.1 / 213.1 | 4.6868 / 4.6831 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 517.4 / 517.4 | 162.5 / 162.5 | 1.1912 / 1.1916 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 543.9 / 543.9 | 197.2 / 197.2 | 1.1912 / 1.1916 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 519.0 / 519.0 | 161.1 / 161.1 | 1.2836 / 1.2837 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 545.7 / 545.7 | 195.8 / 195.8 | 1.2836 / 1.2837 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 359.2 / 359.2 | 163.4 / 163.4 | 4.7851 / 4.7806 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 389.8 / 389.8 | 215.1 / 215.1 | 4.5936 / 4.5901 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 512.1 / 512.1 | 167.4 / 167.4 | 0.9386 / 0.9394 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 537.6 / 537.6 | 202.8 / 202.8 | 0.9386 / 0.9391 |
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 299.6 / 299.6 | 139.7 / 139.7 | 5.1745 / 5.1697 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 326.5 / 326.5 | 184.3 / 184.3 | 4.9758 / 4.9721 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 300.6 / 300.6 | 139.4 / 139.4 | 5.1943 / 5.1895 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 327.8 / 327.8 | 183.9 / 183.9 | 4.9956 / 4.9921 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 442.8 / 442.8 | 147.9 / 147.9 | 1.2648 / 1.2640 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 467.1 / 467.1 | 179.8 / 179.8 | 1.2648 / 1.2645 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 444.0 / 444.0 | 146.7 / 146.7 | 1.3577 / 1.3568 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 468.6 / 468.6 | 178.4 / 178.4 | 1.3577 / 1.3572 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 296.0 / 296.0 | 140.9 / 140.9 | 5.1029 / 5.0980 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 322.0 / 322.0 | 185.7 / 185.7 | 4.9036 / 4.8999 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 438.3 / 438.3 | 152.0 / 152.0 | 1.0076 / 1.0075 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 461.9 / 461.9 | 184.7 / 184.7 | 1.0076 / 1.0083 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 362.9 / 362.9 | 198.8 / 198.8 | 1.8654 / 1.8631 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 392.0 / 392.0 | 277.8 / 277.8 | 1.7696 / 1.7678 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 364.8 / 364.8 | 198.2 / 198.2 | 1.8788 / 1.8765 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 394.4 / 394.4 | 277.4 / 277.4 | 1.7830 / 1.7811 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 492.5 / 492.5 | 157.8 / 157.8 | 0.4914 / 0.4913 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 512.6 / 512.6 | 205.0 / 205.0 | 0.4913 / 0.4912 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 494.4 / 494.4 | 155.8 / 155.8 | 0.5377 / 0.5376 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 514.9 / 514.9 | 202.9 / 202.9 | 0.5376 / 0.5375 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 356.3 / 356.3 | 201.3 / 201.3 | 1.8188 / 1.8165 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 383.8 / 383.8 | 279.9 / 279.9 | 1.7229 / 1.7211 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 485.7 / 485.7 | 165.7 / 165.7 | 0.3648 / 0.3648 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 504.6 / 504.6 | 213.5 / 213.5 | 0.3648 / 0.3648 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 293.2 / 293.2 | 167.6 / 167.6 | 1.9911 / 1.9886 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 316.3 / 316.3 | 234.1 / 234.1 | 1.8913 / 1.8895 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 294.7 / 294.7 | 167.0 / 167.0 | 2.0045 / 2.0020 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 318.2 / 318.2 | 233.6 / 233.6 | 1.9047 / 1.9030 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 419.9 / 419.9 | 147.9 / 147.9 | 0.5199 / 0.5197 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 438.2 / 438.2 | 191.3 / 191.3 | 0.5198 / 0.5197 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 421.5 / 421.5 | 146.2 / 146.2 | 0.5664 / 0.5663 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 440.1 / 440.1 | 189.5 / 189.5 | 0.5664 / 0.5662 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 288.0 / 288.0 | 169.9 / 169.9 | 1.9443 / 1.9418 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 309.9 / 309.9 | 236.3 / 236.3 | 1.8445 / 1.8427 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 414.0 / 414.0 | 155.1 / 155.1 | 0.3912 / 0.3912 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 431.3 / 431.4 | 198.9 / 198.9 | 0.3911 / 0.3911 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 1042.9 / 1042.9 | 1335.2 / 1335.2 | 34.5842 / 34.5797 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1291.4 / 1291.4 | 1784.7 / 1784.7 | 34.3981 / 34.3946 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 1044.4 / 1044.4 | 1335.1 / 1335.1 | 34.6179 / 34.6134 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1293.4 / 1293.4 | 1784.6 / 1784.6 | 34.4319 / 34.4284 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 988.6 / 988.6 | 816.0 / 816.0 | 1.2018 / 1.2016 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1137.6 / 1137.6 | 1065.7 / 1065.7 | 1.2021 / 1.2019 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 989.8 / 989.8 | 815.5 / 815.5 | 1.3018 / 1.3015 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1139.1 / 1139.1 | 1065.3 / 1065.3 | 1.3021 / 1.3017 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 1038.3 / 1038.3 | 1335.4 / 1335.4 | 34.4803 / 34.4758 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1285.3 / 1285.3 | 1784.8 / 1784.8 | 34.2939 / 34.2904 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 985.0 / 985.0 | 817.4 / 817.4 | 0.9387 / 0.9387 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1132.9 / 1132.9 | 1067.0 / 1067.0 | 0.9390 / 0.9390 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 836.9 / 836.9 | 1076.1 / 1076.1 | 34.9125 / 34.9076 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 1034.0 / 1034.0 | 1438.8 / 1438.9 | 34.7227 / 34.7192 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 838.1 / 838.1 | 1076.0 / 1076.0 | 34.9468 / 34.9419 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 1035.6 / 1035.6 | 1438.8 / 1438.8 | 34.7571 / 34.7536 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 840.6 / 840.6 | 702.2 / 702.2 | 1.2778 / 1.2775 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 966.9 / 966.9 | 915.5 / 915.5 | 1.2780 / 1.2776 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 841.6 / 841.6 | 701.7 / 701.7 | 1.3800 / 1.3794 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 968.3 / 968.3 | 915.1 / 915.1 | 1.3801 / 1.3796 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 833.2 / 833.2 | 1076.4 / 1076.4 | 34.8064 / 34.8015 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 1029.0 / 1029.1 | 1439.1 / 1439.1 | 34.6163 / 34.6127 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 837.6 / 837.6 | 703.5 / 703.5 | 1.0076 / 1.0077 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 963.0 / 963.0 | 916.7 / 916.7 | 1.0078 / 1.0079 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 924.0 / 924.0 | 1269.3 / 1269.3 | 9.2876 / 9.2854 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1108.0 / 1108.0 | 1655.6 / 1655.6 | 9.1910 / 9.1893 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 926.2 / 926.2 | 1269.2 / 1269.2 | 9.3048 / 9.3026 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1111.0 / 1111.0 | 1655.5 / 1655.5 | 9.2082 / 9.2065 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 844.4 / 844.4 | 711.9 / 711.9 | 0.4948 / 0.4947 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 946.6 / 946.6 | 916.2 / 916.2 | 0.4944 / 0.4943 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 846.1 / 846.1 | 711.1 / 711.1 | 0.5448 / 0.5446 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 948.7 / 948.7 | 915.5 / 915.5 | 0.5444 / 0.5442 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 917.1 / 917.1 | 1269.6 / 1269.6 | 9.2346 / 9.2324 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1099.1 / 1099.1 | 1655.8 / 1655.8 | 9.1380 / 9.1363 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 839.4 / 839.4 | 714.1 / 714.1 | 0.3633 / 0.3633 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 940.3 / 940.3 | 918.4 / 918.4 | 0.3629 / 0.3629 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 717.2 / 717.2 | 993.8 / 993.8 | 9.4184 / 9.4160 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 857.3 / 857.3 | 1304.8 / 1304.8 | 9.3183 / 9.3165 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 719.0 / 719.0 | 993.7 / 993.7 | 9.4360 / 9.4336 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 859.5 / 859.5 | 1304.7 / 1304.8 | 9.3358 / 9.3341 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 723.3 / 723.3 | 627.4 / 627.4 | 0.5248 / 0.5246 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 811.5 / 811.5 | 808.6 / 808.6 | 0.5244 / 0.5242 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 724.7 / 724.7 | 626.7 / 626.7 | 0.5758 / 0.5756 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 813.4 / 813.4 | 807.9 / 807.9 | 0.5754 / 0.5752 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 711.8 / 711.8 | 994.1 / 994.1 | 9.3645 / 9.3620 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 850.3 / 850.3 | 1305.1 / 1305.1 | 9.2644 / 9.2626 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 718.9 / 718.9 | 629.5 / 629.5 | 0.3897 / 0.3898 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 806.0 / 806.0 | 810.6 / 810.6 | 0.3894 / 0.3894 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 380.0 / 380.0 | 184.6 / 184.6 | 5.9111 / 5.9056 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 419.9 / 419.9 | 246.7 / 246.7 | 5.6989 / 5.6947 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 381.2 / 381.2 | 184.3 / 184.3 | 5.9338 / 5.9282 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 421.5 / 421.5 | 246.3 / 246.3 | 5.7222 / 5.7179 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 529.1 / 529.1 | 181.4 / 181.4 | 1.8188 / 1.8189 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 560.7 / 560.7 | 223.1 / 223.1 | 1.8189 / 1.8188 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 530.6 / 530.6 | 180.0 / 180.0 | 1.9279 / 1.9281 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 562.5 / 562.5 | 221.7 / 221.7 | 1.9280 / 1.9276 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 375.8 / 375.8 | 185.7 / 185.7 | 5.8335 / 5.8282 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 414.6 / 414.6 | 248.0 / 248.0 | 5.6194 / 5.6153 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 524.1 / 524.1 | 186.4 / 186.4 | 1.5340 / 1.5337 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 554.7 / 554.7 | 228.4 / 228.4 | 1.5342 / 1.5345 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 312.7 / 312.7 | 158.1 / 158.1 | 6.2947 / 6.2891 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 346.1 / 346.1 | 210.9 / 210.9 | 6.0746 / 6.0705 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 313.6 / 313.6 | 157.7 / 157.7 | 6.3170 / 6.3114 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 347.3 / 347.3 | 210.5 / 210.5 | 6.0975 / 6.0934 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 453.1 / 453.1 | 164.4 / 164.4 | 1.9181 / 1.9186 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 481.7 / 481.7 | 202.2 / 202.2 | 1.9182 / 1.9182 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 454.3 / 454.3 | 163.2 / 163.2 | 2.0281 / 2.0286 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 483.2 / 483.2 | 200.9 / 200.9 | 2.0282 / 2.0280 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 309.5 / 309.5 | 159.2 / 159.2 | 6.2182 / 6.2126 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 341.9 / 341.9 | 212.2 / 212.2 | 5.9961 / 5.9921 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 448.9 / 448.9 | 168.6 / 168.6 | 1.6275 / 1.6276 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 476.7 / 476.7 | 206.9 / 206.9 | 1.6276 / 1.6280 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 377.1 / 377.1 | 242.7 / 242.7 | 2.3186 / 2.3159 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 414.1 / 414.1 | 341.3 / 341.3 | 2.2069 / 2.2049 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 379.0 / 379.0 | 242.3 / 242.3 | 2.3351 / 2.3324 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 416.5 / 416.5 | 341.1 / 341.1 | 2.2235 / 2.2214 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 503.8 / 503.8 | 186.8 / 186.8 | 0.7074 / 0.7073 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 529.0 / 529.0 | 246.7 / 246.7 | 0.7065 / 0.7065 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 505.8 / 505.8 | 184.7 / 184.7 | 0.7621 / 0.7619 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 531.5 / 531.5 | 244.6 / 244.6 | 0.7612 / 0.7611 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 370.8 / 370.8 | 244.6 / 244.6 | 2.2650 / 2.2624 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 406.0 / 406.0 | 342.9 / 342.9 | 2.1531 / 2.1511 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 497.1 / 497.1 | 194.7 / 194.7 | 0.5645 / 0.5645 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 521.0 / 521.0 | 255.1 / 255.1 | 0.5638 / 0.5638 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 305.4 / 305.4 | 205.3 / 205.3 | 2.4696 / 2.4668 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 334.9 / 334.9 | 288.4 / 288.4 | 2.3525 / 2.3505 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 306.9 / 306.9 | 204.8 / 204.8 | 2.4865 / 2.4837 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 336.8 / 336.8 | 287.9 / 287.9 | 2.3693 / 2.3674 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 430.2 / 430.2 | 175.6 / 175.6 | 0.7381 / 0.7379 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 453.0 / 453.0 | 227.3 / 227.3 | 0.7375 / 0.7373 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 431.9 / 431.9 | 173.8 / 173.8 | 0.7932 / 0.7929 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 455.0 / 455.0 | 225.4 / 225.4 | 0.7925 / 0.7923 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 300.4 / 300.4 | 207.2 / 207.2 | 2.4148 / 2.4119 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 328.5 / 328.5 | 289.8 / 289.8 | 2.2977 / 2.2956 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 424.4 / 424.4 | 182.6 / 182.6 | 0.5928 / 0.5928 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 446.1 / 446.1 | 234.6 / 234.6 | 0.5922 / 0.5922 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 971.1 / 971.1 | 1214.3 / 1214.3 | 35.7449 / 35.7396 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1211.4 / 1211.4 | 1651.3 / 1651.3 | 35.5471 / 35.5431 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 972.6 / 972.6 | 1214.2 / 1214.2 | 35.7851 / 35.7799 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1213.5 / 1213.5 | 1651.1 / 1651.2 | 35.5876 / 35.5836 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 941.3 / 941.3 | 754.2 / 754.2 | 1.8299 / 1.8297 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1085.8 / 1085.8 | 997.3 / 997.3 | 1.8305 / 1.8303 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 942.5 / 942.5 | 753.7 / 753.7 | 1.9466 / 1.9463 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1087.5 / 1087.5 | 996.8 / 996.8 | 1.9472 / 1.9469 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 966.6 / 966.6 | 1214.8 / 1214.8 | 35.6256 / 35.6203 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1205.3 / 1205.3 | 1651.7 / 1651.7 | 35.4272 / 35.4232 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 937.7 / 937.7 | 755.9 / 755.9 | 1.5352 / 1.5353 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1081.2 / 1081.2 | 998.8 / 998.8 | 1.5359 / 1.5359 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 780.2 / 780.2 | 980.0 / 980.0 | 36.1431 / 36.1375 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 970.8 / 970.8 | 1333.8 / 1333.8 | 35.9411 / 35.9372 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 781.5 / 781.5 | 979.8 / 979.8 | 36.1843 / 36.1788 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 972.4 / 972.4 | 1333.7 / 1333.7 | 35.9826 / 35.9787 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 801.3 / 801.3 | 650.9 / 650.9 | 1.9313 / 1.9309 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 924.1 / 924.1 | 859.7 / 859.7 | 1.9319 / 1.9314 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 802.4 / 802.4 | 650.4 / 650.4 | 2.0506 / 2.0500 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 925.5 / 925.5 | 859.2 / 859.2 | 2.0511 / 2.0505 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 776.6 / 776.6 | 980.5 / 980.5 | 36.0197 / 36.0141 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 965.8 / 965.8 | 1334.3 / 1334.3 | 35.8171 / 35.8131 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 798.3 / 798.3 | 652.4 / 652.4 | 1.6286 / 1.6286 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 920.1 / 920.1 | 861.1 / 861.1 | 1.6292 / 1.6292 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 856.5 / 856.5 | 1117.2 / 1117.2 | 9.7518 / 9.7492 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1036.6 / 1036.6 | 1481.3 / 1481.3 | 9.6387 / 9.6367 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 858.8 / 858.8 | 1117.1 / 1117.1 | 9.7724 / 9.7698 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1039.6 / 1039.6 | 1481.2 / 1481.2 | 9.6593 / 9.6572 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 814.2 / 814.2 | 666.9 / 666.9 | 0.7038 / 0.7037 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 916.6 / 916.6 | 865.5 / 865.5 | 0.7021 / 0.7020 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 815.9 / 815.9 | 666.1 / 666.1 | 0.7621 / 0.7619 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 918.9 / 918.9 | 864.7 / 864.7 | 0.7604 / 0.7603 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 849.8 / 849.8 | 1117.6 / 1117.6 | 9.6918 / 9.6891 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1027.9 / 1027.9 | 1481.6 / 1481.6 | 9.5787 / 9.5767 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 809.2 / 809.2 | 669.4 / 669.4 | 0.5567 / 0.5567 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 910.2 / 910.2 | 867.9 / 867.9 | 0.5550 / 0.5550 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 672.4 / 672.4 | 889.4 / 889.4 | 9.9053 / 9.9025 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 811.1 / 811.1 | 1185.1 / 1185.1 | 9.7877 / 9.7858 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 674.2 / 674.2 | 889.3 / 889.3 | 9.9262 / 9.9235 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 813.4 / 813.4 | 1185.0 / 1185.0 | 9.8086 / 9.8067 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 697.5 / 697.5 | 585.5 / 585.5 | 0.7378 / 0.7376 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 786.1 / 786.1 | 761.0 / 761.0 | 0.7363 / 0.7361 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 699.0 / 699.0 | 584.8 / 584.8 | 0.7975 / 0.7972 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 788.0 / 788.0 | 760.3 / 760.3 | 0.7959 / 0.7956 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 667.2 / 667.2 | 889.8 / 889.8 | 9.8441 / 9.8414 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 804.2 / 804.2 | 1185.4 / 1185.4 | 9.7266 / 9.7246 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 693.1 / 693.1 | 587.8 / 587.8 | 0.5869 / 0.5869 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 780.5 / 780.5 | 763.3 / 763.3 | 0.5854 / 0.5854 |
 
 ### Static currents in each held state (its operating point; bench / independent)
 
 | held state | VDDIO | corner | IOVDD leakage (nA) | from VDD (nA) | from VG2 (nA) | from V09 (nA) |
 |---|---|---|---|---|---|---|
-| PU | 2.4 V | mos_tt | 0.008 / 0.008 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
-| PD | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.004 / 0.004 | 0.000 / 0.000 |
-| PU1 | 2.4 V | mos_tt | 0.008 / 0.008 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
-| PD1 | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.004 / 0.004 | 0.000 / 0.000 |
-| Z0 | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.004 / 0.004 | 0.000 / 0.000 |
-| Z1 | 2.4 V | mos_tt | 0.000 / 0.000 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
-| PU | 2.4 V | mos_ss | 0.006 / 0.006 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
-| PD | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.002 / 0.002 | 0.000 / 0.000 |
-| PU1 | 2.4 V | mos_ss | 0.006 / 0.006 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
-| PD1 | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.002 / 0.002 | 0.000 / 0.000 |
-| Z0 | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.002 / 0.002 | 0.000 / 0.000 |
-| Z1 | 2.4 V | mos_ss | 0.000 / 0.000 | -0.001 / -0.001 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PU | 2.4 V | mos_tt | 0.011 / 0.011 | -0.004 / -0.004 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PD | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.016 / 0.016 | 0.000 / 0.000 |
+| PU1 | 2.4 V | mos_tt | 0.011 / 0.011 | -0.004 / -0.004 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PD1 | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.016 / 0.016 | 0.000 / 0.000 |
+| Z0 | 2.4 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | 0.016 / 0.016 | 0.000 / 0.000 |
+| Z1 | 2.4 V | mos_tt | 0.000 / 0.000 | -0.004 / -0.004 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PU | 2.4 V | mos_ss | 0.008 / 0.008 | -0.002 / -0.002 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PD | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.010 / 0.010 | 0.000 / 0.000 |
+| PU1 | 2.4 V | mos_ss | 0.008 / 0.008 | -0.002 / -0.002 | -0.000 / -0.000 | 0.000 / 0.000 |
+| PD1 | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.010 / 0.010 | 0.000 / 0.000 |
+| Z0 | 2.4 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | 0.010 / 0.010 | 0.000 / 0.000 |
+| Z1 | 2.4 V | mos_ss | 0.000 / 0.000 | -0.002 / -0.002 | -0.000 / -0.000 | 0.000 / 0.000 |
 | PU | 1.2 V | mos_tt | 0.007 / 0.007 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | PD | 1.2 V | mos_tt | 0.002 / 0.002 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | PU1 | 1.2 V | mos_tt | 0.007 / 0.007 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
@@ -168,7 +168,7 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 | PU1 | 1.2 V | mos_ss | 0.006 / 0.006 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | PD1 | 1.2 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | Z0 | 1.2 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
-| Z1 | 1.2 V | mos_ss | 0.000 / 0.000 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
+| Z1 | 1.2 V | mos_ss | 0.000 / 0.000 | 0.000 / 0.000 **DISAGREE** | -0.000 / -0.000 | 0.000 / 0.000 **DISAGREE** |
 
 ### Stress: largest |V| per terminal pair over every run (limit 1.32 V)
 
@@ -176,116 +176,224 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 
 | device | pair | worst, bench / independent (V) | where: VDDIO, corner, temperature, held state > edge | |
 |---|---|---|---|---|
-| MHN_T | G-S | 1.271 / 1.271 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MHN_T | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MHN_T | G-B | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MHN_T | D-S | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MHN_T | D-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHN_T | S-B | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MFN_T | G-S | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MFN_T | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFN_T | G-B | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MFN_T | D-S | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **NOT LISTED** |
-| MFN_T | D-B | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MFN_T | S-B | 1.401 / 1.401 | 2.4 V, mos_fs, 125 C, PU>PD | **NOT LISTED** |
-| MRN_T | G-S | 1.401 / 1.401 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MRN_T | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MRN_T | G-B | 1.401 / 1.401 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MRN_T | D-S | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MRN_T | D-B | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MRN_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN2_T | G-S | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MRN2_T | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MRN2_T | G-B | 0.788 / 0.788 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
-| MRN2_T | D-S | 1.401 / 1.401 | 2.4 V, mos_fs, 125 C, PU>PD | **NOT LISTED** |
-| MRN2_T | D-B | 1.401 / 1.401 | 2.4 V, mos_fs, 125 C, PU>PD | **NOT LISTED** |
-| MRN2_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHP_T | G-S | 1.271 / 1.271 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MHP_T | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MHP_T | G-B | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MHP_T | D-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MHP_T | D-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHP_T | S-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MFP_T | G-S | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MFP_T | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFP_T | G-B | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MFP_T | D-S | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MFP_T | D-B | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MFP_T | S-B | 1.273 / 1.273 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP_T | G-S | 1.273 / 1.273 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP_T | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP_T | G-B | 1.273 / 1.273 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP_T | D-S | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MRP_T | D-B | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MRP_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP2_T | G-S | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MRP2_T | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP2_T | G-B | 0.663 / 0.663 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
-| MRP2_T | D-S | 1.273 / 1.273 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP2_T | D-B | 1.273 / 1.273 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MRP2_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLN_T | G-S | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MLN_T | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLN_T | G-B | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MLN_T | D-S | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MLN_T | D-B | 0.964 / 0.964 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MLN_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLP_T | G-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MLP_T | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLP_T | G-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MLP_T | D-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MLP_T | D-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MLP_T | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHN_T1 | G-S | 1.260 / 1.260 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MHN_T1 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MHN_T1 | G-B | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MHN_T1 | D-S | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MHN_T1 | D-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHN_T1 | S-B | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MFN_T1 | G-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T1 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T1 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T1 | D-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T1 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T1 | S-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T1 | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T1 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN_T1 | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T1 | D-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T1 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T1 | G-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T1 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN2_T1 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T1 | D-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T1 | D-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHP_T1 | G-S | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MHP_T1 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MHP_T1 | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MHP_T1 | D-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MHP_T1 | D-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHP_T1 | S-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MFP_T1 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T1 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T1 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T1 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T1 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T1 | S-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T1 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T1 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T1 | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T1 | D-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T1 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T1 | G-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T1 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T1 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T1 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T1 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MLN_T1 | G-S | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MLN_T1 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MLN_T1 | G-B | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MLN_T1 | D-S | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MLN_T1 | D-B | 0.967 / 0.967 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MLN_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MLP_T1 | G-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MLP_T1 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MLP_T1 | G-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MLP_T1 | D-S | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MLP_T1 | D-B | 0.942 / 0.942 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MLP_T1 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T2 | G-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T2 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T2 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T2 | D-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T2 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T2 | S-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T2 | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T2 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN_T2 | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T2 | D-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T2 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T2 | G-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T2 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN2_T2 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T2 | D-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T2 | D-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T2 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T2 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T2 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T2 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T2 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T2 | S-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T2 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T2 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T2 | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T2 | D-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T2 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T2 | G-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T2 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T2 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T2 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T2 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T2 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T3 | G-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T3 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T3 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T3 | D-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T3 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T3 | S-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T3 | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T3 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN_T3 | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T3 | D-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T3 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T3 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T3 | G-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T3 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN2_T3 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T3 | D-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T3 | D-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T3 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T3 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T3 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T3 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T3 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T3 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T3 | S-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T3 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T3 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T3 | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T3 | D-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T3 | D-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T3 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T3 | G-S | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T3 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T3 | G-B | 0.654 / 0.654 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T3 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T3 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T3 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T4 | G-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T4 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFN_T4 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T4 | D-S | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T4 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MFN_T4 | S-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T4 | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T4 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN_T4 | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN_T4 | D-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T4 | D-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T4 | G-S | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T4 | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MRN2_T4 | G-B | 0.768 / 0.768 | 2.4 V, mos_sf, -40 C, Z0>PU |  |
+| MRN2_T4 | D-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T4 | D-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MRN2_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T4 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T4 | G-D | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MFP_T4 | G-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T4 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MFP_T4 | D-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MFP_T4 | S-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T4 | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T4 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T4 | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP_T4 | D-S | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T4 | D-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T4 | G-S | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T4 | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T4 | G-B | 0.655 / 0.655 | 2.4 V, mos_ss, -40 C, Z1>PD |  |
+| MRP2_T4 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T4 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MRP2_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP1_a | G-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_a | G-D | 1.232 / 1.232 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MP1_a | G-D | 1.233 / 1.233 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
 | MP1_a | G-B | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_a | D-S | 1.236 / 1.236 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP1_a | D-B | 1.236 / 1.236 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP1_a | D-S | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP1_a | D-B | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MP1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_a | G-S | 1.272 / 1.272 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_a | G-D | 1.271 / 1.271 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_a | G-B | 1.272 / 1.272 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_a | D-S | 1.272 / 1.272 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
-| MP2_a | D-B | 1.272 / 1.272 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MP2_a | G-S | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_a | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_a | G-B | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_a | D-S | 1.271 / 1.271 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MP2_a | D-B | 1.271 / 1.271 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
 | MP2_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_a | G-S | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_a | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_a | G-B | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_a | D-S | 1.405 / 1.405 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern | **NOT LISTED** |
-| MP3_a | D-B | 1.405 / 1.405 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern | **NOT LISTED** |
+| MP3_a | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_a | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_a | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_a | D-S | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | **NOT LISTED** |
+| MP3_a | D-B | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | **NOT LISTED** |
 | MP3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_a | G-S | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_a | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_a | G-B | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_a | D-S | 1.377 / 1.377 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
-| MN3_a | D-B | 1.377 / 1.377 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
+| MN3_a | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_a | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MN3_a | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_a | D-S | 1.309 / 1.309 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_a | D-B | 1.309 / 1.309 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
 | MN3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_a | G-S | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_a | G-D | 1.255 / 1.255 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_a | G-B | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_a | D-S | 1.202 / 1.202 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
-| MN2_a | D-B | 1.202 / 1.202 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MN2_a | G-S | 1.248 / 1.248 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN2_a | G-D | 1.247 / 1.247 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MN2_a | G-B | 1.248 / 1.248 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN2_a | D-S | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MN2_a | D-B | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_a | G-S | 1.224 / 1.224 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_a | G-D | 1.224 / 1.224 | 1.2 V, mos_ss, -40 C, 5.25pF PD>PU |  |
+| MN1_a | G-D | 1.224 / 1.224 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>PU |  |
 | MN1_a | G-B | 1.224 / 1.224 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_a | D-S | 1.159 / 1.159 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN1_a | D-B | 1.159 / 1.159 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_a | D-S | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_a | D-B | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_a | G-D | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_a | G-D | 1.248 / 1.248 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_a | D-S | 1.159 / 1.159 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MBN_a | D-B | 1.159 / 1.159 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_a | D-S | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_a | D-B | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MBN_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_a | G-D | 1.272 / 1.272 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MBP_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_a | D-S | 1.236 / 1.236 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MBP_a | D-B | 1.236 / 1.236 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MBP_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_a | G-D | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MBP_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_a | D-S | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MBP_a | D-B | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MBP_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | G-D | 1.228 / 1.228 | 2.4 V, mos_sf, 125 C, Z1>Z0 |  |
+| MD4N_a | G-D | 1.230 / 1.230 | 2.4 V, mos_ss, 125 C, Z1>Z0 |  |
 | MD4N_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | D-S | 1.224 / 1.224 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_a | D-B | 1.224 / 1.224 | 2.4 V, mos_ss, -40 C, PD>PU |  |
@@ -293,167 +401,167 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD>PD1 |  |
 | MD4P_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_a | D-S | 1.256 / 1.256 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| MD4P_a | D-B | 1.256 / 1.256 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_a | D-S | 1.259 / 1.259 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_a | D-B | 1.259 / 1.259 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
 | MD4P_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4R_a | G-S | 1.282 / 1.282 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MD4R_a | G-D | 1.224 / 1.224 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4R_a | G-B | 1.282 / 1.282 | 1.2 V, mos_ss, 27 C, PD>PU |  |
-| MD4R_a | D-S | 1.117 / 1.117 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern |  |
-| MD4R_a | D-B | 1.117 / 1.117 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern |  |
+| MD4R_a | D-S | 1.117 / 1.117 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern |  |
+| MD4R_a | D-B | 1.117 / 1.117 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern |  |
 | MD4R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MD1P_a | G-D | 1.235 / 1.235 | 2.4 V, mos_ss, 125 C, Z0>Z1 |  |
-| MD1P_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
+| MD1P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MD1P_a | G-D | 1.236 / 1.236 | 2.4 V, mos_ss, 125 C, Z0>Z1 |  |
+| MD1P_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
 | MD1P_a | D-S | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_a | D-B | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_a | G-D | 1.200 / 1.200 | 2.4 V, mos_fs, -40 C, PU1>PU |  |
+| MD1N_a | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>PU |  |
 | MD1N_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_a | D-S | 1.241 / 1.241 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
-| MD1N_a | D-B | 1.241 / 1.241 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
+| MD1N_a | D-S | 1.242 / 1.242 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
+| MD1N_a | D-B | 1.242 / 1.242 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_a | G-S | 1.252 / 1.252 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1R_a | G-D | 1.229 / 1.229 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1R_a | G-B | 1.252 / 1.252 | 2.4 V, mos_ss, 125 C, PU>PD |  |
-| MD1R_a | D-S | 1.080 / 1.080 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
-| MD1R_a | D-B | 1.080 / 1.080 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1R_a | D-S | 1.082 / 1.082 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1R_a | D-B | 1.082 / 1.082 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
 | MD1R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_b | G-S | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_b | G-D | 1.229 / 1.229 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PU1 |  |
-| MP1_b | G-B | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_b | D-S | 1.198 / 1.198 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
-| MP1_b | D-B | 1.198 / 1.198 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MP1_b | G-S | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MP1_b | G-D | 1.230 / 1.230 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PU1 |  |
+| MP1_b | G-B | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MP1_b | D-S | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MP1_b | D-B | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
 | MP1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_b | G-S | 1.273 / 1.273 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_b | G-D | 1.271 / 1.271 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_b | G-B | 1.273 / 1.273 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_b | D-S | 1.226 / 1.226 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP2_b | D-B | 1.226 / 1.226 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_b | G-S | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_b | G-D | 1.262 / 1.262 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_b | G-B | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_b | D-S | 1.202 / 1.202 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_b | D-B | 1.202 / 1.202 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MP2_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_b | G-S | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_b | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_b | G-B | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_b | D-S | 1.392 / 1.392 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
-| MP3_b | D-B | 1.392 / 1.392 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_b | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_b | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_b | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_b | D-S | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_b | D-B | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
 | MP3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_b | G-S | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_b | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_b | G-B | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_b | D-S | 1.360 / 1.360 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
-| MN3_b | D-B | 1.360 / 1.360 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
+| MN3_b | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_b | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MN3_b | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_b | D-S | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_b | D-B | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
 | MN3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_b | G-S | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_b | G-D | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_b | G-B | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_b | D-S | 1.147 / 1.147 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN2_b | D-B | 1.147 / 1.147 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_b | G-S | 1.249 / 1.249 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MN2_b | G-D | 1.248 / 1.248 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MN2_b | G-B | 1.249 / 1.249 | 2.4 V, mos_ss, -40 C, PD>PU |  |
+| MN2_b | D-S | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_b | D-B | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_b | G-S | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_b | G-D | 1.224 / 1.224 | 1.2 V, mos_ss, -40 C, 5.25pF PD>PD1 |  |
+| MN1_b | G-D | 1.225 / 1.225 | 1.2 V, mos_ss, -40 C, 5.25pF PD>PD1 |  |
 | MN1_b | G-B | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_b | D-S | 1.085 / 1.085 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN1_b | D-B | 1.085 / 1.085 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_b | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_b | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_b | G-D | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_b | G-D | 1.249 / 1.249 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MBN_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_b | D-S | 1.085 / 1.085 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MBN_b | D-B | 1.085 / 1.085 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_b | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_b | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MBN_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_b | G-D | 1.273 / 1.273 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MBP_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_b | D-S | 1.198 / 1.198 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
-| MBP_b | D-B | 1.198 / 1.198 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MBP_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_b | G-D | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MBP_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_b | D-S | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MBP_b | D-B | 1.189 / 1.189 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
 | MBP_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | G-D | 1.255 / 1.255 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MD4N_b | G-D | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MD4N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | D-S | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_b | D-B | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD1>PD |  |
+| MD4P_b | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, Z0>PD |  |
 | MD4P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | D-S | 1.252 / 1.252 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| MD4P_b | D-B | 1.252 / 1.252 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_b | D-S | 1.243 / 1.243 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_b | D-B | 1.243 / 1.243 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
 | MD4P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | G-S | 1.283 / 1.283 | 1.2 V, mos_ss, 27 C, PD>PU |  |
+| MD4R_b | G-S | 1.283 / 1.283 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
 | MD4R_b | G-D | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MD4R_b | G-B | 1.283 / 1.283 | 1.2 V, mos_ss, 27 C, PD>PU |  |
-| MD4R_b | D-S | 1.115 / 1.115 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
-| MD4R_b | D-B | 1.115 / 1.115 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
+| MD4R_b | G-B | 1.283 / 1.283 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
+| MD4R_b | D-S | 1.106 / 1.106 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
+| MD4R_b | D-B | 1.106 / 1.106 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
 | MD4R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MD1P_b | G-D | 1.251 / 1.251 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
-| MD1P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MD1P_b | D-S | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MD1P_b | D-B | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MD1P_b | G-D | 1.246 / 1.246 | 2.4 V, mos_ff, 125 C, PD1>PU1 |  |
+| MD1P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MD1P_b | D-S | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1P_b | D-B | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_b | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
+| MD1N_b | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
 | MD1N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | D-S | 1.240 / 1.240 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_b | D-B | 1.240 / 1.240 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_b | G-S | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, PU>PD |  |
-| MD1R_b | G-D | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MD1R_b | G-B | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, PU>PD |  |
-| MD1R_b | D-S | 1.067 / 1.067 | 2.4 V, mos_ss, 27 C, 5.25pF PD>pattern |  |
-| MD1R_b | D-B | 1.067 / 1.067 | 2.4 V, mos_ss, 27 C, 5.25pF PD>pattern |  |
+| MD1R_b | G-S | 1.258 / 1.258 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1R_b | G-D | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1R_b | G-B | 1.258 / 1.258 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1R_b | D-S | 1.066 / 1.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1R_b | D-B | 1.066 / 1.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
 | MD1R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_c | G-S | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_c | G-D | 1.230 / 1.230 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PU1 |  |
-| MP1_c | G-B | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP1_c | D-S | 1.180 / 1.180 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
-| MP1_c | D-B | 1.180 / 1.180 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MP1_c | G-S | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MP1_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PU1 |  |
+| MP1_c | G-B | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MP1_c | D-S | 1.215 / 1.215 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern |  |
+| MP1_c | D-B | 1.215 / 1.215 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern |  |
 | MP1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_c | G-S | 1.274 / 1.274 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_c | G-D | 1.271 / 1.271 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_c | G-B | 1.274 / 1.274 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MP2_c | D-S | 1.204 / 1.204 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP2_c | D-B | 1.204 / 1.204 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_c | G-S | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_c | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_c | G-B | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP2_c | D-S | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP2_c | D-B | 1.237 / 1.237 | 2.4 V, mos_ff, 125 C, PD>PU |  |
 | MP2_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_c | G-S | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_c | G-D | 1.274 / 1.274 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_c | G-B | 1.277 / 1.277 | 2.4 V, mos_sf, 125 C, PD>PU |  |
-| MP3_c | D-S | 1.385 / 1.385 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
-| MP3_c | D-B | 1.385 / 1.385 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_c | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_c | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_c | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MP3_c | D-S | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_c | D-B | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
 | MP3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_c | G-S | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_c | G-D | 1.403 / 1.403 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_c | G-B | 1.405 / 1.405 | 2.4 V, mos_fs, 125 C, PU>PD | **oxide FAIL** |
-| MN3_c | D-S | 1.350 / 1.350 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
-| MN3_c | D-B | 1.350 / 1.350 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern | **NOT LISTED** |
+| MN3_c | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_c | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MN3_c | G-B | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
+| MN3_c | D-S | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_c | D-B | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
 | MN3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_c | G-S | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_c | G-D | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_c | G-B | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
-| MN2_c | D-S | 1.133 / 1.133 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN2_c | D-B | 1.133 / 1.133 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_c | G-S | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN2_c | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
+| MN2_c | G-B | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN2_c | D-S | 1.157 / 1.157 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN2_c | D-B | 1.157 / 1.157 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_c | G-S | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_c | G-D | 1.225 / 1.225 | 1.2 V, mos_ss, -40 C, 5.25pF PD>PD1 |  |
+| MN1_c | G-D | 1.224 / 1.224 | 1.2 V, mos_ss, -40 C, 5.25pF PD>PD1 |  |
 | MN1_c | G-B | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MN1_c | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN1_c | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_c | G-D | 1.256 / 1.256 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_c | G-D | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_c | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MBN_c | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MBN_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_c | G-D | 1.274 / 1.274 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MBP_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MBP_c | D-S | 1.180 / 1.180 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
-| MBP_c | D-B | 1.180 / 1.180 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern |  |
+| MBP_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_c | G-D | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MBP_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MBP_c | D-S | 1.215 / 1.215 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern |  |
+| MBP_c | D-B | 1.215 / 1.215 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern |  |
 | MBP_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | G-D | 1.253 / 1.253 | 2.4 V, mos_ff, 125 C, PU1>PD1 |  |
+| MD4N_c | G-D | 1.251 / 1.251 | 2.4 V, mos_ff, 125 C, PU1>PD1 |  |
 | MD4N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | D-S | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MD4N_c | D-B | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
@@ -461,178 +569,223 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_c | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD1>PD |  |
 | MD4P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | D-S | 1.243 / 1.243 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| MD4P_c | D-B | 1.243 / 1.243 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_c | D-S | 1.249 / 1.249 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| MD4P_c | D-B | 1.249 / 1.249 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
 | MD4P_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | G-S | 1.283 / 1.283 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
+| MD4R_c | G-S | 1.282 / 1.282 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MD4R_c | G-D | 1.225 / 1.225 | 2.4 V, mos_ss, -40 C, PD>PU |  |
-| MD4R_c | G-B | 1.283 / 1.283 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
-| MD4R_c | D-S | 1.106 / 1.106 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
-| MD4R_c | D-B | 1.106 / 1.106 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MD4R_c | G-B | 1.282 / 1.282 | 1.2 V, mos_ss, 27 C, PD>PU |  |
+| MD4R_c | D-S | 1.114 / 1.114 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern |  |
+| MD4R_c | D-B | 1.114 / 1.114 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern |  |
 | MD4R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MD1P_c | G-D | 1.249 / 1.249 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
-| MD1P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| MD1P_c | D-S | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MD1P_c | D-B | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MD1P_c | G-D | 1.250 / 1.250 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
+| MD1P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, power-up VDD first 10000ns |  |
+| MD1P_c | D-S | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1P_c | D-B | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
 | MD1P_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
+| MD1N_c | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
 | MD1N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | D-S | 1.240 / 1.240 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
-| MD1N_c | D-B | 1.240 / 1.240 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
+| MD1N_c | D-S | 1.240 / 1.240 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
+| MD1N_c | D-B | 1.240 / 1.240 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_c | G-S | 1.258 / 1.258 | 2.4 V, mos_ss, 125 C, PU>PD |  |
-| MD1R_c | G-D | 1.231 / 1.231 | 2.4 V, mos_ss, -40 C, PU>PD |  |
-| MD1R_c | G-B | 1.258 / 1.258 | 2.4 V, mos_ss, 125 C, PU>PD |  |
-| MD1R_c | D-S | 1.066 / 1.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
-| MD1R_c | D-B | 1.066 / 1.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1R_c | G-S | 1.254 / 1.254 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1R_c | G-D | 1.230 / 1.230 | 2.4 V, mos_ss, -40 C, PU>PD |  |
+| MD1R_c | G-B | 1.254 / 1.254 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1R_c | D-S | 1.069 / 1.069 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
+| MD1R_c | D-B | 1.069 / 1.069 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
 | MD1R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 
 ### Junction forward bias, largest over every run (limit 0.30 V)
 
 | device or well | junction | worst forward bias, bench / independent (V) | where | |
 |---|---|---|---|---|
-| MBN_a | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_a | DB | 0.048 / 0.048 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_b | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_b | DB | 0.049 / 0.049 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MBN_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_c | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MBN_c | DB | 0.049 / 0.049 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_a | DB | 0.258 / 0.258 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MBP_a | DB | 0.302 / 0.302 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | MBP_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_b | DB | 0.247 / 0.247 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MBP_b | DB | 0.292 / 0.292 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_c | DB | 0.243 / 0.243 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MBP_c | DB | 0.298 / 0.298 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_a | DB | 0.052 / 0.052 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_b | DB | 0.055 / 0.055 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1N_b | DB | 0.058 / 0.058 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | DB | 0.058 / 0.058 | 2.4 V, mos_ss, 125 C, PU>PD |  |
+| MD1N_c | DB | 0.054 / 0.054 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_a | DB | 0.097 / 0.097 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MD1P_a | DB | 0.114 / 0.114 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_b | DB | 0.098 / 0.098 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1P_b | DB | 0.102 / 0.102 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
 | MD1P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_c | DB | 0.102 / 0.102 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1P_c | DB | 0.107 / 0.107 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_a | DB | 0.034 / 0.034 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MD1R_a | DB | 0.028 / 0.028 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_b | DB | 0.060 / 0.060 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MD1R_b | DB | 0.044 / 0.044 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_c | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MD1R_c | DB | 0.037 / 0.037 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MD4N_a | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
 | MD4N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
 | MD4N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MD4N_c | DB | 0.067 / 0.067 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
 | MD4N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | DB | 0.082 / 0.082 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MD4P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | DB | 0.083 / 0.083 | 1.2 V, mos_ss, 27 C, PD>PU |  |
+| MD4P_b | DB | 0.083 / 0.083 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
 | MD4P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | DB | 0.083 / 0.083 | 1.2 V, mos_ss, 125 C, 5.25pF PD>PD1 |  |
+| MD4P_c | DB | 0.082 / 0.082 | 1.2 V, mos_ss, 27 C, PD>PU |  |
 | MD4P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_a | DB | 0.022 / 0.022 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PD |  |
+| MD4R_a | DB | 0.025 / 0.025 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PD1 |  |
 | MD4R_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | DB | 0.019 / 0.019 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PD |  |
+| MD4R_b | DB | 0.009 / 0.009 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PD |  |
 | MD4R_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | DB | 0.009 / 0.009 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>PD |  |
+| MD4R_c | DB | 0.016 / 0.016 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>PD |  |
 | MD4R_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFN_T | DB | 0.618 / 0.618 | 1.2 V, mos_ss, -40 C, Z1>PD | unmet list |
-| MFN_T | SB | 0.080 / 0.080 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MFP_T | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, Z0>PU |  |
-| MFP_T | SB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
-| MHN_T | DB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHN_T | SB | 0.290 / 0.290 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MHP_T | DB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHP_T | SB | 0.373 / 0.373 | 1.2 V, mos_ss, -40 C, Z0>PU | unmet list |
-| MLN_T | DB | 0.290 / 0.290 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MLN_T | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLP_T | DB | 0.373 / 0.373 | 1.2 V, mos_ss, -40 C, Z0>PU | unmet list |
-| MLP_T | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_a | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MFN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T1 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MFN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T2 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MFN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T3 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MFN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T4 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MFP_T1 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MFP_T1 | SB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MFP_T2 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MFP_T2 | SB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MFP_T3 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MFP_T3 | SB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MFP_T4 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MFP_T4 | SB | 0.142 / 0.142 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MHN_T1 | DB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHN_T1 | SB | 0.263 / 0.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MHP_T1 | DB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MHP_T1 | SB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | **NOT LISTED** |
+| MLN_T1 | DB | 0.263 / 0.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MLN_T1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MLP_T1 | DB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | **NOT LISTED** |
+| MLP_T1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MN1_a | DB | 0.048 / 0.048 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN1_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_b | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN1_b | DB | 0.049 / 0.049 | 2.4 V, mos_ss, -40 C, PD>PU |  |
 | MN1_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_c | DB | 0.056 / 0.056 | 2.4 V, mos_fs, -40 C, PD>PU |  |
+| MN1_c | DB | 0.049 / 0.049 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN1_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_a | DB | 0.165 / 0.165 | 1.2 V, mos_tt, 125 C, PU>Z0 |  |
+| MN2_a | DB | 0.167 / 0.167 | 1.2 V, mos_sf, 125 C, PU>Z0 |  |
 | MN2_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_b | DB | 0.173 / 0.173 | 2.4 V, mos_ff, 125 C, Z1>PD1 |  |
+| MN2_b | DB | 0.160 / 0.160 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN2_c | DB | 0.169 / 0.169 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
+| MN2_c | DB | 0.165 / 0.165 | 1.2 V, mos_ff, 125 C, PU1>PD1 |  |
 | MN2_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_a | DB | 0.228 / 0.228 | 2.4 V, mos_tt, 125 C, Z1>Z0 |  |
+| MN3_a | DB | 0.251 / 0.251 | 2.4 V, mos_tt, 125 C, Z1>Z0 |  |
 | MN3_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_b | DB | 0.281 / 0.281 | 2.4 V, mos_ff, 125 C, Z1>PD1 |  |
+| MN3_b | DB | 0.303 / 0.303 | 2.4 V, mos_sf, 125 C, Z1>PD1 | unmet list |
 | MN3_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN3_c | DB | 0.282 / 0.282 | 2.4 V, mos_sf, 125 C, Z1>PD1 |  |
+| MN3_c | DB | 0.302 / 0.302 | 2.4 V, mos_sf, 125 C, Z1>PD1 | unmet list |
 | MN3_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_a | DB | 0.258 / 0.258 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP1_a | DB | 0.302 / 0.302 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | MP1_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_b | DB | 0.247 / 0.247 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP1_b | DB | 0.292 / 0.292 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP1_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_c | DB | 0.243 / 0.243 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP1_c | DB | 0.298 / 0.298 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP1_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_a | DB | 0.194 / 0.194 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP2_a | DB | 0.202 / 0.202 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP2_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_b | DB | 0.196 / 0.196 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP2_b | DB | 0.199 / 0.199 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP2_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP2_c | DB | 0.194 / 0.194 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP2_c | DB | 0.202 / 0.202 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP2_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_a | DB | 0.261 / 0.261 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MP3_a | DB | 0.258 / 0.258 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
 | MP3_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_b | DB | 0.271 / 0.271 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MP3_b | DB | 0.270 / 0.270 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
 | MP3_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP3_c | DB | 0.275 / 0.275 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
+| MP3_c | DB | 0.265 / 0.265 | 2.4 V, mos_ss, -40 C, power-up VDD first 10ns |  |
 | MP3_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN2_T | DB | 0.080 / 0.080 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MRN2_T | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_T | DB | 0.618 / 0.618 | 1.2 V, mos_ss, -40 C, Z1>PD | unmet list |
-| MRN_T | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP2_T | DB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
-| MRP2_T | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRP_T | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, Z0>PU |  |
-| MRP_T | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| NWell GN3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 125 C, power-up VDD first 10000ns |  |
+| MRN2_T1 | DB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MRN2_T1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T2 | DB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MRN2_T2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T3 | DB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MRN2_T3 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN2_T4 | DB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
+| MRN2_T4 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T3 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T4 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T1 | DB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MRP2_T1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T2 | DB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MRP2_T2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T3 | DB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MRP2_T3 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP2_T4 | DB | 0.142 / 0.142 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
+| MRP2_T4 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP_T1 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MRP_T1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP_T2 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MRP_T2 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP_T3 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MRP_T3 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| MRP_T4 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
+| MRP_T4 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
+| NWell GN3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_ff, 27 C, power-up VDD first 10000ns |  |
 | NWell IOVDD | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | NWell NP1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 125 C, power-up VDD first 10000ns |  |
-| NWell NP1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, 125 C, power-up VDD first 10000ns |  |
-| NWell NP1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, 125 C, power-up VDD first 10000ns |  |
-| NWell NP2_a | SUB-NW | 0.019 / 0.019 | 1.2 V, mos_ff, -40 C, 5.25pF PU>pattern |  |
-| NWell NP2_b | SUB-NW | 0.017 / 0.017 | 1.2 V, mos_sf, 27 C, 5.25pF PU>pattern |  |
-| NWell NP2_c | SUB-NW | 0.016 / 0.016 | 1.2 V, mos_sf, 27 C, 5.25pF PU>pattern |  |
-| NWell NRP_T | SUB-NW | 0.029 / 0.029 | 1.2 V, mos_ff, 27 C, PD>PU |  |
+| NWell NP1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, 27 C, power-up VDD first 10000ns |  |
+| NWell NP1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 27 C, power-up VDD first 10000ns |  |
+| NWell NP2_a | SUB-NW | 0.016 / 0.016 | 1.2 V, mos_sf, 125 C, 5.25pF PU>pattern |  |
+| NWell NP2_b | SUB-NW | 0.014 / 0.014 | 1.2 V, mos_sf, 125 C, 5.25pF PU>pattern |  |
+| NWell NP2_c | SUB-NW | 0.015 / 0.015 | 1.2 V, mos_sf, 125 C, 5.25pF PU>pattern |  |
+| NWell NRP_T1 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
+| NWell NRP_T2 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
+| NWell NRP_T3 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
+| NWell NRP_T4 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell VDD | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| NWell X4_a | SUB-NW | 0.056 / 0.056 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| NWell X4_b | SUB-NW | 0.052 / 0.052 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| NWell X4_c | SUB-NW | 0.043 / 0.043 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
-| isolbox GP3 | PW-NW | 0.097 / 0.097 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| NWell X4_a | SUB-NW | 0.059 / 0.059 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| NWell X4_b | SUB-NW | 0.043 / 0.043 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| NWell X4_c | SUB-NW | 0.049 / 0.049 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
+| isolbox GP3 | PW-NW | 0.096 / 0.096 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | isolbox GP3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_a | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_a | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN2_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN2_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
 | isolbox NN2_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NR_T | PW-NW | 0.414 / 0.414 | 2.4 V, mos_fs, -40 C, power-up VDD first 10ns | **NOT LISTED** |
-| isolbox NR_T | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
+| isolbox NR_T1 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T1 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
+| isolbox NR_T2 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
+| isolbox NR_T3 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
+| isolbox NR_T4 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T4 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox VG2 | PW-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox VG2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_a | PW-NW | 0.041 / 0.041 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
+| isolbox X1_a | PW-NW | 0.042 / 0.042 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | isolbox X1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox X1_b | PW-NW | 0.040 / 0.040 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | isolbox X1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_c | PW-NW | 0.040 / 0.040 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PU |  |
+| isolbox X1_c | PW-NW | 0.040 / 0.040 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | isolbox X1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 
 ## The stage at the stated load: codes, reference pad, spread, data rate (post-layout)
@@ -641,16 +794,16 @@ PAD load 5.25 pF (load.stated 5 pF and the pad's own 0.25 pF), 27 C. Each corner
 
 | VDDIO | corner | code N / P | fall delay (ps) | fall slew (ps) | rise delay (ps) | rise slew (ps) | rise IOVDD peak (mA) | rise IOVDD energy (pJ) | all: fall slew (ps) | all: rise slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 V | mos_tt | typical / typical | 882.9 / 882.9 | 772.6 / 772.6 | 902.9 / 902.9 | 1196.7 / 1196.7 | 10.367 / 10.367 | 34.8560 / 34.8517 | 701.7 / 701.7 | 1076.0 / 1076.0 |
-| 2.4 V | mos_ss | slow / slow | 989.8 / 989.8 | 815.5 / 815.5 | 1044.4 / 1044.4 | 1335.1 / 1335.1 | 9.047 / 9.047 | 34.6179 / 34.6134 | 815.5 / 815.5 | 1335.1 / 1335.1 |
-| 2.4 V | mos_ff | fast / fast | 819.5 / 819.5 | 807.6 / 807.6 | 818.1 / 818.1 | 1120.9 / 1120.8 | 11.312 / 11.312 | 35.0451 / 35.0422 | 618.2 / 618.2 | 838.7 / 838.7 |
-| 2.4 V | mos_sf | slow / fast | 846.7 / 846.6 | 749.4 / 749.4 | 949.8 / 949.8 | 1264.2 / 1264.2 | 9.893 / 9.893 | 34.7513 / 34.7475 | 748.9 / 748.9 | 946.9 / 946.9 |
-| 2.4 V | mos_fs | fast / slow | 953.5 / 953.5 | 862.5 / 862.5 | 904.6 / 904.6 | 1204.6 / 1204.6 | 10.194 / 10.194 | 34.9106 / 34.9062 | 665.3 / 665.3 | 1204.6 / 1204.5 |
-| 1.2 V | mos_tt | typical / typical | 753.2 / 753.2 | 687.4 / 687.4 | 764.4 / 764.4 | 1097.3 / 1097.3 | 7.032 / 7.032 | 9.3886 / 9.3864 | 626.7 / 626.7 | 993.7 / 993.7 |
-| 1.2 V | mos_ss | slow / slow | 846.1 / 846.1 | 711.1 / 711.1 | 926.2 / 926.2 | 1269.2 / 1269.2 | 5.892 / 5.892 | 9.3048 / 9.3026 | 711.1 / 711.1 | 1269.2 / 1269.2 |
-| 1.2 V | mos_ff | fast / fast | 690.7 / 690.7 | 728.0 / 728.0 | 678.1 / 678.1 | 1023.4 / 1023.4 | 7.740 / 7.740 | 9.4451 / 9.4437 | 561.8 / 561.8 | 778.5 / 778.5 |
-| 1.2 V | mos_sf | slow / fast | 718.9 / 718.9 | 655.9 / 655.9 | 795.9 / 795.9 | 1160.3 / 1160.3 | 6.752 / 6.752 | 9.3462 / 9.3444 | 655.3 / 655.3 | 883.3 / 883.3 |
-| 1.2 V | mos_fs | fast / slow | 810.0 / 810.0 | 774.6 / 774.6 | 765.8 / 765.8 | 1093.4 / 1093.4 | 6.938 / 6.938 | 9.4017 / 9.3996 | 602.3 / 602.3 | 1093.3 / 1093.3 |
+| 2.4 V | mos_tt | typical / typical | 876.5 / 876.5 | 774.9 / 774.9 | 895.2 / 895.2 | 1190.5 / 1190.5 | 10.792 / 10.792 | 36.0234 / 36.0189 | 650.4 / 650.4 | 979.8 / 979.8 |
+| 2.4 V | mos_ss | slow / slow | 942.5 / 942.5 | 753.7 / 753.7 | 972.6 / 972.6 | 1214.2 / 1214.2 | 10.238 / 10.238 | 35.7851 / 35.7799 | 753.7 / 753.7 | 1214.2 / 1214.2 |
+| 2.4 V | mos_ff | fast / fast | 783.8 / 783.8 | 760.4 / 760.4 | 769.6 / 769.6 | 1041.3 / 1041.3 | 12.616 / 12.616 | 36.3357 / 36.3324 | 574.1 / 574.1 | 765.2 / 765.2 |
+| 2.4 V | mos_sf | slow / fast | 804.4 / 804.4 | 694.3 / 694.3 | 894.1 / 894.1 | 1168.7 / 1168.7 | 11.060 / 11.060 | 35.9728 / 35.9685 | 693.8 / 693.8 | 860.4 / 860.4 |
+| 2.4 V | mos_fs | fast / slow | 913.8 / 913.8 | 809.2 / 809.2 | 841.2 / 841.2 | 1099.8 / 1099.9 | 11.537 / 11.537 | 36.1417 / 36.1367 | 617.0 / 617.0 | 1099.7 / 1099.7 |
+| 1.2 V | mos_tt | typical / typical | 752.2 / 752.2 | 689.9 / 689.9 | 756.2 / 756.2 | 1065.5 / 1065.5 | 7.442 / 7.442 | 9.8348 / 9.8326 | 584.8 / 584.8 | 889.3 / 889.3 |
+| 1.2 V | mos_ss | slow / slow | 815.9 / 815.9 | 666.1 / 666.1 | 858.8 / 858.8 | 1117.1 / 1117.1 | 6.811 / 6.811 | 9.7724 / 9.7698 | 666.1 / 666.1 | 1117.1 / 1117.1 |
+| 1.2 V | mos_ff | fast / fast | 668.5 / 668.5 | 684.0 / 684.0 | 643.5 / 643.5 | 932.4 / 932.4 | 8.682 / 8.682 | 9.9411 / 9.9395 | 522.9 / 522.9 | 699.2 / 699.2 |
+| 1.2 V | mos_sf | slow / fast | 691.7 / 691.7 | 608.4 / 608.4 | 755.6 / 755.6 | 1057.1 / 1057.1 | 7.582 / 7.582 | 9.8207 / 9.8186 | 607.7 / 607.7 | 794.2 / 794.2 |
+| 1.2 V | mos_fs | fast / slow | 786.0 / 786.0 | 733.2 / 733.2 | 716.9 / 716.9 | 977.0 / 977.0 | 7.911 / 7.911 | 9.8858 / 9.8834 | 565.4 / 565.4 | 976.9 / 976.9 |
 
 The kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty, its data arc at 5 pF, frast/kitpad.py): rise delay 2087 ps, slew 1367 ps; fall delay 1834 ps, slew 1281 ps (at 3.3 V, 16 mA).
 
@@ -658,39 +811,40 @@ Slew spread over the five corners (slowest less fastest), with each corner's cod
 
 | figure | value | limit | |
 |---|---|---|---|
-| `floorplan under rails` | 1980.26 um2 | 0 um2 | UNMET |
-| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1097.3 ps | 1250 ps | met |
-| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1196.7 ps | 1250 ps | met |
-| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 687.4 ps | 1250 ps | met |
-| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 772.6 ps | 1250 ps | met |
-| `spread slew fall 1.2V 5.25pF compensated` | 118.7 ps | 149.3 ps | met |
-| `spread slew fall 2.4V 5.25pF compensated` | 113.1 ps | 197.3 ps | met |
-| `spread slew rise 1.2V 5.25pF compensated` | 245.7 ps | 490.6 ps | met |
-| `spread slew rise 2.4V 5.25pF compensated` | 214.2 ps | 496.4 ps | met |
-| `spread slew rise 2.4V 5.25pF uncompensated` | 496.4 ps | - | |
-| `spread slew fall 2.4V 5.25pF uncompensated` | 197.3 ps | - | |
-| `spread slew rise 1.2V 5.25pF uncompensated` | 490.6 ps | - | |
-| `spread slew fall 1.2V 5.25pF uncompensated` | 149.3 ps | - | |
+| `floorplan outside the slot` | 1431.42 um2 | 0 um2 | UNMET |
+| `floorplan under rails` | 2022.31 um2 | 0 um2 | UNMET |
+| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1065.5 ps | 1250 ps | met |
+| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1250 ps | met |
+| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 689.9 ps | 1250 ps | met |
+| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 774.9 ps | 1250 ps | met |
+| `spread slew fall 1.2V 5.25pF compensated` | 124.8 ps | 143.2 ps | met |
+| `spread slew fall 2.4V 5.25pF compensated` | 114.9 ps | 179.5 ps | met |
+| `spread slew rise 1.2V 5.25pF compensated` | 184.7 ps | 417.8 ps | met |
+| `spread slew rise 2.4V 5.25pF compensated` | 172.9 ps | 449 ps | met |
+| `spread slew rise 2.4V 5.25pF uncompensated` | 449.0 ps | - | |
+| `spread slew fall 2.4V 5.25pF uncompensated` | 179.5 ps | - | |
+| `spread slew rise 1.2V 5.25pF uncompensated` | 417.8 ps | - | |
+| `spread slew fall 1.2V 5.25pF uncompensated` | 143.2 ps | - | |
 
 Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the slower edge's slew), at the stated load:
 
 | VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |
 |---|---|---|---|
-| 2.4 V | mos_tt | 418 | 465 |
-| 2.4 V | mos_ss | 375 | 375 |
-| 1.2 V | mos_tt | 456 | 503 |
-| 1.2 V | mos_ss | 394 | 394 |
+| 2.4 V | mos_tt | 420 | 510 |
+| 2.4 V | mos_ss | 412 | 412 |
+| 1.2 V | mos_tt | 469 | 562 |
+| 1.2 V | mos_ss | 448 | 448 |
 
 ### Floor plan in the pad slot
 
-Area: 73.92 x 42.40 um = 3134 um2, against the pad slot's 80 x 180 um = 14400 um2 (21.8 %); placed at x 3.04, y 5 um (`slot_place`): inside the slot. The ring's rails (sg13g2_IOPadTriOut16mA's LEF, full-width pins) cross the slot on Metal3 to TopMetal2; a pad's own devices and wiring belong in FEOL, Metal1 and Metal2 under them. The stage's own area on each rail layer under a rail of that layer:
+Area: 113.76 x 42.40 um = 4823 um2, against the pad slot's 80 x 180 um = 14400 um2 (33.5 %); placed at x -16.88, y 5 um (`slot_place`): frast_drvstage at (-16.88, 5.0) spans x -16.88-96.88, y 5.00-47.40: the slot is 80 x 180 um. The ring's rails (sg13g2_IOPadTriOut16mA's LEF, full-width pins) cross the slot on Metal3 to TopMetal2; a pad's own devices and wiring belong in FEOL, Metal1 and Metal2 under them. The stage's own area on each rail layer under a rail of that layer:
 
 | layer | area under the rails (um2) |
 |---|---|
-| Metal3 | 271.35 |
-| Metal4 | 46.74 |
-| Metal5 | 909.10 |
-| TopMetal1 | 753.06 |
+| Metal3 | 301.21 |
+| Metal4 | 123.60 |
+| Metal5 | 891.42 |
+| TopMetal1 | 706.07 |
 | TopMetal2 | 0.00 |
 
 ## Reported, not gated: the other power-up order, the supply tolerances
@@ -699,15 +853,15 @@ The pad requires VDD up first (supply.power_up_first); the runs in that order co
 
 | figure | device, pair | bench / independent (V) | where |
 |---|---|---|---|
-| `reported VDDIO 2.16 V, VDD 1.08 V: worst forward` | MFN_T DB | 0.579 / 0.579 | mos_ss, -40 C, Z1>PD |
-| `reported VDDIO 2.16 V, VDD 1.08 V: worst pair` | MN3_a GS | 1.246 / 1.246 | mos_ff, 125 C, PU>PD |
-| `reported VDDIO 2.16 V, VDD 1.32 V: worst forward` | MFN_T DB | 0.637 / 0.637 | mos_ss, -40 C, PU>PD |
-| `reported VDDIO 2.16 V, VDD 1.32 V: worst pair` | MBP_c GD | 1.400 / 1.400 | mos_ss, -40 C, PU>PD |
-| `reported VDDIO 2.64 V, VDD 1.08 V: worst forward` | MFN_T DB | 0.574 / 0.574 | mos_ss, -40 C, Z1>PD |
-| `reported VDDIO 2.64 V, VDD 1.08 V: worst pair` | MHN_T GS | 1.624 / 1.624 | mos_ss, -40 C, PU>PD |
-| `reported VDDIO 2.64 V, VDD 1.32 V: worst forward` | MFN_T DB | 0.630 / 0.630 | mos_ss, -40 C, PU1>PD |
-| `reported VDDIO 2.64 V, VDD 1.32 V: worst pair` | MN3_a GS | 1.527 / 1.527 | mos_ff, 125 C, PU>PD |
-| `reported power-up VDDIO first: worst forward` | MRN2_T DB | 0.875 / 0.875 | mos_ss, -40 C, power-up VDDIO first 10ns |
+| `reported VDDIO 2.16 V, VDD 1.08 V: worst forward` | MFN_T4 DB | 0.602 / 0.602 | mos_ss, -40 C, PU1>PD |
+| `reported VDDIO 2.16 V, VDD 1.08 V: worst pair` | MD4R_b GS | 1.165 / 1.165 | mos_ss, -40 C, PD>PU |
+| `reported VDDIO 2.16 V, VDD 1.32 V: worst forward` | MFN_T4 DB | 0.659 / 0.659 | mos_ss, -40 C, PU1>PD |
+| `reported VDDIO 2.16 V, VDD 1.32 V: worst pair` | MD4R_b GS | 1.398 / 1.398 | mos_ss, -40 C, PD>PU |
+| `reported VDDIO 2.64 V, VDD 1.08 V: worst forward` | MFN_T4 DB | 0.598 / 0.598 | mos_ss, -40 C, PU1>PD |
+| `reported VDDIO 2.64 V, VDD 1.08 V: worst pair` | MHN_T1 GS | 1.614 / 1.614 | mos_ss, -40 C, PU>PD |
+| `reported VDDIO 2.64 V, VDD 1.32 V: worst forward` | MFN_T4 DB | 0.657 / 0.657 | mos_ss, -40 C, Z1>PD |
+| `reported VDDIO 2.64 V, VDD 1.32 V: worst pair` | MD4R_b GS | 1.398 / 1.398 | mos_ss, -40 C, PD>PU |
+| `reported power-up VDDIO first: worst forward` | MRN2_T1 DB | 0.873 / 0.873 | mos_ss, -40 C, power-up VDDIO first 10ns |
 | `reported power-up VDDIO first: worst pair` | MD1P_b GD | 2.400 / 2.400 | mos_ss, -40 C, power-up VDDIO first 10ns |
 
 ## Cost against the stage it replaces
@@ -716,95 +870,95 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | figure | baseline | this stage | ratio |
 |---|---|---|---|
-| area (um2) | 42.4 | 3134.2 | 73.99 |
-| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 326.5 | 0.52 |
-| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 184.3 | 0.18 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 4.9758 | 7.93 |
-| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 395.5 | 0.51 |
-| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 213.5 | 0.16 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 4.6666 | 7.46 |
-| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 316.3 | 0.86 |
-| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 234.1 | 0.34 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 1.8913 | 11.41 |
-| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 392.0 | 0.85 |
-| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 277.8 | 0.33 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 1.7696 | 10.73 |
-| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 467.1 | 1.48 |
-| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 179.8 | 0.36 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 1.2648 | - |
-| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 543.9 | 1.44 |
-| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 197.2 | 0.33 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.1912 | - |
-| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 438.2 | 2.36 |
-| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 191.3 | 0.62 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.5198 | - |
-| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 512.6 | 2.33 |
-| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 205.0 | 0.58 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.4913 | - |
-| delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 300.6 | 0.48 |
-| slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 139.4 | 0.13 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 5.1943 | 8.28 |
-| delay PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 364.9 | 0.47 |
-| slew PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 161.1 | 0.12 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 4.8777 | 7.79 |
-| delay PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 294.7 | 0.80 |
-| slew PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 167.0 | 0.24 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.0045 | 12.09 |
-| delay PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 364.8 | 0.79 |
-| slew PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 198.2 | 0.24 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 1.8788 | 11.39 |
-| delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 444.0 | 1.40 |
-| slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 146.7 | 0.29 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 1.3577 | - |
-| delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 519.0 | 1.37 |
-| slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 161.1 | 0.27 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.2836 | - |
-| delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 421.5 | 2.27 |
-| slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 146.2 | 0.48 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.5664 | - |
-| delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 494.4 | 2.25 |
-| slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 155.8 | 0.44 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.5377 | - |
-| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 322.0 | 0.52 |
-| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 185.7 | 0.18 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 4.9036 | 7.86 |
-| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 768.7 | 389.8 | 0.51 |
-| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 1300.3 | 215.1 | 0.17 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 4.5936 | 7.39 |
-| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 361.7 | 309.9 | 0.86 |
-| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 690.3 | 236.3 | 0.34 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 1.8445 | 11.26 |
-| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 450.2 | 383.8 | 0.85 |
-| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 840.9 | 279.9 | 0.33 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 1.7229 | 10.57 |
-| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 313.2 | 461.9 | 1.47 |
-| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 499.6 | 184.7 | 0.37 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 1.0076 | 387.54 |
-| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 374.4 | 537.6 | 1.44 |
-| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 593.1 | 202.8 | 0.34 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 0.9386 | 361.00 |
-| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 182.0 | 431.3 | 2.37 |
-| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 306.7 | 198.9 | 0.65 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.3911 | 325.92 |
-| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 216.0 | 504.6 | 2.34 |
-| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 353.7 | 213.5 | 0.60 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.3648 | 304.00 |
-| IOVDD leakage in PU1 (baseline PU), 2.4 V mos_tt (nA) | 0.1139 | 7839.3795 | - |
-| IOVDD leakage in PU1 (baseline PU), 2.4 V mos_ss (nA) | 0.0227 | 6354.4299 | - |
-| IOVDD leakage in PU1 (baseline PU), 1.2 V mos_tt (nA) | 0.1096 | 6827.9927 | - |
-| IOVDD leakage in PU1 (baseline PU), 1.2 V mos_ss (nA) | 0.022 | 5750.1688 | - |
-| IOVDD leakage in PD1 (baseline PD), 2.4 V mos_tt (nA) | 0.0908 | 1730.5781 | - |
-| IOVDD leakage in PD1 (baseline PD), 2.4 V mos_ss (nA) | 0.0056 | 1451.2287 | - |
-| IOVDD leakage in PD1 (baseline PD), 1.2 V mos_tt (nA) | 0.0867 | 1728.6025 | - |
-| IOVDD leakage in PD1 (baseline PD), 1.2 V mos_ss (nA) | 0.0052 | 1449.0735 | - |
-| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_tt (nA) | 0.0908 | 1730.5779 | - |
-| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_ss (nA) | 0.0055 | 1451.2286 | - |
-| IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_tt (nA) | 0.0867 | 1728.6021 | - |
-| IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_ss (nA) | 0.0052 | 1449.0729 | - |
-| IOVDD leakage in Z1 (baseline Z1), 2.4 V mos_tt (nA) | -0.0 | 2.6798 | - |
-| IOVDD leakage in Z1 (baseline Z1), 2.4 V mos_ss (nA) | -0.0 | 1.7066 | - |
-| IOVDD leakage in Z1 (baseline Z1), 1.2 V mos_tt (nA) | -0.0 | 2.3526 | - |
-| IOVDD leakage in Z1 (baseline Z1), 1.2 V mos_ss (nA) | -0.0 | 1.4826 | - |
+| area (um2) | 42.4 | 4823.4 | 113.87 |
+| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 346.1 | 0.56 |
+| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 210.9 | 0.20 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 6.0746 | 9.68 |
+| delay PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 419.9 | 0.54 |
+| slew PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 246.7 | 0.19 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.6989 | 9.11 |
+| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 334.9 | 0.91 |
+| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 288.4 | 0.42 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.3525 | 14.19 |
+| delay PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 414.1 | 0.90 |
+| slew PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 341.3 | 0.41 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.2069 | 13.38 |
+| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 481.7 | 1.52 |
+| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 202.2 | 0.40 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 1.9182 | - |
+| delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 560.7 | 1.48 |
+| slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 223.1 | 0.38 |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.8189 | - |
+| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 453.0 | 2.44 |
+| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 227.3 | 0.74 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7375 | - |
+| delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 529.0 | 2.41 |
+| slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 246.7 | 0.70 |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.7065 | - |
+| delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 313.6 | 0.50 |
+| slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 157.7 | 0.15 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 6.317 | 10.07 |
+| delay PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 381.2 | 0.49 |
+| slew PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 184.3 | 0.14 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.9338 | 9.48 |
+| delay PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 306.9 | 0.83 |
+| slew PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 204.8 | 0.30 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.4865 | 15.00 |
+| delay PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 379.0 | 0.82 |
+| slew PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 242.3 | 0.29 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.3351 | 14.16 |
+| delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 454.3 | 1.44 |
+| slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 163.2 | 0.33 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 2.0281 | - |
+| delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 530.6 | 1.40 |
+| slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 180.0 | 0.30 |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.9279 | - |
+| delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 431.9 | 2.33 |
+| slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 173.8 | 0.57 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7932 | - |
+| delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 505.8 | 2.30 |
+| slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 184.7 | 0.52 |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.7621 | - |
+| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 341.9 | 0.55 |
+| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 212.2 | 0.20 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 5.9961 | 9.61 |
+| delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 768.7 | 414.6 | 0.54 |
+| slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 1300.3 | 248.0 | 0.19 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 5.6194 | 9.04 |
+| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 361.7 | 328.5 | 0.91 |
+| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 690.3 | 289.8 | 0.42 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 2.2977 | 14.03 |
+| delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 450.2 | 406.0 | 0.90 |
+| slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 840.9 | 342.9 | 0.41 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 2.1531 | 13.21 |
+| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 313.2 | 476.7 | 1.52 |
+| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 499.6 | 206.9 | 0.41 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 1.6276 | 626.00 |
+| delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 374.4 | 554.7 | 1.48 |
+| slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 593.1 | 228.4 | 0.39 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 1.5342 | 590.08 |
+| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 182.0 | 446.1 | 2.45 |
+| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 306.7 | 234.6 | 0.76 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.5922 | 493.50 |
+| delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 216.0 | 521.0 | 2.41 |
+| slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 353.7 | 255.1 | 0.72 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.5638 | 469.83 |
+| IOVDD leakage in PU1 (baseline PU), 2.4 V mos_tt (nA) | 0.1139 | 10750.4486 | - |
+| IOVDD leakage in PU1 (baseline PU), 2.4 V mos_ss (nA) | 0.0227 | 8067.8352 | - |
+| IOVDD leakage in PU1 (baseline PU), 1.2 V mos_tt (nA) | 0.1096 | 6835.6779 | - |
+| IOVDD leakage in PU1 (baseline PU), 1.2 V mos_ss (nA) | 0.022 | 5754.473 | - |
+| IOVDD leakage in PD1 (baseline PD), 2.4 V mos_tt (nA) | 0.0908 | 1731.5364 | - |
+| IOVDD leakage in PD1 (baseline PD), 2.4 V mos_ss (nA) | 0.0056 | 1451.5602 | - |
+| IOVDD leakage in PD1 (baseline PD), 1.2 V mos_tt (nA) | 0.0867 | 1729.5831 | - |
+| IOVDD leakage in PD1 (baseline PD), 1.2 V mos_ss (nA) | 0.0052 | 1449.6736 | - |
+| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_tt (nA) | 0.0908 | 1731.5359 | - |
+| IOVDD leakage in Z0 (baseline Z0), 2.4 V mos_ss (nA) | 0.0055 | 1451.5599 | - |
+| IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_tt (nA) | 0.0867 | 1729.5827 | - |
+| IOVDD leakage in Z0 (baseline Z0), 1.2 V mos_ss (nA) | 0.0052 | 1449.6731 | - |
+| IOVDD leakage in Z1 (baseline Z1), 2.4 V mos_tt (nA) | -0.0 | 3.5135 | - |
+| IOVDD leakage in Z1 (baseline Z1), 2.4 V mos_ss (nA) | -0.0 | 2.1688 | - |
+| IOVDD leakage in Z1 (baseline Z1), 1.2 V mos_tt (nA) | -0.0 | 2.4864 | - |
+| IOVDD leakage in Z1 (baseline Z1), 1.2 V mos_ss (nA) | -0.0 | 1.5502 | - |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -831,26 +985,26 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 4.8 |
-| signoff_gds | 4.8 |
-| unique | 5.0 |
+| layout | 4.7 |
+| unique | 5.1 |
+| signoff_gds | 5.1 |
 | array | 5.1 |
-| flat_schematic | 0.3 |
-| lvs | 10.5 |
-| lvs_array | 17.6 |
-| lef | 1.1 |
-| drc | 39.0 |
-| drc_array | 53.8 |
-| derivation | 29.1 |
-| pex | 96.1 |
-| sims | 166.7 |
-| codes | 476.2 |
-| power_up | 535.4 |
-| tolerance | 671.7 |
-| held | 826.1 |
-| stress | 826.6 |
+| flat_schematic | 0.1 |
+| lvs | 9.6 |
+| lvs_array | 21.9 |
+| lef | 1.4 |
+| drc | 56.2 |
+| drc_array | 69.0 |
+| derivation | 29.9 |
+| pex | 153.3 |
+| sims | 426.8 |
+| codes | 644.3 |
+| power_up | 719.7 |
+| tolerance | 945.6 |
+| held | 1142.5 |
+| stress | 1143.6 |
 | figures | 0.2 |
-| unmet | 828.2 |
-| damages | 833.6 |
-| order | 867.7 |
-| remeasure | 926.0 |
+| unmet | 1145.7 |
+| damages | 1154.0 |
+| order | 1204.4 |
+| remeasure | 1266.7 |
