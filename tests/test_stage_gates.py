@@ -264,3 +264,22 @@ def test_the_floor_plan_measures_what_leaves_the_slot(tmp_path):
     figs = {**_met_figures(), "floorplan outside the slot": {"value": 0.01, "unit": "um2"}}
     assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == [
         f"not met and not in UNMET.md: {STAGE}: floorplan outside the slot (0.01 um2)"]
+
+
+def test_the_derivation_check_catches_a_changed_strength_or_number(tmp_path):
+    """The derivation stage holds a regenerated paths.toml to the committed
+    one: a strength exactly, every number within tolerance.committed_rel (1 %)."""
+    import re
+    from frast import cells
+    from frast.cells.frast_drvstage import derive
+    committed = cells.folder(STAGE)
+    text = (committed / "paths.toml").read_text()
+    (tmp_path / "paths.toml").write_text(text)
+    assert derive.check(committed, tmp_path) == []
+    a = int(re.search(r"^a = (\d+)$", text, re.M).group(1))
+    (tmp_path / "paths.toml").write_text(re.sub(r"^a = \d+$", f"a = {a - 1}", text, count=1, flags=re.M))
+    assert [p for p in derive.check(committed, tmp_path) if p.startswith("strength.a")]
+    m = re.search(r'^("code rise mos_tt 27 2.4") = (\S+)$', text, re.M)
+    for factor, caught in ((1.011, True), (1.009, False)):
+        (tmp_path / "paths.toml").write_text(text.replace(m.group(0), f"{m.group(1)} = {float(m.group(2)) * factor:.6e}"))
+        assert bool(derive.check(committed, tmp_path)) == caught, factor
