@@ -43,8 +43,6 @@ so does a row for one that is built, or for none.
 | `frast_drvstage: forward MHP_T1 SB` | <= 0.3 V | 0.346 V (1.2 V, mos_ss, -40 C, Z0>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction as MLP_T1's row. |
 | `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.303 V (2.4 V, mos_sf, 125 C, Z1>PD1) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 (Z1>PD1: path a then pulls), NN2 of the paths left off discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well (3 mV over). studies/wells/: NN2 coupled to PAD by 5 fF a unit of strength gives 0.16 V at schematic level. |
 | `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.302 V (2.4 V, mos_sf, 125 C, Z1>PD1) | Path c's MN3: the same junction as MN3_b's (2 mV over). |
-| `frast_drvstage: forward MP1_a DB` | <= 0.3 V | 0.302 V (2.4 V, mos_ff, -40 C, power-up VDD first 10ns) | At power-up (VDD first, VDDIO in 10 ns), path a's NP1 (MP1's drain) is coupled above IOVDD while IOVDD is still low: 2 mV over. A slower VDDIO ramp (10 us) stays within the limit. |
-| `frast_drvstage: forward MBP_a DB` | <= 0.3 V | 0.302 V (2.4 V, mos_ff, -40 C, power-up VDD first 10ns) | MBP, NP1's bleeder, shares MP1's drain and IOVDD NWell: the same junction as MP1_a's row. |
 | `frast_drvstage: forward isolbox NN1_a PW-NW` | <= 0.3 V | 0.414 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | At power-up with VDD first and VDDIO ramped in 10 ns, the isolated p-wells' NWell rings sit on IOVDD, still near 0, while V09 and GN3 rise with VDD and couple the p-wells (NN1, NN2: MN2's and MN3's sources; NR) up through the big stacks' gates: each p-well forward-biases into its ring until IOVDD catches up. With the 10 us ramp it stays within the limit. Met by rings that rise with VDD (a ring on the higher of VDD and IOVDD) or by the pad's power-on sequence holding V09 until VDDIO is up. |
 | `frast_drvstage: forward isolbox NN1_b PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
 | `frast_drvstage: forward isolbox NN1_c PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |

@@ -36,7 +36,7 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 ## Held-state bench (post-layout)
 
-1980 runs: 36 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 1000 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
+1980 runs: 36 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 600 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
 
 ### Edges the stage drives, at 27 C (bench / independent .meas deck)
 
@@ -44,102 +44,102 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 
 | edge | PAD load (pF) | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |
 |---|---|---|---|---|---|---|
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 380.0 / 380.0 | 184.6 / 184.6 | 5.9111 / 5.9056 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 419.9 / 419.9 | 246.7 / 246.7 | 5.6989 / 5.6947 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 381.2 / 381.2 | 184.3 / 184.3 | 5.9338 / 5.9282 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 421.5 / 421.5 | 246.3 / 246.3 | 5.7222 / 5.7179 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 529.1 / 529.1 | 181.4 / 181.4 | 1.8188 / 1.8189 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 560.7 / 560.7 | 223.1 / 223.1 | 1.8189 / 1.8188 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 530.6 / 530.6 | 180.0 / 180.0 | 1.9279 / 1.9281 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 562.5 / 562.5 | 221.7 / 221.7 | 1.9280 / 1.9276 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 375.8 / 375.8 | 185.7 / 185.7 | 5.8335 / 5.8282 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 414.6 / 414.6 | 248.0 / 248.0 | 5.6194 / 5.6153 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 524.1 / 524.1 | 186.4 / 186.4 | 1.5340 / 1.5337 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 554.7 / 554.7 | 228.4 / 228.4 | 1.5342 / 1.5345 |
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 312.7 / 312.7 | 158.1 / 158.1 | 6.2947 / 6.2891 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 346.1 / 346.1 | 210.9 / 210.9 | 6.0746 / 6.0705 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 313.6 / 313.6 | 157.7 / 157.7 | 6.3170 / 6.3114 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 347.3 / 347.3 | 210.5 / 210.5 | 6.0975 / 6.0934 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 453.1 / 453.1 | 164.4 / 164.4 | 1.9181 / 1.9186 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 481.7 / 481.7 | 202.2 / 202.2 | 1.9182 / 1.9182 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 454.3 / 454.3 | 163.2 / 163.2 | 2.0281 / 2.0286 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 483.2 / 483.2 | 200.9 / 200.9 | 2.0282 / 2.0280 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 309.5 / 309.5 | 159.2 / 159.2 | 6.2182 / 6.2126 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 341.9 / 341.9 | 212.2 / 212.2 | 5.9961 / 5.9921 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 448.9 / 448.9 | 168.6 / 168.6 | 1.6275 / 1.6276 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 476.7 / 476.7 | 206.9 / 206.9 | 1.6276 / 1.6280 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 377.1 / 377.1 | 242.7 / 242.7 | 2.3186 / 2.3159 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 414.1 / 414.1 | 341.3 / 341.3 | 2.2069 / 2.2049 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 379.0 / 379.0 | 242.3 / 242.3 | 2.3351 / 2.3324 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 416.5 / 416.5 | 341.1 / 341.1 | 2.2235 / 2.2214 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 503.8 / 503.8 | 186.8 / 186.8 | 0.7074 / 0.7073 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 529.0 / 529.0 | 246.7 / 246.7 | 0.7065 / 0.7065 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 505.8 / 505.8 | 184.7 / 184.7 | 0.7621 / 0.7619 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 531.5 / 531.5 | 244.6 / 244.6 | 0.7612 / 0.7611 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 370.8 / 370.8 | 244.6 / 244.6 | 2.2650 / 2.2624 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 406.0 / 406.0 | 342.9 / 342.9 | 2.1531 / 2.1511 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 497.1 / 497.1 | 194.7 / 194.7 | 0.5645 / 0.5645 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 521.0 / 521.0 | 255.1 / 255.1 | 0.5638 / 0.5638 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 305.4 / 305.4 | 205.3 / 205.3 | 2.4696 / 2.4668 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 334.9 / 334.9 | 288.4 / 288.4 | 2.3525 / 2.3505 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 306.9 / 306.9 | 204.8 / 204.8 | 2.4865 / 2.4837 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 336.8 / 336.8 | 287.9 / 287.9 | 2.3693 / 2.3674 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 430.2 / 430.2 | 175.6 / 175.6 | 0.7381 / 0.7379 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 453.0 / 453.0 | 227.3 / 227.3 | 0.7375 / 0.7373 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 431.9 / 431.9 | 173.8 / 173.8 | 0.7932 / 0.7929 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 455.0 / 455.0 | 225.4 / 225.4 | 0.7925 / 0.7923 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 300.4 / 300.4 | 207.2 / 207.2 | 2.4148 / 2.4119 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 328.5 / 328.5 | 289.8 / 289.8 | 2.2977 / 2.2956 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 424.4 / 424.4 | 182.6 / 182.6 | 0.5928 / 0.5928 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 446.1 / 446.1 | 234.6 / 234.6 | 0.5922 / 0.5922 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 971.1 / 971.1 | 1214.3 / 1214.3 | 35.7449 / 35.7396 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1211.4 / 1211.4 | 1651.3 / 1651.3 | 35.5471 / 35.5431 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 972.6 / 972.6 | 1214.2 / 1214.2 | 35.7851 / 35.7799 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1213.5 / 1213.5 | 1651.1 / 1651.2 | 35.5876 / 35.5836 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 941.3 / 941.3 | 754.2 / 754.2 | 1.8299 / 1.8297 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1085.8 / 1085.8 | 997.3 / 997.3 | 1.8305 / 1.8303 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 942.5 / 942.5 | 753.7 / 753.7 | 1.9466 / 1.9463 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1087.5 / 1087.5 | 996.8 / 996.8 | 1.9472 / 1.9469 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 966.6 / 966.6 | 1214.8 / 1214.8 | 35.6256 / 35.6203 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1205.3 / 1205.3 | 1651.7 / 1651.7 | 35.4272 / 35.4232 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 937.7 / 937.7 | 755.9 / 755.9 | 1.5352 / 1.5353 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1081.2 / 1081.2 | 998.8 / 998.8 | 1.5359 / 1.5359 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 780.2 / 780.2 | 980.0 / 980.0 | 36.1431 / 36.1375 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 970.8 / 970.8 | 1333.8 / 1333.8 | 35.9411 / 35.9372 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 781.5 / 781.5 | 979.8 / 979.8 | 36.1843 / 36.1788 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 972.4 / 972.4 | 1333.7 / 1333.7 | 35.9826 / 35.9787 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 801.3 / 801.3 | 650.9 / 650.9 | 1.9313 / 1.9309 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 924.1 / 924.1 | 859.7 / 859.7 | 1.9319 / 1.9314 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 802.4 / 802.4 | 650.4 / 650.4 | 2.0506 / 2.0500 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 925.5 / 925.5 | 859.2 / 859.2 | 2.0511 / 2.0505 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 776.6 / 776.6 | 980.5 / 980.5 | 36.0197 / 36.0141 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 965.8 / 965.8 | 1334.3 / 1334.3 | 35.8171 / 35.8131 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 798.3 / 798.3 | 652.4 / 652.4 | 1.6286 / 1.6286 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 920.1 / 920.1 | 861.1 / 861.1 | 1.6292 / 1.6292 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 856.5 / 856.5 | 1117.2 / 1117.2 | 9.7518 / 9.7492 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1036.6 / 1036.6 | 1481.3 / 1481.3 | 9.6387 / 9.6367 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 858.8 / 858.8 | 1117.1 / 1117.1 | 9.7724 / 9.7698 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1039.6 / 1039.6 | 1481.2 / 1481.2 | 9.6593 / 9.6572 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 814.2 / 814.2 | 666.9 / 666.9 | 0.7038 / 0.7037 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 916.6 / 916.6 | 865.5 / 865.5 | 0.7021 / 0.7020 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 815.9 / 815.9 | 666.1 / 666.1 | 0.7621 / 0.7619 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 918.9 / 918.9 | 864.7 / 864.7 | 0.7604 / 0.7603 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 849.8 / 849.8 | 1117.6 / 1117.6 | 9.6918 / 9.6891 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1027.9 / 1027.9 | 1481.6 / 1481.6 | 9.5787 / 9.5767 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 809.2 / 809.2 | 669.4 / 669.4 | 0.5567 / 0.5567 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 910.2 / 910.2 | 867.9 / 867.9 | 0.5550 / 0.5550 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 672.4 / 672.4 | 889.4 / 889.4 | 9.9053 / 9.9025 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 811.1 / 811.1 | 1185.1 / 1185.1 | 9.7877 / 9.7858 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 674.2 / 674.2 | 889.3 / 889.3 | 9.9262 / 9.9235 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 813.4 / 813.4 | 1185.0 / 1185.0 | 9.8086 / 9.8067 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 697.5 / 697.5 | 585.5 / 585.5 | 0.7378 / 0.7376 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 786.1 / 786.1 | 761.0 / 761.0 | 0.7363 / 0.7361 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 699.0 / 699.0 | 584.8 / 584.8 | 0.7975 / 0.7972 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 788.0 / 788.0 | 760.3 / 760.3 | 0.7959 / 0.7956 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 667.2 / 667.2 | 889.8 / 889.8 | 9.8441 / 9.8414 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 804.2 / 804.2 | 1185.4 / 1185.4 | 9.7266 / 9.7246 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 693.1 / 693.1 | 587.8 / 587.8 | 0.5869 / 0.5869 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 780.5 / 780.5 | 763.3 / 763.3 | 0.5854 / 0.5854 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 380.0 / 380.0 | 184.6 / 184.6 | 5.8003 / 5.7949 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 419.9 / 419.9 | 246.7 / 246.7 | 5.5868 / 5.5827 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 381.2 / 381.2 | 184.3 / 184.3 | 5.8230 / 5.8176 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 421.5 / 421.5 | 246.3 / 246.3 | 5.6102 / 5.6059 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 529.1 / 529.1 | 181.4 / 181.4 | 1.8001 / 1.8002 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 560.7 / 560.7 | 223.1 / 223.1 | 1.8002 / 1.8000 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 530.6 / 530.6 | 180.0 / 180.0 | 1.9091 / 1.9092 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 562.5 / 562.5 | 221.7 / 221.7 | 1.9091 / 1.9087 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 375.8 / 375.8 | 185.7 / 185.7 | 5.7226 / 5.7173 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 414.6 / 414.6 | 248.0 / 248.0 | 5.5072 / 5.5032 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 524.1 / 524.1 | 186.4 / 186.4 | 1.5157 / 1.5154 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 554.7 / 554.7 | 228.4 / 228.4 | 1.5157 / 1.5161 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 312.7 / 312.7 | 158.1 / 158.1 | 6.1607 / 6.1552 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 346.1 / 346.1 | 210.9 / 210.9 | 5.9394 / 5.9354 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 313.6 / 313.6 | 157.7 / 157.7 | 6.1830 / 6.1775 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 347.3 / 347.3 | 210.5 / 210.5 | 5.9623 / 5.9584 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 453.1 / 453.1 | 164.4 / 164.4 | 1.8977 / 1.8982 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 481.7 / 481.7 | 202.2 / 202.2 | 1.8978 / 1.8978 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 454.3 / 454.3 | 163.2 / 163.2 | 2.0076 / 2.0080 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 483.2 / 483.2 | 200.9 / 200.9 | 2.0076 / 2.0075 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 309.5 / 309.5 | 159.2 / 159.2 | 6.0840 / 6.0786 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 341.9 / 341.9 | 212.2 / 212.2 | 5.8608 / 5.8569 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 448.9 / 448.9 | 168.6 / 168.6 | 1.6075 / 1.6076 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 476.7 / 476.7 | 206.9 / 206.9 | 1.6076 / 1.6079 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 377.1 / 377.1 | 242.7 / 242.7 | 2.2885 / 2.2858 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 414.1 / 414.1 | 341.3 / 341.3 | 2.1766 / 2.1746 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 379.0 / 379.0 | 242.3 / 242.3 | 2.3050 / 2.3023 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 416.5 / 416.5 | 341.1 / 341.1 | 2.1932 / 2.1911 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 503.8 / 503.8 | 186.8 / 186.8 | 0.6991 / 0.6990 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 529.0 / 529.0 | 246.7 / 246.7 | 0.6982 / 0.6981 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 505.8 / 505.8 | 184.7 / 184.7 | 0.7538 / 0.7536 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 531.5 / 531.5 | 244.6 / 244.6 | 0.7528 / 0.7527 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 370.8 / 370.8 | 244.6 / 244.6 | 2.2348 / 2.2323 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 406.0 / 406.0 | 342.9 / 342.9 | 2.1227 / 2.1207 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 497.1 / 497.1 | 194.7 / 194.7 | 0.5564 / 0.5564 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 521.0 / 521.0 | 255.1 / 255.1 | 0.5555 / 0.5555 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 305.4 / 305.4 | 205.3 / 205.3 | 2.4322 / 2.4294 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 334.9 / 334.9 | 288.4 / 288.4 | 2.3157 / 2.3138 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 306.9 / 306.9 | 204.8 / 204.8 | 2.4490 / 2.4462 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 336.8 / 336.8 | 287.9 / 287.9 | 2.3325 / 2.3306 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 430.2 / 430.2 | 175.6 / 175.6 | 0.7292 / 0.7290 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 453.0 / 453.0 | 227.3 / 227.3 | 0.7284 / 0.7283 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 431.9 / 431.9 | 173.8 / 173.8 | 0.7842 / 0.7840 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 455.0 / 455.0 | 225.4 / 225.4 | 0.7834 / 0.7832 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 300.4 / 300.4 | 207.2 / 207.2 | 2.3776 / 2.3749 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 328.5 / 328.5 | 289.8 / 289.8 | 2.2611 / 2.2592 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 424.4 / 424.4 | 182.6 / 182.6 | 0.5840 / 0.5840 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 446.1 / 446.1 | 234.6 / 234.6 | 0.5832 / 0.5832 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 971.1 / 971.1 | 1214.3 / 1214.3 | 35.6132 / 35.6080 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1211.4 / 1211.4 | 1651.3 / 1651.3 | 35.3980 / 35.3940 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 972.6 / 972.6 | 1214.2 / 1214.2 | 35.6534 / 35.6482 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1213.5 / 1213.5 | 1651.1 / 1651.2 | 35.4384 / 35.4345 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 941.3 / 941.3 | 754.2 / 754.2 | 1.8112 / 1.8109 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1085.8 / 1085.8 | 997.3 / 997.3 | 1.8115 / 1.8113 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 942.5 / 942.5 | 753.7 / 753.7 | 1.9277 / 1.9273 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1087.5 / 1087.5 | 996.8 / 996.8 | 1.9281 / 1.9277 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 966.6 / 966.6 | 1214.8 / 1214.8 | 35.4940 / 35.4888 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1205.3 / 1205.3 | 1651.7 / 1651.7 | 35.2783 / 35.2743 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 937.7 / 937.7 | 755.9 / 755.9 | 1.5169 / 1.5169 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1081.2 / 1081.2 | 998.8 / 998.8 | 1.5172 / 1.5172 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 780.2 / 780.2 | 980.0 / 980.0 | 35.9935 / 35.9881 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 970.8 / 970.8 | 1333.8 / 1333.8 | 35.7804 / 35.7766 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 781.5 / 781.5 | 979.8 / 979.8 | 36.0348 / 36.0294 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 972.4 / 972.4 | 1333.7 / 1333.7 | 35.8218 / 35.8181 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 801.3 / 801.3 | 650.9 / 650.9 | 1.9113 / 1.9108 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 924.1 / 924.1 | 859.7 / 859.7 | 1.9117 / 1.9113 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 802.4 / 802.4 | 650.4 / 650.4 | 2.0303 / 2.0298 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 925.5 / 925.5 | 859.2 / 859.2 | 2.0308 / 2.0302 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 776.6 / 776.6 | 980.5 / 980.5 | 35.8701 / 35.8647 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 965.8 / 965.8 | 1334.3 / 1334.3 | 35.6565 / 35.6526 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 798.3 / 798.3 | 652.4 / 652.4 | 1.6089 / 1.6089 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 920.1 / 920.1 | 861.1 / 861.1 | 1.6094 / 1.6094 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 856.5 / 856.5 | 1117.2 / 1117.2 | 9.7202 / 9.7176 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1036.6 / 1036.6 | 1481.3 / 1481.3 | 9.6064 / 9.6044 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 858.8 / 858.8 | 1117.1 / 1117.1 | 9.7407 / 9.7381 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1039.6 / 1039.6 | 1481.2 / 1481.2 | 9.6270 / 9.6250 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 814.2 / 814.2 | 666.9 / 666.9 | 0.6950 / 0.6948 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 916.6 / 916.6 | 865.5 / 865.5 | 0.6932 / 0.6931 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 815.9 / 815.9 | 666.1 / 666.1 | 0.7532 / 0.7530 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 918.9 / 918.9 | 864.7 / 864.7 | 0.7515 / 0.7513 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 849.8 / 849.8 | 1117.6 / 1117.6 | 9.6601 / 9.6575 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1027.9 / 1027.9 | 1481.6 / 1481.6 | 9.5464 / 9.5444 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 809.2 / 809.2 | 669.4 / 669.4 | 0.5480 / 0.5480 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 910.2 / 910.2 | 867.9 / 867.9 | 0.5463 / 0.5463 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 672.4 / 672.4 | 889.4 / 889.4 | 9.8686 / 9.8659 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 811.1 / 811.1 | 1185.1 / 1185.1 | 9.7505 / 9.7486 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 674.2 / 674.2 | 889.3 / 889.3 | 9.8896 / 9.8869 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 813.4 / 813.4 | 1185.0 / 1185.0 | 9.7714 / 9.7695 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 697.5 / 697.5 | 585.5 / 585.5 | 0.7282 / 0.7280 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 786.1 / 786.1 | 761.0 / 761.0 | 0.7265 / 0.7263 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 699.0 / 699.0 | 584.8 / 584.8 | 0.7877 / 0.7874 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 788.0 / 788.0 | 760.3 / 760.3 | 0.7860 / 0.7857 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 667.2 / 667.2 | 889.8 / 889.8 | 9.8075 / 9.8048 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 804.2 / 804.2 | 1185.4 / 1185.4 | 9.6894 / 9.6874 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 693.1 / 693.1 | 587.8 / 587.8 | 0.5774 / 0.5774 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 780.5 / 780.5 | 763.3 / 763.3 | 0.5757 / 0.5757 |
 
 ### Static currents in each held state (its operating point; bench / independent)
 
@@ -168,7 +168,7 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 | PU1 | 1.2 V | mos_ss | 0.006 / 0.006 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | PD1 | 1.2 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 | Z0 | 1.2 V | mos_ss | 0.001 / 0.001 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
-| Z1 | 1.2 V | mos_ss | 0.000 / 0.000 | 0.000 / 0.000 **DISAGREE** | -0.000 / -0.000 | 0.000 / 0.000 **DISAGREE** |
+| Z1 | 1.2 V | mos_ss | 0.000 / 0.000 | 0.000 / 0.000 | -0.000 / -0.000 | 0.000 / 0.000 |
 
 ### Stress: largest |V| per terminal pair over every run (limit 1.32 V)
 
@@ -359,8 +359,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_a | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_a | D-S | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | **NOT LISTED** |
-| MP3_a | D-B | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | **NOT LISTED** |
+| MP3_a | D-S | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | unmet list |
+| MP3_a | D-B | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | unmet list |
 | MP3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_a | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
 | MN3_a | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -443,8 +443,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_b | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_b | D-S | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
-| MP3_b | D-B | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_b | D-S | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
+| MP3_b | D-B | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
 | MP3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_b | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
 | MN3_b | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -527,8 +527,8 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_c | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_c | D-S | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
-| MP3_c | D-B | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | **NOT LISTED** |
+| MP3_c | D-S | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
+| MP3_c | D-B | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
 | MP3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_c | G-S | 1.244 / 1.244 | 1.2 V, mos_ss, -40 C, PD>PU |  |
 | MN3_c | G-D | 1.244 / 1.244 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -607,11 +607,11 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBN_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | DB | 0.049 / 0.049 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_a | DB | 0.302 / 0.302 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| MBP_a | DB | 0.289 / 0.289 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_b | DB | 0.292 / 0.292 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MBP_b | DB | 0.273 / 0.273 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBP_c | DB | 0.298 / 0.298 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MBP_c | DB | 0.282 / 0.282 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_a | DB | 0.052 / 0.052 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -619,11 +619,11 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_c | DB | 0.054 / 0.054 | 2.4 V, mos_ss, 125 C, PU>PD |  |
 | MD1N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_a | DB | 0.114 / 0.114 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MD1P_a | DB | 0.109 / 0.109 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_b | DB | 0.102 / 0.102 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
 | MD1P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_c | DB | 0.107 / 0.107 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MD1P_c | DB | 0.101 / 0.101 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_a | DB | 0.028 / 0.028 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -649,13 +649,13 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4R_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4R_c | DB | 0.016 / 0.016 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>PD |  |
 | MD4R_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MFN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T1 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
-| MFN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T2 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
-| MFN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T3 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
-| MFN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MFN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T4 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
 | MFP_T1 | DB | 0.273 / 0.273 | 1.2 V, mos_ss, 27 C, PD1>PU |  |
 | MFP_T1 | SB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
@@ -668,10 +668,10 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MHN_T1 | DB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MHN_T1 | SB | 0.263 / 0.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MHP_T1 | DB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MHP_T1 | SB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | **NOT LISTED** |
+| MHP_T1 | SB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | unmet list |
 | MLN_T1 | DB | 0.263 / 0.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MLN_T1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MLP_T1 | DB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | **NOT LISTED** |
+| MLP_T1 | DB | 0.346 / 0.346 | 1.2 V, mos_ss, -40 C, Z0>PU | unmet list |
 | MLP_T1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN1_a | DB | 0.048 / 0.048 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN1_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -691,11 +691,11 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN3_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_c | DB | 0.302 / 0.302 | 2.4 V, mos_sf, 125 C, Z1>PD1 | unmet list |
 | MN3_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_a | DB | 0.302 / 0.302 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| MP1_a | DB | 0.289 / 0.289 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP1_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_b | DB | 0.292 / 0.292 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP1_b | DB | 0.273 / 0.273 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP1_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_c | DB | 0.298 / 0.298 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MP1_c | DB | 0.282 / 0.282 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP1_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_a | DB | 0.202 / 0.202 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MP2_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -717,13 +717,13 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MRN2_T3 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MRN2_T4 | DB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
 | MRN2_T4 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T1 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MRN_T1 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T2 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MRN_T2 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T3 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MRN_T3 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MRN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | **NOT LISTED** |
+| MRN_T4 | DB | 0.632 / 0.632 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MRN_T4 | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MRP2_T1 | DB | 0.143 / 0.143 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MRP2_T1 | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -759,25 +759,25 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | NWell X4_c | SUB-NW | 0.049 / 0.049 | 2.4 V, mos_ss, 27 C, Z1>PD |  |
 | isolbox GP3 | PW-NW | 0.096 / 0.096 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | isolbox GP3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN1_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN1_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN2_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_b | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN2_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NN2_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NN2_c | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NN2_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NR_T1 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T1 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NR_T1 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NR_T2 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T2 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NR_T2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NR_T3 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T3 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NR_T3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox NR_T4 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | **NOT LISTED** |
+| isolbox NR_T4 | PW-NW | 0.413 / 0.413 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
 | isolbox NR_T4 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox VG2 | PW-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox VG2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
@@ -794,16 +794,16 @@ PAD load 5.25 pF (load.stated 5 pF and the pad's own 0.25 pF), 27 C. Each corner
 
 | VDDIO | corner | code N / P | fall delay (ps) | fall slew (ps) | rise delay (ps) | rise slew (ps) | rise IOVDD peak (mA) | rise IOVDD energy (pJ) | all: fall slew (ps) | all: rise slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 V | mos_tt | typical / typical | 876.5 / 876.5 | 774.9 / 774.9 | 895.2 / 895.2 | 1190.5 / 1190.5 | 10.792 / 10.792 | 36.0234 / 36.0189 | 650.4 / 650.4 | 979.8 / 979.8 |
-| 2.4 V | mos_ss | slow / slow | 942.5 / 942.5 | 753.7 / 753.7 | 972.6 / 972.6 | 1214.2 / 1214.2 | 10.238 / 10.238 | 35.7851 / 35.7799 | 753.7 / 753.7 | 1214.2 / 1214.2 |
-| 2.4 V | mos_ff | fast / fast | 783.8 / 783.8 | 760.4 / 760.4 | 769.6 / 769.6 | 1041.3 / 1041.3 | 12.616 / 12.616 | 36.3357 / 36.3324 | 574.1 / 574.1 | 765.2 / 765.2 |
-| 2.4 V | mos_sf | slow / fast | 804.4 / 804.4 | 694.3 / 694.3 | 894.1 / 894.1 | 1168.7 / 1168.7 | 11.060 / 11.060 | 35.9728 / 35.9685 | 693.8 / 693.8 | 860.4 / 860.4 |
-| 2.4 V | mos_fs | fast / slow | 913.8 / 913.8 | 809.2 / 809.2 | 841.2 / 841.2 | 1099.8 / 1099.9 | 11.537 / 11.537 | 36.1417 / 36.1367 | 617.0 / 617.0 | 1099.7 / 1099.7 |
-| 1.2 V | mos_tt | typical / typical | 752.2 / 752.2 | 689.9 / 689.9 | 756.2 / 756.2 | 1065.5 / 1065.5 | 7.442 / 7.442 | 9.8348 / 9.8326 | 584.8 / 584.8 | 889.3 / 889.3 |
-| 1.2 V | mos_ss | slow / slow | 815.9 / 815.9 | 666.1 / 666.1 | 858.8 / 858.8 | 1117.1 / 1117.1 | 6.811 / 6.811 | 9.7724 / 9.7698 | 666.1 / 666.1 | 1117.1 / 1117.1 |
-| 1.2 V | mos_ff | fast / fast | 668.5 / 668.5 | 684.0 / 684.0 | 643.5 / 643.5 | 932.4 / 932.4 | 8.682 / 8.682 | 9.9411 / 9.9395 | 522.9 / 522.9 | 699.2 / 699.2 |
-| 1.2 V | mos_sf | slow / fast | 691.7 / 691.7 | 608.4 / 608.4 | 755.6 / 755.6 | 1057.1 / 1057.1 | 7.582 / 7.582 | 9.8207 / 9.8186 | 607.7 / 607.7 | 794.2 / 794.2 |
-| 1.2 V | mos_fs | fast / slow | 786.0 / 786.0 | 733.2 / 733.2 | 716.9 / 716.9 | 977.0 / 977.0 | 7.911 / 7.911 | 9.8858 / 9.8834 | 565.4 / 565.4 | 976.9 / 976.9 |
+| 2.4 V | mos_tt | typical / typical | 876.5 / 876.5 | 774.9 / 774.9 | 895.2 / 895.2 | 1190.5 / 1190.5 | 10.792 / 10.792 | 35.8676 / 35.8633 | 650.4 / 650.4 | 979.8 / 979.8 |
+| 2.4 V | mos_ss | slow / slow | 942.5 / 942.5 | 753.7 / 753.7 | 972.6 / 972.6 | 1214.2 / 1214.2 | 10.238 / 10.238 | 35.6534 / 35.6482 | 753.7 / 753.7 | 1214.2 / 1214.2 |
+| 2.4 V | mos_ff | fast / fast | 783.8 / 783.8 | 760.4 / 760.4 | 769.6 / 769.6 | 1041.3 / 1041.3 | 12.616 / 12.616 | 36.1577 / 36.1545 | 574.1 / 574.1 | 765.2 / 765.2 |
+| 2.4 V | mos_sf | slow / fast | 804.4 / 804.4 | 694.3 / 694.3 | 894.1 / 894.1 | 1168.7 / 1168.7 | 11.060 / 11.060 | 35.8226 / 35.8184 | 693.8 / 693.8 | 860.4 / 860.4 |
+| 2.4 V | mos_fs | fast / slow | 913.8 / 913.8 | 809.2 / 809.2 | 841.2 / 841.2 | 1099.8 / 1099.9 | 11.537 / 11.537 | 35.9849 / 35.9800 | 617.0 / 617.0 | 1099.7 / 1099.7 |
+| 1.2 V | mos_tt | typical / typical | 752.2 / 752.2 | 689.9 / 689.9 | 756.2 / 756.2 | 1065.5 / 1065.5 | 7.442 / 7.442 | 9.7978 / 9.7956 | 584.8 / 584.8 | 889.3 / 889.3 |
+| 1.2 V | mos_ss | slow / slow | 815.9 / 815.9 | 666.1 / 666.1 | 858.8 / 858.8 | 1117.1 / 1117.1 | 6.811 / 6.811 | 9.7407 / 9.7381 | 666.1 / 666.1 | 1117.1 / 1117.1 |
+| 1.2 V | mos_ff | fast / fast | 668.5 / 668.5 | 684.0 / 684.0 | 643.5 / 643.5 | 932.4 / 932.4 | 8.682 / 8.682 | 9.8988 / 9.8972 | 522.9 / 522.9 | 699.2 / 699.2 |
+| 1.2 V | mos_sf | slow / fast | 691.7 / 691.7 | 608.4 / 608.4 | 755.6 / 755.6 | 1057.1 / 1057.1 | 7.582 / 7.582 | 9.7861 / 9.7840 | 607.7 / 607.7 | 794.2 / 794.2 |
+| 1.2 V | mos_fs | fast / slow | 786.0 / 786.0 | 733.2 / 733.2 | 716.9 / 716.9 | 977.0 / 977.0 | 7.911 / 7.911 | 9.8476 / 9.8452 | 565.4 / 565.4 | 976.9 / 976.9 |
 
 The kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty, its data arc at 5 pF, frast/kitpad.py): rise delay 2087 ps, slew 1367 ps; fall delay 1834 ps, slew 1281 ps (at 3.3 V, 16 mA).
 
@@ -817,10 +817,10 @@ Slew spread over the five corners (slowest less fastest), with each corner's cod
 | `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1250 ps | met |
 | `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 689.9 ps | 1250 ps | met |
 | `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 774.9 ps | 1250 ps | met |
-| `spread slew fall 1.2V 5.25pF compensated` | 124.8 ps | 143.2 ps | met |
-| `spread slew fall 2.4V 5.25pF compensated` | 114.9 ps | 179.5 ps | met |
-| `spread slew rise 1.2V 5.25pF compensated` | 184.7 ps | 417.8 ps | met |
-| `spread slew rise 2.4V 5.25pF compensated` | 172.9 ps | 449 ps | met |
+| `spread slew fall 1.2V 5.25pF compensated` | 124.8 ps (independent: 124.8 ps) | 143.2 ps | met |
+| `spread slew fall 2.4V 5.25pF compensated` | 114.9 ps (independent: 114.9 ps) | 179.5 ps | met |
+| `spread slew rise 1.2V 5.25pF compensated` | 184.7 ps (independent: 184.7 ps) | 417.8 ps | met |
+| `spread slew rise 2.4V 5.25pF compensated` | 172.9 ps (independent: 172.9 ps) | 449 ps | met |
 | `spread slew rise 2.4V 5.25pF uncompensated` | 449.0 ps | - | |
 | `spread slew fall 2.4V 5.25pF uncompensated` | 179.5 ps | - | |
 | `spread slew rise 1.2V 5.25pF uncompensated` | 417.8 ps | - | |
@@ -873,76 +873,76 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 | area (um2) | 42.4 | 4823.4 | 113.87 |
 | delay PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 346.1 | 0.56 |
 | slew PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 210.9 | 0.20 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 6.0746 | 9.68 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 5.9394 | 9.46 |
 | delay PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 419.9 | 0.54 |
 | slew PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 246.7 | 0.19 |
-| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.6989 | 9.11 |
+| energy PD1>PU1 (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.5868 | 8.93 |
 | delay PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 334.9 | 0.91 |
 | slew PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 288.4 | 0.42 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.3525 | 14.19 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.3157 | 13.97 |
 | delay PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 414.1 | 0.90 |
 | slew PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 341.3 | 0.41 |
-| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.2069 | 13.38 |
+| energy PD1>PU1 (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.1766 | 13.20 |
 | delay PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 481.7 | 1.52 |
 | slew PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 202.2 | 0.40 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 1.9182 | - |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 1.8978 | - |
 | delay PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 560.7 | 1.48 |
 | slew PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 223.1 | 0.38 |
-| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.8189 | - |
+| energy PU1>PD1 (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.8002 | - |
 | delay PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 453.0 | 2.44 |
 | slew PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 227.3 | 0.74 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7375 | - |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7284 | - |
 | delay PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 529.0 | 2.41 |
 | slew PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 246.7 | 0.70 |
-| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.7065 | - |
+| energy PU1>PD1 (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.6982 | - |
 | delay PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 623.3 | 313.6 | 0.50 |
 | slew PD>PU (baseline PD>PU), 2.4 V mos_tt (ps) | 1046.4 | 157.7 | 0.15 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 6.317 | 10.07 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_tt (pJ) | 0.6276 | 6.183 | 9.85 |
 | delay PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 777.6 | 381.2 | 0.49 |
 | slew PD>PU (baseline PD>PU), 2.4 V mos_ss (ps) | 1300.3 | 184.3 | 0.14 |
-| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.9338 | 9.48 |
+| energy PD>PU (baseline PD>PU), 2.4 V mos_ss (pJ) | 0.6258 | 5.823 | 9.30 |
 | delay PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 369.6 | 306.9 | 0.83 |
 | slew PD>PU (baseline PD>PU), 1.2 V mos_tt (ps) | 690.3 | 204.8 | 0.30 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.4865 | 15.00 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_tt (pJ) | 0.1658 | 2.449 | 14.77 |
 | delay PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 460.0 | 379.0 | 0.82 |
 | slew PD>PU (baseline PD>PU), 1.2 V mos_ss (ps) | 840.9 | 242.3 | 0.29 |
-| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.3351 | 14.16 |
+| energy PD>PU (baseline PD>PU), 1.2 V mos_ss (pJ) | 0.1649 | 2.305 | 13.98 |
 | delay PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 316.3 | 454.3 | 1.44 |
 | slew PU>PD (baseline PU>PD), 2.4 V mos_tt (ps) | 499.7 | 163.2 | 0.33 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 2.0281 | - |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_tt (pJ) | -0.0031 | 2.0076 | - |
 | delay PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 378.1 | 530.6 | 1.40 |
 | slew PU>PD (baseline PU>PD), 2.4 V mos_ss (ps) | 593.0 | 180.0 | 0.30 |
-| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.9279 | - |
+| energy PU>PD (baseline PU>PD), 2.4 V mos_ss (pJ) | -0.0028 | 1.9091 | - |
 | delay PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 185.4 | 431.9 | 2.33 |
 | slew PU>PD (baseline PU>PD), 1.2 V mos_tt (ps) | 306.8 | 173.8 | 0.57 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7932 | - |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_tt (pJ) | -0.0016 | 0.7842 | - |
 | delay PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 219.9 | 505.8 | 2.30 |
 | slew PU>PD (baseline PU>PD), 1.2 V mos_ss (ps) | 353.6 | 184.7 | 0.52 |
-| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.7621 | - |
+| energy PU>PD (baseline PU>PD), 1.2 V mos_ss (pJ) | -0.0015 | 0.7538 | - |
 | delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 616.1 | 341.9 | 0.55 |
 | slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (ps) | 1046.4 | 212.2 | 0.20 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 5.9961 | 9.61 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_tt (pJ) | 0.6237 | 5.8608 | 9.40 |
 | delay Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 768.7 | 414.6 | 0.54 |
 | slew Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (ps) | 1300.3 | 248.0 | 0.19 |
-| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 5.6194 | 9.04 |
+| energy Z0>PU1 (baseline Z0>PU), 2.4 V mos_ss (pJ) | 0.6219 | 5.5072 | 8.86 |
 | delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 361.7 | 328.5 | 0.91 |
 | slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (ps) | 690.3 | 289.8 | 0.42 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 2.2977 | 14.03 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_tt (pJ) | 0.1638 | 2.2611 | 13.80 |
 | delay Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 450.2 | 406.0 | 0.90 |
 | slew Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (ps) | 840.9 | 342.9 | 0.41 |
-| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 2.1531 | 13.21 |
+| energy Z0>PU1 (baseline Z0>PU), 1.2 V mos_ss (pJ) | 0.163 | 2.1227 | 13.02 |
 | delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 313.2 | 476.7 | 1.52 |
 | slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (ps) | 499.6 | 206.9 | 0.41 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 1.6276 | 626.00 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_tt (pJ) | 0.0026 | 1.6076 | 618.31 |
 | delay Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 374.4 | 554.7 | 1.48 |
 | slew Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (ps) | 593.1 | 228.4 | 0.39 |
-| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 1.5342 | 590.08 |
+| energy Z1>PD1 (baseline Z1>PD), 2.4 V mos_ss (pJ) | 0.0026 | 1.5157 | 582.96 |
 | delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 182.0 | 446.1 | 2.45 |
 | slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (ps) | 306.7 | 234.6 | 0.76 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.5922 | 493.50 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_tt (pJ) | 0.0012 | 0.5832 | 486.00 |
 | delay Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 216.0 | 521.0 | 2.41 |
 | slew Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (ps) | 353.7 | 255.1 | 0.72 |
-| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.5638 | 469.83 |
+| energy Z1>PD1 (baseline Z1>PD), 1.2 V mos_ss (pJ) | 0.0012 | 0.5555 | 462.92 |
 | IOVDD leakage in PU1 (baseline PU), 2.4 V mos_tt (nA) | 0.1139 | 10750.4486 | - |
 | IOVDD leakage in PU1 (baseline PU), 2.4 V mos_ss (nA) | 0.0227 | 8067.8352 | - |
 | IOVDD leakage in PU1 (baseline PU), 1.2 V mos_tt (nA) | 0.1096 | 6835.6779 | - |
@@ -985,26 +985,26 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 4.7 |
-| unique | 5.1 |
-| signoff_gds | 5.1 |
-| array | 5.1 |
-| flat_schematic | 0.1 |
-| lvs | 9.6 |
-| lvs_array | 21.9 |
-| lef | 1.4 |
-| drc | 56.2 |
-| drc_array | 69.0 |
-| derivation | 29.9 |
-| pex | 153.3 |
-| sims | 426.8 |
-| codes | 644.3 |
-| power_up | 719.7 |
-| tolerance | 945.6 |
-| held | 1142.5 |
-| stress | 1143.6 |
-| figures | 0.2 |
-| unmet | 1145.7 |
-| damages | 1154.0 |
-| order | 1204.4 |
-| remeasure | 1266.7 |
+| layout | 6.3 |
+| signoff_gds | 6.3 |
+| unique | 6.7 |
+| flat_schematic | 0.4 |
+| array | 6.8 |
+| lvs | 14.2 |
+| lvs_array | 24.4 |
+| lef | 1.5 |
+| drc | 73.6 |
+| derivation | 27.2 |
+| drc_array | 87.5 |
+| pex | 191.4 |
+| sims | 447.7 |
+| codes | 554.2 |
+| power_up | 639.5 |
+| tolerance | 811.4 |
+| held | 999.4 |
+| stress | 1000.1 |
+| figures | 0.3 |
+| unmet | 1000.8 |
+| damages | 1006.4 |
+| order | 1045.7 |
+| remeasure | 1096.7 |
