@@ -64,7 +64,8 @@ so does a row for one that is built, or for none.
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |
 | `pvt: shuffled netlists mos_ff -40 C clock low` | the same figures as the canonical order | ngspice stopped at 20.03 us of 40 us (Timestep too small) | The detector bench on the cells' netlists with their elements shuffled (seed 1) stops where the canonical order runs to the end: a Newton attempt at a delay cell's output edge fails and every retry fails too, down to 1e-21 s (studies/detector_step/table.md; 2 of 5 orders at this point). Inferred, not seen inside ngspice: the PSP (OSDI) devices linearise each retry at the failed attempt's last iterate, not at the last accepted point as ngspice's own models do, so one bad attempt spoils every retry. No solver option tried removes it (cshunt, KLU, trtol, pivrel, itl4, reltol, trap each move it to another order or point). The canonical order (pex.canonical) keeps every run reproducible; a retry that restarts from the last accepted point (an ngspice change) or a detector whose edges do not regenerate within one step would meet it. |
-| `ci: wall on 2 cores` | <= 60 min | 77.9 min (clean clone, `taskset -c 0-1`; the tests 77.3 min) | The pool keeps both cores busy (1.99 of 2 on average): the run is its CPU, 9205 s, of which the detector bench (20 runs of about 200 CPU s at its 1 ns step, which its codes need: studies/detector_step/) and the stage's 900 held-state runs (about 3 CPU s at 10 ps, which its peaks need: studies/held_step/) are two thirds. This shared machine runs the same work at different speeds: the same 1956 tool runs took 10796 CPU s in one all-core run and 6709 in the next (reports/ci-cost.md); at the faster rate the 2-core run would be about 57 min, too close to call. Met for sure by a faster simulation of the same circuits: fewer devices per run (the kit's four flip-flops are 58 % of a detector run), or an ngspice whose OSDI devices cost less per step. |
+| `ci: wall on 2 cores` | <= 60 min | 77.9 min (clean clone, `taskset -c 0-1`; the tests 77.3 min) | Measured on 2f6c0e9, before the stage was sized for the stated load; not measured since. The pool keeps both cores busy (1.99 of 2 then), so a 2-core run is its CPU: 9205 s then, 14760 s in the last all-core run (reports/ci-cost.md), about 125 min on 2 cores. Most of it: the detector bench (20 runs of about 200 CPU s at its 1 ns step, which its codes need: studies/detector_step/) and the stage's held-state bench, now at two loads with its data pattern (2160 runs of about 2.3 CPU s at 10 ps, which its peaks need: studies/held_step/). Met by a faster simulation of the same circuits (fewer devices per run: the kit's four flip-flops are 58 % of a detector run; the four frast_casbias are a third of the stage's devices) or an ngspice whose OSDI devices cost less per step. |
+| `ci: wall on 8 cores` | <= 25 min | 32.2 min (clean clone, all 8 cores; the tests 31.7 min) | The stage at the stated load doubled its held-state bench (100 fF and 5.25 pF at every corner, temperature and mode) and added its data pattern, code bench, power-up and supply tolerances: the run's CPU went from 6709 s (cfe64b7) to 14760 s, 7.78 of 8 cores busy, so the wall follows the CPU. The stage's extracted netlist already writes each device's identical fingers once (pex.merged: 380 MOS elements to 92) and a held state is held 600 steps, not 1000. Met by the same faster simulation as the 2-core row, or by holding the light-load bench to the points where its stress peaks (the edges' figures are taken at the timing corners only). |
 
 ## Not built
 
