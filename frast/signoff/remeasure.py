@@ -139,7 +139,10 @@ def deck(case, measures):
               ".control",
               f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
               "set num_threads=1",
-              f"tran {step} {case['t_end']} 0 {step}"]
+              # the step control the spec states for every bench (largest step,
+              # truncation-error factor, charge tolerance), from the spec itself
+              f"option trtol={spec.value('bench.trtol')} chgtol={spec.value('bench.chgtol')}",
+              f"tran {step} {case['t_end']} 0 {max(step, spec.value('bench.tmax'))}"]
     out = mod.OUTPUT.lower()
     # static currents: read at t = 0, the start state's operating point (the
     # bench's definition; a node that floats in a held state, as GN3 and GP3

@@ -213,15 +213,34 @@ def deck_head(cell, netlist, mode, corner, temp, title, load=None, vdd=None):
     return lines
 
 
-def deck_control(out_file, t_end, nodes, currents=("VIOVDD",), step=None):
-    """The control block: OSDI models, one thread, the transient with the
-    spec's step (or the given one), and the waveforms written to out_file."""
-    step = step or spec.value("bench.step")
+def step_control(unit=None):
+    """The transient's step control: the tran line's first number (the
+    print step) `unit` (bench.step unless given: a power-up bench's longer
+    one), its largest step bench.tmax (or unit, where that is longer), and
+    ngspice's truncation-error factor and charge tolerance (bench.trtol,
+    bench.chgtol); all from the spec, chosen by the convergence study
+    (studies/step_control/).  Returns (option line, tmax)."""
+    unit = unit or spec.value("bench.step")
+    tmax = max(spec.value("bench.tmax"), unit)
+    return (f"option trtol={spec.value('bench.trtol'):g} chgtol={spec.value('bench.chgtol'):g}", unit, tmax)
+
+
+def deck_control(out_file, t_end, nodes, currents=("VIOVDD",), step=None, fixed=False):
+    """The control block: OSDI models, one thread, the transient under
+    step_control() (print step `step`, default bench.step), or where fixed
+    (a cell on the detector's time base, whose solver options its module
+    names) every step `step` long; the waveforms written to out_file."""
+    if fixed:
+        opts, unit, tmax = [], step, step
+    else:
+        opt, unit, tmax = step_control(step)
+        opts = [opt]
     return [".control",
             f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
             "set num_threads=1",
+            *opts,
             "set wr_singlescale", "set wr_vecnames",
-            f"tran {step:.3e} {t_end:.6e} 0 {step:.3e}",
+            f"tran {unit:.3e} {t_end:.6e} 0 {tmax:.3e}",
             f"wrdata {out_file} " + " ".join(f"v({n})" for n in nodes)
             + " " + " ".join(f"i({c})" for c in currents),
             "quit", ".endc", ".end"]
@@ -313,7 +332,7 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
         lines.append(mod.SOLVER)         # solver options the cell's module names
     currents = [f"V{n}" for n, v in mod.SUPPLIES.items() if v == "vddio"] or ["VVDD"]
     return "\n".join(lines + deck_control(out_file, len(vecs) * hold, list(outputs(mod)),
-                                          currents, step)) + "\n"
+                                          currents, step, fixed=getattr(mod, "BENCH", None) == "detector")) + "\n"
 
 
 @dataclass
