@@ -1,4 +1,4 @@
-"""reports/ci-cost.md: what a run of the main job or of the tests costs.
+"""reports/ci-cost.md: what a run of the tests (CI) or of the main job (`make`) costs.
 
     python3 -m frast.cost ci install=33 test=2100     (.ci/run: its stages' wall times)
 
@@ -8,9 +8,11 @@ per cell or assembly and per step, the wall time of the step (from its
 start to its end, waits on the pool included), the CPU seconds of its tool
 runs (wait4: the tool and its children) and of the project's own threads
 working for it, and the tool runs; the sums; the cores the process could
-use (`nproc`).  The file keeps one section per core count, so a run on all
-cores and one pinned to 2 (`taskset -c 0-1`) stand side by side; a run
-replaces its own count's section only.
+use (`nproc`).  The file keeps one section per job and core count: CI on
+all cores, CI pinned to 2 (`taskset -c 0-1`) and `make` on all cores stand
+side by side; a run replaces its own section only.  CI's sections are
+held to the spec's goals (ci.cores, ci.goal_minutes); `make`'s, which runs
+every sweep, is reported.
 """
 import os
 import re
@@ -23,18 +25,24 @@ from . import runner, spec
 
 REPO = Path(__file__).resolve().parent.parent
 REPORT = REPO / "reports" / "ci-cost.md"
-HEAD = """# What a CI run costs
+JOBS = ("CI", "make")
 
-Written by every run of the tests and of the main job (`frast/cost.py`) from
-the runner's ledger: every tool run (Magic, KLayout, kpex, ngspice, Icarus)
-is one job of one pool of `nproc` workers, and its CPU time (the tool and
-its children, from wait4) is charged to the step that asked for it, with
-the project's own threads' CPU.  A step's wall time runs from its start to
-its end, its waits on the pool included (steps of every cell run at once).
-One section per core count: the run on all cores and the run pinned to 2
-(`taskset -c 0-1`), each of a clean clone by `.ci/run` (its stage times at
-the top of the section).  The specification's goal: CI under 60 minutes on
-2 cores, under 25 on 8.
+
+def head():
+    goals = ", ".join(f"{m} minutes on {c} cores" for c, m in zip(spec.value("ci.cores"),
+                                                                 spec.value("ci.goal_minutes")))
+    return f"""# What a CI run costs
+
+Written by every run of the tests (CI) and of the main job (`make`)
+(`frast/cost.py`) from the runner's ledger: every tool run (Magic, KLayout,
+kpex, ngspice, Icarus) is one job of one pool of `nproc` workers, and its CPU
+time (the tool and its children, from wait4) is charged to the step that
+asked for it, with the project's own threads' CPU.  A step's wall time runs
+from its start to its end, its waits on the pool included (steps of every
+cell run at once).  One section per job and core count, each of a clean
+clone: CI (`.ci/run`, its stage times at the top of the section) on all
+cores and pinned to 2 (`taskset -c 0-1`), and `make` on all cores (every
+sweep simulated).  The specification's goal for CI: {goals}.
 """
 
 
@@ -43,7 +51,7 @@ def commit():
     return r.stdout.strip() or "unknown"
 
 
-def section(wall, ledger=None, cores=None):
+def section(wall, ledger=None, cores=None, job="CI"):
     """The markdown section of one run: wall (s) of the whole run."""
     ledger = runner.LEDGER if ledger is None else ledger
     cores = cores or runner.cores()
@@ -52,7 +60,7 @@ def section(wall, ledger=None, cores=None):
     tool = sum(r["tool_cpu"] for r in ledger.values())
     runs = sum(r["tool_runs"] for r in ledger.values())
     owners = sorted({o for o, _ in ledger})
-    lines = [f"## {cores} cores", "",
+    lines = [f"## {job} on {cores} cores", "",
              f"Commit {commit()}; {cores} cores (nproc).", ""]
     lines += ["| run | value |", "|---|---|",
               f"| wall | {wall:.0f} s ({wall / 60:.1f} min) |",
@@ -78,50 +86,64 @@ def section(wall, ledger=None, cores=None):
     return "\n".join(lines) + "\n"
 
 
+SECTION = re.compile(rf"^## ({'|'.join(JOBS)}) on (\d+) cores$", re.M)
+
+
 def sections(text):
-    """{cores: section text} of a report."""
-    parts = re.split(r"^(?=## \d+ cores$)", text, flags=re.M)
-    return {int(re.match(r"## (\d+) cores", p).group(1)): p for p in parts if re.match(r"## \d+ cores", p)}
+    """{(job, cores): section text} of a report."""
+    parts = re.split(rf"^(?=## (?:{'|'.join(JOBS)}) on \d+ cores$)", text, flags=re.M)
+    out = {}
+    for p in parts:
+        m = SECTION.match(p)
+        if m:
+            out[(m.group(1), int(m.group(2)))] = p
+    return out
 
 
 def out_path():
     """Where a run writes its cost: reports/ci-cost.md in CI (the CI
-    environment variable set, as `.ci/run` is called), else
-    build/cost.md, so a local run never replaces CI's measurement."""
+    environment variable set, as `.ci/run` is called, or for a measured
+    `make` of a clean clone), else build/cost.md, so a local run never
+    replaces a measurement."""
     return REPORT if os.environ.get("CI") else runner.BUILD / "cost.md"
 
 
-def write(wall, path=None, ledger=None, cores=None):
+def _save(path, parts):
+    order = sorted(parts, key=lambda k: (JOBS.index(k[0]), k[1]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(head() + "\n" + "\n".join(parts[k] for k in order))
+    tmp.replace(path)
+
+
+def write(wall, path=None, ledger=None, cores=None, job="CI"):
     """Write this run's section into the report (out_path()), keeping the
-    other core counts' sections; a CI stage table already in this count's
-    section is dropped: the run is new."""
+    other sections; a CI stage table already in this section is dropped:
+    the run is new."""
     path = Path(path or out_path())
     cores = cores or runner.cores()
     old = sections(path.read_text()) if path.is_file() else {}
-    old[cores] = section(wall, ledger, cores)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(HEAD + "\n" + "\n".join(old[k] for k in sorted(old)))
-    tmp.replace(path)
+    old[(job, cores)] = section(wall, ledger, cores, job)
+    _save(path, old)
     return path
 
 
 def add_ci(stages, path=None, cores=None):
     """Put .ci/run's stage times ({name: s}) at the top of this core
-    count's section (out_path() unless given)."""
+    count's CI section (out_path() unless given)."""
     path = Path(path or out_path())
     cores = cores or runner.cores()
     old = sections(path.read_text()) if path.is_file() else {}
-    if cores not in old:
-        raise SystemExit(f"error: {path} has no section for {cores} cores: did the tests run?")
+    if ("CI", cores) not in old:
+        raise SystemExit(f"error: {path} has no CI section for {cores} cores: did the tests run?")
     table = ["| CI stage | wall |", "|---|---|"] + \
         [f"| {k} | {v:.0f} s ({v / 60:.1f} min) |" for k, v in stages.items()] + \
         [f"| all | {sum(stages.values()):.0f} s ({sum(stages.values()) / 60:.1f} min) |", ""]
-    body = re.sub(r"\| CI stage \| wall \|.*?\n\n", "", old[cores], flags=re.S)
-    head, _, rest = body.partition("\n\n")
-    first, _, rest2 = rest.partition("\n\n")
-    old[cores] = head + "\n\n" + first + "\n\n" + "\n".join(table) + "\n" + rest2
-    path.write_text(HEAD + "\n" + "\n".join(old[k] for k in sorted(old)))
+    body = re.sub(r"\| CI stage \| wall \|.*?\n\n", "", old[("CI", cores)], flags=re.S)
+    first, _, rest = body.partition("\n\n")
+    second, _, rest2 = rest.partition("\n\n")
+    old[("CI", cores)] = first + "\n\n" + second + "\n\n" + "\n".join(table) + "\n" + rest2
+    _save(path, old)
     return path
 
 
@@ -133,9 +155,9 @@ def measured(path=REPORT):
     """{cores: minutes} of the CI runs the report holds (each section's
     'all' row of its CI stage table)."""
     out = {}
-    for cores, text in (sections(Path(path).read_text()) if Path(path).is_file() else {}).items():
+    for (job, cores), text in (sections(Path(path).read_text()) if Path(path).is_file() else {}).items():
         m = re.search(r"^\| all \| (\d+) s ", text, re.M)
-        if m:
+        if m and job == "CI":
             out[cores] = round(int(m.group(1)) / 60, 1)
     return out
 

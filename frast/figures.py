@@ -17,12 +17,19 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
 each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
 than the light one (load_tag: a stage's HELD_LOADS add the stated load).
 
+Each figure also names the run it came from ("run": <sweep>/<run folder>,
+the worst run of a worst figure; a spread names its slowest and fastest
+runs) and what the independent deck measures of that run ("measure"), so
+CI re-simulates exactly the run where a committed worst was found, and
+the file carries the sweeps' key (frast.record): the figures are those of
+the decks the key hashes.
+
 compare() holds the regenerated figures against the committed ones within
-the spec's committed tolerance (committed_rel, or the unit's floor): a
-design change re-commits them (python3 -m frast.flow --recommit), so its
-new figures show in review.
+the spec's committed tolerance (committed_rel, or the unit's floor): `make`
+writes them anew (python3 -m frast.flow), so a change shows in review.
 """
 import json
+import re
 from pathlib import Path
 
 from . import spec
@@ -33,8 +40,22 @@ UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e
 DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2}
 
 
-def figure(value_si, unit):
-    return {"value": round(value_si / UNITS[unit][1], DIGITS[unit]), "unit": unit}
+def figure(value_si, unit, run=None, measure=None):
+    """A figure in its display unit; run: where it came from (a run's
+    <sweep>/<folder>, or a list of them); measure: what the independent
+    deck takes of that run (remeasure.deck's measure, as a list)."""
+    out = {"value": round(value_si / UNITS[unit][1], DIGITS[unit]), "unit": unit}
+    if run is not None:
+        out["run"] = run
+    if measure is not None:
+        out["measure"] = list(measure)
+    return out
+
+
+def runs_of(f):
+    """The runs a figure names (none for geometry)."""
+    r = f.get("run")
+    return [] if r is None else [r] if isinstance(r, str) else list(r)
 
 
 def stress_key(device, pair):
@@ -94,19 +115,21 @@ def collect(worst, held_results):
     figures: every stress maximum and junction forward bias; delay, slew and
     energy of every edge the stage drives at the timing points; the IOVDD,
     supply and bias currents of every held state there."""
-    out = {stress_key(d, p): figure(v, "V") for (d, p), (v, _) in worst.items()}
-    out.update({forward_key(d, j): figure(v, "V") for (d, j), (v, _) in worst_forward(held_results).items()})
+    out = {stress_key(d, p): figure(v, "V", r.run, ("stress", d, p)) for (d, p), (v, r) in worst.items()}
+    out.update({forward_key(d, j): figure(v, "V", r.run, ("forward", d, j))
+                for (d, j), (v, r) in worst_forward(held_results).items()})
     for r in held_results:
         # static currents do not depend on the load: stated at the light one
         if (r.mode, r.corner, r.temp) in timing_points() and not load_tag(r.load):
-            if r.leakage is not None:
-                out[state_key("leakage", r)] = figure(r.leakage, "nA")
+            if r.leakage is not None and state_key("leakage", r) not in out:
+                out[state_key("leakage", r)] = figure(r.leakage, "nA", r.run, ("leakage",))
             for pin, i in r.currents.items():
-                out[state_key(f"current {pin}", r)] = figure(i, "nA")
+                if state_key(f"current {pin}", r) not in out:
+                    out[state_key(f"current {pin}", r)] = figure(i, "nA", r.run, ("current", pin))
         if is_timing(r):
             for what, unit in EDGE_FIGURES:
                 if getattr(r, what) is not None:
-                    out[edge_key(what, r)] = figure(getattr(r, what), unit)
+                    out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
     return dict(sorted(out.items()))
 
 
@@ -132,7 +155,7 @@ def reported_worst(reported):
 
 
 def collect_reported(reported):
-    return {k: figure(v, "V") for k, (v, _, _) in reported_worst(reported).items()}
+    return {k: figure(v, "V", r.run, what) for k, (v, r, what) in reported_worst(reported).items()}
 
 
 # The code bench's edges (a stage's code_states): PAD driven up and down by
@@ -148,24 +171,38 @@ def spread_key(edge, mode, load, which):
     return f"spread slew {edge} {mode:g}V{load_tag(load)} {which}"
 
 
-def collect_codes(runs):
+def collect_codes(runs, spreads=True):
     """The code bench's figures: delay, slew, IOVDD energy and peak current
-    of every edge, and the slew spread over the corners of each edge and
-    VDDIO mode, with the code and with every path on."""
+    of every edge, and (spreads) the slew spread over the corners of each
+    edge and VDDIO mode, with the code and with every path on: each names
+    its slowest and its fastest run."""
     out = {}
     for r in runs:
         for what, unit in CODE_FIGURES:
             if getattr(r, what) is not None:
-                out[edge_key(what, r)] = figure(getattr(r, what), unit)
+                out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
+    if not spreads:
+        return out
     corners = spec.value("pvt.mos_corners")
     for edge, trs in CODE_EDGES.items():
         for which, tr in zip(("compensated", "uncompensated"), trs):
             for mode in spec.value("supply.vddio_modes"):
                 sel = [r for r in runs if r.transition == tr and r.mode == mode]
-                slews = [r.slew for r in sel]
-                if len(sel) == len(corners) and None not in slews:
-                    out[spread_key(edge, mode, sel[0].load, which)] = figure(max(slews) - min(slews), "ps")
+                if len(sel) == len(corners) and None not in [r.slew for r in sel]:
+                    hi, lo = max(sel, key=lambda r: r.slew), min(sel, key=lambda r: r.slew)
+                    out[spread_key(edge, mode, sel[0].load, which)] = figure(hi.slew - lo.slew, "ps",
+                                                                             [hi.run, lo.run])
     return out
+
+
+def spread_of(f, runs):
+    """A committed spread re-derived from its two runs re-simulated ({run:
+    HeldResult}): the first's slew less the second's; None where either
+    is missing."""
+    a, b = runs_of(f)
+    if a not in runs or b not in runs or None in (runs[a].slew, runs[b].slew):
+        return None
+    return figure(runs[a].slew - runs[b].slew, f["unit"], [a, b])
 
 
 def derived(key):
@@ -176,24 +213,45 @@ def derived(key):
     return key.startswith(("spread ", "floorplan "))
 
 
-def write(figs, path):
-    """JSON, one figure a line, so a review shows each changed figure."""
-    lines = [f" {json.dumps(k)}: {json.dumps(f, sort_keys=True)}" for k, f in sorted(figs.items())]
-    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+def write(figs, path, key=None):
+    """JSON, one figure a line, so a review shows each changed figure;
+    key: the sweeps' key the figures were measured under (frast.record)."""
+    lines = [f"  {json.dumps(k)}: {json.dumps(f, sort_keys=True)}" for k, f in sorted(figs.items())]
+    Path(path).write_text("{\n" + f' "key": {json.dumps(key)},\n' + ' "figures": {\n'
+                          + ",\n".join(lines) + "\n }\n}\n")
     return Path(path)
 
 
-def read(path):
+def _load(path):
     try:
         data = json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ValueError(f"no committed figures at {path}") from None
     except json.JSONDecodeError as e:
         raise ValueError(f"{path}: {e}") from None
-    for k, f in data.items():
-        if not isinstance(f, dict) or set(f) != {"value", "unit"} or f["unit"] not in UNITS:
-            raise ValueError(f"{path}: figure {k!r} is not {{value, unit in {sorted(UNITS)}}}")
+    if not isinstance(data, dict) or set(data) != {"key", "figures"} or not isinstance(data["figures"], dict):
+        raise ValueError(f"{path}: not {{key, figures}}")
     return data
+
+
+def read(path):
+    """The figures of a figures file ({key: {value, unit[, run, measure]}})."""
+    data = _load(path)
+    for k, f in data["figures"].items():
+        if (not isinstance(f, dict) or not {"value", "unit"} <= set(f) <= {"value", "unit", "run", "measure"}
+                or f["unit"] not in UNITS):
+            raise ValueError(f"{path}: figure {k!r} is not {{value, unit in {sorted(UNITS)}[, run, measure]}}")
+        if not all(isinstance(r, str) and "/" in r for r in runs_of(f)):
+            raise ValueError(f"{path}: figure {k!r} names no run as <sweep>/<run>: {f.get('run')!r}")
+    return data["figures"]
+
+
+def read_key(path):
+    """The sweeps' key a figures file carries; ValueError where it has none."""
+    key = _load(path)["key"]
+    if not isinstance(key, str) or not re.fullmatch(r"[0-9a-f]{64}", key):
+        raise ValueError(f"{path}: its key {key!r} is not a sha256 (run `make`, then commit)")
+    return key
 
 
 def read_any(path):

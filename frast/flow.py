@@ -20,6 +20,7 @@ from pathlib import Path
 
 from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, floorplan, kit,
                report, runner, spec, unmet)
+from . import record as recordmod
 from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
 from .steps import Steps, run_all, run_step, stage
 
@@ -28,8 +29,16 @@ ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
 ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "codes", "power_up",
-       "tolerance", "order", "stress", "figures", "remeasure", "unmet", "damages")
-HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "unmet")
+       "tolerance", "order", "stress", "figures", "remeasure", "keys", "unmet", "damages")
+HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "keys", "unmet")
+# The sweeps whose runs give a held-state cell's figures: how each is
+# planned (held.plan_*) and what its progress lines call it.
+SWEEP_PLANS = {"held": held.plan_held, "codes": held.plan_codes, "power_up": held.plan_power_up,
+               "tolerance": held.plan_tolerance}
+SWEEP_WHAT = {"held": "held-state bench", "codes": "code bench", "power_up": "power-up",
+              "tolerance": "supply tolerances"}
+# `make` runs every sweep ("run"); CI checks their keys and simulates the fixed list ("check")
+SWEEP_MODES = ("run", "check")
 # the seed of the extracted netlists shuffled for the order stage
 ORDER_SEED = 1
 
@@ -81,25 +90,37 @@ def where(r):
 class Stages(Steps):
     """Every sign-off step of one cell, each run once and kept.
 
-    A damaged copy passes its own module (mod), schematic, build folder
-    (root), the PVT points its held-state bench runs (points; default every
-    point of the spec) and its unmet list."""
+    sweeps: "run" (`make`: every sweep of the held-state benches simulated,
+    its figures and record written) or "check" (CI: every sweep's decks
+    written anew and held to the committed keys, and the fixed list
+    simulated: the run of every gated or reported worst figure of the
+    reference figures, the committed ones unless given).  A damaged copy
+    passes its own module (mod), schematic, build folder (root), the
+    figures its fixed list comes from (reference) and its unmet list."""
     array_count = ARRAY_COUNT
 
-    def __init__(self, cell, mod=None, schematic=None, root=None, points=None, unmet_list=None,
-                 overrides=None):
+    def __init__(self, cell, mod=None, schematic=None, root=None, unmet_list=None, overrides=None,
+                 sweeps="check", reference=None):
         kit.check()
         super().__init__(root or runner.BUILD / cell)
+        if sweeps not in SWEEP_MODES:
+            raise ValueError(f"sweeps must be one of {SWEEP_MODES}, not {sweeps!r}")
         self.cell = cell
         self.mod = mod or cells.module(cell)
         self.overrides = overrides or {}
         self.schematic = Path(schematic) if schematic else cells.schematic(cell)
         self.tag = "" if root is None else f" ({self.root.name})"
-        self.points = points
+        self.sweeps = sweeps
+        self.reference = reference
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
+        # where its committed figures and record are (a test points them elsewhere)
+        self.copies = {}              # damaged copies by tag (flow.damage_cases)
+        self.figures_path = cells.figures(cell)
+        self.record_path = cells.folder(cell) / recordmod.RECORD
 
     def names(self):
-        return stages_of(self.mod)
+        # `make` writes the record (write_record) where CI checks it (keys)
+        return tuple(n for n in stages_of(self.mod) if not (n == "keys" and self.sweeps == "run"))
 
     @stage
     def layout(self):
@@ -155,10 +176,76 @@ class Stages(Steps):
             return sim.run(self.cell, netlist, m, c, self.dir(f"sim_{m:g}V_{c}"))
         return dict(zip(runs, runner.fanout(one, runs)))
 
+    # ---- the sweeps ------------------------------------------------------
+
+    @stage
+    def plans(self):
+        """{sweep: [held.Planned]} of every sweep whose runs give the cell's
+        figures (nothing simulated): the held-state bench, and where the
+        cell has them the code bench, the power-up and the supply
+        tolerances."""
+        nl, out = self.pex(), {}
+        for name, plan in SWEEP_PLANS.items():
+            if name == "held" or self.has(name):
+                out[name] = plan(self.cell, nl)
+        return out
+
+    def reference_figures(self):
+        """The figures the fixed list is read from: given (a damaged copy:
+        its undamaged cell's), else the committed ones."""
+        if self.reference is None:
+            self.reference = figures.read(self.figures_path)
+        return self.reference
+
+    def damage_reference(self):
+        """The figures a damaged copy's fixed list comes from and is held
+        against: the undamaged cell's, as this run knows them (the
+        reference in CI, the regenerated ones after `make`'s sweeps)."""
+        return self.reference_figures() if self.sweeps == "check" else self.figures()["regenerated"]
+
+    def worst_keys(self, figs):
+        """The gated or reported worst figures: every stress and forward-bias
+        maximum, every reported scenario's worst, and the cell's own gates'
+        figures (a spread by its slowest and fastest runs)."""
+        gates = self.gates(figs)
+        return [k for k in figs if k.startswith(("stress ", "forward ", "reported ")) or k in gates]
+
+    def fixed(self, sweep):
+        """The runs of a sweep CI simulates: those the reference's worst
+        figures name (worst_keys), in the order planned."""
+        ref = self.reference_figures()
+        want = {r for k in self.worst_keys(ref) for r in figures.runs_of(ref[k])}
+        return [p for p in self.plans()[sweep] if p.run in want]
+
+    def _sweep(self, name):
+        todo = self.plans()[name] if self.sweeps == "run" else self.fixed(name)
+        return held.execute(todo, self.dir(name), self.cell + self.tag, SWEEP_WHAT[name])
+
     @stage
     def held(self):
-        """The held-state bench: every edge from every held state at every PVT point."""
-        return held.run_all(self.cell, self.pex(), self.dir("held"), self.points, label=self.cell + self.tag)
+        """The held-state bench: every edge from every held state at every
+        PVT point (make), or the runs of its worst figures (CI)."""
+        return self._sweep("held")
+
+    @stage
+    def power_up(self):
+        """The power-up bench (held.plan_power_up): each supply first, each ramp."""
+        return self._sweep("power_up")
+
+    @stage
+    def codes(self):
+        """The code bench (held.plan_codes): each corner's code and every path, at the stated load."""
+        return self._sweep("codes")
+
+    @stage
+    def tolerance(self):
+        """Every held-state edge at the supply tolerances (held.plan_tolerance)."""
+        return self._sweep("tolerance")
+
+    def results_by_run(self):
+        """{run: HeldResult} of every run the sweeps simulate (each sweep's
+        step, waited for)."""
+        return {r.run: r for name in self.plans() for r in getattr(self, name)()}
 
     def order_point(self):
         """The PVT point of the order stage: the highest VDDIO, the first
@@ -177,40 +264,22 @@ class Stages(Steps):
         d = importlib.import_module(self.mod.DERIVATION)
         return d.check(cells.folder(self.cell), d.regenerate(self.dir("derivation")))
 
-    @stage
-    def power_up(self):
-        """The power-up bench (held.power_up_all): each supply first, each ramp."""
-        return held.power_up_all(self.cell, self.pex(), self.dir("power_up"), label=self.cell + self.tag)
-
-    @stage
-    def codes(self):
-        """The code bench (held.code_runs): each corner's code and every path, at the stated load."""
-        return held.code_runs(self.cell, self.pex(), self.dir("codes"), label=self.cell + self.tag)
-
     def gates(self, regen):
         """{figure key: (limit, unit)} of the cell's own gates (its module's
         gates(): a stage's slew at the typical corner, its compensated spread)."""
         return self.mod.gates(regen) if hasattr(self.mod, "gates") else {}
 
-    @stage
-    def tolerance(self):
-        """Every held-state edge at the supply tolerances (held.tolerance_points)."""
-        return held.tolerance_runs(self.cell, self.pex(), self.dir("tolerance"), label=self.cell + self.tag)
-
     def gated(self):
         """The runs whose stress and forward bias are gated: the held-state
-        bench (its data pattern too) and the power-up in the required order.
-        A copy on a subset of the PVT points (a damage) has the bench alone."""
+        bench (its data pattern too) and the power-up in the required order."""
         runs = list(self.held())
-        if self.points is None and self.has("power_up"):
+        if self.has("power_up"):
             runs += [r for r in self.power_up() if required_power_up(r)]
         return runs
 
     def reported(self):
         """{scenario: [runs]} of the runs whose stress is reported, not gated:
         the power-up in the other order, each supply tolerance point."""
-        if self.points is not None:
-            return {}
         out = {}
         if self.has("power_up"):
             for r in self.power_up():
@@ -222,17 +291,25 @@ class Stages(Steps):
         return out
 
     @stage
-    def order(self):
+    def order_plan(self):
         """The held-state bench at one point, every transition, on the
         extracted netlist with its elements in another order and its inner
-        nets renumbered (pex.shuffled, seed ORDER_SEED): ngspice must reach
-        the same figures whatever order kpex writes; the differences, [] if
-        none (held.disagreements)."""
-        d = self.dir("order")
-        nl = pex.shuffled(self.pex(), ORDER_SEED, d / f"{self.cell}_shuffled.spice")
+        nets renumbered (pex.shuffled, seed ORDER_SEED)."""
+        nl = pex.shuffled(self.pex(), ORDER_SEED, self.dir("order") / f"{self.cell}_shuffled.spice")
+        return held.plan_held(self.cell, nl, [self.order_point()], sweep="order")
+
+    @stage
+    def order(self):
+        """ngspice must reach the same figures whatever order kpex writes:
+        the differences between the bench's runs at the order point and
+        the same runs on the shuffled netlist (order_plan), [] if none
+        (held.disagreements).  Run by `make`; CI reads the verdict its
+        record holds."""
+        if self.sweeps == "check":
+            return self.recorded_verdicts().get("order", ["no verdict of the order sweep in the record"])
         point = self.order_point()
         base = {(r.transition, r.load): r for r in self.held() if (r.mode, r.corner, r.temp) == point}
-        runs = held.run_all(self.cell, nl, d, [point], label=f"{self.cell}{self.tag} order")
+        runs = held.execute(self.order_plan(), self.dir("order"), f"{self.cell}{self.tag} order")
         return [x for r in runs for x in held.disagreements(base[(r.transition, r.load)], r)]
 
     @stage
@@ -252,72 +329,157 @@ class Stages(Steps):
 
     @stage
     def figures(self):
-        """The regenerated figures, written to build/<cell>/figures/, and what
-        differs from the committed ones (figures.json in the cell's folder)."""
+        """The figures of the runs simulated, written to build/<cell>/figures/,
+        and what differs from the reference (the committed figures.json in
+        the cell's folder): all of them after `make`'s full sweeps; in CI
+        those of the fixed list, each within the committed tolerance, and
+        every run a committed figure names must be a run of its sweep."""
         regen = figures.collect(self.stress()["runs"], self.gated())
         regen.update(figures.collect_reported(self.reported()))
-        if self.points is None and self.has("codes"):
-            regen.update(figures.collect_codes(self.codes()))
+        if self.has("codes"):
+            regen.update(figures.collect_codes(self.codes(), spreads=self.sweeps == "run"))
         if hasattr(self.mod, "slot_place"):
             at = self.mod.slot_place(report._area(self.layout(), self.cell)[0])
             under = floorplan.under_rails(self.layout(), self.cell, at)
             regen["floorplan under rails"] = figures.figure(sum(under.values()), "um2")
             regen["floorplan outside the slot"] = figures.figure(
                 floorplan.outside(self.layout(), self.cell, at), "um2")
-        if self.points is not None:
-            # a bench on a subset of the PVT points has no worst case to state
-            regen = {k: v for k, v in regen.items() if not k.startswith(("stress ", "forward "))}
+        diff = []
+        if self.sweeps == "check":
+            ref = self.reference_figures()
+            by_run = self.results_by_run()
+            for k, f in ref.items():
+                if k.startswith("spread "):
+                    again = figures.spread_of(f, by_run)
+                    if again is not None:
+                        regen[k] = again
+            diff += [f"{k}: names the run {r}, which is not a run of its sweep" for k, r in
+                     self.pointers_outside(ref)]
+            # a stress or forward maximum is the worst over every run; over
+            # the fixed list only the runs the reference names count
+            regen = {k: v for k, v in regen.items() if k in ref or not k.startswith(("stress ", "forward "))}
+            diff += figures.compare(ref, regen, partial=True)
+        else:
+            try:
+                diff += figures.compare(figures.read(self.figures_path), regen)
+            except ValueError as e:
+                diff.append(str(e))
         out = figures.write(regen, self.dir("figures") / "figures.json")
-        committed = cells.figures(self.cell)
-        diff = (figures.compare(figures.read(committed), regen, partial=self.points is not None)
-                if committed.is_file() else [f"no committed {committed.name} in {committed.parent}"])
         return dict(regenerated=regen, path=out, diff=diff)
+
+    def pointers_outside(self, figs):
+        """[(figure, run)] of every run a figure names that no sweep plans."""
+        planned = {p.run for ps in self.plans().values() for p in ps}
+        return [(k, r) for k, f in figs.items() for r in figures.runs_of(f) if r not in planned]
+
+    def remeasure_plan(self, figs):
+        """{run: [(measure, figure key, unit)]} of every figure with a run
+        and a measure: what the independent deck measures of each run,
+        in figure-key order (so the deck of a run is the same text in
+        `make` and in CI)."""
+        todo = {}
+        for k in sorted(figs):
+            f = figs[k]
+            if "measure" in f and not figures.derived(k):
+                todo.setdefault(figures.runs_of(f)[0], []).append(
+                    (tuple(f["measure"]), k, figures.UNITS[f["unit"]][0]))
+        return todo
+
+    def remeasure_decks(self, figs):
+        """{run: the independent deck's text} of remeasure_plan(figs) (no
+        simulation): the sweep the record keys as 'remeasure'."""
+        planned = {p.run: p for ps in self.plans().values() for p in ps}
+        return {run: remeasure.deck(planned[run].case, [m for m, _, _ in items])
+                for run, items in self.remeasure_plan(figs).items() if run in planned}
 
     @stage
     def remeasure(self):
-        """Every stress maximum and every timing figure, re-measured by the
+        """Every figure of every run simulated, re-measured by the
         independent deck: frast.agreement rows, each naming its deck's log
-        and measure (agreement.disagreement judges them)."""
-        todo = {}
-        for (d, p), (v, r) in self.stress()["runs"].items():
-            todo.setdefault(r.case, []).append((("stress", d, p), figures.stress_key(d, p), v, "v"))
-        for (d, j), (v, r) in self.stress()["forward_runs"].items():
-            todo.setdefault(r.case, []).append((("forward", d, j), figures.forward_key(d, j), v, "v"))
-        for key, (v, r, what) in figures.reported_worst(self.reported()).items():
-            todo.setdefault(r.case, []).append((what, key, v, "v"))
-        for r in (self.codes() if self.points is None and self.has("codes") else []):
-            for what, unit in figures.CODE_FIGURES:
-                if getattr(r, what) is not None:
-                    todo.setdefault(r.case, []).append(((what,), figures.edge_key(what, r), getattr(r, what),
-                                                        figures.UNITS[unit][0]))
-        regen = self.figures()["regenerated"]
-        static = set()
-        for r in self.held():
-            k = figures.state_key("leakage", r)
-            # the first run from each held state at each point re-measures its static currents
-            if k in regen and k not in static:
-                static.add(k)
-                todo.setdefault(r.case, []).append((("leakage",), k, r.leakage, "a"))
-                for pin, i in r.currents.items():
-                    todo[r.case].append((("current", pin), figures.state_key(f"current {pin}", r), i, "a"))
-        for r in self.held():
-            for what, unit in figures.EDGE_FIGURES:
-                k = figures.edge_key(what, r)
-                if k in regen:
-                    todo.setdefault(r.case, []).append(((what,), k, getattr(r, what), figures.UNITS[unit][0]))
+        and measure (agreement.disagreement judges them).  The measures of
+        a run are those the figures (the regenerated ones after `make`,
+        the reference's in CI) name for it."""
+        figs = self.figures()["regenerated"] if self.sweeps == "run" else self.reference_figures()
+        by_run = self.results_by_run()
+        todo = [(by_run[run], items) for run, items in self.remeasure_plan(figs).items() if run in by_run]
 
         def one(item):
-            case, ms = item
-            log, vals = remeasure.run(case, [m for m, *_ in ms], self.dir("remeasure") / case.parent.name)
-            return [agreement.Row(k, v, x, u, log, remeasure.measure_name(i), "held")
-                    for i, ((_, k, v, u), x) in enumerate(zip(ms, vals))]
-        return sorted((row for rows in runner.fanout(one, todo.items()) for row in rows), key=lambda r: r.key)
+            r, items = item
+            log, vals = remeasure.run(r.case, [m for m, _, _ in items], self.dir("remeasure") / r.case.parent.name)
+            return [agreement.Row(k, held.value_of(r, m), x, u, log, remeasure.measure_name(i), "held")
+                    for i, ((m, k, u), x) in enumerate(zip(items, vals))]
+        return sorted((row for rows in runner.fanout(one, todo) for row in rows), key=lambda r: r.key)
+
+    # ---- the record: every sweep's decks, keyed ---------------------------
+
+    @stage
+    def record(self):
+        """{sweep: record.sweep()} of every sweep's decks, written anew
+        (nothing simulated): the benches' groups (one deck a group), the
+        order sweep's, and the independent deck of every figure's run (of
+        the regenerated figures after `make`, the reference's in CI)."""
+        decks = {name: {g: held.group_deck(ms) for g, ms in held.groups(ps).items()}
+                 for name, ps in {**self.plans(), "order": self.order_plan()}.items()}
+        figs = self.figures()["regenerated"] if self.sweeps == "run" else self.reference_figures()
+        decks["remeasure"] = self.remeasure_decks(figs)
+        return {name: recordmod.sweep(d) for name, d in decks.items()}
+
+    def recorded(self):
+        """The committed record (record.json in the cell's folder)."""
+        return recordmod.read(self.record_path)
+
+    def recorded_verdicts(self):
+        return self.recorded()["verdicts"]
+
+    @stage
+    def keys(self):
+        """CI: what differs between the committed record and the decks
+        written anew (record.differences), and the figures' key against the
+        record's; every verdict the record holds must be a pass.  [] if
+        nothing."""
+        try:
+            committed = self.recorded()
+        except recordmod.RecordError as e:
+            return [str(e)]
+        out = recordmod.differences(committed["sweeps"], self.record())
+        try:
+            if figures.read_key(self.figures_path) != committed["key"]:
+                out.append(f"{self.figures_path.name} carries another key than "
+                           f"{recordmod.RECORD}; {recordmod.COMMAND}")
+        except ValueError as e:
+            out.append(str(e))
+        for sweep, fails in committed["verdicts"].items():
+            out += [f"the record's {sweep} sweep failed: {x}" for x in fails]
+        return out
+
+    def verdicts(self):
+        """{sweep: [failure]} of what `make` ran that CI does not simulate
+        again: each run's levels and settled start, the shuffled order, the
+        independent deck's agreement."""
+        out = {name: [f"{where(h)}: {x}" for h in self.results.get(name, []) for x in h.failures]
+               for name in self.plans()}
+        out["order"] = list(self.order())
+        out["remeasure"] = agreement.failures(self.remeasure())
+        return out
+
+    def write_record(self):
+        """`make`: the figures (carrying the record's key) and record.json
+        written into the cell's folder, from this run's full sweeps."""
+        if self.sweeps != "run":
+            raise RuntimeError("only a run of every sweep (sweeps='run') writes a record")
+        sweeps = self.record()
+        recordmod.write(sweeps, self.verdicts(), self.record_path)
+        figures.write(self.figures()["regenerated"], self.figures_path, recordmod.key(sweeps))
+        return [self.figures_path.name, self.record_path.name]
 
     def unmet_problems(self, path):
         """The cell's rows of the unmet list at path against its figures:
         the stress and forward-bias misses (limits by the key's first word)
         and the misses of the cell's own gates (each with its limit)."""
         regen = self.figures()["regenerated"]
+        if self.sweeps == "check":
+            # the figures CI did not simulate are the reference's
+            regen = {**self.reference_figures(), **regen}
         gates = self.gates(regen)
         misses = self.stress()["misses"] + [k for k, (lim, _) in gates.items()
                                             if k in regen and regen[k]["value"] > lim]
@@ -372,13 +534,16 @@ class Stages(Steps):
             out.append(f"equal to kit cell(s): {r['unique']['equal']}")
         for (m, c), s in r.get("sims", {}).items():
             out += [f"sim {m:g} V {c}: {x}" for x in s.failures]
-        for h in r.get("held", []):
-            out += [f"held-state bench {where(h)}: {x}" for x in h.failures]
+        for name in SWEEP_PLANS:
+            for h in r.get(name, []):
+                out += [f"{SWEEP_WHAT[name]} {where(h)}: {x}" for x in h.failures]
         out += [f"shuffled netlist: {x}" for x in r.get("order", [])]
+        out += [f"sweep record: {x}" for x in r.get("keys", [])]
         out += [f"derivation differs from the committed files: {x}" for x in r.get("derivation", [])]
         if "stress" in r:
             out += [f"oxide stress above the limit: {x}" for x in r["stress"]["oxide"]]
-        if "figures" in r:
+        if "figures" in r and self.sweeps == "check":
+            # after `make`'s full sweeps a changed figure is written, not a miss
             out += [f"figures: {x}" for x in r["figures"]["diff"]]
         out += agreement.failures(r.get("remeasure", []))
         out += [f"unmet list: {x}" for x in r.get("unmet", [])]
@@ -389,8 +554,9 @@ class Stages(Steps):
         return out
 
     def recommit(self):
-        """Copy the regenerated LEF (and figures, for a cell with a held-state
-        bench) into the cell's folder; returns the stages to run again."""
+        """Copy the regenerated LEF (and a derivation's files) into the
+        cell's folder; returns the stages to run again.  (Figures and the
+        record are written by every `make`: write_record.)"""
         shutil.copyfile(self.lef()["lef"], cells.lef(self.cell))
         done = ["lef"]
         if self.has("derivation"):
@@ -398,9 +564,6 @@ class Stages(Steps):
             for name in d.FILES:
                 shutil.copyfile(self.dir("derivation") / name, cells.folder(self.cell) / name)
             done.append("derivation")
-        if "figures" in stages_of(self.mod):
-            shutil.copyfile(self.figures()["path"], cells.figures(self.cell))
-            done.append("figures")
         return done
 
 
@@ -439,8 +602,9 @@ def damage_cases(st):
     def scaled_devices(tag, factor):
         """Every device's width times factor in layout and schematic alike;
         nothing re-committed.  The copy must still pass LVS (it is a
-        consistent design); then its figures at the timing points are held
-        against the committed ones: True if they differ."""
+        consistent design); then the runs of its worst figures (the fixed
+        list, as CI runs it) are held against the undamaged cell's figures
+        (damage_reference): True if they differ."""
         # the devices each module lets this damage narrow (NARROWED), in the
         # cell and in every subcell it is composed of
         mods = {c: damage.module_copy(c, lambda m: damage.narrower(m, factor), tag)
@@ -449,11 +613,12 @@ def damage_cases(st):
         root = d / tag
         root.mkdir(parents=True, exist_ok=True)
         nsch = damage.scaled_widths(sch, root / f"{cell}.cdl", factor, stack)
-        v = Stages(cell, mod=mods[cell], schematic=nsch, root=root, points=figures.timing_points(),
-                   overrides=mods)
+        v = Stages(cell, mod=mods[cell], schematic=nsch, root=root, overrides=mods, sweeps="check",
+                   reference=st.damage_reference())
         if not v.lvs()["match"]:
             raise RuntimeError(f"the {tag} copy of {cell} fails LVS against its own schematic; "
                                f"see {root / 'lvs'}")
+        st.copies[tag] = v
         return bool(v.figures()["diff"])
 
     def limit_in_cell_file():
@@ -469,11 +634,11 @@ def damage_cases(st):
             r = runs[0]
             dev = next(iter(r.stress))
             r.stress[dev]["DS"] = limit + 0.05
-        v = Stages(cell, mod=mod, root=d / "limit",
+        v = Stages(cell, mod=mod, root=d / "limit", sweeps=st.sweeps, reference=st.damage_reference(),
                    unmet_list=damage.unmet_copy(st.unmet_list, d / "limit" / "UNMET.md", drop=rows))
         v.results["held"] = runs             # the same simulations: only the verdict differs
-        for name in ("codes", "power_up", "tolerance"):
-            if st.has(name):
+        for name in ("codes", "power_up", "tolerance", "plans", "layout"):
+            if name == "plans" or name == "layout" or st.has(name):
                 v.results[name] = getattr(st, name)()
         return bool(v.unmet())
 
@@ -562,15 +727,17 @@ def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
 
 
 def remeasure_other_corner(st, d):
-    """The independent deck must see the run it is given: the slowest edge's
-    case, re-measured at the corner where that edge is fastest, must disagree
-    with the bench, as agreement.disagreement judges the deck's log (a deck
-    that gives no value raises: it does not count as caught)."""
-    r = max((x for x in st.held() if x.delay), key=lambda x: x.delay)
-    fast = min((x for x in st.held() if x.delay and (x.mode, x.temp, x.transition, x.load) ==
-                (r.mode, r.temp, r.transition, r.load)), key=lambda x: x.delay)
+    """The independent deck must see the run it is given: the slowest
+    edge's case of every run simulated, re-measured at another corner (the
+    fast one, or the slow one for a run at the fast corner), must disagree
+    with the bench, as agreement.disagreement judges the deck's log (a
+    deck that gives no value raises: it does not count as caught)."""
+    r = max((x for x in st.results_by_run().values() if x.delay), key=lambda x: x.delay)
+    corners = spec.value("pvt.mos_corners")
+    fast = [c for c in corners if c.endswith("ff")][0]
+    other = fast if r.corner != fast else [c for c in corners if c.endswith("ss")][0]
     case = damage.text_copy(r.case, d / "other_corner" / "case.json", f'"corner": "{r.corner}"',
-                            f'"corner": "{fast.corner}"')
+                            f'"corner": "{other}"')
     log, [x] = remeasure.run(case, [("delay",)], d / "other_corner")
     row = agreement.Row(figures.edge_key("delay", r), r.delay, x, "s", log, remeasure.measure_name(0), "held")
     return agreement.disagreement(row) is not None
@@ -589,13 +756,14 @@ class Assembly(Steps):
     stage), then its STEPS (functions of this object, each run once like a
     stage), then the one unmet check of the figures() it measures."""
 
-    def __init__(self, name, stages=None, root=None, unmet_list=None, quick=False, mod=None):
+    def __init__(self, name, stages=None, root=None, unmet_list=None, quick=False, mod=None, sweeps="check"):
         kit.check()
         super().__init__(root or runner.BUILD / name)
         self.cell = name
         self.mod = mod or assemblies.module(name)
         self.tag = "" if root is None else f" ({self.root.name})"
-        self.stages = stages or Session().stage
+        self.sweeps = sweeps
+        self.stages = stages or Session(sweeps).stage
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
         self.quick = quick
 
@@ -631,6 +799,11 @@ class Assembly(Steps):
     def report(self):
         return self.mod.REPORT.write(self)
 
+    def write_record(self):
+        """`make`: the assembly's figures and record into its folder (its
+        module's write_record)."""
+        return self.mod.write_record(self)
+
     def recommit(self):
         """Copy what the assembly regenerates and commits (its RECOMMIT:
         {step: [file name]}) into its folder."""
@@ -645,19 +818,24 @@ class Assembly(Steps):
 
 class Session:
     """One Stages object per cell and one Assembly per assembly, shared by
-    every step that reads them (the main job's, or a test session's)."""
+    every step that reads them: the main job's (sweeps "run": every sweep
+    simulated, figures and records written) or a test session's ("check":
+    the sweeps' keys held to the records, the fixed list simulated)."""
 
-    def __init__(self):
+    def __init__(self, sweeps="check"):
+        if sweeps not in SWEEP_MODES:
+            raise ValueError(f"sweeps must be one of {SWEEP_MODES}, not {sweeps!r}")
         self.objects = {}
+        self.sweeps = sweeps
 
     def stage(self, cell):
         if cell not in self.objects:
-            self.objects[cell] = Stages(cell)
+            self.objects[cell] = Stages(cell, sweeps=self.sweeps)
         return self.objects[cell]
 
     def assembly(self, name):
         if name not in self.objects:
-            self.objects[name] = Assembly(name, stages=self.stage)
+            self.objects[name] = Assembly(name, stages=self.stage, sweeps=self.sweeps)
         return self.objects[name]
 
     def get(self, name):
@@ -697,7 +875,7 @@ def main(argv):
     t0 = time.monotonic()
     try:
         kit.check()
-        session = Session()
+        session = Session(sweeps="run")
         objs = [session.get(n) for n in names]
         print(f"frast: {len(objs)} cells and assemblies, {runner.cores()} cores (nproc)", flush=True)
         run_all(objs)
@@ -713,6 +891,10 @@ def main(argv):
                     if s in o.results:
                         del o.results[s]
                         getattr(o, s)()
+            if getattr(o.mod, "HELD", None) or hasattr(o.mod, "write_record"):
+                # every sweep ran: its figures and keys into the cell's (assembly's) folder
+                print(f"[{o.cell}] wrote {' and '.join(o.write_record())}"
+                      + (f" ({len(o.results['figures']['diff'])} figures changed)" if "figures" in o.results else ""))
             path = o.report() if isinstance(o, Assembly) else report.write(o)
             print(f"[{o.cell}] report: {path.relative_to(REPO)}")
             bad += [f"{o.cell}: {x}" for x in o.failures()]
@@ -723,7 +905,7 @@ def main(argv):
     except kit.NoKit as e:
         print(f"error: {e}", flush=True)
         return 2
-    print(f"[cost] {cost.write(time.monotonic() - t0)}")
+    print(f"[cost] {cost.write(time.monotonic() - t0, job='make')}")
     print(Path(unmet.LIST).read_text())
     for b in bad:
         print("FAIL", b)

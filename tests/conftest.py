@@ -96,7 +96,8 @@ def pytest_collection_finish(session):
 def pytest_terminal_summary(terminalreporter):
     objs = _session[0].objects if _session else {}
     for name, o in objs.items():
-        if set(o.names()) <= set(o.results):
+        # the reports are `make`'s (every sweep run); CI simulates the fixed list only
+        if getattr(o, "sweeps", "check") == "run" and set(o.names()) <= set(o.results):
             path = o.report() if name in assemblies.names() else report.write(o)
             terminalreporter.write_line(f"report: {path}")
         for n, caught in o.results.get("damages", {}).items():

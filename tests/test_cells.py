@@ -86,18 +86,43 @@ def test_post_layout_follows_model(st, corner):
 
 
 def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
-    """Every ordered pair of held states at every PVT point and every load,
-    and the data pattern from every held state at its load."""
-    runs = hst.held()
+    """The sweep `make` runs and CI keys: every ordered pair of held states
+    at every PVT point and every load, and the data pattern from every held
+    state at its load."""
+    runs = hst.plans()["held"]
     states = list(hst.mod.HELD)
     edges = {f"{a}>{b}" for a in states for b in states if a != b}
     patterns = {f"{a}>pattern" for a in states} if getattr(hst.mod, "PATTERN", None) else set()
     points = set(held.runs())
     loads = held.held_loads(hst.mod)
-    assert {r.transition for r in runs} == edges | patterns
-    assert {(r.mode, r.corner, r.temp) for r in runs} == points
-    assert {r.load for r in runs} == set(loads)
+    assert {p.transition.name for p in runs} == edges | patterns
+    assert {(p.mode, p.corner, p.temp) for p in runs} == points
+    assert {p.load for p in runs} == set(loads)
     assert len(runs) == len(points) * (len(edges) * len(loads) + len(patterns))
+    assert len({p.run for p in runs}) == len(runs)
+
+
+def test_sweep_keys_equal_the_committed_record(hst):
+    """Every sweep's decks, written anew from this clone's build, hash to
+    the committed record's keys, the figures carry the record's key, and
+    every verdict the record holds (what `make` ran that CI does not run
+    again) is a pass."""
+    assert hst.keys() == [], "\n".join(hst.keys())
+
+
+def test_fixed_list_simulates_every_worst_figures_run(hst):
+    """CI re-simulates the run of every gated or reported worst figure the
+    committed figures name, and each of them gives its figure again."""
+    ref = hst.reference_figures()
+    worst = hst.worst_keys(ref)
+    assert worst, "no worst figure to re-simulate"
+    for s in hst.plans():
+        getattr(hst, s)()
+    simulated = hst.results_by_run()
+    missing = [f"{k}: {r}" for k in worst for r in figures.runs_of(ref[k]) if r not in simulated]
+    assert missing == [], "\n".join(missing)
+    regen = hst.figures()["regenerated"]
+    assert [k for k in worst if k not in regen] == []
 
 
 def test_held_bench_never_drives_both_paths(hst):
@@ -112,7 +137,9 @@ def test_held_bench_never_drives_both_paths(hst):
 
 
 def test_held_bench_levels_and_settled_starts(hst):
+    """The runs CI simulates, and every run of `make` (its record's verdict)."""
     bad = [f for r in hst.held() for f in r.failures]
+    bad += [f for s in hst.plans() for f in hst.recorded_verdicts().get(s, [f"no verdict of {s}"])]
     assert bad == [], "\n".join(bad[:20])
 
 
@@ -131,9 +158,14 @@ def test_committed_figures_equal_the_measured_ones(hst):
 
 
 def test_every_stress_maximum_and_timing_figure_is_remeasured(hst):
-    """Every figure has a row, and each row's value is in its deck's own log."""
+    """Every figure of every run CI simulates has a row (every figure of
+    every run after `make`, whose verdict the record holds), and each
+    row's value is in its deck's own log."""
     rows = hst.remeasure()
-    assert {r.key for r in rows} == {k for k in hst.figures()["regenerated"] if not figures.derived(k)}
+    ref, simulated = hst.reference_figures(), hst.results_by_run()
+    assert {r.key for r in rows} == {k for k, f in ref.items() if not figures.derived(k) and "measure" in f
+                                     and figures.runs_of(f)[0] in simulated}
+    assert hst.recorded_verdicts().get("remeasure") == []
     unread = []
     for r in rows:
         try:

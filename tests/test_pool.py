@@ -107,12 +107,17 @@ def test_cost_report_keeps_each_core_counts_section(tmp_path):
     cost.write(600.0, path, _ledger(), cores=2)
     cost.write(200.0, path, _ledger(), cores=8)
     secs = cost.sections(path.read_text())
-    assert sorted(secs) == [2, 8]
-    assert "| wall | 600 s (10.0 min) |" in secs[2] and "| wall | 200 s (3.3 min) |" in secs[8]
-    assert "| pvt | bench | 300.0 s | 900.0 s | 2.0 s | 40 |" in secs[8]
+    cost.write(900.0, path, _ledger(), cores=8, job="make")
+    secs = cost.sections(path.read_text())
+    assert sorted(secs) == [("CI", 2), ("CI", 8), ("make", 8)]
+    assert "| wall | 600 s (10.0 min) |" in secs[("CI", 2)] and "| wall | 200 s (3.3 min) |" in secs[("CI", 8)]
+    assert "| pvt | bench | 300.0 s | 900.0 s | 2.0 s | 40 |" in secs[("CI", 8)]
     cost.write(100.0, path, _ledger(), cores=8)          # the 8-core run again: its section replaced
     secs = cost.sections(path.read_text())
-    assert "| wall | 100 s (1.7 min) |" in secs[8] and "| wall | 600 s (10.0 min) |" in secs[2]
+    assert "| wall | 100 s (1.7 min) |" in secs[("CI", 8)] and "| wall | 600 s (10.0 min) |" in secs[("CI", 2)]
+    assert "| wall | 900 s (15.0 min) |" in secs[("make", 8)]
+    # the make run's time is reported, never held to CI's goals
+    assert cost.measured(path) == {}
 
 
 def test_ci_stage_times_go_into_their_core_counts_section(tmp_path):
@@ -121,9 +126,10 @@ def test_ci_stage_times_go_into_their_core_counts_section(tmp_path):
     cost.write(200.0, path, _ledger(), cores=8)
     cost.add_ci({"install": 30.0, "test": 1500.0}, path, cores=2)
     secs = cost.sections(path.read_text())
-    assert "| test | 1500 s (25.0 min) |" in secs[2] and "| all | 1530 s (25.5 min) |" in secs[2]
-    assert "CI stage" not in secs[8]
-    with pytest.raises(SystemExit, match="no section for 4 cores"):
+    assert "| test | 1500 s (25.0 min) |" in secs[("CI", 2)] and "| all | 1530 s (25.5 min) |" in secs[("CI", 2)]
+    assert "CI stage" not in secs[("CI", 8)]
+    assert cost.measured(path) == {2: 25.5}
+    with pytest.raises(SystemExit, match="no CI section for 4 cores"):
         cost.add_ci({"test": 1.0}, path, cores=4)
 
 
@@ -164,38 +170,38 @@ def _report(tmp_path, minutes):
     return path
 
 
-ROW2 = "| `ci: wall on 2 cores` | <= 60 min | {} min (all cores: 8) | why |\n"
+ROW2 = "| `ci: wall on 2 cores` | <= 40 min | {} min (all cores: 8) | why |\n"
 
 
 @pytest.mark.parametrize("minutes2,row,ok", [
-    (59.9, None, True),              # just inside the goal, no row
-    (60.1, None, False),             # just past it without a row
-    (60.1, "60.1", True),            # just past it with its row
-    (59.9, "59.9", False),           # a row for a met goal is stale
-    (65.0, "60.5", False),           # a row that states another value
+    (39.9, None, True),              # just inside the goal, no row
+    (40.1, None, False),             # just past it without a row
+    (40.1, "40.1", True),            # just past it with its row
+    (39.9, "39.9", False),           # a row for a met goal is stale
+    (45.0, "40.5", False),           # a row that states another value
 ])
 def test_ci_time_past_its_goal_is_a_row_of_the_unmet_list(tmp_path, minutes2, row, ok):
-    report = _report(tmp_path, {2: minutes2, 8: 20.0})
+    report = _report(tmp_path, {2: minutes2, 8: 10.0})
     listed = tmp_path / "UNMET.md"
     listed.write_text(ROW2.format(row) if row else "")
     assert (cost.check(report, listed) == []) == ok, cost.check(report, listed)
 
 
 def test_ci_time_on_8_cores_past_its_goal_alone_fails(tmp_path):
-    report = _report(tmp_path, {2: 50.0, 8: 25.1})
+    report = _report(tmp_path, {2: 30.0, 8: 12.1})
     listed = tmp_path / "UNMET.md"
     listed.write_text("")
     assert [p for p in cost.check(report, listed) if "8 cores" in p]
 
 
 def test_a_core_count_not_measured_is_a_row_that_says_so(tmp_path):
-    report = _report(tmp_path, {8: 20.0})
+    report = _report(tmp_path, {8: 10.0})
     listed = tmp_path / "UNMET.md"
     listed.write_text("")
     assert any("ci: wall on 2 cores" in p for p in cost.check(report, listed))
-    listed.write_text("| `ci: wall on 2 cores` | <= 60 min | not measured | why |\n")
+    listed.write_text("| `ci: wall on 2 cores` | <= 40 min | not measured | why |\n")
     assert cost.check(report, listed) == []
-    listed.write_text("| `ci: wall on 2 cores` | <= 60 min | 55.0 min | why |\n")
+    listed.write_text("| `ci: wall on 2 cores` | <= 40 min | 35.0 min | why |\n")
     assert cost.check(report, listed) != []
 
 

@@ -65,7 +65,7 @@ MISSION = {
     "bench.outside_driver_r": 50,
     "bench.outside_driver_edge": 0.5e-9,
     "ci.cores": [2, 8],
-    "ci.goal_minutes": [60, 25],
+    "ci.goal_minutes": [40, 12],
 }
 REPO = Path(__file__).resolve().parent.parent
 
@@ -134,7 +134,7 @@ def test_a_changed_number_is_caught(tmp_path):
     ("stable_periods = 3", "stable_periods = 2", "detector.stable_periods"),
     ("hold_steps = 600", "hold_steps = 60", "bench.hold_steps"),
     ("outside_driver_r = 50", "outside_driver_r = 50.0", "bench.outside_driver_r"),
-    ("goal_minutes = [60, 25]", "goal_minutes = [60, 30]", "ci.goal_minutes"),
+    ("goal_minutes = [40, 12]", "goal_minutes = [40, 13]", "ci.goal_minutes"),
     ("cores = [2, 8]", "cores = [2, 4]", "ci.cores"),
 ])
 def test_each_value_changed_alone_is_caught(tmp_path, old, new, key):

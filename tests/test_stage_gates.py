@@ -17,7 +17,7 @@ TT_FALL = "slew PUcode>PDcode {m}V mos_tt 27C 5.25pF"
 
 
 def _stages(tmp_path, figs, misses=()):
-    st = flow.Stages(STAGE, root=tmp_path / "st", unmet_list=tmp_path / "UNMET.md")
+    st = flow.Stages(STAGE, root=tmp_path / "st", unmet_list=tmp_path / "UNMET.md", sweeps="run")
     st.results["figures"] = {"regenerated": figs, "diff": [], "path": None}
     st.results["stress"] = {"misses": list(misses)}
     return st
@@ -235,7 +235,7 @@ def test_the_floor_plan_measures_each_layer_under_its_rails(tmp_path):
 
 
 def test_the_required_power_up_order_is_gated_and_the_other_reported(tmp_path):
-    st = flow.Stages(STAGE, root=tmp_path / "st")
+    st = flow.Stages(STAGE, root=tmp_path / "st", sweeps="run")
     held_run = held.HeldResult(2.4, "mos_tt", 27, "PU>PD", stress={"MN1_a": {"DS": 1.0, "GS": 1.2}},
                                forward={("MN1_a", "DB"): 0.1})
     vdd_first = held.HeldResult(2.4, "mos_ss", -40, held.power_up_name("VDD", 1e-8),
@@ -249,7 +249,7 @@ def test_the_required_power_up_order_is_gated_and_the_other_reported(tmp_path):
     worst = figures.reported_worst(st.reported())
     assert worst["reported power-up VDDIO first: worst pair"][0] == 2.4
     # the other way round: the required order's oxide over the limit fails
-    st = flow.Stages(STAGE, root=tmp_path / "st2")
+    st = flow.Stages(STAGE, root=tmp_path / "st2", sweeps="run")
     vdd_first.stress = {"MD1P_a": {"GD": 1.33}}
     st.results.update(held=[held_run], power_up=[vdd_first, io_first], tolerance=[])
     assert st.stress()["oxide"] and st.stress()["misses"] == []

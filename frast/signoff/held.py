@@ -295,6 +295,7 @@ class HeldResult:
     case: Path = None
     load: float = None                   # F on PAD (held_loads())
     vdd: float = None                    # V: the core supply where it is not the spec's (tolerances)
+    run: str = None                      # <sweep>/<run folder> (Planned.run): where a figure came from
 
 
 def held_loads(mod):
@@ -316,7 +317,24 @@ def levels_at(mod, mode, vdd):
     return mod.levels(mode) if vdd is None else mod.levels(mode, vdd)
 
 
-def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers, well_list, load, vdd=None):
+def probes(cell, netlist):
+    """(fingers, wells, nodes) of an extracted netlist: finger_map(),
+    wells() and every node a run writes (each finger's terminals, the
+    wells' junction nodes, the output and the inputs), read once per
+    netlist."""
+    return _probes(cell, str(Path(netlist).resolve()))
+
+
+@runner.once
+def _probes(cell, netlist):
+    mod = cells.module(cell)
+    fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
+    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
+                   | {n for w in well_list for n in w[2:]})
+    return fingers, well_list, nodes
+
+
+def deck(cell, netlist, mode, corner, temp, tr, out_file, nodes, load, vdd=None):
     mod = cells.module(cell)
     lv = levels_at(mod, mode, vdd)
     edge = spec.value("bench.input_edge")
@@ -332,11 +350,13 @@ def deck(cell, netlist, mode, corner, temp, tr, out_file, fingers, well_list, lo
     # the outside driver: a source behind a switch of outside_driver_r
     lines += [f"VEXT EXT 0 {source(EXT, (0.0, mode), spec.value('bench.outside_driver_edge'))}",
               f"VEXTON EXTON 0 {source(EXT_ON, (0.0, 1.0), edge)}",
-              f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
-              f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
-    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
-                   | {n for w in well_list for n in w[2:]})
+              *_outside_switch(mod)]
     return "\n".join(lines + sim.deck_control(out_file, tr.t_end, nodes, currents(mod))) + "\n"
+
+
+def _outside_switch(mod):
+    return [f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
+            f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
 
 
 def sources(mod):
@@ -386,32 +406,40 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
             res.delay, res.slew = t50 - (t_make + edge / 2), tb - ta
 
 
-def run_one(cell, netlist, mode, corner, temp, tr, run_dir, load=None, vdd=None):
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    load = held_loads(cells.module(cell))[0] if load is None else load
-    case = run_dir / "case.json"
-    case.write_text(json.dumps(case_of(cell, netlist, mode, corner, temp, tr, load, vdd), indent=1))
-    # the extracted netlist read once per run: its fingers and its wells
-    fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
-    text = deck(cell, netlist, mode, corner, temp, tr, "wave.txt", fingers, well_list, load, vdd)
-    res = copy.deepcopy(_measured(hashlib.sha256(text.encode()).hexdigest(), text, run_dir,
-                                  (cell, mode, corner, temp, tr, fingers, well_list)))
-    res.case, res.load, res.vdd = case, load, vdd
-    return res
+# ---- Planned runs: what a sweep simulates, written before anything runs -------
+
+@dataclass
+class Planned:
+    """One transient of a sweep, planned: its single-run deck (waveforms to
+    wave.txt), its case (case.json, what the independent deck reads), the
+    folder it is known by under its sweep's folder (name) and the group of
+    runs it shares one ngspice process with (group: the same start state,
+    PVT point and netlist, so the same operating point)."""
+    sweep: str
+    name: str
+    group: str
+    deck: str
+    case: dict
+    cell: str
+    netlist: str
+    mode: float
+    corner: str
+    temp: float
+    transition: Transition = None     # None: a power-up run
+    load: float = None
+    vdd: float = None
+
+    @property
+    def run(self):
+        """How a figure names the run it came from: <sweep>/<run folder>."""
+        return f"{self.sweep}/{self.name}"
 
 
-@runner.once(key=lambda text_hash, *_: text_hash)
-def _measured(text_hash, text, run_dir, what):
-    """One run's figures, once per deck text: a copy of the cell whose
-    extracted netlist is the same byte for byte (the widths-unchanged
-    damage control) asks for the same decks and gets the same runs (their
-    logs in the first run's folder)."""
-    cell, mode, corner, temp, tr, fingers, well_list = what
-    res = HeldResult(mode, corner, temp, tr.name)
-    wave, _ = sim.simulate(text, run_dir)
-    measure(cell, fingers, well_list, mode, tr, wave, res)
-    return res
+def _planned(sweep, cell, netlist, mode, corner, temp, tr, load, vdd, name, group):
+    _, _, nodes = probes(cell, netlist)
+    text = deck(cell, netlist, mode, corner, temp, tr, "wave.txt", nodes, load, vdd)
+    return Planned(sweep, name, group, text, case_of(cell, netlist, mode, corner, temp, tr, load, vdd),
+                   cell, str(Path(netlist).resolve()), mode, corner, temp, tr, load, vdd)
 
 
 def runs():
@@ -420,25 +448,44 @@ def runs():
             for t in spec.value("pvt.temperatures")]
 
 
-def run_all(cell, netlist, root, points=None, label=None):
-    """Every transition at every PVT point (points: [(mode, corner, temp)],
-    default runs()) and every load (held_loads), side by side in the one
-    pool.  Prints progress every tenth of the runs."""
+def _point(m, c, t, v=None):
+    return f"{m:g}V_{'' if v is None else f'vdd{v:g}_'}{c}_{t:g}C"
+
+
+def plan_held(cell, netlist, points=None, sweep="held"):
+    """The held-state bench: every transition at every PVT point (points:
+    [(mode, corner, temp)], default runs()) and every load (held_loads),
+    the data pattern at the load its rate is stated for (PATTERN_LOAD);
+    the runs from one start state at one point are one group."""
     trs, mod = transitions(cell), cells.module(cell)
-    # the data pattern runs at the load its rate is stated for (PATTERN_LOAD)
-    todo = [(m, c, t, ld, tr) for m, c, t in (points or runs()) for ld in held_loads(mod) for tr in trs
-            if not tr.name.endswith(">pattern") or ld == getattr(mod, "PATTERN_LOAD", ld)]
-    root = Path(root)
+    out = []
+    for m, c, t in (points or runs()):
+        for ld in held_loads(mod):
+            for tr in trs:
+                if tr.name.endswith(">pattern") and ld != getattr(mod, "PATTERN_LOAD", ld):
+                    continue
+                tag = figures.load_tag(ld).replace(" ", "_")
+                out.append(_planned(sweep, cell, netlist, m, c, t, tr, ld, None,
+                                    f"{_point(m, c, t)}{tag}_{tr.name.replace('>', '-')}",
+                                    f"{_point(m, c, t)}_from_{tr.start}"))
+    return out
 
-    def one(x):
-        m, c, t, ld, tr = x
-        tag = figures.load_tag(ld).replace(" ", "_")
-        return run_one(cell, netlist, m, c, t, tr,
-                       root / f"{m:g}V_{c}_{t:g}C{tag}_{tr.name.replace('>', '-')}", ld)
-    return runner.fanout(one, todo, progress=f"[{label or cell}] held-state bench")
+
+def code_modules(mod):
+    """{which: module copy} of the code bench: for each MOS corner the
+    stage's module holding the corner's code states (code_states(corner)),
+    and under None the one holding every path's; no data pattern."""
+    out = {}
+    for which in (*spec.value("pvt.mos_corners"), None):
+        copy_mod = type(mod)(mod.__name__)
+        copy_mod.__dict__.update(mod.__dict__)
+        copy_mod.HELD = mod.code_states(which)
+        copy_mod.PATTERN = None
+        out[which] = copy_mod
+    return out
 
 
-def code_runs(cell, netlist, root, label=None):
+def plan_codes(cell, netlist):
     """The code bench of a stage (a module with code_states()): at the
     stated load (PATTERN_LOAD), the nominal temperature, every VDDIO mode
     and MOS corner, PAD driven up and down by the paths of the corner's
@@ -446,22 +493,16 @@ def code_runs(cell, netlist, root, label=None):
     transition (break before make, from the start state's operating point)."""
     mod = cells.module(cell)
     t = spec.value("pvt.nominal_temperature")
-    todo = []
+    mods = code_modules(mod)
+    out = []
     for corner in spec.value("pvt.mos_corners"):
         for which in (corner, None):
-            copy_mod = type(mod)(mod.__name__)
-            copy_mod.__dict__.update(mod.__dict__)
-            copy_mod.HELD = mod.code_states(which)
-            copy_mod.PATTERN = None
-            for tr in transitions(cell, copy_mod):
-                todo += [(m, corner, tr) for m in spec.value("supply.vddio_modes")]
-    root = Path(root)
-
-    def one(x):
-        m, c, tr = x
-        return run_one(cell, netlist, m, c, t, tr, root / f"{m:g}V_{c}_{tr.name.replace('>', '-')}",
-                       mod.PATTERN_LOAD)
-    return runner.fanout(one, todo, progress=f"[{label or cell}] code bench")
+            for tr in transitions(cell, mods[which]):
+                for m in spec.value("supply.vddio_modes"):
+                    name = f"{m:g}V_{corner}_{tr.name.replace('>', '-')}"
+                    out.append(_planned("codes", cell, netlist, m, corner, t, tr, mod.PATTERN_LOAD, None,
+                                        name, f"{m:g}V_{corner}_from_{tr.start}"))
+    return out
 
 
 def tolerance_points():
@@ -475,20 +516,15 @@ def tolerance_points():
             for c, t in spec.value("supply.tolerance_points")]
 
 
-def tolerance_runs(cell, netlist, root, label=None):
+def plan_tolerance(cell, netlist):
     """Every held-state transition (not the pattern) at each tolerance
     point, at the light load (the fastest edges)."""
     mod = cells.module(cell)
     trs = [tr for tr in transitions(cell) if not tr.name.endswith(">pattern")]
     ld = held_loads(mod)[0]
-    todo = [(m, v, c, t, tr) for m, v, c, t in tolerance_points() for tr in trs]
-    root = Path(root)
-
-    def one(x):
-        m, v, c, t, tr = x
-        return run_one(cell, netlist, m, c, t, tr,
-                       root / f"{m:g}V_vdd{v:g}_{c}_{t:g}C_{tr.name.replace('>', '-')}", ld, v)
-    return runner.fanout(one, todo, progress=f"[{label or cell}] supply tolerances")
+    return [_planned("tolerance", cell, netlist, m, c, t, tr, ld, v,
+                     f"{_point(m, c, t, v)}_{tr.name.replace('>', '-')}", f"{_point(m, c, t, v)}_from_{tr.start}")
+            for m, v, c, t in tolerance_points() for tr in trs]
 
 
 def power_up_points():
@@ -520,18 +556,17 @@ def power_up_case(cell, netlist, corner, temp, first, ramp):
     t_end = t1 + ramp + hold
     rail_io = next(n for n, v in mod.SUPPLIES.items() if v == "vddio")
     rail_dd = next(n for n, v in mod.SUPPLIES.items() if v == vdd)
-    first_rail = rail_dd if first == "VDD" else rail_io
+    start = {rail_dd: t0 if first == "VDD" else t1, rail_io: t0 if first == "VDDIO" else t1}
+    level = {rail_io: top, rail_dd: vdd}
 
-    def supply(rail, level):
-        a = t0 if rail == first_rail else t1
-        return lambda t: level * min(max((t - a) / ramp, 0.0), 1.0)
-    v_io, v_dd = supply(rail_io, top), supply(rail_dd, vdd)
+    def supply(rail):
+        a = start[rail]
+        return lambda t: level[rail] * min(max((t - a) / ramp, 0.0), 1.0)
+    v_io, v_dd = supply(rail_io), supply(rail_dd)
     n = spec.value("bench.power_up_samples")
     times = sorted({0.0, t_end} | {a + ramp * k / n for a in (t0, t1) for k in range(n + 1)})
-    pwl = {rail_io: [(t, v_io(t)) for t in (0.0, t0 if first_rail == rail_io else t1,
-                                            (t0 if first_rail == rail_io else t1) + ramp, t_end)],
-           rail_dd: [(t, v_dd(t)) for t in (0.0, t0 if first_rail == rail_dd else t1,
-                                            (t0 if first_rail == rail_dd else t1) + ramp, t_end)]}
+    pwl = {rail: [(t, supply(rail)(t)) for t in (0.0, start[rail], start[rail] + ramp, t_end)]
+           for rail in (rail_io, rail_dd)}
     for pin in mod.INPUTS:
         pwl[pin] = [(t, round(mod.power_up(v_io(t), v_dd(t))[pin], 6)) for t in times]
     begin = {**{p: 0 for p in mod.INPUTS}, EXT: 0, EXT_ON: 0}
@@ -540,47 +575,122 @@ def power_up_case(cell, netlist, corner, temp, first, ramp):
                 events=[], make=None, t_first=t0, t_end=t_end, level_end="0", pwl=pwl, step=step)
 
 
-def power_up_run(cell, netlist, corner, temp, first, ramp, run_dir):
-    """One power-up run: stress and forward bias of every device (no level
-    is checked: PAD floats while the stage is tri-stated)."""
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+def power_up_deck(cell, netlist, case, nodes):
+    """The power-up run's deck: the bench's head with every supply and
+    input a waveform of its own (the case's pwl), the outside driver off."""
     mod = cells.module(cell)
-    case = power_up_case(cell, netlist, corner, temp, first, ramp)
-    (run_dir / "case.json").write_text(json.dumps(case, indent=1))
-    fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
-    lines = sim.deck_head(cell, netlist, case["mode"], corner, temp, case["transition"], load=case["load"])
-    pw = lambda pts: sim.pwl(pts)
+    lines = sim.deck_head(cell, netlist, case["mode"], case["corner"], case["temp"], case["transition"],
+                          load=case["load"])
     out = []
     for line in lines:
         f = line.split()
         if f and f[0][:1] == "V" and f[0][1:] in case["pwl"] and f[1] == f[0][1:]:
-            line = f"{f[0]} {f[1]} 0 {pw(case['pwl'][f[1]])}"
+            line = f"{f[0]} {f[1]} 0 {sim.pwl(case['pwl'][f[1]])}"
         out.append(line)
-    out += [f"V{pin} {pin} 0 {pw(case['pwl'][pin])}" for pin in mod.INPUTS]
-    out += [f"VEXT EXT 0 0", f"VEXTON EXTON 0 0", f"SEXT {mod.OUTPUT} EXT EXTON 0 SWEXT",
-            f".model SWEXT SW(VT=0.5 VH=0.1 RON={spec.value('bench.outside_driver_r'):g} ROFF=1e12)"]
-    nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
-                   | {n for w in well_list for n in w[2:]})
-    text = "\n".join(out + sim.deck_control("wave.txt", case["t_end"], nodes, currents(mod),
+    out += [f"V{pin} {pin} 0 {sim.pwl(case['pwl'][pin])}" for pin in mod.INPUTS]
+    out += ["VEXT EXT 0 0", "VEXTON EXTON 0 0", *_outside_switch(mod)]
+    return "\n".join(out + sim.deck_control("wave.txt", case["t_end"], nodes, currents(mod),
                                             step=case["step"])) + "\n"
-    wave, _ = sim.simulate(text, run_dir)
-    res = HeldResult(case["mode"], corner, temp, case["transition"], load=case["load"],
-                     case=run_dir / "case.json")
-    res.stress = stress_of(fingers, wave)
-    res.forward = forward_of(cell, fingers, well_list, wave)
-    return res
+
+
+def plan_power_up(cell, netlist):
+    """Every power-up run (power_up_points); the runs at one corner and
+    temperature (every supply and input at 0 V at t = 0) are one group."""
+    _, _, nodes = probes(cell, netlist)
+    out = []
+    for c, t, first, ramp in power_up_points():
+        case = power_up_case(cell, netlist, c, t, first, ramp)
+        out.append(Planned("power_up", f"{c}_{t:g}C_{first}_first_{ramp * 1e9:g}ns", f"{c}_{t:g}C",
+                           power_up_deck(cell, netlist, case, nodes), case, cell, str(Path(netlist).resolve()),
+                           case["mode"], c, t, None, case["load"]))
+    return out
+
+
+def groups(planned):
+    """{group: [Planned]} in the order the runs were planned."""
+    out = {}
+    for p in planned:
+        out.setdefault(p.group, []).append(p)
+    return out
+
+
+def group_deck(members):
+    """The deck one ngspice process runs for a group (sim.group_deck): each
+    run's transient in turn, its waveforms to wave_<k>.txt."""
+    return sim.group_deck([p.deck for p in members])
+
+
+def execute(planned, root, label=None, what="held-state bench"):
+    """Simulate planned runs, one ngspice process a group (its transients
+    share the operating point of their start state: one hint, one
+    circuit), the groups side by side in the one pool; [HeldResult] in the
+    order planned.  Each run's case.json goes to root/<run folder>, each
+    group's deck and logs to root/<group> (a group of one run: the same
+    folder)."""
+    root = Path(root).resolve()
+    by_group = groups(planned)
+
+    def one(members):
+        for p in members:
+            d = root / p.name
+            d.mkdir(parents=True, exist_ok=True)
+            (d / "case.json").write_text(json.dumps(p.case, indent=1))
+        text = group_deck(members)
+        gdir = root / (members[0].name if len(members) == 1 else members[0].group)
+        gdir.mkdir(parents=True, exist_ok=True)
+        results = _measured(hashlib.sha256(text.encode()).hexdigest(), text, gdir, tuple(members))
+        out = []
+        for p, r in zip(members, results):
+            r = copy.deepcopy(r)
+            r.case, r.load, r.vdd, r.run = root / p.name / "case.json", p.load, p.vdd, p.run
+            out.append(r)
+        return out
+    done = runner.fanout(one, list(by_group.values()), progress=f"[{label}] {what}, groups of runs" if label else None)
+    found = {r.run: r for rs in done for r in rs}
+    return [found[p.run] for p in planned]
+
+
+@runner.once(key=lambda text_hash, *_: text_hash)
+def _measured(text_hash, text, run_dir, members):
+    """The figures of one group's runs, once per deck text: a copy of the
+    cell whose extracted netlist is the same byte for byte (the
+    widths-unchanged damage control) asks for the same decks and gets the
+    same runs (their logs in the first run's folder)."""
+    waves, _ = sim.simulate_group(text, run_dir, len(members))
+    out = []
+    for p, wave in zip(members, waves):
+        fingers, well_list, _ = probes(p.cell, p.netlist)
+        if p.transition is None:
+            res = HeldResult(p.mode, p.corner, p.temp, p.case["transition"])
+            res.stress = stress_of(fingers, wave)
+            res.forward = forward_of(p.cell, fingers, well_list, wave)
+        else:
+            res = HeldResult(p.mode, p.corner, p.temp, p.transition.name)
+            measure(p.cell, fingers, well_list, p.mode, p.transition, wave, res)
+        out.append(res)
+    return out
+
+
+def run_all(cell, netlist, root, points=None, label=None):
+    """The held-state bench (plan_held), simulated."""
+    return execute(plan_held(cell, netlist, points), root, label or cell)
+
+
+def code_runs(cell, netlist, root, label=None):
+    """The code bench (plan_codes), simulated."""
+    return execute(plan_codes(cell, netlist), root, label or cell, "code bench")
+
+
+def tolerance_runs(cell, netlist, root, label=None):
+    """The supply tolerances (plan_tolerance), simulated."""
+    return execute(plan_tolerance(cell, netlist), root, label or cell, "supply tolerances")
 
 
 def power_up_all(cell, netlist, root, label=None):
-    """Every power-up run (power_up_points), in the one pool."""
-    root = Path(root)
-
-    def one(x):
-        c, t, first, ramp = x
-        return power_up_run(cell, netlist, c, t, first, ramp,
-                            root / f"{c}_{t:g}C_{first}_first_{ramp * 1e9:g}ns")
-    return runner.fanout(one, power_up_points(), progress=f"[{label or cell}] power-up")
+    """Every power-up run (plan_power_up), simulated: stress and forward
+    bias of every device (no level is checked: PAD floats while the stage
+    is tri-stated)."""
+    return execute(plan_power_up(cell, netlist), root, label or cell, "power-up")
 
 
 def disagreements(base, other):
@@ -606,6 +716,20 @@ def disagreements(base, other):
     if bool(base.failures) != bool(other.failures):
         out.append(f"{where}: failures {base.failures} against {other.failures}")
     return out
+
+
+def value_of(r, measure):
+    """The bench's value of what a figure measures of run r (the measures
+    of remeasure.deck: ('stress', device, pair), ('forward', device or
+    well, junction), ('leakage',), ('current', pin), ('delay',) ...)."""
+    kind, *rest = measure
+    if kind == "stress":
+        return r.stress[rest[0]][rest[1]]
+    if kind == "forward":
+        return r.forward[tuple(rest)]
+    if kind == "current":
+        return r.currents[rest[0]]
+    return getattr(r, kind)
 
 
 def worst(results):

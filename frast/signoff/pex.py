@@ -191,6 +191,11 @@ def canonical(text, where="netlist"):
     for _, prefix, rest in lines:
         count[prefix] = count.get(prefix, 0) + 1
         out.append(f"{prefix}{count[prefix]} {rest}")
+    # the ports in name order: kpex writes them in another order from one
+    # run to the next, and every instance reads the order from this line
+    # (an independent deck's X card, the detector's instances)
+    word, name, *ports = subckt.split()
+    subckt = " ".join([word, name, *sorted(ports)])
     return "\n".join(head + [subckt] + out + [ends]) + "\n"
 
 

@@ -253,18 +253,23 @@ def op_deck(deck_text):
     starts from the same state at the same point asks for the same text.
     None for a deck without isolated wells."""
     lines, wells = ["* operating-point hint"], 0
-    for line in deck_text.splitlines()[1:]:
+    circuit, _, control = deck_text.partition("\n.control\n")
+    for line in circuit.splitlines()[1:]:
         t = line.split()
         if len(t) > 4 and t[0][:1] in "Xx" and t[4] == "isolbox":
             wells += 1
             continue
-        if line.startswith(("tran ", "wrdata ")):
-            continue
-        if line.startswith("set num_threads"):
-            lines += [line, "op", "print all"]
-            continue
         m = re.match(r"^(V\S+ \S+ \S+) PWL\(\S+ (\S+)[ )]", line)
-        lines.append(f"{m.group(1)} {m.group(2)}" if m else line)
+        if m:
+            line = f"{m.group(1)} {m.group(2)}"
+        # a load's value does not enter the operating point: runs at
+        # either PAD load share it
+        line = re.sub(r"^(CLOAD_\S+ \S+ \S+) \S+$", r"\1 1", line)
+        lines.append(line)
+    # of the control block the models and the one thread; the rest (step
+    # control, transients, a group's alter lines) is the transients' own
+    lines += [".control", *(l for l in control.splitlines() if l.startswith(("pre_osdi ", "set num_threads"))),
+              "op", "print all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n" if wells else None
 
 
@@ -295,6 +300,79 @@ def op_hint(deck_text, run_dir):
     if text is None:
         return []
     return list(_op_point(hashlib.sha256(text.encode()).hexdigest(), text, Path(run_dir)))
+
+
+def _split(text):
+    """(circuit lines, control lines) of a single-run deck; its title, tran
+    and wrdata lines are the run's own."""
+    head, sep, ctl = text.partition("\n.control\n")
+    if not sep:
+        raise ValueError("a deck without a .control block cannot join a group")
+    return head.splitlines()[1:], ctl.splitlines()
+
+
+def _value(card):
+    """(name, value) of a V or C card: the name lower-cased as ngspice
+    knows it, the value as alter takes it (a PWL's points as a vector)."""
+    f = card.split(None, 3)
+    m = re.fullmatch(r"PWL\((.*)\)", f[3].strip(), re.S)
+    return f[0].lower(), (f"@{f[0].lower()}[pwl] = [ {m.group(1)} ]" if m else f"{f[0].lower()} = {f[3].strip()}")
+
+
+def group_deck(decks):
+    """One deck that runs the transients of several single-run decks in one
+    ngspice process, so the circuit is read once: the first deck's circuit
+    (and title), then for each run the sources and capacitors whose values
+    differ from the run before set with `alter`, its own tran line, its
+    waveforms to wave_<k>.txt and `destroy all` (the vectors, not the
+    circuit).  Each tran finds its own operating point from the same
+    nodesets, so a run gives the same figures in a group as alone.  Every
+    deck must be the same circuit: lines other than V and C cards alike,
+    and those with the same names."""
+    parts = [_split(d) for d in decks]
+    first_lines, first_ctl = parts[0]
+    keep = [l for l in first_ctl if not l.startswith(("tran ", "wrdata ", "quit", ".endc", ".end"))]
+    body = [decks[0].splitlines()[0], *first_lines, ".control", *keep]
+    prev = first_lines
+    for k, (lines, ctl) in enumerate(parts):
+        if len(lines) != len(prev):
+            raise ValueError(f"deck {k} of the group is another circuit ({len(lines)} lines, not {len(prev)})")
+        for a, b in zip(prev, lines):
+            if a == b:
+                continue
+            if a.split()[:1] != b.split()[:1] or a[:1].upper() not in "VC":
+                raise ValueError(f"deck {k} of the group is another circuit: {a!r} against {b!r}")
+            body.append("alter " + _value(b)[1])
+        own = [l for l in ctl if l.startswith(("option ",))]
+        if own != [l for l in first_ctl if l.startswith("option ")]:
+            raise ValueError(f"deck {k} of the group has other options: {own}")
+        tran = next(l for l in ctl if l.startswith("tran "))
+        wr = next(l for l in ctl if l.startswith("wrdata "))
+        body += [tran, re.sub(r"^wrdata \S+", f"wrdata wave_{k}.txt", wr)]
+        body.append("destroy all")
+        prev = lines
+    return "\n".join(body + ["quit", ".endc", ".end"]) + "\n"
+
+
+def simulate_group(deck_text, run_dir, n):
+    """Run a group deck (group_deck) of n transients in run_dir; [waveforms]
+    in order, as simulate() gives one."""
+    run_dir = Path(run_dir)
+    hint = op_hint(deck_text, run_dir)
+    if hint:
+        deck_text = deck_text.replace("\n.control\n", "\n" + "\n".join(hint) + "\n.control\n", 1)
+    (run_dir / "bench.spice").write_text(deck_text)
+    files = [run_dir / f"wave_{k}.txt" for k in range(n)]
+    for f in files:
+        f.unlink(missing_ok=True)
+    r = runner.run(["ngspice", "-b", "bench.spice"], run_dir, "ngspice.log")
+    missing = [f.name for f in files if not f.is_file()]
+    if missing:
+        raise runner.ToolFailed(f"ngspice wrote no {missing[0]} (exit {r.returncode}); see {r.log}")
+    waves = [read_wrdata(f) for f in files]
+    for f in files:
+        f.unlink()
+    return waves, r
 
 
 def simulate(deck_text, run_dir):
