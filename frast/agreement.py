@@ -1,8 +1,9 @@
 """Whether a figure agrees with its independent re-measure, judged on what
 the independent deck itself wrote.
 
-A re-measure stage (frast.flow's remeasure for a held-state cell, the PVT
-detector's) keeps, per figure, a Row: the bench's value, the independent
+A re-measure stage (frast.flow's remeasure for a held-state cell, its
+sims_remeasure for every cell's model-following bench, the PVT detector's)
+keeps, per figure, a Row: the bench's value, the independent
 value it stored, and where that value comes from: the deck's log and the
 measure's name in it.  disagreement() reads the log again with the deck's
 own reader and compares what it finds with the bench's value under the
@@ -14,10 +15,11 @@ from pathlib import Path
 
 from . import spec
 from .assemblies.pvt import remeasure as detector_deck
+from .signoff import follow_deck
 from .signoff import remeasure as held_deck
 
 # each deck's reader of its own log: {measure name: value}
-READERS = {"held": held_deck.read, "detector": detector_deck.read}
+READERS = {"held": held_deck.read, "detector": detector_deck.read, "follow": follow_deck.read}
 
 
 @dataclass(frozen=True)
@@ -25,17 +27,18 @@ class Row:
     key: str            # the figure
     bench: object       # the bench's value (a list of codes; None: no crossing)
     independent: object  # the value the re-measure stage stored
-    unit: str           # 'v', 's', 'j', 'a' (spec.within), 'switch' (a switching point), 'code'
+    unit: str           # 'v', 's', 'j', 'a' (spec.within), 'switch' (a switching point), 'code',
+                        # 'verdict' (a level's pass 1 or fail 0)
     log: Path | None    # the independent deck's log
     measure: str        # the measure's name in it
     deck: str           # whose deck wrote the log: a key of READERS
 
 
 def within(bench, independent, unit):
-    """The spec's resim tolerance: codes exactly, a comparator's switching
-    point within resim_abs_switch, every other unit as frast.spec.within
-    says; None (no crossing) agrees only with None."""
-    if unit == "code" or bench is None or independent is None:
+    """The spec's resim tolerance: codes and verdicts exactly, a
+    comparator's switching point within resim_abs_switch, every other unit
+    as frast.spec.within says; None (no crossing) agrees only with None."""
+    if unit in ("code", "verdict") or bench is None or independent is None:
         return bench == independent
     if unit == "switch":
         return abs(independent - bench) <= spec.value("tolerance.resim_abs_switch")

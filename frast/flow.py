@@ -20,15 +20,15 @@ from pathlib import Path
 
 from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, floorplan, kit,
                report, runner, spec, unmet)
-from .signoff import drc, held, lef, lvs, pex, remeasure, sim, unique
+from .signoff import drc, follow_deck, held, lef, lvs, pex, remeasure, sim, unique
 from .steps import Steps, run_all, run_step, stage
 
 REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
-ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "held", "codes", "power_up",
-       "tolerance", "order", "stress", "figures", "remeasure", "unmet", "damages")
+ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "sims_remeasure", "held",
+       "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "unmet", "damages")
 HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "unmet")
 # the seed of the extracted netlists shuffled for the order stage
 ORDER_SEED = 1
@@ -43,6 +43,29 @@ def stages_of(mod):
              "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION")}
     return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
                  and extra.get(s, True))
+
+
+def follow_key(pin, vector, mode, corner):
+    """The figure a row of the model-following bench's re-measure stands
+    for: an output's level at the end of a simulated vector (its index
+    among the VEC lines; 0: a bias cell's operating point) in one run."""
+    return f"follow {pin} vector {vector} {mode:g}V {corner}"
+
+
+def follow_rows(res, log):
+    """[agreement.Row] of one model-following run (sim.SimResult) against its
+    independent deck's log: for every level the bench read (res.levels), the
+    level (volts, within the resim tolerance) and the verdict (1 or 0,
+    exactly) the deck gave it, each as the deck's own reader takes it back
+    from the log (None where the log holds none: no agreement)."""
+    found = follow_deck.read(log) if log is not None and Path(log).is_file() else {}
+    rows = []
+    for lv in res.levels:
+        key = follow_key(lv.pin, lv.vector, res.mode, res.corner)
+        v, ok = (follow_deck.measure_name(lv.pin, lv.vector, w) for w in ("v", "ok"))
+        rows += [agreement.Row(key, lv.volts, found.get(v), "v", log, v, "follow"),
+                 agreement.Row(f"{key} verdict", float(lv.ok), found.get(ok), "verdict", log, ok, "follow")]
+    return rows
 
 
 def required_power_up(r):
@@ -154,6 +177,22 @@ class Stages(Steps):
             m, c = mc
             return sim.run(self.cell, netlist, m, c, self.dir(f"sim_{m:g}V_{c}"))
         return dict(zip(runs, runner.fanout(one, runs)))
+
+    @stage
+    def sims_remeasure(self):
+        """Every output at every simulated vector's end of every run of the
+        model-following bench (the operating point of a cell without
+        inputs), re-measured and judged again by its independent deck
+        (signoff.follow_deck) from the vector lines the run printed:
+        frast.agreement rows (follow_rows), each naming the deck's log and
+        the measure in it."""
+        netlist = self.pex()
+
+        def one(item):
+            (m, c), r = item
+            log = follow_deck.run(self.cell, netlist, r.printed, m, c, r.temp, self.dir(f"follow_{m:g}V_{c}"))
+            return follow_rows(r, log)
+        return [row for rows in runner.fanout(one, self.sims().items()) for row in rows]
 
     @stage
     def held(self):
@@ -372,6 +411,7 @@ class Stages(Steps):
             out.append(f"equal to kit cell(s): {r['unique']['equal']}")
         for (m, c), s in r.get("sims", {}).items():
             out += [f"sim {m:g} V {c}: {x}" for x in s.failures]
+        out += agreement.failures(r.get("sims_remeasure", []))
         for h in r.get("held", []):
             out += [f"held-state bench {where(h)}: {x}" for x in h.failures]
         out += [f"shuffled netlist: {x}" for x in r.get("order", [])]

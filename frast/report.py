@@ -40,12 +40,29 @@ def _pair(row):
             + ("" if agreement.disagreement(row) is None else " **DISAGREE**"))
 
 
+def _followed_again(st, m, c):
+    """The independent deck's rows of one run (st.results['sims_remeasure']):
+    how many levels, the largest |bench - independent|, and whether every
+    level and verdict agrees, judged on the deck's log (frast.agreement)."""
+    rows = [r for r in st.results.get("sims_remeasure", [])
+            if r.key.removesuffix(" verdict").endswith(f" {m:g}V {c}")]
+    if not rows:
+        return "not run"
+    bad = agreement.failures(rows)
+    diffs = [abs(r.bench - r.independent) for r in rows if r.unit == "v" and r.independent is not None]
+    largest = f", largest difference {max(diffs) * 1e3:.3f} mV" if diffs else ""
+    return f"{sum(r.unit == 'v' for r in rows)} levels{largest}, " + (
+        "agrees" if not bad else f"**{len(bad)} DISAGREE**")
+
+
 def _model_table(st):
     # the supply the bench ran at: VDDIO, or VDD for a cell without a pad supply
-    rows = ["| supply | corner | vectors simulated (not simulated) | verdict |", "|---|---|---|---|"]
+    rows = ["| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |",
+            "|---|---|---|---|---|"]
     for (m, c), r in st.results["sims"].items():
         rows.append(f"| {m:g} V | {c} | {r.vectors} ({len(r.skipped)}) | "
-                    f"{'follows the model' if not r.failures else f'{len(r.failures)} FAILURES'} |")
+                    f"{'follows the model' if not r.failures else f'{len(r.failures)} FAILURES'} | "
+                    f"{_followed_again(st, m, c)} |")
     return rows
 
 

@@ -85,6 +85,38 @@ def test_post_layout_follows_model(st, corner):
     assert bad == [], "\n".join(bad)
 
 
+def _unread(rows):
+    """The rows whose value their deck's own log does not hold, with why."""
+    out = []
+    for r in rows:
+        try:
+            agreement.read_back(r)
+        except agreement.NotInDeck as e:
+            out.append(f"{r.key}: {e}")
+    return out
+
+
+@pytest.mark.parametrize("corner", spec.value("pvt.timing_corners"))
+def test_independent_deck_follows_every_vector_again(st, corner):
+    """In each supply mode at this corner: every output at every simulated
+    vector's end (a cell without inputs: at its operating point) has its
+    level row and its verdict row, each read back from its deck's own log,
+    and every one agrees (frast.agreement: the level within the resim
+    tolerance for volts, the deck's own verdict equal to the bench's)."""
+    runs = {m: r for (m, c), r in st.sims().items() if c == corner}
+    assert sorted(runs) == sorted(sim.modes(st.mod))
+    want = {flow.follow_key(pin, k, m, corner) + tail for m, r in runs.items() for k in range(r.vectors)
+            for pin in sim.outputs(st.mod) for tail in ("", " verdict")}
+    rows = [r for r in st.sims_remeasure() if r.key.removesuffix(" verdict").endswith(f" {corner}")]
+    assert all(r.vectors > 0 for r in runs.values())
+    # the deck ran from the vector lines the bench printed, every one of them
+    assert all(len(r.printed) == r.vectors for r in runs.values() if st.mod.INPUTS)
+    assert sorted(r.key for r in rows) == sorted(want)
+    assert _unread(rows) == [], "\n".join(_unread(rows)[:20])
+    bad = agreement.failures(rows)
+    assert bad == [], "\n".join(bad[:20])
+
+
 def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
     """Every ordered pair of held states at every PVT point and every load,
     and the data pattern from every held state at its load."""
@@ -134,13 +166,7 @@ def test_every_stress_maximum_and_timing_figure_is_remeasured(hst):
     """Every figure has a row, and each row's value is in its deck's own log."""
     rows = hst.remeasure()
     assert {r.key for r in rows} == {k for k in hst.figures()["regenerated"] if not figures.derived(k)}
-    unread = []
-    for r in rows:
-        try:
-            agreement.read_back(r)
-        except agreement.NotInDeck as e:
-            unread.append(f"{r.key}: {e}")
-    assert unread == [], "\n".join(unread)
+    assert _unread(rows) == [], "\n".join(_unread(rows))
 
 
 def test_independent_remeasure_agrees(hst):

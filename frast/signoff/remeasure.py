@@ -220,18 +220,18 @@ def _ngspice(run_dir, deck_name):
     return runner.run(["ngspice", "-b", deck_name], run_dir, deck_name.replace(".spice", ".log")).log
 
 
-def _start(case, text, run_dir):
-    """The deck with .nodeset lines for its start: ngspice's operating point
-    of the same deck over a copy of the netlist without its isolboxes (whose
-    p-well diode can hold a false operating point), so the real one is found
-    beside it."""
-    net = Path(case["netlist"])
-    lines = net.read_text().splitlines()
+def start(netlist, text, run_dir):
+    """The deck (one that .includes netlist) with .nodeset lines for its
+    start: ngspice's operating point of the same deck over a copy of the
+    netlist without its isolboxes (whose p-well diode can hold a false
+    operating point), so the real one is found beside it.  The independent
+    decks' own (this one's and the model-following bench's, follow_deck)."""
+    lines = Path(netlist).read_text().splitlines()
     kept = [l for l in lines if not (len(l.split()) > 4 and l.split()[4] == "isolbox")]
     if len(kept) == len(lines):
         return text
     (run_dir / "no_isolbox.spice").write_text("\n".join(kept) + "\n")
-    op = text.replace(f".include {case['netlist']}", f".include {run_dir / 'no_isolbox.spice'}")
+    op = text.replace(f".include {netlist}", f".include {run_dir / 'no_isolbox.spice'}")
     op = op[:re.search(r"^tran ", op, re.M).start()] + "op\nprint all\nquit\n.endc\n.end\n"
     (run_dir / "start.spice").write_text(op)
     found = re.findall(r"^(\S+) = (\S+)$", _ngspice(run_dir, "start.spice").read_text(), re.M)
@@ -267,7 +267,7 @@ def run(case_path, measures, run_dir):
     case = json.loads(Path(case_path).read_text())
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "remeasure.spice").write_text(_start(case, deck(case, measures), run_dir))
+    (run_dir / "remeasure.spice").write_text(start(case["netlist"], deck(case, measures), run_dir))
     log = _ngspice(run_dir, "remeasure.spice")
     found = read(log)
     missing = [m for k, m in enumerate(measures) if measure_name(k) not in found]

@@ -92,20 +92,24 @@ def parse(text, mod):
     return out
 
 
-def vectors(cell, mode, run_dir):
-    """[Vector] the cell's vector source prints in this supply mode (its
-    MODE parameter: round(mode x 10)), VEC and SKIP lines in order."""
-    mod = cells.module(cell)
+def printout(cell, mode, run_dir):
+    """What the cell's vector source prints in this supply mode (its MODE
+    parameter: round(mode x 10)), as text: Icarus's own output."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     exe = run_dir / f"vectors_{int(round(mode * 10))}"
     # relative includes: the delay cells' sources include the one they share
     runner.run(["iverilog", "-g2012", "-grelative-include", f"-Pvectors.MODE={int(round(mode * 10))}",
                 "-o", exe, cells.model(cell), cells.vectors(cell)], run_dir, "iverilog.log", check=True)
-    r = runner.run(["vvp", "-n", exe], run_dir, "vectors.log", check=True)
-    out = parse(r.text(), mod)
+    return runner.run(["vvp", "-n", exe], run_dir, "vectors.log", check=True).text()
+
+
+def vectors(cell, mode, run_dir, text=None):
+    """[Vector] the cell's vector source prints in this supply mode
+    (printout(), or its text where given), VEC and SKIP lines in order."""
+    out = parse(printout(cell, mode, run_dir) if text is None else text, cells.module(cell))
     if not simulated(out):
-        raise VectorError(f"the vector source printed no simulated vector; see {r.log}")
+        raise VectorError(f"the vector source printed no simulated vector; see {Path(run_dir) / 'vectors.log'}")
     return out
 
 
@@ -335,6 +339,24 @@ def deck(cell, netlist, vecs, mode, corner, temp, out_file):
                                           currents, step, fixed=getattr(mod, "BENCH", None) == "detector")) + "\n"
 
 
+class Level(NamedTuple):
+    """One output's level at one simulated vector's end, as the bench read
+    and judged it (what an independent deck re-measures: signoff.follow_deck).
+    against: the (lo, hi) volts it had to lie in, an open side None (a 1:
+    (swing.high x VDDIO, None); a z: the level before it, +- swing.low x
+    VDDIO); None where nothing could be (an x, a z with no level before).
+    A cell without inputs has one Level per output at its operating point
+    (vector 0, time None)."""
+    pin: str
+    vector: int             # its index among the simulated vectors (the VEC lines, in order)
+    time: float | None      # s: where it was read
+    volts: float
+    expected: str           # the model's value: '0', '1', 'z' (anything else fails); '' at an
+                            # operating point, which its window alone judges
+    against: tuple | None
+    ok: bool                # the bench's verdict on it
+
+
 @dataclass
 class SimResult:
     mode: float
@@ -344,6 +366,8 @@ class SimResult:
     seconds: float = 0.0
     vectors: int = 0
     skipped: list = field(default_factory=list)     # [Vector] the source marks SKIP, with why
+    levels: list = field(default_factory=list)      # [Level]: every output at every simulated vector's end
+    printed: list = field(default_factory=list)     # the VEC lines as the vector source printed them
 
 
 def read_wrdata(path):
@@ -387,18 +411,26 @@ def check(cell, vecs, mode, corner, wave, temp=None):
             t_end = (k + 1) * hold - edge
             v = float(np.interp(t_end, t, out))
             where = f"vector {k} ({bits}) at {t_end * 1e9:.2f} ns: {pin}="
+            why, against = None, None
             if exp in ("0", "1"):
                 inputs = {name: int(b) for name, b in zip(mod.INPUTS, bits)}
-                why = level_problem(v, exp, mode, window(pin, exp, mode, inputs) if window else None)
-                if why:
-                    res.failures.append(where + why)
+                win = window(pin, exp, mode, inputs) if window else None
+                why = level_problem(v, exp, mode, win)
+                against = win or ((spec.value("swing.high") * mode, None) if exp == "1"
+                                  else (None, spec.value("swing.low") * mode))
             elif exp == "z" and end_v is None:
-                res.failures.append(f"{where}{v:.3f} V, model says z with no level before it to hold")
-            elif exp == "z" and abs(v - end_v) > spec.value("swing.low") * mode:
-                res.failures.append(f"{where}{v:.3f} V, model says z: it moved from {end_v:.3f} V")
-            elif exp != "z":
-                res.failures.append(f"{where}{v:.3f} V, model says {exp}: a simulated vector must "
-                                    f"expect 0, 1 or z (one the bench cannot check is a SKIP)")
+                why = f"{v:.3f} V, model says z with no level before it to hold"
+            elif exp == "z":
+                against = (end_v - spec.value("swing.low") * mode, end_v + spec.value("swing.low") * mode)
+                if abs(v - end_v) > spec.value("swing.low") * mode:
+                    why = f"{v:.3f} V, model says z: it moved from {end_v:.3f} V"
+            else:
+                why = (f"{v:.3f} V, model says {exp}: a simulated vector must "
+                       f"expect 0, 1 or z (one the bench cannot check is a SKIP)")
+            if why:
+                res.failures.append(where + why)
+            # kept for the independent deck: what was read, where, and its verdict
+            res.levels.append(Level(pin, k, t_end, v, exp, against, why is None))
             end_v = v
     return res
 
@@ -420,9 +452,11 @@ def run_levels(cell, netlist, mode, corner, run_dir, temp):
         if not m:
             res.failures.append(f"no operating point of {o}; see {r.log}")
             continue
-        why = level_problem(float(m.group(1)), "1", mode, mod.window(o, None, mode, {}))
+        win = mod.window(o, None, mode, {})
+        why = level_problem(float(m.group(1)), "1", mode, win)
         if why:
             res.failures.append(f"{o}={why}")
+        res.levels.append(Level(o, 0, None, float(m.group(1)), "", win, why is None))
     return res
 
 
@@ -432,10 +466,13 @@ def run(cell, netlist, mode, corner, run_dir, temp=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     if not cells.module(cell).INPUTS:
         return run_levels(cell, netlist, mode, corner, run_dir, temp)
-    listing = vectors(cell, mode, run_dir)
+    text = printout(cell, mode, run_dir)
+    listing = vectors(cell, mode, run_dir, text)
     vecs = simulated(listing)
     wave, r = simulate(deck(cell, netlist, vecs, mode, corner, temp, "wave.txt"), run_dir)
     res = check(cell, vecs, mode, corner, wave, temp)
     res.seconds = r.seconds
     res.skipped = [v for v in listing if v.why]
+    # the source's own VEC lines, as printed: the independent deck's data
+    res.printed = [line for line in text.splitlines() if line.split()[:1] == ["VEC"]]
     return res
