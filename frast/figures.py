@@ -13,6 +13,8 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     floorplan under rails                      um2 of a cell's Metal3..TopMetal2 under the
                                                pad slot's rails, placed where it plans (frast.floorplan)
     floorplan outside the slot                 um2 of its boundary outside the pad slot there
+    stop <transition or power-up scenario>     ns where the earliest run of it stopped short of
+                                               its end (ngspice gave up), while any does
 
 each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
 than the light one (load_tag: a stage's HELD_LOADS add the stated load).
@@ -36,8 +38,8 @@ from . import spec
 
 # display unit -> (the spec's tolerance unit, SI value of one display unit)
 UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9), "mA": ("a", 1e-3),
-         "um2": ("um2", 1.0)}
-DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2}
+         "um2": ("um2", 1.0), "ns": ("s", 1e-9)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2, "ns": 3}
 
 
 def figure(value_si, unit, run=None, measure=None):
@@ -131,6 +133,25 @@ def collect(worst, held_results):
                 if getattr(r, what) is not None:
                     out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
     return dict(sorted(out.items()))
+
+
+def stop_key(scenario):
+    """Key of where the runs of a scenario (a transition, or a power-up's
+    order and ramp) stop short of their end, when any does."""
+    return f"stop {scenario}"
+
+
+def collect_stops(runs):
+    """For each scenario with a run ngspice gave up on ("Timestep too
+    small"), the earliest such stop (ns), naming its run: a figure that
+    misses until every run reaches its end (a run's maxima stop with it)."""
+    out = {}
+    for r in runs:
+        if r.stopped is not None:
+            k = stop_key(r.transition)
+            if k not in out or r.stopped * 1e9 < out[k]["value"]:
+                out[k] = figure(r.stopped, "ns", r.run, ("stop",))
+    return out
 
 
 def reported_key(scenario, what):

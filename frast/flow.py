@@ -37,6 +37,8 @@ SWEEP_PLANS = {"held": held.plan_held, "codes": held.plan_codes, "power_up": hel
                "tolerance": held.plan_tolerance}
 SWEEP_WHAT = {"held": "held-state bench", "codes": "code bench", "power_up": "power-up",
               "tolerance": "supply tolerances"}
+# the target of a stop figure's row: its runs simulated to their end
+STOP_TARGET = "every run to its end"
 # `make` runs every sweep ("run"); CI checks their keys and simulates the fixed list ("check")
 SWEEP_MODES = ("run", "check")
 # the seed of the extracted netlists shuffled for the order stage
@@ -231,7 +233,7 @@ class Stages(Steps):
         maximum, every reported scenario's worst, and the cell's own gates'
         figures (a spread by its slowest and fastest runs)."""
         gates = self.gates(figs)
-        return [k for k in figs if k.startswith(("stress ", "forward ", "reported ")) or k in gates]
+        return [k for k in figs if k.startswith(("stress ", "forward ", "reported ", "stop ")) or k in gates]
 
     def fixed(self, sweep):
         """The runs of a sweep CI simulates: those the reference's worst
@@ -375,6 +377,7 @@ class Stages(Steps):
         every run a committed figure names must be a run of its sweep."""
         regen = figures.collect(self.stress()["runs"], self.gated())
         regen.update(figures.collect_reported(self.reported()))
+        regen.update(figures.collect_stops(self.results_by_run().values()))
         if self.has("codes"):
             regen.update(figures.collect_codes(self.codes(), spreads=self.sweeps == "run"))
         if hasattr(self.mod, "slot_place"):
@@ -522,9 +525,13 @@ class Stages(Steps):
         gates = self.gates(regen)
         misses = self.stress()["misses"] + [k for k, (lim, _) in gates.items()
                                             if k in regen and regen[k]["value"] > lim]
+        # a run ngspice gave up on is a miss until it reaches its end
+        misses += [k for k in regen if k.startswith("stop ")]
         default = unmet.limit_target()
 
         def target(k):
+            if k.startswith("stop "):
+                return STOP_TARGET
             return f"<= {gates[k][0]:g} {gates[k][1]}" if k in gates else default(k)
         return unmet.check(self.cell, regen, misses, path=path, target=target)
 

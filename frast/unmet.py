@@ -18,7 +18,7 @@ from pathlib import Path
 from . import figures, spec
 
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
-NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ|nA|mA|fF|um2|min)\b"
+NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ|nA|mA|fF|um2|min|ns)\b"
 
 
 @dataclass

@@ -283,3 +283,28 @@ def test_the_derivation_check_catches_a_changed_strength_or_number(tmp_path):
     for factor, caught in ((1.011, True), (1.009, False)):
         (tmp_path / "paths.toml").write_text(text.replace(m.group(0), f"{m.group(1)} = {float(m.group(2)) * factor:.6e}"))
         assert bool(derive.check(committed, tmp_path)) == caught, factor
+
+
+def test_a_run_that_stops_just_short_of_its_end_is_caught_one_that_ends_is_not():
+    import numpy as np
+    from frast.signoff import sim
+    t_end = 33e-9
+    assert sim.stopped(np.array([0.0, t_end - 1e-12]), t_end).startswith("ngspice stopped at 32.999 ns")
+    assert sim.stopped(np.array([0.0, t_end]), t_end) is None
+    assert sim.stopped(np.array([]), t_end) is not None
+
+
+def test_a_stopped_run_is_a_figure_that_misses_until_it_has_its_row(tmp_path):
+    name = held.power_up_name("VDD", 1e-8)
+    a = held.HeldResult(2.4, "mos_ss", -40, name, run="power_up/a", stopped=10.9e-9, t_end=33e-9)
+    b = held.HeldResult(2.4, "mos_tt", 27, name, run="power_up/b", stopped=7.7e-9, t_end=33e-9)
+    c = held.HeldResult(2.4, "mos_ff", -40, name, run="power_up/c", t_end=33e-9)
+    # the earliest stop of the scenario, naming its run; a run that ends gives none
+    figs = figures.collect_stops([a, b, c])
+    assert figs == {f"stop {name}": {"value": 7.7, "unit": "ns", "run": "power_up/b", "measure": ["stop"]}}
+    assert figures.collect_stops([c]) == {}
+    st = _stages(tmp_path, {**_met_figures(), **figs})
+    key = f"stop {name}"
+    assert st.unmet_problems(_list(tmp_path)) == [f"not met and not in UNMET.md: {STAGE}: {key} (7.7 ns)"]
+    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "7.7 ns (planted)")])) == []
+    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "9.9 ns (planted)")]))

@@ -296,6 +296,8 @@ class HeldResult:
     load: float = None                   # F on PAD (held_loads())
     vdd: float = None                    # V: the core supply where it is not the spec's (tolerances)
     run: str = None                      # <sweep>/<run folder> (Planned.run): where a figure came from
+    stopped: float = None                # s: where ngspice gave up, for a run that did not reach its end
+    t_end: float = None                  # s: the run's planned end
 
 
 def held_loads(mod):
@@ -667,6 +669,12 @@ def _measured(text_hash, text, run_dir, members):
         else:
             res = HeldResult(p.mode, p.corner, p.temp, p.transition.name)
             measure(p.cell, fingers, well_list, p.mode, p.transition, wave, res)
+        # a run ngspice gave up on keeps what it reached (its maxima are a
+        # lower bound), and says where it stopped: a figure of its own
+        # (figures.collect_stops), never a run passed over
+        res.t_end = p.case["t_end"]
+        if sim.stopped(wave["time"], res.t_end):
+            res.stopped = float(wave["time"][-1])
         out.append(res)
     return out
 
@@ -723,6 +731,8 @@ def value_of(r, measure):
     of remeasure.deck: ('stress', device, pair), ('forward', device or
     well, junction), ('leakage',), ('current', pin), ('delay',) ...)."""
     kind, *rest = measure
+    if kind == "stop":
+        return r.stopped
     if kind == "stress":
         return r.stress[rest[0]][rest[1]]
     if kind == "forward":

@@ -95,7 +95,8 @@ def _source(name, node, start, changes, edge):
 def deck(case, measures):
     """The plain deck for one case and a list of measures:
     ('stress', device, pair), ('forward', device or well, junction),
-    ('delay',), ('slew',), ('energy',), ('peak',), ('leakage',), ('current', pin)."""
+    ('delay',), ('slew',), ('energy',), ('peak',), ('leakage',), ('current', pin),
+    ('stop',) (the last time reached, where ngspice gives up before the end)."""
     cell, mode = case["cell"], case["mode"]
     mod = cells.module(cell)
     ports, _ = _subckt(case["netlist"], cell)
@@ -166,6 +167,9 @@ def deck(case, measures):
             lines.append(f"let {tag} = {terms[0]}")
             for t in terms[1:]:
                 lines += [f"let {tag}_f = {t}", f"if {tag}_f > {tag}", f"let {tag} = {tag}_f", "end"]
+        elif m[0] == "stop":
+            # where ngspice gave up on the run: the last time it reached
+            lines.append(f"let {tag} = vecmax(time)")
         elif m[0] == "leakage":
             lines.append(f"meas tran {tag}_i FIND i(viovdd) AT={t_static}")
             lines.append(f"let {tag} = -{tag}_i")

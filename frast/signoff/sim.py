@@ -223,7 +223,9 @@ def step_control(unit=None):
     one), its largest step bench.tmax (or unit, where that is longer), and
     ngspice's truncation-error factor and charge tolerance (bench.trtol,
     bench.chgtol); all from the spec, chosen by the convergence study
-    (studies/step_control/).  Returns (option line, tmax)."""
+    (studies/step_control/).  Returns (option line, print step, tmax).  A
+    largest step below the print step is not said through the spec (the
+    study's finer reference replaces this function)."""
     unit = unit or spec.value("bench.step")
     tmax = max(spec.value("bench.tmax"), unit)
     return (f"option trtol={spec.value('bench.trtol'):g} chgtol={spec.value('bench.chgtol'):g}", unit, tmax)
@@ -304,6 +306,14 @@ def op_hint(deck_text, run_dir):
     if text is None:
         return []
     return list(_op_point(hashlib.sha256(text.encode()).hexdigest(), text, Path(run_dir)))
+
+
+def stopped(t, t_end):
+    """Why a transient's waveforms (t: its time points) did not reach the
+    deck's end (ngspice gave up: "Timestep too small"), or None."""
+    if len(t) and t[-1] >= t_end * (1 - 1e-6):
+        return None
+    return f"ngspice stopped at {(t[-1] if len(t) else 0.0) * 1e9:.3f} ns of {t_end * 1e9:g} ns"
 
 
 def _split(text):
@@ -481,6 +491,11 @@ def check(cell, vecs, mode, corner, wave, temp=None):
     res = SimResult(mode, corner, temp, vectors=len(vecs))
     wave = {k.lower(): v for k, v in wave.items()}
     t = wave["time"]
+    why = stopped(t, len(vecs) * hold)
+    if why:
+        # a level past the waveform's end would be its last sample again
+        res.failures.append(why)
+        return res
     window = getattr(mod, "window", None)
     for i, pin in enumerate(outputs(mod)):
         out, end_v = wave[f"v({pin.lower()})"], None

@@ -88,6 +88,7 @@ simulating.  --smoke runs the first held point only (every variant).
 """
 import argparse
 import contextvars
+import dataclasses
 import json
 import os
 import re
@@ -133,17 +134,28 @@ KINDS = ("held light", "held stated", "pattern", "code", "power-up 10ns", "power
 # when it is within it of the reference's: |x - ref| <= max(rel |ref|, abs).
 # (relative, absolute floor) in SI units.  As spec.toml keys, for
 # frast.spec.within(x, ref, unit, "converge"): SPEC_KEYS.
-PROPOSED = {"stress": (0.0, 0.01), "forward": (0.0, 0.01), "delay": (0.01, 1e-12), "slew": (0.01, 1e-12),
-            "energy": (0.01, 1e-15), "peak": (0.02, 50e-6), "leakage": (0.01, 1e-12), "current": (0.01, 1e-12)}
-SPEC_KEYS = [("converge_rel", 0.01, "delay, slew, energy, static currents: relative to the reference"),
-             ("converge_abs_v", 0.01, "V: stress and forward bias, absolute alone"),
-             ("converge_rel_v", 0.0, ""),
-             ("converge_abs_s", 1e-12, "s: delay and slew floor"),
-             ("converge_abs_j", 1e-15, "J: energy floor"),
-             ("converge_rel_peak", 0.02, "IOVDD peak current (unit 'peak'): a peak sampled on the step"),
-             ("converge_abs_peak", 50e-6, "A: its floor"),
-             ("converge_abs_a", 1e-12, "A: leakage and bias currents (read at t = 0, the operating point)")]
+# each class's spec unit: its tolerance is the spec's [tolerance] converge_*
+UNIT_OF = {"stress": "v", "forward": "v", "delay": "s", "slew": "s", "energy": "j", "peak": "peak",
+           "leakage": "a", "current": "a"}
+SPEC_KEYS = [("converge_rel", "delay, slew, energy, static currents: relative to the reference"),
+             ("converge_abs_v", "V: stress and forward bias, absolute alone"),
+             ("converge_rel_v", ""),
+             ("converge_abs_s", "s: delay and slew floor"),
+             ("converge_abs_j", "J: energy floor"),
+             ("converge_rel_peak", "IOVDD peak current (unit 'peak'): a peak sampled on the step"),
+             ("converge_abs_peak", "A: its floor"),
+             ("converge_abs_a", "A: leakage and bias currents (read at t = 0, the operating point)")]
+
+
+def _tolerance(unit):
+    tol = spec.value("tolerance")
+    return tol.get(f"converge_rel_{unit}", tol["converge_rel"]), tol[f"converge_abs_{unit}"]
+
+
+# (relative, absolute floor) of each class, as frast.spec.within(x, ref, unit, "converge") reads them
+PROPOSED = {cls: _tolerance(u) for cls, u in UNIT_OF.items()}
 CHOSEN = "spec"
+SUMMARY = HERE / "summary.json"
 
 # ---- the variant a thread runs: spec overrides and step control ---------------
 CAND = contextvars.ContextVar("step_study_cand", default=None)
@@ -188,7 +200,10 @@ def enter(name, extra=None):
 
 
 # ---- each run charged to (variant, kind); its op hint to (variant, kind op) ----
-_RUN_ONE, _POWER_UP_RUN, _OP_POINT = held.run_one, held.power_up_run, sim._op_point
+# The study runs every transient in an ngspice process of its own (the
+# benches' groups of runs taken apart), so each run's CPU is its own: what
+# the step control costs, apart from what grouping saves (frast.signoff.held).
+_EXECUTE, _MEASURED, _OP_POINT = held.execute, held._measured, sim._op_point
 
 
 def _kind(bench, tr_name, load):
@@ -199,17 +214,20 @@ def _kind(bench, tr_name, load):
     return {"codes": "code", "tolerance": "tolerance"}[bench]
 
 
-def _run_one(cell, netlist, mode, corner, temp, tr, run_dir, load=None, vdd=None):
-    bench = Path(run_dir).parent.name
-    kind = _kind(bench, tr.name, load if load is not None else held.held_loads(cell_mod())[0])
-    return runner.charged(CAND.get(), kind, lambda: _RUN_ONE(cell, netlist, mode, corner, temp, tr, run_dir,
-                                                             load, vdd), wall=False)
+def _planned_kind(p):
+    if p.transition is None:
+        ramp = p.case["transition"].split()[-1]
+        return "power-up " + ramp.replace("10000ns", "10us")
+    return _kind(p.sweep, p.transition.name, p.load)
 
 
-def _power_up_run(cell, netlist, corner, temp, first, ramp, run_dir):
-    kind = f"power-up {ramp * 1e9:g}ns" if ramp < 1e-6 else f"power-up {ramp * 1e6:g}us"
-    return runner.charged(CAND.get(), kind, lambda: _POWER_UP_RUN(cell, netlist, corner, temp, first, ramp,
-                                                                  run_dir), wall=False)
+def _execute(planned, root, label=None, what="held-state bench"):
+    return _EXECUTE([dataclasses.replace(p, group=p.name) for p in planned], root, label, what)
+
+
+def _measured(text_hash, text, run_dir, members):
+    return runner.charged(CAND.get(), _planned_kind(members[0]),
+                          lambda: _MEASURED(text_hash, text, run_dir, members), wall=False)
 
 
 def _op_point(*args):
@@ -217,7 +235,7 @@ def _op_point(*args):
     return runner.charged(owner, step + " op", lambda: _OP_POINT(*args), wall=False)
 
 
-held.run_one, held.power_up_run, sim._op_point = _run_one, _power_up_run, _op_point
+held.execute, held._measured, sim._op_point = _execute, _measured, _op_point
 
 
 def cell_mod():
@@ -566,7 +584,9 @@ def power_up_scan(run, netlist):
     def one(x):
         c, t = x
         d = run / "power_up_scan" / f"{c}_{t:g}C"
-        r = held.power_up_run(CELL, netlist, c, t, "VDD", 10e-9, d)
+        p, = [p for p in held.plan_power_up(CELL, netlist)
+              if (p.corner, p.temp, p.case["transition"]) == (c, t, held.power_up_name("VDD", 10e-9))]
+        r, = held.execute([p], d)
         (k, v) = max(r.forward.items(), key=lambda kv: kv[1])
         return [c, t, aborted(r), f"{k[0]} {k[1]}", v]
     pts = [(c, t) for c in spec.value("pvt.mos_corners") for t in spec.value("pvt.temperatures")]
@@ -575,14 +595,22 @@ def power_up_scan(run, netlist):
     return rows
 
 
+# the last commit whose figures the old control measured (figures.json then
+# held {key: {value, unit}} alone)
+OLD_FIGURES = "65f3952"
+
+
 def committed_check(runs):
-    """The old control's figures against the committed ones (the cell's
-    figures.json, measured with that control) where this study measured the
-    same key: the edges and static currents at the timing points studied
-    and the code bench.  (compared, [(key, measured, committed, unit)] beyond
-    the committed tolerance, largest relative difference and its key)."""
+    """The old control's figures against the ones committed at OLD_FIGURES
+    (the cell's figures.json, measured with that control) where this study
+    measured the same key: the edges and static currents at the timing points
+    studied and the code bench.  (compared, [(key, measured, committed, unit)]
+    beyond the committed tolerance, largest relative difference and its key)."""
+    import subprocess
     from frast import cells
-    committed = figures.read(cells.figures(CELL))
+    rel_path = cells.figures(CELL).relative_to(ROOT)
+    committed = json.loads(subprocess.run(["git", "show", f"{OLD_FIGURES}:{rel_path}"], cwd=ROOT, check=True,
+                                          capture_output=True, text=True).stdout)
     regen = {}
     for r in runs.values():
         kind = kind_of(r)
@@ -936,11 +964,24 @@ def summary(data, comps, present, kinds, overall, c2, run):
             return max((e.abs[0] if AS[cls] == "abs" else e.rel[0] for e in es), default=None)
         L.append("| ref against ref2 (the reference's check, its subset) | "
                  + " | ".join(fmt_value(ref_err(c), c) for c in cols) + f" | | ref: {overall('ref')} |")
-    keys = "\n".join(f"{k} = {v:g}" + (f"    # {why}" if why else "") for k, v, why in SPEC_KEYS)
+    keys = "\n".join(f"{k} = {spec.value('tolerance.' + k):g}" + (f"    # {why}" if why else "")
+                     for k, why in SPEC_KEYS)
+    # what tests/test_step_control.py holds the spec to: each candidate's
+    # control, how many figures are beyond the tolerance, and per class the
+    # figure nearest its edge (candidate's, reference's value and where)
+    SUMMARY.write_text(json.dumps({
+        "chosen": CHOSEN,
+        "candidates": {p: {"control": {k: CANDIDATES[p][k] for k in ("tmax", "trtol", "chgtol")},
+                           "beyond": beyond(p),
+                           "nearest": {c: list(e.share[1:]) for c in CLASSES if c in PROPOSED
+                                       for e in [max((comps[p][0][k][c] for k in kinds if c in comps[p][0].get(k, {})),
+                                                     key=lambda e: e.share[0], default=None)] if e and e.n}}
+                       for p in present}}, indent=1, sort_keys=True) + "\n")
     L += ["", "## Proposal", "",
           f"The step control: keep spec.toml's `bench.tmax = 1e-9`, `bench.trtol = 1`, `bench.chgtol = 1e-17` "
-          f"(`{CHOSEN}`, what fa86158 wrote). Its convergence tolerance, new keys of `[tolerance]` that "
-          "`frast.spec.within(x, ref, unit, \"converge\")` reads (the IOVDD peak current as unit `peak`):", "",
+          f"(`{CHOSEN}`, what fa86158 wrote). Its convergence tolerance, the keys of spec.toml's `[tolerance]` "
+          "that `frast.spec.within(x, ref, unit, \"converge\")` reads (the IOVDD peak current as unit `peak`), "
+          "as the study reads them:", "",
           "```toml", keys, "```", "",
           "Why:",
           f"* `{CHOSEN}` is within it at every figure of every run studied ({beyond(CHOSEN)} beyond); its largest "

@@ -60,7 +60,7 @@ Each candidate's largest error against the reference over every figure of every 
 
 ## Proposal
 
-The step control: keep spec.toml's `bench.tmax = 1e-9`, `bench.trtol = 1`, `bench.chgtol = 1e-17` (`spec`, what fa86158 wrote). Its convergence tolerance, new keys of `[tolerance]` that `frast.spec.within(x, ref, unit, "converge")` reads (the IOVDD peak current as unit `peak`):
+The step control: keep spec.toml's `bench.tmax = 1e-9`, `bench.trtol = 1`, `bench.chgtol = 1e-17` (`spec`, what fa86158 wrote). Its convergence tolerance, the keys of spec.toml's `[tolerance]` that `frast.spec.within(x, ref, unit, "converge")` reads (the IOVDD peak current as unit `peak`), as the study reads them:
 
 ```toml
 converge_rel = 0.01    # delay, slew, energy, static currents: relative to the reference
