@@ -66,8 +66,8 @@ Its sign-off adds to every cell's: the held-state bench at both loads and the da
 ## On a fresh machine
 
 ```sh
-make          # build and sign off every cell; report in reports/<cell>.md
-make test     # the tests: the same stages, each a test that fails CI on a miss
+make          # build and sign off every cell, run every sweep; figures, records and reports/<cell>.md
+make test     # the tests (CI): every cell built and signed off, every sweep's key checked, the fixed list re-simulated
 ```
 
 Both commands install what they need first (`make setup`):
@@ -76,19 +76,30 @@ Both commands install what they need first (`make setup`):
 
 The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`, prints UNMET.md and each stage's time and adds them to `reports/ci-cost.md`.
 
-After a deliberate design change, `python3 -m frast.flow --recommit` copies the regenerated LEF and figures into the cell's folder, so review shows what changed. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector assembly); an unknown cell or option stops with one line naming the known cells and assemblies (or the usage) and exit 2.
+`make` writes every sweep's figures and record into the cells' (and assemblies') folders, so review shows what changed; after a deliberate design change, `python3 -m frast.flow --recommit` also copies the regenerated LEF and a derivation's files there. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector assembly); an unknown cell or option stops with one line naming the known cells and assemblies (or the usage) and exit 2.
+
+## Sweeps, records, and what CI simulates
+
+A sweep is every deck one bench of a cell or an assembly runs: the stage's held-state bench (every ordered pair of held states at 30 PVT points and two loads, with its data pattern), its code bench, power-up, supply tolerances, the bench on a shuffled netlist (`order`) and the independent re-measure of every figure; the PVT detector's bench at its 20 points, its shuffled run and its re-measure. A bench first plans its runs (`held.plan_held`, `plan_codes`, `plan_power_up`, `plan_tolerance`: each run's deck and case, written before anything runs), then simulates them.
+
+- **Grouped runs.** The runs that share a start state, a PVT point and a netlist (so one operating point) run in one ngspice process (`sim.group_deck`: the circuit read once, then for each run its sources and load set with `alter`, its `tran`, its waveforms written, `destroy all`), and both loads share one operating-point hint (a load's value does not enter it). A run gives the same figures, bit for bit, in its group as alone (`tests/test_record.py`); a group costs about 0.56 of its runs alone.
+- **Converged step control.** Every bench and independent deck runs `option trtol chgtol` and `tran <step> <end> 0 <tmax>` from the spec (`bench.tmax` 1 ns, `bench.trtol` 1, `bench.chgtol` 1e-17; the power-up's 10 us ramp at its own 5 ns unit). The convergence study `studies/step_control/` chose it: against a reference at a quarter of the step over six full PVT points at both loads with the pattern, every code run, the power-up and the tolerance runs, it is within 6.4 mV in stress and forward bias, 0.7 ps in delay, 2.3 ps in slew and 1 % in the IOVDD peak, all inside the spec's convergence tolerance (`tolerance.converge_*`), at 0.59 of the old fixed 10 ps step's CPU, which was 22.5 mV off. `tests/test_step_control.py` holds the spec's control to the study's choice (its `summary.json`) and its errors to that tolerance.
+- **A run ngspice gives up on** ("Timestep too small") is never measured as if it had ended: a model-following run fails, a bench run keeps what it reached and says where it stopped in a figure of its own (`stop <scenario>`: the earliest stop, a miss until every run ends; its independent deck must stop at the same time). The power-up with VDD first and the 10 ns ramp stops at 14 of 15 points: ngspice 45's level-1 diode steps the kit's isolbox junction-capacitance charge at fc·php (`studies/powerup/`), an UNMET.md row.
+- **Records.** Each sweep's key is a sha256 over its decks written without machine paths (the kit as `$KIT`, the build tree as `$BUILD`, a build file it includes by its content's hash), the simulator's version (`ngspice -v`) and the hash of every kit file the decks read (each `.lib` section followed through its includes, the OSDI module, the kit's cell netlists) (`frast/record.py`). `make` (`python3 -m frast.flow`) runs every sweep and writes each cell's `record.json` (every sweep's key, each deck's hash, the kit files' hashes, and the verdicts of what it ran that CI does not run again: each run's levels and settled start, the shuffled order, the independent deck's agreement) and its `figures.json`, which carries the record's key and names for each figure the run it came from and what the independent deck measures of it.
+- **What CI does.** `make test` builds and signs off every cell and assembly from source in full (layout, DRC alone and abutted, LVS and array LVS against the hand-written schematics, extraction, the model-following benches at the typical and slow corners in both VDDIO modes with their independent decks, LEF, uniqueness, damages) and writes every sweep's decks anew without simulating them: a key that differs from the committed one fails, naming the first deck that differs and the command to run (`make`, then commit). On every landing it then re-simulates a fixed list, each run with its independent deck, each figure within the committed tolerance of the committed one: the run of every gated or reported worst figure (each stress and forward-bias maximum, each reported scenario's worst, each stop, the gates' slews and the spreads' slowest and fastest runs), and the detector's five nominal-temperature points, whose independent re-simulations keep the kit's flip-flops. The damaged copies that re-ran a bench (the stage 20 % narrower, and its widths-unchanged control, a second clean build whose record must equal the stage's) run that fixed list.
+- **Why.** A sweep's figures depend only on its decks, the simulator and the kit files: with the same key they are the same numbers, so CI proves them by the key and spends its CPU where a new build could differ (every sign-off step, the worst runs, the independent decks) rather than on the 2,500-odd runs `make` simulates.
 
 ## One pool, and what a run costs
 
 Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued (Python's ThreadPoolExecutor takes runs first come, first served, so the pool is a priority queue of cores() worker threads, `runner.Pool`). The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
 
-Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per core count (the all-core and the 2-core run side by side; `.ci/run` adds its stage times). Cost is cut only where it buys nothing:
+Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite (CI) and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per job and core count (CI on all cores and pinned to 2, `make` on all cores side by side; `.ci/run` adds its stage times). The spec's goals (`ci.cores`, `ci.goal_minutes`): CI within 40 minutes on 2 cores and 12 on 8; a miss is an UNMET.md row with its measured value. Cost is cut only where it buys nothing:
 - an extracted netlist writes a device's identical fingers once, with the kit model's multiplier (`pex.merged`: exact in a capacitance-only extraction, where a device's fingers share their nodes): the stage's 380 MOS elements are 92;
-- runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
+- runs from one start state at one PVT point share one ngspice process and one operating-point hint (above: grouped runs);
 - a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
 - the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
 
-Not cut, because the comparison says the figures need them: the held-state bench's 10 ps step (`studies/held_step/`: at 20 ps stress and forward-bias peaks of fast PAD edges read up to 73 mV low) and the detector's 1 ns step (`studies/detector_step/`: at 2 and 5 ns a flip-flop bit flips at some points).
+Not cut, because the comparison says the figures need them: the step control of `studies/step_control/` (above; the fixed 10 ps step before it was 22.5 mV off, and a fixed 20 ps step 73 mV, `studies/held_step/`).
 
 ## Reproducible extraction
 
@@ -119,7 +130,8 @@ kpex writes the same circuit with its devices in another order, and its inner ne
 | `<cell>_vectors.v` | vector source of the model-following bench |
 | `<cell>_array3.cdl` | hand-written netlist of the abutment array |
 | `<cell>.lef` | committed LEF view |
-| `figures.json` | committed figures: what the report states |
+| `figures.json` | committed figures: what the report states, each naming its run; written by `make` with its sweeps' key |
+| `record.json` | the cell's sweeps: each one's key, its decks' hashes, the kit files they read, the verdicts of what `make` ran (`frast/record.py`) |
 
 ## How a cell is made and signed off
 
@@ -134,14 +146,15 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): a held-state run of the stage takes about 2 CPU seconds, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`: D and S in name order with their areas and perimeters), a device's identical fingers once with the model's multiplier m (`pex.merged`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | sims_remeasure | every output at every simulated vector's end of every run of the `sims` stage (a cell without inputs: its operating point), re-measured by an independent plain ngspice deck written from what the bench ran: the VEC lines Icarus printed (kept with the run), the cell's `levels()`, supplies, loads and `window()`, the extracted netlist as a subcircuit, the spec's step control for the cell's time base (the detector's fixed step and its module's `SOLVER` for the delay cells); `meas tran ... FIND v(out) AT=t` at each vector's end, and the deck's own verdict on it, judged in ngspice by the rule written anew (0.9/0.1 of VDDIO, the window, a z holding the deck's own level before it), both echoed as `REMEASURE <measure> <value>`. Each level agrees with the bench's within `resim_abs_v` and each verdict equals the bench's, read back from the deck's log (`frast/agreement.py`); `tests/test_follow_deck.py` plants each way it must fail | `frast/signoff/follow_deck.py`, `frast/flow.py` |
-| held | held-state bench: every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
+| held | held-state bench (`make`: every run; CI: the fixed list, the runs of the worst figures): every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the highest data rate; the gates (`gates()`): the typical corner's slew with its code within half a bit of the data rate and within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |
 | power_up | a cell that says how its inputs follow the supplies (`power_up()`): at the highest VDDIO, every corner and temperature, each supply first, each ramp of `supply.power_up_ramps` (the step: the ramp over `bench.power_up_steps`, where longer than the bench's); the order the pad requires (`supply.power_up_first`) is gated with the held-state bench, the other reported | `frast/signoff/held.py` |
 | tolerance | VDDIO and VDD each `supply.tolerance` above and below, every held-state edge at the spec's tolerance points, the light load: reported (the largest pair and forward bias of each supply corner, re-measured) | `frast/signoff/held.py` |
-| order | the held-state bench at one point (the highest VDDIO, the typical corner, the nominal temperature), every transition, on the extracted netlist shuffled (`pex.shuffled`, a fixed seed); every figure within the re-measure tolerances of the bench's | `frast/flow.py`, `frast/signoff/held.py` |
+| order | the held-state bench at one point (the highest VDDIO, the typical corner, the nominal temperature), every transition, on the extracted netlist shuffled (`pex.shuffled`, a fixed seed); every figure within the re-measure tolerances of the bench's (run by `make`; CI reads its verdict in the record) | `frast/flow.py`, `frast/signoff/held.py` |
 | stress | over the held-state bench, its data pattern and the power-up in the required order: largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
-| figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, compared with `figures.json` (1 % or the unit's floor) | `frast/figures.py` |
+| figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, each naming its run and measure; `make` writes them into `figures.json` with the record's key; CI holds the fixed list's to the committed ones (1 % or the unit's floor), and every run a committed figure names must be a run of its sweep | `frast/figures.py` |
 | remeasure | each figure re-measured by an independent plain ngspice deck (`meas`, `vecmax`), written from the run's case by code that shares nothing with the benches. Agreement is never a stored flag: each re-measured figure keeps its deck's log and the measure's name in it, and `frast/agreement.py` reads the value back from the log with that deck's own reader and compares it with the bench's under the spec's resim tolerances (the PVT detector's deck alike: codes exactly, switching points within `resim_abs_switch`); a missing log, a missing measure or a stored value the log does not hold fails. The verdict, the reports, the tests and the other-corner damage all use it; `tests/test_remeasure.py` plants each way it must fail | `frast/signoff/remeasure.py`, `frast/agreement.py` |
+| keys | CI: every sweep's decks written anew (no simulation) and keyed (`frast/record.py`) against the committed `record.json`: a key that differs fails, naming the first deck that differs; `figures.json` must carry the record's key, and every verdict the record holds must be a pass | `frast/record.py`, `frast/flow.py` |
 | unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
 | lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader); DIRECTION and USE (read back by OpenROAD's OpenDB) as the Verilog model says, never a table of the cell's own: every model declares all its schematic's ports, a supply as `inout VDD; supply1 VDD;` (power) or `supply0` (ground), which Yosys reads as an inout tied to 1 or 0; an output is OUTPUT TRISTATE where the model can leave the cell's output at z. The schematic's wells must agree with the supplies (a pMOS bulk or an isolbox tub is power, an nMOS bulk or an isolbox's substrate ground); a port missing on either side or a supply its wells contradict stops the stage (`tests/test_lef_roles.py`, planted models `tests/cases/lef_roles_*.v`) | `frast/signoff/lef.py`, `frast/model.py` |
 | unique | KLayout XOR of Activ/GatPoly/Metal1 against every sg13g2_stdcell and sg13g2_io cell | `frast/signoff/unique.py` |
