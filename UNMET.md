@@ -31,41 +31,42 @@ so does a row for one that is built, or for none.
 |---|---|---|---|
 | `frast_drvstage: floorplan outside the slot` | <= 0 um2 | 1431.42 um2 | Placed in the pad slot (centred, from y = 5 um, `slot_place`), the stage is 113.76 um wide against the slot's 80 um: its four frast_casbias (46.1 um, studies/trackers/) and the paths at a, b, c = 17, 2, 4 (67.7 um) side by side. Two rows of cells (the trackers above the paths, the frame's tracks shared through a Metal2 column) or taller paths (S = 4, half the fingers) would fit it; the frame is 42.4 um of the slot's 163 um (y 5 to 168) that the kit's pads use. |
 | `frast_drvstage: floorplan under rails` | <= 0 um2 | 2022.31 um2 | The ring's rails cross the slot on Metal3 to TopMetal2 (the kit's sg13g2_io LEF): the stage's Metal3 tracks (frast/frame.py: VDD, V09, GN3, PAD, GP3, VG2, the full width), frast_casbias's Metal4 lanes and the hold MIMs (Metal5, TopMetal1: frast_casbias's and CGN3X/CGP3X) lie under them. Met by the tracks on Metal2 (the slices' vertical Metal2 straps and lanes then stop below and above them) and the MIMs built from the rails' own Metal5 (kit-notes: a rail's Metal5 as the bottom plate), which the pad's floor plan must settle. |
-| `frast_drvstage: forward MFN_T1 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the stage or the outside driver pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. studies/wells/: packing the well (37.5 um2, the smallest the rules draw) gives 0.50 V, MRN and MRN2 x 4 0.35 V; NR coupled to PAD by a 40 fF MIM meets it at schematic level (0.17 V), not yet drawn. |
-| `frast_drvstage: forward MRN_T1 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T1: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MFN_T2 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MRN_T2 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MFN_T3 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MRN_T3 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MFN_T4 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MFN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MRN_T4 DB` | <= 0.3 V | 0.632 V (2.4 V, mos_ss, -40 C, Z1>PD) | MRN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
-| `frast_drvstage: forward MLP_T1 DB` | <= 0.3 V | 0.346 V (1.2 V, mos_ss, -40 C, Z0>PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises from outside in the 1.2 V mode, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. studies/wells/: MHP x 4 gives 0.32 V, GP3's hold MIMs doubled 0.28 V but MP3's gate oxide 1.56 V; not met yet. |
-| `frast_drvstage: forward MHP_T1 SB` | <= 0.3 V | 0.346 V (1.2 V, mos_ss, -40 C, Z0>PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction as MLP_T1's row. |
-| `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.303 V (2.4 V, mos_sf, 125 C, Z1>PD1) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 (Z1>PD1: path a then pulls), NN2 of the paths left off discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well (3 mV over). studies/wells/: NN2 coupled to PAD by 5 fF a unit of strength gives 0.16 V at schematic level. |
-| `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.302 V (2.4 V, mos_sf, 125 C, Z1>PD1) | Path c's MN3: the same junction as MN3_b's (2 mV over). |
-| `frast_drvstage: forward isolbox NN1_a PW-NW` | <= 0.3 V | 0.414 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | At power-up with VDD first and VDDIO ramped in 10 ns, the isolated p-wells' NWell rings sit on IOVDD, still near 0, while V09 and GN3 rise with VDD and couple the p-wells (NN1, NN2: MN2's and MN3's sources; NR) up through the big stacks' gates: each p-well forward-biases into its ring until IOVDD catches up. With the 10 us ramp it stays within the limit. Met by rings that rise with VDD (a ring on the higher of VDD and IOVDD) or by the pad's power-on sequence holding V09 until VDDIO is up. |
-| `frast_drvstage: forward isolbox NN1_b PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NN1_c PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN1_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NN2_a PW-NW` | <= 0.3 V | 0.414 V (2.4 V, mos_tt, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_a into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NN2_b PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NN2_c PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NN2_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NR_T1 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T1 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NR_T2 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T2 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NR_T3 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T3 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: forward isolbox NR_T4 PW-NW` | <= 0.3 V | 0.413 V (2.4 V, mos_sf, -40 C, power-up VDD first 10ns) | The isolated p-well NR_T4 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
-| `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.347 V (2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge after a 0 bit leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 27 mV past the limit (the held-state edges alone stay within it). studies/trackers/: the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
-| `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.347 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
-| `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.321 V (2.4 V, mos_ss, -40 C, 5.25pF PU>pattern) | Path b's MP3 in the same data pattern: the same pair as MP3_a's D-S row. |
-| `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.321 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
-| `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.334 V (2.4 V, mos_ss, -40 C, 5.25pF PU>pattern) | Path c's MP3 in the same data pattern: the same pair as MP3_a's D-S row. |
-| `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.334 V (2.4 V, mos_ss, -40 C, power-up VDD first 10ns) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
+| `frast_drvstage: forward MFN_T1 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | The tracker's diode MFN (PAD to GN3) sits in an isolated p-well on NR = min(PAD, GN3), made by MRN and MRN2. When the stage or the outside driver pulls PAD down fast from VDDIO, MRN conducts only once PAD is a threshold below GN3, and the well (55.9 um2 of nBuLay, its junction to the ring) cannot follow, so PAD's n+ drain in NR's well forward-biases. studies/wells/: packing the well (37.5 um2, the smallest the rules draw) gives 0.50 V, MRN and MRN2 x 4 0.35 V; NR coupled to PAD by a 40 fF MIM meets it at schematic level (0.17 V), not yet drawn. |
+| `frast_drvstage: forward MRN_T1 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | MRN of frast_casbias T1: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T2 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | MFN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T2 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | MRN of frast_casbias T2: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T3 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | MFN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T3 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_Z1-PD) | MRN of frast_casbias T3: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MFN_T4 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_PU1-PD) | MFN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MRN_T4 DB` | <= 0.3 V | 0.635 V (run held/2.4V_mos_ss_-40C_PU1-PD) | MRN of frast_casbias T4: the same junction (PAD's n+ in NR's well) as MFN_T1's row. |
+| `frast_drvstage: forward MLP_T1 DB` | <= 0.3 V | 0.345 V (run held/1.2V_mos_ss_-40C_PD1-PU) | The GP3 leaker MLP sits with MHP in the isolated p-well tied to GP3; its drain is VG2. When PAD rises from outside in the 1.2 V mode, GP3 is kicked above VG2 before MHP (gated by PAD) pulls it back, forward-biasing VG2's n+ into GP3's well. studies/wells/: MHP x 4 gives 0.32 V, GP3's hold MIMs doubled 0.28 V but MP3's gate oxide 1.56 V; not met yet. |
+| `frast_drvstage: forward MHP_T1 SB` | <= 0.3 V | 0.345 V (run held/1.2V_mos_ss_-40C_PD1-PU) | MHP's source (VG2) in the same GP3 well as MLP's drain: the same junction as MLP_T1's row. |
+| `frast_drvstage: forward MN3_b DB` | <= 0.3 V | 0.304 V (run held/2.4V_mos_sf_125C_Z1-PD1) | MN3's well is tied to its source NN2. When the stage lets go of a high PAD and the outside driver pulls it to 0 (Z1>PD1: path a then pulls), NN2 of the paths left off discharges through MN3 only once PAD is a threshold below GN3, so PAD's n+ drain forward-biases into NN2's well (4 mV over, within the benches' convergence tolerance of 10 mV: studies/step_control/ puts the step control's error at 6 mV at most, so the verdict is the measured value's, not a margin's). studies/wells/: NN2 coupled to PAD by 5 fF a unit of strength gives 0.16 V at schematic level. |
+| `frast_drvstage: forward MN3_c DB` | <= 0.3 V | 0.304 V (run held/2.4V_mos_sf_125C_Z1-PD1) | Path c's MN3: the same junction as MN3_b's (4 mV over, within the convergence tolerance as MN3_b's). |
+| `frast_drvstage: forward isolbox NN1_a PW-NW` | <= 0.3 V | 0.414 V (run power_up/mos_sf_-40C_VDD_first_10ns) | At power-up with VDD first and VDDIO ramped in 10 ns, the isolated p-wells' NWell rings sit on IOVDD, still near 0, while V09 and GN3 rise with VDD and couple the p-wells (NN1, NN2: MN2's and MN3's sources; NR) up through the big stacks' gates: each p-well forward-biases into its ring until IOVDD catches up. With the 10 us ramp it stays within the limit. The value is where these runs stop (the row `stop power-up VDD first 10ns`): ngspice 45 gives up at the p-well's fc*php charge step, 0.4136 V at -40 C; with the charge continuous the peaks are up to 0.429 V (-40 C), 0.413 V (27 C) and 0.376 V (125 C) (studies/powerup/, a reference, not a sign-off). Met by rings that rise with VDD (a ring on the higher of VDD and IOVDD) or by the pad's power-on sequence holding V09 until VDDIO is up. |
+| `frast_drvstage: forward isolbox NN1_b PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NN1_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN1_c PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NN1_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_a PW-NW` | <= 0.3 V | 0.414 V (run power_up/mos_fs_-40C_VDD_first_10ns) | The isolated p-well NN2_a into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_b PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NN2_b into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NN2_c PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NN2_c into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T1 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T1 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T2 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T2 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T3 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T3 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: forward isolbox NR_T4 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T4 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
+| `frast_drvstage: stop power-up VDD first 10ns` | every run to its end | 7.743 ns (run power_up/mos_fs_125C_VDD_first_10ns) | 14 of the 15 corner/temperature runs of the power-up with VDD first and VDDIO ramped in 10 ns stop with ngspice's 'Timestep too small' (7.7 to 14.4 ns of 33 ns, before the VDDIO ramp): an isolated p-well, forward-biased into its ring while IOVDD is still 0 V, reaches the voltage fc*php (0.4136 / 0.3518 / 0.2556 V at -40 / 27 / 125 C) where ngspice 45's level-1 diode steps the kit isolbox's junction-capacitance charge (its sidewall charge above fc*php is written with the bottom junction's grading; studies/powerup/ shows it on the isolbox alone and in the stage). Their stress and forward-bias maxima are those of the waveforms up to there (a lower bound; the independent deck stops at the same time). No step control or solver option tried (21, studies/powerup/) ends all 15 runs; a simulator that writes the sidewall's own charge would, or a pad that keeps the p-wells below their rings at power-up (the forward-bias rows of the isolated p-wells), which also keeps them off the step. |
+| `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.347 V (run held/2.4V_mos_ss_-40C_5.25pF_PD1-pattern) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge after a PD1 bit leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 27 mV past the limit (the held-state edges alone stay within it). studies/trackers/: the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
+| `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.347 V (run held/2.4V_mos_ss_-40C_5.25pF_PD1-pattern) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
+| `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.321 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern) | Path b's MP3 in the same data pattern: the same pair as MP3_a's D-S row (1 mV over, within the convergence tolerance of 10 mV). |
+| `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.321 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
+| `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.334 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern) | Path c's MP3 in the same data pattern: the same pair as MP3_a's D-S row. |
+| `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.334 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
 | `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |
 | `pvt: shuffled netlists mos_ff -40 C clock low` | the same figures as the canonical order | ngspice stopped at 20.03 us of 40 us (Timestep too small) | The detector bench on the cells' netlists with their elements shuffled (seed 1) stops where the canonical order runs to the end: a Newton attempt at a delay cell's output edge fails and every retry fails too, down to 1e-21 s (studies/detector_step/table.md; 2 of 5 orders at this point). Inferred, not seen inside ngspice: the PSP (OSDI) devices linearise each retry at the failed attempt's last iterate, not at the last accepted point as ngspice's own models do, so one bad attempt spoils every retry. No solver option tried removes it (cshunt, KLU, trtol, pivrel, itl4, reltol, trap each move it to another order or point). The canonical order (pex.canonical) keeps every run reproducible; a retry that restarts from the last accepted point (an ngspice change) or a detector whose edges do not regenerate within one step would meet it. |
-| `ci: wall on 2 cores` | <= 60 min | 77.9 min (clean clone, `taskset -c 0-1`; the tests 77.3 min) | Measured on 2f6c0e9, before the stage was sized for the stated load; not measured since. The pool keeps both cores busy (1.99 of 2 then), so a 2-core run is its CPU: 9205 s then, 14760 s in the last all-core run (reports/ci-cost.md), about 125 min on 2 cores. Most of it: the detector bench (20 runs of about 200 CPU s at its 1 ns step, which its codes need: studies/detector_step/) and the stage's held-state bench, now at two loads with its data pattern (2160 runs of about 2.3 CPU s at 10 ps, which its peaks need: studies/held_step/). Met by a faster simulation of the same circuits (fewer devices per run: the kit's four flip-flops are 58 % of a detector run; the four frast_casbias are a third of the stage's devices) or an ngspice whose OSDI devices cost less per step. |
-| `ci: wall on 8 cores` | <= 25 min | 32.2 min (clean clone, all 8 cores; the tests 31.7 min) | The stage at the stated load doubled its held-state bench (100 fF and 5.25 pF at every corner, temperature and mode) and added its data pattern, code bench, power-up and supply tolerances: the run's CPU went from 6709 s (cfe64b7) to 14760 s, 7.78 of 8 cores busy, so the wall follows the CPU. The stage's extracted netlist already writes each device's identical fingers once (pex.merged: 380 MOS elements to 92) and a held state is held 600 steps, not 1000. Met by the same faster simulation as the 2-core row, or by holding the light-load bench to the points where its stress peaks (the edges' figures are taken at the timing corners only). |
+| `ci: wall on 2 cores` | <= 40 min | not measured | CI now holds every sweep's decks to its committed key and simulates the fixed list (the runs of the worst figures, the detector's nominal points) instead of every sweep; its clean-clone time on 2 cores is measured into reports/ci-cost.md once the change has landed in main. |
+| `ci: wall on 8 cores` | <= 12 min | not measured | The same change, on all 8 cores: measured into reports/ci-cost.md with the 2-core run. |
 
 ## Not built
 
