@@ -4,10 +4,12 @@ and every gate's case just past its limit (which must fail) and just inside
 (which must pass)."""
 import copy
 import math
+import re
 
 import pytest
 
-from frast import agreement, spec, unmet
+from frast import agreement, cells, spec, unmet
+from frast.signoff import pex as pexmod
 from frast.assemblies.pvt import assembly as signoff
 from frast.assemblies.pvt import bench, derive, remeasure
 
@@ -136,6 +138,138 @@ def test_bench_on_shuffled_netlists_agrees_or_has_its_row(det):
     key = signoff.order_key()
     assert (key in missed) == bool(det.order())
     assert det.unmet() == [], "\n".join(det.unmet())
+
+
+# ---- the flip-flops in the decks (no simulation) -----------------------------
+
+def _netlists(tmp_path):
+    """Stand-ins for the extracted netlists: each cell's schematic ports and
+    a delay cell's labelled inner net VX, all the decks' instance lines read."""
+    out = {}
+    for cell in signoff.CELLS:
+        extra = ["VX"] if cell in bench.DELAY_CELLS.values() else []
+        out[cell] = tmp_path / f"{cell}_pex.spice"
+        out[cell].write_text(f".subckt {cell} {' '.join(cells.ports(cell) + extra)}\n.ends\n")
+    return out
+
+
+def _ideal_sampling(text):
+    """{analog node: (data node, clock, 'Q' or 'Q_N', reset)} of every
+    XSPICE d_dff of a deck whose output a dac_bridge writes, followed back
+    through its bridges and inverters: a clock 'CLK' or '~CLK', a reset
+    '~RSTB' where d_dff's (active high) reset is the kit's RESET_B inverted."""
+    models = dict(re.findall(r"^\.model (\S+) (\w+)\(", text, re.M))
+    a2d, d2a, inv, ffs = {}, {}, {}, []
+    for line in text.splitlines():
+        if not line.startswith("A"):
+            continue
+        toks = [g.split() if g else t for g, t in re.findall(r"\[([^\]]*)\]|(\S+)", line)][1:]
+        *ports, model = toks
+        kind = models[model]
+        if kind == "adc_bridge":
+            a2d.update(zip(ports[1], ports[0]))
+        elif kind == "dac_bridge":
+            d2a.update(zip(ports[1], ports[0]))
+        elif kind == "d_inverter":
+            inv[ports[1]] = ports[0]
+        elif kind == "d_dff":
+            ffs.append(ports)
+    analog = lambda d: "~" + a2d[inv[d]] if d in inv else a2d[d]
+    out = {}
+    for node, d in d2a.items():
+        for data, clk, _set, reset, q, qn in ffs:
+            if d in (q, qn):
+                out[node] = (analog(data), analog(clk), "Q" if d == q else "Q_N", analog(reset))
+    return out
+
+
+# the module's polarity (bench.py): NS is Q_N of the flip-flop on VNS, NF is Q
+# (VNF), both at the clock's falling edge; PS is Q (VPS), PF is Q_N (VPF), at
+# its rising edge; every one reset by RESET_B low
+POLARITY = {"NS": ("VNS", "~CLK", "Q_N", "~RSTB"), "NF": ("VNF", "~CLK", "Q", "~RSTB"),
+            "PS": ("VPS", "CLK", "Q", "~RSTB"), "PF": ("VPF", "CLK", "Q_N", "~RSTB")}
+
+
+def test_bench_deck_samples_with_ideal_flipflops_in_the_module_polarity(tmp_path):
+    corner = spec.value("pvt.mos_corners")[0]
+    text = bench.deck(_netlists(tmp_path), corner, spec.value("pvt.nominal_temperature"), bench.START[0], "w.txt")
+    assert _ideal_sampling(text) == POLARITY
+    # the bridges switch at VDD/2; no kit flip-flop or inverter is left, the
+    # kit's two delay gates still give the delay cells their clock edge
+    vdd = spec.value("supply.vdd")
+    adc = re.search(r"^\.model \S+ adc_bridge\((.*)\)$", text, re.M).group(1)
+    assert f"in_low={vdd / 2:g}" in adc and f"in_high={vdd / 2:g}" in adc
+    assert "sg13g2_dfrbp" not in text and "sg13g2_inv" not in text
+    gates = re.findall(r"^X\S+ (\S+) (\S+) VDD VSS sg13g2_dlygate4sd3_1$", text, re.M)
+    assert gates == [("CLKA", "CLK"), ("CLKD", "CLKA")]
+    assert f"tran {spec.value('detector.bench_step'):.3e} " in text
+
+
+@pytest.mark.parametrize("edit", ["NS on Q", "N on the rising edge", "PF on Q"])
+def test_a_deck_with_a_flipflop_wired_otherwise_is_caught(tmp_path, edit):
+    corner = spec.value("pvt.mos_corners")[0]
+    text = bench.deck(_netlists(tmp_path), corner, spec.value("pvt.nominal_temperature"), bench.START[0], "w.txt")
+    old, new = {"NS on Q": ("DRST DQNS DNS ", "DRST DNS DQNS "),
+                "N on the rising edge": ("AFNF DVNF DCLKB ", "AFNF DVNF DCLK "),
+                "PF on Q": ("DRST DQPF DPF ", "DRST DPF DQPF ")}[edit]
+    assert text.count(old) == 1
+    assert _ideal_sampling(text.replace(old, new)) != POLARITY
+
+
+def _kit_instances(text, cell):
+    """{instance: {port: node}} of a kit cell's instances in a deck, its
+    ports from the kit's own netlist."""
+    ports = pexmod.ports(bench.kit_stdcells(), cell)
+    return {t[0]: dict(zip(ports, t[1:-1])) for t in (l.split() for l in text.splitlines())
+            if t and t[-1] == cell}
+
+
+def test_independent_deck_has_the_kit_flipflops_on_their_own_supply(tmp_path):
+    nets = _netlists(tmp_path)
+    corner = spec.value("pvt.mos_corners")[0]
+    text = remeasure.deck(nets, corner, spec.value("pvt.nominal_temperature"))
+    supply = dict(re.findall(r"^(VSUP|VFF) (\S+) 0 ", text, re.M))
+    ffs = _kit_instances(text, "sg13g2_dfrbp_1")
+    inverters = _kit_instances(text, "sg13g2_inv_1")
+    assert len(ffs) == 4 and len(inverters) == 1
+    assert {p["VDD"] for p in [*ffs.values(), *inverters.values()]} == {supply["VFF"]}
+    assert supply["VFF"] != supply["VSUP"]
+    # VSUP feeds the circuit the bench keeps: the bias, the delay cells and the
+    # clock's delay gates, and nothing else
+    fed = sorted(t[0] for t in (l.split() for l in text.splitlines())
+                 if t and t[0].startswith("X") and supply["VSUP"] in t[1:-1])
+    assert fed == sorted(["XBN", "XBP", *bench.DELAY_CELLS, "XG1", "XG2"])
+    # the kit's flip-flops in the bench's polarity: NS is Q_N of the one on VNS, ...
+    clk = {i["Y"]: "~" + i["A"] for i in inverters.values()}
+    found = {}
+    for p in ffs.values():
+        for pin in ("Q", "Q_N"):
+            if p[pin] in POLARITY:
+                found[p[pin]] = (p["D"], clk.get(p["CLK"], p["CLK"]), pin, "~" + p["RESET_B"])
+    assert found == POLARITY
+    # the clocking current of both, the flip-flops' apart; the idle deck's too
+    assert re.search(r"^meas tran iavg AVG i\(VSUP\)", text, re.M)
+    assert re.search(r"^meas tran iff AVG i\(VFF\)", text, re.M)
+    idle = remeasure.idle_deck(nets, corner, spec.value("pvt.nominal_temperature"))
+    assert "print i(VSUP) i(VFF)" in idle and re.search(r"^VC CLK 0 0$", idle, re.M)
+    assert f"tran {spec.value('detector.step'):.3e} " in text
+
+
+def test_a_flipflop_on_the_detector_supply_is_caught(tmp_path):
+    text = remeasure.deck(_netlists(tmp_path), spec.value("pvt.mos_corners")[0], spec.value("pvt.nominal_temperature"))
+    bad = text.replace("RSTB VDDFF VSS sg13g2_dfrbp_1", "RSTB VDD VSS sg13g2_dfrbp_1", 1)
+    assert bad != text
+    assert len({p["VDD"] for p in _kit_instances(bad, "sg13g2_dfrbp_1").values()}) == 2
+
+
+def test_independent_deck_reads_the_flipflops_share(tmp_path):
+    tran = tmp_path / "remeasure.log"
+    tran.write_text("iavg                =  -2.75e-06 from=  1e-05 to=  4e-05\n"
+                    "iff                 =  -1.5e-08 from=  1e-05 to=  4e-05\n")
+    assert remeasure.read(tran) == {"clocking current": 2.75e-06, "flip-flops clocking current": 1.5e-08}
+    idle = tmp_path / "idle.log"
+    idle.write_text("No. of Data Rows : 1\ni(vsup) = -4.38e-06\ni(vff) = -2.0e-09\n")
+    assert remeasure.read(idle) == {"idle current": 4.38e-06, "flip-flops idle current": 2.0e-09}
 
 
 def test_comparator_reference_cut_gives_a_wrong_code(det):

@@ -193,14 +193,8 @@ def _run_point(netlists, point, step, reltol, run_dir, extra, edit, idle):
     return out
 
 
-def label(point):
-    c, t, s = point
-    return f"{c} {t:g} C {s}"
-
-
-def folder(point):
-    c, t, s = point
-    return f"{c}_{t:g}_{s.replace(' ', '_')}"
+# a point's name in text and its run folder's, as the bench names them
+label, folder = bench.label, bench.folder
 
 
 def _rel_excess(a, b, rel, absol):

@@ -13,12 +13,15 @@ TABLE1 = HERE / "table1.toml"
 # model-following bench (the cells declare it: dly.py).  gear with reltol
 # 1e-4 for the slow VX ramps; rshunt (1 TOhm from every node, 0.6 pA at VN
 # against the bias divider's 55 nA) keeps VN and VP from floating.
-# At some element orders ngspice stops with "Timestep too small" (the order
-# step, frast/assemblies/pvt/assembly.py, and studies/detector_step/): a
-# Newton attempt at a delay cell's output edge fails and so does every
-# retry down to 1e-21 s.  No option tried removes it, each only moves it to
-# another order or point: cshunt, KLU, trtol, pivrel, itl4, reltol, trap.
-# The canonical order (pex.canonical) runs every point to the end.
+# With the kit's flip-flops in the circuit, ngspice stopped with "Timestep
+# too small" at some element orders (studies/detector_step/): a Newton
+# attempt at a delay cell's output edge failed and so did every retry down
+# to 1e-21 s.  No option tried removed it, each only moved it to another
+# order or point: cshunt, KLU, trtol, pivrel, itl4, reltol, trap.  The bench's
+# flip-flops are ideal now and every order tried runs to the end
+# (studies/detector_ideal/); the independent deck still simulates the kit's,
+# on the canonical netlists (pex.canonical), where every point has run to
+# the end.
 SOLVER = ".option method=gear reltol=1e-4 rshunt=1e12"
 
 

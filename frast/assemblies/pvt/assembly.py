@@ -1,7 +1,11 @@
 """The dual PVT variation detector, an assembly of five cells (2×VDD output
 buffer paper, Section II-A, Fig. 2, Table I): two frast_pvtbias (VN, VP)
 and the four delay cells, simulated together on their extracted netlists
-with the kit's flip-flops.
+with the kit's delay gates on the clock and ideal flip-flops (bench.py);
+the independent deck re-simulates the nominal temperature's corners with
+the kit's flip-flops on a supply of their own (remeasure.py), which must
+capture the same codes and whose current is reported apart
+(flipflop_share()).
 
 The flow (frast.flow.Assembly) runs it like a cell: the cells' netlists,
 then STEPS (the derivation of the capacitors, the dual-detector bench, its
@@ -135,8 +139,12 @@ def remeasure_(a):
       its own waveforms (remeasure.raw_deck), and its idle current from the
       independent deck's operating point.
     - At the nominal temperature, every corner: the independent deck also
-      simulates the circuit anew: rows '(re-simulated)'; they show the
-      bench simulates the circuit it says."""
+      simulates the circuit anew, with the kit's flip-flops where the
+      bench has ideal ones: rows '(re-simulated)'; they show the bench
+      simulates the circuit it says and that the kit's flip-flops capture
+      the codes the ideal ones read.  The clocking and idle currents are
+      the detector's without its flip-flops on both sides (the deck's kit
+      flip-flops are on VFF: flipflop_share())."""
     t_nom = spec.value("pvt.nominal_temperature")
     runs = [r for r in a.bench() if r.start == bench.START[0]]
     where = lambda r: a.root / "remeasure" / f"{r.corner}_{r.temp:g}"
@@ -177,6 +185,24 @@ def remeasure_(a):
     return out
 
 
+def flipflop_share(a):
+    """{corner: (clocking A, idle A)} of the kit's flip-flops and their
+    clock inverter at the nominal temperature, from the independent deck
+    (their own supply VFF: remeasure.deck()), read from its logs: the part
+    of the detector's current the bench's ideal flip-flops leave out."""
+    out = {}
+    t_nom = spec.value("pvt.nominal_temperature")
+    for row in a.remeasure():
+        corner = row.key.split()[0]
+        if row.key == f"{corner} {t_nom:g} C clocking current (re-simulated)":
+            clocking = remeasure.read(row.log).get("flip-flops clocking current")
+            out[corner] = (clocking, out.get(corner, (None, None))[1])
+        elif row.key == f"{corner} {t_nom:g} C idle current":
+            idle = remeasure.read(row.log).get("flip-flops idle current")
+            out[corner] = (out.get(corner, (None, None))[0], idle)
+    return out
+
+
 def damage_(a):
     """frast_ndly with its comparator's reference cut: the kit's LVS must
     see it (the cell's own damages) and the detector must give a wrong
@@ -205,9 +231,11 @@ def shuffled_netlists(a):
 
 
 def order_point():
-    """Where the shuffled order stops ngspice ("Timestep too small",
-    studies/detector_step/): the corner fast on both sides, the lowest
-    temperature, from the clock low."""
+    """Where shuffled orders stopped ngspice ("Timestep too small") while
+    the bench simulated the kit's flip-flops (studies/detector_step/; with
+    the ideal ones five orders run to the end there, studies/detector_ideal/):
+    the corner fast on both sides, the lowest temperature, from the clock
+    low."""
     fast, = set(derive.classes("n")["fast"]) & set(derive.classes("p")["fast"])
     return fast, min(spec.value("pvt.temperatures")), bench.START[0]
 
@@ -225,7 +253,7 @@ def order_(a):
     not finish says where it stopped."""
     c, t, s = order_point()
     base, = (r for r in a.bench() if (r.corner, r.temp, r.start) == (c, t, s))
-    r = bench.simulate(shuffled_netlists(a), c, t, s, a.root / "order" / f"{c}_{t:g}_{s.replace(' ', '_')}")
+    r = bench.simulate(shuffled_netlists(a), c, t, s, a.root / "order" / bench.folder((c, t, s)))
     return [x for x in r.failures if x.startswith("ngspice stopped")] or bench.disagreements(base, r)
 
 

@@ -5,13 +5,22 @@ Run by the detector assembly (python3 -m frast.flow pvt).
 Paper: 2×VDD output buffer paper, Section II-A, Fig. 2,
 Table I (reconstructed in table1.toml).  Two frast_pvtbias (VN, VP), the N
 detector's frast_ndly (C_N1) and frast_ndly2 (C_N2), the P detector's
-frast_pdly and frast_pdly2, all kpex-extracted; the kit's flip-flops
-(sg13g2_dfrbp_1) capture VNS, VNF at the clock's falling edge (the end of the
-N cells' half period) through the kit's inverter, VPS, VPF at its rising
-edge, taken as instances from the kit's own netlist (libs.ref/sg13g2_stdcell/
-spice), never copied.  The delay cells see the clock through two of the
-kit's delay gates (sg13g2_dlygate4sd3_1), so each flip-flop has sampled
+frast_pdly and frast_pdly2, all kpex-extracted.  The delay cells see the
+clock through two of the kit's delay gates (sg13g2_dlygate4sd3_1, taken as
+instances from the kit's own netlist, libs.ref/sg13g2_stdcell/spice, never
+copied): they shape the cells' input edge, and each flip-flop has sampled
 before the cells reset.
+
+The four flip-flops are ideal (XSPICE: flipflops()): they sample VNS, VNF
+at the clock's falling edge (the end of the N cells' half period, as the
+kit's inverter gave the kit's flip-flops) and VPS, VPF at its rising edge,
+at VDD/2, and write NS NF PS PF back as analog nodes.  The kit's
+flip-flops (sg13g2_dfrbp_1) were 57 % of a run's CPU and needed every step
+1 ns long (at 2 and 5 ns ngspice flipped a latch: studies/detector_step/);
+the ideal ones give the same codes and verdicts at every point and let the
+bench take detector.bench_step (studies/detector_ideal/).  The independent
+deck (remeasure.deck()) still simulates the kit's flip-flops at the nominal
+temperature's corners and must read the same codes.
 
 Polarity: a delay cell's OUT goes high while its VX is below the reference
 (frast_ndly's VNS pulses high once VN1 crosses VN; frast_pdly's VPS goes low
@@ -25,9 +34,11 @@ read a quarter period after each period's P capture, from the second period
 on (the first P capture follows the operating point, not a charge), and must
 be the same on detector.stable_periods consecutive periods.  The five MOS
 corners at every temperature; at the nominal temperature once more from the
-clock high (the other held state).  Largest step detector.step: with 10 ns
-steps ngspice flipped the kit flip-flop's latch while its clock was still
-(found by a bench that read impossible codes, NS = NF = 1).
+clock high (the other held state).  Largest step detector.bench_step.
+
+Currents: VDD feeds the bias, the delay cells and the clock's delay gates:
+the clocking and idle currents are the detector's without its flip-flops
+(the kit flip-flops' own share is the independent deck's, on their supply).
 """
 import re
 from dataclasses import dataclass, field
@@ -87,12 +98,47 @@ def instance(name, cell, netlist, nets):
     return f"{name} " + " ".join(nets.get(p) or inner(name, p) for p in ports) + f" {cell}"
 
 
-def deck(netlists, corner, temp, start, out_file, idle=False):
-    """The detector deck: netlists {cell: extracted netlist}."""
+# ideal sampling (XSPICE): the delay of its bridges, inverters and
+# flip-flops, the least that matters next to the clock's edge, so the N and
+# P flip-flops capture at the clock's own VDD/2 crossings, long before the
+# delay gates pass the edge on to the delay cells (CLKD)
+DIGITAL_DELAY = 1e-12
+
+
+def flipflops():
+    """The four flip-flops, ideal (XSPICE): adc_bridge at VDD/2 on the
+    delay cells' outputs, the clock and the reset; d_dff (its reset active
+    high: the kit's RESET_B inverted); the N flip-flops on the inverted
+    clock (the falling-edge capture the kit's inverter gave); dac_bridge
+    back to the analog nodes NS NF PS PF.  Polarity as the module says: NS
+    is Q_N of the flip-flop on VNS, NF is Q (VNF), PS is Q (VPS), PF is
+    Q_N (VPF); d_dff's ports: D CLK SET RESET Q Q_N."""
+    vdd = spec.value("supply.vdd")
+    d = f"{DIGITAL_DELAY:.0e}"
+    return ["AADC [VNS VNF VPS VPF CLK RSTB] [DVNS DVNF DVPS DVPF DCLK DRSTB] ff_adc",
+            "ACI DCLK DCLKB ff_inv",
+            "ARST DRSTB DRST ff_inv",
+            "AFNS DVNS DCLKB NULL DRST DQNS DNS ff",
+            "AFNF DVNF DCLKB NULL DRST DNF DQNF ff",
+            "AFPS DVPS DCLK NULL DRST DPS DQPS ff",
+            "AFPF DVPF DCLK NULL DRST DQPF DPF ff",
+            "ADAC [DNS DNF DPS DPF] [NS NF PS PF] ff_dac",
+            f".model ff_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={d} fall_delay={d})",
+            f".model ff_inv d_inverter(rise_delay={d} fall_delay={d})",
+            f".model ff d_dff(clk_delay={d} set_delay={d} reset_delay={d} ic=0)",
+            f".model ff_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+            f"t_rise={spec.value('detector.clock_edge'):.0e} t_fall={spec.value('detector.clock_edge'):.0e})"]
+
+
+def deck(netlists, corner, temp, start, out_file, idle=False, step=None, flipflops=flipflops):
+    """The detector deck: netlists {cell: extracted netlist}; every step
+    `step` long at the most (detector.bench_step unless given);
+    flipflops() the lines of the four flip-flops that write NS NF PS PF
+    (the ideal ones unless given: a study's kit flip-flops)."""
     vdd = spec.value("supply.vdd")
     T = 1 / spec.value("detector.clock")
     edge = spec.value("detector.clock_edge")
-    step = spec.value("detector.step")
+    step = step or spec.value("detector.bench_step")
     tend = spec.value("detector.periods") * T
     lines = [f"* dual PVT detector, {corner}, {temp:g} C, from the {start}",
              f".lib {kit.path('libs.tech/ngspice/models/cornerMOSlv.lib')} {corner}",
@@ -117,14 +163,10 @@ def deck(netlists, corner, temp, start, out_file, idle=False):
         cell = DELAY_CELLS[inst]
         lines.append(instance(inst, cell, netlists[cell],
                               {"IN": inp, ref: ref, "OUT": out, "VDD": "VDD", "VSS": "VSS"}))
+    # the kit's delay gates shape the delay cells' input edge (CLKD)
     lines += ["XD1 CLKA CLK VDD VSS sg13g2_dlygate4sd3_1",
-              "XD2 CLKD CLKA VDD VSS sg13g2_dlygate4sd3_1",
-              "XCI CLKB CLK VDD VSS sg13g2_inv_1",
-              # sg13g2_dfrbp_1: Q Q_N CLK D RESET_B VDD VSS
-              "XFNS QNS NS CLKB VNS RSTB VDD VSS sg13g2_dfrbp_1",
-              "XFNF NF QNF CLKB VNF RSTB VDD VSS sg13g2_dfrbp_1",
-              "XFPS PS QPS CLK VPS RSTB VDD VSS sg13g2_dfrbp_1",
-              "XFPF QPF PF CLK VPF RSTB VDD VSS sg13g2_dfrbp_1"]
+              "XD2 CLKD CLKA VDD VSS sg13g2_dlygate4sd3_1"]
+    lines += flipflops()
     ctl = [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
            "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if idle:
@@ -265,11 +307,23 @@ def points(quick=False):
     return out + [(c, nominal, START[1]) for c in spec.value("pvt.mos_corners")]
 
 
+def label(point):
+    """A point's name in text: <corner> <temperature> C <start>."""
+    c, t, s = point
+    return f"{c} {t:g} C {s}"
+
+
+def folder(point):
+    """A point's run folder: <corner>_<temperature>_<start>, the start's words joined by _."""
+    c, t, s = point
+    return f"{c}_{t:g}_{s.replace(' ', '_')}"
+
+
 def run_all(netlists, run_dir, quick=False):
     """Every point's run, side by side in the one pool."""
     def one(p):
         c, t, s = p
-        r = simulate(netlists, c, t, s, Path(run_dir) / f"{c}_{t:g}_{s.replace(' ', '_')}")
+        r = simulate(netlists, c, t, s, Path(run_dir) / folder(p))
         print(f"[pvt bench] {c} {t:g} C from the {s}: codes {r.codes} {check(r) or 'ok'}", flush=True)
         return r
     return runner.fanout(one, points(quick))

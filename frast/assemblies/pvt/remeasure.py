@@ -7,6 +7,15 @@ each delay cell's crossing (WHEN its VX meets its reference, after its
 input's edge in the last period), each comparator's switching point (VX
 and the reference FIND ... WHEN its OUT crosses VDD/2) and the clocking
 supply current (AVG).
+
+The clocking and idle currents are the detector's without its flip-flops:
+VDD feeds the bias, the delay cells and the clock's two delay gates, as in
+the bench, whose flip-flops are ideal (XSPICE, no supply).  deck() keeps
+the kit's flip-flops (sg13g2_dfrbp_1, and the kit inverter that gives the N
+flip-flops the falling edge) on a supply of their own, VFF: they must
+capture the codes the bench's ideal ones read, and VFF's mean current is
+their share, reported apart ('flip-flops clocking current', and 'flip-flops
+idle current' from the idle deck).
 Two decks measure the same way (measures()):
 - raw_deck(): the .meas lines over a bench run's own waveforms (its raw
   file, ngspice's `load`), at every corner and temperature: the figures
@@ -15,8 +24,8 @@ Two decks measure the same way (measures()):
   waveforms);
 - deck(): the circuit written anew (instances, sources, supplies, the
   same solver options) and simulated, at the nominal temperature's
-  corners: a bench deck that simulates another circuit than it says
-  disagrees there.
+  corners, with the kit's flip-flops at their step (detector.step): a
+  bench deck that simulates another circuit than it says disagrees there.
 The idle current is the same circuit's operating point with the clock
 held low (idle_deck()), at every point.  run*() only run the decks;
 read() takes the figures back from a deck's log, so that agreement with
@@ -49,7 +58,8 @@ def deck(netlists, corner, temp):
            f".temp {temp:g}", ".option method=gear reltol=1e-4 rshunt=1e12",
            f".include {kit.path('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"]
     out += [f".include {Path(p).resolve()}" for p in netlists.values()]
-    out += [f"VSUP VDD 0 {vdd}", "VGND VSS 0 0",
+    # VFF: the kit's flip-flops and their clock inverter apart from VSUP
+    out += [f"VSUP VDD 0 {vdd}", f"VFF VDDFF 0 {vdd}", "VGND VSS 0 0",
             f"VC CLK 0 PULSE(0 {vdd} {T / 2:.6e} {tr:.3e} {tr:.3e} {T / 2 - tr:.6e} {T:.6e})",
             f"VR RSTB 0 PWL(0 0 {T / 100:.4e} 0 {T / 100 + tr:.4e} {vdd})"]
     for name, ref in (("XBN", "VN"), ("XBP", "VP")):
@@ -62,12 +72,14 @@ def deck(netlists, corner, temp):
         out.append(f"{name} " + " ".join(nets.get(p, f"{name}_{p}") for p in _ports(netlists[cell], cell))
                    + f" {cell}")
     out += ["XG1 CLKA CLK VDD VSS sg13g2_dlygate4sd3_1", "XG2 CLKD CLKA VDD VSS sg13g2_dlygate4sd3_1",
-            "XG3 CLKB CLK VDD VSS sg13g2_inv_1",
-            "XQ1 A1 NS CLKB VNS RSTB VDD VSS sg13g2_dfrbp_1", "XQ2 NF A2 CLKB VNF RSTB VDD VSS sg13g2_dfrbp_1",
-            "XQ3 PS A3 CLK VPS RSTB VDD VSS sg13g2_dfrbp_1", "XQ4 A4 PF CLK VPF RSTB VDD VSS sg13g2_dfrbp_1"]
+            "XG3 CLKB CLK VDDFF VSS sg13g2_inv_1",
+            "XQ1 A1 NS CLKB VNS RSTB VDDFF VSS sg13g2_dfrbp_1", "XQ2 NF A2 CLKB VNF RSTB VDDFF VSS sg13g2_dfrbp_1",
+            "XQ3 PS A3 CLK VPS RSTB VDDFF VSS sg13g2_dfrbp_1", "XQ4 A4 PF CLK VPF RSTB VDDFF VSS sg13g2_dfrbp_1"]
+    # the kit's flip-flops need every step this short (studies/detector_step/)
     step = spec.value("detector.step")
     out += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}", "set num_threads=1",
-            f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *measures("VSUP"), "quit", ".endc", ".end"]
+            f"tran {step:.3e} {n * T:.6e} 0 {step:.3e}", *measures("VSUP"),
+            f"meas tran iff AVG i(VFF) FROM={T:.6e} TO={n * T:.6e}", "quit", ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -123,9 +135,11 @@ def read(log):
     """{figure: value} of what one deck's log holds: from the transient deck
     'codes' (one per read period), 'crossing <inst>' (s, None: no crossing
     in the half period), 'switching point <inst>' (V, VX minus its
-    reference; None without a crossing) and 'clocking current' (A); from the
-    idle deck 'idle current' (A).  A figure is absent where the log lacks
-    one of its measures (neither a value nor ngspice's 'failed')."""
+    reference; None without a crossing), 'clocking current' (A, VDD: the
+    detector without its flip-flops) and 'flip-flops clocking current' (A,
+    VFF); from the idle deck 'idle current' and 'flip-flops idle current'.
+    A figure is absent where the log lacks one of its measures (neither a
+    value nor ngspice's 'failed')."""
     m = _results(Path(log).read_text(errors="replace"))
     vdd = spec.value("supply.vdd")
     out = {}
@@ -143,10 +157,10 @@ def read(log):
         out[f"crossing {name}"] = crossing
         if vx in m and vr in m:
             out[f"switching point {name}"] = None if None in (m[vx], m[vr], crossing) else m[vx] - m[vr]
-    if "iavg" in m:
-        out["clocking current"] = None if m["iavg"] is None else -m["iavg"]
-    if "i(vsup)" in m:
-        out["idle current"] = None if m["i(vsup)"] is None else -m["i(vsup)"]
+    for name, figure in (("iavg", "clocking current"), ("iff", "flip-flops clocking current"),
+                         ("i(vsup)", "idle current"), ("i(vff)", "flip-flops idle current")):
+        if name in m:
+            out[figure] = None if m[name] is None else -m[name]
     return out
 
 
@@ -158,13 +172,19 @@ def run(netlists, corner, temp, run_dir):
     return runner.run(["ngspice", "-b", "remeasure.spice"], run_dir, "remeasure.log").log
 
 
+def idle_deck(netlists, corner, temp):
+    """deck() with the clock held low: its operating point, the currents of
+    VSUP (the detector without its flip-flops) and VFF (the kit's
+    flip-flops and their clock inverter)."""
+    idle = re.sub(r"^VC CLK 0 PULSE\(.*$", "VC CLK 0 0", deck(netlists, corner, temp), flags=re.M)
+    return re.sub(r"^tran .*?(?=^quit)", "op\nprint i(VSUP) i(VFF)\n", idle, flags=re.M | re.S)
+
+
 def run_idle(netlists, corner, temp, run_dir):
-    """The same circuit with the clock held low, its operating point; its log."""
+    """idle_deck() run in run_dir; its log."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    idle = re.sub(r"^VC CLK 0 PULSE\(.*$", "VC CLK 0 0", deck(netlists, corner, temp), flags=re.M)
-    idle = re.sub(r"^tran .*?(?=^quit)", "op\nprint i(VSUP)\n", idle, flags=re.M | re.S)
-    (run_dir / "idle.spice").write_text(idle)
+    (run_dir / "idle.spice").write_text(idle_deck(netlists, corner, temp))
     return runner.run(["ngspice", "-b", "idle.spice"], run_dir, "idle.log").log
 
 

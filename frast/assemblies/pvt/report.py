@@ -5,8 +5,11 @@ capacitors and their margins); the code per corner, temperature and start
 with the skewed inverters' currents relative to the typical corner at the
 nominal temperature, so a reader sees that a slow code means slow devices;
 each delay cell's crossing time per corner; the supply current idle and
-clocking; each comparator's switching point; the independent re-measure and
-the damaged-reference run.
+clocking (the detector without its flip-flops: the bias, the delay cells and
+the clock's two delay gates; the bench's flip-flops are ideal) and, apart,
+the kit flip-flops' share from the independent deck (their own supply);
+each comparator's switching point; the independent re-measure and the
+damaged-reference run.
 """
 from pathlib import Path
 
@@ -40,8 +43,12 @@ def write(det, path=REPORT):
     out = ["# The PVT variation detectors", "",
            "Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I "
            "(reconstructed in frast/assemblies/pvt/table1.toml). Written by `python3 -m frast.flow`; "
-           "every simulation on kpex-extracted netlists of the cells below, the kit's "
-           "flip-flops, inverter and delay gates from its own netlist.", "",
+           "every simulation on kpex-extracted netlists of the cells below and the kit's two delay gates on "
+           "the clock (from its own netlist). The bench's flip-flops are ideal (XSPICE adc_bridge, d_dff, "
+           "dac_bridge; largest step "
+           f"{spec.value('detector.bench_step') * 1e9:g} ns, studies/detector_ideal/); the independent deck "
+           "re-simulates the nominal temperature's corners with the kit's sg13g2_dfrbp_1 and inverter "
+           f"(largest step {spec.value('detector.step') * 1e9:g} ns), which must capture the same codes.", "",
            "## Cells", "", "| cell | what | area (um) | devices |", "|---|---|---|---|"]
     what = {"frast_pvtbias": "VN or VP: two diode pMOS, bulks on their sources",
             "frast_ndly": "N-Delay Cell 1 (C_N1)", "frast_ndly2": "N-Delay Cell 2 (C_N2)",
@@ -80,7 +87,9 @@ def write(det, path=REPORT):
             "Time from each delay cell's input edge to its VX crossing its reference in the last "
             "period (us; '-': no crossing in the half period, the slow side of that cell); supply "
             "current from VDD (uA) with the clock held low (idle) and clocking (mean over the read "
-            "periods); each comparator's switching point, VX minus its reference when OUT crosses "
+            "periods): the detector without its flip-flops (the bias, the delay cells, the clock's two "
+            "delay gates; the kit flip-flops' share is the next table's); each comparator's switching "
+            "point, VX minus its reference when OUT crosses "
             f"VDD/2 (mV; window {spec.value('detector.threshold_window') * 1e3:g} mV).", "",
             "| corner | temperature | VN1 | VN2 | VP1 | VP2 | idle | clocking | switching points |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -90,6 +99,15 @@ def write(det, path=REPORT):
         th = ", ".join(f"{bench.DELAY_CELLS[k]} {v * 1e3:+.1f}" for k, v in r.threshold.items())
         out.append(f"| {r.corner} | {r.temp:g} C | " + " | ".join(_us(r.crossing.get(k)) for k in bench.DELAY_CELLS)
                    + f" | {r.i_idle * 1e6:.2f} | {r.i_clocking * 1e6:.2f} | {th} |")
+    from .assembly import flipflop_share
+    share = flipflop_share(det)
+    out += ["", f"## The kit flip-flops' share ({t_nom:g} C, the independent deck)", "",
+            "The four sg13g2_dfrbp_1 and the kit inverter on the N flip-flops' clock, on a supply of "
+            "their own (VFF) in the independent deck's re-simulation: what the detector's current adds "
+            "with the kit's flip-flops in place of the bench's ideal ones (nA).", "",
+            "| corner | clocking | idle |", "|---|---|---|"]
+    for corner, (clocking, idle) in share.items():
+        out.append(f"| {corner} | " + " | ".join("-" if v is None else f"{v * 1e9:.2f}" for v in (clocking, idle)) + " |")
     out += ["", "## Re-measured by an independent deck (frast/assemblies/pvt/remeasure.py)", "",
             "| figure | bench | independent | |", "|---|---|---|---|"]
     for row in det.remeasure():

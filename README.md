@@ -38,8 +38,8 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Tabl
 | `derive.py` | `python3 -m frast.assemblies.pvt.derive`: measures the skewed inverters' currents (ngspice, every MOS corner and temperature), evaluates the paper's (4) and (8) (empty for this kit: it needs a 2x spread between corners) and the crossing criterion (4'), (8') the comparators apply, chooses C_N1, C_N2, C_P1, C_P2 with their margins at cap_cmim's own corners, and writes `caps.toml` and `derivation.md` |
 | `caps.toml` | the chosen MIM sizes: the delay cells draw them, their schematics state them, CI regenerates the file and compares |
 | `table1.toml` | Table I reconstructed from the text: corner to NS NF PS PF |
-| `bench.py` | the dual detector on kpex-extracted cells with the kit's flip-flops (instances from its own netlist) at 100 kHz: every corner and temperature, the code on three consecutive periods |
-| `remeasure.py` | the independent deck: the codes, crossings, switching points and clocking current by ngspice's `.meas`, over every bench run's own waveforms (its raw file: a detector run costs about 200 CPU seconds, and the same netlist with the same settings gives the same waveforms), and the circuit written anew and simulated at every corner of the nominal temperature; the idle current from its own operating point |
+| `bench.py` | the dual detector on kpex-extracted cells at 100 kHz, the kit's two delay gates on the clock (instances from its own netlist) and ideal flip-flops (XSPICE adc_bridge, d_dff, dac_bridge; NS is Q_N, NF Q, PS Q, PF Q_N) at its step `detector.bench_step`: every corner and temperature, the code on three consecutive periods; its clocking and idle currents are the detector's without its flip-flops |
+| `remeasure.py` | the independent deck: the codes, crossings, switching points and clocking current by ngspice's `.meas`, over every bench run's own waveforms (its raw file: the same netlist with the same settings gives the same waveforms), and the circuit written anew and simulated at every corner of the nominal temperature with the kit's flip-flops (sg13g2_dfrbp_1 and its inverter, at `detector.step`), which must capture the bench's codes; they sit on a supply of their own (VFF), so its VDD current is the bench's circuit's and VFF's is the flip-flops' share, reported apart; the idle current from its own operating point |
 | `assembly.py`, `report.py` | the declaration (cells, steps, figures and targets of its UNMET rows) and `reports/pvt_detector.md` |
 | `dly.py`, `dly_vectors.vh` | the drawing and the vector source the four delay cells share |
 
@@ -86,13 +86,14 @@ Each tool run's CPU time (wait4: the tool and its children) and each step's own 
 - an extracted netlist writes a device's identical fingers once, with the kit model's multiplier (`pex.merged`: exact in a capacitance-only extraction, where a device's fingers share their nodes): the stage's 380 MOS elements are 92;
 - runs from one start state at one PVT point share one operating-point hint (the held-state bench's 30 transitions start from 6 states: `sim.op_deck` reduces each deck to the same text, run once);
 - a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
-- the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a detector run is about 200 CPU seconds).
+- the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a run with the kit's flip-flops is about 200 CPU seconds);
+- the detector's bench samples with ideal flip-flops (XSPICE) at a 10 ns step: at every point the same codes and verdicts as a 0.25 ns reference, crossings within 0.5 ns, for 0.09 of the CPU of the bench with the kit's flip-flops at 1 ns (`studies/detector_ideal/`); the kit's flip-flops stay in the independent deck's five re-simulations.
 
-Not cut, because the comparison says the figures need them: the held-state bench's 10 ps step (`studies/held_step/`: at 20 ps stress and forward-bias peaks of fast PAD edges read up to 73 mV low) and the detector's 1 ns step (`studies/detector_step/`: at 2 and 5 ns a flip-flop bit flips at some points).
+Not cut, because the comparison says the figures need them: the held-state bench's 10 ps step (`studies/held_step/`: at 20 ps stress and forward-bias peaks of fast PAD edges read up to 73 mV low) and the 1 ns step wherever the kit's flip-flops are simulated (`studies/detector_step/`: at 2 and 5 ns a flip-flop bit flips at some points).
 
 ## Reproducible extraction
 
-kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature, where 2 of 5 orders stopped ngspice with "Timestep too small". Each holds its figures to the bench's within the re-measure tolerances. The detector's does not meet it: the shuffled order stops at 20 us of 40 us, an UNMET.md row with why (a Newton attempt at a delay cell's output edge fails and every retry with it; no solver option tried removes it, each moves it: `frast/assemblies/pvt/__init__.py`, `studies/detector_step/`, which also shows the detector needs its 1 ns step: at 2 and 5 ns a flip-flop bit flips at some points). The canonical order runs every point to the end, the same way every time.
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature, where 2 of 5 orders stopped ngspice with "Timestep too small" while the bench simulated the kit's flip-flops (a Newton attempt at a delay cell's output edge failed and every retry with it; no solver option tried removed it, each moved it: `frast/assemblies/pvt/__init__.py`, `studies/detector_step/`). Each holds its figures to the bench's within the re-measure tolerances. With the bench's flip-flops ideal, five shuffled orders run to the end there with the canonical order's figures (`studies/detector_ideal/`). The canonical order runs every point to the end, the same way every time.
 
 ## The spec
 

@@ -1,6 +1,6 @@
 # The PVT variation detectors
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed in frast/assemblies/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below, the kit's flip-flops, inverter and delay gates from its own netlist.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, Table I (reconstructed in frast/assemblies/pvt/table1.toml). Written by `python3 -m frast.flow`; every simulation on kpex-extracted netlists of the cells below and the kit's two delay gates on the clock (from its own netlist). The bench's flip-flops are ideal (XSPICE adc_bridge, d_dff, dac_bridge; largest step 10 ns, studies/detector_ideal/); the independent deck re-simulates the nominal temperature's corners with the kit's sg13g2_dfrbp_1 and inverter (largest step 1 ns), which must capture the same codes.
 
 ## Cells
 
@@ -50,25 +50,37 @@ Currents relative to mos_tt at 27 C (I_NS for the N detector, I_PS for the P det
 
 ## Crossing times, supply current, comparators (27 C and the others, clock low start)
 
-Time from each delay cell's input edge to its VX crossing its reference in the last period (us; '-': no crossing in the half period, the slow side of that cell); supply current from VDD (uA) with the clock held low (idle) and clocking (mean over the read periods); each comparator's switching point, VX minus its reference when OUT crosses VDD/2 (mV; window 20 mV).
+Time from each delay cell's input edge to its VX crossing its reference in the last period (us; '-': no crossing in the half period, the slow side of that cell); supply current from VDD (uA) with the clock held low (idle) and clocking (mean over the read periods): the detector without its flip-flops (the bias, the delay cells, the clock's two delay gates; the kit flip-flops' share is the next table's); each comparator's switching point, VX minus its reference when OUT crosses VDD/2 (mV; window 20 mV).
 
 | corner | temperature | VN1 | VN2 | VP1 | VP2 | idle | clocking | switching points |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | -40 C | 3.335 | 0.509 | 3.819 | 1.063 | 4.85 | 3.01 | frast_ndly -11.1, frast_ndly2 -12.4, frast_pdly -0.0, frast_pdly2 +2.1 |
-| mos_ss | -40 C | 4.042 | 0.574 | 4.691 | - | 3.01 | 1.82 | frast_ndly -11.1, frast_ndly2 -14.4, frast_pdly +1.4 |
-| mos_ff | -40 C | 2.807 | 0.461 | 3.202 | 0.921 | 7.25 | 4.71 | frast_ndly -11.7, frast_ndly2 -11.8, frast_pdly -1.8, frast_pdly2 -0.2 |
-| mos_sf | -40 C | 4.004 | 0.586 | 3.023 | 0.837 | 3.97 | 2.69 | frast_ndly -11.0, frast_ndly2 -11.9, frast_pdly +0.8, frast_pdly2 +4.3 |
-| mos_fs | -40 C | 2.868 | 0.456 | - | - | 5.79 | 3.29 | frast_ndly -11.0, frast_ndly2 -12.5 |
-| mos_tt | 27 C | 4.575 | - | 4.427 | - | 4.39 | 2.76 | frast_ndly -11.8, frast_pdly -1.2 |
-| mos_ss | 27 C | - | - | - | - | 2.88 | 1.68 |  |
-| mos_ff | 27 C | 4.002 | 0.661 | 3.448 | 0.985 | 6.31 | 4.47 | frast_ndly -12.6, frast_ndly2 -11.5, frast_pdly -3.0, frast_pdly2 -1.1 |
-| mos_sf | 27 C | - | - | 3.622 | 1.007 | 3.68 | 2.40 | frast_pdly -0.4, frast_pdly2 +2.8 |
-| mos_fs | 27 C | 3.940 | 0.636 | - | - | 5.14 | 3.15 | frast_ndly -11.8, frast_ndly2 -12.0 |
-| mos_tt | 125 C | - | - | 4.771 | - | 3.90 | 2.64 | frast_pdly -4.1 |
-| mos_ss | 125 C | - | - | - | - | 2.70 | 1.62 |  |
-| mos_ff | 125 C | - | - | 3.865 | 1.079 | 5.65 | 4.73 | frast_pdly -6.6, frast_pdly2 -4.7 |
-| mos_sf | 125 C | - | - | 4.120 | - | 3.44 | 2.36 | frast_pdly -3.3 |
-| mos_fs | 125 C | - | - | - | - | 4.46 | 2.92 |  |
+| mos_tt | -40 C | 3.335 | 0.509 | 3.819 | 1.063 | 4.85 | 3.00 | frast_ndly -11.0, frast_ndly2 -12.4, frast_pdly -0.0, frast_pdly2 +2.0 |
+| mos_ss | -40 C | 4.042 | 0.574 | 4.691 | - | 3.01 | 1.80 | frast_ndly -11.1, frast_ndly2 -14.4, frast_pdly +1.4 |
+| mos_ff | -40 C | 2.807 | 0.461 | 3.202 | 0.921 | 7.24 | 4.70 | frast_ndly -11.6, frast_ndly2 -11.8, frast_pdly -1.8, frast_pdly2 -0.3 |
+| mos_sf | -40 C | 4.004 | 0.586 | 3.023 | 0.837 | 3.97 | 2.67 | frast_ndly -11.0, frast_ndly2 -11.9, frast_pdly +0.8, frast_pdly2 +4.2 |
+| mos_fs | -40 C | 2.868 | 0.456 | - | - | 5.79 | 3.28 | frast_ndly -11.0, frast_ndly2 -12.6 |
+| mos_tt | 27 C | 4.575 | - | 4.427 | - | 4.38 | 2.75 | frast_ndly -11.8, frast_pdly -1.2 |
+| mos_ss | 27 C | - | - | - | - | 2.88 | 1.67 |  |
+| mos_ff | 27 C | 4.002 | 0.661 | 3.448 | 0.985 | 6.30 | 4.44 | frast_ndly -12.6, frast_ndly2 -11.5, frast_pdly -3.0, frast_pdly2 -1.2 |
+| mos_sf | 27 C | - | - | 3.622 | 1.007 | 3.67 | 2.39 | frast_pdly -0.5, frast_pdly2 +2.8 |
+| mos_fs | 27 C | 3.940 | 0.636 | - | - | 5.14 | 3.13 | frast_ndly -11.8, frast_ndly2 -12.0 |
+| mos_tt | 125 C | - | - | 4.771 | - | 3.85 | 2.56 | frast_pdly -4.1 |
+| mos_ss | 125 C | - | - | - | - | 2.70 | 1.60 |  |
+| mos_ff | 125 C | - | - | 3.865 | 1.079 | 5.38 | 4.38 | frast_pdly -6.6, frast_pdly2 -4.8 |
+| mos_sf | 125 C | - | - | 4.120 | - | 3.34 | 2.23 | frast_pdly -3.3 |
+| mos_fs | 125 C | - | - | - | - | 4.41 | 2.85 |  |
+
+## The kit flip-flops' share (27 C, the independent deck)
+
+The four sg13g2_dfrbp_1 and the kit inverter on the N flip-flops' clock, on a supply of their own (VFF) in the independent deck's re-simulation: what the detector's current adds with the kit's flip-flops in place of the bench's ideal ones (nA).
+
+| corner | clocking | idle |
+|---|---|---|
+| mos_tt | 14.88 | 1.74 |
+| mos_ss | 9.18 | 0.36 |
+| mos_ff | 33.19 | 10.74 |
+| mos_sf | 15.06 | 3.09 |
+| mos_fs | 16.03 | 1.85 |
 
 ## Re-measured by an independent deck (frast/assemblies/pvt/remeasure.py)
 
@@ -77,14 +89,14 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
 | mos_tt -40 C frast_ndly crossing | 3.335 us | 3.405 us | agrees |
 | mos_tt -40 C frast_ndly2 crossing | 0.509 us | 0.520 us | agrees |
-| mos_tt -40 C frast_pdly crossing | 3.819 us | 3.829 us | agrees |
+| mos_tt -40 C frast_pdly crossing | 3.819 us | 3.828 us | agrees |
 | mos_tt -40 C frast_pdly2 crossing | 1.063 us | 1.072 us | agrees |
-| mos_tt -40 C frast_ndly switching point | -11.1 mV | -11.1 mV | agrees |
+| mos_tt -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
 | mos_tt -40 C frast_ndly2 switching point | -12.4 mV | -12.4 mV | agrees |
 | mos_tt -40 C frast_pdly switching point | -0.0 mV | -0.0 mV | agrees |
-| mos_tt -40 C frast_pdly2 switching point | +2.1 mV | +2.1 mV | agrees |
-| mos_tt -40 C clocking current | 3.013 uA | 3.013 uA | agrees |
-| mos_tt -40 C idle current | 4.855 uA | 4.855 uA | agrees |
+| mos_tt -40 C frast_pdly2 switching point | +2.0 mV | +2.0 mV | agrees |
+| mos_tt -40 C clocking current | 2.997 uA | 2.997 uA | agrees |
+| mos_tt -40 C idle current | 4.854 uA | 4.854 uA | agrees |
 | mos_ss -40 C codes | 0100 0100 0100 | 0100 0100 0100 | agrees |
 | mos_ss -40 C frast_ndly crossing | 4.042 us | 4.128 us | agrees |
 | mos_ss -40 C frast_ndly2 crossing | 0.574 us | 0.585 us | agrees |
@@ -94,19 +106,19 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss -40 C frast_ndly2 switching point | -14.4 mV | -14.4 mV | agrees |
 | mos_ss -40 C frast_pdly switching point | +1.4 mV | +1.4 mV | agrees |
 | mos_ss -40 C frast_pdly2 switching point | - | - | agrees |
-| mos_ss -40 C clocking current | 1.818 uA | 1.818 uA | agrees |
+| mos_ss -40 C clocking current | 1.804 uA | 1.804 uA | agrees |
 | mos_ss -40 C idle current | 3.007 uA | 3.007 uA | agrees |
 | mos_ff -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
 | mos_ff -40 C frast_ndly crossing | 2.807 us | 2.865 us | agrees |
 | mos_ff -40 C frast_ndly2 crossing | 0.461 us | 0.470 us | agrees |
 | mos_ff -40 C frast_pdly crossing | 3.202 us | 3.217 us | agrees |
 | mos_ff -40 C frast_pdly2 crossing | 0.921 us | 0.928 us | agrees |
-| mos_ff -40 C frast_ndly switching point | -11.7 mV | -11.7 mV | agrees |
+| mos_ff -40 C frast_ndly switching point | -11.6 mV | -11.6 mV | agrees |
 | mos_ff -40 C frast_ndly2 switching point | -11.8 mV | -11.8 mV | agrees |
 | mos_ff -40 C frast_pdly switching point | -1.8 mV | -1.8 mV | agrees |
-| mos_ff -40 C frast_pdly2 switching point | -0.2 mV | -0.2 mV | agrees |
-| mos_ff -40 C clocking current | 4.714 uA | 4.714 uA | agrees |
-| mos_ff -40 C idle current | 7.247 uA | 7.247 uA | agrees |
+| mos_ff -40 C frast_pdly2 switching point | -0.3 mV | -0.3 mV | agrees |
+| mos_ff -40 C clocking current | 4.696 uA | 4.696 uA | agrees |
+| mos_ff -40 C idle current | 7.245 uA | 7.245 uA | agrees |
 | mos_sf -40 C codes | 0101 0101 0101 | 0101 0101 0101 | agrees |
 | mos_sf -40 C frast_ndly crossing | 4.004 us | 4.094 us | agrees |
 | mos_sf -40 C frast_ndly2 crossing | 0.586 us | 0.598 us | agrees |
@@ -115,20 +127,20 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
 | mos_sf -40 C frast_ndly2 switching point | -11.9 mV | -11.9 mV | agrees |
 | mos_sf -40 C frast_pdly switching point | +0.8 mV | +0.8 mV | agrees |
-| mos_sf -40 C frast_pdly2 switching point | +4.3 mV | +4.3 mV | agrees |
-| mos_sf -40 C clocking current | 2.689 uA | 2.689 uA | agrees |
-| mos_sf -40 C idle current | 3.967 uA | 3.967 uA | agrees |
+| mos_sf -40 C frast_pdly2 switching point | +4.2 mV | +4.2 mV | agrees |
+| mos_sf -40 C clocking current | 2.673 uA | 2.673 uA | agrees |
+| mos_sf -40 C idle current | 3.966 uA | 3.966 uA | agrees |
 | mos_fs -40 C codes | 0110 0110 0110 | 0110 0110 0110 | agrees |
 | mos_fs -40 C frast_ndly crossing | 2.868 us | 2.927 us | agrees |
 | mos_fs -40 C frast_ndly2 crossing | 0.456 us | 0.465 us | agrees |
 | mos_fs -40 C frast_pdly crossing | - | - | agrees |
 | mos_fs -40 C frast_pdly2 crossing | - | - | agrees |
 | mos_fs -40 C frast_ndly switching point | -11.0 mV | -11.0 mV | agrees |
-| mos_fs -40 C frast_ndly2 switching point | -12.5 mV | -12.5 mV | agrees |
+| mos_fs -40 C frast_ndly2 switching point | -12.6 mV | -12.6 mV | agrees |
 | mos_fs -40 C frast_pdly switching point | - | - | agrees |
 | mos_fs -40 C frast_pdly2 switching point | - | - | agrees |
-| mos_fs -40 C clocking current | 3.292 uA | 3.292 uA | agrees |
-| mos_fs -40 C idle current | 5.788 uA | 5.788 uA | agrees |
+| mos_fs -40 C clocking current | 3.277 uA | 3.277 uA | agrees |
+| mos_fs -40 C idle current | 5.787 uA | 5.787 uA | agrees |
 | mos_tt 27 C codes | 0000 0000 0000 | 0000 0000 0000 | agrees |
 | mos_tt 27 C frast_ndly crossing | 4.575 us | 4.676 us | agrees |
 | mos_tt 27 C frast_ndly2 crossing | - | - | agrees |
@@ -138,7 +150,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt 27 C frast_ndly2 switching point | - | - | agrees |
 | mos_tt 27 C frast_pdly switching point | -1.2 mV | -1.2 mV | agrees |
 | mos_tt 27 C frast_pdly2 switching point | - | - | agrees |
-| mos_tt 27 C clocking current | 2.765 uA | 2.765 uA | agrees |
+| mos_tt 27 C clocking current | 2.750 uA | 2.750 uA | agrees |
 | mos_tt 27 C codes (re-simulated) | 0000 0000 0000 | 0000 0000 0000 | agrees |
 | mos_tt 27 C frast_ndly crossing (re-simulated) | 4.575 us | 4.676 us | agrees |
 | mos_tt 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
@@ -148,8 +160,8 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
 | mos_tt 27 C frast_pdly switching point (re-simulated) | -1.2 mV | -1.2 mV | agrees |
 | mos_tt 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
-| mos_tt 27 C clocking current (re-simulated) | 2.765 uA | 2.765 uA | agrees |
-| mos_tt 27 C idle current | 4.386 uA | 4.386 uA | agrees |
+| mos_tt 27 C clocking current (re-simulated) | 2.750 uA | 2.750 uA | agrees |
+| mos_tt 27 C idle current | 4.384 uA | 4.384 uA | agrees |
 | mos_tt 27 C C_N1 crossing predicted by the derivation | 4.630 us | 4.676 us | agrees |
 | mos_tt 27 C C_P1 crossing predicted by the derivation | 4.406 us | 4.442 us | agrees |
 | mos_ss 27 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
@@ -161,7 +173,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss 27 C frast_ndly2 switching point | - | - | agrees |
 | mos_ss 27 C frast_pdly switching point | - | - | agrees |
 | mos_ss 27 C frast_pdly2 switching point | - | - | agrees |
-| mos_ss 27 C clocking current | 1.683 uA | 1.683 uA | agrees |
+| mos_ss 27 C clocking current | 1.674 uA | 1.674 uA | agrees |
 | mos_ss 27 C codes (re-simulated) | 1010 1010 1010 | 1010 1010 1010 | agrees |
 | mos_ss 27 C frast_ndly crossing (re-simulated) | - | - | agrees |
 | mos_ss 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
@@ -171,7 +183,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
 | mos_ss 27 C frast_pdly switching point (re-simulated) | - | - | agrees |
 | mos_ss 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
-| mos_ss 27 C clocking current (re-simulated) | 1.683 uA | 1.683 uA | agrees |
+| mos_ss 27 C clocking current (re-simulated) | 1.674 uA | 1.674 uA | agrees |
 | mos_ss 27 C idle current | 2.880 uA | 2.880 uA | agrees |
 | mos_ss 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
 | mos_ss 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
@@ -183,19 +195,19 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ff 27 C frast_ndly switching point | -12.6 mV | -12.6 mV | agrees |
 | mos_ff 27 C frast_ndly2 switching point | -11.5 mV | -11.5 mV | agrees |
 | mos_ff 27 C frast_pdly switching point | -3.0 mV | -3.0 mV | agrees |
-| mos_ff 27 C frast_pdly2 switching point | -1.1 mV | -1.1 mV | agrees |
-| mos_ff 27 C clocking current | 4.471 uA | 4.471 uA | agrees |
+| mos_ff 27 C frast_pdly2 switching point | -1.2 mV | -1.2 mV | agrees |
+| mos_ff 27 C clocking current | 4.438 uA | 4.438 uA | agrees |
 | mos_ff 27 C codes (re-simulated) | 0101 0101 0101 | 0101 0101 0101 | agrees |
 | mos_ff 27 C frast_ndly crossing (re-simulated) | 4.002 us | 4.092 us | agrees |
 | mos_ff 27 C frast_ndly2 crossing (re-simulated) | 0.661 us | 0.676 us | agrees |
 | mos_ff 27 C frast_pdly crossing (re-simulated) | 3.448 us | 3.465 us | agrees |
 | mos_ff 27 C frast_pdly2 crossing (re-simulated) | 0.985 us | 0.993 us | agrees |
 | mos_ff 27 C frast_ndly switching point (re-simulated) | -12.6 mV | -12.6 mV | agrees |
-| mos_ff 27 C frast_ndly2 switching point (re-simulated) | -11.5 mV | -11.5 mV | agrees |
+| mos_ff 27 C frast_ndly2 switching point (re-simulated) | -11.5 mV | -11.6 mV | agrees |
 | mos_ff 27 C frast_pdly switching point (re-simulated) | -3.0 mV | -3.0 mV | agrees |
-| mos_ff 27 C frast_pdly2 switching point (re-simulated) | -1.1 mV | -1.1 mV | agrees |
-| mos_ff 27 C clocking current (re-simulated) | 4.471 uA | 4.471 uA | agrees |
-| mos_ff 27 C idle current | 6.307 uA | 6.307 uA | agrees |
+| mos_ff 27 C frast_pdly2 switching point (re-simulated) | -1.2 mV | -1.1 mV | agrees |
+| mos_ff 27 C clocking current (re-simulated) | 4.438 uA | 4.437 uA | agrees |
+| mos_ff 27 C idle current | 6.296 uA | 6.296 uA | agrees |
 | mos_ff 27 C C_N1 crossing predicted by the derivation | 4.057 us | 4.092 us | agrees |
 | mos_ff 27 C C_P1 crossing predicted by the derivation | 3.439 us | 3.465 us | agrees |
 | mos_sf 27 C codes | 1001 1001 1001 | 1001 1001 1001 | agrees |
@@ -205,9 +217,9 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf 27 C frast_pdly2 crossing | 1.007 us | 1.014 us | agrees |
 | mos_sf 27 C frast_ndly switching point | - | - | agrees |
 | mos_sf 27 C frast_ndly2 switching point | - | - | agrees |
-| mos_sf 27 C frast_pdly switching point | -0.4 mV | -0.4 mV | agrees |
+| mos_sf 27 C frast_pdly switching point | -0.5 mV | -0.5 mV | agrees |
 | mos_sf 27 C frast_pdly2 switching point | +2.8 mV | +2.8 mV | agrees |
-| mos_sf 27 C clocking current | 2.402 uA | 2.402 uA | agrees |
+| mos_sf 27 C clocking current | 2.387 uA | 2.387 uA | agrees |
 | mos_sf 27 C codes (re-simulated) | 1001 1001 1001 | 1001 1001 1001 | agrees |
 | mos_sf 27 C frast_ndly crossing (re-simulated) | - | - | agrees |
 | mos_sf 27 C frast_ndly2 crossing (re-simulated) | - | - | agrees |
@@ -215,10 +227,10 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf 27 C frast_pdly2 crossing (re-simulated) | 1.007 us | 1.014 us | agrees |
 | mos_sf 27 C frast_ndly switching point (re-simulated) | - | - | agrees |
 | mos_sf 27 C frast_ndly2 switching point (re-simulated) | - | - | agrees |
-| mos_sf 27 C frast_pdly switching point (re-simulated) | -0.4 mV | -0.4 mV | agrees |
+| mos_sf 27 C frast_pdly switching point (re-simulated) | -0.5 mV | -0.4 mV | agrees |
 | mos_sf 27 C frast_pdly2 switching point (re-simulated) | +2.8 mV | +2.8 mV | agrees |
-| mos_sf 27 C clocking current (re-simulated) | 2.402 uA | 2.402 uA | agrees |
-| mos_sf 27 C idle current | 3.678 uA | 3.678 uA | agrees |
+| mos_sf 27 C clocking current (re-simulated) | 2.387 uA | 2.387 uA | agrees |
+| mos_sf 27 C idle current | 3.675 uA | 3.675 uA | agrees |
 | mos_sf 27 C C_N1 crossing predicted by the derivation | - | - | agrees |
 | mos_sf 27 C C_P1 crossing predicted by the derivation | 3.579 us | 3.626 us | agrees |
 | mos_fs 27 C codes | 0110 0110 0110 | 0110 0110 0110 | agrees |
@@ -230,7 +242,7 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_fs 27 C frast_ndly2 switching point | -12.0 mV | -12.0 mV | agrees |
 | mos_fs 27 C frast_pdly switching point | - | - | agrees |
 | mos_fs 27 C frast_pdly2 switching point | - | - | agrees |
-| mos_fs 27 C clocking current | 3.145 uA | 3.145 uA | agrees |
+| mos_fs 27 C clocking current | 3.129 uA | 3.129 uA | agrees |
 | mos_fs 27 C codes (re-simulated) | 0110 0110 0110 | 0110 0110 0110 | agrees |
 | mos_fs 27 C frast_ndly crossing (re-simulated) | 3.940 us | 4.024 us | agrees |
 | mos_fs 27 C frast_ndly2 crossing (re-simulated) | 0.636 us | 0.649 us | agrees |
@@ -240,8 +252,8 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_fs 27 C frast_ndly2 switching point (re-simulated) | -12.0 mV | -12.0 mV | agrees |
 | mos_fs 27 C frast_pdly switching point (re-simulated) | - | - | agrees |
 | mos_fs 27 C frast_pdly2 switching point (re-simulated) | - | - | agrees |
-| mos_fs 27 C clocking current (re-simulated) | 3.145 uA | 3.145 uA | agrees |
-| mos_fs 27 C idle current | 5.137 uA | 5.137 uA | agrees |
+| mos_fs 27 C clocking current (re-simulated) | 3.129 uA | 3.129 uA | agrees |
+| mos_fs 27 C idle current | 5.135 uA | 5.135 uA | agrees |
 | mos_fs 27 C C_N1 crossing predicted by the derivation | 3.973 us | 4.024 us | agrees |
 | mos_fs 27 C C_P1 crossing predicted by the derivation | - | - | agrees |
 | mos_tt 125 C codes | 1000 1000 1000 | 1000 1000 1000 | agrees |
@@ -253,8 +265,8 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_tt 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_tt 125 C frast_pdly switching point | -4.1 mV | -4.1 mV | agrees |
 | mos_tt 125 C frast_pdly2 switching point | - | - | agrees |
-| mos_tt 125 C clocking current | 2.639 uA | 2.639 uA | agrees |
-| mos_tt 125 C idle current | 3.905 uA | 3.905 uA | agrees |
+| mos_tt 125 C clocking current | 2.558 uA | 2.558 uA | agrees |
+| mos_tt 125 C idle current | 3.850 uA | 3.850 uA | agrees |
 | mos_ss 125 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
 | mos_ss 125 C frast_ndly crossing | - | - | agrees |
 | mos_ss 125 C frast_ndly2 crossing | - | - | agrees |
@@ -264,8 +276,8 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ss 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_ss 125 C frast_pdly switching point | - | - | agrees |
 | mos_ss 125 C frast_pdly2 switching point | - | - | agrees |
-| mos_ss 125 C clocking current | 1.616 uA | 1.616 uA | agrees |
-| mos_ss 125 C idle current | 2.705 uA | 2.705 uA | agrees |
+| mos_ss 125 C clocking current | 1.596 uA | 1.596 uA | agrees |
+| mos_ss 125 C idle current | 2.695 uA | 2.695 uA | agrees |
 | mos_ff 125 C codes | 1001 1001 1001 | 1001 1001 1001 | agrees |
 | mos_ff 125 C frast_ndly crossing | - | - | agrees |
 | mos_ff 125 C frast_ndly2 crossing | - | - | agrees |
@@ -274,9 +286,9 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_ff 125 C frast_ndly switching point | - | - | agrees |
 | mos_ff 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_ff 125 C frast_pdly switching point | -6.6 mV | -6.6 mV | agrees |
-| mos_ff 125 C frast_pdly2 switching point | -4.7 mV | -4.7 mV | agrees |
-| mos_ff 125 C clocking current | 4.734 uA | 4.734 uA | agrees |
-| mos_ff 125 C idle current | 5.648 uA | 5.648 uA | agrees |
+| mos_ff 125 C frast_pdly2 switching point | -4.8 mV | -4.8 mV | agrees |
+| mos_ff 125 C clocking current | 4.380 uA | 4.380 uA | agrees |
+| mos_ff 125 C idle current | 5.379 uA | 5.379 uA | agrees |
 | mos_sf 125 C codes | 1000 1000 1000 | 1000 1000 1000 | agrees |
 | mos_sf 125 C frast_ndly crossing | - | - | agrees |
 | mos_sf 125 C frast_ndly2 crossing | - | - | agrees |
@@ -286,8 +298,8 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_sf 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_sf 125 C frast_pdly switching point | -3.3 mV | -3.3 mV | agrees |
 | mos_sf 125 C frast_pdly2 switching point | - | - | agrees |
-| mos_sf 125 C clocking current | 2.358 uA | 2.358 uA | agrees |
-| mos_sf 125 C idle current | 3.436 uA | 3.436 uA | agrees |
+| mos_sf 125 C clocking current | 2.226 uA | 2.226 uA | agrees |
+| mos_sf 125 C idle current | 3.343 uA | 3.343 uA | agrees |
 | mos_fs 125 C codes | 1010 1010 1010 | 1010 1010 1010 | agrees |
 | mos_fs 125 C frast_ndly crossing | - | - | agrees |
 | mos_fs 125 C frast_ndly2 crossing | - | - | agrees |
@@ -297,12 +309,12 @@ Time from each delay cell's input edge to its VX crossing its reference in the l
 | mos_fs 125 C frast_ndly2 switching point | - | - | agrees |
 | mos_fs 125 C frast_pdly switching point | - | - | agrees |
 | mos_fs 125 C frast_pdly2 switching point | - | - | agrees |
-| mos_fs 125 C clocking current | 2.922 uA | 2.922 uA | agrees |
-| mos_fs 125 C idle current | 4.464 uA | 4.464 uA | agrees |
+| mos_fs 125 C clocking current | 2.851 uA | 2.851 uA | agrees |
+| mos_fs 125 C idle current | 4.414 uA | 4.414 uA | agrees |
 
 ## The bench on shuffled netlists
 
-The cells' extracted netlists with their elements shuffled (seed 1), the bench at mos_ff, -40 C, from the clock low: **not met** (an UNMET.md row): ngspice stopped at 20.03 us of 40 us.
+The cells' extracted netlists with their elements shuffled (seed 1), the bench at mos_ff, -40 C, from the clock low: every figure as on the canonical netlists.
 
 
 ## Damage
