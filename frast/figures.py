@@ -13,6 +13,8 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     floorplan under rails                      um2 of a cell's Metal3..TopMetal2 under the
                                                pad slot's rails, placed where it plans (frast.floorplan)
     floorplan outside the slot                 um2 of its boundary outside the pad slot there
+    <corner> <T> C <start>: codes|<cell> crossing|<cell> switching point|clocking current|idle current
+                                               the PVT detector's runs (code: exact; us, mV, uA)
     stop <transition or power-up scenario>     ns where the earliest run of it stopped short of
                                                its end (ngspice gave up), while any does
 
@@ -38,8 +40,9 @@ from . import spec
 
 # display unit -> (the spec's tolerance unit, SI value of one display unit)
 UNITS = {"V": ("v", 1.0), "ps": ("s", 1e-12), "pJ": ("j", 1e-12), "nA": ("a", 1e-9), "mA": ("a", 1e-3),
-         "um2": ("um2", 1.0), "ns": ("s", 1e-9)}
-DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2, "ns": 3}
+         "um2": ("um2", 1.0), "ns": ("s", 1e-9), "us": ("s", 1e-6), "mV": ("v", 1e-3), "uA": ("a", 1e-6),
+         "code": (None, None)}
+DIGITS = {"V": 3, "ps": 1, "pJ": 4, "nA": 4, "mA": 3, "um2": 2, "ns": 3, "us": 4, "mV": 2, "uA": 4}
 
 
 def figure(value_si, unit, run=None, measure=None):
@@ -297,6 +300,7 @@ def compare(committed, regenerated, partial=False):
                 out.append(f"{k}: committed ({c['value']} {c['unit']}) but no longer measured")
         elif c is None:
             out.append(f"{k}: measured {r['value']} {r['unit']}, not committed")
-        elif c["unit"] != r["unit"] or not agrees(r["value"], c["value"], c["unit"]):
+        elif c["unit"] != r["unit"] or (c["value"] != r["value"] if c["unit"] == "code"
+                                        else not agrees(r["value"], c["value"], c["unit"])):
             out.append(f"{k}: measured {r['value']} {r['unit']}, committed {c['value']} {c['unit']}")
     return out

@@ -13,7 +13,8 @@ from .signoff import held, sim
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
 # the spec's tolerance unit -> (scale to the display unit, display unit)
-SCALE = {tol: (1 / si, shown) for shown, (tol, si) in figures.UNITS.items()}
+# (the held-state figures' display units: a re-measured current is shown in mA)
+SCALE = {figures.UNITS[shown][0]: (1 / figures.UNITS[shown][1], shown) for shown in ("V", "ps", "pJ", "mA", "um2")}
 
 
 def _ok(flag):

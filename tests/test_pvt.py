@@ -100,8 +100,44 @@ def test_schematics_state_the_derived_sizes():
 # ---- the dual-detector bench ------------------------------------------------
 
 def test_bench_covers_every_corner_temperature_and_start(det):
+    """The sweep `make` runs and CI keys: every corner, temperature and
+    start; CI simulates the fixed list, the nominal temperature's corners
+    from the clock low (those the independent deck re-simulates)."""
+    decks = signoff.sweep_decks(det)["bench"]
+    assert set(decks) == {bench.folder(p) for p in bench.points()} | {f"{bench.folder(p)} idle" for p in bench.points()}
     got = {(r.corner, r.temp, r.start) for r in det.bench()}
-    assert got == set(bench.points())
+    t = spec.value("pvt.nominal_temperature")
+    assert got == {(c, t, bench.START[0]) for c in spec.value("pvt.mos_corners")} == set(signoff.fixed_points())
+
+
+def test_the_detectors_sweep_keys_equal_the_committed_record(det):
+    """Every deck of the bench, the shuffled run and the independent
+    re-measure, written anew, hashes to the committed record's keys; the
+    figures carry its key; every verdict it holds is a pass."""
+    assert det.keys() == [], "\n".join(det.keys())
+
+
+def test_the_fixed_lists_figures_equal_the_committed_ones(det):
+    """Each re-simulated point's codes, crossings, switching points and
+    currents within the committed tolerance of the committed figures."""
+    m = det.measured()
+    assert m["diff"] == [], "\n".join(m["diff"])
+    assert len(m["regenerated"]) >= 5 * 3
+
+
+def test_a_detector_figure_edited_past_its_tolerance_or_a_code_bit_off_fails(det, tmp_path):
+    from frast import figures
+    committed = figures.read(signoff.FIGURES)
+    regen = det.measured()["regenerated"]
+    key = next(k for k in regen if k.endswith("frast_ndly crossing"))
+    code = next(k for k in regen if k.endswith(": codes"))
+    edited = {**committed, key: {**committed[key], "value": round(committed[key]["value"] * 1.0105, 4)}}
+    assert [d.split(":")[:2] for d in figures.compare(edited, regen, partial=True)] == [key.split(":")[:2]]
+    inside = {**committed, key: {**committed[key], "value": round(committed[key]["value"] * 1.0095, 4)}}
+    assert figures.compare(inside, regen, partial=True) == []
+    bits = committed[code]["value"]
+    flipped = ("1" if bits[0] == "0" else "0") + bits[1:]
+    assert figures.compare({**committed, code: {**committed[code], "value": flipped}}, regen, partial=True)
 
 
 def test_detector_gives_each_corner_its_code_stable_and_thresholds_in_window(det):
@@ -133,7 +169,8 @@ def test_independent_remeasure_agrees(det):
 def test_bench_on_shuffled_netlists_agrees_or_has_its_row(det):
     """The bench on the cells' netlists shuffled (a fixed seed) where an
     order stopped ngspice: the same figures, or an UNMET.md row that says
-    where it stopped (the one unmet check)."""
+    where it stopped (the one unmet check).  `make` runs it; CI reads its
+    verdict in the record."""
     figs, missed = signoff.figures(det)
     key = signoff.order_key()
     assert (key in missed) == bool(det.order())

@@ -9,15 +9,23 @@ capture the same codes and whose current is reported apart
 
 The flow (frast.flow.Assembly) runs it like a cell: the cells' netlists,
 then STEPS (the derivation of the capacitors, the dual-detector bench, its
-independent re-measure, the damaged comparator reference), then the one
-unmet check of figures() (frast.unmet.check), and REPORT writes
-reports/pvt_detector.md.  Each step is a function of the Assembly object
-`a`: a.netlists(), a.derivation(), a.dir(name), a.stage(cell).
+shuffled run, its independent re-measure, its figures, the damaged
+comparator reference, the keys), then the one unmet check of figures()
+(frast.unmet.check), and REPORT writes reports/pvt_detector.md.  Each step
+is a function of the Assembly object `a`: a.netlists(), a.derivation(),
+a.dir(name), a.stage(cell).
+
+Its sweeps (frast.record): the bench at every point, the shuffled run and
+the independent re-measure.  `make` (a.sweeps "run") runs them all and
+writes figures.json and record.json here; CI ("check") writes their decks
+anew and holds them to the record's keys, and simulates the fixed list:
+the nominal temperature's five corners from the clock low, each re-measured
+on its own waveforms and re-simulated with the kit's flip-flops.
 """
 import tomllib
 from pathlib import Path
 
-from ... import agreement, cells, damage, runner, spec
+from ... import agreement, cells, damage, figures as figmod, record, runner, spec
 from ...signoff import pex as pexmod
 from . import CAPS, bench, caps, derive, remeasure
 from . import report as REPORT
@@ -126,8 +134,18 @@ def derivation(a):
     return dict(table=table, diff=diff, path=out / CAPS.name)
 
 
+def fixed_points():
+    """The bench's points CI simulates: the nominal temperature's, every
+    corner, from the clock low (those the independent deck re-simulates
+    with the kit's flip-flops)."""
+    t = spec.value("pvt.nominal_temperature")
+    return [p for p in bench.points() if p[1] == t and p[2] == bench.START[0]]
+
+
 def bench_(a):
-    return bench.run_all(a.netlists(), a.root / "bench", a.quick)
+    """Every point (`make`), or the fixed list's (CI)."""
+    pts = None if a.sweeps == "run" else fixed_points()
+    return bench.run_all(a.netlists(), a.root / "bench", a.quick, pts)
 
 
 def remeasure_(a):
@@ -250,23 +268,142 @@ def order_(a):
     (shuffled_netlists()): it must reach the end and give the same codes,
     crossings, switching points and currents as the bench's run on the
     canonical netlists.  The differences, [] if none; a run ngspice could
-    not finish says where it stopped."""
+    not finish says where it stopped.  Run by `make`; CI reads the verdict
+    its record holds."""
+    if a.sweeps == "check":
+        return recorded(a)["verdicts"].get("order", ["no verdict of the order sweep in the record"])
     c, t, s = order_point()
     base, = (r for r in a.bench() if (r.corner, r.temp, r.start) == (c, t, s))
     r = bench.simulate(shuffled_netlists(a), c, t, s, a.root / "order" / bench.folder((c, t, s)))
     return [x for x in r.failures if x.startswith("ngspice stopped")] or bench.disagreements(base, r)
 
 
-def failures(a):
+# ---- figures and records ----------------------------------------------------
+HERE = Path(__file__).resolve().parent
+FIGURES = HERE / "figures.json"
+RECORD = HERE / record.RECORD
+
+
+def run_figures(r):
+    """A bench run's figures: its codes (every read period), each delay
+    cell's crossing and switching point where it has one, the clocking
+    and idle currents (the detector without its flip-flops), each naming
+    its run (bench/<folder>)."""
+    point = (r.corner, r.temp, r.start)
+    run, where = f"bench/{bench.folder(point)}", bench.label(point)
+    out = {f"{where}: codes": {"value": " ".join(r.codes), "unit": "code", "run": run}}
+    for inst, cell in bench.DELAY_CELLS.items():
+        if r.crossing.get(inst) is not None:
+            out[f"{where}: {cell} crossing"] = figmod.figure(r.crossing[inst], "us", run)
+        if r.threshold.get(inst) is not None:
+            out[f"{where}: {cell} switching point"] = figmod.figure(r.threshold[inst], "mV", run)
+    out[f"{where}: clocking current"] = figmod.figure(r.i_clocking, "uA", run)
+    out[f"{where}: idle current"] = figmod.figure(r.i_idle, "uA", run)
+    return out
+
+
+def measured_(a):
+    """The figures of every bench run, and what differs from the committed
+    ones (figures.json here): after `make` every point's, written; in CI
+    the fixed list's, each within the committed tolerance."""
+    regen = {}
+    for r in a.bench():
+        regen.update(run_figures(r))
+    diff = []
+    if a.sweeps == "check":
+        try:
+            diff = figmod.compare(figmod.read(FIGURES), regen, partial=True)
+        except ValueError as e:
+            diff = [str(e)]
+    return dict(regenerated=regen, diff=diff)
+
+
+def sweep_decks(a):
+    """{sweep: {deck name: text}} of every sweep (nothing simulated): the
+    bench's transient and idle decks at every point, the shuffled run's,
+    and the independent decks: each clock-low run re-measured on its own
+    waveforms (raw_deck) and at its operating point (idle_deck), each
+    nominal one re-simulated (deck)."""
+    nets = a.netlists()
+    t_nom = spec.value("pvt.nominal_temperature")
+    out = {"bench": {}, "order": {}, "remeasure": {}}
+    for p in bench.points(a.quick):
+        c, t, s = p
+        name = bench.folder(p)
+        out["bench"][name] = bench.deck(nets, c, t, s, "wave.txt")
+        out["bench"][f"{name} idle"] = bench.deck(nets, c, t, s, None, idle=True)
+        if s == bench.START[0]:
+            out["remeasure"][f"{c}_{t:g} raw"] = remeasure.raw_deck(a.root / "bench" / name / bench.RAW)
+            out["remeasure"][f"{c}_{t:g} idle"] = remeasure.idle_deck(nets, c, t)
+            if t == t_nom:
+                out["remeasure"][f"{c}_{t:g} sim"] = remeasure.deck(nets, c, t)
+    c, t, s = order_point()
+    out["order"][bench.folder((c, t, s))] = bench.deck(shuffled_netlists(a), c, t, s, "wave.txt")
+    return out
+
+
+def sweeps(a):
+    """{sweep: record.sweep()} of sweep_decks()."""
+    return {name: record.sweep(d) for name, d in sweep_decks(a).items()}
+
+
+def recorded(a):
+    return record.read(RECORD)
+
+
+def keys_(a):
+    """CI: the committed record's keys against the decks written anew, the
+    figures' key against the record's, and the record's verdicts (each a
+    pass); [] after `make`, which writes the record (write_record)."""
+    if a.sweeps == "run":
+        return []
+    try:
+        committed = recorded(a)
+    except record.RecordError as e:
+        return [str(e)]
+    out = record.differences(committed["sweeps"], sweeps(a))
+    try:
+        if figmod.read_key(FIGURES) != committed["key"]:
+            out.append(f"{FIGURES.name} carries another key than {RECORD.name}; {record.COMMAND}")
+    except ValueError as e:
+        out.append(str(e))
+    for sweep, fails in committed["verdicts"].items():
+        out += [f"the record's {sweep} sweep failed: {x}" for x in fails]
+    return out
+
+
+def bench_failures(a):
+    """The bench runs' misses that are not rows of the unmet list."""
     r, out = a.results, []
-    if "derivation" in r:
-        out += [f"derivation differs from the committed caps.toml: {x}" for x in r["derivation"]["diff"]]
-    missed = set(misses(r["derivation"]["table"], r.get("bench", []))[1]) if "derivation" in r else set()
-    for run in r.get("bench", []):
+    missed = set(misses(a.derivation()["table"], a.bench())[1])
+    for run in a.bench():
         for x in bench.check(run):
             if x.startswith("code ") and "Table I" in x and f"code {run.corner} {run.start}" in missed:
                 continue              # an UNMET.md row (checked by the one unmet check)
             out.append(f"detector {run.corner} {run.temp:g} C ({run.start}): {x}")
+    return out
+
+
+def write_record(a):
+    """`make`: figures.json (with the record's key) and record.json here,
+    from every sweep; the verdicts of what CI does not run again."""
+    sw = sweeps(a)
+    record.write(sw, {"bench": bench_failures(a), "order": list(a.order()),
+                      "remeasure": agreement.failures(a.remeasure())}, RECORD)
+    figmod.write(a.measured()["regenerated"], FIGURES, record.key(sw))
+    return [FIGURES.name, RECORD.name]
+
+
+def failures(a):
+    r, out = a.results, []
+    out += [f"sweep record: {x}" for x in r.get("keys", [])]
+    if a.sweeps == "check":
+        out += [f"figures: {x}" for x in r.get("measured", {}).get("diff", [])]
+    if "derivation" in r:
+        out += [f"derivation differs from the committed caps.toml: {x}" for x in r["derivation"]["diff"]]
+    if "derivation" in r and "bench" in r:
+        out += bench_failures(a)
+    out += [f"shuffled netlists: {x}" for x in r.get("order", [])]
     out += agreement.failures(r.get("remeasure", []))
     if "damage" in r and not r["damage"]["caught"]:
         out.append(f"damage not caught: {DAMAGED}'s reference cut, detector codes {r['damage']['codes']}")
@@ -275,7 +412,7 @@ def failures(a):
 
 # its steps, in order: name -> function of the Assembly object
 STEPS = {"derivation": derivation, "bench": bench_, "order": order_, "remeasure": remeasure_,
-         "damage": damage_}
+         "measured": measured_, "damage": damage_, "keys": keys_}
 
 
 def predicted_crossing(table, cur, cap, corner, inst):

@@ -319,11 +319,11 @@ def folder(point):
     return f"{c}_{t:g}_{s.replace(' ', '_')}"
 
 
-def run_all(netlists, run_dir, quick=False):
-    """Every point's run, side by side in the one pool."""
+def run_all(netlists, run_dir, quick=False, points_run=None):
+    """Every point's run (or those of points_run), side by side in the one pool."""
     def one(p):
         c, t, s = p
         r = simulate(netlists, c, t, s, Path(run_dir) / folder(p))
         print(f"[pvt bench] {c} {t:g} C from the {s}: codes {r.codes} {check(r) or 'ok'}", flush=True)
         return r
-    return runner.fanout(one, points(quick))
+    return runner.fanout(one, points(quick) if points_run is None else points_run)

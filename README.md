@@ -104,7 +104,7 @@ Not cut, because the comparison says the figures need them: the step control of 
 
 ## Reproducible extraction
 
-kpex writes the same circuit with its devices in another order, and its inner nets under other numbers, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order stage runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature, where 2 of 5 orders stopped ngspice with "Timestep too small" while the bench simulated the kit's flip-flops (a Newton attempt at a delay cell's output edge failed and every retry with it; no solver option tried removed it, each moved it: `frast/assemblies/pvt/__init__.py`, `studies/detector_step/`). Each holds its figures to the bench's within the re-measure tolerances. With the bench's flip-flops ideal, five shuffled orders run to the end there with the canonical order's figures (`studies/detector_ideal/`). The canonical order runs every point to the end, the same way every time.
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers and its ports in another order, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered, the ports in name order; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`; and a second clean build of the stage writes the same decks, `tests/test_record.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order sweep runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature; each holds its figures to the bench's within the re-measure tolerances (`make` runs them; CI reads their verdicts in the records). With the kit's flip-flops in the bench, 2 of 5 shuffled orders stopped ngspice there with "Timestep too small" (a Newton attempt at a flip-flop's or a delay cell's output edge failing with every retry; `studies/detector_step/`); with the ideal flip-flops the bench samples with now, seeds 1 to 5 run to the end with the same figures (`studies/detector_ideal/`). The kit's flip-flops remain in the independent deck's five nominal re-simulations, which run in the canonical order.
 
 ## The spec
 

@@ -64,7 +64,6 @@ so does a row for one that is built, or for none.
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |
-| `pvt: shuffled netlists mos_ff -40 C clock low` | the same figures as the canonical order | ngspice stopped at 20.03 us of 40 us (Timestep too small) | The detector bench on the cells' netlists with their elements shuffled (seed 1) stops where the canonical order runs to the end: a Newton attempt at a delay cell's output edge fails and every retry fails too, down to 1e-21 s (studies/detector_step/table.md; 2 of 5 orders at this point). Inferred, not seen inside ngspice: the PSP (OSDI) devices linearise each retry at the failed attempt's last iterate, not at the last accepted point as ngspice's own models do, so one bad attempt spoils every retry. No solver option tried removes it (cshunt, KLU, trtol, pivrel, itl4, reltol, trap each move it to another order or point). The canonical order (pex.canonical) keeps every run reproducible; a retry that restarts from the last accepted point (an ngspice change) or a detector whose edges do not regenerate within one step would meet it. |
 | `ci: wall on 2 cores` | <= 40 min | not measured | CI now holds every sweep's decks to its committed key and simulates the fixed list (the runs of the worst figures, the detector's nominal points) instead of every sweep; its clean-clone time on 2 cores is measured into reports/ci-cost.md once the change has landed in main. |
 | `ci: wall on 8 cores` | <= 12 min | not measured | The same change, on all 8 cores: measured into reports/ci-cost.md with the 2-core run. |
 
