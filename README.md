@@ -31,7 +31,7 @@ The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the 
 
 ## The PVT detectors (`frast/assemblies/pvt/`)
 
-Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order; its verdict is a figure of the one unmet list), the independent re-measure and the damaged reference.
+Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Table I. The assembly of `frast_pvtbias` (twice: VN, VP) and the four delay cells; its steps are the derivation, the bench, the bench on shuffled netlists (order; its verdict is a figure of the one unmet list), the independent re-measure, its figures (`figures.json` here: each point's codes, crossings, switching points and currents), the damaged reference and the keys of its sweeps (`record.json` here). `make` runs the bench at all 20 points; CI holds every deck to the record and simulates the nominal temperature's five corners from the clock low, each re-measured on its own waveforms and re-simulated with the kit's flip-flops (`fixed_points()`).
 
 | file | what |
 |---|---|
@@ -43,7 +43,7 @@ Paper: 2×VDD output buffer paper, Section II-A, Fig. 2, equations (1)-(8), Tabl
 | `assembly.py`, `report.py` | the declaration (cells, steps, figures and targets of its UNMET rows) and `reports/pvt_detector.md` |
 | `dly.py`, `dly_vectors.vh` | the drawing and the vector source the four delay cells share |
 
-`make` runs it beside the cells (`python3 -m frast.flow pvt` alone); `--recommit` also copies a regenerated `caps.toml` and `derivation.md` into `frast/assemblies/pvt/`.
+`make` runs it beside the cells (`python3 -m frast.flow pvt` alone) and writes its `figures.json` and `record.json`; `--recommit` also copies a regenerated `caps.toml` and `derivation.md` into `frast/assemblies/pvt/`.
 
 Why three high, why trackers and a slow turn-on: `studies/drvstage/` (the study script, its table and the chosen schematic; `python3 studies/drvstage/study.py`, about 11 minutes on 6 cores (it uses the cores `nproc` counts), `--quick` for a 27 C subset). `studies/drvstage/baseline_2high.json` keeps the post-layout figures of the two-high slice it replaced, which the stage's report compares against.
 

@@ -13,12 +13,12 @@ frast_casbias: the PAD trackers of the driving stage, shared by its slices.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: GN3 35 fF, GP3 35 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 2.4 V | mos_tt | 4 (2) | follows the model |
-| 2.4 V | mos_ss | 4 (2) | follows the model |
-| 1.2 V | mos_tt | 4 (2) | follows the model |
-| 1.2 V | mos_ss | 4 (2) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 2.4 V | mos_tt | 4 (2) | follows the model | 8 levels, largest difference 0.004 mV, agrees |
+| 2.4 V | mos_ss | 4 (2) | follows the model | 8 levels, largest difference 0.004 mV, agrees |
+| 1.2 V | mos_tt | 4 (2) | follows the model | 8 levels, largest difference 0.005 mV, agrees |
+| 1.2 V | mos_ss | 4 (2) | follows the model | 8 levels, largest difference 0.003 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -45,16 +45,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.3 |
-| signoff_gds | 2.4 |
-| array | 2.6 |
-| unique | 2.9 |
-| flat_schematic | 0.6 |
-| pex | 21.5 |
-| drc | 549.5 |
-| lvs | 554.6 |
-| lvs_array | 570.4 |
-| drc_array | 587.2 |
-| damages | 834.8 |
-| sims | 1086.6 |
-| lef | 0.8 |
+| layout | 2.5 |
+| signoff_gds | 2.5 |
+| unique | 3.8 |
+| flat_schematic | 1.8 |
+| array | 4.4 |
+| pex | 32.8 |
+| drc | 34.9 |
+| sims | 41.1 |
+| sims_remeasure | 45.3 |
+| lvs | 216.0 |
+| lvs_array | 223.8 |
+| drc_array | 242.7 |
+| damages | 318.7 |
+| lef | 320.1 |

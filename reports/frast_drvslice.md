@@ -2,8 +2,8 @@
 
 frast_drvslice: path a, the path that is always on.
 
-- Area: 33.12 x 42.40 um = 1404.3 um2 (prBoundary).
-- Devices (hand-written schematic): MP1 sg13_lv_pmos w=84u l=0.13u ng=28 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=84u l=0.13u ng=28 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=168u l=0.13u ng=28 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=84u l=0.13u ng=28 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=56u l=0.13u ng=28 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=56u l=0.13u ng=28 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=7u l=0.13u ng=14 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=7u l=0.13u ng=14 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=4.2u l=0.3u ng=14 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=14u l=0.13u ng=14 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=7u l=0.13u ng=14 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=4.2u l=0.3u ng=14 (D VG1, G IOVDD, S X1, B X1)
+- Area: 38.40 x 42.40 um = 1628.2 um2 (prBoundary).
+- Devices (hand-written schematic): MP1 sg13_lv_pmos w=102u l=0.13u ng=34 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=102u l=0.13u ng=34 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=204u l=0.13u ng=34 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=102u l=0.13u ng=34 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=68u l=0.13u ng=34 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=68u l=0.13u ng=34 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=8.5u l=0.13u ng=17 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=8.5u l=0.13u ng=17 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=5.1u l=0.3u ng=17 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=17u l=0.13u ng=17 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=8.5u l=0.13u ng=17 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=5.1u l=0.3u ng=17 (D VG1, G IOVDD, S X1, B X1)
 - DRC (kit run_drc.py --no_density): cell clean, 3-cell mirrored abutment array clean.
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
 - LEF (Magic lef write): equals the committed view; pins on their shapes: yes; DIRECTION and USE as the model and schematic say: yes.
@@ -13,12 +13,12 @@ frast_drvslice: path a, the path that is always on.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: PAD 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 2.4 V | mos_tt | 14 (10) | follows the model |
-| 2.4 V | mos_ss | 14 (10) | follows the model |
-| 1.2 V | mos_tt | 14 (10) | follows the model |
-| 1.2 V | mos_ss | 14 (10) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 2.4 V | mos_tt | 14 (10) | follows the model | 14 levels, largest difference 0.005 mV, agrees |
+| 2.4 V | mos_ss | 14 (10) | follows the model | 14 levels, largest difference 0.003 mV, agrees |
+| 1.2 V | mos_tt | 14 (10) | follows the model | 14 levels, largest difference 0.003 mV, agrees |
+| 1.2 V | mos_ss | 14 (10) | follows the model | 14 levels, largest difference 0.004 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -63,16 +63,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.6 |
-| signoff_gds | 3.0 |
-| unique | 3.4 |
-| array | 3.4 |
-| flat_schematic | 0.5 |
-| pex | 60.1 |
-| drc | 562.5 |
-| lvs | 575.3 |
-| lvs_array | 587.6 |
-| drc_array | 600.5 |
-| damages | 842.9 |
-| sims | 1093.7 |
-| lef | 0.6 |
+| layout | 6.4 |
+| signoff_gds | 7.0 |
+| unique | 8.0 |
+| flat_schematic | 1.0 |
+| array | 8.1 |
+| pex | 129.4 |
+| sims | 169.7 |
+| sims_remeasure | 178.0 |
+| lvs | 271.1 |
+| drc | 273.6 |
+| lvs_array | 283.7 |
+| drc_array | 296.8 |
+| lef | 320.8 |
+| damages | 322.5 |

@@ -2,8 +2,8 @@
 
 frast_drvslice_b: path b, one of the two paths the code logic adds at the typical and slow corners.
 
-- Area: 16.32 x 42.40 um = 692.0 um2 (prBoundary).
-- Devices (hand-written schematic): MP1 sg13_lv_pmos w=24u l=0.13u ng=8 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=24u l=0.13u ng=8 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=48u l=0.13u ng=8 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=24u l=0.13u ng=8 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=16u l=0.13u ng=8 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=16u l=0.13u ng=8 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=2u l=0.13u ng=4 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=2u l=0.13u ng=4 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=1.2u l=0.3u ng=4 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=4u l=0.13u ng=4 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=2u l=0.13u ng=4 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=1.2u l=0.3u ng=4 (D VG1, G IOVDD, S X1, B X1)
+- Area: 12.96 x 42.40 um = 549.5 um2 (prBoundary).
+- Devices (hand-written schematic): MP1 sg13_lv_pmos w=12u l=0.13u ng=4 (D NP1, G VG1, S IOVDD, B IOVDD); MP2 sg13_lv_pmos w=12u l=0.13u ng=4 (D NP2, G VG2, S NP1, B NP1); MP3 sg13_lv_pmos w=24u l=0.13u ng=4 (D PAD, G GP3, S NP2, B NP2); MN3 sg13_lv_nmos w=12u l=0.13u ng=4 (D PAD, G GN3, S NN2, B NN2); MN2 sg13_lv_nmos w=8u l=0.13u ng=4 (D NN2, G V09, S NN1, B NN1); MN1 sg13_lv_nmos w=8u l=0.13u ng=4 (D NN1, G VG4, S IOVSS, B IOVSS); MBN sg13_lv_nmos w=0.15u l=10u ng=1 (D NN1, G V09, S IOVSS, B IOVSS); MBP sg13_lv_pmos w=0.15u l=10u ng=1 (D NP1, G VG2, S IOVDD, B IOVDD); MD4N sg13_lv_nmos w=1u l=0.13u ng=2 (D VG4, G IN4, S IOVSS, B IOVSS); MD4P sg13_lv_pmos w=1u l=0.13u ng=2 (D X4, G IN4, S VDD, B VDD); MD4R sg13_lv_pmos w=0.6u l=0.3u ng=2 (D VG4, G IOVSS, S X4, B X4); MD1P sg13_lv_pmos w=2u l=0.13u ng=2 (D VG1, G IN1, S IOVDD, B IOVDD); MD1N sg13_lv_nmos w=1u l=0.13u ng=2 (D X1, G IN1, S VG2, B VG2); MD1R sg13_lv_nmos w=0.6u l=0.3u ng=2 (D VG1, G IOVDD, S X1, B X1)
 - DRC (kit run_drc.py --no_density): cell clean, 3-cell mirrored abutment array clean.
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
 - LEF (Magic lef write): equals the committed view; pins on their shapes: yes; DIRECTION and USE as the model and schematic say: yes.
@@ -13,12 +13,12 @@ frast_drvslice_b: path b, one of the two paths the code logic adds at the typica
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: PAD 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 2.4 V | mos_tt | 14 (10) | follows the model |
-| 2.4 V | mos_ss | 14 (10) | follows the model |
-| 1.2 V | mos_tt | 14 (10) | follows the model |
-| 1.2 V | mos_ss | 14 (10) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 2.4 V | mos_tt | 14 (10) | follows the model | 14 levels, largest difference 0.004 mV, agrees |
+| 2.4 V | mos_ss | 14 (10) | follows the model | 14 levels, largest difference 0.004 mV, agrees |
+| 1.2 V | mos_tt | 14 (10) | follows the model | 14 levels, largest difference 0.005 mV, agrees |
+| 1.2 V | mos_ss | 14 (10) | follows the model | 14 levels, largest difference 0.005 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -63,16 +63,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.5 |
-| signoff_gds | 1.5 |
-| unique | 2.4 |
-| flat_schematic | 0.9 |
+| layout | 1.6 |
+| signoff_gds | 1.6 |
+| unique | 2.2 |
+| flat_schematic | 0.7 |
 | array | 2.4 |
-| drc | 24.1 |
-| pex | 25.6 |
-| lvs | 527.5 |
-| drc_array | 560.9 |
-| lvs_array | 579.5 |
-| damages | 748.3 |
-| lef | 0.6 |
-| sims | 1090.1 |
+| lvs | 9.8 |
+| pex | 29.2 |
+| drc | 33.8 |
+| sims | 40.6 |
+| sims_remeasure | 44.5 |
+| drc_array | 206.0 |
+| lvs_array | 211.6 |
+| lef | 319.0 |
+| damages | 320.2 |

@@ -13,10 +13,10 @@ frast_ndly: N-Delay Cell 1 of the N-PVT variation detector, with C_N1.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 1.2 V | mos_tt | 4 (2) | follows the model |
-| 1.2 V | mos_ss | 4 (2) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 1.2 V | mos_tt | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
+| 1.2 V | mos_ss | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -41,16 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 5.1 |
-| signoff_gds | 5.1 |
-| unique | 5.4 |
-| array | 5.5 |
-| flat_schematic | 0.4 |
-| pex | 31.7 |
-| lvs | 615.8 |
-| lvs_array | 621.3 |
-| drc | 630.2 |
-| drc_array | 640.8 |
-| sims | 794.2 |
-| damages | 847.4 |
-| lef | 0.6 |
+| layout | 2.9 |
+| signoff_gds | 3.0 |
+| unique | 4.2 |
+| flat_schematic | 1.5 |
+| array | 4.6 |
+| pex | 38.2 |
+| sims | 70.6 |
+| sims_remeasure | 140.9 |
+| drc | 218.2 |
+| lvs | 222.0 |
+| drc_array | 244.0 |
+| lvs_array | 256.0 |
+| damages | 319.4 |
+| lef | 320.0 |

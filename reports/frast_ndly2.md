@@ -13,10 +13,10 @@ frast_ndly2: N-Delay Cell 2 of the N-PVT variation detector, with C_N2.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 1.2 V | mos_tt | 4 (2) | follows the model |
-| 1.2 V | mos_ss | 4 (2) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 1.2 V | mos_tt | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
+| 1.2 V | mos_ss | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -41,16 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 3.5 |
-| signoff_gds | 3.5 |
-| unique | 4.3 |
-| array | 4.3 |
-| flat_schematic | 0.8 |
-| pex | 27.2 |
-| lvs | 601.9 |
-| drc | 604.6 |
-| lvs_array | 605.9 |
-| drc_array | 619.0 |
-| sims | 790.7 |
-| damages | 843.2 |
-| lef | 0.5 |
+| layout | 5.5 |
+| signoff_gds | 5.6 |
+| unique | 6.4 |
+| flat_schematic | 1.3 |
+| array | 7.1 |
+| pex | 59.8 |
+| sims | 93.2 |
+| sims_remeasure | 154.0 |
+| lvs | 253.3 |
+| drc | 260.3 |
+| lvs_array | 271.9 |
+| drc_array | 294.1 |
+| damages | 319.7 |
+| lef | 320.4 |

@@ -13,10 +13,10 @@ frast_pdly: P-Delay Cell 1 of the P-PVT variation detector, with C_P1.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 1.2 V | mos_tt | 4 (2) | follows the model |
-| 1.2 V | mos_ss | 4 (2) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 1.2 V | mos_tt | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
+| 1.2 V | mos_ss | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -41,16 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 5.5 |
-| signoff_gds | 5.6 |
-| unique | 6.1 |
-| array | 6.1 |
-| flat_schematic | 0.6 |
-| pex | 35.3 |
-| lvs | 628.9 |
-| lvs_array | 633.9 |
-| drc | 636.0 |
-| drc_array | 656.1 |
-| sims | 823.0 |
-| damages | 847.8 |
-| lef | 0.5 |
+| layout | 4.4 |
+| signoff_gds | 4.5 |
+| unique | 5.2 |
+| array | 5.3 |
+| flat_schematic | 0.9 |
+| pex | 40.8 |
+| sims | 82.6 |
+| sims_remeasure | 142.0 |
+| lvs | 229.0 |
+| lvs_array | 248.2 |
+| drc_array | 255.0 |
+| drc | 261.2 |
+| damages | 319.6 |
+| lef | 320.4 |

@@ -13,10 +13,10 @@ frast_pdly2: P-Delay Cell 2 of the P-PVT variation detector, with C_P2.
 
 Vectors from the Verilog model in Icarus, each held 20000 steps of 1000 ps. Loads: OUT 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 1.2 V | mos_tt | 4 (2) | follows the model |
-| 1.2 V | mos_ss | 4 (2) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 1.2 V | mos_tt | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
+| 1.2 V | mos_ss | 4 (2) | follows the model | 4 levels, largest difference 0.000 mV, agrees |
 
 Vectors not simulated (the vector source's SKIP lines), with why:
 
@@ -41,16 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 7.3 |
-| signoff_gds | 7.3 |
-| array | 7.3 |
-| flat_schematic | 0.0 |
-| unique | 7.6 |
-| pex | 39.1 |
-| lvs | 645.5 |
-| lvs_array | 647.9 |
-| drc | 663.0 |
-| drc_array | 673.0 |
-| sims | 822.1 |
-| damages | 847.9 |
-| lef | 0.7 |
+| layout | 5.4 |
+| signoff_gds | 6.4 |
+| unique | 6.9 |
+| flat_schematic | 0.7 |
+| array | 7.1 |
+| pex | 61.1 |
+| sims | 167.7 |
+| sims_remeasure | 203.7 |
+| drc | 261.2 |
+| lvs | 264.0 |
+| lvs_array | 276.7 |
+| drc_array | 296.0 |
+| damages | 319.6 |
+| lef | 320.5 |

@@ -13,10 +13,10 @@ frast_pvtbias: the bias of the PVT variation detectors, VREF = VDD / 2.
 
 Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: VREF 100 fF.
 
-| supply | corner | vectors simulated (not simulated) | verdict |
-|---|---|---|---|
-| 1.2 V | mos_tt | 1 (0) | follows the model |
-| 1.2 V | mos_ss | 1 (0) | follows the model |
+| supply | corner | vectors simulated (not simulated) | verdict | independent deck (levels and verdicts) |
+|---|---|---|---|---|
+| 1.2 V | mos_tt | 1 (0) | follows the model | 1 levels, largest difference 0.000 mV, agrees |
+| 1.2 V | mos_ss | 1 (0) | follows the model | 1 levels, largest difference 0.000 mV, agrees |
 
 ## Damaged copies (each must be caught; a control must pass)
 
@@ -31,16 +31,17 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 1.4 |
-| signoff_gds | 1.4 |
-| flat_schematic | 0.7 |
-| array | 2.2 |
-| unique | 2.1 |
-| pex | 10.6 |
-| drc | 53.7 |
-| lvs | 529.9 |
-| drc_array | 544.8 |
-| lvs_array | 559.8 |
-| sims | 656.1 |
-| damages | 748.0 |
-| lef | 0.6 |
+| layout | 2.1 |
+| signoff_gds | 2.3 |
+| flat_schematic | 0.1 |
+| array | 2.5 |
+| unique | 2.9 |
+| pex | 13.5 |
+| drc | 30.7 |
+| sims | 35.2 |
+| sims_remeasure | 35.8 |
+| lvs | 188.5 |
+| drc_array | 205.0 |
+| lvs_array | 210.7 |
+| damages | 318.1 |
+| lef | 319.8 |
