@@ -172,8 +172,9 @@ def test_the_deck_measures_every_output_at_every_vectors_end(stages, tmp_path, c
     assert len(tran) == 1
     got = [float(x) for x in tran[0]]
     if detector:
-        # the detector's time base: a fixed step, and the solver options its module names
-        assert got == pytest.approx([step, t_end, step], rel=1e-12)
+        # the detector's time base: its print step, the detector bench's
+        # largest step (10 ns), and the solver options its module names
+        assert got == pytest.approx([step, t_end, 10e-9], rel=1e-12)
         assert mod.SOLVER in text.splitlines()
         assert "option trtol" not in text
     else:

@@ -153,8 +153,9 @@ def _copy(hst, tmp_path, reference):
 def test_a_committed_worst_figure_edited_just_past_its_tolerance_fails(hst, tmp_path, kind, inside):
     ref = copy.deepcopy(hst.reference_figures())
     key = next(k for k in hst.worst_keys(ref) if k.startswith(kind + " "))
-    floor = spec.value("tolerance.committed_abs_v")
-    ref[key]["value"] = round(ref[key]["value"] + (0.9 if inside else 1.1) * floor, 4)
+    # the committed tolerance: committed_rel of the value, or the volts' floor
+    tol = max(spec.value("tolerance.committed_rel") * abs(ref[key]["value"]), spec.value("tolerance.committed_abs_v"))
+    ref[key]["value"] = round(ref[key]["value"] + (0.9 if inside else 1.1) * tol, 4)
     # what the edit adds to the differences the committed figures have (none, after `make`)
     diff = set(_copy(hst, tmp_path, ref).figures()["diff"]) - set(hst.figures()["diff"])
     assert [d.split(":")[0] for d in diff] == ([] if inside else [key])

@@ -182,8 +182,9 @@ def deck(cell, netlist, printed, mode, corner, temp, at=None):
         lines.append(f"V{pin} {pin.lower()} 0 PWL(" + " ".join(f"{t:.6e} {x!r}" for t, x in pts) + ")")
     t_end = len(vecs) * hold
     if detector_time_base(mod):
-        # the detector's time base: every step its fixed step, as its bench runs it
-        ctl.append(f"tran {step} {t_end} 0 {step}")
+        # the detector's time base: its print step and the detector bench's
+        # largest step, as the model-following bench runs it (studies/follow_step/)
+        ctl.append(f"tran {step} {t_end} 0 {max(step, spec.value('detector.bench_step'))}")
     else:
         # the step control the spec states for every bench, read from the spec itself
         ctl += [f"option trtol={spec.value('bench.trtol')} chgtol={spec.value('bench.chgtol')}",

@@ -235,9 +235,11 @@ def deck_control(out_file, t_end, nodes, currents=("VIOVDD",), step=None, fixed=
     """The control block: OSDI models, one thread, the transient under
     step_control() (print step `step`, default bench.step), or where fixed
     (a cell on the detector's time base, whose solver options its module
-    names) every step `step` long; the waveforms written to out_file."""
+    names) the print step `step` and the largest step the detector bench's,
+    detector.bench_step (studies/follow_step/: every level and verdict as
+    with every step `step` long); the waveforms written to out_file."""
     if fixed:
-        opts, unit, tmax = [], step, step
+        opts, unit, tmax = [], step, max(step, spec.value("detector.bench_step"))
     else:
         opt, unit, tmax = step_control(step)
         opts = [opt]
