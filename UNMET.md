@@ -64,8 +64,6 @@ so does a row for one that is built, or for none.
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |
 | `pvt: C_N2 at cap_wcs` | inside its range | 74.6 fF (range [-88.8, 48.4) fF) | The mirror of the row above: with C_N1 10 % large a fast die's VNS pulse is too short for N-Delay Cell 2. Met with C_N1's row. |
-| `ci: wall on 2 cores` | <= 40 min | not measured | CI now holds every sweep's decks to its committed key and simulates the fixed list (the runs of the worst figures, the detector's nominal points) instead of every sweep; its clean-clone time on 2 cores is measured into reports/ci-cost.md once the change has landed in main. |
-| `ci: wall on 8 cores` | <= 12 min | not measured | The same change, on all 8 cores: measured into reports/ci-cost.md with the 2-core run. |
 
 ## Not built
 

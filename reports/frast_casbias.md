@@ -45,17 +45,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.5 |
-| signoff_gds | 2.5 |
-| unique | 3.8 |
-| flat_schematic | 1.8 |
-| array | 4.4 |
-| pex | 32.8 |
-| drc | 34.9 |
-| sims | 41.1 |
-| sims_remeasure | 45.3 |
-| lvs | 216.0 |
-| lvs_array | 223.8 |
-| drc_array | 242.7 |
-| damages | 318.7 |
-| lef | 320.1 |
+| layout | 1.6 |
+| signoff_gds | 2.4 |
+| unique | 2.4 |
+| array | 2.5 |
+| flat_schematic | 0.2 |
+| pex | 25.9 |
+| drc | 26.7 |
+| sims | 41.9 |
+| sims_remeasure | 50.6 |
+| lvs | 166.2 |
+| drc_array | 185.5 |
+| lvs_array | 194.8 |
+| damages | 355.8 |
+| lef | 360.3 |

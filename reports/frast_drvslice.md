@@ -63,17 +63,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 6.4 |
-| signoff_gds | 7.0 |
-| unique | 8.0 |
-| flat_schematic | 1.0 |
-| array | 8.1 |
-| pex | 129.4 |
-| sims | 169.7 |
-| sims_remeasure | 178.0 |
-| lvs | 271.1 |
-| drc | 273.6 |
-| lvs_array | 283.7 |
-| drc_array | 296.8 |
-| lef | 320.8 |
-| damages | 322.5 |
+| layout | 3.5 |
+| signoff_gds | 3.6 |
+| unique | 4.4 |
+| flat_schematic | 0.8 |
+| array | 4.5 |
+| pex | 134.5 |
+| sims | 145.9 |
+| sims_remeasure | 150.8 |
+| lvs | 203.0 |
+| drc | 213.1 |
+| lvs_array | 230.0 |
+| drc_array | 244.8 |
+| damages | 358.1 |
+| lef | 362.0 |

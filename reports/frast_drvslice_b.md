@@ -63,17 +63,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 1.6 |
-| signoff_gds | 1.6 |
-| unique | 2.2 |
-| flat_schematic | 0.7 |
-| array | 2.4 |
-| lvs | 9.8 |
-| pex | 29.2 |
-| drc | 33.8 |
-| sims | 40.6 |
-| sims_remeasure | 44.5 |
-| drc_array | 206.0 |
-| lvs_array | 211.6 |
-| lef | 319.0 |
-| damages | 320.2 |
+| layout | 1.1 |
+| signoff_gds | 1.2 |
+| unique | 1.5 |
+| flat_schematic | 0.4 |
+| array | 1.9 |
+| lvs | 8.4 |
+| pex | 21.6 |
+| drc | 27.3 |
+| sims | 41.0 |
+| sims_remeasure | 49.5 |
+| lvs_array | 177.6 |
+| drc_array | 181.0 |
+| damages | 354.4 |
+| lef | 359.4 |

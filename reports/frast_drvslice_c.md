@@ -63,17 +63,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.5 |
-| signoff_gds | 2.5 |
-| unique | 3.4 |
-| flat_schematic | 1.2 |
-| array | 4.6 |
-| pex | 43.2 |
-| sims | 63.7 |
-| sims_remeasure | 133.9 |
-| lvs | 208.2 |
-| drc | 214.0 |
-| drc_array | 237.3 |
-| lvs_array | 253.7 |
-| lef | 320.2 |
-| damages | 321.7 |
+| layout | 2.4 |
+| signoff_gds | 2.6 |
+| unique | 3.1 |
+| flat_schematic | 0.9 |
+| array | 3.6 |
+| pex | 36.8 |
+| sims | 45.5 |
+| sims_remeasure | 54.5 |
+| drc | 183.3 |
+| lvs_array | 200.8 |
+| lvs | 201.6 |
+| drc_array | 217.6 |
+| damages | 356.1 |
+| lef | 360.5 |

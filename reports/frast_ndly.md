@@ -41,17 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 2.9 |
-| signoff_gds | 3.0 |
-| unique | 4.2 |
-| flat_schematic | 1.5 |
-| array | 4.6 |
-| pex | 38.2 |
-| sims | 70.6 |
-| sims_remeasure | 140.9 |
-| drc | 218.2 |
-| lvs | 222.0 |
-| drc_array | 244.0 |
-| lvs_array | 256.0 |
-| damages | 319.4 |
-| lef | 320.0 |
+| layout | 2.6 |
+| unique | 3.5 |
+| signoff_gds | 3.5 |
+| array | 3.7 |
+| flat_schematic | 0.9 |
+| pex | 43.7 |
+| sims | 60.2 |
+| sims_remeasure | 109.1 |
+| drc | 188.8 |
+| lvs | 206.5 |
+| lvs_array | 225.2 |
+| drc_array | 240.9 |
+| damages | 356.2 |
+| lef | 360.8 |

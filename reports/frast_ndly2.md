@@ -41,17 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 5.5 |
-| signoff_gds | 5.6 |
-| unique | 6.4 |
-| flat_schematic | 1.3 |
-| array | 7.1 |
-| pex | 59.8 |
-| sims | 93.2 |
-| sims_remeasure | 154.0 |
-| lvs | 253.3 |
-| drc | 260.3 |
-| lvs_array | 271.9 |
-| drc_array | 294.1 |
-| damages | 319.7 |
-| lef | 320.4 |
+| layout | 5.0 |
+| signoff_gds | 5.0 |
+| array | 5.1 |
+| flat_schematic | 0.1 |
+| unique | 5.5 |
+| pex | 47.1 |
+| sims | 104.1 |
+| sims_remeasure | 115.3 |
+| lvs | 259.9 |
+| lvs_array | 271.0 |
+| drc | 278.2 |
+| drc_array | 292.4 |
+| damages | 359.3 |
+| lef | 362.2 |

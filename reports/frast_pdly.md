@@ -41,17 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 4.4 |
-| signoff_gds | 4.5 |
-| unique | 5.2 |
-| array | 5.3 |
-| flat_schematic | 0.9 |
-| pex | 40.8 |
-| sims | 82.6 |
-| sims_remeasure | 142.0 |
-| lvs | 229.0 |
-| lvs_array | 248.2 |
-| drc_array | 255.0 |
-| drc | 261.2 |
-| damages | 319.6 |
-| lef | 320.4 |
+| layout | 3.5 |
+| signoff_gds | 3.6 |
+| unique | 4.1 |
+| array | 4.4 |
+| flat_schematic | 0.8 |
+| pex | 38.4 |
+| sims | 56.3 |
+| sims_remeasure | 107.2 |
+| lvs | 207.3 |
+| drc | 219.7 |
+| lvs_array | 223.4 |
+| drc_array | 247.9 |
+| damages | 358.4 |
+| lef | 362.2 |

@@ -41,17 +41,17 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 | stage | seconds |
 |---|---|
-| layout | 5.4 |
-| signoff_gds | 6.4 |
-| unique | 6.9 |
-| flat_schematic | 0.7 |
-| array | 7.1 |
-| pex | 61.1 |
-| sims | 167.7 |
-| sims_remeasure | 203.7 |
-| drc | 261.2 |
-| lvs | 264.0 |
-| lvs_array | 276.7 |
-| drc_array | 296.0 |
-| damages | 319.6 |
-| lef | 320.5 |
+| layout | 17.0 |
+| signoff_gds | 17.0 |
+| array | 17.0 |
+| flat_schematic | 0.0 |
+| unique | 17.3 |
+| pex | 50.6 |
+| sims | 114.1 |
+| sims_remeasure | 134.5 |
+| lvs | 287.9 |
+| lvs_array | 301.8 |
+| drc | 331.5 |
+| drc_array | 343.9 |
+| damages | 359.9 |
+| lef | 362.1 |

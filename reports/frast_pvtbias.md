@@ -31,17 +31,17 @@ Vectors from the Verilog model in Icarus, each held 500 steps of 10 ps. Loads: V
 
 | stage | seconds |
 |---|---|
-| layout | 2.1 |
-| signoff_gds | 2.3 |
-| flat_schematic | 0.1 |
-| array | 2.5 |
-| unique | 2.9 |
-| pex | 13.5 |
-| drc | 30.7 |
-| sims | 35.2 |
-| sims_remeasure | 35.8 |
-| lvs | 188.5 |
-| drc_array | 205.0 |
-| lvs_array | 210.7 |
-| damages | 318.1 |
-| lef | 319.8 |
+| layout | 1.4 |
+| signoff_gds | 1.4 |
+| unique | 1.8 |
+| array | 2.3 |
+| flat_schematic | 1.6 |
+| pex | 16.5 |
+| drc | 21.7 |
+| sims | 28.6 |
+| sims_remeasure | 37.1 |
+| lvs | 171.9 |
+| drc_array | 183.2 |
+| lvs_array | 194.7 |
+| damages | 355.2 |
+| lef | 359.9 |
