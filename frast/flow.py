@@ -1,6 +1,6 @@
 """The main job: build and sign off every cell and assembly, with a report.
 
-    python -m frast.flow [--recommit] [CELL | ASSEMBLY ...]
+    python -m frast.flow [-h | --help] [--recommit] [CELL | ASSEMBLY ...]
 
 Each stage runs in build/<name>/<stage>/, prints its verdict and time, and
 the report goes to reports/<name>.md.  Every stage of every cell and
@@ -889,7 +889,8 @@ class Session:
         return self.assembly(name) if name in assemblies.names() else self.stage(name)
 
 
-USAGE = "usage: python3 -m frast.flow [--recommit] [CELL | ASSEMBLY ...]"
+USAGE = "usage: python3 -m frast.flow [-h | --help] [--recommit] [CELL | ASSEMBLY ...]"
+HELP = ("-h", "--help")
 
 
 def parse(argv):
@@ -913,7 +914,23 @@ class UsageError(ValueError):
     pass
 
 
+def help_text():
+    """What --help (-h) prints: the usage, what each argument means, and the
+    cells and assemblies a run may name."""
+    return (f"{USAGE}\n\n"
+            "Build and sign off the cells and assemblies named (every one without a name),\n"
+            "run every sweep, write each one's figures, record and report.\n\n"
+            "  --recommit   copy the regenerated LEF and a derivation's files into the\n"
+            "               cell's (assembly's) folder after the run\n"
+            "  -h, --help   print this and exit\n\n"
+            f"cells: {', '.join(cells.names())}\n"
+            f"assemblies: {', '.join(assemblies.names())}\n")
+
+
 def main(argv):
+    if any(a in HELP for a in argv):
+        print(help_text(), end="", flush=True)
+        return 0
     try:
         recommit, names = parse(argv)
     except UsageError as e:

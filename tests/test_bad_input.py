@@ -1,4 +1,6 @@
 """Bad input gets a clear error, never a silent wrong result."""
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -106,3 +108,33 @@ def test_flat_netlist_names_inner_nets_by_instance(tmp_path):
                  ".SUBCKT top X Y\nX0 X Y leaf\nXq Y X leaf\n.ENDS top\n")
     devs = cells.devices("top", p)
     assert [d[:5] for d in devs] == [["M1_0", "X", "Y", "N_0", "N_0"], ["M1_q", "Y", "X", "N_q", "N_q"]]
+
+
+# ---- the main job's command line ------------------------------------------------
+REPO = Path(__file__).resolve().parent.parent
+
+
+def _flow(*argv):
+    return subprocess.run([sys.executable, "-m", "frast.flow", *argv], cwd=REPO, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("argv", [["--help"], ["-h"], ["--recommit", "--help"], ["-h", "frast_drvstage"]])
+def test_the_main_job_prints_its_usage_on_help_and_exits_0(argv):
+    """--help is asked for, not an error: the usage, the options and the
+    known cells and assemblies on stdout, exit 0, nothing run."""
+    from frast import assemblies, cells
+    r = _flow(*argv)
+    assert r.returncode == 0, r.stderr
+    assert r.stderr == "" and r.stdout.startswith("usage: python3 -m frast.flow ")
+    for word in ("--recommit", "-h, --help", *cells.names(), *assemblies.names()):
+        assert word in r.stdout, word
+    assert "signed off" not in r.stdout and "nokit" not in r.stdout
+
+
+@pytest.mark.parametrize("argv", [["--hlep"], ["-x"], ["--help=1"], ["--recommit", "--nosuchoption"]])
+def test_the_main_job_still_refuses_an_unknown_option_with_exit_2(argv):
+    r = _flow(*argv)
+    assert r.returncode == 2
+    assert r.stdout == "" and r.stderr.count("\n") == 1 and "Traceback" not in r.stderr
+    bad = next(a for a in argv if a != "--recommit")
+    assert r.stderr.startswith(f"error: unknown option {bad!r}; usage: python3 -m frast.flow ")

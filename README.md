@@ -76,7 +76,7 @@ Both commands install what they need first (`make setup`):
 
 The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the machine's own. The kit is found at `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` defaults to `/opt/pdk`. Without the kit, both commands stop and print `nokit <path>`. CI runs `.ci/run`, which calls `make test`, prints UNMET.md and each stage's time and adds them to `reports/ci-cost.md`.
 
-`make` writes every sweep's figures and record into the cells' (and assemblies') folders, so review shows what changed; after a deliberate design change, `python3 -m frast.flow --recommit` also copies the regenerated LEF and a derivation's files there. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector assembly); an unknown cell or option stops with one line naming the known cells and assemblies (or the usage) and exit 2.
+`make` writes every sweep's figures and record into the cells' (and assemblies') folders, so review shows what changed; after a deliberate design change, `python3 -m frast.flow --recommit` also copies the regenerated LEF and a derivation's files there. `python3 -m frast.flow frast_drvstage` signs off one cell (`pvt` the detector assembly); `--help` (`-h`) prints the usage, the options and the known cells and assemblies and exits 0; an unknown cell or option stops with one line naming the known cells and assemblies (or the usage) and exit 2.
 
 ## Sweeps, records, and what CI simulates
 
