@@ -1,6 +1,7 @@
 """The one list holds every deliverable not built, and only those: each
 kind of evidence, built and not built, against a planted table and list;
 then the project's own table against UNMET.md."""
+import re
 import shutil
 import subprocess
 import sys
@@ -121,17 +122,161 @@ def test_every_deliverable_not_built_is_a_row_and_no_built_one_is(stages):
     assert deliverables.check() == [], "\n".join(deliverables.check())
 
 
-def test_the_mission_deliverables_are_in_the_table():
-    """The table names each deliverable the mission lists; a dropped one
-    would silently leave the list short."""
-    keys = {d.key for d in deliverables.load()}
-    assert {"frast_vg2det", "frast_vg1ls", "frast_pdrv_oe", "frast_leakred", "frast_codelogic",
-            "frast_mux2", "frast_mux2 Liberty", "frast_rowblock", "frast_txpad", "frast_ring",
-            "datasheet", "acceptance: detector codes", "acceptance: data rate",
-            "acceptance: slew spread", "acceptance: leakage reduction",
-            "fault: mux select and data swapped", "fault: Vg2 contact removed",
-            "fault: cascode gate cut from V09", "fault: comparator reference cut",
-            "frast_rxschmitt", "frast_biopad", "frast_txpad33"} <= keys
+# ---- the table against the mission's own list ------------------------------------
+
+# Each deliverable of the mission and its evidence, as the mission states it
+# (written here once, from the mission; deliverables.toml must say the same):
+# a widened glob, a dropped or added deliverable, a changed count or a
+# changed cell, net or figure fails, naming the deliverable.
+MISSION = {
+    "frast_vg2det": {"cell": "frast_vg2det"},
+    "frast_vg1ls": {"cell": "frast_vg1ls"},
+    "frast_pdrv_oe": {"cell": "frast_pdrv_oe"},
+    "frast_leakred": {"cell": "frast_leakred"},
+    "frast_codelogic": {"path": "frast/blocks/frast_codelogic"},
+    "frast_mux2": {"cell": "frast_mux2"},
+    "frast_mux2 Liberty": {"path": "frast/cells/frast_mux2/*.lib", "count": 3},
+    "frast_rowblock": {"path": "frast/blocks/frast_rowblock"},
+    "frast_txpad": {"cell": "frast_txpad"},
+    "frast_txpad Liberty": {"path": "frast/cells/frast_txpad/*.lib", "count": 3},
+    "frast_ring": {"path": "frast/blocks/frast_ring"},
+    "datasheet": {"path": "reports/frast_txpad_datasheet.md"},
+    "acceptance: detector codes": {"path": "reports/pvt_detector.md"},
+    "acceptance: data rate": {"figure": ["frast_txpad", "data rate"]},
+    "acceptance: slew spread": {"figure": ["frast_txpad", "slew spread"]},
+    "acceptance: leakage reduction": {"figure": ["frast_txpad", "leakage reduction"]},
+    "fault: mux select and data swapped": {"damage": ["frast_mux2", "swap", "S"]},
+    "fault: Vg2 contact removed": {"damage": ["frast_vg2det", "contact", "VG2"]},
+    "fault: cascode gate cut from V09": {"damage": ["frast_drvstage", "gate_cut", "V09"]},
+    "fault: comparator reference cut": {"damage": ["frast_ndly", "inner_cut", "VN"]},
+    "frast_rxschmitt": {"cell": "frast_rxschmitt"},
+    "frast_biopad": {"cell": "frast_biopad"},
+    "frast_txpad33": {"cell": "frast_txpad33"},
+}
+
+
+def _evidence(d):
+    """A deliverable's evidence as MISSION writes it (a count only where it is not 1)."""
+    return {d.evidence: d.value} | ({"count": d.count} if d.count != 1 else {})
+
+
+def mismatches(table=deliverables.TABLE):
+    """Every difference between the table and the mission's list, each
+    naming its deliverable: one the mission has and the table lacks, one
+    the table adds, evidence (its kind, value or count) that differs."""
+    items = {d.key: d for d in deliverables.load(table)}
+    out = [f"{k}: in the table, not in the mission's list" for k in items if k not in MISSION]
+    for k, want in MISSION.items():
+        if k not in items:
+            out.append(f"{k}: in the mission's list, not in the table")
+        elif _evidence(items[k]) != want:
+            out.append(f"{k}: the table's evidence is {_evidence(items[k])}, the mission's {want}")
+    return out
+
+
+COUNTS = {"two": 2, "three": 3, "four": 4, "five": 5, "six": 6}
+
+
+def looser_than_its_what(d):
+    """Why a deliverable's evidence would count something other than what
+    its `what` names as built (None: as strict as it says).  A cell is its
+    own folder; a path names the thing it is of (the frast_ cell or block
+    its key or its what names first), has no wildcard in its folders, and a
+    wildcard only for as many files as the what counts ('three corners':
+    count 3), never for one file (a glob for one file takes any match); a
+    figure's key prefix and a damage's cell are the what's own words; a
+    deliverable of the group cell is shown by its cell.py."""
+    what = d.what.lower()
+    if d.group == "cell" and d.evidence != "cell":
+        return f"a cell shown by {d.evidence} {d.value!r}, not by its cell.py (a folder alone is no cell)"
+    if d.evidence == "cell":
+        return None if d.value == d.key else f"its cell {d.value!r} is not the deliverable {d.key!r}"
+    if d.evidence == "path":
+        folder, _, name = d.value.rpartition("/")
+        wild = any(c in d.value for c in "*?[")
+        if any(c in folder for c in "*?["):
+            return f"a wildcard in the folders of {d.value!r}: any cell's or block's files count"
+        if wild and d.count == 1:
+            return f"{d.value!r} is a glob for one file: any file it matches counts"
+        stated = [n for w, n in COUNTS.items() if f" {w} " in f" {what} "]
+        if d.count != 1 and stated != [d.count]:
+            return f"count {d.count}, the what counts {stated or 'nothing'}"
+        own = re.search(r"frast_\w+", d.key) or re.search(r"frast_\w+", d.what)
+        if own and own.group(0) not in d.value:
+            return f"{d.value!r} does not name {own.group(0)}, whose it is"
+        return None
+    if d.evidence == "figure":
+        prefix = d.value[1].strip().lower()
+        return None if prefix and prefix in what else f"its figure prefix {d.value[1]!r} is not the what's"
+    cell, _, net = d.value
+    return None if cell.lower() in what and net.lower() in what else f"its damage {d.value} is not the what's"
+
+
+def test_the_deliverables_are_the_missions_with_its_evidence():
+    assert mismatches() == [], "\n".join(mismatches())
+
+
+def test_each_deliverables_evidence_is_as_strict_as_its_what():
+    loose = [f"{d.key}: {why}" for d in deliverables.load() if (why := looser_than_its_what(d))]
+    assert loose == [], "\n".join(loose)
+
+
+def _table_edited(tmp_path, old, new):
+    text = deliverables.TABLE.read_text()
+    assert text.count(old) == 1, old
+    p = tmp_path / "deliverables.toml"
+    p.write_text(text.replace(old, new))
+    return p
+
+
+DATASHEET = '[[deliverable]]\nkey = "datasheet"\ngroup = "view"\n'
+
+
+# one planted change per kind: each alone must be caught, naming its deliverable
+@pytest.mark.parametrize("old,new,key,loose", [
+    ('path = "reports/frast_txpad_datasheet.md"', 'path = "reports/frast_*.md"', "datasheet", True),
+    ('path = "reports/frast_txpad_datasheet.md"', 'path = "reports/frast_txpad*.md"', "datasheet", True),
+    ('path = "reports/frast_txpad_datasheet.md"', 'path = "reports/frast_drvstage.md"', "datasheet", True),
+    ('path = "frast/cells/frast_mux2/*.lib"\ncount = 3', 'path = "frast/cells/frast_mux2/*.lib"\ncount = 2',
+     "frast_mux2 Liberty", True),
+    ('path = "frast/cells/frast_txpad/*.lib"', 'path = "frast/cells/*/*.lib"', "frast_txpad Liberty", True),
+    ('cell = "frast_vg2det"', 'cell = "frast_vg2"', "frast_vg2det", True),
+    ('cell = "frast_txpad"\n', 'path = "frast/cells/frast_txpad"\n', "frast_txpad", True),
+    ('path = "frast/blocks/frast_codelogic"', 'path = "frast/blocks/*"', "frast_codelogic", True),
+    ('figure = ["frast_txpad", "slew spread"]', 'figure = ["frast_txpad", "slew"]', "acceptance: slew spread", False),
+    ('figure = ["frast_txpad", "data rate"]', 'figure = ["frast_txpad", " "]', "acceptance: data rate", True),
+    ('damage = ["frast_vg2det", "contact", "VG2"]', 'damage = ["frast_vg2det", "contact", "VDD"]',
+     "fault: Vg2 contact removed", True),
+    ('path = "reports/pvt_detector.md"', 'path = "reports/*.md"', "acceptance: detector codes", True),
+])
+def test_each_evidence_changed_alone_is_caught_naming_its_deliverable(tmp_path, old, new, key, loose):
+    table = _table_edited(tmp_path, old, new)
+    got = mismatches(table)
+    assert len(got) == 1 and got[0].startswith(f"{key}: the table's evidence is "), got
+    found = [d.key for d in deliverables.load(table) if looser_than_its_what(d)]
+    assert found == ([key] if loose else []), found
+
+
+def test_a_deliverable_dropped_or_added_is_caught(tmp_path):
+    text = deliverables.TABLE.read_text()
+    start = text.index(DATASHEET)
+    end = text.index("[[deliverable]]", start + 1)
+    dropped = tmp_path / "dropped.toml"
+    dropped.write_text(text[:start] + text[end:])
+    assert mismatches(dropped) == ["datasheet: in the mission's list, not in the table"]
+    added = tmp_path / "added.toml"
+    added.write_text(text + '\n[[deliverable]]\nkey = "frast_extra"\ngroup = "cell"\nwhat = "planted"\n'
+                     'cell = "frast_extra"\n')
+    assert mismatches(added) == ["frast_extra: in the table, not in the mission's list"]
+
+
+def test_no_table_or_a_malformed_one_fails_the_mission_check(tmp_path):
+    with pytest.raises(deliverables.DeliverableError, match="no deliverables table"):
+        mismatches(tmp_path / "none.toml")
+    garbled = tmp_path / "deliverables.toml"
+    garbled.write_text(deliverables.TABLE.read_text().replace("[[deliverable]]", "[[deliverable]", 1))
+    with pytest.raises(deliverables.DeliverableError, match="deliverables.toml"):
+        mismatches(garbled)
 
 
 def test_unmet_rows_name_a_known_prefix():

@@ -224,6 +224,25 @@ def test_a_detector_run_on_shuffled_netlists_just_past_the_tolerance_fails(what,
     assert bench.disagreements(base, _det_run(**{what: inside})) == []
 
 
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_a_detector_switching_point_exactly_at_resim_abs_switch_agrees(side):
+    """A comparator's switching point on the shuffled netlists: exactly
+    2 mV (resim_abs_switch) from the canonical run's agrees, the next float
+    past it does not (the canonical run's point is 0.0, so each difference
+    is exactly the number written)."""
+    import math
+
+    from frast.assemblies.pvt import bench
+    tol = 0.002
+    base = _det_run(threshold={"XN1": 0.0})
+    at, past, inside = side * tol, side * math.nextafter(tol, 1.0), side * math.nextafter(tol, 0.0)
+    assert bench.disagreements(base, _det_run(threshold={"XN1": at})) == [], \
+        "a switching point exactly at resim_abs_switch disagreed"
+    assert bench.disagreements(base, _det_run(threshold={"XN1": inside})) == []
+    got = bench.disagreements(base, _det_run(threshold={"XN1": past}))
+    assert len(got) == 1 and "frast_ndly switching point 0.0 against" in got[0], got
+
+
 def test_a_detector_run_with_another_code_or_a_stop_fails():
     from frast.assemblies.pvt import bench
     assert bench.disagreements(_det_run(), _det_run(codes=["0000", "0000", "0001"])) != []

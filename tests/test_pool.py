@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from frast import cost, runner, steps
+from frast import cost, runner, spec, steps
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -62,7 +62,7 @@ class _Counted(steps.Steps):
 
     def __init__(self, root):
         super().__init__(root)
-        self.count = 0
+        self.count = self.broken_runs = 0
 
     def names(self):
         return ("slow", "broken")
@@ -75,7 +75,8 @@ class _Counted(steps.Steps):
 
     @steps.stage
     def broken(self):
-        raise ValueError("planted")
+        self.broken_runs += 1
+        raise ValueError(f"planted failure, run {self.broken_runs}")
 
 
 def test_a_step_asked_for_by_two_threads_runs_once(tmp_path):
@@ -95,6 +96,78 @@ def test_a_started_steps_error_is_raised_to_who_asks(tmp_path):
     assert s.results["slow"] == 1
     with pytest.raises(ValueError, match="planted"):
         s.broken()
+
+
+def test_a_step_that_raised_raises_its_error_again_without_running_again(tmp_path):
+    """A step's error is kept (obj.errors): every later caller, in this
+    thread or another, gets that same error; none runs the step again."""
+    s = _Counted(tmp_path)
+    with pytest.raises(ValueError, match="run 1") as first:
+        s.broken()
+    errors = []
+
+    def ask():
+        try:
+            s.broken()
+        except ValueError as e:
+            errors.append(e)
+    ts = [threading.Thread(target=ask) for _ in range(3)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    with pytest.raises(ValueError, match="run 1") as again:
+        s.broken()
+    assert s.broken_runs == 1, f"the failed step ran {s.broken_runs} times"
+    assert again.value is first.value and all(e is first.value for e in errors) and len(errors) == 3
+    assert s.errors == {"broken": first.value} and "broken" not in s.results
+    # started with the others (steps.start): the same, the error kept for who asks
+    s = _Counted(tmp_path)
+    steps.run_all([s])
+    for _ in range(2):
+        with pytest.raises(ValueError, match="run 1"):
+            s.broken()
+    assert s.broken_runs == 1
+
+
+def test_once_runs_an_operating_point_once_when_two_threads_race(tmp_path):
+    """runner.once as the operating-point hint uses it (sim._op_point: keyed
+    by the deck's hash, run in the first asker's folder): two threads let
+    go at the same instant ask for the same point; one runs it, the other
+    waits for its result.  Inside the run a barrier waits for a second
+    thread: it is passed only if the two run the point side by side (it
+    gives up after 1 s, then the run ends alone)."""
+    runs, side_by_side = [], []
+    both_inside = threading.Barrier(2, timeout=1.0)
+
+    @runner.once(key=lambda text_hash, text, run_dir: text_hash)
+    def op_point(text_hash, text, run_dir):
+        runs.append(run_dir)
+        (run_dir / "op_hint.spice").write_text(text)
+        try:
+            both_inside.wait()
+            side_by_side.append(run_dir)
+        except threading.BrokenBarrierError:
+            pass
+        return f"nodesets of {text_hash}"
+
+    folder = tmp_path / "op"
+    folder.mkdir()
+    go = threading.Barrier(2)
+    got = []
+
+    def ask():
+        go.wait()
+        got.append(op_point("h1", "* deck\n", folder))
+    ts = [threading.Thread(target=ask) for _ in range(2)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    assert not side_by_side, "two threads ran the same operating point side by side"
+    assert len(runs) == 1 and got == ["nodesets of h1"] * 2
+    # asked again later, from another folder: the result, not a run
+    assert op_point("h1", "* deck\n", tmp_path) == "nodesets of h1" and len(runs) == 1
 
 
 def _ledger():
@@ -202,6 +275,54 @@ def test_a_core_count_not_measured_is_a_row_that_says_so(tmp_path):
     listed.write_text("| `ci: wall on 2 cores` | <= 40 min | not measured | why |\n")
     assert cost.check(report, listed) == []
     listed.write_text("| `ci: wall on 2 cores` | <= 40 min | 35.0 min | why |\n")
+    assert cost.check(report, listed) != []
+
+
+# the mission's committed tolerance (tests/test_spec.py holds the spec to it),
+# written here, never read back from the spec the check reads
+COMMITTED_REL = 0.01
+
+
+@pytest.mark.parametrize("row,ok", [
+    ("45.9", False), ("44.1", False),     # 2 % off, each side
+    ("45.5", False), ("44.5", False),     # 1.1 % off, just past the tolerance, each side
+    ("45.46", False), ("44.54", False),   # 1.02 % off
+    ("45.45", True), ("44.55", True),     # 1 % off, the edge included
+    ("45.4", True), ("44.6", True),       # 0.9 % off, just inside
+    ("45.2", True), ("44.8", True),       # 0.4 % off
+    ("45.0", True),
+])
+def test_a_ci_time_row_states_the_measured_time_within_the_committed_tolerance(tmp_path, row, ok):
+    """A `ci: wall on N cores` row's measured minutes against
+    reports/ci-cost.md's (CI on 2 cores took 45.0 min, past its 40 min goal):
+    within the committed tolerance, 1 %, and no more."""
+    assert (round(abs(float(row) - 45.0) / 45.0, 12) <= COMMITTED_REL) == ok      # each case on its side
+    report = _report(tmp_path, {2: 45.0, 8: 10.0})
+    listed = tmp_path / "UNMET.md"
+    listed.write_text(ROW2.format(row))
+    got = cost.check(report, listed)
+    assert (got == []) == ok, got
+    if not ok:
+        assert got == [f"UNMET.md:1: ci: wall on 2 cores: says {row} min, the flow measures 45.0 min"], got
+
+
+def test_a_ci_time_rows_tolerance_is_the_spec_s(tmp_path, monkeypatch):
+    """The tolerance the CI-time rows are held to is read from spec.toml
+    (tolerance.committed_rel), not written in the code: the same row passes
+    or fails as the spec's value says."""
+    report = _report(tmp_path, {2: 45.0, 8: 10.0})
+    listed = tmp_path / "UNMET.md"
+    listed.write_text(ROW2.format("45.9"))                  # 2 % off
+    assert cost.check(report, listed) != []
+    read = spec.value
+
+    def spec_with(rel):
+        return lambda key, *a: rel if key == "tolerance.committed_rel" else read(key, *a)
+    monkeypatch.setattr(spec, "value", spec_with(0.03))
+    assert cost.check(report, listed) == []
+    listed.write_text(ROW2.format("45.2"))                  # 0.4 % off
+    assert cost.check(report, listed) == []
+    monkeypatch.setattr(spec, "value", spec_with(0.001))
     assert cost.check(report, listed) != []
 
 

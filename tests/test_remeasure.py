@@ -7,6 +7,7 @@ lacks its measure, fails; a value in the log just past the resim tolerance
 on either side fails and just inside passes, for the held-state cells' rows
 (a time, a voltage, a current, an energy) and the PVT detector's (a time, a
 switching point, a current, a code)."""
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -201,6 +202,34 @@ def test_detector_switching_point_just_past_the_tolerance_fails_just_inside_pass
         deck = detector_deck.read(log)["switching point XP1"]
         row = _detector_row(log, bench, deck, "switch", "switching point XP1")
         assert bool(agreement.disagreement(row)) == fails
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_detector_switching_point_exactly_at_the_tolerance_agrees_just_past_it_disagrees(tmp_path, side):
+    """The comparator's switching point agrees within resim_abs_switch, its
+    edge included: a bench exactly 2 mV from the deck agrees, the next
+    float past it does not (the deck reads 0.0 exactly: VX at its reference,
+    so each difference is exactly the number written)."""
+    tol = RESIM["switch"][1]
+    log = _detector_log(tmp_path / "remeasure.log", switching={"XP1": 0.0})
+    deck = detector_deck.read(log)["switching point XP1"]
+    assert deck == 0.0
+
+    def row(bench):
+        return _detector_row(log, bench, deck, "switch", "switching point XP1")
+    at, past, inside = side * tol, side * math.nextafter(tol, 1.0), side * math.nextafter(tol, 0.0)
+    assert abs(deck - at) == tol and abs(deck - past) > tol
+    assert agreement.disagreement(row(at)) is None, "a switching point exactly at resim_abs_switch disagreed"
+    assert agreement.disagreement(row(inside)) is None
+    assert agreement.disagreement(row(past)) == f"bench {past:.4g}, independent 0"
+    assert agreement.disagreement(row(side * 1.01 * tol))
+    # the same edge away from 0: a bench 4 mV below its reference, the deck
+    # exactly 2 mV from it, then the next float farther
+    base = -2 * tol
+    edge = base + side * tol
+    farther = math.nextafter(edge, side * math.inf)
+    assert abs(edge - base) == tol and abs(farther - base) > tol
+    assert agreement.within(base, edge, "switch") and not agreement.within(base, farther, "switch")
 
 
 @pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])

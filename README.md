@@ -115,7 +115,9 @@ kpex writes the same circuit with its devices in another order, and its inner ne
 `UNMET.md` is the one list of what is not met and not built; CI prints it on every run, it is empty only when everything is built and met, and no release is cut while it holds a row.
 
 - **Not met**: a figure of a built cell past its limit (`<cell>: <figure>`, checked by `frast/unmet.py` against the measurement) or of the PVT detector (`pvt: ...`, `frast/assemblies/pvt/assembly.py`).
-- **Not built**: `deliverables.toml` names every deliverable of the mission (the central cells, the leakage-reduction cell, the code logic, frast_mux2 and its Liberty, the routed row block, frast_txpad and its Liberty, the ring segment, the datasheet, the acceptance figures, the named faults, the next release) and the evidence that shows it built: a cell folder, a path, a damage its cell declares, a committed figure. Each one not built is a row `build: <key>`; `frast/deliverables.py` fails on a deliverable not built without its row and on a row for one that is built (`python3 -m frast.deliverables` lists each with its evidence). A built deliverable is then signed off by the tests like everything else.
+- **Not built**: `deliverables.toml` names every deliverable of the mission (the central cells, the leakage-reduction cell, the code logic, frast_mux2 and its Liberty, the routed row block, frast_txpad and its Liberty, the ring segment, the datasheet, the acceptance figures, the named faults, the next release) and the evidence that shows it built: a cell folder, a path, a damage its cell declares, a committed figure. Each one not built is a row `build: <key>`; `frast/deliverables.py` fails on a deliverable not built without its row and on a row for one that is built (`python3 -m frast.deliverables` lists each with its evidence). A built deliverable is then signed off by the tests like everything else. `tests/test_deliverables.py` holds the mission's own copy of every deliverable's key and evidence (`MISSION`) and fails, naming the deliverable, on a widened glob, a dropped or added deliverable, a changed count or a changed cell, net or figure; and on evidence looser than its `what` (a glob for one file, a wildcard in a folder, a count the `what` does not state, a path that does not name its own cell or block).
+
+`tests/test_defects.py` keeps the tests honest against defects that once passed the tests of the part they touch (a step's error not kept, `runner.once` with a lock per call, the switching-point agreement strict at its tolerance, the CI-time rows held to a tolerance written in code, the datasheet's evidence widened, `--help` an error): each is a patch in `tests/cases/defects/`, headed as a deliberate test bug and naming the tests that must catch it; the test applies it to a copy of the package in tmp_path, and those tests must fail there and pass on the unpatched copy.
 
 `tests/test_citations.py` holds the project to citing papers by title and section (the 2×VDD output buffer paper, the short-circuit current driver paper), never by a file name or a path outside the project.
 
