@@ -8,7 +8,8 @@ signoff_copy() the flat copy the kit's LVS, kpex and the benches read: only
                the top cell's labels name nets;
 build_array()  the cell abutted `count` times as the driving stage places it,
                each instance's ports labelled as the hand-written
-               <cell>_array<count>.cdl connects them, for the kit's LVS.
+               <cell>_array<count>.cdl names their nets (by name, not by
+               the order of the cell's .SUBCKT line), for the kit's LVS.
 """
 from pathlib import Path
 
@@ -90,13 +91,21 @@ def signoff_copy(gds, cell, out):
     return out
 
 
-def build_array(name, src, out_dir, count=3):
+def build_array(name, src, out_dir, count=3, netlist=None):
     """count copies of cell `name` from GDS src side by side, every second one
     mirrored about its left edge, each labelled as the hand-written
-    <cell>_array<count>.cdl connects instance X<i> (a rail or a shared bias
-    under its own name, the rest as <port>_<i>).  Returns (gds, top cell name)."""
+    <cell>_array<count>.cdl (or `netlist`, a damaged copy) connects instance
+    X<i>: a rail or a shared bias under its own name, the rest as <port>_<i>.
+    Returns (gds, top cell name).
+
+    The labels follow the netlist's net names, never the order of the cell's
+    .SUBCKT line: the array netlist instantiates the cell by position, as a
+    user's netlist does, and the layout's pins are found by name, as a
+    router finds them; a schematic whose port order differs from its
+    layout's then fails the array's LVS (array_ports())."""
     if count < 2:
         raise ValueError(f"an abutment array needs at least 2 cells, not {count}")
+    netlist = Path(netlist) if netlist else cells.array_schematic(name, count)
     ly = draw.new_layout()
     ly.read(str(src))
     cell = ly.cell(name)
@@ -104,17 +113,20 @@ def build_array(name, src, out_dir, count=3):
         raise ValueError(f"{src}: no cell {name}")
     width = cell.dbbox_per_layer(draw.li(ly, "prBoundary")).width()
     top = ly.create_cell(f"{name}_array{count}")
-    sch = cells.subckts(cells.array_schematic(name, count)).get(top.name)
+    circuits = cells.subckts(netlist)
+    sch = circuits.get(top.name)
     if sch is None:
-        raise ValueError(f"{cells.array_schematic(name, count)}: no .SUBCKT {top.name}")
+        raise ValueError(f"{netlist}: no .SUBCKT {top.name}")
+    if name not in circuits:
+        raise ValueError(f"{netlist}: no .SUBCKT {name} (it must .INCLUDE the cell's schematic)")
     xcards = {f[0]: [x for x in f[1:] if "=" not in x][:-1] for f in sch[1] if f[0][0] in "Xx"}
-    ports = cells.ports(name)
+    ports = circuits[name][0]
     for i in range(count):
         t = db.DTrans(db.DTrans.M90, (i + 1) * width, 0) if i % 2 else db.DTrans(i * width, 0)
         top.insert(db.DCellInstArray(cell.cell_index(), t))
-        nets = dict(zip(ports, xcards.get(f"X{i}", [])))
-        if len(nets) != len(ports):
+        if len(xcards.get(f"X{i}", [])) != len(ports):
             raise ValueError(f"{top.name}: the array netlist has no X{i} with {len(ports)} nets")
+        nets = array_ports(ports, xcards[f"X{i}"], i, f"{netlist.name} X{i}")
         # each instance's labels, repeated at the top: a port under the
         # array's net (the LVS needs a named top net on every instance pin),
         # an inner net as <net>_<i>, as the expanded netlist names it (which
@@ -127,6 +139,25 @@ def build_array(name, src, out_dir, count=3):
     out.parent.mkdir(parents=True, exist_ok=True)
     top.write(str(out))
     return out, top.name
+
+
+def array_ports(ports, nets, i, where):
+    """{port: net} of instance i of an array netlist, read from the nets'
+    names (the port's own <port>_<i>, else a shared net named as the port),
+    not from their order: every port must find one net and every net one
+    port, or the array netlist breaks its naming and this raises."""
+    out = {}
+    for p in ports:
+        own = f"{p}_{i}"
+        if own in nets:
+            out[p] = own
+        elif p in nets:
+            out[p] = p
+        else:
+            raise ValueError(f"{where}: no net {own} or {p} for port {p}")
+    if sorted(out.values()) != sorted(nets):
+        raise ValueError(f"{where}: nets {sorted(set(nets) - set(out.values()))} name no port")
+    return out
 
 
 def _texts(cell, layer):

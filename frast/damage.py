@@ -252,3 +252,139 @@ def remove_well_tap(gds, cell, out, net):
     act.clear()
     act.insert(kept)
     return _save(ly, top, out)
+
+
+# The kit's LVS compares a MOS device's W and L with KLayout's default
+# parameter compare (class EqualDeviceParameters of KLayout's netlist
+# database, its default_relative_tolerance): every primary parameter (for
+# MOS4: L and W; AS, AD, PS, PD are not primary) within 1e-6 of the two
+# values' mean, no absolute tolerance.  The deck sets equal_parameters only
+# for its inductors (5 %) and diodes (1 %) (rule_decks/custom_devices.lvs),
+# and its reader takes a card's W x M and L unrounded (custom_reader.lvs).
+# 1e-6 of a 10 um gate is 10 pm, far below the 1 nm database unit: the
+# smallest change a layout can carry is one step of the 5 nm drawing grid.
+LVS_RELATIVE = 1e-6
+
+
+def _gates(ly, top):
+    """[(L, gate box, 'y' or 'x': the axis L runs along)] of every
+    rectangular gate (GatPoly over Activ): L runs across the two edges the
+    gate shares with its source and drain (Activ outside GatPoly)."""
+    region = lambda name: db.Region(top.shapes(draw.li(ly, name))).merged()
+    poly, activ = region("GatPoly"), region("Activ")
+    sd = activ - poly
+    touches = lambda b: not (sd & db.Region(b)).is_empty()
+    out = []
+    for g in (poly & activ).each():
+        if not g.is_box():
+            continue
+        b = g.bbox()
+        if touches(db.Box(b.left, b.top, b.right, b.top + 1)) and touches(db.Box(b.left, b.bottom - 1,
+                                                                                 b.right, b.bottom)):
+            out.append((b.height(), b, "y"))
+        elif touches(db.Box(b.right, b.bottom, b.right + 1, b.top)) and touches(db.Box(b.left - 1, b.bottom,
+                                                                                      b.left, b.top)):
+            out.append((b.width(), b, "x"))
+    return out, poly
+
+
+def shorter_gate(gds, cell, out, steps=1):
+    """The longest gate of the cell (ties: the lowest, then the leftmost)
+    `steps` drawing-grid steps (the kit's 5 nm) shorter in L: its GatPoly
+    edge on the drain or source side above (or right of) it moves in, along
+    the whole straight edge of the GatPoly (no notch), stopping halfway to
+    any other gate on that edge.  One step is the smallest change the layout
+    can carry and is far past the LVS's tolerance (LVS_RELATIVE); a gate
+    shortened away from its contacts keeps every rule of the kit's DRC (the
+    longest gate is far above Gat.a), so LVS alone must catch it.  Raises
+    on a cell without a rectangular gate, or one whose gate would fall
+    under Gat.a."""
+    ly, top = _load(gds, cell)
+    gates, poly = _gates(ly, top)
+    if not gates:
+        raise ValueError(f"{cell}: no rectangular gate (GatPoly over Activ) to shorten")
+    length, g, axis = max(gates, key=lambda x: (x[0], -x[1].bottom, -x[1].left))
+    step = int(round(rule("grid") / ly.dbu)) * steps
+    if (length - step) * ly.dbu < rule("Gat.a") - 1e-9:
+        raise ValueError(f"{cell}: its longest gate, L = {length * ly.dbu:g} um, would fall under Gat.a")
+    # work in coordinates where L runs along y: the edge that moves is the
+    # gate's top, the GatPoly's straight edge through it spans x0..x1
+    flip = db.Trans(db.Trans.M45) if axis == "x" else db.Trans()
+    gf = flip * g
+    p = next(q for q in poly.each() if q.bbox().contains(g.center()) and
+             not (db.Region(q) & db.Region(g)).is_empty())
+    edges = [e for e in (flip * db.Polygon(p)).each_edge() if e.p1.y == e.p2.y == gf.top
+             and min(e.p1.x, e.p2.x) <= gf.left and max(e.p1.x, e.p2.x) >= gf.right]
+    if len(edges) != 1:
+        raise ValueError(f"{cell}: the gate at {g} has no straight GatPoly edge along its L side")
+    x0, x1 = sorted((edges[0].p1.x, edges[0].p2.x))
+    for _, o, _ in gates:
+        of = flip * o
+        if of != gf and of.top >= gf.top - step and of.bottom <= gf.top and of.left < x1 and of.right > x0:
+            if of.right <= gf.left:
+                x0 = max(x0, (of.right + gf.left) // 2 // step * step)
+            elif of.left >= gf.right:
+                x1 = min(x1, -(-(of.left + gf.right) // 2 // step) * step)
+    sliver = db.Region(flip.inverted() * db.Box(x0, gf.top - step, x1, gf.top))
+    if not (sliver - db.Region(p)).is_empty():
+        raise ValueError(f"{cell}: the GatPoly edge of the gate at {g} is not {step} dbu deep everywhere")
+    shapes = top.shapes(draw.li(ly, "GatPoly"))
+    kept = db.Region(shapes) - sliver
+    shapes.clear()
+    shapes.insert(kept)
+    return _save(ly, top, out)
+
+
+def scaled_length(schematic, out, factor):
+    """The schematic with the first MOS card of the longest l given l times
+    factor, written to every digit it needs: (1 + LVS_RELATIVE / 2) stays
+    within the LVS's tolerance, (1 - 2 LVS_RELATIVE) is just past it."""
+    text = Path(schematic).read_text().splitlines()
+    cards = [(float(m.group(1)), n) for n, line in enumerate(text) if re.match(r"^[Mm]\w*\s", line)
+             for m in [re.search(r"\bl=([\d.]+)u\b", line)] if m]
+    if not cards:
+        raise ValueError(f"{schematic}: no MOS card with l=...u to change")
+    length, n = max(cards, key=lambda c: (c[0], -c[1]))
+    text[n] = re.sub(r"\bl=([\d.]+)u\b", f"l={length * factor:.12g}u", text[n], count=1)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(text) + "\n")
+    return Path(out)
+
+
+def swap_pair(mod, ports):
+    """The two ports the .SUBCKT damage swaps, one rule for every cell: the
+    first port that is not a supply, and the cell's ground (its supply at
+    0 V).  A signal and the ground are never two supplies a circuit cannot
+    tell apart."""
+    ground = [n for n, v in getattr(mod, "SUPPLIES", {}).items() if v == 0.0]
+    signal = [p for p in ports if p not in getattr(mod, "SUPPLIES", {})]
+    if not ground or ground[0] not in ports or not signal:
+        raise ValueError(f"{mod.__name__}: no port that is not a supply, or no ground among {ports}")
+    return signal[0], ground[0]
+
+
+def swapped_ports(schematic, cell, out, a, b):
+    """A copy of the cell's schematic with ports a and b trading places in
+    its .SUBCKT line, nothing else changed (an .INCLUDE made absolute, so the
+    copy reads the same subcells from anywhere).  The layout is untouched;
+    a netlist that instantiates the cell by position then wires a's net to
+    b and b's to a."""
+    schematic = Path(schematic)
+    lines, hits = [], 0
+    for line in re.sub(r"\n\+", " ", schematic.read_text()).splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].upper() == ".SUBCKT" and f[1] == cell:
+            if a not in f or b not in f:
+                raise ValueError(f"{schematic}: .SUBCKT {cell} has no ports {a} and {b}")
+            i, j = f.index(a), f.index(b)
+            f[i], f[j] = f[j], f[i]
+            line, hits = " ".join(f), hits + 1
+        elif len(f) == 2 and f[0].upper() == ".INCLUDE":
+            line = f"{f[0]} {(schematic.parent / f[1].strip(chr(39) + chr(34))).resolve()}"
+        lines.append(line)
+    if hits != 1:
+        raise ValueError(f"{schematic}: {hits} .SUBCKT {cell} lines, not one")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -614,11 +614,16 @@ class Stages(Steps):
         return done
 
 
-def array_lvs(cell, gds, top, run_dir):
-    """The abutment array, flat, against its hand-written netlist expanded flat."""
+def array_lvs(cell, gds, top, run_dir, netlist=None):
+    """The abutment array, flat, against its hand-written netlist (or
+    `netlist`, a damaged copy) expanded flat.  The kit's deck runs in its
+    strict port mode (flag_missing_ports): every top-level pin of the netlist
+    must lie on the layout net of its own name, so nets that only trade
+    names fail too."""
     run_dir = Path(run_dir)
     flat = build.signoff_copy(gds, top, run_dir / "signoff" / f"{top}.gds")
-    sch = cells.write_flat(top, run_dir / "signoff" / f"{top}.cdl", cells.array_schematic(cell, ARRAY_COUNT))
+    sch = cells.write_flat(top, run_dir / "signoff" / f"{top}.cdl",
+                           netlist or cells.array_schematic(cell, ARRAY_COUNT))
     return lvs.run(flat, sch, top, run_dir)[0]
 
 
@@ -629,9 +634,9 @@ def damage_cases(st):
     gds, cell, sch = st.signoff_gds(), st.cell, st.flat_schematic()
     limit = spec.value("stress.limit")
 
-    def lvs_catches(path, tag):
+    def lvs_catches(path, tag, schematic=None):
         """LVS as the lvs stage runs it: a mismatch or a misnamed net."""
-        ok, _ = lvs.run(path, sch, cell, d / tag)
+        ok, _ = lvs.run(path, schematic or sch, cell, d / tag)
         return not ok or bool(lvs.misnamed(d / tag, path))
 
     def drc_catches(path, tag, rules=("M1.b", "M1.e")):
@@ -641,6 +646,20 @@ def damage_cases(st):
     def array_lvs_catches(path, tag):
         arr, top = build.build_array(cell, path, d / tag, ARRAY_COUNT)
         return not array_lvs(cell, arr, top, d / tag / "lvs")
+
+    def ports_caught(a, b):
+        """The schematic's copy with ports a and b swapped in its .SUBCKT
+        line, the layout untouched: the array, built and compared as the
+        lvs_array stage does from that copy and a copy of the array netlist
+        beside it (which instantiates the cell by position), must fail.
+        The cell's own LVS would not see it: the kit's deck pairs the top
+        circuit's pins by name, whatever their order."""
+        root = d / "ports"
+        damage.swapped_ports(st.schematic, cell, root / st.schematic.name, a, b)
+        net = root / cells.array_schematic(cell, ARRAY_COUNT).name
+        shutil.copyfile(cells.array_schematic(cell, ARRAY_COUNT), net)
+        arr, top = build.build_array(cell, gds, root / "array", ARRAY_COUNT, netlist=net)
+        return not array_lvs(cell, arr, top, root / "lvs", netlist=net)
 
     def unmet_catches(tag, **edits):
         path = damage.unmet_copy(st.unmet_list, d / tag / "UNMET.md", **edits)
@@ -705,6 +724,21 @@ def damage_cases(st):
         "Metal1 spacing below M1.b (DRC)":
             lambda: drc_catches(damage.metal1_spacing(gds, cell, d / "m1_space.gds", net=ground), "m1_space"),
     }
+    # every cell, whatever its DAMAGE says: damages LVS alone must catch,
+    # each just past the kit's LVS setup (damage.LVS_RELATIVE), and the
+    # control just inside it
+    a, b = damage.swap_pair(st.mod, cells.ports(cell, st.schematic))
+    inside, past = 1 + damage.LVS_RELATIVE / 2, 1 - 2 * damage.LVS_RELATIVE
+    cases.update({
+        "the longest gate one drawing-grid step shorter in the layout (LVS)":
+            lambda: lvs_catches(damage.shorter_gate(gds, cell, d / "shorter.gds"), "shorter"),
+        "the schematic's longest l times (1 - 2e-6), just past KLayout's 1e-6 (LVS)":
+            lambda: lvs_catches(gds, "l_past", damage.scaled_length(sch, d / "l_past" / sch.name, past)),
+        "control: the schematic's longest l times (1 + 0.5e-6), within KLayout's 1e-6, passes LVS":
+            lambda: not lvs_catches(gds, "l_inside", damage.scaled_length(sch, d / "l_inside" / sch.name,
+                                                                          inside)),
+        f"ports {a} and {b} swapped in the schematic's .SUBCKT line (array LVS)": lambda: ports_caught(a, b),
+    })
     # the cell names the nets its damaged copies hit (DAMAGE in its cell.py)
     if "contact" in dmg:
         net = dmg["contact"]

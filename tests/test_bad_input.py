@@ -106,3 +106,102 @@ def test_flat_netlist_names_inner_nets_by_instance(tmp_path):
                  ".SUBCKT top X Y\nX0 X Y leaf\nXq Y X leaf\n.ENDS top\n")
     devs = cells.devices("top", p)
     assert [d[:5] for d in devs] == [["M1_0", "X", "Y", "N_0", "N_0"], ["M1_q", "Y", "X", "N_q", "N_q"]]
+
+
+# the damages LVS alone must catch (frast.damage): each raises where it cannot act
+def _one_gate(tmp_path, l_um):
+    """A GDS cell 'g' with one gate of length l_um (GatPoly across Activ)."""
+    import klayout.db as db
+    from frast import draw
+    ly = draw.new_layout()
+    top = ly.create_cell("g")
+    draw.rect(top, ly, "Activ", draw.box(0, 0, 3, 0.5))
+    draw.rect(top, ly, "GatPoly", draw.box(1, -0.2, 1 + l_um, 0.7))
+    out = tmp_path / "g.gds"
+    top.write(str(out))
+    return out, db
+
+
+def test_shorter_gate_needs_a_gate(tmp_path):
+    from frast import damage, draw
+    ly = draw.new_layout()
+    top = ly.create_cell("g")
+    draw.rect(top, ly, "Metal1", draw.box(0, 0, 1, 1))
+    top.write(str(tmp_path / "m.gds"))
+    with pytest.raises(ValueError, match="no rectangular gate"):
+        damage.shorter_gate(tmp_path / "m.gds", "g", tmp_path / "out.gds")
+
+
+def test_shorter_gate_never_goes_under_gat_a(tmp_path):
+    from frast import damage
+    gds, _ = _one_gate(tmp_path, 0.13)
+    with pytest.raises(ValueError, match="under Gat.a"):
+        damage.shorter_gate(gds, "g", tmp_path / "out.gds")
+
+
+def test_shorter_gate_moves_one_edge_one_grid_step(tmp_path):
+    """A 1 um gate comes out 0.995 um long, its width the same."""
+    from frast import damage
+    gds, db = _one_gate(tmp_path, 1.0)
+    out = damage.shorter_gate(gds, "g", tmp_path / "out.gds")
+    ly = db.Layout()
+    ly.read(str(out))
+    gates, _ = damage._gates(ly, ly.cell("g"))
+    assert [(length, b.height(), axis) for length, b, axis in gates] == [(995, 500, "x")]
+
+
+def test_scaled_length_needs_a_mos_card(tmp_path):
+    from frast import damage
+    p = tmp_path / "c.cdl"
+    p.write_text(".SUBCKT c A B\nC1 A B cap_cmim w=1u l=1u m=1\n.ENDS c\n")
+    with pytest.raises(ValueError, match="no MOS card"):
+        damage.scaled_length(p, tmp_path / "out.cdl", 1.0)
+
+
+def test_scaled_length_writes_every_digit(tmp_path):
+    from frast import damage
+    p = tmp_path / "c.cdl"
+    p.write_text(".SUBCKT c A B\nM1 A B B B sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                 "M2 A A B B sg13_lv_nmos w=1u l=10u ng=1\n.ENDS c\n")
+    out = damage.scaled_length(p, tmp_path / "out.cdl", 1 + damage.LVS_RELATIVE / 2).read_text()
+    assert "M2 A A B B sg13_lv_nmos w=1u l=10.000005u ng=1" in out and "l=0.13u" in out
+
+
+def test_swap_pair_needs_a_signal_and_a_ground():
+    from types import SimpleNamespace
+    from frast import damage
+    with pytest.raises(ValueError, match="no port that is not a supply"):
+        damage.swap_pair(SimpleNamespace(__name__="x", SUPPLIES={"VDD": 1.2}), ["A", "VDD"])
+    with pytest.raises(ValueError, match="no port that is not a supply"):
+        damage.swap_pair(SimpleNamespace(__name__="x", SUPPLIES={"VDD": 1.2, "VSS": 0.0}), ["VDD", "VSS"])
+    assert damage.swap_pair(SimpleNamespace(__name__="x", SUPPLIES={"VDD": 1.2, "VSS": 0.0}),
+                            ["VDD", "A", "VSS", "B"]) == ("A", "VSS")
+
+
+def test_swapped_ports_needs_both_ports(tmp_path):
+    from frast import cells, damage
+    with pytest.raises(ValueError, match="has no ports"):
+        damage.swapped_ports(cells.schematic("frast_pvtbias"), "frast_pvtbias", tmp_path / "x.cdl", "VREF", "NONE")
+    with pytest.raises(ValueError, match="0 .SUBCKT"):
+        damage.swapped_ports(cells.schematic("frast_pvtbias"), "frast_nocell", tmp_path / "x.cdl", "VREF", "VSS")
+
+
+def test_swapped_ports_changes_the_order_alone(tmp_path):
+    """The stage's copy: IN1_a and IOVSS trade places, its subcells still read."""
+    from frast import cells, damage
+    out = damage.swapped_ports(cells.schematic("frast_drvstage"), "frast_drvstage",
+                               tmp_path / "frast_drvstage.cdl", "IN1_a", "IOVSS")
+    ports = cells.ports("frast_drvstage")
+    i, j = ports.index("IN1_a"), ports.index("IOVSS")
+    ports[i], ports[j] = ports[j], ports[i]
+    assert cells.ports("frast_drvstage", out) == ports
+    assert cells.devices("frast_drvstage", out) == cells.devices("frast_drvstage")
+
+
+def test_array_netlist_that_names_no_port():
+    from frast import build
+    assert build.array_ports(["A", "VSS"], ["VSS", "A_0"], 0, "x") == {"A": "A_0", "VSS": "VSS"}
+    with pytest.raises(ValueError, match="no net B_1 or B"):
+        build.array_ports(["A", "B"], ["A_1", "C"], 1, "x")
+    with pytest.raises(ValueError, match="name no port"):
+        build.array_ports(["A", "B"], ["A", "B_0", "C"], 0, "x")

@@ -217,6 +217,20 @@ SPINE = [
     "control: undamaged array from the flattened copy passes array LVS",
     "Metal1 spacing below M1.b (DRC)",
 ]
+# every cell's damages that LVS alone must catch (flow.damage_cases adds them
+# to every cell, whatever its DAMAGE says): a gate one grid step shorter, a
+# schematic l just past KLayout's tolerance and its control just inside, and
+# two ports swapped in the .SUBCKT line (the first port that is not a supply
+# and the ground), which only the array's LVS sees
+def lvs_alone(signal, ground):
+    return [
+        "the longest gate one drawing-grid step shorter in the layout (LVS)",
+        "the schematic's longest l times (1 - 2e-6), just past KLayout's 1e-6 (LVS)",
+        "control: the schematic's longest l times (1 + 0.5e-6), within KLayout's 1e-6, passes LVS",
+        f"ports {signal} and {ground} swapped in the schematic's .SUBCKT line (array LVS)",
+    ]
+
+
 HELD_DAMAGES = [
     "UNMET.md row for a met figure, a DRC rule (unmet check)",
     "control: cell file copied, widths unchanged, agrees with the committed figures",
@@ -226,7 +240,7 @@ HELD_DAMAGES = [
 ]
 # Every cell's damaged copies, by name: a case that silently disappears fails.
 DAMAGES = {
-    "frast_casbias": SPINE + [
+    "frast_casbias": SPINE + lvs_alone("PAD", "IOVSS") + [
         "GN3 and GP3 swapped (LVS)",
         "inner-node labels NR and NRP swapped (LVS names)",
         "inner node NR cut (LVS)",
@@ -234,7 +248,7 @@ DAMAGES = {
         "LEF pin VG2 moved off its shape (LEF check)",
         "PAD given DIRECTION OUTPUT, LEF re-committed (LEF attributes)",
     ],
-    "frast_drvstage": SPINE + HELD_DAMAGES + [
+    "frast_drvstage": SPINE + HELD_DAMAGES + lvs_alone("IN1_a", "IOVSS") + [
         "UNMET.md row's measured value edited (unmet check)",
         "only contact of a IN4_a gate finger removed (LVS)",
         "IN1_a and IN4_a swapped (LVS)",
@@ -249,7 +263,7 @@ DAMAGES = {
 }
 # the driving stage's three paths: one drawing (frast/cells/frast_drvstage/slice.py)
 for _cell in ("frast_drvslice", "frast_drvslice_b", "frast_drvslice_c"):
-    DAMAGES[_cell] = SPINE + [
+    DAMAGES[_cell] = SPINE + lvs_alone("IN1", "IOVSS") + [
         "only contact of a IN4 gate finger removed (LVS)",
         "IN1 and IN4 swapped (LVS)",
         "inner-node labels NN1 and NP1 swapped (LVS names)",
@@ -261,7 +275,7 @@ for _cell in ("frast_drvslice", "frast_drvslice_b", "frast_drvslice_c"):
     ]
 # the PVT detectors' delay cells: one drawing, the reference VN or VP
 for _cell, _ref in (("frast_ndly", "VN"), ("frast_ndly2", "VN"), ("frast_pdly", "VP"), ("frast_pdly2", "VP")):
-    DAMAGES[_cell] = SPINE + [
+    DAMAGES[_cell] = SPINE + lvs_alone("IN", "VSS") + [
         "only contact of a VO2 gate finger removed (LVS)",
         f"IN and {_ref} swapped (LVS)",
         "inner-node labels VM and VC swapped (LVS names)",
@@ -269,7 +283,7 @@ for _cell, _ref in (("frast_ndly", "VN"), ("frast_ndly2", "VN"), ("frast_pdly", 
         "LEF pin OUT moved off its shape (LEF check)",
         "OUT given DIRECTION INPUT, LEF re-committed (LEF attributes)",
     ]
-DAMAGES["frast_pvtbias"] = SPINE + [
+DAMAGES["frast_pvtbias"] = SPINE + lvs_alone("VREF", "VSS") + [
     "LEF pin VREF moved off its shape (LEF check)",
     "NWell VREF widened to the right edge (array LVS)",
     "VREF given DIRECTION INPUT, LEF re-committed (LEF attributes)",

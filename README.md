@@ -143,7 +143,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | layout | Python writes Tcl for Magic's sg13g2 device generators (batch); klayout.db places and wires them and labels every net | `frast/magic_devgen.py`, `frast/build.py`, `cell.py` |
 | drc | `run_drc.py --no_density` on the cell and on 3 cells abutted, every second one mirrored | `frast/signoff/drc.py` |
 | lvs | `run_lvs.py` on the flat cell (only the top cell's labels name nets) against the hand-written `.cdl` expanded flat (an instance's inner net `<net>_<instance>`); every named layout net must pair with its namesake | `frast/build.py`, `frast/cells/__init__.py`, `frast/signoff/lvs.py` |
-| lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own | `frast/signoff/lvs.py` |
+| lvs_array | `run_lvs.py` of the flat abutment array against its hand-written netlist: rails and Metal3 tracks shared, every other net its own. The netlist instantiates the cell by position, as a user's netlist does; the layout's instance pins are labelled by name from the netlist's nets (`<port>_<i>`, or a shared net named as the port: `build.array_ports`), never from the order of the cell's `.SUBCKT` line, so a schematic whose port order is not its layout's fails here. The kit's deck runs in its strict port mode (KLayout's `flag_missing_ports`: every top-level pin on the layout net of its own name) | `frast/build.py`, `frast/signoff/lvs.py` |
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): a held-state run of the stage takes about 2 CPU seconds, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`: D and S in name order with their areas and perimeters), a device's identical fingers once with the model's multiplier m (`pex.merged`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps` with the largest step `detector.bench_step`, which changes no level at any vector's end: `studies/follow_step/`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | sims_remeasure | every output at every simulated vector's end of every run of the `sims` stage (a cell without inputs: its operating point), re-measured by an independent plain ngspice deck written from what the bench ran: the VEC lines Icarus printed (kept with the run), the cell's `levels()`, supplies, loads and `window()`, the extracted netlist as a subcircuit, the spec's step control for the cell's time base (the detector's fixed step and its module's `SOLVER` for the delay cells); `meas tran ... FIND v(out) AT=t` at each vector's end, and the deck's own verdict on it, judged in ngspice by the rule written anew (0.9/0.1 of VDDIO, the window, a z holding the deck's own level before it), both echoed as `REMEASURE <measure> <value>`. Each level agrees with the bench's within `resim_abs_v` and each verdict equals the bench's, read back from the deck's log (`frast/agreement.py`); `tests/test_follow_deck.py` plants each way it must fail | `frast/signoff/follow_deck.py`, `frast/flow.py` |
@@ -159,8 +159,17 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | unmet | `UNMET.md` rows against the measurements: keys, values, targets | `frast/unmet.py` |
 | lef | Magic `lef write`; equal to the committed LEF, every pin on its own net's metal (KLayout's LEF reader); DIRECTION and USE (read back by OpenROAD's OpenDB) as the Verilog model says, never a table of the cell's own: every model declares all its schematic's ports, a supply as `inout VDD; supply1 VDD;` (power) or `supply0` (ground), which Yosys reads as an inout tied to 1 or 0; an output is OUTPUT TRISTATE where the model can leave the cell's output at z. The schematic's wells must agree with the supplies (a pMOS bulk or an isolbox tub is power, an nMOS bulk or an isolbox's substrate ground); a port missing on either side or a supply its wells contradict stops the stage (`tests/test_lef_roles.py`, planted models `tests/cases/lef_roles_*.v`) | `frast/signoff/lef.py`, `frast/model.py` |
 | unique | KLayout XOR of Activ/GatPoly/Metal1 against every sg13g2_stdcell and sg13g2_io cell | `frast/signoff/unique.py` |
-| damages | damaged copies of the cell and of its views and lists; each must be caught by the step named, and each control must pass | `frast/damage.py`, `frast/flow.py` |
+| damages | damaged copies of the cell and of its views and lists; each must be caught by the step named, and each control must pass (those LVS alone must catch, on every cell: below) | `frast/damage.py`, `frast/flow.py` |
 
 Rule values and layer numbers are read from the kit's own files (`frast/rules.py`, `frast/layers.py`).
+
+### Damages LVS alone must catch
+
+`flow.damage_cases` gives every cell these four, whatever its `DAMAGE` declares (`tests/test_cells.py` requires each caught and the control passing):
+
+- **The tolerance.** The kit's deck compares a MOS device's W and L with KLayout's default parameter compare: every primary parameter (W and L of a MOS4; AS, AD, PS, PD are not primary) within a relative 1e-6 of the two values' mean, no absolute tolerance (KLayout's source, the netlist database's device classes: `EqualDeviceParameters`, its `default_relative_tolerance`, and the MOS3/MOS4 parameter definitions). The deck sets `equal_parameters` only for its inductors (5 %) and diodes (1 %) (its rule decks' custom device classes), and its schematic reader takes a card's W x M and L unrounded. 1e-6 of a 10 um gate is 10 pm, far below the 1 nm database unit (`damage.LVS_RELATIVE`).
+- **The layout one grid step past it.** The cell's longest gate (ties: the lowest, then the leftmost) one 5 nm drawing-grid step shorter in L: its GatPoly edge on one source/drain side moves in along its whole straight edge (`damage.shorter_gate`). One step is the smallest change a layout can carry. The kit's DRC (`run_drc.py --no_density`, as the drc stage runs it) finds nothing in this copy of any of the ten cells, so LVS alone catches it.
+- **The schematic just past it and just inside it.** Nothing finer than a grid step can be drawn, so the boundary is shown on the schematic side: the longest l of the flat schematic times (1 - 2e-6) must fail LVS; times (1 + 0.5e-6), the control, must pass (`damage.scaled_length`).
+- **Two ports swapped in the `.SUBCKT` line** of a copy of the schematic, the layout untouched (`damage.swapped_ports`): the first port that is not a supply and the cell's ground (its supply at 0 V), one rule for every cell, never two supplies a circuit cannot tell apart. The array is built and compared from that copy with a copy of the array netlist beside it, as the lvs_array stage does, and must fail. A swap of a per-instance net with a rail changes the array's topology; a swap of two shared nets (frast_casbias: PAD and IOVSS) only trades names, which the deck's strict port mode rejects. The cell's own LVS passes such a copy (the deck pairs the top circuit's pins by name, not by order); so would the driving stage's LVS with a swapped path's or tracker's two own nets (its labels follow the subcell's `.SUBCKT` order, `build.label_instances`), though a swap with the ground, a rail the stage's abutment shares, fails it. The PVT assembly wires each extracted cell by port name (kpex's ports in name order), so no `.SUBCKT` order reaches its benches.
 
 What is not met or not built is listed in `UNMET.md`, the one list (above).
