@@ -2,7 +2,8 @@
 the independent deck itself wrote.
 
 A re-measure stage (frast.flow's remeasure for a held-state cell, its
-sims_remeasure for every cell's model-following bench, the PVT detector's)
+rate_remeasure for a stage's data rate, its sims_remeasure for every cell's
+model-following bench, the PVT detector's)
 keeps, per figure, a Row: the bench's value, the independent
 value it stored, and where that value comes from: the deck's log and the
 measure's name in it.  disagreement() reads the log again with the deck's
@@ -15,11 +16,12 @@ from pathlib import Path
 
 from . import spec
 from .assemblies.pvt import remeasure as detector_deck
-from .signoff import follow_deck
+from .signoff import follow_deck, rate_deck
 from .signoff import remeasure as held_deck
 
 # each deck's reader of its own log: {measure name: value}
-READERS = {"held": held_deck.read, "detector": detector_deck.read, "follow": follow_deck.read}
+READERS = {"held": held_deck.read, "detector": detector_deck.read, "follow": follow_deck.read,
+           "rate": rate_deck.read}
 
 
 @dataclass(frozen=True)

@@ -17,6 +17,12 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
                                                the PVT detector's runs (code: exact; us, mV, uA)
     stop <transition or power-up scenario>     ns where the earliest run of it stopped short of
                                                its end (ngspice gave up), while any does
+    toggle bit <VDDIO>V <corner> <T>C <C>pF code|all
+                                               ps: the data rate as a toggle (signoff.rate): the
+                                               shortest bit time at which every transition goes
+                                               10 % to 90 % within half a bit, with the corner's
+                                               code or every path on; its runs are the one at it
+                                               (it passes) and 1 ps under (it fails)
 
 each of delay, slew, energy, leakage and current with ' <C>pF' after it for a run at a PAD load other
 than the light one (load_tag: a stage's HELD_LOADS add the stated load).
@@ -136,6 +142,16 @@ def collect(worst, held_results):
                 if getattr(r, what) is not None:
                     out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
     return dict(sorted(out.items()))
+
+
+def toggle_key(mode, corner, temp, load, which):
+    """Key of a data rate, as the toggle's shortest bit time (signoff.rate):
+    which 'code' (the corner's code) or 'all' (every path on)."""
+    return f"toggle bit {mode:g}V {corner} {temp:g}C{load_tag(load)} {which}"
+
+
+def is_toggle(key):
+    return key.startswith("toggle bit ")
 
 
 def stop_key(scenario):

@@ -13,6 +13,7 @@ them, so review shows them); an assembly re-commits what its module names.
 """
 import copy
 import importlib
+import json
 import shutil
 import sys
 import time
@@ -21,7 +22,7 @@ from pathlib import Path
 from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, floorplan, kit,
                report, runner, spec, unmet)
 from . import record as recordmod
-from .signoff import drc, follow_deck, held, lef, lvs, pex, remeasure, sim, unique
+from .signoff import drc, follow_deck, held, lef, lvs, pex, rate, rate_deck, remeasure, sim, unique
 from .steps import Steps, run_all, run_step, stage
 
 REPO = Path(__file__).resolve().parent.parent
@@ -29,8 +30,10 @@ ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
 ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "sims_remeasure", "held",
-       "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "keys", "unmet", "damages")
-HELD_STAGES = ("held", "codes", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "keys", "unmet")
+       "codes", "rate", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "rate_remeasure", "keys",
+       "unmet", "damages")
+HELD_STAGES = ("held", "codes", "rate", "power_up", "tolerance", "order", "stress", "figures", "remeasure",
+               "rate_remeasure", "keys", "unmet")
 # The sweeps whose runs give a held-state cell's figures: how each is
 # planned (held.plan_*) and what its progress lines call it.
 SWEEP_PLANS = {"held": held.plan_held, "codes": held.plan_codes, "power_up": held.plan_power_up,
@@ -49,9 +52,12 @@ def stages_of(mod):
     """The stages of a cell: the held-state ones where it names held states;
     the power-up bench where it says how its inputs follow the supplies
     (power_up); the supply tolerances where it names the loads of its
-    held-state bench (HELD_LOADS: a stage)."""
+    held-state bench (HELD_LOADS: a stage); the data rate as a toggle where
+    it says how to search for it (RATE_BOUNDS, with its code states)."""
+    rate_search = hasattr(mod, "code_states") and hasattr(mod, "RATE_BOUNDS")
     extra = {"power_up": hasattr(mod, "power_up"), "tolerance": hasattr(mod, "HELD_LOADS"),
-             "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION")}
+             "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION"),
+             "rate": rate_search, "rate_remeasure": rate_search}
     return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
                  and extra.get(s, True))
 
@@ -283,10 +289,67 @@ class Stages(Steps):
         """Every held-state edge at the supply tolerances (held.plan_tolerance)."""
         return self._sweep("tolerance")
 
+    @stage
+    def rate(self):
+        """The data rate as a toggle (signoff.rate), {point: rate.Found}:
+        `make` bisects every point (rate.points()) and simulates its bit
+        time and 1 ps under; CI simulates those two runs of each gated rate
+        the reference states (rate_fixed), nothing bisected."""
+        nl = self.pex()
+        if self.sweeps == "run":
+            return {f.point: f for f in rate.all_points(self.cell, nl, self.dir("rate"), self.cell + self.tag)}
+        todo = self.rate_fixed(self.reference_figures())
+        done = runner.fanout(lambda pt: rate.check(self.cell, nl, pt, todo[pt], self.dir("rate")), list(todo))
+        return dict(zip(todo, done))
+
+    def rate_bits(self, figs):
+        """{point: bit time (s)} of every data rate figs state."""
+        if not self.has("rate"):
+            return {}
+        return {pt: rate.bit_of(figs[rate.key(self.mod, pt)]) for pt in rate.points()
+                if rate.key(self.mod, pt) in figs}
+
+    def rate_fixed(self, figs):
+        """{point: bit time} of the rates CI simulates again: those gated
+        (worst_keys)."""
+        want = set(self.worst_keys(figs))
+        return {pt: b for pt, b in self.rate_bits(figs).items() if rate.key(self.mod, pt) in want}
+
+    @stage
+    def rate_remeasure(self):
+        """The data rate by its independent deck (signoff.rate_deck), at
+        every point the rate stage simulated: the deck's verdict on the
+        toggle at the bench's bit time (it passes) and 1 ps under (it
+        fails) and the slowest transition's 10-90 % time there; after
+        `make` also the deck's own bisection, whose bit time must agree
+        with the bench's.  frast.agreement rows, each naming the deck's log
+        and its measure there."""
+        def one(f):
+            k = rate.key(self.mod, f.point)
+            root = self.dir("rate_remeasure") / rate.run_name(*f.point, f.bit)
+            log_at = rate_deck.run(json.loads(f.found.case.read_text()), root / "at")
+            log_under = rate_deck.run(json.loads(f.under.case.read_text()), root / "under")
+            at, under = rate_deck.read(log_at), rate_deck.read(log_under)
+            rows = [agreement.Row(f"{k}: verdict at it", float(f.found.passed), at["ok"], "verdict", log_at,
+                                  "ok", "rate"),
+                    agreement.Row(f"{k}: verdict 1 ps under", float(f.under.passed), under["ok"], "verdict",
+                                  log_under, "ok", "rate"),
+                    agreement.Row(f"{k}: slowest 10-90 % at it", f.found.worst, at["slowest"], "s", log_at,
+                                  "slowest", "rate")]
+            if self.sweeps == "run":
+                _, log = rate_deck.bisect(json.loads(f.found.case.read_text()), root / "bisect")
+                rows.append(agreement.Row(k, f.bit, rate_deck.read(log)["bit"], "s", log, "bit", "rate"))
+            return rows
+        return [row for rows in runner.fanout(one, self.rate().values()) for row in rows]
+
     def results_by_run(self):
-        """{run: HeldResult} of every run the sweeps simulate (each sweep's
-        step, waited for)."""
-        return {r.run: r for name in self.plans() for r in getattr(self, name)()}
+        """{run: result} of every run the sweeps simulate (each sweep's
+        step, waited for): the benches' HeldResults and the data rate's
+        toggle runs (rate.ToggleResult)."""
+        out = {r.run: r for name in self.plans() for r in getattr(self, name)()}
+        if self.has("rate"):
+            out.update({r.run: r for f in self.rate().values() for r in f.tried})
+        return out
 
     def order_point(self):
         """The PVT point of the order stage: the highest VDDIO, the first
@@ -380,13 +443,21 @@ class Stages(Steps):
         regen.update(figures.collect_stops(self.results_by_run().values()))
         if self.has("codes"):
             regen.update(figures.collect_codes(self.codes(), spreads=self.sweeps == "run"))
+        diff = []
+        if self.has("rate"):
+            # a rate is its bit time where the toggle passes there and fails
+            # 1 ps under (CI: the committed bit time proven by its two runs)
+            for f in self.rate().values():
+                bad = f.failures()
+                diff += [f"{rate.key(self.mod, f.point)}: {x}" for x in bad]
+                if not bad:
+                    regen.update(rate.figure(self.mod, f))
         if hasattr(self.mod, "slot_place"):
             at = self.mod.slot_place(report._area(self.layout(), self.cell)[0])
             under = floorplan.under_rails(self.layout(), self.cell, at)
             regen["floorplan under rails"] = figures.figure(sum(under.values()), "um2")
             regen["floorplan outside the slot"] = figures.figure(
                 floorplan.outside(self.layout(), self.cell, at), "um2")
-        diff = []
         if self.sweeps == "check":
             ref = self.reference_figures()
             by_run = self.results_by_run()
@@ -410,8 +481,10 @@ class Stages(Steps):
         return dict(regenerated=regen, path=out, diff=diff)
 
     def pointers_outside(self, figs):
-        """[(figure, run)] of every run a figure names that no sweep plans."""
+        """[(figure, run)] of every run a figure names that no sweep plans
+        (a data rate: its runs are those at its bit time and 1 ps under)."""
         planned = {p.run for ps in self.plans().values() for p in ps}
+        planned |= {r for pt, b in self.rate_bits(figs).items() for r in rate.runs_of(pt, b)}
         return [(k, r) for k, f in figs.items() for r in figures.runs_of(f) if r not in planned]
 
     def remeasure_plan(self, figs):
@@ -464,6 +537,13 @@ class Stages(Steps):
                  for name, ps in {**self.plans(), "order": self.order_plan()}.items()}
         figs = self.figures()["regenerated"] if self.sweeps == "run" else self.reference_figures()
         decks["remeasure"] = self.remeasure_decks(figs)
+        if self.has("rate"):
+            # the data rate's runs its figures name (the bisection's others
+            # lead to them): the bench's decks and the independent deck's
+            runs = [rate.plan(self.cell, self.pex(), pt, bit) for pt, b in self.rate_bits(figs).items()
+                    for bit in (b, b - rate.UNDER)]
+            decks["rate"] = {p.name: p.deck for p in runs}
+            decks["rate_remeasure"] = {p.name: rate_deck.deck(p.case) for p in runs}
         return {name: recordmod.sweep(d) for name, d in decks.items()}
 
     def recorded(self):
@@ -502,6 +582,9 @@ class Stages(Steps):
                for name in self.plans()}
         out["order"] = list(self.order())
         out["remeasure"] = agreement.failures(self.remeasure())
+        if self.has("rate"):
+            out["rate"] = [x for f in self.rate().values() for x in f.failures()]
+            out["rate_remeasure"] = agreement.failures(self.rate_remeasure())
         return out
 
     def write_record(self):
@@ -533,7 +616,9 @@ class Stages(Steps):
             if k.startswith("stop "):
                 return STOP_TARGET
             return f"<= {gates[k][0]:g} {gates[k][1]}" if k in gates else default(k)
-        return unmet.check(self.cell, regen, misses, path=path, target=target)
+        # a gate whose figure nothing measured cannot pass
+        unmeasured = [f"{self.cell}: {k}: gated, but no figure measures it" for k in sorted(gates) if k not in regen]
+        return unmeasured + unmet.check(self.cell, regen, misses, path=path, target=target)
 
     @stage
     def unmet(self):
@@ -593,6 +678,8 @@ class Stages(Steps):
             # after `make`'s full sweeps a changed figure is written, not a miss
             out += [f"figures: {x}" for x in r["figures"]["diff"]]
         out += agreement.failures(r.get("remeasure", []))
+        out += [f"data rate: {x}" for f in r.get("rate", {}).values() for x in f.failures()]
+        out += agreement.failures(r.get("rate_remeasure", []))
         out += [f"unmet list: {x}" for x in r.get("unmet", [])]
         out += [f"damage not caught: {n}" for n, caught in r.get("damages", {}).items()
                 if not caught and not n.startswith("control")]
@@ -684,7 +771,7 @@ def damage_cases(st):
         v = Stages(cell, mod=mod, root=d / "limit", sweeps=st.sweeps, reference=st.damage_reference(),
                    unmet_list=damage.unmet_copy(st.unmet_list, d / "limit" / "UNMET.md", drop=rows))
         v.results["held"] = runs             # the same simulations: only the verdict differs
-        for name in ("codes", "power_up", "tolerance", "plans", "layout"):
+        for name in ("codes", "rate", "power_up", "tolerance", "plans", "layout"):
             if name == "plans" or name == "layout" or st.has(name):
                 v.results[name] = getattr(st, name)()
         return bool(v.unmet())
@@ -779,7 +866,7 @@ def remeasure_other_corner(st, d):
     fast one, or the slow one for a run at the fast corner), must disagree
     with the bench, as agreement.disagreement judges the deck's log (a
     deck that gives no value raises: it does not count as caught)."""
-    r = max((x for x in st.results_by_run().values() if x.delay), key=lambda x: x.delay)
+    r = max((x for x in st.results_by_run().values() if getattr(x, "delay", None)), key=lambda x: x.delay)
     corners = spec.value("pvt.mos_corners")
     fast = [c for c in corners if c.endswith("ff")][0]
     other = fast if r.corner != fast else [c for c in corners if c.endswith("ss")][0]

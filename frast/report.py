@@ -219,8 +219,9 @@ def _codes_section(st):
             f"{ref['rise']['delay'] * 1e12:.0f} ps, slew {ref['rise']['slew'] * 1e12:.0f} ps; fall delay "
             f"{ref['fall']['delay'] * 1e12:.0f} ps, slew {ref['fall']['slew'] * 1e12:.0f} ps (at 3.3 V, 16 mA).", "",
             "Slew spread over the five corners (slowest less fastest), with each corner's code and with every "
-            "path on; the gates: the typical corner's slew with its code within half a bit of the spec's data "
-            "rate and within the reference pad's, the compensated spread no larger than the uncompensated.", "",
+            "path on; the gates: at the typical corner with its code, the data rate as the toggle reaches it "
+            "(its shortest bit time, below) no longer than one over the spec's rate (rate.bits_per_s) and each "
+            "edge's slew within the reference pad's; the compensated spread no larger than the uncompensated.", "",
             "| figure | value | limit | |", "|---|---|---|---|"]
     rem = _remeasured(st)
 
@@ -240,16 +241,7 @@ def _codes_section(st):
             k = figures.spread_key(edge, m, load, "uncompensated")
             if k not in gates and k in regen:
                 out.append(f"| `{k}` | {regen[k]['value']} ps | - | |")
-    out += ["", "Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the "
-            "slower edge's slew), at the stated load:", "",
-            "| VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |", "|---|---|---|---|"]
-    for m in spec.value("supply.vddio_modes"):
-        for c in spec.value("pvt.timing_corners"):
-            cols = []
-            for rise_tr, fall_tr in ((rc, fc), (ra, fa)):
-                s = [regen.get(key("slew", tr, m, c), {}).get("value") for tr in (rise_tr, fall_tr)]
-                cols.append(f"{1e6 / (2 * max(s)):.0f}" if None not in s else "-")
-            out.append(f"| {m:g} V | {c} | {cols[0]} | {cols[1]} |")
+    out += ["", *_rate_table(st, key, ((rc, fc), (ra, fa)))]
     w, h = _area(st.results["layout"], st.cell)
     sw, sh, _ = floorplan.slot()
     at = mod.slot_place(w)
@@ -264,6 +256,51 @@ def _codes_section(st):
             "| layer | area under the rails (um2) |", "|---|---|",
             *[f"| {layer} | {a:.2f} |" for layer, a in under.items()], ""]
     return out
+
+
+def _rate_table(st, key, edges):
+    """The data rate at the stated load: the toggle's shortest bit time
+    (signoff.rate) and its rate, bench / the independent deck's own
+    bisection, the slowest transition there, and the derivation's
+    prediction from the settled edges of the code bench."""
+    from .signoff import rate
+    mod, regen = st.mod, st.results["figures"]["regenerated"]
+    rows = {r.key: r for r in st.results.get("rate_remeasure", [])}
+    found = st.results.get("rate", {})
+    lo, hi = mod.RATE_BOUNDS
+    out = [f"Data rate (spec [rate]: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), "
+           f"simulated: from PAD settled low, a toggle of {mod.TOGGLE_BITS} bits (each change break before make, "
+           f"from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall: "
+           f"90 % then 10 %) within its bit, the two at most half a bit apart. Its shortest passing bit time is "
+           f"bisected between {lo * 1e12:g} and {hi * 1e12:g} ps in {mod.RATE_STEPS} halvings (a resolution of "
+           f"{rate.resolution(mod) * 1e12:g} ps); at it the toggle passes and 1 ps under it fails, both simulated. "
+           "Bench / independent deck (its own bisection, signoff/rate_deck.py). The slowest transition is its "
+           "10-90 % time at the found bit time (bench / independent). The prediction is the derivation's: one "
+           "over twice the slower settled edge's 10-90 % slew of the code bench (each edge from a held state).", "",
+           "| VDDIO | corner | paths | data rate (Mbit/s) | shortest bit time (ps) | slowest transition (ps) "
+           "| predicted (Mbit/s) |", "|---|---|---|---|---|---|---|"]
+    t = spec.value("pvt.nominal_temperature")
+    for m in spec.value("supply.vddio_modes"):
+        for c in spec.value("pvt.timing_corners"):
+            for which, (rise_tr, fall_tr) in zip(rate.WHICH, edges):
+                k = figures.toggle_key(m, c, t, mod.PATTERN_LOAD, which)
+                s = [regen.get(key("slew", tr, m, c), {}).get("value") for tr in (rise_tr, fall_tr)]
+                predicted = f"{1e6 / (2 * max(s)):.1f}" if None not in s else "-"
+                bit = regen.get(k, {}).get("value")
+                ind = rows.get(k)
+                ind_bit = None if ind is None else ind.independent * 1e12
+                marks = "" if ind is None or agreement.disagreement(ind) is None else " **DISAGREE**"
+                slow = rows.get(f"{k}: slowest 10-90 % at it")
+                f = found.get((m, c, which))
+                paths = "the code" if which == "code" else "every path"
+                out.append(f"| {m:g} V | {c} | {paths} | "
+                           + (f"{1e6 / bit:.1f} / {'-' if ind_bit is None else f'{1e6 / ind_bit:.1f}'}{marks}"
+                              if bit else "-")
+                           + f" | {bit if bit else '-'} / {'-' if ind_bit is None else f'{ind_bit:.1f}'} | "
+                           + (_pair(slow) if slow else "-")
+                           + f" | {predicted} |")
+    bad = [f"- **{x}**" for f in found.values() for x in f.failures()]
+    return out + ([""] + bad if bad else []) + [""]
 
 
 def _reported_section(st):

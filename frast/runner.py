@@ -94,7 +94,8 @@ def once(fn=None, *, key=None):
 # damaged copies), which nothing waits on.  Only the order: every run is
 # taken, and a free worker never waits while a run is queued.
 PRIORITY = {"layout": 0, "array": 0, "signoff_gds": 0, "pex": 0,
-            "bench": 1, "order": 1, "remeasure": 1, "held": 1, "damage": 1, "sims": 1, "sims_remeasure": 1}
+            "bench": 1, "order": 1, "remeasure": 1, "held": 1, "damage": 1, "sims": 1, "sims_remeasure": 1,
+            "rate": 1, "rate_remeasure": 1}
 LAST = 2
 
 

@@ -2,18 +2,22 @@
 past its limit on each side (fixed numbers written from the mission's values:
 tests/test_spec.py), and the pieces its benches are built from: the data
 pattern, the power-up waveforms, the code bench's spreads, the kit's
-reference pad."""
+reference pad.  The data rate's toggle and its bisection: tests/test_rate.py."""
 import pytest
 
 from frast import figures, flow, kitpad, unmet
 from frast.signoff import held, remeasure
 
 STAGE = "frast_drvstage"
-# half a bit at 400 Mbit/s (the spec's rate in both modes) is 1250 ps, below
-# the reference pad's rise (1367 ps) and fall (1281 ps) at 5 pF: the limit
-HALF_BIT_PS = 1250.0
+# the reference pad's rise and fall slews at 5 pF (its Liberty): each
+# edge's limit; the data rate's gate is the toggle's (one bit at 400
+# Mbit/s, the spec's rate in both modes: 2500 ps)
+REF_PS = {"rise": 1367.4, "fall": 1281.2}
+BIT_PS = 2500.0
 TT_RISE = "slew PDcode>PUcode {m}V mos_tt 27C 5.25pF"
 TT_FALL = "slew PUcode>PDcode {m}V mos_tt 27C 5.25pF"
+TT_EDGE = {"rise": TT_RISE, "fall": TT_FALL}
+TT_TOGGLE = "toggle bit {m}V mos_tt 27C 5.25pF code"
 
 
 def _stages(tmp_path, figs, misses=()):
@@ -32,10 +36,12 @@ def _list(tmp_path, rows=()):
 
 def _met_figures():
     """Every gated figure of the stage just inside its limit."""
-    figs = {}
+    figs = {"floorplan under rails": {"value": 0.0, "unit": "um2"},
+            "floorplan outside the slot": {"value": 0.0, "unit": "um2"}}
     for m in (2.4, 1.2):
-        figs[TT_RISE.format(m=m)] = {"value": HALF_BIT_PS - 0.1, "unit": "ps"}
-        figs[TT_FALL.format(m=m)] = {"value": HALF_BIT_PS - 0.1, "unit": "ps"}
+        figs[TT_RISE.format(m=m)] = {"value": REF_PS["rise"] - 0.1, "unit": "ps"}
+        figs[TT_FALL.format(m=m)] = {"value": REF_PS["fall"] - 0.1, "unit": "ps"}
+        figs[TT_TOGGLE.format(m=m)] = {"value": BIT_PS - 0.1, "unit": "ps"}
         for edge in ("rise", "fall"):
             figs[f"spread slew {edge} {m}V 5.25pF uncompensated"] = {"value": 500.0, "unit": "ps"}
             figs[f"spread slew {edge} {m}V 5.25pF compensated"] = {"value": 499.9, "unit": "ps"}
@@ -49,11 +55,12 @@ def test_the_kits_reference_pad_at_the_stated_load():
     assert ref["rise"]["delay"] == pytest.approx(2086.5e-12, abs=0.5e-12)
 
 
-def test_the_stage_gates_name_every_slew_and_spread(tmp_path):
+def test_the_stage_gates_name_every_slew_rate_and_spread(tmp_path):
     gates = flow.Stages(STAGE, root=tmp_path).gates(_met_figures())
     for m in (2.4, 1.2):
-        assert gates[TT_RISE.format(m=m)] == (HALF_BIT_PS, "ps")
-        assert gates[TT_FALL.format(m=m)] == (HALF_BIT_PS, "ps")
+        assert gates[TT_RISE.format(m=m)] == (REF_PS["rise"], "ps")
+        assert gates[TT_FALL.format(m=m)] == (REF_PS["fall"], "ps")
+        assert gates[TT_TOGGLE.format(m=m)] == (BIT_PS, "ps")
         assert gates[f"spread slew rise {m}V 5.25pF compensated"] == (500.0, "ps")
 
 
@@ -63,17 +70,45 @@ def test_every_gate_just_inside_passes(tmp_path):
 
 
 @pytest.mark.parametrize("mode", [2.4, 1.2])
-@pytest.mark.parametrize("key", [TT_RISE, TT_FALL])
-def test_a_typical_slew_just_past_half_a_bit_fails_alone(tmp_path, mode, key):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_typical_slew_just_past_the_reference_pads_fails_alone(tmp_path, mode, edge):
     figs = _met_figures()
-    k = key.format(m=mode)
-    figs[k] = {"value": HALF_BIT_PS + 0.1, "unit": "ps"}
+    k = TT_EDGE[edge].format(m=mode)
+    past = round(REF_PS[edge] + 0.1, 1)
+    figs[k] = {"value": past, "unit": "ps"}
     problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
-    assert problems == [f"not met and not in UNMET.md: {STAGE}: {k} ({HALF_BIT_PS + 0.1} ps)"]
+    assert problems == [f"not met and not in UNMET.md: {STAGE}: {k} ({past} ps)"]
     # listed with its value and the limit, it passes; with another target it fails
     assert _stages(tmp_path, figs).unmet_problems(
-        _list(tmp_path, [(k, "<= 1250 ps", "1250.1 ps")])) == []
-    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path, [(k, "<= 1367 ps", "1250.1 ps")]))
+        _list(tmp_path, [(k, f"<= {REF_PS[edge]:g} ps", f"{past} ps")])) == []
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path, [(k, "<= 1250 ps", f"{past} ps")]))
+
+
+@pytest.mark.parametrize("mode", [2.4, 1.2])
+def test_a_typical_toggle_bit_just_past_one_over_the_rate_fails_alone(tmp_path, mode):
+    """The mission's rate is judged on the simulated toggle: its shortest
+    bit time at the typical corner with the code, 0.1 ps over a bit at 400
+    Mbit/s, misses; its row must say so."""
+    figs = _met_figures()
+    k = TT_TOGGLE.format(m=mode)
+    figs[k] = {"value": BIT_PS + 0.1, "unit": "ps"}
+    problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
+    assert problems == [f"not met and not in UNMET.md: {STAGE}: {k} ({BIT_PS + 0.1} ps)"]
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path, [(k, "<= 2500 ps", "2500.1 ps")])) == []
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path, [(k, "<= 2400 ps", "2500.1 ps")]))
+    # the slow corner's and every path's rates are reported, not gated
+    figs[k] = {"value": BIT_PS - 0.1, "unit": "ps"}
+    figs["toggle bit 2.4V mos_ss 27C 5.25pF code"] = {"value": BIT_PS + 100, "unit": "ps"}
+    figs["toggle bit 2.4V mos_tt 27C 5.25pF all"] = {"value": BIT_PS + 100, "unit": "ps"}
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == []
+
+
+@pytest.mark.parametrize("key", [TT_TOGGLE.format(m=2.4), TT_RISE.format(m=1.2), "floorplan under rails"])
+def test_a_gated_figure_nothing_measured_fails(tmp_path, key):
+    figs = _met_figures()
+    del figs[key]
+    assert _stages(tmp_path, figs).unmet_problems(_list(tmp_path)) == [
+        f"{STAGE}: {key}: gated, but no figure measures it"]
 
 
 @pytest.mark.parametrize("mode", [2.4, 1.2])

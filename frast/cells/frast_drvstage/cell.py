@@ -176,6 +176,17 @@ def code_states(corner=None):
     return {f"PD{tag}": _code(n_on, False, True), f"PU{tag}": _code(p_on, True, False)}
 
 
+# The data rate as the mission defines it (spec [rate]; frast/signoff/rate.py):
+# a toggle from PAD settled low, TOGGLE_BITS bits (PAD up, down, ...), which
+# passes where every transition goes 10 % to 90 % within half a bit.  Its
+# shortest passing bit time is bisected between RATE_BOUNDS (s: the shorter
+# must fail and the longer pass, else the search is an error) in RATE_STEPS
+# halvings: a resolution of 2048 ps / 2^12 = 0.5 ps.
+TOGGLE_BITS = 8
+RATE_BOUNDS = (1.024e-9, 3.072e-9)
+RATE_STEPS = 12
+
+
 def slot_place(width):
     """Where the stage sits in the pad slot (frast.floorplan): centred, its
     bottom at y = 5 um, where the kit's pads start their devices, by PAD's
@@ -188,22 +199,24 @@ def slot_place(width):
 def gates(figs):
     """The stage's own gates, {figure key: (limit, unit)}: at the stated
     load, the typical corner and the nominal temperature, with the corner's
-    code, each edge's 10-90 % slew within half a bit of the spec's data rate
-    and within the kit's reference pad's (rate.reference_pad, its Liberty
-    at the same load); and each edge's slew spread over the corners with
-    the codes no larger than with every path on (the mission's acceptance
-    figure, here at stage level); and, where it is planned in the pad slot
-    (slot_place), none of it outside the slot and none of its Metal3 to
-    TopMetal2 under the slot's rails."""
+    code, the data rate (rate.bits_per_s) as the simulated toggle reaches
+    it (frast/signoff/rate.py: its shortest bit time no longer than one
+    over the rate) and each edge's 10-90 % slew within the kit's reference
+    pad's (rate.reference_pad, its Liberty at the same load); and each
+    edge's slew spread over the corners with the codes no larger than with
+    every path on (the mission's acceptance figure, here at stage level);
+    and, where it is planned in the pad slot (slot_place), none of it
+    outside the slot and none of its Metal3 to TopMetal2 under the slot's
+    rails."""
     from ... import figures, kitpad
     ref = kitpad.reference()
     typical, t = spec.value("pvt.mos_corners")[0], spec.value("pvt.nominal_temperature")
     tag = figures.load_tag(PATTERN_LOAD)
     out = {}
     for mode, rate in zip(spec.value("supply.vddio_modes"), spec.value("rate.bits_per_s")):
+        out[figures.toggle_key(mode, typical, t, PATTERN_LOAD, "code")] = (round(1e12 / rate, 1), "ps")
         for edge, (code_tr, _) in figures.CODE_EDGES.items():
-            limit = min(0.5 / rate, ref[edge]["slew"])
-            out[f"slew {code_tr} {mode:g}V {typical} {t:g}C{tag}"] = (round(limit * 1e12, 1), "ps")
+            out[f"slew {code_tr} {mode:g}V {typical} {t:g}C{tag}"] = (round(ref[edge]["slew"] * 1e12, 1), "ps")
             unc = figures.spread_key(edge, mode, PATTERN_LOAD, "uncompensated")
             if unc in figs:
                 out[figures.spread_key(edge, mode, PATTERN_LOAD, "compensated")] = (figs[unc]["value"], "ps")

@@ -59,9 +59,11 @@ The stage drives the spec's stated load: 5 pF on the board and the pad's own 0.2
 | `mims.py` | the rest of the hold capacitance on GN3 and GP3 (CGN3X, CGP3X), cap_cmim over the slices in the stage's own cell |
 
 The trackers: the derivation's hold MIMs keep GN3 still while PAD falls fast, and post-layout one frast_casbias's MHN drained them too slowly (GN3 1.40 V above PAD, across gate oxides); four in parallel keep every oxide within the limit (`studies/trackers/`: the extracted stage with the trackers' devices multiplied). The stage is then 113.8 um wide, wider than the pad slot; the floor plan's gates say by how much, and the stage's Metal3 tracks, frast_casbias's Metal4 lanes and the MIMs lie under the slot's rails. Both are UNMET.md rows; the stage will need its tracks on Metal2 and a second row of cells (or taller paths) before the pad is assembled.
-| `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |
+| `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), the data rate's toggle and its search (`TOGGLE_BITS`, `RATE_BOUNDS`, `RATE_STEPS`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |
 
-Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); and the gates: the typical corner's slew with its code within half a bit and within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the highest data rate at mos_tt and mos_ss; the floor plan against the slot; the reported scenarios.
+Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); the data rate as a simulated toggle (below); and the gates: at the typical corner with its code, the data rate the toggle reaches at least the spec's (`rate.bits_per_s`: its shortest bit time no longer than one over the rate) and each edge's slew within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the data rate at mos_tt and mos_ss, with the code and with every path, bench and independent deck, beside the derivation's prediction; the floor plan against the slot; the reported scenarios.
+
+The data rate is what the mission defines (spec `[rate]`: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated on the extracted stage (`frast/signoff/rate.py`): at the stated load and the nominal temperature, at mos_tt and mos_ss, both VDDIO modes, with the corner's code and with every path on, a toggle of `TOGGLE_BITS` bits from PAD settled low (each change break before make from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall 90 % then 10 %) within its bit, the two at most half a bit apart. The shortest passing bit time is bisected between `RATE_BOUNDS` (1024 and 3072 ps: the shorter must fail, the longer pass, else the search is an error) in `RATE_STEPS` = 12 halvings, a resolution of 0.5 ps; the figure (`toggle bit <VDDIO>V <corner> 27C 5.25pF code|all`, ps) names the run at it, which must pass, and the run 1 ps under it, which must fail. The independent deck (`frast/signoff/rate_deck.py`: the held-state re-measure's circuit and sources, `meas ... WHEN` crossings per bit and its verdict judged in ngspice) bisects alone and its bit time must agree with the bench's within the re-measure tolerance; at the bench's bit time it must pass, 1 ps under fail. Every rise of a toggle after the first is 11-15 ps slower than a rise from a settled state, so the toggle's rate is below the derivation's prediction (one over twice the slower settled edge's slew of the code bench), which the report keeps beside it.
 
 ## On a fresh machine
 
@@ -80,13 +82,13 @@ The tools themselves (Magic, KLayout, ngspice, Icarus, Yosys, OpenROAD) are the 
 
 ## Sweeps, records, and what CI simulates
 
-A sweep is every deck one bench of a cell or an assembly runs: the stage's held-state bench (every ordered pair of held states at 30 PVT points and two loads, with its data pattern), its code bench, power-up, supply tolerances, the bench on a shuffled netlist (`order`) and the independent re-measure of every figure; the PVT detector's bench at its 20 points, its shuffled run and its re-measure. A bench first plans its runs (`held.plan_held`, `plan_codes`, `plan_power_up`, `plan_tolerance`: each run's deck and case, written before anything runs), then simulates them.
+A sweep is every deck one bench of a cell or an assembly runs: the stage's held-state bench (every ordered pair of held states at 30 PVT points and two loads, with its data pattern), its code bench, the data rate's toggle (`rate`: each point's bisection, its found bit time and 1 ps under), power-up, supply tolerances, the bench on a shuffled netlist (`order`), the independent re-measure of every figure and the data rate's independent deck (`rate_remeasure`); the PVT detector's bench at its 20 points, its shuffled run and its re-measure. A bench first plans its runs (`held.plan_held`, `plan_codes`, `plan_power_up`, `plan_tolerance`: each run's deck and case, written before anything runs), then simulates them. The data rate's bisection plans each run from the verdict before it, so its sweep's record keys the runs its figures name (at each found bit time and 1 ps under, bench and independent deck): those prove the rate, the bisection's other runs only lead to them.
 
 - **Grouped runs.** The runs that share a start state, a PVT point and a netlist (so one operating point) run in one ngspice process (`sim.group_deck`: the circuit read once, then for each run its sources and load set with `alter`, its `tran`, its waveforms written, `destroy all`), and both loads share one operating-point hint (a load's value does not enter it). A run gives the same figures, bit for bit, in its group as alone (`tests/test_record.py`); a group costs about 0.56 of its runs alone.
 - **Converged step control.** Every bench and independent deck runs `option trtol chgtol` and `tran <step> <end> 0 <tmax>` from the spec (`bench.tmax` 1 ns, `bench.trtol` 1, `bench.chgtol` 1e-17; the power-up's 10 us ramp at its own 5 ns unit). The convergence study `studies/step_control/` chose it: against a reference at a quarter of the step over six full PVT points at both loads with the pattern, every code run, the power-up and the tolerance runs, it is within 6.4 mV in stress and forward bias, 0.7 ps in delay, 2.3 ps in slew and 1 % in the IOVDD peak, all inside the spec's convergence tolerance (`tolerance.converge_*`), at 0.59 of the old fixed 10 ps step's CPU, which was 22.5 mV off. `tests/test_step_control.py` holds the spec's control to the study's choice (its `summary.json`) and its errors to that tolerance.
 - **A run ngspice gives up on** ("Timestep too small") is never measured as if it had ended: a model-following run fails, a bench run keeps what it reached and says where it stopped in a figure of its own (`stop <scenario>`: the earliest stop, a miss until every run ends; its independent deck must stop at the same time). The power-up with VDD first and the 10 ns ramp stops at 14 of 15 points: ngspice 45's level-1 diode steps the kit's isolbox junction-capacitance charge at fc·php (`studies/powerup/`), an UNMET.md row.
-- **Records.** Each sweep's key is a sha256 over its decks written without machine paths (the kit as `$KIT`, the build tree as `$BUILD`, a build file it includes by its content's hash), the simulator's version (`ngspice -v`) and the hash of every kit file the decks read (each `.lib` section followed through its includes, the OSDI module, the kit's cell netlists) (`frast/record.py`). `make` (`python3 -m frast.flow`) runs every sweep and writes each cell's `record.json` (every sweep's key, each deck's hash, the kit files' hashes, and the verdicts of what it ran that CI does not run again: each run's levels and settled start, the shuffled order, the independent deck's agreement) and its `figures.json`, which carries the record's key and names for each figure the run it came from and what the independent deck measures of it.
-- **What CI does.** `make test` builds and signs off every cell and assembly from source in full (layout, DRC alone and abutted, LVS and array LVS against the hand-written schematics, extraction, the model-following benches at the typical and slow corners in both VDDIO modes with their independent decks, LEF, uniqueness, damages) and writes every sweep's decks anew without simulating them: a key that differs from the committed one fails, naming the first deck that differs and the command to run (`make`, then commit). On every landing it then re-simulates a fixed list, each run with its independent deck, each figure within the committed tolerance of the committed one: the run of every gated or reported worst figure (each stress and forward-bias maximum, each reported scenario's worst, each stop, the gates' slews and the spreads' slowest and fastest runs), and the detector's five nominal-temperature points, whose independent re-simulations keep the kit's flip-flops. The damaged copies that re-ran a bench (the stage 20 % narrower, and its widths-unchanged control, a second clean build whose record must equal the stage's) run that fixed list.
+- **Records.** Each sweep's key is a sha256 over its decks written without machine paths (the kit as `$KIT`, the build tree as `$BUILD`, a build file it includes by its content's hash), the simulator's version (`ngspice -v`) and the hash of every kit file the decks read (each `.lib` section followed through its includes, the OSDI module, the kit's cell netlists) (`frast/record.py`). `make` (`python3 -m frast.flow`) runs every sweep and writes each cell's `record.json` (every sweep's key, each deck's hash, the kit files' hashes, and the verdicts of what it ran that CI does not run again: each run's levels and settled start, the shuffled order, the independent deck's agreement, each data rate passing at its bit time and failing 1 ps under, the rate's independent deck agreeing with it) and its `figures.json`, which carries the record's key and names for each figure the run it came from and what the independent deck measures of it.
+- **What CI does.** `make test` builds and signs off every cell and assembly from source in full (layout, DRC alone and abutted, LVS and array LVS against the hand-written schematics, extraction, the model-following benches at the typical and slow corners in both VDDIO modes with their independent decks, LEF, uniqueness, damages) and writes every sweep's decks anew without simulating them: a key that differs from the committed one fails, naming the first deck that differs and the command to run (`make`, then commit). On every landing it then re-simulates a fixed list, each run with its independent deck, each figure within the committed tolerance of the committed one: the run of every gated or reported worst figure (each stress and forward-bias maximum, each reported scenario's worst, each stop, the gates' slews and the spreads' slowest and fastest runs; the gated data rates, at mos_tt with the code in both VDDIO modes, as the toggle at the committed bit time, which must pass, and 1 ps under, which must fail, each with the bench and the independent deck: 8 toggle runs, not the 2 x 15 of each point's bisections), and the detector's five nominal-temperature points, whose independent re-simulations keep the kit's flip-flops. The damaged copies that re-ran a bench (the stage 20 % narrower, and its widths-unchanged control, a second clean build whose record must equal the stage's) run that fixed list (the control's toggle decks are the stage's, simulated once). `make` runs every sweep: the data rate's 8 points each bisected by the bench and again by the independent deck (6 distinct toggles a side: at mos_ss the code is every path).
 - **Why.** A sweep's figures depend only on its decks, the simulator and the kit files: with the same key they are the same numbers, so CI proves them by the key and spends its CPU where a new build could differ (every sign-off step, the worst runs, the independent decks) rather than on the 2,500-odd runs `make` simulates.
 
 ## One pool, and what a run costs
@@ -148,7 +150,9 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps` with the largest step `detector.bench_step`, which changes no level at any vector's end: `studies/follow_step/`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | sims_remeasure | every output at every simulated vector's end of every run of the `sims` stage (a cell without inputs: its operating point), re-measured by an independent plain ngspice deck written from what the bench ran: the VEC lines Icarus printed (kept with the run), the cell's `levels()`, supplies, loads and `window()`, the extracted netlist as a subcircuit, the spec's step control for the cell's time base (the detector's fixed step and its module's `SOLVER` for the delay cells); `meas tran ... FIND v(out) AT=t` at each vector's end, and the deck's own verdict on it, judged in ngspice by the rule written anew (0.9/0.1 of VDDIO, the window, a z holding the deck's own level before it), both echoed as `REMEASURE <measure> <value>`. Each level agrees with the bench's within `resim_abs_v` and each verdict equals the bench's, read back from the deck's log (`frast/agreement.py`); `tests/test_follow_deck.py` plants each way it must fail | `frast/signoff/follow_deck.py`, `frast/flow.py` |
 | held | held-state bench (`make`: every run; CI: the fixed list, the runs of the worst figures): every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
-| codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the highest data rate; the gates (`gates()`): the typical corner's slew with its code within half a bit of the data rate and within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |
+| codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the derivation's predicted data rate (one over twice the slower edge's slew); the gates (`gates()`): the typical corner's slew with its code within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |
+| rate | a stage's data rate as a toggle (`RATE_BOUNDS`): at the stated load and the nominal temperature, each VDDIO mode and timing corner, with the corner's code and with every path, the shortest bit time at which every transition of the toggle goes 10 % to 90 % within half a bit, bisected (`make`), its run and the run 1 ps under it simulated (CI: those of the gated rates); the gate (`gates()`): at the typical corner with its code, the bit time no longer than one over `rate.bits_per_s` | `frast/signoff/rate.py` |
+| rate_remeasure | the data rate by its independent deck: its verdict at the bench's bit time (pass) and 1 ps under (fail) and the slowest transition there, and (`make`) its own bisection, whose bit time must agree with the bench's; rows judged on its log (`frast/agreement.py`) | `frast/signoff/rate_deck.py` |
 | power_up | a cell that says how its inputs follow the supplies (`power_up()`): at the highest VDDIO, every corner and temperature, each supply first, each ramp of `supply.power_up_ramps` (the step: the ramp over `bench.power_up_steps`, where longer than the bench's); the order the pad requires (`supply.power_up_first`) is gated with the held-state bench, the other reported | `frast/signoff/held.py` |
 | tolerance | VDDIO and VDD each `supply.tolerance` above and below, every held-state edge at the spec's tolerance points, the light load: reported (the largest pair and forward bias of each supply corner, re-measured) | `frast/signoff/held.py` |
 | order | the held-state bench at one point (the highest VDDIO, the typical corner, the nominal temperature), every transition, on the extracted netlist shuffled (`pex.shuffled`, a fixed seed); every figure within the re-measure tolerances of the bench's (run by `make`; CI reads its verdict in the record) | `frast/flow.py`, `frast/signoff/held.py` |

@@ -9,10 +9,10 @@ measures: of a cell (a key of its `figures.json`), of an assembly (`pvt: ...`,
 the PVT detector's capacitors and codes, `frast/assemblies/pvt/assembly.py`)
 or of CI's time (`ci: wall on <n> cores`, measured in `reports/ci-cost.md`).
 Its target is the spec's limit (stress and forward bias), a cell's own gate
-(the stage's `gates()`: its slew at the typical corner with its code within
-half a bit of the data rate and within the kit's reference pad's, its
-compensated slew spread no larger than the uncompensated, none of it under
-the pad slot's rails), or what the assembly says its figure must be; its
+(the stage's `gates()`: at the typical corner with its code, the data rate
+its simulated toggle reaches at least the spec's and its slew within the
+kit's reference pad's, its compensated slew spread no larger than the
+uncompensated, none of it under the pad slot's rails), or what the assembly says its figure must be; its
 measured value is the flow's measurement (within 0.01 V or 1 %; a code
 exactly).  One checker (frast/unmet.py) holds every row: a figure
 that misses with no row fails CI, and so does a row whose figure is met,
