@@ -181,7 +181,8 @@ def code_states(corner=None):
 # passes where every transition goes 10 % to 90 % within half a bit.  Its
 # shortest passing bit time is bisected between RATE_BOUNDS (s: the shorter
 # must fail and the longer pass, else the search is an error) in RATE_STEPS
-# halvings: a resolution of 2048 ps / 2^12 = 0.5 ps.
+# halvings: a resolution of 2048 ps / 2^12 = 0.5 ps.  With twice the bits the
+# slowest transition moves by at most 0.1 ps (studies/toggle_bits/).
 TOGGLE_BITS = 8
 RATE_BOUNDS = (1.024e-9, 3.072e-9)
 RATE_STEPS = 12

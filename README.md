@@ -63,7 +63,7 @@ The trackers: the derivation's hold MIMs keep GN3 still while PAD falls fast, an
 
 Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); the data rate as a simulated toggle (below); and the gates: at the typical corner with its code, the data rate the toggle reaches at least the spec's (`rate.bits_per_s`: its shortest bit time no longer than one over the rate) and each edge's slew within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the data rate at mos_tt and mos_ss, with the code and with every path, bench and independent deck, beside the derivation's prediction; the floor plan against the slot; the reported scenarios.
 
-The data rate is what the mission defines (spec `[rate]`: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated on the extracted stage (`frast/signoff/rate.py`): at the stated load and the nominal temperature, at mos_tt and mos_ss, both VDDIO modes, with the corner's code and with every path on, a toggle of `TOGGLE_BITS` bits from PAD settled low (each change break before make from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall 90 % then 10 %) within its bit, the two at most half a bit apart. The shortest passing bit time is bisected between `RATE_BOUNDS` (1024 and 3072 ps: the shorter must fail, the longer pass, else the search is an error) in `RATE_STEPS` = 12 halvings, a resolution of 0.5 ps; the figure (`toggle bit <VDDIO>V <corner> 27C 5.25pF code|all`, ps) names the run at it, which must pass, and the run 1 ps under it, which must fail. The independent deck (`frast/signoff/rate_deck.py`: the held-state re-measure's circuit and sources, `meas ... WHEN` crossings per bit and its verdict judged in ngspice) bisects alone and its bit time must agree with the bench's within the re-measure tolerance; at the bench's bit time it must pass, 1 ps under fail. Every rise of a toggle after the first is 11-15 ps slower than a rise from a settled state, so the toggle's rate is below the derivation's prediction (one over twice the slower settled edge's slew of the code bench), which the report keeps beside it.
+The data rate is what the mission defines (spec `[rate]`: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated on the extracted stage (`frast/signoff/rate.py`): at the stated load and the nominal temperature, at mos_tt and mos_ss, both VDDIO modes, with the corner's code and with every path on, a toggle of `TOGGLE_BITS` bits from PAD settled low (each change break before make from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall 90 % then 10 %) within its bit, the two at most half a bit apart. The shortest passing bit time is bisected between `RATE_BOUNDS` (1024 and 3072 ps: the shorter must fail, the longer pass, else the search is an error) in `RATE_STEPS` = 12 halvings, a resolution of 0.5 ps; the figure (`toggle bit <VDDIO>V <corner> 27C 5.25pF code|all`, ps) names the run at it, which must pass, and the run 1 ps under it, which must fail. The independent deck (`frast/signoff/rate_deck.py`: the held-state re-measure's circuit and sources, `meas ... WHEN` crossings per bit and its verdict judged in ngspice) bisects alone and its bit time must agree with the bench's within the re-measure tolerance; at the bench's bit time it must pass, 1 ps under fail. At 2.4 V every rise of a toggle after the first is 11.5 to 14.9 ps slower than the first, from a settled state, so the toggle's rate is below the derivation's prediction (one over twice the slower settled edge's slew of the code bench), which the report keeps beside it; at 1.2 V the later rises are faster and the first, settled rise sets the rate, as the prediction has it. With 16 bits instead of 8 the slowest transition moves by at most 0.1 ps, less than half the search's step (`studies/toggle_bits/`).
 
 ## On a fresh machine
 
