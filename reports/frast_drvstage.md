@@ -8,7 +8,7 @@ frast_drvstage: the driving stage: its three weighted paths and the frast_casbia
 - LVS (kit run_lvs.py): match; the 3-cell array against its hand-written netlist (both flat): match.
 - LEF (Magic lef write): equals the committed view; pins on their shapes: yes; DIRECTION and USE as the model and schematic say: yes.
 - Unique: no kit cell equal in Activ/GatPoly/Metal1 among 130 sg13g2_stdcell and sg13g2_io cells
-- Committed figures (figures.json): equal the regenerated ones.
+- Committed figures (figures.json): DIFFER from the regenerated ones.
 
 ## Post-layout model-following bench (kpex 2.5D, capacitance only, ngspice, one thread, 27 C)
 
@@ -807,33 +807,40 @@ PAD load 5.25 pF (load.stated 5 pF and the pad's own 0.25 pF), 27 C. Each corner
 
 The kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty, its data arc at 5 pF, frast/kitpad.py): rise delay 2087 ps, slew 1367 ps; fall delay 1834 ps, slew 1281 ps (at 3.3 V, 16 mA).
 
-Slew spread over the five corners (slowest less fastest), with each corner's code and with every path on; the gates: the typical corner's slew with its code within half a bit of the spec's data rate and within the reference pad's, the compensated spread no larger than the uncompensated.
+Slew spread over the five corners (slowest less fastest), with each corner's code and with every path on; the gates: at the typical corner with its code, the data rate as the toggle reaches it (its shortest bit time, below) no longer than one over the spec's rate (rate.bits_per_s) and each edge's slew within the reference pad's; the compensated spread no larger than the uncompensated.
 
 | figure | value | limit | |
 |---|---|---|---|
 | `floorplan outside the slot` | 1431.42 um2 | 0 um2 | UNMET |
 | `floorplan under rails` | 2022.31 um2 | 0 um2 | UNMET |
-| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1066.3 ps | 1250 ps | met |
-| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1250 ps | met |
-| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 690.8 ps | 1250 ps | met |
-| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 775.7 ps | 1250 ps | met |
+| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1066.3 ps | 1367.4 ps | met |
+| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1367.4 ps | met |
+| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 690.8 ps | 1281.2 ps | met |
+| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 775.7 ps | 1281.2 ps | met |
 | `spread slew fall 1.2V 5.25pF compensated` | 125.9 ps (independent: 125.9 ps) | 142.9 ps | met |
 | `spread slew fall 2.4V 5.25pF compensated` | 113.6 ps (independent: 113.6 ps) | 180.3 ps | met |
 | `spread slew rise 1.2V 5.25pF compensated` | 183.7 ps (independent: 183.7 ps) | 416.7 ps | met |
 | `spread slew rise 2.4V 5.25pF compensated` | 173.1 ps (independent: 173.1 ps) | 449 ps | met |
+| `toggle bit 1.2V mos_tt 27C 5.25pF code` | 2133.0 ps | 2500 ps | met |
+| `toggle bit 2.4V mos_tt 27C 5.25pF code` | 2404.0 ps | 2500 ps | met |
 | `spread slew rise 2.4V 5.25pF uncompensated` | 449.0 ps | - | |
 | `spread slew fall 2.4V 5.25pF uncompensated` | 180.3 ps | - | |
 | `spread slew rise 1.2V 5.25pF uncompensated` | 416.7 ps | - | |
 | `spread slew fall 1.2V 5.25pF uncompensated` | 142.9 ps | - | |
 
-Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the slower edge's slew), at the stated load:
+Data rate (spec [rate]: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated: from PAD settled low, a toggle of 8 bits (each change break before make, from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall: 90 % then 10 %) within its bit, the two at most half a bit apart. Its shortest passing bit time is bisected between 1024 and 3072 ps in 12 halvings (a resolution of 0.5 ps); at it the toggle passes and 1 ps under it fails, both simulated. Bench / independent deck (its own bisection, signoff/rate_deck.py). The slowest transition is its 10-90 % time at the found bit time (bench / independent). The prediction is the derivation's: one over twice the slower settled edge's 10-90 % slew of the code bench (each edge from a held state).
 
-| VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |
-|---|---|---|---|
-| 2.4 V | mos_tt | 420 | 510 |
-| 2.4 V | mos_ss | 412 | 412 |
-| 1.2 V | mos_tt | 469 | 562 |
-| 1.2 V | mos_ss | 448 | 448 |
+| VDDIO | corner | paths | data rate (Mbit/s) | shortest bit time (ps) | slowest transition (ps) | predicted (Mbit/s) |
+|---|---|---|---|---|---|---|
+| 2.4 V | mos_tt | the code | 416.0 / 416.0 | 2404.0 / 2404.0 | 1202.0 / 1202.0 | 420.0 |
+| 2.4 V | mos_tt | every path | 503.4 / 503.4 | 1986.5 / 1986.5 | 993.0 / 993.0 | 510.0 |
+| 2.4 V | mos_ss | the code | 406.7 / 406.7 | 2459.0 / 2459.0 | 1229.4 / 1229.4 | 411.7 |
+| 2.4 V | mos_ss | every path | 406.7 / 406.7 | 2459.0 / 2459.0 | 1229.4 / 1229.4 | 411.7 |
+| 1.2 V | mos_tt | the code | 468.8 / 468.8 | 2133.0 / 2133.0 | 1066.3 / 1066.3 | 468.9 |
+| 1.2 V | mos_tt | every path | 562.0 / 562.0 | 1779.5 / 1779.5 | 889.6 / 889.6 | 562.1 |
+| 1.2 V | mos_ss | the code | 447.5 / 447.5 | 2234.5 / 2234.5 | 1117.1 / 1117.1 | 447.6 |
+| 1.2 V | mos_ss | every path | 447.5 / 447.5 | 2234.5 / 2234.5 | 1117.1 / 1117.1 | 447.6 |
+
 
 ### Floor plan in the pad slot
 
@@ -985,30 +992,32 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 28.3 |
-| signoff_gds | 28.3 |
+| layout | 7.0 |
+| unique | 7.4 |
+| signoff_gds | 7.4 |
 | flat_schematic | 0.0 |
-| array | 28.7 |
-| unique | 28.7 |
-| pex | 274.9 |
-| sims | 283.2 |
-| sims_remeasure | 299.9 |
-| lvs | 313.2 |
-| lvs_array | 347.6 |
-| lef | 364.1 |
-| plans | 365.1 |
-| drc | 402.0 |
-| drc_array | 426.1 |
-| held | 965.8 |
-| order_plan | 0.3 |
-| power_up | 985.1 |
-| stress | 985.5 |
-| order | 990.8 |
-| codes | 1017.7 |
-| derivation | 1035.6 |
-| tolerance | 1056.1 |
-| figures | 1056.2 |
-| unmet | 1056.2 |
-| remeasure | 1209.6 |
-| damages | 1480.3 |
-| record | 5.5 |
+| array | 7.4 |
+| lvs | 16.6 |
+| lvs_array | 30.9 |
+| lef | 78.7 |
+| drc | 88.4 |
+| drc_array | 110.0 |
+| derivation | 113.6 |
+| pex | 260.0 |
+| plans | 271.8 |
+| sims | 276.8 |
+| sims_remeasure | 310.3 |
+| rate | 1013.7 |
+| held | 2244.9 |
+| order_plan | 1.5 |
+| rate_remeasure | 2345.6 |
+| order | 2363.1 |
+| codes | 2488.2 |
+| power_up | 2563.2 |
+| stress | 2565.0 |
+| tolerance | 2588.0 |
+| figures | 2588.2 |
+| unmet | 2588.4 |
+| remeasure | 2918.3 |
+| damages | 3257.1 |
+| record | 9.3 |
