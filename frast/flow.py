@@ -770,6 +770,18 @@ def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
         cases["UNMET.md row's measured value edited (unmet check)"] = lambda: unmet_catches(
             "row_value", edit=lambda l: l.replace(row_of(first_row).measured, "1.90 V (edited)")
             if f"`{first_row}`" in l else l)
+    # a row that names a run: its pointer moved to another run of the cell's
+    # sweeps, its value left as it is
+    run_row = next((r for r in unmet.rows(st.unmet_list) if r.key.startswith(f"{cell}: ")
+                    and unmet.pointer(r.measured)), None)
+    if run_row:
+        def other_run():
+            named = unmet.pointer(run_row.measured)
+            other = next(p.run for ps in st.plans().values() for p in ps
+                         if unmet.run_pointer([p.run]) != named)
+            return unmet_catches("row_run", edit=lambda l: l.replace(named, unmet.run_pointer([other]))
+                                 if f"`{run_row.key}`" in l else l)
+        cases["UNMET.md row naming another run than its figure's (unmet check)"] = other_run
     return cases
 
 

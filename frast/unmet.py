@@ -5,11 +5,14 @@ Each row is a markdown table row: | `<owner>: <figure key>` | <target> |
 a figure the flow measures (a key of the cell's figures, see figures.py, or
 of the assembly's figures()); the target is the spec's limit ("<= 1.32 V")
 or what the assembly says its figure must be; the measured value is the
-flow's measurement, within the committed tolerance (a code: the same code).
+flow's measurement, within the committed tolerance (a code: the same code),
+and where the figure names the run it came from (figures.runs_of), the
+measured column names that run, and no other: "(run <sweep>/<run folder>)"
+(a figure of several runs: "(run <a>, <b>)").
 A figure that misses its target must have a row; a row whose figure is met
-is stale, and a row that names no measured figure, or states another value
-or target, is wrong.  check() is the one checker of every owner's rows.  No
-release is cut while the list holds a row.
+is stale, and a row that names no measured figure, or states another value,
+target or run, is wrong.  check() is the one checker of every owner's rows.
+No release is cut while the list holds a row.
 """
 import re
 from dataclasses import dataclass
@@ -19,6 +22,9 @@ from . import figures, spec
 
 LIST = Path(__file__).resolve().parent.parent / "UNMET.md"
 NUMBER = r"([-+]?\d+(?:\.\d+)?)\s*(V|ps|pJ|nA|mA|fF|um2|min|ns)\b"
+# how a row names the run its figure came from: "(run <sweep>/<run folder>)",
+# several runs comma-separated; any other "(run" is a garbled pointer
+RUN = r"\(run ([^\s,()]+/[^\s,()]+(?:, [^\s,()]+/[^\s,()]+)*)\)"
 
 
 @dataclass
@@ -74,13 +80,41 @@ def limit_target(limit=None):
     return _limit_target(limits() if limit is None else limit)
 
 
+def run_pointer(runs):
+    """How a row's measured column names the runs a figure came from."""
+    return f"(run {', '.join(runs)})"
+
+
+def pointer(measured):
+    """The run pointer a measured column holds ("(run ...)"), or None."""
+    m = re.search(RUN, measured)
+    return m.group(0) if m else None
+
+
+def _run_problems(where, measured, runs):
+    """A row's run pointer against the runs its figure names: the same runs,
+    named once; none where the figure names none."""
+    named = re.findall(RUN, measured)
+    tries = measured.count("(run")
+    if not runs:
+        return [f"{where}: names a run ({measured!r}), its figure names none"] if tries else []
+    if tries != 1 or len(named) != 1:
+        return [f"{where}: measured column {measured!r} names no run as (run <sweep>/<run>) once; "
+                f"the figure came from {run_pointer(runs)}"]
+    if named[0].split(", ") != list(runs):
+        return [f"{where}: names the run {named[0]}, the figure came from {', '.join(runs)}"]
+    return []
+
+
 def check(owner, figs, misses, limit=None, path=LIST, target=None):
     """owner: a cell or an assembly; figs: its figures {key: {"value",
     "unit"}} (unit "code": the value is a code, compared exactly); misses:
     the figure keys (without the owner) that miss their target; target:
     figure key -> the target text its row must state (default: '<= X V',
     X the spec's limit by the key's first word, limits(), or `limit`; unit
-    "text": the measured column starts with the value's words).
+    "text": the measured column starts with the value's words); a figure
+    that names the run it came from ("run") must be named by its row's
+    run pointer (run_pointer), a figure that names none by no pointer.
     Returns problems; [] is good."""
     target = target or _limit_target(limits() if limit is None else limit)
     name = Path(path).name
@@ -109,6 +143,7 @@ def check(owner, figs, misses, limit=None, path=LIST, target=None):
                 out.append(f"{where}: measured column {r.measured!r} does not start with a value in {f['unit']}")
             elif not _agrees(float(m.group(1)), f):
                 out.append(f"{where}: says {m.group(1)} {m.group(2)}, the flow measures {f['value']} {f['unit']}")
+        out += _run_problems(where, r.measured, figures.runs_of(f))
         want = target(fk)
         t, w = (re.match(r"<=\s*" + NUMBER, x or "") for x in (r.target, want))
         if want is None:

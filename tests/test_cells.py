@@ -236,6 +236,7 @@ DAMAGES = {
     ],
     "frast_drvstage": SPINE + HELD_DAMAGES + [
         "UNMET.md row's measured value edited (unmet check)",
+        "UNMET.md row naming another run than its figure's (unmet check)",
         "only contact of a IN4_a gate finger removed (LVS)",
         "IN1_a and IN4_a swapped (LVS)",
         "inner-node labels NN1_a and NP1_b swapped (LVS names)",

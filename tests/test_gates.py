@@ -111,6 +111,53 @@ def test_unmet_row_that_is_met_or_unknown_or_has_another_target(cases):
     assert unmet.unknown_cells(["d"], cases / "unmet_gate.md")
 
 
+RUN = "held/2.4V_mos_ss_27C_PU-PD"        # the run the row in unmet_run.md names
+
+
+@pytest.mark.parametrize("tag,pointer,says", [
+    ("right", f"(run {RUN})", None),
+    ("another run", "(run held/2.4V_mos_ss_27C_PD-PU)", "names the run held/2.4V_mos_ss_27C_PD-PU"),
+    ("another sweep", "(run power_up/mos_ss_27C_VDD_first_10ns)", "names the run power_up/"),
+    ("another point", "(run held/2.4V_mos_ss_-40C_PU-PD)", "names the run held/2.4V_mos_ss_-40C_PU-PD"),
+    ("no closing bracket", f"(run {RUN}", "names no run"),
+    ("no sweep", "(run 2.4V_mos_ss_27C_PU-PD)", "names no run"),
+    ("empty", "(run )", "names no run"),
+    ("missing", "", "names no run"),
+    ("named twice", f"(run {RUN}) (run {RUN})", "names no run"),
+    ("two runs", f"(run {RUN}, held/2.4V_mos_ss_27C_PD-PU)", "names the run"),
+])
+def test_unmet_row_names_the_run_its_figure_came_from(cases, tmp_path, tag, pointer, says):
+    """A row's run pointer is the run its figure came from: the right one
+    passes, another run (of the same sweep or another), a garbled or
+    missing pointer fails.  The damaged lists are copies of the case's."""
+    figs = {"stress M1 DS": {"value": 2.0, "unit": "V", "run": RUN}}
+    listed = tmp_path / "UNMET.md"
+    listed.write_text((cases / "unmet_run.md").read_text().replace(f" (run {RUN})", f" {pointer}".rstrip()))
+    problems = unmet.check("c", figs, ["stress M1 DS"], path=listed)
+    if says is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and says in problems[0], problems
+
+
+def test_unmet_row_of_a_figure_of_several_runs_names_them_all(cases, tmp_path):
+    """A figure of two runs (a spread: its slowest and fastest): the row
+    names both, in the figure's order."""
+    a, b = "codes/2.4V_mos_ss_PDcode-PUcode", "codes/2.4V_mos_ff_PDcode-PUcode"
+    figs = {"stress M1 DS": {"value": 2.0, "unit": "V", "run": [a, b]}}
+    listed = tmp_path / "UNMET.md"
+    for pointer, ok in ((f"(run {a}, {b})", True), (f"(run {b}, {a})", False), (f"(run {a})", False)):
+        listed.write_text((cases / "unmet_run.md").read_text().replace(f"(run {RUN})", pointer))
+        assert (unmet.check("c", figs, ["stress M1 DS"], path=listed) == []) == ok, pointer
+
+
+def test_unmet_row_names_no_run_where_its_figure_names_none(cases):
+    figs = {"stress M1 DS": {"value": 2.0, "unit": "V"}}
+    assert unmet.check("c", figs, ["stress M1 DS"], path=cases / "unmet_gate.md") == []
+    problems = unmet.check("c", figs, ["stress M1 DS"], path=cases / "unmet_run.md")
+    assert len(problems) == 1 and "its figure names none" in problems[0]
+
+
 def test_unmet_forward_row_takes_the_forward_limit(cases):
     """A forward-bias row's target is stress.forward_limit, not stress.limit."""
     figs = {"forward M1 DB": {"value": 0.5, "unit": "V"}}

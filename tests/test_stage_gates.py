@@ -306,5 +306,8 @@ def test_a_stopped_run_is_a_figure_that_misses_until_it_has_its_row(tmp_path):
     st = _stages(tmp_path, {**_met_figures(), **figs})
     key = f"stop {name}"
     assert st.unmet_problems(_list(tmp_path)) == [f"not met and not in UNMET.md: {STAGE}: {key} (7.7 ns)"]
-    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "7.7 ns (planted)")])) == []
-    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "9.9 ns (planted)")]))
+    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "7.7 ns (run power_up/b)")])) == []
+    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "9.9 ns (run power_up/b)")]))
+    # its row names the run of the earliest stop, not another one
+    assert st.unmet_problems(_list(tmp_path, [(key, flow.STOP_TARGET, "7.7 ns (run power_up/a)")])) == [
+        f"UNMET.md:3: {STAGE}: {key}: names the run power_up/a, the figure came from power_up/b"]

@@ -14,10 +14,11 @@ half a bit of the data rate and within the kit's reference pad's, its
 compensated slew spread no larger than the uncompensated, none of it under
 the pad slot's rails), or what the assembly says its figure must be; its
 measured value is the flow's measurement (within 0.01 V or 1 %; a code
-exactly).  One checker (frast/unmet.py) holds every row: a figure
-that misses with no row fails CI, and so does a row whose figure is met,
-whose key names no measured figure, or whose value or target is not the
-measured one.
+exactly), followed, where the figure names the run it came from, by that
+run: `(run <sweep>/<run folder>)`.  One checker (frast/unmet.py) holds every
+row: a figure that misses with no row fails CI, and so does a row whose
+figure is met, whose key names no measured figure, or whose value, target or
+run is not the measured one.
 
 **Not built.**  A row keyed `build: <deliverable>` names a deliverable of
 `deliverables.toml` (a cell, a view, a block, an acceptance figure, a named
