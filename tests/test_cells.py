@@ -124,7 +124,8 @@ def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
     runs = hst.plans()["held"]
     states = list(hst.mod.HELD)
     edges = {f"{a}>{b}" for a in states for b in states if a != b}
-    patterns = {f"{a}>pattern" for a in states} if getattr(hst.mod, "PATTERN", None) else set()
+    patterns = ({f"{a}>{held.pattern_name(hst.mod, k)}" for a in states
+                 for k in range(len(held.pattern_parts(hst.mod)))} if getattr(hst.mod, "PATTERN", None) else set())
     points = set(held.runs())
     loads = held.held_loads(hst.mod)
     assert {p.transition.name for p in runs} == edges | patterns

@@ -3,6 +3,8 @@ past its limit on each side (fixed numbers written from the mission's values:
 tests/test_spec.py), and the pieces its benches are built from: the data
 pattern, the power-up waveforms, the code bench's spreads, the kit's
 reference pad."""
+import itertools
+
 import pytest
 
 from frast import figures, flow, kitpad, unmet
@@ -112,25 +114,87 @@ def test_the_spread_is_the_slowest_corner_less_the_fastest_and_one_corner_moves_
 def test_the_data_pattern_holds_a_bit_per_state_and_breaks_before_make():
     trs = {t.name: t for t in held.transitions(STAGE)}
     mod = flow.cells.module(STAGE)
-    assert {f"{s}>pattern" for s in mod.HELD} <= set(trs)
-    p = trs["Z0>pattern"]
+    parts = held.pattern_parts(mod)
+    names = [held.pattern_name(mod, k) for k in range(len(parts))]
+    assert names == [f"pattern{k + 1}" for k in range(4)]
+    assert {f"{s}>{n}" for s in mod.HELD for n in names} <= set(trs)
     step, bit = 10e-12, 250            # the spec's step; 2.5 ns at 400 Mbit/s
     assert held.bit_steps(mod) == bit
-    # the bus lets go at the first bit's start, the paths change after it
-    assert p.events[0] == (pytest.approx(100 * step), held.EXT_ON, 0)
-    starts = sorted({round((t - 100 * step) / (bit * step)) for t, ch, _ in p.events})
-    assert starts[-1] == len(mod.PATTERN) - 1
-    assert p.end == mod.PATTERN[-1] and p.make is None and p.kind is None
+    for n, part in zip(names, parts):
+        p = trs[f"Z0>{n}"]
+        # the bus lets go at the first bit's start, the paths change after it
+        assert p.events[0] == (pytest.approx(100 * step), held.EXT_ON, 0)
+        starts = sorted({round((t - 100 * step) / (bit * step)) for t, ch, _ in p.events})
+        # a hop at every change of state, none where a state is held on
+        assert starts == [0] + [k for k in range(1, len(part)) if part[k] != part[k - 1]]
+        assert p.end == part[-1] and p.make is None and p.kind is None
+        assert held.is_pattern(p.name)
+    assert not held.is_pattern("PU>PD") and not held.is_pattern("PU>patterned")
+
+
+DRIVE = ["PD", "PD1", "PU", "PU1"]
+
+
+def _runs(seq, n):
+    return {tuple(seq[i:i + n]) for i in range(len(seq) - n + 1)}
+
+
+def test_the_data_pattern_holds_every_ordered_pair_and_triple_of_the_drive_states():
+    """Every ordered pair and triple of the states the stage drives PAD in
+    (a state followed by itself included) lies whole in one run of the
+    pattern; the tri-stated states are entered from, never in it."""
+    mod = flow.cells.module(STAGE)
+    drive = [s for s, v in mod.HELD.items() if mod.OUTPUT not in v]
+    assert sorted(mod.DRIVE) == sorted(drive) == DRIVE
+    parts = held.pattern_parts(mod)
+    for n in (2, 3):
+        every = set(itertools.product(DRIVE, repeat=n))
+        assert set().union(*(_runs(p, n) for p in parts)) == every, n
+    # the shortest sequence that holds them (4**3 + 2 bits), in 4 runs of 18
+    # overlapping by 2 bits
+    assert sum(len(p) for p in parts) - 2 * (len(parts) - 1) == 66
+    assert [len(p) for p in parts] == [18] * 4
+    assert all(a[-2:] == b[:2] for a, b in zip(parts, parts[1:]))
+
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+@pytest.mark.parametrize("states", [("x",), ("x", "y"), tuple("abcde")])
+def test_de_bruijn_sequences_hold_every_run_of_their_order(states, n):
+    """Derived from the states: any alphabet and order gives every run of
+    n states of its own, in the shortest length; a planted cut misses one."""
+    mod = flow.cells.module(STAGE)
+    seq = mod.de_bruijn(states, n)
+    assert len(seq) == len(states) ** n + n - 1
+    assert _runs(seq, n) == set(itertools.product(states, repeat=n))
+    if len(states) > 1:
+        assert _runs(seq[:-1], n) != set(itertools.product(states, repeat=n))
+
+
+def test_the_pattern_cut_into_parts_keeps_every_run_and_refuses_a_bad_cut():
+    mod = flow.cells.module(STAGE)
+    seq = mod.de_bruijn(tuple(DRIVE), 3)
+    for k in (1, 2, 4, 8):
+        parts = mod.parts(seq, k, 3)
+        assert set().union(*(_runs(p, 3) for p in parts)) == _runs(seq, 3)
+    # parts overlapping by one state too few lose the triples across each cut
+    cut = [seq[:34], seq[34:]]
+    assert set().union(*(_runs(p, 3) for p in cut)) != _runs(seq, 3)
+    with pytest.raises(ValueError, match="do not cut"):
+        mod.parts(seq, 5, 3)
 
 
 def test_a_pattern_hop_longer_than_a_bit_is_refused():
     mod = flow.cells.module(STAGE)
-    # Z0 to PD (the pattern's first bit): the bus lets go, then the paths
+    part = held.pattern_parts(mod)[0]
+    # Z0 to the pattern's first bit (PU): the bus lets go, then the paths
     # turn on: two phases of 50 steps; a bit of 99 steps is too short, 100 holds them
     with pytest.raises(held.BenchError, match="longer than a bit"):
         held.pattern(STAGE, mod, "Z0", bit=99)
     p = held.pattern(STAGE, mod, "Z0", bit=100)
-    assert sorted({round(t / 10e-12) for t, _, _ in p.events})[:3] == [100, 150, 200]
+    # a bit that holds its state (PU then PU) changes nothing: the next hop
+    # starts at the next change of state, 100 steps a bit
+    k = next(i for i in range(1, len(part)) if part[i] != part[i - 1])
+    assert sorted({round(t / 10e-12) for t, _, _ in p.events})[:3] == [100, 150, 100 + 100 * k]
 
 
 def test_power_up_waveforms_follow_the_order(tmp_path):

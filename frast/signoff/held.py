@@ -25,6 +25,7 @@ independent deck (remeasure.py) rebuilds the run without this code.
 import copy
 import hashlib
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -117,8 +118,9 @@ def _hop(cell, mod, a, b):
 
 def transitions(cell, mod=None):
     """Every ordered pair of the cell's held states, as the predriver drives
-    it, and, for a cell with a PATTERN, the data pattern from every held
-    state (mod: a copy of the cell's module, default its own)."""
+    it, and, for a cell with a PATTERN, the data pattern (each of its
+    parts, pattern_parts) from every held state (mod: a copy of the cell's
+    module, default its own)."""
     mod = mod or cells.module(cell)
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
@@ -137,8 +139,26 @@ def transitions(cell, mod=None):
                 t_end=t0 + (len(phases) - 1) * gap + spec.value("bench.hold_steps") * step,
                 level_start=la, level_end=lb))
     if getattr(mod, "PATTERN", None):
-        out += [pattern(cell, mod, a) for a in mod.HELD]
+        out += [pattern(cell, mod, a, part=k) for k in range(len(pattern_parts(mod))) for a in mod.HELD]
     return out
+
+
+def pattern_parts(mod):
+    """The runs the data PATTERN is simulated in: its parts where it is a
+    sequence of parts (each a sequence of held states), else the one."""
+    pat = tuple(mod.PATTERN)
+    return (pat,) if all(isinstance(s, str) for s in pat) else tuple(tuple(p) for p in pat)
+
+
+def pattern_name(mod, part):
+    """What a run of the pattern is called after its start state's '>':
+    'pattern', or 'pattern<k>' (k from 1) where it runs in parts."""
+    return "pattern" if len(pattern_parts(mod)) == 1 else f"pattern{part + 1}"
+
+
+def is_pattern(name):
+    """A run of the data pattern (a transition's name)."""
+    return re.search(r">pattern\d*$", name) is not None
 
 
 def bit_steps(mod, mode=None):
@@ -148,19 +168,19 @@ def bit_steps(mod, mode=None):
     return max(1, round(1 / max(rates) / spec.value("bench.step")))
 
 
-def pattern(cell, mod, start, bit=None):
+def pattern(cell, mod, start, bit=None, part=0):
     """The cell's data PATTERN (held states, one a bit at the spec's data
-    rate) entered from held state `start`: each bit's change is a hop as
-    the held-state transitions make it (break, then make bench.bbm_steps
-    later), starting at the bit's start (bit: steps a bit, default the
-    spec's data rate's); the last state is then held
-    bench.hold_steps steps.  Its stress and forward bias count as the
-    held-state bench's; it has no timing figure (make is None)."""
+    rate; pattern_parts: its part `part`) entered from held state `start`:
+    each bit's change is a hop as the held-state transitions make it
+    (break, then make bench.bbm_steps later), starting at the bit's start
+    (bit: steps a bit, default the spec's data rate's); the last state is
+    then held bench.hold_steps steps.  Its stress and forward bias count as
+    the held-state bench's; it has no timing figure (make is None)."""
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
     gap = spec.value("bench.bbm_steps") * step
     bit = (bit or bit_steps(mod)) * step
-    states = [start] + [s for s in mod.PATTERN]
+    states = [start] + list(pattern_parts(mod)[part])
     events, t = [], t0
     for a, b in zip(states, states[1:]):
         if a != b:
@@ -172,7 +192,7 @@ def pattern(cell, mod, start, bit=None):
         t += bit
     la, ext_a = _pad_level(cell, mod, start)
     lb, _ = _pad_level(cell, mod, states[-1])
-    return Transition(name=f"{start}>pattern", start=start, end=states[-1],
+    return Transition(name=f"{start}>{pattern_name(mod, part)}", start=start, end=states[-1],
                       begin={**_inputs(mod, start), EXT: int(la), EXT_ON: int(ext_a)}, events=events,
                       make=None, t_first=t0, t_end=t - bit + spec.value("bench.hold_steps") * step,
                       level_start=la, level_end=lb)
@@ -464,7 +484,7 @@ def plan_held(cell, netlist, points=None, sweep="held"):
     for m, c, t in (points or runs()):
         for ld in held_loads(mod):
             for tr in trs:
-                if tr.name.endswith(">pattern") and ld != getattr(mod, "PATTERN_LOAD", ld):
+                if is_pattern(tr.name) and ld != getattr(mod, "PATTERN_LOAD", ld):
                     continue
                 tag = figures.load_tag(ld).replace(" ", "_")
                 out.append(_planned(sweep, cell, netlist, m, c, t, tr, ld, None,
@@ -522,7 +542,7 @@ def plan_tolerance(cell, netlist):
     """Every held-state transition (not the pattern) at each tolerance
     point, at the light load (the fastest edges)."""
     mod = cells.module(cell)
-    trs = [tr for tr in transitions(cell) if not tr.name.endswith(">pattern")]
+    trs = [tr for tr in transitions(cell) if not is_pattern(tr.name)]
     ld = held_loads(mod)[0]
     return [_planned("tolerance", cell, netlist, m, c, t, tr, ld, v,
                      f"{_point(m, c, t, v)}_{tr.name.replace('>', '-')}", f"{_point(m, c, t, v)}_from_{tr.start}")

@@ -220,11 +220,61 @@ DERIVATION = "frast.cells.frast_drvstage.derive"
 # stated board load with the pad's own capacitance (the datasheet's load).
 HELD_LOADS = (spec.value("load.pad"), spec.value("load.stated") + spec.value("load.pad_own"))
 
+# The drive states: the held states in which the stage drives PAD (every
+# one but the tri-stated, whose PAD an outside driver holds).
+DRIVE = tuple(s for s, v in HELD.items() if OUTPUT not in v)
+
+
+def de_bruijn(states, n):
+    """The shortest sequence of states holding every run of n of them in a
+    row, a state repeated included (a state held over several bits): a de
+    Bruijn sequence of order n, len(states)**n + n - 1 long.  The Lyndon
+    words over the states whose length divides n, in order, make the de
+    Bruijn cycle (the FKM construction); its first n - 1 states again at
+    the end close it, so that the runs across its end are in it too."""
+    k, a, cycle = len(states), [0] * (n + 1), []
+
+    def lyndon(t, p):
+        if t > n:
+            if n % p == 0:
+                cycle.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        lyndon(t + 1, p)
+        for j in range(a[t - p] + 1, k):
+            a[t] = j
+            lyndon(t + 1, t)
+    lyndon(1, 1)
+    return tuple(states[i] for i in cycle + (cycle * n)[:n - 1])
+
+
+def parts(seq, k, n):
+    """seq cut into k runs, each overlapping the next by n - 1 states, so
+    that every n states in a row of seq lie whole in one of them."""
+    step, extra = divmod(len(seq) - (n - 1), k)
+    if extra:
+        raise ValueError(f"{len(seq)} states do not cut into {k} parts overlapping by {n - 1}")
+    return tuple(tuple(seq[i * step:(i + 1) * step + n - 1]) for i in range(k))
+
+
 # The data pattern the held-state bench runs from every held state, one
-# state a bit at the spec's data rate: single and double bits of the
-# strongest code (all three paths, the slow corner's), then of path a alone
-# (the fast corner's), so a rising edge follows a 0 bit and a run of each.
-PATTERN = ("PD", "PU", "PD", "PD", "PU", "PU", "PD1", "PU1", "PU1", "PD1")
+# state a bit at the spec's data rate: every ordered triple of the drive
+# states (the strongest code, all three paths, the slow corner's; path a
+# alone, the fast corner's; each up and down), so every edge between two
+# of them is taken one bit after each state (itself too) and every state
+# is held over two and three bits; hence every ordered pair as well.  The
+# stress the held-state transitions alone miss comes from an edge taken
+# while the stage's inner nodes still move from the bit before, and the
+# bit before that counts: with every ordered pair alone (a de Bruijn
+# sequence of order 2, 17 bits) MN3_a's D-S maximum is 1.294 V, below the
+# 1.309 V of a 10-bit pattern holding PD, PU, PD, and every triple finds
+# 1.315 V there (studies/pattern_order/).  The 66 bits run as PATTERN_PARTS
+# runs of 18 bits, each overlapping the next by two bits, so that every
+# triple lies whole in one run and the fixed list re-simulates 18 bits
+# where a worst figure came from, not 66.
+PATTERN_ORDER = 3
+PATTERN_PARTS = 4
+PATTERN = parts(de_bruijn(DRIVE, PATTERN_ORDER), PATTERN_PARTS, PATTERN_ORDER)
 PATTERN_LOAD = HELD_LOADS[1]     # the load the data rate is stated at
 
 # The nets its damaged copies hit (flow.damage_cases), as the stage names

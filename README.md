@@ -61,7 +61,7 @@ The stage drives the spec's stated load: 5 pF on the board and the pad's own 0.2
 The trackers: the derivation's hold MIMs keep GN3 still while PAD falls fast, and post-layout one frast_casbias's MHN drained them too slowly (GN3 1.40 V above PAD, across gate oxides); four in parallel keep every oxide within the limit (`studies/trackers/`: the extracted stage with the trackers' devices multiplied). The stage is then 113.8 um wide, wider than the pad slot; the floor plan's gates say by how much, and the stage's Metal3 tracks, frast_casbias's Metal4 lanes and the MIMs lie under the slot's rails. Both are UNMET.md rows; the stage will need its tracks on Metal2 and a second row of cells (or taller paths) before the pad is assembled.
 | `cell.py` | the stage: placements, held states, the loads of its held-state bench (`HELD_LOADS`), its data `PATTERN`, the codes (`CODES`, `code_of`, `code_states`), how its inputs follow the supplies at power-up (`power_up`), its gates (`gates`) and its place in the pad slot (`slot_place`) |
 
-Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state; the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); and the gates: the typical corner's slew with its code within half a bit and within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the highest data rate at mos_tt and mos_ss; the floor plan against the slot; the reported scenarios.
+Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state (`PATTERN`: every ordered triple of the four drive states PU, PD, PU1, PD1, a state repeated included, so every ordered pair too, in the shortest sequence that holds them, a de Bruijn sequence of order 3 derived from the held states, 66 bits run as 4 runs of 18 bits overlapping by two; every pair alone found less than the ten-bit pattern before, `studies/pattern_order/`); the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); and the gates: the typical corner's slew with its code within half a bit and within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the highest data rate at mos_tt and mos_ss; the floor plan against the slot; the reported scenarios.
 
 ## On a fresh machine
 
@@ -147,7 +147,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): a held-state run of the stage takes about 2 CPU seconds, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`: D and S in name order with their areas and perimeters), a device's identical fingers once with the model's multiplier m (`pex.merged`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps` with the largest step `detector.bench_step`, which changes no level at any vector's end: `studies/follow_step/`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | sims_remeasure | every output at every simulated vector's end of every run of the `sims` stage (a cell without inputs: its operating point), re-measured by an independent plain ngspice deck written from what the bench ran: the VEC lines Icarus printed (kept with the run), the cell's `levels()`, supplies, loads and `window()`, the extracted netlist as a subcircuit, the spec's step control for the cell's time base (the detector's fixed step and its module's `SOLVER` for the delay cells); `meas tran ... FIND v(out) AT=t` at each vector's end, and the deck's own verdict on it, judged in ngspice by the rule written anew (0.9/0.1 of VDDIO, the window, a z holding the deck's own level before it), both echoed as `REMEASURE <measure> <value>`. Each level agrees with the bench's within `resim_abs_v` and each verdict equals the bench's, read back from the deck's log (`frast/agreement.py`); `tests/test_follow_deck.py` plants each way it must fail | `frast/signoff/follow_deck.py`, `frast/flow.py` |
-| held | held-state bench (`make`: every run; CI: the fixed list, the runs of the worst figures): every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
+| held | held-state bench (`make`: every run; CI: the fixed list, the runs of the worst figures): every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern (each of its parts) from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the highest data rate; the gates (`gates()`): the typical corner's slew with its code within half a bit of the data rate and within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |
 | power_up | a cell that says how its inputs follow the supplies (`power_up()`): at the highest VDDIO, every corner and temperature, each supply first, each ramp of `supply.power_up_ramps` (the step: the ramp over `bench.power_up_steps`, where longer than the bench's); the order the pad requires (`supply.power_up_first`) is gated with the held-state bench, the other reported | `frast/signoff/held.py` |
 | tolerance | VDDIO and VDD each `supply.tolerance` above and below, every held-state edge at the spec's tolerance points, the light load: reported (the largest pair and forward bias of each supply corner, re-measured) | `frast/signoff/held.py` |

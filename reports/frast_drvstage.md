@@ -36,7 +36,7 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 ## Held-state bench (post-layout)
 
-1980 runs: 36 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 600 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
+2520 runs: 54 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 600 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
 
 ### Edges the stage drives, at 27 C (bench / independent .meas deck)
 
@@ -44,102 +44,102 @@ Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Ene
 
 | edge | PAD load (pF) | VDDIO | corner | delay (ps) | slew 10-90 % (ps) | IOVDD energy per edge (pJ) |
 |---|---|---|---|---|---|---|
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 0.380 / 0.380 | 0.184 / 0.184 | 5.8010 / 5.8010 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 0.420 / 0.420 | 0.247 / 0.247 | 5.5873 / 5.5873 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 0.381 / 0.381 | 0.184 / 0.184 | 5.8238 / 5.8238 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 0.422 / 0.422 | 0.246 / 0.246 | 5.6108 / 5.6108 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 0.529 / 0.529 | 0.181 / 0.181 | 1.8000 / 1.7988 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 0.561 / 0.561 | 0.223 / 0.223 | 1.8000 / 1.8000 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 0.531 / 0.531 | 0.180 / 0.180 | 1.9090 / 1.9090 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 0.563 / 0.563 | 0.221 / 0.221 | 1.9090 / 1.9090 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 0.376 / 0.376 | 0.186 / 0.186 | 5.7231 / 5.7231 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 0.415 / 0.415 | 0.248 / 0.248 | 5.5076 / 5.5076 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 0.524 / 0.524 | 0.186 / 0.186 | 1.5158 / 1.5158 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 0.555 / 0.555 | 0.228 / 0.228 | 1.5158 / 1.5158 |
-| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 0.313 / 0.313 | 0.158 / 0.158 | 6.1609 / 6.1609 |
-| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 0.346 / 0.346 | 0.211 / 0.211 | 5.9397 / 5.9397 |
-| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 0.314 / 0.314 | 0.157 / 0.157 | 6.1833 / 6.1833 |
-| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 0.348 / 0.348 | 0.211 / 0.211 | 5.9627 / 5.9627 |
-| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 0.453 / 0.453 | 0.164 / 0.164 | 1.8975 / 1.8975 |
-| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 0.482 / 0.482 | 0.202 / 0.202 | 1.8976 / 1.8976 |
-| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 0.455 / 0.455 | 0.163 / 0.163 | 2.0074 / 2.0074 |
-| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 0.483 / 0.483 | 0.201 / 0.201 | 2.0074 / 2.0074 |
-| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 0.310 / 0.310 | 0.159 / 0.159 | 6.0841 / 6.0841 |
-| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 0.342 / 0.342 | 0.212 / 0.212 | 5.8609 / 5.8609 |
-| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 0.449 / 0.449 | 0.168 / 0.168 | 1.6076 / 1.6076 |
-| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 0.477 / 0.477 | 0.207 / 0.207 | 1.6076 / 1.6076 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 0.377 / 0.377 | 0.243 / 0.243 | 2.2885 / 2.2885 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 0.414 / 0.414 | 0.341 / 0.341 | 2.1767 / 2.1767 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 0.379 / 0.379 | 0.242 / 0.242 | 2.3051 / 2.3051 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 0.417 / 0.417 | 0.341 / 0.341 | 2.1933 / 2.1934 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 0.504 / 0.504 | 0.187 / 0.187 | 0.6990 / 0.6991 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 0.529 / 0.529 | 0.247 / 0.247 | 0.6981 / 0.6981 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 0.506 / 0.506 | 0.185 / 0.185 | 0.7537 / 0.7537 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 0.532 / 0.532 | 0.245 / 0.245 | 0.7528 / 0.7528 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 0.371 / 0.371 | 0.245 / 0.245 | 2.2349 / 2.2349 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 0.406 / 0.406 | 0.343 / 0.343 | 2.1228 / 2.1228 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 0.498 / 0.498 | 0.195 / 0.195 | 0.5565 / 0.5565 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 0.521 / 0.521 | 0.255 / 0.255 | 0.5556 / 0.5556 |
-| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 0.306 / 0.306 | 0.205 / 0.205 | 2.4322 / 2.4322 |
-| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 0.335 / 0.335 | 0.288 / 0.288 | 2.3158 / 2.3158 |
-| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 0.307 / 0.307 | 0.205 / 0.205 | 2.4491 / 2.4491 |
-| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 0.337 / 0.337 | 0.288 / 0.288 | 2.3327 / 2.3327 |
-| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 0.431 / 0.431 | 0.176 / 0.176 | 0.7291 / 0.7291 |
-| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 0.453 / 0.453 | 0.227 / 0.227 | 0.7283 / 0.7283 |
-| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 0.432 / 0.432 | 0.174 / 0.174 | 0.7841 / 0.7841 |
-| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 0.455 / 0.455 | 0.225 / 0.225 | 0.7833 / 0.7833 |
-| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 0.301 / 0.301 | 0.207 / 0.207 | 2.3775 / 2.3775 |
-| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 0.329 / 0.329 | 0.290 / 0.290 | 2.2611 / 2.2611 |
-| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 0.425 / 0.425 | 0.183 / 0.183 | 0.5840 / 0.5840 |
-| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 0.446 / 0.446 | 0.235 / 0.235 | 0.5833 / 0.5833 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 0.971 / 0.971 | 1.215 / 1.215 | 35.6137 / 35.6137 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1.212 / 1.212 | 1.652 / 1.652 | 35.3987 / 35.3987 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 0.973 / 0.973 | 1.215 / 1.214 | 35.6541 / 35.6541 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1.214 / 1.214 | 1.651 / 1.651 | 35.4392 / 35.4392 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 0.942 / 0.942 | 0.756 / 0.756 | 1.8109 / 1.8109 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1.087 / 1.087 | 0.999 / 0.999 | 1.8113 / 1.8113 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 0.943 / 0.943 | 0.756 / 0.756 | 1.9274 / 1.9274 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1.089 / 1.089 | 0.999 / 0.999 | 1.9277 / 1.9277 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 0.967 / 0.967 | 1.215 / 1.215 | 35.4945 / 35.4945 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1.206 / 1.206 | 1.652 / 1.652 | 35.2789 / 35.2788 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 0.938 / 0.938 | 0.757 / 0.757 | 1.5169 / 1.5169 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1.082 / 1.082 | 1.000 / 1.000 | 1.5173 / 1.5173 |
-| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 0.780 / 0.780 | 0.980 / 0.980 | 35.9939 / 35.9939 |
-| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 0.971 / 0.971 | 1.334 / 1.334 | 35.7809 / 35.7809 |
-| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 0.782 / 0.782 | 0.980 / 0.980 | 36.0352 / 36.0353 |
-| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 0.973 / 0.973 | 1.334 / 1.334 | 35.8225 / 35.8225 |
-| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 0.802 / 0.802 | 0.653 / 0.653 | 1.9109 / 1.9109 |
-| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 0.925 / 0.925 | 0.860 / 0.860 | 1.9113 / 1.9113 |
-| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 0.803 / 0.803 | 0.652 / 0.652 | 2.0299 / 2.0299 |
-| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 0.927 / 0.927 | 0.861 / 0.861 | 2.0304 / 2.0304 |
-| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 0.777 / 0.777 | 0.981 / 0.981 | 35.8705 / 35.8705 |
-| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 0.966 / 0.966 | 1.334 / 1.334 | 35.6568 / 35.6568 |
-| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 0.799 / 0.799 | 0.653 / 0.653 | 1.6089 / 1.6089 |
-| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 0.921 / 0.921 | 0.862 / 0.862 | 1.6094 / 1.6094 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 0.857 / 0.857 | 1.118 / 1.118 | 9.7202 / 9.7202 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1.037 / 1.037 | 1.482 / 1.482 | 9.6065 / 9.6065 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 0.859 / 0.859 | 1.117 / 1.117 | 9.7409 / 9.7409 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1.040 / 1.040 | 1.481 / 1.481 | 9.6271 / 9.6271 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 0.815 / 0.815 | 0.668 / 0.668 | 0.6948 / 0.6948 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 0.918 / 0.918 | 0.867 / 0.867 | 0.6931 / 0.6931 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 0.817 / 0.817 | 0.667 / 0.667 | 0.7530 / 0.7530 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 0.920 / 0.920 | 0.866 / 0.866 | 0.7513 / 0.7513 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 0.850 / 0.850 | 1.118 / 1.118 | 9.6601 / 9.6601 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1.028 / 1.028 | 1.482 / 1.482 | 9.5464 / 9.5464 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 0.810 / 0.810 | 0.671 / 0.671 | 0.5480 / 0.5480 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 0.911 / 0.911 | 0.870 / 0.870 | 0.5463 / 0.5463 |
-| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 0.673 / 0.673 | 0.890 / 0.890 | 9.8686 / 9.8686 |
-| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 0.811 / 0.811 | 1.186 / 1.186 | 9.7505 / 9.7505 |
-| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 0.674 / 0.674 | 0.890 / 0.890 | 9.8896 / 9.8896 |
-| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 0.814 / 0.814 | 1.185 / 1.185 | 9.7715 / 9.7715 |
-| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 0.698 / 0.698 | 0.587 / 0.587 | 0.7280 / 0.7280 |
-| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 0.787 / 0.787 | 0.762 / 0.762 | 0.7263 / 0.7263 |
-| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 0.700 / 0.700 | 0.586 / 0.586 | 0.7875 / 0.7875 |
-| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 0.789 / 0.789 | 0.762 / 0.762 | 0.7858 / 0.7858 |
-| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 0.667 / 0.667 | 0.890 / 0.890 | 9.8074 / 9.8074 |
-| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 0.804 / 0.804 | 1.186 / 1.186 | 9.6893 / 9.6893 |
-| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 0.694 / 0.694 | 0.589 / 0.589 | 0.5774 / 0.5774 |
-| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 0.781 / 0.781 | 0.764 / 0.764 | 0.5757 / 0.5757 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_ss | 380.2 / 380.2 | 184.4 / 184.4 | 5.8010 / 5.8010 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 420.1 / 420.1 | 246.8 / 246.8 | 5.5873 / 5.5873 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_ss | 381.4 / 381.4 | 184.1 / 184.1 | 5.8238 / 5.8238 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 421.7 / 421.7 | 246.3 / 246.3 | 5.6108 / 5.6108 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_ss | 529.4 / 529.4 | 181.4 / 181.4 | 1.8000 / 1.7988 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 560.9 / 561.0 | 222.9 / 222.9 | 1.8000 / 1.8000 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_ss | 530.9 / 530.9 | 180.0 / 180.0 | 1.9090 / 1.9090 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 562.8 / 562.8 | 221.4 / 221.4 | 1.9090 / 1.9090 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_ss | 376.1 / 376.1 | 185.8 / 185.8 | 5.7231 / 5.7231 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_ss | 414.8 / 414.8 | 248.0 / 248.0 | 5.5076 / 5.5076 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_ss | 524.4 / 524.4 | 186.2 / 186.2 | 1.5158 / 1.5158 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_ss | 555.0 / 555.0 | 228.3 / 228.3 | 1.5158 / 1.5158 |
+| PD1>PU (rise) | 0.1 | 2.4 V | mos_tt | 312.9 / 312.9 | 157.6 / 157.6 | 6.1609 / 6.1609 |
+| PD1>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 346.3 / 346.3 | 210.8 / 210.8 | 5.9397 / 5.9397 |
+| PD>PU (rise) | 0.1 | 2.4 V | mos_tt | 313.9 / 313.9 | 157.3 / 157.3 | 6.1833 / 6.1833 |
+| PD>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 347.6 / 347.6 | 210.5 / 210.5 | 5.9627 / 5.9627 |
+| PU1>PD (fall) | 0.1 | 2.4 V | mos_tt | 453.3 / 453.3 | 164.0 / 164.0 | 1.8975 / 1.8975 |
+| PU1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 481.9 / 481.9 | 201.9 / 201.9 | 1.8976 / 1.8976 |
+| PU>PD (fall) | 0.1 | 2.4 V | mos_tt | 454.5 / 454.5 | 163.0 / 163.0 | 2.0074 / 2.0074 |
+| PU>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 483.4 / 483.4 | 201.0 / 201.0 | 2.0074 / 2.0074 |
+| Z0>PU (rise) | 0.1 | 2.4 V | mos_tt | 309.6 / 309.6 | 158.8 / 158.8 | 6.0841 / 6.0841 |
+| Z0>PU1 (rise) | 0.1 | 2.4 V | mos_tt | 342.1 / 342.1 | 211.9 / 211.9 | 5.8609 / 5.8609 |
+| Z1>PD (fall) | 0.1 | 2.4 V | mos_tt | 449.1 / 449.1 | 168.3 / 168.3 | 1.6076 / 1.6076 |
+| Z1>PD1 (fall) | 0.1 | 2.4 V | mos_tt | 476.9 / 476.9 | 206.9 / 206.9 | 1.6076 / 1.6076 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_ss | 377.3 / 377.3 | 242.7 / 242.7 | 2.2885 / 2.2885 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 414.3 / 414.3 | 341.4 / 341.4 | 2.1767 / 2.1767 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_ss | 379.3 / 379.3 | 242.3 / 242.3 | 2.3051 / 2.3051 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 416.8 / 416.8 | 341.0 / 341.0 | 2.1933 / 2.1934 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_ss | 504.2 / 504.2 | 187.0 / 187.0 | 0.6990 / 0.6991 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 529.5 / 529.5 | 246.8 / 246.8 | 0.6981 / 0.6981 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_ss | 506.3 / 506.3 | 184.9 / 184.9 | 0.7537 / 0.7537 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 531.9 / 531.9 | 244.9 / 244.9 | 0.7528 / 0.7528 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_ss | 371.0 / 371.0 | 244.7 / 244.7 | 2.2349 / 2.2349 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_ss | 406.2 / 406.2 | 343.0 / 343.0 | 2.1228 / 2.1228 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_ss | 497.5 / 497.5 | 194.7 / 194.7 | 0.5565 / 0.5565 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_ss | 521.5 / 521.5 | 255.3 / 255.3 | 0.5556 / 0.5556 |
+| PD1>PU (rise) | 0.1 | 1.2 V | mos_tt | 305.7 / 305.7 | 205.2 / 205.2 | 2.4322 / 2.4322 |
+| PD1>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 335.2 / 335.2 | 288.3 / 288.3 | 2.3158 / 2.3158 |
+| PD>PU (rise) | 0.1 | 1.2 V | mos_tt | 307.2 / 307.2 | 204.8 / 204.8 | 2.4491 / 2.4491 |
+| PD>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 337.1 / 337.1 | 287.9 / 287.9 | 2.3327 / 2.3327 |
+| PU1>PD (fall) | 0.1 | 1.2 V | mos_tt | 430.5 / 430.5 | 175.7 / 175.7 | 0.7291 / 0.7291 |
+| PU1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 453.4 / 453.4 | 227.4 / 227.4 | 0.7283 / 0.7283 |
+| PU>PD (fall) | 0.1 | 1.2 V | mos_tt | 432.3 / 432.3 | 173.9 / 173.9 | 0.7841 / 0.7841 |
+| PU>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 455.5 / 455.5 | 225.4 / 225.4 | 0.7833 / 0.7833 |
+| Z0>PU (rise) | 0.1 | 1.2 V | mos_tt | 300.6 / 300.6 | 207.1 / 207.1 | 2.3775 / 2.3775 |
+| Z0>PU1 (rise) | 0.1 | 1.2 V | mos_tt | 328.8 / 328.8 | 289.9 / 289.9 | 2.2611 / 2.2611 |
+| Z1>PD (fall) | 0.1 | 1.2 V | mos_tt | 424.8 / 424.8 | 182.5 / 182.5 | 0.5840 / 0.5840 |
+| Z1>PD1 (fall) | 0.1 | 1.2 V | mos_tt | 446.5 / 446.5 | 234.7 / 234.7 | 0.5833 / 0.5833 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_ss | 971.3 / 971.3 | 1214.8 / 1214.8 | 35.6137 / 35.6137 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1211.7 / 1211.7 | 1651.8 / 1651.8 | 35.3987 / 35.3987 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_ss | 972.9 / 972.9 | 1214.5 / 1214.5 | 35.6541 / 35.6541 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1213.8 / 1213.8 | 1651.5 / 1651.5 | 35.4392 / 35.4392 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_ss | 941.9 / 941.9 | 756.3 / 756.3 | 1.8109 / 1.8109 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1086.9 / 1086.9 | 998.5 / 998.5 | 1.8113 / 1.8113 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_ss | 943.3 / 943.3 | 755.5 / 755.5 | 1.9274 / 1.9274 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1088.5 / 1088.5 | 998.5 / 998.5 | 1.9277 / 1.9277 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_ss | 966.9 / 966.9 | 1215.2 / 1215.2 | 35.4945 / 35.4945 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_ss | 1205.6 / 1205.6 | 1652.3 / 1652.3 | 35.2789 / 35.2788 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_ss | 938.4 / 938.4 | 756.8 / 756.8 | 1.5169 / 1.5169 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_ss | 1082.3 / 1082.2 | 999.5 / 999.5 | 1.5173 / 1.5173 |
+| PD1>PU (rise) | 5.25 | 2.4 V | mos_tt | 780.5 / 780.5 | 980.5 / 980.5 | 35.9939 / 35.9939 |
+| PD1>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 971.1 / 971.1 | 1334.2 / 1334.2 | 35.7809 / 35.7809 |
+| PD>PU (rise) | 5.25 | 2.4 V | mos_tt | 781.7 / 781.7 | 980.3 / 980.3 | 36.0352 / 36.0353 |
+| PD>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 972.7 / 972.7 | 1333.7 / 1333.7 | 35.8225 / 35.8225 |
+| PU1>PD (fall) | 5.25 | 2.4 V | mos_tt | 802.1 / 802.1 | 653.1 / 653.1 | 1.9109 / 1.9109 |
+| PU1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 925.1 / 925.1 | 860.4 / 860.4 | 1.9113 / 1.9113 |
+| PU>PD (fall) | 5.25 | 2.4 V | mos_tt | 803.1 / 803.1 | 652.0 / 652.0 | 2.0299 / 2.0299 |
+| PU>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 926.5 / 926.5 | 860.7 / 860.7 | 2.0304 / 2.0304 |
+| Z0>PU (rise) | 5.25 | 2.4 V | mos_tt | 776.8 / 776.8 | 980.9 / 980.9 | 35.8705 / 35.8705 |
+| Z0>PU1 (rise) | 5.25 | 2.4 V | mos_tt | 966.1 / 966.1 | 1334.3 / 1334.3 | 35.6568 / 35.6568 |
+| Z1>PD (fall) | 5.25 | 2.4 V | mos_tt | 799.0 / 799.0 | 653.1 / 653.1 | 1.6089 / 1.6089 |
+| Z1>PD1 (fall) | 5.25 | 2.4 V | mos_tt | 921.0 / 921.0 | 862.2 / 862.2 | 1.6094 / 1.6094 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_ss | 856.7 / 856.7 | 1117.5 / 1117.5 | 9.7202 / 9.7202 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1036.7 / 1036.7 | 1481.7 / 1481.8 | 9.6065 / 9.6065 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_ss | 859.0 / 859.0 | 1117.1 / 1117.1 | 9.7409 / 9.7409 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1039.7 / 1039.7 | 1481.3 / 1481.3 | 9.6271 / 9.6271 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_ss | 815.1 / 815.1 | 668.1 / 668.1 | 0.6948 / 0.6948 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 917.6 / 917.6 | 866.7 / 866.7 | 0.6931 / 0.6931 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_ss | 816.9 / 816.9 | 666.9 / 666.9 | 0.7530 / 0.7530 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 919.8 / 919.8 | 866.2 / 866.2 | 0.7513 / 0.7513 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_ss | 850.1 / 850.1 | 1117.5 / 1117.5 | 9.6601 / 9.6601 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_ss | 1028.0 / 1028.0 | 1482.3 / 1482.3 | 9.5464 / 9.5464 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_ss | 810.2 / 810.2 | 670.7 / 670.7 | 0.5480 / 0.5480 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_ss | 911.2 / 911.2 | 869.9 / 869.9 | 0.5463 / 0.5463 |
+| PD1>PU (rise) | 5.25 | 1.2 V | mos_tt | 672.6 / 672.6 | 889.6 / 889.6 | 9.8686 / 9.8686 |
+| PD1>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 811.4 / 811.4 | 1186.0 / 1186.0 | 9.7505 / 9.7505 |
+| PD>PU (rise) | 5.25 | 1.2 V | mos_tt | 674.5 / 674.5 | 889.6 / 889.6 | 9.8896 / 9.8896 |
+| PD>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 813.7 / 813.7 | 1185.4 / 1185.4 | 9.7715 / 9.7715 |
+| PU1>PD (fall) | 5.25 | 1.2 V | mos_tt | 698.3 / 698.3 | 586.8 / 586.8 | 0.7280 / 0.7280 |
+| PU1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 787.0 / 787.0 | 762.2 / 762.2 | 0.7263 / 0.7263 |
+| PU>PD (fall) | 5.25 | 1.2 V | mos_tt | 699.8 / 699.8 | 585.8 / 585.8 | 0.7875 / 0.7875 |
+| PU>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 788.9 / 788.9 | 761.7 / 761.7 | 0.7858 / 0.7858 |
+| Z0>PU (rise) | 5.25 | 1.2 V | mos_tt | 667.5 / 667.5 | 890.1 / 890.1 | 9.8074 / 9.8074 |
+| Z0>PU1 (rise) | 5.25 | 1.2 V | mos_tt | 804.5 / 804.5 | 1185.6 / 1185.6 | 9.6893 / 9.6893 |
+| Z1>PD (fall) | 5.25 | 1.2 V | mos_tt | 693.9 / 693.9 | 589.0 / 589.0 | 0.5774 / 0.5774 |
+| Z1>PD1 (fall) | 5.25 | 1.2 V | mos_tt | 781.4 / 781.4 | 764.4 / 764.4 | 0.5757 / 0.5757 |
 
 ### Static currents in each held state (its operating point; bench / independent)
 
@@ -344,11 +344,11 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MRP2_T4 | D-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MRP2_T4 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MRP2_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_a | G-S | 1.232 / 1.232 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP1_a | G-D | 1.235 / 1.235 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP1_a | G-B | 1.232 / 1.232 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP1_a | D-S | 1.240 / 1.240 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MP1_a | D-B | 1.240 / 1.240 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MP1_a | G-S | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MP1_a | G-D | 1.242 / 1.242 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
+| MP1_a | G-B | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MP1_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
+| MP1_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
 | MP1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_a | G-S | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_a | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -359,14 +359,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_a | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_a | D-S | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | unmet list |
-| MP3_a | D-B | 1.347 / 1.347 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern | unmet list |
+| MP3_a | D-S | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 | unmet list |
+| MP3_a | D-B | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 | unmet list |
 | MP3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_a | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_a | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_a | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_a | D-S | 1.309 / 1.309 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
-| MN3_a | D-B | 1.309 / 1.309 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_a | D-S | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
+| MN3_a | D-B | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
 | MN3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_a | G-S | 1.248 / 1.248 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_a | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -374,9 +374,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_a | D-S | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_a | D-B | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_a | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_a | G-D | 1.227 / 1.227 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_a | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MN1_a | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_a | G-D | 1.227 / 1.227 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern3 |  |
+| MN1_a | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MN1_a | D-S | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_a | D-B | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -389,32 +389,32 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_a | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_a | G-D | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_a | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_a | D-S | 1.240 / 1.240 | 2.4 V, mos_ff, 125 C, PD>PU |  |
-| MBP_a | D-B | 1.240 / 1.240 | 2.4 V, mos_ff, 125 C, PD>PU |  |
+| MBP_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
+| MBP_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
 | MBP_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | G-D | 1.230 / 1.230 | 2.4 V, mos_ss, 125 C, Z1>Z0 |  |
 | MD4N_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4N_a | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MD4N_a | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_a | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MD4N_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD>PD1 |  |
 | MD4P_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_a | D-S | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, PU>PD |  |
-| MD4P_a | D-B | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, PU>PD |  |
+| MD4P_a | D-S | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
+| MD4P_a | D-B | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
 | MD4P_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_a | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
-| MD4R_a | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4R_a | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
-| MD4R_a | D-S | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern |  |
-| MD4R_a | D-B | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern |  |
+| MD4R_a | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
+| MD4R_a | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4R_a | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
+| MD4R_a | D-S | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern4 |  |
+| MD4R_a | D-B | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern4 |  |
 | MD4R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | G-D | 1.236 / 1.236 | 2.4 V, mos_ss, 125 C, PD>Z1 |  |
 | MD1P_a | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MD1P_a | D-S | 1.232 / 1.232 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MD1P_a | D-B | 1.232 / 1.232 | 1.2 V, mos_ss, -40 C, PU>PD |  |
+| MD1P_a | D-S | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1P_a | D-B | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
 | MD1P_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_a | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>PU |  |
@@ -422,17 +422,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1N_a | D-S | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_a | D-B | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_a | G-S | 1.255 / 1.255 | 1.2 V, mos_ss, 125 C, 5.25pF Z1>pattern |  |
-| MD1R_a | G-D | 1.232 / 1.232 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MD1R_a | G-B | 1.255 / 1.255 | 1.2 V, mos_ss, 125 C, 5.25pF Z1>pattern |  |
-| MD1R_a | D-S | 1.080 / 1.080 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD1R_a | D-B | 1.080 / 1.080 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MD1R_a | G-S | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD1R_a | G-D | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1R_a | G-B | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD1R_a | D-S | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern3 |  |
+| MD1R_a | D-B | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern3 |  |
 | MD1R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_b | G-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MP1_b | G-D | 1.235 / 1.235 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern |  |
-| MP1_b | G-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MP1_b | D-S | 1.190 / 1.190 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern |  |
-| MP1_b | D-B | 1.190 / 1.190 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern |  |
+| MP1_b | G-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MP1_b | G-D | 1.235 / 1.235 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MP1_b | G-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MP1_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MP1_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
 | MP1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_b | G-S | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_b | G-D | 1.262 / 1.262 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -443,14 +443,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_b | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_b | D-S | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
-| MP3_b | D-B | 1.321 / 1.321 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
+| MP3_b | D-S | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern1 | unmet list |
+| MP3_b | D-B | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern1 | unmet list |
 | MP3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_b | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_b | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_b | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_b | D-S | 1.280 / 1.280 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
-| MN3_b | D-B | 1.280 / 1.280 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_b | D-S | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 |  |
+| MN3_b | D-B | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 |  |
 | MN3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_b | G-S | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_b | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -458,9 +458,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_b | D-S | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_b | D-B | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_b | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_b | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_b | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MN1_b | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_b | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern3 |  |
+| MN1_b | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MN1_b | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_b | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -473,50 +473,50 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_b | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_b | G-D | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_b | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_b | D-S | 1.190 / 1.190 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern |  |
-| MBP_b | D-B | 1.190 / 1.190 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern |  |
+| MBP_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MBP_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
 | MBP_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | G-D | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MD4N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4N_b | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MD4N_b | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_b | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MD4N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD1>PD |  |
+| MD4P_b | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern3 |  |
 | MD4P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | D-S | 1.253 / 1.253 | 1.2 V, mos_ss, 27 C, PU1>PD |  |
-| MD4P_b | D-B | 1.253 / 1.253 | 1.2 V, mos_ss, 27 C, PU1>PD |  |
+| MD4P_b | D-S | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| MD4P_b | D-B | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
 | MD4P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | G-S | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
-| MD4R_b | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4R_b | G-B | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
-| MD4R_b | D-S | 1.102 / 1.102 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
-| MD4R_b | D-B | 1.102 / 1.102 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
+| MD4R_b | G-S | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
+| MD4R_b | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4R_b | G-B | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
+| MD4R_b | D-S | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
+| MD4R_b | D-B | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
 | MD4R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_b | G-D | 1.246 / 1.246 | 2.4 V, mos_ff, 125 C, PD1>PU1 |  |
 | MD1P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MD1P_b | D-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MD1P_b | D-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
+| MD1P_b | D-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MD1P_b | D-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
 | MD1P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>PU |  |
 | MD1N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_b | D-S | 1.245 / 1.245 | 1.2 V, mos_ss, 27 C, Z0>PU |  |
-| MD1N_b | D-B | 1.245 / 1.245 | 1.2 V, mos_ss, 27 C, Z0>PU |  |
+| MD1N_b | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
+| MD1N_b | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
 | MD1N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_b | G-S | 1.262 / 1.262 | 1.2 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
-| MD1R_b | G-D | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MD1R_b | G-B | 1.262 / 1.262 | 1.2 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
-| MD1R_b | D-S | 1.063 / 1.063 | 1.2 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
-| MD1R_b | D-B | 1.063 / 1.063 | 1.2 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1R_b | G-S | 1.262 / 1.262 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
+| MD1R_b | G-D | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MD1R_b | G-B | 1.262 / 1.262 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
+| MD1R_b | D-S | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1R_b | D-B | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
 | MD1R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_c | G-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MP1_c | G-D | 1.233 / 1.233 | 1.2 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MP1_c | G-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MP1_c | D-S | 1.216 / 1.216 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern |  |
-| MP1_c | D-B | 1.216 / 1.216 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern |  |
+| MP1_c | G-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MP1_c | G-D | 1.233 / 1.233 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MP1_c | G-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MP1_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
+| MP1_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
 | MP1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_c | G-S | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_c | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -527,14 +527,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_c | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_c | D-S | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
-| MP3_c | D-B | 1.334 / 1.334 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern | unmet list |
+| MP3_c | D-S | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 | unmet list |
+| MP3_c | D-B | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 | unmet list |
 | MP3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_c | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_c | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_c | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_c | D-S | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
-| MN3_c | D-B | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern |  |
+| MN3_c | D-S | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern2 |  |
+| MN3_c | D-B | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern2 |  |
 | MN3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_c | G-S | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_c | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -542,59 +542,59 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_c | D-S | 1.158 / 1.158 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_c | D-B | 1.158 / 1.158 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_c | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_c | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MN1_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MN1_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MN1_c | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern2 |  |
+| MN1_c | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MN1_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
 | MN1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | G-D | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
-| MBN_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, PU>PD |  |
+| MBN_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MBN_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
 | MBN_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBP_c | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | G-D | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_c | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_c | D-S | 1.216 / 1.216 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern |  |
-| MBP_c | D-B | 1.216 / 1.216 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern |  |
+| MBP_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
+| MBP_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
 | MBP_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | G-D | 1.251 / 1.251 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MD4N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4N_c | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
+| MD4N_c | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_c | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MD4N_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | G-D | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, 5.25pF PD1>PD |  |
+| MD4P_c | G-D | 1.200 / 1.200 | 2.4 V, mos_sf, -40 C, 5.25pF Z0>pattern3 |  |
 | MD4P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | D-S | 1.260 / 1.260 | 2.4 V, mos_ss, 27 C, PU>PD |  |
-| MD4P_c | D-B | 1.260 / 1.260 | 2.4 V, mos_ss, 27 C, PU>PD |  |
+| MD4P_c | D-S | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| MD4P_c | D-B | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
 | MD4P_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern |  |
-| MD4R_c | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern |  |
-| MD4R_c | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern |  |
-| MD4R_c | D-S | 1.110 / 1.110 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
-| MD4R_c | D-B | 1.110 / 1.110 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern |  |
+| MD4R_c | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
+| MD4R_c | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4R_c | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
+| MD4R_c | D-S | 1.113 / 1.113 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
+| MD4R_c | D-B | 1.113 / 1.113 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
 | MD4R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_c | G-D | 1.250 / 1.250 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
 | MD1P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MD1P_c | D-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MD1P_c | D-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU>PD |  |
+| MD1P_c | D-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1P_c | D-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
 | MD1P_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_c | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>PU |  |
 | MD1N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | D-S | 1.245 / 1.245 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
-| MD1N_c | D-B | 1.245 / 1.245 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
+| MD1N_c | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
+| MD1N_c | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
 | MD1N_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_c | G-S | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
-| MD1R_c | G-D | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU>PD |  |
-| MD1R_c | G-B | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
-| MD1R_c | D-S | 1.072 / 1.072 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
-| MD1R_c | D-B | 1.072 / 1.072 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern |  |
+| MD1R_c | G-S | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
+| MD1R_c | G-D | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1R_c | G-B | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
+| MD1R_c | D-S | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern1 |  |
+| MD1R_c | D-B | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern1 |  |
 | MD1R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 
 ### Junction forward bias, largest over every run (limit 0.30 V)
@@ -613,17 +613,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBP_c | DB | 0.282 / 0.282 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_a | DB | 0.055 / 0.055 | 1.2 V, mos_ss, 125 C, 5.25pF Z1>pattern |  |
+| MD1N_a | DB | 0.055 / 0.055 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
 | MD1N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_b | DB | 0.062 / 0.062 | 1.2 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
+| MD1N_b | DB | 0.062 / 0.062 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
 | MD1N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | DB | 0.057 / 0.057 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
+| MD1N_c | DB | 0.057 / 0.057 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
 | MD1N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_a | DB | 0.109 / 0.109 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_b | DB | 0.102 / 0.102 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD1P_b | DB | 0.106 / 0.106 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern1 |  |
 | MD1P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_c | DB | 0.101 / 0.101 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
+| MD1P_c | DB | 0.104 / 0.104 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern1 |  |
 | MD1P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_a | DB | 0.028 / 0.028 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -631,23 +631,23 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1R_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_c | DB | 0.037 / 0.037 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | DB | 0.069 / 0.069 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD4N_a | DB | 0.069 / 0.069 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
 | MD4N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
 | MD4N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern |  |
+| MD4N_c | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern3 |  |
 | MD4N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_a | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern |  |
+| MD4P_a | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
 | MD4P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | DB | 0.088 / 0.088 | 2.4 V, mos_ss, 125 C, 5.25pF PU1>pattern |  |
+| MD4P_b | DB | 0.088 / 0.088 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
 | MD4P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern |  |
+| MD4P_c | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
 | MD4P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4R_a | DB | 0.034 / 0.034 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PD1 |  |
 | MD4R_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | DB | 0.016 / 0.016 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>PD |  |
+| MD4R_b | DB | 0.028 / 0.028 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern3 |  |
 | MD4R_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | DB | 0.023 / 0.023 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PD |  |
+| MD4R_c | DB | 0.032 / 0.032 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern3 |  |
 | MD4R_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MFN_T1 | DB | 0.635 / 0.635 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T1 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
@@ -746,17 +746,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | NWell NP1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 125 C, power-up VDD first 10000ns |  |
 | NWell NP1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, 27 C, power-up VDD first 10000ns |  |
 | NWell NP1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 27 C, power-up VDD first 10000ns |  |
-| NWell NP2_a | SUB-NW | 0.016 / 0.016 | 1.2 V, mos_sf, 27 C, 5.25pF PU1>pattern |  |
-| NWell NP2_b | SUB-NW | 0.014 / 0.014 | 1.2 V, mos_sf, 125 C, 5.25pF PU>pattern |  |
-| NWell NP2_c | SUB-NW | 0.015 / 0.015 | 1.2 V, mos_sf, 125 C, 5.25pF PU>pattern |  |
+| NWell NP2_a | SUB-NW | 0.017 / 0.017 | 1.2 V, mos_sf, 27 C, 5.25pF PU>pattern3 |  |
+| NWell NP2_b | SUB-NW | 0.014 / 0.014 | 1.2 V, mos_sf, 125 C, 5.25pF PU1>pattern1 |  |
+| NWell NP2_c | SUB-NW | 0.015 / 0.015 | 1.2 V, mos_sf, 125 C, 5.25pF PU1>pattern1 |  |
 | NWell NRP_T1 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T2 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T3 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T4 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell VDD | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| NWell X4_a | SUB-NW | 0.070 / 0.070 | 2.4 V, mos_ss, 27 C, PU>PD |  |
-| NWell X4_b | SUB-NW | 0.053 / 0.053 | 1.2 V, mos_ss, 27 C, PU1>PD |  |
-| NWell X4_c | SUB-NW | 0.060 / 0.060 | 2.4 V, mos_ss, 27 C, PU>PD |  |
+| NWell X4_a | SUB-NW | 0.070 / 0.070 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
+| NWell X4_b | SUB-NW | 0.065 / 0.065 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| NWell X4_c | SUB-NW | 0.068 / 0.068 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
 | isolbox GP3 | PW-NW | 0.100 / 0.100 | 2.4 V, mos_sf, 27 C, power-up VDD first 10ns |  |
 | isolbox GP3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox NN1_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
@@ -783,9 +783,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | isolbox VG2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox X1_a | PW-NW | 0.046 / 0.046 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | isolbox X1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_b | PW-NW | 0.045 / 0.045 | 1.2 V, mos_ss, 27 C, Z0>PU |  |
+| isolbox X1_b | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
 | isolbox X1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_c | PW-NW | 0.045 / 0.045 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
+| isolbox X1_c | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
 | isolbox X1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 
 ## The stage at the stated load: codes, reference pad, spread, data rate (post-layout)
@@ -794,16 +794,16 @@ PAD load 5.25 pF (load.stated 5 pF and the pad's own 0.25 pF), 27 C. Each corner
 
 | VDDIO | corner | code N / P | fall delay (ps) | fall slew (ps) | rise delay (ps) | rise slew (ps) | rise IOVDD peak (mA) | rise IOVDD energy (pJ) | all: fall slew (ps) | all: rise slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 V | mos_tt | typical / typical | 0.877 / 0.877 | 0.776 / 0.776 | 0.895 / 0.895 | 1.191 / 1.191 | 10.781 / 10.781 | 35.8681 / 35.8681 | 0.652 / 0.652 | 0.980 / 0.980 |
-| 2.4 V | mos_ss | slow / slow | 0.943 / 0.943 | 0.756 / 0.756 | 0.973 / 0.973 | 1.215 / 1.214 | 10.246 / 10.245 | 35.6541 / 35.6541 | 0.756 / 0.756 | 1.215 / 1.214 |
-| 2.4 V | mos_ff | fast / fast | 0.785 / 0.785 | 0.761 / 0.761 | 0.770 / 0.770 | 1.041 / 1.041 | 12.618 / 12.618 | 36.1581 / 36.1581 | 0.575 / 0.575 | 0.765 / 0.765 |
-| 2.4 V | mos_sf | slow / fast | 0.805 / 0.805 | 0.696 / 0.696 | 0.894 / 0.894 | 1.169 / 1.169 | 11.060 / 11.060 | 35.8232 / 35.8232 | 0.695 / 0.695 | 0.861 / 0.861 |
-| 2.4 V | mos_fs | fast / slow | 0.915 / 0.915 | 0.810 / 0.810 | 0.842 / 0.842 | 1.100 / 1.100 | 11.547 / 11.547 | 35.9855 / 35.9855 | 0.619 / 0.619 | 1.100 / 1.100 |
-| 1.2 V | mos_tt | typical / typical | 0.753 / 0.753 | 0.691 / 0.691 | 0.757 / 0.757 | 1.066 / 1.066 | 7.428 / 7.428 | 9.7978 / 9.7979 | 0.586 / 0.586 | 0.890 / 0.890 |
-| 1.2 V | mos_ss | slow / slow | 0.817 / 0.817 | 0.667 / 0.667 | 0.859 / 0.859 | 1.117 / 1.117 | 6.809 / 6.809 | 9.7409 / 9.7409 | 0.667 / 0.667 | 1.117 / 1.117 |
-| 1.2 V | mos_ff | fast / fast | 0.669 / 0.669 | 0.685 / 0.685 | 0.644 / 0.644 | 0.933 / 0.933 | 8.677 / 8.677 | 9.8989 / 9.8989 | 0.524 / 0.524 | 0.700 / 0.700 |
-| 1.2 V | mos_sf | slow / fast | 0.692 / 0.692 | 0.609 / 0.609 | 0.756 / 0.756 | 1.057 / 1.057 | 7.587 / 7.587 | 9.7863 / 9.7862 | 0.608 / 0.608 | 0.794 / 0.794 |
-| 1.2 V | mos_fs | fast / slow | 0.787 / 0.787 | 0.735 / 0.735 | 0.717 / 0.717 | 0.978 / 0.978 | 7.911 / 7.911 | 9.8477 / 9.8477 | 0.567 / 0.567 | 0.978 / 0.978 |
+| 2.4 V | mos_tt | typical / typical | 877.3 / 877.3 | 775.7 / 775.7 | 895.4 / 895.4 | 1190.5 / 1190.5 | 10.781 / 10.781 | 35.8681 / 35.8681 | 652.0 / 652.0 | 980.3 / 980.3 |
+| 2.4 V | mos_ss | slow / slow | 943.3 / 943.3 | 755.5 / 755.5 | 972.9 / 972.9 | 1214.5 / 1214.5 | 10.246 / 10.245 | 35.6541 / 35.6541 | 755.5 / 755.5 | 1214.5 / 1214.5 |
+| 2.4 V | mos_ff | fast / fast | 784.6 / 784.6 | 760.7 / 760.7 | 770.0 / 770.0 | 1041.4 / 1041.4 | 12.618 / 12.618 | 36.1581 / 36.1581 | 575.2 / 575.2 | 765.5 / 765.5 |
+| 2.4 V | mos_sf | slow / fast | 805.2 / 805.2 | 696.1 / 696.1 | 894.3 / 894.3 | 1169.2 / 1169.2 | 11.060 / 11.060 | 35.8232 / 35.8232 | 695.4 / 695.4 | 860.8 / 860.8 |
+| 2.4 V | mos_fs | fast / slow | 914.8 / 914.8 | 809.7 / 809.7 | 841.5 / 841.5 | 1100.5 / 1100.5 | 11.547 / 11.547 | 35.9855 / 35.9855 | 618.5 / 618.5 | 1099.9 / 1099.9 |
+| 1.2 V | mos_tt | typical / typical | 753.1 / 753.1 | 690.8 / 690.8 | 756.5 / 756.5 | 1066.3 / 1066.3 | 7.428 / 7.428 | 9.7978 / 9.7979 | 585.8 / 585.8 | 889.6 / 889.6 |
+| 1.2 V | mos_ss | slow / slow | 816.9 / 816.9 | 666.9 / 666.9 | 859.0 / 859.0 | 1117.1 / 1117.1 | 6.809 / 6.809 | 9.7409 / 9.7409 | 666.9 / 666.9 | 1117.1 / 1117.1 |
+| 1.2 V | mos_ff | fast / fast | 669.4 / 669.4 | 685.2 / 685.2 | 643.9 / 643.9 | 933.4 / 933.4 | 8.677 / 8.677 | 9.8989 / 9.8989 | 523.9 / 523.9 | 700.4 / 700.4 |
+| 1.2 V | mos_sf | slow / fast | 692.4 / 692.4 | 609.2 / 609.2 | 756.0 / 756.0 | 1057.3 / 1057.3 | 7.587 / 7.587 | 9.7863 / 9.7862 | 608.4 / 608.4 | 794.2 / 794.2 |
+| 1.2 V | mos_fs | fast / slow | 786.9 / 786.9 | 735.1 / 735.1 | 717.1 / 717.1 | 978.3 / 978.3 | 7.911 / 7.911 | 9.8477 / 9.8477 | 567.3 / 567.3 | 978.3 / 978.3 |
 
 The kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty, its data arc at 5 pF, frast/kitpad.py): rise delay 2087 ps, slew 1367 ps; fall delay 1834 ps, slew 1281 ps (at 3.3 V, 16 mA).
 
@@ -980,35 +980,36 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 - the stack's devices outside isolated wells 20 % narrower in layout and schematic (committed figures): caught
 - stress limit raised in the cell file, a stress miss left unlisted (unmet check): caught
 - UNMET.md row's measured value edited (unmet check): caught
+- UNMET.md row naming another run than its figure's (unmet check): caught
 
 ## Stage times
 
 | stage | seconds |
 |---|---|
-| layout | 7.8 |
-| signoff_gds | 7.8 |
-| unique | 8.2 |
+| layout | 82.2 |
+| signoff_gds | 82.8 |
 | flat_schematic | 0.4 |
-| array | 8.3 |
-| lvs | 28.8 |
-| lvs_array | 56.0 |
-| lef | 71.0 |
-| derivation | 163.2 |
-| drc | 166.2 |
-| drc_array | 182.1 |
-| pex | 365.7 |
-| plans | 373.3 |
-| sims | 379.9 |
-| sims_remeasure | 420.1 |
-| power_up | 1025.2 |
-| codes | 1206.8 |
-| held | 1227.9 |
-| stress | 1228.7 |
-| order_plan | 1.4 |
-| tolerance | 1253.2 |
-| figures | 1253.4 |
-| unmet | 1254.1 |
-| order | 1255.0 |
-| remeasure | 1502.2 |
-| damages | 1744.4 |
-| record | 4.4 |
+| array | 87.9 |
+| unique | 87.9 |
+| lvs | 166.8 |
+| lvs_array | 171.6 |
+| lef | 248.4 |
+| drc | 261.0 |
+| drc_array | 282.7 |
+| derivation | 297.9 |
+| pex | 476.3 |
+| sims | 485.4 |
+| plans | 486.1 |
+| sims_remeasure | 499.6 |
+| power_up | 2566.2 |
+| codes | 2903.2 |
+| tolerance | 3067.5 |
+| held | 3900.2 |
+| stress | 3900.6 |
+| figures | 3900.9 |
+| unmet | 3901.4 |
+| order_plan | 4.0 |
+| order | 3966.3 |
+| remeasure | 4214.9 |
+| damages | 4666.9 |
+| record | 7.1 |
