@@ -34,3 +34,15 @@ What they show:
   operating point), 17 bits 10.1 s, 66 bits 37.1 s, 18 bits 11.3 s.  The
   fixed list (CI) names 36 pattern runs of 18 bits against 19 of 10 bits
   before; `make` runs 720 pattern runs of 18 bits against 180 of 10 bits.
+* The held step's fixed list as CI simulates it (the held-state runs the
+  committed figures' stress, forward, reported and stop maxima name,
+  simulated from the built netlist; ngspice CPU from the runner's ledger,
+  two such runs side by side on 6 cores): with the ten-bit pattern 55 runs
+  (19 of the pattern) in 42 groups, 275 s; with every triple in parts 63
+  runs (36 of the pattern) in 39 groups, 555 s.  CI runs that list on the
+  stage and on its two copies that re-run the bench (narrower, and widths
+  unchanged), so about 3 x 280 s more CPU than before.  `make`'s held step
+  took 2407 s of CPU with every pair (17 bits, one run) and 8035 s with
+  every triple in parts, the latter on a machine loaded about 1.3x more.
+  Parts of 10 bits (8 of them) would make each run of the fixed list as
+  long as a run of the ten-bit pattern was.
