@@ -55,12 +55,12 @@ so does a row for one that is built, or for none.
 | `frast_drvstage: forward isolbox NR_T3 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T3 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
 | `frast_drvstage: forward isolbox NR_T4 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T4 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
 | `frast_drvstage: stop power-up VDD first 10ns` | every run to its end | 7.743 ns (run power_up/mos_fs_125C_VDD_first_10ns) | 14 of the 15 corner/temperature runs of the power-up with VDD first and VDDIO ramped in 10 ns stop with ngspice's 'Timestep too small' (7.7 to 14.4 ns of 33 ns, before the VDDIO ramp): an isolated p-well, forward-biased into its ring while IOVDD is still 0 V, reaches the voltage fc*php (0.4136 / 0.3518 / 0.2556 V at -40 / 27 / 125 C) where ngspice 45's level-1 diode steps the kit isolbox's junction-capacitance charge (its sidewall charge above fc*php is written with the bottom junction's grading; studies/powerup/ shows it on the isolbox alone and in the stage). Their stress and forward-bias maxima are those of the waveforms up to there (a lower bound; the independent deck stops at the same time). No step control or solver option tried (21, studies/powerup/) ends all 15 runs; a simulator that writes the sidewall's own charge would, or a pad that keeps the p-wells below their rings at power-up (the forward-bias rows of the isolated p-wells), which also keeps them off the step. |
-| `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern2) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge of every path one bit after a single PD1 bit (PU1 or PU, PD1, PU: the pattern holds every ordered triple of the drive states, studies/pattern_order/) leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 33 mV past the limit (the held-state edges alone stay within it). studies/trackers/ (with the ten-bit pattern before, which found 1.347 V): the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
-| `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_PU-pattern2) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
-| `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern1) | Path b's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row, 11 mV past the limit (the ten-bit pattern before found 1.321 V). |
-| `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern1) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
-| `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_PD-pattern1) | Path c's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row. |
-| `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_PD-pattern1) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
+| `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge of every path one bit after a single PD1 bit (PU1 or PU, PD1, PU: the pattern holds every ordered triple of the drive states, studies/pattern_order/) leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 33 mV past the limit (the held-state edges alone stay within it). studies/trackers/ (with the ten-bit pattern before, which found 1.347 V): the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
+| `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
+| `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path b's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row, 11 mV past the limit (the ten-bit pattern before found 1.321 V). |
+| `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
+| `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path c's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row. |
+| `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
 | `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |

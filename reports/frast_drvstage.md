@@ -36,7 +36,7 @@ Vectors not simulated (the vector source's SKIP lines), with why:
 
 ## Held-state bench (post-layout)
 
-2520 runs: 54 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 600 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
+3240 runs: 78 edges (every ordered pair of the held states PU, PD, PU1, PD1, Z0, Z1) at 30 points (2 VDDIO modes x 5 corners x 3 temperatures), each at a PAD load of 0.1 pF and 5.25 pF. Each starts from the operating point of its held state, holds it 100 steps, changes inputs break-before-make 50 steps apart and holds the new state 600 steps (step 10 ps). In a Z state an outside driver (50 ohm) holds PAD.
 
 ### Edges the stage drives, at 27 C (bench / independent .meas deck)
 
@@ -345,10 +345,10 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MRP2_T4 | D-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MRP2_T4 | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP1_a | G-S | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
-| MP1_a | G-D | 1.242 / 1.242 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
+| MP1_a | G-D | 1.242 / 1.242 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern8 |  |
 | MP1_a | G-B | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
-| MP1_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
-| MP1_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
+| MP1_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern8 |  |
+| MP1_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern8 |  |
 | MP1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_a | G-S | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_a | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -359,14 +359,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_a | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_a | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_a | D-S | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 | unmet list |
-| MP3_a | D-B | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 | unmet list |
+| MP3_a | D-S | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
+| MP3_a | D-B | 1.353 / 1.353 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
 | MP3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_a | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_a | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_a | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_a | D-S | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
-| MN3_a | D-B | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
+| MN3_a | D-S | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern4 |  |
+| MN3_a | D-B | 1.315 / 1.315 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern4 |  |
 | MN3_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_a | G-S | 1.248 / 1.248 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_a | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -374,9 +374,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_a | D-S | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_a | D-B | 1.207 / 1.207 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MN2_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_a | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MN1_a | G-D | 1.227 / 1.227 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern3 |  |
-| MN1_a | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_a | G-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
+| MN1_a | G-D | 1.227 / 1.227 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
+| MN1_a | G-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
 | MN1_a | D-S | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_a | D-B | 1.164 / 1.164 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -389,14 +389,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_a | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_a | G-D | 1.263 / 1.263 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_a | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
-| MBP_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PD>pattern4 |  |
+| MBP_a | D-S | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern8 |  |
+| MBP_a | D-B | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern8 |  |
 | MBP_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_a | G-D | 1.230 / 1.230 | 2.4 V, mos_ss, 125 C, Z1>Z0 |  |
 | MD4N_a | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4N_a | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_a | D-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
+| MD4N_a | D-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
 | MD4N_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_a | G-D | 1.200 / 1.200 | 2.4 V, mos_ss, -40 C, PD>PD1 |  |
@@ -404,11 +404,11 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD4P_a | D-S | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
 | MD4P_a | D-B | 1.270 / 1.270 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
 | MD4P_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_a | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
-| MD4R_a | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4R_a | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
-| MD4R_a | D-S | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern4 |  |
-| MD4R_a | D-B | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern4 |  |
+| MD4R_a | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern2 |  |
+| MD4R_a | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PD>pattern5 |  |
+| MD4R_a | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern2 |  |
+| MD4R_a | D-S | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF PD>pattern5 |  |
+| MD4R_a | D-B | 1.116 / 1.116 | 2.4 V, mos_ss, 27 C, 5.25pF PD>pattern5 |  |
 | MD4R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_a | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | G-D | 1.236 / 1.236 | 2.4 V, mos_ss, 125 C, PD>Z1 |  |
@@ -422,17 +422,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1N_a | D-S | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_a | D-B | 1.246 / 1.246 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | MD1N_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1R_a | G-S | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD1R_a | G-S | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
 | MD1R_a | G-D | 1.232 / 1.232 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
-| MD1R_a | G-B | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
-| MD1R_a | D-S | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern3 |  |
-| MD1R_a | D-B | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern3 |  |
+| MD1R_a | G-B | 1.255 / 1.255 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
+| MD1R_a | D-S | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern5 |  |
+| MD1R_a | D-B | 1.081 / 1.081 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern5 |  |
 | MD1R_a | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MP1_b | G-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MP1_b | G-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern2 |  |
 | MP1_b | G-D | 1.235 / 1.235 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
-| MP1_b | G-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
-| MP1_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
-| MP1_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MP1_b | G-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern2 |  |
+| MP1_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PD1>pattern2 |  |
+| MP1_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PD1>pattern2 |  |
 | MP1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_b | G-S | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_b | G-D | 1.262 / 1.262 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -443,14 +443,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_b | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_b | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_b | D-S | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern1 | unmet list |
-| MP3_b | D-B | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern1 | unmet list |
+| MP3_b | D-S | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
+| MP3_b | D-B | 1.331 / 1.331 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
 | MP3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_b | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_b | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_b | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_b | D-S | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 |  |
-| MN3_b | D-B | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 |  |
+| MN3_b | D-S | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 |  |
+| MN3_b | D-B | 1.281 / 1.281 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 |  |
 | MN3_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_b | G-S | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_b | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -458,9 +458,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_b | D-S | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_b | D-B | 1.134 / 1.134 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_b | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MN1_b | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern3 |  |
-| MN1_b | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MN1_b | G-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern4 |  |
+| MN1_b | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern5 |  |
+| MN1_b | G-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern4 |  |
 | MN1_b | D-S | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_b | D-B | 1.063 / 1.063 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN1_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -473,50 +473,50 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_b | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_b | G-D | 1.265 / 1.265 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_b | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
-| MBP_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MBP_b | D-S | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PD1>pattern2 |  |
+| MBP_b | D-B | 1.193 / 1.193 | 2.4 V, mos_ff, 125 C, 5.25pF PD1>pattern2 |  |
 | MBP_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_b | G-D | 1.248 / 1.248 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MD4N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4N_b | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_b | D-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern4 |  |
+| MD4N_b | D-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern4 |  |
 | MD4N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern3 |  |
+| MD4P_b | G-D | 1.200 / 1.200 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern5 |  |
 | MD4P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | D-S | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
-| MD4P_b | D-B | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| MD4P_b | D-S | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern5 |  |
+| MD4P_b | D-B | 1.265 / 1.265 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern5 |  |
 | MD4P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | G-S | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
-| MD4R_b | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4R_b | G-B | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
-| MD4R_b | D-S | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
-| MD4R_b | D-B | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
+| MD4R_b | G-S | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern4 |  |
+| MD4R_b | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF PU1>pattern4 |  |
+| MD4R_b | G-B | 1.288 / 1.288 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern4 |  |
+| MD4R_b | D-S | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD4R_b | D-B | 1.106 / 1.106 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
 | MD4R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_b | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_b | G-D | 1.246 / 1.246 | 2.4 V, mos_ff, 125 C, PD1>PU1 |  |
 | MD1P_b | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MD1P_b | D-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
-| MD1P_b | D-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MD1P_b | D-S | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern2 |  |
+| MD1P_b | D-B | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern2 |  |
 | MD1P_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>PU |  |
 | MD1N_b | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_b | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
-| MD1N_b | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
+| MD1N_b | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern4 |  |
+| MD1N_b | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern4 |  |
 | MD1N_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_b | G-S | 1.262 / 1.262 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
-| MD1R_b | G-D | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
+| MD1R_b | G-D | 1.236 / 1.236 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern2 |  |
 | MD1R_b | G-B | 1.262 / 1.262 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
-| MD1R_b | D-S | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
-| MD1R_b | D-B | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
+| MD1R_b | D-S | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern2 |  |
+| MD1R_b | D-B | 1.075 / 1.075 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern2 |  |
 | MD1R_b | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP1_c | G-S | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
 | MP1_c | G-D | 1.233 / 1.233 | 1.2 V, mos_ss, -40 C, 5.25pF PD1>pattern1 |  |
 | MP1_c | G-B | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
-| MP1_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
-| MP1_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
+| MP1_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
+| MP1_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
 | MP1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MP2_c | G-S | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP2_c | G-D | 1.261 / 1.261 | 1.2 V, mos_ss, -40 C, PU>PD |  |
@@ -527,14 +527,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MP3_c | G-S | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-D | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MP3_c | G-B | 1.259 / 1.259 | 1.2 V, mos_ss, -40 C, PU>PD |  |
-| MP3_c | D-S | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 | unmet list |
-| MP3_c | D-B | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern1 | unmet list |
+| MP3_c | D-S | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
+| MP3_c | D-B | 1.344 / 1.344 | 2.4 V, mos_ss, -40 C, 5.25pF Z0>pattern2 | unmet list |
 | MP3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN3_c | G-S | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_c | G-D | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
 | MN3_c | G-B | 1.245 / 1.245 | 1.2 V, mos_fs, -40 C, PD>PU |  |
-| MN3_c | D-S | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern2 |  |
-| MN3_c | D-B | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern2 |  |
+| MN3_c | D-S | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern3 |  |
+| MN3_c | D-B | 1.298 / 1.298 | 2.4 V, mos_ss, -40 C, 5.25pF PD>pattern3 |  |
 | MN3_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MN2_c | G-S | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MN2_c | G-D | 1.248 / 1.248 | 1.2 V, mos_fs, -40 C, PD>PU |  |
@@ -542,41 +542,41 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MN2_c | D-S | 1.158 / 1.158 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_c | D-B | 1.158 / 1.158 | 2.4 V, mos_ff, 125 C, PU>PD |  |
 | MN2_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MN1_c | G-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MN1_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z1>pattern2 |  |
-| MN1_c | G-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MN1_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
-| MN1_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MN1_c | G-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
+| MN1_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
+| MN1_c | G-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
+| MN1_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern2 |  |
+| MN1_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern2 |  |
 | MN1_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBN_c | G-D | 1.249 / 1.249 | 2.4 V, mos_fs, -40 C, PD>PU |  |
 | MBN_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MBN_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
-| MBN_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU>pattern1 |  |
+| MBN_c | D-S | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern2 |  |
+| MBN_c | D-B | 1.100 / 1.100 | 2.4 V, mos_ff, 125 C, 5.25pF PU1>pattern2 |  |
 | MBN_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBP_c | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | G-D | 1.264 / 1.264 | 1.2 V, mos_ss, -40 C, PU>PD |  |
 | MBP_c | G-B | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
-| MBP_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
-| MBP_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z0>pattern2 |  |
+| MBP_c | D-S | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
+| MBP_c | D-B | 1.221 / 1.221 | 2.4 V, mos_ff, 125 C, 5.25pF Z1>pattern4 |  |
 | MBP_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4N_c | G-D | 1.251 / 1.251 | 2.4 V, mos_ff, 125 C, PU>PD1 |  |
 | MD4N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | D-S | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4N_c | D-B | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_c | D-S | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
+| MD4N_c | D-B | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
 | MD4N_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | G-D | 1.200 / 1.200 | 2.4 V, mos_sf, -40 C, 5.25pF Z0>pattern3 |  |
+| MD4P_c | G-D | 1.200 / 1.200 | 2.4 V, mos_sf, -40 C, 5.25pF Z0>pattern5 |  |
 | MD4P_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | D-S | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
-| MD4P_c | D-B | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| MD4P_c | D-S | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern4 |  |
+| MD4P_c | D-B | 1.268 / 1.268 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern4 |  |
 | MD4P_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
-| MD4R_c | G-D | 1.228 / 1.228 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
-| MD4R_c | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
-| MD4R_c | D-S | 1.113 / 1.113 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
-| MD4R_c | D-B | 1.113 / 1.113 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern2 |  |
+| MD4R_c | G-S | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern4 |  |
+| MD4R_c | G-D | 1.228 / 1.228 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>pattern6 |  |
+| MD4R_c | G-B | 1.287 / 1.287 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern4 |  |
+| MD4R_c | D-S | 1.114 / 1.114 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD4R_c | D-B | 1.114 / 1.114 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
 | MD4R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_c | G-S | 1.200 / 1.200 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_c | G-D | 1.250 / 1.250 | 2.4 V, mos_ff, 125 C, PD>PU1 |  |
@@ -587,14 +587,14 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1N_c | G-S | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_c | G-D | 1.201 / 1.201 | 1.2 V, mos_ss, -40 C, 5.25pF Z0>PU |  |
 | MD1N_c | G-B | 1.200 / 1.200 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_c | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
-| MD1N_c | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
+| MD1N_c | D-S | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern5 |  |
+| MD1N_c | D-B | 1.247 / 1.247 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern5 |  |
 | MD1N_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_c | G-S | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
 | MD1R_c | G-D | 1.234 / 1.234 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern1 |  |
 | MD1R_c | G-B | 1.257 / 1.257 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
-| MD1R_c | D-S | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern1 |  |
-| MD1R_c | D-B | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern1 |  |
+| MD1R_c | D-S | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern2 |  |
+| MD1R_c | D-B | 1.083 / 1.083 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern2 |  |
 | MD1R_c | S-B | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 
 ### Junction forward bias, largest over every run (limit 0.30 V)
@@ -613,7 +613,7 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MBP_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MBP_c | DB | 0.282 / 0.282 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MBP_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1N_a | DB | 0.055 / 0.055 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern4 |  |
+| MD1N_a | DB | 0.055 / 0.055 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
 | MD1N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1N_b | DB | 0.062 / 0.062 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern1 |  |
 | MD1N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -621,9 +621,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1P_a | DB | 0.109 / 0.109 | 2.4 V, mos_ff, -40 C, power-up VDD first 10ns |  |
 | MD1P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_b | DB | 0.106 / 0.106 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern1 |  |
+| MD1P_b | DB | 0.106 / 0.106 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern2 |  |
 | MD1P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD1P_c | DB | 0.104 / 0.104 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern1 |  |
+| MD1P_c | DB | 0.104 / 0.104 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern2 |  |
 | MD1P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_a | DB | 0.028 / 0.028 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
@@ -631,23 +631,23 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | MD1R_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD1R_c | DB | 0.037 / 0.037 | 2.4 V, mos_ss, -40 C, power-up VDD first 10000ns |  |
 | MD1R_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_a | DB | 0.069 / 0.069 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern2 |  |
+| MD4N_a | DB | 0.069 / 0.069 | 2.4 V, mos_ss, -40 C, 5.25pF PD1>pattern6 |  |
 | MD4N_a | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF Z1>pattern1 |  |
+| MD4N_b | DB | 0.066 / 0.066 | 2.4 V, mos_ss, -40 C, 5.25pF PU>pattern2 |  |
 | MD4N_b | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4N_c | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern3 |  |
+| MD4N_c | DB | 0.068 / 0.068 | 2.4 V, mos_ss, -40 C, 5.25pF PU1>pattern5 |  |
 | MD4N_c | SB | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_a | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PU>pattern1 |  |
+| MD4P_a | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern2 |  |
 | MD4P_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_b | DB | 0.088 / 0.088 | 2.4 V, mos_ss, 125 C, 5.25pF Z1>pattern1 |  |
+| MD4P_b | DB | 0.088 / 0.088 | 2.4 V, mos_ss, 125 C, 5.25pF Z0>pattern4 |  |
 | MD4P_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4P_c | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PD>pattern1 |  |
+| MD4P_c | DB | 0.087 / 0.087 | 2.4 V, mos_ss, 125 C, 5.25pF PD1>pattern4 |  |
 | MD4P_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MD4R_a | DB | 0.034 / 0.034 | 1.2 V, mos_ss, 27 C, 5.25pF Z0>PD1 |  |
 | MD4R_a | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_b | DB | 0.028 / 0.028 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern3 |  |
+| MD4R_b | DB | 0.028 / 0.028 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern5 |  |
 | MD4R_b | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
-| MD4R_c | DB | 0.032 / 0.032 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern3 |  |
+| MD4R_c | DB | 0.032 / 0.032 | 2.4 V, mos_ss, 27 C, 5.25pF Z1>pattern5 |  |
 | MD4R_c | SB | -0.000 / 0.000 | 2.4 V, mos_tt, -40 C, PU>PD |  |
 | MFN_T1 | DB | 0.635 / 0.635 | 2.4 V, mos_ss, -40 C, Z1>PD | unmet list |
 | MFN_T1 | SB | 0.066 / 0.066 | 1.2 V, mos_ff, 125 C, 5.25pF PU>PD |  |
@@ -746,17 +746,17 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | NWell NP1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 125 C, power-up VDD first 10000ns |  |
 | NWell NP1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, 27 C, power-up VDD first 10000ns |  |
 | NWell NP1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_sf, 27 C, power-up VDD first 10000ns |  |
-| NWell NP2_a | SUB-NW | 0.017 / 0.017 | 1.2 V, mos_sf, 27 C, 5.25pF PU>pattern3 |  |
-| NWell NP2_b | SUB-NW | 0.014 / 0.014 | 1.2 V, mos_sf, 125 C, 5.25pF PU1>pattern1 |  |
-| NWell NP2_c | SUB-NW | 0.015 / 0.015 | 1.2 V, mos_sf, 125 C, 5.25pF PU1>pattern1 |  |
+| NWell NP2_a | SUB-NW | 0.017 / 0.017 | 1.2 V, mos_sf, 27 C, 5.25pF PD1>pattern6 |  |
+| NWell NP2_b | SUB-NW | 0.014 / 0.014 | 1.2 V, mos_sf, 125 C, 5.25pF Z1>pattern2 |  |
+| NWell NP2_c | SUB-NW | 0.015 / 0.015 | 1.2 V, mos_sf, 125 C, 5.25pF Z0>pattern2 |  |
 | NWell NRP_T1 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T2 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T3 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell NRP_T4 | SUB-NW | 0.026 / 0.026 | 1.2 V, mos_ff, 27 C, PD>PU |  |
 | NWell VDD | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | NWell X4_a | SUB-NW | 0.070 / 0.070 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern1 |  |
-| NWell X4_b | SUB-NW | 0.065 / 0.065 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
-| NWell X4_c | SUB-NW | 0.068 / 0.068 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern3 |  |
+| NWell X4_b | SUB-NW | 0.065 / 0.065 | 2.4 V, mos_ss, 27 C, 5.25pF PU>pattern5 |  |
+| NWell X4_c | SUB-NW | 0.068 / 0.068 | 2.4 V, mos_ss, 27 C, 5.25pF PU1>pattern4 |  |
 | isolbox GP3 | PW-NW | 0.100 / 0.100 | 2.4 V, mos_sf, 27 C, power-up VDD first 10ns |  |
 | isolbox GP3 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox NN1_a | PW-NW | 0.414 / 0.414 | 2.4 V, mos_sf, -40 C, power-up VDD first 10ns | unmet list |
@@ -783,9 +783,9 @@ D and S are the schematic's; the independent value comes from a plain deck of ve
 | isolbox VG2 | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 | isolbox X1_a | PW-NW | 0.046 / 0.046 | 2.4 V, mos_ss, 27 C, Z0>PU |  |
 | isolbox X1_a | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_b | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF PD1>pattern3 |  |
+| isolbox X1_b | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern4 |  |
 | isolbox X1_b | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
-| isolbox X1_c | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern3 |  |
+| isolbox X1_c | PW-NW | 0.047 / 0.047 | 2.4 V, mos_ss, 27 C, 5.25pF Z0>pattern5 |  |
 | isolbox X1_c | SUB-NW | 0.000 / 0.000 | 2.4 V, mos_tt, -40 C, power-up VDD first 10ns |  |
 
 ## The stage at the stated load: codes, reference pad, spread, data rate (post-layout)
@@ -807,33 +807,40 @@ PAD load 5.25 pF (load.stated 5 pF and the pad's own 0.25 pF), 27 C. Each corner
 
 The kit's sg13g2_IOPadTriOut16mA (typ_1p2V_3p3V_25C Liberty, its data arc at 5 pF, frast/kitpad.py): rise delay 2087 ps, slew 1367 ps; fall delay 1834 ps, slew 1281 ps (at 3.3 V, 16 mA).
 
-Slew spread over the five corners (slowest less fastest), with each corner's code and with every path on; the gates: the typical corner's slew with its code within half a bit of the spec's data rate and within the reference pad's, the compensated spread no larger than the uncompensated.
+Slew spread over the five corners (slowest less fastest), with each corner's code and with every path on; the gates: at the typical corner with its code, the data rate as the toggle reaches it (its shortest bit time, below) no longer than one over the spec's rate (rate.bits_per_s) and each edge's slew within the reference pad's; the compensated spread no larger than the uncompensated.
 
 | figure | value | limit | |
 |---|---|---|---|
 | `floorplan outside the slot` | 1431.42 um2 | 0 um2 | UNMET |
 | `floorplan under rails` | 2022.31 um2 | 0 um2 | UNMET |
-| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1066.3 ps | 1250 ps | met |
-| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1250 ps | met |
-| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 690.8 ps | 1250 ps | met |
-| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 775.7 ps | 1250 ps | met |
+| `slew PDcode>PUcode 1.2V mos_tt 27C 5.25pF` | 1066.3 ps | 1367.4 ps | met |
+| `slew PDcode>PUcode 2.4V mos_tt 27C 5.25pF` | 1190.5 ps | 1367.4 ps | met |
+| `slew PUcode>PDcode 1.2V mos_tt 27C 5.25pF` | 690.8 ps | 1281.2 ps | met |
+| `slew PUcode>PDcode 2.4V mos_tt 27C 5.25pF` | 775.7 ps | 1281.2 ps | met |
 | `spread slew fall 1.2V 5.25pF compensated` | 125.9 ps (independent: 125.9 ps) | 142.9 ps | met |
 | `spread slew fall 2.4V 5.25pF compensated` | 113.6 ps (independent: 113.6 ps) | 180.3 ps | met |
 | `spread slew rise 1.2V 5.25pF compensated` | 183.7 ps (independent: 183.7 ps) | 416.7 ps | met |
 | `spread slew rise 2.4V 5.25pF compensated` | 173.1 ps (independent: 173.1 ps) | 449 ps | met |
+| `toggle bit 1.2V mos_tt 27C 5.25pF code` | 2133.0 ps | 2500 ps | met |
+| `toggle bit 2.4V mos_tt 27C 5.25pF code` | 2404.0 ps | 2500 ps | met |
 | `spread slew rise 2.4V 5.25pF uncompensated` | 449.0 ps | - | |
 | `spread slew fall 2.4V 5.25pF uncompensated` | 180.3 ps | - | |
 | `spread slew rise 1.2V 5.25pF uncompensated` | 416.7 ps | - | |
 | `spread slew fall 1.2V 5.25pF uncompensated` | 142.9 ps | - | |
 
-Highest data rate (bit/s at which PAD goes 10 % to 90 % within half a bit: one over twice the slower edge's slew), at the stated load:
+Data rate (spec [rate]: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated: from PAD settled low, a toggle of 8 bits (each change break before make, from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall: 90 % then 10 %) within its bit, the two at most half a bit apart. Its shortest passing bit time is bisected between 1024 and 3072 ps in 12 halvings (a resolution of 0.5 ps); at it the toggle passes and 1 ps under it fails, both simulated. Bench / independent deck (its own bisection, signoff/rate_deck.py). The slowest transition is its 10-90 % time at the found bit time (bench / independent). The prediction is the derivation's: one over twice the slower settled edge's 10-90 % slew of the code bench (each edge from a held state).
 
-| VDDIO | corner | with the code (Mbit/s) | every path on (Mbit/s) |
-|---|---|---|---|
-| 2.4 V | mos_tt | 420 | 510 |
-| 2.4 V | mos_ss | 412 | 412 |
-| 1.2 V | mos_tt | 469 | 562 |
-| 1.2 V | mos_ss | 448 | 448 |
+| VDDIO | corner | paths | data rate (Mbit/s) | shortest bit time (ps) | slowest transition (ps) | predicted (Mbit/s) |
+|---|---|---|---|---|---|---|
+| 2.4 V | mos_tt | the code | 416.0 / 416.0 | 2404.0 / 2404.0 | 1202.0 / 1202.0 | 420.0 |
+| 2.4 V | mos_tt | every path | 503.4 / 503.4 | 1986.5 / 1986.5 | 993.0 / 993.0 | 510.0 |
+| 2.4 V | mos_ss | the code | 406.7 / 406.7 | 2459.0 / 2459.0 | 1229.4 / 1229.4 | 411.7 |
+| 2.4 V | mos_ss | every path | 406.7 / 406.7 | 2459.0 / 2459.0 | 1229.4 / 1229.4 | 411.7 |
+| 1.2 V | mos_tt | the code | 468.8 / 468.8 | 2133.0 / 2133.0 | 1066.3 / 1066.3 | 468.9 |
+| 1.2 V | mos_tt | every path | 562.0 / 562.0 | 1779.5 / 1779.5 | 889.6 / 889.6 | 562.1 |
+| 1.2 V | mos_ss | the code | 447.5 / 447.5 | 2234.5 / 2234.5 | 1117.1 / 1117.1 | 447.6 |
+| 1.2 V | mos_ss | every path | 447.5 / 447.5 | 2234.5 / 2234.5 | 1117.1 / 1117.1 | 447.6 |
+
 
 ### Floor plan in the pad slot
 
@@ -965,6 +972,10 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 - control: flattened, undamaged copy passes LVS: passes
 - control: undamaged array from the flattened copy passes array LVS: passes
 - Metal1 spacing below M1.b (DRC): caught
+- the longest gate one drawing-grid step shorter in the layout (LVS): caught
+- the schematic's longest l times (1 - 2e-6), just past KLayout's 1e-6 (LVS): caught
+- control: the schematic's longest l times (1 + 0.5e-6), within KLayout's 1e-6, passes LVS: passes
+- ports IN1_a and IOVSS swapped in the schematic's .SUBCKT line (array LVS): caught
 - only contact of a IN4_a gate finger removed (LVS): caught
 - IN1_a and IN4_a swapped (LVS): caught
 - inner-node labels NN1_a and NP1_b swapped (LVS names): caught
@@ -986,30 +997,32 @@ Baseline: `baseline_2high.json`: the first frast_drvslice, one two-high path (8 
 
 | stage | seconds |
 |---|---|
-| layout | 82.2 |
-| signoff_gds | 82.8 |
-| flat_schematic | 0.4 |
-| array | 87.9 |
-| unique | 87.9 |
-| lvs | 166.8 |
-| lvs_array | 171.6 |
-| lef | 248.4 |
-| drc | 261.0 |
-| drc_array | 282.7 |
-| derivation | 297.9 |
-| pex | 476.3 |
-| sims | 485.4 |
-| plans | 486.1 |
-| sims_remeasure | 499.6 |
-| power_up | 2566.2 |
-| codes | 2903.2 |
-| tolerance | 3067.5 |
-| held | 3900.2 |
-| stress | 3900.6 |
-| figures | 3900.9 |
-| unmet | 3901.4 |
-| order_plan | 4.0 |
-| order | 3966.3 |
-| remeasure | 4214.9 |
-| damages | 4666.9 |
-| record | 7.1 |
+| layout | 8.4 |
+| signoff_gds | 9.1 |
+| unique | 9.1 |
+| array | 9.2 |
+| flat_schematic | 0.1 |
+| lvs | 21.2 |
+| lvs_array | 37.7 |
+| lef | 74.9 |
+| drc | 94.6 |
+| derivation | 104.3 |
+| drc_array | 113.0 |
+| pex | 379.3 |
+| sims | 394.0 |
+| plans | 397.4 |
+| sims_remeasure | 413.7 |
+| rate | 768.9 |
+| rate_remeasure | 1201.2 |
+| power_up | 1883.7 |
+| codes | 2168.5 |
+| tolerance | 2334.2 |
+| held | 2360.8 |
+| stress | 2362.0 |
+| figures | 2362.5 |
+| unmet | 2363.0 |
+| order_plan | 5.0 |
+| order | 2442.6 |
+| remeasure | 2547.7 |
+| damages | 2855.8 |
+| record | 7.7 |
