@@ -87,7 +87,11 @@ def signoff_copy(gds, cell, out):
     top.flatten(True)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(out))
+    # no timestamps: the same layout gives the same bytes (Stages.pex reuses
+    # a cell's extraction for a copy whose flat GDS is the cell's)
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    top.write(str(out), opt)
     return out
 
 

@@ -14,6 +14,7 @@ them, so review shows them); an assembly re-commits what its module names.
 import copy
 import importlib
 import json
+import math
 import shutil
 import sys
 import time
@@ -85,6 +86,11 @@ def follow_rows(res, log):
     return rows
 
 
+def _finite(x):
+    """A real, finite number (not a string, None, a bool or NaN)."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def required_power_up(r):
     """A power-up run in the order the pad requires (supply.power_up_first):
     its stress counts as the bench's; the other order's is reported."""
@@ -97,10 +103,11 @@ def stress_verdict(worst, limit=None):
     failure), and the keys of the other pairs above it (each must be an
     UNMET.md row)."""
     limit = spec.value("stress.limit") if limit is None else limit
+    # `not v <= limit`: a value that is no number (NaN) is above every limit
     oxide = [f"{d} {p} {v:.3f} V ({where})" for (d, p), (v, where) in worst.items()
-             if p in held.OXIDE and v > limit]
+             if p in held.OXIDE and not v <= limit]
     misses = [figures.stress_key(d, p) for (d, p), (v, _) in worst.items()
-              if p not in held.OXIDE and v > limit]
+              if p not in held.OXIDE and not v <= limit]
     return oxide, misses
 
 
@@ -109,7 +116,7 @@ def forward_misses(forward, limit=None):
     junctions forward-biased above the limit (stress.forward_limit unless
     given; each must be an UNMET.md row)."""
     limit = spec.value("stress.forward_limit") if limit is None else limit
-    return [figures.forward_key(d, j) for (d, j), (v, _) in forward.items() if v > limit]
+    return [figures.forward_key(d, j) for (d, j), (v, _) in forward.items() if not v <= limit]
 
 
 def where(r):
@@ -131,7 +138,7 @@ class Stages(Steps):
     array_count = ARRAY_COUNT
 
     def __init__(self, cell, mod=None, schematic=None, root=None, unmet_list=None, overrides=None,
-                 sweeps="check", reference=None):
+                 sweeps="check", reference=None, copy_of=None):
         kit.check()
         super().__init__(root or runner.BUILD / cell)
         if sweeps not in SWEEP_MODES:
@@ -144,6 +151,9 @@ class Stages(Steps):
         self.sweeps = sweeps
         self.reference = reference
         self.unmet_list = Path(unmet_list) if unmet_list else unmet.LIST
+        # a damaged copy's undamaged cell: where the copy's flat layout and
+        # schematic are its bytes, its extraction is that cell's (pex())
+        self.copy_of = copy_of
         # where its committed figures and record are (a test points them elsewhere)
         self.copies = {}              # damaged copies by tag (flow.damage_cases)
         self.figures_path = cells.figures(cell)
@@ -193,6 +203,18 @@ class Stages(Steps):
 
     @stage
     def pex(self):
+        """The extracted netlist (kpex).  A copy whose flat layout and flat
+        schematic are byte for byte its cell's (a damage's control) takes the
+        cell's netlist: kpex is a function of those two files (the same
+        bytes from two runs: test_pex_order, and CI's key check, which holds
+        CI's extraction of every cell to `make`'s)."""
+        base = self.copy_of
+        if base is not None and all(a.read_bytes() == b.read_bytes() for a, b in
+                                    ((self.signoff_gds(), base.signoff_gds()),
+                                     (self.flat_schematic(), base.flat_schematic()))):
+            out = self.dir("pex") / base.pex().name
+            shutil.copyfile(base.pex(), out)
+            return out
         return pex.run(self.signoff_gds(), self.flat_schematic(), self.cell, self.dir("pex"))[0]
 
     @stage
@@ -606,8 +628,14 @@ class Stages(Steps):
             # the figures CI did not simulate are the reference's
             regen = {**self.reference_figures(), **regen}
         gates = self.gates(regen)
+        # a gated figure that is no finite number in the gate's unit (or a
+        # limit that is none) cannot be judged: a problem, never a pass
+        bad = {k for k, (lim, unit) in gates.items() if k in regen
+               and not (_finite(regen[k].get("value")) and _finite(lim) and regen[k].get("unit") == unit)}
+        garbled = [f"{self.cell}: {k}: gated at {gates[k][0]!r} {gates[k][1]}, but its figure is "
+                   f"{regen[k].get('value')!r} {regen[k].get('unit')!r}" for k in sorted(bad)]
         misses = self.stress()["misses"] + [k for k, (lim, _) in gates.items()
-                                            if k in regen and regen[k]["value"] > lim]
+                                            if k in regen and k not in bad and regen[k]["value"] > lim]
         # a run ngspice gave up on is a miss until it reaches its end
         misses += [k for k in regen if k.startswith("stop ")]
         default = unmet.limit_target()
@@ -618,6 +646,8 @@ class Stages(Steps):
             return f"<= {gates[k][0]:g} {gates[k][1]}" if k in gates else default(k)
         # a gate whose figure nothing measured cannot pass
         unmeasured = [f"{self.cell}: {k}: gated, but no figure measures it" for k in sorted(gates) if k not in regen]
+        if garbled:
+            return unmeasured + garbled
         return unmeasured + unmet.check(self.cell, regen, misses, path=path, target=target)
 
     @stage
@@ -767,7 +797,7 @@ def damage_cases(st):
         root.mkdir(parents=True, exist_ok=True)
         nsch = damage.scaled_widths(sch, root / f"{cell}.cdl", factor, stack)
         v = Stages(cell, mod=mods[cell], schematic=nsch, root=root, overrides=mods, sweeps="check",
-                   reference=st.damage_reference())
+                   reference=st.damage_reference(), copy_of=st)
         if not v.lvs()["match"]:
             raise RuntimeError(f"the {tag} copy of {cell} fails LVS against its own schematic; "
                                f"see {root / 'lvs'}")

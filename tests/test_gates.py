@@ -20,6 +20,13 @@ def test_stress_pair_just_over_the_limit_fails_just_under_passes(pair):
     assert flow.stress_verdict({("M1", pair): (1.31, "here")}) == ([], [])
 
 
+@pytest.mark.parametrize("pair", ["GS", "DS"])
+def test_a_stress_value_that_is_no_number_fails(pair):
+    oxide, misses = flow.stress_verdict({("M1", pair): (float("nan"), "here")})
+    assert (oxide if pair in held.OXIDE else misses), f"{pair} at NaN passed"
+    assert flow.forward_misses({("MN3", "DB"): (float("nan"), "x")}) == ["forward MN3 DB"]
+
+
 def test_a_junction_miss_without_a_row_fails_and_with_a_row_passes(cases):
     figs = {"stress M1 DS": {"value": 2.0, "unit": "V"}, "stress M1 DB": {"value": 1.4, "unit": "V"}}
     assert unmet.check("c", figs, ["stress M1 DS"], path=cases / "unmet_gate.md") == []

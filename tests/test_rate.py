@@ -96,6 +96,23 @@ def test_bench_and_deck_judge_a_planted_toggle_alike(tmp_path, name, spans, star
         assert found["slowest"] == pytest.approx(HALF - 2e-12, abs=1e-12)
 
 
+@pytest.mark.parametrize("slow_bit", [0, 3])
+def test_the_slowest_transition_is_the_longest_in_either_order(tmp_path, slow_bit):
+    """Unequal 10-90 % times, the long one first or last: the bench's worst
+    (ToggleResult.worst) and the deck's 'slowest' are the longest, not the
+    shortest."""
+    spans = [HALF - 400e-12] * 4
+    spans[slow_bit] = HALF - 2e-12
+    case = _case()
+    pts = _wave(spans)
+    edges, why = _bench(case, pts)
+    assert why == []
+    r = rate.ToggleResult(MODE, "mos_tt", 27.0, "code", BIT, "rate/planted", None, 0.0, "planted",
+                          passed=True, edges=edges)
+    assert r.worst == pytest.approx(HALF - 2e-12, abs=1e-12)
+    assert _deck(case, pts, tmp_path)["slowest"] == pytest.approx(HALF - 2e-12, abs=1e-12)
+
+
 def test_a_toggle_whose_bit_does_not_change_pad_is_refused():
     case = _case()
     case["levels"][1] = "1"
@@ -313,4 +330,8 @@ def test_a_rate_figure_without_its_runs_fails(hst, tmp_path):
     k = rate.key(hst.mod, (1.2, "mos_ss", "all"))
     ref[k]["run"] = ["rate/1.2V_mos_ss_all_2000ps", ref[k]["run"][1]]
     v = flow.Stages(STAGE, root=tmp_path / "runs", sweeps="check", reference=ref)
+    # the stage's own plans (its extraction, not a second one): only the
+    # reference differs
+    for name in ("pex", "layout", "plans"):
+        v.results[name] = getattr(hst, name)()
     assert [r for _, r in v.pointers_outside(ref)] == ["rate/1.2V_mos_ss_all_2000ps"]

@@ -189,8 +189,13 @@ def test_grouped_runs_give_the_figures_of_the_runs_alone(hst, tmp_path):
 @pytest.mark.signoff
 def test_two_clean_builds_give_the_same_key(hst):
     """The widths-unchanged damage control is a second clean build of the
-    stage (its own layout, extraction and decks, from a copy of the cell
-    file): its record equals the stage's, key for key."""
+    stage (its own layout and decks, from a copy of the cell file): its
+    flat layout and schematic are the stage's bytes, so its extraction is
+    the stage's (Stages.pex; two kpex runs on one layout give one netlist:
+    test_pex_order, and CI's keys hold every extraction to `make`'s), and
+    its record equals the stage's, key for key."""
     hst.damages()
     same = hst.copies["same"]
+    assert same.signoff_gds().read_bytes() == hst.signoff_gds().read_bytes()
+    assert same.flat_schematic().read_bytes() == hst.flat_schematic().read_bytes()
     assert same.record() == hst.record()

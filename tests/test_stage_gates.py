@@ -113,6 +113,33 @@ def test_a_gated_figure_nothing_measured_fails(tmp_path, key):
         f"{STAGE}: {key}: gated, but no figure measures it"]
 
 
+GARBLED = [("a string", "2.4 ns", "ps"), ("None", None, "ps"), ("NaN", float("nan"), "ps"),
+           ("another unit", 2499.9, "ns")]
+
+
+@pytest.mark.parametrize("key", [TT_TOGGLE.format(m=2.4), TT_FALL.format(m=1.2),
+                                 "spread slew rise 2.4V 5.25pF compensated", "floorplan outside the slot"])
+@pytest.mark.parametrize("what,value,unit", GARBLED, ids=[g[0] for g in GARBLED])
+def test_a_garbled_gated_figure_fails(tmp_path, key, what, value, unit):
+    """A gated figure that is no number, NaN, or in another unit than its
+    gate's is a problem, never a pass (NaN compares false with any limit)."""
+    figs = _met_figures()
+    figs[key] = {"value": value, "unit": unit}
+    problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
+    assert len(problems) == 1 and problems[0].startswith(f"{STAGE}: {key}: gated at ") \
+        and "but its figure is" in problems[0], problems
+
+
+def test_a_gate_whose_limit_is_garbled_fails(tmp_path):
+    """The compensated spread's limit is the uncompensated figure: NaN there
+    leaves the gate with no limit, a problem."""
+    figs = _met_figures()
+    figs["spread slew fall 1.2V 5.25pF uncompensated"]["value"] = float("nan")
+    problems = _stages(tmp_path, figs).unmet_problems(_list(tmp_path))
+    assert problems == [f"{STAGE}: spread slew fall 1.2V 5.25pF compensated: gated at nan ps, but its "
+                        f"figure is 499.9 'ps'"]
+
+
 @pytest.mark.parametrize("mode", [2.4, 1.2])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_a_compensated_spread_just_past_the_uncompensated_fails_alone(tmp_path, mode, edge):
@@ -203,6 +230,18 @@ def test_de_bruijn_sequences_hold_every_run_of_their_order(states, n):
     assert _runs(seq, n) == set(itertools.product(states, repeat=n))
     if len(states) > 1:
         assert _runs(seq[:-1], n) != set(itertools.product(states, repeat=n))
+
+
+def test_a_pattern_of_held_states_is_one_run_named_pattern():
+    """A flat PATTERN (a sequence of held states, as studies/pattern_order
+    plants them) is one part, its run called 'pattern'; a PATTERN of parts
+    is a run each, 'pattern1' on."""
+    mod = flow.cells.module(STAGE)
+    flat = type(mod)("flat")
+    flat.PATTERN = ("PD", "PU", "PD1")
+    assert held.pattern_parts(flat) == (("PD", "PU", "PD1"),)
+    assert held.pattern_name(flat, 0) == "pattern"
+    assert [held.pattern_name(mod, k) for k in range(2)] == ["pattern1", "pattern2"]
 
 
 def test_the_pattern_cut_into_parts_keeps_every_run_and_refuses_a_bad_cut():

@@ -168,6 +168,27 @@ def bit_steps(mod, mode=None):
     return max(1, round(1 / max(rates) / spec.value("bench.step")))
 
 
+def bit_events(cell, mod, states, starts, bit, slack=0.0):
+    """The events of a sequence of held states, one a bit: the change into
+    states[k + 1] a hop as the held-state transitions make it (break, then
+    make bench.bbm_steps later) from starts[k] (s), none where the state
+    stays.  A hop longer than a bit (bit * (1 + slack) s) is an error.  The
+    data pattern (pattern()) and the data rate's toggle (rate.toggle) are
+    both built here; each gives its own bit starts, so that its times are
+    the floats it always wrote."""
+    gap = spec.value("bench.bbm_steps") * spec.value("bench.step")
+    events = []
+    for a, b, t in zip(states, states[1:], starts):
+        if a == b:
+            continue
+        phases, _, _, _ = _hop(cell, mod, a, b)
+        if len(phases) * gap > bit * (1 + slack):
+            raise BenchError(f"{cell}: {a}>{b} takes {len(phases)} phases of "
+                             f"{gap * 1e12:g} ps, longer than a bit ({bit * 1e12:g} ps)")
+        events += [(t + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
+    return events
+
+
 def pattern(cell, mod, start, bit=None, part=0):
     """The cell's data PATTERN (held states, one a bit at the spec's data
     rate; pattern_parts: its part `part`) entered from held state `start`:
@@ -178,18 +199,13 @@ def pattern(cell, mod, start, bit=None, part=0):
     the held-state bench's; it has no timing figure (make is None)."""
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
-    gap = spec.value("bench.bbm_steps") * step
     bit = (bit or bit_steps(mod)) * step
     states = [start] + list(pattern_parts(mod)[part])
-    events, t = [], t0
-    for a, b in zip(states, states[1:]):
-        if a != b:
-            phases, _, _, _ = _hop(cell, mod, a, b)
-            if len(phases) * gap > bit:
-                raise BenchError(f"{cell}: {a}>{b} takes {len(phases)} phases of "
-                                 f"{gap * 1e12:g} ps, longer than a bit ({bit * 1e12:g} ps)")
-            events += [(t + k * gap, ch, lvl) for k, p in enumerate(phases) for ch, lvl in p.items()]
+    starts, t = [], t0
+    for _ in states[1:]:
+        starts.append(t)
         t += bit
+    events = bit_events(cell, mod, states, starts, bit)
     la, ext_a = _pad_level(cell, mod, start)
     lb, _ = _pad_level(cell, mod, states[-1])
     return Transition(name=f"{start}>{pattern_name(mod, part)}", start=start, end=states[-1],

@@ -84,15 +84,10 @@ def toggle(cell, mod, low, high, bit, bits):
     bit's start; the run ends with the last bit."""
     step = spec.value("bench.step")
     t0 = spec.value("bench.lead_steps") * step
-    gap = spec.value("bench.bbm_steps") * step
     seq = [low] + [high if k % 2 == 0 else low for k in range(bits)]
-    events = []
-    for k, (a, b) in enumerate(zip(seq, seq[1:])):
-        phases, _, _, _ = held._hop(cell, mod, a, b)
-        if len(phases) * gap > bit * (1 + 1e-9):
-            raise held.BenchError(f"{cell}: {a}>{b} takes {len(phases)} phases of {gap * 1e12:g} ps, "
-                                  f"longer than a bit ({bit * 1e12:g} ps)")
-        events += [(t0 + k * bit + j * gap, ch, lvl) for j, p in enumerate(phases) for ch, lvl in p.items()]
+    # the bit time is any float here (a bisection's), not a count of bench
+    # steps: a hop of exactly a bit is not refused for its rounding
+    events = held.bit_events(cell, mod, seq, [t0 + k * bit for k in range(bits)], bit, slack=1e-9)
     la, ext = held._pad_level(cell, mod, low)
     lb, _ = held._pad_level(cell, mod, seq[-1])
     return held.Transition(name=f"toggle {ps(bit):g} ps", start=low, end=seq[-1],

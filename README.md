@@ -88,7 +88,7 @@ A sweep is every deck one bench of a cell or an assembly runs: the stage's held-
 - **Converged step control.** Every bench and independent deck runs `option trtol chgtol` and `tran <step> <end> 0 <tmax>` from the spec (`bench.tmax` 1 ns, `bench.trtol` 1, `bench.chgtol` 1e-17; the power-up's 10 us ramp at its own 5 ns unit). The convergence study `studies/step_control/` chose it: against a reference at a quarter of the step over six full PVT points at both loads with the pattern, every code run, the power-up and the tolerance runs, it is within 6.4 mV in stress and forward bias, 0.7 ps in delay, 2.3 ps in slew and 1 % in the IOVDD peak, all inside the spec's convergence tolerance (`tolerance.converge_*`), at 0.59 of the old fixed 10 ps step's CPU, which was 22.5 mV off. `tests/test_step_control.py` holds the spec's control to the study's choice (its `summary.json`) and its errors to that tolerance.
 - **A run ngspice gives up on** ("Timestep too small") is never measured as if it had ended: a model-following run fails, a bench run keeps what it reached and says where it stopped in a figure of its own (`stop <scenario>`: the earliest stop, a miss until every run ends; its independent deck must stop at the same time). The power-up with VDD first and the 10 ns ramp stops at 14 of 15 points: ngspice 45's level-1 diode steps the kit's isolbox junction-capacitance charge at fc·php (`studies/powerup/`), an UNMET.md row.
 - **Records.** Each sweep's key is a sha256 over its decks written without machine paths (the kit as `$KIT`, the build tree as `$BUILD`, a build file it includes by its content's hash), the simulator's version (`ngspice -v`) and the hash of every kit file the decks read (each `.lib` section followed through its includes, the OSDI module, the kit's cell netlists) (`frast/record.py`). `make` (`python3 -m frast.flow`) runs every sweep and writes each cell's `record.json` (every sweep's key, each deck's hash, the kit files' hashes, and the verdicts of what it ran that CI does not run again: each run's levels and settled start, the shuffled order, the independent deck's agreement, each data rate passing at its bit time and failing 1 ps under, the rate's independent deck agreeing with it) and its `figures.json`, which carries the record's key and names for each figure the run it came from and what the independent deck measures of it.
-- **What CI does.** `make test` builds and signs off every cell and assembly from source in full (layout, DRC alone and abutted, LVS and array LVS against the hand-written schematics, extraction, the model-following benches at the typical and slow corners in both VDDIO modes with their independent decks, LEF, uniqueness, damages) and writes every sweep's decks anew without simulating them: a key that differs from the committed one fails, naming the first deck that differs and the command to run (`make`, then commit). On every landing it then re-simulates a fixed list, each run with its independent deck, each figure within the committed tolerance of the committed one: the run of every gated or reported worst figure (each stress and forward-bias maximum, each reported scenario's worst, each stop, the gates' slews and the spreads' slowest and fastest runs; the gated data rates, at mos_tt with the code in both VDDIO modes, as the toggle at the committed bit time, which must pass, and 1 ps under, which must fail, each with the bench and the independent deck: 8 toggle runs, not the 2 x 15 of each point's bisections), and the detector's five nominal-temperature points, whose independent re-simulations keep the kit's flip-flops. The damaged copies that re-ran a bench (the stage 20 % narrower, and its widths-unchanged control, a second clean build whose record must equal the stage's) run that fixed list (the control's toggle decks are the stage's, simulated once). `make` runs every sweep: the data rate's 8 points each bisected by the bench and again by the independent deck (6 distinct toggles a side: at mos_ss the code is every path).
+- **What CI does.** `make test` builds and signs off every cell and assembly from source in full (layout, DRC alone and abutted, LVS and array LVS against the hand-written schematics, extraction, the model-following benches at the typical and slow corners in both VDDIO modes with their independent decks, LEF, uniqueness, damages) and writes every sweep's decks anew without simulating them: a key that differs from the committed one fails, naming the first deck that differs and the command to run (`make`, then commit). On every landing it then re-simulates a fixed list, each run with its independent deck, each figure within the committed tolerance of the committed one: the run of every gated or reported worst figure (each stress and forward-bias maximum, each reported scenario's worst, each stop, the gates' slews and the spreads' slowest and fastest runs; the gated data rates, at mos_tt with the code in both VDDIO modes, as the toggle at the committed bit time, which must pass, and 1 ps under, which must fail, each with the bench and the independent deck: 8 toggle runs, not the 2 x 15 of each point's bisections), and the detector's five nominal-temperature points, whose independent re-simulations keep the kit's flip-flops. The damaged copies that re-ran a bench (the stage 20 % narrower, and its widths-unchanged control, a second clean build whose flat layout, schematic and record must equal the stage's) run that fixed list (the control's extraction and decks are the stage's, each simulated once). `make` runs every sweep: the data rate's 8 points each bisected by the bench and again by the independent deck (6 distinct toggles a side: at mos_ss the code is every path).
 - **Why.** A sweep's figures depend only on its decks, the simulator and the kit files: with the same key they are the same numbers, so CI proves them by the key and spends its CPU where a new build could differ (every sign-off step, the worst runs, the independent decks) rather than on the 2,500-odd runs `make` simulates.
 
 ## One pool, and what a run costs
@@ -98,7 +98,7 @@ Every step of every cell and assembly starts at once, each in a thread of its ow
 Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite (CI) and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per job and core count (CI on all cores and pinned to 2, `make` on all cores side by side; `.ci/run` adds its stage times). The spec's goals (`ci.cores`, `ci.goal_minutes`): CI within 40 minutes on 2 cores and 12 on 8; a miss is an UNMET.md row with its measured value. Measured on clean clones of c84a6e2 (`CI=true HOME=$(mktemp -d) bash .ci/run`, and `make` with CI set): CI 36.8 min pinned to 2 cores (4280 CPU-s), 10.6 min on 8 (4371 CPU-s); `make` 24.8 min on 8 cores (7858 CPU-s, on a machine shared with other work: reports/ci-cost.md says how). After issue 26 (7dc6955) CI took 22.5 min on 8 cores (8127 CPU-s, the machine slower: reports/ci-cost.md); both goals are UNMET.md rows until measured again. Cost is cut only where it buys nothing:
 - an extracted netlist writes a device's identical fingers once, with the kit model's multiplier (`pex.merged`: exact in a capacitance-only extraction, where a device's fingers share their nodes): the stage's 380 MOS elements are 92;
 - runs from one start state at one PVT point share one ngspice process and one operating-point hint (above: grouped runs);
-- a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control extracts a netlist byte for byte the stage's, so it asks for the same decks);
+- a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control's flat layout and schematic are the stage's bytes, so it takes the stage's extraction (`Stages.pex`) and asks for the same decks);
 - the detector's independent deck measures every bench run's own waveforms (its raw file) with ngspice's `.meas`, and simulates the circuit anew only at the nominal temperature's corners, not the same netlist with the same settings at all fifteen points again (a run with the kit's flip-flops is about 200 CPU seconds);
 - the detector's bench samples with ideal flip-flops (XSPICE) at a 10 ns step: at every point the same codes and verdicts as a 0.25 ns reference, crossings within 0.5 ns, for 0.09 of the CPU of the bench with the kit's flip-flops at 1 ns (`studies/detector_ideal/`); the kit's flip-flops stay in the independent deck's five re-simulations.
 
@@ -106,7 +106,7 @@ Not cut, because the comparison says the figures need them: the step control of 
 
 ## Reproducible extraction
 
-kpex writes the same circuit with its devices in another order, and its inner nets under other numbers and its ports in another order, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered, the ports in name order; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`; and a second clean build of the stage writes the same decks, `tests/test_record.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order sweep runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature; each holds its figures to the bench's within the re-measure tolerances (`make` runs them; CI reads their verdicts in the records). With the kit's flip-flops in the bench, 2 of 5 shuffled orders stopped ngspice there with "Timestep too small" (a Newton attempt at a flip-flop's or a delay cell's output edge failing with every retry; `studies/detector_step/`); with the ideal flip-flops the bench samples with now, seeds 1 to 5 run to the end with the same figures (`studies/detector_ideal/`). The kit's flip-flops remain in the independent deck's five nominal re-simulations, which run in the canonical order.
+kpex writes the same circuit with its devices in another order, and its inner nets under other numbers and its ports in another order, from one run to the next (KLayout's netlist extraction), and ngspice's matrix, pivots and time steps follow the order. `pex.canonical` writes every extracted netlist in one order: unnamed nets named by what they connect (colour refinement over the elements they touch), D and S (and a capacitor's ends) in name order, elements sorted and numbered, the ports in name order; the date line dropped. Two extractions of one layout are the same bytes (`tests/test_pex_order.py`, on frast_pdly2; and CI's key check holds every cell's extraction, the stage's included, to the one `make` committed); a second clean build of the stage writes the same flat layout and schematic, byte for byte, and the same decks (`tests/test_record.py`). The benches must still converge whatever the order, on netlists shuffled by `pex.shuffled` with a fixed seed: the stage's order sweep runs its held-state bench (every transition at one point) on one, and the detector's order step runs its bench at the fast corner and the lowest temperature; each holds its figures to the bench's within the re-measure tolerances (`make` runs them; CI reads their verdicts in the records). With the kit's flip-flops in the bench, 2 of 5 shuffled orders stopped ngspice there with "Timestep too small" (a Newton attempt at a flip-flop's or a delay cell's output edge failing with every retry; `studies/detector_step/`); with the ideal flip-flops the bench samples with now, seeds 1 to 5 run to the end with the same figures (`studies/detector_ideal/`). The kit's flip-flops remain in the independent deck's five nominal re-simulations, which run in the canonical order.
 
 ## The spec
 
