@@ -11,268 +11,530 @@ clone: CI (`.ci/run`, its stage times at the top of the section) on all
 cores and pinned to 2 (`taskset -c 0-1`), and `make` on all cores (every
 sweep simulated).  The specification's goal for CI: 40 minutes on 2 cores, 12 minutes on 8 cores.
 
-## CI on 8 cores
+## CI on 2 cores
 
-Commit 7dc6955; 8 cores (nproc).
+Commit 2217398; 2 cores (nproc).
 
-The machine (a virtual machine) ran slower than for c84a6e2's runs: steps this commit did not change took about 1.5 times their CPU then (the stage's extraction 323 s against 208 s, the detector's independent re-simulations 1395 s against 954 s).
+Pinned to cores 0-1 (`taskset -c 0-1`) on the 8-core machine; other work ran on cores 2-7 beside it (two niced ngspice design studies and one KLayout DRC timing run). The 8-core run of the same commit charged 1.28 times this CPU in all (6361 against 4983 CPU-s) to the same steps; why was not measured.
 
 | CI stage | wall |
 |---|---|
-| install | 44 s (0.7 min) |
-| test | 1308 s (21.8 min) |
-| all | 1352 s (22.5 min) |
+| install | 35 s (0.6 min) |
+| test | 2620 s (43.7 min) |
+| all | 2655 s (44.2 min) |
 
 | run | value |
 |---|---|
-| wall | 1303 s (21.7 min) |
-| CPU of tool runs | 8002 s in 1255 runs |
-| CPU of the project's Python (the whole process) | 125 s |
-| CPU in all | 8127 s |
-| cores busy on average (CPU / wall) | 6.24 of 8 |
+| wall | 2616 s (43.6 min) |
+| CPU of tool runs | 4893 s in 1249 runs |
+| CPU of the project's Python (the whole process) | 90 s |
+| CPU in all | 4983 s |
+| cores busy on average (CPU / wall) | 1.90 of 2 |
 
 ### Per cell and assembly
 
 | cell | span (first step's start to last one's end) | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|
-| - | 0 s | 37 s | 0 s | 110 |
-| frast_casbias | 500 s | 271 s | 1 s | 48 |
-| frast_drvslice | 501 s | 418 s | 2 s | 49 |
-| frast_drvslice_b | 495 s | 290 s | 1 s | 49 |
-| frast_drvslice_c | 500 s | 316 s | 1 s | 49 |
-| frast_drvstage | 1006 s | 2202 s | 44 s | 499 |
+| - | 0 s | 49 s | 0 s | 110 |
+| frast_casbias | 1292 s | 155 s | 1 s | 48 |
+| frast_drvslice | 1325 s | 264 s | 1 s | 49 |
+| frast_drvslice_b | 1319 s | 160 s | 1 s | 49 |
+| frast_drvslice_c | 1325 s | 200 s | 1 s | 49 |
+| frast_drvstage | 2373 s | 1381 s | 26 s | 501 |
 | frast_drvstage (copy) | 1 s | 0 s | 1 s | 0 |
-| frast_drvstage (limit) | 1 s | 0 s | 0 s | 0 |
-| frast_drvstage (moved) | 21 s | 21 s | 0 s | 4 |
-| frast_drvstage (narrow) | 511 s | 785 s | 17 s | 151 |
-| frast_drvstage (runs) | 207 s | 201 s | 7 s | 7 |
-| frast_drvstage (same) | 814 s | 343 s | 21 s | 8 |
+| frast_drvstage (limit) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (moved) | 30 s | 30 s | 0 s | 4 |
+| frast_drvstage (narrow) | 996 s | 588 s | 11 s | 151 |
+| frast_drvstage (same) | 1272 s | 10 s | 21 s | 7 |
 | frast_drvstage (st) | 0 s | 0 s | 0 s | 0 |
 | frast_drvstage (st2) | 0 s | 0 s | 0 s | 0 |
 | frast_drvstage (v) | 0 s | 0 s | 0 s | 0 |
-| frast_drvstage (w) | 6 s | 0 s | 6 s | 0 |
-| frast_ndly | 502 s | 300 s | 1 s | 32 |
-| frast_ndly2 | 501 s | 302 s | 1 s | 32 |
-| frast_pdly | 502 s | 309 s | 1 s | 32 |
-| frast_pdly2 | 502 s | 350 s | 1 s | 32 |
-| frast_pvtbias | 498 s | 179 s | 1 s | 24 |
+| frast_drvstage (w) | 10 s | 0 s | 10 s | 0 |
+| frast_ndly | 1293 s | 184 s | 1 s | 32 |
+| frast_ndly2 | 1298 s | 179 s | 1 s | 32 |
+| frast_pdly | 1298 s | 190 s | 1 s | 32 |
+| frast_pdly2 | 1305 s | 192 s | 1 s | 32 |
+| frast_pvtbias | 1233 s | 109 s | 0 s | 24 |
 | planted | 1 s | 0 s | 0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | 1 s | 0 s | 0 s | 0 |
-| pvt | 920 s | 1680 s | 2 s | 129 |
+| planted (test_a_planted_assembly_runs_t0) | 0 s | 0 s | 0 s | 0 |
+| pvt | 2543 s | 1203 s | 1 s | 129 |
 
 ### Per step
 
 | cell | step | wall | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|---|
-| pvt | remeasure | 920.1 s | 1394.9 s | 0.1 s | 15 |
-| frast_drvstage | remeasure | 968.7 s | 510.3 s | 3.7 s | 202 |
-| frast_drvstage | held | 588.9 s | 386.5 s | 3.4 s | 79 |
-| frast_drvstage (narrow) | pex | 332.5 s | 325.4 s | 0.1 s | 1 |
-| frast_drvstage (same) | pex | 328.7 s | 325.1 s | 0.0 s | 1 |
-| frast_drvstage | pex | 377.4 s | 323.2 s | 0.1 s | 1 |
-| frast_drvstage (narrow) | held | 449.8 s | 294.0 s | 2.5 s | 80 |
-| frast_drvstage | damages | 1005.7 s | 214.1 s | 2.2 s | 17 |
-| frast_drvstage (runs) | pex | 200.5 s | 196.0 s | 0.0 s | 1 |
-| frast_drvstage | derivation | 990.6 s | 175.7 s | 4.8 s | 91 |
-| frast_drvslice | damages | 497.5 s | 158.3 s | 0.9 s | 14 |
-| frast_drvslice_c | damages | 490.6 s | 152.7 s | 0.4 s | 14 |
-| pvt | bench | 111.1 s | 148.4 s | 0.2 s | 10 |
-| frast_pdly2 | damages | 498.7 s | 147.8 s | 0.2 s | 12 |
-| frast_drvslice_b | damages | 485.8 s | 139.1 s | 0.3 s | 14 |
-| frast_drvstage | power_up | 658.1 s | 134.3 s | 1.4 s | 20 |
-| frast_drvslice | pex | 149.5 s | 131.1 s | 0.0 s | 1 |
-| frast_casbias | damages | 489.9 s | 130.6 s | 0.2 s | 12 |
-| frast_ndly2 | damages | 497.4 s | 129.9 s | 0.3 s | 12 |
-| frast_ndly | damages | 497.7 s | 128.3 s | 0.3 s | 12 |
-| frast_pdly | damages | 498.0 s | 127.2 s | 0.3 s | 12 |
-| frast_drvstage | drc_array | 484.9 s | 107.0 s | 0.0 s | 1 |
-| frast_drvstage | drc | 467.7 s | 92.2 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | power_up | 21.5 s | 90.0 s | 0.8 s | 20 |
-| frast_pvtbias | damages | 485.6 s | 87.7 s | 0.2 s | 9 |
-| pvt | derivation | 626.6 s | 80.1 s | 0.5 s | 101 |
-| frast_pdly2 | drc_array | 405.8 s | 66.4 s | 0.0 s | 1 |
-| frast_pdly2 | drc | 398.7 s | 59.7 s | 0.0 s | 1 |
-| frast_pdly | drc_array | 366.9 s | 59.5 s | 0.0 s | 1 |
-| frast_ndly2 | drc_array | 299.4 s | 57.2 s | 0.0 s | 1 |
-| pvt | damage | 129.0 s | 57.0 s | 0.1 s | 3 |
-| frast_ndly | drc_array | 324.6 s | 55.5 s | 0.0 s | 1 |
-| frast_drvslice | drc_array | 248.7 s | 49.6 s | 0.0 s | 1 |
-| frast_pdly | drc | 318.1 s | 47.7 s | 0.0 s | 1 |
-| frast_drvslice_b | drc_array | 56.0 s | 47.0 s | 0.0 s | 1 |
-| frast_drvslice_c | drc_array | 195.0 s | 45.8 s | 0.0 s | 1 |
-| frast_casbias | drc_array | 184.3 s | 45.4 s | 0.0 s | 1 |
-| frast_drvstage | sims | 402.0 s | 45.2 s | 0.1 s | 16 |
-| frast_ndly2 | drc | 285.3 s | 45.0 s | 0.0 s | 1 |
-| frast_ndly | drc | 295.8 s | 44.1 s | 0.0 s | 1 |
-| frast_drvstage | sims_remeasure | 424.5 s | 44.0 s | 0.0 s | 8 |
-| frast_drvslice_c | pex | 59.3 s | 43.0 s | 0.0 s | 1 |
-| frast_drvslice_b | drc | 49.4 s | 41.0 s | 0.0 s | 1 |
-| frast_drvslice | drc | 232.6 s | 40.9 s | 0.0 s | 1 |
-| frast_drvstage | rate_remeasure | 541.0 s | 40.8 s | 0.1 s | 8 |
-| frast_drvslice_c | drc | 186.7 s | 39.4 s | 0.0 s | 1 |
-| frast_casbias | drc | 161.3 s | 38.0 s | 0.0 s | 1 |
-| - | - | 0.0 s | 36.8 s | 0.1 s | 110 |
-| frast_pvtbias | drc_array | 42.8 s | 35.4 s | 0.0 s | 1 |
-| frast_drvstage | rate | 507.6 s | 34.6 s | 0.2 s | 6 |
-| frast_casbias | pex | 44.7 s | 32.9 s | 0.0 s | 1 |
-| frast_ndly2 | pex | 49.7 s | 30.9 s | 0.0 s | 1 |
-| frast_drvslice_b | pex | 35.3 s | 30.9 s | 0.0 s | 1 |
-| frast_drvstage | codes | 648.6 s | 30.0 s | 0.7 s | 22 |
-| frast_ndly | pex | 65.3 s | 30.2 s | 0.0 s | 1 |
-| frast_pdly | pex | 70.5 s | 27.5 s | 0.0 s | 1 |
-| frast_pdly2 | pex | 71.8 s | 27.2 s | 0.0 s | 1 |
-| frast_pvtbias | drc | 135.1 s | 24.0 s | 0.0 s | 1 |
-| frast_drvstage | tolerance | 610.8 s | 22.1 s | 0.6 s | 16 |
-| frast_drvstage (narrow) | codes | 3.5 s | 22.2 s | 0.3 s | 23 |
-| frast_drvstage (moved) | rate | 20.8 s | 20.6 s | 0.2 s | 4 |
-| frast_drvstage (narrow) | rate | 10.2 s | 19.7 s | 0.1 s | 4 |
-| frast_drvstage | lvs_array | 417.0 s | 17.9 s | 0.1 s | 1 |
-| frast_drvstage (narrow) | tolerance | 3.3 s | 15.2 s | 0.2 s | 16 |
-| frast_drvstage | lvs | 387.5 s | 14.0 s | 0.1 s | 1 |
-| frast_pdly2 | lvs_array | 359.2 s | 13.1 s | 0.0 s | 1 |
-| frast_drvstage (same) | plans | 352.3 s | 0.0 s | 12.9 s | 0 |
-| frast_drvstage | plans | 508.0 s | 0.0 s | 12.8 s | 0 |
-| frast_pvtbias | pex | 17.2 s | 12.8 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | plans | 355.3 s | 0.0 s | 12.0 s | 0 |
-| frast_pdly2 | lvs | 347.6 s | 11.2 s | 0.0 s | 1 |
-| frast_pdly | lvs | 289.8 s | 11.0 s | 0.0 s | 1 |
-| frast_pdly | sims_remeasure | 110.5 s | 10.9 s | 0.0 s | 2 |
-| frast_pdly | lvs_array | 335.6 s | 10.8 s | 0.0 s | 1 |
-| frast_ndly | sims_remeasure | 101.7 s | 10.6 s | 0.0 s | 2 |
-| frast_pdly2 | sims | 111.9 s | 10.6 s | 0.0 s | 6 |
-| frast_drvslice_c | lvs_array | 182.3 s | 10.5 s | 0.0 s | 1 |
-| frast_drvstage | record | 522.7 s | 0.0 s | 10.6 s | 0 |
-| frast_drvstage (same) | lvs | 27.5 s | 10.4 s | 0.1 s | 1 |
-| frast_pdly2 | sims_remeasure | 122.3 s | 10.4 s | 0.0 s | 2 |
-| frast_drvslice | lvs_array | 213.6 s | 10.4 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | lvs | 22.6 s | 10.2 s | 0.1 s | 1 |
-| frast_ndly | sims | 77.5 s | 10.2 s | 0.0 s | 6 |
-| frast_drvslice_b | lvs | 15.3 s | 10.2 s | 0.0 s | 1 |
-| frast_pdly | sims | 90.0 s | 10.2 s | 0.0 s | 6 |
-| frast_drvslice_c | lvs | 156.9 s | 9.9 s | 0.0 s | 1 |
-| frast_ndly2 | sims | 64.8 s | 9.7 s | 0.0 s | 6 |
-| frast_pvtbias | lvs | 120.0 s | 9.6 s | 0.0 s | 1 |
-| frast_ndly | lvs_array | 295.1 s | 9.4 s | 0.0 s | 1 |
-| frast_casbias | lvs_array | 171.4 s | 9.2 s | 0.0 s | 1 |
-| frast_ndly2 | lvs_array | 259.7 s | 9.2 s | 0.0 s | 1 |
-| frast_drvslice | sims | 162.1 s | 8.9 s | 0.0 s | 16 |
-| frast_drvstage | layout | 51.6 s | 8.2 s | 0.6 s | 6 |
-| frast_drvslice_b | lvs_array | 132.6 s | 8.7 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | layout | 11.1 s | 8.0 s | 0.5 s | 6 |
-| frast_ndly2 | sims_remeasure | 70.6 s | 8.5 s | 0.0 s | 2 |
-| frast_ndly2 | lvs | 249.5 s | 8.4 s | 0.0 s | 1 |
-| frast_drvstage (same) | layout | 12.9 s | 7.7 s | 0.6 s | 6 |
-| frast_ndly | lvs | 267.2 s | 8.3 s | 0.0 s | 1 |
-| frast_pvtbias | lvs_array | 128.1 s | 7.7 s | 0.0 s | 1 |
-| frast_drvslice | lvs | 212.7 s | 7.6 s | 0.0 s | 1 |
-| frast_drvslice | sims_remeasure | 170.9 s | 7.1 s | 0.0 s | 8 |
-| frast_drvstage (runs) | plans | 207.3 s | 0.0 s | 6.8 s | 0 |
-| frast_drvslice_c | sims | 74.8 s | 6.5 s | 0.0 s | 16 |
-| frast_casbias | lvs | 146.9 s | 6.5 s | 0.0 s | 1 |
-| frast_drvstage (same) | record | 7.1 s | 0.0 s | 6.5 s | 0 |
-| frast_drvstage (w) | record | 6.5 s | 0.0 s | 6.5 s | 0 |
-| frast_drvslice_b | sims_remeasure | 72.0 s | 5.4 s | 0.0 s | 8 |
-| frast_drvslice_b | sims | 66.3 s | 5.3 s | 0.1 s | 16 |
-| frast_drvslice_c | sims_remeasure | 108.9 s | 5.0 s | 0.0 s | 8 |
-| frast_drvstage (runs) | layout | 5.0 s | 4.7 s | 0.3 s | 6 |
-| frast_casbias | sims_remeasure | 72.4 s | 3.1 s | 0.0 s | 8 |
-| frast_drvslice | layout | 6.1 s | 2.7 s | 0.3 s | 1 |
-| frast_pdly | layout | 10.6 s | 2.8 s | 0.2 s | 2 |
-| frast_casbias | sims | 66.7 s | 2.7 s | 0.0 s | 16 |
-| frast_ndly | layout | 9.6 s | 2.6 s | 0.1 s | 2 |
-| frast_drvstage | lef | 501.4 s | 2.1 s | 0.3 s | 3 |
-| frast_pdly2 | layout | 16.7 s | 2.3 s | 0.1 s | 2 |
-| frast_ndly2 | layout | 8.6 s | 2.2 s | 0.1 s | 2 |
-| frast_casbias | layout | 3.7 s | 1.8 s | 0.1 s | 2 |
-| frast_drvslice_c | layout | 4.0 s | 1.7 s | 0.1 s | 1 |
-| frast_drvslice_b | layout | 1.9 s | 1.4 s | 0.1 s | 1 |
-| frast_drvslice | lef | 501.3 s | 1.2 s | 0.1 s | 5 |
-| frast_pdly2 | lef | 501.6 s | 1.1 s | 0.0 s | 5 |
-| frast_ndly2 | lef | 501.4 s | 1.1 s | 0.0 s | 5 |
-| frast_pdly | lef | 501.6 s | 1.0 s | 0.0 s | 5 |
-| frast_drvstage | order_plan | 1.7 s | 0.0 s | 1.0 s | 0 |
-| frast_ndly | lef | 501.6 s | 0.9 s | 0.0 s | 5 |
-| pvt | keys | 73.2 s | 0.0 s | 1.0 s | 0 |
-| frast_drvslice_c | lef | 500.0 s | 0.9 s | 0.1 s | 5 |
-| frast_casbias | lef | 499.8 s | 0.8 s | 0.0 s | 5 |
-| frast_drvslice_b | lef | 494.9 s | 0.8 s | 0.1 s | 5 |
-| frast_pvtbias | lef | 498.1 s | 0.7 s | 0.0 s | 5 |
-| frast_pvtbias | layout | 2.4 s | 0.7 s | 0.0 s | 1 |
-| frast_drvslice_b | unique | 2.7 s | 0.0 s | 0.7 s | 0 |
-| frast_ndly2 | unique | 9.4 s | 0.0 s | 0.6 s | 0 |
-| frast_pdly | unique | 11.6 s | 0.0 s | 0.6 s | 0 |
-| frast_drvstage (same) | order_plan | 0.6 s | 0.0 s | 0.6 s | 0 |
-| frast_drvslice | unique | 7.0 s | 0.0 s | 0.6 s | 0 |
-| frast_drvstage | unique | 52.2 s | 0.0 s | 0.6 s | 0 |
-| frast_ndly | unique | 10.6 s | 0.0 s | 0.6 s | 0 |
-| frast_drvstage (copy) | rate | 0.5 s | 0.0 s | 0.6 s | 0 |
-| frast_drvslice_c | unique | 5.2 s | 0.0 s | 0.5 s | 0 |
-| frast_casbias | unique | 4.7 s | 0.0 s | 0.5 s | 0 |
-| frast_pdly2 | unique | 17.1 s | 0.0 s | 0.5 s | 0 |
-| frast_pvtbias | sims | 52.0 s | 0.4 s | 0.0 s | 2 |
-| frast_pvtbias | unique | 3.0 s | 0.0 s | 0.4 s | 0 |
-| frast_pvtbias | sims_remeasure | 56.2 s | 0.3 s | 0.0 s | 2 |
-| frast_drvstage (same) | held | 352.6 s | 0.0 s | 0.3 s | 0 |
-| frast_drvstage (copy) | figures | 0.8 s | 0.0 s | 0.2 s | 0 |
-| frast_drvstage (same) | rate | 0.2 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage | figures | 658.4 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (same) | power_up | 0.1 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (limit) | figures | 0.4 s | 0.0 s | 0.1 s | 0 |
+| pvt | remeasure | 2542.8 s | 1008.9 s | 0.1 s | 15 |
+| frast_drvstage | remeasure | 1770.8 s | 372.6 s | 2.3 s | 202 |
+| frast_drvstage (narrow) | held | 415.7 s | 232.9 s | 1.9 s | 80 |
+| frast_drvstage | held | 1139.9 s | 224.2 s | 2.6 s | 80 |
+| frast_drvstage | pex | 353.6 s | 213.9 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | pex | 212.2 s | 211.6 s | 0.0 s | 1 |
+| frast_drvstage | derivation | 1935.9 s | 136.1 s | 2.0 s | 91 |
+| frast_drvstage | damages | 2372.8 s | 107.6 s | 1.4 s | 17 |
+| pvt | bench | 346.6 s | 104.3 s | 0.2 s | 10 |
+| frast_drvslice | damages | 1325.1 s | 91.1 s | 0.5 s | 14 |
+| frast_drvslice_c | damages | 1324.6 s | 86.7 s | 0.2 s | 14 |
+| frast_drvslice | pex | 91.4 s | 83.2 s | 0.0 s | 1 |
+| frast_drvslice_b | damages | 1319.0 s | 79.0 s | 0.2 s | 14 |
+| frast_drvstage (narrow) | power_up | 74.3 s | 75.1 s | 0.6 s | 20 |
+| frast_pdly2 | damages | 1304.9 s | 73.5 s | 0.1 s | 12 |
+| frast_pdly | damages | 1298.0 s | 72.9 s | 0.1 s | 12 |
+| frast_drvstage | power_up | 1376.6 s | 72.0 s | 0.8 s | 20 |
+| frast_ndly2 | damages | 1297.6 s | 69.8 s | 0.1 s | 12 |
+| frast_ndly | damages | 1292.7 s | 69.6 s | 0.1 s | 12 |
+| frast_casbias | damages | 1292.4 s | 67.2 s | 0.1 s | 12 |
+| frast_drvstage | drc_array | 830.8 s | 57.5 s | 0.0 s | 1 |
+| frast_pvtbias | damages | 1232.8 s | 52.4 s | 0.1 s | 9 |
+| pvt | derivation | 1935.3 s | 51.8 s | 0.2 s | 101 |
+| - | - | 0.0 s | 49.5 s | 0.2 s | 110 |
+| frast_drvstage | drc | 803.5 s | 48.6 s | 0.0 s | 1 |
+| pvt | damage | 215.5 s | 37.7 s | 0.0 s | 3 |
+| frast_drvslice | drc_array | 465.6 s | 36.7 s | 0.0 s | 1 |
+| frast_ndly | drc_array | 620.9 s | 35.6 s | 0.0 s | 1 |
+| frast_pdly2 | drc_array | 748.3 s | 35.5 s | 0.0 s | 1 |
+| frast_pdly | drc_array | 701.8 s | 34.8 s | 0.0 s | 1 |
+| frast_ndly2 | drc_array | 666.2 s | 33.3 s | 0.0 s | 1 |
+| frast_drvslice_c | drc_array | 501.5 s | 32.2 s | 0.0 s | 1 |
+| frast_drvstage (moved) | rate | 30.1 s | 29.9 s | 0.3 s | 4 |
+| frast_ndly | drc | 606.4 s | 29.8 s | 0.0 s | 1 |
+| frast_drvslice_c | drc | 495.9 s | 29.6 s | 0.0 s | 1 |
+| frast_pdly | drc | 695.0 s | 28.3 s | 0.0 s | 1 |
+| frast_drvslice_c | pex | 53.2 s | 27.8 s | 0.0 s | 1 |
+| frast_ndly2 | drc | 648.4 s | 27.2 s | 0.0 s | 1 |
+| frast_pdly2 | drc | 734.5 s | 27.1 s | 0.0 s | 1 |
+| frast_casbias | drc_array | 576.3 s | 26.9 s | 0.0 s | 1 |
+| frast_drvslice | drc | 444.4 s | 24.9 s | 0.0 s | 1 |
+| frast_pdly | pex | 133.1 s | 24.9 s | 0.0 s | 1 |
+| frast_pdly2 | pex | 137.1 s | 24.8 s | 0.0 s | 1 |
+| frast_drvstage | sims | 374.9 s | 24.1 s | 0.0 s | 16 |
+| frast_drvslice_b | drc_array | 416.7 s | 24.0 s | 0.0 s | 1 |
+| frast_drvstage | rate_remeasure | 988.1 s | 23.7 s | 0.0 s | 8 |
+| frast_drvstage | sims_remeasure | 391.8 s | 23.2 s | 0.0 s | 8 |
+| frast_casbias | drc | 560.7 s | 22.2 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | rate | 22.1 s | 22.0 s | 0.1 s | 4 |
+| frast_drvstage | rate | 964.1 s | 21.6 s | 0.1 s | 6 |
+| frast_drvstage (narrow) | codes | 430.0 s | 21.1 s | 0.3 s | 23 |
+| frast_ndly | pex | 108.1 s | 21.3 s | 0.0 s | 1 |
+| frast_ndly2 | pex | 112.1 s | 20.6 s | 0.0 s | 1 |
+| frast_casbias | pex | 84.8 s | 20.5 s | 0.0 s | 1 |
+| frast_drvslice_b | drc | 407.9 s | 19.4 s | 0.0 s | 1 |
+| frast_pvtbias | drc_array | 538.0 s | 19.2 s | 0.0 s | 1 |
+| frast_drvstage | codes | 1373.9 s | 18.5 s | 0.4 s | 21 |
+| frast_drvslice_b | pex | 25.2 s | 17.6 s | 0.0 s | 1 |
+| frast_pvtbias | drc | 524.5 s | 17.3 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | tolerance | 32.9 s | 13.6 s | 0.2 s | 16 |
+| frast_drvstage | tolerance | 1348.4 s | 13.2 s | 0.3 s | 16 |
+| frast_drvstage (same) | record | 12.3 s | 0.0 s | 11.1 s | 0 |
+| frast_drvstage (w) | record | 10.0 s | 0.0 s | 10.0 s | 0 |
+| frast_drvstage | lvs | 765.7 s | 8.7 s | 0.1 s | 1 |
+| frast_pdly | sims | 237.2 s | 8.5 s | 0.0 s | 6 |
+| frast_drvstage | lvs_array | 812.2 s | 8.4 s | 0.0 s | 1 |
+| frast_drvslice | lvs_array | 460.2 s | 8.4 s | 0.0 s | 1 |
+| frast_pdly | sims_remeasure | 315.2 s | 8.2 s | 0.0 s | 2 |
+| frast_pdly2 | sims | 248.6 s | 7.8 s | 0.0 s | 6 |
+| frast_pdly2 | sims_remeasure | 323.1 s | 7.8 s | 0.0 s | 2 |
+| frast_drvstage | plans | 946.8 s | 0.0 s | 7.7 s | 2 |
+| frast_drvstage (same) | plans | 11.1 s | 0.0 s | 7.6 s | 0 |
+| frast_pvtbias | pex | 63.9 s | 7.5 s | 0.0 s | 1 |
+| frast_pdly2 | lvs | 748.2 s | 6.9 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | plans | 220.2 s | 0.0 s | 6.9 s | 0 |
+| frast_ndly | sims_remeasure | 300.6 s | 6.8 s | 0.0 s | 2 |
+| frast_ndly2 | sims | 228.7 s | 6.7 s | 0.0 s | 6 |
+| frast_casbias | lvs | 549.0 s | 6.6 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | lvs | 20.6 s | 6.5 s | 0.1 s | 1 |
+| frast_ndly2 | sims_remeasure | 307.1 s | 6.5 s | 0.0 s | 2 |
+| frast_ndly | sims | 222.0 s | 6.4 s | 0.0 s | 6 |
+| frast_ndly2 | lvs | 632.4 s | 6.4 s | 0.0 s | 1 |
+| frast_pdly2 | lvs_array | 741.0 s | 6.3 s | 0.0 s | 1 |
+| frast_drvstage | record | 956.7 s | 0.0 s | 6.1 s | 0 |
+| frast_drvslice_c | sims | 352.1 s | 6.0 s | 0.0 s | 16 |
+| frast_ndly | lvs_array | 612.5 s | 6.0 s | 0.0 s | 1 |
+| frast_casbias | lvs_array | 572.8 s | 6.0 s | 0.0 s | 1 |
+| frast_ndly | lvs | 584.8 s | 6.0 s | 0.0 s | 1 |
+| frast_ndly2 | lvs_array | 660.6 s | 5.9 s | 0.0 s | 1 |
+| frast_drvslice | sims_remeasure | 369.2 s | 5.9 s | 0.0 s | 8 |
+| frast_drvslice | sims | 354.8 s | 5.8 s | 0.0 s | 16 |
+| frast_drvstage | layout | 138.1 s | 5.5 s | 0.4 s | 6 |
+| frast_drvstage (same) | lvs | 15.9 s | 5.7 s | 0.1 s | 1 |
+| frast_drvslice | lvs | 428.0 s | 5.7 s | 0.0 s | 1 |
+| frast_drvslice_c | lvs | 501.9 s | 5.7 s | 0.0 s | 1 |
+| frast_pdly | lvs | 700.6 s | 5.5 s | 0.0 s | 1 |
+| frast_pvtbias | lvs_array | 530.2 s | 5.5 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | layout | 8.9 s | 5.1 s | 0.4 s | 6 |
+| frast_drvslice_b | lvs_array | 387.0 s | 5.4 s | 0.0 s | 1 |
+| frast_pvtbias | lvs | 518.5 s | 5.4 s | 0.0 s | 1 |
+| frast_drvslice_b | lvs | 418.8 s | 5.3 s | 0.0 s | 1 |
+| frast_pdly | lvs_array | 706.1 s | 5.3 s | 0.0 s | 1 |
+| frast_drvslice_c | lvs_array | 506.9 s | 5.1 s | 0.0 s | 1 |
+| frast_drvstage (same) | layout | 7.3 s | 4.7 s | 0.3 s | 6 |
+| frast_drvslice_c | sims_remeasure | 361.8 s | 4.8 s | 0.0 s | 8 |
+| frast_drvslice_b | sims | 349.0 s | 4.2 s | 0.0 s | 16 |
+| frast_drvslice_b | sims_remeasure | 360.8 s | 3.9 s | 0.0 s | 8 |
+| frast_casbias | sims_remeasure | 368.0 s | 2.0 s | 0.0 s | 8 |
+| frast_casbias | sims | 352.7 s | 1.9 s | 0.0 s | 16 |
+| frast_drvslice | layout | 3.4 s | 1.7 s | 0.2 s | 1 |
+| frast_pdly | layout | 55.4 s | 1.6 s | 0.1 s | 2 |
+| frast_pdly2 | layout | 56.2 s | 1.5 s | 0.1 s | 2 |
+| frast_ndly | layout | 54.0 s | 1.4 s | 0.1 s | 2 |
+| frast_ndly2 | layout | 54.7 s | 1.4 s | 0.1 s | 2 |
+| frast_drvstage | lef | 1195.9 s | 1.3 s | 0.2 s | 3 |
+| frast_casbias | layout | 7.5 s | 1.1 s | 0.1 s | 2 |
+| frast_drvstage (same) | order_plan | 1.1 s | 0.0 s | 1.1 s | 0 |
+| frast_drvslice_c | layout | 4.2 s | 1.0 s | 0.1 s | 1 |
+| frast_drvslice_b | layout | 2.7 s | 0.9 s | 0.1 s | 1 |
+| frast_drvstage (copy) | rate | 0.7 s | 0.0 s | 0.8 s | 0 |
+| frast_drvslice | lef | 1215.0 s | 0.7 s | 0.0 s | 5 |
+| pvt | keys | 139.2 s | 0.0 s | 0.7 s | 0 |
+| frast_pdly | lef | 1242.0 s | 0.6 s | 0.0 s | 5 |
+| frast_drvslice_c | lef | 1220.0 s | 0.6 s | 0.0 s | 5 |
+| frast_pdly2 | lef | 1249.2 s | 0.6 s | 0.0 s | 5 |
+| frast_ndly | lef | 1233.0 s | 0.6 s | 0.0 s | 5 |
+| frast_ndly2 | lef | 1238.4 s | 0.6 s | 0.0 s | 5 |
+| frast_drvslice_b | lef | 1214.9 s | 0.6 s | 0.0 s | 5 |
+| frast_casbias | lef | 1232.8 s | 0.6 s | 0.0 s | 5 |
+| frast_drvstage | order_plan | 1.2 s | 0.0 s | 0.6 s | 0 |
+| frast_pvtbias | lef | 1226.8 s | 0.6 s | 0.0 s | 5 |
+| frast_pvtbias | layout | 6.9 s | 0.4 s | 0.0 s | 1 |
+| frast_casbias | unique | 7.9 s | 0.0 s | 0.4 s | 0 |
+| frast_drvslice | unique | 3.9 s | 0.0 s | 0.4 s | 0 |
+| frast_drvstage | unique | 138.6 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | unique | 7.3 s | 0.0 s | 0.3 s | 0 |
+| frast_pdly2 | unique | 56.9 s | 0.0 s | 0.3 s | 0 |
+| frast_drvslice_b | unique | 3.2 s | 0.0 s | 0.3 s | 0 |
+| frast_ndly | unique | 54.6 s | 0.0 s | 0.3 s | 0 |
+| frast_ndly2 | unique | 55.4 s | 0.0 s | 0.3 s | 0 |
+| frast_pdly | unique | 56.1 s | 0.0 s | 0.3 s | 0 |
+| frast_drvslice_c | unique | 4.9 s | 0.0 s | 0.3 s | 0 |
+| frast_pvtbias | sims | 138.7 s | 0.3 s | 0.0 s | 2 |
+| frast_drvstage (copy) | figures | 1.1 s | 0.0 s | 0.3 s | 0 |
+| frast_pvtbias | sims_remeasure | 194.9 s | 0.3 s | 0.0 s | 2 |
 | frast_drvstage (copy) | stress | 0.1 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (moved) | figures | 20.9 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (same) | figures | 353.4 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (narrow) | stress | 471.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | figures | 488.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | codes | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | array | 51.7 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (limit) | stress | 0.2 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | tolerance | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | held | 11.2 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (same) | rate | 0.2 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (moved) | figures | 30.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage | figures | 1376.7 s | 0.0 s | 0.1 s | 0 |
 | frast_drvstage (moved) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | signoff_gds | 11.2 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | array | 7.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | signoff_gds | 13.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | signoff_gds | 51.7 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | unmet | 658.6 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | array | 11.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | stress | 352.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | stress | 658.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | array | 5.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (limit) | unmet | 0.5 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | signoff_gds | 9.4 s | 0.0 s | 0.0 s | 0 |
-| pvt | unmet | 626.7 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | array | 9.5 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | array | 4.7 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | array | 10.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | signoff_gds | 6.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (runs) | signoff_gds | 5.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | array | 2.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | array | 16.7 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | array | 3.1 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | signoff_gds | 9.7 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | flat_schematic | 0.9 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | flat_schematic | 1.2 s | 0.0 s | 0.0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | unmet | 1.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | keys | 522.7 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | signoff_gds | 10.7 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | flat_schematic | 0.9 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | signoff_gds | 4.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | signoff_gds | 16.7 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | signoff_gds | 2.0 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | signoff_gds | 3.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | figures | 21.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | power_up | 9.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | figures | 975.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | figures | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | array | 138.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | codes | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | tolerance | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | stress | 1376.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | stress | 490.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | stress | 21.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | signoff_gds | 138.2 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | signoff_gds | 8.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | signoff_gds | 7.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | array | 3.4 s | 0.0 s | 0.0 s | 0 |
+| pvt | unmet | 1935.3 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | array | 55.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | signoff_gds | 3.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | unmet | 1376.8 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | array | 54.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | array | 4.3 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | array | 56.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | array | 2.8 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | array | 55.4 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | array | 7.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (w) | keys | 10.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | signoff_gds | 55.4 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | signoff_gds | 54.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | keys | 956.7 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | flat_schematic | 0.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | unmet | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | signoff_gds | 4.2 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | flat_schematic | 0.7 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | signoff_gds | 56.2 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | signoff_gds | 54.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | signoff_gds | 2.8 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | flat_schematic | 0.6 s | 0.0 s | 0.0 s | 0 |
-| pvt | netlists | 71.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (w) | keys | 6.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | flat_schematic | 0.2 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | signoff_gds | 2.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (runs) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | flat_schematic | 0.7 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | array | 6.9 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | signoff_gds | 7.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | pex | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | unmet | 0.1 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| pvt | measured | 111.1 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| pvt | measured | 346.6 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | signoff_gds | 6.9 s | 0.0 s | 0.0 s | 0 |
+| pvt | netlists | 137.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | order | 0.0 s | 0.0 s | 0.0 s | 0 |
+| pvt | order | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted | slow | 0.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (st) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (st2) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (v) | keys | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | netlists | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted | broken | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | count | 0.0 s | 0.0 s | 0.0 s | 0 |
+
+
+
+## CI on 8 cores
+
+Commit 2217398; 8 cores (nproc).
+
+Nothing else ran on the machine.
+
+| CI stage | wall |
+|---|---|
+| install | 45 s (0.8 min) |
+| test | 916 s (15.3 min) |
+| all | 961 s (16.0 min) |
+
+| run | value |
+|---|---|
+| wall | 912 s (15.2 min) |
+| CPU of tool runs | 6254 s in 1249 runs |
+| CPU of the project's Python (the whole process) | 107 s |
+| CPU in all | 6361 s |
+| cores busy on average (CPU / wall) | 6.97 of 8 |
+
+### Per cell and assembly
+
+| cell | span (first step's start to last one's end) | tool CPU | Python CPU | tool runs |
+|---|---|---|---|---|
+| - | 0 s | 42 s | 0 s | 112 |
+| frast_casbias | 402 s | 214 s | 1 s | 48 |
+| frast_drvslice | 402 s | 336 s | 2 s | 49 |
+| frast_drvslice_b | 400 s | 236 s | 1 s | 49 |
+| frast_drvslice_c | 400 s | 258 s | 1 s | 49 |
+| frast_drvstage | 813 s | 1774 s | 37 s | 479 |
+| frast_drvstage (copy) | 1 s | 0 s | 1 s | 0 |
+| frast_drvstage (limit) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (moved) | 23 s | 23 s | 0 s | 4 |
+| frast_drvstage (narrow) | 417 s | 719 s | 13 s | 151 |
+| frast_drvstage (same) | 517 s | 69 s | 22 s | 27 |
+| frast_drvstage (st) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (st2) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (v) | 0 s | 0 s | 0 s | 0 |
+| frast_drvstage (w) | 7 s | 0 s | 7 s | 0 |
+| frast_ndly | 402 s | 248 s | 1 s | 32 |
+| frast_ndly2 | 402 s | 242 s | 1 s | 32 |
+| frast_pdly | 402 s | 249 s | 1 s | 32 |
+| frast_pdly2 | 402 s | 252 s | 1 s | 32 |
+| frast_pvtbias | 398 s | 157 s | 1 s | 24 |
+| planted | 1 s | 0 s | 0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | 0 s | 0 s | 0 s | 0 |
+| pvt | 753 s | 1434 s | 2 s | 129 |
+
+### Per step
+
+| cell | step | wall | tool CPU | Python CPU | tool runs |
+|---|---|---|---|---|---|
+| pvt | remeasure | 752.7 s | 1186.8 s | 0.1 s | 15 |
+| frast_drvstage | remeasure | 750.6 s | 480.7 s | 3.5 s | 202 |
+| frast_drvstage | pex | 331.4 s | 285.3 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | held | 358.6 s | 281.6 s | 2.5 s | 80 |
+| frast_drvstage (narrow) | pex | 268.6 s | 264.2 s | 0.0 s | 1 |
+| frast_drvstage | held | 474.0 s | 249.3 s | 2.9 s | 61 |
+| frast_drvstage | damages | 812.8 s | 163.2 s | 1.8 s | 17 |
+| frast_drvstage | derivation | 780.7 s | 159.7 s | 3.8 s | 91 |
+| pvt | bench | 101.6 s | 135.2 s | 0.2 s | 10 |
+| frast_drvslice | damages | 399.7 s | 120.6 s | 0.6 s | 14 |
+| frast_drvslice_c | damages | 393.9 s | 119.4 s | 0.3 s | 14 |
+| frast_drvslice_b | damages | 394.2 s | 119.1 s | 0.3 s | 14 |
+| frast_ndly | damages | 397.4 s | 105.2 s | 0.2 s | 12 |
+| frast_drvslice | pex | 136.2 s | 104.4 s | 0.0 s | 1 |
+| frast_pdly2 | damages | 400.7 s | 103.2 s | 0.2 s | 12 |
+| frast_pdly | damages | 399.0 s | 101.6 s | 0.2 s | 12 |
+| frast_casbias | damages | 397.3 s | 99.5 s | 0.2 s | 12 |
+| frast_ndly2 | damages | 398.3 s | 94.7 s | 0.2 s | 12 |
+| frast_drvstage | power_up | 508.4 s | 93.7 s | 1.1 s | 18 |
+| frast_drvstage (narrow) | power_up | 19.8 s | 87.8 s | 0.8 s | 20 |
+| frast_drvstage | drc_array | 393.1 s | 84.4 s | 0.0 s | 1 |
+| frast_pvtbias | damages | 393.4 s | 74.7 s | 0.2 s | 9 |
+| frast_drvstage | drc | 368.5 s | 66.6 s | 0.0 s | 1 |
+| pvt | derivation | 490.1 s | 65.3 s | 0.4 s | 101 |
+| frast_drvstage (same) | held | 63.7 s | 52.1 s | 0.6 s | 18 |
+| frast_pdly2 | drc_array | 332.3 s | 47.4 s | 0.0 s | 1 |
+| pvt | damage | 111.8 s | 47.1 s | 0.1 s | 3 |
+| frast_ndly2 | drc_array | 211.6 s | 46.2 s | 0.0 s | 1 |
+| frast_pdly | drc_array | 234.4 s | 45.7 s | 0.0 s | 1 |
+| - | - | 0.0 s | 42.5 s | 0.2 s | 112 |
+| frast_pdly | drc | 208.2 s | 42.3 s | 0.0 s | 1 |
+| frast_ndly | drc_array | 191.2 s | 41.9 s | 0.0 s | 1 |
+| frast_pdly2 | drc | 324.7 s | 41.5 s | 0.0 s | 1 |
+| frast_drvslice_c | drc_array | 136.9 s | 39.9 s | 0.0 s | 1 |
+| frast_ndly2 | drc | 180.3 s | 38.9 s | 0.0 s | 1 |
+| frast_drvslice | drc_array | 255.0 s | 38.7 s | 0.0 s | 1 |
+| frast_drvslice_c | pex | 43.8 s | 36.8 s | 0.0 s | 1 |
+| frast_ndly | drc | 166.0 s | 36.7 s | 0.0 s | 1 |
+| frast_casbias | drc_array | 164.2 s | 36.3 s | 0.0 s | 1 |
+| frast_drvslice | drc | 218.2 s | 34.9 s | 0.0 s | 1 |
+| frast_drvslice_c | drc | 41.8 s | 34.0 s | 0.0 s | 1 |
+| frast_drvslice_b | drc | 40.3 s | 33.7 s | 0.0 s | 1 |
+| frast_drvslice_b | drc_array | 137.5 s | 32.7 s | 0.0 s | 1 |
+| frast_drvstage | sims_remeasure | 361.2 s | 31.8 s | 0.0 s | 8 |
+| frast_drvstage | sims | 347.0 s | 31.5 s | 0.1 s | 16 |
+| frast_drvstage | rate | 413.9 s | 29.9 s | 0.2 s | 6 |
+| frast_casbias | drc | 132.7 s | 29.5 s | 0.0 s | 1 |
+| frast_pvtbias | drc_array | 131.8 s | 28.9 s | 0.0 s | 1 |
+| frast_drvstage | rate_remeasure | 440.4 s | 28.8 s | 0.0 s | 8 |
+| frast_drvstage (narrow) | codes | 4.6 s | 28.0 s | 0.4 s | 23 |
+| frast_ndly2 | pex | 57.0 s | 27.6 s | 0.0 s | 1 |
+| frast_ndly | pex | 44.7 s | 26.8 s | 0.0 s | 1 |
+| frast_pdly | pex | 57.2 s | 26.7 s | 0.0 s | 1 |
+| frast_casbias | pex | 39.5 s | 26.6 s | 0.0 s | 1 |
+| frast_pvtbias | drc | 31.0 s | 25.5 s | 0.0 s | 1 |
+| frast_drvstage | codes | 510.0 s | 23.8 s | 0.7 s | 22 |
+| frast_pdly2 | pex | 64.8 s | 24.4 s | 0.0 s | 1 |
+| frast_drvslice_b | pex | 29.7 s | 23.5 s | 0.0 s | 1 |
+| frast_drvstage (moved) | rate | 23.3 s | 23.1 s | 0.2 s | 4 |
+| frast_drvstage (narrow) | rate | 11.7 s | 22.5 s | 0.1 s | 4 |
+| frast_drvstage (narrow) | tolerance | 3.1 s | 20.0 s | 0.3 s | 16 |
+| frast_drvstage | tolerance | 476.2 s | 15.6 s | 0.5 s | 16 |
+| frast_drvstage | lvs_array | 333.4 s | 13.0 s | 0.1 s | 1 |
+| frast_drvstage (same) | plans | 28.4 s | 0.0 s | 12.0 s | 0 |
+| frast_pvtbias | pex | 14.7 s | 11.5 s | 0.0 s | 1 |
+| frast_drvslice | lvs_array | 241.8 s | 10.6 s | 0.0 s | 1 |
+| frast_drvstage | record | 440.3 s | 0.0 s | 10.4 s | 0 |
+| frast_drvstage | plans | 413.7 s | 0.0 s | 10.0 s | 0 |
+| frast_ndly | sims_remeasure | 62.9 s | 9.8 s | 0.0 s | 2 |
+| frast_pdly2 | sims_remeasure | 103.2 s | 9.7 s | 0.0 s | 2 |
+| frast_ndly2 | sims | 67.1 s | 9.3 s | 0.0 s | 6 |
+| frast_drvslice_b | lvs | 104.6 s | 9.1 s | 0.0 s | 1 |
+| frast_drvslice | sims | 141.3 s | 9.0 s | 0.0 s | 16 |
+| frast_ndly | sims | 56.6 s | 8.8 s | 0.0 s | 6 |
+| frast_drvstage (narrow) | plans | 278.8 s | 0.0 s | 8.7 s | 0 |
+| frast_pdly | sims_remeasure | 87.6 s | 8.5 s | 0.0 s | 2 |
+| frast_pdly | sims | 67.5 s | 8.4 s | 0.0 s | 6 |
+| frast_drvstage (narrow) | lvs | 19.6 s | 8.4 s | 0.1 s | 1 |
+| frast_pdly2 | sims | 95.8 s | 8.3 s | 0.0 s | 6 |
+| frast_ndly | lvs_array | 214.8 s | 8.2 s | 0.0 s | 1 |
+| frast_ndly2 | lvs_array | 199.4 s | 8.1 s | 0.0 s | 1 |
+| frast_pdly2 | lvs_array | 299.2 s | 8.1 s | 0.0 s | 1 |
+| frast_ndly | lvs | 140.0 s | 8.0 s | 0.0 s | 1 |
+| frast_drvstage | lvs | 307.9 s | 7.9 s | 0.1 s | 1 |
+| frast_casbias | lvs_array | 164.6 s | 7.8 s | 0.0 s | 1 |
+| frast_drvstage (same) | lvs | 19.0 s | 7.6 s | 0.1 s | 1 |
+| frast_drvstage (same) | record | 8.3 s | 0.0 s | 7.5 s | 0 |
+| frast_drvstage | layout | 44.1 s | 7.0 s | 0.5 s | 6 |
+| frast_ndly2 | lvs | 161.1 s | 7.4 s | 0.0 s | 1 |
+| frast_drvslice | lvs | 225.6 s | 7.3 s | 0.0 s | 1 |
+| frast_drvslice | sims_remeasure | 147.3 s | 7.3 s | 0.0 s | 8 |
+| frast_casbias | lvs | 128.2 s | 7.2 s | 0.0 s | 1 |
+| frast_drvstage (w) | record | 7.1 s | 0.0 s | 7.1 s | 0 |
+| frast_ndly2 | sims_remeasure | 79.2 s | 7.1 s | 0.0 s | 2 |
+| frast_pvtbias | lvs | 12.4 s | 7.0 s | 0.0 s | 1 |
+| frast_drvstage (same) | layout | 9.5 s | 6.4 s | 0.6 s | 6 |
+| frast_pvtbias | lvs_array | 126.2 s | 6.9 s | 0.0 s | 1 |
+| frast_drvslice_c | lvs | 111.4 s | 6.8 s | 0.0 s | 1 |
+| frast_pdly | lvs_array | 222.7 s | 6.7 s | 0.0 s | 1 |
+| frast_drvslice_c | lvs_array | 147.1 s | 6.7 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | layout | 9.9 s | 6.1 s | 0.4 s | 6 |
+| frast_pdly | lvs | 205.7 s | 6.2 s | 0.0 s | 1 |
+| frast_drvslice_c | sims | 56.3 s | 6.1 s | 0.1 s | 16 |
+| frast_drvslice_b | lvs_array | 139.1 s | 6.1 s | 0.0 s | 1 |
+| frast_pdly2 | lvs | 290.5 s | 6.0 s | 0.0 s | 1 |
+| frast_drvslice_c | sims_remeasure | 63.4 s | 5.9 s | 0.0 s | 8 |
+| frast_drvslice_b | sims_remeasure | 60.7 s | 5.3 s | 0.0 s | 8 |
+| frast_drvslice_b | sims | 49.6 s | 4.4 s | 0.1 s | 16 |
+| frast_drvslice | layout | 7.7 s | 2.7 s | 0.3 s | 1 |
+| frast_drvstage (same) | power_up | 34.4 s | 2.7 s | 0.1 s | 2 |
+| frast_casbias | sims | 49.4 s | 2.4 s | 0.0 s | 16 |
+| frast_pdly | layout | 7.3 s | 2.2 s | 0.1 s | 2 |
+| frast_casbias | sims_remeasure | 58.4 s | 2.3 s | 0.0 s | 8 |
+| frast_pdly2 | layout | 17.6 s | 2.2 s | 0.1 s | 2 |
+| frast_ndly2 | layout | 6.4 s | 2.1 s | 0.1 s | 2 |
+| frast_drvstage | lef | 402.4 s | 1.8 s | 0.3 s | 3 |
+| frast_ndly | layout | 5.0 s | 1.9 s | 0.1 s | 2 |
+| frast_drvslice_c | layout | 3.1 s | 1.5 s | 0.1 s | 1 |
+| frast_casbias | layout | 4.5 s | 1.5 s | 0.1 s | 2 |
+| frast_drvslice_b | layout | 3.1 s | 1.5 s | 0.1 s | 1 |
+| frast_ndly | lef | 402.0 s | 1.0 s | 0.0 s | 5 |
+| frast_casbias | lef | 401.7 s | 0.9 s | 0.0 s | 5 |
+| frast_drvslice | lef | 402.5 s | 0.9 s | 0.1 s | 5 |
+| frast_ndly2 | lef | 402.0 s | 0.9 s | 0.0 s | 5 |
+| frast_drvstage (copy) | rate | 0.8 s | 0.0 s | 0.9 s | 0 |
+| frast_drvslice_b | lef | 400.2 s | 0.9 s | 0.1 s | 5 |
+| frast_drvslice_c | lef | 399.9 s | 0.8 s | 0.1 s | 5 |
+| frast_drvstage | order_plan | 2.4 s | 0.0 s | 0.9 s | 0 |
+| frast_pvtbias | lef | 398.1 s | 0.8 s | 0.0 s | 5 |
+| frast_drvstage (same) | order_plan | 0.8 s | 0.0 s | 0.8 s | 0 |
+| frast_pdly | lef | 402.2 s | 0.8 s | 0.0 s | 5 |
+| frast_pdly2 | lef | 402.4 s | 0.7 s | 0.0 s | 5 |
+| pvt | keys | 65.7 s | 0.0 s | 0.7 s | 0 |
+| frast_pvtbias | layout | 2.0 s | 0.6 s | 0.0 s | 1 |
+| frast_ndly2 | unique | 7.2 s | 0.0 s | 0.5 s | 0 |
+| frast_casbias | unique | 5.8 s | 0.0 s | 0.5 s | 0 |
+| frast_ndly | unique | 6.4 s | 0.0 s | 0.5 s | 0 |
+| frast_drvslice | unique | 9.2 s | 0.0 s | 0.5 s | 0 |
+| frast_pdly2 | unique | 18.2 s | 0.0 s | 0.5 s | 0 |
+| frast_pdly | unique | 8.4 s | 0.0 s | 0.5 s | 0 |
+| frast_drvslice_c | unique | 4.6 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | sims_remeasure | 45.3 s | 0.4 s | 0.0 s | 2 |
+| frast_drvstage | unique | 44.5 s | 0.0 s | 0.4 s | 0 |
+| frast_drvslice_b | unique | 4.0 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | sims | 43.8 s | 0.4 s | 0.0 s | 2 |
+| frast_drvstage (copy) | figures | 1.3 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | unique | 2.8 s | 0.0 s | 0.4 s | 0 |
+| frast_drvstage (same) | rate | 0.8 s | 0.0 s | 0.3 s | 0 |
+| frast_drvstage (copy) | stress | 0.2 s | 0.0 s | 0.2 s | 0 |
+| frast_drvstage (moved) | figures | 23.4 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage | figures | 510.2 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (limit) | figures | 0.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (same) | figures | 100.6 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (narrow) | figures | 397.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | codes | 1.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | array | 44.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (moved) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | tolerance | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | signoff_gds | 44.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | stress | 378.4 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | array | 9.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | unmet | 510.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | stress | 508.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | stress | 98.2 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | stress | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | array | 4.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | signoff_gds | 9.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | array | 4.8 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | array | 7.2 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | signoff_gds | 9.9 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | signoff_gds | 8.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | unmet | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | array | 18.3 s | 0.0 s | 0.0 s | 0 |
+| pvt | unmet | 490.1 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | array | 7.5 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | array | 5.1 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | array | 7.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | array | 3.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | flat_schematic | 1.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | signoff_gds | 7.3 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | signoff_gds | 17.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | keys | 440.3 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | flat_schematic | 1.1 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | signoff_gds | 6.5 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | flat_schematic | 0.7 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | signoff_gds | 5.7 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | signoff_gds | 4.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | signoff_gds | 3.4 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | flat_schematic | 0.6 s | 0.0 s | 0.0 s | 0 |
+| pvt | netlists | 64.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (w) | keys | 7.1 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | flat_schematic | 0.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | signoff_gds | 3.2 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | flat_schematic | 0.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | pex | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | flat_schematic | 0.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | unmet | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | signoff_gds | 2.2 s | 0.0 s | 0.0 s | 0 |
+| pvt | measured | 101.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage | order | 0.0 s | 0.0 s | 0.0 s | 0 |
 | pvt | order | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted | slow | 0.6 s | 0.0 s | 0.0 s | 0 |
