@@ -7,6 +7,10 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     forward <device or well> <junction>        V, worst forward bias over every run
     delay|slew|energy <A>><B> <VDDIO>V <corner> <T>C   ps, ps, pJ
     leakage <state> <VDDIO>V <corner> <T>C     nA from IOVDD in a held state
+    level <pin> <state> <VDDIO>V               V: an output's largest distance from its target in a
+                                               held state over the mode's band (the mode and
+                                               supply.tolerance either side, every corner and
+                                               temperature: collect_levels)
     current <pin> <state> <VDDIO>V <corner> <T>C  nA from a supply (not IOVDD) or a bias input
 
     reported <scenario>: worst pair|forward   V, a scenario reported, not gated
@@ -142,6 +146,29 @@ def collect(worst, held_results):
                 if getattr(r, what) is not None:
                     out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
     return dict(sorted(out.items()))
+
+
+def level_key(pin, state, mode):
+    """Key of an output's level in a held state over a VDDIO mode's band."""
+    return f"level {pin} {state} {mode:g}V"
+
+
+def collect_levels(mod, runs, mode_of):
+    """A cell with LEVEL_PINS: for each such output, held state and VDDIO
+    mode, the largest |level - target| (V; the module's target(pin, state,
+    vddio, vdd)) over every run ending in that state in that mode's band
+    (mode_of(vddio): the held-state bench at the mode, the levels sweep at
+    its tolerances), naming the run where it was."""
+    vdd = spec.value("supply.vdd")
+    worst = {}
+    for r in runs:
+        state = r.transition.split(">")[-1]
+        for pin, v in r.levels.items():
+            dev = abs(v - mod.target(pin, state, r.mode, vdd if r.vdd is None else r.vdd))
+            k = level_key(pin, state, mode_of(r.mode))
+            if k not in worst or dev > worst[k][0]:
+                worst[k] = (dev, r, pin)
+    return {k: figure(dev, "V", r.run, ("level", pin)) for k, (dev, r, pin) in sorted(worst.items())}
 
 
 def toggle_key(mode, corner, temp, load, which):

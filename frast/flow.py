@@ -31,16 +31,16 @@ ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
 ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "sims_remeasure", "held",
-       "codes", "rate", "power_up", "tolerance", "order", "stress", "figures", "remeasure", "rate_remeasure", "keys",
-       "unmet", "damages")
-HELD_STAGES = ("held", "codes", "rate", "power_up", "tolerance", "order", "stress", "figures", "remeasure",
-               "rate_remeasure", "keys", "unmet")
+       "codes", "rate", "power_up", "tolerance", "levels", "order", "stress", "figures", "remeasure",
+       "rate_remeasure", "keys", "unmet", "damages")
+HELD_STAGES = ("held", "codes", "rate", "power_up", "tolerance", "levels", "order", "stress", "figures",
+               "remeasure", "rate_remeasure", "keys", "unmet")
 # The sweeps whose runs give a held-state cell's figures: how each is
 # planned (held.plan_*) and what its progress lines call it.
 SWEEP_PLANS = {"held": held.plan_held, "codes": held.plan_codes, "power_up": held.plan_power_up,
-               "tolerance": held.plan_tolerance}
+               "tolerance": held.plan_tolerance, "levels": held.plan_levels}
 SWEEP_WHAT = {"held": "held-state bench", "codes": "code bench", "power_up": "power-up",
-              "tolerance": "supply tolerances"}
+              "tolerance": "supply tolerances", "levels": "output levels at the VDDIO tolerances"}
 # the target of a stop figure's row: its runs simulated to their end
 STOP_TARGET = "every run to its end"
 # `make` runs every sweep ("run"); CI checks their keys and simulates the fixed list ("check")
@@ -54,9 +54,11 @@ def stages_of(mod):
     the power-up bench where it says how its inputs follow the supplies
     (power_up); the supply tolerances where it names the loads of its
     held-state bench (HELD_LOADS: a stage); the data rate as a toggle where
-    it says how to search for it (RATE_BOUNDS, with its code states)."""
+    it says how to search for it (RATE_BOUNDS, with its code states); the
+    levels sweep where its outputs have target levels (LEVEL_PINS)."""
     rate_search = hasattr(mod, "code_states") and hasattr(mod, "RATE_BOUNDS")
     extra = {"power_up": hasattr(mod, "power_up"), "tolerance": hasattr(mod, "HELD_LOADS"),
+             "levels": hasattr(mod, "LEVEL_PINS"),
              "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION"),
              "rate": rate_search, "rate_remeasure": rate_search}
     return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
@@ -312,6 +314,13 @@ class Stages(Steps):
         return self._sweep("tolerance")
 
     @stage
+    def levels(self):
+        """Every held state held at each VDDIO mode's tolerances, every MOS
+        corner and temperature (held.plan_levels): its outputs' levels
+        (LEVEL_PINS) against their targets."""
+        return self._sweep("levels")
+
+    @stage
     def rate(self):
         """The data rate as a toggle (signoff.rate), {point: rate.Found}:
         `make` bisects every point (rate.points()) and simulates its bit
@@ -392,8 +401,15 @@ class Stages(Steps):
 
     def gates(self, regen):
         """{figure key: (limit, unit)} of the cell's own gates (its module's
-        gates(): a stage's slew at the typical corner, its compensated spread)."""
-        return self.mod.gates(regen) if hasattr(self.mod, "gates") else {}
+        gates(): a stage's slew at the typical corner, its compensated
+        spread) and, for a cell with LEVEL_PINS, each output's level in each
+        held state and VDDIO mode within levels.tolerance of its target."""
+        out = dict(self.mod.gates(regen)) if hasattr(self.mod, "gates") else {}
+        if self.has("levels"):
+            tol = spec.value("levels.tolerance")
+            out.update({figures.level_key(p, s, m): (tol, "V") for p in self.mod.LEVEL_PINS for s in self.mod.HELD
+                        for m in spec.value("supply.vddio_modes")})
+        return out
 
     def gated(self):
         """The runs whose stress and forward bias are gated: the held-state
@@ -414,6 +430,10 @@ class Stages(Steps):
         if self.has("tolerance"):
             for r in self.tolerance():
                 out.setdefault(f"VDDIO {r.mode:g} V, VDD {r.vdd:g} V", []).append(r)
+        if self.has("levels"):
+            # the held states at the VDDIO tolerances: reported, as the tolerances are
+            for r in self.levels():
+                out.setdefault(f"VDDIO {r.mode:g} V, held", []).append(r)
         return out
 
     @stage
@@ -465,6 +485,8 @@ class Stages(Steps):
         regen.update(figures.collect_stops(self.results_by_run().values()))
         if self.has("codes"):
             regen.update(figures.collect_codes(self.codes(), spreads=self.sweeps == "run"))
+        if self.has("levels"):
+            regen.update(figures.collect_levels(self.mod, list(self.held()) + list(self.levels()), held.mode_of))
         diff = []
         if self.has("rate"):
             # a rate is its bit time where the toggle passes there and fails

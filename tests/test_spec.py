@@ -19,6 +19,7 @@ MISSION = {
     "stress.forward_limit": 0.3,
     "swing.high": 0.9,
     "swing.low": 0.1,
+    "levels.tolerance": 0.1,
     "pvt.mos_corners": ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
     "pvt.temperatures": [-40, 27, 125],
     "pvt.nominal_temperature": 27,

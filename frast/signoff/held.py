@@ -74,6 +74,11 @@ def _inputs(mod, state):
     return {**mod.BIAS, **{k: v for k, v in s.items() if k != mod.OUTPUT}}
 
 
+def bits(mod, state):
+    """{input: logic level} of a held state (its bias inputs at theirs)."""
+    return {k: int(v) for k, v in _inputs(mod, state).items()}
+
+
 def _pad_level(cell, mod, state):
     """PAD's logic level in a held state, and whether the outside driver holds it."""
     held = mod.HELD[state].get(mod.OUTPUT)
@@ -126,6 +131,10 @@ def transitions(cell, mod=None):
     t0 = spec.value("bench.lead_steps") * step
     gap = spec.value("bench.bbm_steps") * step
     out = []
+    if len(mod.HELD) == 1:
+        # a cell with one held state (a generator without inputs): its
+        # bench is that state held at every point (hold())
+        out.append(hold(cell, mod, next(iter(mod.HELD))))
     for a in mod.HELD:
         for b in mod.HELD:
             if a == b:
@@ -141,6 +150,17 @@ def transitions(cell, mod=None):
     if getattr(mod, "PATTERN", None):
         out += [pattern(cell, mod, a, part=k) for k in range(len(pattern_parts(mod))) for a in mod.HELD]
     return out
+
+
+def hold(cell, mod, state):
+    """State `state` held, nothing changed: from its operating point for
+    bench.lead_steps + bench.hold_steps steps ("<state>><state>")."""
+    step = spec.value("bench.step")
+    t0 = spec.value("bench.lead_steps") * step
+    la, ext = _pad_level(cell, mod, state)
+    return Transition(name=f"{state}>{state}", start=state, end=state,
+                      begin={**_inputs(mod, state), EXT: int(la), EXT_ON: int(ext)}, events=[], make=None,
+                      t_first=t0, t_end=t0 + spec.value("bench.hold_steps") * step, level_start=la, level_end=la)
 
 
 def pattern_parts(mod):
@@ -328,6 +348,7 @@ class HeldResult:
     currents: dict = field(default_factory=dict)  # source -> A drawn from it in the start state
                                                   # (every supply but IOVDD and ground, every bias input)
     forward: dict = field(default_factory=dict)  # (device or well, junction) -> largest forward V
+    levels: dict = field(default_factory=dict)   # output -> V at the run's end (a cell with LEVEL_PINS)
     case: Path = None
     load: float = None                   # F on PAD (held_loads())
     vdd: float = None                    # V: the core supply where it is not the spec's (tolerances)
@@ -368,7 +389,7 @@ def _probes(cell, netlist):
     mod = cells.module(cell)
     fingers, well_list = finger_map(cell, netlist), wells(cell, netlist)
     nodes = sorted({n for _, _, t in fingers for n in t.values()} | {mod.OUTPUT, *mod.INPUTS}
-                   | {n for w in well_list for n in w[2:]})
+                   | set(getattr(mod, "LEVEL_PINS", ())) | {n for w in well_list for n in w[2:]})
     return fingers, well_list, nodes
 
 
@@ -417,7 +438,10 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
     res.failures += unsettled(wave, sorted({n for _, _, x in fingers for n in x.values()}),
                               tr.t_first, f"{tr.name}: hold of {tr.start}")
     for when, lvl, v in (("start", tr.level_start, pad[0]), ("end", tr.level_end, pad[-1])):
-        why = sim.level_problem(float(v), lvl, mode)
+        # an output at a bias level (not a logic swing) has its window
+        state = tr.start if when == "start" else tr.end
+        win = mod.window(mod.OUTPUT, lvl, mode, bits(mod, state)) if hasattr(mod, "window") else None
+        why = sim.level_problem(float(v), lvl, mode, win)
         if why:
             res.failures.append(f"{tr.name}: {mod.OUTPUT} at the {when} (state "
                                 f"{tr.start if when == 'start' else tr.end}) {why}")
@@ -429,6 +453,7 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
     res.leakage = float(-i_dd[0])
     res.currents = {p: float(-wave[f"i(v{p.lower()})"][0]) for p in sources(mod)}
     res.forward = forward_of(cell, fingers, well_list, wave)
+    res.levels = {p: float(wave[f"v({p.lower()})"][-1]) for p in getattr(mod, "LEVEL_PINS", ())}
     res.kind = tr.kind
     if res.kind:
         rising = res.kind == "rise"
@@ -563,6 +588,35 @@ def plan_tolerance(cell, netlist):
     return [_planned("tolerance", cell, netlist, m, c, t, tr, ld, v,
                      f"{_point(m, c, t, v)}_{tr.name.replace('>', '-')}", f"{_point(m, c, t, v)}_from_{tr.start}")
             for m, v, c, t in tolerance_points() for tr in trs]
+
+
+def level_points():
+    """(VDDIO, its mode) of the levels sweep: each VDDIO mode
+    supply.tolerance below and above (the mode itself is the held-state
+    bench's), VDD at its level."""
+    tol = spec.value("supply.tolerance")
+    return [(round(m * a, 6), m) for m in spec.value("supply.vddio_modes") for a in (1 - tol, 1 + tol)]
+
+
+def mode_of(vddio):
+    """The VDDIO mode a VDDIO level belongs to: the nearest."""
+    return min(spec.value("supply.vddio_modes"), key=lambda m: abs(m - vddio))
+
+
+def plan_levels(cell, netlist):
+    """A cell with LEVEL_PINS (outputs at levels with a target): every held
+    state held (hold()) at each level_points() VDDIO, every MOS corner and
+    temperature, at the light load; one group a state and point."""
+    mod = cells.module(cell)
+    ld = held_loads(mod)[0]
+    out = []
+    for v, _ in level_points():
+        for c in spec.value("pvt.mos_corners"):
+            for t in spec.value("pvt.temperatures"):
+                for a in mod.HELD:
+                    name = f"{_point(v, c, t)}_{a}-{a}"
+                    out.append(_planned("levels", cell, netlist, v, c, t, hold(cell, mod, a), ld, None, name, name))
+    return out
 
 
 def power_up_points():
@@ -775,6 +829,8 @@ def value_of(r, measure):
         return r.forward[tuple(rest)]
     if kind == "current":
         return r.currents[rest[0]]
+    if kind == "level":
+        return r.levels[rest[0]]
     return getattr(r, kind)
 
 

@@ -95,7 +95,7 @@ def _source(name, node, start, changes, edge):
 def deck(case, measures):
     """The plain deck for one case and a list of measures:
     ('stress', device, pair), ('forward', device or well, junction),
-    ('delay',), ('slew',), ('energy',), ('peak',), ('leakage',), ('current', pin),
+    ('delay',), ('slew',), ('energy',), ('peak',), ('leakage',), ('current', pin), ('level', pin),
     ('stop',) (the last time reached, where ngspice gives up before the end)."""
     cell, mode = case["cell"], case["mode"]
     mod = cells.module(cell)
@@ -137,6 +137,9 @@ def deck(case, measures):
     lines += [f"S1 {mod.OUTPUT.lower()} outlvl outctl 0 outsw",
               f".model outsw sw vt=0.5 vh=0.1 ron={spec.value('bench.outside_driver_r')} roff=1e12",
               f"Cpad {mod.OUTPUT.lower()} 0 {case['load']}",
+              # the cell's other outputs at the loads its module states
+              *[f"Cout_{pin.lower()} {pin.lower()} 0 {c}" for pin, c in getattr(mod, "LOADS", {}).items()
+                if pin != mod.OUTPUT],
               ".control",
               f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
               "set num_threads=1",
@@ -189,6 +192,9 @@ def deck(case, measures):
                 lines.append(f"if {tag}_f > {tag}")
                 lines.append(f"let {tag} = {tag}_f")
                 lines.append("end")
+        elif m[0] == "level":
+            # an output's level where the run ends
+            lines.append(f"meas tran {tag} FIND v({m[1].lower()}) AT={case['t_end']}")
         elif m[0] == "peak":
             # the largest current drawn from IOVDD: its source's current is negative then
             lines.append(f"meas tran {tag}_i MIN i(viovdd) FROM={case['t_first']} TO={case['t_end']}")

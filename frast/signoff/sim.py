@@ -212,7 +212,8 @@ def deck_head(cell, netlist, mode, corner, temp, title, load=None, vdd=None):
         if vdd is not None and v == spec.value("supply.vdd"):
             v = vdd
         lines.append(f"V{net} {net} 0 {mode if v == 'vddio' else v}")
-    for net, c in ({mod.OUTPUT: load} if load is not None else loads(mod)).items():
+    # a given load is the OUTPUT's; every other output keeps its LOADS
+    for net, c in ({**loads(mod), mod.OUTPUT: load} if load is not None else loads(mod)).items():
         lines.append(f"CLOAD_{net} {net} 0 {c:g}")
     return lines
 
