@@ -157,6 +157,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | rate_remeasure | the data rate by its independent deck: its verdict at the bench's bit time (pass) and 1 ps under (fail) and the slowest transition there, and (`make`) its own bisection, whose bit time must agree with the bench's; rows judged on its log (`frast/agreement.py`) | `frast/signoff/rate_deck.py` |
 | power_up | a cell that says how its inputs follow the supplies (`power_up()`): at the highest VDDIO, every corner and temperature, each supply first, each ramp of `supply.power_up_ramps` (the step: the ramp over `bench.power_up_steps`, where longer than the bench's); the order the pad requires (`supply.power_up_first`) is gated with the held-state bench, the other reported | `frast/signoff/held.py` |
 | tolerance | VDDIO and VDD each `supply.tolerance` above and below, every held-state edge at the spec's tolerance points, the light load: reported (the largest pair and forward bias of each supply corner, re-measured) | `frast/signoff/held.py` |
+| levels | a generator whose outputs have target levels (`LEVEL_PINS`, the module's `target(pin, state, vddio, vdd)`): every held state held (`held.hold`; a cell of one held state is benched that way at every point) at each VDDIO mode `supply.tolerance` below and above, every MOS corner and temperature, the light load; with the held-state bench at the mode itself, each output's largest distance from its target per state and mode is a figure (`level <pin> <state> <mode>V`, re-measured by the independent deck at the run's end) gated at `levels.tolerance` (0.1 V); its stress reported, as the supply tolerances' is | `frast/signoff/held.py`, `frast/figures.py` |
 | order | the held-state bench at one point (the highest VDDIO, the typical corner, the nominal temperature), every transition, on the extracted netlist shuffled (`pex.shuffled`, a fixed seed); every figure within the re-measure tolerances of the bench's (run by `make`; CI reads its verdict in the record) | `frast/flow.py`, `frast/signoff/held.py` |
 | stress | over the held-state bench, its data pattern and the power-up in the required order: largest \|V\| of each terminal pair of each device, D and S named by the schematic; gate oxide above the limit always fails; the largest forward bias of every junction (each MOS drain and source into its well, each isolated p-well into its ring, each well into the substrate) against `stress.forward_limit` | `frast/flow.py` |
 | figures | stress and forward-bias maxima, the timing of every edge the stage drives (delay, 10-90 % slew, IOVDD energy per edge), and the IOVDD leakage and bias-input currents of every held state, each naming its run and measure; `make` writes them into `figures.json` with the record's key; CI holds the fixed list's to the committed ones (1 % or the unit's floor), and every run a committed figure names must be a run of its sweep | `frast/figures.py` |
