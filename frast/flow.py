@@ -918,7 +918,11 @@ def damage_cases(st):
                 damage.text_copy(lef_path, d / "direction.lef", f"DIRECTION {old}", f"DIRECTION {new}"),
                 cell, d / "direction"))
     if getattr(st.mod, "HELD", None):
-        cases.update(held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches))
+        # first in the fan-out: the copies that extract and simulate again
+        # are the longest chain of the cell's damages, so they take a thread
+        # at once rather than after the LVS runs queued before them
+        held_cases = held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches)
+        cases = {**held_cases, **cases}
     return dict(zip(cases, runner.fanout(lambda fn: fn(), cases.values())))
 
 
