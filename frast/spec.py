@@ -57,6 +57,24 @@ def within(measured, reference, unit, kind="committed", path=SPEC):
     return abs(measured - reference) <= max(rel * abs(reference), floor)
 
 
+def vg2_target(vddio, vdd):
+    """VG2's target at these supplies, the spec's [vg2] law: max(0, VDDIO - VDD)."""
+    return max(0.0, vddio - vdd)
+
+
+def vg2_sweep(path=SPEC):
+    """The VDDIO levels (V) of VG2's DC sweep: vg2.vddio_range from its
+    first value to its last in steps of vg2.sweep_step, both ends included."""
+    lo, hi = value("vg2.vddio_range", path)
+    step = value("vg2.sweep_step", path)
+    if not (step > 0 and hi > lo):
+        raise SpecError(f"vg2: the range {lo}..{hi} V in steps of {step} V is empty")
+    n = round((hi - lo) / step)
+    if abs(lo + n * step - hi) > 1e-9:
+        raise SpecError(f"vg2: {step} V does not divide the range {lo}..{hi} V")
+    return [round(lo + i * step, 6) for i in range(n + 1)]
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: python3 -m frast.spec <dotted.key>")

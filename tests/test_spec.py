@@ -20,6 +20,8 @@ MISSION = {
     "swing.high": 0.9,
     "swing.low": 0.1,
     "levels.tolerance": 0.1,
+    "vg2.vddio_range": [1.08, 2.64],
+    "vg2.sweep_step": 0.01,
     "pvt.mos_corners": ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
     "pvt.temperatures": [-40, 27, 125],
     "pvt.nominal_temperature": 27,
@@ -152,6 +154,9 @@ def test_a_changed_number_is_caught(tmp_path):
     ("outside_driver_r = 50", "outside_driver_r = 50.0", "bench.outside_driver_r"),
     ("goal_minutes = [40, 12]", "goal_minutes = [40, 13]", "ci.goal_minutes"),
     ("cores = [2, 8]", "cores = [2, 4]", "ci.cores"),
+    ("vddio_range = [1.08, 2.64]", "vddio_range = [1.08, 2.4]", "vg2.vddio_range"),
+    ("vddio_range = [1.08, 2.64]", "vddio_range = [1.2, 2.64]", "vg2.vddio_range"),
+    ("sweep_step = 0.01", "sweep_step = 0.02", "vg2.sweep_step"),
 ])
 def test_each_value_changed_alone_is_caught(tmp_path, old, new, key):
     got = mismatches(_edited(tmp_path, old, new))
@@ -207,3 +212,25 @@ def test_spec_errors_are_clear(tmp_path):
         spec.value("stress.limit", bad)
     with pytest.raises(spec.SpecError, match="no spec file"):
         spec.value("stress.limit", tmp_path / "missing.toml")
+
+
+def test_vg2_target_is_vddio_minus_vdd_and_never_below_zero():
+    # the law over the whole range, the 1 x VDD band's top included (no band
+    # switch: at VDDIO 1.32 V VG2 is 0.12 V, not 0)
+    vdd = spec.value("supply.vdd")
+    assert spec.vg2_target(1.08, vdd) == 0.0
+    assert spec.vg2_target(1.2, vdd) == 0.0
+    assert spec.vg2_target(1.32, vdd) == pytest.approx(0.12)
+    assert spec.vg2_target(2.4, vdd) == pytest.approx(1.2)
+    assert spec.vg2_target(2.64, vdd) == pytest.approx(1.44)
+    assert spec.vg2_target(2.4, 1.32) == pytest.approx(1.08)
+
+
+def test_vg2_sweep_spans_the_range_in_its_steps(tmp_path):
+    pts = spec.vg2_sweep()
+    assert pts[0] == 1.08 and pts[-1] == 2.64 and len(pts) == 157
+    assert all(abs(b - a - 0.01) < 1e-9 for a, b in zip(pts, pts[1:]))
+    with pytest.raises(spec.SpecError, match="does not divide"):
+        spec.vg2_sweep(_edited(tmp_path, "sweep_step = 0.01", "sweep_step = 0.07"))
+    with pytest.raises(spec.SpecError, match="is empty"):
+        spec.vg2_sweep(_edited(tmp_path, "vddio_range = [1.08, 2.64]", "vddio_range = [2.64, 1.08]"))

@@ -72,7 +72,7 @@ so does a row for one that is built, or for none.
 
 | key | target | measured | what |
 |---|---|---|---|
-| `build: frast_vg2det` | built | not built | cell: the Vg2 VDDIO detector: Vg2 at 0 for VDDIO = VDD and at VDD for VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-D, 2), Fig. 6) |
+| `build: frast_vg2det` | built | not built | cell: the Vg2 generator (the paper's VDDIO detector, 2×VDD output buffer paper, Section II-D, 2), Fig. 6): VG2 = max(0, VDDIO - VDD) within 0.1 V at every VDDIO from 1.08 to 2.64 V (spec [vg2]), no switch between the bands |
 | `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (2×VDD output buffer paper, Section II-D, 3), Fig. 7) |
 | `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (2×VDD output buffer paper, Section II-D, Fig. 5) |
 | `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-B, Fig. 3) |
