@@ -16,12 +16,12 @@ from pathlib import Path
 
 from . import spec
 from .assemblies.pvt import remeasure as detector_deck
-from .signoff import follow_deck, rate_deck
+from .signoff import dc_deck, follow_deck, rate_deck
 from .signoff import remeasure as held_deck
 
 # each deck's reader of its own log: {measure name: value}
 READERS = {"held": held_deck.read, "detector": detector_deck.read, "follow": follow_deck.read,
-           "rate": rate_deck.read}
+           "rate": rate_deck.read, "dc": dc_deck.read}
 
 
 @dataclass(frozen=True)

@@ -62,7 +62,9 @@ def metal1_spacing(gds, cell, out, net="IOVSS"):
     the gap is 10 nm under M1.b: the kit's DRC must flag it."""
     ly, top = _load(gds, cell)
     m1 = draw.li(ly, "Metal1")
-    rail = _net_polygon(ly, top, "Metal1", net)
+    # the lowest Metal1 of the net (its rail; on a cell whose net has no
+    # Metal1 label, the lowest Metal1 its labelled Metal2 lands on)
+    rail = min(_net_metal1(ly, top, net).each(), key=lambda p: p.bbox().bottom)
     region = db.Region(top.shapes(m1)).merged()
     others = region.not_interacting(db.Region(rail))
     rb = rail.bbox()
@@ -74,11 +76,25 @@ def metal1_spacing(gds, cell, out, net="IOVSS"):
     return _save(ly, top, out)
 
 
+def _net_metal1(ly, top, net):
+    """The Metal1 of `net` (a Region): the polygon under its
+    Metal1 label, or where the net is labelled on Metal2 alone (a pin on a
+    Metal2 spine, frast_vg2det), every Metal1 polygon a Via1 of that
+    Metal2 polygon lands on."""
+    try:
+        return db.Region(_net_polygon(ly, top, "Metal1", net))
+    except ValueError:
+        pass
+    m2 = db.Region(_net_polygon(ly, top, "Metal2", net))
+    vias = db.Region(top.shapes(draw.li(ly, "Via1"))).interacting(m2)
+    return db.Region(top.shapes(draw.li(ly, "Metal1"))).merged().interacting(vias)
+
+
 def remove_gate_contact(gds, cell, out, net="VG2"):
     """Delete the contact of one gate finger of `net` (that finger's only
     contact): the finger's gate floats and LVS must see it."""
     ly, top = _load(gds, cell)
-    bar = db.Region(_net_polygon(ly, top, "Metal1", net))
+    bar = _net_metal1(ly, top, net)
     poly = db.Region(top.shapes(draw.li(ly, "GatPoly"))).merged().interacting(bar)
     cont = top.shapes(draw.li(ly, "Cont"))
     hits = sorted([s for s in cont.each() if not poly.interacting(db.Region(s.polygon)).is_empty()],

@@ -23,14 +23,15 @@ from pathlib import Path
 from . import (agreement, assemblies, build, cells, cost, damage, deliverables, figures, floorplan, kit,
                report, runner, spec, unmet)
 from . import record as recordmod
-from .signoff import drc, follow_deck, held, lef, lvs, pex, rate, rate_deck, remeasure, sim, unique
+from .signoff import dc_deck, dcsweep, drc, follow_deck, held, lef, lvs, pex, rate, rate_deck, remeasure, sim, unique
 from .steps import Steps, run_all, run_step, stage
 
 REPO = Path(__file__).resolve().parent.parent
 ARRAY_COUNT = 3
 # Every stage the main job runs, in order (each pulls in what it needs); the
 # held-state stages only for a cell that names its held states (HELD).
-ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "sims_remeasure", "held",
+ALL = ("derivation", "drc", "drc_array", "lvs", "lvs_array", "lef", "unique", "sims", "sims_remeasure",
+       "dc_sweep", "dc_remeasure", "held",
        "codes", "rate", "power_up", "tolerance", "levels", "order", "stress", "figures", "remeasure",
        "rate_remeasure", "keys", "unmet", "damages")
 HELD_STAGES = ("held", "codes", "rate", "power_up", "tolerance", "levels", "order", "stress", "figures",
@@ -55,10 +56,12 @@ def stages_of(mod):
     (power_up); the supply tolerances where it names the loads of its
     held-state bench (HELD_LOADS: a stage); the data rate as a toggle where
     it says how to search for it (RATE_BOUNDS, with its code states); the
-    levels sweep where its outputs have target levels (LEVEL_PINS)."""
+    levels sweep where its outputs have target levels (LEVEL_PINS); the DC
+    sweep where it declares one (DC_SWEEP: signoff.dcsweep)."""
     rate_search = hasattr(mod, "code_states") and hasattr(mod, "RATE_BOUNDS")
     extra = {"power_up": hasattr(mod, "power_up"), "tolerance": hasattr(mod, "HELD_LOADS"),
              "levels": hasattr(mod, "LEVEL_PINS"),
+             "dc_sweep": hasattr(mod, "DC_SWEEP"), "dc_remeasure": hasattr(mod, "DC_SWEEP"),
              "codes": hasattr(mod, "code_states"), "derivation": hasattr(mod, "DERIVATION"),
              "rate": rate_search, "rate_remeasure": rate_search}
     return tuple(s for s in ALL if (getattr(mod, "HELD", None) or s not in HELD_STAGES)
@@ -230,6 +233,40 @@ class Stages(Steps):
             m, c = mc
             return sim.run(self.cell, netlist, m, c, self.dir(f"sim_{m:g}V_{c}"))
         return dict(zip(runs, runner.fanout(one, runs)))
+
+    @stage
+    def dc_sweep(self):
+        """A generator's DC sweep (signoff.dcsweep): its output over VDDIO at
+        every MOS corner and temperature, simulated by `make` and CI alike
+        (15 runs of one .dc each); [dcsweep.DcResult]."""
+        return dcsweep.run_all(self.cell, self.pex(), self.dir("dc_sweep"))
+
+    @stage
+    def dc_remeasure(self):
+        """Every run of the DC sweep re-measured by its independent deck
+        (signoff.dc_deck): its worst distance from the target and each
+        supply's largest current in each mode's band, frast.agreement rows
+        on the deck's log."""
+        netlist, mod = self.pex(), self.mod
+
+        def one(r):
+            log = dc_deck.run(self.cell, netlist, r.corner, r.temp, self.dir("dc_remeasure") /
+                              dcsweep.run_name(r.corner, r.temp))
+            found = dc_deck.read(log)
+            rows = []
+            for name, m in dc_deck.measures(self.cell):
+                if r.failures:
+                    bench = None
+                elif m[0] == "worst":
+                    bench = dcsweep.run_worst(mod, r)[0]
+                else:
+                    bench = dcsweep.run_currents(r, m[1], m[2])
+                key = (f"{dcsweep.worst_key(mod)} {r.run}" if m[0] == "worst"
+                       else f"{dcsweep.current_key(m[1], m[2])} {r.run}")
+                rows.append(agreement.Row(key, bench, found.get(name), "v" if m[0] == "worst" else "a",
+                                          log, name, "dc"))
+            return rows
+        return [row for rows in runner.fanout(one, self.dc_sweep()) for row in rows]
 
     # ---- the sweeps ------------------------------------------------------
 
@@ -405,6 +442,9 @@ class Stages(Steps):
         spread) and, for a cell with LEVEL_PINS, each output's level in each
         held state and VDDIO mode within levels.tolerance of its target."""
         out = dict(self.mod.gates(regen)) if hasattr(self.mod, "gates") else {}
+        if self.has("dc_sweep"):
+            # the DC sweep's worst distance from the target, as a level's
+            out[dcsweep.worst_key(self.mod)] = (spec.value("levels.tolerance"), "V")
         if self.has("levels"):
             tol = spec.value("levels.tolerance")
             out.update({figures.level_key(p, s, m): (tol, "V") for p in self.mod.LEVEL_PINS for s in self.mod.HELD
@@ -488,6 +528,11 @@ class Stages(Steps):
         if self.has("levels"):
             regen.update(figures.collect_levels(self.mod, list(self.held()) + list(self.levels()), held.mode_of))
         diff = []
+        if self.has("dc_sweep"):
+            try:
+                regen.update(dcsweep.collect(self.mod, self.dc_sweep()))
+            except dcsweep.SweepError as e:
+                diff.append(f"DC sweep: {e}")
         if self.has("rate"):
             # a rate is its bit time where the toggle passes there and fails
             # 1 ps under (CI: the committed bit time proven by its two runs)
@@ -502,6 +547,11 @@ class Stages(Steps):
             regen["floorplan under rails"] = figures.figure(sum(under.values()), "um2")
             regen["floorplan outside the slot"] = figures.figure(
                 floorplan.outside(self.layout(), self.cell, at), "um2")
+            # a MIM's plates on a rail of its own net: allowed, reported (a
+            # cell with none has no such figure)
+            mim = floorplan.mim_on_rails(self.layout(), self.cell, at)
+            if mim > 0:
+                regen[floorplan.MIM_KEY] = figures.figure(mim, "um2")
         if self.sweeps == "check":
             ref = self.reference_figures()
             by_run = self.results_by_run()
@@ -529,6 +579,8 @@ class Stages(Steps):
         (a data rate: its runs are those at its bit time and 1 ps under)."""
         planned = {p.run for ps in self.plans().values() for p in ps}
         planned |= {r for pt, b in self.rate_bits(figs).items() for r in rate.runs_of(pt, b)}
+        if self.has("dc_sweep"):
+            planned |= {f"{dcsweep.SWEEP}/{dcsweep.run_name(c, t)}" for c, t in dcsweep.points()}
         return [(k, r) for k, f in figs.items() for r in figures.runs_of(f) if r not in planned]
 
     def remeasure_plan(self, figs):
@@ -718,6 +770,8 @@ class Stages(Steps):
         for (m, c), s in r.get("sims", {}).items():
             out += [f"sim {m:g} V {c}: {x}" for x in s.failures]
         out += agreement.failures(r.get("sims_remeasure", []))
+        out += [f"DC sweep: {x}" for d in r.get("dc_sweep", []) for x in d.failures]
+        out += agreement.failures(r.get("dc_remeasure", []))
         for name in SWEEP_PLANS:
             for h in r.get(name, []):
                 out += [f"{SWEEP_WHAT[name]} {where(h)}: {x}" for x in h.failures]
@@ -964,18 +1018,27 @@ def held_damage_cases(st, d, scaled_devices, limit_in_cell_file, unmet_catches):
 
 def remeasure_other_corner(st, d):
     """The independent deck must see the run it is given: the slowest
-    edge's case of every run simulated, re-measured at another corner (the
-    fast one, or the slow one for a run at the fast corner), must disagree
-    with the bench, as agreement.disagreement judges the deck's log (a
-    deck that gives no value raises: it does not count as caught)."""
-    r = max((x for x in st.results_by_run().values() if getattr(x, "delay", None)), key=lambda x: x.delay)
+    edge's case of every run simulated (a cell without edges, a generator:
+    the run drawing the most static current from IOVDD), re-measured at
+    another corner (the fast one, or the slow one for a run at the fast
+    corner), must disagree with the bench, as agreement.disagreement judges
+    the deck's log (a deck that gives no value raises: it does not count as
+    caught)."""
+    runs = list(st.results_by_run().values())
+    timed = [x for x in runs if getattr(x, "delay", None)]
+    if timed:
+        r = max(timed, key=lambda x: x.delay)
+        what, key, bench, unit = ("delay",), figures.edge_key("delay", r), r.delay, "s"
+    else:
+        r = max((x for x in runs if getattr(x, "leakage", None) is not None), key=lambda x: x.leakage)
+        what, key, bench, unit = ("leakage",), figures.state_key("leakage", r), r.leakage, "a"
     corners = spec.value("pvt.mos_corners")
     fast = [c for c in corners if c.endswith("ff")][0]
     other = fast if r.corner != fast else [c for c in corners if c.endswith("ss")][0]
     case = damage.text_copy(r.case, d / "other_corner" / "case.json", f'"corner": "{r.corner}"',
                             f'"corner": "{other}"')
-    log, [x] = remeasure.run(case, [("delay",)], d / "other_corner")
-    row = agreement.Row(figures.edge_key("delay", r), r.delay, x, "s", log, remeasure.measure_name(0), "held")
+    log, [x] = remeasure.run(case, [what], d / "other_corner")
+    row = agreement.Row(key, bench, x, unit, log, remeasure.measure_name(0), "held")
     return agreement.disagreement(row) is not None
 
 

@@ -130,10 +130,18 @@ def _static_table(st):
     currents (the bias circuits' current), in each held state."""
     regen, rem = st.results["figures"]["regenerated"], _remeasured(st)
     pins = list(held.sources(st.mod))
-    rows = ["| held state | VDDIO | corner | IOVDD leakage (nA) | "
-            + " | ".join(f"from {p} (nA)" for p in pins) + " |",
+    # the unit _pair shows a current in
+    u = SCALE["a"][1]
+    rows = [f"| held state | VDDIO | corner | IOVDD leakage ({u}) | "
+            + " | ".join(f"from {p} ({u})" for p in pins) + " |",
             "|---|---|---|---|" + "---|" * len(pins)]
-    shown = lambda k: _pair(rem[k]) if k in rem else str(regen.get(k, {}).get("value", "-"))
+    def shown(k):
+        if k in rem:
+            return _pair(rem[k])
+        f = regen.get(k)
+        if f is None:
+            return "-"
+        return f"{f['value'] * figures.UNITS[f['unit']][1] * SCALE['a'][0]:.{figures.DIGITS[u]}f}"
     for m, c, t in figures.timing_points():
         for state in st.mod.HELD:
             key = f"leakage {state} {m:g}V {c} {t:g}C"
@@ -320,6 +328,55 @@ def _reported_section(st):
     return out + [""]
 
 
+def _generator_section(st):
+    """A generator's levels (LEVEL_PINS), its DC sweep (DC_SWEEP) and its
+    floor plan in the pad slot (slot_place, without a codes section)."""
+    r, mod = st.results, st.mod
+    regen = r["figures"]["regenerated"]
+    gates = st.gates(regen)
+    out = []
+    keys = [k for k in sorted(regen) if k.startswith("level ") or k.startswith("dc sweep")]
+    if keys:
+        tol = spec.value("levels.tolerance")
+        out += ["## Levels and DC sweep (post-layout)", "",
+                "Each output's largest distance from its target (`target()`; VG2: spec `[vg2]`, max(0, VDDIO - "
+                f"VDD)) per held state and VDDIO mode over the held-state bench and the levels sweep (the mode and "
+                f"its tolerances, every MOS corner and temperature), and over the DC sweep "
+                f"(VDDIO {spec.vg2_sweep()[0]:g} to {spec.vg2_sweep()[-1]:g} V in steps of "
+                f"{spec.value('vg2.sweep_step'):g} V, every MOS corner and temperature), gated at {tol:g} V; "
+                "the DC sweep's largest static current from each supply over each mode's band, reported.", "",
+                "| figure | value | limit | run | verdict |", "|---|---|---|---|---|"]
+        for k in keys:
+            f = regen[k]
+            lim = gates.get(k)
+            verdict = ("met" if f["value"] <= lim[0] else "UNMET") if lim else "reported"
+            out.append(f"| `{k}` | {f['value']} {f['unit']} | {f'{lim[0]:g} {lim[1]}' if lim else '-'} | "
+                       f"{f.get('run', '-')} | {verdict} |")
+        rows = r.get("dc_remeasure", [])
+        if rows:
+            bad = agreement.failures(rows)
+            worst = max((abs(x.bench - x.independent) for x in rows
+                         if x.unit == "v" and x.bench is not None and x.independent is not None), default=None)
+            out += ["", f"The DC sweep's independent deck (`frast/signoff/dc_deck.py`, `meas dc` on the law written "
+                    f"anew) re-measured {len({x.log for x in rows})} runs, {len(rows)} values: "
+                    + ("all agree" if not bad else f"**{len(bad)} disagree**")
+                    + (f"; the worst distance differs by at most {worst * 1e3:.2f} mV." if worst is not None else ".")]
+        out.append("")
+    if hasattr(mod, "slot_place") and "codes" not in r:
+        w, h = _area(r["layout"], st.cell)
+        sw, sh, _ = floorplan.slot()
+        at = mod.slot_place(w)
+        under = floorplan.under_rails(r["layout"], st.cell, at)
+        out += ["## Floor plan in the pad slot", "",
+                f"Placed at x {at[0]:g}, y {at[1]:g} um of the {sw:g} x {sh:g} um slot (`slot_place`): "
+                f"{floorplan.fits(r['layout'], st.cell, at) or 'inside the slot'}. Its own area on each rail layer "
+                "under a rail of that layer, but a MIM's plates on a rail of its own net (`floorplan MIM on rail "
+                f"bands`: {floorplan.mim_on_rails(r['layout'], st.cell, at):.2f} um2):", "",
+                "| layer | area under the rails (um2) |", "|---|---|",
+                *[f"| {layer} | {a:.2f} |" for layer, a in under.items()], ""]
+    return out
+
+
 def _held_section(st):
     r, mod = st.results, st.mod
     step = spec.value("bench.step")
@@ -345,7 +402,7 @@ def _held_section(st):
         "Delay from the 50 % point of the input that turns the path on to PAD's 50 %. Energy: drawn from "
         "IOVDD from the edge's first input change to the end of its hold.",
         "",
-        *_edge_table(st),
+        *(_edge_table(st) if any(x.kind for x in h_runs) else ["None: no held state of this cell drives an edge."]),
         "",
         "### Static currents in each held state (its operating point; bench / independent)",
         "",
@@ -365,6 +422,7 @@ def _held_section(st):
     ]
     if "codes" in r:
         out += _codes_section(st)
+    out += _generator_section(st)
     out += _reported_section(st)
     if getattr(mod, "BASELINE", None):
         out += ["## Cost against the stage it replaces", "", *_cost_table(st), ""]

@@ -7,23 +7,24 @@ import ast
 import pytest
 
 from frast import agreement, cells, figures, flow, model, spec
-from frast.signoff import held, sim
+from frast.signoff import dcsweep, held, sim
 
 pytestmark = pytest.mark.signoff
 
 CELLS = cells.names()
 
 
-def _names_held(cell):
-    """Whether a cell's module names its held states, read without importing
+def _names_held(cell, name="HELD"):
+    """Whether a cell's module names its held states (or another name), read without importing
     it (a module may read the kit's rules when imported, and a missing kit
     must fail the tests with nokit, not their collection)."""
     tree = ast.parse((cells.folder(cell) / "cell.py").read_text())
-    return any(isinstance(n, ast.Assign) and any(getattr(t, "id", None) == "HELD" for t in n.targets)
+    return any(isinstance(n, ast.Assign) and any(getattr(t, "id", None) == name for t in n.targets)
                for n in tree.body)
 
 
 HELD_CELLS = [c for c in CELLS if _names_held(c)]
+DC_CELLS = [c for c in CELLS if _names_held(c, "DC_SWEEP")]
 
 
 @pytest.fixture(params=CELLS)
@@ -208,6 +209,31 @@ def test_independent_remeasure_agrees(hst):
     assert bad == [], "\n".join(bad)
 
 
+@pytest.fixture(params=DC_CELLS)
+def dst(request, stages):
+    return stages(request.param)
+
+
+def test_dc_sweep_covers_every_point_and_gives_the_committed_figures(dst):
+    """The DC sweep (signoff.dcsweep) runs every MOS corner and temperature
+    over every point of spec.vg2_sweep(), and its figures (the gated worst
+    distance, the reported currents) are the committed ones."""
+    runs = dst.dc_sweep()
+    assert {(r.corner, r.temp) for r in runs} == set(dcsweep.points())
+    assert all(r.vddio == spec.vg2_sweep() for r in runs), [r.failures for r in runs]
+    ref = dst.reference_figures()
+    regen = dst.figures()["regenerated"]
+    keys = [k for k in ref if k.startswith("dc sweep")]
+    assert dcsweep.worst_key(dst.mod) in keys and len(keys) == 1 + 2 * len(spec.value("supply.vddio_modes"))
+    assert figures.compare({k: ref[k] for k in keys}, {k: regen[k] for k in keys}) == []
+
+
+def test_dc_sweep_agrees_with_its_independent_deck(dst):
+    rows = dst.dc_remeasure()
+    assert len(rows) == len(dcsweep.points()) * (1 + 2 * len(spec.value("supply.vddio_modes")))
+    assert agreement.failures(rows) == []
+
+
 def test_unmet_list_matches_the_measurements(hst):
     assert hst.unmet() == [], "\n".join(hst.unmet())
 
@@ -289,6 +315,17 @@ DAMAGES["frast_pvtbias"] = SPINE + lvs_alone("VREF", "VSS") + [
     "LEF pin VREF moved off its shape (LEF check)",
     "NWell VREF widened to the right edge (array LVS)",
     "VREF given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+]
+
+
+DAMAGES["frast_vg2det"] = SPINE + HELD_DAMAGES + lvs_alone("VG2", "IOVSS") + [
+    # the mission's fault: VG2's only contact (MNBC2's gate) removed
+    "only contact of a VG2 gate finger removed (LVS)",
+    "inner-node labels H and U swapped (LVS names)",
+    "inner node KC cut (LVS)",
+    "isolated p-well NC: its only tap removed (LVS)",
+    "LEF pin VG2 moved off its shape (LEF check)",
+    "VG2 given DIRECTION INPUT, LEF re-committed (LEF attributes)",
 ]
 
 

@@ -220,7 +220,8 @@ def run(cell, netlist, printed, mode, corner, temp, run_dir, at=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     text = deck(cell, netlist, printed, mode, corner, temp, at)
-    if "\ntran " in text:
-        text = start(netlist, text, run_dir)
+    # a transient or a bias cell's operating point alike (start() leaves a
+    # deck without isolated wells as it is)
+    text = start(netlist, text, run_dir)
     (run_dir / DECK).write_text(text)
     return runner.run(["ngspice", "-b", DECK], run_dir, LOG).log

@@ -242,7 +242,9 @@ def start(netlist, text, run_dir):
         return text
     (run_dir / "no_isolbox.spice").write_text("\n".join(kept) + "\n")
     op = text.replace(f".include {netlist}", f".include {run_dir / 'no_isolbox.spice'}")
-    op = op[:re.search(r"^tran ", op, re.M).start()] + "op\nprint all\nquit\n.endc\n.end\n"
+    # the analysis (a transient, a DC sweep: dc_deck, or a bias cell's
+    # operating point: follow_deck) replaced by an op of its own
+    op = op[:re.search(r"^(tran |dc |op$)", op, re.M).start()] + "op\nprint all\nquit\n.endc\n.end\n"
     (run_dir / "start.spice").write_text(op)
     found = re.findall(r"^(\S+) = (\S+)$", _ngspice(run_dir, "start.spice").read_text(), re.M)
     sets = [f".nodeset v({n})={v}" for n, v in found if "#" not in n and "(" not in n]
@@ -260,7 +262,14 @@ def read(log):
     """{measure name: value} of every `REMEASURE <measure> <value>` line the
     deck echoed into its log; a measure ngspice could not evaluate echoes no
     number and is absent."""
-    found = re.findall(r"^REMEASURE (m\d+) (\S+)", Path(log).read_text(errors="replace"), re.M)
+    return echoed(log, "REMEASURE")
+
+
+def echoed(log, word):
+    """{measure name: value} of every `<word> m<k> <value>` line an
+    independent deck echoed into its log (this one's, dc_deck's); a value
+    that is no number is absent."""
+    found = re.findall(rf"^{word} (m\d+) (\S+)", Path(log).read_text(errors="replace"), re.M)
     out = {}
     for name, text in found:
         try:

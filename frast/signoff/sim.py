@@ -540,7 +540,12 @@ def run_levels(cell, netlist, mode, corner, run_dir, temp):
     lines += [".control", f"pre_osdi {kit.path('libs.tech/ngspice/osdi/psp103.osdi')}",
               "set num_threads=1", "op", "print " + " ".join(f"v({o})" for o in outs),
               "quit", ".endc", ".end"]
-    (run_dir / "bench.spice").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    # with isolated wells, from beside the point without their diodes (op_hint)
+    hint = op_hint(text, run_dir)
+    if hint:
+        text = text.replace("\n.control\n", "\n" + "\n".join(hint) + "\n.control\n", 1)
+    (run_dir / "bench.spice").write_text(text)
     r = runner.run(["ngspice", "-b", "bench.spice"], run_dir, "ngspice.log")
     res = SimResult(mode, corner, temp, vectors=1, seconds=r.seconds)
     for o in outs:

@@ -478,18 +478,15 @@ def window(pin, level, vddio, inputs):
 def gates(figs):
     """The cell's own gates: none of it outside the slot, none of its Metal3
     to TopMetal2 under the slot's rails but its MIM's plates on the iovss
-    rail (reported as 'floorplan MIM on rail bands'), and VG2's DC sweep
-    (frast.signoff.dcsweep) within levels.tolerance of its target."""
-    out = {"floorplan under rails": (0.0, "um2"), "floorplan outside the slot": (0.0, "um2")}
-    out[DC_KEY] = (spec.value("levels.tolerance"), "V")
-    return out
+    rail (reported as 'floorplan MIM on rail bands').  (VG2's DC sweep is
+    gated by the flow for every cell with a DC_SWEEP.)"""
+    return {"floorplan under rails": (0.0, "um2"), "floorplan outside the slot": (0.0, "um2")}
 
 
 # VG2's DC sweep: VDDIO over spec.vg2_sweep() at every MOS corner and
 # temperature (frast.signoff.dcsweep); its worst distance from the target
 # is gated, its static currents in each mode reported.
 DC_SWEEP = {"pin": "VG2", "supply": "IOVDD", "currents": ("IOVDD", "VDD")}
-DC_KEY = "dc sweep VG2: worst |VG2 - target|"
 
 # The nets its damaged copies hit (flow.damage_cases).  VG2's only contact
 # on MNBC2's gate: the mission's fault (deliverables.toml).

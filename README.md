@@ -14,6 +14,7 @@ A cell counts only when it is clean in the kit's own DRC and LVS, works after ex
 | `frast_ndly`, `frast_ndly2` | the N-PVT variation detector's N-Delay Cells 1 and 2: a high-skew inverter (a long, narrow nMOS stack against an always-on pMOS fight stack), its MIM (C_N1, C_N2), a comparator against VN and an output inverter |
 | `frast_pdly`, `frast_pdly2` | the P-PVT variation detector's P-Delay Cells 1 and 2: the low-skew mirror (C_P1, C_P2), comparing against VP |
 | `frast_pvtbias` | the detectors' bias: two diode-connected pMOS, each bulk on its own source, VREF = VDD/2 (one instance gives VN, one VP) |
+| `frast_vg2det` | the Vg2 generator: VG2 = max(0, VDDIO - VDD) (spec `[vg2]`) by a current-comparison regulator, with its decoupling (MCDEC to IOVDD, CDECS on the iovss rail's Metal5), drawn in its band of the pad slot |
 
 The driving stage's three paths differ only in their strength (the paper's Section II-C weights them: path a always on, b and c added at the typical and slow corners), so they are three cells drawn by one drawing, `frast/cells/frast_drvstage/slice.py`, with the path as its parameter; each path's strength, in units of the first slice's stack, is in `frast/cells/frast_drvstage/paths.toml` (written by its derivation, `python3 -m frast.cells.frast_drvstage.derive`), drawn as 4 x strength / S fingers of S = 2 times the first slice's widths, so the three stacks are equally tall and share the frame's tracks (`frast/frame.py`).
 
@@ -64,6 +65,12 @@ The trackers: the derivation's hold MIMs keep GN3 still while PAD falls fast, an
 Its sign-off adds to every cell's: the held-state bench at both loads and the data pattern at the spec's rate (`rate.bits_per_s`) from every held state (`PATTERN`: every ordered triple of the four drive states PU, PD, PU1, PD1, a state repeated included, so every ordered pair too, in the shortest sequence that holds them, a de Bruijn sequence of order 3 derived from the held states, 66 bits run as 8 runs of 10 bits overlapping by two; every pair alone found less than the ten-bit pattern before, `studies/pattern_order/`); the code bench (each corner's code and every path, at the stated load); the power-up bench (each supply first, ramps of 10 ns and 10 us; VDD first is the order the pad requires, `supply.power_up_first`: with VDDIO up and VDD at 0, V09 and GN3 sit at 0 and gate oxides see VDDIO, so the other order is reported with the protection it would need); the supply tolerances (reported); the data rate as a simulated toggle (below); and the gates: at the typical corner with its code, the data rate the toggle reaches at least the spec's (`rate.bits_per_s`: its shortest bit time no longer than one over the rate) and each edge's slew within the reference pad's, the compensated spread over the corners no larger than the uncompensated, and nothing of the stage on Metal3 to TopMetal2 under the pad slot's rails (`frast/floorplan.py` reads the rails from the kit's sg13g2_io LEF). `reports/frast_drvstage.md` holds the tables: per corner and code, delay, slew, IOVDD peak current and energy beside the reference pad; the spreads; the data rate at mos_tt and mos_ss, with the code and with every path, bench and independent deck, beside the derivation's prediction; the floor plan against the slot; the reported scenarios.
 
 The data rate is what the mission defines (spec `[rate]`: the highest toggle rate at which PAD goes 10 % to 90 % within half a bit), simulated on the extracted stage (`frast/signoff/rate.py`): at the stated load and the nominal temperature, at mos_tt and mos_ss, both VDDIO modes, with the corner's code and with every path on, a toggle of `TOGGLE_BITS` bits from PAD settled low (each change break before make from its bit's start) passes where every transition crosses 10 % and then 90 % of VDDIO (a fall 90 % then 10 %) within its bit, the two at most half a bit apart. The shortest passing bit time is bisected between `RATE_BOUNDS` (1024 and 3072 ps: the shorter must fail, the longer pass, else the search is an error) in `RATE_STEPS` = 12 halvings, a resolution of 0.5 ps; the figure (`toggle bit <VDDIO>V <corner> 27C 5.25pF code|all`, ps) names the run at it, which must pass, and the run 1 ps under it, which must fail. The independent deck (`frast/signoff/rate_deck.py`: the held-state re-measure's circuit and sources, `meas ... WHEN` crossings per bit and its verdict judged in ngspice) bisects alone and its bit time must agree with the bench's within the re-measure tolerance; at the bench's bit time it must pass, 1 ps under fail. At 2.4 V every rise of a toggle after the first is 11.5 to 14.9 ps slower than the first, from a settled state, so the toggle's rate is below the derivation's prediction (one over twice the slower settled edge's slew of the code bench), which the report keeps beside it; at 1.2 V the later rises are faster and the first, settled rise sets the rate, as the prediction has it. With 16 bits instead of 8 the slowest transition moves by at most 0.1 ps, less than half the search's step (`studies/toggle_bits/`).
+
+## The Vg2 generator in the pad slot (`frast/cells/frast_vg2det/`)
+
+Paper: 2×VDD output buffer paper, Section II-D 2), Fig. 6 (a VDDIO detector). The schematic-level study (`studies/vg2det/`) chose a current-comparison regulator that gives VG2 = max(0, VDDIO - VDD) in both modes with no switch between the VDDIO bands; `frast_vg2det.cdl` says how it works. The cell is drawn for its band of the 80 x 180 um pad slot (`frast/floorplan.py`, the kit's sg13g2_io LEF): the slot's full width, from y = 5 um to the iovdd rail at 66 um, over the two lower iovss rail bands and their gap (`slot_place`, `band()`). Under the rails it has FEOL, Metal1 and Metal2 only: four rows of devices, each sending its terminals down on Metal2 to Metal1 tracks in the channel below it, the tracks of one net joined on a Metal2 spine in the left margin, where the pins are (VG2, VDD, IOVDD, IOVSS on Metal2). CDECS is six cap_cmim (23.9 x 26.6 um, 3,814 um2, about 5.7 pF at cap_typ) over the devices: the bottom plate is the iovss rail's own Metal5 (labelled IOVSS), the top plate one TopMetal1 island (VG2) that keeps the rail's TopMetal1 at both slot edges; each plate comes down to its spine by a via stack in the gap above the upper iovss band (y 60-66), the only Metal3 and Metal4 of the cell. MCDEC (87.5/8 um, 700 um2 of gate) keeps the study's split between IOVDD and IOVSS, so a 10 ns VDDIO ramp still leaves VG2 near VDDIO / 2. The floor plan allows a MIM's plates (Metal5, TopMetal1 within the MIM's footprint grown by MIM.c) under a rail that carries one of the MIM's own nets, reported as `floorplan MIM on rail bands`; everything else on Metal3 to TopMetal2 under a rail counts as before.
+
+Its sign-off adds to every cell's: one held state (`on`, nothing switches) held at every PVT point in both modes; the levels sweep (`LEVEL_PINS`: VG2 against `target()` at each mode and its tolerances); the power-up bench (VDD first gated, VDDIO first reported; no input follows the supplies); and VG2's DC sweep (`DC_SWEEP`, `frast/signoff/dcsweep.py`): VDDIO over `spec.vg2_sweep()` by one ngspice `.dc` at each MOS corner and temperature, its largest distance from `spec.vg2_target` gated at `levels.tolerance`, the static current from IOVDD and VDD over each mode's band reported; every run re-measured by its own plain deck (`frast/signoff/dc_deck.py`: the law written anew as a behavioural source, `meas dc`). The mission's fault, VG2's only contact removed (MNBC2's gate runs on Metal1 to the VG2 spine on one contact), is the damage `contact`: LVS catches it.
 
 ## On a fresh machine
 
@@ -151,6 +158,7 @@ Each stage runs in its own folder, `build/<cell>/<stage>/`.
 | pex | klayout-pex 2.5D, capacitance (`--mode CC`): a held-state run of the stage takes about 2 CPU seconds, against 45 s with resistances; the netlist written in the canonical order (`pex.canonical`: D and S in name order with their areas and perimeters), a device's identical fingers once with the model's multiplier m (`pex.merged`) | `frast/signoff/pex.py` |
 | sims | model-following bench: the vector source (`<cell>_vectors.v`) runs the Verilog model in Icarus and prints every vector with the model's output: `VEC <bits> <expected>` is simulated, `SKIP <bits> <expected> <why>` is not and says why (a crowbar the predriver never asks for; an edge of a bias input that never moves: VG2, GP3, GN3, V09, the delay cells' reference VN or VP). At the end of each vector a 1 is at least `swing.high`, a 0 at most `swing.low` of VDDIO, a z holds the level before it; an expected x in a simulated vector, or a z with nothing before it, fails. `sim.coverage()` holds every listing against the model's truth table: every expected value the model's, every x a SKIP, every input both edges, driven or stated by a SKIP (`tests/test_vectors.py`, planted listings in `tests/cases/vectors_*.txt`); the report lists the skipped vectors. Both VDDIO modes at the timing corners (a cell without a pad supply: the core supply alone; the detectors' delay cells on the detector's time base, `detector.step` and `detector.vector_steps` with the largest step `detector.bench_step`, which changes no level at any vector's end: `studies/follow_step/`, from one source `frast/assemblies/pvt/dly_vectors.vh`; a cell without inputs, `frast_pvtbias`: its operating point against its window) | `frast/signoff/sim.py` |
 | sims_remeasure | every output at every simulated vector's end of every run of the `sims` stage (a cell without inputs: its operating point), re-measured by an independent plain ngspice deck written from what the bench ran: the VEC lines Icarus printed (kept with the run), the cell's `levels()`, supplies, loads and `window()`, the extracted netlist as a subcircuit, the spec's step control for the cell's time base (the detector's fixed step and its module's `SOLVER` for the delay cells); `meas tran ... FIND v(out) AT=t` at each vector's end, and the deck's own verdict on it, judged in ngspice by the rule written anew (0.9/0.1 of VDDIO, the window, a z holding the deck's own level before it), both echoed as `REMEASURE <measure> <value>`. Each level agrees with the bench's within `resim_abs_v` and each verdict equals the bench's, read back from the deck's log (`frast/agreement.py`); `tests/test_follow_deck.py` plants each way it must fail | `frast/signoff/follow_deck.py`, `frast/flow.py` |
+| dc_sweep, dc_remeasure | a generator's DC sweep (`DC_SWEEP`): its output over VDDIO (`spec.vg2_sweep()`, one `.dc` a MOS corner and temperature, from the operating point beside the one without the isolated wells' diodes); the worst distance from the module's `target()` gated at `levels.tolerance`, each supply's largest static current over each mode's band reported; each run re-measured by an independent plain deck (`meas dc`), judged on its log (`frast/agreement.py`) | `frast/signoff/dcsweep.py`, `frast/signoff/dc_deck.py` |
 | held | held-state bench (`make`: every run; CI: the fixed list, the runs of the worst figures): every ordered pair of held states, from the operating point of the first (found beside the one without the isolated wells' diodes, which can hold a false one), break-before-make, at every VDDIO mode × MOS corner × temperature, at every PAD load the cell names (`HELD_LOADS`: the stage at the light load, 100 fF, and at the stated load, 5 pF with the pad's own 0.25 pF); for a cell with a data `PATTERN`, the pattern (each of its parts) from every held state at the spec's data rate (a state a bit, each change break-before-make) at the stated load. In a Z state the outside driver (50 ohm) drives PAD across at the spec's fastest edge (`bench.outside_driver_edge`) | `frast/signoff/held.py`, `frast/signoff/sim.py` |
 | codes | a stage's code bench (`code_states`): at the stated load and the nominal temperature, every VDDIO mode and MOS corner, PAD driven up and down by the paths of the corner's code (Table I's bits; 2×VDD output buffer paper, Section II-C) and by every path: delay, 10-90 % slew, IOVDD peak current and energy per edge, the slew spread over the corners with and without the codes, the derivation's predicted data rate (one over twice the slower edge's slew); the gates (`gates()`): the typical corner's slew with its code within the kit's reference pad's (its Liberty at the same load, read by liberty-parser: `frast/kitpad.py`), the compensated spread no larger than the uncompensated | `frast/signoff/held.py`, `frast/figures.py`, `frast/kitpad.py` |
 | rate | a stage's data rate as a toggle (`RATE_BOUNDS`): at the stated load and the nominal temperature, each VDDIO mode and timing corner, with the corner's code and with every path, the shortest bit time at which every transition of the toggle goes 10 % to 90 % within half a bit, bisected (`make`), its run and the run 1 ps under it simulated (CI: those of the gated rates); the gate (`gates()`): at the typical corner with its code, the bit time no longer than one over `rate.bits_per_s` | `frast/signoff/rate.py` |

@@ -72,7 +72,6 @@ so does a row for one that is built, or for none.
 
 | key | target | measured | what |
 |---|---|---|---|
-| `build: frast_vg2det` | built | not built | cell: the Vg2 generator (the paper's VDDIO detector, 2×VDD output buffer paper, Section II-D, 2), Fig. 6): VG2 = max(0, VDDIO - VDD) within 0.1 V at every VDDIO from 1.08 to 2.64 V (spec [vg2]), no switch between the bands |
 | `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (2×VDD output buffer paper, Section II-D, 3), Fig. 7) |
 | `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (2×VDD output buffer paper, Section II-D, Fig. 5) |
 | `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-B, Fig. 3) |
@@ -88,7 +87,6 @@ so does a row for one that is built, or for none.
 | `build: acceptance: slew spread` | built | not built | acceptance: frast_txpad's slew spread over the corners, compensated smaller than uncompensated |
 | `build: acceptance: leakage reduction` | built | not built | acceptance: the dynamic leakage with the leakage reduction against without it (2×VDD output buffer paper, Section II-B, Fig. 4) |
 | `build: fault: mux select and data swapped` | built | not built | fault: frast_mux2 with its select and a data input swapped: LVS must catch it |
-| `build: fault: Vg2 contact removed` | built | not built | fault: the Vg2 node's only contact removed in frast_vg2det: LVS must catch it |
 | `build: frast_rxschmitt` | built | not built | next release: a Schmitt-trigger receiver for the pad (VDDIO 1.2 V or 2.4 V at 1.2 V devices) |
 | `build: frast_biopad` | built | not built | next release: a bidirectional pad: frast_txpad with the receiver |
 | `build: frast_txpad33` | built | not built | next release: a 3.3 V variant of frast_txpad with sg13_hv devices |
