@@ -412,11 +412,13 @@ class Stages(Steps):
 
     def results_by_run(self):
         """{run: result} of every run the sweeps simulate (each sweep's
-        step, waited for): the benches' HeldResults and the data rate's
-        toggle runs (rate.ToggleResult)."""
+        step, waited for): the benches' HeldResults, the data rate's
+        toggle runs (rate.ToggleResult) and the DC sweep's (dcsweep.DcResult)."""
         out = {r.run: r for name in self.plans() for r in getattr(self, name)()}
         if self.has("rate"):
             out.update({r.run: r for f in self.rate().values() for r in f.tried})
+        if self.has("dc_sweep"):
+            out.update({r.run: r for r in self.dc_sweep()})
         return out
 
     def order_point(self):

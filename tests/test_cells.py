@@ -125,6 +125,9 @@ def test_held_bench_covers_every_state_edge_and_pvt_point(hst):
     runs = hst.plans()["held"]
     states = list(hst.mod.HELD)
     edges = {f"{a}>{b}" for a in states for b in states if a != b}
+    if len(states) == 1:
+        # a cell of one held state (a generator): that state held (held.hold)
+        edges = {f"{states[0]}>{states[0]}"}
     patterns = ({f"{a}>{held.pattern_name(hst.mod, k)}" for a in states
                  for k in range(len(held.pattern_parts(hst.mod)))} if getattr(hst.mod, "PATTERN", None) else set())
     points = set(held.runs())

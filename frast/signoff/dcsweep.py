@@ -40,6 +40,8 @@ class DcResult:
     failures: list = field(default_factory=list)
     run: str = None                                  # dc_sweep/<corner>_<temp>C
     deck: Path = None
+    stopped: float = None                            # as a transient's (flow.results_by_run): a .dc
+                                                     # that stops short is a failure above instead
 
     def where(self):
         return f"{self.corner}, {self.temp:g} C"
