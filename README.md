@@ -68,7 +68,7 @@ The data rate is what the mission defines (spec `[rate]`: the highest toggle rat
 
 ## The Vg2 generator in the pad slot (`frast/cells/frast_vg2det/`)
 
-Paper: 2×VDD output buffer paper, Section II-D 2), Fig. 6 (a VDDIO detector). The schematic-level study (`studies/vg2det/`) chose a current-comparison regulator that gives VG2 = max(0, VDDIO - VDD) in both modes with no switch between the VDDIO bands; `frast_vg2det.cdl` says how it works. The cell is drawn for its band of the 80 x 180 um pad slot (`frast/floorplan.py`, the kit's sg13g2_io LEF): the slot's full width, from y = 5 um to the iovdd rail at 66 um, over the two lower iovss rail bands and their gap (`slot_place`, `band()`). Under the rails it has FEOL, Metal1 and Metal2 only: four rows of devices, each sending its terminals down on Metal2 to Metal1 tracks in the channel below it, the tracks of one net joined on a Metal2 spine in the left margin, where the pins are (VG2, VDD, IOVDD, IOVSS on Metal2). CDECS is six cap_cmim (23.9 x 26.6 um, 3,814 um2, about 5.7 pF at cap_typ) over the devices: the bottom plate is the iovss rail's own Metal5 (labelled IOVSS), the top plate one TopMetal1 island (VG2) that keeps the rail's TopMetal1 at both slot edges; each plate comes down to its spine by a via stack in the gap above the upper iovss band (y 60-66), the only Metal3 and Metal4 of the cell. MCDEC (87.5/8 um, 700 um2 of gate) keeps the study's split between IOVDD and IOVSS, so a 10 ns VDDIO ramp still leaves VG2 near VDDIO / 2. The floor plan allows a MIM's plates (Metal5, TopMetal1 within the MIM's footprint grown by MIM.c) under a rail that carries one of the MIM's own nets, reported as `floorplan MIM on rail bands`; everything else on Metal3 to TopMetal2 under a rail counts as before.
+Paper: 2×VDD output buffer paper, Section II-D 2), Fig. 6 (a VDDIO detector). The schematic-level study (`studies/vg2det/`) chose a current-comparison regulator that gives VG2 = max(0, VDDIO - VDD) in both modes with no switch between the VDDIO bands; `frast_vg2det.cdl` says how it works. The cell is drawn for its band of the 80 x 180 um pad slot (`frast/floorplan.py`, the kit's sg13g2_io LEF): the slot's full width, from y = 5 um to the iovdd rail at 66 um, over the two lower iovss rail bands and their gap (`slot_place`, `band()`). Under the rails it has FEOL, Metal1 and Metal2 only: four rows of devices, each sending its terminals down on Metal2 to Metal1 tracks in the channel below it, the tracks of one net joined on a Metal2 spine in the left margin, where the pins are (VG2, VDD, IOVDD, IOVSS on Metal2). CDECS is six cap_cmim (23.9 x 26.6 um, 3,814 um2, about 5.7 pF at cap_typ) over the devices: the bottom plate is the iovss rail's own Metal5 (labelled IOVSS), the top plate one TopMetal1 island (VG2) that keeps the rail's TopMetal1 at both slot edges; each plate comes down to its spine by a via stack in the gap above the upper iovss band (y 60-66), the only Metal3 and Metal4 of the cell. MCDEC (87.5/8 um, 700 um2 of gate) keeps the study's split between IOVDD and IOVSS, so a 10 ns VDDIO ramp still leaves VG2 near VDDIO / 2: post-layout, VDD first, VG2 is 1.191 to 1.297 V at the 10 ns ramp's end over the 15 corners and temperatures (the power-up sweep's decks run again with VG2 written out), and within 0.075 V of the law along the 10 us ramp. The floor plan allows a MIM's plates (Metal5, TopMetal1 within the MIM's footprint grown by MIM.c) under a rail that carries one of the MIM's own nets, reported as `floorplan MIM on rail bands`; everything else on Metal3 to TopMetal2 under a rail counts as before.
 
 Its sign-off adds to every cell's: one held state (`on`, nothing switches) held at every PVT point in both modes; the levels sweep (`LEVEL_PINS`: VG2 against `target()` at each mode and its tolerances); the power-up bench (VDD first gated, VDDIO first reported; no input follows the supplies); and VG2's DC sweep (`DC_SWEEP`, `frast/signoff/dcsweep.py`): VDDIO over `spec.vg2_sweep()` by one ngspice `.dc` at each MOS corner and temperature, its largest distance from `spec.vg2_target` gated at `levels.tolerance`, the static current from IOVDD and VDD over each mode's band reported; every run re-measured by its own plain deck (`frast/signoff/dc_deck.py`: the law written anew as a behavioural source, `meas dc`). The mission's fault, VG2's only contact removed (MNBC2's gate runs on Metal1 to the VG2 spine on one contact), is the damage `contact`: LVS catches it.
 
