@@ -273,3 +273,50 @@ def test_the_deck_is_judged_on_its_own_log(tmp_path):
     assert agreement.disagreement(agreement.Row(KEY, 0.0735, 0.0735, "v", log, "m1", "dc"))
     assert agreement.disagreement(agreement.Row(KEY, 0.0735, 0.07, "v", log, "m0", "dc"))
     assert agreement.disagreement(agreement.Row(KEY, 0.0735, 0.0735, "v", tmp_path / "none.log", "m0", "dc"))
+
+
+# ---- the damages that follow a net labelled on Metal2 alone -----------------------
+
+def _gate_on_spine(tmp_path):
+    """A gate (GatPoly with one Cont under a Metal1 bar) whose bar reaches a
+    Metal2 spine by a Via1; the net is labelled on the spine alone, beside
+    an IOVSS Metal1 rail with another Metal1 strip above it."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("planted")
+    draw.rect(c, ly, "prBoundary", db.DBox(0, 0, 10, 10))
+    draw.rect(c, ly, "GatPoly", db.DBox(4, 4, 4.5, 6))
+    draw.rect(c, ly, "Cont", db.DBox(4.17, 5.5, 4.33, 5.66))
+    draw.rect(c, ly, "Metal1", db.DBox(1.0, 5.43, 4.4, 5.73))
+    draw.rect(c, ly, "Via1", db.DBox(1.06, 5.485, 1.25, 5.675))
+    draw.rect(c, ly, "Metal2", db.DBox(1.0, 1.0, 1.3, 9.0))
+    draw.pin(c, ly, "Metal2", db.DBox(1.0, 1.0, 1.3, 9.0), "VG2")
+    draw.rect(c, ly, "Metal1", db.DBox(0, 0, 10, 0.3))
+    draw.rect(c, ly, "Metal1", db.DBox(2, 0.9, 8, 1.2))
+    draw.rect(c, ly, "Via1", db.DBox(1.06, 0.055, 1.25, 0.245))
+    draw.rect(c, ly, "Metal2", db.DBox(1.0, 0.0, 1.3, 0.35))
+    draw.pin(c, ly, "Metal2", db.DBox(1.0, 0.0, 1.3, 0.35), "IOVSS")
+    ly.write(str(tmp_path / "planted.gds"))
+    return tmp_path / "planted.gds"
+
+
+def test_the_contact_damage_follows_a_net_labelled_on_metal2(tmp_path):
+    from frast import damage
+    out = damage.remove_gate_contact(_gate_on_spine(tmp_path), "planted", tmp_path / "out.gds", "VG2")
+    ly = db.Layout()
+    ly.read(str(out))
+    assert db.Region(ly.cell("planted").shapes(draw.li(ly, "Cont"))).is_empty()
+    with pytest.raises(ValueError):
+        damage.remove_gate_contact(_gate_on_spine(tmp_path), "planted", tmp_path / "out2.gds", "VDD")
+
+
+def test_the_spacing_damage_grows_the_lowest_metal1_of_a_net_labelled_on_metal2(tmp_path):
+    from frast import damage
+    from frast.rules import rule
+    out = damage.metal1_spacing(_gate_on_spine(tmp_path), "planted", tmp_path / "out.gds", "IOVSS")
+    ly = db.Layout()
+    ly.read(str(out))
+    m1 = db.Region(ly.cell("planted").shapes(draw.li(ly, "Metal1"))).merged()
+    rail = [p.bbox() for p in m1.each() if p.bbox().bottom == 0][0]
+    # the rail now reaches 10 nm short of M1.b below the strip above it
+    assert (900 - rail.top) * 0.001 == pytest.approx(rule("M1.b") - 0.01)
