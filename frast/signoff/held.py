@@ -459,14 +459,23 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
         rising = res.kind == "rise"
         t_make = max(tt for tt, ch, _ in tr.events if ch == tr.make)
         edge = spec.value("bench.input_edge")
-        lo, hi = spec.value("swing.low") * mode, spec.value("swing.high") * mode
-        t50 = cross(t, pad, 0.5 * mode, t_make, rising)
+        lo, mid, hi = swing_points(mod, mode)
+        t50 = cross(t, pad, mid, t_make, rising)
         ta = cross(t, pad, lo if rising else hi, t_make, rising)
         tb = cross(t, pad, hi if rising else lo, t_make, rising)
         if None in (t50, ta, tb):
             res.failures.append(f"{tr.name}: {mod.OUTPUT} did not cross 10/50/90 % after {tr.make}")
         else:
             res.delay, res.slew = t50 - (t_make + edge / 2), tb - ta
+
+
+def swing_points(mod, mode):
+    """(10 %, 50 %, 90 %) points in volts of the output's swing at this
+    VDDIO: 0 to VDDIO, or the module's swing(mode) (an output whose low
+    level is a bias, frast_vg1ls's VG2..VDDIO)."""
+    a, b = mod.swing(mode) if hasattr(mod, "swing") else (0.0, mode)
+    span = b - a
+    return (a + spec.value("swing.low") * span, a + 0.5 * span, a + spec.value("swing.high") * span)
 
 
 # ---- Planned runs: what a sweep simulates, written before anything runs -------

@@ -208,10 +208,10 @@ def deck(case, measures):
                 falls = [l for t, c, l in ev if c == case["make"]][-1] == 0
                 lines.append(f"meas tran {tag} TRIG v({case['make'].lower()}) VAL={(lo + hi) / 2} "
                              f"TD={t_make} {'FALL=1' if falls else 'RISE=1'} "
-                             f"TARG v({out}) VAL={mode / 2} TD={t_make} {sense}")
+                             f"TARG v({out}) VAL={_swing(mod, mode)[1]} TD={t_make} {sense}")
             elif m[0] == "slew":
-                a, b = ((spec.value("swing.low") * mode, spec.value("swing.high") * mode) if up
-                        else (spec.value("swing.high") * mode, spec.value("swing.low") * mode))
+                p10, _, p90 = _swing(mod, mode)
+                a, b = (p10, p90) if up else (p90, p10)
                 lines.append(f"meas tran {tag} TRIG v({out}) VAL={a} TD={t_make} {sense} "
                              f"TARG v({out}) VAL={b} TD={t_make} {sense}")
             elif m[0] == "energy":
@@ -222,6 +222,16 @@ def deck(case, measures):
         lines.append(f'echo "REMEASURE {tag} $&{tag}"')
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _swing(mod, mode):
+    """(10 %, 50 %, 90 %) of the output's swing in volts, written here
+    from the spec and the module (not held.swing_points): 0 to VDDIO, or
+    the module's swing(mode) for an output whose low level is a bias."""
+    if not hasattr(mod, "swing"):
+        return spec.value("swing.low") * mode, mode / 2, spec.value("swing.high") * mode
+    a, b = mod.swing(mode)
+    return a + spec.value("swing.low") * (b - a), (a + b) / 2, a + spec.value("swing.high") * (b - a)
 
 
 def _ngspice(run_dir, deck_name):

@@ -368,3 +368,32 @@ DAMAGE = {
     "pin": "Vg1a",
     "direction": ("Vg1a", "OUTPUT", "INPUT"),
 }
+
+
+def swing(vddio):
+    """OUTPUT's swing (low, high) in volts: VG2's level to VDDIO; its 50 %
+    and 10-90 % points are taken on it (held.swing_points)."""
+    return spec.vg2_target(vddio, spec.value("supply.vdd")), vddio
+
+
+def power_up(vddio, vdd):
+    """Each input while the supplies ramp: the core holds every Px at 0,
+    VG2 is the Vg2 generator's VDDIO - VDD clamped to 0..VDD (as
+    frast_drvstage's power_up() has it), V09 is VDD."""
+    out = {p: 0.0 for p in ("Pa", "Pb", "Pc")}
+    out["VG2"] = min(max(vddio - vdd, 0.0), vdd)
+    out["V09"] = vdd
+    return out
+
+
+# The held states (Pa Pb Pc; VG2 and V09 at their biases): every output at
+# VG2 (L) and at VDDIO (H), path a alone up (A, the stage's PU1) and b and c
+# up with a down (BC).  Every ordered pair is one run of the held-state
+# bench; OUTPUT (Vg1a) has an edge in L<>H, L<>A, H<>BC and A<>BC.
+HELD = {
+    "L": {"Pa": 0, "Pb": 0, "Pc": 0},
+    "H": {"Pa": 1, "Pb": 1, "Pc": 1},
+    "A": {"Pa": 1, "Pb": 0, "Pc": 0},
+    "BC": {"Pa": 0, "Pb": 1, "Pc": 1},
+}
+LEVEL_PINS = OUTPUTS
