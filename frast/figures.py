@@ -6,6 +6,7 @@ A figure is {"value": x, "unit": u} under a key that says what it is:
     stress <device> <pair>                     V, worst over every run
     forward <device or well> <junction>        V, worst forward bias over every run
     delay|slew|energy <A>><B> <VDDIO>V <corner> <T>C   ps, ps, pJ
+    delay|slew <pin> <A>><B> <VDDIO>V <corner> <T>C     ps: another output's edge (a cell's TIMED)
     leakage <state> <VDDIO>V <corner> <T>C     nA from IOVDD in a held state
     level <pin> <state> <VDDIO>V               V: an output's largest distance from its target in a
                                                held state over the mode's band (the mode and
@@ -145,7 +146,17 @@ def collect(worst, held_results):
             for what, unit in EDGE_FIGURES:
                 if getattr(r, what) is not None:
                     out[edge_key(what, r)] = figure(getattr(r, what), unit, r.run, (what,))
+        if (r.mode, r.corner, r.temp) in timing_points():
+            for pin, (_, delay, slew) in getattr(r, "edges", {}).items():
+                out[pin_edge_key("delay", pin, r)] = figure(delay, "ps", r.run, ("delay", pin))
+                out[pin_edge_key("slew", pin, r)] = figure(slew, "ps", r.run, ("slew", pin))
     return dict(sorted(out.items()))
+
+
+def pin_edge_key(what, pin, r):
+    """Key of a timing figure of another output than OUTPUT (a TIMED one)
+    in a held-state run r."""
+    return f"{what} {pin} {r.transition} {r.mode:g}V {r.corner} {r.temp:g}C{load_tag(r.load)}"
 
 
 def level_key(pin, state, mode):

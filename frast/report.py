@@ -93,6 +93,15 @@ def _edge_table(st):
                 for w, _ in figures.EDGE_FIGURES]
         rows.append(f"| {r.transition} ({r.kind}) | {r.load * 1e12:g} | {r.mode:g} V | {r.corner} | "
                     + " | ".join(cols) + " |")
+    # the other outputs' edges (a cell's TIMED): delay and slew, no energy of their own
+    for r in sorted((r for r in st.results["held"] if getattr(r, "edges", None)
+                     and (r.mode, r.corner, r.temp) in figures.timing_points()),
+                    key=lambda r: (r.load, -r.mode, r.corner, r.transition)):
+        for pin, (kind, _, _) in sorted(r.edges.items()):
+            cols = [_pair(rem[k]) if k in rem else "-" for k in
+                    (figures.pin_edge_key(w, pin, r) for w in ("delay", "slew"))]
+            rows.append(f"| {pin}: {r.transition} ({kind}) | {r.load * 1e12:g} | {r.mode:g} V | {r.corner} | "
+                        + " | ".join(cols) + " | - |")
     return rows
 
 

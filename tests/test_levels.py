@@ -77,52 +77,71 @@ def test_a_cell_of_one_held_state_is_benched_holding_it():
 
 # ---- the gate, through the one unmet check -------------------------------------
 
-def _stages(tmp_path, figs):
-    mod = damage.module_copy(STAGE, lambda m: setattr(m, "LEVEL_PINS", ("PAD",)), "levels")
-    mod.HELD = {"PU": mod.HELD["PU"], "PD": mod.HELD["PD"]}
-    st = flow.Stages(STAGE, mod=mod, root=tmp_path / "st", unmet_list=tmp_path / "UNMET.md", sweeps="run")
+# the level gates of two cells: the stage planted with PAD as a level pin,
+# and the Vg1 generator (frast_vg1ls) as it is: (cell, a level key, another)
+CASES = {"planted": (STAGE, "level PAD PU 2.4V", "level PAD PD 1.2V"),
+         "frast_vg1ls": ("frast_vg1ls", "level Vg1a A 2.4V", "level Vg1c L 1.2V")}
+
+
+def _stages(tmp_path, figs, which="planted"):
+    cell = CASES[which][0]
+    if which == "planted":
+        mod = damage.module_copy(STAGE, lambda m: setattr(m, "LEVEL_PINS", ("PAD",)), "levels")
+        mod.HELD = {"PU": mod.HELD["PU"], "PD": mod.HELD["PD"]}
+    else:
+        mod = flow.cells.module(cell)
+    st = flow.Stages(cell, mod=mod, root=tmp_path / "st", unmet_list=tmp_path / "UNMET.md", sweeps="run")
     st.results["figures"] = {"regenerated": figs, "diff": [], "path": None}
     st.results["stress"] = {"misses": []}
     (tmp_path / "UNMET.md").write_text("| key | target | measured | why |\n|---|---|---|---|\n")
     return st
 
 
-def _met():
-    """Every gated figure of the stage, and each level, just inside."""
-    figs = {k: {"value": 0.0, "unit": u} for k, (_, u) in
-            flow.cells.module(STAGE).gates({}).items()}
+def _met(which="planted"):
+    """Every gated figure of the cell, and each level, just inside."""
+    cell = CASES[which][0]
+    mod = flow.cells.module(cell)
+    figs = {k: {"value": 0.0, "unit": u} for k, (_, u) in mod.gates({}).items()}
     for k in list(figs):
         if k.startswith(("toggle ", "slew ")):
             figs[k]["value"] = 1.0
-    for s in ("PU", "PD"):
-        for m in (2.4, 1.2):
-            figs[f"level PAD {s} {m:g}V"] = {"value": TOL - 0.01, "unit": "V", "run": "levels/x"}
+    pins, states = (("PAD",), ("PU", "PD")) if which == "planted" else (mod.LEVEL_PINS, tuple(mod.HELD))
+    for p in pins:
+        for s in states:
+            for m in (2.4, 1.2):
+                figs[f"level {p} {s} {m:g}V"] = {"value": TOL - 0.01, "unit": "V", "run": "levels/x"}
     return figs
 
 
-def test_levels_just_inside_pass(tmp_path):
-    st = _stages(tmp_path, _met())
+@pytest.mark.parametrize("which", CASES)
+def test_levels_just_inside_pass(tmp_path, which):
+    st = _stages(tmp_path, _met(which), which)
     assert st.unmet_problems(tmp_path / "UNMET.md") == []
 
 
-@pytest.mark.parametrize("key", ["level PAD PU 2.4V", "level PAD PD 1.2V"])
-def test_one_level_just_past_fails_alone(tmp_path, key):
-    figs = _met()
+@pytest.mark.parametrize("which,k", [(w, k) for w in CASES for k in (1, 2)])
+def test_one_level_just_past_fails_alone(tmp_path, which, k):
+    cell, key = CASES[which][0], CASES[which][k]
+    figs = _met(which)
     figs[key]["value"] = TOL + 0.01
-    problems = _stages(tmp_path, figs).unmet_problems(tmp_path / "UNMET.md")
-    assert problems == [f"not met and not in UNMET.md: {STAGE}: {key} (0.11 V)"], problems
+    problems = _stages(tmp_path, figs, which).unmet_problems(tmp_path / "UNMET.md")
+    assert problems == [f"not met and not in UNMET.md: {cell}: {key} (0.11 V)"], problems
 
 
-@pytest.mark.parametrize("value,unit", [(math.nan, "V"), ("0.05", "V"), (0.05, "mV")])
-def test_a_garbled_level_fails(tmp_path, value, unit):
-    figs = _met()
-    figs["level PAD PU 2.4V"] = {"value": value, "unit": unit}
-    problems = _stages(tmp_path, figs).unmet_problems(tmp_path / "UNMET.md")
-    assert len(problems) == 1 and "level PAD PU 2.4V: gated at 0.1 V, but its figure is" in problems[0], problems
+@pytest.mark.parametrize("which", CASES)
+@pytest.mark.parametrize("value,unit", [(math.nan, "V"), ("0.05", "V"), (0.05, "mV"), (None, "V")])
+def test_a_garbled_level_fails(tmp_path, which, value, unit):
+    key = CASES[which][1]
+    figs = _met(which)
+    figs[key] = {"value": value, "unit": unit}
+    problems = _stages(tmp_path, figs, which).unmet_problems(tmp_path / "UNMET.md")
+    assert len(problems) == 1 and f"{key}: gated at 0.1 V, but its figure is" in problems[0], problems
 
 
-def test_a_level_nothing_measured_fails(tmp_path):
-    figs = _met()
-    del figs["level PAD PD 2.4V"]
-    assert _stages(tmp_path, figs).unmet_problems(tmp_path / "UNMET.md") == [
-        f"{STAGE}: level PAD PD 2.4V: gated, but no figure measures it"]
+@pytest.mark.parametrize("which", CASES)
+def test_a_level_nothing_measured_fails(tmp_path, which):
+    cell, key = CASES[which][0], CASES[which][2]
+    figs = _met(which)
+    del figs[key]
+    assert _stages(tmp_path, figs, which).unmet_problems(tmp_path / "UNMET.md") == [
+        f"{cell}: {key}: gated, but no figure measures it"]

@@ -349,6 +349,7 @@ class HeldResult:
                                                   # (every supply but IOVDD and ground, every bias input)
     forward: dict = field(default_factory=dict)  # (device or well, junction) -> largest forward V
     levels: dict = field(default_factory=dict)   # output -> V at the run's end (a cell with LEVEL_PINS)
+    edges: dict = field(default_factory=dict)    # output -> (kind, delay s, slew s): a TIMED output's edge
     case: Path = None
     load: float = None                   # F on PAD (held_loads())
     vdd: float = None                    # V: the core supply where it is not the spec's (tolerances)
@@ -365,10 +366,16 @@ def held_loads(mod):
 
 
 def case_of(cell, netlist, mode, corner, temp, tr, load, vdd=None):
-    """What the independent deck needs to rebuild this run: plain data."""
-    return dict(cell=cell, netlist=str(Path(netlist).resolve()), mode=mode, corner=corner, temp=temp,
-                load=load, vdd=vdd, transition=tr.name, begin=tr.begin, events=tr.events, make=tr.make,
-                t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
+    """What the independent deck needs to rebuild this run: plain data
+    (a cell with TIMED outputs: each other output's edge, its make input
+    and its end level)."""
+    out = dict(cell=cell, netlist=str(Path(netlist).resolve()), mode=mode, corner=corner, temp=temp,
+               load=load, vdd=vdd, transition=tr.name, begin=tr.begin, events=tr.events, make=tr.make,
+               t_first=tr.t_first, t_end=tr.t_end, level_end=tr.level_end)
+    mod = cells.module(cell)
+    if getattr(mod, "TIMED", None):
+        out["edges"] = {p: {"make": m, "level_end": lb} for p, (m, _, lb) in pin_edges(cell, mod, tr).items()}
+    return out
 
 
 def levels_at(mod, mode, vdd):
@@ -458,15 +465,56 @@ def measure(cell, fingers, well_list, mode, tr, wave, res):
     if res.kind:
         rising = res.kind == "rise"
         t_make = max(tt for tt, ch, _ in tr.events if ch == tr.make)
-        edge = spec.value("bench.input_edge")
-        lo, mid, hi = swing_points(mod, mode)
-        t50 = cross(t, pad, mid, t_make, rising)
-        ta = cross(t, pad, lo if rising else hi, t_make, rising)
-        tb = cross(t, pad, hi if rising else lo, t_make, rising)
-        if None in (t50, ta, tb):
+        timed = edge_times(mod, mode, t, pad, t_make, rising)
+        if timed is None:
             res.failures.append(f"{tr.name}: {mod.OUTPUT} did not cross 10/50/90 % after {tr.make}")
         else:
-            res.delay, res.slew = t50 - (t_make + edge / 2), tb - ta
+            res.delay, res.slew = timed
+    # the cell's other timed outputs (TIMED): each edge from the input that makes it
+    for pin, (make, _, lvl) in pin_edges(cell, mod, tr).items():
+        rising = lvl == "1"
+        t_make = max(tt for tt, ch, _ in tr.events if ch == make)
+        timed = edge_times(mod, mode, t, wave[f"v({pin.lower()})"], t_make, rising)
+        if timed is None:
+            res.failures.append(f"{tr.name}: {pin} did not cross 10/50/90 % after {make}")
+        else:
+            res.edges[pin] = ("rise" if rising else "fall", *timed)
+
+
+def edge_times(mod, mode, t, v, t_make, rising):
+    """(delay, slew) in s of an output's edge v after the make input's
+    change at t_make: its 50 % from the input's 50 % (half the bench's input
+    edge later), its 10-90 % time (swing_points); None where it does not
+    cross all three."""
+    lo, mid, hi = swing_points(mod, mode)
+    t50 = cross(t, v, mid, t_make, rising)
+    ta = cross(t, v, lo if rising else hi, t_make, rising)
+    tb = cross(t, v, hi if rising else lo, t_make, rising)
+    if None in (t50, ta, tb):
+        return None
+    return t50 - (t_make + spec.value("bench.input_edge") / 2), tb - ta
+
+
+def pin_edges(cell, mod, tr):
+    """{output: (make input, level in the start state, level in the end
+    state)} of every output of the module's TIMED but its OUTPUT that the
+    model moves in transition tr: the input that makes each edge is the
+    first changed input (INPUTS order) that alone moves that output."""
+    out = {}
+    if not tr.events:
+        return out
+    a, b = bits(mod, tr.start), bits(mod, tr.end)
+    for pin in getattr(mod, "TIMED", ()):
+        if pin == mod.OUTPUT:
+            continue
+        table = model.truth_table(cell, outputs=(pin,))
+        word = lambda x: "".join(str(int(x[p])) for p in mod.INPUTS)
+        la, lb = table[word(a)], table[word(b)]
+        if la == lb or la not in "01" or lb not in "01":
+            continue
+        make = next(p for p in mod.INPUTS if a[p] != b[p] and table[word({**a, p: b[p]})] == lb)
+        out[pin] = (make, la, lb)
+    return out
 
 
 def swing_points(mod, mode):
@@ -840,6 +888,9 @@ def value_of(r, measure):
         return r.currents[rest[0]]
     if kind == "level":
         return r.levels[rest[0]]
+    if kind in ("delay", "slew") and rest:
+        # a TIMED output's edge: (kind, delay, slew)
+        return r.edges[rest[0]][1 if kind == "delay" else 2]
     return getattr(r, kind)
 
 

@@ -200,13 +200,17 @@ def deck(case, measures):
             lines.append(f"meas tran {tag}_i MIN i(viovdd) FROM={case['t_first']} TO={case['t_end']}")
             lines.append(f"let {tag} = -{tag}_i")
         else:
-            t_make = max(t for t, c, _ in ev if c == case["make"])
-            up = case["level_end"] == "1"
+            # OUTPUT's edge, or (a measure naming its pin) another output's
+            edge_of = case["edges"][m[1]] if len(m) > 1 else case
+            make = edge_of["make"]
+            out = m[1].lower() if len(m) > 1 else mod.OUTPUT.lower()
+            t_make = max(t for t, c, _ in ev if c == make)
+            up = edge_of["level_end"] == "1"
             sense = "RISE=1" if up else "FALL=1"
             if m[0] == "delay":
-                lo, hi = lv[case["make"]]
-                falls = [l for t, c, l in ev if c == case["make"]][-1] == 0
-                lines.append(f"meas tran {tag} TRIG v({case['make'].lower()}) VAL={(lo + hi) / 2} "
+                lo, hi = lv[make]
+                falls = [l for t, c, l in ev if c == make][-1] == 0
+                lines.append(f"meas tran {tag} TRIG v({make.lower()}) VAL={(lo + hi) / 2} "
                              f"TD={t_make} {'FALL=1' if falls else 'RISE=1'} "
                              f"TARG v({out}) VAL={_swing(mod, mode)[1]} TD={t_make} {sense}")
             elif m[0] == "slew":

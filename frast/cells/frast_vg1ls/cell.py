@@ -39,28 +39,30 @@ def _strengths():
 # fanout.  Fingers: (pMOS fingers, nMOS fingers) as drawn.
 B2_FINGERS = {17: (5, 5), 2: (2, 1), 4: (4, 2)}
 
-# device type: (model, w per finger, fingers, l)
+# device type: (model, gate side, w per finger, fingers, l); the last
+# inverters' types are named as their schematic devices (MB2Pa ...), so
+# NARROWED names them in both
 DEVICES = {
-    "N_I": ("sg13_lv_nmos", 0.3, 1, L),
-    "P_I": ("sg13_lv_pmos", 0.6, 1, L),
-    "N_R": ("sg13_lv_nmos", 0.15, 1, 1.0),
-    "P_R": ("sg13_lv_pmos", 0.15, 1, 1.0),
-    "N_C": ("sg13_lv_nmos", 1.5, 1, 1.5),
-    "N_W": ("sg13_lv_nmos", 0.15, 1, L),
-    "N_WB": ("sg13_lv_nmos", 1.2, 1, 1.0),
-    "N_S": ("sg13_lv_nmos", 2.0, 1, L),
-    "N_D": ("sg13_lv_nmos", 1.0, 1, L),
-    "N_B": ("sg13_lv_nmos", 0.5, 1, L),
-    "N_F": ("sg13_lv_nmos", 2.0, 2, L),
-    "P_D": ("sg13_lv_pmos", 2.0, 1, 0.3),
-    "P_M": ("sg13_lv_pmos", 4.0, 1, 0.3),
-    "N_N": ("sg13_lv_nmos", 1.0, 1, 0.5),
-    "N_M": ("sg13_lv_nmos", 2.0, 1, 0.5),
-    "P_B1": ("sg13_lv_pmos", 2.0, 1, L),
-    "N_BD": ("sg13_lv_nmos", 2.0, 1, 1.0),
-    "N_XC": ("sg13_lv_nmos", 4.0, 1, 4.0),
-    "P_L": ("sg13_lv_pmos", 0.15, 1, 10.0),
-    "P_S": ("sg13_lv_pmos", 0.3, 1, L),
+    "N_I": ("sg13_lv_nmos", "top", 0.3, 1, L),
+    "P_I": ("sg13_lv_pmos", "top", 0.6, 1, L),
+    "N_R": ("sg13_lv_nmos", "top", 0.15, 1, 1.0),
+    "P_R": ("sg13_lv_pmos", "top", 0.15, 1, 1.0),
+    "N_C": ("sg13_lv_nmos", "top", 1.5, 1, 1.5),
+    "N_W": ("sg13_lv_nmos", "top", 0.15, 1, L),
+    "N_WB": ("sg13_lv_nmos", "top", 1.2, 1, 1.0),
+    "N_S": ("sg13_lv_nmos", "top", 2.0, 1, L),
+    "N_D": ("sg13_lv_nmos", "top", 1.0, 1, L),
+    "N_B": ("sg13_lv_nmos", "top", 0.5, 1, L),
+    "N_F": ("sg13_lv_nmos", "top", 2.0, 2, L),
+    "P_D": ("sg13_lv_pmos", "top", 2.0, 1, 0.3),
+    "P_M": ("sg13_lv_pmos", "top", 4.0, 1, 0.3),
+    "N_N": ("sg13_lv_nmos", "top", 1.0, 1, 0.5),
+    "N_M": ("sg13_lv_nmos", "top", 2.0, 1, 0.5),
+    "P_B1": ("sg13_lv_pmos", "top", 2.0, 1, L),
+    "N_BD": ("sg13_lv_nmos", "top", 2.0, 1, 1.0),
+    "N_XC": ("sg13_lv_nmos", "top", 4.0, 1, 4.0),
+    "P_L": ("sg13_lv_pmos", "top", 0.15, 1, 10.0),
+    "P_S": ("sg13_lv_pmos", "top", 0.3, 1, L),
 }
 
 
@@ -69,17 +71,21 @@ def b2_types():
     out = {}
     for p, s in _strengths().items():
         fp, fn = B2_FINGERS[s]
-        out[p] = (f"P_B2{p}", f"N_B2{p}")
-        DEVICES[f"P_B2{p}"] = ("sg13_lv_pmos", snap(0.5 * s / fp), fp, L)
-        DEVICES[f"N_B2{p}"] = ("sg13_lv_nmos", snap(0.25 * s / fn), fn, L)
+        out[p] = (f"MB2P{p}", f"MB2N{p}")
+        DEVICES[f"MB2P{p}"] = ("sg13_lv_pmos", "top", snap(0.5 * s / fp), fp, L)
+        DEVICES[f"MB2N{p}"] = ("sg13_lv_nmos", "top", snap(0.25 * s / fn), fn, L)
     return out
 
 
 B2 = b2_types()
+# The devices the narrower-copy damage (flow.damage_cases) scales in layout
+# and schematic alike: the paths' last pull-up devices (outside the isolated
+# wells, whose isolbox cards the schematic states by area)
+NARROWED = tuple(p for p, _ in B2.values())
 
 
 def generator_params(name):
-    dev, w, nf, l = DEVICES[name]
+    dev, _, w, nf, l = DEVICES[name]
     return dev, dict(w=w, l=l, nf=nf, topc=1, botc=0, conn_gates=1, viagate=0, viasrc=0, viadrn=0)
 
 
@@ -119,7 +125,7 @@ def _alt(a, b, n):
 
 def layout(ly, devices):
     for name, g in devices.items():
-        _fix(ly, g, DEVICES[name][3])
+        _fix(ly, g, DEVICES[name][4])
     top = ly.create_cell(CELL)
     r = route.Router(0.3, 0.0, WIDTH - 0.3, 200.0)
     d = draw_cell.Drawing(ly, top, devices, r)
@@ -397,3 +403,14 @@ HELD = {
     "BC": {"Pa": 0, "Pb": 1, "Pc": 1},
 }
 LEVEL_PINS = OUTPUTS
+# The outputs whose edges the held-state bench times (held.pin_edges): OUTPUT
+# (Vg1a) as every cell's, Vg1b and Vg1c each from the input that makes it
+TIMED = OUTPUTS
+
+
+def gates(figs):
+    """The generator's own gates, {figure key: (limit, unit)}: placed in the
+    pad slot (slot_place), none of it outside the slot and none of its
+    Metal3 to TopMetal2 under the slot's rails (it has none).  Its levels'
+    gates (levels.tolerance) are the flow's, from LEVEL_PINS and target()."""
+    return {"floorplan under rails": (0.0, "um2"), "floorplan outside the slot": (0.0, "um2")}

@@ -14,10 +14,17 @@ A cell counts only when it is clean in the kit's own DRC and LVS, works after ex
 | `frast_ndly`, `frast_ndly2` | the N-PVT variation detector's N-Delay Cells 1 and 2: a high-skew inverter (a long, narrow nMOS stack against an always-on pMOS fight stack), its MIM (C_N1, C_N2), a comparator against VN and an output inverter |
 | `frast_pdly`, `frast_pdly2` | the P-PVT variation detector's P-Delay Cells 1 and 2: the low-skew mirror (C_P1, C_P2), comparing against VP |
 | `frast_pvtbias` | the detectors' bias: two diode-connected pMOS, each bulk on its own source, VREF = VDD/2 (one instance gives VN, one VP) |
+| `frast_vg1ls` | the Vg1 generator: three current-mode level shifters, Vg1a/b/c = VDDIO for Pa/Pb/Pc = 1 and VG2 for 0, with the keep-alive bias they share; Metal1 and Metal2 only (it sits under the pad slot's rails) |
 
 The driving stage's three paths differ only in their strength (the paper's Section II-C weights them: path a always on, b and c added at the typical and slow corners), so they are three cells drawn by one drawing, `frast/cells/frast_drvstage/slice.py`, with the path as its parameter; each path's strength, in units of the first slice's stack, is in `frast/cells/frast_drvstage/paths.toml` (written by its derivation, `python3 -m frast.cells.frast_drvstage.derive`), drawn as 4 x strength / S fingers of S = 2 times the first slice's widths, so the three stacks are equally tall and share the frame's tracks (`frast/frame.py`).
 
 The two delay cells of each detector differ only in their capacitor, so they are two cells drawn by one drawing with the capacitor as its parameter (`frast/assemblies/pvt/dly.py`; the cells' folders name which capacitor they carry). Two cells, not one cell with a parameter, because every sign-off step (DRC, LVS against a hand-written schematic, the array, LEF, kpex) works on a cell with one schematic.
+
+## The Vg1 generator (`frast/cells/frast_vg1ls/`)
+
+Paper: 2×VDD output buffer paper, Section II-D, 3) (Fig. 7). The circuit is `studies/vg1ls/vg1ls.cir` (its comments say why each device is there; `studies/vg1ls/table.md` its schematic-level figures), drawn as one cell of the three shifters and their shared bias: each output drives its slice's IN1 (MD1P + MD1N), so each path's last inverter is sized by the path's strength (paths.toml), and the rest is one drawing per band. Floor plan, bottom to top: the bias band, then bands c, b, a, each an IOVSS rail, the substrate nMOS, a row of the VDD NWell and the isolated p-wells (A1, A2 on VDD rings; E11, E21, E12, E22 and the path's VG2 well on IOVDD rings), the IOVDD pMOS and the IOVDD rail (`draw_cell.py`). It sits in the upper part of the pad slot (`slot_place`: its top on the slot's top edge, y 89 to 180), under the ring's vss and vdd rails, so it has FEOL, Metal1 and Metal2 alone: every net is wired by a two-layer grid router (`route.py`, 0.5 um pitch, a node usable by a net only where its via pad keeps the spacing of both metals from every other net's shape and lands on, or keeps clear of, its own), deterministic, in an order it settles itself (a net that finds no way goes first the next time). Its pins are Metal2 squares: the inputs on the top edge (the core's side), the outputs and the biases VG2 and V09 on the bottom edge (towards the stage and the Vg2 generator), the supplies on their rails. The array netlist gives VG2 and V09 to each copy: abutment joins only the rails.
+
+Its bench: `levels()` drives Px from 0 to VDD and holds VG2 at `spec.vg2_target` and V09 at VDD; `window()` wants a 1 from `swing.high` x VDDIO and a 0 within `levels.tolerance` of VG2's level (not 0 V); the held states are L, H, A (path a alone up) and BC, the levels sweep's `LEVEL_PINS` are the three outputs against `target()`, and `swing()` puts OUTPUT's 10/50/90 % points on its swing VG2..VDDIO (`held.swing_points`, and the independent deck's own `remeasure._swing`). Each output's load is its IN1's gate, computed from the slice's devices (`LOADS`: 1.5 fF per um of gate and 5 fF of wire), not measured from an extraction.
 
 ## Assemblies: cells signed off together
 
