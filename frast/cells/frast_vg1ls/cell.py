@@ -49,7 +49,8 @@ DEVICES = {
     "P_R": ("sg13_lv_pmos", "top", 0.15, 1, 1.0),
     "N_C": ("sg13_lv_nmos", "top", 1.5, 1, 1.5),
     "N_W": ("sg13_lv_nmos", "top", 0.15, 1, L),
-    "N_WB": ("sg13_lv_nmos", "top", 1.2, 1, 1.0),
+    # the selected level's current source: 8 times the keep-alive MNK's width
+    "N_WB": ("sg13_lv_nmos", "top", 8 * 0.15, 1, 1.0),
     "N_S": ("sg13_lv_nmos", "top", 2.0, 1, L),
     "N_D": ("sg13_lv_nmos", "top", 1.0, 1, L),
     "N_B": ("sg13_lv_nmos", "top", 0.5, 1, L),
@@ -160,6 +161,8 @@ def layout(ly, devices):
     WELLS.update({n: isolation.isolbox_ap(iso) for n, iso in d.wells.items()})
     for net, (layer, pt) in d.labels.items():
         draw.label(top, ly, layer, pt, net)
+    for net in WIRE_LABELS:
+        draw.label(top, ly, "Metal2", _straight_wire(r, net), net)
     rect(top, ly, "prBoundary", box(0, 0, WIDTH, height))
     return top
 
@@ -197,7 +200,8 @@ def bias_band(d, y0):
            ("MXR", "P_L", ["VDD", "X_BI"], "IOVSS"),
            ("MBS", "P_S", ["VDD", "VB"], "X_BI")], EDGE + 2.0, yp)
     ps = [d.placed[n] for n in ("MBR", "MXR", "MBS")]
-    y_rail = max(p.core.top for p in ps) + 1.2
+    # a rail's height and 0.58 um more above the pMOS
+    y_rail = max(p.core.top for p in ps) + RAIL + 0.58
     nw = d.nwell_rail(y_rail, "VDD")
     rect(d.top, d.ly, "NWell", box(min(p.nwell.left for p in ps), min(p.nwell.bottom for p in ps),
                                     max(p.nwell.right for p in ps), nw.top))
@@ -244,7 +248,7 @@ def shifter_band(d, y0, x):
     rect(d.top, d.ly, "NWell", box(min(p.nwell.left for p in pp), tap.bottom - 0.35,
                                     max(p.nwell.right for p in pp), max(p.nwell.top for p in pp)))
     wells = {}
-    xw = xe + 0.9 + 1.8 + 0.5         # NW.b1 and more from the VDD NWell
+    xw = xe + rule("NW.b1") + 1.4     # NW.b1 and more from the VDD NWell
     for k in (1, 2):                  # A1, A2: rings on VDD
         nm = n(f"MNC{k}")
         d.place(nm, "N_F", xw + ring, yd, [n(f"A{k}"), n(f"E2{k}"), n(f"A{k}")], "V09")
@@ -308,6 +312,27 @@ def _pin(d, b, net):
     d.r.add("Metal2", b, net)
 
 
+# Inner nets labelled once more on a straight Metal2 wire of their own (the
+# longest): the inner-node cut (DAMAGE) slots that wire, which splits the net.
+WIRE_LABELS = ("MD1_a",)
+
+
+def _straight_wire(r, net):
+    """The centre of the longest Metal2 polygon of net's wires (with their
+    via pads) that runs straight, no wider than a pad across: its middle is
+    on the wire, where the inner-node cut slots it."""
+    reg = db.Region()
+    for layer, b, n in r.wires:
+        if layer == "Metal2" and n == net:
+            reg.insert(b.to_itype(0.001))
+    thin = route.PAD * 1000 + 1
+    boxes = [p.bbox() for p in reg.merged().each() if min(p.bbox().width(), p.bbox().height()) <= thin]
+    if not boxes:
+        raise route.RouteError(f"{CELL}: {net} has no straight Metal2 wire to label")
+    b = max(boxes, key=lambda x: max(x.width(), x.height())).to_dtype(0.001)
+    return b.center()
+
+
 # ---- Bench: how benches drive this cell ------------------------------------
 INPUTS = ("Pa", "Pb", "Pc", "VG2", "V09")
 OUTPUTS = ("Vg1a", "Vg1b", "Vg1c")
@@ -321,7 +346,8 @@ BIAS = {"VG2": 0, "V09": 1}
 # plus about 0.35 fF/um of overlap and fringe: about 1.5 fF per um of
 # gate), plus the Metal2 run to the stage (about 5 fF): not measured from an
 # extraction.
-LOADS = {p: round(1.5e-15 * 1.5 * s + 5e-15, 18) for p, s in
+FF = 1e-15
+LOADS = {p: round(1.5 * FF * 1.5 * s + 5 * FF, 18) for p, s in
          (("Vg1" + k, v) for k, v in _strengths().items())}
 
 
@@ -369,7 +395,7 @@ DAMAGE = {
     "contact": "V09",
     "swap": ("Pa", "Pb", "Metal2"),
     "names": ("E11_a", "E21_a", "Metal1"),
-    "inner_cut": ("MD1_a", "Metal1"),
+    "inner_cut": ("MD1_a", "Metal2"),
     "well_tap": "E11_a",
     "pin": "Vg1a",
     "direction": ("Vg1a", "OUTPUT", "INPUT"),

@@ -194,7 +194,10 @@ class Drawing:
         # the p-well tap's Metal1 0.15 um lower, the ring's from its outer
         # edge to the hole: each wide enough for a grid node to land on
         t = iso.ptap_m1
-        self.m1(box(t.left, t.bottom - 0.32, t.right, t.top), well)
+        tap = box(t.left, t.bottom - 0.32, t.right, t.top)
+        self.m1(tap, well)
+        # the well's label on its tap (the well-tap damage finds the tap under it)
+        self.labels[well] = ("Metal1", tap.center())
         o, h = iso.outer, iso.hole
         rings = [box(o.left + 0.3, o.bottom + 0.1, o.right - 0.3, h.bottom - 0.11),
                  box(o.left + 0.3, h.top, o.right - 0.3, o.top - 0.1)]

@@ -55,6 +55,7 @@ so does a row for one that is built, or for none.
 | `frast_drvstage: forward isolbox NR_T3 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T3 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
 | `frast_drvstage: forward isolbox NR_T4 PW-NW` | <= 0.3 V | 0.413 V (run power_up/mos_sf_-40C_VDD_first_10ns) | The isolated p-well NR_T4 into its ring at the same power-up: the same junction as isolbox NN1_a's row. |
 | `frast_drvstage: stop power-up VDD first 10ns` | every run to its end | 7.743 ns (run power_up/mos_fs_125C_VDD_first_10ns) | 14 of the 15 corner/temperature runs of the power-up with VDD first and VDDIO ramped in 10 ns stop with ngspice's 'Timestep too small' (7.7 to 14.4 ns of 33 ns, before the VDDIO ramp): an isolated p-well, forward-biased into its ring while IOVDD is still 0 V, reaches the voltage fc*php (0.4136 / 0.3518 / 0.2556 V at -40 / 27 / 125 C) where ngspice 45's level-1 diode steps the kit isolbox's junction-capacitance charge (its sidewall charge above fc*php is written with the bottom junction's grading; studies/powerup/ shows it on the isolbox alone and in the stage). Their stress and forward-bias maxima are those of the waveforms up to there (a lower bound; the independent deck stops at the same time). No step control or solver option tried (21, studies/powerup/) ends all 15 runs; a simulator that writes the sidewall's own charge would, or a pad that keeps the p-wells below their rings at power-up (the forward-bias rows of the isolated p-wells), which also keeps them off the step. |
+| `frast_vg1ls: stop power-up VDD first 10ns` | every run to its end | 9.474 ns (run power_up/mos_ss_125C_VDD_first_10ns) | One of the 15 corner/temperature runs of the power-up with VDD first and VDDIO ramped in 10 ns (mos_ss, 125 C) stops with ngspice's 'Timestep too small' at 9.47 ns of 33 ns, on node A1_b (path b's A1 p-well, an isolbox whose ring is on VDD), while VDD and V09 rise and IOVDD is still 0 V: taken to be the kit isolbox's junction-charge step in ngspice 45's level-1 diode that stops the driving stage's runs (its row `frast_drvstage: stop power-up VDD first 10ns`, studies/powerup/), not studied here further. Its stress and forward-bias maxima are those of the waveforms up to there (a lower bound; the worst forward bias of the power-up, 0.293 V at mos_ss -40 C, comes from a run that ends). Met by a simulator that writes the sidewall's own charge, or by p-wells kept below their rings at power-up. |
 | `frast_drvstage: stress MP3_a DS` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | With the data pattern at 400 Mbit/s into the stated load at mos_ss, -40 C (2.4 V), a rising edge of every path one bit after a single PD1 bit (PU1 or PU, PD1, PU: the pattern holds every ordered triple of the drive states, studies/pattern_order/) leaves NP2 (MP3's source) at VDDIO while PAD is still low: MP3's drain and source carry 33 mV past the limit (the held-state edges alone stay within it). studies/trackers/ (with the ten-bit pattern before, which found 1.347 V): the trackers' devices x 7 bring it to 1.323 V; a GP3 that follows PAD faster on the rise (MFP stronger) or MP3 wider (less overdrive for the same current, as the first stage's MP3 was doubled for) would meet it. |
 | `frast_drvstage: stress MP3_a DB` | <= 1.32 V | 1.353 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | MP3's bulk is its source NP2: the same pair as MP3_a D-S. |
 | `frast_drvstage: stress MP3_b DS` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path b's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row, 11 mV past the limit (the ten-bit pattern before found 1.321 V). |
@@ -73,7 +74,6 @@ so does a row for one that is built, or for none.
 | key | target | measured | what |
 |---|---|---|---|
 | `build: frast_vg2det` | built | not built | cell: the Vg2 generator (the paper's VDDIO detector, 2×VDD output buffer paper, Section II-D, 2), Fig. 6): VG2 = max(0, VDDIO - VDD) within 0.1 V at every VDDIO from 1.08 to 2.64 V (spec [vg2]), no switch between the bands |
-| `build: frast_vg1ls` | built | not built | cell: the Vg1 level-shift generator: the pull-up gate Vg1 between VDDIO - VDD and VDDIO (2×VDD output buffer paper, Section II-D, 3), Fig. 7) |
 | `build: frast_pdrv_oe` | built | not built | cell: the tri-state predriver: Ncode, Pcode, data and output enable to the six paths' IN1/IN4, break before make (2×VDD output buffer paper, Section II-D, Fig. 5) |
 | `build: frast_leakred` | built | not built | cell: the leakage-reduction circuit: VPL and VNL from VPAD through a Schmitt trigger, safe at VDDIO = 2 x VDD (2×VDD output buffer paper, Section II-B, Fig. 3) |
 | `build: frast_codelogic` | built | not built | block: the code logic: Table II reconstructed (NS NF PS PF VNL VPL En RstPVT RstL to Ncode[3:1], Pcode[3:1]; 2×VDD output buffer paper, Section II-C) in Verilog, Yosys on sg13g2_stdcell, OpenROAD inside the pad footprint, DRC and LVS |
