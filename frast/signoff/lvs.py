@@ -23,6 +23,10 @@ def run(gds, schematic, topcell, run_dir, deep=False):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = kit.path("libs.tech/klayout/tech/lvs/run_lvs.py")
+    # KLayout appends to its layout log (<layout>.log) and run_lvs.py reads
+    # its verdict from that log: a log left by an earlier run in this folder
+    # ("Congratulations! Netlists match.") would make a mismatch now a pass
+    (run_dir / f"{Path(gds).stem}.log").unlink(missing_ok=True)
     r = runner.run([sys.executable, deck, f"--layout={Path(gds).resolve()}",
                     f"--netlist={Path(schematic).resolve()}", f"--topcell={topcell}",
                     f"--run_dir={Path(run_dir).resolve()}"] + (["--run_mode=deep"] if deep else []),
