@@ -2,8 +2,8 @@
 
 Paper: 2×VDD output buffer paper, Section II-D, 3) (Fig. 7): three level
 shifters give the driving stage's pull-up gates Vg1a/b/c.  The circuit is
-studies/vg1ls/vg1ls.cir (the schematic-level candidate; its README-style
-comments say why each device is there), drawn as one cell of the three
+studies/vg1ls/vg1ls.cir (the schematic-level candidate; its comments say
+why each device is there), drawn as one cell of the three
 shifters and the keep-alive bias they share (the stage takes its three IN1
 from one block, and the bias is one for the three).
 
@@ -13,8 +13,9 @@ V09 are bias inputs from outside: VG2 = max(0, VDDIO - VDD) (the Vg2
 generator, spec.vg2_target), V09 = VDD (frast_drvstage's levels()).
 
 The drawing (draw_cell.py, route.py) uses FEOL, Metal1 and Metal2 alone: the
-cell sits in the upper part of the pad slot (slot_place), under the ring's
-vss and vdd rails, whose Metal3 to TopMetal2 cross it.
+cell sits in the upper part of the pad slot (slot_place: y 89 to 180), under
+the ring's iovdd, iovss, vss and vdd rails, whose Metal3 to TopMetal2 cross
+it.
 """
 import klayout.db as db
 

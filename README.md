@@ -22,11 +22,11 @@ The two delay cells of each detector differ only in their capacitor, so they are
 
 ## The Vg1 generator (`frast/cells/frast_vg1ls/`)
 
-Paper: 2×VDD output buffer paper, Section II-D, 3) (Fig. 7). The circuit is `studies/vg1ls/vg1ls.cir` (its comments say why each device is there; `studies/vg1ls/table.md` its schematic-level figures), drawn as one cell of the three shifters and their shared bias: each output drives its slice's IN1 (MD1P + MD1N), so each path's last inverter is sized by the path's strength (paths.toml), and the rest is one drawing per band. Floor plan, bottom to top: the bias band, then bands c, b, a, each an IOVSS rail, the substrate nMOS, a row of the VDD NWell and the isolated p-wells (A1, A2 on VDD rings; E11, E21, E12, E22 and the path's VG2 well on IOVDD rings), the IOVDD pMOS and the IOVDD rail (`draw_cell.py`). It sits in the upper part of the pad slot (`slot_place`: its top on the slot's top edge, y 89 to 180), under the ring's vss and vdd rails, so it has FEOL, Metal1 and Metal2 alone: every net is wired by a two-layer grid router (`route.py`, 0.5 um pitch, a node usable by a net only where its via pad keeps the spacing of both metals from every other net's shape and lands on, or keeps clear of, its own), deterministic, in an order it settles itself (a net that finds no way goes first the next time). Its pins are Metal2 squares: the inputs on the top edge (the core's side), the outputs and the biases VG2 and V09 on the bottom edge (towards the stage and the Vg2 generator), the supplies on their rails. The array netlist gives VG2 and V09 to each copy: abutment joins only the rails.
+Paper: 2×VDD output buffer paper, Section II-D, 3) (Fig. 7). The circuit is `studies/vg1ls/vg1ls.cir` (its comments say why each device is there; `studies/vg1ls/table.md` its schematic-level figures), drawn as one cell of the three shifters and their shared bias: each output drives its slice's IN1 (MD1P + MD1N), so each path's last inverter is sized by the path's strength (paths.toml), and the rest is one drawing per band. Floor plan, bottom to top: the bias band, then bands c, b, a, each an IOVSS rail, the substrate nMOS, a row of the VDD NWell and the isolated p-wells (A1, A2 on VDD rings; E11, E21, E12, E22 and the path's VG2 well on IOVDD rings), the IOVDD pMOS and the IOVDD rail (`draw_cell.py`). It sits in the upper part of the pad slot (`slot_place`: its top on the slot's top edge, y 89 to 180), under the ring's iovdd, iovss, vss and vdd rails, so it has FEOL, Metal1 and Metal2 alone: every net is wired by a two-layer grid router (`route.py`, 0.5 um pitch, a node usable by a net only where its via pad keeps the spacing of both metals from every other net's shape and lands on, or keeps clear of, its own), deterministic, in an order it settles itself (a net that finds no way goes first the next time). Its pins are Metal2 squares: the inputs on the top edge (the core's side), the outputs and the biases VG2 and V09 on the bottom edge (towards the stage and the Vg2 generator), the supplies on their rails. The array netlist gives VG2 and V09 to each copy: abutment joins only the rails.
 
 Its bench: `levels()` drives Px from 0 to VDD and holds VG2 at `spec.vg2_target` and V09 at VDD; `window()` wants a 1 from `swing.high` x VDDIO and a 0 within `levels.tolerance` of VG2's level (not 0 V); the held states are L, H, A (path a alone up) and BC, the levels sweep's `LEVEL_PINS` are the three outputs against `target()`, and `swing()` puts OUTPUT's 10/50/90 % points on its swing VG2..VDDIO (`held.swing_points`, and the independent deck's own `remeasure._swing`). Each output's load is its IN1's gate, computed from the slice's devices (`LOADS`: 1.5 fF per um of gate and 5 fF of wire), not measured from an extraction. Every output's edges are timed (`TIMED`: `held.pin_edges` finds each other output's edge and the input that makes it, `held.edge_times` times it; figures `delay|slew <pin> <edge> ...`, re-measured from the case's `edges`).
 
-What `make` measured (`reports/frast_vg1ls.md`, `figures.json` here): every level within 0.000 V of its target (VG2's level or VDDIO) in every held state, both modes and their tolerances, every corner and temperature; Vg1a's 50 % delay 0.69 to 1.03 ns and 10-90 % slew 77 to 95 ps at mos_tt and mos_ss, 27 C (Vg1b and Vg1c alike, their slews up to 122 ps); the largest terminal pair 1.319 V (MB2Pb D-S, 1.2 V mode, mos_ss, -40 C, A>BC) and the largest forward bias 0.293 V (the E wells into their rings at power-up with VDD first, 10 ns). One power-up run (VDD first, 10 ns, mos_ss, 125 C) stops in ngspice at 9.47 ns: an UNMET.md row. Reported, not gated: with VDDIO first, a pull-up's D-S reaches 2.4 V (MB2Pb: VG2 is 0 V while VDD is, and the output sits at VG2 under a pull-up at VDDIO) and MNM2's drain 0.32 V of forward bias; at the VDDIO tolerances (1.08, 1.32, 2.16, 2.64 V) the flow holds each state (no edge), where the worst pair is 1.283 V (2.64 V) and 1.2 V (1.32 V). The study's edges at VDDIO 1.32 V (`studies/vg1ls/table.md`: 1.373 V on MB2Nb, schematic level, the stage as the load) are not re-run after layout by any sweep of the flow: the tolerance sweep (`HELD_LOADS`) runs edges at the upper mode only.
+What `make` measured (`reports/frast_vg1ls.md`, `figures.json` here): every level within 0.000 V of its target (VG2's level or VDDIO) in every held state, both modes and their tolerances, every corner and temperature; every output's 50 % delay 0.65 to 1.04 ns and 10-90 % slew 73 to 158 ps (Vg1b's the slowest: the most load per um of its last inverter, the 5 fF of wire on the smallest) over every edge at mos_tt and mos_ss, 27 C, both modes; the largest terminal pair 1.319 V (MB2Pb D-S, 1.2 V mode, mos_ss, -40 C, A>BC) and the largest forward bias 0.293 V (the E wells into their rings at power-up with VDD first, 10 ns). One power-up run (VDD first, 10 ns, mos_ss, 125 C) stops in ngspice at 9.47 ns: an UNMET.md row. Reported, not gated: with VDDIO first, a pull-up's D-S reaches 2.4 V (MB2Pb: VG2 is 0 V while VDD is, and the output sits at VG2 under a pull-up at VDDIO) and MNM2's drain 0.32 V of forward bias; at the VDDIO tolerances (1.08, 1.32, 2.16, 2.64 V) the flow holds each state (no edge), where the worst pair is 1.283 V (2.64 V) and 1.2 V (1.32 V). The study's edges at VDDIO 1.32 V (`studies/vg1ls/table.md`: 1.373 V on MB2Nb, schematic level, the stage as the load) are not re-run after layout by any sweep of the flow: the tolerance sweep (`HELD_LOADS`) runs edges at the upper mode only.
 
 ## Assemblies: cells signed off together
 
