@@ -230,3 +230,12 @@ def test_the_other_outputs_edges_are_figures_of_their_own(order):
     assert figs["delay Vg1b L>H 2.4V mos_ss 27C"] == {"value": 500.0, "unit": "ps", "run": "held/mos_ss",
                                                       "measure": ["delay", "Vg1b"]}
     assert held.value_of(runs[0], ("delay", "Vg1b")) == 400e-12
+
+
+def test_a_cell_without_timed_outputs_reads_no_state_of_its_own():
+    """The stage's code bench runs transitions between states of a module
+    copy (PDcode, PUcode), which its own HELD lacks: a cell without TIMED
+    outputs gives no other edges, whatever the transition's states."""
+    stage = cells.module("frast_drvstage")
+    tr = held.Transition("PDcode>PUcode", "PDcode", "PUcode", {}, [(1e-9, "IN1_a", 1)])
+    assert held.pin_edges("frast_drvstage", stage, tr) == {}

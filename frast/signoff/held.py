@@ -501,12 +501,13 @@ def pin_edges(cell, mod, tr):
     model moves in transition tr: the input that makes each edge is the
     first changed input (INPUTS order) that alone moves that output."""
     out = {}
-    if not tr.events:
+    timed = [p for p in getattr(mod, "TIMED", ()) if p != mod.OUTPUT]
+    if not timed or not tr.events:
+        # (a cell without TIMED outputs reads nothing: its code bench's
+        # transitions name states of a module copy, not of its own HELD)
         return out
     a, b = bits(mod, tr.start), bits(mod, tr.end)
-    for pin in getattr(mod, "TIMED", ()):
-        if pin == mod.OUTPUT:
-            continue
+    for pin in timed:
         table = model.truth_table(cell, outputs=(pin,))
         word = lambda x: "".join(str(int(x[p])) for p in mod.INPUTS)
         la, lb = table[word(a)], table[word(b)]
