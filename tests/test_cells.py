@@ -331,6 +331,18 @@ DAMAGES["frast_vg2det"] = SPINE + HELD_DAMAGES + lvs_alone("VG2", "IOVSS") + [
     "VG2 given DIRECTION INPUT, LEF re-committed (LEF attributes)",
 ]
 
+DAMAGES["frast_vg1ls"] = SPINE + HELD_DAMAGES + lvs_alone("Pa", "IOVSS") + [
+    "UNMET.md row's measured value edited (unmet check)",
+    "UNMET.md row naming another run than its figure's (unmet check)",
+    "only contact of a V09 gate finger removed (LVS)",
+    "Pa and Pb swapped (LVS)",
+    "inner-node labels E11_a and E21_a swapped (LVS names)",
+    "inner node MD1_a cut (LVS)",
+    "isolated p-well E11_a: its only tap removed (LVS)",
+    "LEF pin Vg1a moved off its shape (LEF check)",
+    "Vg1a given DIRECTION INPUT, LEF re-committed (LEF attributes)",
+]
+
 
 def test_every_cell_lists_its_damages():
     assert set(DAMAGES) == set(CELLS)
