@@ -126,7 +126,7 @@ kpex writes the same circuit with its devices in another order, and its inner ne
 
 ## The spec
 
-`spec.toml` holds the mission's numbers, once: supplies, the stress limit (VDD + 10 %), the swing, MOS corners (and the timing corners), temperatures, the PAD load, the detector clock and window, tolerances (committed, re-measure, settle), and how benches drive cells (step, holds as step counts). Code reads it through `frast.spec` (`python3 -m frast.spec stress.limit` prints one value). `tests/test_spec.py` holds the mission's own copy of every value, fails on any value that differs and on any key that one has and the other lacks (with a planted change for each tolerance, the timing corners, the settle level and the detector window), and scans `frast/` for any of them written as a literal. The gate tests (`tests/test_gates.py`, the detector's in `tests/test_pvt.py`) test each limit with fixed numbers just past it on each side and just inside, never with values read back from the spec.
+`spec.toml` holds the mission's numbers, once: supplies, the stress limit (VDD + 10 %), the swing, VG2's target (`[vg2]`: max(0, VDDIO - VDD) within `levels.tolerance` at every VDDIO from 1.08 to 2.64 V, swept in 0.01 V steps; `spec.vg2_target`, `spec.vg2_sweep`), MOS corners (and the timing corners), temperatures, the PAD load, the detector clock and window, tolerances (committed, re-measure, settle), and how benches drive cells (step, holds as step counts). Code reads it through `frast.spec` (`python3 -m frast.spec stress.limit` prints one value). `tests/test_spec.py` holds the mission's own copy of every value, fails on any value that differs and on any key that one has and the other lacks (with a planted change for each tolerance, the timing corners, the settle level and the detector window), and scans `frast/` for any of them written as a literal. The gate tests (`tests/test_gates.py`, the detector's in `tests/test_pvt.py`) test each limit with fixed numbers just past it on each side and just inside, never with values read back from the spec.
 
 ## The one list: UNMET.md and deliverables.toml
 
