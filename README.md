@@ -37,7 +37,7 @@ An assembly is a folder like a cell's, `frast/assemblies/<name>/`, and the flow 
 - `figures()` and `target()`: what it measures and what each figure must be, for the one unmet check (`frast.unmet.check`, the same checker as a cell's rows);
 - `failures()`, `REPORT` (its report module) and `RECOMMIT` (what `--recommit` copies back into its folder).
 
-The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the pad) are new folders. `frast.assemblies.names()` lists them; `python3 -m frast.flow pvt` signs one off alone.
+The next assemblies (the stage with its Vg1/Vg2 cells, the predriver chain, the pad) are new folders; the first of them is a patch in `studies/vgstage/` (not applied: ngspice finds no operating point of the composed circuit at some points; its README says what was run and found). `frast.assemblies.names()` lists them; `python3 -m frast.flow pvt` signs one off alone.
 
 ## The PVT detectors (`frast/assemblies/pvt/`)
 
