@@ -111,7 +111,7 @@ A sweep is every deck one bench of a cell or an assembly runs: the stage's held-
 
 Every step of every cell and assembly starts at once, each in a thread of its own (`frast/steps.py`): a step runs once whoever asks for it first, and waits only on the steps it reads (the detector's bench on its cells' pex stages, never on their DRC). Every tool run (Magic, KLayout, kpex, ngspice, Icarus, Yosys) is one job of one pool of as many workers as the process may use cores, as `nproc` counts them (`runner.cores()`: `taskset -c 0-1` gives 2), and a bench's runs are jobs of that same pool (`runner.fanout`). Queued runs are taken in the order of `runner.PRIORITY`: first what the long benches wait on (layouts, extracted netlists), then the benches, then DRC, LVS, LEF and the damaged copies, which nothing waits on; a free worker never waits while a run is queued (Python's ThreadPoolExecutor takes runs first come, first served, so the pool is a priority queue of cores() worker threads, `runner.Pool`). The tests do the same: once collected, every step of each cell and assembly the sign-off tests read (`pytest.mark.signoff`) starts, and each test waits for what it reads.
 
-Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite (CI) and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per job and core count (CI on all cores and pinned to 2, `make` on all cores side by side; `.ci/run` adds its stage times). The spec's goals (`ci.cores`, `ci.goal_minutes`): CI within 40 minutes on 2 cores and 12 on 8; a miss is an UNMET.md row with its measured value. Measured on clean clones (`CI=true HOME=$(mktemp -d) bash .ci/run`): CI of 2217398 44.2 min pinned to 2 cores (4983 CPU-s) and 16.0 min on 8 (6361 CPU-s), within the mission's hour and past both goals (UNMET.md rows, with where the CPU goes); `make` of c84a6e2 (with CI set) 24.8 min on 8 cores (7858 CPU-s, on a machine shared with other work: reports/ci-cost.md says how). Before issue 26, CI of c84a6e2 took 36.8 min on 2 cores and 10.6 min on 8. Cost is cut only where it buys nothing:
+Each tool run's CPU time (wait4: the tool and its children) and each step's own threads' CPU are charged to the step: every run of the whole test suite (CI) and of `make` writes `reports/ci-cost.md` with the wall and CPU time per step and per cell, the cores used and the sums, one section per job and core count (CI on all cores and pinned to 2, `make` on all cores side by side; `.ci/run` adds its stage times). The spec's goals (`ci.cores`, `ci.goal_minutes`): CI within 40 minutes on 2 cores and 12 on 8; a miss is an UNMET.md row with its measured value. Measured on clean clones (`CI=true HOME=$(mktemp -d) bash .ci/run`): CI of 2217398 44.2 min pinned to 2 cores (4983 CPU-s) and 16.0 min on 8 (6361 CPU-s); with issue 17's two generators, CI of 9bdd355 18.7 min on 8 cores (7768 CPU-s; on 2 cores about 53 min estimated at 2217398's CPU ratio, not run): within the mission's hour and past both goals (UNMET.md rows, with where the CPU goes); `make` of c84a6e2 (with CI set) 24.8 min on 8 cores (7858 CPU-s, on a machine shared with other work: reports/ci-cost.md says how). Before issue 26, CI of c84a6e2 took 36.8 min on 2 cores and 10.6 min on 8. Cost is cut only where it buys nothing:
 - an extracted netlist writes a device's identical fingers once, with the kit model's multiplier (`pex.merged`: exact in a capacitance-only extraction, where a device's fingers share their nodes): the stage's 380 MOS elements are 92;
 - runs from one start state at one PVT point share one ngspice process and one operating-point hint (above: grouped runs);
 - a deck asked for twice in one run is simulated once (`held._measured`, keyed by the deck's text: the widths-unchanged damage control's flat layout and schematic are the stage's bytes, so it takes the stage's extraction (`Stages.pex`) and asks for the same decks);

@@ -62,8 +62,8 @@ so does a row for one that is built, or for none.
 | `frast_drvstage: stress MP3_b DB` | <= 1.32 V | 1.331 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path b's MP3's bulk is its source NP2: the same pair as its D-S. |
 | `frast_drvstage: stress MP3_c DS` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path c's MP3 at the same edge of the data pattern (PU, PD1, PU): the same pair as MP3_a's D-S row. |
 | `frast_drvstage: stress MP3_c DB` | <= 1.32 V | 1.344 V (run held/2.4V_mos_ss_-40C_5.25pF_Z0-pattern2) | Path c's MP3's bulk is its source NP2: the same pair as its D-S. |
-| `ci: wall on 2 cores` | <= 40 min | 44.2 min | The clean-clone CI of 2217398 pinned to 2 cores (`taskset -c 0-1`, reports/ci-cost.md): install 35 s, tests 2620 s, 4983 CPU-s; within the mission's hour, 4.2 min past the goal. c84a6e2 took 36.8 min (4280 CPU-s); issue 26 added the data pattern's every-triple runs to the stage's fixed list (its re-measure 101 runs), the toggle runs and four LVS runs a cell (a gate one grid step shorter, a schematic length just past and just inside the LVS tolerance, ports swapped in the array). Where its CPU went (reports/ci-cost.md): the detector's independent re-measure, its five re-simulations with the kit's flip-flops at the 1 ns step they need, 1009 CPU-s; the stage's fixed list re-measured, 373; the damages of every cell, 770, and the stage 20 % narrower (its own extraction and fixed list), 588; the kit's DRC of every cell alone and abutted, 610 (the deck takes 14 s on frast_pvtbias, two devices, run alone); every extraction, 674. |
-| `ci: wall on 8 cores` | <= 12 min | 16.0 min | The clean-clone CI of 2217398 on all 8 cores (reports/ci-cost.md): install 45 s, tests 916 s, 6361 CPU-s (6.97 cores busy on average: the CPU, not the order of the steps, sets the wall). 7dc6955 took 22.5 min, with a second extraction of the stage in the data rate's run-pointer test (200 s alone at the end of the tests) and another in the widths-unchanged damage control; both now take the stage's. To meet 12 min the tests must charge about 4,800 CPU-s or less under that load, about 1,500 fewer: see the 2-core row for where the CPU goes. |
+| `ci: wall on 2 cores` | <= 40 min | 44.2 min | The clean-clone CI of 2217398 pinned to 2 cores (`taskset -c 0-1`, reports/ci-cost.md): install 35 s, tests 2620 s, 4983 CPU-s; within the mission's hour, 4.2 min past the goal. c84a6e2 took 36.8 min (4280 CPU-s); issue 26 added the data pattern's every-triple runs to the stage's fixed list (its re-measure 101 runs), the toggle runs and four LVS runs a cell (a gate one grid step shorter, a schematic length just past and just inside the LVS tolerance, ports swapped in the array). Where its CPU went (reports/ci-cost.md): the detector's independent re-measure, its five re-simulations with the kit's flip-flops at the 1 ns step they need, 1009 CPU-s; the stage's fixed list re-measured, 373; the damages of every cell, 770, and the stage 20 % narrower (its own extraction and fixed list), 588; the kit's DRC of every cell alone and abutted, 610 (the deck takes 14 s on frast_pvtbias, two devices, run alone); every extraction, 674. Not measured again since: CI of 9bdd355 on 8 cores charged 7768 CPU-s against 6361 at 2217398; at that commit's ratio of 8-core to 2-core CPU (1.28) it would take about 53 min on 2 cores (estimated, not run), within the mission's hour and past the goal. |
+| `ci: wall on 8 cores` | <= 12 min | 18.7 min | The clean-clone CI of 9bdd355 on all 8 cores (reports/ci-cost.md): install 34 s, tests 1090 s, 7768 CPU-s (7.15 cores busy on average: the CPU sets the wall). 2217398 took 16.0 min (6361 CPU-s); issue 17 added frast_vg2det (about 420 CPU-s with its damaged copies: its DC sweep's 15 runs, its held state's fixed list) and frast_vg1ls (about 1,340 CPU-s: a 49-device cell's DRC, LVS, extraction, damages, and its narrowed copy's own extraction and fixed list). To meet 12 min the tests must charge about 5,500 CPU-s or less under that load, about 2,300 fewer: see the 2-core row for where the CPU goes. |
 | `pvt: C_N1 at cap_bcs` | inside its range | 967.2 fF (range [988.2, 1167.5) fF) | The N detector's C_N1 range (crossing criterion (4'), frast/assemblies/pvt/derivation.md) is 1.18 wide (upper end over lower end); cap_cmim's own corners scale every MIM by 0.90 and 1.10 (cornerCAP.lib), a spread of 1.22, so no single C_N1 sits inside the range at both. At cap_bcs a tt die would read slow, at cap_wcs an sf die typical. The nMOS spread between tt and the slow corners is what it is (1.15x at minimum size, less for the long stacks that keep the MIMs small); the fight stack (skew ratio) widened the range from 1.08 to 1.18, more fight brings VX's stall point up to VN. The P detector's range (1.34) holds at both cap corners. A range that tracks the MIM (a reference current set by a MIM, or a ratio of two delay cells) would meet it. |
 | `pvt: C_N1 at cap_wcs` | inside its range | 967.2 fF (range [809.4, 956.2) fF) | The same range as the row above, at the other cap corner. |
 | `pvt: C_N2 at cap_bcs` | inside its range | 74.6 fF (range [105.3, 272.8) fF) | C_N2's range follows C_N1 (VNS's pulse, (5)): with C_N1 10 % small a tt die's VNS pulse is long enough for N-Delay Cell 2 to cross. Met with C_N1's row. |

@@ -279,272 +279,391 @@ Pinned to cores 0-1 (`taskset -c 0-1`) on the 8-core machine; other work ran on 
 
 
 
+
+
 ## CI on 8 cores
 
-Commit 2217398; 8 cores (nproc).
-
-Nothing else ran on the machine.
+Commit 9bdd355; 8 cores (nproc).
 
 | CI stage | wall |
 |---|---|
-| install | 45 s (0.8 min) |
-| test | 916 s (15.3 min) |
-| all | 961 s (16.0 min) |
+| install | 34 s (0.6 min) |
+| test | 1090 s (18.2 min) |
+| all | 1124 s (18.7 min) |
 
 | run | value |
 |---|---|
-| wall | 912 s (15.2 min) |
-| CPU of tool runs | 6254 s in 1249 runs |
-| CPU of the project's Python (the whole process) | 107 s |
-| CPU in all | 6361 s |
-| cores busy on average (CPU / wall) | 6.97 of 8 |
+| wall | 1087 s (18.1 min) |
+| CPU of tool runs | 7437 s in 2045 runs |
+| CPU of the project's Python (the whole process) | 331 s |
+| CPU in all | 7768 s |
+| cores busy on average (CPU / wall) | 7.15 of 8 |
 
 ### Per cell and assembly
 
 | cell | span (first step's start to last one's end) | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|
-| - | 0 s | 42 s | 0 s | 112 |
-| frast_casbias | 402 s | 214 s | 1 s | 48 |
-| frast_drvslice | 402 s | 336 s | 2 s | 49 |
-| frast_drvslice_b | 400 s | 236 s | 1 s | 49 |
-| frast_drvslice_c | 400 s | 258 s | 1 s | 49 |
-| frast_drvstage | 813 s | 1774 s | 37 s | 479 |
+| - | 0 s | 49 s | 0 s | 125 |
+| frast_casbias | 460 s | 188 s | 1 s | 48 |
+| frast_drvslice | 462 s | 289 s | 2 s | 49 |
+| frast_drvslice_b | 460 s | 212 s | 1 s | 49 |
+| frast_drvslice_c | 447 s | 217 s | 1 s | 49 |
+| frast_drvstage | 877 s | 1560 s | 36 s | 444 |
 | frast_drvstage (copy) | 1 s | 0 s | 1 s | 0 |
-| frast_drvstage (limit) | 0 s | 0 s | 0 s | 0 |
-| frast_drvstage (moved) | 23 s | 23 s | 0 s | 4 |
-| frast_drvstage (narrow) | 417 s | 719 s | 13 s | 151 |
-| frast_drvstage (same) | 517 s | 69 s | 22 s | 27 |
+| frast_drvstage (limit) | 1 s | 0 s | 0 s | 0 |
+| frast_drvstage (moved) | 19 s | 19 s | 0 s | 4 |
+| frast_drvstage (narrow) | 840 s | 768 s | 18 s | 151 |
+| frast_drvstage (same) | 1045 s | 207 s | 23 s | 62 |
 | frast_drvstage (st) | 0 s | 0 s | 0 s | 0 |
 | frast_drvstage (st2) | 0 s | 0 s | 0 s | 0 |
 | frast_drvstage (v) | 0 s | 0 s | 0 s | 0 |
-| frast_drvstage (w) | 7 s | 0 s | 7 s | 0 |
-| frast_ndly | 402 s | 248 s | 1 s | 32 |
-| frast_ndly2 | 402 s | 242 s | 1 s | 32 |
-| frast_pdly | 402 s | 249 s | 1 s | 32 |
-| frast_pdly2 | 402 s | 252 s | 1 s | 32 |
-| frast_pvtbias | 398 s | 157 s | 1 s | 24 |
+| frast_drvstage (w) | 6 s | 0 s | 6 s | 0 |
+| frast_ndly | 462 s | 206 s | 1 s | 32 |
+| frast_ndly2 | 462 s | 200 s | 1 s | 32 |
+| frast_pdly | 462 s | 221 s | 1 s | 32 |
+| frast_pdly2 | 463 s | 206 s | 1 s | 32 |
+| frast_pvtbias | 447 s | 131 s | 1 s | 24 |
+| frast_vg1ls | 855 s | 802 s | 75 s | 302 |
+| frast_vg1ls (limit) | 2 s | 0 s | 0 s | 0 |
+| frast_vg1ls (narrow) | 778 s | 400 s | 70 s | 127 |
+| frast_vg1ls (same) | 715 s | 119 s | 68 s | 52 |
+| frast_vg2det | 809 s | 283 s | 4 s | 184 |
+| frast_vg2det (limit) | 96 s | 42 s | 0 s | 16 |
+| frast_vg2det (narrow) | 799 s | 85 s | 1 s | 74 |
+| frast_vg2det (same) | 599 s | 19 s | 1 s | 28 |
 | planted | 1 s | 0 s | 0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | 0 s | 0 s | 0 s | 0 |
-| pvt | 753 s | 1434 s | 2 s | 129 |
+| planted (test_a_planted_assembly_runs_t0) | 1 s | 0 s | 0 s | 0 |
+| pvt | 1042 s | 1210 s | 1 s | 129 |
 
 ### Per step
 
 | cell | step | wall | tool CPU | Python CPU | tool runs |
 |---|---|---|---|---|---|
-| pvt | remeasure | 752.7 s | 1186.8 s | 0.1 s | 15 |
-| frast_drvstage | remeasure | 750.6 s | 480.7 s | 3.5 s | 202 |
-| frast_drvstage | pex | 331.4 s | 285.3 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | held | 358.6 s | 281.6 s | 2.5 s | 80 |
-| frast_drvstage (narrow) | pex | 268.6 s | 264.2 s | 0.0 s | 1 |
-| frast_drvstage | held | 474.0 s | 249.3 s | 2.9 s | 61 |
-| frast_drvstage | damages | 812.8 s | 163.2 s | 1.8 s | 17 |
-| frast_drvstage | derivation | 780.7 s | 159.7 s | 3.8 s | 91 |
-| pvt | bench | 101.6 s | 135.2 s | 0.2 s | 10 |
-| frast_drvslice | damages | 399.7 s | 120.6 s | 0.6 s | 14 |
-| frast_drvslice_c | damages | 393.9 s | 119.4 s | 0.3 s | 14 |
-| frast_drvslice_b | damages | 394.2 s | 119.1 s | 0.3 s | 14 |
-| frast_ndly | damages | 397.4 s | 105.2 s | 0.2 s | 12 |
-| frast_drvslice | pex | 136.2 s | 104.4 s | 0.0 s | 1 |
-| frast_pdly2 | damages | 400.7 s | 103.2 s | 0.2 s | 12 |
-| frast_pdly | damages | 399.0 s | 101.6 s | 0.2 s | 12 |
-| frast_casbias | damages | 397.3 s | 99.5 s | 0.2 s | 12 |
-| frast_ndly2 | damages | 398.3 s | 94.7 s | 0.2 s | 12 |
-| frast_drvstage | power_up | 508.4 s | 93.7 s | 1.1 s | 18 |
-| frast_drvstage (narrow) | power_up | 19.8 s | 87.8 s | 0.8 s | 20 |
-| frast_drvstage | drc_array | 393.1 s | 84.4 s | 0.0 s | 1 |
-| frast_pvtbias | damages | 393.4 s | 74.7 s | 0.2 s | 9 |
-| frast_drvstage | drc | 368.5 s | 66.6 s | 0.0 s | 1 |
-| pvt | derivation | 490.1 s | 65.3 s | 0.4 s | 101 |
-| frast_drvstage (same) | held | 63.7 s | 52.1 s | 0.6 s | 18 |
-| frast_pdly2 | drc_array | 332.3 s | 47.4 s | 0.0 s | 1 |
-| pvt | damage | 111.8 s | 47.1 s | 0.1 s | 3 |
-| frast_ndly2 | drc_array | 211.6 s | 46.2 s | 0.0 s | 1 |
-| frast_pdly | drc_array | 234.4 s | 45.7 s | 0.0 s | 1 |
-| - | - | 0.0 s | 42.5 s | 0.2 s | 112 |
-| frast_pdly | drc | 208.2 s | 42.3 s | 0.0 s | 1 |
-| frast_ndly | drc_array | 191.2 s | 41.9 s | 0.0 s | 1 |
-| frast_pdly2 | drc | 324.7 s | 41.5 s | 0.0 s | 1 |
-| frast_drvslice_c | drc_array | 136.9 s | 39.9 s | 0.0 s | 1 |
-| frast_ndly2 | drc | 180.3 s | 38.9 s | 0.0 s | 1 |
-| frast_drvslice | drc_array | 255.0 s | 38.7 s | 0.0 s | 1 |
-| frast_drvslice_c | pex | 43.8 s | 36.8 s | 0.0 s | 1 |
-| frast_ndly | drc | 166.0 s | 36.7 s | 0.0 s | 1 |
-| frast_casbias | drc_array | 164.2 s | 36.3 s | 0.0 s | 1 |
-| frast_drvslice | drc | 218.2 s | 34.9 s | 0.0 s | 1 |
-| frast_drvslice_c | drc | 41.8 s | 34.0 s | 0.0 s | 1 |
-| frast_drvslice_b | drc | 40.3 s | 33.7 s | 0.0 s | 1 |
-| frast_drvslice_b | drc_array | 137.5 s | 32.7 s | 0.0 s | 1 |
-| frast_drvstage | sims_remeasure | 361.2 s | 31.8 s | 0.0 s | 8 |
-| frast_drvstage | sims | 347.0 s | 31.5 s | 0.1 s | 16 |
-| frast_drvstage | rate | 413.9 s | 29.9 s | 0.2 s | 6 |
-| frast_casbias | drc | 132.7 s | 29.5 s | 0.0 s | 1 |
-| frast_pvtbias | drc_array | 131.8 s | 28.9 s | 0.0 s | 1 |
-| frast_drvstage | rate_remeasure | 440.4 s | 28.8 s | 0.0 s | 8 |
-| frast_drvstage (narrow) | codes | 4.6 s | 28.0 s | 0.4 s | 23 |
-| frast_ndly2 | pex | 57.0 s | 27.6 s | 0.0 s | 1 |
-| frast_ndly | pex | 44.7 s | 26.8 s | 0.0 s | 1 |
-| frast_pdly | pex | 57.2 s | 26.7 s | 0.0 s | 1 |
-| frast_casbias | pex | 39.5 s | 26.6 s | 0.0 s | 1 |
-| frast_pvtbias | drc | 31.0 s | 25.5 s | 0.0 s | 1 |
-| frast_drvstage | codes | 510.0 s | 23.8 s | 0.7 s | 22 |
-| frast_pdly2 | pex | 64.8 s | 24.4 s | 0.0 s | 1 |
-| frast_drvslice_b | pex | 29.7 s | 23.5 s | 0.0 s | 1 |
-| frast_drvstage (moved) | rate | 23.3 s | 23.1 s | 0.2 s | 4 |
-| frast_drvstage (narrow) | rate | 11.7 s | 22.5 s | 0.1 s | 4 |
-| frast_drvstage (narrow) | tolerance | 3.1 s | 20.0 s | 0.3 s | 16 |
-| frast_drvstage | tolerance | 476.2 s | 15.6 s | 0.5 s | 16 |
-| frast_drvstage | lvs_array | 333.4 s | 13.0 s | 0.1 s | 1 |
-| frast_drvstage (same) | plans | 28.4 s | 0.0 s | 12.0 s | 0 |
-| frast_pvtbias | pex | 14.7 s | 11.5 s | 0.0 s | 1 |
-| frast_drvslice | lvs_array | 241.8 s | 10.6 s | 0.0 s | 1 |
-| frast_drvstage | record | 440.3 s | 0.0 s | 10.4 s | 0 |
-| frast_drvstage | plans | 413.7 s | 0.0 s | 10.0 s | 0 |
-| frast_ndly | sims_remeasure | 62.9 s | 9.8 s | 0.0 s | 2 |
-| frast_pdly2 | sims_remeasure | 103.2 s | 9.7 s | 0.0 s | 2 |
-| frast_ndly2 | sims | 67.1 s | 9.3 s | 0.0 s | 6 |
-| frast_drvslice_b | lvs | 104.6 s | 9.1 s | 0.0 s | 1 |
-| frast_drvslice | sims | 141.3 s | 9.0 s | 0.0 s | 16 |
-| frast_ndly | sims | 56.6 s | 8.8 s | 0.0 s | 6 |
-| frast_drvstage (narrow) | plans | 278.8 s | 0.0 s | 8.7 s | 0 |
-| frast_pdly | sims_remeasure | 87.6 s | 8.5 s | 0.0 s | 2 |
-| frast_pdly | sims | 67.5 s | 8.4 s | 0.0 s | 6 |
-| frast_drvstage (narrow) | lvs | 19.6 s | 8.4 s | 0.1 s | 1 |
-| frast_pdly2 | sims | 95.8 s | 8.3 s | 0.0 s | 6 |
-| frast_ndly | lvs_array | 214.8 s | 8.2 s | 0.0 s | 1 |
-| frast_ndly2 | lvs_array | 199.4 s | 8.1 s | 0.0 s | 1 |
-| frast_pdly2 | lvs_array | 299.2 s | 8.1 s | 0.0 s | 1 |
-| frast_ndly | lvs | 140.0 s | 8.0 s | 0.0 s | 1 |
-| frast_drvstage | lvs | 307.9 s | 7.9 s | 0.1 s | 1 |
-| frast_casbias | lvs_array | 164.6 s | 7.8 s | 0.0 s | 1 |
-| frast_drvstage (same) | lvs | 19.0 s | 7.6 s | 0.1 s | 1 |
-| frast_drvstage (same) | record | 8.3 s | 0.0 s | 7.5 s | 0 |
-| frast_drvstage | layout | 44.1 s | 7.0 s | 0.5 s | 6 |
-| frast_ndly2 | lvs | 161.1 s | 7.4 s | 0.0 s | 1 |
-| frast_drvslice | lvs | 225.6 s | 7.3 s | 0.0 s | 1 |
-| frast_drvslice | sims_remeasure | 147.3 s | 7.3 s | 0.0 s | 8 |
-| frast_casbias | lvs | 128.2 s | 7.2 s | 0.0 s | 1 |
-| frast_drvstage (w) | record | 7.1 s | 0.0 s | 7.1 s | 0 |
-| frast_ndly2 | sims_remeasure | 79.2 s | 7.1 s | 0.0 s | 2 |
-| frast_pvtbias | lvs | 12.4 s | 7.0 s | 0.0 s | 1 |
-| frast_drvstage (same) | layout | 9.5 s | 6.4 s | 0.6 s | 6 |
-| frast_pvtbias | lvs_array | 126.2 s | 6.9 s | 0.0 s | 1 |
-| frast_drvslice_c | lvs | 111.4 s | 6.8 s | 0.0 s | 1 |
-| frast_pdly | lvs_array | 222.7 s | 6.7 s | 0.0 s | 1 |
-| frast_drvslice_c | lvs_array | 147.1 s | 6.7 s | 0.0 s | 1 |
-| frast_drvstage (narrow) | layout | 9.9 s | 6.1 s | 0.4 s | 6 |
-| frast_pdly | lvs | 205.7 s | 6.2 s | 0.0 s | 1 |
-| frast_drvslice_c | sims | 56.3 s | 6.1 s | 0.1 s | 16 |
-| frast_drvslice_b | lvs_array | 139.1 s | 6.1 s | 0.0 s | 1 |
-| frast_pdly2 | lvs | 290.5 s | 6.0 s | 0.0 s | 1 |
-| frast_drvslice_c | sims_remeasure | 63.4 s | 5.9 s | 0.0 s | 8 |
-| frast_drvslice_b | sims_remeasure | 60.7 s | 5.3 s | 0.0 s | 8 |
-| frast_drvslice_b | sims | 49.6 s | 4.4 s | 0.1 s | 16 |
-| frast_drvslice | layout | 7.7 s | 2.7 s | 0.3 s | 1 |
-| frast_drvstage (same) | power_up | 34.4 s | 2.7 s | 0.1 s | 2 |
-| frast_casbias | sims | 49.4 s | 2.4 s | 0.0 s | 16 |
-| frast_pdly | layout | 7.3 s | 2.2 s | 0.1 s | 2 |
-| frast_casbias | sims_remeasure | 58.4 s | 2.3 s | 0.0 s | 8 |
-| frast_pdly2 | layout | 17.6 s | 2.2 s | 0.1 s | 2 |
-| frast_ndly2 | layout | 6.4 s | 2.1 s | 0.1 s | 2 |
-| frast_drvstage | lef | 402.4 s | 1.8 s | 0.3 s | 3 |
-| frast_ndly | layout | 5.0 s | 1.9 s | 0.1 s | 2 |
-| frast_drvslice_c | layout | 3.1 s | 1.5 s | 0.1 s | 1 |
-| frast_casbias | layout | 4.5 s | 1.5 s | 0.1 s | 2 |
-| frast_drvslice_b | layout | 3.1 s | 1.5 s | 0.1 s | 1 |
-| frast_ndly | lef | 402.0 s | 1.0 s | 0.0 s | 5 |
-| frast_casbias | lef | 401.7 s | 0.9 s | 0.0 s | 5 |
-| frast_drvslice | lef | 402.5 s | 0.9 s | 0.1 s | 5 |
-| frast_ndly2 | lef | 402.0 s | 0.9 s | 0.0 s | 5 |
-| frast_drvstage (copy) | rate | 0.8 s | 0.0 s | 0.9 s | 0 |
-| frast_drvslice_b | lef | 400.2 s | 0.9 s | 0.1 s | 5 |
-| frast_drvslice_c | lef | 399.9 s | 0.8 s | 0.1 s | 5 |
-| frast_drvstage | order_plan | 2.4 s | 0.0 s | 0.9 s | 0 |
-| frast_pvtbias | lef | 398.1 s | 0.8 s | 0.0 s | 5 |
-| frast_drvstage (same) | order_plan | 0.8 s | 0.0 s | 0.8 s | 0 |
-| frast_pdly | lef | 402.2 s | 0.8 s | 0.0 s | 5 |
-| frast_pdly2 | lef | 402.4 s | 0.7 s | 0.0 s | 5 |
-| pvt | keys | 65.7 s | 0.0 s | 0.7 s | 0 |
-| frast_pvtbias | layout | 2.0 s | 0.6 s | 0.0 s | 1 |
-| frast_ndly2 | unique | 7.2 s | 0.0 s | 0.5 s | 0 |
-| frast_casbias | unique | 5.8 s | 0.0 s | 0.5 s | 0 |
-| frast_ndly | unique | 6.4 s | 0.0 s | 0.5 s | 0 |
-| frast_drvslice | unique | 9.2 s | 0.0 s | 0.5 s | 0 |
-| frast_pdly2 | unique | 18.2 s | 0.0 s | 0.5 s | 0 |
-| frast_pdly | unique | 8.4 s | 0.0 s | 0.5 s | 0 |
-| frast_drvslice_c | unique | 4.6 s | 0.0 s | 0.4 s | 0 |
-| frast_pvtbias | sims_remeasure | 45.3 s | 0.4 s | 0.0 s | 2 |
-| frast_drvstage | unique | 44.5 s | 0.0 s | 0.4 s | 0 |
-| frast_drvslice_b | unique | 4.0 s | 0.0 s | 0.4 s | 0 |
-| frast_pvtbias | sims | 43.8 s | 0.4 s | 0.0 s | 2 |
-| frast_drvstage (copy) | figures | 1.3 s | 0.0 s | 0.4 s | 0 |
-| frast_pvtbias | unique | 2.8 s | 0.0 s | 0.4 s | 0 |
-| frast_drvstage (same) | rate | 0.8 s | 0.0 s | 0.3 s | 0 |
-| frast_drvstage (copy) | stress | 0.2 s | 0.0 s | 0.2 s | 0 |
-| frast_drvstage (moved) | figures | 23.4 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage | figures | 510.2 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (limit) | figures | 0.3 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (same) | figures | 100.6 s | 0.0 s | 0.1 s | 0 |
-| frast_drvstage (narrow) | figures | 397.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | codes | 1.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | array | 44.6 s | 0.0 s | 0.0 s | 0 |
+| pvt | remeasure | 1041.8 s | 1000.5 s | 0.1 s | 15 |
+| frast_drvstage | remeasure | 758.6 s | 482.6 s | 3.6 s | 202 |
+| frast_drvstage (narrow) | held | 385.8 s | 328.1 s | 2.6 s | 80 |
+| frast_drvstage (narrow) | pex | 278.7 s | 268.9 s | 0.0 s | 1 |
+| frast_vg1ls | remeasure | 837.0 s | 235.7 s | 3.4 s | 174 |
+| frast_drvstage | pex | 282.3 s | 235.0 s | 0.0 s | 1 |
+| frast_drvstage (same) | held | 193.9 s | 194.6 s | 1.7 s | 55 |
+| frast_drvstage | derivation | 848.8 s | 169.2 s | 3.4 s | 91 |
+| frast_drvstage | damages | 877.2 s | 151.1 s | 1.8 s | 17 |
+| frast_vg1ls (narrow) | power_up | 191.5 s | 143.6 s | 1.5 s | 24 |
+| frast_vg1ls (narrow) | pex | 124.5 s | 117.9 s | 0.0 s | 1 |
+| frast_vg1ls (narrow) | held | 198.0 s | 113.1 s | 1.8 s | 76 |
+| frast_vg1ls | damages | 855.1 s | 113.3 s | 1.4 s | 15 |
+| frast_drvslice | damages | 444.6 s | 113.9 s | 0.6 s | 14 |
+| frast_vg1ls | pex | 198.2 s | 114.3 s | 0.0 s | 1 |
+| frast_drvstage | power_up | 615.1 s | 106.8 s | 1.0 s | 20 |
+| frast_drvslice_b | damages | 441.9 s | 106.6 s | 0.2 s | 14 |
+| frast_vg1ls | power_up | 790.0 s | 104.8 s | 1.0 s | 18 |
+| pvt | bench | 90.3 s | 105.1 s | 0.2 s | 10 |
+| frast_drvslice_c | damages | 431.5 s | 103.0 s | 0.3 s | 14 |
+| frast_vg2det | damages | 808.6 s | 101.2 s | 0.4 s | 14 |
+| frast_drvstage (narrow) | power_up | 109.0 s | 92.4 s | 0.7 s | 20 |
+| frast_ndly | damages | 443.6 s | 92.0 s | 0.2 s | 12 |
+| frast_drvstage | held | 542.7 s | 88.7 s | 0.9 s | 24 |
+| frast_pdly | damages | 445.8 s | 88.5 s | 0.2 s | 12 |
+| frast_casbias | damages | 441.9 s | 88.2 s | 0.2 s | 12 |
+| frast_ndly2 | damages | 444.2 s | 87.7 s | 0.2 s | 12 |
+| frast_drvslice | pex | 104.4 s | 86.9 s | 0.0 s | 1 |
+| frast_pdly2 | damages | 446.1 s | 84.2 s | 0.2 s | 12 |
+| frast_drvstage | drc_array | 420.8 s | 79.6 s | 0.0 s | 1 |
+| frast_vg1ls (same) | held | 201.1 s | 65.8 s | 1.2 s | 44 |
+| pvt | derivation | 828.8 s | 66.1 s | 0.4 s | 101 |
+| frast_drvstage | drc | 403.0 s | 63.9 s | 0.0 s | 1 |
+| frast_vg1ls (narrow) | layout | 137.1 s | 1.0 s | 62.7 s | 1 |
+| frast_vg1ls (same) | layout | 136.3 s | 1.0 s | 62.1 s | 1 |
+| frast_pvtbias | damages | 431.4 s | 62.7 s | 0.1 s | 9 |
+| frast_vg1ls | layout | 76.0 s | 1.0 s | 55.6 s | 1 |
+| - | - | 0.0 s | 48.9 s | 0.1 s | 125 |
+| frast_vg1ls | held | 594.3 s | 47.3 s | 0.9 s | 32 |
+| frast_vg1ls | drc_array | 395.2 s | 45.9 s | 0.0 s | 1 |
+| frast_vg1ls (same) | power_up | 195.7 s | 43.2 s | 0.5 s | 6 |
+| frast_pdly | drc_array | 299.7 s | 41.9 s | 0.0 s | 1 |
+| frast_pdly2 | drc_array | 285.9 s | 41.3 s | 0.0 s | 1 |
+| frast_vg2det (narrow) | pex | 40.2 s | 40.2 s | 0.0 s | 1 |
+| pvt | damage | 91.2 s | 38.7 s | 0.1 s | 3 |
+| frast_vg2det (limit) | pex | 40.1 s | 37.4 s | 0.0 s | 1 |
+| frast_vg1ls | drc | 383.7 s | 36.9 s | 0.0 s | 1 |
+| frast_ndly2 | drc_array | 246.3 s | 35.5 s | 0.0 s | 1 |
+| frast_ndly | drc_array | 221.4 s | 35.3 s | 0.0 s | 1 |
+| frast_drvslice_c | drc_array | 138.4 s | 34.7 s | 0.0 s | 1 |
+| frast_pdly | drc | 256.5 s | 34.2 s | 0.0 s | 1 |
+| frast_vg2det | drc_array | 326.4 s | 33.4 s | 0.0 s | 1 |
+| frast_vg1ls | sims | 213.3 s | 33.2 s | 0.1 s | 16 |
+| frast_vg1ls | sims_remeasure | 228.3 s | 33.0 s | 0.0 s | 8 |
+| frast_drvslice | drc_array | 221.3 s | 32.8 s | 0.0 s | 1 |
+| frast_vg2det | pex | 65.5 s | 32.5 s | 0.0 s | 1 |
+| frast_drvslice_b | drc_array | 172.2 s | 32.3 s | 0.0 s | 1 |
+| frast_vg2det | drc | 315.3 s | 32.3 s | 0.0 s | 1 |
+| frast_casbias | drc_array | 182.6 s | 31.7 s | 0.0 s | 1 |
+| frast_drvslice_b | drc | 142.3 s | 31.2 s | 0.0 s | 1 |
+| frast_pdly2 | drc | 257.3 s | 31.1 s | 0.0 s | 1 |
+| frast_drvstage | rate_remeasure | 468.2 s | 30.9 s | 0.1 s | 8 |
+| frast_drvstage | sims_remeasure | 309.4 s | 30.0 s | 0.0 s | 8 |
+| frast_casbias | drc | 154.3 s | 29.2 s | 0.0 s | 1 |
+| frast_ndly | drc | 195.2 s | 28.8 s | 0.0 s | 1 |
+| frast_ndly2 | drc | 209.4 s | 28.8 s | 0.0 s | 1 |
+| frast_drvslice_c | pex | 32.4 s | 28.7 s | 0.0 s | 1 |
+| frast_drvstage | sims | 295.1 s | 27.8 s | 0.0 s | 16 |
+| frast_drvstage | rate | 449.4 s | 27.3 s | 0.2 s | 6 |
+| frast_drvstage | codes | 634.1 s | 26.4 s | 0.6 s | 22 |
+| frast_vg2det | remeasure | 534.3 s | 26.7 s | 0.3 s | 52 |
+| frast_drvslice | drc | 193.6 s | 25.5 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | rate | 13.4 s | 25.2 s | 0.2 s | 4 |
+| frast_pvtbias | drc_array | 135.7 s | 25.1 s | 0.0 s | 1 |
+| frast_drvslice_c | drc | 36.0 s | 24.7 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | codes | 8.7 s | 24.3 s | 0.3 s | 23 |
+| frast_pdly | pex | 53.3 s | 24.4 s | 0.0 s | 1 |
+| frast_vg2det (narrow) | power_up | 102.8 s | 23.5 s | 0.3 s | 22 |
+| frast_ndly | pex | 35.8 s | 20.6 s | 0.0 s | 1 |
+| frast_pdly2 | pex | 48.7 s | 20.6 s | 0.0 s | 1 |
+| frast_ndly2 | pex | 32.3 s | 20.3 s | 0.0 s | 1 |
+| frast_casbias | pex | 30.5 s | 19.8 s | 0.0 s | 1 |
+| frast_drvstage (moved) | rate | 19.2 s | 19.1 s | 0.2 s | 4 |
+| frast_drvslice_b | pex | 25.7 s | 19.1 s | 0.0 s | 1 |
+| frast_drvstage | tolerance | 599.3 s | 18.3 s | 0.5 s | 16 |
+| frast_vg1ls | levels | 769.1 s | 17.9 s | 0.4 s | 24 |
+| frast_pvtbias | drc | 26.9 s | 18.2 s | 0.0 s | 1 |
+| frast_drvstage (narrow) | tolerance | 13.2 s | 17.5 s | 0.2 s | 16 |
+| frast_vg2det | power_up | 528.0 s | 16.5 s | 0.3 s | 16 |
+| frast_vg1ls (narrow) | levels | 67.2 s | 14.7 s | 0.3 s | 24 |
+| frast_drvstage (narrow) | plans | 297.4 s | 0.0 s | 13.5 s | 0 |
+| frast_drvstage | plans | 467.9 s | 0.0 s | 13.3 s | 0 |
+| frast_drvstage (same) | plans | 118.9 s | 0.0 s | 13.2 s | 0 |
+| frast_vg1ls | lvs_array | 358.5 s | 9.5 s | 0.0 s | 1 |
+| frast_drvstage | lvs_array | 348.4 s | 9.5 s | 0.1 s | 1 |
+| frast_vg1ls (same) | lvs | 316.5 s | 9.2 s | 0.1 s | 1 |
+| frast_vg1ls (narrow) | lvs | 321.6 s | 9.2 s | 0.0 s | 1 |
+| frast_pvtbias | lvs | 126.1 s | 8.9 s | 0.0 s | 1 |
+| frast_pdly | sims | 92.0 s | 8.8 s | 0.0 s | 6 |
+| frast_vg2det | lvs | 308.8 s | 8.4 s | 0.0 s | 1 |
+| frast_pdly | sims_remeasure | 97.4 s | 8.4 s | 0.0 s | 2 |
+| frast_vg2det | dc_sweep | 459.4 s | 8.3 s | 0.1 s | 30 |
+| frast_pvtbias | pex | 13.0 s | 8.4 s | 0.0 s | 1 |
+| frast_vg2det | dc_remeasure | 610.4 s | 8.1 s | 0.1 s | 30 |
+| frast_drvstage | record | 478.9 s | 0.0 s | 8.1 s | 0 |
+| frast_pdly2 | sims_remeasure | 94.6 s | 8.0 s | 0.0 s | 2 |
+| frast_vg1ls | record | 556.5 s | 0.0 s | 7.9 s | 0 |
+| frast_vg2det (narrow) | dc_sweep | 199.7 s | 7.8 s | 0.1 s | 30 |
+| frast_vg1ls | lvs | 353.0 s | 7.8 s | 0.1 s | 1 |
+| frast_drvslice_c | lvs_array | 130.2 s | 7.7 s | 0.0 s | 1 |
+| frast_ndly | sims_remeasure | 59.6 s | 7.6 s | 0.0 s | 2 |
+| frast_pdly2 | sims | 87.4 s | 7.6 s | 0.0 s | 6 |
+| frast_drvslice_b | lvs | 134.4 s | 7.5 s | 0.0 s | 1 |
+| frast_vg2det (narrow) | lvs | 332.8 s | 7.5 s | 0.0 s | 1 |
+| frast_drvstage (same) | lvs | 311.4 s | 7.2 s | 0.1 s | 1 |
+| frast_casbias | lvs_array | 162.2 s | 7.3 s | 0.0 s | 1 |
+| frast_drvslice | sims_remeasure | 116.6 s | 7.2 s | 0.0 s | 8 |
+| frast_drvslice | lvs_array | 239.0 s | 7.1 s | 0.0 s | 1 |
+| frast_drvslice | sims | 112.2 s | 7.1 s | 0.1 s | 16 |
+| frast_drvstage (narrow) | lvs | 309.8 s | 6.9 s | 0.1 s | 1 |
+| frast_ndly | lvs | 205.4 s | 6.9 s | 0.0 s | 1 |
+| frast_ndly | sims | 52.5 s | 6.8 s | 0.0 s | 6 |
+| frast_drvslice_c | lvs | 10.4 s | 6.8 s | 0.0 s | 1 |
+| frast_pdly | lvs | 260.8 s | 6.7 s | 0.0 s | 1 |
+| frast_ndly2 | sims | 50.5 s | 6.6 s | 0.0 s | 6 |
+| frast_ndly2 | lvs | 237.1 s | 6.5 s | 0.0 s | 1 |
+| frast_vg2det (same) | power_up | 100.3 s | 6.4 s | 0.1 s | 6 |
+| frast_ndly2 | sims_remeasure | 57.9 s | 6.4 s | 0.0 s | 2 |
+| frast_pvtbias | lvs_array | 142.2 s | 6.3 s | 0.0 s | 1 |
+| frast_drvstage | lvs | 343.9 s | 6.2 s | 0.1 s | 1 |
+| frast_drvslice_b | lvs_array | 153.6 s | 6.2 s | 0.0 s | 1 |
+| frast_pdly2 | lvs_array | 267.3 s | 6.2 s | 0.0 s | 1 |
+| frast_vg2det | lvs_array | 317.9 s | 6.1 s | 0.0 s | 1 |
+| frast_drvstage (same) | record | 6.8 s | 0.0 s | 6.1 s | 0 |
+| frast_drvstage (w) | record | 6.0 s | 0.0 s | 6.0 s | 0 |
+| frast_drvstage | layout | 36.3 s | 5.5 s | 0.4 s | 6 |
+| frast_drvslice | lvs | 200.1 s | 5.9 s | 0.0 s | 1 |
+| frast_ndly2 | lvs_array | 230.5 s | 5.9 s | 0.0 s | 1 |
+| frast_pdly | lvs_array | 270.7 s | 5.8 s | 0.0 s | 1 |
+| frast_ndly | lvs_array | 216.4 s | 5.7 s | 0.0 s | 1 |
+| frast_vg2det (same) | lvs | 331.3 s | 5.6 s | 0.0 s | 1 |
+| frast_drvstage (same) | layout | 9.8 s | 5.2 s | 0.4 s | 6 |
+| frast_drvstage (narrow) | layout | 9.2 s | 5.1 s | 0.4 s | 6 |
+| frast_drvslice_c | sims_remeasure | 88.1 s | 5.3 s | 0.0 s | 8 |
+| frast_casbias | lvs | 216.1 s | 5.3 s | 0.0 s | 1 |
+| frast_vg2det (limit) | dc_sweep | 95.4 s | 5.0 s | 0.1 s | 15 |
+| frast_pdly2 | lvs | 244.3 s | 5.1 s | 0.0 s | 1 |
+| frast_vg2det (same) | dc_sweep | 80.3 s | 4.6 s | 0.1 s | 15 |
+| frast_drvslice_c | sims | 55.5 s | 4.7 s | 0.1 s | 16 |
+| frast_drvslice_b | sims | 53.5 s | 3.9 s | 0.1 s | 16 |
+| frast_drvslice_b | sims_remeasure | 83.3 s | 3.7 s | 0.0 s | 8 |
+| frast_vg1ls | plans | 546.7 s | 0.1 s | 3.6 s | 6 |
+| frast_vg2det | levels | 449.8 s | 3.4 s | 0.1 s | 14 |
+| frast_vg2det (narrow) | levels | 78.0 s | 3.4 s | 0.1 s | 14 |
+| frast_vg1ls (same) | plans | 153.4 s | 0.0 s | 3.4 s | 0 |
+| frast_vg1ls (narrow) | plans | 148.6 s | 0.0 s | 3.4 s | 0 |
+| frast_drvslice | layout | 4.5 s | 2.2 s | 0.2 s | 1 |
+| frast_casbias | sims_remeasure | 85.7 s | 2.3 s | 0.0 s | 8 |
+| frast_pdly | layout | 5.9 s | 2.0 s | 0.1 s | 2 |
+| frast_casbias | sims | 54.1 s | 2.1 s | 0.0 s | 16 |
+| frast_vg2det | sims_remeasure | 94.6 s | 2.0 s | 0.0 s | 8 |
+| frast_ndly2 | layout | 4.1 s | 1.8 s | 0.1 s | 2 |
+| frast_vg2det (narrow) | layout | 25.3 s | 1.7 s | 0.1 s | 2 |
+| frast_vg2det | sims | 89.6 s | 1.7 s | 0.0 s | 8 |
+| frast_drvstage | lef | 462.9 s | 1.5 s | 0.2 s | 3 |
+| frast_vg2det | layout | 8.4 s | 1.5 s | 0.1 s | 2 |
+| frast_vg2det (same) | layout | 25.2 s | 1.5 s | 0.1 s | 2 |
+| frast_pdly2 | layout | 5.9 s | 1.5 s | 0.1 s | 2 |
+| frast_ndly | layout | 4.2 s | 1.4 s | 0.1 s | 2 |
+| frast_casbias | layout | 3.1 s | 1.3 s | 0.1 s | 2 |
+| frast_vg1ls | lef | 462.2 s | 1.1 s | 0.2 s | 3 |
+| frast_drvstage | order_plan | 1.5 s | 0.0 s | 1.2 s | 0 |
+| frast_drvslice_b | layout | 2.4 s | 1.1 s | 0.1 s | 1 |
+| frast_vg2det | record | 428.6 s | 0.0 s | 1.2 s | 0 |
+| frast_vg2det (narrow) | held | 85.5 s | 1.1 s | 0.0 s | 4 |
+| frast_vg2det | lef | 448.9 s | 1.0 s | 0.0 s | 3 |
+| frast_drvslice_c | layout | 1.2 s | 0.9 s | 0.1 s | 1 |
+| frast_vg2det (same) | held | 86.9 s | 0.9 s | 0.0 s | 4 |
+| frast_drvslice | lef | 462.1 s | 0.9 s | 0.1 s | 5 |
+| frast_casbias | lef | 460.4 s | 0.8 s | 0.0 s | 5 |
+| frast_drvslice_c | lef | 446.9 s | 0.8 s | 0.1 s | 5 |
+| frast_ndly | lef | 461.8 s | 0.8 s | 0.0 s | 5 |
+| frast_pdly2 | lef | 462.6 s | 0.8 s | 0.0 s | 5 |
+| frast_pvtbias | lef | 446.9 s | 0.8 s | 0.0 s | 5 |
+| frast_drvslice_b | lef | 460.2 s | 0.7 s | 0.1 s | 5 |
+| frast_ndly2 | lef | 462.0 s | 0.8 s | 0.0 s | 5 |
+| frast_pdly | lef | 462.2 s | 0.7 s | 0.0 s | 5 |
+| pvt | keys | 56.7 s | 0.0 s | 0.7 s | 0 |
+| frast_drvstage (same) | order_plan | 0.7 s | 0.0 s | 0.7 s | 0 |
+| frast_drvstage (copy) | rate | 0.5 s | 0.0 s | 0.6 s | 0 |
+| frast_vg2det (narrow) | plans | 84.4 s | 0.0 s | 0.6 s | 0 |
+| frast_vg2det | plans | 426.7 s | 0.0 s | 0.5 s | 2 |
+| frast_vg2det (same) | plans | 85.7 s | 0.0 s | 0.5 s | 0 |
+| frast_casbias | unique | 3.8 s | 0.0 s | 0.5 s | 0 |
+| frast_pdly2 | unique | 7.8 s | 0.0 s | 0.5 s | 0 |
+| frast_drvslice | unique | 5.4 s | 0.0 s | 0.5 s | 0 |
+| frast_pdly | unique | 7.8 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | unique | 2.1 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | sims_remeasure | 38.4 s | 0.4 s | 0.0 s | 2 |
+| frast_pvtbias | layout | 1.5 s | 0.4 s | 0.0 s | 1 |
+| frast_drvslice_c | unique | 1.7 s | 0.0 s | 0.4 s | 0 |
+| frast_pvtbias | sims | 36.0 s | 0.4 s | 0.0 s | 2 |
+| frast_drvstage | unique | 36.7 s | 0.0 s | 0.3 s | 0 |
+| frast_vg1ls | unique | 76.5 s | 0.0 s | 0.3 s | 0 |
+| frast_drvslice_b | unique | 2.8 s | 0.0 s | 0.3 s | 0 |
+| frast_vg2det | unique | 9.2 s | 0.0 s | 0.3 s | 0 |
+| frast_ndly2 | unique | 5.3 s | 0.0 s | 0.3 s | 0 |
+| frast_ndly | unique | 5.7 s | 0.0 s | 0.3 s | 0 |
+| frast_drvstage (copy) | figures | 0.8 s | 0.0 s | 0.3 s | 0 |
+| frast_drvstage (same) | rate | 1.6 s | 0.0 s | 0.3 s | 0 |
+| frast_drvstage (moved) | figures | 19.4 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (same) | figures | 398.0 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (same) | stress | 397.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (limit) | figures | 0.7 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (same) | figures | 287.0 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage | figures | 634.3 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (copy) | stress | 0.1 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (same) | power_up | 72.4 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (limit) | figures | 0.9 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls | figures | 790.6 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (narrow) | figures | 530.0 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls | order_plan | 0.2 s | 0.0 s | 0.1 s | 0 |
+| frast_drvstage (same) | codes | 18.8 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (same) | levels | 0.4 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (narrow) | figures | 456.9 s | 0.0 s | 0.1 s | 0 |
+| frast_vg1ls (limit) | levels | 0.6 s | 0.0 s | 0.1 s | 0 |
 | frast_drvstage (moved) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (same) | tolerance | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | signoff_gds | 44.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | stress | 378.4 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | array | 9.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | unmet | 510.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | stress | 508.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | stress | 98.2 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (narrow) | stress | 389.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | array | 36.8 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | stress | 790.1 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (limit) | stress | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | array | 4.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (same) | signoff_gds | 9.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | array | 4.8 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | array | 7.2 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (narrow) | signoff_gds | 9.9 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | signoff_gds | 8.7 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (limit) | unmet | 0.4 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | array | 18.3 s | 0.0 s | 0.0 s | 0 |
-| pvt | unmet | 490.1 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | array | 7.5 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | array | 5.1 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | array | 7.2 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | array | 3.3 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | flat_schematic | 1.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | signoff_gds | 7.3 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | signoff_gds | 17.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage | keys | 440.3 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly | flat_schematic | 1.1 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | signoff_gds | 6.5 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly2 | flat_schematic | 0.7 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | signoff_gds | 5.7 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | signoff_gds | 4.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_c | signoff_gds | 3.4 s | 0.0 s | 0.0 s | 0 |
-| frast_ndly | flat_schematic | 0.6 s | 0.0 s | 0.0 s | 0 |
-| pvt | netlists | 64.8 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (w) | keys | 7.1 s | 0.0 s | 0.0 s | 0 |
-| frast_casbias | flat_schematic | 0.5 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | signoff_gds | 3.2 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice_b | flat_schematic | 0.3 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (limit) | stress | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | figures | 267.6 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | figures | 95.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (limit) | unmet | 1.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | unmet | 635.2 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (narrow) | figures | 466.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | figures | 528.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | array | 76.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | stress | 266.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | stress | 494.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | stress | 615.2 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | order_plan | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | unmet | 791.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | signoff_gds | 36.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (same) | signoff_gds | 9.8 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | unmet | 528.3 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | array | 3.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (narrow) | signoff_gds | 9.2 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (limit) | unmet | 1.6 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | levels | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | array | 5.4 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | levels | 0.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | array | 7.9 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | array | 8.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | array | 1.8 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | array | 4.0 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | array | 5.3 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | signoff_gds | 76.0 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | array | 6.5 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (same) | signoff_gds | 136.3 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (narrow) | signoff_gds | 25.4 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (narrow) | signoff_gds | 137.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | signoff_gds | 25.3 s | 0.0 s | 0.0 s | 0 |
+| pvt | unmet | 828.8 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | array | 5.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | array | 2.7 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | keys | 478.9 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | held | 427.8 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | signoff_gds | 4.6 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | flat_schematic | 1.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | signoff_gds | 6.3 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | signoff_gds | 8.6 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly | flat_schematic | 1.5 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | signoff_gds | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | signoff_gds | 4.4 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | signoff_gds | 4.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | signoff_gds | 1.2 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | flat_schematic | 1.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | keys | 556.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | signoff_gds | 2.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pdly2 | signoff_gds | 6.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | unmet | 95.7 s | 0.0 s | 0.0 s | 0 |
+| frast_casbias | signoff_gds | 3.2 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage | flat_schematic | 0.3 s | 0.0 s | 0.0 s | 0 |
+| planted (test_a_planted_assembly_runs_t0) | unmet | 0.2 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly2 | flat_schematic | 0.9 s | 0.0 s | 0.0 s | 0 |
+| pvt | netlists | 53.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_b | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | flat_schematic | 0.5 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice | flat_schematic | 0.8 s | 0.0 s | 0.0 s | 0 |
+| frast_pvtbias | signoff_gds | 1.6 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (w) | keys | 6.0 s | 0.0 s | 0.0 s | 0 |
+| pvt | measured | 90.5 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (same) | pex | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_drvslice | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | flat_schematic | 0.2 s | 0.0 s | 0.0 s | 0 |
-| frast_pdly2 | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | keys | 428.6 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_ndly | flat_schematic | 0.4 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (narrow) | stress | 188.3 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | stress | 187.2 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | stress | 528.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | flat_schematic | 0.1 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (limit) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
-| planted (test_a_planted_assembly_runs_t0) | unmet | 0.0 s | 0.0 s | 0.0 s | 0 |
-| frast_pvtbias | signoff_gds | 2.2 s | 0.0 s | 0.0 s | 0 |
-| pvt | measured | 101.6 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls (same) | pex | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (narrow) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det (same) | pex | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage | order | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvslice_c | flat_schematic | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg1ls | order | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_vg2det | order | 0.0 s | 0.0 s | 0.0 s | 0 |
 | pvt | order | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted | slow | 0.6 s | 0.0 s | 0.0 s | 0 |
-| frast_drvstage (v) | keys | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (st) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
 | frast_drvstage (st2) | stress | 0.0 s | 0.0 s | 0.0 s | 0 |
+| frast_drvstage (v) | keys | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted | broken | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted (test_a_planted_assembly_runs_t0) | netlists | 0.0 s | 0.0 s | 0.0 s | 0 |
 | planted (test_a_planted_assembly_runs_t0) | count | 0.0 s | 0.0 s | 0.0 s | 0 |
-
 
 
 ## make on 8 cores
